@@ -1,0 +1,34 @@
+# JORIM: fractional-N MDLL on SG13G2
+
+FCW ?= 24.515625
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all loop loop-behavioural test pytest signoff plots clean
+
+all: cosim
+
+include mk/logic.mk
+include mk/loop.mk
+
+# Typical transistor loop
+loop: cosim
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fcw $(FCW) --run build/loop/$(CORNER)
+	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+
+plots:
+	$(PYTHON) benches/plot_lock.py build/loop/tt doc/plots/lock_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest logic-test signoff
+
+clean:
+	rm -rf build

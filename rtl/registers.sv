@@ -1,0 +1,218 @@
+// APB register block of the JORIM logic
+//
+// Software reaches every setting and status through a zero-wait APB slave.
+// Writes take effect on the access cycle, reads are combinational. The FCW and
+// the lock window are clamped on write, and the band-step correction is also
+// written by the band controller once it has measured it.
+
+module registers (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+
+    // control
+    output logic        run,
+    output logic        start_preset,
+    output logic        lms_enable,
+
+    // channel
+    output logic [20:0] fcw,
+    output logic [20:0] fcw_previous,
+    output logic        fcw_write,
+
+    // presets
+    output logic [5:0]  preset_band,
+    output logic [15:0] preset_fine,
+    output logic [18:0] preset_g,
+    output logic [12:0] preset_k,
+    output logic [13:0] preset_w,
+    output logic [9:0]  pedestal,
+    output logic        preset_write,
+    output logic [9:0]  step_correction,
+    output logic        step_correction_valid,
+    input  logic        measured_write,
+    input  logic [9:0]  measured_correction,
+    input  logic        measured_valid,
+
+    // gains, window, trim
+    output logic [2:0]  fast_shift,
+    output logic [2:0]  slow_shift,
+    output logic [3:0]  mu_g,
+    output logic [3:0]  mu_k,
+    output logic [3:0]  mu_w,
+    output logic [15:0] lock_window,
+    output logic        tdc_trim,
+
+    // status and codes
+    input  logic        lock,
+    input  logic        calibration_fail,
+    input  logic        search_fail,
+    input  logic [2:0]  state,
+    input  logic [5:0]  band,
+    input  logic [15:0] fine_code,
+    input  logic [18:0] g,
+    input  logic [12:0] k_ratio,
+    input  logic [13:0] w,
+    input  logic [15:0] last_count,
+    input  logic [3:0]  tap_index,
+    input  logic [6:0]  dtc_fine,
+    input  logic        dtc_s
+);
+
+    localparam logic [7:0] ADDR_CONTROL    = 8'h00;
+    localparam logic [7:0] ADDR_FCW        = 8'h04;
+    localparam logic [7:0] ADDR_BAND       = 8'h08;
+    localparam logic [7:0] ADDR_FINE       = 8'h0C;
+    localparam logic [7:0] ADDR_G          = 8'h10;
+    localparam logic [7:0] ADDR_K          = 8'h14;
+    localparam logic [7:0] ADDR_W          = 8'h18;
+    localparam logic [7:0] ADDR_PEDESTAL   = 8'h1C;
+    localparam logic [7:0] ADDR_BAND_STEP  = 8'h20;
+    localparam logic [7:0] ADDR_LOOP_GAIN  = 8'h24;
+    localparam logic [7:0] ADDR_LMS_GAIN   = 8'h28;
+    localparam logic [7:0] ADDR_WINDOW     = 8'h2C;
+    localparam logic [7:0] ADDR_TRIM       = 8'h30;
+    localparam logic [7:0] ADDR_STATUS     = 8'h34;
+    localparam logic [7:0] ADDR_CODES      = 8'h38;
+    localparam logic [7:0] ADDR_DTC_GAIN   = 8'h3C;
+    localparam logic [7:0] ADDR_DTC_RATIO  = 8'h40;
+    localparam logic [7:0] ADDR_DTC_OFFSET = 8'h44;
+    localparam logic [7:0] ADDR_COUNT      = 8'h48;
+    localparam logic [7:0] ADDR_DTC_CODE   = 8'h4C;
+
+    localparam logic [20:0] FCW_MIN = 21'd20 << 16;
+    localparam logic [20:0] FCW_MAX = 21'd30 << 16;
+    // the 16-bit count wraps beyond 32768 cycles at a div_out of twice the reference
+    localparam logic [15:0] WINDOW_MIN = 16'd64;
+    localparam logic [15:0] WINDOW_MAX = 16'd32768;
+
+    logic write;
+    assign write = psel && penable && pwrite;
+    assign pready = 1'b1;
+
+    // write side
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run <= 1'b0;
+            start_preset <= 1'b0;
+            lms_enable <= 1'b1;
+            fcw <= 21'd24 << 16;
+            fcw_previous <= 21'd24 << 16;
+            fcw_write <= 1'b0;
+            preset_band <= 6'd32;
+            preset_fine <= 16'd512 << 6;
+            preset_g <= 19'd600 << 8;
+            preset_k <= 13'd64 << 6;
+            preset_w <= 14'd0;
+            pedestal <= 10'd32;
+            preset_write <= 1'b0;
+            step_correction <= 10'd0;
+            step_correction_valid <= 1'b0;
+            fast_shift <= 3'd1;
+            slow_shift <= 3'd3;
+            mu_g <= 4'd2;
+            mu_k <= 4'd4;
+            mu_w <= 4'd5;
+            lock_window <= 16'd1024;
+            tdc_trim <= 1'b0;
+        end else begin
+            fcw_write <= 1'b0;
+            preset_write <= 1'b0;
+
+            if (measured_write) begin
+                step_correction <= measured_correction;
+                step_correction_valid <= measured_valid;
+            end
+
+            if (write) begin
+                case (paddr)
+                    ADDR_CONTROL: begin
+                        run <= pwdata[0];
+                        start_preset <= pwdata[1];
+                        lms_enable <= pwdata[2];
+                    end
+                    ADDR_FCW: begin
+                        fcw_previous <= fcw;
+                        fcw_write <= 1'b1;
+                        if (pwdata[20:0] < FCW_MIN)
+                            fcw <= FCW_MIN;
+                        else if (pwdata[20:0] > FCW_MAX || pwdata[31:21] != 0)
+                            fcw <= FCW_MAX;
+                        else
+                            fcw <= pwdata[20:0];
+                    end
+                    ADDR_BAND: begin
+                        preset_band <= pwdata[5:0];
+                        preset_write <= 1'b1;
+                    end
+                    ADDR_FINE: begin
+                        preset_fine <= pwdata[15:0];
+                        preset_write <= 1'b1;
+                    end
+                    ADDR_G: preset_g <= pwdata[18:0];
+                    ADDR_K: preset_k <= pwdata[12:0];
+                    ADDR_W: preset_w <= pwdata[13:0];
+                    ADDR_PEDESTAL: pedestal <= pwdata[9:0];
+                    ADDR_BAND_STEP: begin
+                        step_correction <= pwdata[9:0];
+                        step_correction_valid <= pwdata[16];
+                    end
+                    ADDR_LOOP_GAIN: begin
+                        fast_shift <= pwdata[2:0];
+                        slow_shift <= pwdata[6:4];
+                    end
+                    ADDR_LMS_GAIN: begin
+                        mu_g <= pwdata[3:0];
+                        mu_k <= pwdata[7:4];
+                        mu_w <= pwdata[11:8];
+                    end
+                    ADDR_WINDOW:
+                        if (pwdata[31:0] < 32'(WINDOW_MIN))
+                            lock_window <= WINDOW_MIN;
+                        else if (pwdata[31:0] > 32'(WINDOW_MAX))
+                            lock_window <= WINDOW_MAX;
+                        else
+                            lock_window <= pwdata[15:0];
+                    ADDR_TRIM: tdc_trim <= pwdata[0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // read side
+    always_comb begin
+        prdata = 32'd0;
+        case (paddr)
+            ADDR_CONTROL:    prdata = {29'd0, lms_enable, start_preset, run};
+            ADDR_FCW:        prdata = {11'd0, fcw};
+            ADDR_BAND:       prdata = {26'd0, preset_band};
+            ADDR_FINE:       prdata = {16'd0, preset_fine};
+            ADDR_G:          prdata = {13'd0, preset_g};
+            ADDR_K:          prdata = {19'd0, preset_k};
+            ADDR_W:          prdata = {18'd0, preset_w};
+            ADDR_PEDESTAL:   prdata = {22'd0, pedestal};
+            ADDR_BAND_STEP:  prdata = {15'd0, step_correction_valid, 6'd0, step_correction};
+            ADDR_LOOP_GAIN:  prdata = {25'd0, slow_shift, 1'b0, fast_shift};
+            ADDR_LMS_GAIN:   prdata = {20'd0, mu_w, mu_k, mu_g};
+            ADDR_WINDOW:     prdata = {16'd0, lock_window};
+            ADDR_TRIM:       prdata = {31'd0, tdc_trim};
+            ADDR_STATUS:     prdata = {24'd0, 1'b0, state, 1'b0, search_fail, calibration_fail, lock};
+            ADDR_CODES:      prdata = {10'd0, band, fine_code};
+            ADDR_DTC_GAIN:   prdata = {13'd0, g};
+            ADDR_DTC_RATIO:  prdata = {19'd0, k_ratio};
+            ADDR_DTC_OFFSET: prdata = {18'd0, w};
+            ADDR_COUNT:      prdata = {16'd0, last_count};
+            ADDR_DTC_CODE:   prdata = {15'd0, dtc_s, 1'b0, dtc_fine, 4'd0, tap_index};
+            default:         prdata = 32'd0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,48 @@
+// Band steps near a rail, blocked until the band-step correction is valid
+
+`timescale 1ns / 1fs
+
+module tb_band_step;
+
+`include "tb_common.svh"
+
+    initial begin
+        logic [31:0] data;
+        int fine_before;
+
+        reset_logic();
+        fcw_value = 24.515625;
+        apb_write(FCW, 32'(int'(24.515625 * 65536)));
+        apb_write(PRESET_BAND, 32'd39);
+        apb_write(PRESET_FINE, 32'(880 * 64));
+        apb_read(BAND_STEP, data);
+        check(data[16] == 1'b0, "correction starts invalid");
+
+        // every decision late, so the fine code climbs past 7/8 of its range
+        decision_mode = 2;
+        apb_write(CONTROL, RUN | START_PRESET);
+        wait_cycles(300);
+        check(inj_en == 1'b1, "injecting");
+        check(fine > 895, $sformatf("fine code %0d is past 7/8 of its range", fine));
+        check(band == 6'd39, "no band step without a valid correction");
+
+        // a valid correction releases the step
+        @(negedge clk);
+        fine_before = fine;
+        apb_write(BAND_STEP, 32'h0001_0000 | 32'd300);
+        wait_cycles(3);
+        check(band == 6'd40, $sformatf("band steps up to %0d", band));
+        check(fine < fine_before - 250 && fine > fine_before - 310,
+              $sformatf("fine code moves from %0d to %0d", fine_before, fine));
+        wait_cycles(40);
+        check(band == 6'd40, "one step only");
+
+        // and downwards near the low rail
+        decision_mode = 3;
+        wait_cycles(5000);
+        check(band == 6'd39 || band == 6'd38, $sformatf("band steps down to %0d", band));
+        check(fine >= 120, $sformatf("fine code %0d kept off the low rail", fine));
+        finish_test("band_step");
+    end
+
+endmodule

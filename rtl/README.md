@@ -1,0 +1,81 @@
+# JORIM logic
+
+The logic is one synthesisable module, jorim_logic, clocked by the inverted reference, so every register moves on the reference's falling edge, after the TDC has resolved the last edge. The div_out counter and the divider modulus accumulator run on div_out, and the only crossing back is the Gray-coded count through a two-flop synchroniser.
+
+At start-up the band controller searches the band and then the fine code by counting div_out over the lock window, and then measures the fine-code change that one band step needs. Injection then starts, and the fine loop, the LMS and lock watch run side by side. A preset start loads band, fine, g, K and w and goes straight to injection. A failed start or a loss of lock restarts through the searches, whatever the start mode, until new band or fine presets are written. An FCW write drops lock at once, discards the count window, rescales g by FCW_old/FCW_new and restarts acquisition.
+
+The divider divides by the FCW on average, so a window of W reference cycles counts W div_out edges at the right frequency. Lock needs a count within ±1 of W and the fine code within ±4 LSB of its value at the window start. The searches accept a count within W/1024 (at least 1), which is the 0.1 % of the specification only for W ≥ 1024.
+
+## Modules
+
+| Module | Clock | Content |
+|---|---|---|
+| jorim_logic | clk, div_out | top level, decision pipeline (e[k] = tdc_q XOR s[k] with the s, r and tap of edge k) |
+| registers | clk | APB slave, map below |
+| sequencer | clk | start, searches, injection, restarts, rescale |
+| band_control | clk | band and fine searches, band-step measurement, band steps in lock |
+| modulators | clk | modulo-2 accumulator, first-order ΔΣ, DTC code and tap/fine split |
+| fine_loop | clk | 10.6-bit fine accumulator, fast gain for 64 decisions after injection starts |
+| lms | clk | g, K and w calibration, serial g rescale |
+| lock_detect | clk | lock, loss of lock, 8192-cycle attempt limit |
+| count_window | clk | back-to-back count windows |
+| div_counter | div_out, clk | Gray counter and synchroniser |
+| divider_modulus | div_out | modulus accumulator, div_p |
+| reset_sync | both | reset release on the second edge of each clock |
+
+## DTC code
+
+The code for edge k, in DTC steps, is pedestal + g·(1 − r[k])/2 + w when s[k] = 1, and the same with −w when s[k] = 0. The tap is the number of thresholds (2i + 3)·K/2 (i = 0 to 10) below the code, and the fine code is the rest, code − tap·K, rounded and held to 0 to 127. This keeps the fine code between K/2 and 3K/2 except at the first and last taps. With the logic's own g and K describing an ideal DTC, Tref + D[k+1] − D[k] = (2N + a[k])·Tv/2 holds within one DTC step on every edge (tests/logic/tb_identity.sv).
+
+The LMS updates, with e = 1 for an early ring edge and step sizes 2^−μ:
+
+| Parameter | Regressor of edge k | Update when e = 1 | Limits |
+|---|---|---|---|
+| g | r[k−1] − r[k] | g decreases | 64 to 2048 |
+| w | s[k] − s[k−1] | w decreases | −127 to 127 |
+| K | tap[k] − tap[k−1] | K increases | 32 to 96 |
+
+Updates run after the 64 fast fine-loop decisions, only on fractional channels, and never during a rescale. A parameter held at a limit sets the calibration failure flag, which a preset load clears.
+
+## Register map
+
+Byte addresses, 32-bit registers, zero-wait APB (pready is always 1). Fixed-point fields are unsigned unless marked signed.
+
+| Address | Name | Access | Field | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | [0] run, [1] start from presets, [2] LMS enable | 0x4 |
+| 0x04 | FCW | RW | [20:0] FCW, 5.16, held to 20.0 to 30.0 on write | 24.0 |
+| 0x08 | PRESET_BAND | RW | [5:0] band | 32 |
+| 0x0C | PRESET_FINE | RW | [15:0] fine code, 10.6 | 512.0 |
+| 0x10 | PRESET_G | RW | [18:0] g, DTC steps per output period, 11.8 | 600.0 |
+| 0x14 | PRESET_K | RW | [12:0] K, fine steps per coarse tap, 7.6 | 64.0 |
+| 0x18 | PRESET_W | RW | [13:0] w, DTC steps, signed 8.6 | 0 |
+| 0x1C | PEDESTAL | RW | [9:0] pedestal, DTC steps | 32 |
+| 0x20 | BAND_STEP | RW | [9:0] fine codes per band step, [16] valid; also written by the band search | 0 |
+| 0x24 | LOOP_GAIN | RW | [2:0] fast shift, [6:4] slow shift (step 2^−shift LSB) | 1, 3 |
+| 0x28 | LMS_GAIN | RW | [3:0] μ of g, [7:4] μ of K, [11:8] μ of w | 2, 4, 5 |
+| 0x2C | WINDOW | RW | [15:0] lock window in reference cycles, held to 64 to 32768 on write | 1024 |
+| 0x30 | TRIM | RW | [0] TDC clock trim (dtc_trim) | 0 |
+| 0x34 | STATUS | RO | [0] lock, [1] calibration failure, [2] search failure, [6:4] state | 0 |
+| 0x38 | CODES | RO | [15:0] fine code 10.6, [21:16] band | |
+| 0x3C | DTC_GAIN | RO | [18:0] working g, 11.8 | |
+| 0x40 | DTC_RATIO | RO | [12:0] working K, 7.6 | |
+| 0x44 | DTC_OFFSET | RO | [13:0] working w, signed 8.6 | |
+| 0x48 | COUNT | RO | [15:0] div_out count of the last window | |
+| 0x4C | DTC_CODE | RO | [3:0] tap, [14:8] fine, [16] s | |
+
+Writes to PRESET_BAND or PRESET_FINE allow the next start to use the presets again. The state field reads 0 idle, 1 band search, 2 fine search, 3 band-step measurement, 4 injection, 5 rescale and 6 failed. A search that misses the tolerance three times, or four restarts in a row without lock, stops in state 6 until run is cleared or the FCW is written.
+
+## Tests
+
+`make logic-test` runs the testbenches in tests/logic/ under Icarus after a Verilator lint, and `make logic-synth` checks synthesis with Yosys. Each bench prints one PASS or FAIL line.
+
+| Bench | Checks |
+|---|---|
+| tb_identity | range-reduction identity within one DTC step on every edge, s parity and a[k] count, at 24.515625 and 24.984375 |
+| tb_window | window clamp to 64, counts at div_out of 64, 100 and 190 MHz, modulus 23 or 24 at 23.515625 and set just after div_out rises |
+| tb_fcw_clear | lock drops on the cycle after an FCW write, window discarded, g rescaled, the new channel locks |
+| tb_preset_loss | preset start without search, loss of lock runs the searches, band-step correction measured, failed preset start searches |
+| tb_band_step | no band step without a valid correction, steps up and down once it is valid |
+| tb_lms | g, K and w converge against a timing model with 10 % gain, 3 % ratio and 5 ps polarity errors; no update on 24.0; calibration failure flagged |
+| tb_reset | no unknown output during reset, before the first div_out edge, or over 3000 cycles after |
