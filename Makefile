@@ -2,7 +2,9 @@
 
 FCW ?= 24.515625
 CORNER ?= tt
+CYCLES ?= 200
 PYTHON ?= python3
+LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
 .PHONY: all loop loop-behavioural test pytest signoff plots clean
 
@@ -13,11 +15,12 @@ include mk/loop.mk
 
 # Typical transistor loop
 loop: cosim
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fcw $(FCW) --run build/loop/$(CORNER)
-	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fcw $(FCW) --cycles $(CYCLES) --run $(LOOP_RUN)
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
 
+# from the last typical loop run at the default channel
 plots:
-	$(PYTHON) benches/plot_lock.py build/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) benches/plot_lock.py build/loop/tt_$(FCW) doc/plots/lock_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

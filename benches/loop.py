@@ -1,0 +1,650 @@
+#!/usr/bin/env python3
+"""Closed loop in ngspice, with jorim_logic co-simulated through d_cosim."""
+
+import argparse
+import glob
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loopmeas  # noqa: E402
+import opcheck  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SPICEINIT = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+COSIM = os.path.join(ROOT, "build", "cosim")
+
+TREF = 10e-9
+EDGE = 30e-12
+RESET_NS = 2.0
+# The registers are written through APB before the loop starts. The reference runs at
+# 1 GHz while that happens, because every nanosecond of the transistor deck costs
+# seconds of CPU and nothing analog is judged before injection starts.
+TFAST = 1e-9
+FAST_START = 1e-9
+
+# register map of jorim_logic
+REGISTERS = {
+    "control": 0x00, "fcw": 0x04, "band": 0x08, "fine": 0x0C, "g": 0x10, "k": 0x14,
+    "w": 0x18, "pedestal": 0x1C, "window": 0x2C, "trim": 0x30,
+}
+CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = 1, 2, 4
+LOCK_WINDOW = 64
+
+# behavioural laws, as set in benches/behavioural/
+BEH_RING_HZ_PER_A = 1e9 / 1e-3
+BEH_IUNIT = 1.6e-3
+BEH_KBAND = 0.015
+BEH_KFINE = 3.6621e-5
+BEH_TCOARSE = 30e-12
+BEH_PEDESTAL = 32
+RESET_PEDESTAL = 32
+FREE_RUN_STOP = 9e-9
+# Injection starts on the third slow reference edge. The sixth and every later edge come
+# later by a share of the output period, so the loop tracks from a phase error there.
+STEP_EDGE = 5
+INJECTION_EDGE = 2
+START_ERROR_MIN = 100e-12
+
+# ports of every block, net by port name; tail and hold ports are shared by name
+BLOCKS = [
+    ("ring", "xring", {
+        "inj_p": "inj_p", "inj_n": "inj_n", "sel_p": "sel_p", "sel_n": "sel_n",
+        "rec_p": "rec_p", "rec_n": "rec_n", "tap_p": "tap_p", "tap_n": "tap_n",
+        "vcc": "vcc_a", "vss": "0"}),
+    ("tail_dac", "xdac", {"vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("dtc", "xdtc", {"ref": "ref", "s": "s", "trim": "trim", "ref_dtc": "ref_dtc", "inj": "inj",
+                     "tdc_clk": "tdc_clk", "vdd": "vdd_a", "vss": "0"}),
+    ("edge_pulser", "xpulser", {"ref_dtc": "ref_dtc", "en": "inj_en", "sel": "sel",
+                                "vdd": "vdd_a", "vss": "0"}),
+    ("cmos2cml", "xc2c_inj", {"in": "inj", "out_p": "inj_p", "out_n": "inj_n",
+                              "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("cmos2cml", "xc2c_sel", {"in": "sel", "out_p": "sel_p", "out_n": "sel_n",
+                              "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("cmos2cml", "xc2c_clk", {"in": "tdc_clk", "out_p": "clk_p", "out_n": "clk_n",
+                              "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("tdc", "xtdc", {"clk_p": "clk_p", "clk_n": "clk_n", "d_p": "rec_p", "d_n": "rec_n",
+                     "q": "tdc_q", "clk_cmos": "tdc_clk", "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("divider", "xdiv", {"in_p": "tap_p", "in_n": "tap_n", "div_out": "div_out",
+                         "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("outbuf", "xout", {"in_p": "tap_p", "in_n": "tap_n", "clk_out": "clk_out",
+                        "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+]
+SHARED_PORT = re.compile(r"^(tail|hold|band|fine|k|f|p)\d+$")
+
+SAVED = ["v(rec_p)", "v(rec_n)", "v(inj_p)", "v(inj_n)", "v(sel_p)", "v(sel_n)",
+         "v(tap_p)", "v(tap_n)", "v(ref)", "v(div_out)", "v(s)", "v(inj_en)",
+         "v(m_fine)", "v(m_a)", "v(m_p)", "i(vvcc)", "i(vvdd_a)"]
+
+
+class LoopError(Exception):
+    pass
+
+
+# netlist sources
+
+def sources(behavioural):
+    """(header lines, block files) for the deck."""
+    if behavioural:
+        header = corner_header(os.environ.get("SIGNOFF_CORNER", "tt"))
+        files = sorted(glob.glob(os.path.join(ROOT, "benches", "behavioural", "*.sp")))
+        return header, files
+    header_file = os.environ.get("SIGNOFF_HEADER")
+    netlist_file = os.environ.get("SIGNOFF_NETLIST")
+    if header_file or netlist_file:
+        for path in (header_file, netlist_file):
+            if not path or not os.path.isfile(path):
+                raise LoopError(f"signoff file missing: {path}")
+        return [f".include {header_file}"], [netlist_file]
+    files = sorted(glob.glob(os.path.join(ROOT, "circuits", "*.sp")))
+    return corner_header(os.environ.get("CORNER", "tt")), files
+
+
+def corner_header(corner):
+    result = subprocess.run(["bash", os.path.join(ROOT, "benches", "corner.sh"), corner],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LoopError(f"corner.sh {corner}: {result.stderr.strip()}")
+    return result.stdout.splitlines()
+
+
+def subckt_ports(files):
+    """Ports of every subcircuit in the files, continuation lines joined."""
+    ports = {}
+    for path in files:
+        if not os.path.isfile(path):
+            raise LoopError(f"missing block file {path}")
+        lines = open(path).read().splitlines()
+        joined = []
+        for line in lines:
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                names = [f for f in fields[2:] if "=" not in f]
+                ports[fields[1].lower()] = [n.lower() for n in names]
+    return ports
+
+
+def instance_lines(ports):
+    lines = []
+    for block, instance, nets in BLOCKS:
+        if block not in ports:
+            raise LoopError(f"no subcircuit {block} in the block files")
+        connected = []
+        for port in ports[block]:
+            if port in nets:
+                connected.append(nets[port])
+            elif SHARED_PORT.match(port):
+                connected.append(port)
+            else:
+                raise LoopError(f"{block}: no net for port {port}")
+        lines.append(f"{instance} {' '.join(connected)} {block}")
+    return lines
+
+
+def spiceinit(folder):
+    text = open(SPICEINIT).read().replace("*setcs", "setcs") if os.path.isfile(SPICEINIT) else ""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(text + "\nset num_threads=1\n")
+
+
+def run_ngspice(folder, deck, name):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env)
+    text = open(os.path.join(folder, name + ".log")).read()
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|doAnalyses",
+                                           text, re.MULTILINE):
+        tail = "\n".join(text.splitlines()[-20:])
+        raise LoopError(f"ngspice failed on {name}.sp:\n{tail}")
+    return text
+
+
+def figures(text):
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+# presets
+
+def behavioural_presets(fcw):
+    target = fcw / TREF
+    rate = target / (BEH_RING_HZ_PER_A * BEH_IUNIT) - 1
+    band = int(round((rate - BEH_KFINE * 512) / BEH_KBAND))
+    fine = (rate - BEH_KBAND * band) / BEH_KFINE
+    if not 0 <= band <= 63 or not 0 <= fine < 1024:
+        raise LoopError(f"FCW {fcw} is out of the behavioural ring's reach")
+    lsb = BEH_TCOARSE / 64
+    return {"band": band, "fine": fine, "lsb": lsb, "k": 64.0,
+            "g": (1 / target) / lsb, "w": 0.0, "pedestal": BEH_PEDESTAL}
+
+
+def block_fit(folder, name, params, header, files):
+    """Run one of the block fits with its .param lines rewritten."""
+    path = os.path.join(ROOT, "benches", name + ".sp")
+    if not os.path.isfile(path):
+        raise LoopError(f"missing fit bench {path}")
+    lines = open(path).read().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.param\s+(\w+)\s*=", line)
+        if match and match.group(1) in params:
+            line = f".param {match.group(1)}={params[match.group(1)]}"
+        body.append(line)
+    deck = "\n".join([lines[0]] + header + [f".include {STDCELLS}"]
+                     + [f".include {f}" for f in files] + body) + "\n"
+    tag = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+    return figures(run_ngspice(folder, deck, tag))
+
+
+def transistor_presets(fcw, folder, header, files, ports):
+    """Band, fine, g and K at this corner.
+
+    The ring bench (ring and DAC with stand-in loads) places the band and the fine slope; two
+    free runs of the whole deck then move the fine code to the target with every real load on
+    the ring, since the TDC, divider and buffer slow it by about a percent, hundreds of fine steps."""
+    target = fcw / TREF
+
+    def ring(band, fine):
+        values = block_fit(folder, "ring_freq", {"band": band, "fine": fine}, header, files)
+        if "freq_ghz" not in values:
+            raise LoopError("ring_freq printed no freq_ghz")
+        return values["freq_ghz"] * 1e9
+
+    def free_run(band, fine, operating_point=False):
+        title = f"* JORIM deck held at band {band}, fine {fine:.2f}"
+        deck = free_run_deck(title, header, files, ports, fcw, band, fine, FREE_RUN_STOP, operating_point)
+        text = run_ngspice(folder, deck, f"free_b{band}_f{int(round(fine))}")
+        if operating_point:
+            stress = opcheck.stress(text)
+            for key in ("vce_max", "vce_min", "lv_max", "hv_max"):
+                if key in stress:
+                    print(f"op_{key}_v = {stress[key][0]:.3f}    * {stress[key][1]}")
+        raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
+        rec = raw["v(rec_p)"] - raw["v(rec_n)"]
+        period = loopmeas.free_period(raw["time"], rec, (FREE_RUN_STOP - 5e-9, FREE_RUN_STOP))
+        return 1 / period
+
+    # band: binary search at mid fine code, frequency rising with band
+    low, high = 0, 63
+    for _ in range(6):
+        middle = (low + high) // 2
+        if ring(middle, 512) < target:
+            low = middle + 1
+        else:
+            high = middle
+    band = low
+    f_low, f_high = ring(band, 256), ring(band, 768)
+    if f_high <= f_low:
+        raise LoopError("ring frequency does not rise with the fine code")
+    slope = (f_high - f_low) / 512
+
+    # fine: two whole-deck runs, then the secant between them
+    fine0 = 256 + (target - f_low) / slope
+    first = free_run(band, fine0)
+    fine1 = fine0 + (target - first) / slope
+    if not 0 <= fine1 <= 1023:
+        raise LoopError(f"fine code {fine1:.1f} needed in band {band} is out of range")
+    # the second run also reports device stress at the operating point
+    second = free_run(band, fine1, operating_point=True)
+    if abs(fine1 - fine0) >= 2 and second != first:
+        fine = fine1 + (target - second) * (fine1 - fine0) / (second - first)
+    else:
+        fine = fine1 + (target - second) / slope
+    if not 0 <= fine <= 1023:
+        raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
+    print(f"fit_free_run_ghz = {second * 1e-9:.6f}")
+    print(f"fit_load_shift_pct = {100 * (second / (f_low + slope * (fine1 - 256)) - 1):.3f}")
+
+    def dtc(tap, fine_code):
+        values = block_fit(folder, "dtc_delay", {"tap": tap, "fine": fine_code, "s": 0, "trim": 0},
+                           header, files)
+        if "delay_ps" not in values:
+            raise LoopError("dtc_delay printed no delay_ps")
+        return values["delay_ps"] * 1e-12
+
+    d00, d064, d60 = dtc(0, 0), dtc(0, 64), dtc(6, 0)
+    lsb = (d064 - d00) / 64
+    coarse = (d60 - d00) / 6
+    if lsb <= 0 or coarse <= 0:
+        raise LoopError("DTC delay does not rise with its codes")
+    return {"band": band, "fine": fine, "lsb": lsb, "k": coarse / lsb,
+            "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL}
+
+
+def write_preset_file(folder, fcw, presets):
+    def fixed(value, bits):
+        return int(round(value * (1 << bits)))
+
+    entries = [
+        ("fcw", fixed(fcw, 16)),
+        ("band", presets["band"]),
+        ("fine", fixed(presets["fine"], 6)),
+        ("g", fixed(presets["g"], 8)),
+        ("k", fixed(presets["k"], 6)),
+        ("w", fixed(presets["w"], 6) & 0x3FFF),
+        ("window", LOCK_WINDOW),
+        ("control", CONTROL_RUN | CONTROL_PRESET | CONTROL_LMS),
+    ]
+    if presets["pedestal"] != RESET_PEDESTAL:
+        raise LoopError(f"pedestal {presets['pedestal']} differs from the register's reset value")
+    with open(os.path.join(folder, "preset.hex"), "w") as handle:
+        for name, value in entries:
+            handle.write(f"1{REGISTERS[name]:02X}{value & 0xFFFFFFFF:08X}\n")
+    return len(entries)
+
+
+def fast_edges(entries):
+    """Fast reference edges that cover reset, the loader's settling and every write. The sequencer
+    then takes two slow edges to enable injection, which the first pass checks."""
+    return 3 + 4 + 3 * entries
+
+
+# loop deck
+
+def driver(net, source, quick):
+    """Kit inverter from the logic interface supply, fed the inverted code; with --quick (behavioural
+    blocks only) a resistor fed the true code."""
+    if quick:
+        return f"rdrv_{net} {source} {net} 100"
+    return f"xdrv_{net} {net} {source} vdd_io 0 sg13g2_inv_1"
+
+
+def reference(fast, slow_start, slow_edges, step=0.0):
+    """PWL reference: fast edges for the register writes, then the 100 MHz reference, whose edges
+    from STEP_EDGE on come later by step."""
+    points = [(0.0, 0.0)]
+    rises = [FAST_START + i * TFAST for i in range(fast)]
+    rises += [slow_start + i * TREF + (step if i >= STEP_EDGE else 0.0) for i in range(slow_edges)]
+    widths = [TFAST / 2] * fast + [TREF / 2] * slow_edges
+    for rise, width in zip(rises, widths):
+        points += [(rise, 0.0), (rise + EDGE, 1.0), (rise + width, 1.0), (rise + width + EDGE, 0.0)]
+    text = " ".join(f"{t * 1e9:.6f}n {'{vdd}' if level else '0'}" for t, level in points)
+    return f"vref ref_src 0 PWL({text})"
+
+
+def logic_lines(band, quick):
+    low, high = ("0", "{vdd}") if quick else ("{vdd}", "0")
+    lines = ["* logic, its outputs inverted into kit inverters",
+             f"vrst rst_src 0 PWL(0 {low} {RESET_NS:.3f}n {low} {RESET_NS + 0.03:.3f}n {high})",
+             driver("rst_n", "rst_src", quick),
+             "xclkinv clk ref vdd_io 0 sg13g2_inv_1",
+             "ain [%v(tdc_q) %v(div_out) %v(rst_n) %v(clk)] [d_q d_div d_rst d_clk] in_bridge",
+             f".model in_bridge adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1p fall_delay=1p",
+             f'.model logic_model d_cosim simulation="{os.path.join(COSIM, "jorim_cosim.so")}" '
+             'delay=150p irreversible=1',
+             # ngspice crashes when two d_cosim instances share an irreversible value
+             f'.model beh_divider_count d_cosim simulation="{os.path.join(COSIM, "divider_count.so")}" '
+             'delay=50p irreversible=2']
+    outputs = (["o_lock", "o_early", "o_a1", "o_a0", "o_trim"] + [f"o_p{i}" for i in (3, 2, 1, 0)]
+               + ["o_en", "o_s"] + [f"o_t{i}" for i in (3, 2, 1, 0)]
+               + [f"o_f{i}" for i in range(6, -1, -1)] + [f"o_fine{i}" for i in range(9, -1, -1)])
+    lines.append(f"alogic [d_q d_div d_rst d_clk] [{' '.join(outputs)}] logic_model")
+    lines.append(".model code_dac dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=20p t_fall=20p")
+    lines.append(".model probe_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p")
+    lines.append(".model tap_and d_and rise_delay=10p fall_delay=10p")
+
+    # tap decoder
+    for tap in range(12):
+        bits = [f"{'' if (tap >> b) & 1 else '~'}o_t{b}" for b in (3, 2, 1, 0)]
+        lines.append(f"adec{tap} [{' '.join(bits)}] d_k{tap} tap_and")
+
+    # bridges and kit buffers
+    pairs = ([(f"o_fine{i}", f"fine{i}") for i in range(10)] + [(f"o_f{i}", f"f{i}") for i in range(7)]
+             + [(f"d_k{i}", f"k{i}") for i in range(12)] + [(f"o_p{i}", f"p{i}") for i in range(4)]
+             + [("o_s", "s"), ("o_en", "inj_en"), ("o_trim", "trim")])
+    for digital, net in pairs:
+        lines.append(f"adac_{net} [{digital}] [{net}_src] {'probe_dac' if quick else 'code_dac'}")
+        lines.append(driver(net, f"{net}_src", quick))
+    for i in range(6):
+        level = high if (band >> i) & 1 else low
+        lines.append(f"vband{i} band{i}_src 0 {level}")
+        lines.append(driver(f"band{i}", f"band{i}_src", quick))
+
+    # observation only
+    for digital in ("o_a1", "o_a0"):
+        lines.append(f"adac_{digital} [{digital}] [m_{digital}] probe_dac")
+        lines.append(f"rm_{digital} m_{digital} 0 100k")
+    lines.append("bm_a m_a 0 v = 2*u(v(m_o_a1)-0.5*{vdd}) + u(v(m_o_a0)-0.5*{vdd})")
+    lines.append("bm_fine m_fine 0 v = " + " + ".join(f"{1 << i}*u(v(fine{i})-0.5*{{vdd}})" for i in range(10)))
+    lines.append("bm_p m_p 0 v = " + " + ".join(f"{1 << i}*u(v(p{i})-0.5*{{vdd}})" for i in range(4)))
+    return lines
+
+
+def block_lines(header, files, ports, title):
+    lines = [title] + header + [f".include {STDCELLS}"] + [f".include {f}" for f in files]
+    lines += [
+        "* supplies: analog vcc and vdd apart from the logic interface",
+        "vvcc vcc_a 0 {vcc}",
+        "vvdd_a vdd_a 0 {vdd}",
+        "vvdd_io vdd_io 0 {vdd}",
+    ]
+    lines += ["* blocks"] + instance_lines(ports) + ["cload clk_out 0 100f"]
+    return lines
+
+
+def control_lines(saved, step, stop, raw="loop.raw", operating_point=False):
+    # rshunt gives every node 1 Gohm to ground, without which the operating point of the
+    # whole deck does not converge (gmin and source stepping both fail)
+    return [
+        ".options method=trap rshunt=1e9",
+        f".save {' '.join(saved)}",
+        ".control",
+        "set filetype=binary",
+        *(["op", "listing e", "print all"] if operating_point else []),
+        f"tran {step * 0.2 * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
+        "rusage totiter traniter tranpoints trantime",
+        f"write {raw} " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+
+
+def loop_deck(title, header, files, ports, fcw, presets, fast, slow_start, stop, behavioural, quick,
+              phase_step):
+    step = 1 / (fcw / TREF) / 50
+    lines = block_lines(header, files, ports, title)
+    lines += ["* reference through a kit buffer",
+              reference(fast, slow_start, int((stop - slow_start) / TREF) + 2, phase_step),
+              "xrefbuf ref ref_src vdd_io 0 sg13g2_buf_4"]
+    lines += logic_lines(presets["band"], quick)
+    if not behavioural:
+        lines.append("ikick 0 rec_p PULSE(0 0.3m 0.2n 20p 20p 50p 1)")
+    return "\n".join(lines + control_lines(SAVED, step, stop)) + "\n"
+
+
+def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_point=False):
+    """The loop deck with the logic held: static codes through kit inverters, no reference, no
+    injection. The ring runs free with every real load on it."""
+    step = 1 / (fcw / TREF) / 50
+    lines = block_lines(header, files, ports, title)
+    codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
+    codes |= {f"fine{i}": (int(fine) >> i) & 1 for i in range(10)}
+    codes |= {f"k{i}": int(i == 0) for i in range(12)}
+    codes |= {f"f{i}": 0 for i in range(7)}
+    codes |= {f"p{i}": (int(round(fcw)) - 16 >> i) & 1 for i in range(4)}
+    codes |= {"s": 0, "inj_en": 0, "trim": 0}
+    lines.append("* held codes, inverted into kit inverters")
+    for net, bit in codes.items():
+        lines.append(f"vsrc_{net} {net}_src 0 {'0' if bit else '{vdd}'}")
+        lines.append(driver(net, f"{net}_src", False))
+    lines += ["vref ref_src 0 0", "xrefbuf ref ref_src vdd_io 0 sg13g2_buf_4",
+              "ikick 0 rec_p PULSE(0 0.3m 0.2n 20p 20p 50p 1)"]
+    return "\n".join(lines + control_lines(["v(rec_p)", "v(rec_n)"], step, stop, "free.raw",
+                                            operating_point)) + "\n"
+
+
+# measurement
+
+def waveforms(path, vdd):
+    raw = loopmeas.read_raw(path)
+    for name in SAVED:
+        if name not in raw:
+            raise LoopError(f"{path}: no vector {name}")
+    wave = {
+        "time": raw["time"],
+        "rec": raw["v(rec_p)"] - raw["v(rec_n)"],
+        "inj": raw["v(inj_p)"] - raw["v(inj_n)"],
+        "sel": raw["v(sel_p)"] - raw["v(sel_n)"],
+        "tap": raw["v(tap_p)"] - raw["v(tap_n)"],
+    }
+    for name in ("ref", "div_out", "s", "inj_en", "m_fine", "m_a", "m_p"):
+        wave[name] = raw[f"v({name})"]
+    wave["ivcc"], wave["ivdd"] = raw["i(vvcc)"], raw["i(vvdd_a)"]
+    wave["vdd"] = vdd
+    return wave
+
+
+def measure(wave, fcw, vcc, vdd):
+    time = wave["time"]
+    period = TREF / fcw
+    inj_times, inj_dirs = loopmeas.injections(time, wave["inj"], wave["sel"])
+    if inj_times.size < 10:
+        raise LoopError(f"only {inj_times.size} injections")
+
+    # per cycle k, from injection k to k + 1; codes sampled at the injection
+    counts = loopmeas.half_period_counts(time, wave["rec"], inj_times, period)
+    a = np.round(loopmeas.sample(time, wave["m_a"], inj_times[:-1])).astype(int)
+    s = (loopmeas.sample(time, wave["s"], inj_times) > 0.5 * vdd).astype(int)
+    fine = np.round(loopmeas.sample(time, wave["m_fine"], inj_times[:-1])).astype(int)
+    expected = loopmeas.expected_half_periods(fcw, a)
+    locked = loopmeas.locked_run(counts, expected, fine)
+    first = len(counts) - locked
+
+    result = {"injections": int(inj_times.size), "locked_cycles": locked,
+              "fine_final": int(fine[-1])}
+    offsets = loopmeas.edge_offsets(time, wave["rec"], inj_times, inj_dirs)
+    if locked >= 2:
+        window = slice(first, len(counts))
+        result["s_toggles"] = loopmeas.toggles(s[first:len(counts)])
+        leads, margins = loopmeas.window_margins(time, wave["sel"], wave["rec"], inj_times[window], period)
+        result["window_lead_ps"] = 1e12 * float(leads.min())
+        result["window_margin_ps"] = 1e12 * float(margins.min())
+        worst, polarity = loopmeas.largest_offset(offsets[window], inj_dirs[window])
+        result["edge_offset_ps"] = 1e12 * worst
+        result["edge_offset_polarity"] = polarity
+        result["power_mw"] = 1e3 * loopmeas.average_power(
+            time, [(wave["ivcc"], vcc), (wave["ivdd"], vdd)], inj_times[first], inj_times[-1])
+    polarity = np.sign(inj_dirs) == np.where(s == 0, 1, -1)
+    result["polarity_ok"] = int(np.all(polarity))
+
+    # divider cycles, each against the modulus set at its start
+    div_counts, rises = loopmeas.divider_counts(time, wave["tap"], wave["div_out"], 0.5 * vdd)
+    moduli = 16 + np.round(loopmeas.sample(time, wave["m_p"], rises[:-1] - 20e-12)).astype(int)
+    settled = rises[:-1] > inj_times[0]
+    if not np.any(settled):
+        raise LoopError("no divider cycle after the first injection")
+    result["divider_counts"] = sorted(set(int(c) for c in div_counts[settled]))
+    result["divider_cycles"] = [int(c) for c in div_counts[settled]]
+    result["divider_ok"] = int(np.all(div_counts[settled] == moduli[settled]))
+    return result, offsets, counts, expected, fine, s, inj_times
+
+
+def logic_cycles(log_text):
+    """Per-cycle lines of the co-simulated logic from the ngspice log."""
+    rows = [match.split() for match in re.findall(r"cosim((?: -?\d+){15})", log_text)]
+    if not rows:
+        raise LoopError("the ngspice log holds no cycle of the logic")
+    return rows
+
+
+def check_logic(rows, band):
+    bands = {int(row[3]) for row in rows if row[2] == "1"}
+    if not bands:
+        raise LoopError("injection never started")
+    if bands != {band}:
+        raise LoopError(f"the logic moved the band to {sorted(bands)} from its preset {band}")
+    taps = {int(row[5]) for row in rows if row[2] == "1"}
+    if 15 in taps:
+        raise LoopError("the logic drove a DTC tap code that is not one-hot")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true")
+    parser.add_argument("--fcw", type=float, default=24.515625)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--cycles", type=int, default=200,
+                        help="reference cycles simulated from the first injection on")
+    parser.add_argument("--start-error", type=float, default=0.35,
+                        help="reference phase step after injection starts, fraction of an output period")
+    parser.add_argument("--run", default=None)
+    parser.add_argument("--quick", action="store_true",
+                        help="behavioural only: resistors in place of the kit inverters on the codes")
+    args = parser.parse_args()
+
+    if args.corner:
+        os.environ["CORNER"] = args.corner
+        os.environ.setdefault("SIGNOFF_CORNER", args.corner)
+    folder = os.path.abspath(args.run or os.environ.get("SIGNOFF_DIR") or ".")
+    os.makedirs(folder, exist_ok=True)
+    prefix = "beh_" if args.behavioural else ""
+    if args.quick and not args.behavioural:
+        print("loop: --quick is for behavioural blocks only", file=sys.stderr)
+        return 2
+
+    try:
+        for library in ("jorim_cosim.so", "divider_count.so"):
+            if not os.path.isfile(os.path.join(COSIM, library)):
+                raise LoopError(f"missing {os.path.join(COSIM, library)}; run make cosim")
+        spiceinit(folder)
+        header, files = sources(args.behavioural)
+        params = figures("\n".join(line.replace(".param", "", 1) for line in header
+                                   if line.startswith(".param")))
+        vdd = float(os.environ.get("SIGNOFF_VDD", params.get("vdd", 1.2)))
+        vcc = float(os.environ.get("SIGNOFF_VCC", params.get("vcc", 2.5)))
+        ports = subckt_ports(files)
+
+        if args.behavioural:
+            presets = behavioural_presets(args.fcw)
+        else:
+            presets = transistor_presets(args.fcw, folder, header, files, ports)
+        entries = write_preset_file(folder, args.fcw, presets)
+        for name in ("band", "fine", "g", "k", "pedestal"):
+            print(f"{prefix}preset_{name} = {presets[name]:.6g}")
+
+        period = TREF / args.fcw
+        title = f"* JORIM loop, FCW {args.fcw}, {'behavioural blocks' if args.behavioural else 'transistors'}"
+        fast = fast_edges(entries)
+        slow_start = FAST_START + fast * TFAST + 2e-9
+        stop = slow_start + (INJECTION_EDGE + args.cycles) * TREF
+        deck = loop_deck(title, header, files, ports, args.fcw, presets, fast, slow_start, stop,
+                         args.behavioural, args.quick, args.start_error * period)
+        log_text = run_ngspice(folder, deck, "loop")
+        check_logic(logic_cycles(log_text), presets["band"])
+        wave = waveforms(os.path.join(folder, "loop.raw"), vdd)
+        result, offsets, counts, expected, fine, s, inj_times = measure(wave, args.fcw, vcc, vdd)
+        if inj_times[0] < slow_start:
+            raise LoopError("injection started during the fast register writes")
+        stepped = np.nonzero(inj_times > slow_start + STEP_EDGE * TREF)[0]
+        if stepped.size == 0:
+            raise LoopError("no injection after the reference's phase step")
+        start = abs(offsets[stepped[0]])
+        if start < START_ERROR_MIN:
+            raise LoopError(f"phase error at the stepped edge only {start * 1e12:.1f} ps")
+
+        # A swapped decision sign still holds the count for a few hundred cycles while the
+        # fine code creeps, so the share of early decisions and the logic's own lock are shown
+        rows = logic_cycles(log_text)
+        tail = rows[-result["locked_cycles"]:] if result["locked_cycles"] else []
+        if tail:
+            result["early_share"] = sum(int(row[9]) for row in tail) / len(tail)
+        result["logic_lock"] = int(rows[-1][11])
+        np.savetxt(os.path.join(folder, "cycles.txt"),
+                   np.column_stack([counts, expected, fine, s[:-1], 1e12 * offsets[:-1]]),
+                   fmt="%d %d %d %d %.3f", header="count expected fine s offset_ps")
+    except (LoopError, loopmeas.MeasureError, opcheck.OpCheckError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{prefix}start_error_ps = {1e12 * start:.2f}")
+    print(f"{prefix}locked_cycles = {result['locked_cycles']}")
+    missing = []
+    for name in ("s_toggles", "edge_offset_ps", "edge_offset_polarity", "power_mw",
+                 "window_lead_ps", "window_margin_ps"):
+        if name in result:
+            value = result[name]
+            print(f"{prefix}{name} = {value:.3f}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+        else:
+            missing.append(name)
+    print(f"divider cycles: {' '.join(str(c) for c in result['divider_cycles'])}")
+    print(f"divider counts seen: {' '.join(str(c) for c in result['divider_counts'])}")
+    print(f"{prefix}divider_min = {min(result['divider_counts'])}")
+    print(f"{prefix}divider_max = {max(result['divider_counts'])}")
+    print(f"{prefix}divider_ok = {result['divider_ok']}")
+    print(f"{prefix}polarity_ok = {result['polarity_ok']}")
+    print(f"{prefix}fine_final = {result['fine_final']}")
+    print(f"{prefix}logic_lock = {result['logic_lock']}")
+    if "early_share" in result:
+        print(f"{prefix}early_share = {result['early_share']:.3f}")
+    print(f"{prefix}cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+    with open(os.path.join(folder, "figures.txt"), "w") as handle:
+        handle.write(f"FCW {args.fcw}, {corner}, {'behavioural blocks' if args.behavioural else 'transistors (schematic)'}, "
+                     f"{args.cycles} cycles from the first injection, locked {result['locked_cycles']}\n")
+    if missing:
+        print(f"loop: not measured, no locked cycles: {' '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+"""Measurements of the closed loop from its transient waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# raw file
+
+def read_raw(path):
+    """Vectors of an ngspice binary or ascii raw file of one real transient, by lower-case name."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+
+    names, points, binary, body = [], None, None, None
+    offset = 0
+    variables = None
+    while offset < len(data):
+        end = data.find(b"\n", offset)
+        if end < 0:
+            break
+        line = data[offset:end].decode("latin-1").rstrip("\r")
+        offset = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if variables is not None and len(names) < variables and line[:1] in ("\t", " "):
+            fields = line.split()
+            if len(fields) < 3:
+                raise MeasureError(f"{path}: bad variable line '{line}'")
+            names.append(fields[1].lower())
+            continue
+        if key == "flags" and "complex" in line.lower():
+            raise MeasureError(f"{path}: complex data is not a transient")
+        if key == "no. variables":
+            variables = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "variables":
+            if variables is None:
+                raise MeasureError(f"{path}: variables listed before their count")
+        elif key in ("binary", "values"):
+            binary = key == "binary"
+            body = data[offset:]
+            break
+
+    if body is None or variables is None or points is None or len(names) != variables:
+        raise MeasureError(f"{path}: not an ngspice raw file")
+
+    if binary:
+        count = variables * points
+        if len(body) < 8 * count:
+            raise MeasureError(f"{path}: {len(body) // 8} values where {count} were expected")
+        table = np.frombuffer(body[:8 * count], dtype="<f8").reshape(points, variables)
+    else:
+        values = body.decode("latin-1").split()
+        rows = []
+        position = 0
+        try:
+            for _ in range(points):
+                position += 1
+                rows.append([float(value) for value in values[position:position + variables]])
+                position += variables
+        except ValueError as error:
+            raise MeasureError(f"{path}: bad value: {error}") from error
+        table = np.array(rows)
+        if table.shape != (points, variables):
+            raise MeasureError(f"{path}: ascii data cut short")
+
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not finite")
+    vectors = {name: table[:, index].copy() for index, name in enumerate(names)}
+    if "time" not in vectors:
+        raise MeasureError(f"{path}: no time vector")
+    if np.any(np.diff(vectors["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return vectors
+
+
+# edges
+
+def crossings(time, signal, level=0.0, direction=0):
+    """Times where signal crosses level, linearly interpolated; direction +1 rising, -1 falling, 0 both.
+
+    Returns (times, directions)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("signal and time differ in length or are too short")
+    above = signal > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    sense = np.where(above[index + 1], 1, -1)
+    if direction:
+        keep = sense == direction
+        index, sense = index[keep], sense[keep]
+    y0, y1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    at = t0 + (t1 - t0) * (-y0) / (y1 - y0)
+    return at, sense
+
+
+def sample(time, signal, at):
+    """Signal interpolated at the given times."""
+    return np.interp(np.asarray(at, dtype=float), time, signal)
+
+
+# injections
+
+def injections(time, inj, sel):
+    """Injected edges at the mux: one crossing of inj within each select window.
+
+    Returns (times, directions); a window holding no crossing or more than one fails."""
+    opens, _ = crossings(time, sel, 0.0, +1)
+    closes, _ = crossings(time, sel, 0.0, -1)
+    edges, senses = crossings(time, inj, 0.0, 0)
+    times, directions = [], []
+    for start in opens:
+        later = closes[closes > start]
+        if later.size == 0:
+            break
+        stop = later[0]
+        inside = (edges > start) & (edges < stop)
+        if np.count_nonzero(inside) != 1:
+            raise MeasureError(f"select window at {start * 1e9:.3f} ns holds "
+                               f"{np.count_nonzero(inside)} injected edges")
+        times.append(edges[inside][0])
+        directions.append(int(senses[inside][0]))
+    if not times:
+        raise MeasureError("no injection found")
+    return np.array(times), np.array(directions)
+
+
+def window_margins(time, sel, rec, inj_times, period):
+    """Select window at the mux against each injection: (lead, margin).
+
+    lead is the time from the window opening to the injected edge; margin the time from the window
+    closing to the ring's next edge, the first recirculating crossing a quarter period or more after
+    the injection."""
+    opens, _ = crossings(time, sel, 0.0, +1)
+    closes, _ = crossings(time, sel, 0.0, -1)
+    edges, _ = crossings(time, rec, 0.0, 0)
+    leads, margins = [], []
+    for at in np.asarray(inj_times, dtype=float):
+        before = opens[opens < at]
+        after = closes[closes > at]
+        following = edges[edges > at + period / 4]
+        if before.size == 0 or after.size == 0 or following.size == 0:
+            raise MeasureError(f"no whole select window or next ring edge around {at * 1e9:.3f} ns")
+        leads.append(at - before[-1])
+        margins.append(following[0] - after[0])
+    return np.array(leads), np.array(margins)
+
+
+def nearest_edge(edges, senses, at, direction):
+    """Time of the edge of the given direction nearest each time in at."""
+    pool = edges[senses == direction]
+    if pool.size == 0:
+        raise MeasureError("no recirculating edge of that direction")
+    index = np.searchsorted(pool, at)
+    before = pool[np.clip(index - 1, 0, pool.size - 1)]
+    after = pool[np.clip(index, 0, pool.size - 1)]
+    return np.where(np.abs(at - before) <= np.abs(after - at), before, after)
+
+
+def edge_offsets(time, rec, inj_times, inj_directions):
+    """Recirculating minus injected edge time at each injection, same edge direction."""
+    edges, senses = crossings(time, rec, 0.0, 0)
+    offsets = np.empty(len(inj_times))
+    for direction in (+1, -1):
+        mask = inj_directions == direction
+        if np.any(mask):
+            offsets[mask] = nearest_edge(edges, senses, inj_times[mask], direction) - inj_times[mask]
+    return offsets
+
+
+def half_period_counts(time, rec, inj_times, period):
+    """Recirculating crossings between consecutive injections, counted from a quarter period after each."""
+    edges, _ = crossings(time, rec, 0.0, 0)
+    if inj_times.size < 2:
+        raise MeasureError("fewer than two injections")
+    starts = inj_times[:-1] + period / 4
+    stops = inj_times[1:] + period / 4
+    return np.searchsorted(edges, stops, side="right") - np.searchsorted(edges, starts, side="right")
+
+
+def free_period(time, signal, window):
+    """Mean period of a free-running signal from its rising crossings inside the window, by a
+    straight-line fit of crossing time against cycle."""
+    edges, _ = crossings(time, signal, 0.0, +1)
+    inside = edges[(edges > window[0]) & (edges < window[1])]
+    if inside.size < 4:
+        raise MeasureError("too few rising crossings to time the free-running period")
+    slope, _ = np.polyfit(np.arange(inside.size), inside, 1)
+    return slope
+
+
+# lock
+
+def locked_run(counts, expected, fine, tolerance=4):
+    """Length of the run of cycles at the end whose counts match and whose fine code stays within
+    tolerance of the last one."""
+    counts = np.asarray(counts)
+    expected = np.asarray(expected)
+    fine = np.asarray(fine, dtype=float)
+    if not (counts.size == expected.size == fine.size) or counts.size == 0:
+        raise MeasureError("counts, expected counts and fine codes differ in length")
+    good = (counts == expected) & (np.abs(fine - fine[-1]) <= tolerance)
+    length = 0
+    for flag in good[::-1]:
+        if not flag:
+            break
+        length += 1
+    return length
+
+
+def toggles(values):
+    values = np.asarray(values)
+    return int(np.count_nonzero(values[1:] != values[:-1]))
+
+
+def largest_offset(offsets, directions):
+    """Largest offset magnitude over the injections of both polarities, and the polarity it fell on.
+
+    A mean would let alternating offsets at the polarity switches cancel, so every edge counts."""
+    offsets = np.asarray(offsets, dtype=float)
+    directions = np.asarray(directions)
+    if offsets.size == 0 or offsets.size != directions.size:
+        raise MeasureError("no offsets, or offsets and polarities differ in length")
+    worst = int(np.argmax(np.abs(offsets)))
+    return abs(offsets[worst]), int(directions[worst])
+
+
+# divider
+
+def divider_counts(time, tap, div_out, threshold):
+    """Ring tap periods (rising crossings) in each whole divider cycle, and the cycle start times."""
+    rises, _ = crossings(time, div_out, threshold, +1)
+    if rises.size < 2:
+        raise MeasureError("fewer than two divider cycles")
+    taps, _ = crossings(time, tap, 0.0, +1)
+    counts = np.searchsorted(taps, rises[1:]) - np.searchsorted(taps, rises[:-1])
+    return counts, rises
+
+
+# power
+
+def average_power(time, currents_and_voltages, start, stop):
+    """Mean of the summed supply power over [start, stop]; currents into the sources' plus nodes."""
+    if stop <= start:
+        raise MeasureError("empty power window")
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("too few points in the power window")
+    total = 0.0
+    for current, voltage in currents_and_voltages:
+        power = -np.asarray(current) * voltage
+        total += np.trapezoid(power[mask], time[mask]) / (time[mask][-1] - time[mask][0])
+    return total
+
+
+def expected_half_periods(fcw, a):
+    """2N + a[k] for each cycle."""
+    return 2 * int(math.floor(fcw)) + np.asarray(a, dtype=int)

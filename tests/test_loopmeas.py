@@ -1,0 +1,285 @@
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loopmeas  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+
+def square(time, period, delay=0.0, rise_shift=0.0, fall_shift=0.0, amplitude=0.3, edge=20 * PS):
+    """Differential square wave starting low; rising edges at delay + k*period + rise_shift,
+    falling ones half a period later plus fall_shift."""
+    out = np.full(time.shape, -amplitude)
+    for k in range(int((time[-1] - delay) / period) + 1):
+        rise = delay + k * period + rise_shift
+        fall = delay + (k + 0.5) * period + fall_shift
+        out += 2 * amplitude * np.clip((time - rise) / edge + 0.5, 0, 1)
+        out -= 2 * amplitude * np.clip((time - fall) / edge + 0.5, 0, 1)
+    return out
+
+
+def grid(stop, step=1 * PS):
+    return np.arange(0, stop, step)
+
+
+# raw files
+
+def write_raw(path, names, table, binary=True):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
+    if binary:
+        text = "\n".join(header + ["Binary:"]) + "\n"
+        path.write_bytes(text.encode() + table.astype("<f8").tobytes())
+    else:
+        body = []
+        for index, row in enumerate(table):
+            body.append(f"{index}\t{row[0]:.15e}")
+            body += [f"\t{value:.15e}" for value in row[1:]]
+        path.write_text("\n".join(header + ["Values:"] + body) + "\n")
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    table = np.array([[0.0, 1.0, -2.0], [1e-12, 1.5, -2.5], [2e-12, 2.0, -3.0]])
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)", "i(vvcc)"], table, binary)
+    vectors = loopmeas.read_raw(path)
+    assert np.allclose(vectors["v(a)"], [1.0, 1.5, 2.0])
+    assert np.allclose(vectors["i(vvcc)"], [-2.0, -2.5, -3.0])
+
+
+def test_raw_cut_short_fails(tmp_path):
+    table = np.array([[0.0, 1.0], [1e-12, 2.0]])
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)"], table)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(path)
+
+
+def test_raw_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(tmp_path / "none.raw")
+    garbled = tmp_path / "g.raw"
+    garbled.write_text("this is not a raw file\n")
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(garbled)
+
+
+def test_raw_nan_fails(tmp_path):
+    table = np.array([[0.0, 1.0], [1e-12, float("nan")]])
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)"], table)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(path)
+
+
+# edges
+
+def test_crossings_interpolate_and_keep_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([-1.0, 3.0, 1.0, -1.0, -2.0])
+    rising, _ = loopmeas.crossings(time, signal, 0.0, +1)
+    falling, _ = loopmeas.crossings(time, signal, 0.0, -1)
+    assert rising == pytest.approx([0.25])
+    assert falling == pytest.approx([2.5])
+    both, senses = loopmeas.crossings(time, signal)
+    assert list(senses) == [1, -1]
+
+
+def test_crossings_reject_unequal_lengths():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.crossings(np.arange(3.0), np.arange(4.0))
+
+
+# injections and offsets
+
+def loop_waves(offset_rise, offset_fall, period=400 * PS, tref=10 * NS, cycles=4):
+    """Ring running at period with injections every tref alternating rising and falling."""
+    time = grid(cycles * tref + 2 * NS)
+    rec = square(time, period, delay=1 * NS, rise_shift=offset_rise, fall_shift=offset_fall)
+    inj_times, sel = [], np.full(time.shape, -0.3)
+    inj = np.full(time.shape, -0.3)
+    for k in range(cycles):
+        # injection k replaces a rising edge when k is even, a falling one when odd
+        edge = 1 * NS + k * tref + (0 if k % 2 == 0 else period / 2)
+        inj_times.append(edge)
+        sel[(time > edge - 50 * PS) & (time < edge + 100 * PS)] = 0.3
+        level = 0.3 if k % 2 == 0 else -0.3
+        near = (time > edge - 3 * NS) & (time < edge + 3 * NS)
+        inj[near] = -level + 2 * level * np.clip((time[near] - edge) / (20 * PS) + 0.5, 0, 1)
+    return time, rec, inj, sel, np.array(inj_times)
+
+
+@pytest.mark.parametrize("rise, fall", [(3 * PS, -5 * PS), (-5 * PS, 3 * PS)])
+def test_offsets_by_polarity(rise, fall):
+    time, rec, inj, sel, expected = loop_waves(rise, fall)
+    times, directions = loopmeas.injections(time, inj, sel)
+    assert times == pytest.approx(expected, abs=0.5 * PS)
+    assert list(directions) == [1, -1, 1, -1]
+    offsets = loopmeas.edge_offsets(time, rec, times, directions)
+    assert offsets[directions == 1] == pytest.approx(rise, abs=0.5 * PS)
+    assert offsets[directions == -1] == pytest.approx(fall, abs=0.5 * PS)
+    worst, polarity = loopmeas.largest_offset(offsets, directions)
+    assert worst == pytest.approx(5 * PS, abs=0.5 * PS)
+    assert polarity == (1 if abs(rise) > abs(fall) else -1)
+
+
+def test_largest_offset_sees_cancelling_polarities():
+    # +6 ps on every rising injection and -6 ps on every falling one average to zero
+    offsets = np.array([6, -6, 6, -6]) * PS
+    worst, _ = loopmeas.largest_offset(offsets, np.array([1, -1, 1, -1]))
+    assert worst == pytest.approx(6 * PS)
+
+
+def test_largest_offset_rejects_empty():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.largest_offset(np.array([]), np.array([]))
+
+
+def test_offset_sign_is_ring_minus_injection():
+    time, rec, inj, sel, _ = loop_waves(7 * PS, 7 * PS)
+    times, directions = loopmeas.injections(time, inj, sel)
+    offsets = loopmeas.edge_offsets(time, rec, times, directions)
+    assert np.all(offsets > 6 * PS)
+
+
+def test_empty_window_fails():
+    time, rec, inj, sel, _ = loop_waves(0, 0)
+    inj[:] = -0.3
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.injections(time, inj, sel)
+
+
+def test_half_period_counts():
+    period, tref = 400 * PS, 10 * NS
+    time = grid(4 * tref)
+    rec = square(time, period, delay=1 * NS)
+    inj_times = 1 * NS + tref * np.arange(3)
+    counts = loopmeas.half_period_counts(time, rec, inj_times, period)
+    assert list(counts) == [50, 50]
+
+
+def test_locked_run_counts_from_the_end():
+    counts = [48, 49, 49, 50, 49, 49]
+    expected = [49, 49, 49, 50, 49, 49]
+    fine = [600, 605, 606, 607, 606, 606]
+    assert loopmeas.locked_run(counts, expected, fine) == 5
+    counts[3] = 51
+    assert loopmeas.locked_run(counts, expected, fine) == 2
+
+
+def test_locked_run_fine_window():
+    counts = expected = [49] * 5
+    assert loopmeas.locked_run(counts, expected, [590, 600, 604, 596, 600]) == 4
+    assert loopmeas.locked_run(counts, expected, [600, 605, 600, 600, 600]) == 3
+
+
+def test_locked_run_rejects_unequal_lengths():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.locked_run([49, 49], [49], [600, 600])
+
+
+def test_toggles_and_expected_counts():
+    assert loopmeas.toggles([0, 1, 1, 0, 1]) == 3
+    assert list(loopmeas.expected_half_periods(24.515625, [1, 2, 1])) == [49, 50, 49]
+    assert list(loopmeas.expected_half_periods(24.0, [0, 0])) == [48, 48]
+
+
+# divider and power
+
+def test_divider_counts():
+    period = 400 * PS
+    time = grid(60 * NS)
+    tap = square(time, period, delay=0.2 * NS)
+    div = np.zeros(time.shape)
+    starts = [0.25 * NS]
+    for modulus in (24, 25, 24, 25, 24):
+        starts.append(starts[-1] + modulus * period)
+    for start in starts:
+        div[(time >= start) & (time < start + 4 * NS)] = 1.2
+    counts, rises = loopmeas.divider_counts(time, tap, div, 0.6)
+    assert list(counts) == [24, 25, 24, 25, 24]
+    assert rises[0] == pytest.approx(starts[0], abs=1 * PS)
+
+
+def test_divider_needs_two_cycles():
+    time = grid(10 * NS)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.divider_counts(time, np.sin(time * 1e10), np.zeros(time.shape), 0.6)
+
+
+def test_average_power_sign_and_scale():
+    time = np.linspace(0, 10 * NS, 101)
+    supply = np.full(time.shape, -4e-3)
+    logic = np.full(time.shape, -1e-3)
+    power = loopmeas.average_power(time, [(supply, 2.5), (logic, 1.2)], 2 * NS, 8 * NS)
+    assert power == pytest.approx(11.2e-3, rel=1e-9)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.average_power(time, [(supply, 2.5)], 8 * NS, 2 * NS)
+
+
+# free-running period
+
+def test_free_period_known_answer():
+    time = grid(10 * NS)
+    wave = square(time, 408 * PS, delay=37 * PS)
+    period = loopmeas.free_period(time, wave, (2 * NS, 10 * NS))
+    assert period == pytest.approx(408 * PS, abs=0.05 * PS)
+
+
+def test_free_period_halves_with_frequency():
+    time = grid(10 * NS)
+    slow = loopmeas.free_period(time, square(time, 816 * PS), (1 * NS, 10 * NS))
+    fast = loopmeas.free_period(time, square(time, 408 * PS), (1 * NS, 10 * NS))
+    assert slow / fast == pytest.approx(2.0, rel=1e-3)
+
+
+def test_free_period_needs_crossings():
+    time = grid(2 * NS)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.free_period(time, square(time, 408 * PS), (1.5 * NS, 2 * NS))
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.free_period(time, np.zeros_like(time), (0, 2 * NS))
+
+
+# select window
+
+def window_waves(leads, closes_after, period=400 * PS, tref=2 * NS):
+    """Injections at 1 ns + k*tref, each a window from -lead to +close; the ring edge half a period on."""
+    time = grid(len(leads) * tref + 2 * NS)
+    sel = np.full(time.shape, -0.3)
+    rec = np.full(time.shape, -0.3)
+    injections = []
+    for k, (lead, close) in enumerate(zip(leads, closes_after)):
+        at = 1 * NS + k * tref
+        injections.append(at)
+        sel[(time > at - lead) & (time < at + close)] = 0.3
+        rec[(time >= at) & (time < at + period / 2)] = 0.3
+    return time, sel, rec, np.array(injections)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_margins_known_answer_both_orders(order):
+    leads = np.array([40, 25]) * PS
+    closes = np.array([90, 150]) * PS
+    time, sel, rec, injections = window_waves(leads[::order], closes[::order])
+    lead, margin = loopmeas.window_margins(time, sel, rec, injections, 400 * PS)
+    assert lead == pytest.approx(leads[::order], abs=1.5 * PS)
+    # next ring edge 200 ps after each injection
+    assert margin == pytest.approx((200 * PS - closes)[::order], abs=1.5 * PS)
+    assert lead.min() == pytest.approx(25 * PS, abs=1.5 * PS)
+    assert margin.min() == pytest.approx(50 * PS, abs=1.5 * PS)
+
+
+def test_window_margins_need_a_window():
+    time, sel, rec, injections = window_waves([40 * PS], [90 * PS])
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.window_margins(time, np.full(time.shape, -0.3), rec, injections, 400 * PS)
