@@ -30,9 +30,9 @@ Xen in_n 0 0 rppd w=1u l=14u
 Xdiv in_p in_n p0 p1 p2 p3 div_out vcc vdd 0 divider
 
 * p register clocked by div_out, as the modulus accumulator
-* q toggles on every div_out rise. All bits follow q first (16 and 31 in turn),
-* then p3 takes q_n once alt rises (23 and 24), so every bit flips right after
-* every div_out rise.
+* The flop toggles on every div_out rise and drives p0 to p2. p3 follows it
+* first (16 and 31 in turn), then its complement once alt rises (23 and 24), so
+* every bit flips right after every div_out rise.
 Valt alt 0 PWL(0 0 {60n*tu} 0 {60.05n*tu} {vdd})
 Xr p0 q_n div_out q_n vddr vddr 0 sg13g2_dfrbp_1
 Xm3 p3 p0 q_n alt vddr 0 sg13g2_mux2_1

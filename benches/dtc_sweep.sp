@@ -4,7 +4,7 @@
 * tap 6 at fine 32 to 96 for n = 13 to 77, and tap 11 at fine 127 for n = 78.
 * Codes change 0.3 ns after each falling edge, as from registers clocked by
 * the falling reference edge. Each half period must exceed the longest delay
-* (1.75 ns at slow), or the line merges two pulses and an edge goes missing.
+* (1.2 ns at slow), or the line merges two pulses and an edge goes missing.
 
 Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}

@@ -77,6 +77,16 @@ BLOCKS = [
     ("outbuf", "xout", {"in_p": "tap_p", "in_n": "tap_n", "clk_out": "clk_out",
                         "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
 ]
+# inter-block wires: net, estimated capacitance in fF (M3 at about 0.2 fF/um)
+WIRES = ([(f"{net}_{side}", 4) for net in ("inj", "sel", "clk") for side in "pn"]  # converters to mux and TDC, 20 um
+         + [("rec_p", 3), ("rec_n", 3)]                                         # mux inputs to the TDC latch, 10 um
+         + [("tap_p", 12), ("tap_n", 12)]                                       # ring tap to divider and outbuf, 60 um
+         + [("ref", 8), ("ref_dtc", 3), ("inj", 4), ("tdc_clk", 6), ("sel", 3)]  # DTC side, 15 to 40 um
+         + [("tdc_q", 10), ("div_out", 10)]                                     # to the logic, 50 um
+         + [(f"tail{i}", 5) for i in range(5)] + [(f"hold{i}", 5) for i in range(4)]  # DAC to ring, 25 um
+         + [(f"band{i}", 6) for i in range(6)] + [(f"fine{i}", 6) for i in range(10)]  # logic to DAC, 30 um
+         + [(f"k{i}", 6) for i in range(12)] + [(f"f{i}", 6) for i in range(7)]        # logic to DTC, 30 um
+         + [(f"p{i}", 6) for i in range(4)] + [("s", 6), ("inj_en", 6), ("trim", 6)])
 SHARED_PORT = re.compile(r"^(tail|hold|band|fine|k|f|p)\d+$")
 
 SAVED = ["v(rec_p)", "v(rec_n)", "v(inj_p)", "v(inj_n)", "v(sel_p)", "v(sel_n)",
@@ -164,13 +174,16 @@ def run_ngspice(folder, deck, name):
     with open(path, "w") as handle:
         handle.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(os.path.join(folder, name + ".log"), "w") as log:
+    # warnings go to their own file, since they would break the lines of `listing e`
+    with open(os.path.join(folder, name + ".log"), "w") as log, \
+            open(os.path.join(folder, name + ".err"), "w") as err:
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=env)
+                                stderr=err, env=env)
     text = open(os.path.join(folder, name + ".log")).read()
+    both = text + open(os.path.join(folder, name + ".err")).read()
     if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|doAnalyses",
-                                           text, re.MULTILINE):
-        tail = "\n".join(text.splitlines()[-20:])
+                                           both, re.MULTILINE):
+        tail = "\n".join(both.splitlines()[-20:])
         raise LoopError(f"ngspice failed on {name}.sp:\n{tail}")
     return text
 
@@ -222,11 +235,16 @@ def transistor_presets(fcw, folder, header, files, ports):
     the ring, since the TDC, divider and buffer slow it by about a percent, hundreds of fine steps."""
     target = fcw / TREF
 
+    measured = {}
+
     def ring(band, fine):
+        if (band, fine) in measured:
+            return measured[band, fine]
         values = block_fit(folder, "ring_freq", {"band": band, "fine": fine}, header, files)
         if "freq_ghz" not in values:
             raise LoopError("ring_freq printed no freq_ghz")
-        return values["freq_ghz"] * 1e9
+        measured[band, fine] = values["freq_ghz"] * 1e9
+        return measured[band, fine]
 
     def free_run(band, fine, operating_point=False):
         title = f"* JORIM deck held at band {band}, fine {fine:.2f}"
@@ -242,36 +260,38 @@ def transistor_presets(fcw, folder, header, files, ports):
         period = loopmeas.free_period(raw["time"], rec, (FREE_RUN_STOP - 5e-9, FREE_RUN_STOP))
         return 1 / period
 
-    # band: binary search at mid fine code, frequency rising with band
-    low, high = 0, 63
-    for _ in range(6):
-        middle = (low + high) // 2
-        if ring(middle, 512) < target:
-            low = middle + 1
-        else:
-            high = middle
-    band = low
-    f_low, f_high = ring(band, 256), ring(band, 768)
-    if f_high <= f_low:
-        raise LoopError("ring frequency does not rise with the fine code")
-    slope = (f_high - f_low) / 512
+    def place(goal):
+        """Band by binary search at mid fine code on the ring bench, then fine by its slope there."""
+        low, high = 0, 63
+        for _ in range(6):
+            middle = (low + high) // 2
+            if ring(middle, 512) < goal:
+                low = middle + 1
+            else:
+                high = middle
+        f_low, f_high = ring(low, 256), ring(low, 768)
+        if f_high <= f_low:
+            raise LoopError("ring frequency does not rise with the fine code")
+        slope = (f_high - f_low) / 512
+        return low, 256 + (goal - f_low) / slope, f_low, slope
 
-    # fine: two whole-deck runs, then the secant between them
-    fine0 = 256 + (target - f_low) / slope
+    # The whole deck's real loads move the ring by a few percent from its own bench, so the
+    # bench is searched again for the target scaled by the measured ratio.
+    band, fine0, f_low, slope = place(target)
     first = free_run(band, fine0)
-    fine1 = fine0 + (target - first) / slope
-    if not 0 <= fine1 <= 1023:
-        raise LoopError(f"fine code {fine1:.1f} needed in band {band} is out of range")
+    ratio = first / (f_low + slope * (fine0 - 256))
+    print(f"fit_load_shift_pct = {100 * (ratio - 1):.3f}")
+    if abs(ratio - 1) > 2e-4:
+        band, fine0, f_low, slope = place(target / ratio)
+    if not 0 <= fine0 <= 1023:
+        raise LoopError(f"fine code {fine0:.1f} needed in band {band} is out of range")
+
     # the second run also reports device stress at the operating point
-    second = free_run(band, fine1, operating_point=True)
-    if abs(fine1 - fine0) >= 2 and second != first:
-        fine = fine1 + (target - second) * (fine1 - fine0) / (second - first)
-    else:
-        fine = fine1 + (target - second) / slope
+    second = free_run(band, fine0, operating_point=True)
+    fine = fine0 + (target - second) / (slope * ratio)
     if not 0 <= fine <= 1023:
         raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
     print(f"fit_free_run_ghz = {second * 1e-9:.6f}")
-    print(f"fit_load_shift_pct = {100 * (second / (f_low + slope * (fine1 - 256)) - 1):.3f}")
 
     def dtc(tap, fine_code):
         values = block_fit(folder, "dtc_delay", {"tap": tap, "fine": fine_code, "s": 0, "trim": 0},
@@ -397,18 +417,21 @@ def block_lines(header, files, ports, title):
         "vvdd_io vdd_io 0 {vdd}",
     ]
     lines += ["* blocks"] + instance_lines(ports) + ["cload clk_out 0 100f"]
+    lines += ["* wire loads between blocks, from the planned floorplan"]
+    lines += [f"cw_{net} {net} 0 {cap}f" for net, cap in WIRES]
     return lines
 
 
 def control_lines(saved, step, stop, raw="loop.raw", operating_point=False):
-    # rshunt gives every node 1 Gohm to ground, without which the operating point of the
-    # whole deck does not converge (gmin and source stepping both fail)
+    # rshunt gives every node 100 Mohm to ground, without which the operating point of the
+    # whole deck does not converge (gmin and source stepping both fail; 1 Gohm was not enough
+    # at fast). It moves the ring by about 0.03 %, which the free runs of the fit take in.
     return [
-        ".options method=trap rshunt=1e9",
+        ".options method=trap rshunt=1e8",
         f".save {' '.join(saved)}",
         ".control",
         "set filetype=binary",
-        *(["op", "listing e", "print all"] if operating_point else []),
+        *(["listing e"] if operating_point else []),
         f"tran {step * 0.2 * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
         "rusage totiter traniter tranpoints trantime",
         f"write {raw} " + " ".join(saved),

@@ -1,4 +1,5 @@
-"""Device stress at an operating point, from an ngspice log holding `listing e` and `print all`.
+"""Device stress at an operating point, from an ngspice log holding `listing e` and the node
+voltages, either as `print all` lines or as the table of a transient's initial solution.
 
 npn13G2 devices are judged on VCE (collector and emitter of the VBIC instance), MOS devices on the
 largest voltage between any two of their four terminals, LV and HV apart.
@@ -9,6 +10,7 @@ import sys
 
 DEVICE = re.compile(r"^\s*\d+\s*:\s*([qn]\.\S+)\s+(.*)$", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$")
+TABLE_ROW = re.compile(r"^\s*(\S+)\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 class OpCheckError(Exception):
@@ -18,7 +20,21 @@ class OpCheckError(Exception):
 def read_log(text):
     """(devices, voltages): devices as (name, kind, nodes), voltages by lower-case node name."""
     devices, voltages = [], {}
+    table = False
     for line in text.splitlines():
+        if re.match(r"^\s*Node\s+Voltage\s*$", line):
+            table = True
+            continue
+        if table:
+            if not line.strip():
+                if voltages:
+                    table = False
+                continue
+            if match := TABLE_ROW.match(line):
+                voltages[match[1].lower()] = float(match[2])
+                continue
+            if not line.strip().startswith("-"):
+                table = False
         if match := DEVICE.match(line):
             name, rest = match[1].lower(), match[2].split()
             if name.startswith("q.") and len(rest) >= 4:
@@ -50,7 +66,7 @@ def stress(text):
     if not devices:
         raise OpCheckError("the log lists no npn13G2 or MOS device (was `listing e` run?)")
     if not voltages:
-        raise OpCheckError("the log has no operating-point voltages (was `print all` run?)")
+        raise OpCheckError("the log has no operating-point voltages")
     found = {}
 
     def keep(key, value, name, pick):

@@ -33,6 +33,10 @@ xqi1 mux_n inj_p einj vss npn13G2 Nx=1
 xqi2 mux_p inj_n einj vss npn13G2 Nx=1
 xqs1 erec sel_ln tail4 vss npn13G2 Nx=1
 xqs2 einj sel_lp tail4 vss npn13G2 Nx=1
+* bleeds hold each pair's emitter node while its select side is off; without
+* them the whole loop deck stopped with "timestep too small" on the rec pair
+xrbr erec vss vss rppd w=0.5e-6 l=40e-6
+xrbi einj vss vss rppd w=0.5e-6 l=40e-6
 xcm mux_p mux_n cap_cmim w=4.7e-6 l=4.7e-6 $ same load as a delay stage
 
 * delay stages, one twist closes the loop

@@ -23,79 +23,79 @@ First review
      - A five-stage ring with fixed resistor loads tunes at most 1.25:1 (0.116/RC to 0.144/RC), while the bands need about 2.3:1 over corners.
      - Stage delay follows the DAC current (constant-swing load); 6-bit band; low-TC DAC reference.
      - Typical band sweep (benches/ring_sweep.sp) prints the span; band bench at the corners for rows band_low and band_high.
-     - STATE_DR1
+     - met at tt: span 2.42 over the bands (benches/ring_sweep.sp, schematic); band bench at the corners not run yet
    * - DR2
      - serious
      - CMOS levels from the reverser, dummy TG and pulser leave no room for an npn13G2 select pair and tail, and an HBT latch output would over-stress LV gates.
      - cmos2cml and cml2cmos converters, identical copies on inj, sel and tdc_clk; static shifters on p0 and p1; timed shifter on the mod return.
      - Converter benches at the corners and crossings print the largest VCE and LV voltage; the loop bench prints both at the operating point.
-     - STATE_DR2
+     - converters met at every corner and crossing (VCE 0.73 to 1.46 V, LV at most 1.29 V, their benches); missed in the divider (0.27 V VCE) and at 125 °C in the ring mux and TDC latch (0.20 V)
    * - DR3
      - serious
      - The pulser and the reverser act on the same edge, so the select window opens after the injected edge has passed.
      - Matched pads (at least 56 ps at typical) after the split; the pulser taps ahead of them.
      - Pulser bench with the mux as load; the loop bench prints the window's lead and closing margin.
-     - STATE_DR3
+     - missed at fast: lead 15 to 20 ps (benches/pulser_window.sp); met at tt and slow
    * - DR4
      - serious
      - With D proportional to r[k], FCW 24.515625 settles 0.13 % slow and the count fails; integer and N.5 channels hide it.
      - D[k] = (1 − r[k])·Tv/2 plus a pedestal, keeping Tref + D[k+1] − D[k] = (2N + a[k])·Tv/2.
      - Logic test asserts the identity every cycle at 24.515625 and 24.984375; transistor loop count at 24.515625.
-     - STATE_DR4
+     - met in the logic test (3200 checks at both channels); transistor loop: LOOP_DR4
    * - DR5
      - serious
      - Fine loop, then LMS, then a 1024-cycle window takes 50.24 µs against the 50 µs limit.
      - Lock watch starts with injection beside the LMS; presets hold g, K and w.
      - Model row lock_time.
-     - STATE_DR5
+     - not run: the model is not built (signoff/pending)
    * - DR6
      - serious
      - A reference phase step is absorbed by the next injection, so a model with a 2× slope error still agrees with the transistors.
      - Phase step at the detector through the register-driven trim capacitor in the tdc_clk path; compare fine-code trajectory and settling time.
      - Loop bench row model_agreement, with a test in which a 2× slope error fails.
-     - STATE_DR6
+     - not run: the model is not built (signoff/pending)
    * - DR7
      - serious
      - A 5-bit fine stage gives 1.7 to 2.0 ps steps at slow, and a 1.5 ps boundary error breaks the 3 ps step limit.
      - 7-bit fine stage, 64 steps a coarse step; the LMS trims the fine-to-coarse ratio K; range budget 330 ps at fast.
      - DTC bench with 8 mismatch samples, rows dtc_range and dtc_step.
-     - STATE_DR7
+     - missed at slow: one 4.84 ps step after a tap jump (benches/dtc_sweep.sp); mismatch bench not built
    * - DR8
      - serious
      - Co-simulated from presets with a 1024-cycle window, the transistor loop needs over 3000 reference cycles, about 300 minutes a corner.
      - The loop bench starts from preset codes fitted at its corner and counts the ring directly, capped near 200 cycles.
      - CPU time of the typical loop run, recorded in the README.
-     - STATE_DR8
+     - LOOP_DR8
    * - DR9
      - serious
      - TDC data taken through an emitter follower skews the sampling instant by 2.4 to 4.2 ps against the mux, which ±w can't cancel.
      - The TDC data pair hangs on the mux's own recirculating input nodes.
      - Loop bench row edge_offset; TDC bench of the sampling instant at -40 and 125 °C.
-     - STATE_DR9
+     - built; sampling instant -0.46 to +0.80 ps from -40 to 125 °C (benches/tdc_aperture.sp); edge_offset row LOOP_DR9
    * - DR10
      - serious
      - A reference clock can't count a 64 to 190 MHz div_out, so band search ends at band 31 and lock never asserts.
      - Gray-coded counter clocked by div_out, read through a two-flop synchroniser.
      - Logic bench cases with div_out at 64, 100 and 190 MHz.
-     - STATE_DR10
+     - met: tests/logic/tb_window at 64, 100 and 190 MHz
    * - DR11
      - serious
      - Correlating e with s and the code leaves w untrimmed (injection resets the phase), and on integer channels w integrates the fine loop's drift.
      - Differenced regressors aligned to edge k; updates stop on integer channels; g rescaled on a channel change.
      - Model and logic cases at N + 0.01, N + 0.002 and 20.0 with a planted polarity offset and gain error.
-     - STATE_DR11
+     - met in tests/logic/tb_lms (w 4.03 against 4.04 ps at 24.515625, no update on 24.0); model cases not run
    * - DR12
      - minor
      - The modulus from the reference's falling edge races the divider's reload, giving mixed moduli and off-by-one counts.
      - The divider's modulus comes from its own accumulator clocked by div_out; lock allows a count of ±1.
      - Transistor loop prints the period count of every divider cycle; divider bench with p changing each cycle.
-     - STATE_DR12
+     - met in benches/divider_tran.sp with p changing every cycle; transistor loop: LOOP_DR12
    * - DR13
      - minor
      - At 2.625 V and 125 °C a tail under a direct-coupled pair reaches 1.73 V VCE, above the 1.6 V rating.
      - Upper VCE line in the headroom budget, at least 0.35 V of emitter degeneration, low-impedance base drive.
      - Operating-point check of every npn13G2 in the crossing runs; the loop bench prints the largest VCE.
-     - STATE_DR13
+     - missed: 0.20 V VCE at 125 °C in the ring mux and TDC latch (crossing runs of their benches); whole-deck operating point LOOP_DR13
 
 Second review
 -------------
@@ -116,35 +116,35 @@ These cases were worked from the plan and the specification. Each row says what 
      - serious
      - After a preset start the band-step fine correction is still at its reset value, so the first band step in lock leaves the fine code near the rail, the band steps again, and the loop slips.
      - The band-step correction is a preset and a readable code; band steps stay blocked until it is valid.
-     - STATE_R21_TEST
-     - STATE_R21
+     - tests/logic/tb_band_step; model row temp_ramp from a preset start with a forced band step
+     - logic met; ramp not run (model not built)
    * - R2-2
      - serious
      - No run contains a duty error, so an LMS that never updates w passes every row, while silicon shows alternating offsets at polarity switches.
      - The model gets a duty error of either sign and the transistor loop a fixed-seed ring mismatch; w must cancel both; edge_offset reports the largest magnitude over both polarities.
-     - STATE_R22_TEST
-     - STATE_R22
+     - loop bench edge_offset (largest magnitude, tests/test_loopmeas.py); model with a duty error; ring mismatch in the loop
+     - measurement met; duty error and ring mismatch not built (signoff/pending)
    * - R2-3
      - serious
      - After a write from FCW 24.0 to 25.0, lock stays set while the ring still runs at the old frequency, because integer channels keep s and the DTC code constant.
      - An FCW write clears lock at once, discards the count window and restarts acquisition.
-     - STATE_R23_TEST
-     - STATE_R23
+     - tests/logic/tb_fcw_clear; bring-up code checks the model's output frequency when lock returns
+     - logic met; bring-up not built
    * - R2-4
      - serious
      - A short lock window accepts a ring locked one cycle off (FCW 30.0, window 20: 19.3 counts against 20).
      - The lock window is clamped to at least 64 reference cycles; the loop bench counts ring half-periods between injections directly.
-     - STATE_R24_TEST
-     - STATE_R24
+     - tests/logic/tb_window (clamp); loop bench locked_cycles from ring half-periods
+     - met
    * - R2-5
      - serious
      - Stale presets at 125 °C lock at the wrong multiple, lose lock, and the restart loads the same codes for ever.
      - Every restart after a failed preset start or a loss of lock runs the band and fine searches.
-     - STATE_R25_TEST
-     - STATE_R25
+     - tests/logic/tb_preset_loss, including a failed preset start
+     - met
    * - R2-6
      - serious
      - The band rows read only the end frequencies, so a gap covered by one band only passes.
      - The band bench measures both fine ends of every band and reports the ends of the one continuous doubly covered interval that contains 2.5 GHz, failing if there is none.
      - Band bench, rows band_low and band_high.
-     - STATE_R26
+     - not run: band bench not built (signoff/pending)

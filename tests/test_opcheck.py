@@ -62,3 +62,13 @@ def test_garbled_log_fails(tmp_path):
     path.write_text("ngspice aborted\n")
     assert opcheck.main(str(path)) == 1
     assert opcheck.main(str(tmp_path / "absent.log")) == 1
+
+
+def test_initial_solution_table():
+    # the table a transient prints for its initial solution, in place of `print all`
+    table = "Initial Transient Solution\n--------------------------\n\nNode                 Voltage\n----                 -------\n"
+    table += "".join(f"{name:20s} {value}\n" for name, value in
+                     [("ca", 2.5), ("ba", 1.8), ("ea", 1.0), ("cb", 1.3), ("bb", 0.9)])
+    found = opcheck.stress("\n".join([NPN_A, NPN_B]) + "\n" + table + "\n")
+    assert found["vce_max"][0] == pytest.approx(1.5)
+    assert found["vce_min"][0] == pytest.approx(1.3)

@@ -1,3 +1,81 @@
 # Design failures
 
-Each entry is a failure met while building JORIM, with its cause and the fix that was taken. Figures name the run that showed them.
+Each entry is a failure met while building JORIM, with its cause and the fix that was taken. Figures come from schematic ngspice runs of the bench named, unless the entry says otherwise.
+
+## Ring and tail DAC
+
+- **A plain CML ring ran at 16 GHz.** An npn13G2 stage delays only a few ps. We added a 33 fF MIM capacitor across each stage output.
+- **The reference could settle in a low-current state.** With the VBE/R resistor across the delta-VBE diode, the start-up could not leave it (nb stuck at 0.2 to 0.3 V). VBE/R moved to its own diode-and-follower branch, and a long HV PMOS leak starts the core.
+- **A VBE/R follower sat at 0.24 V VCE.** Its HV PMOS diode needed 1.56 V. We widened that PMOS four times.
+- **HV NMOS cascodes gated at vdd put the DAC sums at 0.05 V**, with the cells in triode. npn13G2 cascodes with their bases at vdd replaced them.
+- **The operating point went NaN once the ring was attached** (trouble with the DAC's first npn) at some codes and at slow. Newton diverged through the HBT self-heating model of the microampere bias devices. Self-heating is off (`selft=0`) on those bias devices only.
+- **The select pair sat at 0.307 V VCE at -40 °C and 2.375 V.** The sel level shift went from 0.16·vcc to 0.19·vcc, giving 0.37 V.
+- **The reference drifted 9.2 % at fast.** The LV mirror units ran deep in subthreshold. Narrow, long units and a rebalanced VBE/R share brought the drift to 3.8 % (benches/ring_dac_ref.sp).
+- **Open: band step 1.86 % near 2.45 GHz** against about 1.4 % planned, since frequency is concave in a linear binary DAC code. **Open: the idle inj pair of the mux drops to 0.20 V VCE at 125 °C** (benches/ring_headroom.sp), below the 0.3 V floor.
+
+## DTC
+
+- **Two gates a coarse step were too slow** (60 ps at tt, 95 ps at slow, so 1.5 ps fine steps at slow). The line became one inverting pseudo-differential NAND/NOR cell a step, with the rails swapped every cell and weak keepers.
+- **The rails were skewed by 36 ps at tap 0**, because the complement of ref went through one extra inverter. A pass gate now stands in for that inverter.
+- **Fine code 63 came out slower than 64.** PMOS capacitors switched from the code bits put the bit buffers in series with the capacitors. An NMOS-switched capacitor bank replaced them.
+- **Delay depended on earlier cycles** (first edge 12 ps off, 20 ps jumps): with the switch under the capacitor, the bottom plate was pushed below ground and the off switch conducted. The switch moved to the top plate, and the fine node's edge is now rising.
+- **The smallest MIM gave a 2 ps fine step.** The unit capacitor is an NMOS gate.
+- **The top fine bit was 4 to 5 ps heavy**, because the switch gates couple to the fine node and the code driver's impedance set each bit's weight. Each unit switch now has its own unit driver.
+- **The trim was 28 ps** with a 2.6 µm MIM and the off trim capacitor made tdc_clk 7 ps late. A 1.5 µm MIM gives 9.7 ps, and a matching dummy on inj brings the mismatch to 1.7 ps.
+- **The slow sweep lost an edge** with a 2.6 ns period, because the line merged two pulses. The sweep period is 3.6 ns.
+- **A failed `.meas` kept its old value** and printed stale delays. Each measure is reset before it runs.
+- **One 4.84 ps fine step at slow** right after a jump from tap 11 to tap 6 (benches/dtc_sweep.sp), against the 1.0 ps budget. The old line restored through narrow series devices and had not settled 1.75 ns after a tap-11 edge, so the next edge started early. The reworked line rests every cell in parallel while ref is low; the largest step at slow is now 0.96 ps.
+- **374 MOS instances made the DTC the largest CPU cost of the loop deck.** The coarse line became twelve 7-MOS cells with one shared footer on ref, and each fine bit one varactor and one driver sized by its weight: 138 instances.
+- **A footer in each coarse cell moved the first edge after a tap change** by -1.0 to -1.4 ps at tt, since each footer node floated at a level set by the previous edge. One shared footer brought it to 0.00 ps.
+- **The tap 0 to 1 step was 16 ps** instead of about 55 ps, with the injection stack narrower than the pass device. Both are now of equal width.
+- **The last cell, a plain NAND, stepped 35.7 ps** against 38 ps. It is a full cell with its input held low.
+- **The pulser opened only 15 to 20 ps before the injected edge at fast** (DR3). ref_dtc is now the converter's own output, one pad stage ahead of inj, which gives 50.8 ps at fast (benches/pulser_window.sp). Wider pads cut the lead to 23 ps, so they stay narrow.
+
+## Converters and pulser
+
+- **cml2cmos gave 11 % duty at slow.** Its tail was biased from vdd and its input common mode sat at 0.58 of the follower level, so the tail went into triode. The tail is biased from vcc, the input divider keeps 0.65 of the level, and the pair is wider.
+- **cml2cmos stuck at slow** with 0.5 µm keepers. They are 0.3 µm now.
+- **cmos2cml's pair drains reached 1.44 V at fast**, lifted through Cgd with the cascode emitters at vdd. A smaller Nx=2 bias diode at lower current, 50 µA bleeds and a smaller pair fixed it.
+- **cmos2cml gave 50 ps edges** while both gates were low at the rising edge. A pass gate and an inverter balance the two gate drives.
+- **A pass-gate pulser opening loaded ref_dtc** and cut the lead from 37 to 11 ps at tt. The pulser went back to a NAND and an inverter.
+- **A keeper in the pulser's NAND made a bistable node**, and the operating point failed at slow. A 0.4 µm PMOS on ref_dtc replaced it.
+
+## TDC
+
+- **The latch sampled 8.5 ps before the clock crossing**, since its output lags its data through the load. A series rppd and a MIM at the clock-pair bases delay the clock to match.
+- **The sampling instant moved 3.5 ps from -40 to 125 °C** with a series resistor alone. Letting the MIM carry most of the delay cut it to 1.3 ps (benches/tdc_aperture.sp).
+- **Open: the idle half of the sampling latch falls to 0.20 V VCE at 125 °C** (0.16 V at 2.625 V). Larger bleeds made the track swing too large.
+
+## Divider
+
+- **The tail under the reference generator sat at 2.1 V VCE.** A diode-connected npn13G2 now sits above it.
+- **The first HV NMOS level shifter dropped only 0.3 V**, since HV NMOS current at 1.2 V gate drive is small. It was widened and given a 1:2 rppd divider.
+- **ngspice stopped with "timestep too small" at an input crossing** at a step of T/50; 0.75·T/50 runs cleanly in the divider bench.
+- **Conducting CML devices sat at 0.21 V VCE at 125 °C** with 300 mV swing. A 250 mV swing gives 0.27 V, still short of 0.3 V.
+- **A new p acts one divider cycle later** than first assumed: the chain reads p in the last few input periods before div_out rises. The benches compare each cycle with the p of the cycle before. No cycle has a mixed modulus.
+- **The first cut cost 125 s of CPU for 20 ns** (73 npn13G2 and kit-cell CMOS cells), hours inside the loop deck. The CML cells became four latches each with the gates merged as NOR inputs, the CMOS cells hand-built clocked-CMOS latches, and one small converter clocks the third cell: 123 devices, 19.5 s for 20 ns.
+- **The divider's operating point did not converge** with held CMOS nodes floating at DC. Its operating-point bench uses static inputs and `rshunt` of 100 MΩ.
+- **Held CMOS nodes were pushed 0.45 V past the rails** by gate coupling, 1.65 V across one device at tt. Capacitors of 6 to 14 fF on the held nodes and the held inputs moved to the rail end of each stack give 1.32 V at tt.
+- **NOR inputs sat at 0.23 to 0.29 V VCE at slow** with 250 to 290 mV swing. Swings of 210 to 250 mV and a reference 105 mV under vcc give 0.346 V (benches/divider_tran.sp).
+- **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (benches/divider_tran.sp), against 1.32 V.
+
+## Logic
+
+- **The coarse tap thresholds were one K off**, (2i+1)K/2 instead of (2i+3)K/2, which drove the fine code negative and clamped it to 0. The DR4 identity test caught it.
+- **The lock attempt limit counted windows**, and eight 64-cycle windows were shorter than the fine loop's pull-in, so the loop restarted for ever. The limit counts 8192 cycles.
+- **An early-stopping fine search left the band-step correction at 0** and marked it invalid with a 256-cycle window. The search runs all ten bits.
+- **The LMS gain step for g was too small** at 2^-4 (15 of 60 steps corrected in 8000 cycles). Its default is 2^-2.
+- **Timing estimates showed -1.9 to -4.3 ns** before buffering, from an unregistered Gray decode, a 33×21 multiplier and unsplit code paths. The decode is registered, the rescale is serial and the code and LMS paths are split.
+
+## Closed loop
+
+- **vlnggen names its library after a .v source** and writes a hidden `.so` for .sv sources. Each library is built in its own folder and renamed.
+- **The d_cosim Verilator shim corrupts vectors over 32 bits** (it tests bits with `1 << i` on an int), and the logic has 43 output bits. The tap leaves the wrapper as a 4-bit code that XSPICE gates decode, and the band is held at its preset and checked every cycle in the logic's log.
+- **`$fopen` in the wrapper crashed ngspice** (double free), since the shim drops the Verilator context after setup. The cycle log goes through `$display` into the ngspice log.
+- **Two d_cosim instances with the same `irreversible` value crash ngspice.** The behavioural divider counter uses `irreversible=2`, and both libraries are linked with -Bsymbolic.
+- **The behavioural pulser opened a window on the reference's falling edge.** Its window is gated by ref_dtc.
+- **A swapped TDC sign still held the count** for tens of cycles in the behavioural loop, because injection holds the phase while the fine code creeps at 1/8 LSB a cycle. The loop script prints the share of early decisions and the logic's own lock beside the count.
+- **The whole transistor deck found no operating point** (gmin and source stepping failed). The loop decks set `rshunt=1e8`, 100 MΩ from every node to ground; 1 GΩ served at tt but not at fast. It moves the ring by about 0.03 %.
+- **A free run of the whole deck stopped with "timestep too small" on the mux's rec pair** at 5.1 ns (tt) and at the first time point (fast). The idle pair's emitter node floated while its select side was off. Bleed resistors on both mux emitter nodes fixed it. Damped trap (xmu=0.3) also ran, but it moved the ring's frequency by 1.3 %, so it was dropped.
+- **The ring runs 0.5 % slower in the whole deck than in its own bench** (fit_load_shift_pct in the typical loop run), because the TDC, divider and output buffer load it. That is hundreds of fine steps, so the loop script moves the fine preset with two free runs of the whole deck.
+- **The whole transistor deck costs about 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would take hours. The register writes run on a 1 GHz reference, the code lines are driven by kit inverters instead of buffers, and the DTC and divider are being cut down in device count.
