@@ -2,7 +2,7 @@
 
 FCW ?= 24.515625
 CORNER ?= tt
-CYCLES ?= 200
+CYCLES ?= 56
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 

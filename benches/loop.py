@@ -51,6 +51,11 @@ FREE_RUN_STOP = 9e-9
 # later by a share of the output period, so the loop tracks from a phase error there.
 STEP_EDGE = 5
 INJECTION_EDGE = 2
+# The injected edge leaves the mux sooner than a recirculating one, so the locked ring runs
+# slower than its free-running fit by tens of ps a reference period. A short pilot run with
+# injection, before the loop run, measures that offset and moves the fine preset by it.
+PILOT_CYCLES = 8
+PILOT_SKIP = 2
 START_ERROR_MIN = 100e-12
 
 # ports of every block, net by port name; tail and hold ports are shared by name
@@ -89,7 +94,7 @@ WIRES = ([(f"{net}_{side}", 4) for net in ("inj", "sel", "clk") for side in "pn"
          + [(f"p{i}", 6) for i in range(4)] + [("s", 6), ("inj_en", 6), ("trim", 6)])
 SHARED_PORT = re.compile(r"^(tail|hold|band|fine|k|f|p)\d+$")
 
-SAVED = ["v(rec_p)", "v(rec_n)", "v(inj_p)", "v(inj_n)", "v(sel_p)", "v(sel_n)",
+SAVED = ["v(rec_p)", "v(rec_n)", "v(inj_p)", "v(inj_n)", "v(sel_p)", "v(sel_n)", "v(clk_p)", "v(clk_n)",
          "v(tap_p)", "v(tap_n)", "v(ref)", "v(div_out)", "v(s)", "v(inj_en)",
          "v(m_fine)", "v(m_a)", "v(m_p)", "i(vvcc)", "i(vvdd_a)"]
 
@@ -205,7 +210,8 @@ def behavioural_presets(fcw):
     if not 0 <= band <= 63 or not 0 <= fine < 1024:
         raise LoopError(f"FCW {fcw} is out of the behavioural ring's reach")
     lsb = BEH_TCOARSE / 64
-    return {"band": band, "fine": fine, "lsb": lsb, "k": 64.0,
+    return {"band": band, "fine": fine, "fine_hz": BEH_RING_HZ_PER_A * BEH_IUNIT * BEH_KFINE,
+            "lsb": lsb, "k": 64.0,
             "g": (1 / target) / lsb, "w": 0.0, "pedestal": BEH_PEDESTAL}
 
 
@@ -254,7 +260,8 @@ def transistor_presets(fcw, folder, header, files, ports):
             stress = opcheck.stress(text)
             for key in ("vce_max", "vce_min", "lv_max", "hv_max"):
                 if key in stress:
-                    print(f"op_{key}_v = {stress[key][0]:.3f}    * {stress[key][1]}")
+                    print(f"op_{key}_v = {stress[key][0]:.3f}")
+                    print(f"  (device {stress[key][1]})")
         raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
         rec = raw["v(rec_p)"] - raw["v(rec_n)"]
         period = loopmeas.free_period(raw["time"], rec, (FREE_RUN_STOP - 5e-9, FREE_RUN_STOP))
@@ -305,7 +312,7 @@ def transistor_presets(fcw, folder, header, files, ports):
     coarse = (d60 - d00) / 6
     if lsb <= 0 or coarse <= 0:
         raise LoopError("DTC delay does not rise with its codes")
-    return {"band": band, "fine": fine, "lsb": lsb, "k": coarse / lsb,
+    return {"band": band, "fine": fine, "fine_hz": slope * ratio, "lsb": lsb, "k": coarse / lsb,
             "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL}
 
 
@@ -486,6 +493,7 @@ def waveforms(path, vdd):
         "rec": raw["v(rec_p)"] - raw["v(rec_n)"],
         "inj": raw["v(inj_p)"] - raw["v(inj_n)"],
         "sel": raw["v(sel_p)"] - raw["v(sel_n)"],
+        "clk": raw["v(clk_p)"] - raw["v(clk_n)"],
         "tap": raw["v(tap_p)"] - raw["v(tap_n)"],
     }
     for name in ("ref", "div_out", "s", "inj_en", "m_fine", "m_a", "m_p"):
@@ -493,6 +501,26 @@ def waveforms(path, vdd):
     wave["ivcc"], wave["ivdd"] = raw["i(vvcc)"], raw["i(vvdd_a)"]
     wave["vdd"] = vdd
     return wave
+
+
+def measure_pilot(wave, period):
+    """Over the pilot's injections after the first PILOT_SKIP: the mean edge offset, the mean time
+    from each injected edge to the TDC clock's rising crossing, and the mean fine code.
+
+    The fine loop settles where the recirculating edge meets the TDC clock, so the preset moves
+    the offset onto the clock's place."""
+    inj_times, inj_dirs = loopmeas.injections(wave["time"], wave["inj"], wave["sel"])
+    if inj_times.size < PILOT_SKIP + 3:
+        raise LoopError(f"only {inj_times.size} injections in the pilot run")
+    counts = loopmeas.half_period_counts(wave["time"], wave["rec"], inj_times, period)
+    if np.any(np.abs(np.diff(counts[PILOT_SKIP:])) > 1):
+        raise LoopError("the pilot run's counts jump between injections")
+    offsets = loopmeas.edge_offsets(wave["time"], wave["rec"], inj_times, inj_dirs)[PILOT_SKIP:]
+    fine = loopmeas.sample(wave["time"], wave["m_fine"], inj_times[PILOT_SKIP:])
+    clocks, _ = loopmeas.crossings(wave["time"], wave["clk"], 0.0, +1)
+    sampling = loopmeas.nearest_edge(clocks, np.ones(clocks.size), inj_times[PILOT_SKIP:], 1)
+    return {"offset": float(np.mean(offsets)), "fine": float(np.mean(fine)),
+            "clock": float(np.mean(sampling - inj_times[PILOT_SKIP:]))}
 
 
 def measure(wave, fcw, vcc, vdd):
@@ -599,14 +627,27 @@ def main():
             presets = behavioural_presets(args.fcw)
         else:
             presets = transistor_presets(args.fcw, folder, header, files, ports)
-        entries = write_preset_file(folder, args.fcw, presets)
-        for name in ("band", "fine", "g", "k", "pedestal"):
-            print(f"{prefix}preset_{name} = {presets[name]:.6g}")
-
         period = TREF / args.fcw
         title = f"* JORIM loop, FCW {args.fcw}, {'behavioural blocks' if args.behavioural else 'transistors'}"
+        entries = write_preset_file(folder, args.fcw, presets)
         fast = fast_edges(entries)
         slow_start = FAST_START + fast * TFAST + 2e-9
+
+        deck = loop_deck(title, header, files, ports, args.fcw, presets, fast, slow_start,
+                         slow_start + (INJECTION_EDGE + PILOT_CYCLES) * TREF, args.behavioural,
+                         args.quick, 0.0)
+        run_ngspice(folder, deck, "pilot")
+        pilot = measure_pilot(waveforms(os.path.join(folder, "loop.raw"), vdd), period)
+        shift = (pilot["offset"] - pilot["clock"]) / TREF * (args.fcw / TREF) / presets["fine_hz"]
+        presets["fine"] = pilot["fine"] + shift
+        print(f"{prefix}pilot_offset_ps = {1e12 * pilot['offset']:.2f}")
+        print(f"{prefix}pilot_clock_ps = {1e12 * pilot['clock']:.2f}")
+        print(f"{prefix}pilot_fine_shift = {presets['fine'] - pilot['fine']:.2f}")
+        if not 0 <= presets["fine"] <= 1023:
+            raise LoopError(f"fine preset {presets['fine']:.1f} out of range after the pilot run")
+        write_preset_file(folder, args.fcw, presets)
+        for name in ("band", "fine", "g", "k", "pedestal"):
+            print(f"{prefix}preset_{name} = {presets[name]:.6g}")
         stop = slow_start + (INJECTION_EDGE + args.cycles) * TREF
         deck = loop_deck(title, header, files, ports, args.fcw, presets, fast, slow_start, stop,
                          args.behavioural, args.quick, args.start_error * period)
