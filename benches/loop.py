@@ -33,8 +33,10 @@ FAST_START = 1e-9
 # register map of jorim_logic
 REGISTERS = {
     "control": 0x00, "fcw": 0x04, "band": 0x08, "fine": 0x0C, "g": 0x10, "k": 0x14,
-    "w": 0x18, "pedestal": 0x1C, "window": 0x2C, "trim": 0x30,
+    "w": 0x18, "pedestal": 0x1C, "loop_gain": 0x24, "window": 0x2C, "trim": 0x30,
 }
+# fine loop gear for the bench: 1 LSB a decision for the first 64 decisions, then 1/8 LSB
+LOOP_GAIN = (3 << 4) | 0
 CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = 1, 2, 4
 LOCK_WINDOW = 64
 
@@ -53,7 +55,10 @@ STEP_EDGE = 5
 INJECTION_EDGE = 2
 # The injected edge leaves the mux sooner than a recirculating one, so the locked ring runs
 # slower than its free-running fit by tens of ps a reference period. A short pilot run with
-# injection, before the loop run, measures that offset and moves the fine preset by it.
+# injection, before the loop run, measures that offset and moves the fine preset to cancel it,
+# taking the TDC's sampling instant at the injected edge as designed. The TDC clock's crossing
+# at the latch is printed beside it; it lies 27 to 36 ps after the injected edge in the
+# development runs, yet the loop settles far nearer the injected edge, so it is not used.
 PILOT_CYCLES = 8
 PILOT_SKIP = 2
 START_ERROR_MIN = 100e-12
@@ -328,6 +333,7 @@ def write_preset_file(folder, fcw, presets):
         ("k", fixed(presets["k"], 6)),
         ("w", fixed(presets["w"], 6) & 0x3FFF),
         ("window", LOCK_WINDOW),
+        ("loop_gain", LOOP_GAIN),
         ("control", CONTROL_RUN | CONTROL_PRESET | CONTROL_LMS),
     ]
     if presets["pedestal"] != RESET_PEDESTAL:
@@ -505,10 +511,7 @@ def waveforms(path, vdd):
 
 def measure_pilot(wave, period):
     """Over the pilot's injections after the first PILOT_SKIP: the mean edge offset, the mean time
-    from each injected edge to the TDC clock's rising crossing, and the mean fine code.
-
-    The fine loop settles where the recirculating edge meets the TDC clock, so the preset moves
-    the offset onto the clock's place."""
+    from each injected edge to the TDC clock's rising crossing, and the mean fine code."""
     inj_times, inj_dirs = loopmeas.injections(wave["time"], wave["inj"], wave["sel"])
     if inj_times.size < PILOT_SKIP + 3:
         raise LoopError(f"only {inj_times.size} injections in the pilot run")
@@ -638,7 +641,7 @@ def main():
                          args.quick, 0.0)
         run_ngspice(folder, deck, "pilot")
         pilot = measure_pilot(waveforms(os.path.join(folder, "loop.raw"), vdd), period)
-        shift = (pilot["offset"] - pilot["clock"]) / TREF * (args.fcw / TREF) / presets["fine_hz"]
+        shift = pilot["offset"] / TREF * (args.fcw / TREF) / presets["fine_hz"]
         presets["fine"] = pilot["fine"] + shift
         print(f"{prefix}pilot_offset_ps = {1e12 * pilot['offset']:.2f}")
         print(f"{prefix}pilot_clock_ps = {1e12 * pilot['clock']:.2f}")
