@@ -705,8 +705,8 @@ def main():
     print(f"{prefix}cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
     with open(os.path.join(folder, "figures.txt"), "w") as handle:
-        handle.write(f"FCW {args.fcw}, {corner}, {'behavioural blocks' if args.behavioural else 'transistors (schematic)'}, "
-                     f"{args.cycles} cycles from the first injection, locked {result['locked_cycles']}\n")
+        handle.write(f"{corner}, FCW {args.fcw}, {'behavioural' if args.behavioural else 'transistors (schematic)'}, "
+                     f"{args.cycles} cycles, locked {result['locked_cycles']}\n")
     if missing:
         print(f"loop: not measured, no locked cycles: {' '.join(missing)}", file=sys.stderr)
         return 1

@@ -41,7 +41,7 @@ First review
      - With D proportional to r[k], FCW 24.515625 settles 0.13 % slow and the count fails; integer and N.5 channels hide it.
      - D[k] = (1 − r[k])·Tv/2 plus a pedestal, keeping Tref + D[k+1] − D[k] = (2N + a[k])·Tv/2.
      - Logic test asserts the identity every cycle at 24.515625 and 24.984375; transistor loop count at 24.515625.
-     - met in the logic test (3200 checks at both channels); transistor loop: LOOP_DR4
+     - met in the logic test (3200 checks at both channels); transistor loop: every count from the third injection on equals 2N + a[k] in the 24-cycle development runs at tt, slow and fast; lock is not held yet, because the fine code still walks (rows lock_tt and lock pending)
    * - DR5
      - serious
      - Fine loop, then LMS, then a 1024-cycle window takes 50.24 µs against the 50 µs limit.
@@ -65,13 +65,13 @@ First review
      - Co-simulated from presets with a 1024-cycle window, the transistor loop needs over 3000 reference cycles, about 300 minutes a corner.
      - The loop bench starts from preset codes fitted at its corner and counts the ring directly, capped near 200 cycles.
      - CPU time of the typical loop run, recorded in the README.
-     - LOOP_DR8
+     - recorded: 4.3 to 4.4 s of CPU a simulated nanosecond with the reworked DTC and divider (development runs); the sign-off bench runs 56 cycles from the first injection, not 200, and is recorded in the README
    * - DR9
      - serious
      - TDC data taken through an emitter follower skews the sampling instant by 2.4 to 4.2 ps against the mux, which ±w can't cancel.
      - The TDC data pair hangs on the mux's own recirculating input nodes.
      - Loop bench row edge_offset; TDC bench of the sampling instant at -40 and 125 °C.
-     - built; sampling instant -0.46 to +0.80 ps from -40 to 125 °C (benches/tdc_aperture.sp); edge_offset row LOOP_DR9
+     - built; sampling instant -0.46 to +0.80 ps from -40 to 125 °C (benches/tdc_aperture.sp); edge_offset row missed: tens of ps in the development runs, with the TDC clock crossing 27 to 36 ps after the injected edge (pilot_clock_ps) because the clk converter copy drives a heavier load than the inj copy
    * - DR10
      - serious
      - A reference clock can't count a 64 to 190 MHz div_out, so band search ends at band 31 and lock never asserts.
@@ -89,13 +89,13 @@ First review
      - The modulus from the reference's falling edge races the divider's reload, giving mixed moduli and off-by-one counts.
      - The divider's modulus comes from its own accumulator clocked by div_out; lock allows a count of ±1.
      - Transistor loop prints the period count of every divider cycle; divider bench with p changing each cycle.
-     - met in benches/divider_tran.sp with p changing every cycle; transistor loop: LOOP_DR12
+     - met in benches/divider_tran.sp with p changing every cycle; transistor loop: met in the development runs at tt, slow and fast: every divider cycle 24 or 25 periods and equal to its modulus
    * - DR13
      - minor
      - At 2.625 V and 125 °C a tail under a direct-coupled pair reaches 1.73 V VCE, above the 1.6 V rating.
      - Upper VCE line in the headroom budget, at least 0.35 V of emitter degeneration, low-impedance base drive.
      - Operating-point check of every npn13G2 in the crossing runs; the loop bench prints the largest VCE.
-     - missed: 0.20 V VCE at 125 °C in the ring mux and TDC latch (crossing runs of their benches); whole-deck operating point LOOP_DR13
+     - missed: 0.20 V VCE at 125 °C in the ring mux and TDC latch (crossing runs of their benches); whole-deck operating point met at the three corners: VCE 0.42 to 1.36 V, LV at most 1.26 V (development runs)
 
 Second review
 -------------
