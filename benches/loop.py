@@ -380,7 +380,7 @@ def logic_lines(band, quick):
              driver("rst_n", "rst_src", quick),
              "xclkinv clk ref vdd_io 0 sg13g2_inv_1",
              "ain [%v(tdc_q) %v(div_out) %v(rst_n) %v(clk)] [d_q d_div d_rst d_clk] in_bridge",
-             f".model in_bridge adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1p fall_delay=1p",
+             ".model in_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p",
              f'.model logic_model d_cosim simulation="{os.path.join(COSIM, "jorim_cosim.so")}" '
              'delay=150p irreversible=1',
              # ngspice crashes when two d_cosim instances share an irreversible value
