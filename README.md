@@ -22,8 +22,8 @@ Loop figures come from two runs of the loop bench (schematic netlists of circuit
 | band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | typical sweep: 1.685 to 4.082 GHz over the bands, span 2.42 | benches/ring_sweep.sp, tt, schematic | pending: band bench not built |
 | dtc_range | ≥ 300 ps, 8 mismatch samples | 498 / 696 / 368 ps at tt / slow / fast, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
 | dtc_step | ≤ 3 ps after calibration, 8 samples | largest fine step 0.70 / 0.96 / 0.51 ps, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
-| lock_tt | ≥ 32 cycles at tt | 9 cycles; the fine code still walked 1 LSB a cycle at cycle 48 of the sign-off run | development run and sign-off run, tt, schematic | pending: missed |
-| lock | ≥ 32 cycles, every corner | 9 / 9 / 9 cycles at tt / slow / fast | development run, schematic | pending: missed |
+| lock_tt | ≥ 32 cycles at tt | 9 cycles; in the sign-off run the fine code still walked 1 LSB a cycle at cycle 74 (380.4 to 347.4) | development run and sign-off run, tt, schematic | pending: missed |
+| lock | ≥ 32 cycles, every corner | 9 / 9 / 9 cycles at tt / slow / fast; in the sign-off run the fine code dithered within 367 to 369 at fast from cycle 45 on, and limit-cycled over about 11 LSB at slow | development run and sign-off run, schematic | pending: missed |
 | s_toggles | ≥ 8 | 8 / 8 / 8 in the locked cycles | development run, schematic | pending: counted in too few locked cycles |
 | edge_offset | ≤ 4 ps | 39.7 / 53.9 / 40.9 ps | development run, schematic | pending: missed |
 | power | ≤ 42 mW analog at tt | 38.6 mW (31.2 at slow, 47.9 at fast) | development run, schematic | met in the development run |

@@ -79,5 +79,6 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **A free run of the whole deck stopped with "timestep too small" on the mux's rec pair** at 5.1 ns (tt) and at the first time point (fast). The idle pair's emitter node floated while its select side was off. Bleed resistors on both mux emitter nodes fixed it. Damped trap (xmu=0.3) also ran, but it moved the ring's frequency by 1.3 %, so it was dropped.
 - **The ring's own bench misplaced the fine preset by hundreds of steps.** The whole deck's real loads moved the ring by -0.5 % with the first-cut divider and by +0.8 to +5.2 % with the reworked one (fit_load_shift_pct in the development runs at slow, tt and fast). The loop script measures that ratio with a free run of the whole deck, searches the band again for the scaled target, and moves the fine code with a second free run.
 - **The fine code walked for the whole loop run and lock was never held** (development runs of 24 cycles at tt, slow and fast: 9 locked cycles, every decision early). The injected edge leaves the mux 35 to 55 ps sooner than a recirculating edge would, so the locked ring must run slower than its free-running fit by that much a reference period, about 45 fine steps at tt, which the fine loop's half-step gear needs about 90 cycles to cover. A short pilot run with injection now measures the edge offset and moves the fine preset to cancel it, and the bench sets the fine loop's first gear to 1 LSB a decision. Open: the pilot's mean over six early injections still misses the locked code by tens of LSB (at tt the fine code walked down from 380.4 with every decision early in the sign-off run), since the early offsets move with the DTC code's residue pattern and the fine loop's own steps.
+- **Open: at slow the fine loop limit-cycles over about 11 LSB** (sign-off run of this commit: after turning at 206.4 at cycle 68, ten late decisions in a row). A bang-bang loop with a two-cycle decision delay should overshoot by about 2 LSB, so the ring's frequency seems to follow the DAC code several reference periods late (the DAC's fold node, or self-heating). The DAC's settling after a fine-code step has not been simulated yet.
 - **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Open: the TDC's clock input must replicate the mux's injection pair, and its sampling instant must be measured in the loop deck.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
