@@ -2,7 +2,7 @@
 
 FCW ?= 24.515625
 CORNER ?= tt
-CYCLES ?= 56
+CYCLES ?= 40
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 

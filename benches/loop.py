@@ -35,8 +35,9 @@ REGISTERS = {
     "control": 0x00, "fcw": 0x04, "band": 0x08, "fine": 0x0C, "g": 0x10, "k": 0x14,
     "w": 0x18, "pedestal": 0x1C, "loop_gain": 0x24, "window": 0x2C, "trim": 0x30,
 }
-# fine loop gear for the bench: 1 LSB a decision for the first 64 decisions, then 1/8 LSB
-LOOP_GAIN = (3 << 4) | 0
+# fine loop gears: 1 LSB a decision for the first 8 decisions, then 1/8 LSB
+ACQUIRE_DECISIONS = 8
+LOOP_GAIN = (ACQUIRE_DECISIONS << 8) | (3 << 4) | 0
 CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = 1, 2, 4
 LOCK_WINDOW = 64
 
@@ -53,14 +54,14 @@ FREE_RUN_STOP = 9e-9
 # later by a share of the output period, so the loop tracks from a phase error there.
 STEP_EDGE = 5
 INJECTION_EDGE = 2
-# The injected edge leaves the mux sooner than a recirculating one, so the locked ring runs
-# slower than its free-running fit by tens of ps a reference period. A short pilot run with
-# injection, before the loop run, measures that offset and moves the fine preset to cancel it,
-# taking the TDC's sampling instant at the injected edge as designed. The TDC clock's crossing
-# at the latch is printed beside it; it lies 27 to 36 ps after the injected edge in the
-# development runs, yet the loop settles far nearer the injected edge, so it is not used.
-PILOT_CYCLES = 8
-PILOT_SKIP = 2
+# Injections into the held deck: the first is timed so that the injected edge meets one of the
+# ring's own edges after INJECT_AT, within INJECT_AIM.
+INJECT_AT = 6e-9
+INJECT_SPAN = 1e-9
+INJECT_AIM = 4e-12
+INJECT_TRIES = 3
+CONVERTER_GUESS = 40e-12
+APERTURE_LIMIT = 50e-12
 START_ERROR_MIN = 100e-12
 
 # ports of every block, net by port name; tail and hold ports are shared by name
@@ -198,6 +199,11 @@ def run_ngspice(folder, deck, name):
     return text
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def figures(text):
     values = {}
     for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
@@ -247,6 +253,7 @@ def transistor_presets(fcw, folder, header, files, ports):
     target = fcw / TREF
 
     measured = {}
+    own_edges = []
 
     def ring(band, fine):
         if (band, fine) in measured:
@@ -270,6 +277,8 @@ def transistor_presets(fcw, folder, header, files, ports):
         raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
         rec = raw["v(rec_p)"] - raw["v(rec_n)"]
         period = loopmeas.free_period(raw["time"], rec, (FREE_RUN_STOP - 5e-9, FREE_RUN_STOP))
+        own_edges.clear()
+        own_edges.extend(loopmeas.crossings(raw["time"], rec, 0.0, 0))
         return 1 / period
 
     def place(goal):
@@ -299,11 +308,14 @@ def transistor_presets(fcw, folder, header, files, ports):
         raise LoopError(f"fine code {fine0:.1f} needed in band {band} is out of range")
 
     # the second run also reports device stress at the operating point
-    second = free_run(band, fine0, operating_point=True)
-    fine = fine0 + (target - second) / (slope * ratio)
-    if not 0 <= fine <= 1023:
-        raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
+    code = int(fine0)
+    second = free_run(band, code, operating_point=True)
+    fine_free = code + (target - second) / (slope * ratio)
+    if not 0 <= fine_free <= 1023:
+        raise LoopError(f"fine preset {fine_free:.1f} out of range in band {band}")
     print(f"fit_free_run_ghz = {second * 1e-9:.6f}")
+    print(f"fit_fine_free = {fine_free:.2f}")
+    free_edges, free_senses = own_edges[0], own_edges[1]
 
     def dtc(tap, fine_code):
         values = block_fit(folder, "dtc_delay", {"tap": tap, "fine": fine_code, "s": 0, "trim": 0},
@@ -317,8 +329,70 @@ def transistor_presets(fcw, folder, header, files, ports):
     coarse = (d60 - d00) / 6
     if lsb <= 0 or coarse <= 0:
         raise LoopError("DTC delay does not rise with its codes")
+
+    # Injection moves the ring's phase, at the injected edge through the mux's path skew and
+    # over the period through the reference's falling edge and the TDC's kick-back, so the locked
+    # ring runs off its free-running fit. Two injections into the held deck show that: the first
+    # is timed onto one of the ring's own edges, and the offset of the ring's own edge at the
+    # second, (2N + a) half-periods later with s toggled as the logic would, is what one locked
+    # reference period adds.
+    half = 0.5 / second
+    halves = int(round(2 * fcw))
+
+    def inject(polarity, delay):
+        direction = 1 if polarity == 0 else -1
+        pool = free_edges[(free_senses == direction) & (free_edges > INJECT_AT)]
+        if pool.size == 0:
+            raise LoopError("the free run has no ring edge to inject onto")
+        second_polarity = polarity ^ (halves & 1)
+        rise = pool[0] - delay
+        for attempt in range(INJECT_TRIES):
+            later = rise + halves * half
+            title = f"* JORIM deck held at band {band}, fine {code}, injections with s = {polarity}, {second_polarity}"
+            deck = free_run_deck(title, header, files, ports, fcw, band, code, later + delay + INJECT_SPAN,
+                                 injections=[(rise, polarity), (later, second_polarity)])
+            run_ngspice(folder, deck, f"inject_s{polarity}_{attempt}")
+            raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
+            time = raw["time"]
+            rec = raw["v(rec_p)"] - raw["v(rec_n)"]
+            times, senses = loopmeas.injections(time, raw["v(inj_p)"] - raw["v(inj_n)"],
+                                                raw["v(sel_p)"] - raw["v(sel_n)"])
+            if times.size != 2 or senses[0] != direction or senses[1] != (1 if second_polarity == 0 else -1):
+                raise LoopError(f"two injections of directions {direction}, {-direction if halves & 1 else direction} "
+                                f"expected, got {senses.tolist()}")
+            offsets = loopmeas.edge_offsets(time, rec, times, senses)
+            delay = pool[0] - rise - offsets[0]
+            if abs(offsets[0]) <= INJECT_AIM:
+                clocks, _ = loopmeas.crossings(time, raw["v(clk_p)"] - raw["v(clk_n)"], 0.0, +1)
+                clock = loopmeas.nearest_edge(clocks, np.ones(clocks.size), times[1:], 1)[0] - times[1]
+                return offsets[1], clock, -loopmeas.phase_after(time, rec, times[0], half), delay
+            rise += offsets[0]
+        raise LoopError(f"the injection missed the ring's edge by {offsets[0] * 1e12:.1f} ps "
+                        f"after {INJECT_TRIES} runs")
+
+    offset_rise, clock_rise, lead_rise, delay = inject(0, d00 + CONVERTER_GUESS)
+    offset_fall, clock_fall, lead_fall, _ = inject(1, delay)
+    print(f"fit_mux_lead_ps = {0.5e12 * (lead_rise + lead_fall):.2f}")
+    print(f"fit_period_offset_rise_ps = {offset_rise * 1e12:.2f}")
+    print(f"fit_period_offset_fall_ps = {offset_fall * 1e12:.2f}")
+    offset = 0.5 * (offset_rise + offset_fall)
+
+    # The TDC samples at its clock's crossing plus its aperture offset, both measured here.
+    aperture = block_fit(folder, "tdc_aperture", {}, header, files)
+    if "aperture_ps" not in aperture or abs(aperture["aperture_ps"]) > APERTURE_LIMIT * 1e12:
+        raise LoopError(f"tdc_aperture gave no aperture within {APERTURE_LIMIT * 1e12:.0f} ps: "
+                        f"{aperture.get('aperture_ps')}")
+    sampling = 0.5 * (clock_rise + clock_fall) + aperture["aperture_ps"] * 1e-12
+    print(f"fit_tdc_clock_ps = {0.5e12 * (clock_rise + clock_fall):.2f}")
+    print(f"fit_sampling_ps = {sampling * 1e12:.2f}")
+
+    # locked where the recirculating edge meets the TDC's sampling instant
+    fine = fine_free + (offset - sampling) / TREF * target / (slope * ratio)
+    if not 0 <= fine <= 1023:
+        raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
     return {"band": band, "fine": fine, "fine_hz": slope * ratio, "lsb": lsb, "k": coarse / lsb,
-            "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL}
+            "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL,
+            "fine_free": fine_free, "period_offset": offset, "sampling": sampling}
 
 
 def write_preset_file(folder, fcw, presets):
@@ -466,9 +540,12 @@ def loop_deck(title, header, files, ports, fcw, presets, fast, slow_start, stop,
     return "\n".join(lines + control_lines(SAVED, step, stop)) + "\n"
 
 
-def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_point=False):
-    """The loop deck with the logic held: static codes through kit inverters, no reference, no
-    injection. The ring runs free with every real load on it."""
+def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_point=False,
+                  injections=()):
+    """The loop deck with the logic held: static codes through kit inverters and no injection, so
+    the ring runs free with every real load on it. Each entry (time, s) of injections enables the
+    pulser and makes the reference rise at that time and fall half a reference period later, with
+    the DTC at tap 0; s takes each entry's value at the falling edge before it, as the logic does."""
     step = 1 / (fcw / TREF) / 50
     lines = block_lines(header, files, ports, title)
     codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
@@ -476,15 +553,36 @@ def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_
     codes |= {f"k{i}": int(i == 0) for i in range(12)}
     codes |= {f"f{i}": 0 for i in range(7)}
     codes |= {f"p{i}": (int(round(fcw)) - 16 >> i) & 1 for i in range(4)}
-    codes |= {"s": 0, "inj_en": 0, "trim": 0}
+    codes |= {"inj_en": int(bool(injections)), "trim": 0}
+    if not injections:
+        codes["s"] = 0
     lines.append("* held codes, inverted into kit inverters")
     for net, bit in codes.items():
         lines.append(f"vsrc_{net} {net}_src 0 {'0' if bit else '{vdd}'}")
         lines.append(driver(net, f"{net}_src", False))
-    lines += ["vref ref_src 0 0", "xrefbuf ref ref_src vdd_io 0 sg13g2_buf_4",
+    if injections:
+        def level(bit):
+            return "0" if bit else "{vdd}"
+
+        ref = ["0 0"]
+        polarity = [f"0 {level(injections[0][1])}"]
+        for index, (rise, _) in enumerate(injections):
+            fall = rise + TREF / 2
+            ref += [f"{rise * 1e9:.6f}n 0", f"{(rise + EDGE) * 1e9:.6f}n {{vdd}}",
+                    f"{fall * 1e9:.6f}n {{vdd}}", f"{(fall + EDGE) * 1e9:.6f}n 0"]
+            if index + 1 < len(injections):
+                before, after = injections[index][1], injections[index + 1][1]
+                polarity += [f"{fall * 1e9:.6f}n {level(before)}", f"{(fall + EDGE) * 1e9:.6f}n {level(after)}"]
+        lines += [f"vref ref_src 0 PWL({' '.join(ref)})", f"vsrc_s s_src 0 PWL({' '.join(polarity)})",
+                  driver("s", "s_src", False)]
+        saved = ["v(rec_p)", "v(rec_n)", "v(inj_p)", "v(inj_n)", "v(sel_p)", "v(sel_n)",
+                 "v(clk_p)", "v(clk_n)"]
+    else:
+        lines.append("vref ref_src 0 0")
+        saved = ["v(rec_p)", "v(rec_n)"]
+    lines += ["xrefbuf ref ref_src vdd_io 0 sg13g2_buf_4",
               "ikick 0 rec_p PULSE(0 0.3m 0.2n 20p 20p 50p 1)"]
-    return "\n".join(lines + control_lines(["v(rec_p)", "v(rec_n)"], step, stop, "free.raw",
-                                            operating_point)) + "\n"
+    return "\n".join(lines + control_lines(saved, step, stop, "free.raw", operating_point)) + "\n"
 
 
 # measurement
@@ -507,23 +605,6 @@ def waveforms(path, vdd):
     wave["ivcc"], wave["ivdd"] = raw["i(vvcc)"], raw["i(vvdd_a)"]
     wave["vdd"] = vdd
     return wave
-
-
-def measure_pilot(wave, period):
-    """Over the pilot's injections after the first PILOT_SKIP: the mean edge offset, the mean time
-    from each injected edge to the TDC clock's rising crossing, and the mean fine code."""
-    inj_times, inj_dirs = loopmeas.injections(wave["time"], wave["inj"], wave["sel"])
-    if inj_times.size < PILOT_SKIP + 3:
-        raise LoopError(f"only {inj_times.size} injections in the pilot run")
-    counts = loopmeas.half_period_counts(wave["time"], wave["rec"], inj_times, period)
-    if np.any(np.abs(np.diff(counts[PILOT_SKIP:])) > 1):
-        raise LoopError("the pilot run's counts jump between injections")
-    offsets = loopmeas.edge_offsets(wave["time"], wave["rec"], inj_times, inj_dirs)[PILOT_SKIP:]
-    fine = loopmeas.sample(wave["time"], wave["m_fine"], inj_times[PILOT_SKIP:])
-    clocks, _ = loopmeas.crossings(wave["time"], wave["clk"], 0.0, +1)
-    sampling = loopmeas.nearest_edge(clocks, np.ones(clocks.size), inj_times[PILOT_SKIP:], 1)
-    return {"offset": float(np.mean(offsets)), "fine": float(np.mean(fine)),
-            "clock": float(np.mean(sampling - inj_times[PILOT_SKIP:]))}
 
 
 def measure(wave, fcw, vcc, vdd):
@@ -635,22 +716,9 @@ def main():
         entries = write_preset_file(folder, args.fcw, presets)
         fast = fast_edges(entries)
         slow_start = FAST_START + fast * TFAST + 2e-9
-
-        deck = loop_deck(title, header, files, ports, args.fcw, presets, fast, slow_start,
-                         slow_start + (INJECTION_EDGE + PILOT_CYCLES) * TREF, args.behavioural,
-                         args.quick, 0.0)
-        run_ngspice(folder, deck, "pilot")
-        pilot = measure_pilot(waveforms(os.path.join(folder, "loop.raw"), vdd), period)
-        shift = pilot["offset"] / TREF * (args.fcw / TREF) / presets["fine_hz"]
-        presets["fine"] = pilot["fine"] + shift
-        print(f"{prefix}pilot_offset_ps = {1e12 * pilot['offset']:.2f}")
-        print(f"{prefix}pilot_clock_ps = {1e12 * pilot['clock']:.2f}")
-        print(f"{prefix}pilot_fine_shift = {presets['fine'] - pilot['fine']:.2f}")
-        if not 0 <= presets["fine"] <= 1023:
-            raise LoopError(f"fine preset {presets['fine']:.1f} out of range after the pilot run")
-        write_preset_file(folder, args.fcw, presets)
         for name in ("band", "fine", "g", "k", "pedestal"):
             print(f"{prefix}preset_{name} = {presets[name]:.6g}")
+        cpu_fit = children_cpu()
         stop = slow_start + (INJECTION_EDGE + args.cycles) * TREF
         deck = loop_deck(title, header, files, ports, args.fcw, presets, fast, slow_start, stop,
                          args.behavioural, args.quick, args.start_error * period)
@@ -674,6 +742,8 @@ def main():
         if tail:
             result["early_share"] = sum(int(row[9]) for row in tail) / len(tail)
         result["logic_lock"] = int(rows[-1][11])
+        if result["locked_cycles"] >= 2:
+            result["start_code_error_lsb"] = presets["fine"] - float(np.mean(fine[-result["locked_cycles"]:]))
         np.savetxt(os.path.join(folder, "cycles.txt"),
                    np.column_stack([counts, expected, fine, s[:-1], 1e12 * offsets[:-1]]),
                    fmt="%d %d %d %d %.3f", header="count expected fine s offset_ps")
@@ -681,7 +751,7 @@ def main():
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_all = children_cpu()
     print(f"{prefix}start_error_ps = {1e12 * start:.2f}")
     print(f"{prefix}locked_cycles = {result['locked_cycles']}")
     missing = []
@@ -700,9 +770,11 @@ def main():
     print(f"{prefix}polarity_ok = {result['polarity_ok']}")
     print(f"{prefix}fine_final = {result['fine_final']}")
     print(f"{prefix}logic_lock = {result['logic_lock']}")
-    if "early_share" in result:
-        print(f"{prefix}early_share = {result['early_share']:.3f}")
-    print(f"{prefix}cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    for name in ("early_share", "start_code_error_lsb"):
+        if name in result:
+            print(f"{prefix}{name} = {result[name]:.3f}")
+    print(f"{prefix}cpu_fit_min = {cpu_fit / 60:.2f}")
+    print(f"{prefix}cpu_loop_min = {(cpu_all - cpu_fit) / 60:.2f}")
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
     with open(os.path.join(folder, "figures.txt"), "w") as handle:
         handle.write(f"{corner}, FCW {args.fcw}, {'behavioural' if args.behavioural else 'transistors (schematic)'}, "

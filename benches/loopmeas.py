@@ -199,6 +199,24 @@ def free_period(time, signal, window):
     return slope
 
 
+def phase_after(time, signal, at, half_period, edges_used=12):
+    """Where the edge train that follows an injection at time at stands against it.
+
+    A line is fitted through the first edges_used crossings from a quarter period after at, and
+    the returned value is its nearest crossing to at minus at. It is near zero when the injected
+    edge sets the ring's phase exactly and negative when the ring comes out of the mux sooner."""
+    edges, _ = crossings(time, signal, 0.0, 0)
+    after = edges[edges > at + half_period / 2][:edges_used]
+    if after.size < edges_used:
+        raise MeasureError(f"only {after.size} crossings after the injection at {at * 1e9:.3f} ns")
+    steps = np.diff(after)
+    if np.any(np.abs(steps - half_period) > 0.25 * half_period):
+        raise MeasureError("the crossings after the injection are not a steady half-period train")
+    slope, intercept = np.polyfit(np.arange(after.size), after, 1)
+    index = np.round((at - intercept) / slope)
+    return float(intercept + index * slope - at)
+
+
 # lock
 
 def locked_run(counts, expected, fine, tolerance=4):

@@ -76,6 +76,7 @@ let late = vector(nmax)
 let tres = vector(nmax)
 let qs = vector(nmax)
 let tqs = vector(nmax)
+let qlast = 0
 while n <= nmax
   let i = n - 1
   meas tran tc when v(ckd)=0 rise=$&n
@@ -95,7 +96,13 @@ while n <= nmax
   let at3 = tc + 2n
   meas tran qv find v(q) at=$&at3
   let qhalf = vddc/2
-  meas tran tq when v(q)=$&qhalf cross=1 td=$&tc
+  * q only crosses where the decision flips, and a measure with no crossing stops
+  * the deck with an error, so the others keep tq = tc
+  let tq = tc
+  if abs(qv - qlast) > qhalf
+    meas tran tq when v(q)=$&qhalf cross=1 td=$&tc
+  end
+  let qlast = qv
   let xs[i] = (tc - td)*1e12
   let early[i] = lat1
   let late[i] = lat2

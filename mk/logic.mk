@@ -1,7 +1,7 @@
 # Logic: self-checking testbenches (Icarus), lint (Verilator) and synthesis check (Yosys)
 
 LOGIC_RTL := $(wildcard rtl/*.sv)
-LOGIC_TESTS := identity window fcw_clear preset_loss band_step lms reset
+LOGIC_TESTS := identity window fcw_clear preset_loss band_step lms gear reset
 LOGIC_BUILD := build/logic
 IVERILOG ?= iverilog
 VVP ?= vvp

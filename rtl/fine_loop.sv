@@ -2,8 +2,8 @@
 //
 // While injection is on, every TDC decision moves the 10.6-bit fine code by one
 // step, down when the ring edge came early (e = 1) and up when it came late.
-// The step is 2^-fast_shift LSB for the first 64 decisions after injection
-// starts and 2^-slow_shift LSB after that. The searches and the band steps load
+// The step is 2^-fast_shift LSB for the first acquire_decisions decisions
+// after injection starts and 2^-slow_shift LSB after that. The searches and the band steps load
 // or shift the same accumulator.
 
 module fine_loop (
@@ -15,6 +15,7 @@ module fine_loop (
     input  logic        early,          // e[k]
     input  logic [2:0]  fast_shift,
     input  logic [2:0]  slow_shift,
+    input  logic [7:0]  acquire_decisions,
     input  logic        load,
     input  logic [15:0] load_value,
     input  logic        shift_enable,
@@ -27,17 +28,17 @@ module fine_loop (
 
     localparam logic [15:0] CODE_MAX = 16'hFFFF;
 
-    logic [6:0] fast_count;
+    logic [7:0] fast_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            fast_count <= 7'd0;
+            fast_count <= 8'd0;
         else if (start)
-            fast_count <= 7'd64;
+            fast_count <= acquire_decisions;
         else if (!track)
-            fast_count <= 7'd0;
+            fast_count <= 8'd0;
         else if (decision_valid && fast_count != 0)
-            fast_count <= fast_count - 7'd1;
+            fast_count <= fast_count - 8'd1;
     end
 
     assign fast_phase = (fast_count != 0);

@@ -52,6 +52,7 @@ module jorim_logic (
     logic [9:0]  step_correction;
     logic        step_correction_valid;
     logic [2:0]  fast_shift, slow_shift;
+    logic [7:0]  acquire_decisions;
     logic [3:0]  mu_g, mu_k, mu_w;
     logic [15:0] lock_window;
 
@@ -74,7 +75,7 @@ module jorim_logic (
         .preset_band, .preset_fine, .preset_g, .preset_k, .preset_w, .pedestal,
         .preset_write, .step_correction, .step_correction_valid,
         .measured_write, .measured_correction, .measured_valid,
-        .fast_shift, .slow_shift, .mu_g, .mu_k, .mu_w, .lock_window, .tdc_trim(dtc_trim),
+        .fast_shift, .slow_shift, .acquire_decisions, .mu_g, .mu_k, .mu_w, .lock_window, .tdc_trim(dtc_trim),
         .lock, .calibration_fail, .search_fail, .state(state_code),
         .band, .fine_code, .g, .k_ratio, .w, .last_count(window_count),
         .tap_index, .dtc_fine, .dtc_s
@@ -164,7 +165,7 @@ module jorim_logic (
         .clk, .rst_n(reset_n),
         .track(inject), .start(inject_start),
         .decision_valid(edge_valid), .early,
-        .fast_shift, .slow_shift,
+        .fast_shift, .slow_shift, .acquire_decisions,
         .load(load_preset || band_fine_load),
         .load_value(load_preset ? preset_fine : band_fine_value),
         .shift_enable(fine_shift), .shift_codes(fine_shift_codes),

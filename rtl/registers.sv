@@ -44,6 +44,7 @@ module registers (
     // gains, window, trim
     output logic [2:0]  fast_shift,
     output logic [2:0]  slow_shift,
+    output logic [7:0]  acquire_decisions,
     output logic [3:0]  mu_g,
     output logic [3:0]  mu_k,
     output logic [3:0]  mu_w,
@@ -117,6 +118,7 @@ module registers (
             step_correction_valid <= 1'b0;
             fast_shift <= 3'd1;
             slow_shift <= 3'd3;
+            acquire_decisions <= 8'd64;
             mu_g <= 4'd2;
             mu_k <= 4'd4;
             mu_w <= 4'd5;
@@ -167,6 +169,7 @@ module registers (
                     ADDR_LOOP_GAIN: begin
                         fast_shift <= pwdata[2:0];
                         slow_shift <= pwdata[6:4];
+                        acquire_decisions <= pwdata[15:8];
                     end
                     ADDR_LMS_GAIN: begin
                         mu_g <= pwdata[3:0];
@@ -200,7 +203,7 @@ module registers (
             ADDR_W:          prdata = {18'd0, preset_w};
             ADDR_PEDESTAL:   prdata = {22'd0, pedestal};
             ADDR_BAND_STEP:  prdata = {15'd0, step_correction_valid, 6'd0, step_correction};
-            ADDR_LOOP_GAIN:  prdata = {25'd0, slow_shift, 1'b0, fast_shift};
+            ADDR_LOOP_GAIN:  prdata = {16'd0, acquire_decisions, 1'b0, slow_shift, 1'b0, fast_shift};
             ADDR_LMS_GAIN:   prdata = {20'd0, mu_w, mu_k, mu_g};
             ADDR_WINDOW:     prdata = {16'd0, lock_window};
             ADDR_TRIM:       prdata = {31'd0, tdc_trim};

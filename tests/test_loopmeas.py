@@ -282,3 +282,40 @@ def test_window_margins_need_a_window():
     time, sel, rec, injections = window_waves([40 * PS], [90 * PS])
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.window_margins(time, np.full(time.shape, -0.3), rec, injections, 400 * PS)
+
+
+# phase of the ring after one injection
+
+@pytest.mark.parametrize("shift", [-23 * PS, 0.0, 31 * PS])
+def test_phase_after_known_shift(shift):
+    period = 408 * PS
+    time = grid(6 * NS, 0.5 * PS)
+    at = 2.0 * NS
+    # a train whose rising edges sit shift after at, plus whole periods
+    wave = square(time, period, delay=at + shift - 4 * period)
+    assert loopmeas.phase_after(time, wave, at, period / 2) == pytest.approx(shift, abs=0.3 * PS)
+
+
+def test_phase_after_sign_follows_the_train():
+    period = 408 * PS
+    time = grid(6 * NS, 0.5 * PS)
+    early = square(time, period, delay=2.0 * NS - 15 * PS - 4 * period)
+    late = square(time, period, delay=2.0 * NS + 40 * PS - 4 * period)
+    assert loopmeas.phase_after(time, early, 2.0 * NS, period / 2) < 0
+    assert loopmeas.phase_after(time, late, 2.0 * NS, period / 2) > 0
+
+
+def test_phase_after_too_few_edges_fails():
+    period = 408 * PS
+    time = grid(3 * NS, 0.5 * PS)
+    wave = square(time, period, delay=0.1 * NS)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.phase_after(time, wave, 2.5 * NS, period / 2)
+
+
+def test_phase_after_wrong_period_fails():
+    period = 408 * PS
+    time = grid(8 * NS, 0.5 * PS)
+    wave = square(time, period, delay=0.1 * NS)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.phase_after(time, wave, 2.0 * NS, period)

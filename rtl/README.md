@@ -15,7 +15,7 @@ The divider divides by the FCW on average, so a window of W reference cycles cou
 | sequencer | clk | start, searches, injection, restarts, rescale |
 | band_control | clk | band and fine searches, band-step measurement, band steps in lock |
 | modulators | clk | modulo-2 accumulator, first-order ΔΣ, DTC code and tap/fine split |
-| fine_loop | clk | 10.6-bit fine accumulator, fast gain for 64 decisions after injection starts |
+| fine_loop | clk | 10.6-bit fine accumulator, acquisition gain for a register-set count of decisions after injection starts |
 | lms | clk | g, K and w calibration, serial g rescale |
 | lock_detect | clk | lock, loss of lock, 8192-cycle attempt limit |
 | count_window | clk | back-to-back count windows |
@@ -35,7 +35,7 @@ The LMS updates, with e = 1 for an early ring edge and step sizes 2^−μ:
 | w | s[k] − s[k−1] | w decreases | −127 to 127 |
 | K | tap[k] − tap[k−1] | K increases | 32 to 96 |
 
-Updates run after the 64 fast fine-loop decisions, only on fractional channels, and never during a rescale. A parameter held at a limit sets the calibration failure flag, which a preset load clears.
+Updates run once the fine loop has left its acquisition gear, only on fractional channels, and never during a rescale. A parameter held at a limit sets the calibration failure flag, which a preset load clears.
 
 ## Register map
 
@@ -52,7 +52,7 @@ Byte addresses, 32-bit registers, zero-wait APB (pready is always 1). Fixed-poin
 | 0x18 | PRESET_W | RW | [13:0] w, DTC steps, signed 8.6 | 0 |
 | 0x1C | PEDESTAL | RW | [9:0] pedestal, DTC steps | 32 |
 | 0x20 | BAND_STEP | RW | [9:0] fine codes per band step, [16] valid; also written by the band search | 0 |
-| 0x24 | LOOP_GAIN | RW | [2:0] fast shift, [6:4] slow shift (step 2^−shift LSB) | 1, 3 |
+| 0x24 | LOOP_GAIN | RW | [2:0] acquisition shift, [6:4] tracking shift (step 2^−shift LSB), [15:8] acquisition decisions after injection starts | 1, 3, 64 |
 | 0x28 | LMS_GAIN | RW | [3:0] μ of g, [7:4] μ of K, [11:8] μ of w | 2, 4, 5 |
 | 0x2C | WINDOW | RW | [15:0] lock window in reference cycles, held to 64 to 32768 on write | 1024 |
 | 0x30 | TRIM | RW | [0] TDC clock trim (dtc_trim) | 0 |
@@ -77,5 +77,6 @@ Writes to PRESET_BAND or PRESET_FINE allow the next start to use the presets aga
 | tb_fcw_clear | lock drops on the cycle after an FCW write, window discarded, g rescaled, the new channel locks |
 | tb_preset_loss | preset start without search, loss of lock runs the searches, band-step correction measured, failed preset start searches |
 | tb_band_step | no band step without a valid correction, steps up and down once it is valid |
+| tb_gear | LOOP_GAIN reset value, acquisition steps for the set count of decisions, then tracking steps, both directions |
 | tb_lms | g, K and w converge against a timing model with 10 % gain, 3 % ratio and 5 ps polarity errors; no update on 24.0; calibration failure flagged |
 | tb_reset | no unknown output during reset, before the first div_out edge, or over 3000 cycles after |

@@ -1,0 +1,15 @@
+# Attempts at lock on transistors
+
+Rows lock_tt and lock need 32 reference cycles at the end of the loop bench's run with the ring's count between injections at 2N + a[k] half-periods and the fine code within 4 LSB of its last value. Every attempt below is a run of the loop bench at FCW 24.515625 on the schematic netlists of circuits/.
+
+## 1. Free-run fit and an injected pilot run
+
+The ring's own bench placed band and fine, two free runs of the whole deck corrected the fine code for the deck's loads, and a pilot run of eight injections measured the mean injected-to-recirculating offset and moved the preset by it. The fine loop took 1 LSB a decision for 64 decisions, and the run lasted 56 cycles after the pilot.
+
+Result (sign-off run of the first landing): the counts were right from the third injection on at every corner, but the fine code never settled. At tt it walked from 380.4 to 347.4 by cycle 74 with every decision early, at slow it limit-cycled over about 11 LSB, and at fast it dithered within 367 to 369 from cycle 45 on. The pilot's mean offset (-1.5 ps at tt) said the preset was right, while the locked code lay more than 33 LSB lower.
+
+## 2. Two injections into the held deck and the TDC's sampling instant
+
+Frozen-code runs at tt (the fine loop's step set to zero, ten cycles each) showed why the pilot missed. Right after an injection the ring's edge train stands only about 1 ps off the injected edge, but over one locked reference period the ring's own edge comes 22 to 27 ps early against the free run at the same code, and the TDC decides against its own clock's crossing, about 15 ps after the injected edge. The pilot measured the offset during the first injections, while the fine code was already moving, and did not include the TDC's instant.
+
+The bench now injects twice into the held deck, the first injection timed onto one of the ring's own edges and the second (2N + a) half-periods later with s toggled, and reads the offset of the ring's own edge at the second. It adds the TDC clock's crossing in the same run and the aperture of benches/tdc_aperture.sp, and sets the fine preset where the recirculating edge meets that sampling instant. The fine loop takes 1 LSB a decision for 8 decisions and 1/8 LSB after that, the LMS runs from the ninth decision on, and the run lasts 40 cycles.
