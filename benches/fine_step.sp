@@ -2,6 +2,7 @@ ring and tail DAC, ring period after a fine-code step
 .param band=14
 .param fine_from=380
 .param fine_to=388
+.param fine_start=fine_from
 .param tstep=6n
 .param tstop=24n
 
@@ -103,29 +104,32 @@ vb4 band4_src 0 {vdd*(1-floor(band/16)+2*floor(band/32))}
 vb5 band5_src 0 {vdd*(1-floor(band/32)+2*floor(band/64))}
 
 * fine code, stepped from fine_from to fine_to at tstep with 20 ps edges as the logic's bridges give
+* Both copies start from fine_start and take fine_from at 1 ns. At some corners and codes the
+* operating point of the DAC with the ring attached does not converge, and another start code
+* gets round it.
 .func low(code, w) {vdd*(1-floor(code/w)+2*floor(code/(2*w)))}
-vfs0 step0_src 0 pwl(0 {low(fine_from,1)} {tstep} {low(fine_from,1)} {tstep+20p} {low(fine_to,1)})
-vfs1 step1_src 0 pwl(0 {low(fine_from,2)} {tstep} {low(fine_from,2)} {tstep+20p} {low(fine_to,2)})
-vfs2 step2_src 0 pwl(0 {low(fine_from,4)} {tstep} {low(fine_from,4)} {tstep+20p} {low(fine_to,4)})
-vfs3 step3_src 0 pwl(0 {low(fine_from,8)} {tstep} {low(fine_from,8)} {tstep+20p} {low(fine_to,8)})
-vfs4 step4_src 0 pwl(0 {low(fine_from,16)} {tstep} {low(fine_from,16)} {tstep+20p} {low(fine_to,16)})
-vfs5 step5_src 0 pwl(0 {low(fine_from,32)} {tstep} {low(fine_from,32)} {tstep+20p} {low(fine_to,32)})
-vfs6 step6_src 0 pwl(0 {low(fine_from,64)} {tstep} {low(fine_from,64)} {tstep+20p} {low(fine_to,64)})
-vfs7 step7_src 0 pwl(0 {low(fine_from,128)} {tstep} {low(fine_from,128)} {tstep+20p} {low(fine_to,128)})
-vfs8 step8_src 0 pwl(0 {low(fine_from,256)} {tstep} {low(fine_from,256)} {tstep+20p} {low(fine_to,256)})
-vfs9 step9_src 0 pwl(0 {low(fine_from,512)} {tstep} {low(fine_from,512)} {tstep+20p} {low(fine_to,512)})
+vfs0 step0_src 0 pwl(0 {low(fine_start,1)} 1n {low(fine_start,1)} 1.02n {low(fine_from,1)} {tstep} {low(fine_from,1)} {tstep+20p} {low(fine_to,1)})
+vfs1 step1_src 0 pwl(0 {low(fine_start,2)} 1n {low(fine_start,2)} 1.02n {low(fine_from,2)} {tstep} {low(fine_from,2)} {tstep+20p} {low(fine_to,2)})
+vfs2 step2_src 0 pwl(0 {low(fine_start,4)} 1n {low(fine_start,4)} 1.02n {low(fine_from,4)} {tstep} {low(fine_from,4)} {tstep+20p} {low(fine_to,4)})
+vfs3 step3_src 0 pwl(0 {low(fine_start,8)} 1n {low(fine_start,8)} 1.02n {low(fine_from,8)} {tstep} {low(fine_from,8)} {tstep+20p} {low(fine_to,8)})
+vfs4 step4_src 0 pwl(0 {low(fine_start,16)} 1n {low(fine_start,16)} 1.02n {low(fine_from,16)} {tstep} {low(fine_from,16)} {tstep+20p} {low(fine_to,16)})
+vfs5 step5_src 0 pwl(0 {low(fine_start,32)} 1n {low(fine_start,32)} 1.02n {low(fine_from,32)} {tstep} {low(fine_from,32)} {tstep+20p} {low(fine_to,32)})
+vfs6 step6_src 0 pwl(0 {low(fine_start,64)} 1n {low(fine_start,64)} 1.02n {low(fine_from,64)} {tstep} {low(fine_from,64)} {tstep+20p} {low(fine_to,64)})
+vfs7 step7_src 0 pwl(0 {low(fine_start,128)} 1n {low(fine_start,128)} 1.02n {low(fine_from,128)} {tstep} {low(fine_from,128)} {tstep+20p} {low(fine_to,128)})
+vfs8 step8_src 0 pwl(0 {low(fine_start,256)} 1n {low(fine_start,256)} 1.02n {low(fine_from,256)} {tstep} {low(fine_from,256)} {tstep+20p} {low(fine_to,256)})
+vfs9 step9_src 0 pwl(0 {low(fine_start,512)} 1n {low(fine_start,512)} 1.02n {low(fine_from,512)} {tstep} {low(fine_from,512)} {tstep+20p} {low(fine_to,512)})
 
 * the held copy stays at fine_from and gives the reference period on the same time grid
-vfh0 held0_src 0 {low(fine_from,1)}
-vfh1 held1_src 0 {low(fine_from,2)}
-vfh2 held2_src 0 {low(fine_from,4)}
-vfh3 held3_src 0 {low(fine_from,8)}
-vfh4 held4_src 0 {low(fine_from,16)}
-vfh5 held5_src 0 {low(fine_from,32)}
-vfh6 held6_src 0 {low(fine_from,64)}
-vfh7 held7_src 0 {low(fine_from,128)}
-vfh8 held8_src 0 {low(fine_from,256)}
-vfh9 held9_src 0 {low(fine_from,512)}
+vfh0 held0_src 0 pwl(0 {low(fine_start,1)} 1n {low(fine_start,1)} 1.02n {low(fine_from,1)})
+vfh1 held1_src 0 pwl(0 {low(fine_start,2)} 1n {low(fine_start,2)} 1.02n {low(fine_from,2)})
+vfh2 held2_src 0 pwl(0 {low(fine_start,4)} 1n {low(fine_start,4)} 1.02n {low(fine_from,4)})
+vfh3 held3_src 0 pwl(0 {low(fine_start,8)} 1n {low(fine_start,8)} 1.02n {low(fine_from,8)})
+vfh4 held4_src 0 pwl(0 {low(fine_start,16)} 1n {low(fine_start,16)} 1.02n {low(fine_from,16)})
+vfh5 held5_src 0 pwl(0 {low(fine_start,32)} 1n {low(fine_start,32)} 1.02n {low(fine_from,32)})
+vfh6 held6_src 0 pwl(0 {low(fine_start,64)} 1n {low(fine_start,64)} 1.02n {low(fine_from,64)})
+vfh7 held7_src 0 pwl(0 {low(fine_start,128)} 1n {low(fine_start,128)} 1.02n {low(fine_from,128)})
+vfh8 held8_src 0 pwl(0 {low(fine_start,256)} 1n {low(fine_start,256)} 1.02n {low(fine_from,256)})
+vfh9 held9_src 0 pwl(0 {low(fine_start,512)} 1n {low(fine_start,512)} 1.02n {low(fine_from,512)})
 
 xstep band0_src band1_src band2_src band3_src band4_src band5_src
 + step0_src step1_src step2_src step3_src step4_src step5_src step6_src step7_src step8_src step9_src

@@ -12,6 +12,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The select pair sat at 0.307 V VCE at -40 °C and 2.375 V.** The sel level shift went from 0.16·vcc to 0.19·vcc, giving 0.37 V.
 - **The reference drifted 9.2 % at fast.** The LV mirror units ran deep in subthreshold. Narrow, long units and a rebalanced VBE/R share brought the drift to 3.8 % (benches/ring_dac_ref.sp).
 - **Open: band step 1.86 % near 2.45 GHz** against about 1.4 % planned, since frequency is concave in a linear binary DAC code. **Open: the idle inj pair of the mux drops to 0.20 V VCE at 125 °C** (benches/ring_headroom.sp), below the 0.3 V floor.
+- **The ring took 12 to 14 ns to settle after an 8 LSB fine step at typical** (benches/fine_step.sp, schematic), against one reference period. Every fine switch that changes puts its gate charge on the sums, and the charge of one 0.5 µm switch is worth tens of fine LSB held for a reference period. The fold's 20 µm by 1 µm PMOS cleared it with a time constant near 3 ns. A code change first moved the period by up to 21 times its final change, in a direction set by the number of bits that flipped rather than by the step (a step down first sped the ring up), and left the ring's phase 14 to 36 ps away at typical. Self-heating played no real part: with it off in every ring and DAC device the kick was 12 % smaller. The fine switches are now 0.15 µm wide and the fold PMOS 10 µm by 0.5 µm. The ring then settles within 10 % in 4.4 to 6.8 ns at typical, 4.5 to 5.7 ns at slow (the carry below apart) and 3.0 to 7.0 ns at fast, and an 8 LSB step without a carry leaves 2 to 5 ps of phase kick. Fine span (2.85, 2.86 and 2.99 band steps), mean fine LSB (132, 81 and 217 kHz at typical, slow and fast), reference drift (0.44, 0.34 and 4.1 %) and the DAC's device voltages at the corners and crossings (VCE 0.38 to 1.29 V, LV MOS at most 1.26 V) are within budget.
+- **Open: a step across the 511 to 512 carry at slow takes 14 ns** (504 to 512 at band 32, benches/fine_step.sp). Seven bits flip, the ring first slows by 70 times the final change, and the fold clears it with about 2 ns at 125 °C, while the fine mirror's gate keeps a 40 µV offset that decays over microseconds. Wider fine switches shorten it only to 12.9 ns (0.3 µm) and 10.5 ns (0.5 µm), so the fold must get faster at slow. The carry also kicks the phase by 45 ps at slow and 25 ps at fast.
+- **An 8 LSB step was lost in the simulator's rounding.** It moves the period by about 0.18 ps. A measured time comes back with six digits (10 fs at 20 ns), 50 steps a cycle put 8 % on the final change, and with reltol=1e-5 the change came out as +5 fs against -178 fs. The bench times each crossing of the stepped ring against a held twin on the same time grid, at 200 steps a cycle and the default tolerances. Its typical figure agrees within 2 % with the slope of two benches/ring_freq.sp runs 512 LSB apart.
+- **The fine-step bench found no operating point at fast** at band 5 and fine 364 to 512, except 504, with the old DAC as well ("trouble with xq1"). Both copies start at fine_start and take fine_from at 1 ns, and the fast runs start at 504.
 
 ## DTC
 
@@ -78,10 +82,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Two d_cosim instances with the same `irreversible` value crash ngspice.** The behavioural divider counter uses `irreversible=2`, and both libraries are linked with -Bsymbolic.
 - **The behavioural pulser opened a window on the reference's falling edge.** Its window is gated by ref_dtc.
 - **A swapped TDC sign still held the count** for tens of cycles in the behavioural loop, because injection holds the phase while the fine code creeps at 1/8 LSB a cycle. The loop script prints the share of early decisions and the logic's own lock beside the count.
-- **The whole transistor deck found no operating point** (gmin and source stepping failed). The loop decks set `rshunt=1e8`, 100 MΩ from every node to ground; 1 GΩ served at tt but not at fast. It moves the ring by about 0.03 %.
+- **The whole transistor deck found no operating point** (gmin and source stepping failed). The loop decks set `rshunt=1e8`, 100 MΩ from every node to ground; 1 GΩ served at tt but not at fast. It moves the ring by about 0.03 %. Open: it also breaks the fine DAC. 100 MΩ draws about 4.4 nA from each cell's 0.44 V switch node, more than the 1.2 nA of the LSB cell, so in the DAC's operating point at typical (benches/ring_dac_ref.sp with the ring's tails held) the tail0 current steps +70, +19, +69, -31 and +69 nA over fine codes 0 to 5 instead of 19 nA each. Codes 3 to 4 and 7 to 8 run backwards, which a bang-bang loop can dither on.
 - **A free run of the whole deck stopped with "timestep too small" on the mux's rec pair** at 5.1 ns (tt) and at the first time point (fast). The idle pair's emitter node floated while its select side was off. Bleed resistors on both mux emitter nodes fixed it. Damped trap (xmu=0.3) also ran, but it moved the ring's frequency by 1.3 %, so it was dropped.
 - **The ring's own bench misplaced the fine preset by hundreds of steps.** The whole deck's real loads moved the ring by -0.5 % with the first-cut divider and by +0.8 to +5.2 % with the reworked one (fit_load_shift_pct in the development runs at slow, tt and fast). The loop script measures that ratio with a free run of the whole deck, searches the band again for the scaled target, and moves the fine code with a second free run.
 - **The fine code walked for the whole loop run and lock was never held** (development runs of 24 cycles at tt, slow and fast: 9 locked cycles, every decision early). The injected edge leaves the mux 35 to 55 ps sooner than a recirculating edge would, so the locked ring must run slower than its free-running fit by that much a reference period, about 45 fine steps at tt, which the fine loop's half-step gear needs about 90 cycles to cover. A short pilot run with injection now measures the edge offset and moves the fine preset to cancel it, and the bench sets the fine loop's first gear to 1 LSB a decision. Open: the pilot's mean over six early injections still misses the locked code by tens of LSB (at tt the fine code walked down from 380.4 with every decision early in the sign-off run), since the early offsets move with the DTC code's residue pattern and the fine loop's own steps.
-- **Open: at slow the fine loop limit-cycles over about 11 LSB** (sign-off run of this commit: after turning at 206.4 at cycle 68, ten late decisions in a row). A bang-bang loop with a two-cycle decision delay should overshoot by about 2 LSB, so the ring's frequency seems to follow the DAC code several reference periods late (the DAC's fold node, or self-heating). The DAC's settling after a fine-code step has not been simulated yet.
+- **Open: at slow the fine loop limit-cycles over about 11 LSB** (sign-off run of this commit: after turning at 206.4 at cycle 68, ten late decisions in a row). A bang-bang loop with a two-cycle decision delay should overshoot by about 2 LSB, so the ring's frequency seems to follow the DAC code several reference periods late. benches/fine_step.sp showed the DAC's fold settling over 12 to 14 ns with a phase kick of up to 36 ps at every code change (see Ring and tail DAC).
 - **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Open: the TDC's clock input must replicate the mux's injection pair, and its sampling instant must be measured in the loop deck.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
