@@ -124,10 +124,4 @@ Xtrims trim_bot trim vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.0
 * same capacitor on inj with its switch held off, so both outputs match at trim = 0
 Xinjc inj inj_bot cap_cmim w=1.5u l=1.5u
 Xinjs inj_bot vss vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88u pd=1.88u
-
-* TDC flop clock input and its extra route, copied onto inj
-* tdc_clk also clocks the TDC's output flop through 10 um more wire, and those 3 fF
-* behind the pass gate made the TDC clock 17 ps late at tt.
-Xinjd inj_dly inj vdd vss sg13g2_dlygate4sd3_1
-Xinjw inj vss cap_cmim w=1.14u l=1.14u $ about 2 fF, the 10 um of route
 .ends dtc

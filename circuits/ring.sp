@@ -39,18 +39,6 @@ xrbr erec vss vss rppd w=0.5e-6 l=40e-6
 xrbi einj vss vss rppd w=0.5e-6 l=40e-6
 xcm mux_p mux_n cap_cmim w=4.7e-6 l=4.7e-6 $ same load as a delay stage
 
-* TDC clock follower dummy
-* The TDC's clock followers and aperture network copied onto inj, so the inj converter
-* copy carries the same load as the tdc_clk copy. Keep it equal to the one in tdc.sp.
-xqfp vcc inj_p fs_p vss npn13G2 Nx=1
-xqfn vcc inj_n fs_n vss npn13G2 Nx=1
-xrfp fs_p vss vss rppd w=0.5e-6 l=14e-6
-xrfn fs_n vss vss rppd w=0.5e-6 l=14e-6
-xrsp fs_p fb_p vss rppd w=0.5e-6 l=1e-6
-xrsn fs_n fb_n vss rppd w=0.5e-6 l=1e-6
-xcsp fb_p vss cap_cmim w=2.4e-6 l=2.4e-6
-xcsn fb_n vss cap_cmim w=2.4e-6 l=2.4e-6
-
 * delay stages, one twist closes the loop
 xs1 mux_n mux_p s1_p s1_n tail0 hold0 vcc vss ring_stage
 xs2 s1_p s1_n s2_p s2_n tail1 hold1 vcc vss ring_stage

@@ -12,22 +12,8 @@ Xrfp cs_p vss vss rppd w=0.5u l=14u $ about 0.23 mA follower current
 Xrfn cs_n vss vss rppd w=0.5u l=14u
 Xrsp cs_p cb_p vss rppd w=0.5u l=1u $ aperture centring, with the capacitor
 Xrsn cs_n cb_n vss rppd w=0.5u l=1u
-Xcsp cb_p vss cap_cmim w=2.4u l=2.4u $ 9 fF, also copied in the ring's follower dummy
-Xcsn cb_n vss cap_cmim w=2.4u l=2.4u
-
-* injection pair dummy
-* The mux's injection pair, tail current and collector load copied onto clk, so the
-* tdc_clk converter copy carries the same load as the inj copy.
-Xqj1 jc_n clk_p ej vss npn13G2 Nx=1
-Xqj2 jc_p clk_n ej vss npn13G2 Nx=1
-Xrjp vcc jc_p vss rppd w=2u l=2.7u
-Xrjn vcc jc_n vss rppd w=2u l=2.7u
-Xcj jc_p jc_n cap_cmim w=4.7u l=4.7u
-Xqjt ej njb ejt vss npn13G2 Nx=4 $ 0.4 mA, half of tail4, matched the copies best at tt
-Xrjt ejt vss vss rppd w=1u l=3.5u $ 0.4 V of degeneration keeps the tail under 1.6 V VCE
-Xrjb vcc njb vss rppd w=0.5u l=22u $ 0.1 mA reference
-Xqjb njb njb ejb vss npn13G2 Nx=1
-Xrje ejb vss vss rppd w=0.5u l=7u
+Xcsp cb_p vss cap_cmim w=2u l=2u
+Xcsn cb_n vss cap_cmim w=2u l=2u
 
 * tail bias
 Xrb vcc nb vss rppd w=0.5u l=30u $ 0.1 mA reference
