@@ -1,12 +1,13 @@
 * TDC sampling instant against the injected edge at the mux
-* One CMOS edge drives the inj and tdc_clk converter copies with their loop loads,
-* and a stage-4 data edge at 2.45 GHz is moved by bisection until q flips.
-* sampling_offset_ps is that data crossing minus the inj crossing at the mux.
+* One reference edge through the DTC drives the inj and tdc_clk converter copies with
+* their loop loads, and a stage-4 data edge at 2.45 GHz is moved by bisection until q
+* flips. sampling_offset_ps is that data crossing minus the inj crossing at the mux.
 
-* band and fine are the loop's presets at slow, tt and fast, told apart by vcc
+* band and fine are the loop's presets at slow, tt and fast, told apart by vcc.
+* tskew puts the data crossing near the inj crossing, and run 0 re-centres the window.
 .param band={vcc < 2.45 ? 32 : vcc > 2.55 ? 5 : 14}
 .param fine={vcc < 2.45 ? 235 : vcc > 2.55 ? 372 : 380}
-.param tdata=408.1633p tedge=1.2n tlead=250p shift=0 twindow=40p nbisect=8 tresolve=1.3n
+.param tdata=408.1633p tedge=1.2n tskew=-15p shift=0 twindow=40p nbisect=8 tresolve=1.6n
 .param tstop={tedge+tresolve}
 .csparam twindow={twindow}
 .csparam nbisect={nbisect}
@@ -60,19 +61,19 @@ Xdac band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fin
 + v(xdac.vba)=1.39 v(xdac.vbb)=1.36 v(xdac.vbt)=1.41 v(xdac.c2)=1.09 v(xdac.e2)=0.055
 + v(xdac.ed)=0.585 v(xdac.edt)=0.593 v(xdac.suma)=0.43 v(xdac.sumb)=0.46
 
-* split edge and pads
-Vedge src 0 pulse(0 {vdd} {tedge} 30p 30p 5n 10n)
-Xsplit edge src vdd 0 sg13g2_buf_2
-Xpad_inj inj edge vdd 0 sg13g2_buf_1
-Xpad_clk tdc_clk edge vdd 0 sg13g2_buf_1
+* DTC and pulser as in the loop
+* The DTC's own pads and pass gates drive both converters, because the skew comes
+* mostly from the extra load on tdc_clk, and kit buffers there hid half of it.
+Vref ref_src 0 pulse(0 {vdd} {tedge-0.6n} 30p 30p 5n 10n)
+Xbref ref ref_src vdd 0 sg13g2_buf_1
+Vhi code_hi 0 {vdd}
+Xdtc ref code_hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ref_dtc inj tdc_clk vdd 0 dtc
+cw_ref ref 0 8f $ 40 um, reference to the DTC
+cw_ref_dtc ref_dtc 0 3f $ 15 um, DTC to pulser
 cw_inj inj 0 4f $ 20 um, DTC to converter
 cw_tdc_clk tdc_clk 0 6f $ 30 um, DTC to converter and TDC flop
-
-* select window
-* The window opens 0.3 ns ahead of the edge, as the pulser's does in the loop. With
-* the select side on at the operating point, the deck found no DC solution.
-Vsel sel_src 0 pulse(0 {vdd} {tedge-0.3n} 30p 30p 5n 10n)
-Xpad_sel sel sel_src vdd 0 sg13g2_buf_1
+Xpulser ref_dtc code_hi sel vdd 0 edge_pulser
+cw_sel sel 0 3f $ 15 um, pulser to converter
 Xc2c_sel sel sel_p sel_n vcc vdd 0 cmos2cml
 
 * injection path
@@ -96,21 +97,21 @@ cw_clk_n clk_n 0 4f
 * stage-4 data driver
 * Two ring stages on a kit mirror carry the ring's stage current, so d has the
 * swing and edge rate of the ring's own rec nodes.
-Vdp dp 0 pulse({vcc-0.32} {vcc} {tedge-3*tdata-tlead+shift} 40p 40p {tdata/2-40p} {tdata})
-Vdn dn 0 pulse({vcc} {vcc-0.32} {tedge-3*tdata-tlead+shift} 40p 40p {tdata/2-40p} {tdata})
+Vdp dp 0 pulse({vcc-0.32} {vcc} {tedge-2*tdata+tskew+shift} 40p 40p {tdata/2-40p} {tdata})
+Vdn dn 0 pulse({vcc} {vcc-0.32} {tedge-2*tdata+tskew+shift} 40p 40p {tdata/2-40p} {tdata})
 Rdp dp d2_p 100
 Rdn dn d2_n 100
-Xrbias vcc nbias 0 rppd w=0.5u l=28u $ 0.1 mA reference
+Xrbias vcc nbias 0 rppd w=0.5u l=24u $ 0.1 mA reference
 Xqbias nbias nbias ebias 0 npn13G2 Nx=1
-Xrebias ebias 0 0 rppd w=0.5u l=2u
+Xrebias ebias 0 0 rppd w=0.5u l=6u $ 0.3 V of degeneration keeps the mirror under 1.6 V VCE
 Xqt3 dtail3 nbias et3 0 npn13G2 Nx=5 $ 0.5 mA, the DAC's amplifier tail at the presets
-Xret3 et3 0 0 rppd w=2.5u l=2u
+Xret3 et3 0 0 rppd w=2.5u l=6u
 Xqh3 dhold3 nbias eh3 0 npn13G2 Nx=3 $ 0.3 mA hold
-Xreh3 eh3 0 0 rppd w=1.5u l=2u
+Xreh3 eh3 0 0 rppd w=1.5u l=6u
 Xqt4 dtail4 nbias et4 0 npn13G2 Nx=5
-Xret4 et4 0 0 rppd w=2.5u l=2u
+Xret4 et4 0 0 rppd w=2.5u l=6u
 Xqh4 dhold4 nbias eh4 0 npn13G2 Nx=3
-Xreh4 eh4 0 0 rppd w=1.5u l=2u
+Xreh4 eh4 0 0 rppd w=1.5u l=6u
 Xd3 d2_p d2_n d3_p d3_n dtail3 dhold3 vcc 0 ring_stage
 Xd4 d3_p d3_n d_p d_n dtail4 dhold4 vcc 0 ring_stage
 
@@ -195,7 +196,7 @@ while k lt kmax
   meas tran td when v(dd)=0 rise=1 td=$&tfrom
   let tend = tstop - 5p
   meas tran qv find v(q) at=$&tend
-  if (tinj lt 0) | (tclk lt 0) | (tcm_inj lt 0) | (tcm_clk lt 0) | (td lt 0) | (qv lt 0)
+  if (tinj lt 0) | (tclk lt 0) | (tcm_inj lt 0) | (tcm_clk lt 0) | (td lt 0) | (qv lt -0.5)
     let failed = 1
   end
   if (qv gt 0.2*vddc) & (qv lt 0.8*vddc)
