@@ -386,8 +386,19 @@ def transistor_presets(fcw, folder, header, files, ports):
     print(f"fit_tdc_clock_ps = {0.5e12 * (clock_rise + clock_fall):.2f}")
     print(f"fit_sampling_ps = {sampling * 1e12:.2f}")
 
-    # locked where the recirculating edge meets the TDC's sampling instant
-    fine = fine_free + (offset - sampling) / TREF * target / (slope * ratio)
+    # Locked where the recirculating edge meets the TDC's sampling instant. The DAC's low bits
+    # are not linear enough to carry the code tens of steps from the free run, so a third free
+    # run at the estimate places the preset.
+    goal = target * (1 - (sampling - offset) / TREF)
+    estimate = fine_free + (goal - target) / (slope * ratio)
+    if not 0 <= estimate <= 1023:
+        raise LoopError(f"fine preset {estimate:.1f} out of range in band {band}")
+    check = int(round(estimate))
+    third = free_run(band, check)
+    fine = check + (goal - third) / (slope * ratio)
+    print(f"fit_fine_estimate = {estimate:.2f}")
+    print(f"fit_goal_ghz = {goal * 1e-9:.6f}")
+    print(f"fit_check_run_ghz = {third * 1e-9:.6f}")
     if not 0 <= fine <= 1023:
         raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
     return {"band": band, "fine": fine, "fine_hz": slope * ratio, "lsb": lsb, "k": coarse / lsb,

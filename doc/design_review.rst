@@ -148,3 +148,91 @@ These cases were worked from the plan and the specification. Each row says what 
      - The band bench measures both fine ends of every band and reports the ends of the one continuous doubly covered interval that contains 2.5 GHz, failing if there is none.
      - Band bench, rows band_low and band_high.
      - not run: band bench not built (signoff/pending)
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was read as netlists and per-cycle logs and run again at typical from a clean clone. These cases were then worked through the changed parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - DR14
+     - serious
+     - The TDC clock crossed 17 to 36 ps after the injected edge at the mux, so the loop aimed the ring at a late instant and the edge offset was 40 to 54 ps.
+     - The DTC carries the TDC flop's clock load on inj too, a follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC equalise the converter loads, and a larger aperture capacitor centres the sampling instant.
+     - benches/tdc_sampling.sp at tt, slow and fast; the loop bench prints fit_tdc_clock_ps and fit_sampling_ps from the deck; row edge_offset.
+     - met in the block bench: 0.79 / -0.61 / 0.65 ps at tt / slow / fast (schematic); loop: STATE_DR14
+   * - DR15
+     - serious
+     - Presets from free runs and a pilot missed the locked fine code by over 33 LSB, and a 1 LSB gear over the whole run with a slow ring turned into an 11 LSB limit cycle at slow.
+     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. The DAC's fold was made faster and its fine switches smaller, so the ring settles in 3 to 7 ns after a fine-code step.
+     - loop.start_code_error_lsb; benches/fine_step.sp at tt, slow and fast; rows lock_tt and lock.
+     - STATE_DR15
+   * - DR16
+     - serious
+     - The whole deck costs 43 s of CPU a reference cycle, so fits, a pilot and 56 cycles took 65 minutes a corner.
+     - No pilot run; the loop run is 40 reference cycles. The model's comparison run comes with the model.
+     - cpu_fit_min and cpu_loop_min printed at every corner.
+     - STATE_DR16
+   * - DR17
+     - minor
+     - Idle pairs of the mux and the TDC latch fall to 0.20 V VCE at 125 °C, divider CML devices sit at 0.27 V, one divider LV device sees 1.38 V at fast, and early divider cycles at fast missed their modulus.
+     - Not fixed yet.
+     - operating-point prints of the loop bench at the corners; the crossing runs.
+     - open (doc/failures.md, signoff/pending: crossings)
+   * - DR18
+     - serious
+     - A trim step in the run that also gives the edge offset leaves the recirculating edge off by the step.
+     - The edge offset is taken in the lock run with the trim at zero; the step belongs to the comparison run.
+     - row edge_offset.
+     - the loop bench keeps the trim at zero; the comparison run waits for the model
+   * - DR19
+     - serious
+     - With the loop's slow response, a small trim step 8 cycles after injection cannot tell a model with twice the slope from a right one.
+     - Step only after settling, sized to at least 2.5 times the limit cycle, comparing code shift and settling time.
+     - row model_agreement.
+     - not run: model not built (signoff/pending)
+   * - DR20
+     - serious
+     - A follower in front of the mux's injection pair leaves the select pair 0.35 V short at 2.375 V and -40 °C.
+     - The injection pair stays driven straight from its converter; the follower sits as a dummy beside it.
+     - operating point at slow and cold; row edge_offset.
+     - built (circuits/ring.sp); the crossing runs are not run yet
+   * - DR21
+     - serious
+     - The deck's load moves the ring +0.8 to +5.2 % from its own bench, so decisions alias beyond 1/2N.
+     - The loop bench measures the ratio with a free run of the whole deck and searches the band again; the ring's fit and band benches with the real neighbours come with the model.
+     - fit_load_shift_pct at every corner; rows band_low and band_high.
+     - free-run correction built; band bench not built (signoff/pending)
+   * - DR22
+     - minor
+     - The TDC row asks for 2 ps while the budget gave the path 2.3 ps.
+     - Converter copies with dummy-matched loads, 0.7 ps.
+     - benches/tdc_sampling.sp.
+     - missed at slow and fast: the copies differ by 2.3 and 1.0 ps (schematic)
+   * - DR23
+     - minor
+     - A preset start skips band search, so the band-step amount is never measured.
+     - The band-step amount is a preset.
+     - tests/logic/tb_band_step.
+     - met in the logic
+   * - DR24
+     - minor
+     - The later time-offset calibration's capacitor bank can only add delay while the first loop's sampling instant was late.
+     - Build the TDC path early by half the bank's range, at most 0.5 ps a bank step.
+     - when the calibration is built.
+     - not built (later work)
+   * - DR25
+     - serious
+     - The LMS started only after 64 acquisition decisions, so it never ran in a 40 to 56 cycle transistor run.
+     - The acquisition count is a register (8 in the loop bench), so the LMS runs from the ninth decision; the model's converged g, K and w come with the model.
+     - tests/logic/tb_gear; row edge_offset.
+     - STATE_DR25

@@ -50,6 +50,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The sampling instant moved 3.5 ps from -40 to 125 °C** with a series resistor alone. Letting the MIM carry most of the delay cut it to 1.3 ps (benches/tdc_aperture.sp).
 - **Open: the idle half of the sampling latch falls to 0.20 V VCE at 125 °C** (0.16 V at 2.625 V). Larger bleeds made the track swing too large.
 - **The TDC sampled 23.9 ps after the injected edge's crossing at the mux at tt** (33.4 ps at slow, 15.3 ps at fast; benches/tdc_sampling.sp, schematic), close to the loop's pilot_clock_ps, so the loop aimed the ring at a late instant (DR14). Most of it came before the converters. tdc_clk also clocks the TDC's output flop through about 10 µm more wire, and those 3 fF behind the DTC's pass gate put the tdc_clk edge 17.1 ps behind inj at tt (23.4 ps at slow). The DTC now carries the same flop input and a 2 fF MIM on inj. The converter copies then still differed by 2.6 ps at tt, with the inj copy the slower one. A follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC cut that to 0.1 ps at tt and 2.3 ps at slow, and a larger aperture capacitor (2.4 µm MIM in the TDC and in the ring's dummy) centres the sampling instant: 0.79 / -0.61 / 0.65 ps at tt / slow / fast, and 0.18 to 1.73 ps from -40 to 125 °C at tt. The dummy pair runs at 0.4 mA, half of tail4, because 0.8 mA left the clk copy 0.4 ps late at tt and cost 1 mW more. The dummies draw about 0.9 mA from vcc. Open: the converter outputs still differ by 2.3 ps at slow and 1.0 ps at fast, against the 0.7 ps that the edge-offset budget gives the copies.
+- **Open: the load dummies of the TDC fix are backed out again.** The copy of the flop load on inj delays the injected edge by about 17 ps, and the select window from the pulser then closed 16 ps before it (the loop bench's first injection into the held deck at tt: window 6.314 to 6.418 ns, injected edge at 6.434 ns), so nothing was injected and the loop bench stopped. The window is only about 104 ps wide. The pulser's window must be widened, and its lead and close margin checked at 2.0 and 3.0 GHz (benches/pulser_window.sp), before the dummies go back in.
 - **A bench driven from kit buffers showed only half of that skew** (14.8 ps at tt against 24.7 ps from the DTC), since the extra tdc_clk load costs less behind a buffer than behind a pass gate. benches/tdc_sampling.sp drives both converters from the DTC itself.
 - **The sampling bench found no operating point with the select side on** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter). As in the loop, the bench starts with the window closed, and the pulser opens it before the edge.
 
