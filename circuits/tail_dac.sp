@@ -1,11 +1,11 @@
 * Ring tail DAC: band and fine codes steer a constant total between amplifier and hold tails
 
 * steering cell, bit high sends the cell current to out_a
-.subckt tail_dac_cell bit out_a out_b vbn vdd vss wt=1 wu=0.5e-6 lu=4e-6 ws=0.5e-6
+.subckt tail_dac_cell bit out_a out_b vbn vdd vss wt=1 wu=0.5e-6 lu=4e-6
 xinv bitb bit vdd vss sg13g2_inv_1
 xsrc mid vbn vss vss sg13_lv_nmos w={wu} l={lu} m={wt} as={wu*0.3e-6} ad={wu*0.3e-6} ps={2*wu+0.6e-6} pd={2*wu+0.6e-6} $ binary weight by unit count
-xsa out_a bit mid vss sg13_lv_nmos w={ws} l=0.13e-6 as={ws*0.3e-6} ad={ws*0.3e-6} ps={2*ws+0.6e-6} pd={2*ws+0.6e-6} $ 16 uA at most in a band cell
-xsb out_b bitb mid vss sg13_lv_nmos w={ws} l=0.13e-6 as={ws*0.3e-6} ad={ws*0.3e-6} ps={2*ws+0.6e-6} pd={2*ws+0.6e-6}
+xsa out_a bit mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ minimum switch, 16 uA at most
+xsb out_b bitb mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6
 .ends tail_dac_cell
 
 .subckt tail_dac band0 band1 band2 band3 band4 band5
@@ -53,34 +53,28 @@ xb4 band4 suma sumb vbn vdd vss tail_dac_cell wt=16
 xb5 band5 suma sumb vbn vdd vss tail_dac_cell wt=32
 
 * fine cells
-* Every switch that changes puts its gate charge on the sums, and one switch's
-* charge is worth tens of fine LSB over a reference period, so the fine switches
-* are of the smallest width (0.6 uA at most).
-xf0 fine0 suma sumb vfn vdd vss tail_dac_cell wt=1 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf1 fine1 suma sumb vfn vdd vss tail_dac_cell wt=2 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf2 fine2 suma sumb vfn vdd vss tail_dac_cell wt=4 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf3 fine3 suma sumb vfn vdd vss tail_dac_cell wt=8 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf4 fine4 suma sumb vfn vdd vss tail_dac_cell wt=16 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf5 fine5 suma sumb vfn vdd vss tail_dac_cell wt=32 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf6 fine6 suma sumb vfn vdd vss tail_dac_cell wt=64 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf7 fine7 suma sumb vfn vdd vss tail_dac_cell wt=128 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf8 fine8 suma sumb vfn vdd vss tail_dac_cell wt=256 wu=0.15e-6 lu=8e-6 ws=0.15e-6
-xf9 fine9 suma sumb vfn vdd vss tail_dac_cell wt=512 wu=0.15e-6 lu=8e-6 ws=0.15e-6
+xf0 fine0 suma sumb vfn vdd vss tail_dac_cell wt=1 wu=0.15e-6 lu=8e-6
+xf1 fine1 suma sumb vfn vdd vss tail_dac_cell wt=2 wu=0.15e-6 lu=8e-6
+xf2 fine2 suma sumb vfn vdd vss tail_dac_cell wt=4 wu=0.15e-6 lu=8e-6
+xf3 fine3 suma sumb vfn vdd vss tail_dac_cell wt=8 wu=0.15e-6 lu=8e-6
+xf4 fine4 suma sumb vfn vdd vss tail_dac_cell wt=16 wu=0.15e-6 lu=8e-6
+xf5 fine5 suma sumb vfn vdd vss tail_dac_cell wt=32 wu=0.15e-6 lu=8e-6
+xf6 fine6 suma sumb vfn vdd vss tail_dac_cell wt=64 wu=0.15e-6 lu=8e-6
+xf7 fine7 suma sumb vfn vdd vss tail_dac_cell wt=128 wu=0.15e-6 lu=8e-6
+xf8 fine8 suma sumb vfn vdd vss tail_dac_cell wt=256 wu=0.15e-6 lu=8e-6
+xf9 fine9 suma sumb vfn vdd vss tail_dac_cell wt=512 wu=0.15e-6 lu=8e-6
 
 * cascodes keep the LV cells well under 1.32 V
 xqca pda vdd suma vss npn13G2 Nx=1 selft=0 $ base at vdd holds the sums near 0.4 V
 xqcb pdb vdd sumb vss npn13G2 Nx=1 selft=0
 
 * sums folded up to vcc, times 3
-* Short and narrow, so the fold settles in well under 1 ns and the switch charge
-* of a code change is gone within the reference period. At 20 um by 1 um the ring
-* took 14 ns to settle after an 8 LSB step (benches/fine_step.sp, tt).
-xmda pda pda vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-xmdb pdb pdb vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-xmoa vba pda vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 m=3 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6 $ 3x, diode line at a quarter of the tail
-xmob vbb pdb vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 m=3 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-xmta vbt pda vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 m=3 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
-xmtb vbt pdb vcc vcc sg13_hv_pmos w=10e-6 l=0.5e-6 m=3 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6
+xmda pda pda vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+xmdb pdb pdb vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+xmoa vba pda vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 m=3 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6 $ 3x, diode line at a quarter of the tail
+xmob vbb pdb vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 m=3 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+xmta vbt pda vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 m=3 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
+xmtb vbt pdb vcc vcc sg13_hv_pmos w=20e-6 l=1e-6 m=3 as=6e-12 ad=6e-12 ps=40.6e-6 pd=40.6e-6
 
 * bias diodes, a and b share their emitter resistor as the tails do
 xqda vba vba ed vss npn13G2 Nx=1 selft=0

@@ -13,6 +13,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The reference drifted 9.2 % at fast.** The LV mirror units ran deep in subthreshold. Narrow, long units and a rebalanced VBE/R share brought the drift to 3.8 % (benches/ring_dac_ref.sp).
 - **Open: band step 1.86 % near 2.45 GHz** against about 1.4 % planned, since frequency is concave in a linear binary DAC code. **Open: the idle inj pair of the mux drops to 0.20 V VCE at 125 °C** (benches/ring_headroom.sp), below the 0.3 V floor.
 - **The ring took 12 to 14 ns to settle after an 8 LSB fine step at typical** (benches/fine_step.sp, schematic), against one reference period. Every fine switch that changes puts its gate charge on the sums, and the charge of one 0.5 µm switch is worth tens of fine LSB held for a reference period. The fold's 20 µm by 1 µm PMOS cleared it with a time constant near 3 ns. A code change first moved the period by up to 21 times its final change, in a direction set by the number of bits that flipped rather than by the step (a step down first sped the ring up), and left the ring's phase 14 to 36 ps away at typical. Self-heating played no real part: with it off in every ring and DAC device the kick was 12 % smaller. The fine switches are now 0.15 µm wide and the fold PMOS 10 µm by 0.5 µm. The ring then settles within 10 % in 4.4 to 6.8 ns at typical, 4.5 to 5.7 ns at slow (the carry below apart) and 3.0 to 7.0 ns at fast, and an 8 LSB step without a carry leaves 2 to 5 ps of phase kick. Fine span (2.85, 2.86 and 2.99 band steps), mean fine LSB (132, 81 and 217 kHz at typical, slow and fast), reference drift (0.44, 0.34 and 4.1 %) and the DAC's device voltages at the corners and crossings (VCE 0.38 to 1.29 V, LV MOS at most 1.26 V) are within budget.
+- **Open: the DAC fix is backed out again.** With the 0.15 µm fine switches and the 10 µm by 0.5 µm fold, the whole loop deck found no operating point at tt ("timestep too small" on the mux's recirculating pair at the first time point, after gmin and source stepping failed), although the held free runs of the deck converged at every corner. The figures above come from benches/fine_step.sp with the fix in place; circuits/tail_dac.sp is back to the 0.5 µm switches and the 20 µm by 1 µm fold until the loop deck's operating point is found with it.
 - **Open: a step across the 511 to 512 carry at slow takes 14 ns** (504 to 512 at band 32, benches/fine_step.sp). Seven bits flip, the ring first slows by 70 times the final change, and the fold clears it with about 2 ns at 125 °C, while the fine mirror's gate keeps a 40 µV offset that decays over microseconds. Wider fine switches shorten it only to 12.9 ns (0.3 µm) and 10.5 ns (0.5 µm), so the fold must get faster at slow. The carry also kicks the phase by 45 ps at slow and 25 ps at fast.
 - **An 8 LSB step was lost in the simulator's rounding.** It moves the period by about 0.18 ps. A measured time comes back with six digits (10 fs at 20 ns), 50 steps a cycle put 8 % on the final change, and with reltol=1e-5 the change came out as +5 fs against -178 fs. The bench times each crossing of the stepped ring against a held twin on the same time grid, at 200 steps a cycle and the default tolerances. Its typical figure agrees within 2 % with the slope of two benches/ring_freq.sp runs 512 LSB apart.
 - **The fine-step bench found no operating point at fast** at band 5 and every fine code tried between 364 and 512 except 504 ("trouble with xq1"). The old DAC failed at 376 and 512 as well. Both copies start at fine_start and take fine_from at 1 ns, and the fast runs start at 504.
@@ -34,6 +35,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The tap 0 to 1 step was 16 ps** instead of about 55 ps, with the injection stack narrower than the pass device. Both are now of equal width.
 - **The last cell, a plain NAND, stepped 35.7 ps** against 38 ps. It is a full cell with its input held low.
 - **The pulser opened only 15 to 20 ps before the injected edge at fast** (DR3). ref_dtc is now the converter's own output, one pad stage ahead of inj, which gives 50.8 ps at fast (benches/pulser_window.sp). Wider pads cut the lead to 23 ps, so they stay narrow.
+- **The select window closed 2 ps before the injected edge at slow with s = 1** (the loop bench's injection into the held deck: window 6.277 to 6.422 ns, injected edge at 6.425 ns), because the injected edge also passes the pads and the reverser. Two more small inverters in the pulser's width delay keep it open 67 to 125 ps past the injected edge with s = 0, while it still closes 42 ps before the ring's next edge at 3.0 GHz and slow (benches/pulser_window.sp: lead 77 / 111 / 51 ps, open after the injected edge 88 / 125 / 67 ps at tt / slow / fast).
 
 ## Converters and pulser
 
