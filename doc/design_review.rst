@@ -167,21 +167,21 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR14
      - serious
      - The TDC clock crossed 17 to 36 ps after the injected edge at the mux, so the loop aimed the ring at a late instant and the edge offset was 40 to 54 ps.
-     - The DTC carries the TDC flop's clock load on inj too, a follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC equalise the converter loads, and a larger aperture capacitor centres the sampling instant.
+     - The DTC carries the TDC flop's clock load on inj too, a follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC equalise the converter loads, and a larger aperture capacitor centres the sampling instant. Until that fix is back in the loop, the loop bench takes the sampling instant from the deck and places the fine preset on it.
      - benches/tdc_sampling.sp at tt, slow and fast; the loop bench prints fit_tdc_clock_ps and fit_sampling_ps from the deck; row edge_offset.
-     - met in the block bench: 0.79 / -0.61 / 0.65 ps at tt / slow / fast (schematic); loop: STATE_DR14
+     - met in benches/tdc_sampling.sp with the dummies: 0.79 / -0.61 / 0.65 ps at tt / slow / fast (schematic). The dummies delayed the injected edge past the select window's end and are backed out until the wider window is run with them; edge_offset missed (README)
    * - DR15
      - serious
      - Presets from free runs and a pilot missed the locked fine code by over 33 LSB, and a 1 LSB gear over the whole run with a slow ring turned into an 11 LSB limit cycle at slow.
-     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. The DAC's fold was made faster and its fine switches smaller, so the ring settles in 3 to 7 ns after a fine-code step.
+     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (benches/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
      - loop.start_code_error_lsb; benches/fine_step.sp at tt, slow and fast; rows lock_tt and lock.
-     - STATE_DR15
+     - built; start_code_error_lsb and lock at the corners in the README (schematic); the fine-step fix is open
    * - DR16
      - serious
      - The whole deck costs 43 s of CPU a reference cycle, so fits, a pilot and 56 cycles took 65 minutes a corner.
      - No pilot run; the loop run is 40 reference cycles. The model's comparison run comes with the model.
      - cpu_fit_min and cpu_loop_min printed at every corner.
-     - STATE_DR16
+     - built: no pilot, 40 cycles; CPU figures in the README
    * - DR17
      - minor
      - Idle pairs of the mux and the TDC latch fall to 0.20 V VCE at 125 °C, divider CML devices sit at 0.27 V, one divider LV device sees 1.38 V at fast, and early divider cycles at fast missed their modulus.
@@ -235,4 +235,4 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - The LMS started only after 64 acquisition decisions, so it never ran in a 40 to 56 cycle transistor run.
      - The acquisition count is a register (8 in the loop bench), so the LMS runs from the ninth decision; the model's converged g, K and w come with the model.
      - tests/logic/tb_gear; row edge_offset.
-     - STATE_DR25
+     - built in the logic (tests/logic/tb_gear); g, K and w still start from the bench fits, since the model does not exist yet
