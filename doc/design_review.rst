@@ -35,7 +35,7 @@ First review
      - The pulser and the reverser act on the same edge, so the select window opens after the injected edge has passed.
      - Matched pads (at least 56 ps at typical) after the split; the pulser taps ahead of them.
      - Pulser bench with the mux as load; the loop bench prints the window's lead and closing margin.
-     - missed at fast: lead 15 to 20 ps (benches/pulser_window.sp); met at tt and slow
+     - met with s = 0 in benches/pulser_window.sp (schematic): lead 77 / 111 / 51 ps, window open 88 / 125 / 67 ps past the injected edge, closing margin at 3.0 GHz 78 / 42 / 99 ps at tt / slow / fast; the loop bench at tt: lead 94.6 ps, margin to the ring's next edge 124.0 ps
    * - DR4
      - serious
      - With D proportional to r[k], FCW 24.515625 settles 0.13 % slow and the count fails; integer and N.5 channels hide it.
@@ -175,13 +175,13 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - Presets from free runs and a pilot missed the locked fine code by over 33 LSB, and a 1 LSB gear over the whole run with a slow ring turned into an 11 LSB limit cycle at slow.
      - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (benches/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
      - loop.start_code_error_lsb; benches/fine_step.sp at tt, slow and fast; rows lock_tt and lock.
-     - built; start_code_error_lsb and lock at the corners in the README (schematic); the fine-step fix is open
+     - met at tt: preset 4.75 LSB from the settled code, 36 locked cycles of 40 (loop bench, schematic); missed at slow, where the code still walks; fast not run past its fit; the fine-step fix is open
    * - DR16
      - serious
      - The whole deck costs 43 s of CPU a reference cycle, so fits, a pilot and 56 cycles took 65 minutes a corner.
      - No pilot run; the loop run is 40 reference cycles. The model's comparison run comes with the model.
      - cpu_fit_min and cpu_loop_min printed at every corner.
-     - built: no pilot, 40 cycles; CPU figures in the README
+     - met at tt: 17.8 min of CPU for the fits and 40.9 min for the 40-cycle run (loop bench, seven runs side by side), about an hour a corner against the 30 minutes the specification aims at
    * - DR17
      - minor
      - Idle pairs of the mux and the TDC latch fall to 0.20 V VCE at 125 °C, divider CML devices sit at 0.27 V, one divider LV device sees 1.38 V at fast, and early divider cycles at fast missed their modulus.

@@ -15,50 +15,51 @@ The blocks, their ports and levels are described in doc/blocks.md, the logic and
 
 ## Results
 
-Loop figures come from two runs of the loop bench (schematic netlists of circuits/ with estimated wire loads, FCW 24.515625). The development run took 24 reference cycles from the first injection, with the fine preset from the free runs alone. The sign-off run of this commit takes 56 cycles after a pilot run; its fit and pilot figures are below, and its loop figures had not finished when this file was written. No block is drawn yet, so nothing here is extracted. Rows marked pending are on signoff/pending with their reason.
+Loop figures come from the loop bench run through `signoff sim signoff/jorim.toml loop` at each corner, on the schematic netlists of circuits/ with estimated wire loads, at FCW 24.515625 and 40 reference cycles from the first injection. No block is drawn yet, so nothing here is extracted. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
 | band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | typical sweep: 1.685 to 4.082 GHz over the bands, span 2.42 | benches/ring_sweep.sp, tt, schematic | pending: band bench not built |
 | dtc_range | ≥ 300 ps, 8 mismatch samples | 498 / 696 / 368 ps at tt / slow / fast, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
 | dtc_step | ≤ 3 ps after calibration, 8 samples | largest fine step 0.70 / 0.96 / 0.51 ps, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
-| lock_tt | ≥ 32 cycles at tt | 9 cycles; in the sign-off run the fine code still walked 1 LSB a cycle at cycle 74 (380.4 to 347.4) | development run and sign-off run, tt, schematic | pending: missed |
-| lock | ≥ 32 cycles, every corner | 9 / 9 / 9 cycles at tt / slow / fast; in the sign-off run the fine code dithered within 367 to 369 at fast from cycle 45 on, and limit-cycled over about 11 LSB at slow | development run and sign-off run, schematic | pending: missed |
-| s_toggles | ≥ 8 | 8 / 8 / 8 in the locked cycles | development run, schematic | pending: counted in too few locked cycles |
-| edge_offset | ≤ 4 ps | 39.7 / 53.9 / 40.9 ps | development run, schematic | pending: missed |
-| power | ≤ 42 mW analog at tt | 38.6 mW (31.2 at slow, 47.9 at fast) | development run, schematic | met in the development run |
+| lock_tt | ≥ 32 cycles at tt | 36 cycles | loop bench, tt, schematic | met (signoff sim at tt) |
+| lock | ≥ 32 cycles, every corner | 36 / 31 / not measured at tt / slow / fast | loop bench, schematic | pending: missed at slow, not measured at fast |
+| s_toggles | ≥ 8 | 34 / 29 / not measured | loop bench, schematic | pending: not measured at fast |
+| edge_offset | ≤ 4 ps | 140.7 / 37.6 ps / not measured | loop bench, schematic | pending: missed |
+| power | ≤ 42 mW analog at tt | 38.6 mW (31.3 at slow) | loop bench, schematic | met |
 | model_agreement | ≤ 20 % | not measured | | pending: model not built |
 | jitter (stretch 4 ps) | ≤ 6 ps rms at slow, estimate | not measured | | pending: model and noise budget not built |
 | frac_spur | ≤ -35 dBc | not measured | | pending: model not built |
 | ref_spur (stretch) | ≤ -40 dBc | not measured | | model not built |
 | lock_time | ≤ 50 µs | not measured | | pending: model not built |
 | temp_ramp | 0 slips | not measured | | pending: model not built |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | RTL's own tests: 7 benches, all pass | make logic-test, Icarus | pending: logic bench around the model not built |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | RTL's own tests: 8 benches, all pass | make logic-test, Icarus | pending: logic bench around the model not built |
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not measured | | pending: flow script not built |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not measured | | pending: bring-up code not built |
 
-The loop bench also prints, at each corner, the preset fit (band, fine, DTC gain g and ratio K), the pilot's edge offset, the phase error at the stepped reference edge (start_error_ps, at least 100 ps), the select window's lead and closing margin at the mux, the divider's count in every cycle, and the largest and smallest npn13G2 VCE and largest LV and HV MOS voltage at the whole deck's operating point:
+At tt the fine code starts 4.75 LSB above the code it settles on (287) and the decisions alternate from cycle 10 on; the early share over all 36 locked cycles, acquisition included, is 0.67. The count held through the reference's phase step, so the tt edge offset is the stepped edge itself. Over the settled cycles the recirculating edge sits 15 ps (s = 0) and 32 ps (s = 1) after the injected edge, around the TDC's sampling instant of 24 ps, and the LMS had moved w to 42/64 of a DTC step by the end of the run. At slow the fine code is still walking down in the tracking gear at the end of the run, every decision early, 8.4 LSB under its preset, so its 31 locked cycles show the count held, not a settled code. At fast the bench stops in its fit: the injection into the held deck fails with "timestep too small" on the mux's recirculating pair (doc/failures.md).
 
-Sign-off run of this commit, fit and pilot:
+The loop bench also prints, at each corner, the fit, the phase error at the stepped reference edge (start_error_ps, at least 100 ps), the select window's lead and closing margin at the mux, the divider's count in every cycle, and the largest and smallest npn13G2 VCE and largest LV and HV MOS voltage at the whole deck's operating point:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| preset band | 14 | 32 | 5 |
-| preset fine (LSB) | 380.4 | 235.4 | 372.1 |
-| DTC gain g (steps a period) | 627.4 | 486.9 | 813.5 |
-| DTC ratio K | 58.3 | 64.3 | 54.9 |
-| whole-deck load shift (%) | 3.02 | 0.78 | 5.22 |
-| pilot edge offset (ps) | -1.5 | -47.0 | -34.8 |
-| TDC clock after injected edge (ps) | 27.6 | 35.8 | 16.6 |
-| pilot fine move (LSB) | -2.8 | -140.6 | -37.3 |
+| whole-deck load shift (%) | 3.02 | 0.78 | 5.20 |
+| free-running fit (fine LSB; band 14 at tt, 32 at slow) | 384.3 | 378.6 | 413.1 |
+| ring's own edge one locked period after an injection, s = 0 / 1 first (ps) | -29.2 / -20.1 | -43.2 / -15.3 | not measured |
+| edge train right after an injection (ps) | 1.6 | 2.4 | not measured |
+| TDC clock after the injected edge, and sampling instant (ps) | 23.9, 24.1 | 30.9, 32.5 | not measured |
+| fine preset (LSB) | 291.6 | 184.5 | not measured |
+| DTC gain g (steps a period) and ratio K | 627.2, 58.3 | 486.7, 64.3 | not measured |
+| phase error at the stepped edge (ps) | 140.7 | 130.2 | not measured |
+| select window lead and closing margin at the mux (ps) | 94.6, 124.0 | 139.0, 101.0 | not measured |
+| divider cycles equal to their modulus | every cycle (24 or 25) | every cycle (24 or 25) | not measured |
 | VCE min / max (V) | 0.43 / 1.30 | 0.42 / 1.25 | 0.45 / 1.36 |
 | largest LV / HV MOS voltage (V) | 1.20 / 2.50 | 1.14 / 2.38 | 1.26 / 2.62 |
+| CPU, fit and loop (min) | 17.8, 40.9 | 16.8, 38.7 | |
 
-The loop figures of the 24-cycle development run (tt / slow / fast): phase error at the stepped edge 179.4 / 183.2 / 107.3 ps, select window lead at the mux 93.2 / 137.5 / 65.4 ps and closing margin 188.7 / 187.2 / 190.6 ps, every decision early in the locked cycles, and every divider cycle 24 or 25 periods. Each divider cycle equalled its modulus at tt and slow; at fast some early cycles did not (divider_ok = 0), which is open.
+doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run against reference cycle (`make plots` redraws it from build/loop/tt_24.515625 after `make loop`).
 
-doc/plots/lock_tt.png shows the fine code and the edge offset of the development run at tt against reference cycle (`make plots` redraws it from build/loop/tt_24.515625).
-
-CPU time of the loop bench at tt: 31.8 minutes for the development run (fits and 24 cycles). The whole deck costs about 4.3 s of CPU a simulated nanosecond, so the sign-off run (fits, pilot and 56 cycles) takes about 65 minutes a corner, the three corners side by side.
+The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with seven runs side by side, so a corner takes about an hour, fits included, the three corners side by side.
 
 
 ## Getting started
