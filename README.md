@@ -15,7 +15,7 @@ The blocks, their ports and levels are described in doc/blocks.md, the logic and
 
 ## Results
 
-Loop figures come from the loop bench run through `signoff sim signoff/jorim.toml loop` at each corner, on the schematic netlists of circuits/ with estimated wire loads, at FCW 24.515625 and 40 reference cycles from the first injection. No block is drawn yet, so nothing here is extracted. Rows marked pending are on signoff/pending with their reason.
+Loop figures come from the loop bench run through `signoff sim signoff/jorim.toml loop` at each corner, on the schematic netlists of circuits/ with estimated wire loads, at FCW 24.515625 and 40 reference cycles from the first injection. A clean-clone run of .ci/run on the same circuits and bench gave the same loop figures at every corner and ended in SIGNOFF OPEN with lock_tt met, in 57 minutes of wall time. No block is drawn yet, so nothing here is extracted. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The loop bench also prints, at each corner, the fit, the phase error at the step
 | divider cycles equal to their modulus | every cycle (24 or 25) | every cycle (24 or 25) | not measured |
 | VCE min / max (V) | 0.43 / 1.30 | 0.42 / 1.25 | 0.45 / 1.36 |
 | largest LV / HV MOS voltage (V) | 1.20 / 2.50 | 1.14 / 2.38 | 1.26 / 2.62 |
-| CPU, fit and loop (min) | 17.8, 40.9 | 16.8, 38.7 | |
+| CPU, fit and loop (min), signoff sim / CI run | 17.8, 40.9 / 16.0, 36.6 | 16.8, 38.7 / 15.3, 35.7 | |
 
 doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run against reference cycle (`make plots` redraws it from build/loop/tt_24.515625 after `make loop`).
 
