@@ -53,6 +53,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: the idle half of the sampling latch falls to 0.20 V VCE at 125 °C** (0.16 V at 2.625 V). Larger bleeds made the track swing too large.
 - **The TDC sampled 23.9 ps after the injected edge's crossing at the mux at tt** (33.4 ps at slow, 15.3 ps at fast; benches/tdc_sampling.sp, schematic), close to the loop's pilot_clock_ps, so the loop aimed the ring at a late instant (DR14). Most of it came before the converters. tdc_clk also clocks the TDC's output flop through about 10 µm more wire, and those 3 fF behind the DTC's pass gate put the tdc_clk edge 17.1 ps behind inj at tt (23.4 ps at slow). The DTC now carries the same flop input and a 2 fF MIM on inj. The converter copies then still differed by 2.6 ps at tt, with the inj copy the slower one. A follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC cut that to 0.1 ps at tt and 2.3 ps at slow, and a larger aperture capacitor (2.4 µm MIM in the TDC and in the ring's dummy) centres the sampling instant: 0.79 / -0.61 / 0.65 ps at tt / slow / fast, and 0.18 to 1.73 ps from -40 to 125 °C at tt. The dummy pair runs at 0.4 mA, half of tail4, because 0.8 mA left the clk copy 0.4 ps late at tt and cost 1 mW more. The dummies draw about 0.9 mA from vcc. Open: the converter outputs still differ by 2.3 ps at slow and 1.0 ps at fast, against the 0.7 ps that the edge-offset budget gives the copies.
 - **Open: the load dummies of the TDC fix are backed out again.** The copy of the flop load on inj delays the injected edge by about 17 ps, and the select window from the pulser then closed 16 ps before it (the loop bench's first injection into the held deck at tt: window 6.314 to 6.418 ns, injected edge at 6.434 ns), so nothing was injected and the loop bench stopped. The window is only about 104 ps wide. The pulser's window must be widened, and its lead and close margin checked at 2.0 and 3.0 GHz (benches/pulser_window.sp), before the dummies go back in.
+- **benches/tdc_aperture.sp stopped the loop bench's fit with "Error: measure tq ... out of interval"** once the fit ran it, since it timed q after every sample while q only crosses where the decision flips. It now times q only on the sample where q changed, and the other samples keep tq at the clock crossing, which no figure uses.
 - **A bench driven from kit buffers showed only half of that skew** (14.8 ps at tt against 24.7 ps from the DTC), since the extra tdc_clk load costs less behind a buffer than behind a pass gate. benches/tdc_sampling.sp drives both converters from the DTC itself.
 - **The sampling bench found no operating point with the select side on** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter). As in the loop, the bench starts with the window closed, and the pulser opens it before the edge.
 
@@ -88,7 +89,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The whole transistor deck found no operating point** (gmin and source stepping failed). The loop decks set `rshunt=1e8`, 100 MΩ from every node to ground; 1 GΩ served at tt but not at fast. It moves the ring by about 0.03 %. Open: it also breaks the fine DAC. 100 MΩ draws about 4.4 nA from each cell's 0.44 V switch node, more than the 1.2 nA of the LSB cell, so in the DAC's operating point at typical (benches/ring_dac_ref.sp with the ring's tails held) the tail0 current steps +70, +19, +69, -31 and +69 nA over fine codes 0 to 5 instead of 19 nA each. Codes 3 to 4 and 7 to 8 run backwards, which a bang-bang loop can dither on.
 - **A free run of the whole deck stopped with "timestep too small" on the mux's rec pair** at 5.1 ns (tt) and at the first time point (fast). The idle pair's emitter node floated while its select side was off. Bleed resistors on both mux emitter nodes fixed it. Damped trap (xmu=0.3) also ran, but it moved the ring's frequency by 1.3 %, so it was dropped.
 - **The ring's own bench misplaced the fine preset by hundreds of steps.** The whole deck's real loads moved the ring by -0.5 % with the first-cut divider and by +0.8 to +5.2 % with the reworked one (fit_load_shift_pct in the development runs at slow, tt and fast). The loop script measures that ratio with a free run of the whole deck, searches the band again for the scaled target, and moves the fine code with a second free run.
-- **The fine code walked for the whole loop run and lock was never held** (development runs of 24 cycles and the 56-cycle sign-off run of the first landing, every decision early at tt). Frozen-code runs at tt, with the fine loop's step set to zero, showed why. Right after an injection the ring's edge train stands only about 1 ps off the injected edge, but one locked reference period later the ring's own edge comes 22 to 27 ps early against the free run at the same code, and the TDC decided 15 to 24 ps after the injected edge. The locked code therefore lay 40 to 70 LSB under the free-running fit, and a pilot run, whose mean over six early injections moved with the fine loop's own steps, missed it. The bench now injects twice into the held deck, the first injection timed onto one of the ring's own edges and the second (2N + a) half-periods later with s toggled, and places the fine preset where that period's offset meets the TDC's sampling instant (doc/attempts/lock.md).
+- **The fine code walked for the whole loop run and lock was never held** (development runs of 24 cycles and the 56-cycle sign-off run of the first landing, every decision early at tt). Frozen-code runs at tt, the loop bench's deck with the fine loop's step set to zero from a scratch driver that is not kept in the project, showed why. Right after an injection the ring's edge train stands only about 1 ps off the injected edge, but one locked reference period later the ring's own edge comes 22 to 27 ps early against the free run at the same code, and the TDC decided 15 to 24 ps after the injected edge. The locked code therefore lay 40 to 70 LSB under the free-running fit, and a pilot run, whose mean over six early injections moved with the fine loop's own steps, missed it. The bench now injects twice into the held deck, the first injection timed onto one of the ring's own edges and the second (2N + a) half-periods later with s toggled, and places the fine preset where that period's offset meets the TDC's sampling instant (doc/attempts/lock.md).
 - **Open: at slow the fine loop limit-cycles over about 11 LSB** (sign-off run of this commit: after turning at 206.4 at cycle 68, ten late decisions in a row). A bang-bang loop with a two-cycle decision delay should overshoot by about 2 LSB, so the ring's frequency seems to follow the DAC code several reference periods late. benches/fine_step.sp showed the DAC's fold settling over 12 to 14 ns with a phase kick of up to 36 ps at every code change (see Ring and tail DAC).
 - **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Load dummies on both converter copies fixed it (TDC section), and the loop bench now takes the sampling instant from the TDC clock's crossing in the deck plus the aperture of benches/tdc_aperture.sp.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
