@@ -221,8 +221,7 @@ def behavioural_presets(fcw):
     if not 0 <= band <= 63 or not 0 <= fine < 1024:
         raise LoopError(f"FCW {fcw} is out of the behavioural ring's reach")
     lsb = BEH_TCOARSE / 64
-    return {"band": band, "fine": fine, "fine_hz": BEH_RING_HZ_PER_A * BEH_IUNIT * BEH_KFINE,
-            "lsb": lsb, "k": 64.0,
+    return {"band": band, "fine": fine, "lsb": lsb, "k": 64.0,
             "g": (1 / target) / lsb, "w": 0.0, "pedestal": BEH_PEDESTAL}
 
 
@@ -253,7 +252,6 @@ def transistor_presets(fcw, folder, header, files, ports):
     target = fcw / TREF
 
     measured = {}
-    own_edges = []
 
     def ring(band, fine):
         if (band, fine) in measured:
@@ -277,9 +275,7 @@ def transistor_presets(fcw, folder, header, files, ports):
         raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
         rec = raw["v(rec_p)"] - raw["v(rec_n)"]
         period = loopmeas.free_period(raw["time"], rec, (FREE_RUN_STOP - 5e-9, FREE_RUN_STOP))
-        own_edges.clear()
-        own_edges.extend(loopmeas.crossings(raw["time"], rec, 0.0, 0))
-        return 1 / period
+        return 1 / period, loopmeas.crossings(raw["time"], rec, 0.0, 0)
 
     def place(goal):
         """Band by binary search at mid fine code on the ring bench, then fine by its slope there."""
@@ -299,7 +295,7 @@ def transistor_presets(fcw, folder, header, files, ports):
     # The whole deck's real loads move the ring by a few percent from its own bench, so the
     # bench is searched again for the target scaled by the measured ratio.
     band, fine0, f_low, slope = place(target)
-    first = free_run(band, fine0)
+    first, _ = free_run(band, fine0)
     ratio = first / (f_low + slope * (fine0 - 256))
     print(f"fit_load_shift_pct = {100 * (ratio - 1):.3f}")
     if abs(ratio - 1) > 2e-4:
@@ -309,13 +305,12 @@ def transistor_presets(fcw, folder, header, files, ports):
 
     # the second run also reports device stress at the operating point
     code = int(fine0)
-    second = free_run(band, code, operating_point=True)
+    second, (free_edges, free_senses) = free_run(band, code, operating_point=True)
     fine_free = code + (target - second) / (slope * ratio)
     if not 0 <= fine_free <= 1023:
-        raise LoopError(f"fine preset {fine_free:.1f} out of range in band {band}")
+        raise LoopError(f"free-running fine code {fine_free:.1f} out of range in band {band}")
     print(f"fit_free_run_ghz = {second * 1e-9:.6f}")
     print(f"fit_fine_free = {fine_free:.2f}")
-    free_edges, free_senses = own_edges[0], own_edges[1]
 
     def dtc(tap, fine_code):
         values = block_fit(folder, "dtc_delay", {"tap": tap, "fine": fine_code, "s": 0, "trim": 0},
@@ -345,6 +340,7 @@ def transistor_presets(fcw, folder, header, files, ports):
         if pool.size == 0:
             raise LoopError("the free run has no ring edge to inject onto")
         second_polarity = polarity ^ (halves & 1)
+        second_direction = 1 if second_polarity == 0 else -1
         rise = pool[0] - delay
         for attempt in range(INJECT_TRIES):
             later = rise + halves * half
@@ -357,8 +353,8 @@ def transistor_presets(fcw, folder, header, files, ports):
             rec = raw["v(rec_p)"] - raw["v(rec_n)"]
             times, senses = loopmeas.injections(time, raw["v(inj_p)"] - raw["v(inj_n)"],
                                                 raw["v(sel_p)"] - raw["v(sel_n)"])
-            if times.size != 2 or senses[0] != direction or senses[1] != (1 if second_polarity == 0 else -1):
-                raise LoopError(f"two injections of directions {direction}, {-direction if halves & 1 else direction} "
+            if times.size != 2 or senses[0] != direction or senses[1] != second_direction:
+                raise LoopError(f"two injections of directions {direction}, {second_direction} "
                                 f"expected, got {senses.tolist()}")
             offsets = loopmeas.edge_offsets(time, rec, times, senses)
             delay = pool[0] - rise - offsets[0]
@@ -394,16 +390,15 @@ def transistor_presets(fcw, folder, header, files, ports):
     if not 0 <= estimate <= 1023:
         raise LoopError(f"fine preset {estimate:.1f} out of range in band {band}")
     check = int(round(estimate))
-    third = free_run(band, check)
+    third, _ = free_run(band, check)
     fine = check + (goal - third) / (slope * ratio)
     print(f"fit_fine_estimate = {estimate:.2f}")
     print(f"fit_goal_ghz = {goal * 1e-9:.6f}")
     print(f"fit_check_run_ghz = {third * 1e-9:.6f}")
     if not 0 <= fine <= 1023:
         raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
-    return {"band": band, "fine": fine, "fine_hz": slope * ratio, "lsb": lsb, "k": coarse / lsb,
-            "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL,
-            "fine_free": fine_free, "period_offset": offset, "sampling": sampling}
+    return {"band": band, "fine": fine, "lsb": lsb, "k": coarse / lsb,
+            "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL}
 
 
 def write_preset_file(folder, fcw, presets):

@@ -3,8 +3,8 @@
 // While injection is on, every TDC decision moves the 10.6-bit fine code by one
 // step, down when the ring edge came early (e = 1) and up when it came late.
 // The step is 2^-fast_shift LSB for the first acquire_decisions decisions
-// after injection starts and 2^-slow_shift LSB after that. The searches and the band steps load
-// or shift the same accumulator.
+// after injection starts and 2^-slow_shift LSB after that. The searches and
+// the band steps load or shift the same accumulator.
 
 module fine_loop (
     input  logic        clk,
