@@ -63,6 +63,7 @@ INJECT_TRIES = 4
 CONVERTER_GUESS = 40e-12
 APERTURE_LIMIT = 50e-12
 START_ERROR_MIN = 100e-12
+PHASE_STEP = 140e-12
 
 # ports of every block, net by port name; tail and hold ports are shared by name
 BLOCKS = [
@@ -398,7 +399,7 @@ def transistor_presets(fcw, folder, header, files, ports):
     if not 0 <= fine <= 1023:
         raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
     return {"band": band, "fine": fine, "lsb": lsb, "k": coarse / lsb,
-            "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL}
+            "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL, "sampling": sampling}
 
 
 def write_preset_file(folder, fcw, presets):
@@ -613,7 +614,7 @@ def waveforms(path, vdd):
     return wave
 
 
-def measure(wave, fcw, vcc, vdd):
+def measure(wave, fcw, vcc, vdd, slow_start):
     time = wave["time"]
     period = TREF / fcw
     inj_times, inj_dirs = loopmeas.injections(time, wave["inj"], wave["sel"])
@@ -632,15 +633,27 @@ def measure(wave, fcw, vcc, vdd):
     result = {"injections": int(inj_times.size), "locked_cycles": locked,
               "fine_final": int(fine[-1])}
     offsets = loopmeas.edge_offsets(time, wave["rec"], inj_times, inj_dirs)
+    stepped = np.nonzero(inj_times > slow_start + STEP_EDGE * TREF)[0]
+    if stepped.size == 0:
+        raise LoopError("no injection after the reference's phase step")
+    result["start_error_ps"] = 1e12 * abs(offsets[stepped[0]])
+
+    # The edge offset counts only settled cycles: locked, past the acquisition gear and past the
+    # stepped reference edge, whose error is the step itself.
+    settled = max(first, ACQUIRE_DECISIONS + 1, stepped[0] + 1)
+    result["settled_cycles"] = max(0, len(counts) - settled)
     if locked >= 2:
         window = slice(first, len(counts))
         result["s_toggles"] = loopmeas.toggles(s[first:len(counts)])
         leads, margins = loopmeas.window_margins(time, wave["sel"], wave["rec"], inj_times[window], period)
         result["window_lead_ps"] = 1e12 * float(leads.min())
         result["window_margin_ps"] = 1e12 * float(margins.min())
+    if result["settled_cycles"] >= 2:
+        window = slice(settled, len(counts))
         worst, polarity = loopmeas.largest_offset(offsets[window], inj_dirs[window])
         result["edge_offset_ps"] = 1e12 * worst
         result["edge_offset_polarity"] = polarity
+    if locked >= 2:
         result["power_mw"] = 1e3 * loopmeas.average_power(
             time, [(wave["ivcc"], vcc), (wave["ivdd"], vdd)], inj_times[first], inj_times[-1])
     polarity = np.sign(inj_dirs) == np.where(s == 0, 1, -1)
@@ -684,8 +697,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--cycles", type=int, default=200,
                         help="reference cycles simulated from the first injection on")
-    parser.add_argument("--start-error", type=float, default=0.35,
-                        help="reference phase step after injection starts, fraction of an output period")
+    parser.add_argument("--phase-step-ps", type=float, default=PHASE_STEP * 1e12,
+                        help="reference phase step after injection starts")
     parser.add_argument("--run", default=None)
     parser.add_argument("--quick", action="store_true",
                         help="behavioural only: resistors in place of the kit inverters on the codes")
@@ -713,33 +726,36 @@ def main():
         vcc = float(os.environ.get("SIGNOFF_VCC", params.get("vcc", 2.5)))
         ports = subckt_ports(files)
 
+        # The step must leave at least START_ERROR_MIN at the stepped edge and stay under half an
+        # output period, where the sub-sampling decision would take the wrong sign.
+        period = TREF / args.fcw
+        phase_step = args.phase_step_ps * 1e-12
+        if not START_ERROR_MIN < phase_step < 0.5 * period:
+            raise LoopError(f"phase step {args.phase_step_ps:.1f} ps outside {START_ERROR_MIN * 1e12:.0f} ps "
+                            f"to half a period ({0.5e12 * period:.1f} ps)")
+
         if args.behavioural:
             presets = behavioural_presets(args.fcw)
         else:
             presets = transistor_presets(args.fcw, folder, header, files, ports)
-        period = TREF / args.fcw
         title = f"* JORIM loop, FCW {args.fcw}, {'behavioural blocks' if args.behavioural else 'transistors'}"
         entries = write_preset_file(folder, args.fcw, presets)
         fast = fast_edges(entries)
         slow_start = FAST_START + fast * TFAST + 2e-9
         for name in ("band", "fine", "g", "k", "pedestal"):
             print(f"{prefix}preset_{name} = {presets[name]:.6g}")
+        if "sampling" in presets:
+            print(f"{prefix}sampling_offset_ps = {presets['sampling'] * 1e12:.2f}")
         cpu_fit = children_cpu()
         stop = slow_start + (INJECTION_EDGE + args.cycles) * TREF
         deck = loop_deck(title, header, files, ports, args.fcw, presets, fast, slow_start, stop,
-                         args.behavioural, args.quick, args.start_error * period)
+                         args.behavioural, args.quick, phase_step)
         log_text = run_ngspice(folder, deck, "loop")
         check_logic(logic_cycles(log_text), presets["band"])
         wave = waveforms(os.path.join(folder, "loop.raw"), vdd)
-        result, offsets, counts, expected, fine, s, inj_times = measure(wave, args.fcw, vcc, vdd)
+        result, offsets, counts, expected, fine, s, inj_times = measure(wave, args.fcw, vcc, vdd, slow_start)
         if inj_times[0] < slow_start:
             raise LoopError("injection started during the fast register writes")
-        stepped = np.nonzero(inj_times > slow_start + STEP_EDGE * TREF)[0]
-        if stepped.size == 0:
-            raise LoopError("no injection after the reference's phase step")
-        start = abs(offsets[stepped[0]])
-        if start < START_ERROR_MIN:
-            raise LoopError(f"phase error at the stepped edge only {start * 1e12:.1f} ps")
 
         # A swapped decision sign still holds the count for a few hundred cycles while the
         # fine code creeps, so the share of early decisions and the logic's own lock are shown
@@ -758,11 +774,9 @@ def main():
         return 1
 
     cpu_all = children_cpu()
-    print(f"{prefix}start_error_ps = {1e12 * start:.2f}")
-    print(f"{prefix}locked_cycles = {result['locked_cycles']}")
     missing = []
-    for name in ("s_toggles", "edge_offset_ps", "edge_offset_polarity", "power_mw",
-                 "window_lead_ps", "window_margin_ps"):
+    for name in ("start_error_ps", "locked_cycles", "settled_cycles", "s_toggles", "edge_offset_ps",
+                 "edge_offset_polarity", "power_mw", "window_lead_ps", "window_margin_ps"):
         if name in result:
             value = result[name]
             print(f"{prefix}{name} = {value:.3f}" if isinstance(value, float) else f"{prefix}{name} = {value}")
@@ -785,10 +799,17 @@ def main():
     with open(os.path.join(folder, "figures.txt"), "w") as handle:
         handle.write(f"{corner}, FCW {args.fcw}, {'behavioural' if args.behavioural else 'transistors (schematic)'}, "
                      f"{args.cycles} cycles, locked {result['locked_cycles']}\n")
+
+    # checks that end the bench, after every figure is printed
+    failed = False
     if missing:
-        print(f"loop: not measured, no locked cycles: {' '.join(missing)}", file=sys.stderr)
-        return 1
-    return 0
+        print(f"loop: not measured: {' '.join(missing)}", file=sys.stderr)
+        failed = True
+    if result.get("start_error_ps", 0.0) < START_ERROR_MIN * 1e12:
+        print(f"loop: phase error at the stepped edge only {result.get('start_error_ps', 0.0):.1f} ps",
+              file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
