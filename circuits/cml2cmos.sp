@@ -6,7 +6,7 @@
 * mode sits at 0.8 to 1.15 V over corners with half the temperature spread of a VBE.
 Xfp vcc in_p sp vss npn13G2 Nx=1 $ one emitter, light load on the CML driver
 Xfn vcc in_n sn vss npn13G2 Nx=1 $ matches Xfp
-Xr1p sp ap vss rppd w=0.5u l=2.8u $ 0.64 of the follower level with Xr2p, about 0.33 mA
+Xr1p sp ap vss rppd w=0.5u l=2.8u $ keeps 0.65 by length with Xr2p, about 0.35 mA
 Xr2p ap vss vss rppd w=0.5u l=5.2u $ lower leg of the divider
 Xr1n sn an vss rppd w=0.5u l=2.8u $ matches Xr1p
 Xr2n an vss vss rppd w=0.5u l=5.2u $ matches Xr2p

@@ -32,7 +32,7 @@ Xm2 dp gb ts vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.7p ps=5.6u pd=2.8u 
 Xmt0 ts nt vss vss sg13_lv_nmos w=12u l=0.3u ng=4 as=2.9p ad=2.1p ps=14.9u pd=11.4u $ 0.6 mA tail, 6x Xmt
 
 * bleeds keep the off cascode conducting
-Xb1 dn nt vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ about 50 uA, a twelfth of the tail
+Xb1 dn nt vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 58 uA at tt, a tenth of the tail
 Xb2 dp nt vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ matches Xb1
 
 * cascodes and loads

@@ -44,24 +44,24 @@ xmfa suma vbn vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 m=57 as=0.15e-12 ad=0.15e-12 
 xmfb sumb vbn vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 m=1 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ one unit, the hold side never turns off
 
 * band cells
-xb0 band0 suma sumb vbn vdd vss tail_dac_cell wt=1
-xb1 band1 suma sumb vbn vdd vss tail_dac_cell wt=2
-xb2 band2 suma sumb vbn vdd vss tail_dac_cell wt=4
-xb3 band3 suma sumb vbn vdd vss tail_dac_cell wt=8
-xb4 band4 suma sumb vbn vdd vss tail_dac_cell wt=16
-xb5 band5 suma sumb vbn vdd vss tail_dac_cell wt=32
+xb0 band0 suma sumb vbn vdd vss tail_dac_cell wt=1 $ 1 band unit, one band step
+xb1 band1 suma sumb vbn vdd vss tail_dac_cell wt=2 $ 2 band units
+xb2 band2 suma sumb vbn vdd vss tail_dac_cell wt=4 $ 4 band units
+xb3 band3 suma sumb vbn vdd vss tail_dac_cell wt=8 $ 8 band units
+xb4 band4 suma sumb vbn vdd vss tail_dac_cell wt=16 $ 16 band units
+xb5 band5 suma sumb vbn vdd vss tail_dac_cell wt=32 $ 32 band units
 
 * fine cells
-xf0 fine0 suma sumb vfn vdd vss tail_dac_cell wt=1 wu=0.15e-6 lu=8e-6
-xf1 fine1 suma sumb vfn vdd vss tail_dac_cell wt=2 wu=0.15e-6 lu=8e-6
-xf2 fine2 suma sumb vfn vdd vss tail_dac_cell wt=4 wu=0.15e-6 lu=8e-6
-xf3 fine3 suma sumb vfn vdd vss tail_dac_cell wt=8 wu=0.15e-6 lu=8e-6
-xf4 fine4 suma sumb vfn vdd vss tail_dac_cell wt=16 wu=0.15e-6 lu=8e-6
-xf5 fine5 suma sumb vfn vdd vss tail_dac_cell wt=32 wu=0.15e-6 lu=8e-6
-xf6 fine6 suma sumb vfn vdd vss tail_dac_cell wt=64 wu=0.15e-6 lu=8e-6
-xf7 fine7 suma sumb vfn vdd vss tail_dac_cell wt=128 wu=0.15e-6 lu=8e-6
-xf8 fine8 suma sumb vfn vdd vss tail_dac_cell wt=256 wu=0.15e-6 lu=8e-6
-xf9 fine9 suma sumb vfn vdd vss tail_dac_cell wt=512 wu=0.15e-6 lu=8e-6
+xf0 fine0 suma sumb vfn vdd vss tail_dac_cell wt=1 wu=0.15e-6 lu=8e-6 $ 1 fine unit, units match the fine diode
+xf1 fine1 suma sumb vfn vdd vss tail_dac_cell wt=2 wu=0.15e-6 lu=8e-6 $ 2 fine units
+xf2 fine2 suma sumb vfn vdd vss tail_dac_cell wt=4 wu=0.15e-6 lu=8e-6 $ 4 fine units
+xf3 fine3 suma sumb vfn vdd vss tail_dac_cell wt=8 wu=0.15e-6 lu=8e-6 $ 8 fine units
+xf4 fine4 suma sumb vfn vdd vss tail_dac_cell wt=16 wu=0.15e-6 lu=8e-6 $ 16 fine units
+xf5 fine5 suma sumb vfn vdd vss tail_dac_cell wt=32 wu=0.15e-6 lu=8e-6 $ 32 fine units
+xf6 fine6 suma sumb vfn vdd vss tail_dac_cell wt=64 wu=0.15e-6 lu=8e-6 $ 64 fine units
+xf7 fine7 suma sumb vfn vdd vss tail_dac_cell wt=128 wu=0.15e-6 lu=8e-6 $ 128 fine units
+xf8 fine8 suma sumb vfn vdd vss tail_dac_cell wt=256 wu=0.15e-6 lu=8e-6 $ 256 fine units
+xf9 fine9 suma sumb vfn vdd vss tail_dac_cell wt=512 wu=0.15e-6 lu=8e-6 $ 512 fine units
 
 * cascodes keep the LV cells well under 1.32 V
 xqca pda vdd suma vss npn13G2 Nx=1 selft=0 $ base at vdd holds the sums near 0.4 V

@@ -33,9 +33,9 @@ First review
    * - DR3
      - serious
      - The pulser and the reverser act on the same edge, so the select window opens after the injected edge has passed.
-     - Matched pads (at least 56 ps at typical) after the split; the pulser taps ahead of them.
+     - Matched pads after the split, with the pulser taking ref_dtc one pad stage ahead of inj, and a four-stage width delay in the pulser that keeps the window open past the injected edge with s = 1 at slow.
      - Pulser bench with the mux as load; the loop bench prints the window's lead and closing margin.
-     - met in benches/pulser_window.sp (schematic): with s = 0 lead 77 / 111 / 51 ps, window open 88 / 125 / 67 ps past the injected edge, closing margin at 3.0 GHz 78 / 42 / 99 ps at tt / slow / fast; with s = 1 lead 81 / 121 / 58 ps and closing margin 82 / 51 / 106 ps; the loop bench at tt: lead 94.6 ps, margin to the ring's next edge 124.0 ps
+     - met in benches/pulser_window.sp (schematic): lead 77 / 111 / 51 ps with s = 0 and 81 / 121 / 58 ps with s = 1 at tt / slow / fast, window open 88 / 125 / 67 ps past the injected edge with s = 0, closing margin at 3.0 GHz 78 / 42 / 99 ps with s = 0 and 82 / 51 / 106 ps with s = 1; the loop bench (schematic): lead 94.6 ps and closing margin 124.0 ps at tt, 139.0 and 101.0 ps at slow, not measured at fast; the crossings are not run yet
    * - DR4
      - serious
      - With D proportional to r[k], FCW 24.515625 settles 0.13 % slow and the count fails; integer and N.5 channels hide it.
