@@ -23,7 +23,7 @@ Xmt nt nt vss vss sg13_lv_nmos w=2u l=0.3u ng=2 as=0.6p ad=0.35p ps=3.2u pd=1.6u
 * cascode base one VBE above vdd
 * The diode returns its current into vdd, which keeps the pair drains near vdd and every LV device under 1.32 V.
 Xrc vcc nc vss rppd w=0.5u l=30u $ about 36 uA into the diode
-Xqc nc nc vdd vss npn13G2 Nx=2 $ Nx=2 at low current, drains stay under 1.32 V at fast
+Xqc nc nc vdd vss npn13G2 Nx=2 $ two emitters at low current, drains stay under 1.32 V at fast
 Xcc nc vss cap_cmim w=8u l=8u $ 97 fF holds the cascode base through the edges
 
 * switching pair

@@ -26,12 +26,14 @@ Xo a y vdd vss dtc_inv wn={wo} wp={wp} $ wide PMOS carries the rising edge, the 
 .subckt dtc ref k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 f0 f1 f2 f3 f4 f5 f6 s trim ref_dtc inj tdc_clk vdd vss
 
 * coarse line, k11 farthest from the output
-cw_ref ref vss 9f $ 60 um of ref along the twelve cells
+* ref wire, 60 um along the twelve cells
+cw_ref ref vss 9f
 
 * shared footer
 * One footer serves every cell, because a footer in each cell floated at a level set by the previous edge and moved the first edge after a tap change.
 Xfoot nr ref vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36e-12 ad=0.68e-12 ps=5.36u pd=2.68u $ 5x a cell's NMOS, sinks the launching cell's edge
-cw_nr nr vss 9f $ 60 um of footer node along the twelve cells
+* footer node wire, 60 um along the twelve cells
+cw_nr nr vss 9f
 
 * cells, the last one with its input held low
 Xc11 ref k11 vss y11 nr vdd vss dtc_cell
@@ -91,12 +93,13 @@ Xtc ref_dtc tc vdd vss dtc_inv wn=0.6u wp=0.9u $ matches Xit
 
 * polarity reverser
 Xsb s sb vdd vss dtc_inv wn=0.4u wp=0.6u $ small, s changes only while ref is low
-Xrt it inj sb s vdd vss dtc_tg $ default pass gate, drives the inj converter
-Xrc ic inj s sb vdd vss dtc_tg $ matches Xrt
+* default 1 / 1.5 um pass gates into the inj converter
+Xrt it inj sb s vdd vss dtc_tg
+Xrc ic inj s sb vdd vss dtc_tg
 
-* dummy reverser, one gate always on and one always off
-Xdt tt tdc_clk vdd vss vdd vss dtc_tg $ copy of Xrt, same delay on tdc_clk
-Xdc tc tdc_clk vss vdd vdd vss dtc_tg $ copy of Xrc, held off
+* dummy reverser, copies of the reverser gates with one always on and one always off
+Xdt tt tdc_clk vdd vss vdd vss dtc_tg
+Xdc tc tdc_clk vss vdd vdd vss dtc_tg
 
 * trim capacitor
 Xtrimc tdc_clk trim_bot cap_cmim w=1.5u l=1.5u $ 1.5 um MIM, about 10 ps behind the pass gate

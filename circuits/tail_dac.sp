@@ -2,7 +2,8 @@
 
 * steering cell, bit high sends the cell current to out_a
 .subckt tail_dac_cell bit out_a out_b vbn vdd vss wt=1 wu=0.5e-6 lu=4e-6
-xinv bitb bit vdd vss sg13g2_inv_1 $ smallest kit inverter, one switch gate
+* complement from the smallest kit inverter
+xinv bitb bit vdd vss sg13g2_inv_1
 xsrc mid vbn vss vss sg13_lv_nmos w={wu} l={lu} m={wt} as={wu*0.3e-6} ad={wu*0.3e-6} ps={2*wu+0.6e-6} pd={2*wu+0.6e-6} $ binary weight by unit count
 xsa out_a bit mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ 0.5 um, the loop deck found no operating point with 0.15 um
 xsb out_b bitb mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ matches xsa

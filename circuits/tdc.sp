@@ -28,14 +28,16 @@ Xrkd ed vss vss rppd w=0.5u l=75u $ keeps the idle pair's emitters from floating
 Xrkr er vss vss rppd w=0.5u l=75u $ matches Xrkd
 Xrlp vcc lp vss rppd w=1u l=2.6u $ 330 mV swing at 0.4 mA
 Xrln vcc ln vss rppd w=1u l=2.6u $ matches Xrlp
-cw_lp lp vss 4f $ 20 um of M2 to the converter
-cw_ln ln vss 4f $ 20 um of M2 to the converter
+* latch outputs, 20 um of M2 each to the converter
+cw_lp lp vss 4f
+cw_ln ln vss 4f
 
 * CMOS conversion
 Xcv lp ln dq vcc vdd vss cml2cmos
 
 * retiming
-* The flop clocks about 0.35 ns after clk_cmos, once the latch and the converter have settled, and holds q for the whole reference period.
-Xd1 ck1 clk_cmos vdd vss sg13g2_dlygate4sd3_1 $ kit delay gate for the 0.35 ns
-Xff q ck1 dq vdd vdd vss sg13g2_dfrbpq_1 $ smallest kit flop, one logic input
+* A kit delay gate clocks the smallest kit flop about 0.35 ns after clk_cmos, once the latch and the
+* converter have settled, and the flop holds q for the whole reference period.
+Xd1 ck1 clk_cmos vdd vss sg13g2_dlygate4sd3_1
+Xff q ck1 dq vdd vdd vss sg13g2_dfrbpq_1
 .ends tdc

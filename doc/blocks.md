@@ -71,7 +71,8 @@ The divider is a chain of four 2/3 cells. Each cell divides its clock by 2, or b
 - Polarity. With sel high the mux passes inj_p to its output where rec_p passes with sel low. With s = 0 the DTC's rising edge reaches the mux as a rising edge of inj (inj_p − inj_n going positive) and replaces a rising edge of rec. With s = 1 the reverser inverts it, and it replaces a falling edge.
 - Decision. e[k] = q XOR s[k] is 1 when the recirculating edge came early, so the fine code steps down.
 - Code changes. DTC codes, s, band, fine and p leave their registers through kit standard cells, the DTC code and s on the reference's falling edge and p right after div_out rises.
-- Wire loads are plain capacitors named cw_NET with the assumed wire in the comment. MOS devices carry as, ad, ps and pd.
+- Wire loads are plain capacitors named cw_NET with the assumed wire in the comment above them. MOS devices carry as, ad, ps and pd.
+- Size reasons. The reason for a size sits at the end of its device line after ` $ `, and only on lines that end in a name=value parameter. netgen does not know inline comments, so it takes the last word of a comment on a parameterless instance for the subcircuit's name and turns a commented capacitor into a device of class `$`. Wire capacitors and parameterless instances get their comment on the line above.
 
 ## Logic
 

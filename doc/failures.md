@@ -55,6 +55,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: the load dummies of the TDC fix are backed out again.** The copy of the flop load on inj delays the injected edge by about 17 ps, and the select window from the pulser then closed 16 ps before it (the loop bench's first injection into the held deck at tt: window 6.314 to 6.418 ns, injected edge at 6.434 ns), so nothing was injected and the loop bench stopped. The window is only about 104 ps wide. The pulser's window must be widened, and its lead and close margin checked at 2.0 and 3.0 GHz (benches/pulser_window.sp), before the dummies go back in.
 - **benches/tdc_aperture.sp stopped the loop bench's fit with "Error: measure tq ... out of interval"** once the fit ran it, since it timed q after every sample while q only crosses where the decision flips. It now times q only on the sample where q changed, and the other samples keep tq at the clock crossing, which no figure uses.
 - **A bench driven from kit buffers showed only half of that skew** (14.8 ps at tt against 24.7 ps from the DTC), since the extra tdc_clk load costs less behind a buffer than behind a pass gate. benches/tdc_sampling.sp drives both converters from the DTC itself.
+- **netgen read cw_lp as a device of class `$`**, because its wire comment stood at the end of the line, and netgen, unlike ngspice, has no inline comments. It would also have taken the last word of a comment on a parameterless instance (a kit cell or a default dtc_tg) for the subcircuit's name. An LVS of the netlist against itself, commented and bare, showed it. Inline reasons now go only after a name=value parameter, and wire capacitors and parameterless instances carry their comment on the line above.
 - **The sampling bench found no operating point with the select side on** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter). As in the loop, the bench starts with the window closed, and the pulser opens it before the edge.
 
 ## Divider
