@@ -2,7 +2,8 @@
 .subckt cmos2cml in out_p out_n vcc vdd vss
 
 * complementary drive
-* Both gate drives pass two stages, and the keepers line up the rest, so that the tail never sees both gates low.
+* Both gate drives pass two stages, and the keepers line up the rest, so that the tail
+* never sees both gates low.
 Xi1n inb in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u $ small, light load on in
 Xi1p inb in vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.5u pd=2.5u $ 1.5x the NMOS for equal edges
 Xi2n ga inb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.5p ad=0.3p ps=2.8u pd=1.4u $ drives the 4 um pair gate
@@ -21,7 +22,8 @@ Xrt vcc nt vss rppd w=0.5u l=34u $ 0.1 mA reference from vcc
 Xmt nt nt vss vss sg13_lv_nmos w=2u l=0.3u ng=2 as=0.6p ad=0.35p ps=3.2u pd=1.6u $ a sixth of the tail, 0.3 um for matching
 
 * cascode base one VBE above vdd
-* The diode returns its current into vdd, which keeps the pair drains near vdd and every LV device under 1.32 V.
+* The diode returns its current into vdd, which keeps the pair drains near vdd and every
+* LV device under 1.32 V.
 Xrc vcc nc vss rppd w=0.5u l=30u $ about 36 uA into the diode
 Xqc nc nc vdd vss npn13G2 Nx=2 $ two emitters at low current, drains stay under 1.32 V at fast
 Xcc nc vss cap_cmim w=8u l=8u $ 97 fF holds the cascode base through the edges

@@ -13,9 +13,10 @@ Xp y onb a vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} 
 .ends dtc_tg
 
 * coarse cell, y = ref & (x | k)
-* Every pull-down goes through the shared footer on ref, so while ref is low all cells rest at y = 0 and a change of k launches nothing.
+* Every pull-down goes through the shared footer on ref, so while ref is low all cells
+* rest at y = 0 and a change of k launches nothing.
 .subckt dtc_cell ref k x y nr vdd vss wn=0.8u wr=0.4u wp=1.4u wo=0.2u
-Xnx a x nr vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ passes the edge from the cell above, on the timed path
+Xnx a x nr vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ passes the edge from the previous cell, on the timed path
 Xnk a k nr vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ launches the edge at the selected tap, as wide as Xnx
 Xpr a ref vdd vdd sg13_lv_pmos w={wr} l=0.13u ng=1 as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*wr+0.68e-6} pd={2*wr+0.68e-6} $ rests the cell while ref is low, off the timed path
 Xpx a x pk vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=0.98u pd=0.98u $ minimum, only holds idle cells up while ref is high
@@ -30,7 +31,8 @@ Xo a y vdd vss dtc_inv wn={wo} wp={wp} $ wide PMOS carries the rising edge, the 
 cw_ref ref vss 9f
 
 * shared footer
-* One footer serves every cell, because a footer in each cell floated at a level set by the previous edge and moved the first edge after a tap change.
+* One footer serves every cell, because a footer in each cell floated at a level set by
+* the previous edge and moved the first edge after a tap change.
 Xfoot nr ref vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36e-12 ad=0.68e-12 ps=5.36u pd=2.68u $ 5x a cell's NMOS, sinks the launching cell's edge
 * footer node wire, 60 um along the twelve cells
 cw_nr nr vss 9f
@@ -50,7 +52,8 @@ Xc1 ref k1 y2 y1 nr vdd vss dtc_cell
 Xc0 ref k0 y1 nf nr vdd vss dtc_cell wp=4.7u wo=2u $ wider inverter drives the fine bank
 
 * fine stage
-* A clear bit holds its varactor's source and drain at vdd, where the channel never inverts, so no node floats and the first edge after a code change matches the rest.
+* A clear bit holds its varactor's source and drain at vdd, where the channel never
+* inverts, so no node floats and the first edge after a code change matches the rest.
 Xv0 fb0 nf fb0 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=1 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ unit, with the 4.7 um driver sets 64 LSB a coarse step
 Xv1 fb1 nf fb1 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=2 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ bit 1, two units
 Xv2 fb2 nf fb2 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=4 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ bit 2, four units
@@ -59,7 +62,8 @@ Xv4 fb4 nf fb4 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=16 as=1.36e-13 ad=1.36e-13
 Xv5 fb5 nf fb5 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=32 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ bit 5, 32 units
 Xv6 fb6 nf fb6 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=64 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ bit 6, 64 units
 
-* bit drivers, one unit driver for each varactor unit, so the kick from nf weighs the same on every bit
+* bit drivers, one unit driver for each varactor unit, so the kick from nf weighs the same
+* on every bit
 Xdn0 fb0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u $ unit driver
 Xdp0 fb0 f0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u $ unit driver, holds a clear bit at vdd
 Xdn1 fb1 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 as=1.02e-13 ad=1.02e-13 ps=1.28u pd=1.28u $ two units
@@ -85,7 +89,8 @@ Xlt ref_dtc c vdd vss dtc_inv wn=0.3u wp=0.45u $ weak cross latch, lines up ref_
 Xlc c ref_dtc vdd vss dtc_inv wn=0.3u wp=0.45u $ matches Xlt
 
 * matched pads
-* The pads stay narrow, because the pulser taps ref_dtc ahead of them and wider pads cut the select window's lead at fast to 23 ps.
+* The pads stay narrow, because the pulser taps ref_dtc ahead of them and wider pads cut
+* the select window's lead at fast to 23 ps.
 Xit c it vdd vss dtc_inv wn=0.6u wp=0.9u $ narrow pad, keeps the select lead
 Xic ref_dtc ic vdd vss dtc_inv wn=0.6u wp=0.9u $ matches Xit
 Xtt c tt vdd vss dtc_inv wn=0.6u wp=0.9u $ matches Xit

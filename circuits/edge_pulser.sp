@@ -6,7 +6,8 @@ Xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=
 Xenp enb en vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.8u pd=1.8u $ 1.5x the NMOS
 
 * width delay
-* Keep four stages, because the injected edge also passes the pads and, with s = 1, the reverser, and two stages closed the window before it at slow.
+* Keep four stages, because the injected edge also passes the pads and, with s = 1, the
+* reverser, and two stages closed the window before it at slow.
 Xd1n d1 ref_dtc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u $ light load on ref_dtc
 Xd1p d1 ref_dtc vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.26p ad=0.26p ps=2.2u pd=2.2u $ 1.5x the NMOS
 Xd3n d3 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u $ small, about 25 ps a stage at tt

@@ -1,7 +1,8 @@
 * Five-stage npn13G2 CML ring with injection multiplexer
 
 * delay stage
-* The DAC keeps tail + hold constant, so the swing stays put while the hold share sets the delay.
+* The DAC keeps tail + hold constant, so the swing stays put while the hold share sets the
+* delay.
 .subckt ring_stage in_p in_n out_p out_n tail hold vcc vss
 xrp vcc out_p vss rppd w=2e-6 l=2.7e-6 $ 0.32 V swing at 0.86 mA
 xrn vcc out_n vss rppd w=2e-6 l=2.7e-6 $ matches xrp
@@ -32,7 +33,8 @@ xqi1 mux_n inj_p einj vss npn13G2 Nx=1 $ injection pair, copy of the rec pair
 xqi2 mux_p inj_n einj vss npn13G2 Nx=1 $ matches xqi1
 xqs1 erec sel_ln tail4 vss npn13G2 Nx=1 $ select pair, switches all of tail4
 xqs2 einj sel_lp tail4 vss npn13G2 Nx=1 $ matches xqs1
-* Each emitter node keeps a bleed, because the idle pair's node floats without it and the loop deck stops.
+* Each emitter node keeps a bleed, because the idle pair's node floats without it and the
+* loop deck stops.
 xrbr erec vss vss rppd w=0.5e-6 l=40e-6 $ about 80 uA, small against tail4
 xrbi einj vss vss rppd w=0.5e-6 l=40e-6 $ matches xrbr
 xcm mux_p mux_n cap_cmim w=4.7e-6 l=4.7e-6 $ same load as a delay stage

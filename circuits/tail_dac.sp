@@ -14,7 +14,8 @@ xsb out_b bitb mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 p
 + tail0 tail1 tail2 tail3 hold0 hold1 hold2 hold3 tail4 vcc vdd vss
 
 * PTAT core
-* Self-heating stays off in the microampere bias devices, because with it the operating point does not converge once the ring is attached.
+* Self-heating stays off in the microampere bias devices, because with it the operating
+* point does not converge once the ring is attached.
 xmr1 pg pg vcc vcc sg13_hv_pmos w=10e-6 l=4e-6 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6 $ HV for the vcc rail, long for matching at 11 uA
 xmr2 nb pg vcc vcc sg13_hv_pmos w=10e-6 l=4e-6 as=3e-12 ad=3e-12 ps=20.6e-6 pd=20.6e-6 $ 1:1 with xmr1
 xrdrop pg c2 vss rppd w=0.5e-6 l=40e-6 $ keeps q2 under 1.6 V VCE at 2.625 V

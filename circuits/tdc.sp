@@ -2,7 +2,8 @@
 .subckt tdc clk_p clk_n d_p d_n q clk_cmos vcc vdd vss
 
 * clock level shift and delay
-* The MIM must carry most of the clock delay that matches the latch's output lag, because a series resistor alone drifted 3.5 ps over temperature.
+* The MIM must carry most of the clock delay that matches the latch's output lag, because
+* a series resistor alone drifted 3.5 ps over temperature.
 Xfp vcc clk_p cs_p vss npn13G2 Nx=1 $ one VBE down for the clock pair
 Xfn vcc clk_n cs_n vss npn13G2 Nx=1 $ matches Xfp
 Xrfp cs_p vss vss rppd w=0.5u l=14u $ about 0.23 mA follower current
@@ -36,7 +37,8 @@ cw_ln ln vss 4f
 Xcv lp ln dq vcc vdd vss cml2cmos
 
 * retiming
-* A kit delay gate clocks the smallest kit flop about 0.35 ns after clk_cmos, once the latch and the
+* A kit delay gate clocks the smallest kit flop about 0.35 ns after clk_cmos, once the
+* latch and the
 * converter have settled, and the flop holds q for the whole reference period.
 Xd1 ck1 clk_cmos vdd vss sg13g2_dlygate4sd3_1
 Xff q ck1 dq vdd vdd vss sg13g2_dfrbpq_1
