@@ -37,7 +37,8 @@ REGISTERS = {
 }
 # fine loop gears: 1 LSB a decision for the first 8 decisions, then 1/8 LSB
 ACQUIRE_DECISIONS = 8
-LOOP_GAIN = (ACQUIRE_DECISIONS << 8) | (3 << 4) | 0
+ACQUIRE_SHIFT = 0
+TRACK_SHIFT = 3
 CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = 1, 2, 4
 LOCK_WINDOW = 64
 
@@ -59,7 +60,8 @@ INJECTION_EDGE = 2
 INJECT_AT = 6e-9
 INJECT_SPAN = 1e-9
 INJECT_AIM = 6e-12
-INJECT_TRIES = 4
+INJECT_TRIES = 5
+INJECT_NUDGE = 0.5e-12
 CONVERTER_GUESS = 40e-12
 APERTURE_LIMIT = 50e-12
 START_ERROR_MIN = 100e-12
@@ -343,12 +345,23 @@ def transistor_presets(fcw, folder, header, files, ports):
         second_polarity = polarity ^ (halves & 1)
         second_direction = 1 if second_polarity == 0 else -1
         rise = pool[0] - delay
+        offsets = np.array([np.nan])
         for attempt in range(INJECT_TRIES):
             later = rise + halves * half
             title = f"* JORIM deck held at band {band}, fine {code}, injections with s = {polarity}, {second_polarity}"
             deck = free_run_deck(title, header, files, ports, fcw, band, code, later + delay + INJECT_SPAN,
                                  injections=[(rise, polarity), (later, second_polarity)])
-            run_ngspice(folder, deck, f"inject_s{polarity}_{attempt}")
+            try:
+                run_ngspice(folder, deck, f"inject_s{polarity}_{attempt}")
+            except LoopError as error:
+                # VBIC's self-heating node took a NaN on the mux's recirculating pair at fast in one
+                # such run and the step collapsed; the same deck 0.5 ps later runs through.
+                if "Timestep too small" not in str(error):
+                    raise
+                print(f"fit_inject_s{polarity}_{attempt}: timestep too small, injection moved by "
+                      f"{INJECT_NUDGE * 1e12:.1f} ps")
+                rise += INJECT_NUDGE
+                continue
             raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
             time = raw["time"]
             rec = raw["v(rec_p)"] - raw["v(rec_n)"]
@@ -402,7 +415,7 @@ def transistor_presets(fcw, folder, header, files, ports):
             "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL, "sampling": sampling}
 
 
-def write_preset_file(folder, fcw, presets):
+def write_preset_file(folder, fcw, presets, acquire=ACQUIRE_DECISIONS):
     def fixed(value, bits):
         return int(round(value * (1 << bits)))
 
@@ -414,7 +427,7 @@ def write_preset_file(folder, fcw, presets):
         ("k", fixed(presets["k"], 6)),
         ("w", fixed(presets["w"], 6) & 0x3FFF),
         ("window", LOCK_WINDOW),
-        ("loop_gain", LOOP_GAIN),
+        ("loop_gain", (acquire << 8) | (TRACK_SHIFT << 4) | ACQUIRE_SHIFT),
         ("control", CONTROL_RUN | CONTROL_PRESET | CONTROL_LMS),
     ]
     if presets["pedestal"] != RESET_PEDESTAL:
@@ -614,7 +627,7 @@ def waveforms(path, vdd):
     return wave
 
 
-def measure(wave, fcw, vcc, vdd, slow_start):
+def measure(wave, fcw, vcc, vdd, slow_start, acquire):
     time = wave["time"]
     period = TREF / fcw
     inj_times, inj_dirs = loopmeas.injections(time, wave["inj"], wave["sel"])
@@ -640,7 +653,7 @@ def measure(wave, fcw, vcc, vdd, slow_start):
 
     # The edge offset counts only settled cycles: locked, past the acquisition gear and past the
     # stepped reference edge, whose error is the step itself.
-    settled = max(first, ACQUIRE_DECISIONS + 1, stepped[0] + 1)
+    settled = max(first, acquire + 1, stepped[0] + 1)
     result["settled_cycles"] = max(0, len(counts) - settled)
     if locked >= 2:
         window = slice(first, len(counts))
@@ -697,6 +710,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--cycles", type=int, default=200,
                         help="reference cycles simulated from the first injection on")
+    parser.add_argument("--acquire", type=int, default=ACQUIRE_DECISIONS,
+                        help="decisions in the fine loop's acquisition gear")
     parser.add_argument("--phase-step-ps", type=float, default=PHASE_STEP * 1e12,
                         help="reference phase step after injection starts")
     parser.add_argument("--run", default=None)
@@ -739,7 +754,7 @@ def main():
         else:
             presets = transistor_presets(args.fcw, folder, header, files, ports)
         title = f"* JORIM loop, FCW {args.fcw}, {'behavioural blocks' if args.behavioural else 'transistors'}"
-        entries = write_preset_file(folder, args.fcw, presets)
+        entries = write_preset_file(folder, args.fcw, presets, args.acquire)
         fast = fast_edges(entries)
         slow_start = FAST_START + fast * TFAST + 2e-9
         for name in ("band", "fine", "g", "k", "pedestal"):
@@ -753,7 +768,8 @@ def main():
         log_text = run_ngspice(folder, deck, "loop")
         check_logic(logic_cycles(log_text), presets["band"])
         wave = waveforms(os.path.join(folder, "loop.raw"), vdd)
-        result, offsets, counts, expected, fine, s, inj_times = measure(wave, args.fcw, vcc, vdd, slow_start)
+        result, offsets, counts, expected, fine, s, inj_times = measure(wave, args.fcw, vcc, vdd, slow_start,
+                                                                           args.acquire)
         if inj_times[0] < slow_start:
             raise LoopError("injection started during the fast register writes")
 
