@@ -3,12 +3,13 @@
 LOGIC_RTL := $(wildcard rtl/*.sv)
 LOGIC_TESTS := identity window fcw_clear preset_loss band_step lms gear reset
 LOGIC_BUILD := build/logic
+PYTHON ?= python3
 IVERILOG ?= iverilog
 VVP ?= vvp
 VERILATOR ?= verilator
 YOSYS ?= yosys
 
-.PHONY: logic-test logic-test-verilator logic-lint logic-synth
+.PHONY: logic-test logic-test-verilator logic-lint logic-synth logic-bench
 
 $(LOGIC_BUILD)/tb_%.vvp: tests/logic/tb_%.sv tests/logic/tb_common.svh $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
@@ -38,6 +39,10 @@ logic-test-verilator:
 	  grep -q '^PASS' $(LOGIC_BUILD)/verilator_$$test.log || status=1; \
 	done; \
 	exit $$status
+
+# reset bench and the logic bench around the model, as signoff's bench logic runs them
+logic-bench:
+	$(PYTHON) benches/logic.py --run $(LOGIC_BUILD)/bench
 
 logic-lint:
 	$(VERILATOR) --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module jorim_logic $(LOGIC_RTL)

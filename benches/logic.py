@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Logic benches in Icarus: the reset bench and the logic bench around the model."""
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+RESET_FIGURE = re.compile(r"^logic\.reset_unknowns = (\S+)$")
+RESET_LINE = re.compile(r"^reset (port|register) (\S+) +(\d+) of +(\d+) bits unknown$")
+CASE_LINE = re.compile(r"^case (\S+): (PASS|FAIL), (\d+) of (\d+) checks failed$")
+CASES_FIGURE = re.compile(r"^logic\.cases = (\S+)$")
+FAILURES_FIGURE = re.compile(r"^logic\.failures = (\S+)$")
+
+RESET_PORTS = ["prdata", "pready", "band", "fine", "dtc_tap", "dtc_fine", "dtc_s",
+               "dtc_trim", "inj_en", "div_p", "lock"]
+REGISTERS = 20
+
+
+class BenchError(Exception):
+    pass
+
+
+def only_figure(text, pattern, name):
+    values = [m.group(1) for m in map(pattern.match, text.splitlines()) if m]
+    if len(values) != 1:
+        raise BenchError(f"{name}: expected one line, found {len(values)}")
+    try:
+        return int(values[0])
+    except ValueError:
+        raise BenchError(f"{name}: not a count: {values[0]!r}") from None
+
+
+def parse_reset(text):
+    """Unknown output bits after reset; every port and register must be reported."""
+    total = only_figure(text, RESET_FIGURE, "logic.reset_unknowns")
+    seen = {}
+    for line in text.splitlines():
+        match = RESET_LINE.match(line)
+        if not match:
+            if line.startswith("reset "):
+                raise BenchError(f"unparsed line: {line!r}")
+            continue
+        kind, name, unknown, width = match.groups()
+        if int(unknown) > int(width):
+            raise BenchError(f"more unknown bits than the width: {line!r}")
+        key = (kind, name)
+        if key in seen:
+            raise BenchError(f"{kind} {name} reported twice")
+        seen[key] = int(unknown)
+    expected = {("port", p) for p in RESET_PORTS}
+    expected |= {("register", f"0x{4 * r:02x}") for r in range(REGISTERS)}
+    missing = expected - set(seen)
+    if missing:
+        raise BenchError(f"not reported: {sorted(missing)}")
+    if sum(seen.values()) != total:
+        raise BenchError(f"reset_unknowns {total} is not the sum of the lines {sum(seen.values())}")
+    return total, seen
+
+
+def parse_cases(text):
+    """Cases and failed checks of the logic bench, each case line against the totals."""
+    cases = []
+    for line in text.splitlines():
+        match = CASE_LINE.match(line)
+        if not match:
+            if line.startswith("case "):
+                raise BenchError(f"unparsed line: {line!r}")
+            continue
+        name, verdict, failed, checks = match.group(1), match.group(2), int(match.group(3)), \
+            int(match.group(4))
+        if checks == 0:
+            raise BenchError(f"case {name} made no check")
+        if failed > checks or (verdict == "PASS") != (failed == 0):
+            raise BenchError(f"inconsistent case line: {line!r}")
+        if name in {c[0] for c in cases}:
+            raise BenchError(f"case {name} reported twice")
+        cases.append((name, verdict, failed, checks))
+    count = only_figure(text, CASES_FIGURE, "logic.cases")
+    failures = only_figure(text, FAILURES_FIGURE, "logic.failures")
+    if count != len(cases):
+        raise BenchError(f"logic.cases = {count} against {len(cases)} case lines")
+    if failures != sum(c[2] for c in cases):
+        raise BenchError(f"logic.failures = {failures} against {sum(c[2] for c in cases)} in the cases")
+    return cases, failures
+
+
+def simulate(top, sources, run_dir, defines=()):
+    """Compile and run one bench; its log, and whether both steps ended cleanly."""
+    image = os.path.join(run_dir, f"{top}.vvp")
+    log_path = os.path.join(run_dir, f"{top}.log")
+    command = ["iverilog", "-g2012", "-Wno-sensitivity-entire-vector",
+               "-Wno-sensitivity-entire-array", "-s", top, "-o", image]
+    command += [f"-D{d}" for d in defines] + sources
+    build = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        with open(log_path, "w") as log:
+            log.write(build.stdout + build.stderr)
+        return build.stdout + build.stderr, False
+    run = subprocess.run(["vvp", "-n", image], cwd=ROOT, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    with open(log_path, "w") as log:
+        log.write(text)
+    return text, run.returncode == 0
+
+
+def rtl_sources(rtl_dir):
+    sources = sorted(glob.glob(os.path.join(rtl_dir, "*.sv")))
+    if not sources:
+        raise BenchError(f"no RTL in {rtl_dir}")
+    return sources
+
+
+def run_reset(run_dir, rtl_dir=os.path.join(ROOT, "rtl")):
+    sources = rtl_sources(rtl_dir) + [os.path.join(ROOT, "model", "logic_reset.sv")]
+    text, clean = simulate("logic_reset", sources, run_dir)
+    unknowns, seen = parse_reset(text)
+    for (kind, name), bits in seen.items():
+        if bits:
+            print(f"reset {kind} {name}: {bits} unknown bits")
+    print(f"reset_unknowns = {unknowns}")
+    return clean and unknowns == 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic", "bench")))
+    args = parser.parse_args()
+    os.makedirs(args.run, exist_ok=True)
+
+    passed = True
+    try:
+        passed &= run_reset(args.run)
+    except BenchError as error:
+        print(f"logic reset bench: {error}", file=sys.stderr)
+        passed = False
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
