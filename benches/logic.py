@@ -9,6 +9,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
+MODEL_SOURCES = [os.path.join(ROOT, "model", name) for name in ("jorim_model.sv", "logic_bench.sv")]
+VERILATOR_FLAGS = ["--binary", "--timing", "--timescale", "1ps/1fs", "-j", "2",
+                   "-Wno-fatal", "-Wno-lint", "-Wno-style"]
 
 RESET_FIGURE = re.compile(r"^logic\.reset_unknowns = (\S+)$")
 RESET_LINE = re.compile(r"^reset (port|register) (\S+) +(\d+) of +(\d+) bits unknown$")
@@ -126,9 +130,39 @@ def run_reset(run_dir, rtl_dir=os.path.join(ROOT, "rtl")):
     return clean and unknowns == 0
 
 
+def run_bench(run_dir, params=PARAMS, rtl_dir=os.path.join(ROOT, "rtl")):
+    """The logic bench in Verilator, which the model is written for."""
+    build_dir = os.path.join(run_dir, "logic_bench")
+    log_path = os.path.join(run_dir, "logic_bench.log")
+    if not os.path.isfile(params):
+        raise BenchError(f"no model parameter file {params}")
+    command = ["verilator"] + VERILATOR_FLAGS + ["--top-module", "logic_bench", "-Mdir", build_dir]
+    command += rtl_sources(rtl_dir) + MODEL_SOURCES
+    build = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        with open(log_path, "w") as log:
+            log.write(build.stdout + build.stderr)
+        raise BenchError(f"Verilator build failed, see {log_path}")
+    run = subprocess.run([os.path.join(build_dir, "Vlogic_bench"), f"+params={params}"],
+                         cwd=ROOT, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    with open(log_path, "w") as log:
+        log.write(text)
+    if run.returncode != 0:
+        raise BenchError(f"logic bench stopped with exit code {run.returncode}, see {log_path}")
+    cases, failures = parse_cases(text)
+    for line in text.splitlines():
+        if line.startswith("case ") or line.startswith("  "):
+            print(line)
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    return failures == 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic", "bench")))
+    parser.add_argument("--params", default=PARAMS, help="the model's parameter file")
     args = parser.parse_args()
     os.makedirs(args.run, exist_ok=True)
 
@@ -137,6 +171,11 @@ def main():
         passed &= run_reset(args.run)
     except BenchError as error:
         print(f"logic reset bench: {error}", file=sys.stderr)
+        passed = False
+    try:
+        passed &= run_bench(args.run, os.path.abspath(args.params))
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
         passed = False
     return 0 if passed else 1
 

@@ -62,6 +62,8 @@ module band_control (
     logic [9:0]  home_fine;
     logic [1:0]  attempts;
     logic [4:0]  step_holdoff;
+    logic        step_pending;
+    logic [5:0]  step_band;
 
     // tolerance is 1/1024 of the window, at least one count
     logic [15:0] tolerance;
@@ -91,6 +93,8 @@ module band_control (
             home_fine <= MID_FINE;
             attempts <= 2'd0;
             step_holdoff <= 5'd0;
+            step_pending <= 1'b0;
+            step_band <= 6'd32;
             band <= 6'd32;
             fine_load <= 1'b0;
             fine_value <= 16'd0;
@@ -116,6 +120,13 @@ module band_control (
             if (step_holdoff != 0)
                 step_holdoff <= step_holdoff - 5'd1;
 
+            // The fine loop takes its shift a clock after the step is decided, so the
+            // band waits for it. A band step a period ahead of the fine code would run
+            // the ring a whole band fast or slow for that period.
+            step_pending <= 1'b0;
+            if (step_pending && !abort)
+                band <= step_band;
+
             if (load_preset)
                 band <= preset_band;
 
@@ -135,13 +146,15 @@ module band_control (
                         end else if (track && correction_valid && step_holdoff == 0) begin
                             // band steps in lock
                             if (fine_code[15:6] < LOW_EDGE && band != 6'd0) begin
-                                band <= band - 6'd1;
+                                step_band <= band - 6'd1;
+                                step_pending <= 1'b1;
                                 fine_shift <= 1'b1;
                                 fine_shift_codes <= $signed({1'b0, correction});
                                 band_step <= 1'b1;
                                 step_holdoff <= 5'd31;
                             end else if (fine_code[15:6] > HIGH_EDGE && band != 6'd63) begin
-                                band <= band + 6'd1;
+                                step_band <= band + 6'd1;
+                                step_pending <= 1'b1;
                                 fine_shift <= 1'b1;
                                 fine_shift_codes <= -$signed({1'b0, correction});
                                 band_step <= 1'b1;

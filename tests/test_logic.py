@@ -90,3 +90,8 @@ def test_reset_bench_counts_an_unreset_register(tmp_path):
     assert not logic.run_reset(str(tmp_path), str(rtl))
     total, seen = logic.parse_reset((tmp_path / "logic_reset.log").read_text())
     assert seen[("port", "dtc_trim")] == 1 and seen[("register", "0x30")] == 1
+
+
+def test_bench_without_parameters_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.run_bench(str(tmp_path), str(tmp_path / "nokit_params.txt"))
