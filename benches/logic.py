@@ -123,11 +123,14 @@ def run_reset(run_dir, rtl_dir=os.path.join(ROOT, "rtl")):
     sources = rtl_sources(rtl_dir) + [os.path.join(ROOT, "model", "logic_reset.sv")]
     text, clean = simulate("logic_reset", sources, run_dir)
     unknowns, seen = parse_reset(text)
+    # the bench stops with an error exactly when it found unknown bits
+    if clean != (unknowns == 0):
+        raise BenchError(f"reset bench exit status does not match its {unknowns} unknown bits")
     for (kind, name), bits in seen.items():
         if bits:
             print(f"reset {kind} {name}: {bits} unknown bits")
     print(f"reset_unknowns = {unknowns}")
-    return clean and unknowns == 0
+    return unknowns == 0
 
 
 def run_bench(run_dir, params=PARAMS, rtl_dir=os.path.join(ROOT, "rtl")):
@@ -163,21 +166,24 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic", "bench")))
     parser.add_argument("--params", default=PARAMS, help="the model's parameter file")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit non-zero on a failed check or an unknown bit as well")
     args = parser.parse_args()
     os.makedirs(args.run, exist_ok=True)
 
-    passed = True
-    try:
-        passed &= run_reset(args.run)
-    except BenchError as error:
-        print(f"logic reset bench: {error}", file=sys.stderr)
-        passed = False
-    try:
-        passed &= run_bench(args.run, os.path.abspath(args.params))
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        passed = False
-    return 0 if passed else 1
+    # A failed check is a figure for the rows to judge; only a bench that did not run
+    # or could not be read makes the exit status non-zero without --strict.
+    ran = passed = True
+    for name, bench in (("logic reset bench", lambda: run_reset(args.run)),
+                        ("logic bench", lambda: run_bench(args.run, os.path.abspath(args.params)))):
+        try:
+            passed &= bench()
+        except BenchError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            ran = False
+    if not ran or (args.strict and not passed):
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

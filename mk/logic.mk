@@ -42,7 +42,7 @@ logic-test-verilator:
 
 # reset bench and the logic bench around the model, as signoff's bench logic runs them
 logic-bench:
-	$(PYTHON) benches/logic.py --run $(LOGIC_BUILD)/bench
+	$(PYTHON) benches/logic.py --strict --run $(LOGIC_BUILD)/bench
 
 logic-lint:
 	$(VERILATOR) --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module jorim_logic $(LOGIC_RTL)

@@ -6,6 +6,19 @@ module tb_band_step;
 
 `include "tb_common.svh"
 
+    // band and fine code must reach the DAC on the same clock
+    realtime band_moved = 0, fine_jumped = 0;
+    logic [5:0] band_last = 6'd32;
+    logic [9:0] fine_last = 10'd512;
+
+    always @(posedge clk) begin
+        #1;
+        if (band != band_last) band_moved = $realtime;
+        if (int'(fine) > int'(fine_last) + 100 || int'(fine) < int'(fine_last) - 100) fine_jumped = $realtime;
+        band_last = band;
+        fine_last = fine;
+    end
+
     initial begin
         logic [31:0] data;
         int fine_before;
@@ -34,6 +47,8 @@ module tb_band_step;
         check(band == 6'd40, $sformatf("band steps up to %0d", band));
         check(fine < fine_before - 250 && fine > fine_before - 310,
               $sformatf("fine code moves from %0d to %0d", fine_before, fine));
+        check(band_moved == fine_jumped && band_moved > 0,
+              $sformatf("band moves at %0t and the fine code at %0t", band_moved, fine_jumped));
         wait_cycles(40);
         check(band == 6'd40, "one step only");
 

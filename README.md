@@ -33,7 +33,7 @@ Loop figures come from the loop bench run through `signoff sim signoff/jorim.tom
 | ref_spur (stretch) | ≤ -40 dBc | not measured | | model not built |
 | lock_time | ≤ 50 µs | not measured | | pending: model not built |
 | temp_ramp | 0 slips | not measured | | pending: model not built |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | RTL's own tests: 8 benches, all pass | make logic-test, Icarus | pending: logic bench around the model not built |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures in 16 cases, 0 unknown bits | bench logic (benches/logic.py), model at typical parameters in Verilator, reset in Icarus | met (signoff sim) |
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not measured | | pending: flow script not built |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not measured | | pending: bring-up code not built |
 

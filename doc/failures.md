@@ -76,6 +76,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The lock attempt limit counted windows**, and eight 64-cycle windows were shorter than the fine loop's pull-in, so the loop restarted for ever. The limit counts 8192 cycles.
 - **An early-stopping fine search left the band-step correction at 0** and marked it invalid with a 256-cycle window. The search runs all ten bits.
 - **The LMS gain step for g was too small** at 2^-4 (15 of 60 steps corrected in 8000 cycles). Its default is 2^-2.
+- **A band step in lock ran the ring a whole band fast for one reference period.** The band controller set the new band on the clock that decided the step, while the fine loop took the opposite shift a clock later, so the DAC saw the band a period ahead of the fine code. In the logic bench around the model (case band_step_lock, typical parameters) the edge error jumped by 108 ps right after the step, half-way to a slip. The band now waits a clock for the shift, so both move on the same clock, and the jump is 2 ps. tb_band_step checks that both move together.
 - **Timing estimates showed -1.9 to -4.3 ns** before buffering, from an unregistered Gray decode, a 33×21 multiplier and unsplit code paths. The decode is registered, the rescale is serial and the code and LMS paths are split.
 
 ## Closed loop

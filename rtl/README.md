@@ -2,7 +2,7 @@
 
 The logic is one synthesisable module, jorim_logic, clocked by the inverted reference, so every register moves on the reference's falling edge, after the TDC has resolved the last edge. The div_out counter and the divider modulus accumulator run on div_out, and the only crossing back is the Gray-coded count through a two-flop synchroniser.
 
-At start-up the band controller searches the band and then the fine code by counting div_out over the lock window, and then measures the fine-code change that one band step needs. Injection then starts, and the fine loop, the LMS and lock watch run side by side. A preset start loads band, fine, g, K and w and goes straight to injection. A failed start or a loss of lock restarts through the searches, whatever the start mode, until new band or fine presets are written. An FCW write drops lock at once, discards the count window, rescales g by FCW_old/FCW_new and restarts acquisition.
+At start-up the band controller searches the band and then the fine code by counting div_out over the lock window, and then measures the fine-code change that one band step needs. In lock a band step and its fine-code shift take effect on the same clock. Injection then starts, and the fine loop, the LMS and lock watch run side by side. A preset start loads band, fine, g, K and w and goes straight to injection. A failed start or a loss of lock restarts through the searches, whatever the start mode, until new band or fine presets are written. An FCW write drops lock at once, discards the count window, rescales g by FCW_old/FCW_new and restarts acquisition.
 
 The divider divides by the FCW on average, so a window of W reference cycles counts W div_out edges at the right frequency. Lock needs a count within ±1 of W and the fine code within ±4 LSB of its value at the window start. The searches accept a count within W/1024 (at least 1), which is the 0.1 % of the specification only for W ≥ 1024.
 
@@ -76,7 +76,30 @@ Writes to PRESET_BAND or PRESET_FINE allow the next start to use the presets aga
 | tb_window | window clamp to 64, counts at div_out of 64, 100 and 190 MHz, modulus 23 or 24 at 23.515625 and set just after div_out rises |
 | tb_fcw_clear | lock drops on the cycle after an FCW write, window discarded, g rescaled, the new channel locks |
 | tb_preset_loss | preset start without search, loss of lock runs the searches, band-step correction measured, failed preset start searches |
-| tb_band_step | no band step without a valid correction, steps up and down once it is valid |
+| tb_band_step | no band step without a valid correction, steps up and down once it is valid, band and fine code move on the same clock |
 | tb_gear | LOOP_GAIN reset value, acquisition steps for the set count of decisions, then tracking steps, both directions |
 | tb_lms | g, K and w converge against a timing model with 10 % gain, 3 % ratio and 5 ps polarity errors; no update on 24.0; calibration failure flagged |
 | tb_reset | no unknown output during reset, before the first div_out edge, or over 3000 cycles after |
+
+## Logic bench around the model
+
+model/logic_bench.sv closes the logic's loops around the real-number model (jorim_model) and runs in Verilator on the model's typical parameters (tests/cases/model_params_tt.txt). model/logic_reset.sv resets jorim_logic in Icarus with every input driven and counts the output bits and register bits that read x or z. `make logic-bench` runs both through benches/logic.py, which signoff runs as bench logic and which prints reset_unknowns, cases and failures.
+
+Each case prints one line with its verdict, and a missed check prints its own line. Besides its own checks, every count window that the logic closes is counted again from div_out's edges between the same two clock edges, and a difference of more than one is a miss of the case that is running.
+
+| Case | Run | Checks |
+|---|---|---|
+| cold_start | 24.515625 from reset presets, then 30000 cycles in lock | band search, fine search and step measurement seen, lock, band-step correction within 25 codes of the model's 1/ring_fine_weight, no slip, count 1024 ± 1; its codes are the presets of the later cases |
+| preset_start | converged presets, reference stepped by 0.35 of an output period 3 cycles after injection-on | no search, lock within 5000 cycles (50 µs), no slip, s toggles, no calibration failure |
+| band_step_lock | cold start, then the ring slowed by 1 ppm a cycle | one band step up, fine code moved by the measured correction, edge error within 40 ps of its value before the step over 64 edges, lock held |
+| band_step_preset | preset start with the correction from BAND_STEP (DR23), same drift | as band_step_lock, and no search |
+| loss_restart | preset start, then the ring 4 % slower | lock lost, searches run again, relock, codes moved up, count 1024 ± 1 |
+| channel_change | preset start, LMS held, FCW to 24.984375 | lock drops on the next clock, rescale state, g scaled by 24.515625/24.984375 within 0.01, relock without slip, s toggles |
+| calibration_fail | preset start with 180 ps of planted polarity error | calibration failure flagged and held, a parameter at its limit |
+| div_count_64, _100, _190 | div_out forced to 64, 100 and 190 MHz (DR10) | every window and COUNT within ± 1 of 1024 f_div/f_ref, no lock off 100 MHz |
+| dr11_24.010, dr11_24.002 | cold start at the channel, then a preset start with 5 ps of polarity error and a 10 % DTC gain error (DR11) | lock held, no slip, no calibration failure, g within 3 % of the true gain, jump of the edge error where s changes within 1.5 ps of the unplanted run |
+| dr11_20.000 | as above at 20.0 | g, K and w exactly at their presets, lock held |
+| dr11_integer_ramp | 24.0, temperature ramped from 27 to 125 °C over 100000 cycles | fine code ramps by over 100 codes, g, K and w exactly at their presets, lock held through the ramp |
+| identity_24.515625, identity_24.984375 | preset start with the LMS off, 8192 cycles (DR4) | Tref + D[k+1] − D[k] = (2N + a[k])·Tv/2 within one DTC step in the logic's own g and K on every injected edge, s flips on odd a[k], no slip, edge error spread under 0.1 Tv |
+
+We plant a polarity error in the model as a delay of the injected edge with s = 1. Injection resets the ring's phase every cycle, so that error shows only on the edge after a change of s, and the DR11 cases judge the jump of the edge error at those edges against the steady edges. In the model at typical parameters the 5 ps error leaves a jump of -4.1 ps with the LMS off, and with it on the jump stays within 0.4 ps of the unplanted run.
