@@ -226,12 +226,12 @@ module logic_bench;
                 last_window_count = int'(model.logic_core.count_window.count);
                 last_window_edges = div_edges - window_edges_start;
                 window_checks++;
-                if (last_window_count > last_window_edges + 1 || last_window_count < last_window_edges - 1) begin
+                if (last_window_count > last_window_edges + 1 || last_window_count < last_window_edges - 1)
                     window_misses++;
-                    if (case_name != "")
-                        $display("  %s: window count %0d against %0d div_out edges (cycle %0d)",
-                                 case_name, last_window_count, last_window_edges, cycle);
-                end
+                if (case_name != "")
+                    check(last_window_count <= last_window_edges + 1 && last_window_count >= last_window_edges - 1,
+                          $sformatf("window count %0d against %0d div_out edges", last_window_count,
+                                    last_window_edges));
             end
             if (model.logic_core.count_window.opened) begin
                 window_edges_start = div_edges;

@@ -77,6 +77,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **An early-stopping fine search left the band-step correction at 0** and marked it invalid with a 256-cycle window. The search runs all ten bits.
 - **The LMS gain step for g was too small** at 2^-4 (15 of 60 steps corrected in 8000 cycles). Its default is 2^-2.
 - **A band step in lock ran the ring a whole band fast for one reference period.** The band controller set the new band on the clock that decided the step, while the fine loop took the opposite shift a clock later, so the DAC saw the band a period ahead of the fine code. In the logic bench around the model (case band_step_lock, typical parameters) the edge error jumped by 108 ps right after the step, half-way to a slip. The band now waits a clock for the shift, so both move on the same clock, and the jump is 2 ps. tb_band_step checks that both move together.
+- **Open: a polarity error beyond w's range is flagged through K.** With 180 ps planted (logic bench, case calibration_fail, typical parameters) K reached its lower limit of 32 after about 900 cycles while w had only come to -30. The ±w of the code moves the coarse tap on nearly every change of s once w is large, so K's regressor picks up the polarity error as well. The failure flag is right, but software that reads which parameter railed would blame K.
 - **Timing estimates showed -1.9 to -4.3 ns** before buffering, from an unregistered Gray decode, a 33×21 multiplier and unsplit code paths. The decode is registered, the rescale is serial and the code and LMS paths are split.
 
 ## Closed loop
