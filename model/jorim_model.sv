@@ -59,6 +59,7 @@ module jorim_model #(
     output real         inj_edge_ps,
     output real         edge_error_ps,
     output logic        edge_injected,
+    output logic        edge_early,
     output int          half_periods,
     output int          half_periods_expected,
     output int          slips,
@@ -69,6 +70,8 @@ module jorim_model #(
     localparam int FINE_CODES = 128;
     localparam int QUEUE = 64;
     localparam real TDC_RESOLVE_PS = 2000.0;
+    // a phase within this many half-periods of a threshold has reached it
+    localparam real REACHED = 1.0e-7;
 
     jorim_logic logic_core (
         .clk, .rst_n, .div_out, .tdc_q,
@@ -290,7 +293,7 @@ module jorim_model #(
         real now_t = ring_time, phase = ring_phase, code = ring_code, goal = ring_goal;
         real length, slope, error, gained, stop;
         int  used = 0;
-        if (target <= phase)
+        if (target <= phase + REACHED)
             return now_t;
 
         // whole segments up to each queued code change
@@ -371,6 +374,9 @@ module jorim_model #(
     real override_rise = 0.0;
     real override_fall = 0.0;
 
+    // codes of the last sampled edge, for traces
+    int edge_s, edge_a, edge_tap, edge_fine;
+
     // divider edge, with the modulus that the logic sets on it
     task automatic divider_rise();
         div_out = 1'b1;
@@ -413,6 +419,7 @@ module jorim_model #(
         half_periods_expected = 0;
         edge_error_ps = 0.0;
         edge_injected = 1'b0;
+        edge_early = 1'b0;
         ref_edge_ps = 0.0;
         inj_edge_ps = 0.0;
         div_periods = 0;
@@ -510,13 +517,10 @@ module jorim_model #(
                 void'(phase_at(next_t, 1'b1));
 
                 // ring's rising edges and the divider
-                if (ring_phase >= last_edge + 2.0) begin
-                    if (record_edges) begin
-                        last_edge += 2.0;
+                if (ring_phase + REACHED >= last_edge + 2.0) begin
+                    if (record_edges && ring_phase + REACHED < last_edge + 4.0)
                         write_edge(next_t);
-                    end else begin
-                        last_edge = 2.0 * $floor(ring_phase / 2.0);
-                    end
+                    last_edge = 2.0 * $floor((ring_phase + REACHED) / 2.0);
                 end
                 if (div_override_mhz > 0.0) begin
                     // a fixed div_out for the count-window cases, with the ring's divider held
@@ -532,9 +536,9 @@ module jorim_model #(
                         override_rise += 1.0e6 / div_override_mhz;
                     end
                 end else begin
-                    if (ring_phase >= div_target)
+                    if (ring_phase + REACHED >= div_target)
                         divider_rise();
-                    if (div_fall_pending && ring_phase >= div_fall_target) begin
+                    if (div_fall_pending && ring_phase + REACHED >= div_fall_target) begin
                         div_out = 1'b0;
                         div_fall_pending = 1'b0;
                     end
@@ -559,6 +563,11 @@ module jorim_model #(
                     expected_now = 2 * big_n + a_now;
                     edge_error_ps = (nearest - sample_phase) * period / 2.0 + (sample_time - inj_time);
                     edge_injected = inj_now;
+                    edge_early = nearest < sample_phase;
+                    edge_s = int'(s_now);
+                    edge_a = a_now;
+                    edge_tap = $clog2(tap_now);
+                    edge_fine = int'(fine_now);
                     ref_edge_ps = ref_rise;
                     inj_edge_ps = inj_time;
                     if (inj_now && injected_last) begin
@@ -582,12 +591,12 @@ module jorim_model #(
                     inject_pending = 1'b0;
                     ring_phase = jump_to;
                     // the injected edge stands in for the ring's own one
-                    if (ring_phase >= last_edge + 2.0) begin
-                        last_edge = 2.0 * $floor(ring_phase / 2.0);
-                        if (record_edges)
+                    if (ring_phase + REACHED >= last_edge + 2.0) begin
+                        if (record_edges && ring_phase + REACHED < last_edge + 4.0)
                             write_edge(inj_time + common);
+                        last_edge = 2.0 * $floor((ring_phase + REACHED) / 2.0);
                     end
-                    if (div_override_mhz <= 0.0 && ring_phase >= div_target)
+                    if (div_override_mhz <= 0.0 && ring_phase + REACHED >= div_target)
                         divider_rise();
                 end
 

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""JORIM's model rows from one corner's parameter file: converged codes, lock time, spurs and the
+temperature ramp."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import modelmeas  # noqa: E402
+from modelmeas import ModelError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "model", "obj")
+BINARY = os.path.join(BUILD, "model_top")
+VERILATOR = os.environ.get("VERILATOR", "verilator")
+WORKERS = 2
+
+HOME_CHANNEL = 24.515625
+LOCK_CHANNELS = (24.0, 24.01, HOME_CHANNEL)
+SPUR_CHANNELS = (24.002, 24.01, 24 + 1 / 64, 24.99, 24.998)
+
+# Cold starts search the band, the fine code and the band step (about 30000 cycles) and then
+# give the LMS 50000 more.
+COLD_CYCLES = 80000
+# Preset runs step the reference by 0.35 of an output period eight cycles after injection-on,
+# clear of the modulators' first edges, and record edges from 4096 cycles after lock.
+STEP_SHARE = 0.35
+STEP_AFTER = 8
+EDGES_AFTER_LOCK = 4096
+EDGE_CYCLES = 1 << 15
+PRESET_CYCLES = 60000
+MIN_STEP_ERROR_PS = 100.0
+# Ramp from a locked preset start at -40 C: 20000 cycles held, then 1e6 cycles to 125 C.
+RAMP_HOLD = 20000
+RAMP_CYCLES = 1000000
+RAMP_FROM_C = -40.0
+RAMP_TO_C = 125.0
+# the spectrum starts above the lowest offset of the jitter band
+LOWEST_SPUR_HZ = 30e3
+
+
+def sources():
+    rtl = os.path.join(ROOT, "rtl")
+    files = sorted(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
+    return files + [os.path.join(ROOT, "model", "jorim_model.sv"), os.path.join(ROOT, "model", "model_top.sv")]
+
+
+def build():
+    """Verilator binary of model_top, rebuilt when a source is newer."""
+    files = sources()
+    if os.path.exists(BINARY) and os.path.getmtime(BINARY) >= max(os.path.getmtime(f) for f in files):
+        return BINARY
+    os.makedirs(BUILD, exist_ok=True)
+    command = [VERILATOR, "--binary", "--timing", "--timescale", "1ps/1fs", "-j", str(WORKERS),
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_top",
+               "-Mdir", BUILD, "-o", "model_top"] + files
+    log = os.path.join(BUILD, "build.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not os.path.exists(BINARY):
+        raise ModelError(f"Verilator build failed, see {log}")
+    return BINARY
+
+
+def run_model(params, folder, name, arguments):
+    """One model run in folder; returns its run.* figures and CPU seconds."""
+    os.makedirs(folder, exist_ok=True)
+    command = [BINARY, f"+params={os.path.abspath(params)}"] + [f"+{key}={value}" for key, value in arguments.items()]
+    log = os.path.join(folder, f"{name}.log")
+    # runs go side by side, so each child's CPU time comes from its own wait
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(log) as handle:
+        text = handle.read()
+    if process.returncode != 0:
+        raise ModelError(f"model run {name} failed (exit {process.returncode}): {text[-600:]}")
+    return modelmeas.read_figures(text), cpu
+
+
+def preset_arguments(codes):
+    return {"start": "preset", "band": codes["band"], "fine": f"{codes['fine']:.6f}", "g": f"{codes['g']:.6f}",
+            "k": f"{codes['k']:.6f}", "w": f"{codes['w']:.6f}", "band_step": codes["band_step"]}
+
+
+def channel_name(fcw):
+    return f"{fcw:.6f}".replace(".", "_")
+
+
+def converge(params, folder, fcw):
+    """Cold start at the channel, run long; the codes the logic holds at the end."""
+    figures, _ = run_model(params, folder, f"cold_{channel_name(fcw)}",
+                           {"fcw": f"{fcw:.9f}", "cycles": COLD_CYCLES})
+    band, fine, g, k, w, step, valid, lock = modelmeas.require(
+        figures, ["band", "fine", "g", "k", "w", "band_step", "band_step_valid", "final_lock"])
+    if lock != 1:
+        raise ModelError(f"cold start at {fcw} did not end in lock")
+    if valid != 1:
+        raise ModelError(f"cold start at {fcw} measured no band step")
+    return {"band": int(band), "fine": fine, "g": g, "k": k, "w": w, "band_step": int(step)}
+
+
+def preset_run(params, folder, fcw, codes, ref_period_ps):
+    """Preset start with a reference phase step: lock time, the step's edge error and the edges."""
+    name = f"preset_{channel_name(fcw)}"
+    trace = os.path.join(folder, f"{name}.trace")
+    edges = os.path.join(folder, f"{name}.edges")
+    arguments = preset_arguments(codes)
+    arguments.update({"fcw": f"{fcw:.9f}", "cycles": PRESET_CYCLES, "trace": trace, "edges": edges,
+                      "step_ps": f"{STEP_SHARE * ref_period_ps / fcw:.3f}", "step_after": STEP_AFTER,
+                      "edges_after_lock": EDGES_AFTER_LOCK, "edges_cycles": EDGE_CYCLES})
+    figures, _ = run_model(params, folder, name, arguments)
+    inj_cycle, start = modelmeas.require(figures, ["inj_cycle", "edges_start"])
+    if start < 0 or start + EDGE_CYCLES > PRESET_CYCLES:
+        raise ModelError(f"{name}: lock came too late for {EDGE_CYCLES} cycles of edges")
+    data = modelmeas.read_trace(trace)
+    return {"lock_us": modelmeas.lock_time_us(data, ref_period_ps),
+            "step_error_ps": modelmeas.step_error_ps(data, inj_cycle + STEP_AFTER + 1),
+            "edges": edges}
+
+
+def ramp_run(params, folder, codes, ref_period_ps):
+    """Locked preset start at -40 C, then the ramp to 125 C; slips counted over the ramp."""
+    trace = os.path.join(folder, "ramp.trace")
+    arguments = preset_arguments(codes)
+    arguments.update({"fcw": f"{HOME_CHANNEL:.9f}", "cycles": RAMP_HOLD + RAMP_CYCLES + 200, "trace": trace,
+                      "temp": RAMP_FROM_C, "temp_stop": RAMP_TO_C, "ramp_start": RAMP_HOLD,
+                      "ramp_cycles": RAMP_CYCLES})
+    started = time.time()
+    figures, cpu = run_model(params, folder, "ramp", arguments)
+    wall = time.time() - started
+    inj_cycle, losses, steps = modelmeas.require(figures, ["inj_cycle", "ramp_losses", "ramp_band_steps"])
+    data = modelmeas.read_trace(trace)
+    first = inj_cycle + RAMP_HOLD + 1
+    last = inj_cycle + RAMP_HOLD + RAMP_CYCLES
+    locked = data["lock"][data["cycle"] == first - 1]
+    if locked.size != 1 or locked[0] != 1:
+        raise ModelError("the ramp started out of lock")
+    period = ref_period_ps / HOME_CHANNEL
+    return {"slips": modelmeas.count_slips(data, first, last, period), "losses": int(losses),
+            "band_steps": int(steps), "cpu_s": cpu, "wall_s": wall,
+            "us_per_cycle": 1e6 * cpu / (RAMP_HOLD + RAMP_CYCLES)}
+
+
+def ref_period(params):
+    with open(params) as handle:
+        for line in handle:
+            words = line.split("#")[0].split()
+            if words and words[0] == "ref_period_ps":
+                if len(words) != 2:
+                    raise ModelError(f"ref_period_ps unparsed in {params}")
+                return float(words[1])
+    raise ModelError(f"ref_period_ps missing from {params}")
+
+
+def rows(params, folder):
+    """Every model row, as an ordered list of (name, value)."""
+    build()
+    period = ref_period(params)
+    channels = sorted(set(LOCK_CHANNELS) | set(SPUR_CHANNELS))
+    out = []
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        codes = dict(zip(channels, pool.map(lambda fcw: converge(params, folder, fcw), channels)))
+        ramp = pool.submit(ramp_run, params, folder, codes[HOME_CHANNEL], period)
+        presets = dict(zip(channels, pool.map(
+            lambda fcw: preset_run(params, folder, fcw, codes[fcw], period), channels)))
+        ramp = ramp.result()
+
+    for fcw in channels:
+        if abs(presets[fcw]["step_error_ps"]) < MIN_STEP_ERROR_PS:
+            raise ModelError(f"phase error at the step only {presets[fcw]['step_error_ps']:.1f} ps at {fcw}")
+
+    lock, lock_channel = modelmeas.worst({fcw: presets[fcw]["lock_us"] for fcw in LOCK_CHANNELS})
+    spurs, refs = {}, {}
+    for fcw in SPUR_CHANNELS:
+        edges = modelmeas.read_edges(presets[fcw]["edges"])
+        level, frequency = modelmeas.worst_spur(edges, 1e12 / period, LOWEST_SPUR_HZ)
+        spurs[fcw] = level
+        refs[fcw] = modelmeas.line_dbc(edges, 1e12 / period)
+        out.append((f"model.frac_spur_dbc_at_{channel_name(fcw)}", level))
+        out.append((f"model.frac_spur_khz_at_{channel_name(fcw)}", frequency * 1e-3))
+    frac, frac_channel = modelmeas.worst(spurs)
+    ref, ref_channel = modelmeas.worst(refs)
+
+    for fcw in LOCK_CHANNELS:
+        out.append((f"model.lock_time_us_at_{channel_name(fcw)}", presets[fcw]["lock_us"]))
+        out.append((f"model.start_error_ps_at_{channel_name(fcw)}", presets[fcw]["step_error_ps"]))
+    out += [("model.lock_time_fcw", lock_channel), ("model.frac_spur_fcw", frac_channel),
+            ("model.ref_spur_fcw", ref_channel),
+            ("model.ramp_lock_losses", ramp["losses"]), ("model.ramp_band_steps", ramp["band_steps"]),
+            ("model.ramp_cpu_s", ramp["cpu_s"]), ("model.ramp_us_per_cycle", ramp["us_per_cycle"])]
+    home = codes[HOME_CHANNEL]
+    out += [("model.band", home["band"]), ("model.fine", home["fine"]), ("model.g", home["g"]),
+            ("model.k", home["k"]), ("model.w", home["w"]), ("model.band_step", home["band_step"])]
+    out += [("model.lock_time_us", lock), ("model.frac_spur_dbc", frac), ("model.ref_spur_dbc", ref),
+            ("model.ramp_slips", ramp["slips"])]
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", required=True, help="the corner's model parameter file")
+    parser.add_argument("--run", required=True, help="run folder")
+    args = parser.parse_args()
+    if not os.path.exists(args.params):
+        print(f"model: parameter file {args.params} not found", file=sys.stderr)
+        return 1
+    try:
+        for name, value in rows(args.params, os.path.abspath(args.run)):
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
