@@ -12,6 +12,7 @@ all: cosim
 
 include mk/logic.mk
 include mk/loop.mk
+include mk/model.mk
 
 # Typical transistor loop
 loop: cosim

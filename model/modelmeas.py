@@ -1,6 +1,7 @@
 """Measurements on the model's output: figures, cycle traces, edge-time spurs, slips and lock time."""
 
 import math
+import warnings
 
 import numpy as np
 
@@ -46,7 +47,9 @@ def require(figures, names):
 def read_trace(path):
     """The model's per-cycle trace as a dict of columns."""
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ModelError(f"cannot read trace {path}: {error}") from None
     if table.shape[0] == 0 or table.shape[1] != len(TRACE_COLUMNS):
@@ -58,7 +61,9 @@ def read_trace(path):
 def read_edges(path):
     """Rising edge times in ps, one a line, strictly increasing."""
     try:
-        edges = np.loadtxt(path, ndmin=1)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            edges = np.loadtxt(path, ndmin=1)
     except (OSError, ValueError) as error:
         raise ModelError(f"cannot read edges {path}: {error}") from None
     if edges.ndim != 1 or edges.size < 64:
