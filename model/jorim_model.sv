@@ -437,7 +437,7 @@ module jorim_model #(
         injected_last = 1'b0;
         expected_last = 0;
         common = 0.5 * (mux_offset[0] + mux_offset[1]);
-        duty = 0.5 * (mux_offset[0] - mux_offset[1]);
+        duty = 0.5 * (mux_offset[1] - mux_offset[0]);
 
         for (window = 0; ; window++) begin
             // clk rises on the reference's falling edge and the logic moves

@@ -152,12 +152,14 @@ def line_dbc(edges, frequency_hz, bins=6):
     return float(level[near].max())
 
 
-def worst_spur(edges, ref_hz, lowest_hz, bins=6):
-    """Largest line from lowest_hz up to half the output frequency, leaving out the reference
-    and its harmonics. Returns its level (dBc) and frequency (Hz)."""
+def worst_spur(edges, ref_hz, lowest_hz, highest_hz=None, bins=6):
+    """Largest line from lowest_hz up to highest_hz (half the output frequency if None), leaving
+    out the reference and its harmonics. Returns its level (dBc) and frequency (Hz)."""
     frequency, level = phase_spectrum(edges)
     step = frequency[1]
     keep = frequency >= max(lowest_hz, bins * step)
+    if highest_hz is not None:
+        keep &= frequency <= highest_hz
     harmonic = np.round(frequency / ref_hz)
     keep &= ~((harmonic >= 1) & (np.abs(frequency - harmonic * ref_hz) <= bins * step))
     if not np.any(keep):

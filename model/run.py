@@ -6,8 +6,9 @@ import argparse
 import os
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modelmeas  # noqa: E402
@@ -39,6 +40,9 @@ RAMP_HOLD = 20000
 RAMP_CYCLES = 1000000
 RAMP_FROM_C = -40.0
 RAMP_TO_C = 125.0
+# A second ramp starts one band low, which the fine code must leave by a band step. Its start
+# stays clear of the band controller's upper threshold (fine 895).
+FORCED_FINE_LIMIT = 870
 # the spectrum starts above the lowest offset of the jitter band
 LOWEST_SPUR_HZ = 30e3
 
@@ -125,27 +129,47 @@ def preset_run(params, folder, fcw, codes, ref_period_ps):
             "edges": edges}
 
 
-def ramp_run(params, folder, codes, ref_period_ps):
-    """Locked preset start at -40 C, then the ramp to 125 C; slips counted over the ramp."""
-    trace = os.path.join(folder, "ramp.trace")
+def ramp_run(params, folder, name, codes, ref_period_ps):
+    """Locked preset start at -40 C, then the ramp to 125 C; slips counted over the ramp. Also
+    returns the band and fine code that the loop held at -40 C."""
+    trace = os.path.join(folder, f"{name}.trace")
     arguments = preset_arguments(codes)
     arguments.update({"fcw": f"{HOME_CHANNEL:.9f}", "cycles": RAMP_HOLD + RAMP_CYCLES + 200, "trace": trace,
                       "temp": RAMP_FROM_C, "temp_stop": RAMP_TO_C, "ramp_start": RAMP_HOLD,
                       "ramp_cycles": RAMP_CYCLES})
-    started = time.time()
-    figures, cpu = run_model(params, folder, "ramp", arguments)
-    wall = time.time() - started
+    figures, cpu = run_model(params, folder, name, arguments)
     inj_cycle, losses, steps = modelmeas.require(figures, ["inj_cycle", "ramp_losses", "ramp_band_steps"])
     data = modelmeas.read_trace(trace)
     first = inj_cycle + RAMP_HOLD + 1
     last = inj_cycle + RAMP_HOLD + RAMP_CYCLES
-    locked = data["lock"][data["cycle"] == first - 1]
-    if locked.size != 1 or locked[0] != 1:
-        raise ModelError("the ramp started out of lock")
+    start = data["cycle"] == first - 1
+    if np.count_nonzero(start) != 1 or data["lock"][start][0] != 1:
+        raise ModelError(f"{name}: the ramp started out of lock")
     period = ref_period_ps / HOME_CHANNEL
     return {"slips": modelmeas.count_slips(data, first, last, period), "losses": int(losses),
-            "band_steps": int(steps), "cpu_s": cpu, "wall_s": wall,
-            "us_per_cycle": 1e6 * cpu / (RAMP_HOLD + RAMP_CYCLES)}
+            "band_steps": int(steps), "cpu_s": cpu, "us_per_cycle": 1e6 * cpu / (RAMP_HOLD + RAMP_CYCLES),
+            "cold_band": int(data["band"][start][0]), "cold_fine": float(data["fine"][start][0])}
+
+
+def forced_step_codes(codes, cold_band, cold_fine):
+    """Presets one band lower, with the fine code that band needs at -40 C, so the fine code
+    crosses the upper band-step threshold during the ramp. None when that code is already
+    too close to the threshold or there is no lower band."""
+    fine = cold_fine + codes["band_step"]
+    if cold_band == 0 or fine > FORCED_FINE_LIMIT:
+        return None
+    forced = dict(codes)
+    forced.update({"band": cold_band - 1, "fine": fine})
+    return forced
+
+
+def ramp_runs(params, folder, codes, ref_period_ps):
+    """The ramp from the converged codes, and the one that has to step the band."""
+    ramps = {"ramp_converged": ramp_run(params, folder, "ramp_converged", codes, ref_period_ps)}
+    forced = forced_step_codes(codes, ramps["ramp_converged"]["cold_band"], ramps["ramp_converged"]["cold_fine"])
+    if forced is not None:
+        ramps["ramp_band_low"] = ramp_run(params, folder, "ramp_band_low", forced, ref_period_ps)
+    return ramps
 
 
 def ref_period(params):
@@ -168,10 +192,11 @@ def rows(params, folder):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         codes = dict(zip(channels, pool.map(lambda fcw: converge(params, folder, fcw), channels)))
-        ramp = pool.submit(ramp_run, params, folder, codes[HOME_CHANNEL], period)
+        home = codes[HOME_CHANNEL]
+        ramps = pool.submit(ramp_runs, params, folder, home, period)
         presets = dict(zip(channels, pool.map(
             lambda fcw: preset_run(params, folder, fcw, codes[fcw], period), channels)))
-        ramp = ramp.result()
+        ramps = ramps.result()
 
     for fcw in channels:
         if abs(presets[fcw]["step_error_ps"]) < MIN_STEP_ERROR_PS:
@@ -182,10 +207,13 @@ def rows(params, folder):
     for fcw in SPUR_CHANNELS:
         edges = modelmeas.read_edges(presets[fcw]["edges"])
         level, frequency = modelmeas.worst_spur(edges, 1e12 / period, LOWEST_SPUR_HZ)
+        close, close_frequency = modelmeas.worst_spur(edges, 1e12 / period, LOWEST_SPUR_HZ, 0.5e12 / period)
         spurs[fcw] = level
         refs[fcw] = modelmeas.line_dbc(edges, 1e12 / period)
         out.append((f"model.frac_spur_dbc_at_{channel_name(fcw)}", level))
         out.append((f"model.frac_spur_khz_at_{channel_name(fcw)}", frequency * 1e-3))
+        out.append((f"model.close_spur_dbc_at_{channel_name(fcw)}", close))
+        out.append((f"model.close_spur_khz_at_{channel_name(fcw)}", close_frequency * 1e-3))
     frac, frac_channel = modelmeas.worst(spurs)
     ref, ref_channel = modelmeas.worst(refs)
 
@@ -193,14 +221,15 @@ def rows(params, folder):
         out.append((f"model.lock_time_us_at_{channel_name(fcw)}", presets[fcw]["lock_us"]))
         out.append((f"model.start_error_ps_at_{channel_name(fcw)}", presets[fcw]["step_error_ps"]))
     out += [("model.lock_time_fcw", lock_channel), ("model.frac_spur_fcw", frac_channel),
-            ("model.ref_spur_fcw", ref_channel),
-            ("model.ramp_lock_losses", ramp["losses"]), ("model.ramp_band_steps", ramp["band_steps"]),
-            ("model.ramp_cpu_s", ramp["cpu_s"]), ("model.ramp_us_per_cycle", ramp["us_per_cycle"])]
-    home = codes[HOME_CHANNEL]
+            ("model.ref_spur_fcw", ref_channel)]
+    for name, ramp in ramps.items():
+        out += [(f"model.{name}_slips", ramp["slips"]), (f"model.{name}_lock_losses", ramp["losses"]),
+                (f"model.{name}_band_steps", ramp["band_steps"]), (f"model.{name}_cpu_s", ramp["cpu_s"]),
+                (f"model.{name}_us_per_cycle", ramp["us_per_cycle"])]
     out += [("model.band", home["band"]), ("model.fine", home["fine"]), ("model.g", home["g"]),
             ("model.k", home["k"]), ("model.w", home["w"]), ("model.band_step", home["band_step"])]
     out += [("model.lock_time_us", lock), ("model.frac_spur_dbc", frac), ("model.ref_spur_dbc", ref),
-            ("model.ramp_slips", ramp["slips"])]
+            ("model.ramp_slips", sum(ramp["slips"] for ramp in ramps.values()))]
     return out
 
 

@@ -70,6 +70,14 @@ def test_reference_line_is_left_to_its_own_row():
     assert modelmeas.line_dbc(edges, REF_HZ) == pytest.approx(expected_dbc(3.0), abs=0.5)
 
 
+def test_close_in_band_leaves_out_higher_lines():
+    edges = modulated([3.0, 0.5], [620e6, 1.9e6])
+    level, frequency = modelmeas.worst_spur(edges, REF_HZ, 30e3, REF_HZ / 2)
+    assert frequency == pytest.approx(1.9e6, rel=0.01)
+    assert level == pytest.approx(expected_dbc(0.5), abs=0.5)
+    assert modelmeas.worst_spur(edges, REF_HZ, 30e3)[1] == pytest.approx(620e6, rel=0.01)
+
+
 def test_line_outside_the_spectrum_fails():
     with pytest.raises(ModelError):
         modelmeas.line_dbc(modulated([1.0], [1e6]), 5e9)

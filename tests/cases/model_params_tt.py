@@ -24,7 +24,8 @@ def lines():
     yield "ring_fine_hz_per_lsb 120000"
     yield "ring_step_delay_ps 200"
     yield "ring_step_tau_ps 5500"
-    yield "mux_offset_ps -29.2 -20.1"
+    # replaced rising edge after a falling injection, and the other way round
+    yield "mux_offset_ps -20.1 -29.2"
     yield "tdc_offset_ps 24.1 24.1"
     yield "dtc_pedestal_ps 180.0"
     # the last cell is a plain NAND and steps 2 ps short

@@ -27,6 +27,7 @@ Another top instantiates jorim_model and drives the logic's APB bus on the falli
 | ref_edge_ps, inj_edge_ps | out | real | reference edge and injected edge of the last cycle |
 | edge_error_ps | out | real | t_rec − t_inj of the last cycle (the ring's own edge against the injected edge) |
 | edge_injected | out | logic | the last edge was injected |
+| edge_early | out | logic | the ring's own edge of the last cycle came before the TDC's sampling instant |
 | half_periods, half_periods_expected | out | int | ring half-periods between the last two injected edges, and 2N + a from the modulators (0 when either edge was not injected) |
 | slips | out | int | injected cycles so far whose half_periods differed from half_periods_expected |
 | div_periods | out | int | modulus of the divider cycle that started last |
@@ -45,14 +46,47 @@ f = (c0 + c1·x + c2·x² + c3·x³) · (1 + t1·ΔT + t2·ΔT²), with x = band
 
 A code change at the logic's clock edge reaches x after ring_step_delay_ps and then settles with ring_step_tau_ps. Since x relaxes exponentially, each power of the cubic integrates in closed form, and the divider and edge times come from Newton steps on that integral.
 
-The mux offsets split into a common path skew c = (m0 + m1)/2 and a duty term δ = (m0 − m1)/2. After an injection of polarity p at t_inj[k−1], the ring's own edge of polarity q lands at
+The two mux offsets are indexed by the polarity s[k] of the edge that is replaced, as the fit measures them with two injections of opposite polarity. They split into a common path skew c = (m0 + m1)/2 and a duty term δ = (m1 − m0)/2, by which falling edges run late. After an injection of polarity p at t_inj[k−1], the ring's own edge of polarity q lands at
 
 t_rec = t_inj[k−1] + (2N + a)·Tv/2 + c + (q − p)·δ,
 
-which is mux_offset_ps[p] whenever the polarity changes, as it does in the fit's two injections. The TDC samples at t_s = t_inj[k] + tdc_offset_ps[s[k]]. t_rec[k] is the edge of polarity s[k] nearest t_s, and
+which is mux_offset_ps[s[k]] whenever the polarity changes, and c when it does not. The TDC samples at t_s = t_inj[k] + tdc_offset_ps[s[k]] (plus trim_ps while dtc_trim is set). t_rec[k] is the edge of polarity s[k] nearest t_s, and
 
 tdc_q = (t_rec[k] < t_s) XOR s[k],
 
 so the logic's e = tdc_q XOR s is 1 for an early ring edge. The injection then moves the ring's phase onto the injected edge, and the index of the replaced edge advances by 2N + a[k−1] in every cycle without a slip.
 
 The divider counts rising edges and rises after 16 + div_p ring periods, with div_p read just after its own rising edge as the logic's modulus accumulator sets it. Its falling edge comes halfway through the cycle.
+
+Note what this does to the output. In lock the ring's own edge at the mux's input comes tdc_offset_ps after the injected edge, and it would have reached the mux's output c later still, so every injection pulls the ring's phase forward by tdc_offset − c (about 48.7 ps with the typical figures). The locked fine code therefore sits about 0.5 % (some 100 fine LSB) below the free-running code for the channel, as the transistor loop showed, and the output's edge error is a sawtooth at the reference frequency, which sets the reference spur.
+
+The model is noiseless and has no temperature term in the DTC, and a fine-code step moves the ring without the transient kick seen on the fine-step bench.
+
+## Rows
+
+`python3 model/run.py --params FILE --run DIR` (or `make model` on the typical file) builds the Verilator binary of model/model_top.sv once into build/model/obj and runs it with plusargs, two runs at a time. model_top resets the logic, writes the registers through APB, starts cold or from presets, and writes a per-cycle trace and the rising edge times on request. model/modelmeas.py holds the measurements.
+
+| Row | How it is run |
+|---|---|
+| converged codes (model.band, fine, g, k, w, band_step) | cold start at 24.515625, 80000 reference cycles: band and fine search, band-step measurement, lock and LMS |
+| model.lock_time_us | worst of 24.0, 24.01 and 24.515625, each started from its own cold run's codes with a reference step of 0.35 of an output period 8 cycles after injection-on (at least 100 ps, printed as start_error_ps), from injection-on to lock |
+| model.frac_spur_dbc | worst of 24.002, 24.01, 24 + 1/64, 24.99 and 24.998: from 2^15 reference cycles of rising edges, 4096 cycles after lock, the largest line of the edge-time error's spectrum (flat-top window, best straight line removed) from 30 kHz to half the output frequency, the reference and its harmonics left out; close_spur gives the largest line below half the reference frequency |
+| model.ref_spur_dbc | the line at the reference frequency in the same spectra, worst channel |
+| model.ramp_slips | 24.515625 from its converged codes at -40 °C, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C; a second ramp starts one band lower with the fine code that band needs at -40 °C, so that a band step must happen. Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
+
+A sideband of 20·log10(φ/2) dBc stands for a phase deviation of peak φ, so 1 ps of sinusoidal edge modulation at 2.45 GHz reads -42.3 dBc.
+
+## Results
+
+From `make model` on tests/cases/model_params_tt.txt, the typical figures of the schematic benches with estimated temperature and fine-step terms (model, not a corner fit):
+
+| Figure | Value |
+|---|---|
+| converged codes at 24.515625 | band 13, fine 646, g 629.8, K 58.4, w -3.6, band step 354 |
+| lock time | 10.32 µs on all three channels (the first lock window), phase error at the step 142 to 146 ps |
+| worst fractional spur | -40.6 dBc at 24.99, 1 MHz beside the 12th reference harmonic; close-in -45.1 dBc at 200 kHz (24.002) |
+| reference spur | -18.3 dBc |
+| ramp slips | 0 and 0; no lock loss, one band step in the second ramp |
+| CPU | about 21 µs a reference cycle, 21 s a ramp; all rows in under 2 min on two cores |
+
+The reference spur comes from the 48.7 ps pull at every injection described above. A band step moves the band one reference cycle ahead of the fine code's correction, which shows as a 90 ps edge error for one cycle in the second ramp.
