@@ -77,6 +77,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **An early-stopping fine search left the band-step correction at 0** and marked it invalid with a 256-cycle window. The search runs all ten bits.
 - **The LMS gain step for g was too small** at 2^-4 (15 of 60 steps corrected in 8000 cycles). Its default is 2^-2.
 - **Timing estimates showed -1.9 to -4.3 ns** before buffering, from an unregistered Gray decode, a 33×21 multiplier and unsplit code paths. The decode is registered, the rescale is serial and the code and LMS paths are split.
+- **Open: a band step in lock moves the band one reference cycle before the fine code's correction.** band_control registers the new band and the fine shift together, and fine_loop applies the shift on the next edge, so the ring runs a whole band step fast for one cycle. The model shows the ring's edge 114 ps off its settled place for one cycle (`make model`, second ramp, typical parameter file), and 94 ps with an instant DAC, against the 204 ps that would slip at 2.45 GHz.
+- **Open: the first injected edges of a preset start use codes from a pipeline still filling.** The sequencer enables the modulators one cycle before injection, while their pipeline is four registers deep, so the first two injected edges came with a[k] = 0 and DTC codes that were not yet the channel's (model run at 24.515625, typical parameter file). The model counts them as two slips against 2N + a at injection-on, outside the ramp's window.
 
 ## Closed loop
 
@@ -94,3 +96,9 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Load dummies on both converter copies fixed it (TDC section), and the loop bench now takes the sampling instant from the TDC clock's crossing in the deck plus the aperture of benches/tdc_aperture.sp.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
 - **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
+
+## Model
+
+- **The first typical parameter file put the channel's free-running code at the transistor loop's locked one** (band 14, fine 290), and the model then locked at fine 192. Every injection pulls the ring's phase forward by the TDC's sampling instant less the mux's path skew (24.1 + 24.65 ps at tt), so the locked code sits about 100 LSB below the free-running one. The file now places 2.4515625 GHz at fine 384.3, the loop bench's free-running fit, and the model locks at 286 from those presets, within the loop's 287 to 292.
+- **The edge file started with one time written hundreds of times.** While edges were not recorded, the index of the last rising edge moved only at the model's own events, so the first edge search after the record started found the phase already past it. The index now follows the phase at every event, and an edge is written only when the phase has reached the next one.
+- **Open: the reference spur is -18.3 dBc** on the typical parameter file (`make model`), against the stretch row's -40 dBc. The 48.7 ps pull at every injection makes the output's edge error a sawtooth at the reference frequency. Both parts come from the mux, whose injected path is faster than its recirculating one, and from the TDC's late sampling instant, so bringing the TDC within 2 ps of the injected edge removes only half of it.

@@ -89,4 +89,4 @@ From `make model` on tests/cases/model_params_tt.txt, the typical figures of the
 | ramp slips | 0 and 0; no lock loss, one band step in the second ramp |
 | CPU | about 21 µs a reference cycle, 21 s a ramp; all rows in under 2 min on two cores |
 
-The reference spur comes from the 48.7 ps pull at every injection described above. A band step moves the band one reference cycle ahead of the fine code's correction, which shows as a 90 ps edge error for one cycle in the second ramp.
+The reference spur comes from the 48.7 ps pull at every injection described above. A band step moves the band one reference cycle ahead of the fine code's correction, which moves the ring's edge 114 ps off its settled place for one cycle in the second ramp.
