@@ -6,7 +6,7 @@ module model_top;
 
     localparam logic [7:0] CONTROL = 8'h00, FCW = 8'h04, PRESET_BAND = 8'h08,
         PRESET_FINE = 8'h0C, PRESET_G = 8'h10, PRESET_K = 8'h14, PRESET_W = 8'h18,
-        BAND_STEP = 8'h20, LOOP_GAIN = 8'h24, WINDOW = 8'h2C, STATUS = 8'h34, CODES = 8'h38,
+        BAND_STEP = 8'h20, LOOP_GAIN = 8'h24, WINDOW = 8'h2C, TRIM = 8'h30, STATUS = 8'h34, CODES = 8'h38,
         DTC_GAIN = 8'h3C, DTC_RATIO = 8'h40, DTC_OFFSET = 8'h44, COUNT = 8'h48;
     localparam logic [31:0] RUN = 32'h1, START_PRESET = 32'h2, LMS_ON = 32'h4;
 
@@ -164,7 +164,7 @@ module model_top;
         string start_mode, trace_path;
         logic [31:0] data;
         real  value;
-        int   window_length, loop_gain;
+        int   window_length, loop_gain, trim_on, trim_off;
 
         if (!$value$plusargs("fcw=%f", fcw_value))
             $fatal(1, "model_top: +fcw=VALUE is required");
@@ -211,6 +211,18 @@ module model_top;
         if ($value$plusargs("window=%d", window_length)) apb_write(WINDOW, 32'(window_length));
         if ($value$plusargs("loop_gain=%h", loop_gain)) apb_write(LOOP_GAIN, 32'(loop_gain));
         apb_write(CONTROL, RUN | LMS_ON | (preset_start ? START_PRESET : 32'd0));
+
+        // TDC clock trim out and back, in cycles after injection-on
+        trim_on = int_arg("trim_on", -1);
+        trim_off = int_arg("trim_off", -1);
+        if (trim_on >= 0) begin
+            wait (inj_cycle >= 0 && cycle >= inj_cycle + trim_on);
+            apb_write(TRIM, 32'd1);
+            if (trim_off >= 0) begin
+                wait (cycle >= inj_cycle + trim_off);
+                apb_write(TRIM, 32'd0);
+            end
+        end
 
         wait (cycle >= cycles);
 

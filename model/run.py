@@ -243,7 +243,7 @@ def main():
         return 1
     try:
         for name, value in rows(args.params, os.path.abspath(args.run)):
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+            print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

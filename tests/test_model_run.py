@@ -71,3 +71,49 @@ def test_bad_parameter_file_stops_the_model(binary, tmp_path, key, replacement):
 def test_missing_parameter_file_stops_the_model(binary, tmp_path):
     with pytest.raises(ModelError):
         run.run_model(tmp_path / "none.txt", tmp_path, "none", {"fcw": "24.515625", "cycles": 100})
+
+
+def cold_codes(tmp_path, name, fcw, extra=None):
+    arguments = {"fcw": fcw, "cycles": 80000}
+    arguments.update(extra or {})
+    figures, _ = run.run_model(PARAMS, tmp_path, name, arguments)
+    assert figures["final_lock"] == 1
+    return figures
+
+
+def test_planted_errors_are_trimmed_by_the_lms(binary, tmp_path):
+    clean = cold_codes(tmp_path, "clean", "24.01")
+    polarity = cold_codes(tmp_path, "polarity", "24.01", {"polarity_error_ps": 5})
+    gain = cold_codes(tmp_path, "gain", "24.01", {"dtc_gain_error_pct": 10})
+    # w moves the two polarities apart by 2w DTC steps of about 0.65 ps
+    assert polarity["w"] - clean["w"] == pytest.approx(-5 / (2 * 0.6506), abs=0.5)
+    assert clean["g"] / gain["g"] == pytest.approx(1.10, abs=0.01)
+
+
+def ring_slope_ps_per_lsb(fine_code, band):
+    """Edge drift a reference period for one fine LSB, from the typical parameter file."""
+    words = {line.split()[0]: line.split()[1:] for line in PARAMS.read_text().splitlines()
+             if line.split() and not line.startswith("#")}
+    poly = np.array([float(v) for v in words["ring_f_ghz"]])
+    weight = float(words["ring_fine_weight"][0])
+    x = band + fine_code * weight
+    frequency = np.polyval(poly[::-1], x)
+    slope = np.polyval(np.polyder(poly[::-1]), x) * weight
+    return 10000.0 * slope / frequency
+
+
+def test_trim_step_moves_the_code_by_the_ring_slope(binary, tmp_path):
+    trace = tmp_path / "trim.trace"
+    arguments = run.preset_arguments(PRESETS)
+    arguments.update({"fcw": "24.515625", "cycles": 9000, "trace": trace, "trim_ps": 9.7,
+                      "trim_on": 3000, "trim_off": 6000})
+    figures, _ = run.run_model(PARAMS, tmp_path, "trim", arguments)
+    data = modelmeas.read_trace(trace)
+    start = figures["inj_cycle"]
+    cycles = data["cycle"] - start
+    before = np.median(data["fine"][(cycles > 2000) & (cycles < 3000)])
+    during = np.median(data["fine"][(cycles > 5000) & (cycles < 6000)])
+    after = np.median(data["fine"][(cycles > 8000)])
+    # a later sampling instant needs a slower ring
+    assert during - before == pytest.approx(-9.7 / ring_slope_ps_per_lsb(before, PRESETS["band"]), abs=1.5)
+    assert after == pytest.approx(before, abs=1.0)

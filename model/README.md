@@ -74,6 +74,23 @@ The model is noiseless and has no temperature term in the DTC, and a fine-code s
 | model.ref_spur_dbc | the line at the reference frequency in the same spectra, worst channel |
 | model.ramp_slips | 24.515625 from its converged codes at -40 °C, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C; a second ramp starts one band lower with the fine code that band needs at -40 °C, so that a band step must happen. Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
 
+model_top takes these plusargs:
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +params=FILE | required | the corner's parameter file |
+| +fcw=X | required | channel, written to FCW |
+| +start=cold or preset | cold | preset sets start-from-presets in CONTROL |
+| +band, +fine, +g, +k, +w, +band_step | reset values | presets written through APB (band_step also sets its valid bit) |
+| +window, +loop_gain | reset values | WINDOW and LOOP_GAIN (hex) |
+| +cycles=N | 20000 | reference cycles to run |
+| +step_ps, +step_after | 0, 3 | reference phase step, in cycles after injection-on |
+| +temp, +temp_stop, +ramp_start, +ramp_cycles | 27, +temp, 0, 0 | temperature held at +temp, then ramped linearly from ramp_start cycles after injection-on |
+| +trim_ps, +trim_on, +trim_off | 0, none, none | TDC clock trim size, and the cycles after injection-on at which TRIM is written to 1 and back to 0 |
+| +polarity_error_ps, +dtc_gain_error_pct, +fine_bit, +fine_bit_error_ps, +ring_shift_ppm | none | planted errors |
+| +trace=FILE | none | one line a cycle, columns as in modelmeas.TRACE_COLUMNS |
+| +edges=FILE, +edges_after_lock, +edges_cycles | none | rising edge times for edges_cycles cycles from edges_after_lock cycles after lock |
+
 A sideband of 20·log10(φ/2) dBc stands for a phase deviation of peak φ, so 1 ps of sinusoidal edge modulation at 2.45 GHz reads -42.3 dBc.
 
 ## Results
