@@ -101,4 +101,4 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 
 - **The first typical parameter file put the channel's free-running code at the transistor loop's locked one** (band 14, fine 290), and the model then locked at fine 192. Every injection pulls the ring's phase forward by the TDC's sampling instant less the mux's path skew (24.1 + 24.65 ps at tt), so the locked code sits about 100 LSB below the free-running one. The file now places 2.4515625 GHz at fine 384.3, the loop bench's free-running fit, and the model locks at 286 from those presets, within the loop's 287 to 292.
 - **The edge file started with one time written hundreds of times.** While edges were not recorded, the index of the last rising edge moved only at the model's own events, so the first edge search after the record started found the phase already past it. The index now follows the phase at every event, and an edge is written only when the phase has reached the next one.
-- **Open: the reference spur is -18.3 dBc** on the typical parameter file (`make model`), against the stretch row's -40 dBc. The 48.7 ps pull at every injection makes the output's edge error a sawtooth at the reference frequency. Both parts come from the mux, whose injected path is faster than its recirculating one, and from the TDC's late sampling instant, so bringing the TDC within 2 ps of the injected edge removes only half of it.
+- **Open: the reference spur is -18.3 dBc** on the typical parameter file (`make model`), against the stretch row's -40 dBc. The 48.7 ps pull at every injection makes the output's edge error a sawtooth at the reference frequency. Both parts come from the mux, whose injected path is faster than its recirculating one, and from the TDC's late sampling instant, so bringing the TDC within 2 ps of the injected edge removes only half of it. In model runs at 24.01 with only the TDC offset changed in a copy of the typical file, the reference spur is -18.6 dBc with the sampling instant 24.1 ps after the injected edge, -24.5 dBc at 0 ps and -92.7 dBc at -24.65 ps, where the pull vanishes, and the worst fractional spur goes from -40.9 to -50.3 and -60.9 dBc. The edge that matters for the output is the recirculating one as it leaves the mux, so the TDC should sample the mux's skew ahead of the injected edge.
