@@ -63,8 +63,11 @@ def build():
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_top",
                "-Mdir", BUILD, "-o", "model_top"] + files
     log = os.path.join(BUILD, "build.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise ModelError(f"{VERILATOR} not found") from None
     if result.returncode != 0 or not os.path.exists(BINARY):
         raise ModelError(f"Verilator build failed, see {log}")
     return BINARY

@@ -117,3 +117,11 @@ def test_trim_step_moves_the_code_by_the_ring_slope(binary, tmp_path):
     # a later sampling instant needs a slower ring
     assert during - before == pytest.approx(-9.7 / ring_slope_ps_per_lsb(before, PRESETS["band"]), abs=1.5)
     assert after == pytest.approx(before, abs=1.0)
+
+
+def test_missing_verilator_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(run, "VERILATOR", "noverilator")
+    monkeypatch.setattr(run, "BINARY", str(tmp_path / "model_top"))
+    monkeypatch.setattr(run, "BUILD", str(tmp_path))
+    with pytest.raises(ModelError):
+        run.build()
