@@ -59,7 +59,6 @@ module jorim_model #(
     output real         inj_edge_ps,
     output real         edge_error_ps,
     output logic        edge_injected,
-    output logic        edge_early,
     output int          half_periods,
     output int          half_periods_expected,
     output int          slips,
@@ -374,8 +373,9 @@ module jorim_model #(
     real override_rise = 0.0;
     real override_fall = 0.0;
 
-    // codes of the last sampled edge, for traces
-    int edge_s, edge_a, edge_tap, edge_fine;
+    // decision and codes of the last sampled edge, for traces
+    logic edge_early;
+    int   edge_s, edge_a, edge_tap, edge_fine;
 
     // divider edge, with the modulus that the logic sets on it
     task automatic divider_rise();

@@ -37,7 +37,7 @@ module model_top;
     logic [3:0]  div_p;
     int          cycle, half_periods, half_periods_expected, slips, div_periods;
     real         ref_edge_ps, inj_edge_ps, edge_error_ps;
-    logic        edge_injected, edge_early;
+    logic        edge_injected;
 
     jorim_model model (.*);
 
@@ -149,7 +149,7 @@ module model_top;
             $fwrite(trace_file, "%0d %0d %0d %0d %0d %0.4f %0d %0d %0.4f %0d %0d %0d %0d %0.4f %0.4f %0.4f %0d %0d %0.3f\n",
                     c, edge_injected, model.edge_s, model.edge_a, band,
                     real'(model.logic_core.fine_code) / 64.0, model.edge_tap, model.edge_fine, edge_error_ps,
-                    edge_early, lock, half_periods, half_periods_expected,
+                    model.edge_early, lock, half_periods, half_periods_expected,
                     real'(model.logic_core.g) / 256.0, real'(model.logic_core.k_ratio) / 64.0,
                     real'($signed(model.logic_core.w)) / 64.0, div_periods, slips, temp_c);
 

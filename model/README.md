@@ -27,12 +27,11 @@ Another top instantiates jorim_model and drives the logic's APB bus on the falli
 | ref_edge_ps, inj_edge_ps | out | real | reference edge and injected edge of the last cycle |
 | edge_error_ps | out | real | t_rec − t_inj of the last cycle (the ring's own edge against the injected edge) |
 | edge_injected | out | logic | the last edge was injected |
-| edge_early | out | logic | the ring's own edge of the last cycle came before the TDC's sampling instant |
 | half_periods, half_periods_expected | out | int | ring half-periods between the last two injected edges, and 2N + a from the modulators (0 when either edge was not injected) |
 | slips | out | int | injected cycles so far whose half_periods differed from half_periods_expected |
 | div_periods | out | int | modulus of the divider cycle that started last |
 
-jorim_logic's internals stay reachable as model.logic_core.
+jorim_logic's internals stay reachable as model.logic_core, and the last edge's decision and codes as model.edge_early, edge_s, edge_a, edge_tap and edge_fine.
 
 ## Equations
 
