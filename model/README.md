@@ -103,6 +103,6 @@ From `make model` on tests/cases/model_params_tt.txt, the typical figures of the
 | worst fractional spur | -40.6 dBc at 24.99, 1 MHz beside the 12th reference harmonic; close-in -45.1 dBc at 200 kHz (24.002) |
 | reference spur | -18.3 dBc |
 | ramp slips | 0 and 0; no lock loss, one band step in the second ramp |
-| CPU | 20 to 30 µs a reference cycle, 21 to 30 s a ramp, depending on the machine's load; all rows in about 2 min on two cores |
+| CPU | 14 to 30 µs a reference cycle, 14 to 30 s a ramp, depending on the machine's load; all rows in 1 to 2 min on two cores |
 
 The reference spur comes from the 48.7 ps pull at every injection described above. A band step moves the band one reference cycle ahead of the fine code's correction, which moves the ring's edge 114 ps off its settled place for one cycle in the second ramp.
