@@ -737,6 +737,7 @@ module logic_bench;
             wait_cycles(cycles / 4);
             edge_watch = 0;
             jump_after = polarity_jump();
+            check(s_toggles >= 100, $sformatf("%0d changes of s in the last quarter", s_toggles));
             g_true = presets.g / 1.1;
             check(near(codes.g, g_true, 0.03 * g_true),
                   $sformatf("g %0.2f within 3 %% of %0.2f", codes.g, g_true));
