@@ -70,6 +70,7 @@ The machine needs the tools that the CI script checks for (ngspice 45, Verilator
 make loop      # the typical transistor loop at FCW 24.515625 (FCW=... for another channel)
 make test      # every test, then signoff run on each configuration in signoff/
 make model     # the real-number model's rows on the typical parameter file
+make logic-bench  # the reset bench and the logic bench around the model (rtl/README.md)
 ```
 
 `make loop` builds the co-simulated logic, fits the presets at the corner, runs the closed loop on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs 40 reference cycles from the first injection, as the sign-off bench does; CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
@@ -85,7 +86,7 @@ Python needs numpy, pytest and matplotlib (matplotlib only for the plots). The C
 | circuits/ | one block a file, hand-written SPICE subcircuits with size reasons |
 | benches/ | block benches (plain ngspice decks), the loop script, its measurements and the behavioural blocks |
 | rtl/ | synthesisable SystemVerilog, one module a file |
-| model/ | the d_cosim wrapper around the logic, and the real-number model with its runner and measurements (model/README.md) |
+| model/ | the d_cosim wrapper around the logic, the real-number model with its runner and measurements (model/README.md), and the logic and reset benches |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the open items |
 | doc/ | block interfaces, review table, design failures, attempts, plots |
 | tests/ | unit tests of the measurements, the logic's own benches, cases and planted faults |
