@@ -12,6 +12,8 @@ module logic_bench;
 
     localparam real TREF = 10000.0;
     localparam int  W_LIMIT = 127;
+    // 10 ms of reference cycles
+    localparam int  RAMP_CYCLES = 1000000;
 
     // model
     logic        rst_n = 1'b1;
@@ -695,12 +697,26 @@ module logic_bench;
         codes.w = real'($signed(fixed(presets.w, 6))) / 64.0;
     endtask
 
-    // DR11: a planted 5 ps polarity error and 10 % DTC gain error, trimmed by the LMS
-    task automatic case_dr11(input real word, input int cycles);
+    // linear temperature ramp, one step a reference cycle
+    task automatic temperature_ramp(input real from, input real to, input int count, output int losses);
+        bit was_locked;
+        losses = 0;
+        was_locked = lock;
+        for (int c = 0; c < count; c++) begin
+            @(posedge clk);
+            temp_c = from + (to - from) * real'(c) / real'(count);
+            if (was_locked && !lock) losses++;
+            was_locked = lock;
+        end
+    endtask
+
+    // DR11: a planted 5 ps polarity error and 10 % DTC gain error, trimmed by the
+    // LMS over the 10 ms ramp from -40 to 125 C
+    task automatic case_dr11(input real word);
         codes_t presets, codes;
-        int lock_cycles;
+        int lock_cycles, losses;
         bit locked, integer_channel;
-        real g_true, jump_before, jump_after;
+        real g_true, jump_before, jump_after, fine_start;
         integer_channel = word == $floor(word);
         begin_case($sformatf("dr11_%0.3f", word));
         channel_codes(word, presets, locked);
@@ -714,38 +730,41 @@ module logic_bench;
         jump_before = polarity_jump();
 
         reset_all();
+        temp_c = -40.0;
         write_presets(word, presets);
         polarity_error_ps = 5.0;
         dtc_gain_error_pct = 10.0;
         apb_write(CONTROL, RUN | START_PRESET | LMS_ON);
         wait_lock(5000, lock_cycles);
-        check(lock == 1'b1, $sformatf("locks with the planted errors (%0d cycles)", lock_cycles));
+        check(lock == 1'b1, $sformatf("locks with the planted errors at -40 C (%0d cycles)", lock_cycles));
+        fine_start = real'(model.logic_core.fine_code) / 64.0;
         clear_edge_watch(64);
-        wait_cycles(cycles);
+        temperature_ramp(-40.0, 125.0, RAMP_CYCLES, losses);
         edge_watch = 0;
         read_codes(codes);
-        check(lock == 1'b1 && watched_slips == 0, $sformatf("lock held, %0d slips", watched_slips));
+        check(lock == 1'b1 && losses == 0 && watched_slips == 0,
+              $sformatf("lock held over the ramp, %0d losses, %0d slips", losses, watched_slips));
         check(!codes.calibration_fail, "no calibration failure");
         if (integer_channel) begin
             check(codes.g == presets.g && codes.k == presets.k && codes.w == presets.w,
                   $sformatf("g, K and w stay put on an integer channel: %s", describe(codes)));
-            note($sformatf("%s after %0d cycles", describe(codes), cycles));
+            note($sformatf("%s, fine from %0.2f at -40 C", describe(codes), fine_start));
         end else begin
-            // the last quarter of the run, once the LMS has settled
+            // held at 125 C, once the LMS has settled
             clear_edge_watch(0);
             edge_watch = 1;
-            wait_cycles(cycles / 4);
+            wait_cycles(50000);
             edge_watch = 0;
             jump_after = polarity_jump();
-            check(s_toggles >= 100, $sformatf("%0d changes of s in the last quarter", s_toggles));
+            check(s_toggles >= 100, $sformatf("%0d changes of s at 125 C", s_toggles));
             g_true = presets.g / 1.1;
             check(near(codes.g, g_true, 0.03 * g_true),
                   $sformatf("g %0.2f within 3 %% of %0.2f", codes.g, g_true));
             check(near(jump_after, jump_before, 1.5),
                   $sformatf("polarity jump %0.2f ps against %0.2f ps without the planted errors",
                             jump_after, jump_before));
-            note($sformatf("%s, polarity jump %0.2f ps (%0.2f unplanted), %0d toggles",
-                           describe(codes), jump_after, jump_before, s_toggles));
+            note($sformatf("%s, fine from %0.2f at -40 C, polarity jump %0.2f ps (%0.2f unplanted)",
+                           describe(codes), fine_start, jump_after, jump_before));
         end
         end_case();
     endtask
@@ -754,7 +773,7 @@ module logic_bench;
     task automatic case_integer_ramp();
         codes_t presets, codes;
         int lock_cycles, losses;
-        bit locked, was_locked;
+        bit locked;
         real fine_start;
         begin_case("dr11_integer_ramp");
         channel_codes(24.0, presets, locked);
@@ -764,14 +783,7 @@ module logic_bench;
         fine_start = real'(model.logic_core.fine_code) / 64.0;
         edge_watch = 1;
         clear_edge_watch(0);
-        losses = 0;
-        was_locked = lock;
-        for (int c = 0; c < 100000; c++) begin
-            @(posedge clk);
-            temp_c = 27.0 + 98.0 * real'(c) / 100000.0;
-            if (was_locked && !lock) losses++;
-            was_locked = lock;
-        end
+        temperature_ramp(27.0, 125.0, 100000, losses);
         edge_watch = 0;
         read_codes(codes);
         check(codes.fine - fine_start > 100.0,
@@ -838,9 +850,9 @@ module logic_bench;
         case_div_count(64.0);
         case_div_count(100.0);
         case_div_count(190.0);
-        case_dr11(24.01, 40000);
-        case_dr11(24.002, 200000);
-        case_dr11(20.0, 40000);
+        case_dr11(24.01);
+        case_dr11(24.002);
+        case_dr11(20.0);
         case_integer_ramp();
         case_identity(24.515625);
         case_identity(24.984375);

@@ -97,8 +97,8 @@ Each case prints one line with its verdict, and a missed check prints its own li
 | channel_change | preset start, LMS held, FCW to 24.984375 | lock drops on the next clock, rescale state, g scaled by 24.515625/24.984375 within 0.01, relock without slip, s toggles |
 | calibration_fail | preset start with 180 ps of planted polarity error | calibration failure flagged and held, a parameter at its limit |
 | div_count_64, _100, _190 | div_out forced to 64, 100 and 190 MHz (DR10) | every window and COUNT within ± 1 of 1024 f_div/f_ref, no lock off 100 MHz |
-| dr11_24.010, dr11_24.002 | cold start at the channel, then a preset start with 5 ps of polarity error and a 10 % DTC gain error (DR11) | lock held, no slip, no calibration failure, g within 3 % of the true gain, jump of the edge error where s changes within 1.5 ps of the unplanted run |
-| dr11_20.000 | as above at 20.0 | g, K and w exactly at their presets, lock held |
+| dr11_24.010, dr11_24.002 | cold start at the channel, then a preset start at -40 °C with 5 ps of polarity error and a 10 % DTC gain error, and a ramp to 125 °C over 10 ms (DR11) | lock held through the ramp, no slip, no calibration failure, then at 125 °C g within 3 % of the true gain and the jump of the edge error where s changes within 1.5 ps of the unplanted run |
+| dr11_20.000 | as above at 20.0 | g, K and w exactly at their presets, lock held through the ramp |
 | dr11_integer_ramp | 24.0, temperature ramped from 27 to 125 °C over 100000 cycles | fine code ramps by over 100 codes, g, K and w exactly at their presets, lock held through the ramp |
 | identity_24.515625, identity_24.984375 | preset start with the LMS off, 8192 cycles (DR4) | Tref + D[k+1] − D[k] = (2N + a[k])·Tv/2 within one DTC step in the logic's own g and K on every injected edge, s flips on odd a[k], no slip, edge error spread under 0.1 Tv |
 
