@@ -93,19 +93,25 @@ def parse_cases(text):
     return cases, failures
 
 
-def simulate(top, sources, run_dir, defines=()):
-    """Compile and run one bench; its log, and whether both steps ended cleanly."""
+def tool(command):
+    try:
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not installed") from None
+
+
+def simulate(top, sources, run_dir):
+    """Compile and run one bench in Icarus; its log, and whether both steps ended cleanly."""
     image = os.path.join(run_dir, f"{top}.vvp")
     log_path = os.path.join(run_dir, f"{top}.log")
     command = ["iverilog", "-g2012", "-Wno-sensitivity-entire-vector",
-               "-Wno-sensitivity-entire-array", "-s", top, "-o", image]
-    command += [f"-D{d}" for d in defines] + sources
-    build = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+               "-Wno-sensitivity-entire-array", "-s", top, "-o", image] + sources
+    build = tool(command)
     if build.returncode != 0:
         with open(log_path, "w") as log:
             log.write(build.stdout + build.stderr)
         return build.stdout + build.stderr, False
-    run = subprocess.run(["vvp", "-n", image], cwd=ROOT, capture_output=True, text=True)
+    run = tool(["vvp", "-n", image])
     text = run.stdout + run.stderr
     with open(log_path, "w") as log:
         log.write(text)
@@ -141,13 +147,12 @@ def run_bench(run_dir, params=PARAMS, rtl_dir=os.path.join(ROOT, "rtl")):
         raise BenchError(f"no model parameter file {params}")
     command = ["verilator"] + VERILATOR_FLAGS + ["--top-module", "logic_bench", "-Mdir", build_dir]
     command += rtl_sources(rtl_dir) + MODEL_SOURCES
-    build = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    build = tool(command)
     if build.returncode != 0:
         with open(log_path, "w") as log:
             log.write(build.stdout + build.stderr)
         raise BenchError(f"Verilator build failed, see {log_path}")
-    run = subprocess.run([os.path.join(build_dir, "Vlogic_bench"), f"+params={params}"],
-                         cwd=ROOT, capture_output=True, text=True)
+    run = tool([os.path.join(build_dir, "Vlogic_bench"), f"+params={params}"])
     text = run.stdout + run.stderr
     with open(log_path, "w") as log:
         log.write(text)

@@ -95,3 +95,9 @@ def test_reset_bench_counts_an_unreset_register(tmp_path):
 def test_bench_without_parameters_fails(tmp_path):
     with pytest.raises(logic.BenchError):
         logic.run_bench(str(tmp_path), str(tmp_path / "nokit_params.txt"))
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic.BenchError):
+        logic.run_reset(str(tmp_path))
