@@ -125,3 +125,20 @@ def test_missing_verilator_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(run, "BUILD", str(tmp_path))
     with pytest.raises(ModelError):
         run.build()
+
+
+def test_edges_and_the_pull_at_each_injection(binary, tmp_path):
+    edges_path = tmp_path / "preset.edges"
+    arguments = run.preset_arguments(PRESETS)
+    arguments.update({"fcw": "24.515625", "cycles": 6000, "edges": edges_path,
+                      "edges_after_lock": 100, "edges_cycles": 4096})
+    run.run_model(PARAMS, tmp_path, "edges", arguments)
+    edges = modelmeas.read_edges(edges_path)
+    assert edges.size == pytest.approx(4096 * 24.515625, abs=3)
+    _, period = modelmeas.edge_errors(edges)
+    assert period == pytest.approx(10000.0 / 24.515625, rel=1e-6)
+    # Each injection pulls the ring forward by the TDC offset less the mux's common skew, a
+    # sawtooth of that height at the reference frequency, whose first harmonic reads
+    # 20 log10(pull / period) dBc.
+    pull = 24.1 - 0.5 * (-20.1 - 29.2)
+    assert modelmeas.line_dbc(edges, 100e6) == pytest.approx(20 * np.log10(pull / period), abs=0.5)
