@@ -105,4 +105,4 @@ From `make model` on tests/cases/model_params_tt.txt, the typical figures of the
 | ramp slips | 0 and 0; no lock loss, one band step in the second ramp |
 | CPU | 14 to 30 µs a reference cycle, 14 to 30 s a ramp, depending on the machine's load; all rows in 1 to 2 min on two cores |
 
-The reference spur comes from the 48.7 ps pull at every injection described above. A band step moves the band one reference cycle ahead of the fine code's correction, which moves the ring's edge 114 ps off its settled place for one cycle in the second ramp.
+The reference spur comes from the 48.7 ps pull at every injection described above, and doc/plots/model_spur_tt.png shows that sawtooth and its spectrum at 24.01 (`make model-plot` redraws it after `make model`). A band step moves the band one reference cycle ahead of the fine code's correction, which moves the ring's edge 114 ps off its settled place for one cycle in the second ramp.
