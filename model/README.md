@@ -57,7 +57,7 @@ so the logic's e = tdc_q XOR s is 1 for an early ring edge. The injection then m
 
 The divider counts rising edges and rises after 16 + div_p ring periods, with div_p read just after its own rising edge as the logic's modulus accumulator sets it. Its falling edge comes halfway through the cycle.
 
-Note what this does to the output. In lock the ring's own edge at the mux's input comes tdc_offset_ps after the injected edge, and it would have reached the mux's output c later still, so every injection pulls the ring's phase forward by tdc_offset − c (about 48.7 ps with the typical figures). The locked fine code therefore sits about 0.5 % (some 100 fine LSB) below the free-running code for the channel, as the transistor loop showed, and the output's edge error is a sawtooth at the reference frequency, which sets the reference spur.
+Note what this does to the output. In lock the ring's own edge reaches the mux's input tdc_offset_ps after the injected edge, and the mux's recirculating path is slower than its injected one by −c, so every injection pulls the ring's phase forward by tdc_offset − c (about 48.7 ps with the typical figures). The locked fine code therefore sits about 0.5 % (some 100 fine LSB) below the free-running code for the channel, as the transistor loop showed, and the output's edge error is a sawtooth at the reference frequency, which sets the reference spur.
 
 The model is noiseless and has no temperature term in the DTC, and a fine-code step moves the ring without the transient kick seen on the fine-step bench.
 
