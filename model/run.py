@@ -225,6 +225,7 @@ def rows(params, folder):
         out.append((f"model.start_error_ps_at_{channel_name(fcw)}", presets[fcw]["step_error_ps"]))
     out += [("model.lock_time_fcw", lock_channel), ("model.frac_spur_fcw", frac_channel),
             ("model.ref_spur_fcw", ref_channel)]
+    out.append(("model.ramp_band_low_run", int("ramp_band_low" in ramps)))
     for name, ramp in ramps.items():
         out += [(f"model.{name}_slips", ramp["slips"]), (f"model.{name}_lock_losses", ramp["losses"]),
                 (f"model.{name}_band_steps", ramp["band_steps"]), (f"model.{name}_cpu_s", ramp["cpu_s"]),
