@@ -71,7 +71,7 @@ The model is noiseless and has no temperature term in the DTC, and a fine-code s
 | model.lock_time_us | worst of 24.0, 24.01 and 24.515625, each started from its own cold run's codes with a reference step of 0.35 of an output period 8 cycles after injection-on (at least 100 ps, printed as start_error_ps), from injection-on to lock |
 | model.frac_spur_dbc | worst of 24.002, 24.01, 24 + 1/64, 24.99 and 24.998: from 2^15 reference cycles of rising edges, 4096 cycles after lock, the largest line of the edge-time error's spectrum (flat-top window, best straight line removed) from 30 kHz to half the output frequency, the reference and its harmonics left out; close_spur gives the largest line below half the reference frequency |
 | model.ref_spur_dbc | the line at the reference frequency in the same spectra, worst channel |
-| model.ramp_slips | 24.515625 from its converged codes at -40 °C, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C; a second ramp starts one band lower with the fine code that band needs at -40 °C, so that a band step must happen. Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
+| model.ramp_slips | 24.515625 from its converged codes at -40 °C, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C; a second ramp starts one band lower with the fine code that band needs at -40 °C, so that a band step must happen (model.ramp_band_low_run = 0 says it was left out, since that code lay above 870, too near the band controller's threshold of 895). Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
 
 model_top takes these plusargs:
 
