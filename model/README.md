@@ -57,7 +57,7 @@ so the logic's e = tdc_q XOR s is 1 for an early ring edge. The injection then m
 
 The divider counts rising edges and rises after 16 + div_p ring periods, with div_p read just after its own rising edge as the logic's modulus accumulator sets it. Its falling edge comes halfway through the cycle.
 
-Note what this does to the output. In lock the ring's own edge at the mux's input comes tdc_offset_ps after the injected edge, and it would have reached the mux's output c later still, so every injection pulls the ring's phase forward by tdc_offset − c (about 48.7 ps with the typical figures). The locked fine code therefore sits about 0.5 % (some 100 fine LSB) below the free-running code for the channel, as the transistor loop showed, and the output's edge error is a sawtooth at the reference frequency, which sets the reference spur.
+Note what this does to the output. In lock the ring's own edge reaches the mux's input tdc_offset_ps after the injected edge, and the mux's recirculating path is slower than its injected one by −c, so every injection pulls the ring's phase forward by tdc_offset − c (about 48.7 ps with the typical figures). The locked fine code therefore sits about 0.5 % (some 100 fine LSB) below the free-running code for the channel, as the transistor loop showed, and the output's edge error is a sawtooth at the reference frequency, which sets the reference spur.
 
 The model is noiseless and has no temperature term in the DTC, and a fine-code step moves the ring without the transient kick seen on the fine-step bench.
 
@@ -71,7 +71,7 @@ The model is noiseless and has no temperature term in the DTC, and a fine-code s
 | model.lock_time_us | worst of 24.0, 24.01 and 24.515625, each started from its own cold run's codes with a reference step of 0.35 of an output period 8 cycles after injection-on (at least 100 ps, printed as start_error_ps), from injection-on to lock |
 | model.frac_spur_dbc | worst of 24.002, 24.01, 24 + 1/64, 24.99 and 24.998: from 2^15 reference cycles of rising edges, 4096 cycles after lock, the largest line of the edge-time error's spectrum (flat-top window, best straight line removed) from 30 kHz to half the output frequency, the reference and its harmonics left out; close_spur gives the largest line below half the reference frequency |
 | model.ref_spur_dbc | the line at the reference frequency in the same spectra, worst channel |
-| model.ramp_slips | 24.515625 from its converged codes at -40 °C, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C; a second ramp starts one band lower with the fine code that band needs at -40 °C, so that a band step must happen. Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
+| model.ramp_slips | 24.515625 from its converged codes at -40 °C, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C; a second ramp starts one band lower with the fine code that band needs at -40 °C, so that a band step must happen (model.ramp_band_low_run = 0 says it was left out, since that code lay above 870, too near the band controller's threshold of 895). Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
 
 model_top takes these plusargs:
 
@@ -105,4 +105,4 @@ From `make model` on tests/cases/model_params_tt.txt, the typical figures of the
 | ramp slips | 0 and 0; no lock loss, one band step in the second ramp |
 | CPU | 14 to 30 µs a reference cycle, 14 to 30 s a ramp, depending on the machine's load; all rows in 1 to 2 min on two cores |
 
-The reference spur comes from the 48.7 ps pull at every injection described above. A band step moves the band one reference cycle ahead of the fine code's correction, which moves the ring's edge 114 ps off its settled place for one cycle in the second ramp.
+The reference spur comes from the 48.7 ps pull at every injection described above, and doc/plots/model_spur_tt.png shows that sawtooth and its spectrum at 24.01 (`make model-plot` redraws it after `make model`). A band step moves the band one reference cycle ahead of the fine code's correction, which moves the ring's edge 114 ps off its settled place for one cycle in the second ramp.
