@@ -33,7 +33,7 @@ Loop figures come from the loop bench run through `signoff sim signoff/jorim.tom
 | ref_spur (stretch) | ≤ -40 dBc | not measured | | model not built |
 | lock_time | ≤ 50 µs | not measured | | pending: model not built |
 | temp_ramp | 0 slips | not measured | | pending: model not built |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | RTL's own tests: 8 benches, all pass | make logic-test, Icarus | pending: logic bench around the model not built |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures in 16 cases, 0 unknown bits | bench logic (benches/logic.py), model at typical parameters in Verilator, reset in Icarus | met (signoff sim) |
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not measured | | pending: flow script not built |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not measured | | pending: bring-up code not built |
 
@@ -69,6 +69,8 @@ The machine needs the tools that the CI script checks for (ngspice 45, Verilator
 ```
 make loop      # the typical transistor loop at FCW 24.515625 (FCW=... for another channel)
 make test      # every test, then signoff run on each configuration in signoff/
+make model     # the real-number model's rows on the typical parameter file
+make logic-bench  # the reset bench and the logic bench around the model (rtl/README.md)
 ```
 
 `make loop` builds the co-simulated logic, fits the presets at the corner, runs the closed loop on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs 40 reference cycles from the first injection, as the sign-off bench does; CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
@@ -84,7 +86,7 @@ Python needs numpy, pytest and matplotlib (matplotlib only for the plots). The C
 | circuits/ | one block a file, hand-written SPICE subcircuits with size reasons |
 | benches/ | block benches (plain ngspice decks), the loop script, its measurements and the behavioural blocks |
 | rtl/ | synthesisable SystemVerilog, one module a file |
-| model/ | the d_cosim wrapper around the logic |
+| model/ | the d_cosim wrapper around the logic, the real-number model with its runner and measurements (model/README.md), and the logic and reset benches |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the open items |
 | doc/ | block interfaces, review table, design failures, attempts, plots |
 | tests/ | unit tests of the measurements, the logic's own benches, cases and planted faults |
