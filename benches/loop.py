@@ -36,7 +36,7 @@ REGISTERS = {
     "w": 0x18, "pedestal": 0x1C, "loop_gain": 0x24, "window": 0x2C, "trim": 0x30,
 }
 # fine loop gears: 1 LSB a decision for the first 8 decisions, then 1/8 LSB
-ACQUIRE_DECISIONS = 8
+ACQUIRE_DECISIONS = 16
 ACQUIRE_SHIFT = 0
 TRACK_SHIFT = 3
 CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = 1, 2, 4
@@ -337,6 +337,16 @@ def transistor_presets(fcw, folder, header, files, ports):
     half = 0.5 / second
     halves = int(round(2 * fcw))
 
+    # The TDC samples at its clock's crossing plus its aperture offset, both measured here.
+    aperture = block_fit(folder, "tdc_aperture", {}, header, files)
+    if "aperture_ps" not in aperture or abs(aperture["aperture_ps"]) > APERTURE_LIMIT * 1e12:
+        raise LoopError(f"tdc_aperture gave no aperture within {APERTURE_LIMIT * 1e12:.0f} ps: "
+                        f"{aperture.get('aperture_ps')}")
+    aperture = aperture["aperture_ps"] * 1e-12
+
+    # The first injection lands where a locked one does, with the ring's own edge at the TDC's
+    # sampling instant after it, because the phase that the mux passes on depends on how early
+    # the injected edge comes.
     def inject(polarity, delay):
         direction = 1 if polarity == 0 else -1
         pool = free_edges[(free_senses == direction) & (free_edges > INJECT_AT)]
@@ -345,7 +355,7 @@ def transistor_presets(fcw, folder, header, files, ports):
         second_polarity = polarity ^ (halves & 1)
         second_direction = 1 if second_polarity == 0 else -1
         rise = pool[0] - delay
-        offsets = np.array([np.nan])
+        miss = np.nan
         for attempt in range(INJECT_TRIES):
             later = rise + halves * half
             title = f"* JORIM deck held at band {band}, fine {code}, injections with s = {polarity}, {second_polarity}"
@@ -371,13 +381,14 @@ def transistor_presets(fcw, folder, header, files, ports):
                 raise LoopError(f"two injections of directions {direction}, {second_direction} "
                                 f"expected, got {senses.tolist()}")
             offsets = loopmeas.edge_offsets(time, rec, times, senses)
+            clocks, _ = loopmeas.crossings(time, raw["v(clk_p)"] - raw["v(clk_n)"], 0.0, +1)
+            clock = loopmeas.nearest_edge(clocks, np.ones(clocks.size), times, 1) - times
+            miss = offsets[0] - (clock[0] + aperture)
             delay = pool[0] - rise - offsets[0]
-            if abs(offsets[0]) <= INJECT_AIM:
-                clocks, _ = loopmeas.crossings(time, raw["v(clk_p)"] - raw["v(clk_n)"], 0.0, +1)
-                clock = loopmeas.nearest_edge(clocks, np.ones(clocks.size), times[1:], 1)[0] - times[1]
-                return offsets[1], clock, -loopmeas.phase_after(time, rec, times[0], half), delay
-            rise += offsets[0]
-        raise LoopError(f"the injection missed the ring's edge by {offsets[0] * 1e12:.1f} ps "
+            if abs(miss) <= INJECT_AIM:
+                return offsets[1], clock[1], -loopmeas.phase_after(time, rec, times[0], half), delay
+            rise += miss
+        raise LoopError(f"the first injection missed the sampling instant by {miss * 1e12:.1f} ps "
                         f"after {INJECT_TRIES} runs")
 
     offset_rise, clock_rise, lead_rise, delay = inject(0, d00 + CONVERTER_GUESS)
@@ -386,13 +397,7 @@ def transistor_presets(fcw, folder, header, files, ports):
     print(f"fit_period_offset_rise_ps = {offset_rise * 1e12:.2f}")
     print(f"fit_period_offset_fall_ps = {offset_fall * 1e12:.2f}")
     offset = 0.5 * (offset_rise + offset_fall)
-
-    # The TDC samples at its clock's crossing plus its aperture offset, both measured here.
-    aperture = block_fit(folder, "tdc_aperture", {}, header, files)
-    if "aperture_ps" not in aperture or abs(aperture["aperture_ps"]) > APERTURE_LIMIT * 1e12:
-        raise LoopError(f"tdc_aperture gave no aperture within {APERTURE_LIMIT * 1e12:.0f} ps: "
-                        f"{aperture.get('aperture_ps')}")
-    sampling = 0.5 * (clock_rise + clock_fall) + aperture["aperture_ps"] * 1e-12
+    sampling = 0.5 * (clock_rise + clock_fall) + aperture
     print(f"fit_tdc_clock_ps = {0.5e12 * (clock_rise + clock_fall):.2f}")
     print(f"fit_sampling_ps = {sampling * 1e12:.2f}")
 
