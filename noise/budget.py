@@ -28,6 +28,7 @@ STRETCH_PS, LIMIT_PS = 4.0, 6.0
 # band and fine code near 2.45 GHz, from the loop bench's free-running fit at each corner
 CODES = {"slow": (32, 379), "tt": (14, 384)}
 SLOPE_LSB = 64
+EXTRA_TAIL = 2e-6
 FREE_STOP = 5e-9
 FREQUENCY_TOLERANCE = 0.01
 
@@ -128,12 +129,15 @@ def transient_control(saved, period, stop, steps, raw):
     ]
 
 
-def free_run(folder, context, fine, name, save_all=False):
+def free_run(folder, context, fine, name, save_all=False, extra_tail=0.0):
     """Free run of the ring deck: its period and waveforms (every node with save_all, for the
-    noise runs' starting points)."""
+    noise runs' starting points). extra_tail sinks that much more current from each delay
+    stage's amplifier tail, for the ring's sensitivity to the tail currents."""
     header, files, ports, band = context
     lines = ring_lines(f"* JORIM ring deck held at band {band}, fine {fine}", header, files, ports, band, fine)
     lines.append("ikick 0 rec_p PULSE(0 0.3m 0.2n 20p 20p 50p 1)")
+    if extra_tail:
+        lines += [f"iextra{k} tail{k} 0 dc {extra_tail:g}" for k in range(4)]
     saved = [f"v({n})" for n in ring_nodes()] + [f"v({n})" for n in TAILS]
     control = transient_control(saved, 1 / F_OUT, FREE_STOP, 50, f"{name}.raw")
     if save_all:
@@ -243,6 +247,8 @@ def dac_noise_run(folder, context, fine, tail_voltages):
         lines.append(loop.driver(net, f"{net}_src", False))
     steered = [f"vm_tail{i}" for i in range(4)] + [f"vm_hold{i}" for i in range(4)]
     lines.append(f"hdac dsense 0 poly(8) {' '.join(steered)} 0 1 1 1 1 -1 -1 -1 -1")
+    lines.append(f"htail tsense 0 poly(4) {' '.join(steered[:4])} 0 1 1 1 1")
+    lines.append(f"hhold hsense 0 poly(4) {' '.join(steered[4:])} 0 1 1 1 1")
     lines.append("vnin nin 0 dc 0 ac 1")
     lines += [".options rshunt=1e8", ".control", "set filetype=binary", "op", "print v(dsense)"]
     other = fine + SLOPE_LSB
@@ -255,7 +261,9 @@ def dac_noise_run(folder, context, fine, tail_voltages):
         if ((fine >> i) & 1) != ((other >> i) & 1):
             level = "0" if (fine >> i) & 1 else "vdd"
             lines.append(f"alter vsrc_fine{i} dc = {level}")
-    lines += ["noise v(dsense) vnin dec 5 1k 100meg 1", "setplot previous", "write dac_noise.raw", ".endc", ".end"]
+    for sense in ("dsense", "tsense", "hsense"):
+        lines += [f"noise v({sense}) vnin dec 5 1k 100meg 1", "setplot previous", f"write dac_{sense}.raw"]
+    lines += [".endc", ".end"]
     return lines
 
 
@@ -400,14 +408,20 @@ def dac_sensitivity(text):
 
 
 def corner_context(corner):
-    if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_NETLIST"):
-        header, files = loop.sources(False)
-        header = open(os.environ["SIGNOFF_HEADER"]).read().splitlines() \
-            if os.path.isfile(os.environ["SIGNOFF_HEADER"]) else header
-    else:
-        header = loop.corner_header(corner)
-        files = sorted(glob.glob(os.path.join(ROOT, "circuits", "*.sp")))
-    return header, files
+    """Header lines, block files and header values: signoff's files inside a command bench,
+    benches/corner.sh and circuits/ by hand."""
+    header_file = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header_file or netlist:
+        for path in (header_file, netlist):
+            if not path or not os.path.isfile(path):
+                raise BudgetError(f"signoff file missing: {path}")
+        return [f".include {header_file}"], [netlist], header_values(open(header_file).read().splitlines())
+    header = loop.corner_header(corner)
+    files = sorted(glob.glob(os.path.join(ROOT, "circuits", "*.sp")))
+    if not files:
+        raise BudgetError("no block files in circuits/")
+    return header, files, header_values(header)
 
 
 def header_values(header):
@@ -466,13 +480,14 @@ def main():
                 raise BudgetError(f"no band and fine code known near 2.45 GHz at {corner}; give --band and --fine")
         band = args.band if args.band is not None else CODES[corner][0]
         fine = args.fine if args.fine is not None else CODES[corner][1]
-        header, files = corner_context(corner)
-        values = header_values(header)
-        for key in ("vdd", "vcc", "temp"):
-            if key not in values and f"SIGNOFF_{key.upper()}" not in os.environ:
+        header, files, values = corner_context(corner)
+        for key in ("vdd", "temp"):
+            if f"SIGNOFF_{key.upper()}" in os.environ:
+                values[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
+            if key not in values:
                 raise BudgetError(f"the corner header gives no {key}")
-        vdd = float(os.environ.get("SIGNOFF_VDD", values.get("vdd", 0)))
-        temperature = float(os.environ.get("SIGNOFF_TEMP", values.get("temp", 27))) + 273.15
+        vdd = values["vdd"]
+        temperature = values["temp"] + 273.15
         loop.spiceinit(folder)
         ports = loop.subckt_ports(files)
         context = (header, files, ports, band)
@@ -486,6 +501,7 @@ def main():
             def others():
                 period_low, raw_low = free_run(folder, context, fine, "free_low", True)
                 period_high, _ = free_run(folder, context, fine + SLOPE_LSB, "free_high")
+                period_tail, _ = free_run(folder, context, fine, "free_tail", extra_tail=EXTRA_TAIL)
                 if abs(period_low * F_OUT - 1) > FREQUENCY_TOLERANCE:
                     raise BudgetError(f"ring at {1e-9 / period_low:.4f} GHz, more than 1 % from 2.45 GHz "
                                       f"at fine {fine}")
@@ -495,11 +511,11 @@ def main():
                 dac_text = loop.run_ngspice(folder, dac_deck, "dac")
                 dtc = loop.block_fit(folder, "dtc_delay", {"tap": DTC_TAP, "fine": 0, "s": 0, "trim": 0},
                                      header, files)
-                return period_low, period_high, points, held, dac_text, dtc
+                return period_low, period_high, period_tail, points, held, dac_text, dtc
 
             other_job = pool.submit(others)
             raw_isf = isf_job.result()
-            period_low, period_high, points, held, dac_text, dtc = other_job.result()
+            period_low, period_high, period_tail, points, held, dac_text, dtc = other_job.result()
         _, _, _, rec_slope, _ = points
         f_low, f_high = 1 / period_low, 1 / period_high
         f_lsb = (f_high - f_low) / SLOPE_LSB
@@ -514,14 +530,25 @@ def main():
         ring_free, by_device = ring_spectra(held_spectra, phases, isf, frequency)
         ring = ring_free * pn.ring_transfer(frequency, F_REF)
 
-        # bias: DAC noise as a fine-code noise, through the measured frequency per LSB
-        dac_frequency, dac_vectors = pn.read_noise_raw(os.path.join(folder, "dac_noise.raw"))
-        dac_psd = dac_vectors["onoise_spectrum"] ** 2
-        per_lsb = dac_sensitivity(dac_text)
+        # Bias: the ring's frequency follows the summed amplifier-tail and hold currents with slopes
+        # a and b. a comes from the run with extra tail current, a - b from the fine code, which
+        # steers current from hold to tail, and the DAC's noise on both sums and their difference
+        # gives their cross-spectrum.
+        per_lsb = abs(dac_sensitivity(dac_text))
+        slope_tail = (1 / period_tail - f_low) / (4 * EXTRA_TAIL)
+        slope_hold = slope_tail - 2 * f_lsb / per_lsb
+        dac = {}
+        for sense in ("dsense", "tsense", "hsense"):
+            dac_frequency, vectors = pn.read_noise_raw(os.path.join(folder, f"dac_{sense}.raw"))
+            dac[sense] = vectors["onoise_spectrum"] ** 2
+        cross = (dac["tsense"] + dac["hsense"] - dac["dsense"]) / 2
+        frequency_psd = (slope_tail ** 2 * dac["tsense"] + slope_hold ** 2 * dac["hsense"]
+                         + 2 * slope_tail * slope_hold * cross)
+        if np.any(frequency_psd < 0):
+            raise BudgetError("the DAC's tail and hold noise give a negative frequency noise")
 
         def bias_free(at):
-            code_psd = pn.log_interp(at, dac_frequency, dac_psd) / per_lsb ** 2
-            return (f_lsb / f_low) ** 2 * code_psd / (2 * math.pi * at) ** 2
+            return pn.log_interp(at, dac_frequency, frequency_psd) / f_low ** 2 / (2 * math.pi * at) ** 2
 
         bias = bias_free(frequency) * pn.ring_transfer(frequency, F_REF)
 
@@ -555,21 +582,23 @@ def main():
         drift = (ring_full + bias_free(frequency_full)) * 4 * np.sin(math.pi * frequency_full / F_REF) ** 2
         period_end = math.sqrt(pn.integrate_psd(frequency_full, drift, frequency_full[0], frequency_full[-1]))
         decision = math.sqrt(period_end ** 2 + 2 * sigma_dtc ** 2)
+        one_mhz = np.array([1e6])
+        ring_1mhz = float(pn.timing_to_dbc(F_OUT, ring_spectra(held_spectra, phases, isf, one_mhz)[0])[0])
+        bias_1mhz = float(pn.timing_to_dbc(F_OUT, bias_free(one_mhz))[0])
         rate = LOOP_POINTS * F_REF
-        dither_power, tdc_power = [], []
-        dither_samples = tdc_samples = None
+        loop_power = []
+        loop_samples = None
         for index in range(LOOP_FRACTIONS):
             fraction = (index + 0.5) / LOOP_FRACTIONS
-            alone = pn.fine_loop_dither(LOOP_CYCLES, kt, decision, 0.0, fraction, LOOP_SEED + index,
-                                        points=LOOP_POINTS)
-            noisy = pn.fine_loop_dither(LOOP_CYCLES, kt, decision, sigma_tdc, fraction, LOOP_SEED + index,
-                                        points=LOOP_POINTS)
-            dither_power.append(pn.band_power(alone, rate, *BAND))
-            tdc_power.append(pn.band_power(noisy, rate, *BAND))
+            samples = pn.fine_loop_dither(LOOP_CYCLES, kt, decision, sigma_tdc, fraction, LOOP_SEED + index,
+                                          points=LOOP_POINTS)
+            loop_power.append(pn.band_power(samples, rate, *BAND))
             if index == 0:
-                dither_samples, tdc_samples = alone, noisy
-        dither_var = float(np.mean(dither_power))
-        tdc_var = max(0.0, float(np.mean(tdc_power)) - dither_var)
+                loop_samples = samples
+        # The code's wander is shared out by the variance each source adds to the decisions.
+        tdc_part = sigma_tdc ** 2 / (decision ** 2 + sigma_tdc ** 2)
+        loop_var = float(np.mean(loop_power))
+        dither_var, tdc_var = loop_var * (1 - tdc_part), loop_var * tdc_part
     except (BudgetError, pn.NoiseError, loop.LoopError, loopmeas.MeasureError, OSError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
@@ -585,12 +614,10 @@ def main():
     total = math.sqrt(sum(v ** 2 for v in shares_ps.values()))
     curves = {"ring": (frequency, ring), "bias": (frequency, bias), "dtc": (frequency, dtc_psd),
               "reference": (frequency, reference)}
-    segment = 1 << 14
-    axis_frequency, dither_psd = pn.sampled_psd(dither_samples, rate, segment)
-    _, noisy_psd = pn.sampled_psd(tdc_samples, rate, segment)
+    axis_frequency, loop_psd = pn.sampled_psd(loop_samples, rate, 1 << 14)
     inside = (axis_frequency >= BAND[0]) & (axis_frequency <= BAND[1])
-    curves["fine_dither"] = (axis_frequency[inside], dither_psd[inside])
-    curves["tdc"] = (axis_frequency[inside], np.maximum(noisy_psd[inside] - dither_psd[inside], 1e-300))
+    curves["fine_dither"] = (axis_frequency[inside], loop_psd[inside] * (1 - tdc_part))
+    curves["tdc"] = (axis_frequency[inside], loop_psd[inside] * tdc_part)
     plot = args.plot or os.path.join(folder, f"phase_noise_{corner}.png")
     plot_spectra(plot, corner, frequency, curves, total)
     print(f"# {corner}, ring at {f_low * 1e-9:.4f} GHz (band {band}, fine {fine}), schematic; every jitter "
@@ -602,7 +629,11 @@ def main():
     print(f"noise.isf_fit_residual_fs = {residual * 1e15:.2f}")
     print(f"noise.tdc_sigma_ps = {sigma_tdc * 1e12:.4f}")
     print(f"noise.dtc_sigma_ps = {sigma_dtc * 1e12:.4f}")
+    print(f"noise.ring_free_dbc_at_1mhz = {ring_1mhz:.1f}")
+    print(f"noise.bias_free_dbc_at_1mhz = {bias_1mhz:.1f}")
     print(f"noise.period_drift_ps = {period_end * 1e12:.4f}")
+    print(f"noise.tail_slope_hz_per_ua = {slope_tail * 1e-6:.1f}")
+    print(f"noise.hold_slope_hz_per_ua = {slope_hold * 1e-6:.1f}")
     for name, value in shares_ps.items():
         print(f"noise.{name}_ps = {value:.4f}")
     print(f"model.jitter_ps = {total:.4f}")

@@ -355,6 +355,19 @@ def band_power(samples, sample_rate, low, high):
 
 
 def sampled_psd(samples, sample_rate, segment):
-    """Single-sided PSD of a sampled signal by Welch averaging, for plots."""
-    from scipy.signal import welch
-    return welch(np.asarray(samples, dtype=float), fs=sample_rate, nperseg=segment)
+    """Single-sided PSD of a sampled signal, Hann-windowed segments overlapping by half."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < segment or segment < 16:
+        raise NoiseError("fewer samples than one segment")
+    window = np.hanning(segment)
+    scale = 2 / (sample_rate * np.sum(window ** 2))
+    starts = range(0, samples.size - segment + 1, segment // 2)
+    power = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = samples[start:start + segment]
+        power += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
+    power *= scale / len(starts)
+    power[0] /= 2
+    if segment % 2 == 0:
+        power[-1] /= 2
+    return np.fft.rfftfreq(segment, 1 / sample_rate), power

@@ -284,3 +284,40 @@ def test_dac_slope_needs_both_operating_points():
 def test_header_values():
     values = budget.header_values([".temp 125", ".param vdd=1.14", ".param vcc=2.375"])
     assert values == {"temp": 125.0, "vdd": 1.14, "vcc": 2.375}
+
+
+def test_signoff_files_are_read(tmp_path, monkeypatch):
+    header = tmp_path / "header.sp"
+    header.write_text(".temp 125\n.param vdd=1.14\n.param vcc=2.375\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt ring a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    lines, files, values = budget.corner_context("slow")
+    assert lines == [f".include {header}"]
+    assert files == [str(netlist)]
+    assert values["temp"] == 125.0
+
+
+def test_missing_signoff_file_fails_the_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_netlist.sp"))
+    monkeypatch.setattr(sys, "argv", ["budget.py", "--corner", "slow", "--run", str(tmp_path / "run")])
+    assert budget.main() == 1
+    assert "signoff file missing" in capsys.readouterr().err
+
+
+def test_corner_without_codes_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["budget.py", "--corner", "fast", "--run", str(tmp_path / "run")])
+    assert budget.main() == 1
+    assert "give --band and --fine" in capsys.readouterr().err
+
+
+def test_sampled_psd_of_white_noise_holds_its_variance():
+    generator = np.random.default_rng(4)
+    rate = 800e6
+    samples = generator.normal(0, 1e-12, 1 << 16)
+    frequency, psd = pn.sampled_psd(samples, rate, 1024)
+    assert np.mean(psd[1:-1]) == pytest.approx(2 * 1e-24 / rate, rel=0.05)
+    with pytest.raises(pn.NoiseError):
+        pn.sampled_psd(samples[:100], rate, 1024)

@@ -94,3 +94,11 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Load dummies on both converter copies fixed it (TDC section), and the loop bench now takes the sampling instant from the TDC clock's crossing in the deck plus the aperture of benches/tdc_aperture.sp.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
 - **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
+
+## Noise budget
+
+- **The held-node noise runs found no operating point at some instants of the cycle.** With every ring output held by a source, the first Newton step handed the HBT self-heating model a NaN temperature, and gmin and source stepping then took minutes or ended in "timestep too small" on the mux's rec pair (two instants of ten at slow). Each instant now runs in its own deck, with the self-heating nodes held at their free-run values as well, every other node started from its value at the instant, and the divider and outbuf left out. Each operating point then converges in about 10 s.
+- **One deck for all instants wrote a wrong spectrum.** ngspice carries on after an aborted noise analysis, and `setplot previous` then reached an older instant's plot, which the budget would have read as its own. With one deck an instant, a failed analysis stops the budget.
+- **2 fC kicks moved the edges by up to 6 ps** and made a second crossing when one landed on a crossing. The kicks are 1 fC.
+- **The ISF fit left a 10 ps residual** while it held the ring's start-up edges (the first period is 478 ps against 408 ps). The fit starts 2.5 periods before the first kick.
+- **Kicks a rational number of periods apart bunched in pairs** once the ring ran 0.1 % off its nominal period, which left gaps of a tenth of a cycle in a sharply peaked ISF. They are a golden-ratio number of periods apart.
