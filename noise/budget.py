@@ -23,7 +23,6 @@ import phase_noise as pn  # noqa: E402
 F_OUT = 2.45e9
 F_REF = 100e6
 BAND = (30e3, 30e6)
-STRETCH_PS, LIMIT_PS = 4.0, 6.0
 
 # band and fine code near 2.45 GHz, from the loop bench's free-running fit at each corner
 CODES = {"slow": (32, 379), "tt": (14, 384)}
@@ -224,11 +223,12 @@ def held_noise_runs(folder, context, fine, instants, tdc_point):
     return paths
 
 
-def dac_noise_run(folder, context, fine, tail_voltages):
-    """.noise of the tail DAC alone, its outputs held at the ring's tail voltages.
+def dac_deck(context, fine, tail_voltages, vdd):
+    """.noise of the tail DAC alone, its outputs held at the ring's mean tail voltages.
 
-    The sense is the sum over the four delay stages of tail minus hold current, the share that
-    the fine code steers; its DC value at two codes gives the current of one fine LSB."""
+    The senses are the amplifier-tail and hold currents summed over the four delay stages, and
+    their difference, which the fine code steers; its DC value at two codes gives the current of
+    one fine LSB."""
     header, files, ports, band = context
     lines = [f"* JORIM tail DAC at band {band}, fine {fine}, outputs held"] + header
     lines += [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
@@ -254,21 +254,17 @@ def dac_noise_run(folder, context, fine, tail_voltages):
     other = fine + SLOPE_LSB
     for i in range(10):
         if ((fine >> i) & 1) != ((other >> i) & 1):
-            level = "0" if (other >> i) & 1 else "vdd"
+            level = 0 if (other >> i) & 1 else vdd
             lines.append(f"alter vsrc_fine{i} dc = {level}")
     lines += ["op", "print v(dsense)"]
     for i in range(10):
         if ((fine >> i) & 1) != ((other >> i) & 1):
-            level = "0" if (fine >> i) & 1 else "vdd"
+            level = 0 if (fine >> i) & 1 else vdd
             lines.append(f"alter vsrc_fine{i} dc = {level}")
     for sense in ("dsense", "tsense", "hsense"):
         lines += [f"noise v({sense}) vnin dec 5 1k 100meg 1", "setplot previous", f"write dac_{sense}.raw"]
     lines += [".endc", ".end"]
-    return lines
-
-
-def write_dac_deck(lines, vdd):
-    return "\n".join(line.replace("dc = vdd", f"dc = {vdd:.4f}") for line in lines) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 # measurements
@@ -306,8 +302,9 @@ def isf_from_run(raw, nominal, period):
 
 
 def instants_from_run(raw, period):
-    """Node voltages at INSTANTS evenly spread points of the last full cycle, the phase of each
-    stage's rising crossing against the kicked stage's, and the point where rec crosses."""
+    """Every node's voltage at INSTANTS evenly spread points of the last full cycle of the kicked
+    stage and where rec crosses (with both rec nodes at their common level), rec's slope there,
+    and the mean tail voltages."""
     time_axis = raw["time"]
     kicked = vector(raw, node(KICKED, 'p')) - vector(raw, node(KICKED, 'n'))
     rises, _ = loopmeas.crossings(time_axis, kicked, 0.0, +1)
@@ -319,24 +316,19 @@ def instants_from_run(raw, period):
     for k in range(INSTANTS):
         at = start + k * period / INSTANTS
         instants.append({name: float(np.interp(at, time_axis, vector(raw, name))) for name in names})
-    offsets = {}
-    for stage in STAGES:
-        signal = vector(raw, node(stage, 'p')) - vector(raw, node(stage, 'n'))
-        own, _ = loopmeas.crossings(time_axis, signal, 0.0, +1)
-        after = own[own >= start]
-        if after.size == 0:
-            raise BudgetError(f"stage {stage} has no rising edge in the last cycles")
-        offsets[stage] = ((after[0] - start) / period) % 1.0
-    rec = raw["v(rec_p)"] - raw["v(rec_n)"]
+    rec = vector(raw, "rec_p") - vector(raw, "rec_n")
     crossings, _ = loopmeas.crossings(time_axis, rec, 0.0, +1)
-    crossing = crossings[crossings > start][0]
+    crossings = crossings[(crossings > start) & (crossings < time_axis[-2])]
+    if crossings.size == 0:
+        raise BudgetError("rec does not cross in the last cycles of the free run")
+    crossing = crossings[0]
     point = {name: float(np.interp(crossing, time_axis, vector(raw, name))) for name in names}
     middle = 0.5 * (point["rec_p"] + point["rec_n"])
     point["rec_p"] = point["rec_n"] = middle
     index = np.searchsorted(time_axis, crossing)
     slope = abs((rec[index + 1] - rec[index - 1]) / (time_axis[index + 1] - time_axis[index - 1]))
     tails = {net: float(np.mean(vector(raw, net)[time_axis > FREE_STOP / 2])) for net in TAILS}
-    return instants, offsets, point, slope, tails
+    return instants, point, slope, tails
 
 
 def is_dac_device(device):
@@ -505,18 +497,16 @@ def main():
                 if abs(period_low * F_OUT - 1) > FREQUENCY_TOLERANCE:
                     raise BudgetError(f"ring at {1e-9 / period_low:.4f} GHz, more than 1 % from 2.45 GHz "
                                       f"at fine {fine}")
-                points = instants_from_run(raw_low, period_low)
-                held = held_noise_runs(folder, context, fine, points[0], points[2])
-                dac_deck = write_dac_deck(dac_noise_run(folder, context, fine, points[4]), vdd)
-                dac_text = loop.run_ngspice(folder, dac_deck, "dac")
+                instants, tdc_point, rec_slope, tails = instants_from_run(raw_low, period_low)
+                held = held_noise_runs(folder, context, fine, instants, tdc_point)
+                dac_text = loop.run_ngspice(folder, dac_deck(context, fine, tails, vdd), "dac")
                 dtc = loop.block_fit(folder, "dtc_delay", {"tap": DTC_TAP, "fine": 0, "s": 0, "trim": 0},
                                      header, files)
-                return period_low, period_high, period_tail, points, held, dac_text, dtc
+                return period_low, period_high, period_tail, rec_slope, held, dac_text, dtc
 
             other_job = pool.submit(others)
             raw_isf = isf_job.result()
-            period_low, period_high, period_tail, points, held, dac_text, dtc = other_job.result()
-        _, _, _, rec_slope, _ = points
+            period_low, period_high, period_tail, rec_slope, held, dac_text, dtc = other_job.result()
         f_low, f_high = 1 / period_low, 1 / period_high
         f_lsb = (f_high - f_low) / SLOPE_LSB
         if f_lsb <= 0:

@@ -321,3 +321,17 @@ def test_sampled_psd_of_white_noise_holds_its_variance():
     assert np.mean(psd[1:-1]) == pytest.approx(2 * 1e-24 / rate, rel=0.05)
     with pytest.raises(pn.NoiseError):
         pn.sampled_psd(samples[:100], rate, 1024)
+
+
+def test_reference_floor_keeps_its_timing_through_multiplication():
+    # -150 dBc/Hz at 100 MHz over 30 kHz to 30 MHz is 0.39 ps, and the same time is -122.2 dBc/Hz at 2.45 GHz
+    frequency = np.geomspace(1e3, 1e8, 100)
+    timing = pn.dbc_to_timing(100e6, np.full(100, -150.0))
+    sigma = math.sqrt(pn.integrate_psd(frequency, timing, 30e3, 30e6))
+    assert sigma == pytest.approx(math.sqrt(2e-15 * 29.97e6) / (2 * math.pi * 100e6), rel=1e-3)
+    assert pn.timing_to_dbc(2.45e9, timing)[0] == pytest.approx(-150 + 20 * math.log10(24.5), abs=1e-6)
+
+
+def test_hold_transfer_ends():
+    assert pn.hold_transfer(1e3, 100e6) == pytest.approx(1.0, abs=1e-6)
+    assert pn.hold_transfer(100e6, 100e6) == pytest.approx(0.0, abs=1e-12)

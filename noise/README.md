@@ -8,6 +8,8 @@ python3 noise/budget.py --corner slow --run build/noise/slow
 
 By hand the corner header comes from benches/corner.sh and the blocks from circuits/, as benches/ngrun does. Inside a signoff command bench the script reads SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR instead, as benches/loop.py does. It prints `model.jitter_ps` and one `noise.NAME_ps` share for each source, and writes the phase-noise plot into the run folder (`--plot` names another file). It exits non-zero when any simulation or measurement fails.
 
+The ring's band and fine code near 2.45 GHz are known for slow (32, 379) and typical (14, 384), from the loop bench's free-running fits; any other corner needs `--band` and `--fine`, and the script stops if the ring runs more than 1 % from 2.45 GHz. The kick transient takes one core and every other run shares the second, so no more than two ngspice runs are ever active.
+
 ## Results
 
 Figures from the schematic at the slow corner (ss, wcs, 1.14/2.375 V, 125 °C), run by hand as above with the ring at 2.4523 GHz (band 32, fine 379). All of them are estimates from simulated sensitivities and device noise, integrated from 30 kHz to 30 MHz.
@@ -22,7 +24,7 @@ Figures from the schematic at the slow corner (ss, wcs, 1.14/2.375 V, 125 °C), 
 | fine-loop dither | 0.16 | 1.0 |
 | total (RSS), `model.jitter_ps` | 2.02 | 1.9 |
 
-The estimate meets the specification's 6 ps and its 4 ps stretch. The tail DAC's bias noise is the largest share, over three times its allowance. Most of it is the band reference's diode (xmbd, 47 % of the amplifier-tail noise at 1 MHz) and the VBE/R mirror (xmr10, 17 %), whose noise every band unit copies. The free-running ring would show -79 dBc/Hz at 1 MHz from the DAC alone and -85 dBc/Hz from its own devices. Filtering the band and fine bias lines would cut the bias share.
+The estimate meets the specification's 6 ps and its 4 ps stretch. The tail DAC's bias noise is the largest share, over three times its allowance. Most of it is the band reference's diode (xmbd, 46 % of the amplifier-tail noise at 1 MHz) and the VBE/R mirror (xmr10, 17 %), whose noise every band unit copies. The free-running ring would show -79 dBc/Hz at 1 MHz from the DAC alone and -85 dBc/Hz from its own devices. Filtering the band and fine bias lines would cut the bias share.
 
 The other figures of the same run:
 
