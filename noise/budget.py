@@ -492,11 +492,11 @@ def main():
 
             def others():
                 period_low, raw_low = free_run(folder, context, fine, "free_low", True)
-                period_high, _ = free_run(folder, context, fine + SLOPE_LSB, "free_high")
-                period_tail, _ = free_run(folder, context, fine, "free_tail", extra_tail=EXTRA_TAIL)
                 if abs(period_low * F_OUT - 1) > FREQUENCY_TOLERANCE:
                     raise BudgetError(f"ring at {1e-9 / period_low:.4f} GHz, more than 1 % from 2.45 GHz "
                                       f"at fine {fine}")
+                period_high, _ = free_run(folder, context, fine + SLOPE_LSB, "free_high")
+                period_tail, _ = free_run(folder, context, fine, "free_tail", extra_tail=EXTRA_TAIL)
                 instants, tdc_point, rec_slope, tails = instants_from_run(raw_low, period_low)
                 held = held_noise_runs(folder, context, fine, instants, tdc_point)
                 dac_text = loop.run_ngspice(folder, dac_deck(context, fine, tails, vdd), "dac")
@@ -517,7 +517,7 @@ def main():
         isf_rms, isf_dc = pn.isf_moments(phases, isf)
         frequency = np.geomspace(BAND[0], BAND[1], 301)
         held_spectra = read_held(held)
-        ring_free, by_device = ring_spectra(held_spectra, phases, isf, frequency)
+        ring_free, _ = ring_spectra(held_spectra, phases, isf, frequency)
         ring = ring_free * pn.ring_transfer(frequency, F_REF)
 
         # Bias: the ring's frequency follows the summed amplifier-tail and hold currents with slopes

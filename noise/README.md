@@ -63,4 +63,4 @@ The ring's phase restarts at every injection, so its free-running noise reaches 
 
 ## Limits
 
-The stages other than s2 are taken as copies of s2, and the noise a device puts on other stages is added as uncorrelated. The held-node runs leave the divider and outbuf out. The DTC estimate is a hand formula on a simulated delay, without flicker. The decision noise of the fine loop is taken as white. The DTC's quantization is zero at 2.45 GHz (FCW 24.5, whose residue stays 0) and on fractional channels appears as spurs, which the model's spur row covers.
+The stages other than s2 are taken as copies of s2, and the noise a device puts on other stages is added as uncorrelated. The held-node runs leave the divider and outbuf out. A kick or noise current that pushes both sides of a stage the same way is left out, since only the differential ISF is measured. The bias term counts the four delay stages' tail and hold currents, not the mux's select tail. The DTC estimate is a hand formula on a simulated delay, without flicker. The decision noise of the fine loop is taken as white. The DTC's quantization is zero at 2.45 GHz (FCW 24.5, whose residue stays 0) and on fractional channels appears as spurs, which the model's spur row covers.
