@@ -37,7 +37,7 @@ The other figures of the same run:
 | ring's own drift over one reference period, with bias | 4.2 ps rms |
 | DTC, pads and converter, each injected edge | 0.74 ps rms |
 | TDC input noise as a time | 0.07 ps rms |
-| wall time, two cores on a shared machine | 4 min 20 s |
+| wall time, two cores on a shared machine (three runs) | 2 min 56 s to 4 min 20 s |
 
 doc/plots/phase_noise_slow.png shows L(f) of each source against offset frequency, with the total.
 
