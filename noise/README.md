@@ -26,7 +26,9 @@ Figures from the schematic at the slow corner (ss, wcs, 1.14/2.375 V, 125 °C), 
 
 The estimate meets the specification's 6 ps and its 4 ps stretch. The tail DAC's bias noise is the largest share, over three times its allowance. Most of it is the band reference's diode (xmbd, 46 % of the amplifier-tail noise at 1 MHz) and the VBE/R mirror (xmr10, 17 %), whose noise every band unit copies. The free-running ring would show -79 dBc/Hz at 1 MHz from the DAC alone and -85 dBc/Hz from its own devices. Filtering the band and fine bias lines would cut the bias share.
 
-The other figures of the same run:
+The same script at typical (1.2/2.5 V, 27 °C, schematic, ring at 2.4506 GHz in band 14, fine 384) gives 3.11 ps: ring 1.59, bias 2.61, DTC 0.33, reference 0.37, TDC 0.002 and fine dither 0.26 ps, with an ISF of 1776 fs/fC rms. The ring reaches 2.45 GHz in a lower band there, with less current in each stage, so at this frequency typical rather than slow is the worse corner for jitter. It still meets the 4 ps stretch.
+
+The other figures of the slow run:
 
 | Figure | Value |
 |---|---|
