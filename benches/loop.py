@@ -66,6 +66,7 @@ CONVERTER_GUESS = 40e-12
 APERTURE_LIMIT = 50e-12
 START_ERROR_MIN = 100e-12
 PHASE_STEP = 140e-12
+JITTER_CORNERS = ("slow",)
 
 # ports of every block, net by port name; tail and hold ports are shared by name
 BLOCKS = [
@@ -708,8 +709,38 @@ def check_logic(rows, band):
         raise LoopError("the logic drove a DTC tap code that is not one-hot")
 
 
+def relay(command, folder, name, rename):
+    """Run one part of the model bench and print its figures under this bench's names."""
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=handle, text=True)
+    for line in result.stdout.splitlines():
+        match = re.match(r"^([A-Za-z_][\w.]*) = (\S+)$", line.strip())
+        if match:
+            print(f"{rename(match.group(1))} = {match.group(2)}")
+    if result.returncode != 0:
+        tail = open(log).read().strip().splitlines()[-5:]
+        raise LoopError(f"{name} failed: {' | '.join(tail)}")
+
+
+def model_bench(folder, corner):
+    """Block fits at the corner, the model's rows from them, and the noise budget at slow."""
+    params = os.path.join(folder, "model_params.txt")
+    relay([sys.executable, "benches/model_fit.py", "--corner", corner, "--run", os.path.join(folder, "fit"),
+           "--out", params], folder, "fit", lambda name: name.replace(".", "_"))
+    relay([sys.executable, "model/run.py", "--params", params, "--run", os.path.join(folder, "model"),
+           "--build", os.path.join(folder, "obj")], folder, "model",
+          lambda name: name.removeprefix("model.").replace(".", "_"))
+    if corner in JITTER_CORNERS:
+        relay([sys.executable, "noise/budget.py", "--corner", corner, "--run", os.path.join(folder, "noise")],
+              folder, "noise", lambda name: name.removeprefix("model.").replace(".", "_"))
+    print(f"cpu_model_bench_min = {children_cpu() / 60:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=("loop", "model"), default="loop",
+                        help="model: block fits and the model's rows only")
     parser.add_argument("--behavioural", action="store_true")
     parser.add_argument("--fcw", type=float, default=24.515625)
     parser.add_argument("--corner", default=None)
@@ -730,6 +761,14 @@ def main():
     folder = os.path.abspath(args.run or os.environ.get("SIGNOFF_DIR") or ".")
     os.makedirs(folder, exist_ok=True)
     prefix = "beh_" if args.behavioural else ""
+    if args.bench == "model":
+        corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+        try:
+            model_bench(folder, corner)
+        except (LoopError, OSError) as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.quick and not args.behavioural:
         print("loop: --quick is for behavioural blocks only", file=sys.stderr)
         return 2

@@ -241,7 +241,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True, help="the corner's model parameter file")
     parser.add_argument("--run", required=True, help="run folder")
+    parser.add_argument("--build", default=None, help="Verilator folder, build/model/obj by default")
     args = parser.parse_args()
+    if args.build:
+        global BUILD, BINARY
+        BUILD = os.path.abspath(args.build)
+        BINARY = os.path.join(BUILD, "model_top")
     if not os.path.exists(args.params):
         print(f"model: parameter file {args.params} not found", file=sys.stderr)
         return 1
