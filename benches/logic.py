@@ -8,6 +8,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import register_map  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
 MODEL_SOURCES = [os.path.join(ROOT, "model", name) for name in ("jorim_model.sv", "logic_bench.sv")]
@@ -22,7 +25,7 @@ FAILURES_FIGURE = re.compile(r"^logic\.failures = (\S+)$")
 
 RESET_PORTS = ["prdata", "pready", "band", "fine", "dtc_tap", "dtc_fine", "dtc_s",
                "dtc_trim", "inj_en", "div_p", "lock"]
-REGISTERS = 20
+REGISTER_ADDRESSES = sorted(register_map.addresses(register_map.read()).values())
 
 
 class BenchError(Exception):
@@ -57,7 +60,7 @@ def parse_reset(text):
             raise BenchError(f"{kind} {name} reported twice")
         seen[key] = int(unknown)
     expected = {("port", p) for p in RESET_PORTS}
-    expected |= {("register", f"0x{4 * r:02x}") for r in range(REGISTERS)}
+    expected |= {("register", f"0x{address:02x}") for address in REGISTER_ADDRESSES}
     missing = expected - set(seen)
     if missing:
         raise BenchError(f"not reported: {sorted(missing)}")
@@ -119,7 +122,7 @@ def simulate(top, sources, run_dir):
 
 
 def rtl_sources(rtl_dir):
-    sources = sorted(glob.glob(os.path.join(rtl_dir, "*.sv")))
+    sources = register_map.in_compile_order(glob.glob(os.path.join(rtl_dir, "*.sv")))
     if not sources:
         raise BenchError(f"no RTL in {rtl_dir}")
     return sources

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopmeas  # noqa: E402
 import opcheck  # noqa: E402
+import register_map  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -30,16 +31,18 @@ RESET_NS = 2.0
 TFAST = 1e-9
 FAST_START = 1e-9
 
-# register map of jorim_logic
-REGISTERS = {
-    "control": 0x00, "fcw": 0x04, "band": 0x08, "fine": 0x0C, "g": 0x10, "k": 0x14,
-    "w": 0x18, "pedestal": 0x1C, "loop_gain": 0x24, "window": 0x2C, "trim": 0x30,
-}
+# register map of jorim_logic, from its package
+REGISTER_MAP = register_map.read()
+REGISTERS = {name: REGISTER_MAP[f"ADDR_{register}"] for name, register in (
+    ("control", "CONTROL"), ("fcw", "FCW"), ("band", "PRESET_BAND"), ("fine", "PRESET_FINE"),
+    ("g", "PRESET_G"), ("k", "PRESET_K"), ("w", "PRESET_W"), ("pedestal", "PEDESTAL"),
+    ("loop_gain", "LOOP_GAIN"), ("window", "WINDOW"), ("trim", "TRIM"))}
 # fine loop gears: 1 LSB a decision for the first 8 decisions, then 1/8 LSB
 ACQUIRE_DECISIONS = 16
 ACQUIRE_SHIFT = 0
 TRACK_SHIFT = 3
-CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = 1, 2, 4
+CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = (
+    REGISTER_MAP[name] for name in ("CONTROL_RUN", "CONTROL_START_PRESET", "CONTROL_LMS_ENABLE"))
 LOCK_WINDOW = 64
 
 # behavioural laws, as set in benches/behavioural/

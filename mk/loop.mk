@@ -11,7 +11,8 @@ COSIM_DIR := build/cosim
 # classes, so each is linked again with its own references bound inside it
 RELINK = g++ --shared -Wl,-Bsymbolic _obj_dir/verilator_shim.o _obj_dir/verilated.o \
   _obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -lpthread -o .so
-LOGIC_SOURCES := model/jorim_cosim.sv $(wildcard rtl/*.sv)
+LOGIC_SOURCES := rtl/jorim_registers_pkg.sv model/jorim_cosim.sv \
+  $(filter-out rtl/jorim_registers_pkg.sv,$(wildcard rtl/*.sv))
 
 .PHONY: cosim loop-behavioural
 

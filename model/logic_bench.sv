@@ -3,12 +3,7 @@
 `timescale 1ps / 1fs
 
 module logic_bench;
-
-    localparam logic [7:0] CONTROL = 8'h00, FCW = 8'h04, PRESET_BAND = 8'h08,
-        PRESET_FINE = 8'h0C, PRESET_G = 8'h10, PRESET_K = 8'h14, PRESET_W = 8'h18,
-        BAND_STEP = 8'h20, WINDOW = 8'h2C, STATUS = 8'h34, CODES = 8'h38,
-        DTC_GAIN = 8'h3C, DTC_RATIO = 8'h40, DTC_OFFSET = 8'h44, COUNT = 8'h48;
-    localparam logic [31:0] RUN = 32'h1, START_PRESET = 32'h2, LMS_ON = 32'h4;
+    import jorim_registers_pkg::*;
 
     localparam real TREF = 10000.0;
     localparam int  W_LIMIT = 127;
@@ -122,23 +117,23 @@ module logic_bench;
 
     task automatic read_codes(output codes_t codes);
         logic [31:0] data;
-        apb_read(CODES, data);
-        codes.band = int'(data[21:16]);
+        apb_read(ADDR_CODES, data);
+        codes.band = int'(data[CODES_BAND_LSB +: 6]);
         codes.fine = real'(data[15:0]) / 64.0;
-        apb_read(DTC_GAIN, data);
+        apb_read(ADDR_DTC_GAIN, data);
         codes.g = real'(data[18:0]) / 256.0;
-        apb_read(DTC_RATIO, data);
+        apb_read(ADDR_DTC_RATIO, data);
         codes.k = real'(data[12:0]) / 64.0;
-        apb_read(DTC_OFFSET, data);
+        apb_read(ADDR_DTC_OFFSET, data);
         codes.w = real'($signed(data[13:0])) / 64.0;
-        apb_read(BAND_STEP, data);
+        apb_read(ADDR_BAND_STEP, data);
         codes.step = int'(data[9:0]);
-        codes.step_valid = data[16];
-        apb_read(STATUS, data);
-        codes.calibration_fail = data[1];
-        codes.search_fail = data[2];
-        codes.state = int'(data[6:4]);
-        apb_read(COUNT, data);
+        codes.step_valid = data[BAND_STEP_VALID_BIT];
+        apb_read(ADDR_STATUS, data);
+        codes.calibration_fail = data[STATUS_CALIBRATION_FAIL_BIT];
+        codes.search_fail = data[STATUS_SEARCH_FAIL_BIT];
+        codes.state = int'(data[STATUS_STATE_LSB +: 3]);
+        apb_read(ADDR_COUNT, data);
         codes.count = int'(data[15:0]);
     endtask
 
@@ -169,14 +164,14 @@ module logic_bench;
     endtask
 
     task automatic write_presets(input real word, input codes_t presets);
-        apb_write(FCW, fixed(word, 16));
-        apb_write(PRESET_BAND, 32'(presets.band));
-        apb_write(PRESET_FINE, fixed(presets.fine, 6));
-        apb_write(PRESET_G, fixed(presets.g, 8));
-        apb_write(PRESET_K, fixed(presets.k, 6));
-        apb_write(PRESET_W, fixed(presets.w, 6) & 32'h3FFF);
+        apb_write(ADDR_FCW, fixed(word, 16));
+        apb_write(ADDR_PRESET_BAND, 32'(presets.band));
+        apb_write(ADDR_PRESET_FINE, fixed(presets.fine, 6));
+        apb_write(ADDR_PRESET_G, fixed(presets.g, 8));
+        apb_write(ADDR_PRESET_K, fixed(presets.k, 6));
+        apb_write(ADDR_PRESET_W, fixed(presets.w, 6) & 32'h3FFF);
         if (presets.step_valid)
-            apb_write(BAND_STEP, 32'h1_0000 | 32'(presets.step));
+            apb_write(ADDR_BAND_STEP, (32'd1 << BAND_STEP_VALID_BIT) | 32'(presets.step));
     endtask
 
     task automatic wait_cycles(input int count);
@@ -365,12 +360,12 @@ module logic_bench;
                               output int lock_cycles, output codes_t codes);
         int injected;
         reset_all();
-        apb_write(FCW, fixed(word, 16));
-        apb_write(PRESET_G, fixed(presets.g, 8));
-        apb_write(PRESET_K, fixed(presets.k, 6));
-        apb_write(PRESET_W, fixed(presets.w, 6) & 32'h3FFF);
+        apb_write(ADDR_FCW, fixed(word, 16));
+        apb_write(ADDR_PRESET_G, fixed(presets.g, 8));
+        apb_write(ADDR_PRESET_K, fixed(presets.k, 6));
+        apb_write(ADDR_PRESET_W, fixed(presets.w, 6) & 32'h3FFF);
         states_seen = '0;
-        apb_write(CONTROL, RUN | LMS_ON);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_LMS_ENABLE);
         wait_inject(limit, injected);
         wait_lock(limit - injected, lock_cycles);
         lock_cycles += injected;
@@ -382,7 +377,7 @@ module logic_bench;
         reset_all();
         write_presets(word, presets);
         states_seen = '0;
-        apb_write(CONTROL, RUN | START_PRESET | (lms ? LMS_ON : 32'd0));
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | (lms ? CONTROL_LMS_ENABLE : 32'd0));
         wait_lock(limit, lock_cycles);
     endtask
 
@@ -437,7 +432,7 @@ module logic_bench;
         reset_all();
         write_presets(24.515625, converged);
         states_seen = '0;
-        apb_write(CONTROL, RUN | START_PRESET | LMS_ON);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | CONTROL_LMS_ENABLE);
         wait_inject(20, injected);
         check(inj_en == 1'b1, $sformatf("injection on %0d cycles after run", injected));
         wait_cycles(3);
@@ -582,16 +577,16 @@ module logic_bench;
         wait_cycles(2000);
 
         // LMS held while g is read, so that only the rescale moves it
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         read_codes(old_codes);
         states_seen = '0;
-        apb_write(FCW, fixed(24.984375, 16));
+        apb_write(ADDR_FCW, fixed(24.984375, 16));
         @(posedge clk);
         #2;
         dropped = lock == 1'b0;
         wait_cycles(100);
         read_codes(codes);
-        apb_write(CONTROL, RUN | START_PRESET | LMS_ON);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | CONTROL_LMS_ENABLE);
         check(dropped, "lock dropped on the clock after the write");
         check(states_seen[5], "rescale state seen");
         g_expected = old_codes.g * 24.515625 / 24.984375;
@@ -622,12 +617,12 @@ module logic_bench;
         reset_all();
         write_presets(24.515625, converged);
         polarity_error_ps = 180.0;
-        apb_write(CONTROL, RUN | START_PRESET | LMS_ON);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | CONTROL_LMS_ENABLE);
         start = cycle;
         data = 32'd0;
-        while (!data[1] && cycle - start < 40000) begin
+        while (!data[STATUS_CALIBRATION_FAIL_BIT] && cycle - start < 40000) begin
             wait_cycles(64);
-            apb_read(STATUS, data);
+            apb_read(ADDR_STATUS, data);
         end
         flagged = cycle - start;
         read_codes(codes);
@@ -636,8 +631,8 @@ module logic_bench;
               || codes.w == -real'(W_LIMIT) || codes.w == real'(W_LIMIT),
               $sformatf("a parameter held at its limit: %s", describe(codes)));
         wait_cycles(2000);
-        apb_read(STATUS, data);
-        check(data[1] == 1'b1, "failure flag stays set");
+        apb_read(ADDR_STATUS, data);
+        check(data[STATUS_CALIBRATION_FAIL_BIT] == 1'b1, "failure flag stays set");
         note($sformatf("flagged after about %0d cycles, %s", flagged, describe(codes)));
         end_case();
     endtask
@@ -651,7 +646,7 @@ module logic_bench;
         reset_all();
         write_presets(24.515625, converged);
         div_override_mhz = mhz;
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         expected = 1024.0 * mhz / 100.0;
         windows = 0;
         misses = 0;
@@ -734,7 +729,7 @@ module logic_bench;
         write_presets(word, presets);
         polarity_error_ps = 5.0;
         dtc_gain_error_pct = 10.0;
-        apb_write(CONTROL, RUN | START_PRESET | LMS_ON);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | CONTROL_LMS_ENABLE);
         wait_lock(5000, lock_cycles);
         check(lock == 1'b1, $sformatf("locks with the planted errors at -40 C (%0d cycles)", lock_cycles));
         fine_start = real'(model.logic_core.fine_code) / 64.0;

@@ -4,10 +4,11 @@
 
 module logic_reset;
 
+    import jorim_registers_pkg::*;
+
     localparam real TREF = 10.0;
     // div_out near 98 MHz, so its edges walk across the reference
     localparam real TDIV = 10.2;
-    localparam int  REGISTERS = 20;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -47,7 +48,7 @@ module logic_reset;
     logic [11:0] dtc_tap_x;
     logic [6:0]  dtc_fine_x;
     logic [3:0]  div_p_x;
-    logic [31:0] register_x [REGISTERS];
+    logic [31:0] register_x [REGISTER_COUNT];
 
     task automatic sample();
         for (int i = 0; i < 32; i++) if ($isunknown(prdata[i])) prdata_x[i] = 1'b1;
@@ -94,7 +95,7 @@ module logic_reset;
         prdata_x = '0; pready_x = 1'b0; band_x = '0; fine_x = '0; dtc_tap_x = '0;
         dtc_fine_x = '0; dtc_s_x = 1'b0; dtc_trim_x = 1'b0; inj_en_x = 1'b0;
         lock_x = 1'b0; div_p_x = '0;
-        for (int r = 0; r < REGISTERS; r++)
+        for (int r = 0; r < REGISTER_COUNT; r++)
             register_x[r] = '0;
 
         // reset held over several edges of both clocks
@@ -112,7 +113,7 @@ module logic_reset;
             #1.0;
             sample();
         end
-        for (int r = 0; r < REGISTERS; r++)
+        for (int r = 0; r < REGISTER_COUNT; r++)
             read_register(r);
 
         total = 0;
@@ -127,7 +128,7 @@ module logic_reset;
         report("port inj_en", 1, 32'(inj_en_x), total);
         report("port div_p", 4, 32'(div_p_x), total);
         report("port lock", 1, 32'(lock_x), total);
-        for (int r = 0; r < REGISTERS; r++)
+        for (int r = 0; r < REGISTER_COUNT; r++)
             report($sformatf("register 0x%02h", 8'(4 * r)), 32, register_x[r], total);
 
         $display("logic.reset_unknowns = %0d", total);

@@ -3,12 +3,7 @@
 `timescale 1ps / 1fs
 
 module model_top;
-
-    localparam logic [7:0] CONTROL = 8'h00, FCW = 8'h04, PRESET_BAND = 8'h08,
-        PRESET_FINE = 8'h0C, PRESET_G = 8'h10, PRESET_K = 8'h14, PRESET_W = 8'h18,
-        BAND_STEP = 8'h20, LOOP_GAIN = 8'h24, WINDOW = 8'h2C, TRIM = 8'h30, STATUS = 8'h34, CODES = 8'h38,
-        DTC_GAIN = 8'h3C, DTC_RATIO = 8'h40, DTC_OFFSET = 8'h44, COUNT = 8'h48;
-    localparam logic [31:0] RUN = 32'h1, START_PRESET = 32'h2, LMS_ON = 32'h4;
+    import jorim_registers_pkg::*;
 
     logic        rst_n = 1'b1;
     logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
@@ -201,26 +196,26 @@ module model_top;
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
 
-        apb_write(FCW, 32'(longint'(fcw_value * 65536.0 + 0.5)));
-        if ($value$plusargs("g=%f", value)) apb_write(PRESET_G, 32'(longint'(value * 256.0 + 0.5)));
-        if ($value$plusargs("k=%f", value)) apb_write(PRESET_K, 32'(longint'(value * 64.0 + 0.5)));
-        if ($value$plusargs("w=%f", value)) apb_write(PRESET_W, 32'(longint'($floor(value * 64.0 + 0.5))) & 32'h3FFF);
-        if ($value$plusargs("band=%f", value)) apb_write(PRESET_BAND, 32'(longint'(value)));
-        if ($value$plusargs("fine=%f", value)) apb_write(PRESET_FINE, 32'(longint'(value * 64.0 + 0.5)));
-        if ($value$plusargs("band_step=%f", value)) apb_write(BAND_STEP, 32'h10000 | 32'(longint'(value)));
-        if ($value$plusargs("window=%d", window_length)) apb_write(WINDOW, 32'(window_length));
-        if ($value$plusargs("loop_gain=%h", loop_gain)) apb_write(LOOP_GAIN, 32'(loop_gain));
-        apb_write(CONTROL, RUN | LMS_ON | (preset_start ? START_PRESET : 32'd0));
+        apb_write(ADDR_FCW, 32'(longint'(fcw_value * 65536.0 + 0.5)));
+        if ($value$plusargs("g=%f", value)) apb_write(ADDR_PRESET_G, 32'(longint'(value * 256.0 + 0.5)));
+        if ($value$plusargs("k=%f", value)) apb_write(ADDR_PRESET_K, 32'(longint'(value * 64.0 + 0.5)));
+        if ($value$plusargs("w=%f", value)) apb_write(ADDR_PRESET_W, 32'(longint'($floor(value * 64.0 + 0.5))) & 32'h3FFF);
+        if ($value$plusargs("band=%f", value)) apb_write(ADDR_PRESET_BAND, 32'(longint'(value)));
+        if ($value$plusargs("fine=%f", value)) apb_write(ADDR_PRESET_FINE, 32'(longint'(value * 64.0 + 0.5)));
+        if ($value$plusargs("band_step=%f", value)) apb_write(ADDR_BAND_STEP, (32'd1 << BAND_STEP_VALID_BIT) | 32'(longint'(value)));
+        if ($value$plusargs("window=%d", window_length)) apb_write(ADDR_WINDOW, 32'(window_length));
+        if ($value$plusargs("loop_gain=%h", loop_gain)) apb_write(ADDR_LOOP_GAIN, 32'(loop_gain));
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_LMS_ENABLE | (preset_start ? CONTROL_START_PRESET : 32'd0));
 
         // TDC clock trim out and back, in cycles after injection-on
         trim_on = int_arg("trim_on", -1);
         trim_off = int_arg("trim_off", -1);
         if (trim_on >= 0) begin
             wait (inj_cycle >= 0 && cycle >= inj_cycle + trim_on);
-            apb_write(TRIM, 32'd1);
+            apb_write(ADDR_TRIM, 32'd1);
             if (trim_off >= 0) begin
                 wait (cycle >= inj_cycle + trim_off);
-                apb_write(TRIM, 32'd0);
+                apb_write(ADDR_TRIM, 32'd0);
             end
         end
 
@@ -244,21 +239,21 @@ module model_top;
         $display("run.edges_start = %0d", edges_start);
         $display("run.final_lock = %0d", lock);
 
-        apb_read(STATUS, data);
+        apb_read(ADDR_STATUS, data);
         $display("run.status = %0d", data);
-        apb_read(CODES, data);
-        $display("run.band = %0d", data[21:16]);
+        apb_read(ADDR_CODES, data);
+        $display("run.band = %0d", data[CODES_BAND_LSB +: 6]);
         $display("run.fine = %0.6f", real'(data[15:0]) / 64.0);
-        apb_read(DTC_GAIN, data);
+        apb_read(ADDR_DTC_GAIN, data);
         $display("run.g = %0.6f", real'(data[18:0]) / 256.0);
-        apb_read(DTC_RATIO, data);
+        apb_read(ADDR_DTC_RATIO, data);
         $display("run.k = %0.6f", real'(data[12:0]) / 64.0);
-        apb_read(DTC_OFFSET, data);
+        apb_read(ADDR_DTC_OFFSET, data);
         $display("run.w = %0.6f", real'($signed(data[13:0])) / 64.0);
-        apb_read(BAND_STEP, data);
+        apb_read(ADDR_BAND_STEP, data);
         $display("run.band_step = %0d", data[9:0]);
-        $display("run.band_step_valid = %0d", data[16]);
-        apb_read(COUNT, data);
+        $display("run.band_step_valid = %0d", data[BAND_STEP_VALID_BIT]);
+        apb_read(ADDR_COUNT, data);
         $display("run.count = %0d", data[15:0]);
         $display("run.done = 1");
 

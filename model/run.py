@@ -14,6 +14,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modelmeas  # noqa: E402
 from modelmeas import ModelError  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import register_map  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "model", "obj")
 BINARY = os.path.join(BUILD, "model_top")
@@ -49,7 +52,7 @@ LOWEST_SPUR_HZ = 30e3
 
 def sources():
     rtl = os.path.join(ROOT, "rtl")
-    files = sorted(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
+    files = register_map.in_compile_order(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
     return files + [os.path.join(ROOT, "model", "jorim_model.sv"), os.path.join(ROOT, "model", "model_top.sv")]
 
 

@@ -67,26 +67,7 @@ module registers (
     input  logic        dtc_s
 );
 
-    localparam logic [7:0] ADDR_CONTROL    = 8'h00;
-    localparam logic [7:0] ADDR_FCW        = 8'h04;
-    localparam logic [7:0] ADDR_BAND       = 8'h08;
-    localparam logic [7:0] ADDR_FINE       = 8'h0C;
-    localparam logic [7:0] ADDR_G          = 8'h10;
-    localparam logic [7:0] ADDR_K          = 8'h14;
-    localparam logic [7:0] ADDR_W          = 8'h18;
-    localparam logic [7:0] ADDR_PEDESTAL   = 8'h1C;
-    localparam logic [7:0] ADDR_BAND_STEP  = 8'h20;
-    localparam logic [7:0] ADDR_LOOP_GAIN  = 8'h24;
-    localparam logic [7:0] ADDR_LMS_GAIN   = 8'h28;
-    localparam logic [7:0] ADDR_WINDOW     = 8'h2C;
-    localparam logic [7:0] ADDR_TRIM       = 8'h30;
-    localparam logic [7:0] ADDR_STATUS     = 8'h34;
-    localparam logic [7:0] ADDR_CODES      = 8'h38;
-    localparam logic [7:0] ADDR_DTC_GAIN   = 8'h3C;
-    localparam logic [7:0] ADDR_DTC_RATIO  = 8'h40;
-    localparam logic [7:0] ADDR_DTC_OFFSET = 8'h44;
-    localparam logic [7:0] ADDR_COUNT      = 8'h48;
-    localparam logic [7:0] ADDR_DTC_CODE   = 8'h4C;
+    import jorim_registers_pkg::*;
 
     localparam logic [20:0] FCW_MIN = 21'd20 << 16;
     localparam logic [20:0] FCW_MAX = 21'd30 << 16;
@@ -136,9 +117,9 @@ module registers (
             if (write) begin
                 case (paddr)
                     ADDR_CONTROL: begin
-                        run <= pwdata[0];
-                        start_preset <= pwdata[1];
-                        lms_enable <= pwdata[2];
+                        run <= pwdata[CONTROL_RUN_BIT];
+                        start_preset <= pwdata[CONTROL_START_PRESET_BIT];
+                        lms_enable <= pwdata[CONTROL_LMS_ENABLE_BIT];
                     end
                     ADDR_FCW: begin
                         fcw_previous <= fcw;
@@ -150,26 +131,26 @@ module registers (
                         else
                             fcw <= pwdata[20:0];
                     end
-                    ADDR_BAND: begin
+                    ADDR_PRESET_BAND: begin
                         preset_band <= pwdata[5:0];
                         preset_write <= 1'b1;
                     end
-                    ADDR_FINE: begin
+                    ADDR_PRESET_FINE: begin
                         preset_fine <= pwdata[15:0];
                         preset_write <= 1'b1;
                     end
-                    ADDR_G: preset_g <= pwdata[18:0];
-                    ADDR_K: preset_k <= pwdata[12:0];
-                    ADDR_W: preset_w <= pwdata[13:0];
+                    ADDR_PRESET_G: preset_g <= pwdata[18:0];
+                    ADDR_PRESET_K: preset_k <= pwdata[12:0];
+                    ADDR_PRESET_W: preset_w <= pwdata[13:0];
                     ADDR_PEDESTAL: pedestal <= pwdata[9:0];
                     ADDR_BAND_STEP: begin
                         step_correction <= pwdata[9:0];
-                        step_correction_valid <= pwdata[16];
+                        step_correction_valid <= pwdata[BAND_STEP_VALID_BIT];
                     end
                     ADDR_LOOP_GAIN: begin
-                        fast_shift <= pwdata[2:0];
-                        slow_shift <= pwdata[6:4];
-                        acquire_decisions <= pwdata[15:8];
+                        fast_shift <= pwdata[LOOP_GAIN_ACQUIRE_SHIFT_LSB +: 3];
+                        slow_shift <= pwdata[LOOP_GAIN_TRACK_SHIFT_LSB +: 3];
+                        acquire_decisions <= pwdata[LOOP_GAIN_DECISIONS_LSB +: 8];
                     end
                     ADDR_LMS_GAIN: begin
                         mu_g <= pwdata[3:0];
@@ -194,27 +175,46 @@ module registers (
     always_comb begin
         prdata = 32'd0;
         case (paddr)
-            ADDR_CONTROL:    prdata = {29'd0, lms_enable, start_preset, run};
-            ADDR_FCW:        prdata = {11'd0, fcw};
-            ADDR_BAND:       prdata = {26'd0, preset_band};
-            ADDR_FINE:       prdata = {16'd0, preset_fine};
-            ADDR_G:          prdata = {13'd0, preset_g};
-            ADDR_K:          prdata = {19'd0, preset_k};
-            ADDR_W:          prdata = {18'd0, preset_w};
-            ADDR_PEDESTAL:   prdata = {22'd0, pedestal};
-            ADDR_BAND_STEP:  prdata = {15'd0, step_correction_valid, 6'd0, step_correction};
-            ADDR_LOOP_GAIN:  prdata = {16'd0, acquire_decisions, 1'b0, slow_shift, 1'b0, fast_shift};
-            ADDR_LMS_GAIN:   prdata = {20'd0, mu_w, mu_k, mu_g};
-            ADDR_WINDOW:     prdata = {16'd0, lock_window};
-            ADDR_TRIM:       prdata = {31'd0, tdc_trim};
-            ADDR_STATUS:     prdata = {24'd0, 1'b0, state, 1'b0, search_fail, calibration_fail, lock};
-            ADDR_CODES:      prdata = {10'd0, band, fine_code};
-            ADDR_DTC_GAIN:   prdata = {13'd0, g};
-            ADDR_DTC_RATIO:  prdata = {19'd0, k_ratio};
-            ADDR_DTC_OFFSET: prdata = {18'd0, w};
-            ADDR_COUNT:      prdata = {16'd0, last_count};
-            ADDR_DTC_CODE:   prdata = {15'd0, dtc_s, 1'b0, dtc_fine, 4'd0, tap_index};
-            default:         prdata = 32'd0;
+            ADDR_CONTROL: begin
+                prdata[CONTROL_RUN_BIT] = run;
+                prdata[CONTROL_START_PRESET_BIT] = start_preset;
+                prdata[CONTROL_LMS_ENABLE_BIT] = lms_enable;
+            end
+            ADDR_FCW:         prdata[20:0] = fcw;
+            ADDR_PRESET_BAND: prdata[5:0] = preset_band;
+            ADDR_PRESET_FINE: prdata[15:0] = preset_fine;
+            ADDR_PRESET_G:    prdata[18:0] = preset_g;
+            ADDR_PRESET_K:    prdata[12:0] = preset_k;
+            ADDR_PRESET_W:    prdata[13:0] = preset_w;
+            ADDR_PEDESTAL:    prdata[9:0] = pedestal;
+            ADDR_BAND_STEP: begin
+                prdata[9:0] = step_correction;
+                prdata[BAND_STEP_VALID_BIT] = step_correction_valid;
+            end
+            ADDR_LOOP_GAIN: begin
+                prdata[LOOP_GAIN_ACQUIRE_SHIFT_LSB +: 3] = fast_shift;
+                prdata[LOOP_GAIN_TRACK_SHIFT_LSB +: 3] = slow_shift;
+                prdata[LOOP_GAIN_DECISIONS_LSB +: 8] = acquire_decisions;
+            end
+            ADDR_LMS_GAIN:    prdata[11:0] = {mu_w, mu_k, mu_g};
+            ADDR_WINDOW:      prdata[15:0] = lock_window;
+            ADDR_TRIM:        prdata[0] = tdc_trim;
+            ADDR_STATUS: begin
+                prdata[STATUS_LOCK_BIT] = lock;
+                prdata[STATUS_CALIBRATION_FAIL_BIT] = calibration_fail;
+                prdata[STATUS_SEARCH_FAIL_BIT] = search_fail;
+                prdata[STATUS_STATE_LSB +: 3] = state;
+            end
+            ADDR_CODES: begin
+                prdata[15:0] = fine_code;
+                prdata[CODES_BAND_LSB +: 6] = band;
+            end
+            ADDR_DTC_GAIN:    prdata[18:0] = g;
+            ADDR_DTC_RATIO:   prdata[12:0] = k_ratio;
+            ADDR_DTC_OFFSET:  prdata[13:0] = w;
+            ADDR_COUNT:       prdata[15:0] = last_count;
+            ADDR_DTC_CODE:    prdata[16:0] = {dtc_s, 1'b0, dtc_fine, 4'd0, tap_index};
+            default:          prdata = 32'd0;
         endcase
     end
 

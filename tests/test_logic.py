@@ -15,8 +15,8 @@ def reset_log(unknown=None, total=None, drop=None):
     for port in logic.RESET_PORTS:
         if port != drop:
             lines.append(f"reset port {port:<12} {unknown.get(port, 0):2d} of 32 bits unknown")
-    for r in range(logic.REGISTERS):
-        name = f"0x{4 * r:02x}"
+    for address in logic.REGISTER_ADDRESSES:
+        name = f"0x{address:02x}"
         lines.append(f"reset register {name:<8} {unknown.get(name, 0):2d} of 32 bits unknown")
     if total is None:
         total = sum(unknown.values())
@@ -27,7 +27,7 @@ def reset_log(unknown=None, total=None, drop=None):
 def test_reset_clean():
     total, seen = logic.parse_reset(reset_log())
     assert total == 0
-    assert len(seen) == len(logic.RESET_PORTS) + logic.REGISTERS
+    assert len(seen) == len(logic.RESET_PORTS) + len(logic.REGISTER_ADDRESSES)
 
 
 def test_reset_counts_bits_of_ports_and_registers():

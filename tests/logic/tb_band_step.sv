@@ -25,15 +25,15 @@ module tb_band_step;
 
         reset_logic();
         fcw_value = 24.515625;
-        apb_write(FCW, 32'(int'(24.515625 * 65536)));
-        apb_write(PRESET_BAND, 32'd39);
-        apb_write(PRESET_FINE, 32'(880 * 64));
-        apb_read(BAND_STEP, data);
-        check(data[16] == 1'b0, "correction starts invalid");
+        apb_write(ADDR_FCW, 32'(int'(24.515625 * 65536)));
+        apb_write(ADDR_PRESET_BAND, 32'd39);
+        apb_write(ADDR_PRESET_FINE, 32'(880 * 64));
+        apb_read(ADDR_BAND_STEP, data);
+        check(data[BAND_STEP_VALID_BIT] == 1'b0, "correction starts invalid");
 
         // every decision late, so the fine code climbs past 7/8 of its range
         decision_mode = 2;
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         wait_cycles(300);
         check(inj_en == 1'b1, "injecting");
         check(fine > 895, $sformatf("fine code %0d is past 7/8 of its range", fine));
@@ -42,7 +42,7 @@ module tb_band_step;
         // a valid correction releases the step
         @(negedge clk);
         fine_before = fine;
-        apb_write(BAND_STEP, 32'h0001_0000 | 32'd300);
+        apb_write(ADDR_BAND_STEP, 32'h0001_0000 | 32'd300);
         wait_cycles(3);
         check(band == 6'd40, $sformatf("band steps up to %0d", band));
         check(fine < fine_before - 250 && fine > fine_before - 310,

@@ -1,16 +1,8 @@
 // Shared testbench body: clocks, the logic, a behavioural ring and APB tasks
 
+import jorim_registers_pkg::*;
+
 localparam real TREF = 10.0;
-
-// register map
-localparam logic [7:0] CONTROL = 8'h00, FCW = 8'h04, PRESET_BAND = 8'h08,
-    PRESET_FINE = 8'h0C, PRESET_G = 8'h10, PRESET_K = 8'h14, PRESET_W = 8'h18,
-    PEDESTAL = 8'h1C, BAND_STEP = 8'h20, LOOP_GAIN = 8'h24, LMS_GAIN = 8'h28,
-    WINDOW = 8'h2C, TRIM = 8'h30, STATUS = 8'h34, CODES = 8'h38, DTC_GAIN = 8'h3C,
-    DTC_RATIO = 8'h40, DTC_OFFSET = 8'h44, COUNT = 8'h48, DTC_CODE = 8'h4C;
-
-// control bits
-localparam logic [31:0] RUN = 32'h1, START_PRESET = 32'h2, LMS_ON = 32'h4;
 
 logic        clk = 1'b0;
 logic        rst_n = 1'b1;
@@ -135,7 +127,7 @@ task automatic wait_cycles(input int cycles);
 endtask
 
 function automatic int state_of(input logic [31:0] status);
-    return int'(status[6:4]);
+    return int'(status[STATUS_STATE_LSB +: 3]);
 endfunction
 
 task automatic finish_test(input string name);

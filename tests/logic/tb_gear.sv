@@ -8,7 +8,7 @@ module tb_gear;
 
     task automatic read_fine(output int code);
         logic [31:0] data;
-        apb_read(CODES, data);
+        apb_read(ADDR_CODES, data);
         code = int'(data[15:0]);
     endtask
 
@@ -17,16 +17,16 @@ module tb_gear;
 
         reset_logic();
         fcw_value = 24.515625;
-        apb_write(FCW, 32'(int'(24.515625 * 65536)));
-        apb_write(PRESET_BAND, 32'd39);
-        apb_write(PRESET_FINE, 32'(500 * 64));
-        apb_read(LOOP_GAIN, code);
+        apb_write(ADDR_FCW, 32'(int'(24.515625 * 65536)));
+        apb_write(ADDR_PRESET_BAND, 32'd39);
+        apb_write(ADDR_PRESET_FINE, 32'(500 * 64));
+        apb_read(ADDR_LOOP_GAIN, code);
         check(code == 32'h0000_4031, $sformatf("LOOP_GAIN resets to 0x%08x", code));
 
         // 1 LSB for 8 decisions, then 1/8 LSB; every decision late
-        apb_write(LOOP_GAIN, 32'h0000_0830);
+        apb_write(ADDR_LOOP_GAIN, 32'h0000_0830);
         decision_mode = 2;
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         wait (inj_en == 1'b1);
         read_fine(start_code);
         check(start_code == 500 * 64, $sformatf("preset fine code %0d", start_code));
@@ -42,11 +42,11 @@ module tb_gear;
               $sformatf("tracking moved the code by %0d/64 LSB in 16 cycles and a read", tracked - acquired));
 
         // the same gears downwards, from a new preset start
-        apb_write(CONTROL, 32'd0);
+        apb_write(ADDR_CONTROL, 32'd0);
         wait_cycles(4);
         decision_mode = 3;
-        apb_write(PRESET_FINE, 32'(500 * 64));
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_PRESET_FINE, 32'(500 * 64));
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         wait (inj_en == 1'b1);
         read_fine(start_code);
         wait_cycles(20);

@@ -51,21 +51,21 @@ module tb_lms;
         have_previous = 0;
         edge_index = 0;
         fcw_value = word;
-        apb_write(FCW, 32'(int'(word * 65536)));
-        apb_write(PRESET_G, 32'(600 * 256));
-        apb_write(PRESET_K, 32'(64 * 64));
-        apb_write(PRESET_W, 32'd0);
-        apb_write(PRESET_BAND, 32'd39);
-        apb_write(PRESET_FINE, 32'(823 * 64));
+        apb_write(ADDR_FCW, 32'(int'(word * 65536)));
+        apb_write(ADDR_PRESET_G, 32'(600 * 256));
+        apb_write(ADDR_PRESET_K, 32'(64 * 64));
+        apb_write(ADDR_PRESET_W, 32'd0);
+        apb_write(ADDR_PRESET_BAND, 32'd39);
+        apb_write(ADDR_PRESET_FINE, 32'(823 * 64));
         decision_mode = -1;
         timing_model = 1;
-        apb_write(CONTROL, RUN | START_PRESET | LMS_ON);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | CONTROL_LMS_ENABLE);
         wait_cycles(cycles);
-        apb_read(DTC_GAIN, data);
+        apb_read(ADDR_DTC_GAIN, data);
         g = real'(data[18:0]) / 256.0;
-        apb_read(DTC_RATIO, data);
+        apb_read(ADDR_DTC_RATIO, data);
         k = real'(data[12:0]) / 64.0;
-        apb_read(DTC_OFFSET, data);
+        apb_read(ADDR_DTC_OFFSET, data);
         w = real'($signed(data[13:0])) / 64.0;
         timing_model = 0;
     endtask
@@ -81,8 +81,8 @@ module tb_lms;
         check(g > 0.97 * g_true && g < 1.03 * g_true, "g converges to the true gain");
         check(k > k_true - 1.0 && k < k_true + 1.0, "K converges to the true ratio");
         check(w > w_expected - 1.0 && w < w_expected + 1.0, "w converges to half the duty error");
-        apb_read(STATUS, data);
-        check(data[1] == 1'b0, "no calibration failure");
+        apb_read(ADDR_STATUS, data);
+        check(data[STATUS_CALIBRATION_FAIL_BIT] == 1'b0, "no calibration failure");
 
         // integer channel: no update at all
         run(24.0, 3000, g, k, w);
@@ -92,9 +92,9 @@ module tb_lms;
         // a polarity error beyond the offset's range can't be calibrated
         duty_error = 0.2;
         run(24.515625, 6000, g, k, w);
-        apb_read(STATUS, data);
+        apb_read(ADDR_STATUS, data);
         $display("short DTC: g %0.2f, K %0.2f, w %0.2f, status %0h", g, k, w, data);
-        check(data[1] == 1'b1, "saturation flags a calibration failure");
+        check(data[STATUS_CALIBRATION_FAIL_BIT] == 1'b1, "saturation flags a calibration failure");
         finish_test("lms");
     end
 

@@ -37,12 +37,12 @@ module tb_preset_loss;
         // preset start goes straight to injection
         reset_logic();
         fcw_value = 24.515625;
-        apb_write(FCW, 32'(int'(24.515625 * 65536)));
-        apb_write(WINDOW, 32'd256);
-        apb_write(PRESET_BAND, 32'd39);
-        apb_write(PRESET_FINE, 32'(823 * 64));
+        apb_write(ADDR_FCW, 32'(int'(24.515625 * 65536)));
+        apb_write(ADDR_WINDOW, 32'd256);
+        apb_write(ADDR_PRESET_BAND, 32'd39);
+        apb_write(ADDR_PRESET_FINE, 32'(823 * 64));
         watch = 1;
-        apb_write(CONTROL, RUN | START_PRESET | LMS_ON);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | CONTROL_LMS_ENABLE);
         wait_lock(4000, cycles);
         watch = 0;
         check(lock == 1'b1, "preset start locks");
@@ -51,7 +51,7 @@ module tb_preset_loss;
 
         // a count error of 2 or more is a loss of lock; the searches then run
         // with a 1024-cycle window for a 0.1 % tolerance
-        apb_write(WINDOW, 32'd1024);
+        apb_write(ADDR_WINDOW, 32'd1024);
         div_scale = 1.01;
         wait_state(1, 3000, seen);
         check(seen, "loss of lock starts the band search despite the preset mode");
@@ -59,8 +59,8 @@ module tb_preset_loss;
         div_scale = 1.0;
         wait_lock(40000, cycles);
         check(lock == 1'b1, "relocks after the searches");
-        apb_read(BAND_STEP, data);
-        check(data[16] == 1'b1, "band-step correction measured");
+        apb_read(ADDR_BAND_STEP, data);
+        check(data[BAND_STEP_VALID_BIT] == 1'b1, "band-step correction measured");
         check(data[9:0] > 380 && data[9:0] < 580,
               $sformatf("band-step correction %0d, expected 480", data[9:0]));
         $display("relocked after %0d cycles at band %0d fine %0d, correction %0d",
@@ -68,13 +68,13 @@ module tb_preset_loss;
 
         // a preset start that cannot lock restarts with the searches
         reset_logic();
-        apb_write(FCW, 32'(int'(24.515625 * 65536)));
-        apb_write(WINDOW, 32'd256);
-        apb_write(PRESET_BAND, 32'd20);
-        apb_write(PRESET_FINE, 32'(512 * 64));
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_FCW, 32'(int'(24.515625 * 65536)));
+        apb_write(ADDR_WINDOW, 32'd256);
+        apb_write(ADDR_PRESET_BAND, 32'd20);
+        apb_write(ADDR_PRESET_FINE, 32'(512 * 64));
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         wait_cycles(20);
-        apb_read(STATUS, data);
+        apb_read(ADDR_STATUS, data);
         check(state_of(data) == 4, "second preset start injects");
         wait_state(1, 9000, seen);
         check(seen, "failed preset start runs the band search");
@@ -82,10 +82,10 @@ module tb_preset_loss;
         check(lock == 1'b1, "locks after the searches");
 
         // a run restart still searches until new presets are written
-        apb_write(CONTROL, 32'd0);
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_CONTROL, 32'd0);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         wait_cycles(20);
-        apb_read(STATUS, data);
+        apb_read(ADDR_STATUS, data);
         check(state_of(data) >= 1 && state_of(data) <= 3, "restart after failure searches");
         finish_test("preset_loss");
     end

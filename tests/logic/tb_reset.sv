@@ -27,8 +27,8 @@ module tb_reset;
         rst_n = 1'b1;
 
         forced_div_period = 0.0;
-        apb_write(FCW, 32'(int'(24.515625 * 65536)));
-        apb_write(CONTROL, RUN);
+        apb_write(ADDR_FCW, 32'(int'(24.515625 * 65536)));
+        apb_write(ADDR_CONTROL, CONTROL_RUN);
         unknown_cycles = 0;
         for (int cycle = 0; cycle < 3000; cycle++) begin
             @(posedge clk);

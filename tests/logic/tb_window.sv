@@ -8,8 +8,8 @@ module tb_window;
 
     task automatic expect_window(input logic [31:0] written, input int expected);
         logic [31:0] data;
-        apb_write(WINDOW, written);
-        apb_read(WINDOW, data);
+        apb_write(ADDR_WINDOW, written);
+        apb_read(ADDR_WINDOW, data);
         check(int'(data) == expected, $sformatf("window %0d reads %0d, expected %0d",
                                                written, data, expected));
     endtask
@@ -19,11 +19,11 @@ module tb_window;
         logic [31:0] data;
         real expected;
         forced_div_period = period;
-        apb_write(CONTROL, 32'd0);
+        apb_write(ADDR_CONTROL, 32'd0);
         wait_cycles(4);
-        apb_write(CONTROL, RUN | START_PRESET);
+        apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         wait_cycles(2 * window + 40);
-        apb_read(COUNT, data);
+        apb_read(ADDR_COUNT, data);
         expected = window * TREF / period;
         check(real'(data) >= expected - 1.0 && real'(data) <= expected + 1.0,
               $sformatf("count %0d at %0.1f MHz, expected %0.1f", data, 1.0e3 / period, expected));
@@ -57,7 +57,7 @@ module tb_window;
     initial begin
         logic [31:0] data;
         reset_logic();
-        apb_read(WINDOW, data);
+        apb_read(ADDR_WINDOW, data);
         check(data == 32'd1024, "window resets to 1024");
         expect_window(10, 64);
         expect_window(0, 64);
@@ -73,7 +73,7 @@ module tb_window;
         expect_window(10, 64);
         expect_count(10.0, 64);
 
-        apb_write(WINDOW, 32'd1024);
+        apb_write(ADDR_WINDOW, 32'd1024);
         expect_count(1.0e3 / 64.0, 1024);
         expect_count(10.0, 1024);
         expect_count(1.0e3 / 190.0, 1024);
@@ -81,7 +81,7 @@ module tb_window;
         // the divider modulus at 23.515625 is 23 or 24 and moves only just after div_out rises
         forced_div_period = 0.0;
         fcw_value = 23.515625;
-        apb_write(FCW, 32'(int'(23.515625 * 65536)));
+        apb_write(ADDR_FCW, 32'(int'(23.515625 * 65536)));
         modulus_check = 1;
         repeat (530) @(posedge div_out);
         modulus_check = 0;

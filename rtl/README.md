@@ -41,6 +41,8 @@ Updates run once the fine loop has left its acquisition gear, only on fractional
 
 Byte addresses, 32-bit registers, zero-wait APB (pready is always 1). Fixed-point fields are unsigned unless marked signed.
 
+The addresses and the field positions that the benches share are defined once, in the package jorim_registers_pkg (rtl/jorim_registers_pkg.sv). The RTL, the testbenches and the model import it, the loop and logic scripts read it through benches/register_map.py, and tests/test_register_map.py checks this table against it.
+
 | Address | Name | Access | Field | Reset |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | [0] run, [1] start from presets, [2] LMS enable | 0x4 |
