@@ -2,7 +2,6 @@
 
 FCW ?= 24.515625
 CORNER ?= tt
-CYCLES ?= 40
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
@@ -16,7 +15,7 @@ include mk/model.mk
 
 # Typical transistor loop
 loop: cosim
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fcw $(FCW) --cycles $(CYCLES) --run $(LOOP_RUN)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fcw $(FCW)$(if $(CYCLES), --cycles $(CYCLES)) --run $(LOOP_RUN)
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
 
 # from the last typical loop run at the default channel

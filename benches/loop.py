@@ -69,6 +69,8 @@ CONVERTER_GUESS = 40e-12
 APERTURE_LIMIT = 50e-12
 START_ERROR_MIN = 100e-12
 PHASE_STEP = 140e-12
+# reference cycles from the first injection, in make loop and the sign-off bench alike
+LOOP_CYCLES = 40
 JITTER_CORNERS = ("slow",)
 
 # ports of every block, net by port name; tail and hold ports are shared by name
@@ -747,7 +749,7 @@ def main():
     parser.add_argument("--behavioural", action="store_true")
     parser.add_argument("--fcw", type=float, default=24.515625)
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--cycles", type=int, default=200,
+    parser.add_argument("--cycles", type=int, default=LOOP_CYCLES,
                         help="reference cycles simulated from the first injection on")
     parser.add_argument("--acquire", type=int, default=ACQUIRE_DECISIONS,
                         help="decisions in the fine loop's acquisition gear")

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
-LOOP_CYCLES ?= 200
+BEHAVIOURAL_CYCLES ?= 200
 
 COSIM_DIR := build/cosim
 
@@ -37,5 +37,5 @@ $(COSIM_DIR)/divider_count.so: benches/behavioural/divider_count.sv
 	mv $(COSIM_DIR)/divider/.so $@
 
 loop-behavioural: cosim
-	$(PYTHON) benches/loop.py --behavioural --fcw 24.515625 --cycles $(LOOP_CYCLES) --run build/loop/beh_24.515625
-	$(PYTHON) benches/loop.py --behavioural --fcw 24.0 --cycles $(LOOP_CYCLES) --run build/loop/beh_24.0
+	$(PYTHON) benches/loop.py --behavioural --fcw 24.515625 --cycles $(BEHAVIOURAL_CYCLES) --run build/loop/beh_24.515625
+	$(PYTHON) benches/loop.py --behavioural --fcw 24.0 --cycles $(BEHAVIOURAL_CYCLES) --run build/loop/beh_24.0

@@ -73,7 +73,7 @@ make model     # the real-number model's rows on the typical parameter file
 make logic-bench  # the reset bench and the logic bench around the model (rtl/README.md)
 ```
 
-`make loop` builds the co-simulated logic, fits the presets at the corner, runs the closed loop on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs 40 reference cycles from the first injection, as the sign-off bench does; CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
+`make loop` builds the co-simulated logic, fits the presets at the corner, runs the closed loop on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs LOOP_CYCLES of benches/loop.py (40 reference cycles from the first injection), as the sign-off bench does, and CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
 
 The loop bench works in four steps at its corner. The ring's own bench (benches/ring_freq.sp) places band and fine, and two free runs of the whole deck correct the fine code for the real loads on the ring. Three runs of benches/dtc_delay.sp give the DTC's gain and fine-to-coarse ratio. Two injections into the held deck, the first timed onto one of the ring's own edges and the second (2N + a) half-periods later, show how far one locked reference period moves the ring's own edge, and the TDC clock's crossing in the same runs plus the aperture from benches/tdc_aperture.sp give the TDC's sampling instant. The fine preset goes where the recirculating edge meets that instant, and a third free run at the estimate places it exactly, since the DAC's low bits do not carry the code far. The loop run itself writes the registers on a 1 GHz reference, switches to 100 MHz, starts injection from the presets, and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on.
 
