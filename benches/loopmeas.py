@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 
 class MeasureError(Exception):
@@ -14,67 +15,34 @@ class MeasureError(Exception):
 def read_raw(path):
     """Vectors of an ngspice binary or ascii raw file of one real transient, by lower-case name."""
     try:
-        with open(path, "rb") as handle:
-            data = handle.read()
+        raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from error
+    except (SpiceReadException, ValueError, KeyError, IndexError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: not a readable raw file: {error!r}") from error
 
-    names, points, binary, body = [], None, None, None
-    offset = 0
-    variables = None
-    while offset < len(data):
-        end = data.find(b"\n", offset)
-        if end < 0:
-            break
-        line = data[offset:end].decode("latin-1").rstrip("\r")
-        offset = end + 1
-        key = line.split(":", 1)[0].strip().lower()
-        if variables is not None and len(names) < variables and line[:1] in ("\t", " "):
-            fields = line.split()
-            if len(fields) < 3:
-                raise MeasureError(f"{path}: bad variable line '{line}'")
-            names.append(fields[1].lower())
-            continue
-        if key == "flags" and "complex" in line.lower():
-            raise MeasureError(f"{path}: complex data is not a transient")
-        if key == "no. variables":
-            variables = int(line.split(":", 1)[1])
-        elif key == "no. points":
-            points = int(line.split(":", 1)[1])
-        elif key == "variables":
-            if variables is None:
-                raise MeasureError(f"{path}: variables listed before their count")
-        elif key in ("binary", "values"):
-            binary = key == "binary"
-            body = data[offset:]
-            break
+    # RawRead takes a header cut before its data as a file with no vectors, so the header's
+    # counts are checked against what was read.
+    try:
+        variables = int(raw.get_raw_property("No. Variables"))
+        points = int(raw.get_raw_property("No. Points"))
+        flags = raw.get_raw_property("Flags").lower()
+    except (KeyError, ValueError, AttributeError) as error:
+        raise MeasureError(f"{path}: not an ngspice raw file") from error
+    if "complex" in flags:
+        raise MeasureError(f"{path}: complex data is not a transient")
+    names = raw.get_trace_names()
+    if variables == 0 or len(names) != variables:
+        raise MeasureError(f"{path}: {len(names)} vectors where the header lists {variables}")
 
-    if body is None or variables is None or points is None or len(names) != variables:
-        raise MeasureError(f"{path}: not an ngspice raw file")
-
-    if binary:
-        count = variables * points
-        if len(body) < 8 * count:
-            raise MeasureError(f"{path}: {len(body) // 8} values where {count} were expected")
-        table = np.frombuffer(body[:8 * count], dtype="<f8").reshape(points, variables)
-    else:
-        values = body.decode("latin-1").split()
-        rows = []
-        position = 0
-        try:
-            for _ in range(points):
-                position += 1
-                rows.append([float(value) for value in values[position:position + variables]])
-                position += variables
-        except ValueError as error:
-            raise MeasureError(f"{path}: bad value: {error}") from error
-        table = np.array(rows)
-        if table.shape != (points, variables):
-            raise MeasureError(f"{path}: ascii data cut short")
-
-    if not np.all(np.isfinite(table)):
+    vectors = {}
+    for name in names:
+        wave = np.asarray(raw.get_trace(name).get_wave(0), dtype=float)
+        if wave.shape != (points,):
+            raise MeasureError(f"{path}: {name} has {wave.size} points where the header lists {points}")
+        vectors[name.lower()] = wave
+    if not all(np.all(np.isfinite(wave)) for wave in vectors.values()):
         raise MeasureError(f"{path}: values that are not finite")
-    vectors = {name: table[:, index].copy() for index, name in enumerate(names)}
     if "time" not in vectors:
         raise MeasureError(f"{path}: no time vector")
     if np.any(np.diff(vectors["time"]) < 0):

@@ -72,6 +72,27 @@ def test_raw_missing_or_garbled_fails(tmp_path):
         loopmeas.read_raw(garbled)
 
 
+# tests/cases/raw_known.raw is written by ngspice from tests/cases/raw_known.sp
+KNOWN_RAW = Path(__file__).resolve().parent / "cases" / "raw_known.raw"
+
+
+def test_raw_from_ngspice():
+    vectors = loopmeas.read_raw(KNOWN_RAW)
+    assert sorted(vectors) == ["i(vramp)", "time", "v(a)"]
+    time = vectors["time"]
+    assert time.size == 21 and time[-1] == pytest.approx(1 * NS)
+    assert vectors["v(a)"] == pytest.approx(time / NS, abs=1e-12)
+    assert vectors["i(vramp)"] == pytest.approx(1e-3 * time / NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("keep", [-8, -200, 120, 0])
+def test_raw_from_ngspice_truncated_fails(tmp_path, keep):
+    path = tmp_path / "cut.raw"
+    path.write_bytes(KNOWN_RAW.read_bytes()[:keep])
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.read_raw(path)
+
+
 def test_raw_nan_fails(tmp_path):
     table = np.array([[0.0, 1.0], [1e-12, float("nan")]])
     path = tmp_path / "a.raw"
