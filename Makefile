@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
-.PHONY: all loop loop-behavioural test pytest signoff plots clean
+.PHONY: all loop loop-behavioural test pytest signoff plots divider-stress clean
 
 all: cosim
 
@@ -21,6 +21,12 @@ loop: cosim
 # from the last typical loop run at the default channel
 plots:
 	$(PYTHON) benches/plot_lock.py build/loop/tt_$(FCW) doc/plots/lock_tt.png
+
+# stress lines of benches/divider_tran.sp, from the divider's listing at its operating point
+divider-stress:
+	benches/ngrun tt benches/divider_op.sp build/divider_op > /dev/null
+	$(PYTHON) benches/opcheck.py --transient build/divider_op/run.log > build/divider_stress.inc
+	mv build/divider_stress.inc benches/divider_stress.inc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -70,6 +70,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Held CMOS nodes were pushed 0.45 V past the rails** by gate coupling, 1.65 V across one device at tt. Capacitors of 6 to 14 fF on the held nodes and the held inputs moved to the rail end of each stack give 1.32 V at tt.
 - **NOR inputs sat at 0.23 to 0.29 V VCE at slow** with 250 to 290 mV swing. Swings of 210 to 250 mV and a reference 105 mV under vcc give 0.346 V (benches/divider_tran.sp).
 - **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (benches/divider_tran.sp), against 1.32 V.
+- **benches/opcheck.py dropped three LV devices of a hand-run listing.** ngspice writes its warning that the `listing` output will be truncated to stderr in the middle of a long line, and benches/ngrun logs both streams together, so those device lines lost their model name and were skipped without a word. opcheck now takes the warning out, which joins the line again, and fails on a kit MOS line that it cannot read. The figures of benches/divider_op.sp at tt did not change, and the loop bench was not hit, since it writes warnings to their own file.
 
 ## Logic
 
