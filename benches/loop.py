@@ -350,9 +350,8 @@ def transistor_presets(fcw, folder, header, files, ports):
                         f"{aperture.get('aperture_ps')}")
     aperture = aperture["aperture_ps"] * 1e-12
 
-    # The first injection lands where a locked one does, with the ring's own edge at the TDC's
-    # sampling instant after it, because the phase that the mux passes on depends on how early
-    # the injected edge comes.
+    # The first injection is timed onto one of the ring's own edges. Timing it onto the TDC's
+    # sampling instant, as in lock, moved the preset by under 3 LSB (doc/attempts/lock.md).
     def inject(polarity, delay):
         direction = 1 if polarity == 0 else -1
         pool = free_edges[(free_senses == direction) & (free_edges > INJECT_AT)]
@@ -389,12 +388,12 @@ def transistor_presets(fcw, folder, header, files, ports):
             offsets = loopmeas.edge_offsets(time, rec, times, senses)
             clocks, _ = loopmeas.crossings(time, raw["v(clk_p)"] - raw["v(clk_n)"], 0.0, +1)
             clock = loopmeas.nearest_edge(clocks, np.ones(clocks.size), times, 1) - times
-            miss = offsets[0] - (clock[0] + aperture)
+            miss = offsets[0]
             delay = pool[0] - rise - offsets[0]
             if abs(miss) <= INJECT_AIM:
                 return offsets[1], clock[1], -loopmeas.phase_after(time, rec, times[0], half), delay
             rise += miss
-        raise LoopError(f"the first injection missed the sampling instant by {miss * 1e12:.1f} ps "
+        raise LoopError(f"the first injection missed the ring's edge by {miss * 1e12:.1f} ps "
                         f"after {INJECT_TRIES} runs")
 
     offset_rise, clock_rise, lead_rise, delay = inject(0, d00 + CONVERTER_GUESS)
