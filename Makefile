@@ -6,7 +6,7 @@ CYCLES ?= 40
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
-.PHONY: all loop loop-behavioural test pytest signoff plots clean
+.PHONY: all loop loop-behavioural dtc test pytest signoff plots clean
 
 all: cosim
 
@@ -17,6 +17,12 @@ include mk/loop.mk
 loop: cosim
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fcw $(FCW) --cycles $(CYCLES) --run $(LOOP_RUN)
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
+
+# DTC bench at one corner without mismatch (signoff sim draws the samples)
+dtc:
+	$(PYTHON) benches/dtc_deck.py
+	benches/ngrun $(CORNER) benches/dtc.sp build/dtc/$(CORNER) > /dev/null
+	$(PYTHON) benches/dtcmeas.py build/dtc/$(CORNER)/run.log
 
 # from the last typical loop run at the default channel
 plots:
