@@ -304,23 +304,21 @@ compose fine values 0 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 
 compose pol values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
 
 * every edge from the reference pin to inj
-* Both times are reset first, since a failed measure keeps its old value.
+* The delay is measured as one interval, since a measured time keeps six digits.
+* It is reset first, because a failed measure keeps its old value.
 let n = 2
 while n < 169
-  let edge = n + 1
-  let tref = -1
-  let tinj = -1
-  meas tran tref when v(ref)=$&half rise=$&edge
-  let late = tref + window
+  let launch = 0.3n + n*10.0n
+  let delay = -1
   if pol[n] = 0
-    meas tran tinj when v(inj)=$&half rise=1 td=$&tref
+    meas tran delay trig v(ref) val=$&half td=$&launch rise=1 targ v(inj) val=$&half td=$&launch rise=1
   else
-    meas tran tinj when v(inj)=$&half fall=1 td=$&tref
+    meas tran delay trig v(ref) val=$&half td=$&launch rise=1 targ v(inj) val=$&half td=$&launch fall=1
   end
-  if tinj > late
-    let tinj = -1
+  if delay > window
+    let delay = -1
   end
-  let delay = (tinj - tref)*1e12
+  let delay = delay*1e12
   let whole = floor(delay)
   let thousandths = floor((delay - whole)*1000 + 0.5)
   let code_tap = tap[n]
