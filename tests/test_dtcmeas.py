@@ -7,6 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dtc_deck  # noqa: E402
 import dtcmeas  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 
 def linear(tap, fine):
     return 100.0 + 0.5 * (60 * tap + fine)
@@ -54,9 +56,11 @@ def test_fine_step_error_is_found_with_its_sign():
     assert dtcmeas.describe(result["step_at"]) == "fine 39 to 40"
 
 
-def test_boundary_error_is_found():
-    result = figures(log_text(lambda tap, fine: linear(tap, fine) + 2.0 * (tap >= 5)))
+@pytest.mark.parametrize("error", [2.0, -2.0])
+def test_boundary_error_is_found(error):
+    result = figures(log_text(lambda tap, fine: linear(tap, fine) + error * (tap >= 5)))
     assert 1.6 < result["step_ps"] < 2.05
+    assert result["step_signed_ps"] * error > 0
     assert result["boundary_error_ps"] == result["step_ps"]
     assert dtcmeas.describe(result["step_at"]) == "tap 4 to 5"
     assert result["fine_error_ps"] < 0.1
@@ -162,3 +166,14 @@ def test_main_prints_figures(tmp_path, capsys):
 def test_committed_deck_is_the_generators():
     deck = Path(dtc_deck.__file__).with_name("dtc.sp")
     assert deck.read_text() == dtc_deck.deck()
+
+
+# a typical mismatch sample of the bench, schematic
+
+def test_typical_sample():
+    result = figures((CASES / "dtc_tt.log").read_text())
+    assert result["range_ps"] == pytest.approx(487.623, abs=1e-3)
+    assert result["step_ps"] == pytest.approx(2.578, abs=1e-3)
+    assert dtcmeas.describe(result["step_at"]) == "tap 7 to 8"
+    assert result["repeat_ps"] < 0.1
+
