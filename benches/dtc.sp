@@ -283,7 +283,7 @@ cw_trim trim 0 6f $ logic to DTC, 30 um
 cw_ref_dtc ref_dtc 0 3f $ DTC to pulser, 15 um
 cw_inj inj 0 4f $ DTC to its converter, 20 um
 cw_tdc_clk tdc_clk 0 6f $ DTC to its converter and the TDC flop, 30 um
-cw_sel sel 0 3f $ pulser to its converter, 15 um
+cw_sel sel 0 3f $ pulser output, 15 um (its converter loads the pulser, not the DTC)
 cw_inj_p inj_p 0 4f $ converter to mux or TDC, 20 um
 cw_inj_n inj_n 0 4f $ converter to mux or TDC, 20 um
 cw_clk_p clk_p 0 4f $ converter to mux or TDC, 20 um
@@ -301,7 +301,7 @@ let window = 5n
 * codes of every edge
 compose tap values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 1 1 1 2 2 2 3 3 3 4 4 4 5 5 5 6 6 6 7 7 7 8 8 8 9 9 9 10 10 10 11 11 11 0 1 11
 compose fine values 0 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127
-compose pol values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
+compose polarity values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
 
 * every edge from the reference pin to inj
 * The delay is measured as one interval, since a measured time keeps six digits.
@@ -310,7 +310,7 @@ let n = 2
 while n < 169
   let launch = 0.3n + n*10.0n
   let delay = -1
-  if pol[n] = 0
+  if polarity[n] = 0
     meas tran delay trig v(ref) val=$&half td=$&launch rise=1 targ v(inj) val=$&half td=$&launch rise=1
   else
     meas tran delay trig v(ref) val=$&half td=$&launch rise=1 targ v(inj) val=$&half td=$&launch fall=1
@@ -323,8 +323,8 @@ while n < 169
   let thousandths = floor((delay - whole)*1000 + 0.5)
   let code_tap = tap[n]
   let code_fine = fine[n]
-  let code_pol = pol[n]
-  echo dtc_edge $&n $&code_tap $&code_fine $&code_pol $&whole $&thousandths
+  let code_polarity = polarity[n]
+  echo dtc_edge $&n $&code_tap $&code_fine $&code_polarity $&whole $&thousandths
   let n = n + 1
 end
 .endc

@@ -26,7 +26,7 @@ WIRES = ([("ref", 8, "reference pin to the DTC, 40 um")]
          + [(f"f{i}", 6, "logic to DTC, 30 um") for i in range(FINE_BITS)]
          + [("s", 6, "logic to DTC, 30 um"), ("trim", 6, "logic to DTC, 30 um"),
             ("ref_dtc", 3, "DTC to pulser, 15 um"), ("inj", 4, "DTC to its converter, 20 um"),
-            ("tdc_clk", 6, "DTC to its converter and the TDC flop, 30 um"), ("sel", 3, "pulser to its converter, 15 um")]
+            ("tdc_clk", 6, "DTC to its converter and the TDC flop, 30 um"), ("sel", 3, "pulser output, 15 um (its converter loads the pulser, not the DTC)")]
          + [(f"{net}_{side}", 4, "converter to mux or TDC, 20 um") for net in ("inj", "clk") for side in "pn"])
 
 
@@ -121,7 +121,7 @@ def deck(period=PERIOD_NS, trtol=TRTOL):
     out += ["", "* codes of every edge"]
     out += compose("tap", [tap for tap, _, _ in codes])
     out += compose("fine", [fine for _, fine, _ in codes])
-    out += compose("pol", polarity)
+    out += compose("polarity", polarity)
     out += ["",
             "* every edge from the reference pin to inj",
             "* The delay is measured as one interval, since a measured time keeps six digits.",
@@ -130,7 +130,7 @@ def deck(period=PERIOD_NS, trtol=TRTOL):
             f"while n < {edges}",
             f"  let launch = {FIRST_EDGE_NS}n + n*{period}n",
             "  let delay = -1",
-            "  if pol[n] = 0",
+            "  if polarity[n] = 0",
             "    meas tran delay trig v(ref) val=$&half td=$&launch rise=1 targ v(inj) val=$&half td=$&launch rise=1",
             "  else",
             "    meas tran delay trig v(ref) val=$&half td=$&launch rise=1 targ v(inj) val=$&half td=$&launch fall=1",
@@ -143,8 +143,8 @@ def deck(period=PERIOD_NS, trtol=TRTOL):
             "  let thousandths = floor((delay - whole)*1000 + 0.5)",
             "  let code_tap = tap[n]",
             "  let code_fine = fine[n]",
-            "  let code_pol = pol[n]",
-            "  echo dtc_edge $&n $&code_tap $&code_fine $&code_pol $&whole $&thousandths",
+            "  let code_polarity = polarity[n]",
+            "  echo dtc_edge $&n $&code_tap $&code_fine $&code_polarity $&whole $&thousandths",
             "  let n = n + 1",
             "end",
             ".endc",

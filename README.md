@@ -61,7 +61,7 @@ doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run agai
 
 The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with seven runs side by side, so a corner takes about an hour, fits included, the three corners side by side.
 
-The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0, 64 and 127 of every tap, and with s = 1 at three codes. benches/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span, and the measured middle codes sit within 0.29 ps of that. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs. A sample costs 12 minutes of CPU at slow and fast and 13 at tt (81500 time points), against the 3 minutes that we aimed at. The 128 fine codes need 128 reference periods, and each period needs about 480 time points with the 50 ps step cap and trtol=0.2 that time an edge within 1 ps (doc/failures.md).
+The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0, 64 and 127 of every tap, and with s = 1 at three codes. benches/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step, with s = 0, over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span, and the measured middle codes sit within 0.29 ps of that. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs. A sample costs 12 minutes of CPU at slow and fast and 13 at tt (81500 time points), against the 3 minutes that we aimed at. The 128 fine codes need 128 reference periods, and each period needs about 480 time points with the 50 ps step cap and trtol=0.2 that time an edge within 1 ps (doc/failures.md).
 
 | Figure, worst of samples 1 and 2 | tt | slow | fast |
 |---|---|---|---|
