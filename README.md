@@ -20,8 +20,8 @@ Loop figures come from the loop bench run through `signoff sim signoff/jorim.tom
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
 | band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | typical sweep: 1.685 to 4.082 GHz over the bands, span 2.42 | benches/ring_sweep.sp, tt, schematic | pending: band bench not built |
-| dtc_range | ≥ 300 ps, 8 mismatch samples | 487.6 / 683.9 / 357.7 ps at tt / slow / fast, worst of mismatch samples 1 and 2 | dtc bench, signoff sim, schematic | pending: 2 of 8 samples run |
-| dtc_step | ≤ 3 ps after calibration, 8 samples | 2.58 / 3.75 / 2.18 ps, worst of samples 1 and 2, each a coarse boundary | dtc bench, signoff sim, schematic | pending: missed at slow, 2 of 8 samples run |
+| dtc_range | ≥ 300 ps, 8 mismatch samples | 478.3 / 676.0 / 353.1 ps at tt / slow / fast, worst of samples 1 to 6 / 1 to 4 / 1 to 4 | dtc bench, schematic | pending: met in every sample run, not every sample run |
+| dtc_step | ≤ 3 ps after calibration, 8 samples | 4.63 / 6.13 / 3.57 ps, each at a coarse threshold | dtc bench, schematic | pending: missed at every corner |
 | lock_tt | ≥ 32 cycles at tt | 36 cycles | loop bench, tt, schematic | met (signoff sim at tt) |
 | lock | ≥ 32 cycles, every corner | 36 / 31 / not measured at tt / slow / fast | loop bench, schematic | pending: missed at slow, not measured at fast |
 | s_toggles | ≥ 8 | 34 / 29 / not measured | loop bench, schematic | pending: not measured at fast |
@@ -61,19 +61,19 @@ doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run agai
 
 The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with seven runs side by side, so a corner takes about an hour, fits included, the three corners side by side.
 
-The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0, 64 and 127 of every tap, and with s = 1 at three codes. benches/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step, with s = 0, over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span, and the measured middle codes sit within 0.29 ps of that. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs. A sample costs 12 minutes of CPU at slow and fast and 13 at tt (81500 time points), against the 3 minutes that we aimed at. The 128 fine codes need 128 reference periods, and each period needs about 480 time points with the 50 ps step cap and trtol=0.2 that time an edge within 1 ps (doc/failures.md).
+The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0, 64 and 127 of every tap, and with s = 1 at three codes. benches/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step, with s = 0, over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span, and the measured middle codes sit within 0.29 ps of that. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs. A sample costs 9 to 13 minutes of CPU (81500 time points at tt), against the 3 minutes that we aimed at. The 128 fine codes need 128 reference periods, and each period needs about 480 time points with the 50 ps step cap and trtol=0.2 that time an edge within 1 ps (doc/failures.md).
 
-| Figure, worst of samples 1 and 2 | tt | slow | fast |
+| Figure, worst sample | tt, samples 1 to 6 | slow, samples 1 to 4 | fast, samples 1 to 4 |
 |---|---|---|---|
-| range, s = 0 / s = 1 (ps) | 498.5 / 487.6 | 698.2 / 683.9 | 365.8 / 357.7 |
+| range, s = 0 / s = 1 (ps) | 489.1 / 478.3 | 690.8 / 676.0 | 361.1 / 353.1 |
 | fine LSB (ps) and K | 0.61 to 0.66, 57.6 to 62.2 | 0.79 to 0.84, 64.0 to 68.4 | 0.47 to 0.51, 53.8 to 58.5 |
-| worst step error at a coarse threshold (ps) | 2.58 | 3.75 | 2.18 |
+| worst step error at a coarse threshold (ps) | 4.63 | 6.13 | 3.57 |
 | worst fine step error (ps) | 1.25 | 1.58 | 0.86 |
-| coarse step at fine 0 (ps) | 35.8 to 40.2 | 50.9 to 57.7 | 25.9 to 29.1 |
+| coarse step at fine 0 (ps) | 33.2 to 40.2 | 47.2 to 57.7 | 24.0 to 29.1 |
 | s = 1 less s = 0 at tap 0 fine 0 / tap 11 fine 127, sample 1 (ps) | 20.7 / 9.9 | 31.9 / 17.6 | 17.5 / 9.5 |
-| repeated codes (ps) | 0.07 | 0.12 | 0.04 |
+| repeated codes (ps) | 0.17 | 0.12 | 0.05 |
 
-Within one sample the coarse steps differ by up to 4.2 ps at tt and 6.3 ps at slow. One K cannot follow that, so every worst step lies at a coarse threshold, and at slow both samples miss the 3 ps limit. Mismatch falls as the root of the gate area, so we expect four times the area in the coarse cells' timed devices to halve the spread. The other way out is an LMS that trims each threshold on its own. The reversed polarity also grows less with the code than the true one, by about 11 ps over the range at tt and 14 ps at slow, and the one offset w cannot cancel that.
+Samples 1 and 2 come from `signoff sim` at each corner, and the others from the same run.sp with only the seed changed, run by hand with signoff's start-up file, since every sample costs 9 to 13 minutes of CPU. Within one sample the coarse steps differ by up to 6.6 ps at tt and 9.5 ps at slow. One K cannot follow that, so every worst step lies at a coarse threshold, and the 3 ps limit is missed at every corner. Sample 4 is the worst at every corner, each time at the tap 0 to 1 threshold, since one seed draws the same device offsets at every corner. Mismatch falls as the root of the gate area, so we expect four times the area in the coarse cells' timed devices to halve the spread. The other way out is an LMS that trims each threshold on its own. The reversed polarity also grows less with the code than the true one, by about 11 ps over the range at tt and 14 ps at slow, and the one offset w cannot cancel that.
 
 ## Getting started
 
