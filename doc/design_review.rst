@@ -59,7 +59,7 @@ First review
      - A 5-bit fine stage gives 1.7 to 2.0 ps steps at slow, and a 1.5 ps boundary error breaks the 3 ps step limit.
      - 7-bit fine stage, 64 steps a coarse step; the LMS trims the fine-to-coarse ratio K; range budget 330 ps at fast.
      - DTC bench with 8 mismatch samples, rows dtc_range and dtc_step.
-     - missed at every corner: worst step 4.63 / 6.13 / 3.57 ps at tt / slow / fast, each at a coarse threshold (dtc bench, mismatch samples 1 to 6 / 1 to 4 / 1 to 4, schematic), since one K cannot follow the coarse-step mismatch. Range 478.3 / 676.0 / 353.1 ps, met in every sample run
+     - missed at every corner: worst step 4.63 / 6.13 / 3.57 ps at tt / slow / fast, each at a coarse threshold (dtc bench, mismatch samples 1 to 8 / 1 to 4 / 1 to 4, schematic), since one K cannot follow the coarse-step mismatch. Range 477.7 / 676.0 / 353.1 ps, met in every sample run
    * - DR8
      - serious
      - Co-simulated from presets with a 1024-cycle window, the transistor loop needs over 3000 reference cycles, about 300 minutes a corner.

@@ -20,7 +20,7 @@ Loop figures come from the loop bench run through `signoff sim signoff/jorim.tom
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
 | band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | typical sweep: 1.685 to 4.082 GHz over the bands, span 2.42 | benches/ring_sweep.sp, tt, schematic | pending: band bench not built |
-| dtc_range | ≥ 300 ps, 8 mismatch samples | 478.3 / 676.0 / 353.1 ps at tt / slow / fast, worst of samples 1 to 6 / 1 to 4 / 1 to 4 | dtc bench, schematic | pending: met in every sample run, not every sample run |
+| dtc_range | ≥ 300 ps, 8 mismatch samples | 477.7 / 676.0 / 353.1 ps at tt / slow / fast, worst of samples 1 to 8 / 1 to 4 / 1 to 4 | dtc bench, schematic | pending: met in every sample run, samples 5 to 8 not run at slow and fast |
 | dtc_step | ≤ 3 ps after calibration, 8 samples | 4.63 / 6.13 / 3.57 ps, each at a coarse threshold | dtc bench, schematic | pending: missed at every corner |
 | lock_tt | ≥ 32 cycles at tt | 36 cycles | loop bench, tt, schematic | met (signoff sim at tt) |
 | lock | ≥ 32 cycles, every corner | 36 / 31 / not measured at tt / slow / fast | loop bench, schematic | pending: missed at slow, not measured at fast |
@@ -63,9 +63,9 @@ The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machin
 
 The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0, 64 and 127 of every tap, and with s = 1 at three codes. benches/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step, with s = 0, over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span, and the measured middle codes sit within 0.29 ps of that. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs. A sample costs 9 to 13 minutes of CPU (81500 time points at tt), against the 3 minutes that we aimed at. The 128 fine codes need 128 reference periods, and each period needs about 480 time points with the 50 ps step cap and trtol=0.2 that time an edge within 1 ps (doc/failures.md).
 
-| Figure, worst sample | tt, samples 1 to 6 | slow, samples 1 to 4 | fast, samples 1 to 4 |
+| Figure, worst sample | tt, samples 1 to 8 | slow, samples 1 to 4 | fast, samples 1 to 4 |
 |---|---|---|---|
-| range, s = 0 / s = 1 (ps) | 489.1 / 478.3 | 690.8 / 676.0 | 361.1 / 353.1 |
+| range, s = 0 / s = 1 (ps) | 489.1 / 477.7 | 690.8 / 676.0 | 361.1 / 353.1 |
 | fine LSB (ps) and K | 0.61 to 0.66, 57.6 to 62.2 | 0.79 to 0.84, 64.0 to 68.4 | 0.47 to 0.51, 53.8 to 58.5 |
 | worst step error at a coarse threshold (ps) | 4.63 | 6.13 | 3.57 |
 | worst fine step error (ps) | 1.25 | 1.58 | 0.86 |

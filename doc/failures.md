@@ -38,7 +38,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The select window closed 2 ps before the injected edge at slow with s = 1** (the loop bench's injection into the held deck: window 6.277 to 6.422 ns, injected edge at 6.425 ns), because the injected edge also passes the pads and the reverser. Two more small inverters in the pulser's width delay keep it open 67 to 125 ps past the injected edge with s = 0, while it still closes 42 ps before the ring's next edge at 3.0 GHz and slow (benches/pulser_window.sp: lead 77 / 111 / 51 ps, open after the injected edge 88 / 125 / 67 ps at tt / slow / fast).
 - **The DTC bench first timed every edge 61 ps late, with fine steps scattered from -3.2 to +3.8 ps** (benches/dtc.sp at tt, first ten fine codes at tap 6, schematic). The time step was capped at 50 ps, 200 steps a reference period, and the default truncation tolerance hardly shortened it across the line's edges. A 5 ps cap gave steady 0.69 to 0.70 ps steps but cost 2000 points a period. The bench keeps the 50 ps cap with trtol=0.2, which times the first edge 0.7 ps later than the 5 ps run.
 - **The DTC bench gave delays in whole picoseconds late in its run**, and a first typical pair of mismatch samples showed 2.1 ps boundary errors built from that rounding. A measured time keeps six digits, which is 1 ps at 1.6 µs. Each delay is now measured as one trig-targ interval from the nominal launch time, which keeps 1 fs.
-- **Open: coarse-step mismatch breaks the 3 ps step at every corner.** Under mismatch the coarse steps of one sample differ by up to 6.6 ps at tt and 9.5 ps at slow, and the one fitted K leaves 4.63, 6.13 and 3.57 ps at the tap 0 to 1 threshold of sample 4 at tt, slow and fast (benches/dtc.sp, samples 1 to 6, 1 to 4 and 1 to 4, schematic). Four times the gate area in the coarse cells' timed devices should halve the spread, or the LMS could trim each threshold on its own.
+- **Open: coarse-step mismatch breaks the 3 ps step at every corner.** Under mismatch the coarse steps of one sample differ by up to 6.6 ps at tt and 9.5 ps at slow, and the one fitted K leaves 4.63, 6.13 and 3.57 ps at the tap 0 to 1 threshold of sample 4 at tt, slow and fast (benches/dtc.sp, samples 1 to 8, 1 to 4 and 1 to 4, schematic). Four times the gate area in the coarse cells' timed devices should halve the spread, or the LMS could trim each threshold on its own.
 - **Open: the reversed polarity has a smaller gain.** With s = 1 the injected edge comes 20.7 ps later than with s = 0 at tap 0 and fine 0, but only 9.9 ps later at tap 11 and fine 127 (tt, sample 1; 31.9 and 17.6 ps at slow). The offset w is one number for every code, so up to half that change would reach the edge offset.
 
 ## Converters and pulser
