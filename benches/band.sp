@@ -1,0 +1,209 @@
+ring and tail DAC on their loop loads, both fine ends of every band
+.param band=0
+.param fine=0
+
+* supplies, the code drivers on their own
+vvcc vcc_a 0 {vcc}
+vvdd_a vdd_a 0 {vdd}
+vvdd_io vdd_io 0 {vdd}
+
+* codes, inverted into kit inverters as the logic drives them
+vb0 band0_src 0 {vdd*(1-floor(band/1)+2*floor(band/2))}
+vb1 band1_src 0 {vdd*(1-floor(band/2)+2*floor(band/4))}
+vb2 band2_src 0 {vdd*(1-floor(band/4)+2*floor(band/8))}
+vb3 band3_src 0 {vdd*(1-floor(band/8)+2*floor(band/16))}
+vb4 band4_src 0 {vdd*(1-floor(band/16)+2*floor(band/32))}
+vb5 band5_src 0 {vdd*(1-floor(band/32)+2*floor(band/64))}
+vf0 fine0_src 0 {vdd*(1-floor(fine/1)+2*floor(fine/2))}
+vf1 fine1_src 0 {vdd*(1-floor(fine/2)+2*floor(fine/4))}
+vf2 fine2_src 0 {vdd*(1-floor(fine/4)+2*floor(fine/8))}
+vf3 fine3_src 0 {vdd*(1-floor(fine/8)+2*floor(fine/16))}
+vf4 fine4_src 0 {vdd*(1-floor(fine/16)+2*floor(fine/32))}
+vf5 fine5_src 0 {vdd*(1-floor(fine/32)+2*floor(fine/64))}
+vf6 fine6_src 0 {vdd*(1-floor(fine/64)+2*floor(fine/128))}
+vf7 fine7_src 0 {vdd*(1-floor(fine/128)+2*floor(fine/256))}
+vf8 fine8_src 0 {vdd*(1-floor(fine/256)+2*floor(fine/512))}
+vf9 fine9_src 0 {vdd*(1-floor(fine/512)+2*floor(fine/1024))}
+xdb0 band0 band0_src vdd_io 0 sg13g2_inv_1
+xdb1 band1 band1_src vdd_io 0 sg13g2_inv_1
+xdb2 band2 band2_src vdd_io 0 sg13g2_inv_1
+xdb3 band3 band3_src vdd_io 0 sg13g2_inv_1
+xdb4 band4 band4_src vdd_io 0 sg13g2_inv_1
+xdb5 band5 band5_src vdd_io 0 sg13g2_inv_1
+xdf0 fine0 fine0_src vdd_io 0 sg13g2_inv_1
+xdf1 fine1 fine1_src vdd_io 0 sg13g2_inv_1
+xdf2 fine2 fine2_src vdd_io 0 sg13g2_inv_1
+xdf3 fine3 fine3_src vdd_io 0 sg13g2_inv_1
+xdf4 fine4 fine4_src vdd_io 0 sg13g2_inv_1
+xdf5 fine5 fine5_src vdd_io 0 sg13g2_inv_1
+xdf6 fine6 fine6_src vdd_io 0 sg13g2_inv_1
+xdf7 fine7 fine7_src vdd_io 0 sg13g2_inv_1
+xdf8 fine8 fine8_src vdd_io 0 sg13g2_inv_1
+xdf9 fine9 fine9_src vdd_io 0 sg13g2_inv_1
+
+* divider modulus 24, held
+vp0 p0_src 0 {vdd}
+vp1 p1_src 0 {vdd}
+vp2 p2_src 0 {vdd}
+vp3 p3_src 0 0
+xdp0 p0 p0_src vdd_io 0 sg13g2_inv_1
+xdp1 p1 p1_src vdd_io 0 sg13g2_inv_1
+xdp2 p2 p2_src vdd_io 0 sg13g2_inv_1
+xdp3 p3 p3_src vdd_io 0 sg13g2_inv_1
+
+* idle DTC and pulser outputs
+* Kit inverters hold inj, tdc_clk and sel low, as the DTC and the pulser leave
+* them with the reference low and injection off, so the mux passes rec.
+xdinj inj vdd_io vdd_io 0 sg13g2_inv_1
+xdclk tdc_clk vdd_io vdd_io 0 sg13g2_inv_1
+xdsel sel vdd_io vdd_io 0 sg13g2_inv_1
+
+* ring, DAC and their neighbours, connected as in the loop deck
+xdac band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ tail0 tail1 tail2 tail3 hold0 hold1 hold2 hold3 tail4 vcc_a vdd_a 0 tail_dac
+xring inj_p inj_n sel_p sel_n rec_p rec_n tap_p tap_n
++ tail0 tail1 tail2 tail3 hold0 hold1 hold2 hold3 tail4 vcc_a 0 ring
+xc2c_inj inj inj_p inj_n vcc_a vdd_a 0 cmos2cml
+xc2c_sel sel sel_p sel_n vcc_a vdd_a 0 cmos2cml
+xc2c_clk tdc_clk clk_p clk_n vcc_a vdd_a 0 cmos2cml
+xtdc clk_p clk_n rec_p rec_n tdc_q tdc_clk vcc_a vdd_a 0 tdc
+xdiv tap_p tap_n p0 p1 p2 p3 div_out vcc_a vdd_a 0 divider
+xout tap_p tap_n clk_out vcc_a vdd_a 0 outbuf
+cload clk_out 0 100f
+
+* wires, as the loop deck estimates them
+cw_inj_p inj_p 0 4f $ converters to mux and TDC, 20 um
+cw_inj_n inj_n 0 4f
+cw_sel_p sel_p 0 4f
+cw_sel_n sel_n 0 4f
+cw_clk_p clk_p 0 4f
+cw_clk_n clk_n 0 4f
+cw_rec_p rec_p 0 3f $ mux inputs to the TDC latch, 10 um
+cw_rec_n rec_n 0 3f
+cw_tap_p tap_p 0 12f $ ring tap to divider and outbuf, 60 um
+cw_tap_n tap_n 0 12f
+cw_inj inj 0 4f $ DTC side, 15 to 30 um
+cw_tdc_clk tdc_clk 0 6f
+cw_sel sel 0 3f
+cw_tdc_q tdc_q 0 10f $ to the logic, 50 um
+cw_div_out div_out 0 10f
+cw_tail0 tail0 0 5f $ DAC to ring, 25 um
+cw_tail1 tail1 0 5f
+cw_tail2 tail2 0 5f
+cw_tail3 tail3 0 5f
+cw_tail4 tail4 0 5f
+cw_hold0 hold0 0 5f
+cw_hold1 hold1 0 5f
+cw_hold2 hold2 0 5f
+cw_hold3 hold3 0 5f
+cw_band0 band0 0 6f $ logic to DAC, 30 um
+cw_band1 band1 0 6f
+cw_band2 band2 0 6f
+cw_band3 band3 0 6f
+cw_band4 band4 0 6f
+cw_band5 band5 0 6f
+cw_fine0 fine0 0 6f
+cw_fine1 fine1 0 6f
+cw_fine2 fine2 0 6f
+cw_fine3 fine3 0 6f
+cw_fine4 fine4 0 6f
+cw_fine5 fine5 0 6f
+cw_fine6 fine6 0 6f
+cw_fine7 fine7 0 6f
+cw_fine8 fine8 0 6f
+cw_fine9 fine9 0 6f
+cw_p0 p0 0 6f $ logic to divider, 30 um
+cw_p1 p1 0 6f
+cw_p2 p2 0 6f
+cw_p3 p3 0 6f
+
+* DAC bias hints for the operating point
+.nodeset v(xdac.nb)=0.727 v(xdac.pg)=1.30 v(xdac.pc)=1.40 v(xdac.d2)=1.45 v(xdac.d1)=0.727
++ v(xdac.ec)=0.70 v(xdac.vbn)=0.287 v(xdac.vfn)=0.11 v(xdac.pda)=1.44 v(xdac.pdb)=1.62
++ v(xdac.vba)=1.39 v(xdac.vbb)=1.36 v(xdac.vbt)=1.41 v(xdac.c2)=1.09 v(xdac.e2)=0.055
++ v(xdac.ed)=0.585 v(xdac.edt)=0.593 v(xdac.suma)=0.43 v(xdac.sumb)=0.46
+
+* start-up kick
+ikick 0 rec_p PULSE(0 0.3m 20p 20p 20p 50p 1)
+
+* Gmin stepping alone, in steps of 1000, finds the operating point in about 600
+* iterations where the default needs 1300. rshunt is the loop deck's, without which
+* no operating point is found at all.
+.options method=trap rshunt=1e8
+.option noopiter gminfactor=1000
+.save v(rec_p) v(rec_n)
+
+.control
+* Each run starts from its own operating point and a kick, and times two windows of
+* two periods from the second rising crossing on. The step ceiling comes from the
+* frequency expected from the two bands below, 2 % high, so every cycle gets at
+* least 50 steps, and the stop time leaves 15 % of slack on the sixth crossing.
+let expect = vector(2)
+let before = vector(2)
+let expect[0] = 1.2
+let expect[1] = 1.2
+
+let b = 0
+while b < 64
+  let e = 0
+  while e < 2
+    let code = 1023*e
+    alterparam band = $&b
+    alterparam fine = $&code
+    reset
+
+    let ceiling = 3.0
+    if b > 0
+      let ceiling = 1.02*expect[e]
+    end
+    let tmax = 1/(50*ceiling*1e9)
+    let tstop = 0.1e-9 + 6/(0.87*expect[e]*1e9)
+    tran 1p $&tstop 0 $&tmax
+    let diff = v(rec_p) - v(rec_n)
+
+    * windows, reset first since a failed measure keeps its old value
+    let t2 = 0
+    let t4 = 0
+    let t6 = 0
+    let vhi = 0
+    let vlo = 0
+    let first = 0
+    let freq = 0
+    let swing = 0
+    meas tran t2 when diff=0 rise=2 td=0.1n
+    meas tran t4 when diff=0 rise=4 td=0.1n
+    meas tran t6 when diff=0 rise=6 td=0.1n
+    if t2 > 0
+      if t4 > t2
+        if t6 > t4
+          meas tran vhi max v(rec_p) from=$&t2 to=$&t6
+          meas tran vlo min v(rec_p) from=$&t2 to=$&t6
+          let first = 2/(t4-t2)/1e9
+          let freq = 2/(t6-t4)/1e9
+          let swing = (vhi-vlo)*1000
+        end
+      end
+    end
+    let tmax_ps = tmax*1e12
+    echo band_run band $&b fine $&code first_ghz $&first freq_ghz $&freq swing_mv $&swing tmax_ps $&tmax_ps
+
+    * next band expected one band step up, as measured over the last two
+    if freq > 0
+      let grow = 1.15
+      if b > 0
+        let grow = freq/before[e]
+      end
+      if b eq 0
+        if e eq 0
+          let expect[1] = 1.15*freq
+        end
+      end
+      let before[e] = freq
+      let expect[e] = freq*grow
+    end
+    let e = e + 1
+  end
+  let b = b + 1
+end
+.endc
+.end
