@@ -20,7 +20,7 @@ SETTLE_LIMIT_PCT = 0.1
 
 ROW = re.compile(r"^band_run\b")
 FIELDS = re.compile(r"^band_run\s+band\s+(\d+)\s+fine\s+(\d+)\s+first_ghz\s+(\S+)\s+freq_ghz\s+(\S+)"
-                    r"\s+swing_mv\s+(\S+)\s+tmax_ps\s+(\S+)\s*$")
+                    r"\s+swing_mv\s+(\S+)\s+tmax_ps\s+(\S+)\s+tries\s+(\d+)\s*$")
 
 
 class BandError(Exception):
@@ -28,7 +28,7 @@ class BandError(Exception):
 
 
 def read_runs(text):
-    """Rows of the bench log, {(band, fine): (first_ghz, freq_ghz, swing_mv, tmax_ps)}."""
+    """Rows of the bench log, {(band, fine): (first_ghz, freq_ghz, swing_mv, tmax_ps, tries)}."""
     runs = {}
     for line in text.splitlines():
         if not ROW.match(line):
@@ -45,7 +45,7 @@ def read_runs(text):
             raise BandError(f"band {band}, fine {fine}: no measurement ({line.strip()})")
         if (band, fine) in runs:
             raise BandError(f"band {band}, fine {fine} measured twice")
-        runs[band, fine] = values
+        runs[band, fine] = values + (int(match.group(7)),)
     return runs
 
 
@@ -94,12 +94,12 @@ def double_span(ends, anchor=ANCHOR_GHZ):
 
 def settle_pct(runs):
     """Largest change between the two measuring windows, in percent of the later one."""
-    return max(100 * abs(first - freq) / freq for first, freq, _, _ in runs.values())
+    return max(100 * abs(first - freq) / freq for first, freq, *_ in runs.values())
 
 
 def fewest_steps(runs):
     """Fewest time steps a cycle over all runs, from the step ceiling and the frequency."""
-    return min(1 / (freq * 1e9 * tmax * 1e-12) for _, freq, _, tmax in runs.values())
+    return min(1 / (freq * 1e9 * tmax * 1e-12) for _, freq, _, tmax, _ in runs.values())
 
 
 def main(folder):
@@ -128,6 +128,7 @@ def main(folder):
     print(f"swing_min_mv = {min(r[2] for r in runs.values()):.1f}")
     print(f"settle_pct = {settle:.4f}")
     print(f"steps_per_cycle_min = {steps:.1f}")
+    print(f"runs_tried_again = {sum(1 for r in runs.values() if r[4] > 1)}")
     if span is None:
         print(f"band: {ANCHOR_GHZ} GHz is not reached by two adjacent bands", file=sys.stderr)
         return 1

@@ -126,11 +126,11 @@ cw_p3 p3 0 6f
 * start-up kick
 ikick 0 rec_p PULSE(0 0.3m 20p 20p 20p 50p 1)
 
-* Gmin stepping alone, in steps of 1000, finds the operating point in about 600
+* Gmin stepping alone, in steps of 100, finds the operating point in about 900
 * iterations where the default needs 1300. rshunt is the loop deck's, without which
 * no operating point is found at all.
 .options method=trap rshunt=1e8
-.option noopiter gminfactor=1000
+.option noopiter gminfactor=100
 .save v(rec_p) v(rec_n)
 
 .control
@@ -150,42 +150,59 @@ while b < 64
     let code = 1023*e
     alterparam band = $&b
     alterparam fine = $&code
-    reset
-
-    let ceiling = 3.0
-    if b > 0
-      let ceiling = 1.02*expect[e]
-    end
-    let tmax = 1/(50*ceiling*1e9)
-    let tstop = 0.1e-9 + 6/(0.87*expect[e]*1e9)
-    tran 1p $&tstop 0 $&tmax
-    let diff = v(rec_p) - v(rec_n)
-
-    * windows, reset first since a failed measure keeps its old value
-    let t2 = 0
-    let t4 = 0
-    let t6 = 0
-    let vhi = 0
-    let vlo = 0
-    let first = 0
+    * A run whose operating point lands on a NaN (the DAC's xq1 at some codes) is run
+    * again from a reset with other gmin steps. The option outlives the reset.
+    let tries = 0
     let freq = 0
-    let swing = 0
-    meas tran t2 when diff=0 rise=2 td=0.1n
-    meas tran t4 when diff=0 rise=4 td=0.1n
-    meas tran t6 when diff=0 rise=6 td=0.1n
-    if t2 > 0
-      if t4 > t2
-        if t6 > t4
-          meas tran vhi max v(rec_p) from=$&t2 to=$&t6
-          meas tran vlo min v(rec_p) from=$&t2 to=$&t6
-          let first = 2/(t4-t2)/1e9
-          let freq = 2/(t6-t4)/1e9
-          let swing = (vhi-vlo)*1000
+    while tries < 3
+      if tries eq 1
+        option gminfactor=1000
+      end
+      if tries eq 2
+        option gminfactor=10
+      end
+      reset
+
+      let ceiling = 3.0
+      if b > 0
+        let ceiling = 1.02*expect[e]
+      end
+      let tmax = 1/(50*ceiling*1e9)
+      let tstop = 0.1e-9 + 6/(0.87*expect[e]*1e9)
+      tran 1p $&tstop 0 $&tmax
+      let diff = v(rec_p) - v(rec_n)
+
+      * windows, reset first since a failed measure keeps its old value
+      let t2 = 0
+      let t4 = 0
+      let t6 = 0
+      let vhi = 0
+      let vlo = 0
+      let first = 0
+      let freq = 0
+      let swing = 0
+      meas tran t2 when diff=0 rise=2 td=0.1n
+      meas tran t4 when diff=0 rise=4 td=0.1n
+      meas tran t6 when diff=0 rise=6 td=0.1n
+      if t2 > 0
+        if t4 > t2
+          if t6 > t4
+            meas tran vhi max v(rec_p) from=$&t2 to=$&t6
+            meas tran vlo min v(rec_p) from=$&t2 to=$&t6
+            let first = 2/(t4-t2)/1e9
+            let freq = 2/(t6-t4)/1e9
+            let swing = (vhi-vlo)*1000
+          end
         end
       end
+      let tries = tries + 1
+      if freq > 0
+        break
+      end
     end
+    option gminfactor=100
     let tmax_ps = tmax*1e12
-    echo band_run band $&b fine $&code first_ghz $&first freq_ghz $&freq swing_mv $&swing tmax_ps $&tmax_ps
+    echo band_run band $&b fine $&code first_ghz $&first freq_ghz $&freq swing_mv $&swing tmax_ps $&tmax_ps tries $&tries
 
     * next band expected one band step up, as measured over the last two
     if freq > 0

@@ -21,7 +21,7 @@ def log_text(ends, first_shift=0.0, swing=310.0, tmax_ps=None):
         for fine, freq in zip(band.FINE_ENDS, (low, high)):
             step = tmax_ps if tmax_ps is not None else 1e3 / (50 * freq * 1.02)
             lines.append(f"band_run band {b} fine {fine} first_ghz {freq * (1 + first_shift):.6f} "
-                         f"freq_ghz {freq:.6f} swing_mv {swing} tmax_ps {step:.5f}")
+                         f"freq_ghz {freq:.6f} swing_mv {swing} tmax_ps {step:.5f} tries 1")
     return "\n".join(lines) + "\n"
 
 
@@ -115,11 +115,11 @@ def test_duplicate_run_fails():
 
 
 @pytest.mark.parametrize("bad", [
-    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz 2.1 swing_mv 300",
-    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz nan swing_mv 300 tmax_ps 9",
-    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz 0 swing_mv 300 tmax_ps 9",
-    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz 2.1x swing_mv 300 tmax_ps 9",
-    "band_run band four fine 0 first_ghz 2.1 freq_ghz 2.1 swing_mv 300 tmax_ps 9",
+    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz 2.1 swing_mv 300 tmax_ps 9",
+    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz nan swing_mv 300 tmax_ps 9 tries 1",
+    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz 0 swing_mv 300 tmax_ps 9 tries 3",
+    "band_run band 4 fine 0 first_ghz 2.1 freq_ghz 2.1x swing_mv 300 tmax_ps 9 tries 1",
+    "band_run band four fine 0 first_ghz 2.1 freq_ghz 2.1 swing_mv 300 tmax_ps 9 tries 1",
 ])
 def test_garbled_row_fails(bad):
     with pytest.raises(band.BandError):
@@ -127,8 +127,8 @@ def test_garbled_row_fails(bad):
 
 
 def test_worst_settling_and_steps_in_either_order():
-    slow_first = {(0, 0): (2.00, 2.01, 300.0, 9.0), (0, 1023): (2.20, 2.20, 300.0, 9.0)}
-    slow_last = {(0, 0): (2.20, 2.20, 300.0, 9.0), (0, 1023): (2.00, 2.01, 300.0, 9.0)}
+    slow_first = {(0, 0): (2.00, 2.01, 300.0, 9.0, 1), (0, 1023): (2.20, 2.20, 300.0, 9.0, 1)}
+    slow_last = {(0, 0): (2.20, 2.20, 300.0, 9.0, 1), (0, 1023): (2.00, 2.01, 300.0, 9.0, 1)}
     for runs in (slow_first, slow_last):
         assert band.settle_pct(runs) == pytest.approx(100 * 0.01 / 2.01)
         assert band.fewest_steps(runs) == pytest.approx(1e3 / (2.20 * 9.0))
@@ -159,6 +159,7 @@ def test_main_prints_the_span(tmp_path, capsys):
     assert values["double_high_ghz"] == pytest.approx(1.7 * STEP ** 62 * SPAN, abs=1e-4)
     assert values["lowest_ghz"] == pytest.approx(1.7, abs=1e-4)
     assert values["swing_min_mv"] == pytest.approx(310.0)
+    assert values["runs_tried_again"] == 0
 
 
 def test_main_fails_without_the_anchor(tmp_path, capsys):
