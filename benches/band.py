@@ -15,8 +15,9 @@ FINE_ENDS = (0, 1023)
 # so a gap anywhere inside that range cuts it short on one side.
 ANCHOR_GHZ = 2.5
 STEPS_PER_CYCLE = 50
-# Frequency of the second measuring window against the first; more means the ring had not settled.
-SETTLE_LIMIT_PCT = 0.1
+# Change between the two measuring windows. The hold bias creeps for a few ns after start-up and
+# moves the ring by a few tenths of a percent; a ring that had not started cleanly moves by more.
+SETTLE_LIMIT_PCT = 1.0
 
 ROW = re.compile(r"^band_run\b")
 FIELDS = re.compile(r"^band_run\s+band\s+(\d+)\s+fine\s+(\d+)\s+first_ghz\s+(\S+)\s+freq_ghz\s+(\S+)"

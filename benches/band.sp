@@ -150,18 +150,19 @@ while b < 64
     let code = 1023*e
     alterparam band = $&b
     alterparam fine = $&code
-    * A run whose operating point lands on a NaN (the DAC's xq1 at some codes) is run
-    * again from a reset with other gmin steps. The option outlives the reset.
+    * A run whose first time point fails on a NaN (the DAC's xq1, at a few codes) is run
+    * again with rshunt 10 % off, which moves the ring by about 0.003 %. The option is
+    * set after the reset and put back after the run.
     let tries = 0
     let freq = 0
     while tries < 3
+      reset
       if tries eq 1
-        option gminfactor=1000
+        option rshunt=9e7
       end
       if tries eq 2
-        option gminfactor=10
+        option rshunt=1.1e8
       end
-      reset
 
       let ceiling = 3.0
       if b > 0
@@ -200,7 +201,7 @@ while b < 64
         break
       end
     end
-    option gminfactor=100
+    option rshunt=1e8
     let tmax_ps = tmax*1e12
     echo band_run band $&b fine $&code first_ghz $&first freq_ghz $&freq swing_mv $&swing tmax_ps $&tmax_ps tries $&tries
 
