@@ -23,7 +23,7 @@ First review
      - A five-stage ring with fixed resistor loads tunes at most 1.25:1 (0.116/RC to 0.144/RC), while the bands need about 2.3:1 over corners.
      - Stage delay follows the DAC current (constant-swing load); 6-bit band; low-TC DAC reference.
      - Typical band sweep (benches/ring_sweep.sp) prints the span; band bench at the corners for rows band_low and band_high.
-     - met at tt: span 2.42 over the bands (benches/ring_sweep.sp, schematic); band bench at the corners not run yet
+     - missed at fast: the loaded ring spans 2.48 at tt and 2.25 at slow, but at fast the doubly covered span starts at 2.035 GHz (band bench, schematic); the crossings are not run yet
    * - DR2
      - serious
      - CMOS levels from the reverser, dummy TG and pulser leave no room for an npn13G2 select pair and tail, and an HBT latch output would over-stress LV gates.
@@ -147,7 +147,7 @@ These cases were worked from the plan and the specification. Each row says what 
      - The band rows read only the end frequencies, so a gap covered by one band only passes.
      - The band bench measures both fine ends of every band and reports the ends of the one continuous doubly covered interval that contains 2.5 GHz, failing if there is none.
      - Band bench, rows band_low and band_high.
-     - not run: band bench not built (signoff/pending)
+     - missed at fast (band_low); met at tt and slow, where a gap would show (band bench, schematic)
 
 Review of the first transistor loop
 -----------------------------------
@@ -211,7 +211,7 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - The deck's load moves the ring +0.8 to +5.2 % from its own bench, so decisions alias beyond 1/2N.
      - The loop bench measures the ratio with a free run of the whole deck and searches the band again; the ring's fit and band benches with the real neighbours come with the model.
      - fit_load_shift_pct at every corner; rows band_low and band_high.
-     - free-run correction built; band bench not built (signoff/pending)
+     - free-run correction built; band bench on the loaded ring built, band_low missed at fast (signoff/pending)
    * - DR22
      - minor
      - The TDC row asks for 2 ps while the budget gave the path 2.3 ps.

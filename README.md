@@ -19,7 +19,7 @@ Loop figures come from the loop bench run through `signoff sim signoff/jorim.tom
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | typical sweep: 1.685 to 4.082 GHz over the bands, span 2.42 | benches/ring_sweep.sp, tt, schematic | pending: band bench not built |
+| band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | doubly covered from 1.733 to 4.103 GHz at tt, 1.449 to 3.142 GHz at slow, from 2.035 GHz at fast (bands 0 to 7; the rest not run yet) | band bench, schematic (signoff sim at tt and slow, fast by hand) | pending: band_low missed at fast, and signoff voids the tt run for the errors of its retried codes |
 | dtc_range | ≥ 300 ps, 8 mismatch samples | 498 / 696 / 368 ps at tt / slow / fast, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
 | dtc_step | ≤ 3 ps after calibration, 8 samples | largest fine step 0.70 / 0.96 / 0.51 ps, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
 | lock_tt | ≥ 32 cycles at tt | 36 cycles | loop bench, tt, schematic | met (signoff sim at tt) |
@@ -57,6 +57,8 @@ The loop bench also prints, at each corner, the fit, the phase error at the step
 | largest LV / HV MOS voltage (V) | 1.20 / 2.50 | 1.14 / 2.38 | 1.26 / 2.62 |
 | CPU, fit and loop (min), signoff sim / CI run | 17.8, 40.9 / 16.0, 36.6 | 16.8, 38.7 / 15.3, 35.7 | |
 
+The band bench (benches/band.sp) runs the ring and tail DAC with their loop neighbours (the idle inj and sel converters, the TDC, the divider and outbuf into 100 fF) and the estimated wires, at both fine ends of all 64 bands in one ngspice run, and benches/band.py reports the ends of the span around 2.5 GHz in which every frequency lies in two adjacent bands. The tt and slow tables came from `signoff sim`, which voided the tt run for the ngspice errors of five retried codes, so its figures come from benches/band.py run on that log by hand. At fast the first 8 bands came from an interrupted `signoff sim` and the rest from two hand runs of the same deck (benches/ngrun), since a whole fast run takes over an hour. Its frequencies are taken 2 to 6 periods after start-up and read up to 0.5 % low (doc/failures.md). doc/plots/bands.png shows the tuning curves (`make band-plot` redraws it after `make band`).
+
 doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run against reference cycle (`make plots` redraws it from build/loop/tt_24.515625 after `make loop`).
 
 The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with seven runs side by side, so a corner takes about an hour, fits included, the three corners side by side.
@@ -68,6 +70,7 @@ The machine needs the tools that the CI script checks for (ngspice 45, Verilator
 
 ```
 make loop      # the typical transistor loop at FCW 24.515625 (FCW=... for another channel)
+make band      # the band bench at tt, slow and fast, then doc/plots/bands.png
 make test      # every test, then signoff run on each configuration in signoff/
 ```
 
