@@ -23,7 +23,7 @@ First review
      - A five-stage ring with fixed resistor loads tunes at most 1.25:1 (0.116/RC to 0.144/RC), while the bands need about 2.3:1 over corners.
      - Stage delay follows the DAC current (constant-swing load); 6-bit band; low-TC DAC reference.
      - Typical band sweep (benches/ring_sweep.sp) prints the span; band bench at the corners for rows band_low and band_high.
-     - missed at fast: the loaded ring spans 2.48 at tt and 2.25 at slow, but at fast the doubly covered span starts at 2.035 GHz (band bench, schematic); the crossings are not run yet
+     - missed at fast: the loaded ring spans 2.48 at tt, 2.25 at slow and 2.75 at fast, but at fast the doubly covered span starts at 2.035 GHz (band bench, schematic); the crossings are not run yet
    * - DR2
      - serious
      - CMOS levels from the reverser, dummy TG and pulser leave no room for an npn13G2 select pair and tail, and an HBT latch output would over-stress LV gates.

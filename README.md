@@ -19,7 +19,7 @@ Loop figures come from the loop bench run through `signoff sim signoff/jorim.tom
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | doubly covered from 1.733 to 4.103 GHz at tt, 1.449 to 3.142 GHz at slow, from 2.035 GHz at fast (bands 0 to 7; the rest not run yet) | band bench, schematic (signoff sim at tt and slow, fast by hand) | pending: band_low missed at fast, and signoff voids the tt run for the errors of its retried codes |
+| band_low, band_high | 2.0 to 3.0 GHz in two adjacent bands, every corner | doubly covered from 1.733 to 4.103 GHz at tt, 1.449 to 3.141 GHz at slow, 2.035 to 5.291 GHz at fast | band bench, schematic (signoff sim at tt and slow, fast by hand) | pending: band_low missed at fast, and signoff voids the tt run for the errors of its retried codes |
 | dtc_range | ≥ 300 ps, 8 mismatch samples | 498 / 696 / 368 ps at tt / slow / fast, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
 | dtc_step | ≤ 3 ps after calibration, 8 samples | largest fine step 0.70 / 0.96 / 0.51 ps, no mismatch | benches/dtc_sweep.sp, schematic | pending: DTC bench not built |
 | lock_tt | ≥ 32 cycles at tt | 36 cycles | loop bench, tt, schematic | met (signoff sim at tt) |

@@ -21,7 +21,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The ring speeds up for several nanoseconds after start-up.** The hold tails' bias line (vbb in the DAC) falls by 20 mV once the ring swings, with a time constant near 2 ns, and at band 63, fine 1023 the period fell from 242.0 ps in the first nanosecond to 240.5 ps after 10 ns (a 14 ns run of the band bench's circuit at tt, schematic). A settled measurement would cost about 8 ns a code. The band bench times periods 2 to 6 after its kick instead, so its frequencies read low by up to about 0.5 % (4.137 GHz at that code against 4.159 GHz), and it prints the change between its two windows (band.settle_pct: 0.35 % at tt, 0.23 % at slow). The bias is nearly the same for neighbouring codes, so it hardly moves the double coverage.
 - **The band bench's frequencies move by about 0.5 % with the time step.** Band 8, fine 0 at fast gave 2.5769 GHz at 51 steps a cycle and 2.5627 GHz at 117 (band bench, schematic, the second from a run that started at band 8 with a finer ceiling). Fifty steps a cycle is the project's rule for frequency, so the figures stand, but a row within 0.5 % of its limit should be rerun with a finer step.
 - **The band bench costs 38 min of CPU at tt and 36 min at slow** (`signoff sim`), against the 10 minutes planned. The loaded ring with its neighbours (about 550 devices) costs 6 to 7 ms a Newton iteration, each code needs about 900 iterations for its operating point, and each cycle 50 steps of about four iterations, so a code costs 15 to 20 s even with only six cycles simulated. The fast corner takes about twice as long.
-- **Open: band_low is missed at fast.** The lowest band starts at 1.940 GHz and band 1 at 2.035 GHz at fast (band bench, schematic), so the doubly covered span starts at 2.035 GHz against the specification's 2.0 GHz. The bottom of the range must come down by at least 2 % at fast, for instance with a smaller fixed share in the DAC (57 band units today) or less reference drift at -40 °C, while slow keeps band 62's top above 3.0 GHz (3.142 GHz now).
+- **Open: band_low is missed at fast.** The lowest band starts at 1.940 GHz and band 1 at 2.035 GHz at fast (band bench, schematic), so the doubly covered span starts at 2.035 GHz against the specification's 2.0 GHz. The bottom of the range must come down by at least 2 % at fast, for instance with a smaller fixed share in the DAC (57 band units today) or less reference drift at -40 °C, while slow keeps band 62's top above 3.0 GHz (3.141 GHz now).
 
 ## DTC
 
