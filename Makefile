@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
-.PHONY: all loop loop-behavioural dtc test pytest signoff plots divider-stress clean
+.PHONY: all loop loop-behavioural dtc band band-plot test pytest signoff plots divider-stress clean
 
 all: cosim
 
@@ -33,6 +33,19 @@ divider-stress:
 	benches/ngrun tt benches/divider_op.sp build/divider_op > /dev/null
 	$(PYTHON) benches/opcheck.py --transient build/divider_op/run.log > build/divider_stress.inc
 	mv build/divider_stress.inc benches/divider_stress.inc
+
+# Band bench at each corner, outside the sign-off run for its CPU time, then the tuning curves
+BAND_CORNERS = tt slow fast
+band:
+	for corner in $(BAND_CORNERS); do \
+	  benches/ngrun $$corner benches/band.sp build/band/$$corner > /dev/null || exit 1; \
+	  $(PYTHON) benches/band.py build/band/$$corner || exit 1; \
+	done
+	$(MAKE) band-plot
+
+band-plot:
+	$(PYTHON) benches/plot_bands.py doc/plots/bands.png \
+	  $(foreach corner,$(BAND_CORNERS),$(corner)=build/band/$(corner)/run.log)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
