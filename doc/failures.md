@@ -108,7 +108,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: at slow the fine loop limit-cycles over about 11 LSB** (sign-off run of this commit: after turning at 206.4 at cycle 68, ten late decisions in a row). A bang-bang loop with a two-cycle decision delay should overshoot by about 2 LSB, so the ring's frequency seems to follow the DAC code several reference periods late. benches/fine_step.sp showed the DAC's fold settling over 12 to 14 ns with a phase kick of up to 36 ps at every code change (see Ring and tail DAC).
 - **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Load dummies on both converter copies fixed it (TDC section), and the loop bench now takes the sampling instant from the TDC clock's crossing in the deck plus the aperture of benches/tdc_aperture.sp.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
-- **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
+- **At fast the injection into the held deck stopped with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s). The log shows the cause: the HBT model's self-heating got a NaN temperature ("The temperature limiting function received NaN") and the step collapsed. The same run stopped to the picosecond in `signoff sim` and in a development run, so it is a property of that deck, and a run saved up to 2 ps before the failure shows nothing out of the ordinary on the pair (VCE 0.51 V, 4.5 K of self-heating). The fit now moves the injection by 0.5 ps and runs again after such a failure, which gets through at fast.
+- **Open: at fast the loop run itself stops at 124.65 ns** with the same NaN, now on xring.xs2.xqa (development run of the loop bench at fast, preset band 5, fine 360.4). On the failing injection deck, three changes each ran through: reltol 1e-4 (1.9 times the time points), half the maximum step (1.9 times) and Gear integration (1.1 times). The first two would double the loop run's CPU time, and Gear damps the ring, so each needs a check of the ring's frequency and of the tt lock before it goes into the loop bench.
 
 ## Model
 

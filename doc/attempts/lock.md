@@ -15,3 +15,9 @@ Frozen-code runs at tt (the loop bench's deck from a scratch driver that is not 
 The bench now injects twice into the held deck, the first injection timed onto one of the ring's own edges and the second (2N + a) half-periods later with s toggled, and reads the offset of the ring's own edge at the second. It adds the TDC clock's crossing in the same run and the aperture of benches/tdc_aperture.sp, and sets the fine preset where the recirculating edge meets that sampling instant. The fine loop takes 1 LSB a decision for 8 decisions and 1/8 LSB after that, the LMS runs from the ninth decision on, and the run lasts 40 cycles.
 
 Result at tt (`signoff sim signoff/jorim.toml loop --corner tt`, schematic): lock_tt met with 36 locked cycles of 40. The fit put the TDC's sampling instant at 24.1 ps after the injected edge and the period offset at -29.2 and -20.1 ps for the two polarities, the third free run moved the preset from 296.5 to 291.6, and the fine code settled at 287 with alternating decisions from cycle 10 on, 4.75 LSB from the preset. The counts stayed right through the reference's phase step of 140.7 ps. At slow the fine code kept walking down in the tracking gear with every decision early, so the preset there still misses the settled code, and at fast the fit stopped on a "timestep too small" in the injection run.
+
+## 3. A longer acquisition gear and the first injection timed as in lock
+
+The acquisition gear took 16 decisions at 1 LSB in place of 8, so that a preset error of up to 16 LSB is taken out before the tracking gear. In a second change, the fit's first injection was timed so that the ring's own edge came the TDC's sampling instant after it, as in lock, because the phase that the mux passes on could depend on how early the injected edge arrives.
+
+Result (development runs of the loop bench's deck, schematic). With 16 acquisition decisions and the preset of attempt 2, tt held 36 locked cycles of 40, as before, with the code settled at 286 to 287. At slow the code walked from 184 to 170 in the acquisition gear, every decision early, and on to 167 by the end of the run, so only 24 cycles stayed within 4 LSB of the final code. Timing the first injection onto the sampling instant moved the presets by 2.4 LSB at tt (291.6 to 294.0) and 0.9 LSB at slow (184.5 to 183.6), the wrong way at tt, so that change was taken out again and the 16-decision gear kept. The fit's period offset still misses the locked ring's by about 5 ps a reference period at tt and 6 to 8 ps at slow, which the next attempt has to find.
