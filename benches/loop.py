@@ -225,8 +225,9 @@ def behavioural_presets(fcw):
             "g": (1 / target) / lsb, "w": 0.0, "pedestal": BEH_PEDESTAL}
 
 
-def block_fit(folder, name, params, header, files):
+def block_fit(folder, name, params, header, files, run=None):
     """Run one of the block fits with its .param lines rewritten."""
+    run = run or run_ngspice
     path = os.path.join(ROOT, "benches", name + ".sp")
     if not os.path.isfile(path):
         raise LoopError(f"missing fit bench {path}")
@@ -240,7 +241,7 @@ def block_fit(folder, name, params, header, files):
     deck = "\n".join([lines[0]] + header + [f".include {STDCELLS}"]
                      + [f".include {f}" for f in files] + body) + "\n"
     tag = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
-    return figures(run_ngspice(folder, deck, tag))
+    return figures(run(folder, deck, tag))
 
 
 def transistor_presets(fcw, folder, header, files, ports):
@@ -332,39 +333,11 @@ def transistor_presets(fcw, folder, header, files, ports):
     # second, (2N + a) half-periods later with s toggled as the logic would, is what one locked
     # reference period adds.
     half = 0.5 / second
-    halves = int(round(2 * fcw))
 
     def inject(polarity, delay):
-        direction = 1 if polarity == 0 else -1
-        pool = free_edges[(free_senses == direction) & (free_edges > INJECT_AT)]
-        if pool.size == 0:
-            raise LoopError("the free run has no ring edge to inject onto")
-        second_polarity = polarity ^ (halves & 1)
-        second_direction = 1 if second_polarity == 0 else -1
-        rise = pool[0] - delay
-        for attempt in range(INJECT_TRIES):
-            later = rise + halves * half
-            title = f"* JORIM deck held at band {band}, fine {code}, injections with s = {polarity}, {second_polarity}"
-            deck = free_run_deck(title, header, files, ports, fcw, band, code, later + delay + INJECT_SPAN,
-                                 injections=[(rise, polarity), (later, second_polarity)])
-            run_ngspice(folder, deck, f"inject_s{polarity}_{attempt}")
-            raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
-            time = raw["time"]
-            rec = raw["v(rec_p)"] - raw["v(rec_n)"]
-            times, senses = loopmeas.injections(time, raw["v(inj_p)"] - raw["v(inj_n)"],
-                                                raw["v(sel_p)"] - raw["v(sel_n)"])
-            if times.size != 2 or senses[0] != direction or senses[1] != second_direction:
-                raise LoopError(f"two injections of directions {direction}, {second_direction} "
-                                f"expected, got {senses.tolist()}")
-            offsets = loopmeas.edge_offsets(time, rec, times, senses)
-            delay = pool[0] - rise - offsets[0]
-            if abs(offsets[0]) <= INJECT_AIM:
-                clocks, _ = loopmeas.crossings(time, raw["v(clk_p)"] - raw["v(clk_n)"], 0.0, +1)
-                clock = loopmeas.nearest_edge(clocks, np.ones(clocks.size), times[1:], 1)[0] - times[1]
-                return offsets[1], clock, -loopmeas.phase_after(time, rec, times[0], half), delay
-            rise += offsets[0]
-        raise LoopError(f"the injection missed the ring's edge by {offsets[0] * 1e12:.1f} ps "
-                        f"after {INJECT_TRIES} runs")
+        result = inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free_senses, half,
+                              polarity, delay)
+        return result["offset"], result["clock"], result["lead"], result["delay"]
 
     offset_rise, clock_rise, lead_rise, delay = inject(0, d00 + CONVERTER_GUESS)
     offset_fall, clock_fall, lead_fall, _ = inject(1, delay)
@@ -399,6 +372,51 @@ def transistor_presets(fcw, folder, header, files, ports):
         raise LoopError(f"fine preset {fine:.1f} out of range in band {band}")
     return {"band": band, "fine": fine, "lsb": lsb, "k": coarse / lsb,
             "g": (1 / target) / lsb, "w": 0.0, "pedestal": RESET_PEDESTAL}
+
+
+def inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free_senses, half, polarity,
+                 delay, run=None):
+    """Two injections into the held deck, the first timed onto one of the ring's own edges.
+
+    The first injection has polarity s and the second, (2N + a) half-periods later, the polarity
+    that the logic would give it. Returns, for the second injection, the ring's own edge against
+    the injected edge (offset), the TDC clock's crossing against it (clock) and its polarity, the
+    edge train's lead after the first (lead), the reference-to-mux delay that hit the edge (delay),
+    and both injected edges at the mux (first, second) with the half-periods between them."""
+    run = run or run_ngspice
+    direction = 1 if polarity == 0 else -1
+    halves = int(round(2 * fcw))
+    pool = free_edges[(free_senses == direction) & (free_edges > INJECT_AT)]
+    if pool.size == 0:
+        raise LoopError("the free run has no ring edge to inject onto")
+    second_polarity = polarity ^ (halves & 1)
+    second_direction = 1 if second_polarity == 0 else -1
+    rise = pool[0] - delay
+    for attempt in range(INJECT_TRIES):
+        later = rise + halves * half
+        title = f"* JORIM deck held at band {band}, fine {code}, injections with s = {polarity}, {second_polarity}"
+        deck = free_run_deck(title, header, files, ports, fcw, band, code, later + delay + INJECT_SPAN,
+                             injections=[(rise, polarity), (later, second_polarity)])
+        run(folder, deck, f"inject_s{polarity}_{attempt}")
+        raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
+        time = raw["time"]
+        rec = raw["v(rec_p)"] - raw["v(rec_n)"]
+        times, senses = loopmeas.injections(time, raw["v(inj_p)"] - raw["v(inj_n)"],
+                                            raw["v(sel_p)"] - raw["v(sel_n)"])
+        if times.size != 2 or senses[0] != direction or senses[1] != second_direction:
+            raise LoopError(f"two injections of directions {direction}, {second_direction} "
+                            f"expected, got {senses.tolist()}")
+        offsets = loopmeas.edge_offsets(time, rec, times, senses)
+        delay = pool[0] - rise - offsets[0]
+        if abs(offsets[0]) <= INJECT_AIM:
+            clocks, _ = loopmeas.crossings(time, raw["v(clk_p)"] - raw["v(clk_n)"], 0.0, +1)
+            clock = loopmeas.nearest_edge(clocks, np.ones(clocks.size), times[1:], 1)[0] - times[1]
+            return {"offset": offsets[1], "clock": clock, "lead": -loopmeas.phase_after(time, rec, times[0], half),
+                    "delay": delay, "first": times[0], "second": times[1], "half_periods": halves,
+                    "polarity": second_polarity}
+        rise += offsets[0]
+    raise LoopError(f"the injection missed the ring's edge by {offsets[0] * 1e12:.1f} ps "
+                    f"after {INJECT_TRIES} runs")
 
 
 def write_preset_file(folder, fcw, presets):

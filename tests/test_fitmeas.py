@@ -1,0 +1,255 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import fitmeas  # noqa: E402
+from fitmeas import FitError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+# a law near the tt ring: 1.685 to 4.08 GHz over 64 bands, fine span 2.85 band steps
+LAW = [1.685, 0.028, 2.0e-4, -1.5e-6]
+WEIGHT = 2.85 / 1024
+
+
+def law_points(law=LAW, weight=WEIGHT):
+    bands = [0, 13, 26, 38, 51, 63, 14, 14, 14, 14, 14]
+    fines = [512] * 6 + [0, 344, 384, 424, 1023]
+    freqs = fitmeas.polynomial(law, np.array(bands) + np.array(fines) * weight)
+    weights = [1] * 6 + [1, 100, 100, 100, 1]
+    return bands, fines, freqs, weights
+
+
+# ring law
+
+def test_ring_law_recovers_a_known_law():
+    coefficients, weight, residuals = fitmeas.ring_law(*law_points())
+    assert weight == pytest.approx(WEIGHT, rel=1e-3)
+    assert np.allclose(coefficients, LAW, rtol=1e-3, atol=1e-9)
+    assert np.max(np.abs(residuals)) < 1e-9
+
+
+def test_ring_law_tells_a_doubled_fine_weight():
+    _, weight, _ = fitmeas.ring_law(*law_points(weight=2 * WEIGHT))
+    assert weight == pytest.approx(2 * WEIGHT, rel=1e-3)
+
+
+def test_ring_law_holds_the_weighted_points_against_a_bend():
+    bands, fines, freqs, weights = law_points()
+    bent = np.array(freqs)
+    bent[0] += 0.05
+    bent[5] -= 0.05
+    _, _, residuals = fitmeas.ring_law(bands, fines, bent, weights)
+    assert np.max(np.abs(residuals[7:10])) < 2e-5
+    assert np.max(np.abs(residuals)) > 1e-3
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "one_band", "zero_weight"])
+def test_ring_law_refuses_bad_points(change):
+    bands, fines, freqs, weights = (list(v) for v in law_points())
+    if change == "short":
+        freqs = freqs[:-1]
+    elif change == "nan":
+        freqs[3] = float("nan")
+    elif change == "one_band":
+        bands = [14] * len(bands)
+    else:
+        weights[2] = 0
+    with pytest.raises(FitError):
+        fitmeas.ring_law(bands, fines, freqs, weights)
+
+
+def test_operating_point_takes_the_lowest_band_that_reaches_the_target():
+    target = fitmeas.polynomial(LAW, 14 + 384 * WEIGHT)
+    band, fine = fitmeas.operating_point(LAW, WEIGHT, target)
+    # band 13 at mid code falls short only if 384 codes of band 14 sit under mid code
+    assert (band, round(fine, 3)) == (14, 384.0) or fitmeas.polynomial(LAW, band + fine * WEIGHT) == pytest.approx(target)
+    assert fitmeas.polynomial(LAW, band - 1 + 512 * WEIGHT) < target <= fitmeas.polynomial(LAW, band + 512 * WEIGHT)
+
+
+def test_operating_point_out_of_reach_fails():
+    with pytest.raises(FitError):
+        fitmeas.operating_point(LAW, WEIGHT, 9.0)
+
+
+def test_local_slope_and_its_sign():
+    assert fitmeas.local_slope([344, 384, 424], [2.440, 2.445, 2.450]) == pytest.approx(0.005 / 40)
+    assert fitmeas.local_slope([424, 384, 344], [2.440, 2.445, 2.450]) == pytest.approx(-0.005 / 40)
+    with pytest.raises(FitError):
+        fitmeas.local_slope([384, 384], [2.44, 2.45])
+
+
+# temperature
+
+def test_temperature_coefficients_known_answer():
+    t1, t2 = -2e-4, 3e-7
+    temps = np.array([-40.0, 27.0, 125.0])
+    freqs = 2.45 * (1 + t1 * (temps - 27) + t2 * (temps - 27) ** 2)
+    assert fitmeas.temperature_coefficients(temps, freqs, 27) == pytest.approx((t1, t2), rel=1e-6)
+    # the same law seen from the hot end
+    hot = freqs / freqs[2]
+    fit1, fit2 = fitmeas.temperature_coefficients(temps[::-1], hot[::-1], 125)
+    scale = freqs[1] / freqs[2]
+    assert fit1 == pytest.approx((t1 + 2 * 98 * t2) * scale, rel=1e-6)
+    assert fit2 == pytest.approx(t2 * scale, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps, freqs, at", [([-40, 27], [1, 1], 27), ([-40, 27, 125], [1, 1, 1], 60),
+                                             ([-40, 27, 27], [1, 1, 1], 27), ([-40, 27, 125], [1, 0, 1], 27)])
+def test_temperature_coefficients_refuse_bad_runs(temps, freqs, at):
+    with pytest.raises(FitError):
+        fitmeas.temperature_coefficients(temps, freqs, at)
+
+
+# step response
+
+def windows_of(delay, tau, window=1.2e-9, count=12, offset=0.3e-9):
+    ends = offset + window * np.arange(1, count + 1)
+    return ends, fitmeas.first_order_mean(ends - window, ends, delay, tau)
+
+
+def test_step_response_known_answer():
+    ends, response = windows_of(1.0e-9, 2.0e-9)
+    delay, tau, rms = fitmeas.step_response(ends, 180 * response, 180, 1.2e-9)
+    assert delay == pytest.approx(1.0e-9, rel=1e-3)
+    assert tau == pytest.approx(2.0e-9, rel=1e-3)
+    assert rms < 1e-6
+
+
+def test_step_response_tells_a_doubled_time_constant_and_a_negative_step():
+    ends, response = windows_of(0.5e-9, 4.0e-9)
+    delay, tau, _ = fitmeas.step_response(ends, -90 * response, -90, 1.2e-9)
+    assert tau == pytest.approx(4.0e-9, rel=1e-3)
+    assert delay == pytest.approx(0.5e-9, rel=1e-2)
+
+
+@pytest.mark.parametrize("change", ["short", "zero_final", "nan", "order"])
+def test_step_response_refuses_bad_input(change):
+    ends, response = windows_of(1e-9, 2e-9)
+    final = 1.0
+    if change == "short":
+        ends, response = ends[:3], response[:3]
+    elif change == "zero_final":
+        final = 0.0
+    elif change == "nan":
+        response[4] = np.nan
+    else:
+        ends = ends[::-1]
+    with pytest.raises(FitError):
+        fitmeas.step_response(ends, response, final, 1.2e-9)
+
+
+# offsets
+
+def test_mux_offset_sign_and_size():
+    half = 204e-12
+    # ring's own edge 20 ps before 49 half-periods from the first injection
+    assert fitmeas.mux_offset(6e-9, 6e-9 + 49 * half - 20e-12, 49, half) == pytest.approx(-20e-12)
+    assert fitmeas.mux_offset(6e-9, 6e-9 + 49 * half + 7e-12, 49, half) == pytest.approx(7e-12)
+    with pytest.raises(FitError):
+        fitmeas.mux_offset(6e-9, 16e-9, 0, half)
+
+
+def test_tdc_offset_sign():
+    assert fitmeas.tdc_offset(1.024e-9, 1.0e-9, 0.5e-12) == pytest.approx(24.5e-12)
+    assert fitmeas.tdc_offset(1.0e-9, 1.024e-9, 0.0) == pytest.approx(-24e-12)
+
+
+# DTC
+
+def test_edge_delays_pairs_each_reference_edge():
+    ref = np.array([0.3, 3.9, 7.5]) * 1e-9
+    out = ref + np.array([600, 640, 610]) * 1e-12
+    assert fitmeas.edge_delays(ref, out, 3) == pytest.approx([600e-12, 640e-12, 610e-12])
+
+
+@pytest.mark.parametrize("out", [[0.9, 4.5], [0.9, 4.5, 8.1, 8.2], [0.2, 4.5, 8.1], [4.0, 4.5, 8.1]])
+def test_edge_delays_refuses_missing_extra_or_misplaced_edges(out):
+    with pytest.raises(FitError):
+        fitmeas.edge_delays(np.array([0.3, 3.9, 7.5]) * 1e-9, np.array(out) * 1e-9, 3)
+
+
+def sweep(pedestal=620.0, coarse=38.0, lsb=0.65):
+    taps = pedestal + coarse * np.arange(12)
+    fines = pedestal + lsb * np.arange(128)
+    return np.concatenate([[pedestal + 3], taps, fines])
+
+
+def test_dtc_table_known_answer():
+    pedestal, taps, fines = fitmeas.dtc_table(sweep())
+    assert pedestal == pytest.approx(620.0)
+    assert taps[0] == 0 and taps[11] == pytest.approx(11 * 38.0)
+    assert fines[0] == 0 and fines[127] == pytest.approx(127 * 0.65)
+
+
+@pytest.mark.parametrize("change", ["short", "repeat", "taps_down", "fine_down", "nan"])
+def test_dtc_table_refuses_bad_sweeps(change):
+    delays = sweep()
+    if change == "short":
+        delays = delays[:-1]
+    elif change == "repeat":
+        delays[13] += 2.0
+    elif change == "taps_down":
+        delays[5], delays[6] = delays[6], delays[5]
+    elif change == "fine_down":
+        delays[13:] = delays[13:][::-1]
+    else:
+        delays[40] = np.nan
+    with pytest.raises(FitError):
+        fitmeas.dtc_table(delays)
+
+
+# parameter file
+
+def params():
+    return {"corner": "tt", "temp_c": 27.0, "ref_period_ps": 10000.0, "ring_f_ghz": LAW,
+            "ring_fine_weight": WEIGHT, "ring_tc_per_k": [-2e-4, 3e-7], "ring_fine_hz_per_lsb": 1.3e5,
+            "ring_step_delay_ps": 500.0, "ring_step_tau_ps": 3000.0, "mux_offset_ps": [-20.1, -29.2],
+            "tdc_offset_ps": [24.0, 24.2], "dtc_pedestal_ps": 620.0, "dtc_tap_ps": list(38.0 * np.arange(12)),
+            "dtc_fine_ps": list(0.65 * np.arange(128))}
+
+
+def test_params_round_trip():
+    text = fitmeas.format_params(params(), "generated by benches/model_fit.py")
+    assert text.startswith("# generated by benches/model_fit.py\n")
+    back = fitmeas.parse_params(text)
+    assert back["corner"] == "tt"
+    assert back["mux_offset_ps"] == pytest.approx([-20.1, -29.2])
+    assert back["dtc_fine_ps"][127] == pytest.approx(0.65 * 127)
+
+
+@pytest.mark.parametrize("change", ["missing", "count", "nan", "corner", "extra"])
+def test_params_writer_refuses_bad_values(change):
+    values = params()
+    if change == "missing":
+        del values["ring_step_tau_ps"]
+    elif change == "count":
+        values["dtc_tap_ps"] = values["dtc_tap_ps"][:11]
+    elif change == "nan":
+        values["ring_tc_per_k"] = [float("nan"), 0.0]
+    elif change == "corner":
+        values["corner"] = "nokit"
+    else:
+        values["ring_gain"] = 1.0
+    with pytest.raises(FitError):
+        fitmeas.format_params(values, "x")
+
+
+@pytest.mark.parametrize("line", ["ring_step_tau_ps 3000 12", "ring_step_tau_ps fast", "ring_gain 1",
+                                  "ring_step_tau_ps 3000\nring_step_tau_ps 3000"])
+def test_params_reader_refuses_garbled_lines(line):
+    text = fitmeas.format_params(params(), "x").replace("ring_step_tau_ps 3000", line)
+    with pytest.raises(FitError):
+        fitmeas.parse_params(text)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_generated_files_parse(corner):
+    path = os.path.join(CASES, f"model_params_{corner}.txt")
+    text = open(path).read()
+    assert text.startswith("# Generated by benches/model_fit.py")
+    values = fitmeas.parse_params(text)
+    assert values["corner"] == corner
