@@ -1,7 +1,11 @@
 DTC delay at every tap and fine code, one code a reference edge
-* Edge 0 settles the line, edges 1 to 12 take taps 0 to 11 at fine 0, and edges 13 to 140
-* take fine 0 to 127 at tap 0. The reference runs at 3.6 ns, since each half period must
-* outlast the longest delay (1.2 ns at slow), and the codes move 0.3 ns after its falling edge.
+* Part 0: edge 0 settles the line, edges 1 to 12 take taps 0 to 11 at fine 0, edge 13
+* settles tap 0 again, and edges 14 to 77 take fine 0 to 63. Part 1: edge 0 settles,
+* edges 1 to 64 take fine 64 to 127, all at tap 0. The reference runs at 3.6 ns, since
+* each half period must outlast the longest delay (1.2 ns at slow), and the codes move
+* 0.3 ns after its falling edge.
+.param part=0
+.param tstop={part == 0 ? 280.1e-9 : 233.3e-9}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -11,28 +15,28 @@ vcc vcc 0 {vcc}
 vref ref_src 0 pulse(0 {vdd} 0.3n 30p 30p 1.77n 3.6n)
 xrefbuf ref ref_src vdd 0 sg13g2_buf_4
 
-* one-hot taps
-vk0 k0_src 0 pwl(0 {vdd} 6.000n {vdd} 6.030n 0 45.600n 0 45.630n {vdd})
-vk1 k1_src 0 pulse(0 {vdd} 6.000n 30p 30p 3.57n 1u)
-vk2 k2_src 0 pulse(0 {vdd} 9.600n 30p 30p 3.57n 1u)
-vk3 k3_src 0 pulse(0 {vdd} 13.200n 30p 30p 3.57n 1u)
-vk4 k4_src 0 pulse(0 {vdd} 16.800n 30p 30p 3.57n 1u)
-vk5 k5_src 0 pulse(0 {vdd} 20.400n 30p 30p 3.57n 1u)
-vk6 k6_src 0 pulse(0 {vdd} 24.000n 30p 30p 3.57n 1u)
-vk7 k7_src 0 pulse(0 {vdd} 27.600n 30p 30p 3.57n 1u)
-vk8 k8_src 0 pulse(0 {vdd} 31.200n 30p 30p 3.57n 1u)
-vk9 k9_src 0 pulse(0 {vdd} 34.800n 30p 30p 3.57n 1u)
-vk10 k10_src 0 pulse(0 {vdd} 38.400n 30p 30p 3.57n 1u)
-vk11 k11_src 0 pulse(0 {vdd} 42.000n 30p 30p 3.57n 1u)
+* one-hot taps, tap 0 alone in part 1
+vk0 k0_src 0 pwl(0 {vdd} 6.000n {vdd} 6.030n {part == 0 ? 0 : vdd} 45.600n {part == 0 ? 0 : vdd} 45.630n {vdd})
+vk1 k1_src 0 pulse(0 {part == 0 ? vdd : 0} 6.000n 30p 30p 3.57n 1u)
+vk2 k2_src 0 pulse(0 {part == 0 ? vdd : 0} 9.600n 30p 30p 3.57n 1u)
+vk3 k3_src 0 pulse(0 {part == 0 ? vdd : 0} 13.200n 30p 30p 3.57n 1u)
+vk4 k4_src 0 pulse(0 {part == 0 ? vdd : 0} 16.800n 30p 30p 3.57n 1u)
+vk5 k5_src 0 pulse(0 {part == 0 ? vdd : 0} 20.400n 30p 30p 3.57n 1u)
+vk6 k6_src 0 pulse(0 {part == 0 ? vdd : 0} 24.000n 30p 30p 3.57n 1u)
+vk7 k7_src 0 pulse(0 {part == 0 ? vdd : 0} 27.600n 30p 30p 3.57n 1u)
+vk8 k8_src 0 pulse(0 {part == 0 ? vdd : 0} 31.200n 30p 30p 3.57n 1u)
+vk9 k9_src 0 pulse(0 {part == 0 ? vdd : 0} 34.800n 30p 30p 3.57n 1u)
+vk10 k10_src 0 pulse(0 {part == 0 ? vdd : 0} 38.400n 30p 30p 3.57n 1u)
+vk11 k11_src 0 pulse(0 {part == 0 ? vdd : 0} 42.000n 30p 30p 3.57n 1u)
 
-* fine code as a binary count from edge 13 on
-vf0 f0_src 0 pulse(0 {vdd} 49.200n 30p 30p 3.570n 7.200n)
-vf1 f1_src 0 pulse(0 {vdd} 52.800n 30p 30p 7.170n 14.400n)
-vf2 f2_src 0 pulse(0 {vdd} 60.000n 30p 30p 14.370n 28.800n)
-vf3 f3_src 0 pulse(0 {vdd} 74.400n 30p 30p 28.770n 57.600n)
-vf4 f4_src 0 pulse(0 {vdd} 103.200n 30p 30p 57.570n 115.200n)
-vf5 f5_src 0 pulse(0 {vdd} 160.800n 30p 30p 115.170n 230.400n)
-vf6 f6_src 0 pulse(0 {vdd} 276.000n 30p 30p 230.370n 460.800n)
+* fine code as a binary count from edge 14 (part 0) or from 64 at edge 0 (part 1)
+vf0 f0_src 0 pulse(0 {vdd} {part == 0 ? 52.800n : 6.000n} 30p 30p 3.570n 7.200n)
+vf1 f1_src 0 pulse(0 {vdd} {part == 0 ? 56.400n : 9.600n} 30p 30p 7.170n 14.400n)
+vf2 f2_src 0 pulse(0 {vdd} {part == 0 ? 63.600n : 16.800n} 30p 30p 14.370n 28.800n)
+vf3 f3_src 0 pulse(0 {vdd} {part == 0 ? 78.000n : 31.200n} 30p 30p 28.770n 57.600n)
+vf4 f4_src 0 pulse(0 {vdd} {part == 0 ? 106.800n : 60.000n} 30p 30p 57.570n 115.200n)
+vf5 f5_src 0 pulse(0 {vdd} {part == 0 ? 164.400n : 117.600n} 30p 30p 115.170n 230.400n)
+vf6 f6_src 0 {part == 0 ? 0 : vdd}
 vs s_src 0 0
 vtrim trim_src 0 0
 
@@ -107,10 +111,11 @@ cw_f4 f4 0 6f
 cw_f5 f5 0 6f
 cw_f6 f6 0 6f
 
-* 200 steps a 2.45 GHz output period, for timing
+* An 8 ps step keeps the tap steps within 0.7 % of a 2 ps run (taps 0 to 5 at tt); 20 ps put
+* 5 % on them. 2 ps for the whole sweep would cost about 30 minutes of CPU.
 .options method=trap
 .save v(ref) v(inj_p) v(inj_n)
-.tran 0.4p 506.4n 0 2p
+.tran 1p {tstop} 0 8p
 .control
 run
 rusage trantime

@@ -123,8 +123,8 @@ def ring_law(bands, fines, freqs, weights, weight_range=(0.5 / 1024, 8.0 / 1024)
         raise FitError(f"only {bands.size} ring points, 6 needed")
     if not np.all(np.isfinite(np.concatenate([bands, fines, freqs, weights]))) or np.any(weights <= 0):
         raise FitError("a ring point is not a finite number or has no weight")
-    if np.unique(bands).size < 4 or np.unique(fines[bands == bands[np.argmax(weights)]]).size < 2:
-        raise FitError("the ring points need four bands and two fine codes in the weighted band")
+    if np.unique(bands).size < 4 or max(np.unique(fines[bands == b]).size for b in np.unique(bands)) < 2:
+        raise FitError("the ring points need four bands and two fine codes in one band")
     root = np.sqrt(weights)
 
     def solve(w):
@@ -141,6 +141,20 @@ def ring_law(bands, fines, freqs, weights, weight_range=(0.5 / 1024, 8.0 / 1024)
     return coefficients, w, residuals
 
 
+def fine_at(coefficients, weight, band, target, fine_codes=1024):
+    """Fine code at which the law reaches the target in the band."""
+    slope = np.polyder(np.asarray(coefficients)[::-1])
+    roots = np.roots(np.asarray(coefficients)[::-1] - np.array([0, 0, 0, target]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and np.polyval(slope, r.real) > 0]
+    near = [x for x in real if band - 1 <= x <= band + (fine_codes + 1) * weight]
+    if not near:
+        raise FitError(f"the law does not reach {target:.6g} within band {band}")
+    fine = (min(near, key=lambda x: abs(x - band - 0.5 * fine_codes * weight)) - band) / weight
+    if not 0 <= fine <= fine_codes - 1:
+        raise FitError(f"fine code {fine:.1f} for {target:.6g} is out of range in band {band}")
+    return float(fine)
+
+
 def operating_point(coefficients, weight, target, bands=64, mid=512, fine_codes=1024):
     """Band and fine code of the target on the law, the band chosen as the loop's search does:
     the lowest band whose mid fine code reaches the target."""
@@ -149,16 +163,17 @@ def operating_point(coefficients, weight, target, bands=64, mid=512, fine_codes=
             break
     else:
         raise FitError(f"no band reaches {target:.6g}")
-    slope = np.polyder(np.asarray(coefficients)[::-1])
-    roots = np.roots(np.asarray(coefficients)[::-1] - np.array([0, 0, 0, target]))
-    real = [r.real for r in roots if abs(r.imag) < 1e-9 and np.polyval(slope, r.real) > 0]
-    near = [x for x in real if band - 1 <= x <= band + (fine_codes + 1) * weight]
-    if not near:
-        raise FitError(f"the law does not reach {target:.6g} within band {band}")
-    fine = (min(near, key=lambda x: abs(x - band - mid * weight)) - band) / weight
-    if not 0 <= fine <= fine_codes - 1:
-        raise FitError(f"fine code {fine:.1f} for the target is out of range in band {band}")
-    return band, float(fine)
+    return band, fine_at(coefficients, weight, band, target, fine_codes)
+
+
+def locked_frequency(target, tdc_offsets, mux_offsets, ref_period):
+    """Frequency at which the ring's own edge meets the TDC's sampling instant on average over
+    both polarities: (2N + a) Tv/2 + mux offset = Tref + D[k] - D[k-1] + tdc offset, with the
+    DTC steps averaging to (2N + a) half-periods of the target."""
+    if len(tdc_offsets) != 2 or len(mux_offsets) != 2 or ref_period <= 0 or target <= 0:
+        raise FitError("two offsets of each kind, a positive target and reference period are needed")
+    skew = float(np.mean(tdc_offsets) - np.mean(mux_offsets))
+    return target / (1 + skew / ref_period)
 
 
 def local_slope(fines, freqs):
@@ -225,11 +240,21 @@ def step_response(window_ends, changes, final, window):
 
 # offsets
 
-def mux_offset(first_injection, ring_edge, half_periods, half_period):
-    """Ring's own edge against the ideal (2N + a) free half-periods from the first injected edge."""
-    if half_periods <= 0 or half_period <= 0:
-        raise FitError("half-period count and length must be positive")
-    return ring_edge - first_injection - half_periods * half_period
+def mux_offset(first_injection, ring_edge, free_rises, half_periods):
+    """Ring's own edge against the ideal (2N + a) half-periods from the first injected edge.
+
+    The half-periods are counted on the rising edges of a free run on the same time line, so a ring
+    still creeping after its start-up is followed, while its duty error stays in the offset."""
+    free_rises = np.asarray(free_rises, dtype=float)
+    if half_periods <= 0:
+        raise FitError("half-period count must be positive")
+    if free_rises.size < 2 or np.any(np.diff(free_rises) <= 0):
+        raise FitError("the free run's rising edges must be in time order")
+    index = np.arange(free_rises.size, dtype=float)
+    start = np.interp(first_injection, free_rises, index)
+    if not free_rises[0] <= first_injection or start + half_periods / 2 > index[-1]:
+        raise FitError("the free run does not cover the injected period")
+    return float(ring_edge - np.interp(start + half_periods / 2, index, free_rises))
 
 
 def tdc_offset(clock_crossing, injected_crossing, aperture):
@@ -238,6 +263,33 @@ def tdc_offset(clock_crossing, injected_crossing, aperture):
 
 
 # DTC
+
+def crossings_cubic(time, signal, level, direction):
+    """Times where signal crosses level in the given direction (+1 rising, -1 falling), from a cubic
+    through the two points on each side. A straight line between two points of an 8 ps time step
+    left a sawtooth of 0.1 ps on the DTC's fine steps, with the edge's phase against the step."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float) - level
+    if time.shape != signal.shape or time.size < 4 or np.any(np.diff(time) <= 0):
+        raise FitError("time and signal must be of equal length, at least 4 points, time rising")
+    if not np.all(np.isfinite(signal)):
+        raise FitError("a signal value is not a finite number")
+    above = signal > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[np.where(above[index + 1], 1, -1) == direction]
+    result = np.empty(index.size)
+    for n, i in enumerate(index):
+        window = slice(max(i - 1, 0), min(i + 3, time.size))
+        origin, scale = time[i], time[i + 1] - time[i]
+        x = (time[window] - origin) / scale
+        coefficients = np.polyfit(x, signal[window], min(3, x.size - 1))
+        roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        if roots:
+            result[n] = origin + scale * min(roots, key=lambda r: abs(r - 0.5))
+        else:
+            result[n] = origin - scale * signal[i] / (signal[i + 1] - signal[i])
+    return result
+
+
 
 def edge_delays(ref_edges, out_edges, count):
     """Delay of each reference edge to the first output edge after it, which must come before
@@ -253,18 +305,24 @@ def edge_delays(ref_edges, out_edges, count):
     return out_edges - ref_edges
 
 
-def dtc_table(delays, taps=12, fines=128, repeat_limit=1.0):
-    """Pedestal, tap and fine tables from the delays of the code sweep: edge 0 settles, edges
-    1 to taps take each tap at fine 0, the rest each fine code at tap 0."""
-    delays = np.asarray(delays, dtype=float)
-    if delays.shape != (1 + taps + fines,):
-        raise FitError(f"{delays.size} DTC delays, {1 + taps + fines} expected")
-    if not np.all(np.isfinite(delays)):
+def dtc_table(low, high, taps=12, fines=128, repeat_limit=1.0, step_limit=3.0):
+    """Pedestal, tap and fine tables from the two parts of the code sweep. In the low part edge 0
+    settles, edges 1 to taps take each tap at fine 0, one more edge settles at tap 0, and the rest
+    take fine 0 up to half the codes at tap 0. In the high part edge 0 settles and the rest take
+    the upper half of the fine codes."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    half = fines // 2
+    if low.shape != (2 + taps + half,) or high.shape != (1 + fines - half,):
+        raise FitError(f"{low.size} and {high.size} DTC delays, {2 + taps + half} and {1 + fines - half} expected")
+    if not np.all(np.isfinite(np.concatenate([low, high]))):
         raise FitError("a DTC delay is not a finite number")
-    tap_delays = delays[1:1 + taps]
-    fine_delays = delays[1 + taps:]
+    tap_delays = low[1:1 + taps]
+    fine_delays = np.concatenate([low[2 + taps:], high[1:]])
     if abs(fine_delays[0] - tap_delays[0]) > repeat_limit:
         raise FitError(f"tap 0 at fine 0 gave {tap_delays[0]:.2f} and {fine_delays[0]:.2f}")
+    if abs(fine_delays[half] - fine_delays[half - 1]) > step_limit:
+        raise FitError(f"the two parts of the sweep meet with a step of "
+                       f"{fine_delays[half] - fine_delays[half - 1]:.2f}")
     if np.any(np.diff(tap_delays) <= 0):
         raise FitError("the DTC delay does not rise with the tap")
     if fine_delays[-1] <= fine_delays[0]:

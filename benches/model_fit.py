@@ -2,6 +2,8 @@
 """Parameters of the real-number model at one corner, fitted from block benches on transistors."""
 
 import argparse
+import heapq
+import itertools
 import os
 import re
 import subprocess
@@ -22,33 +24,71 @@ FCW = 24.515625
 TREF = loop.TREF
 TARGET = FCW / TREF
 
-# loaded ring: six bands at mid code, then five codes in the operating band
+# loaded ring: six bands at mid code, then five codes in the operating band and three about the
+# code at which the loop will lock
 GLOBAL_BANDS = (0, 13, 26, 38, 51, 63)
 LOCAL_SPAN = 40
-LOCAL_WEIGHT = 100
+GOAL_SPAN = 20
+LOCAL_WEIGHT = 1000
 LOCAL_ROUNDS = 3
 # the model's fine code must land within 8 LSB of the loop's, so the law may miss by 2 at most
 LOCAL_LIMIT_LSB = 2.0
 GLOBAL_LIMIT_PCT = 3.0
 FINE_SPAN_GUESS = 2.85
+OP_SHIFTS = (0, 3, -3, 7, -7)
 TEMPERATURES = (-40.0, 27.0, 125.0)
-# The ring's frequency still creeps up by about 0.3 MHz every 3 ns at 9 ns (DAC bias and
-# self-heating after start-up), so it is timed late in a longer run.
-RING_STOP = 16e-9
-RING_WINDOW = (8e-9, 16e-9)
+# The loaded ring's frequency still creeps up after start-up (2450.3 MHz at 2 to 5 ns, 2451.9 from
+# 25 ns on, band 14 at tt) while the DAC's bias settles, so every code runs to 12 ns and the three
+# runs at the operating codes run to 30 ns, which gives the settled share that scales the rest.
+RING_STOP = 12e-9
+RING_WINDOW = (6e-9, 12e-9)
+LONG_STOP = 30e-9
+LONG_WINDOW = (20e-9, 30e-9)
+# whole-deck free run, long enough to hold both injections on the same time line
+FREE_STOP = 18e-9
+
 STEP_LSB = 16
 STEP_AT = 6e-9
 STEP_WINDOW_CYCLES = 3
+# the fine-step bench walks the crossings until a measure runs past the end of the run
+STEP_BENIGN = r"^Error: measure\s+[ab]\s+when\(WHEN\) : out of interval$"
 
-DTC_EDGES = 141
+DTC_EDGES = (78, 65)
 DTC_REPEAT_LIMIT_PS = 1.0
 
 
+class Slots:
+    """At most count holders at once; a waiting holder of lower priority number goes first."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+
+    def acquire(self, priority):
+        with self.condition:
+            ticket = (priority, next(self.order))
+            heapq.heappush(self.waiting, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+
+    def release(self):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
+
+
 class Runner:
-    """ngspice runs, at most jobs at once, each charged to a part of the fit."""
+    """ngspice runs, at most jobs at once, each charged to a part of the fit. Runs that the rest of
+    the fit waits for take the free slots first."""
+
+    PRIORITY = {"ring": 0, "offsets": 1, "ring_step": 2, "ring_temperature": 2, "aperture": 2, "dtc": 3}
 
     def __init__(self, jobs):
-        self.slots = threading.Semaphore(jobs)
+        self.slots = Slots(jobs)
         self.lock = threading.Lock()
         self.cpu = {}
 
@@ -56,23 +96,29 @@ class Runner:
         with self.lock:
             self.cpu[part] = self.cpu.get(part, 0.0) + seconds
 
-    def for_part(self, part):
+    def for_part(self, part, benign=None):
+        """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors."""
         def run(folder, deck, name):
-            path = os.path.join(folder, name + ".sp")
-            with open(path, "w") as handle:
+            with open(os.path.join(folder, name + ".sp"), "w") as handle:
                 handle.write(deck)
             env = dict(os.environ, PDK="ihp-sg13g2")
-            with self.slots, open(os.path.join(folder, name + ".log"), "w") as log, \
-                    open(os.path.join(folder, name + ".err"), "w") as err:
-                process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                           stderr=err, env=env)
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
+            self.slots.acquire(self.PRIORITY[part])
+            try:
+                with open(os.path.join(folder, name + ".log"), "w") as log, \
+                        open(os.path.join(folder, name + ".err"), "w") as err:
+                    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                                               stderr=err, env=env)
+                    _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                self.slots.release()
+            returncode = os.waitstatus_to_exitcode(status)
             self.charge(part, usage.ru_utime + usage.ru_stime)
             text = open(os.path.join(folder, name + ".log")).read()
             both = text + open(os.path.join(folder, name + ".err")).read()
-            if process.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|doAnalyses",
-                                                    both, re.MULTILINE):
+            if benign:
+                both = "\n".join(line for line in both.splitlines() if not re.match(benign, line.strip()))
+            if returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|doAnalyses",
+                                            both, re.MULTILINE):
                 tail = "\n".join(both.splitlines()[-20:])
                 raise loop.LoopError(f"ngspice failed on {folder}/{name}.sp:\n{tail}")
             return text
@@ -84,6 +130,26 @@ def job_folder(base, name):
     os.makedirs(folder, exist_ok=True)
     loop.spiceinit(folder)
     return folder
+
+
+def last_log(folder):
+    logs = [os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".log")]
+    if not logs:
+        raise loop.LoopError(f"no ngspice log in {folder}")
+    return open(max(logs, key=os.path.getmtime)).read()
+
+
+def operating_point_failed(error):
+    return bool(re.search(r"initial timepoint|stepping failed|iteration limit", str(error)))
+
+
+def codes_near(fine):
+    """fine, then the neighbouring codes tried where its operating point fails."""
+    codes = []
+    for shift in OP_SHIFTS:
+        if 0 <= fine + shift <= 1023 and fine + shift not in codes:
+            codes.append(fine + shift)
+    return codes
 
 
 def corner_temperature(header):
@@ -101,12 +167,11 @@ def circuits_commit():
                             capture_output=True, text=True)
     if result.returncode != 0 or not result.stdout.strip():
         raise loop.LoopError(f"no git commit for circuits/: {result.stderr.strip()}")
-    commit = result.stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits"], cwd=ROOT,
                            capture_output=True, text=True)
     if dirty.returncode != 0:
         raise loop.LoopError("git status failed on circuits/")
-    return commit + (" with local changes" if dirty.stdout.strip() else "")
+    return result.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
 # loaded ring
@@ -115,34 +180,57 @@ class Ring:
     def __init__(self, base, runner, header, files, temp_c):
         self.base, self.header, self.files, self.temp_c = base, header, files, temp_c
         self.run = runner.for_part("ring")
-        self.run_temperature = runner.for_part("ring_temperature")
+        self.run_long = runner.for_part("ring_temperature")
         self.points = {}
+        self.settling = None
 
-    def measure(self, band, fine, temp=None, guess=None):
-        """Free-running frequency in Hz of the loaded ring at one code pair and temperature."""
+    def share(self):
+        """Settled over early frequency of the long run at the fit temperature."""
+        _, early, settled = self.settling.result()
+        return settled / early
+
+    def measure(self, band, fine, temp=None, guess=None, settle=False):
+        """Frequency in Hz of the loaded ring at one code pair and temperature over RING_WINDOW,
+        and with settle also over LONG_WINDOW of a longer run.
+
+        At some codes the DAC's operating point with the ring attached does not converge (trouble
+        with xdac.xq1), so a neighbouring fine code takes the place of one that fails there.
+        Returns the fine code used with the frequencies."""
         temp = self.temp_c if temp is None else temp
-        key = (band, fine, temp)
-        if key in self.points:
-            return self.points[key]
+        if not settle and (band, fine, temp) in self.points:
+            return fine, self.points[band, fine, temp]
+        tried = codes_near(fine)
+        for code in tried:
+            try:
+                frequencies = self.run_code(band, code, temp, guess, settle)
+            except loop.LoopError as error:
+                if not operating_point_failed(error):
+                    raise
+                continue
+            if not settle:
+                self.points[band, code, temp] = frequencies[0]
+            return (code,) + frequencies
+        raise loop.LoopError(f"no operating point at band {band}, fine {' '.join(map(str, tried))}, {temp:g} C")
+
+    def run_code(self, band, fine, temp, guess, settle):
         guess = guess or 1.3 * 1.685e9 * (4.082 / 1.685) ** (band / 63)
-        name = f"ring_b{band}_f{fine}_t{temp:g}"
+        name = f"ring_b{band}_f{fine}_t{temp:g}" + ("_long" if settle else "")
         folder = job_folder(self.base, name)
         header = self.header + ([f".temp {temp:g}"] if temp != self.temp_c else [])
-        params = {"band": band, "fine": fine, "tmax": f"{1e12 / (50 * guess):.3f}p", "tstop": f"{RING_STOP * 1e9:g}n"}
-        run = self.run if temp == self.temp_c else self.run_temperature
-        loop.block_fit(folder, "ring_loaded", params, header, self.files, run=run)
-        log = open(os.path.join(folder, max(glob_logs(folder), key=os.path.getmtime))).read()
-        match = re.search(r"analysis at TEMP = ([-+0-9.eE]+)", log)
+        stop = LONG_STOP if settle else RING_STOP
+        params = {"band": band, "fine": fine, "tmax": f"{1e12 / (50 * guess):.3f}p",
+                  "tstop": f"{stop * 1e9:g}n"}
+        loop.block_fit(folder, "ring_loaded", params, header, self.files,
+                       run=self.run_long if settle else self.run)
+        match = re.search(r"analysis at TEMP = ([-+0-9.eE]+)", last_log(folder))
         if not match or abs(float(match.group(1)) - temp) > 1e-6:
             raise loop.LoopError(f"{name}: ngspice did not run at {temp:g} C")
         raw = loopmeas.read_raw(os.path.join(folder, "ring_loaded.raw"))
-        period = loopmeas.free_period(raw["time"], raw["v(rec_p)"] - raw["v(rec_n)"], RING_WINDOW)
-        self.points[key] = 1 / period
-        return self.points[key]
-
-
-def glob_logs(folder):
-    return [os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".log")]
+        rec = raw["v(rec_p)"] - raw["v(rec_n)"]
+        early = 1 / loopmeas.free_period(raw["time"], rec, RING_WINDOW)
+        if settle:
+            return early, 1 / loopmeas.free_period(raw["time"], rec, LONG_WINDOW)
+        return (early,)
 
 
 def band_estimate(freqs):
@@ -151,7 +239,7 @@ def band_estimate(freqs):
     curve = np.polyfit(bands, freqs, 3)
     mids = np.polyval(curve, np.arange(64))
     reach = np.nonzero(mids >= TARGET)[0]
-    if reach.size == 0 or reach[0] == 0 and mids[0] > TARGET * 1.05:
+    if reach.size == 0 or (reach[0] == 0 and mids[0] > TARGET * 1.05):
         raise loop.LoopError(f"the band sweep ({freqs.min() * 1e-9:.3f} to {freqs.max() * 1e-9:.3f} GHz) "
                              f"does not place {TARGET * 1e-9:.4f} GHz")
     band = int(reach[0])
@@ -160,43 +248,58 @@ def band_estimate(freqs):
     return band, min(max(fine, LOCAL_SPAN), 1023 - LOCAL_SPAN)
 
 
-def fit_ring(ring, pool, global_freqs, band, centre):
-    """Local codes about the centre, then the weighted law; a new centre while the law's operating
-    point leaves the local span."""
+def ring_law(ring, band, centre, span):
+    """The weighted law through every code measured at the fit temperature, scaled by the settled
+    share, the codes within span of the centre in the band weighted."""
+    keys = sorted(k for k in ring.points if k[2] == ring.temp_c)
+    freqs = np.array([ring.points[k] for k in keys]) * ring.share() * 1e-9
+    near = [centre is not None and k[0] == band and abs(k[1] - centre) <= span + max(OP_SHIFTS) for k in keys]
+    weights = [LOCAL_WEIGHT if n else 1 for n in near]
+    coefficients, weight, residuals = fitmeas.ring_law([k[0] for k in keys], [k[1] for k in keys], freqs,
+                                                       weights)
+    return coefficients, weight, residuals, keys, freqs, near
+
+
+def fit_ring(ring, pool, band, goal):
+    """Codes about the one that gives the locked frequency, until the law places it within the
+    local span of the codes measured last."""
+    coefficients, weight, *_ = ring_law(ring, band, None, 0)
+    centre = int(round(fitmeas.fine_at(coefficients, weight, band, goal * 1e-9)))
     for _ in range(LOCAL_ROUNDS):
-        codes = [(band, 0), (band, 1023)] + [(band, centre + d) for d in (-LOCAL_SPAN, 0, LOCAL_SPAN)]
-        guess = TARGET
-        list(pool.map(lambda code: ring.measure(*code, guess=guess), codes))
-        keys = sorted(k for k in ring.points if k[2] == ring.temp_c)
-        bands = [k[0] for k in keys]
-        fines = [k[1] for k in keys]
-        freqs = np.array([ring.points[k] for k in keys]) * 1e-9
-        local = [k[0] == band and abs(k[1] - centre) <= LOCAL_SPAN for k in keys]
-        weights = [LOCAL_WEIGHT if near else 1 for near in local]
-        coefficients, weight, residuals = fitmeas.ring_law(bands, fines, freqs, weights)
-        op_band, op_fine = fitmeas.operating_point(coefficients, weight, TARGET * 1e-9)
-        if op_band == band and abs(op_fine - centre) <= LOCAL_SPAN:
-            local_fines = [k[1] for k, near in zip(keys, local) if near]
-            local_freqs = [ring.points[k] for k, near in zip(keys, local) if near]
+        centre = min(max(centre, GOAL_SPAN), 1023 - GOAL_SPAN)
+        codes = [(band, centre + d) for d in (-GOAL_SPAN, 0, GOAL_SPAN)]
+        list(pool.map(lambda code: ring.measure(*code, guess=goal), codes))
+        coefficients, weight, residuals, keys, freqs, near = ring_law(ring, band, centre, GOAL_SPAN)
+        goal_fine = fitmeas.fine_at(coefficients, weight, band, goal * 1e-9)
+        if abs(goal_fine - centre) <= GOAL_SPAN:
+            local_fines = [k[1] for k, n in zip(keys, near) if n]
+            local_freqs = [f * 1e9 for f, n in zip(freqs, near) if n]
             slope = fitmeas.local_slope(local_fines, local_freqs)
-            local_residual = max(abs(r) for r, near in zip(residuals, local) if near) * 1e9 / slope
-            global_residual = 100 * float(np.max(np.abs(residuals) / freqs))
+            op_band, op_fine = fitmeas.operating_point(coefficients, weight, TARGET * 1e-9)
             return {"coefficients": coefficients, "weight": weight, "band": op_band, "fine": op_fine,
-                    "centre": centre, "slope": slope, "local_residual": local_residual,
-                    "global_residual": global_residual}
-        band, centre = op_band, int(round(min(max(op_fine, LOCAL_SPAN), 1023 - LOCAL_SPAN)))
-    raise loop.LoopError(f"the law's operating point did not settle within {LOCAL_ROUNDS} local sweeps")
+                    "goal_fine": goal_fine, "slope": slope,
+                    "local_residual": max(abs(r) for r, n in zip(residuals, near) if n) * 1e9 / slope,
+                    "global_residual": 100 * float(np.max(np.abs(residuals) / freqs))}
+        centre = int(round(goal_fine))
+    raise loop.LoopError(f"the law's locked code did not settle within {LOCAL_ROUNDS} local sweeps")
 
 
 # fine-code step
 
 def fine_step(base, runner, header, files, band, fine):
-    folder = job_folder(base, "fine_step")
-    params = {"band": band, "fine_from": fine, "fine_to": fine + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
-    values = loop.block_fit(folder, "fine_step", params, header, files, run=runner.for_part("ring_step"))
-    text = open(max(glob_logs(folder), key=os.path.getmtime)).read()
+    for code in codes_near(fine):
+        folder = job_folder(base, f"fine_step_{code}")
+        params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
+        try:
+            values = loop.block_fit(folder, "fine_step", params, header, files, run=runner.for_part("ring_step", STEP_BENIGN))
+            break
+        except loop.LoopError as error:
+            if not operating_point_failed(error):
+                raise
+    else:
+        raise loop.LoopError(f"no operating point for the fine step at band {band} near fine {fine}")
     windows = np.array([[float(a), float(b)] for a, b in
-                        re.findall(r"^window_end_ns (\S+) change_fs (\S+)", text, re.MULTILINE)])
+                        re.findall(r"^window_end_ns (\S+) change_fs (\S+)", last_log(folder), re.MULTILINE)])
     for key in ("freq_ghz", "dperiod_fs", "settled", "settle_ns"):
         if key not in values:
             raise loop.LoopError(f"fine_step printed no {key}")
@@ -214,22 +317,34 @@ def fine_step(base, runner, header, files, band, fine):
 # mux and TDC offsets
 
 def offsets(base, runner, pool, header, files, band, fine):
+    """Two injections into the held loop deck for each polarity, as the loop bench places its preset,
+    and the TDC's aperture from its own bench."""
     run = runner.for_part("offsets")
     ports = loop.subckt_ports(files)
     folder = job_folder(base, "offsets")
     aperture_job = pool.submit(loop.block_fit, job_folder(base, "tdc_aperture"), "tdc_aperture", {},
-                               header, files, run)
+                               header, files, runner.for_part("aperture"))
     dtc = loop.block_fit(folder, "dtc_delay", {"tap": 0, "fine": 0, "s": 0, "trim": 0}, header, files, run=run)
     if "delay_ps" not in dtc:
         raise loop.LoopError("dtc_delay printed no delay_ps")
 
-    title = f"* JORIM deck held at band {band}, fine {fine}"
-    deck = loop.free_run_deck(title, header, files, ports, FCW, band, fine, loop.FREE_RUN_STOP)
-    run(folder, deck, "free")
+    for code in codes_near(fine):
+        title = f"* JORIM deck held at band {band}, fine {code}"
+        deck = loop.free_run_deck(title, header, files, ports, FCW, band, code, FREE_STOP)
+        try:
+            run(folder, deck, f"free_{code}")
+            break
+        except loop.LoopError as error:
+            if not operating_point_failed(error):
+                raise
+    else:
+        raise loop.LoopError(f"no operating point for the held deck at band {band} near fine {fine}")
+    fine = code
     raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
     rec = raw["v(rec_p)"] - raw["v(rec_n)"]
-    period = loopmeas.free_period(raw["time"], rec, (loop.FREE_RUN_STOP - 5e-9, loop.FREE_RUN_STOP))
     edges, senses = loopmeas.crossings(raw["time"], rec, 0.0, 0)
+    period = loopmeas.free_period(raw["time"], rec, (loop.INJECT_AT, FREE_STOP))
+    early = loopmeas.free_period(raw["time"], rec, RING_WINDOW)
 
     def inject(polarity):
         where = job_folder(base, f"inject_s{polarity}")
@@ -244,26 +359,25 @@ def offsets(base, runner, pool, header, files, band, fine):
     mux, tdc = [None, None], [None, None]
     for result in results:
         s = result["polarity"]
-        mux[s] = fitmeas.mux_offset(result["first"], result["second"] + result["offset"],
-                                    result["half_periods"], period / 2)
+        mux[s] = fitmeas.mux_offset(result["first"], result["second"] + result["offset"], edges[senses == 1],
+                                    result["half_periods"])
         tdc[s] = fitmeas.tdc_offset(result["second"] + result["clock"], result["second"],
                                     aperture["aperture_ps"] * 1e-12)
     if None in mux:
         raise loop.LoopError("both injection runs replaced edges of the same polarity")
-    return {"mux": mux, "tdc": tdc, "free_ghz": 1e-9 / period, "aperture_ps": aperture["aperture_ps"]}
+    return {"mux": mux, "tdc": tdc, "early_hz": 1 / early, "aperture_ps": aperture["aperture_ps"], "fine": fine}
 
 
 # DTC
 
-def dtc_sweep(base, runner, header, files):
-    folder = job_folder(base, "dtc_codes")
-    loop.block_fit(folder, "dtc_codes", {}, header, files, run=runner.for_part("dtc"))
+def dtc_part(base, runner, header, files, part):
+    folder = job_folder(base, f"dtc_codes_{part}")
+    loop.block_fit(folder, "dtc_codes", {"part": part}, header, files, run=runner.for_part("dtc"))
     raw = loopmeas.read_raw(os.path.join(folder, "dtc_codes.raw"))
     vdd = float(np.max(raw["v(ref)"]))
-    refs, _ = loopmeas.crossings(raw["time"], raw["v(ref)"], 0.5 * vdd, +1)
-    injs, _ = loopmeas.crossings(raw["time"], raw["v(inj_p)"] - raw["v(inj_n)"], 0.0, +1)
-    delays = fitmeas.edge_delays(refs, injs, DTC_EDGES) * 1e12
-    return fitmeas.dtc_table(delays, repeat_limit=DTC_REPEAT_LIMIT_PS)
+    refs = fitmeas.crossings_cubic(raw["time"], raw["v(ref)"], 0.5 * vdd, +1)
+    injs = fitmeas.crossings_cubic(raw["time"], raw["v(inj_p)"] - raw["v(inj_n)"], 0.0, +1)
+    return fitmeas.edge_delays(refs, injs, DTC_EDGES[part]) * 1e12
 
 
 # whole fit
@@ -276,19 +390,30 @@ def fit(base, corner, jobs):
     runner = Runner(jobs)
     ring = Ring(base, runner, header, files, temp_c)
     started = time.time()
-    with ThreadPoolExecutor(max_workers=16) as pool:
-        dtc_job = pool.submit(dtc_sweep, base, runner, header, files)
-        global_freqs = np.array(list(pool.map(lambda band: ring.measure(band, 512), GLOBAL_BANDS)))
+    # Six band runs fill two rounds of three slots, so one DTC part starts beside them and the
+    # other once they are done, behind the runs that the rest of the fit waits for.
+    with ThreadPoolExecutor(max_workers=32) as pool:
+        dtc_jobs = [pool.submit(dtc_part, base, runner, header, files, 0)]
+        global_freqs = np.array([r[1] for r in pool.map(lambda band: ring.measure(band, 512), GLOBAL_BANDS)])
         band, centre = band_estimate(global_freqs)
-        step_job = pool.submit(fine_step, base, runner, header, files, band, centre)
         offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre)
-        law = fit_ring(ring, pool, global_freqs, band, centre)
-        op = (law["band"], law["centre"])
-        temps = list(pool.map(lambda temp: ring.measure(*op, temp=temp, guess=TARGET), TEMPERATURES))
-        tc = fitmeas.temperature_coefficients(TEMPERATURES, temps, temp_c)
-        step = step_job.result()
+        long_jobs = [pool.submit(ring.measure, band, centre, temp, TARGET, True) for temp in TEMPERATURES]
+        ring.settling = long_jobs[TEMPERATURES.index(temp_c)]
+        step_job = pool.submit(fine_step, base, runner, header, files, band, centre)
+        dtc_jobs.append(pool.submit(dtc_part, base, runner, header, files, 1))
+
+        # the band's span and slope about the free-running code, then codes about the locked one
+        codes = [(band, 0), (band, 1023)] + [(band, centre + d) for d in (-LOCAL_SPAN, 0, LOCAL_SPAN)]
+        list(pool.map(lambda code: ring.measure(*code, guess=TARGET), codes))
         offset = offsets_job.result()
-        pedestal, taps, fines = dtc_job.result()
+        goal = fitmeas.locked_frequency(TARGET, offset["tdc"], offset["mux"], TREF)
+        law = fit_ring(ring, pool, band, goal)
+
+        settled = [job.result()[2] for job in long_jobs]
+        tc = fitmeas.temperature_coefficients(TEMPERATURES, settled, temp_c)
+        step = step_job.result()
+        pedestal, taps, fines = fitmeas.dtc_table(*(job.result() for job in dtc_jobs),
+                                                  repeat_limit=DTC_REPEAT_LIMIT_PS)
     wall = time.time() - started
 
     if law["local_residual"] > LOCAL_LIMIT_LSB:
@@ -304,13 +429,15 @@ def fit(base, corner, jobs):
         "mux_offset_ps": [v * 1e12 for v in offset["mux"]], "tdc_offset_ps": [v * 1e12 for v in offset["tdc"]],
         "dtc_pedestal_ps": pedestal, "dtc_tap_ps": list(taps), "dtc_fine_ps": list(fines),
     }
+    at_centre = 1e9 * fitmeas.polynomial(law["coefficients"], band + offset["fine"] * law["weight"])
     checks = {
-        "ring_op_band": law["band"], "ring_op_fine": law["fine"],
+        "ring_op_band": law["band"], "ring_op_fine": law["fine"], "ring_locked_ghz": goal * 1e-9,
+        "ring_locked_fine": law["goal_fine"],
         "ring_local_residual_lsb": law["local_residual"], "ring_global_residual_pct": law["global_residual"],
+        "ring_settled_share_ppm": 1e6 * (ring.share() - 1),
         "ring_step_rms": step["rms"], "ring_step_settle_ns": step["settle_ns"],
-        "ring_step_hz_per_lsb": step["hz_per_lsb"], "deck_free_run_ghz": offset["free_ghz"],
-        "deck_load_shift_pct": 100 * (offset["free_ghz"] * 1e9 /
-                                      (fitmeas.polynomial(law["coefficients"], band + centre * law["weight"]) * 1e9) - 1),
+        "ring_step_hz_per_lsb": step["hz_per_lsb"],
+        "deck_against_ring_pct": 100 * (offset["early_hz"] * ring.share() / at_centre - 1),
         "tdc_aperture_ps": offset["aperture_ps"],
     }
     return values, checks, runner.cpu, wall

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import fitmeas  # noqa: E402
+import loopmeas  # noqa: E402
 from fitmeas import FitError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -73,6 +74,24 @@ def test_operating_point_takes_the_lowest_band_that_reaches_the_target():
 def test_operating_point_out_of_reach_fails():
     with pytest.raises(FitError):
         fitmeas.operating_point(LAW, WEIGHT, 9.0)
+
+
+def test_fine_at_inverts_the_law():
+    f = fitmeas.polynomial(LAW, 14 + 287.5 * WEIGHT)
+    assert fitmeas.fine_at(LAW, WEIGHT, 14, f) == pytest.approx(287.5, abs=1e-6)
+    with pytest.raises(FitError):
+        fitmeas.fine_at(LAW, WEIGHT, 14, fitmeas.polynomial(LAW, 17.5))
+
+
+def test_locked_frequency_sign_and_size():
+    # sampling 24 ps after the injected edge and the ring's own edge 25 ps early: the ring must run
+    # 49 ps slower over the reference period
+    target = 2.4515625e9
+    locked = fitmeas.locked_frequency(target, [24e-12, 24e-12], [-20e-12, -30e-12], 10e-9)
+    assert locked == pytest.approx(target / 1.0049)
+    assert fitmeas.locked_frequency(target, [-5e-12, -5e-12], [5e-12, 5e-12], 10e-9) > target
+    with pytest.raises(FitError):
+        fitmeas.locked_frequency(target, [24e-12], [-25e-12, -25e-12], 10e-9)
 
 
 def test_local_slope_and_its_sign():
@@ -146,11 +165,29 @@ def test_step_response_refuses_bad_input(change):
 
 def test_mux_offset_sign_and_size():
     half = 204e-12
+    rises = 1e-9 + 2 * half * np.arange(60)
     # ring's own edge 20 ps before 49 half-periods from the first injection
-    assert fitmeas.mux_offset(6e-9, 6e-9 + 49 * half - 20e-12, 49, half) == pytest.approx(-20e-12)
-    assert fitmeas.mux_offset(6e-9, 6e-9 + 49 * half + 7e-12, 49, half) == pytest.approx(7e-12)
+    assert fitmeas.mux_offset(6e-9, 6e-9 + 49 * half - 20e-12, rises, 49) == pytest.approx(-20e-12)
+    assert fitmeas.mux_offset(6e-9, 6e-9 + 49 * half + 7e-12, rises, 49) == pytest.approx(7e-12)
+    # an even count lands a whole number of periods on
+    assert fitmeas.mux_offset(6e-9, 6e-9 + 48 * half, rises, 48) == pytest.approx(0, abs=1e-18)
+
+
+def test_mux_offset_follows_a_creeping_free_run():
+    # the free period shrinks by 0.1 % over the run; a fixed period would be 3.7 ps off
+    periods = 408e-12 * (1 - 1e-3 * np.linspace(0, 1, 59))
+    rises = 1e-9 + np.concatenate([[0], np.cumsum(periods)])
+    start = rises[10] + 50e-12
+    ideal = np.interp(10 + 50e-12 / periods[10] + 24.5, np.arange(60), rises)
+    assert fitmeas.mux_offset(start, ideal - 20e-12, rises, 49) == pytest.approx(-20e-12, abs=1e-15)
+    assert abs(ideal - start - 49 * 204e-12) > 3e-12
+
+
+@pytest.mark.parametrize("rises, count", [(1e-9 + 408e-12 * np.arange(20), 49), (1e-9 + 408e-12 * np.arange(60), 0),
+                                          (np.linspace(20e-9, 1e-9, 60), 49)])
+def test_mux_offset_refuses_short_or_garbled_free_runs(rises, count):
     with pytest.raises(FitError):
-        fitmeas.mux_offset(6e-9, 16e-9, 0, half)
+        fitmeas.mux_offset(6e-9, 16e-9, rises, count)
 
 
 def test_tdc_offset_sign():
@@ -159,6 +196,37 @@ def test_tdc_offset_sign():
 
 
 # DTC
+
+def test_cubic_crossings_beat_the_time_step():
+    # a bent 20 ps edge sampled every 8 ps, at phases that move against the time grid
+    time = np.arange(0, 4e-9, 8e-12)
+    cubic, linear = [], []
+    for shift in np.linspace(0, 8e-12, 9):
+        edge = 1e-9 + shift
+        shape = np.tanh((time - edge) / 20e-12)
+        wave = shape + 0.5 * shape ** 2
+        rising = fitmeas.crossings_cubic(time, wave, 0.0, +1)
+        assert rising.size == 1 and fitmeas.crossings_cubic(time, wave, 0.0, -1).size == 0
+        cubic.append(abs(rising[0] - edge))
+        linear.append(abs(loopmeas.crossings(time, wave, 0.0, +1)[0][0] - edge))
+        assert fitmeas.crossings_cubic(time, -wave, 0.0, -1)[0] == pytest.approx(rising[0])
+    assert max(cubic) < 0.1e-12
+    assert max(cubic) < 0.25 * max(linear)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "backwards"])
+def test_cubic_crossings_refuse_garbled_waves(change):
+    time = np.arange(0, 1e-9, 8e-12)
+    wave = np.sin(2 * np.pi * time / 0.4e-9)
+    if change == "short":
+        wave = wave[:-1]
+    elif change == "nan":
+        wave[10] = np.nan
+    else:
+        time = time[::-1]
+    with pytest.raises(FitError):
+        fitmeas.crossings_cubic(time, wave, 0.0, +1)
+
 
 def test_edge_delays_pairs_each_reference_edge():
     ref = np.array([0.3, 3.9, 7.5]) * 1e-9
@@ -175,31 +243,37 @@ def test_edge_delays_refuses_missing_extra_or_misplaced_edges(out):
 def sweep(pedestal=620.0, coarse=38.0, lsb=0.65):
     taps = pedestal + coarse * np.arange(12)
     fines = pedestal + lsb * np.arange(128)
-    return np.concatenate([[pedestal + 3], taps, fines])
+    return (np.concatenate([[pedestal + 3], taps, [pedestal + 1], fines[:64]]),
+            np.concatenate([[fines[64] + 2], fines[64:]]))
 
 
 def test_dtc_table_known_answer():
-    pedestal, taps, fines = fitmeas.dtc_table(sweep())
+    pedestal, taps, fines = fitmeas.dtc_table(*sweep())
     assert pedestal == pytest.approx(620.0)
     assert taps[0] == 0 and taps[11] == pytest.approx(11 * 38.0)
     assert fines[0] == 0 and fines[127] == pytest.approx(127 * 0.65)
+    assert fines[64] == pytest.approx(64 * 0.65)
 
 
-@pytest.mark.parametrize("change", ["short", "repeat", "taps_down", "fine_down", "nan"])
+@pytest.mark.parametrize("change", ["short", "repeat", "seam", "taps_down", "fine_down", "nan", "swapped"])
 def test_dtc_table_refuses_bad_sweeps(change):
-    delays = sweep()
+    low, high = sweep()
     if change == "short":
-        delays = delays[:-1]
+        high = high[:-1]
     elif change == "repeat":
-        delays[13] += 2.0
+        low[14] += 2.0
+    elif change == "seam":
+        high[1:] += 5.0
     elif change == "taps_down":
-        delays[5], delays[6] = delays[6], delays[5]
+        low[5], low[6] = low[6], low[5]
     elif change == "fine_down":
-        delays[13:] = delays[13:][::-1]
+        low[14:], high[1:] = high[1:][::-1].copy(), low[14:][::-1].copy()
+    elif change == "nan":
+        low[40] = np.nan
     else:
-        delays[40] = np.nan
+        low, high = high, low
     with pytest.raises(FitError):
-        fitmeas.dtc_table(delays)
+        fitmeas.dtc_table(low, high)
 
 
 # parameter file
