@@ -54,6 +54,8 @@ STEP_WINDOW_CYCLES = 3
 STEP_BENIGN = r"^Error: measure\s+[ab]\s+when\(WHEN\) : out of interval$"
 
 DTC_EDGES = (78, 65)
+
+QUEUE_PAUSE = 2.0
 DTC_REPEAT_LIMIT_PS = 1.0
 
 
@@ -96,13 +98,15 @@ class Runner:
         with self.lock:
             self.cpu[part] = self.cpu.get(part, 0.0) + seconds
 
-    def for_part(self, part, benign=None):
-        """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors."""
+    def for_part(self, part, benign=None, held=False):
+        """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors. With
+        held, the caller holds a slot for the run."""
         def run(folder, deck, name):
             with open(os.path.join(folder, name + ".sp"), "w") as handle:
                 handle.write(deck)
             env = dict(os.environ, PDK="ihp-sg13g2")
-            self.slots.acquire(self.PRIORITY[part])
+            if not held:
+                self.slots.acquire(self.PRIORITY[part])
             try:
                 with open(os.path.join(folder, name + ".log"), "w") as log, \
                         open(os.path.join(folder, name + ".err"), "w") as err:
@@ -110,7 +114,8 @@ class Runner:
                                                stderr=err, env=env)
                     _, status, usage = os.wait4(process.pid, 0)
             finally:
-                self.slots.release()
+                if not held:
+                    self.slots.release()
             returncode = os.waitstatus_to_exitcode(status)
             self.charge(part, usage.ru_utime + usage.ru_stime)
             text = open(os.path.join(folder, name + ".log")).read()
@@ -318,40 +323,50 @@ def fine_step(base, runner, header, files, band, fine):
 
 def offsets(base, runner, pool, header, files, band, fine):
     """Two injections into the held loop deck for each polarity, as the loop bench places its preset,
-    and the TDC's aperture from its own bench."""
-    run = runner.for_part("offsets")
+    and the TDC's aperture from its own bench. The chain holds its slots from run to run, so that
+    the long runs queued behind it do not take them in between."""
+    run = runner.for_part("offsets", held=True)
     ports = loop.subckt_ports(files)
     folder = job_folder(base, "offsets")
     aperture_job = pool.submit(loop.block_fit, job_folder(base, "tdc_aperture"), "tdc_aperture", {},
                                header, files, runner.for_part("aperture"))
-    dtc = loop.block_fit(folder, "dtc_delay", {"tap": 0, "fine": 0, "s": 0, "trim": 0}, header, files, run=run)
-    if "delay_ps" not in dtc:
-        raise loop.LoopError("dtc_delay printed no delay_ps")
+    runner.slots.acquire(runner.PRIORITY["offsets"])
+    try:
+        dtc = loop.block_fit(folder, "dtc_delay", {"tap": 0, "fine": 0, "s": 0, "trim": 0}, header, files,
+                             run=run)
+        if "delay_ps" not in dtc:
+            raise loop.LoopError("dtc_delay printed no delay_ps")
 
-    for code in codes_near(fine):
-        title = f"* JORIM deck held at band {band}, fine {code}"
-        deck = loop.free_run_deck(title, header, files, ports, FCW, band, code, FREE_STOP)
+        for code in codes_near(fine):
+            title = f"* JORIM deck held at band {band}, fine {code}"
+            deck = loop.free_run_deck(title, header, files, ports, FCW, band, code, FREE_STOP)
+            try:
+                run(folder, deck, f"free_{code}")
+                break
+            except loop.LoopError as error:
+                if not operating_point_failed(error):
+                    raise
+        else:
+            raise loop.LoopError(f"no operating point for the held deck at band {band} near fine {fine}")
+        fine = code
+        raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
+        rec = raw["v(rec_p)"] - raw["v(rec_n)"]
+        edges, senses = loopmeas.crossings(raw["time"], rec, 0.0, 0)
+        period = loopmeas.free_period(raw["time"], rec, (loop.INJECT_AT, FREE_STOP))
+        early = loopmeas.free_period(raw["time"], rec, RING_WINDOW)
+
+        def inject(polarity):
+            where = job_folder(base, f"inject_s{polarity}")
+            return loop.inject_twice(where, header, files, ports, FCW, band, fine, edges, senses, period / 2,
+                                     polarity, dtc["delay_ps"] * 1e-12 + loop.CONVERTER_GUESS, run=run)
+
+        runner.slots.acquire(runner.PRIORITY["offsets"])
         try:
-            run(folder, deck, f"free_{code}")
-            break
-        except loop.LoopError as error:
-            if not operating_point_failed(error):
-                raise
-    else:
-        raise loop.LoopError(f"no operating point for the held deck at band {band} near fine {fine}")
-    fine = code
-    raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
-    rec = raw["v(rec_p)"] - raw["v(rec_n)"]
-    edges, senses = loopmeas.crossings(raw["time"], rec, 0.0, 0)
-    period = loopmeas.free_period(raw["time"], rec, (loop.INJECT_AT, FREE_STOP))
-    early = loopmeas.free_period(raw["time"], rec, RING_WINDOW)
-
-    def inject(polarity):
-        where = job_folder(base, f"inject_s{polarity}")
-        return loop.inject_twice(where, header, files, ports, FCW, band, fine, edges, senses, period / 2,
-                                 polarity, dtc["delay_ps"] * 1e-12 + loop.CONVERTER_GUESS, run=run)
-
-    results = list(pool.map(inject, (0, 1)))
+            results = list(pool.map(inject, (0, 1)))
+        finally:
+            runner.slots.release()
+    finally:
+        runner.slots.release()
     aperture = aperture_job.result()
     if "aperture_ps" not in aperture or abs(aperture["aperture_ps"]) > loop.APERTURE_LIMIT * 1e12:
         raise loop.LoopError(f"tdc_aperture gave no aperture within {loop.APERTURE_LIMIT * 1e12:.0f} ps: "
@@ -390,21 +405,25 @@ def fit(base, corner, jobs):
     runner = Runner(jobs)
     ring = Ring(base, runner, header, files, temp_c)
     started = time.time()
-    # Six band runs fill two rounds of three slots, so one DTC part starts beside them and the
-    # other once they are done, behind the runs that the rest of the fit waits for.
+    # Six band runs fill two rounds of three slots, so one DTC part starts beside them. The runs
+    # that the rest of the fit waits for then take the slots before the long runs are queued,
+    # since a slot once taken is held to the end of its run.
     with ThreadPoolExecutor(max_workers=32) as pool:
         dtc_jobs = [pool.submit(dtc_part, base, runner, header, files, 0)]
         global_freqs = np.array([r[1] for r in pool.map(lambda band: ring.measure(band, 512), GLOBAL_BANDS)])
         band, centre = band_estimate(global_freqs)
+
+        # the band's span and slope about the free-running code, then codes about the locked one
+        codes = [(band, centre + d) for d in (-LOCAL_SPAN, 0, LOCAL_SPAN)] + [(band, 0), (band, 1023)]
+        local_jobs = [pool.submit(ring.measure, *code, None, TARGET) for code in codes]
         offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre)
+        time.sleep(QUEUE_PAUSE)
         long_jobs = [pool.submit(ring.measure, band, centre, temp, TARGET, True) for temp in TEMPERATURES]
         ring.settling = long_jobs[TEMPERATURES.index(temp_c)]
         step_job = pool.submit(fine_step, base, runner, header, files, band, centre)
         dtc_jobs.append(pool.submit(dtc_part, base, runner, header, files, 1))
-
-        # the band's span and slope about the free-running code, then codes about the locked one
-        codes = [(band, 0), (band, 1023)] + [(band, centre + d) for d in (-LOCAL_SPAN, 0, LOCAL_SPAN)]
-        list(pool.map(lambda code: ring.measure(*code, guess=TARGET), codes))
+        for job in local_jobs:
+            job.result()
         offset = offsets_job.result()
         goal = fitmeas.locked_frequency(TARGET, offset["tdc"], offset["mux"], TREF)
         law = fit_ring(ring, pool, band, goal)

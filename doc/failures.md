@@ -17,6 +17,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: a step across the 511 to 512 carry at slow takes 14 ns** (504 to 512 at band 32, benches/fine_step.sp). Seven bits flip, the ring first slows by 70 times the final change, and the fold clears it with about 2 ns at 125 °C, while the fine mirror's gate keeps a 40 µV offset that decays over microseconds. Wider fine switches shorten it only to 12.9 ns (0.3 µm) and 10.5 ns (0.5 µm), so the fold must get faster at slow. The carry also kicks the phase by 45 ps at slow and 25 ps at fast.
 - **An 8 LSB step was lost in the simulator's rounding.** It moves the period by about 0.18 ps. A measured time comes back with six digits (10 fs at 20 ns), 50 steps a cycle put 8 % on the final change, and with reltol=1e-5 the change came out as +5 fs against -178 fs. The bench times each crossing of the stepped ring against a held twin on the same time grid, at 200 steps a cycle and the default tolerances. Its typical figure agrees within 2 % with the slope of two benches/ring_freq.sp runs 512 LSB apart.
 - **The fine-step bench found no operating point at fast** at band 5 and every fine code tried between 364 and 512 except 504 ("trouble with xq1"). The old DAC failed at 376 and 512 as well. Both copies start at fine_start and take fine_from at 1 ns, and the fast runs start at 504.
+- **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (benches/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
+- **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
 
 ## DTC
 
@@ -36,6 +38,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The last cell, a plain NAND, stepped 35.7 ps** against 38 ps. It is a full cell with its input held low.
 - **The pulser opened only 15 to 20 ps before the injected edge at fast** (DR3). ref_dtc is now the converter's own output, one pad stage ahead of inj, which gives 50.8 ps at fast (benches/pulser_window.sp). Wider pads cut the lead to 23 ps, so they stay narrow.
 - **The select window closed 2 ps before the injected edge at slow with s = 1** (the loop bench's injection into the held deck: window 6.277 to 6.422 ns, injected edge at 6.425 ns), because the injected edge also passes the pads and the reverser. Two more small inverters in the pulser's width delay keep it open 67 to 125 ps past the injected edge with s = 0, while it still closes 42 ps before the ring's next edge at 3.0 GHz and slow (benches/pulser_window.sp: lead 77 / 111 / 51 ps, open after the injected edge 88 / 125 / 67 ps at tt / slow / fast).
+- **The DTC's delays depended on the time step.** Against a 2 ps step, taps 0 to 5 at tt came out 0.7 % long with an 8 ps step and 5 % long with 20 ps (benches/dtc_codes.sp). Straight-line crossings between time points also left a sawtooth of about 0.1 ps on the fine steps, repeating every 12 codes as the edge moved across the 8 ps grid. The code sweep runs at 8 ps, since 2 ps would take about 30 minutes of CPU, and times each crossing from a cubic through four points, which leaves about 0.02 ps.
+- **The first fine code after a tap-11 edge came 0.2 ps late**, so the step from fine 0 to 1 read 0.55 ps against 0.71 ps for the next. The code sweep settles one more edge at tap 0 before the fine codes.
 
 ## Converters and pulser
 
@@ -94,3 +98,5 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Load dummies on both converter copies fixed it (TDC section), and the loop bench now takes the sampling instant from the TDC clock's crossing in the deck plus the aperture of benches/tdc_aperture.sp.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
 - **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
+- **The mux offset picked up the ring's start-up creep and lost its duty error** in the model fit's first cuts. Counted against a fixed half-period from the held deck's free run over 4 to 9 ns, the ring's own edge 49 half-periods after an injection came 2.4 ps earlier than against the free run's own edges on the same time line (tt). Counting on every crossing of the free run took out the ring's duty error, which belongs in the offset (-33.9 / -23.7 ps instead of -29.6 / -28.2 ps for the edge replaced with s = 1 / 0). The fit now counts whole periods on the free run's rising edges.
+- **The DTC's first edge after the held deck's idle start comes about 6 ps late.** In the two-injection runs at tt the second injected edge came 6.2 ps early against the first plus 49 free half-periods, averaged over both polarities, and the code sweep's settling edge was 7.5 ps later than the next one at the same code (533.6 against 526.0 ps, benches/dtc_codes.sp). The model fit takes the mux offset from the first injected edge's own crossing. Open: the loop bench's period offset is taken against the second injected edge, so its fine preset carries that lateness.
