@@ -87,7 +87,7 @@ class Runner:
     """ngspice runs, at most jobs at once, each charged to a part of the fit. Runs that the rest of
     the fit waits for take the free slots first."""
 
-    PRIORITY = {"ring": 0, "offsets": 1, "ring_step": 2, "ring_temperature": 2, "aperture": 2, "dtc": 3}
+    PRIORITY = {"ring": 0, "offsets": 1, "dtc": 2, "aperture": 2, "ring_step": 3, "ring_temperature": 3}
 
     def __init__(self, jobs):
         self.slots = Slots(jobs)
@@ -296,7 +296,8 @@ def fine_step(base, runner, header, files, band, fine):
         folder = job_folder(base, f"fine_step_{code}")
         params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
         try:
-            values = loop.block_fit(folder, "fine_step", params, header, files, run=runner.for_part("ring_step", STEP_BENIGN))
+            values = loop.block_fit(folder, "fine_step", params, header, files,
+                                    run=runner.for_part("ring_step", STEP_BENIGN))
             break
         except loop.LoopError as error:
             if not operating_point_failed(error):

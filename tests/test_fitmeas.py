@@ -66,8 +66,7 @@ def test_ring_law_refuses_bad_points(change):
 def test_operating_point_takes_the_lowest_band_that_reaches_the_target():
     target = fitmeas.polynomial(LAW, 14 + 384 * WEIGHT)
     band, fine = fitmeas.operating_point(LAW, WEIGHT, target)
-    # band 13 at mid code falls short only if 384 codes of band 14 sit under mid code
-    assert (band, round(fine, 3)) == (14, 384.0) or fitmeas.polynomial(LAW, band + fine * WEIGHT) == pytest.approx(target)
+    assert band == 14 and fine == pytest.approx(384.0, abs=1e-6)
     assert fitmeas.polynomial(LAW, band - 1 + 512 * WEIGHT) < target <= fitmeas.polynomial(LAW, band + 512 * WEIGHT)
 
 

@@ -77,6 +77,33 @@ The loop bench works in four steps at its corner. The ring's own bench (benches/
 
 Python needs numpy, pytest and matplotlib (matplotlib only for the plots). The CI script installs them.
 
+## Model parameters
+
+The real-number model takes one parameter file a corner. benches/model_fit.py measures it from block benches on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner and the commit of circuits/ it came from. tests/cases/model_params_tt.txt, model_params_slow.txt and model_params_fast.txt are its files for the three corners. It runs by hand with the header of benches/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:
+
+```
+python3 benches/model_fit.py --corner tt --run build/fit/tt --out build/fit/tt/model_params.txt
+```
+
+It keeps at most four ngspice runs going (`--jobs`), prints every fitted figure as `fit.NAME = value` with the CPU time of each part, and exits non-zero with the reason when a run or a fit fails.
+
+| Parameters | Bench | Fit |
+|---|---|---|
+| ring_f_ghz, ring_fine_weight | benches/ring_loaded.sp: ring and DAC with the loop deck's neighbours on the ring (the three converters, the TDC, the divider, outbuf into 100 fF) and its wires and rshunt | cubic in band + fine × weight by weighted least squares over six bands at mid code, five codes in the operating band and three codes about the locked code |
+| ring_tc_per_k | the same deck for 30 ns at -40, 27 and 125 °C | quadratic through the three settled frequencies |
+| ring_fine_hz_per_lsb | the three codes about the locked code | straight-line slope |
+| ring_step_delay_ps, ring_step_tau_ps | benches/fine_step.sp, 16 LSB up from the operating code | dead time and first-order time constant, least squares on the three-cycle windows |
+| mux_offset_ps, tdc_offset_ps | the loop deck held at the operating codes, two injections for each polarity (inject_twice of benches/loop.py), and benches/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
+| dtc_pedestal_ps, dtc_tap_ps, dtc_fine_ps | benches/dtc_codes.sp in two runs, one code a reference edge | delay from the reference to the injected edge's crossing at the converter, timed by cubic crossings |
+
+The ring is fitted closest where the loop will lock, not where it runs free. One locked reference period puts the ring's own edge at the mux offset from 2N + a free half-periods, and the TDC samples at its offset after the injected edge, so the loop settles at f = f_target / (1 + (tdc − mux) / Tref), with both offsets averaged over s. At tt that is 2438.65 MHz, 91 fine LSB under the free-running code. The ring's frequency still rises by about 0.02 % over the first 25 ns of a run, so every code is timed over 6 to 12 ns and the law is scaled by the settled share of a 30 ns run at the operating codes.
+
+Figures from the schematic, benches/model_fit.py at each corner with four runs at once (three at slow) on a machine shared with other simulations:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+FIGURES
+
 ## Repository
 
 | Folder | Holds |
