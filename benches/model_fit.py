@@ -449,7 +449,10 @@ def fit(base, corner, jobs):
         "mux_offset_ps": [v * 1e12 for v in offset["mux"]], "tdc_offset_ps": [v * 1e12 for v in offset["tdc"]],
         "dtc_pedestal_ps": pedestal, "dtc_tap_ps": list(taps), "dtc_fine_ps": list(fines),
     }
-    at_centre = 1e9 * fitmeas.polynomial(law["coefficients"], band + offset["fine"] * law["weight"])
+    # the held loop deck against the loaded ring at the same code, both over RING_WINDOW
+    code, ring_hz = ring.measure(band, offset["fine"], guess=TARGET)
+    if code != offset["fine"]:
+        raise loop.LoopError(f"no operating point for the loaded ring at the held deck's code {offset['fine']}")
     checks = {
         "ring_op_band": law["band"], "ring_op_fine": law["fine"], "ring_locked_ghz": goal * 1e-9,
         "ring_locked_fine": law["goal_fine"],
@@ -457,7 +460,9 @@ def fit(base, corner, jobs):
         "ring_settled_share_ppm": 1e6 * (ring.share() - 1),
         "ring_step_rms": step["rms"], "ring_step_settle_ns": step["settle_ns"],
         "ring_step_hz_per_lsb": step["hz_per_lsb"],
-        "deck_against_ring_pct": 100 * (offset["early_hz"] * ring.share() / at_centre - 1),
+        "deck_against_ring_pct": 100 * (offset["early_hz"] / ring_hz - 1),
+        "law_at_free_code_pct": 100 * (fitmeas.polynomial(law["coefficients"], band + code * law["weight"])
+                                       * 1e9 / (ring_hz * ring.share()) - 1),
         "tdc_aperture_ps": offset["aperture_ps"],
     }
     return values, checks, runner.cpu, wall
