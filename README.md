@@ -102,7 +102,21 @@ Figures from the schematic, benches/model_fit.py at each corner with four runs a
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-FIGURES
+| operating band, free-running fine code | 14, 370.3 | 32, 333.9 | FAST |
+| locked frequency (MHz), locked fine code | 2438.65, 279.3 | 2435.19, 154.1 | FAST |
+| fine slope at the locked code (kHz a LSB) | 148.1 | 94.6 | FAST |
+| law against the codes about the locked code (LSB), against every code (%) | 1.52, 0.21 | 1.68, 0.38 | FAST |
+| law against the loaded ring at the free-running code (%) | -0.002 | 0.043 | FAST |
+| held loop deck against the loaded ring at the same code (%) | 0.0001 | 0.0001 | FAST |
+| settled share (ppm) | 199 | 210 | FAST |
+| ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -396, -1.19 | -809, -0.64 | FAST |
+| ring_step_delay_ps, ring_step_tau_ps (fit rms, share of the final change) | 4339, 2379 (0.69) | 5842, 2920 (0.91) | FAST |
+| mux_offset_ps s0, s1 | -28.2, -29.6 | -31.8, -37.7 | FAST |
+| tdc_offset_ps s0, s1 | 23.6, 24.5 | 34.0, 31.1 | FAST |
+| dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 127 | 524.8, 419.1, 79.5 | 737.7, 594.1, 102.6 | FAST |
+| CPU (min), wall (min) | 48.3, 26.7 | 50.6, 26.1 | FAST |
+
+At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. The budget of 8 minutes a corner for the block fits was not met. The fit needs about 50 minutes of CPU a corner, the DTC's code sweep and the two-injection runs of the held loop deck being the largest parts, and the machine ran 10 to 14 simulations at once on 8 cores while it ran.
 
 ## Repository
 
