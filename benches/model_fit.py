@@ -145,7 +145,9 @@ def last_log(folder):
 
 
 def operating_point_failed(error):
-    return bool(re.search(r"initial timepoint|stepping failed|iteration limit", str(error)))
+    """ngspice found no operating point, or lost the DAC's bias in the first nanoseconds, which
+    happens at some codes at fast ("trouble with xdac.xqca" at 1.06 ns, band 5, 27 C)."""
+    return bool(re.search(r"initial timepoint|stepping failed|iteration limit|Timestep too small", str(error)))
 
 
 def codes_near(fine):
