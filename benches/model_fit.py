@@ -50,6 +50,7 @@ FREE_STOP = 18e-9
 STEP_LSB = 16
 STEP_AT = 6e-9
 STEP_WINDOW_CYCLES = 3
+STEP_START = 504
 # the fine-step bench walks the crossings until a measure runs past the end of the run
 STEP_BENIGN = r"^Error: measure\s+[ab]\s+when\(WHEN\) : out of interval$"
 
@@ -294,16 +295,26 @@ def fit_ring(ring, pool, band, goal):
 # fine-code step
 
 def fine_step(base, runner, header, files, band, fine):
-    for code in codes_near(fine):
-        folder = job_folder(base, f"fine_step_{code}")
-        params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
-        try:
-            values = loop.block_fit(folder, "fine_step", params, header, files,
-                                    run=runner.for_part("ring_step", STEP_BENIGN))
-            break
-        except loop.LoopError as error:
-            if not operating_point_failed(error):
-                raise
+    """The fine-step bench about the operating code. At fast its operating point comes out NaN at
+    most codes, so a second try starts both copies at fine code 504, as the bench allows."""
+    for start in (None, STEP_START):
+        for code in codes_near(fine):
+            folder = job_folder(base, f"fine_step_{code}" + (f"_from{start}" if start else ""))
+            params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
+            if start:
+                params["fine_start"] = start
+            try:
+                values = loop.block_fit(folder, "fine_step", params, header, files,
+                                        run=runner.for_part("ring_step", STEP_BENIGN))
+            except loop.LoopError as error:
+                if not operating_point_failed(error):
+                    raise
+                continue
+            if "settled" in values:
+                break
+        else:
+            continue
+        break
     else:
         raise loop.LoopError(f"no operating point for the fine step at band {band} near fine {fine}")
     windows = np.array([[float(a), float(b)] for a, b in
