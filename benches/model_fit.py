@@ -295,28 +295,25 @@ def fit_ring(ring, pool, band, goal):
 # fine-code step
 
 def fine_step(base, runner, header, files, band, fine):
-    """The fine-step bench about the operating code. At fast its operating point comes out NaN at
-    most codes, so a second try starts both copies at fine code 504, as the bench allows."""
-    for start in (None, STEP_START):
-        for code in codes_near(fine):
-            folder = job_folder(base, f"fine_step_{code}" + (f"_from{start}" if start else ""))
-            params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
-            if start:
-                params["fine_start"] = start
-            try:
-                values = loop.block_fit(folder, "fine_step", params, header, files,
-                                        run=runner.for_part("ring_step", STEP_BENIGN))
-            except loop.LoopError as error:
-                if not operating_point_failed(error):
-                    raise
+    """The fine-step bench at the operating code. At fast its operating point comes out NaN at most
+    codes, so the next tries start both copies at fine code 504, as the bench allows."""
+    tries = [(fine, None)] + [(code, STEP_START) for code in codes_near(fine)]
+    for code, start in tries:
+        folder = job_folder(base, f"fine_step_{code}" + (f"_from{start}" if start else ""))
+        params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
+        if start:
+            params["fine_start"] = start
+        try:
+            values = loop.block_fit(folder, "fine_step", params, header, files,
+                                    run=runner.for_part("ring_step", STEP_BENIGN))
+        except loop.LoopError as error:
+            if start is None or operating_point_failed(error):
                 continue
-            if "settled" in values:
-                break
-        else:
-            continue
-        break
+            raise
+        if "settled" in values:
+            break
     else:
-        raise loop.LoopError(f"no operating point for the fine step at band {band} near fine {fine}")
+        raise loop.LoopError(f"the fine step ran at no code near {fine} in band {band}")
     windows = np.array([[float(a), float(b)] for a, b in
                         re.findall(r"^window_end_ns (\S+) change_fs (\S+)", last_log(folder), re.MULTILINE)])
     for key in ("freq_ghz", "dperiod_fs", "settled", "settle_ns"):
