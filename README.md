@@ -79,7 +79,7 @@ Python needs numpy, pytest and matplotlib (matplotlib only for the plots). The C
 
 ## Model parameters
 
-The real-number model takes one parameter file a corner. benches/model_fit.py measures it from block benches on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner and the commit of circuits/ it came from. tests/cases/model_params_tt.txt, model_params_slow.txt and model_params_fast.txt are its files for the three corners. It runs by hand with the header of benches/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:
+The real-number model takes one parameter file a corner. benches/model_fit.py measures it from block benches on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner and the commit of circuits/ it came from. tests/cases/model_params_tt.txt and model_params_slow.txt are its files for tt and slow. The fast file is still open (see below), so its test in tests/test_fitmeas.py fails. It runs by hand with the header of benches/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:
 
 ```
 python3 benches/model_fit.py --corner tt --run build/fit/tt --out build/fit/tt/model_params.txt
@@ -98,25 +98,25 @@ It keeps at most four ngspice runs going (`--jobs`), prints every fitted figure 
 
 The ring is fitted closest where the loop will lock, not where it runs free. One locked reference period puts the ring's own edge at the mux offset from 2N + a free half-periods, and the TDC samples at its offset after the injected edge, so the loop settles at f = f_target / (1 + (tdc − mux) / Tref), with both offsets averaged over s. At tt that is 2438.65 MHz, 91 fine LSB under the free-running code. The ring's frequency still rises by about 0.02 % over the first 25 ns of a run, so every code is timed over 6 to 12 ns and the law is scaled by the settled share of a 30 ns run at the operating codes.
 
-Figures from the schematic, benches/model_fit.py at each corner with four runs at once (three at slow) on a machine shared with other simulations:
+Figures from the schematic, benches/model_fit.py at tt and slow with four and three runs at once on a machine shared with other simulations:
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| operating band, free-running fine code | 14, 370.3 | 32, 333.9 | FAST |
-| locked frequency (MHz), locked fine code | 2438.65, 279.3 | 2435.19, 154.1 | FAST |
-| fine slope at the locked code (kHz a LSB) | 148.1 | 94.6 | FAST |
-| law against the codes about the locked code (LSB), against every code (%) | 1.52, 0.21 | 1.68, 0.38 | FAST |
-| law against the loaded ring at the free-running code (%) | -0.002 | 0.043 | FAST |
-| held loop deck against the loaded ring at the same code (%) | 0.0001 | 0.0001 | FAST |
-| settled share (ppm) | 199 | 210 | FAST |
-| ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -396, -1.19 | -809, -0.64 | FAST |
-| ring_step_delay_ps, ring_step_tau_ps (fit rms, share of the final change) | 4339, 2379 (0.69) | 5842, 2920 (0.91) | FAST |
-| mux_offset_ps s0, s1 | -28.2, -29.6 | -31.8, -37.7 | FAST |
-| tdc_offset_ps s0, s1 | 23.6, 24.5 | 34.0, 31.1 | FAST |
-| dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 127 | 524.8, 419.1, 79.5 | 737.7, 594.1, 102.6 | FAST |
-| CPU (min), wall (min) | 48.3, 26.7 | 50.6, 26.1 | FAST |
+| Figure | tt | slow |
+|---|---|---|
+| operating band, free-running fine code | 14, 370.3 | 32, 333.9 |
+| locked frequency (MHz), locked fine code | 2438.65, 279.3 | 2435.19, 154.1 |
+| fine slope at the locked code (kHz a LSB) | 148.1 | 94.6 |
+| law against the codes about the locked code (LSB), against every code (%) | 1.52, 0.21 | 1.68, 0.38 |
+| law against the loaded ring at the free-running code (%) | -0.002 | 0.043 |
+| held loop deck against the loaded ring at the same code (%) | 0.0001 | 0.0001 |
+| settled share (ppm) | 199 | 210 |
+| ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -396, -1.19 | -809, -0.64 |
+| ring_step_delay_ps, ring_step_tau_ps (fit rms, share of the final change) | 4339, 2379 (0.69) | 5842, 2920 (0.91) |
+| mux_offset_ps s0, s1 | -28.2, -29.6 | -31.8, -37.7 |
+| tdc_offset_ps s0, s1 | 23.6, 24.5 | 34.0, 31.1 |
+| dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 127 | 524.8, 419.1, 79.5 | 737.7, 594.1, 102.6 |
+| CPU (min), wall (min) | 48.3, 26.7 | 50.6, 26.1 |
 
-At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. The budget of 8 minutes a corner for the block fits was not met. The fit needs about 50 minutes of CPU a corner, the DTC's code sweep and the two-injection runs of the held loop deck being the largest parts, and the machine ran 10 to 14 simulations at once on 8 cores while it ran.
+At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. At fast no file was written yet. The first run stopped where the loaded ring's DAC found no operating point at 27 and 125 °C, and the second at benches/fine_step.sp, whose operating point comes out NaN at the operating code (doc/failures.md). benches/model_fit.py now takes a neighbouring code for the first and starts the fine step's copies at code 504 for the second, and that run had not finished. The budget of 8 minutes a corner for the block fits was not met. The fit needs about 50 minutes of CPU a corner, the DTC's code sweep and the two-injection runs of the held loop deck being the largest parts, and the machine ran 10 to 14 simulations at once on 8 cores while it ran.
 
 ## Repository
 
