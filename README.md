@@ -116,7 +116,7 @@ Figures from the schematic, benches/model_fit.py at tt and slow with four and th
 | dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 127 | 524.8, 419.1, 79.5 | 737.7, 594.1, 102.6 |
 | CPU (min), wall (min) | 48.3, 26.7 | 50.6, 26.1 |
 
-At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. At fast no file was written yet. The first run stopped where the loaded ring's DAC found no operating point at 27 and 125 °C, and the second at benches/fine_step.sp, whose operating point comes out NaN at the operating code (doc/failures.md). benches/model_fit.py now takes a neighbouring code for the first and starts the fine step's copies at code 504 for the second, and that run had not finished. The budget of 8 minutes a corner for the block fits was not met. The fit needs about 50 minutes of CPU a corner, the DTC's code sweep and the two-injection runs of the held loop deck being the largest parts, and the machine ran 10 to 14 simulations at once on 8 cores while it ran.
+At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. At fast no file was written yet. The first run stopped where the loaded ring's DAC found no operating point at 27 and 125 °C, and the second at benches/fine_step.sp, whose operating point comes out NaN at the operating code (doc/failures.md). benches/model_fit.py now takes a neighbouring code for the first, and a third run found that starting the fine step's copies at code 504 does not help at fine 421 either. The budget of 8 minutes a corner for the block fits was not met. The fit needs about 50 minutes of CPU a corner, the DTC's code sweep and the two-injection runs of the held loop deck being the largest parts, and the machine ran 10 to 14 simulations at once on 8 cores while it ran.
 
 ## Repository
 

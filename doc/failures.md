@@ -20,6 +20,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (benches/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
 - **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
 - **Open: at the fast process the DAC loses its operating point once the temperature is raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fit takes the nearest code that runs, so the temperature coefficients at fast come from runs a few codes apart.
+- **Open: the fine-step bench finds no operating point at fast, band 5, fine 421**, neither from its own code nor started at 504 as the bench's note suggests (NaN in the HBT self-heating limiter, then "trouble with xstep.xdac.xq1" at the initial time point), so benches/model_fit.py wrote no fast file.
 
 ## DTC
 
