@@ -22,6 +22,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The band bench's frequencies move by about 0.5 % with the time step.** Band 8, fine 0 at fast gave 2.5769 GHz at 51 steps a cycle and 2.5627 GHz at 117 (band bench, schematic, the second from a run that started at band 8 with a finer ceiling). Fifty steps a cycle is the project's rule for frequency, so the figures stand, but a row within 0.5 % of its limit should be rerun with a finer step.
 - **The band bench costs 38 min of CPU at tt and 36 min at slow** (`signoff sim`), against the 10 minutes planned. The loaded ring with its neighbours (about 550 devices) costs 6 to 7 ms a Newton iteration, each code needs about 900 iterations for its operating point, and each cycle 50 steps of about four iterations, so a code costs 15 to 20 s even with only six cycles simulated. The fast corner takes about twice as long.
 - **Open: band_low is missed at fast.** The lowest band starts at 1.940 GHz and band 1 at 2.035 GHz at fast (band bench, schematic), so the doubly covered span starts at 2.035 GHz against the specification's 2.0 GHz. The bottom of the range must come down by at least 2 % at fast, for instance with a smaller fixed share in the DAC (57 band units today) or less reference drift at -40 °C, while slow keeps band 62's top above 3.0 GHz (3.141 GHz now).
+- **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (benches/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
+- **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
+- **Open: at the fast process the DAC loses its operating point once the temperature is raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fit takes the nearest code that runs, so the temperature coefficients at fast come from runs a few codes apart.
+- **Open: the fine-step bench finds no operating point at fast, band 5, fine 421**, neither from its own code nor started at 504 as the bench's note suggests (NaN in the HBT self-heating limiter, then "trouble with xstep.xdac.xq1" at the initial time point), so benches/model_fit.py wrote no fast file.
 
 ## DTC
 
@@ -45,6 +49,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The DTC bench gave delays in whole picoseconds late in its run**, and a first typical pair of mismatch samples showed 2.1 ps boundary errors built from that rounding. A measured time keeps six digits, which is 1 ps at 1.6 µs. Each delay is now measured as one trig-targ interval from the nominal launch time, which keeps 1 fs.
 - **Open: coarse-step mismatch breaks the 3 ps step at every corner.** Under mismatch the coarse steps of one sample differ by up to 6.6 ps at tt and 9.5 ps at slow, and the one fitted K leaves 4.63, 6.13 and 3.57 ps at the tap 0 to 1 threshold of sample 4 at tt, slow and fast (benches/dtc.sp, samples 1 to 8, 1 to 4 and 1 to 4, schematic). Four times the gate area in the coarse cells' timed devices should halve the spread, or the LMS could trim each threshold on its own.
 - **Open: the reversed polarity has a smaller gain.** With s = 1 the injected edge comes 20.7 ps later than with s = 0 at tap 0 and fine 0, but only 9.9 ps later at tap 11 and fine 127 (tt, sample 1; 31.9 and 17.6 ps at slow). The offset w is one number for every code, so up to half that change would reach the edge offset.
+- **The DTC's delays depended on the time step.** Against a 2 ps step, taps 0 to 5 at tt came out 0.7 % long with an 8 ps step and 5 % long with 20 ps (benches/dtc_codes.sp). Straight-line crossings between time points also left a sawtooth of about 0.1 ps on the fine steps, repeating every 12 codes as the edge moved across the 8 ps grid. The code sweep runs at 8 ps, since 2 ps would take about 30 minutes of CPU, and times each crossing from a cubic through four points, which leaves about 0.02 ps.
+- **The first fine code after a tap-11 edge came 0.2 ps late**, so the step from fine 0 to 1 read 0.55 ps against 0.71 ps for the next. The code sweep settles one more edge at tap 0 before the fine codes.
 
 ## Converters and pulser
 
@@ -124,3 +130,6 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **2 fC kicks moved the edges by up to 6 ps** and made a second crossing when one landed on a crossing. The kicks are 1 fC.
 - **The ISF fit left a 10 ps residual** while it held the ring's start-up edges (the first period is 478 ps against 408 ps). The fit starts 2.5 periods before the first kick.
 - **Kicks a rational number of periods apart bunched in pairs** once the ring ran 0.1 % off its nominal period, which left gaps of a tenth of a cycle in a sharply peaked ISF. They are a golden-ratio number of periods apart.
+- **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
+- **The mux offset picked up the ring's start-up creep and lost its duty error** in the model fit's first cuts. Counted against a fixed half-period from the held deck's free run over 4 to 9 ns, the ring's own edge 49 half-periods after an injection came 2.4 ps earlier than against the free run's own edges on the same time line (tt). Counting on every crossing of the free run took out the ring's duty error, which belongs in the offset (-33.9 / -23.7 ps instead of -29.6 / -28.2 ps for the edge replaced with s = 1 / 0). The fit now counts whole periods on the free run's rising edges.
+- **The DTC's first edge after the held deck's idle start comes about 6 ps late.** In the two-injection runs at tt the second injected edge came 6.2 ps early against the first plus 49 free half-periods, averaged over both polarities, and the code sweep's settling edge was 7.5 ps later than the next one at the same code (533.6 against 526.0 ps, benches/dtc_codes.sp). The model fit takes the mux offset from the first injected edge's own crossing. Open: the loop bench's period offset is taken against the second injected edge, so its fine preset carries that lateness.
