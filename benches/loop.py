@@ -72,6 +72,8 @@ PHASE_STEP = 140e-12
 # reference cycles from the first injection, in make loop and the sign-off bench alike
 LOOP_CYCLES = 40
 JITTER_CORNERS = ("slow",)
+# one ngspice run at a time, so that the sign-off run's jobs do not crowd the loop runs
+FIT_JOBS = 1
 
 # ports of every block, net by port name; tail and hold ports are shared by name
 BLOCKS = [
@@ -745,16 +747,16 @@ def relay(command, folder, name, rename):
 
 
 def model_bench(folder, corner):
-    """Block fits at the corner, the model's rows from them, and the noise budget at slow."""
-    params = os.path.join(folder, "model_params.txt")
-    relay([sys.executable, "benches/model_fit.py", "--corner", corner, "--run", os.path.join(folder, "fit"),
-           "--out", params], folder, "fit", lambda name: name.replace(".", "_"))
-    relay([sys.executable, "model/run.py", "--params", params, "--run", os.path.join(folder, "model"),
-           "--build", os.path.join(folder, "obj")], folder, "model",
-          lambda name: name.removeprefix("model.").replace(".", "_"))
+    """The noise budget at slow, block fits at the corner, and the model's rows from them."""
     if corner in JITTER_CORNERS:
         relay([sys.executable, "noise/budget.py", "--corner", corner, "--run", os.path.join(folder, "noise")],
               folder, "noise", lambda name: name.removeprefix("model.").replace(".", "_"))
+    params = os.path.join(folder, "model_params.txt")
+    relay([sys.executable, "benches/model_fit.py", "--corner", corner, "--run", os.path.join(folder, "fit"),
+           "--out", params, "--jobs", str(FIT_JOBS)], folder, "fit", lambda name: name.replace(".", "_"))
+    relay([sys.executable, "model/run.py", "--params", params, "--run", os.path.join(folder, "model"),
+           "--build", os.path.join(folder, "obj")], folder, "model",
+          lambda name: name.removeprefix("model.").replace(".", "_"))
     print(f"cpu_model_bench_min = {children_cpu() / 60:.2f}")
 
 
