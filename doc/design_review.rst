@@ -41,19 +41,19 @@ First review
      - With D proportional to r[k], FCW 24.515625 settles 0.13 % slow and the count fails; integer and N.5 channels hide it.
      - D[k] = (1 − r[k])·Tv/2 plus a pedestal, keeping Tref + D[k+1] − D[k] = (2N + a[k])·Tv/2.
      - Logic test asserts the identity every cycle at 24.515625 and 24.984375; transistor loop count at 24.515625.
-     - met in the logic test (3200 checks at both channels); transistor loop: every count from the third injection on equals 2N + a[k] in the 24-cycle development runs at tt, slow and fast; lock is not held yet, because the fine code still walks (rows lock_tt and lock pending)
+     - met in the logic test (3200 checks at both channels) and in the logic bench around the model (worst identity error 0.71 and 0.63 DTC steps at the two channels); transistor loop: every count equals 2N + a[k] in the locked cycles at tt and slow (loop bench, schematic)
    * - DR5
      - serious
      - Fine loop, then LMS, then a 1024-cycle window takes 50.24 µs against the 50 µs limit.
      - Lock watch starts with injection beside the LMS; presets hold g, K and w.
      - Model row lock_time.
-     - not run: the model is not built (signoff/pending)
+     - met on the model's typical parameter file: 10.32 µs, the same at 24.0, 24.01 and 24.515625 (make model); not run on the corner fits, on which the model's runs still fail (signoff/pending)
    * - DR6
      - serious
      - A reference phase step is absorbed by the next injection, so a model with a 2× slope error still agrees with the transistors.
      - Phase step at the detector through the register-driven trim capacitor in the tdc_clk path; compare fine-code trajectory and settling time.
      - Loop bench row model_agreement, with a test in which a 2× slope error fails.
-     - not run: the model is not built (signoff/pending)
+     - not run: the model takes the trim step (model/model_top.sv, and a test of the code shift against the ring slope), but the loop bench's comparison run and the test with a 2× slope error are not built (signoff/pending)
    * - DR7
      - serious
      - A 5-bit fine stage gives 1.7 to 2.0 ps steps at slow, and a 1.5 ps boundary error breaks the 3 ps step limit.
@@ -77,13 +77,13 @@ First review
      - A reference clock can't count a 64 to 190 MHz div_out, so band search ends at band 31 and lock never asserts.
      - Gray-coded counter clocked by div_out, read through a two-flop synchroniser.
      - Logic bench cases with div_out at 64, 100 and 190 MHz.
-     - met: tests/logic/tb_window at 64, 100 and 190 MHz
+     - met: tests/logic/tb_window at 64, 100 and 190 MHz, and the logic bench around the model (counts 655 to 656, 1024 and 1945 to 1946 in 1024 reference cycles)
    * - DR11
      - serious
      - Correlating e with s and the code leaves w untrimmed (injection resets the phase), and on integer channels w integrates the fine loop's drift.
      - Differenced regressors aligned to edge k; updates stop on integer channels; g rescaled on a channel change.
      - Model and logic cases at N + 0.01, N + 0.002 and 20.0 with a planted polarity offset and gain error.
-     - met in tests/logic/tb_lms (w 4.03 against 4.04 ps at 24.515625, no update on 24.0); model cases not run
+     - met in tests/logic/tb_lms and in the logic bench around the model: with a planted 5 ps polarity offset and a 10 % gain error at N + 0.01, N + 0.002 and 20.0, g comes within 0.5 % and the polarity jump is under 0.1 ps, and g, K and w stay at their presets on 20.0 and on a ramped integer channel (typical parameter file)
    * - DR12
      - minor
      - The modulus from the reference's falling edge races the divider's reload, giving mixed moduli and off-by-one counts.
@@ -169,13 +169,13 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - The TDC clock crossed 17 to 36 ps after the injected edge at the mux, so the loop aimed the ring at a late instant and the edge offset was 40 to 54 ps.
      - The DTC carries the TDC flop's clock load on inj too, a follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC equalise the converter loads, and a larger aperture capacitor centres the sampling instant. Until that fix is back in the loop, the loop bench takes the sampling instant from the deck and places the fine preset on it.
      - benches/tdc_sampling.sp at tt, slow and fast; the loop bench prints fit_tdc_clock_ps and fit_sampling_ps from the deck; row edge_offset.
-     - met in benches/tdc_sampling.sp with the dummies: 0.79 / -0.61 / 0.65 ps at tt / slow / fast (schematic). The dummies delayed the injected edge past the select window's end and are backed out until the wider window is run with them; edge_offset missed (README)
+     - missed: sampling_offset_ps 24.1 / 32.5 / 12.7 at tt / slow / fast (loop bench, schematic), since the dummies are still backed out; benches/tdc_sampling.sp with the dummies gave 0.79 / -0.61 / 0.65 ps; edge_offset missed
    * - DR15
      - serious
      - Presets from free runs and a pilot missed the locked fine code by over 33 LSB, and a 1 LSB gear over the whole run with a slow ring turned into an 11 LSB limit cycle at slow.
-     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (benches/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
+     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (16 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (benches/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
      - loop.start_code_error_lsb; benches/fine_step.sp at tt, slow and fast; rows lock_tt and lock.
-     - met at tt: preset 4.75 LSB from the settled code, 36 locked cycles of 40 (loop bench, schematic); missed at slow, where the code still walks; fast not run past its fit; the fine-step fix is open
+     - met at tt: preset 4.75 LSB above the settled code, 36 locked cycles of 40; missed at slow, where the preset lies at least 17 LSB above the code the loop settles on (doc/attempts/lock.md, three attempts); the fitted step response (benches/model_fit.py) has a dead time of 4.3 / 5.8 ns and a time constant of 2.4 / 2.9 ns at tt / slow, so the ring does not settle within one reference period; the faster DAC is still backed out
    * - DR16
      - serious
      - The whole deck costs 43 s of CPU a reference cycle, so fits, a pilot and 56 cycles took 65 minutes a corner.
@@ -193,13 +193,13 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - A trim step in the run that also gives the edge offset leaves the recirculating edge off by the step.
      - The edge offset is taken in the lock run with the trim at zero; the step belongs to the comparison run.
      - row edge_offset.
-     - the loop bench keeps the trim at zero; the comparison run waits for the model
+     - met: the loop bench keeps the trim at zero and takes the edge offset over the settled cycles only; the comparison run is not built
    * - DR19
      - serious
      - With the loop's slow response, a small trim step 8 cycles after injection cannot tell a model with twice the slope from a right one.
      - Step only after settling, sized to at least 2.5 times the limit cycle, comparing code shift and settling time.
      - row model_agreement.
-     - not run: model not built (signoff/pending)
+     - not run: the comparison run is not built (signoff/pending)
    * - DR20
      - serious
      - A follower in front of the mux's injection pair leaves the select pair 0.35 V short at 2.375 V and -40 °C.
@@ -209,9 +209,9 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR21
      - serious
      - The deck's load moves the ring +0.8 to +5.2 % from its own bench, so decisions alias beyond 1/2N.
-     - The loop bench measures the ratio with a free run of the whole deck and searches the band again; the ring's fit and band benches with the real neighbours come with the model.
+     - The loop bench measures the ratio with a free run of the whole deck and searches the band again. The band bench (benches/band.sp) and the model's ring fit (benches/ring_loaded.sp) carry the ring's loop neighbours and wires.
      - fit_load_shift_pct at every corner; rows band_low and band_high.
-     - free-run correction built; band bench on the loaded ring built, band_low missed at fast (signoff/pending)
+     - band bench on the loaded ring built: band_low missed at fast (2.035 GHz), band_high met (band bench run by hand, not yet in the sign-off run for its CPU time); benches/model_fit.py's loaded ring matches the held loop deck at the same code within 0.0001 % at tt and slow
    * - DR22
      - minor
      - The TDC row asks for 2 ps while the budget gave the path 2.3 ps.
@@ -223,7 +223,7 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - A preset start skips band search, so the band-step amount is never measured.
      - The band-step amount is a preset.
      - tests/logic/tb_band_step.
-     - met in the logic
+     - met in the logic and in the logic bench around the model (band step in lock after a preset start moves the edge 2 ps, after the band change was moved onto the fine shift's clock edge)
    * - DR24
      - minor
      - The later time-offset calibration's capacitor bank can only add delay while the first loop's sampling instant was late.
@@ -233,6 +233,6 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR25
      - serious
      - The LMS started only after 64 acquisition decisions, so it never ran in a 40 to 56 cycle transistor run.
-     - The acquisition count is a register (8 in the loop bench), so the LMS runs from the ninth decision; the model's converged g, K and w come with the model.
+     - The acquisition count is a register (16 in the loop bench), so the LMS runs in the transistor run; the model's converged g, K and w come with the model's corner fits.
      - tests/logic/tb_gear; row edge_offset.
-     - built in the logic (tests/logic/tb_gear); g, K and w still start from the bench fits, since the model does not exist yet
+     - built in the logic (tests/logic/tb_gear), and the LMS runs from the seventeenth decision of the transistor run; g, K and w still start from the loop bench's own fit, since the model's converged codes are not yet taken from corner fits

@@ -123,6 +123,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The edge file started with one time written hundreds of times.** While edges were not recorded, the index of the last rising edge moved only at the model's own events, so the first edge search after the record started found the phase already past it. The index now follows the phase at every event, and an edge is written only when the phase has reached the next one.
 - **Open: the reference spur is -18.3 dBc** on the typical parameter file (`make model`), against the stretch row's -40 dBc. The 48.7 ps pull at every injection makes the output's edge error a sawtooth at the reference frequency. Both parts come from the mux, whose injected path is faster than its recirculating one, and from the TDC's late sampling instant, so bringing the TDC within 2 ps of the injected edge removes only half of it. In model runs at 24.01 with only the TDC offset changed in a copy of the typical file, the reference spur is -18.6 dBc with the sampling instant 24.1 ps after the injected edge, -24.5 dBc at 0 ps and -92.7 dBc at -24.65 ps, where the pull vanishes, and the worst fractional spur goes from -40.9 to -50.3 and -60.9 dBc. The edge that matters for the output is the recirculating one as it leaves the mux, so the TDC should sample the mux's skew ahead of the injected edge.
 
+- **Open: the model fails on the fitted parameter files** (model/run.py on tests/cases/model_fit_tt.txt and model_fit_slow.txt). At tt the temperature ramp starts from the codes converged at 27 °C, but the fitted ring (-396 ppm/K against the -120 ppm/K of the typical file) runs 2.1 % faster at -40 °C, beyond the sub-sampling capture range of 1/2N, so the ramp starts out of lock. The ramp's start needs codes converged at -40 °C. At slow a cold start at 24.002 ends its searches at band 23, fine 512, with the count 2 % low, and never locks. Until both are mended the model bench (benches/loop.py --bench model) stays out of the sign-off run.
+
 ## Noise budget
 
 - **The held-node noise runs found no operating point at some instants of the cycle.** With every ring output held by a source, the first Newton step handed the HBT self-heating model a NaN temperature, and gmin and source stepping then took minutes or ended in "timestep too small" on the mux's rec pair (two instants of ten at slow). Each instant now runs in its own deck, with the self-heating nodes held at their free-run values as well, every other node started from its value at the instant, and the divider and outbuf left out. Each operating point then converges in about 10 s.
