@@ -38,7 +38,7 @@ REGISTERS = {name: REGISTER_MAP[f"ADDR_{register}"] for name, register in (
     ("g", "PRESET_G"), ("k", "PRESET_K"), ("w", "PRESET_W"), ("pedestal", "PEDESTAL"),
     ("loop_gain", "LOOP_GAIN"), ("window", "WINDOW"), ("trim", "TRIM"))}
 # fine loop gears: 1 LSB a decision for the first 8 decisions, then 1/8 LSB
-ACQUIRE_DECISIONS = 16
+ACQUIRE_DECISIONS = 8
 ACQUIRE_SHIFT = 0
 TRACK_SHIFT = 3
 CONTROL_RUN, CONTROL_PRESET, CONTROL_LMS = (
@@ -68,7 +68,7 @@ INJECT_NUDGE = 0.5e-12
 CONVERTER_GUESS = 40e-12
 APERTURE_LIMIT = 50e-12
 START_ERROR_MIN = 100e-12
-PHASE_STEP = 140e-12
+PHASE_STEP = 0.35
 # reference cycles from the first injection, in make loop and the sign-off bench alike
 LOOP_CYCLES = 40
 JITTER_CORNERS = ("slow",)
@@ -771,8 +771,8 @@ def main():
                         help="reference cycles simulated from the first injection on")
     parser.add_argument("--acquire", type=int, default=ACQUIRE_DECISIONS,
                         help="decisions in the fine loop's acquisition gear")
-    parser.add_argument("--phase-step-ps", type=float, default=PHASE_STEP * 1e12,
-                        help="reference phase step after injection starts")
+    parser.add_argument("--phase-step", type=float, default=PHASE_STEP,
+                        help="reference phase step after injection starts, share of an output period")
     parser.add_argument("--run", default=None)
     parser.add_argument("--quick", action="store_true",
                         help="behavioural only: resistors in place of the kit inverters on the codes")
@@ -811,9 +811,9 @@ def main():
         # The step must leave at least START_ERROR_MIN at the stepped edge and stay under half an
         # output period, where the sub-sampling decision would take the wrong sign.
         period = TREF / args.fcw
-        phase_step = args.phase_step_ps * 1e-12
+        phase_step = args.phase_step * period
         if not START_ERROR_MIN < phase_step < 0.5 * period:
-            raise LoopError(f"phase step {args.phase_step_ps:.1f} ps outside {START_ERROR_MIN * 1e12:.0f} ps "
+            raise LoopError(f"phase step {phase_step * 1e12:.1f} ps outside {START_ERROR_MIN * 1e12:.0f} ps "
                             f"to half a period ({0.5e12 * period:.1f} ps)")
 
         if args.behavioural:

@@ -20,4 +20,6 @@ Result at tt (`signoff sim signoff/jorim.toml loop --corner tt`, schematic): loc
 
 The acquisition gear took 16 decisions at 1 LSB in place of 8, so that a preset error of up to 16 LSB is taken out before the tracking gear. In a second change, the fit's first injection was timed so that the ring's own edge came the TDC's sampling instant after it, as in lock, because the phase that the mux passes on could depend on how early the injected edge arrives.
 
-Result (development runs of the loop bench's deck, schematic). With 16 acquisition decisions and the preset of attempt 2, tt held 36 locked cycles of 40, as before, with the code settled at 286 to 287. At slow the code walked from 184 to 170 in the acquisition gear, every decision early, and on to 167 by the end of the run, so only 24 cycles stayed within 4 LSB of the final code. Timing the first injection onto the sampling instant moved the presets by 2.4 LSB at tt (291.6 to 294.0) and 0.9 LSB at slow (184.5 to 183.6), the wrong way at tt, so that change was taken out again and the 16-decision gear kept. The fit's period offset still misses the locked ring's by about 5 ps a reference period at tt and 6 to 8 ps at slow, which the next attempt has to find.
+Result (development runs of the loop bench's deck, schematic). With 16 acquisition decisions and the preset of attempt 2, tt held 36 locked cycles of 40, as before, with the code settled at 286 to 287. At slow the code walked from 184 to 170 in the acquisition gear, every decision early, and on to 167 by the end of the run, so only 24 cycles stayed within 4 LSB of the final code. Timing the first injection onto the sampling instant moved the presets by 2.4 LSB at tt (291.6 to 294.0) and 0.9 LSB at slow (184.5 to 183.6), the wrong way at tt, so that change was taken out again. The fit's period offset still misses the locked ring's by about 5 ps a reference period at tt and 6 to 8 ps at slow, which the next attempt has to find.
+
+The 16-decision gear was then taken out as well. In a clean-clone CI run with it and a phase step of 140 ps, the tt loop run stopped at 408 ns with "timestep too small" on xring.xqr1 after the HBT self-heating model received a NaN temperature, so lock_tt had no figure. The bench is back to 8 acquisition decisions and a phase step of 0.35 of an output period, the deck that held 36 locked cycles at tt in the sign-off runs.
