@@ -173,9 +173,9 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR15
      - serious
      - Presets from free runs and a pilot missed the locked fine code by over 33 LSB, and a 1 LSB gear over the whole run with a slow ring turned into an 11 LSB limit cycle at slow.
-     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (16 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (benches/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
+     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (benches/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
      - loop.start_code_error_lsb; benches/fine_step.sp at tt, slow and fast; rows lock_tt and lock.
-     - met at tt: preset 4.75 LSB above the settled code, 36 locked cycles of 40; missed at slow, where the preset lies at least 17 LSB above the code the loop settles on (doc/attempts/lock.md, three attempts); the fitted step response (benches/model_fit.py) has a dead time of 4.3 / 5.8 ns and a time constant of 2.4 / 2.9 ns at tt / slow, so the ring does not settle within one reference period; the faster DAC is still backed out
+     - met at tt: preset 4.75 LSB above the settled code, 36 locked cycles of 40 (sign-off runs); missed at slow, where the preset lies at least 17 LSB above the code the loop settles on (doc/attempts/lock.md, three attempts); the fitted step response (benches/model_fit.py) has a dead time of 4.3 / 5.8 ns and a time constant of 2.4 / 2.9 ns at tt / slow, so the ring does not settle within one reference period; the faster DAC is still backed out
    * - DR16
      - serious
      - The whole deck costs 43 s of CPU a reference cycle, so fits, a pilot and 56 cycles took 65 minutes a corner.
@@ -233,6 +233,6 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR25
      - serious
      - The LMS started only after 64 acquisition decisions, so it never ran in a 40 to 56 cycle transistor run.
-     - The acquisition count is a register (16 in the loop bench), so the LMS runs in the transistor run; the model's converged g, K and w come with the model's corner fits.
+     - The acquisition count is a register (8 in the loop bench), so the LMS runs in the transistor run; the model's converged g, K and w come with the model's corner fits.
      - tests/logic/tb_gear; row edge_offset.
-     - built in the logic (tests/logic/tb_gear), and the LMS runs from the seventeenth decision of the transistor run; g, K and w still start from the loop bench's own fit, since the model's converged codes are not yet taken from corner fits
+     - built in the logic (tests/logic/tb_gear), and the LMS runs from the ninth decision of the transistor run; g, K and w still start from the loop bench's own fit, since the model's converged codes are not yet taken from corner fits
