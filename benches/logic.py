@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
 MODEL_SOURCES = [os.path.join(ROOT, "model", name) for name in ("jorim_model.sv", "logic_bench.sv")]
 VERILATOR_FLAGS = ["--binary", "--timing", "--timescale", "1ps/1fs", "-j", "2",
-                   "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+                   "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{os.path.join(ROOT, 'model')}"]
 
 RESET_FIGURE = re.compile(r"^logic\.reset_unknowns = (\S+)$")
 RESET_LINE = re.compile(r"^reset (port|register) (\S+) +(\d+) of +(\d+) bits unknown$")

@@ -456,7 +456,9 @@ def write_preset_file(folder, fcw, presets, acquire=ACQUIRE_DECISIONS):
         ("k", fixed(presets["k"], 6)),
         ("w", fixed(presets["w"], 6) & 0x3FFF),
         ("window", LOCK_WINDOW),
-        ("loop_gain", (acquire << 8) | (TRACK_SHIFT << 4) | ACQUIRE_SHIFT),
+        ("loop_gain", (acquire << REGISTER_MAP["LOOP_GAIN_DECISIONS_LSB"])
+                      | (TRACK_SHIFT << REGISTER_MAP["LOOP_GAIN_TRACK_SHIFT_LSB"])
+                      | (ACQUIRE_SHIFT << REGISTER_MAP["LOOP_GAIN_ACQUIRE_SHIFT_LSB"])),
         ("control", CONTROL_RUN | CONTROL_PRESET | CONTROL_LMS),
     ]
     if presets["pedestal"] != RESET_PEDESTAL:

@@ -59,11 +59,12 @@ def sources():
 def build():
     """Verilator binary of model_top, rebuilt when a source is newer."""
     files = sources()
-    if os.path.exists(BINARY) and os.path.getmtime(BINARY) >= max(os.path.getmtime(f) for f in files):
+    harness = os.path.join(ROOT, "model", "model_harness.svh")
+    if os.path.exists(BINARY) and os.path.getmtime(BINARY) >= max(os.path.getmtime(f) for f in files + [harness]):
         return BINARY
     os.makedirs(BUILD, exist_ok=True)
     command = [VERILATOR, "--binary", "--timing", "--timescale", "1ps/1fs", "-j", str(WORKERS),
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_top",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", f"-I{os.path.join(ROOT, 'model')}", "--top-module", "model_top",
                "-Mdir", BUILD, "-o", "model_top"] + files
     log = os.path.join(BUILD, "build.log")
     try:
