@@ -3,7 +3,7 @@
 # the register package goes first, since the others import it
 LOGIC_PACKAGE := rtl/jorim_registers_pkg.sv
 LOGIC_RTL := $(LOGIC_PACKAGE) $(filter-out $(LOGIC_PACKAGE),$(wildcard rtl/*.sv))
-LOGIC_TESTS := identity window fcw_clear preset_loss band_step lms gear reset
+LOGIC_TESTS := identity window fcw_clear preset_loss band_step lms gear reset lock_levels
 LOGIC_BUILD := build/logic
 PYTHON ?= python3
 IVERILOG ?= iverilog

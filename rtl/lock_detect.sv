@@ -2,7 +2,7 @@
 //
 // Once injection is on, every count window is checked against its length, since
 // the divider already divides by the FCW on average. Lock is declared at the end
-// of a window with the count within +-1 and the fine code held within +-4 LSB of
+// of a window with the count within +-1 and the fine code held within +-16 LSB of
 // its value when the window opened. In lock, a count error of 2 or more or a
 // railed fine code is a loss of lock; before lock, a railed code or 8192 cycles
 // without lock end the attempt.
@@ -27,6 +27,12 @@ module lock_detect (
 
     // long enough for the fine loop to pull in 1000 codes at 1/8 LSB a cycle
     localparam logic [13:0] ATTEMPT_CYCLES = 14'd8191;
+    // The locked code sits at a different level for each polarity s, because the TDC
+    // samples each polarity at its own offset (7.4 LSB apart at slow). On a channel
+    // where s holds for hundreds of cycles the code moves by that much inside a window,
+    // so 4 LSB would never lock there. A loop still pulling in at 1/8 LSB a cycle moves
+    // 16 LSB in 128 cycles, well inside a window.
+    localparam logic [9:0] FINE_TOLERANCE = 10'd16;
 
     logic [9:0]  fine_reference;
     logic        settled;
@@ -62,7 +68,7 @@ module lock_detect (
                 if (window_opened || band_step) begin
                     fine_reference <= fine;
                     settled <= !band_step;
-                end else if (fine_deviation > 10'd4) begin
+                end else if (fine_deviation > FINE_TOLERANCE) begin
                     settled <= 1'b0;
                 end
 
@@ -76,7 +82,7 @@ module lock_detect (
                     attempt <= 14'd0;
                 end else begin
                     attempt <= attempt + 14'd1;
-                    if (window_done && count_good && settled && fine_deviation <= 10'd4)
+                    if (window_done && count_good && settled && fine_deviation <= FINE_TOLERANCE)
                         lock <= 1'b1;
                 end
             end

@@ -4,7 +4,7 @@ The logic is one synthesisable module, jorim_logic, clocked by the inverted refe
 
 At start-up the band controller searches the band and then the fine code by counting div_out over the lock window, and then measures the fine-code change that one band step needs. In lock a band step and its fine-code shift take effect on the same clock. Injection then starts, and the fine loop, the LMS and lock watch run side by side. A preset start loads band, fine, g, K and w and goes straight to injection. A failed start or a loss of lock restarts through the searches, whatever the start mode, until new band or fine presets are written. An FCW write drops lock at once, discards the count window, rescales g by FCW_old/FCW_new and restarts acquisition.
 
-The divider divides by the FCW on average, so a window of W reference cycles counts W div_out edges at the right frequency. Lock needs a count within ±1 of W and the fine code within ±4 LSB of its value at the window start. The searches accept a count within W/1024 (at least 1), which is the 0.1 % of the specification only for W ≥ 1024.
+The divider divides by the FCW on average, so a window of W reference cycles counts W div_out edges at the right frequency. Lock needs a count within ±1 of W and the fine code within ±16 LSB of its value at the window start, since the locked code sits at a different level for each polarity s (7.4 LSB apart at slow). The searches accept a count within W/1024 (at least 1), which is the 0.1 % of the specification only for W ≥ 1024.
 
 ## Modules
 
@@ -82,6 +82,7 @@ Writes to PRESET_BAND or PRESET_FINE allow the next start to use the presets aga
 | tb_gear | LOOP_GAIN reset value, acquisition steps for the set count of decisions, then tracking steps, both directions |
 | tb_lms | g, K and w converge against a timing model with 10 % gain, 3 % ratio and 5 ps polarity errors; no update on 24.0; calibration failure flagged |
 | tb_reset | no unknown output during reset, before the first div_out edge, or over 3000 cycles after |
+| tb_lock_levels | lock at 24.002 with the locked code 8 LSB apart for the two polarities, no lock during a 200 LSB pull-in, none with levels 24 LSB apart |
 
 ## Logic bench around the model
 
