@@ -43,8 +43,8 @@ RAMP_HOLD = 20000
 RAMP_CYCLES = 1000000
 RAMP_FROM_C = -40.0
 RAMP_TO_C = 125.0
-# A second ramp starts one band low, which the fine code must leave by a band step. Its start
-# stays clear of the band controller's upper threshold (fine 895).
+# A second ramp starts one band low (or high), which the fine code must leave by a band step. Its
+# start stays clear of the band controller's thresholds (fine 128 and 895).
 FORCED_FINE_LIMIT = 870
 # the spectrum starts above the lowest offset of the jitter band
 LOWEST_SPUR_HZ = 30e3
@@ -103,26 +103,27 @@ def channel_name(fcw):
     return f"{fcw:.6f}".replace(".", "_")
 
 
-def converge(params, folder, fcw):
-    """Cold start at the channel, run long; the codes the logic holds at the end."""
-    figures, _ = run_model(params, folder, f"cold_{channel_name(fcw)}",
-                           {"fcw": f"{fcw:.9f}", "cycles": COLD_CYCLES})
+def converge(params, folder, fcw, temp_c, name=None):
+    """Cold start at the channel and temperature, run long; the codes the logic holds at the end."""
+    figures, _ = run_model(params, folder, name or f"cold_{channel_name(fcw)}",
+                           {"fcw": f"{fcw:.9f}", "cycles": COLD_CYCLES, "temp": f"{temp_c:g}"})
     band, fine, g, k, w, step, valid, lock = modelmeas.require(
         figures, ["band", "fine", "g", "k", "w", "band_step", "band_step_valid", "final_lock"])
     if lock != 1:
-        raise ModelError(f"cold start at {fcw} did not end in lock")
+        raise ModelError(f"cold start at {fcw} and {temp_c:g} C did not end in lock")
     if valid != 1:
-        raise ModelError(f"cold start at {fcw} measured no band step")
+        raise ModelError(f"cold start at {fcw} and {temp_c:g} C measured no band step")
     return {"band": int(band), "fine": fine, "g": g, "k": k, "w": w, "band_step": int(step)}
 
 
-def preset_run(params, folder, fcw, codes, ref_period_ps):
+def preset_run(params, folder, fcw, codes, ref_period_ps, temp_c):
     """Preset start with a reference phase step: lock time, the step's edge error and the edges."""
     name = f"preset_{channel_name(fcw)}"
     trace = os.path.join(folder, f"{name}.trace")
     edges = os.path.join(folder, f"{name}.edges")
     arguments = preset_arguments(codes)
     arguments.update({"fcw": f"{fcw:.9f}", "cycles": PRESET_CYCLES, "trace": trace, "edges": edges,
+                      "temp": f"{temp_c:g}",
                       "step_ps": f"{STEP_SHARE * ref_period_ps / fcw:.3f}", "step_after": STEP_AFTER,
                       "edges_after_lock": EDGES_AFTER_LOCK, "edges_cycles": EDGE_CYCLES})
     figures, _ = run_model(params, folder, name, arguments)
@@ -159,49 +160,65 @@ def ramp_run(params, folder, name, codes, ref_period_ps):
 
 def forced_step_codes(codes, cold_band, cold_fine):
     """Presets one band lower, with the fine code that band needs at -40 C, so the fine code
-    crosses the upper band-step threshold during the ramp. None when that code is already
-    too close to the threshold or there is no lower band."""
-    fine = cold_fine + codes["band_step"]
-    if cold_band == 0 or fine > FORCED_FINE_LIMIT:
-        return None
+    crosses the upper band-step threshold during the ramp. Where that code lies too near the
+    threshold, one band higher with its code instead. None when neither band fits."""
     forced = dict(codes)
-    forced.update({"band": cold_band - 1, "fine": fine})
+    lower = cold_fine + codes["band_step"]
+    upper = cold_fine - codes["band_step"]
+    if cold_band > 0 and lower <= FORCED_FINE_LIMIT:
+        forced.update({"band": cold_band - 1, "fine": lower})
+    elif cold_band < 63 and upper >= 1023 - FORCED_FINE_LIMIT:
+        forced.update({"band": cold_band + 1, "fine": upper})
+    else:
+        return None
     return forced
 
 
-def ramp_runs(params, folder, codes, ref_period_ps):
-    """The ramp from the converged codes, and the one that has to step the band."""
+def ramp_runs(params, folder, ref_period_ps):
+    """Codes converged at the ramp's first temperature, the ramp from them, and the ramp from a
+    neighbouring band. A ramp from codes converged at the corner's temperature would start out of
+    lock wherever the ring's drift to -40 C exceeds the capture range of 1/2N."""
+    codes = converge(params, folder, HOME_CHANNEL, RAMP_FROM_C, "cold_ramp_start")
     ramps = {"ramp_converged": ramp_run(params, folder, "ramp_converged", codes, ref_period_ps)}
     forced = forced_step_codes(codes, ramps["ramp_converged"]["cold_band"], ramps["ramp_converged"]["cold_fine"])
     if forced is not None:
-        ramps["ramp_band_low"] = ramp_run(params, folder, "ramp_band_low", forced, ref_period_ps)
+        ramps["ramp_other_band"] = ramp_run(params, folder, "ramp_other_band", forced, ref_period_ps)
     return ramps
 
 
-def ref_period(params):
+def param_value(params, key):
+    """One single-valued line of the parameter file."""
     with open(params) as handle:
         for line in handle:
             words = line.split("#")[0].split()
-            if words and words[0] == "ref_period_ps":
-                if len(words) != 2:
-                    raise ModelError(f"ref_period_ps unparsed in {params}")
-                return float(words[1])
-    raise ModelError(f"ref_period_ps missing from {params}")
+            if words and words[0] == key:
+                try:
+                    if len(words) != 2:
+                        raise ValueError
+                    return float(words[1])
+                except ValueError:
+                    raise ModelError(f"{key} unparsed in {params}") from None
+    raise ModelError(f"{key} missing from {params}")
+
+
+def ref_period(params):
+    return param_value(params, "ref_period_ps")
 
 
 def rows(params, folder):
     """Every model row, as an ordered list of (name, value)."""
     build()
     period = ref_period(params)
+    corner_temp = param_value(params, "temp_c")
     channels = sorted(set(LOCK_CHANNELS) | set(SPUR_CHANNELS))
     out = []
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        codes = dict(zip(channels, pool.map(lambda fcw: converge(params, folder, fcw), channels)))
+        ramps = pool.submit(ramp_runs, params, folder, period)
+        codes = dict(zip(channels, pool.map(lambda fcw: converge(params, folder, fcw, corner_temp), channels)))
         home = codes[HOME_CHANNEL]
-        ramps = pool.submit(ramp_runs, params, folder, home, period)
         presets = dict(zip(channels, pool.map(
-            lambda fcw: preset_run(params, folder, fcw, codes[fcw], period), channels)))
+            lambda fcw: preset_run(params, folder, fcw, codes[fcw], period, corner_temp), channels)))
         ramps = ramps.result()
 
     for fcw in channels:
@@ -228,7 +245,7 @@ def rows(params, folder):
         out.append((f"model.start_error_ps_at_{channel_name(fcw)}", presets[fcw]["step_error_ps"]))
     out += [("model.lock_time_fcw", lock_channel), ("model.frac_spur_fcw", frac_channel),
             ("model.ref_spur_fcw", ref_channel)]
-    out.append(("model.ramp_band_low_run", int("ramp_band_low" in ramps)))
+    out.append(("model.ramp_other_band_run", int("ramp_other_band" in ramps)))
     for name, ramp in ramps.items():
         out += [(f"model.{name}_slips", ramp["slips"]), (f"model.{name}_lock_losses", ramp["losses"]),
                 (f"model.{name}_band_steps", ramp["band_steps"]), (f"model.{name}_cpu_s", ramp["cpu_s"]),

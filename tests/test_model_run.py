@@ -142,3 +142,25 @@ def test_edges_and_the_pull_at_each_injection(binary, tmp_path):
     # 20 log10(pull / period) dBc.
     pull = 24.1 - 0.5 * (-20.1 - 29.2)
     assert modelmeas.line_dbc(edges, 100e6) == pytest.approx(20 * np.log10(pull / period), abs=0.5)
+
+
+def test_forced_ramp_starts_one_band_down_or_else_one_up():
+    codes = dict(PRESETS, band_step=343)
+    down = run.forced_step_codes(codes, 12, 500.0)
+    assert (down["band"], down["fine"]) == (11, 843.0)
+    up = run.forced_step_codes(codes, 12, 593.0)
+    assert (up["band"], up["fine"]) == (13, 250.0)
+    assert down["g"] == PRESETS["g"] and codes["band"] == PRESETS["band"]
+    assert run.forced_step_codes(codes, 0, 100.0) is None
+    assert run.forced_step_codes(codes, 63, 600.0) is None
+
+
+def test_parameter_values_are_read_or_refused(tmp_path):
+    assert run.param_value(PARAMS, "temp_c") == 27.0
+    assert run.ref_period(PARAMS) == 10000.0
+    garbled = params_without(tmp_path, "temp_c", "temp_c warm")
+    with pytest.raises(ModelError):
+        run.param_value(garbled, "temp_c")
+    missing = params_without(tmp_path, "temp_c")
+    with pytest.raises(ModelError):
+        run.param_value(missing, "temp_c")
