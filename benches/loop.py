@@ -236,21 +236,29 @@ def behavioural_presets(fcw):
             "g": (1 / target) / lsb, "w": 0.0, "pedestal": BEH_PEDESTAL}
 
 
-def block_fit(folder, name, params, header, files, run=None):
-    """Run one of the block fits with its .param lines rewritten."""
+def block_fit(folder, name, params, header, files, run=None, options=(), nodesets=True):
+    """Run one of the block fits with its .param lines rewritten, any option lines added, and
+    without its .nodeset lines unless nodesets."""
     run = run or run_ngspice
     path = os.path.join(ROOT, "benches", name + ".sp")
     if not os.path.isfile(path):
         raise LoopError(f"missing fit bench {path}")
     lines = open(path).read().splitlines()
     body = []
+    in_nodeset = False
     for line in lines[1:]:
+        if line.lower().startswith(".nodeset") or (in_nodeset and line.startswith("+")):
+            in_nodeset = True
+            if not nodesets:
+                continue
+        else:
+            in_nodeset = False
         match = re.match(r"^\.param\s+(\w+)\s*=", line)
         if match and match.group(1) in params:
             line = f".param {match.group(1)}={params[match.group(1)]}"
         body.append(line)
     deck = "\n".join([lines[0]] + header + [f".include {STDCELLS}"]
-                     + [f".include {f}" for f in files] + body) + "\n"
+                     + [f".include {f}" for f in files] + list(options) + body) + "\n"
     tag = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
     return figures(run(folder, deck, tag))
 

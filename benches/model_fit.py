@@ -36,6 +36,17 @@ LOCAL_LIMIT_LSB = 2.0
 GLOBAL_LIMIT_PCT = 3.0
 FINE_SPAN_GUESS = 2.85
 OP_SHIFTS = (0, 3, -3, 7, -7)
+# Operating-point paths, each tried at a code before a neighbouring code: the bench as it is, then
+# gmin stepping alone in steps of 100 (as in the band bench) without the DAC's nodesets. At fast
+# (band 5, fine 421) Newton from the typical nodesets meets a NaN in the HBT self-heating model at
+# 27 and 125 C and in the fine-step bench, and the second path converges at each.
+OP_PATHS = (("", (), True), ("_gmin", (".option noopiter gminfactor=100",), False))
+# At fast and 27 C the loaded ring's transient collapses on a NaN of the HBT self-heating model
+# every 10 ns or so after a sound operating point (1.1 to 19 ns at fine 414 to 428, "trouble with
+# xdac.xqca"), and a 1 % change of the step ceiling only moves the failure. Half the step ceiling
+# runs through, but the frequency then reads 0.36 % lower, so the three long runs that give the
+# temperature law are all run again at half the step when one of them collapses.
+LONG_GRID_RETRY = 0.5
 TEMPERATURES = (-40.0, 27.0, 125.0)
 # The loaded ring's frequency still creeps up after start-up (2450.3 MHz at 2 to 5 ns, 2451.9 from
 # 25 ns on, band 14 at tt) while the DAC's bias settles, so every code runs to 12 ns and the three
@@ -91,6 +102,7 @@ class Runner:
     PRIORITY = {"ring": 0, "offsets": 1, "dtc": 2, "aperture": 2, "ring_step": 3, "ring_temperature": 3}
 
     def __init__(self, jobs):
+        self.jobs = jobs
         self.slots = Slots(jobs)
         self.lock = threading.Lock()
         self.cpu = {}
@@ -151,6 +163,17 @@ def operating_point_failed(error):
     return bool(re.search(r"initial timepoint|stepping failed|iteration limit|Timestep too small", str(error)))
 
 
+class StepCollapse(loop.LoopError):
+    """A long run stopped after a sound operating point."""
+
+
+def transient_stopped(error):
+    """The run stopped after its operating point, on a step that collapsed (the HBT self-heating
+    model's NaN temperature, "trouble with xdac.xqca" at 9.2 ns, band 5, fine 421, 27 C at fast)."""
+    match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", str(error))
+    return bool(match) and float(match.group(1)) > 0
+
+
 def codes_near(fine):
     """fine, then the neighbouring codes tried where its operating point fails."""
     codes = []
@@ -158,6 +181,11 @@ def codes_near(fine):
         if 0 <= fine + shift <= 1023 and fine + shift not in codes:
             codes.append(fine + shift)
     return codes
+
+
+def operating_point_tries(fine):
+    """(code, operating-point path) in the order tried."""
+    return [(code, path) for code in codes_near(fine) for path in OP_PATHS]
 
 
 def corner_temperature(header):
@@ -194,10 +222,11 @@ class Ring:
 
     def share(self):
         """Settled over early frequency of the long run at the fit temperature."""
-        _, early, settled = self.settling.result()
+        runs, _ = self.settling.result()
+        _, early, settled = runs[TEMPERATURES.index(self.temp_c)]
         return settled / early
 
-    def measure(self, band, fine, temp=None, guess=None, settle=False):
+    def measure(self, band, fine, temp=None, guess=None, settle=False, grid=1.0):
         """Frequency in Hz of the loaded ring at one code pair and temperature over RING_WINDOW,
         and with settle also over LONG_WINDOW of a longer run.
 
@@ -207,29 +236,34 @@ class Ring:
         temp = self.temp_c if temp is None else temp
         if not settle and (band, fine, temp) in self.points:
             return fine, self.points[band, fine, temp]
-        tried = codes_near(fine)
-        for code in tried:
+        for code, path in operating_point_tries(fine):
             try:
-                frequencies = self.run_code(band, code, temp, guess, settle)
+                frequencies = self.run_code(band, code, temp, guess, settle, path, grid)
             except loop.LoopError as error:
                 if not operating_point_failed(error):
                     raise
+                if settle and transient_stopped(error):
+                    raise StepCollapse(f"the long run at band {band}, fine {code}, {temp:g} C stopped: "
+                                       f"{str(error).splitlines()[-1]}") from None
                 continue
             if not settle:
                 self.points[band, code, temp] = frequencies[0]
             return (code,) + frequencies
-        raise loop.LoopError(f"no operating point at band {band}, fine {' '.join(map(str, tried))}, {temp:g} C")
+        raise loop.LoopError(f"no operating point at band {band}, fine {' '.join(map(str, codes_near(fine)))}, "
+                             f"{temp:g} C")
 
-    def run_code(self, band, fine, temp, guess, settle):
+    def run_code(self, band, fine, temp, guess, settle, path=OP_PATHS[0], grid=1.0):
+        suffix, options, nodesets = path
         guess = guess or 1.3 * 1.685e9 * (4.082 / 1.685) ** (band / 63)
-        name = f"ring_b{band}_f{fine}_t{temp:g}" + ("_long" if settle else "")
+        name = (f"ring_b{band}_f{fine}_t{temp:g}" + ("_long" if settle else "") + suffix
+                + (f"_grid{grid:g}" if grid != 1.0 else ""))
         folder = job_folder(self.base, name)
         header = self.header + ([f".temp {temp:g}"] if temp != self.temp_c else [])
         stop = LONG_STOP if settle else RING_STOP
-        params = {"band": band, "fine": fine, "tmax": f"{1e12 / (50 * guess):.3f}p",
+        params = {"band": band, "fine": fine, "tmax": f"{grid * 1e12 / (50 * guess):.3f}p",
                   "tstop": f"{stop * 1e9:g}n"}
         loop.block_fit(folder, "ring_loaded", params, header, self.files,
-                       run=self.run_long if settle else self.run)
+                       run=self.run_long if settle else self.run, options=options, nodesets=nodesets)
         match = re.search(r"analysis at TEMP = ([-+0-9.eE]+)", last_log(folder))
         if not match or abs(float(match.group(1)) - temp) > 1e-6:
             raise loop.LoopError(f"{name}: ngspice did not run at {temp:g} C")
@@ -239,6 +273,22 @@ class Ring:
         if settle:
             return early, 1 / loopmeas.free_period(raw["time"], rec, LONG_WINDOW)
         return (early,)
+
+
+def settled_runs(ring, pool, band, fine):
+    """The long runs at every fit temperature on one time grid, and that grid's share of the
+    bench's step ceiling."""
+    for grid in (1.0, LONG_GRID_RETRY):
+        jobs = [pool.submit(ring.measure, band, fine, temp, TARGET, True, grid) for temp in TEMPERATURES]
+        results, collapsed = [], None
+        for job in jobs:
+            try:
+                results.append(job.result())
+            except StepCollapse as error:
+                collapsed = error
+        if collapsed is None:
+            return results, grid
+    raise collapsed
 
 
 def band_estimate(freqs):
@@ -295,17 +345,19 @@ def fit_ring(ring, pool, band, goal):
 # fine-code step
 
 def fine_step(base, runner, header, files, band, fine):
-    """The fine-step bench at the operating code. At fast its operating point comes out NaN at most
-    codes, so the next tries start both copies at fine code 504, as the bench allows."""
-    tries = [(fine, None)] + [(code, STEP_START) for code in codes_near(fine)]
-    for code, start in tries:
-        folder = job_folder(base, f"fine_step_{code}" + (f"_from{start}" if start else ""))
+    """The fine-step bench at the operating code, on the operating-point paths of the ring, then
+    from neighbouring codes with both copies started at STEP_START."""
+    tries = [(code, None, path) for code, path in operating_point_tries(fine)]
+    tries += [(code, STEP_START, OP_PATHS[0]) for code in codes_near(fine)]
+    for code, start, (suffix, options, nodesets) in tries:
+        folder = job_folder(base, f"fine_step_{code}" + (f"_from{start}" if start else "") + suffix)
         params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
         if start:
             params["fine_start"] = start
         try:
             values = loop.block_fit(folder, "fine_step", params, header, files,
-                                    run=runner.for_part("ring_step", STEP_BENIGN))
+                                    run=runner.for_part("ring_step", STEP_BENIGN), options=options,
+                                    nodesets=nodesets)
         except loop.LoopError as error:
             if start is None or operating_point_failed(error):
                 continue
@@ -331,6 +383,18 @@ def fine_step(base, runner, header, files, band, fine):
 
 
 # mux and TDC offsets
+
+def both_polarities(runner, pool, inject):
+    """inject(0) and inject(1), side by side on a second slot where there is one. The caller holds
+    one slot already, so with a single job a second would never come free."""
+    if runner.jobs < 2:
+        return [inject(0), inject(1)]
+    runner.slots.acquire(runner.PRIORITY["offsets"])
+    try:
+        return list(pool.map(inject, (0, 1)))
+    finally:
+        runner.slots.release()
+
 
 def offsets(base, runner, pool, header, files, band, fine):
     """Two injections into the held loop deck for each polarity, as the loop bench places its preset,
@@ -371,11 +435,7 @@ def offsets(base, runner, pool, header, files, band, fine):
             return loop.inject_twice(where, header, files, ports, FCW, band, fine, edges, senses, period / 2,
                                      polarity, dtc["delay_ps"] * 1e-12 + loop.CONVERTER_GUESS, run=run)
 
-        runner.slots.acquire(runner.PRIORITY["offsets"])
-        try:
-            results = list(pool.map(inject, (0, 1)))
-        finally:
-            runner.slots.release()
+        results = both_polarities(runner, pool, inject)
     finally:
         runner.slots.release()
     aperture = aperture_job.result()
@@ -429,8 +489,7 @@ def fit(base, corner, jobs):
         local_jobs = [pool.submit(ring.measure, *code, None, TARGET) for code in codes]
         offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre)
         time.sleep(QUEUE_PAUSE)
-        long_jobs = [pool.submit(ring.measure, band, centre, temp, TARGET, True) for temp in TEMPERATURES]
-        ring.settling = long_jobs[TEMPERATURES.index(temp_c)]
+        ring.settling = pool.submit(settled_runs, ring, pool, band, centre)
         step_job = pool.submit(fine_step, base, runner, header, files, band, centre)
         dtc_jobs.append(pool.submit(dtc_part, base, runner, header, files, 1))
         for job in local_jobs:
@@ -439,7 +498,8 @@ def fit(base, corner, jobs):
         goal = fitmeas.locked_frequency(TARGET, offset["tdc"], offset["mux"], TREF)
         law = fit_ring(ring, pool, band, goal)
 
-        settled = [job.result()[2] for job in long_jobs]
+        long_runs, long_grid = ring.settling.result()
+        settled = [run[2] for run in long_runs]
         tc = fitmeas.temperature_coefficients(TEMPERATURES, settled, temp_c)
         step = step_job.result()
         pedestal, taps, fines = fitmeas.dtc_table(*(job.result() for job in dtc_jobs),
@@ -467,7 +527,8 @@ def fit(base, corner, jobs):
         "ring_op_band": law["band"], "ring_op_fine": law["fine"], "ring_locked_ghz": goal * 1e-9,
         "ring_locked_fine": law["goal_fine"],
         "ring_local_residual_lsb": law["local_residual"], "ring_global_residual_pct": law["global_residual"],
-        "ring_settled_share_ppm": 1e6 * (ring.share() - 1),
+        "ring_settled_share_ppm": 1e6 * (ring.share() - 1), "ring_long_grid": long_grid,
+        "ring_long_codes": len({run[0] for run in long_runs}),
         "ring_step_rms": step["rms"], "ring_step_settle_ns": step["settle_ns"],
         "ring_step_hz_per_lsb": step["hz_per_lsb"],
         "deck_against_ring_pct": 100 * (offset["early_hz"] / ring_hz - 1),
@@ -513,8 +574,9 @@ def main():
     try:
         commit = circuits_commit()
         values, checks, cpu, wall = fit(base, corner, args.jobs)
+        command = " ".join(["python3", "benches/model_fit.py"] + sys.argv[1:])
         text = fitmeas.format_params(values, f"Generated by benches/model_fit.py at {corner} "
-                                             f"from circuits/ at commit {commit} (schematic)")
+                                             f"from circuits/ at commit {commit} (schematic): {command}")
         fitmeas.parse_params(text)
     except (loop.LoopError, loopmeas.MeasureError, fitmeas.FitError, OSError) as error:
         print(f"model_fit: {error}", file=sys.stderr)
