@@ -28,7 +28,7 @@ Samples 1 and 2 come from `signoff sim` at each corner, and the others from the 
 
 ## Model parameters
 
-The real-number model takes one parameter file a corner. benches/model_fit.py measures it from block benches on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner and the commit of circuits/ it came from. tests/cases/model_fit_tt.txt and model_fit_slow.txt are its files for tt and slow. The fast file is still open (see below), and its test in tests/test_fitmeas.py is a listed miss. It runs by hand with the header of benches/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:
+The real-number model takes one parameter file a corner. benches/model_fit.py measures it from block benches on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner, the commit of circuits/ it came from and, in newer files, the command that wrote it. tests/cases/model_fit_tt.txt, model_fit_slow.txt and model_fit_fast.txt are its files for the three corners. It runs by hand with the header of benches/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:
 
 ```
 python3 benches/model_fit.py --corner tt --run build/fit/tt --out build/fit/tt/model_params.txt
@@ -45,24 +45,28 @@ It keeps at most four ngspice runs going (`--jobs`), prints every fitted figure 
 | mux_offset_ps, tdc_offset_ps | the loop deck held at the operating codes, two injections for each polarity (inject_twice of benches/loop.py), and benches/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
 | dtc_pedestal_ps, dtc_tap_ps, dtc_fine_ps | benches/dtc_codes.sp in two runs, one code a reference edge | delay from the reference to the injected edge's crossing at the converter, timed by cubic crossings |
 
+Every run of the loaded ring and of the fine-step bench is tried first as the bench has it. Where its operating point fails, the same code is tried again without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then a neighbouring code. The nodesets hold typical values of the DAC's bias. At fast (band 5, fine 421) Newton from them handed the HBT self-heating model a NaN temperature at 27 and 125 °C and in the fine-step bench, and the second path converged in each case. At 27 °C the loaded ring gave 2453.373 MHz on either path, and on a third (no nodesets, default stepping), all within 1 kHz. At fast and 27 °C the 30 ns runs of the temperature law then collapsed after their operating point, at random times between 1 and 19 ns (doc/failures.md). When one of the three long runs collapses, all three run again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at. Half the ceiling reads the frequency about 0.36 % lower at fast, so the three must share a grid, while the settled share is a ratio within one run.
+
 The ring is fitted closest where the loop will lock, not where it runs free. One locked reference period puts the ring's own edge at the mux offset from 2N + a free half-periods, and the TDC samples at its offset after the injected edge, so the loop settles at f = f_target / (1 + (tdc − mux) / Tref), with both offsets averaged over s. At tt that is 2438.65 MHz, 91 fine LSB under the free-running code. The ring's frequency still rises by about 0.02 % over the first 25 ns of a run, so every code is timed over 6 to 12 ns and the law is scaled by the settled share of a 30 ns run at the operating codes.
 
-Figures from the schematic, benches/model_fit.py at tt and slow with four and three runs at once on a machine shared with other simulations:
+Figures from the schematic, benches/model_fit.py at tt and slow with four and three runs at once and at fast with two, on a machine shared with other simulations:
 
-| Figure | tt | slow |
-|---|---|---|
-| operating band, free-running fine code | 14, 370.3 | 32, 333.9 |
-| locked frequency (MHz), locked fine code | 2438.65, 279.3 | 2435.19, 154.1 |
-| fine slope at the locked code (kHz a LSB) | 148.1 | 94.6 |
-| law against the codes about the locked code (LSB), against every code (%) | 1.52, 0.21 | 1.68, 0.38 |
-| law against the loaded ring at the free-running code (%) | -0.002 | 0.043 |
-| held loop deck against the loaded ring at the same code (%) | 0.0001 | 0.0001 |
-| settled share (ppm) | 199 | 210 |
-| ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -396, -1.19 | -809, -0.64 |
-| ring_step_delay_ps, ring_step_tau_ps (fit rms, share of the final change) | 4339, 2379 (0.69) | 5842, 2920 (0.91) |
-| mux_offset_ps s0, s1 | -28.2, -29.6 | -31.8, -37.7 |
-| tdc_offset_ps s0, s1 | 23.6, 24.5 | 34.0, 31.1 |
-| dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 127 | 524.8, 419.1, 79.5 | 737.7, 594.1, 102.6 |
-| CPU (min), wall (min) | 48.3, 26.7 | 50.6, 26.1 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| operating band, free-running fine code | 14, 370.3 | 32, 333.9 | 5, 403.8 |
+| locked frequency (MHz), locked fine code | 2438.65, 279.3 | 2435.19, 154.1 | 2440.08, 354.5 |
+| fine slope at the locked code (kHz a LSB) | 148.1 | 94.6 | 239.2 |
+| law against the codes about the locked code (LSB), against every code (%) | 1.52, 0.21 | 1.68, 0.38 | 1.80, 0.39 |
+| law against the loaded ring at the free-running code (%) | -0.002 | 0.043 | 0.069 |
+| held loop deck against the loaded ring at the same code (%) | 0.0001 | 0.0001 | 0.00003 |
+| settled share (ppm) | 199 | 210 | 128 (long runs at half the step) |
+| ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -396, -1.19 | -809, -0.64 | 201, -2.35 |
+| ring_step_delay_ps, ring_step_tau_ps (fit rms, share of the final change) | 4339, 2379 (0.69) | 5842, 2920 (0.91) | 3789, 1940 (0.66) |
+| mux_offset_ps s0, s1 | -28.2, -29.6 | -31.8, -37.7 | -33.2, -35.6 |
+| tdc_offset_ps s0, s1 | 23.6, 24.5 | 34.0, 31.1 | 14.9, 10.4 |
+| dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 127 | 524.8, 419.1, 79.5 | 737.7, 594.1, 102.6 | 374.7, 306.4, 61.1 |
+| CPU (min), wall (min) | 48.3, 26.7 | 50.6, 26.1 | 67.9, 38.4 |
 
-At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. At fast no file was written yet. The first run stopped where the loaded ring's DAC found no operating point at 27 and 125 °C, and the second at benches/fine_step.sp, whose operating point comes out NaN at the operating code (doc/failures.md). benches/model_fit.py now takes a neighbouring code for the first, and a third run found that starting the fine step's copies at code 504 does not help at fine 421 either. The budget of 8 minutes a corner for the block fits was not met. The fit needs about 50 minutes of CPU a corner, the DTC's code sweep and the two-injection runs of the held loop deck being the largest parts, and the machine ran 10 to 14 simulations at once on 8 cores while it ran.
+At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. At fast the fine-step bench and the loaded ring at 27 and 125 °C reach their operating points only on the second path, and the three long runs ran at half the step ceiling, since every 30 ns run at 27 °C collapsed at the full one (doc/failures.md). At fast the ring's frequency barely moves from -40 to 27 °C and falls by 3.1 % to 125 °C.
+
+The budget of 8 minutes a corner for the block fits and the model together is not met. The fast fit took 67.9 minutes of CPU: the loaded ring's short runs 18.5 (14 runs of about 1.3 minutes, band 63 the longest), the three temperatures' long runs 16.9 (a full set that collapsed at 27 °C and a second at half the step), the DTC's code sweep 14.3, the held loop deck's free run and injections 12.2, the fine step 4.6 and the TDC aperture 1.4. The operating points that failed on the first path and the set of long runs that collapsed are part of those figures, and tt and slow took about 50 minutes without them. Two cuts would each move their figure by less than its own residual, judged from the fast fit's own runs. The DTC's odd fine codes follow from the even ones within 0.030 ps (0.009 ps rms), under the 0.038 ps by which the sweep's two measurements of tap 0, fine 0 differ, so a sweep of the even codes alone would save about 7 minutes a corner. Timing the loaded ring over 4 to 8 ns of an 8 ns run instead of 6 to 12 ns of 12 ns moves each code in the operating band by 84 to 123 ppm, within 31 ppm (0.35 LSB) of the operating code's own move, which the settled share takes out, and the other bands by up to 470 ppm, under the law's 0.39 % global residual, which would save about 4 minutes. Both together leave the fit near 40 minutes a corner, still five times the budget. The model rows themselves take 1.2 to 1.4 minutes of CPU a corner.

@@ -24,8 +24,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: band_low is missed at fast.** The lowest band starts at 1.940 GHz and band 1 at 2.035 GHz at fast (band bench, schematic), so the doubly covered span starts at 2.035 GHz against the specification's 2.0 GHz. The bottom of the range must come down by at least 2 % at fast, for instance with a smaller fixed share in the DAC (57 band units today) or less reference drift at -40 °C, while slow keeps band 62's top above 3.0 GHz (3.141 GHz now).
 - **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (benches/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
 - **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
-- **Open: at the fast process the DAC loses its operating point once the temperature is raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fit takes the nearest code that runs, so the temperature coefficients at fast come from runs a few codes apart.
-- **Open: the fine-step bench finds no operating point at fast, band 5, fine 421**, neither from its own code nor started at 504 as the bench's note suggests (NaN in the HBT self-heating limiter, then "trouble with xstep.xdac.xq1" at the initial time point), so benches/model_fit.py wrote no fast file.
+- **At the fast process the DAC lost its operating point once the temperature was raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fine-step bench failed at the same code from its own start and from 504. In each case Newton from the DAC's nodesets, which hold typical values, handed the HBT self-heating model a NaN temperature ("The temperature limiting function received NaN"), and gmin and source stepping failed after it. The fit now tries a failed code again without the nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`) before it takes a neighbouring code. That path converged at fine 421 at 27 and 125 °C and in the fine-step bench. At 27 °C it gave the same frequency as the bench's own path with only the nodesets left out, and as the gmin path with them kept (2453.373 MHz, all three within 1 kHz), while both of those failed at 125 °C.
+- **At fast and 27 °C the loaded ring's transient collapsed every 10 ns or so** once its operating point was found ("timestep too small" on xdac.xqca or xdac.xqda at 1.1, 2.7, 5.9, 9.2 and 19 ns over fine 414 to 428, in the 30 ns runs of the temperature law). The DAC's nodes showed nothing out of the ordinary up to the failure, and the step had sat at its ceiling of 8.158 ps, so we take it for the self-heating NaN again. A 1 % smaller ceiling only moved the failure (to 12.5 ns), so the fit ran out of codes. Half the ceiling ran through 30 ns, but read 2444.9 MHz where the full ceiling read 2453.7 MHz over the same 6 to 12 ns, 0.36 % lower, so one run cannot simply be repeated on a finer grid. When a long run collapses, the fit now runs all three temperatures again at half the ceiling, which keeps the temperature law on one grid (benches/ring_loaded.sp through benches/model_fit.py at fast, schematic).
 
 ## DTC
 
@@ -72,6 +72,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **A bench driven from kit buffers showed only half of that skew** (14.8 ps at tt against 24.7 ps from the DTC), since the extra tdc_clk load costs less behind a buffer than behind a pass gate. benches/tdc_sampling.sp drives both converters from the DTC itself.
 - **netgen read cw_lp as a device of class `$`**, because its wire comment stood at the end of the line, and netgen, unlike ngspice, has no inline comments. It would also have taken the last word of a comment on a parameterless instance (a kit cell or a default dtc_tg) for the subcircuit's name. An LVS of the netlist against itself, commented and bare, showed it. Inline reasons now go only after a name=value parameter, and wire capacitors and parameterless instances carry their comment on the line above.
 - **The sampling bench found no operating point with the select side on** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter). As in the loop, the bench starts with the window closed, and the pulser opens it before the edge.
+- **Open: the fractional spur misses at slow, -34.2 dBc at 24.01** (model/run.py on tests/cases/model_fit_slow.txt, model), against the specification's -35 dBc. The TDC samples the two polarities at different offsets after the injected edge (33.97 ps for s = 0 and 31.08 ps for s = 1 in the slow fit), so one locked reference period pulls the ring by a different amount for each polarity, and the output's phase steps between the runs of s = 0 and s = 1, which repeat at the fraction's own rate (1.0 MHz at 24.01). The offset w cannot take it out, since it moves the DTC only at the polarity changes. In model runs of a copy of the slow file with the two TDC offsets set to their mean, the worst spur at 24.01 fell to -38.1 dBc, while setting the two mux offsets equal changed nothing (-34.2 dBc). Bringing the TDC's sampling instant within 2 ps of the injected edge for both polarities, as the TDC row asks, should close it.
 
 ## Divider
 
@@ -96,6 +97,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **A band step in lock ran the ring a whole band fast for one reference period.** The band controller set the new band on the clock that decided the step, while the fine loop took the opposite shift a clock later, so the DAC saw the band a period ahead of the fine code. In the logic bench around the model (case band_step_lock, typical parameters) the edge error jumped by 108 ps right after the step, half-way to a slip. The band now waits a clock for the shift, so both move on the same clock, and the jump is 2 ps. tb_band_step checks that both move together.
 - **Open: a polarity error beyond w's range is flagged through K.** With 180 ps planted (logic bench, case calibration_fail, typical parameters) K reached its lower limit of 32 after about 900 cycles while w had only come to -30. The ±w of the code moves the coarse tap on nearly every change of s once w is large, so K's regressor picks up the polarity error as well. The failure flag is right, but software that reads which parameter railed would blame K.
 - **Timing estimates showed -1.9 to -4.3 ns** before buffering, from an unregistered Gray decode, a 33×21 multiplier and unsplit code paths. The decode is registered, the rescale is serial and the code and LMS paths are split.
+- **The model never locked at slow on near-integer channels.** At FCW 24.002 on the slow fit file the searches and the pull-in went right and the count held, but the locked fine code sat about 7 LSB higher while s = 1 than while s = 0 (545.6 to 545.8 against 538.9 to 539.4 at 27 °C), because the TDC samples the two polarities at different offsets (33.97 and 31.08 ps after the injected edge in the slow fit), and 2.9 ps is 7.4 fine LSB at slow's 0.39 ps a LSB and reference period. s held for about 248 cycles at a time, so the code left the ±4 LSB of lock detection in every 1024-cycle window, and after 8192 cycles the attempt restarted the searches. The 80000-cycle cold run of model/run.py happened to end inside a band probe at mid code (band 23, fine 512, count 1002), which looked like a failed search. Lock detection now allows ±16 LSB, which a loop still pulling in at 1/8 LSB a cycle leaves within 128 cycles (tests/logic/tb_lock_levels.sv, which fails on the old limit).
 - **Open: a band step in lock moves the band one reference cycle before the fine code's correction.** band_control registers the new band and the fine shift together, and fine_loop applies the shift on the next edge, so the ring runs a whole band step fast for one cycle. The model shows the ring's edge 114 ps off its settled place for one cycle (`make model`, second ramp, typical parameter file), and 94 ps with an instant DAC, against the 204 ps that would slip at 2.45 GHz.
 - **Open: the first injected edges of a preset start use codes from a pipeline still filling.** The sequencer enables the modulators one cycle before injection, while their pipeline is four registers deep, so the first two injected edges came with a[k] = 0 and DTC codes that were not yet the channel's (model run at 24.515625, typical parameter file). The model counts them as two slips against 2N + a at injection-on, outside the ramp's window.
 
@@ -123,7 +125,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The edge file started with one time written hundreds of times.** While edges were not recorded, the index of the last rising edge moved only at the model's own events, so the first edge search after the record started found the phase already past it. The index now follows the phase at every event, and an edge is written only when the phase has reached the next one.
 - **Open: the reference spur is -18.3 dBc** on the typical parameter file (`make model`), against the stretch row's -40 dBc. The 48.7 ps pull at every injection makes the output's edge error a sawtooth at the reference frequency. Both parts come from the mux, whose injected path is faster than its recirculating one, and from the TDC's late sampling instant, so bringing the TDC within 2 ps of the injected edge removes only half of it. In model runs at 24.01 with only the TDC offset changed in a copy of the typical file, the reference spur is -18.6 dBc with the sampling instant 24.1 ps after the injected edge, -24.5 dBc at 0 ps and -92.7 dBc at -24.65 ps, where the pull vanishes, and the worst fractional spur goes from -40.9 to -50.3 and -60.9 dBc. The edge that matters for the output is the recirculating one as it leaves the mux, so the TDC should sample the mux's skew ahead of the injected edge.
 
-- **Open: the model fails on the fitted parameter files** (model/run.py on tests/cases/model_fit_tt.txt and model_fit_slow.txt). At tt the temperature ramp starts from the codes converged at 27 °C, but the fitted ring (-396 ppm/K against the -120 ppm/K of the typical file) runs 2.1 % faster at -40 °C, beyond the sub-sampling capture range of 1/2N, so the ramp starts out of lock. The ramp's start needs codes converged at -40 °C. At slow a cold start at 24.002 ends its searches at band 23, fine 512, with the count 2 % low, and never locks. Until both are mended the model bench (benches/loop.py --bench model) stays out of the sign-off run.
+- **The temperature ramp started out of lock on the fitted tt file.** Its presets were the codes converged at 27 °C, and the fitted ring (-396 ppm/K, -1.19 ppm/K²) runs 2.1 % faster at -40 °C, beyond the capture range of 1/2N (2.04 % at 24.5). model/run.py now converges the channel by a cold start at -40 °C and starts both ramps from those codes, as a user would lock at the ramp's first temperature. At tt the home ramp then starts at band 12, fine 593 (band 13, fine 613 at 27 °C). The second ramp, one band lower, would have started at fine 936, past the band controller's threshold of 895, so it starts one band higher when the lower band does not fit (band 13, fine 259). Both ramps ran without a slip.
+- **The model ran every corner at 27 °C.** model/run.py gave its cold and preset runs no temperature, so on the slow file the ring ran 7.3 % faster than its own 125 °C fit. The runs now take temp_c from the parameter file.
+- **Open: the fractional spur misses by far at fast** (model/run.py on tests/cases/model_fit_fast.txt, model): -23.45 dBc at 24.998 and -25.39 dBc at 24.002, both about 400 kHz, the rate at which s changes there (every 250 reference cycles), against the specification's -35 dBc (-32.2 dBc at 24.01). In lock the fine code steps by about 5 LSB at each change of s (559 for s = 0, 564 for s = 1 at 24.998), and the edge error sits 4 ps apart for the two polarities, as the fast fit's TDC offsets are (14.92 and 10.41 ps). Unlike at slow, setting those two offsets to their mean in a copy of the file did not help (-22.3 dBc), and neither did equal mux offsets, so the cause is still open. Each run of s sweeps the DTC over taps 0 to 6, so the DTC's law against the logic's g and K is the next suspect.
+- **The model bench's fit would have waited for ever.** benches/loop.py runs the fit with one ngspice run at a time (FIT_JOBS = 1), while benches/model_fit.py's offset chain held one slot and asked for a second to run its two injections side by side. With a single job they now run one after the other (tests/test_model_fit.py).
 
 ## Noise budget
 

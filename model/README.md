@@ -67,11 +67,11 @@ The model is noiseless and has no temperature term in the DTC, and a fine-code s
 
 | Row | How it is run |
 |---|---|
-| converged codes (model.band, fine, g, k, w, band_step) | cold start at 24.515625, 80000 reference cycles: band and fine search, band-step measurement, lock and LMS |
+| converged codes (model.band, fine, g, k, w, band_step) | cold start at 24.515625, 80000 reference cycles: band and fine search, band-step measurement, lock and LMS. Every run but the ramps runs at the corner's temperature, temp_c of the parameter file |
 | model.lock_time_us | worst of 24.0, 24.01 and 24.515625, each started from its own cold run's codes with a reference step of 0.35 of an output period 8 cycles after injection-on (at least 100 ps, printed as start_error_ps), from injection-on to lock |
 | model.frac_spur_dbc | worst of 24.002, 24.01, 24 + 1/64, 24.99 and 24.998: from 2^15 reference cycles of rising edges, 4096 cycles after lock, the largest line of the edge-time error's spectrum (flat-top window, best straight line removed) from 30 kHz to half the output frequency, the reference and its harmonics left out; close_spur gives the largest line below half the reference frequency |
 | model.ref_spur_dbc | the line at the reference frequency in the same spectra, worst channel |
-| model.ramp_slips | 24.515625 from its converged codes at -40 °C, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C; a second ramp starts one band lower with the fine code that band needs at -40 °C, so that a band step must happen (model.ramp_band_low_run = 0 says it was left out, since that code lay above 870, too near the band controller's threshold of 895). Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
+| model.ramp_slips | 24.515625 from codes converged by a cold start at -40 °C, as a user would lock at the ramp's first temperature, 20000 cycles held, then 10^6 cycles ramped linearly to 125 °C. A second ramp starts one band lower with the fine code that band needs at -40 °C, or one band higher where that code would lie above 870, too near the band controller's threshold of 895, so that it starts off the home band (model.ramp_other_band_run = 0 says neither fitted). Slips are cycles whose ring ran other than 2N + a half-periods between injections, or whose edge error moved more than half an output period from its median, summed over both ramps |
 
 model_top takes these plusargs:
 
@@ -93,6 +93,20 @@ model_top takes these plusargs:
 A sideband of 20·log10(φ/2) dBc stands for a phase deviation of peak φ, so 1 ps of sinusoidal edge modulation at 2.45 GHz reads -42.3 dBc.
 
 ## Results
+
+From model/run.py on the files that benches/model_fit.py fitted from the schematic benches at each corner (tests/cases/model_fit_CORNER.txt), model figures at the corner's temperature:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lock_time_us, worst of three channels | 10.32 | 10.32 | 10.32 |
+| frac_spur_dbc, worst channel | -39.86 (24.998) | -34.15 (24.01), missed | -23.45 (24.998, 400 kHz), missed |
+| ref_spur_dbc (stretch), worst channel | -17.57 (24.99) | -15.48 (24.99) | -18.58 (24.998) |
+| ramp_slips, both ramps | 0 (3 and 2 band steps) | 0 (8 and 9 band steps) | 0 (1 and 0 band steps) |
+| converged codes at 24.515625 | band 13, fine 613, g 657.6, K 61.2, w -0.9, band step 336 | band 31, fine 447, g 515.1, K 68.4, w -1.0, band step 281 | band 4, fine 684, g 840.0, K 57.6, w 1.3, band step 324 |
+| ramp start at -40 °C (home, second ramp) | band 12, fine 593; band 13, fine 259 | band 22, fine 436; band 21, fine 728 | 0 (1 and 0 band steps)_START |
+| CPU of all rows | 71.6 s | 81.1 s | 76.0 s (two workers, 59 s wall) |
+
+The slow corner misses the fractional spur row at 24.01 through the TDC's different sampling offsets for the two polarities (doc/failures.md, TDC). The fast corner misses it by far at 24.002 and 24.998, with the spur at the rate at which s changes, and its cause is still open (doc/failures.md, Model). The CPU times are those of the model runs alone, from one worker, with the Verilator build (about 20 s) done beforehand. run.py runs two at a time, which halves the wall time.
 
 From `make model` on tests/cases/model_params_tt.txt, the typical figures of the schematic benches with estimated temperature and fine-step terms (model, not a corner fit):
 
