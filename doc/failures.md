@@ -127,7 +127,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 
 - **The temperature ramp started out of lock on the fitted tt file.** Its presets were the codes converged at 27 °C, and the fitted ring (-396 ppm/K, -1.19 ppm/K²) runs 2.1 % faster at -40 °C, beyond the capture range of 1/2N (2.04 % at 24.5). model/run.py now converges the channel by a cold start at -40 °C and starts both ramps from those codes, as a user would lock at the ramp's first temperature. At tt the home ramp then starts at band 12, fine 593 (band 13, fine 613 at 27 °C). The second ramp, one band lower, would have started at fine 936, past the band controller's threshold of 895, so it starts one band higher when the lower band does not fit (band 13, fine 259). Both ramps ran without a slip.
 - **The model ran every corner at 27 °C.** model/run.py gave its cold and preset runs no temperature, so on the slow file the ring ran 7.3 % faster than its own 125 °C fit. The runs now take temp_c from the parameter file.
-- **Open: the fractional spur misses by far at fast** (model/run.py on tests/cases/model_fit_fast.txt, model): -23.45 dBc at 24.998 and -25.39 dBc at 24.002, both about 400 kHz, the rate at which s changes there (every 250 reference cycles), against the specification's -35 dBc (-32.2 dBc at 24.01). In lock the fine code steps by about 5 LSB at each change of s (559 for s = 0, 564 for s = 1 at 24.998), and the edge error sits 4 ps apart for the two polarities, as the fast fit's TDC offsets are (14.92 and 10.41 ps). Unlike at slow, setting those two offsets to their mean in a copy of the file did not help (-22.3 dBc), and neither did equal mux offsets, so the cause is still open. Each run of s sweeps the DTC over taps 0 to 6, so the DTC's law against the logic's g and K is the next suspect.
+- **Open: the fractional spur misses by far at fast** (model/run.py on tests/cases/model_fit_fast.txt, model): -23.45 dBc at 24.998 and -25.39 dBc at 24.002, both about 400 kHz, the rate at which s changes there (every 250 reference cycles), against the specification's -35 dBc (-32.2 dBc at 24.01). Each spur channel starts from the codes of its own cold start, and near an integer the LMS hardly moves g in those 80000 cycles: at fast it left g at 650.6 and 651.6 (from its reset value of 600), where the home channel converged to 840.0, which is 823.8 and 857.9 once rescaled by FCW as a channel change does. The DTC then spans only 76 to 79 % of what each run of s needs, which makes a sawtooth at that rate. With g taken from the home channel and rescaled, the same preset runs gave -38.3 dBc at 24.998 and -37.2 dBc at 24.002. At tt and slow the cold starts left g within 9 % of the rescaled home value, and the spurs there stayed at -36.3 dBc or below at those two channels. The g update needs more weight near an integer, or the cold start a better first g. Equal TDC or mux offsets for the two polarities did not help at fast (-22.3 dBc).
 - **The model bench's fit would have waited for ever.** benches/loop.py runs the fit with one ngspice run at a time (FIT_JOBS = 1), while benches/model_fit.py's offset chain held one slot and asked for a second to run its two injections side by side. With a single job they now run one after the other (tests/test_model_fit.py).
 
 ## Noise budget

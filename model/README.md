@@ -106,7 +106,7 @@ From model/run.py on the files that benches/model_fit.py fitted from the schemat
 | ramp start at -40 °C (home, second ramp) | band 12, fine 593; band 13, fine 259 | band 22, fine 436; band 21, fine 728 | 0 (1 and 0 band steps)_START |
 | CPU of all rows | 71.6 s | 81.1 s | 76.0 s (two workers, 59 s wall) |
 
-The slow corner misses the fractional spur row at 24.01 through the TDC's different sampling offsets for the two polarities (doc/failures.md, TDC). The fast corner misses it by far at 24.002 and 24.998, with the spur at the rate at which s changes, and its cause is still open (doc/failures.md, Model). The CPU times are those of the model runs alone, from one worker, with the Verilator build (about 20 s) done beforehand. run.py runs two at a time, which halves the wall time.
+The slow corner misses the fractional spur row at 24.01 through the TDC's different sampling offsets for the two polarities (doc/failures.md, TDC). The fast corner misses it by far at 24.002 and 24.998, because a cold start near an integer leaves the LMS's g 21 to 24 % low there (doc/failures.md, Model). The CPU times are those of the model runs alone, from one worker, with the Verilator build (about 20 s) done beforehand. run.py runs two at a time, which halves the wall time.
 
 From `make model` on tests/cases/model_params_tt.txt, the typical figures of the schematic benches with estimated temperature and fine-step terms (model, not a corner fit):
 

@@ -12,4 +12,4 @@ Result: at tt the ramp started out of lock, since the fitted ring runs 2.1 % fas
 
 The ramp's codes now come from a cold start at -40 °C, and the second ramp starts one band higher where one band lower would start past the band controller's threshold. Every other run takes the corner's temperature from the file. The slow failure turned out to be lock detection. The searches and the pull-in had worked and the count held, but the locked fine code moved by about 7 LSB at every change of s, since the TDC's two polarity offsets differ by 2.9 ps at slow, and lock detection allowed 4 LSB. It now allows 16 LSB (rtl/lock_detect.sv, tests/logic/tb_lock_levels.sv).
 
-Result (model/run.py on each fitted file): lock_time 10.32 µs at tt and slow, frac_spur -39.86 dBc at tt and -34.15 dBc at slow (24.01, missed), ref_spur -17.57 and -15.48 dBc (stretch, missed), ramp_slips 0 at both corners over both ramps. The slow spur comes from the TDC's different offsets for the two polarities (doc/failures.md, TDC): with both set to their mean in a copy of the slow file, the worst spur at 24.01 falls to -38.1 dBc. The fast file came from a second fit run, after the first stopped on the loaded ring's transient at 27 °C (doc/failures.md, Ring and tail DAC). On it, lock_time is 10.32 µs and ramp_slips 0, but frac_spur is -23.45 dBc at 24.998 (missed) and ref_spur -18.58 dBc. There the spur sits at the rate at which s changes, and equal TDC or mux offsets for the two polarities do not remove it, so its cause is still open. model/README.md gives every figure.
+Result (model/run.py on each fitted file): lock_time 10.32 µs at tt and slow, frac_spur -39.86 dBc at tt and -34.15 dBc at slow (24.01, missed), ref_spur -17.57 and -15.48 dBc (stretch, missed), ramp_slips 0 at both corners over both ramps. The slow spur comes from the TDC's different offsets for the two polarities (doc/failures.md, TDC): with both set to their mean in a copy of the slow file, the worst spur at 24.01 falls to -38.1 dBc. The fast file came from a second fit run, after the first stopped on the loaded ring's transient at 27 °C (doc/failures.md, Ring and tail DAC). On it, lock_time is 10.32 µs and ramp_slips 0, but frac_spur is -23.45 dBc at 24.998 (missed) and ref_spur -18.58 dBc. There the spur sits at the rate at which s changes. Its cause is the LMS's g, which a cold start near an integer leaves 21 to 24 % low at fast: with g taken from the home channel and rescaled by FCW, the same preset runs give -38.3 dBc at 24.998 and -37.2 dBc at 24.002. model/README.md gives every figure.
