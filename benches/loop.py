@@ -215,6 +215,24 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+OPTIONS_LINE = ".options method=trap rshunt=1e8"
+OP_RETRY = ".option noopiter gminfactor=100"
+OP_FAILED = re.compile(r"initial timepoint|stepping failed|Transient op failed")
+
+
+def run_held(folder, deck, name):
+    """Run a held deck, and once more with gmin stepping alone if it finds no operating point.
+    Near 3.0 GHz at tt the whole deck found none with the default path (band 26, fine 183,
+    "trouble with xring.xqr1"), while dynamic gmin stepping converged at once."""
+    try:
+        return run_ngspice(folder, deck, name)
+    except LoopError as error:
+        if not OP_FAILED.search(str(error)) or OPTIONS_LINE not in deck:
+            raise
+        print(f"{name}: no operating point, run again with gmin stepping alone")
+        return run_ngspice(folder, deck.replace(OPTIONS_LINE, OPTIONS_LINE + "\n" + OP_RETRY), name + "_gmin")
+
+
 def figures(text):
     values = {}
     for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
@@ -285,7 +303,7 @@ def transistor_presets(fcw, folder, header, files, ports):
     def free_run(band, fine, operating_point=False):
         title = f"* JORIM deck held at band {band}, fine {fine:.2f}"
         deck = free_run_deck(title, header, files, ports, fcw, band, fine, FREE_RUN_STOP, operating_point)
-        text = run_ngspice(folder, deck, f"free_b{band}_f{int(round(fine))}")
+        text = run_held(folder, deck, f"free_b{band}_f{int(round(fine))}")
         if operating_point:
             stress = opcheck.stress(text)
             for key in ("vce_max", "vce_min", "lv_max", "hv_max"):
@@ -573,7 +591,7 @@ def control_lines(saved, step, stop, raw="loop.raw", operating_point=False):
     # whole deck does not converge (gmin and source stepping both fail; 1 Gohm was not enough
     # at fast). It moves the ring by about 0.03 %, which the free runs of the fit take in.
     return [
-        ".options method=trap rshunt=1e8",
+        OPTIONS_LINE,
         f".save {' '.join(saved)}",
         ".control",
         "set filetype=binary",

@@ -1,0 +1,49 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import loop  # noqa: E402
+from loop import LoopError  # noqa: E402
+
+DECK = "* held deck\n" + loop.OPTIONS_LINE + "\n.end\n"
+NO_OPERATING_POINT = ("ngspice failed on free_b26_f183.sp:\nError: Transient op failed, timestep too small\n"
+                      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xring.xqr1")
+
+
+def runner(outcomes, calls):
+    def run(folder, deck, name):
+        calls.append((deck, name))
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+    return run
+
+
+def test_held_run_retries_on_a_missing_operating_point(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "run_ngspice", runner([LoopError(NO_OPERATING_POINT), "ok"], calls))
+    assert loop.run_held("unused", DECK, "free_b26_f183") == "ok"
+    assert [name for _, name in calls] == ["free_b26_f183", "free_b26_f183_gmin"]
+    assert loop.OP_RETRY not in calls[0][0]
+    assert calls[1][0].index(loop.OP_RETRY) > calls[1][0].index(loop.OPTIONS_LINE)
+
+
+def test_held_run_passes_other_failures_on(monkeypatch):
+    calls = []
+    failure = LoopError("ngspice failed on free.sp:\nError: unknown subckt: xring")
+    monkeypatch.setattr(loop, "run_ngspice", runner([failure], calls))
+    with pytest.raises(LoopError, match="unknown subckt"):
+        loop.run_held("unused", DECK, "free")
+    assert len(calls) == 1
+
+
+def test_held_run_fails_when_the_retry_fails(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "run_ngspice",
+                        runner([LoopError(NO_OPERATING_POINT), LoopError(NO_OPERATING_POINT)], calls))
+    with pytest.raises(LoopError, match="initial timepoint"):
+        loop.run_held("unused", DECK, "free")
+    assert len(calls) == 2
