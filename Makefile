@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
-.PHONY: all loop loop-behavioural dtc band band-plot test pytest signoff plots divider-stress clean
+.PHONY: all loop loop-behavioural dtc band band-plot band-order test pytest signoff plots divider-stress clean
 
 all: cosim
 
@@ -34,11 +34,15 @@ divider-stress:
 	$(PYTHON) benches/opcheck.py --transient build/divider_op/run.log > build/divider_stress.inc
 	mv build/divider_stress.inc benches/divider_stress.inc
 
-# Band bench at each corner, outside the sign-off run for its CPU time, then the tuning curves
+# Band bench with all 64 bands at each corner, then the tuning curves. The sign-off run
+# takes only the lowest and highest bands; this one is kept out of it for its CPU time.
 BAND_CORNERS = tt slow fast
+BAND_ALL := $(shell seq 0 63)
 band:
+	mkdir -p build/band
+	sed 's/^set bands = .*/set bands = ( $(BAND_ALL) )/' benches/band.sp > build/band/band_all.sp
 	for corner in $(BAND_CORNERS); do \
-	  benches/ngrun $$corner benches/band.sp build/band/$$corner > /dev/null || exit 1; \
+	  benches/ngrun $$corner build/band/band_all.sp build/band/$$corner > /dev/null || exit 1; \
 	  $(PYTHON) benches/band.py build/band/$$corner || exit 1; \
 	done
 	$(MAKE) band-plot
@@ -46,6 +50,13 @@ band:
 band-plot:
 	$(PYTHON) benches/plot_bands.py doc/plots/bands.png \
 	  $(foreach corner,$(BAND_CORNERS),$(corner)=build/band/$(corner)/run.log)
+
+# Band order across the band code's top carry at tt: bands 31 and 32 after a pilot at 30
+band-order:
+	mkdir -p build/band_order
+	sed 's/^set bands = .*/set bands = ( 31 32 )/' benches/band.sp > build/band_order/band.sp
+	benches/ngrun tt build/band_order/band.sp build/band_order/tt > /dev/null
+	$(PYTHON) benches/band.py build/band_order/tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,9 @@
 """Band coverage from the band bench's table of fine ends.
 
 Usage: band.py [RUN_FOLDER]   (default $SIGNOFF_DIR; reads RUN_FOLDER/run.log)
+
+With all 64 bands in the log the doubly covered span is grown from 2.5 GHz. With a
+lowest group (from band 0) and a highest group (up to band 63) it is taken at each end.
 """
 
 import math
@@ -20,6 +23,7 @@ STEPS_PER_CYCLE = 50
 SETTLE_LIMIT_PCT = 1.0
 
 ROW = re.compile(r"^band_run\b")
+PILOT = re.compile(r"^band_pilot\s+band\s+(\d+)\s+fine\s+(\d+)\s+first_ghz\s+(\S+)\s+tmax_ps\s+(\S+)\s+tries\s+(\d+)\s*$")
 FIELDS = re.compile(r"^band_run\s+band\s+(\d+)\s+fine\s+(\d+)\s+first_ghz\s+(\S+)\s+freq_ghz\s+(\S+)"
                     r"\s+swing_mv\s+(\S+)\s+tmax_ps\s+(\S+)\s+tries\s+(\d+)\s*$")
 
@@ -32,6 +36,9 @@ def read_runs(text):
     """Rows of the bench log, {(band, fine): (first_ghz, freq_ghz, swing_mv, tmax_ps, tries)}."""
     runs = {}
     for line in text.splitlines():
+        if line.startswith("band_pilot"):
+            check_pilot(line)
+            continue
         if not ROW.match(line):
             continue
         match = FIELDS.match(line)
@@ -50,22 +57,54 @@ def read_runs(text):
     return runs
 
 
+def check_pilot(line):
+    """A pilot row only sets the step of the band above it, but one without a frequency
+    leaves that step to a guess."""
+    match = PILOT.match(line)
+    if not match:
+        raise BandError(f"unreadable pilot row: {line.strip()}")
+    try:
+        first = float(match.group(3))
+    except ValueError:
+        raise BandError(f"unreadable number in: {line.strip()}") from None
+    if not (math.isfinite(first) and first > 0):
+        raise BandError(f"pilot at band {match.group(1)}, fine {match.group(2)}: no measurement")
+
+
 def band_ends(runs, bands=BANDS):
-    """(low, high) frequency of every band from the fine ends, in GHz."""
-    missing = [(b, f) for b in range(bands) for f in FINE_ENDS if (b, f) not in runs]
+    """{band: (low, high)} in GHz from the fine ends of every band that was run. The
+    frequency must rise with the fine code, and at fine 0 with the band code."""
+    if not runs:
+        raise BandError("no bench rows, every run missing")
+    present = sorted({b for b, _ in runs})
+    missing = [(b, f) for b in present for f in FINE_ENDS if (b, f) not in runs]
     if missing:
-        raise BandError(f"{len(missing)} of {2 * bands} runs missing, first band {missing[0][0]} "
-                        f"fine {missing[0][1]}")
-    extra = sorted(set(runs) - {(b, f) for b in range(bands) for f in FINE_ENDS})
+        raise BandError(f"{len(missing)} runs missing, first band {missing[0][0]} fine {missing[0][1]}")
+    extra = sorted((b, f) for b, f in runs if f not in FINE_ENDS or not 0 <= b < bands)
     if extra:
         raise BandError(f"unexpected run band {extra[0][0]} fine {extra[0][1]}")
-    ends = []
-    for band in range(bands):
+    ends = {}
+    for band in present:
         low, high = runs[band, FINE_ENDS[0]][1], runs[band, FINE_ENDS[1]][1]
         if high <= low:
             raise BandError(f"band {band}: frequency falls with the fine code ({low:.4f} to {high:.4f} GHz)")
-        ends.append((low, high))
+        below = ends.get(band - 1)
+        if below and low <= below[0]:
+            raise BandError(f"band {band}: frequency falls with the band code "
+                            f"({below[0]:.4f} GHz at band {band - 1}, {low:.4f} GHz at band {band}, fine 0)")
+        ends[band] = (low, high)
     return ends
+
+
+def groups(ends):
+    """Runs of neighbouring bands, lowest first, each a list of (low, high)."""
+    found = []
+    for band in sorted(ends):
+        if found and band == found[-1][-1] + 1:
+            found[-1].append(band)
+        else:
+            found.append([band])
+    return [[ends[b] for b in group] for group in found], [group[0] for group in found]
 
 
 def double_intervals(ends):
@@ -93,6 +132,47 @@ def double_span(ends, anchor=ANCHOR_GHZ):
     return None
 
 
+def merged_intervals(ends):
+    merged = []
+    for low, high in sorted(double_intervals(ends)):
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return merged
+
+
+def reaching(ends, pair):
+    """The merged doubly covered interval that holds the given pair's own interval, or None
+    when that pair does not overlap."""
+    (low_a, high_a), (low_b, high_b) = pair
+    low, high = max(low_a, low_b), min(high_a, high_b)
+    if low > high:
+        return None
+    for merged_low, merged_high in merged_intervals(ends):
+        if merged_low <= low and high <= merged_high:
+            return merged_low, merged_high
+    return None
+
+
+def end_spans(ends, bands=BANDS):
+    """(double_low, double_high) from a lowest group that starts at band 0 and a highest
+    group that ends at the top band, each None where that group was not run or has no
+    doubly covered interval at its inner end. The low figure is the bottom of the interval
+    that reaches the lowest group's top pair, the high figure the top of the one that
+    reaches the highest group's bottom pair."""
+    runs_of, starts = groups(ends)
+    low = high = None
+    lowest, highest = runs_of[0], runs_of[-1]
+    if starts[0] == 0 and len(lowest) > 1:
+        span = reaching(lowest, lowest[-2:])
+        low = span and span[0]
+    if starts[-1] + len(highest) == bands and len(highest) > 1:
+        span = reaching(highest, highest[:2])
+        high = span and span[1]
+    return low, high
+
+
 def settle_pct(runs):
     """Largest change between the two measuring windows, in percent of the later one."""
     return max(100 * abs(first - freq) / freq for first, freq, *_ in runs.values())
@@ -116,25 +196,45 @@ def main(folder):
         settle = settle_pct(runs)
         if settle > SETTLE_LIMIT_PCT:
             raise BandError(f"the ring had not settled: {settle:.3f} % between the measuring windows")
-        span = double_span(ends)
     except (BandError, OSError) as error:
         print(f"band: {error}", file=sys.stderr)
         return 1
 
     print("band   fine 0 (GHz)   fine 1023 (GHz)")
-    for band, (low, high) in enumerate(ends):
+    for band, (low, high) in ends.items():
         print(f"{band:4d}   {low:12.4f}   {high:15.4f}")
-    print(f"lowest_ghz = {ends[0][0]:.4f}")
-    print(f"highest_ghz = {ends[-1][1]:.4f}")
+    if 0 in ends:
+        print(f"lowest_ghz = {ends[0][0]:.4f}")
+    if BANDS - 1 in ends:
+        print(f"highest_ghz = {ends[BANDS - 1][1]:.4f}")
+    print(f"bands_run = {len(ends)}")
     print(f"swing_min_mv = {min(r[2] for r in runs.values()):.1f}")
     print(f"settle_pct = {settle:.4f}")
     print(f"steps_per_cycle_min = {steps:.1f}")
     print(f"runs_tried_again = {sum(1 for r in runs.values() if r[4] > 1)}")
-    if span is None:
-        print(f"band: {ANCHOR_GHZ} GHz is not reached by two adjacent bands", file=sys.stderr)
-        return 1
-    print(f"double_low_ghz = {span[0]:.4f}")
-    print(f"double_high_ghz = {span[1]:.4f}")
+
+    if len(ends) == BANDS:
+        span = double_span([ends[b] for b in range(BANDS)])
+        if span is None:
+            print(f"band: {ANCHOR_GHZ} GHz is not reached by two adjacent bands", file=sys.stderr)
+            return 1
+        low, high = span
+    else:
+        low, high = end_spans(ends)
+        runs_of, starts = groups(ends)
+        failed = False
+        if starts[0] == 0 and len(runs_of[0]) > 1 and low is None:
+            print("band: the top two bands of the lowest group share no frequency", file=sys.stderr)
+            failed = True
+        if starts[-1] + len(runs_of[-1]) == BANDS and len(runs_of[-1]) > 1 and high is None:
+            print("band: the bottom two bands of the highest group share no frequency", file=sys.stderr)
+            failed = True
+        if failed:
+            return 1
+    if low is not None:
+        print(f"double_low_ghz = {low:.4f}")
+    if high is not None:
+        print(f"double_high_ghz = {high:.4f}")
     return 0
 
 

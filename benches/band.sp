@@ -1,4 +1,4 @@
-ring and tail DAC on their loop loads, both fine ends of every band
+ring and tail DAC on their loop loads, both fine ends of the lowest and highest bands
 .param band=0
 .param fine=0
 
@@ -134,94 +134,154 @@ ikick 0 rec_p PULSE(0 0.3m 20p 20p 20p 50p 1)
 .save v(rec_p) v(rec_n)
 
 .control
+* Bands run in the order listed, each at fine 0 and 1023. make band runs all 64.
+set bands = ( 0 1 2 3 60 61 62 63 )
+
 * Each run starts from its own operating point and a kick, and times two windows of
 * two periods from the second rising crossing on. The step ceiling comes from the
 * frequency expected from the two bands below, 2 % high, so every cycle gets at
 * least 50 steps, and the stop time leaves 15 % of slack on the sixth crossing.
+* Band 0 has nothing below it and runs under a 3 GHz ceiling.
+* A band whose neighbour below was not run gets a short pilot run of that neighbour
+* first, under three times the last frequency (6 GHz with none), and the pilot's
+* estimate and the last growth a band stand in for the two bands below.
+* Below 0 C gmin stepping fails on a NaN in the HBT self-heating limiter and source
+* stepping takes over after about 3700 iterations, so cold runs go straight to source
+* stepping (about 500). At tt source stepping alone fails.
+let celsius = $temp
+
 let expect = vector(2)
 let before = vector(2)
+let grow = vector(2)
 let expect[0] = 1.2
 let expect[1] = 1.2
+let grow[0] = 1.15
+let grow[1] = 1.15
+let last = -1
 
-let b = 0
-while b < 64
-  let e = 0
-  while e < 2
-    let code = 1023*e
-    alterparam band = $&b
-    alterparam fine = $&code
-    * A run whose first time point fails on a NaN (the DAC's xq1, at a few codes) is run
-    * again with rshunt 10 % off, which moves the ring by about 0.003 %. The option is
-    * set after the reset and put back after the run.
-    let tries = 0
-    let freq = 0
-    while tries < 3
-      reset
-      if tries eq 1
-        option rshunt=9e7
-      end
-      if tries eq 2
-        option rshunt=1.1e8
-      end
+foreach name $bands
+  let b = $name
+  let passes = 1
+  if b > last + 1
+    let passes = 2
+  end
 
-      let ceiling = 3.0
-      if b > 0
-        let ceiling = 1.02*expect[e]
-      end
-      let tmax = 1/(50*ceiling*1e9)
-      let tstop = 0.1e-9 + 6/(0.87*expect[e]*1e9)
-      tran 1p $&tstop 0 $&tmax
-      let diff = v(rec_p) - v(rec_n)
+  let pass = 0
+  while pass < passes
+    let pilot = passes - pass - 1
+    let band_now = b - pilot
+    let e = 0
+    while e < 2
+      let code = 1023*e
+      alterparam band = $&band_now
+      alterparam fine = $&code
 
-      * windows, reset first since a failed measure keeps its old value
-      let t2 = 0
-      let t4 = 0
-      let t6 = 0
-      let vhi = 0
-      let vlo = 0
-      let first = 0
+      * A run whose first time point fails on a NaN (the DAC's xq1, at a few codes) is
+      * run again with rshunt 10 % off, which moves the ring by about 0.003 %. The option
+      * is set after the reset and put back after the run.
+      let tries = 0
       let freq = 0
-      let swing = 0
-      meas tran t2 when diff=0 rise=2 td=0.1n
-      meas tran t4 when diff=0 rise=4 td=0.1n
-      meas tran t6 when diff=0 rise=6 td=0.1n
-      if t2 > 0
-        if t4 > t2
-          if t6 > t4
-            meas tran vhi max v(rec_p) from=$&t2 to=$&t6
-            meas tran vlo min v(rec_p) from=$&t2 to=$&t6
-            let first = 2/(t4-t2)/1e9
-            let freq = 2/(t6-t4)/1e9
-            let swing = (vhi-vlo)*1000
+      let first = 0
+      while tries < 3
+        reset
+        if celsius < 0
+          option gminsteps=0
+        end
+        if tries eq 1
+          option rshunt=9e7
+        end
+        if tries eq 2
+          option rshunt=1.1e8
+        end
+
+        * step ceiling and stop time
+        if band_now eq 0
+          let ceiling = 3.0
+          let tstop = 0.1e-9 + 6/(0.87*expect[e]*1e9)
+        end
+        if band_now > 0
+          let ceiling = 1.02*expect[e]
+          let tstop = 0.1e-9 + 6/(0.87*expect[e]*1e9)
+        end
+        if pilot eq 1
+          let ceiling = 6.0
+          let tstop = 2.1e-9
+          if before[e] > 0
+            let ceiling = 3*before[e]
+            let tstop = 0.1e-9 + 5/(0.87*1.5*before[e]*1e9)
           end
         end
-      end
-      let tries = tries + 1
-      if freq > 0
-        break
-      end
-    end
-    option rshunt=1e8
-    let tmax_ps = tmax*1e12
-    echo band_run band $&b fine $&code first_ghz $&first freq_ghz $&freq swing_mv $&swing tmax_ps $&tmax_ps tries $&tries
+        let tmax = 1/(50*ceiling*1e9)
+        tran 1p $&tstop 0 $&tmax
+        let diff = v(rec_p) - v(rec_n)
 
-    * next band expected one band step up, as measured over the last two
-    if freq > 0
-      let grow = 1.15
-      if b > 0
-        let grow = freq/before[e]
-      end
-      if b eq 0
-        if e eq 0
-          let expect[1] = 1.15*freq
+        * windows, reset first since a failed measure keeps its old value
+        let t2 = 0
+        let t4 = 0
+        let t6 = 0
+        let vhi = 0
+        let vlo = 0
+        let first = 0
+        let freq = 0
+        let swing = 0
+        meas tran t2 when diff=0 rise=2 td=0.1n
+        meas tran t4 when diff=0 rise=4 td=0.1n
+        if pilot eq 0
+          meas tran t6 when diff=0 rise=6 td=0.1n
+        end
+        if t2 > 0
+          if t4 > t2
+            let first = 2/(t4-t2)/1e9
+            if t6 > t4
+              meas tran vhi max v(rec_p) from=$&t2 to=$&t6
+              meas tran vlo min v(rec_p) from=$&t2 to=$&t6
+              let freq = 2/(t6-t4)/1e9
+              let swing = (vhi-vlo)*1000
+            end
+          end
+        end
+        let tries = tries + 1
+        if pilot eq 1
+          if first > 0
+            break
+          end
+        end
+        if freq > 0
+          break
         end
       end
-      let before[e] = freq
-      let expect[e] = freq*grow
+      option rshunt=1e8
+      let tmax_ps = tmax*1e12
+
+      * the pilot's estimate, or the next band's expectation as measured over the last two
+      if pilot eq 1
+        echo band_pilot band $&band_now fine $&code first_ghz $&first tmax_ps $&tmax_ps tries $&tries
+        if first > 0
+          let before[e] = first
+          let expect[e] = first*grow[e]
+        end
+      end
+      if pilot eq 0
+        echo band_run band $&band_now fine $&code first_ghz $&first freq_ghz $&freq swing_mv $&swing tmax_ps $&tmax_ps tries $&tries
+        if freq > 0
+          let grow[e] = 1.15
+          if band_now > 0
+            let grow[e] = freq/before[e]
+          end
+          if band_now eq 0
+            if e eq 0
+              let expect[1] = 1.15*freq
+            end
+          end
+          let before[e] = freq
+          let expect[e] = freq*grow[e]
+        end
+      end
+      let e = e + 1
     end
-    let e = e + 1
+    let pass = pass + 1
   end
-  let b = b + 1
+  let last = b
 end
 .endc
 .end

@@ -25,10 +25,13 @@ def main(out, pairs):
             print(f"plot_bands: expected CORNER=RUN_LOG, got {pair}", file=sys.stderr)
             return 2
         try:
-            ends = band.band_ends(band.read_runs(open(path, errors="replace").read()))
+            by_band = band.band_ends(band.read_runs(open(path, errors="replace").read()))
+            if len(by_band) != band.BANDS:
+                raise band.BandError(f"{len(by_band)} of {band.BANDS} bands run, the curves need all (make band)")
         except (band.BandError, OSError) as error:
             print(f"plot_bands: {path}: {error}", file=sys.stderr)
             return 1
+        ends = [by_band[b] for b in range(band.BANDS)]
         curves.append((corner, ends, band.double_span(ends)))
 
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)

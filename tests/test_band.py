@@ -194,3 +194,102 @@ def test_main_fails_on_empty_log(tmp_path, capsys):
     code, captured = run_main(tmp_path, "Circuit: nothing ran\n", capsys)
     assert code == 1
     assert "missing" in captured.err
+
+
+# lowest and highest groups only
+
+def subset_text(ends, bands, pilots=()):
+    text = log_text([ends[b] for b in range(64)])
+    keep = [line for line in text.splitlines()
+            if not line.startswith("band_run") or int(line.split()[2]) in bands]
+    for b in pilots:
+        keep.append(f"band_pilot band {b} fine 0 first_ghz {ends[b][0]:.6f} tmax_ps 3.0 tries 1")
+    return "\n".join(keep) + "\n"
+
+
+ENDS_BANDS = (0, 1, 2, 3, 60, 61, 62, 63)
+
+
+def test_end_groups_give_both_figures():
+    ends = band.band_ends(band.read_runs(subset_text(geometric(), ENDS_BANDS, pilots=(59,))))
+    low, high = band.end_spans(ends)
+    assert low == pytest.approx(1.7 * STEP)
+    assert high == pytest.approx(1.7 * STEP ** 62 * SPAN)
+
+
+def test_gap_in_the_lowest_group_raises_the_low_end():
+    ends = geometric()
+    # Band 1 spans only 1.5 band steps, so nothing between its top and band 3's bottom
+    # lies in two adjacent bands.
+    ends[1] = (ends[1][0], ends[1][0] * STEP ** 1.5)
+    by_band = band.band_ends(band.read_runs(subset_text(ends, ENDS_BANDS)))
+    low, high = band.end_spans(by_band)
+    assert low == pytest.approx(ends[3][0])
+    assert high == pytest.approx(1.7 * STEP ** 62 * SPAN)
+
+
+def test_gap_in_the_highest_group_lowers_the_high_end():
+    ends = geometric()
+    ends[61] = (ends[61][0], ends[61][0] * STEP ** 1.5)
+    by_band = band.band_ends(band.read_runs(subset_text(ends, ENDS_BANDS)))
+    low, high = band.end_spans(by_band)
+    assert low == pytest.approx(1.7 * STEP)
+    assert high == pytest.approx(ends[61][1])
+
+
+def test_groups_away_from_the_ends_give_no_figure():
+    by_band = band.band_ends(band.read_runs(subset_text(geometric(), (31, 32))))
+    assert band.end_spans(by_band) == (None, None)
+
+
+def test_band_order_in_either_direction():
+    ends = geometric()
+    rising = band.band_ends(band.read_runs(subset_text(ends, (31, 32))))
+    assert rising[32][0] > rising[31][0]
+    swapped = list(ends)
+    swapped[31], swapped[32] = ends[32], ends[31]
+    with pytest.raises(band.BandError, match="band 32: frequency falls with the band code"):
+        band.band_ends(band.read_runs(subset_text(swapped, (31, 32))))
+
+
+@pytest.mark.parametrize("bad", [
+    "band_pilot band 59 fine 0 first_ghz 0 tmax_ps 3.0 tries 3",
+    "band_pilot band 59 fine 0 first_ghz nan tmax_ps 3.0 tries 1",
+    "band_pilot band 59 fine 0 first_ghz 3.9 tries 1",
+])
+def test_pilot_without_a_frequency_fails(bad):
+    with pytest.raises(band.BandError, match="pilot"):
+        band.read_runs(bad + "\n")
+
+
+def test_main_on_the_end_groups(tmp_path, capsys):
+    code, captured = run_main(tmp_path, subset_text(geometric(), ENDS_BANDS, pilots=(59,)), capsys)
+    assert code == 0
+    values = figures(captured.out)
+    assert values["bands_run"] == 8
+    assert values["double_low_ghz"] == pytest.approx(1.7 * STEP, abs=1e-4)
+    assert values["double_high_ghz"] == pytest.approx(1.7 * STEP ** 62 * SPAN, abs=1e-4)
+
+
+def test_main_fails_when_the_top_pair_of_the_lowest_group_misses(tmp_path, capsys):
+    ends = geometric()
+    ends[2] = (ends[2][0], ends[2][0] * STEP ** 0.5)
+    ends[3] = (ends[2][1] * 1.001, ends[2][1] * 1.001 * SPAN)
+    code, captured = run_main(tmp_path, subset_text(ends, ENDS_BANDS), capsys)
+    assert code == 1
+    assert "double_low_ghz" not in captured.out
+    assert "lowest group share no frequency" in captured.err
+
+
+def test_main_on_the_carry_prints_no_figure(tmp_path, capsys):
+    code, captured = run_main(tmp_path, subset_text(geometric(), (31, 32), pilots=(30,)), capsys)
+    assert code == 0
+    assert "double_low_ghz" not in captured.out and "double_high_ghz" not in captured.out
+
+
+def test_main_fails_on_a_swapped_top_band_bit(tmp_path, capsys):
+    ends = geometric()
+    swapped = [ends[b ^ 32] for b in range(64)]
+    code, captured = run_main(tmp_path, subset_text(swapped, (31, 32), pilots=(30,)), capsys)
+    assert code == 1
+    assert "band 32: frequency falls with the band code" in captured.err
