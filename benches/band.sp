@@ -137,6 +137,11 @@ ikick 0 rec_p PULSE(0 0.3m 20p 20p 20p 50p 1)
 * Bands run in the order listed, each at fine 0 and 1023. make band runs all 64.
 set bands = ( 0 1 2 3 60 61 62 63 )
 
+* Below 0 C gmin stepping fails on a NaN in the HBT self-heating limiter and source
+* stepping takes over after about 3700 iterations, so cold runs go straight to source
+* stepping (about 500). At tt source stepping alone fails.
+let celsius = $temp
+
 * Each run starts from its own operating point and a kick, and times two windows of
 * two periods from the second rising crossing on. The step ceiling comes from the
 * frequency expected from the two bands below, 2 % high, so every cycle gets at
@@ -145,11 +150,6 @@ set bands = ( 0 1 2 3 60 61 62 63 )
 * A band whose neighbour below was not run gets a short pilot run of that neighbour
 * first, under three times the last frequency (6 GHz with none), and the pilot's
 * estimate and the last growth a band stand in for the two bands below.
-* Below 0 C gmin stepping fails on a NaN in the HBT self-heating limiter and source
-* stepping takes over after about 3700 iterations, so cold runs go straight to source
-* stepping (about 500). At tt source stepping alone fails.
-let celsius = $temp
-
 let expect = vector(2)
 let before = vector(2)
 let grow = vector(2)
@@ -210,6 +210,11 @@ foreach name $bands
             let ceiling = 3*before[e]
             let tstop = 0.1e-9 + 5/(0.87*1.5*before[e]*1e9)
           end
+        end
+        * A retry also runs long enough for six periods at 1.2 GHz, in case the ring ran
+        * far below the expected frequency.
+        if tries > 0
+          let tstop = 0.1e-9 + 6/(0.87*1.2e9)
         end
         let tmax = 1/(50*ceiling*1e9)
         tran 1p $&tstop 0 $&tmax

@@ -8,7 +8,19 @@ The loop bench works in four steps at its corner. The ring's own bench (benches/
 
 ## Band bench
 
-The band bench (benches/band.sp) runs the ring and tail DAC with their loop neighbours (the idle inj and sel converters, the TDC, the divider and outbuf into 100 fF) and the estimated wires, at both fine ends of all 64 bands in one ngspice run, and benches/band.py reports the ends of the span around 2.5 GHz in which every frequency lies in two adjacent bands. The tt and slow tables came from `signoff sim`, which voided the tt run for the ngspice errors of five retried codes, so its figures come from benches/band.py run on that log by hand. At fast the first 8 bands came from an interrupted `signoff sim` and the rest from two hand runs of the same deck (benches/ngrun), since a whole fast run takes over an hour. Its frequencies are taken 2 to 6 periods after start-up and read up to 0.5 % low (doc/failures.md). doc/plots/bands.png shows the tuning curves (`make band-plot` redraws it after `make band`).
+The band bench (benches/band.sp) runs the ring and tail DAC with their loop neighbours (the idle inj and sel converters, the TDC, the divider and outbuf into 100 fF) and the estimated wires. Each run starts from its own operating point and a kick at one band and fine code, and times periods 4 to 6 after start-up, so its frequencies read up to 0.5 % low (doc/failures.md). The step ceiling is 2 % above the frequency expected from the two bands below, which keeps every cycle at 50 steps or more.
+
+In the sign-off run (bench band in signoff/jorim.toml) the deck takes both fine ends of bands 0 to 3 and 60 to 63, with a short pilot run at band 59 that stands in for the two bands below band 60. benches/band.py checks that the frequency rises with the fine code and, at fine 0, with the band code. It gives double_low_ghz as the bottom of the doubly covered interval that reaches the top pair of bands 0 to 3, and double_high_ghz as the top of the one that reaches the bottom pair of bands 60 to 63. The bands in between are not run there, so the double coverage from 2.0 to 3.0 GHz rests on `make band`, which runs all 64 bands at each corner outside CI, grows the doubly covered span from 2.5 GHz and redraws doc/plots/bands.png.
+
+| Corner | double_low_ghz | double_high_ghz | CPU | Run |
+|---|---|---|---|---|
+| tt | 1.6746 | 4.103 | 5.2 min | `signoff sim signoff/jorim.toml band --corner tt`, schematic |
+| slow | 1.4116 | 3.1414 | 5.7 min | `signoff sim signoff/jorim.toml band --corner slow`, schematic |
+| fast | 1.9434 | 5.291 | 6.3 min | `signoff sim signoff/jorim.toml band --corner fast`, schematic |
+
+Before the change to the DAC's bottom bands the same deck gave 1.7329 and 4.1030 GHz at tt and 2.0348 and 5.2911 GHz at fast (benches/ngrun, schematic), against 1.733, 4.103, 2.035 and 5.291 GHz from the old run of all 64 bands. The old run took 37 to 72 min of CPU a corner.
+
+`make band-order` runs bands 31 and 32 at tt, after a pilot at band 30, and fails when band 32 runs below band 31 across the top carry of the band code. It takes about 2 min of CPU.
 
 ## DTC bench
 

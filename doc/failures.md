@@ -21,7 +21,9 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The ring speeds up for several nanoseconds after start-up.** The hold tails' bias line (vbb in the DAC) falls by 20 mV once the ring swings, with a time constant near 2 ns, and at band 63, fine 1023 the period fell from 242.0 ps in the first nanosecond to 240.5 ps after 10 ns (a 14 ns run of the band bench's circuit at tt, schematic). A settled measurement would cost about 8 ns a code. The band bench times periods 2 to 6 after its kick instead, so its frequencies read low by up to about 0.5 % (4.137 GHz at that code against 4.159 GHz), and it prints the change between its two windows (band.settle_pct: 0.35 % at tt, 0.23 % at slow). The bias is nearly the same for neighbouring codes, so it hardly moves the double coverage.
 - **The band bench's frequencies move by about 0.5 % with the time step.** Band 8, fine 0 at fast gave 2.5769 GHz at 51 steps a cycle and 2.5627 GHz at 117 (band bench, schematic, the second from a run that started at band 8 with a finer ceiling). Fifty steps a cycle is the project's rule for frequency, so the figures stand, but a row within 0.5 % of its limit should be rerun with a finer step.
 - **The band bench costs 38 min of CPU at tt and 36 min at slow** (`signoff sim`), against the 10 minutes planned. The loaded ring with its neighbours (about 550 devices) costs 6 to 7 ms a Newton iteration, each code needs about 900 iterations for its operating point, and each cycle 50 steps of about four iterations, so a code costs 15 to 20 s even with only six cycles simulated. The fast corner takes about twice as long.
-- **Open: band_low is missed at fast.** The lowest band starts at 1.940 GHz and band 1 at 2.035 GHz at fast (band bench, schematic), so the doubly covered span starts at 2.035 GHz against the specification's 2.0 GHz. The bottom of the range must come down by at least 2 % at fast, for instance with a smaller fixed share in the DAC (57 band units today) or less reference drift at -40 °C, while slow keeps band 62's top above 3.0 GHz (3.141 GHz now).
+- **band_low was missed at fast.** Band 0 started at 1.940 GHz and band 1 at 2.035 GHz (band bench, fast, schematic), so only one band reached 2.0 GHz. Two cells of 384 fine units each now add about one band unit to the hold sum at bands 0 to 3 and another at bands 0 and 1, driven from kit gates on the band code, and dump into vdd from band 4 on. Band 1 then starts below 2.0 GHz at fast, and the operating codes near 2.45 GHz moved by less than one fine LSB (doc/attempts/band_low.md).
+- **The band bench cost 37 to 72 min of CPU a corner and printed ngspice errors at tt.** Each code took about 830 Newton iterations for its operating point at tt and slow, and about 3700 at fast, where gmin stepping failed on a NaN in the HBT self-heating limiter before source stepping took over. Its transient took about 1600 iterations for about 390 time points, and there were 128 codes. The sign-off run now takes both fine ends of bands 0 to 3 and 60 to 63 only, with a short pilot run at band 59 to set the step ceiling of band 60, and at -40 °C the operating point goes straight to source stepping (about 500 iterations). Source stepping alone failed at tt (a NaN, then "timestep too small" at band 0, fine 0), so tt and slow keep gmin stepping. `make band` still runs all 64 bands for the plot and the continuity of the double coverage.
+- **rshunt loads the internal gate node of every device instance.** With rshunt=1e8 each added instance on the band diode took about 4 nA of its 4.5 µA (a unit diode with and without one extra cell differed by 0.11 mV at slow, and by 27 nV without rshunt), which moved band 32, fine 334 by 10 fine LSB at slow although its sums did not change. The bottom-band cells hang on the fine diode instead, near 0.09 V, where the same artifact is about 1 nA. The artifact is in every simulated mirror of the DAC (about 35 nA on the band diode's nine instances), so its currents read a little low wherever rshunt is set.
 - **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (benches/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
 - **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
 - **Open: at the fast process the DAC loses its operating point once the temperature is raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fit takes the nearest code that runs, so the temperature coefficients at fast come from runs a few codes apart.
