@@ -20,6 +20,8 @@ In the sign-off run (bench band in signoff/jorim.toml) the deck takes both fine 
 
 Before the change to the DAC's bottom bands the same deck gave 1.7329 and 4.1030 GHz at tt and 2.0348 and 5.2911 GHz at fast (benches/ngrun, schematic), against 1.733, 4.103, 2.035 and 5.291 GHz from the old run of all 64 bands. The old run took 37 to 72 min of CPU a corner.
 
+After the change, `make band`'s deck with all 64 bands gave a doubly covered span from 1.6746 to 4.1029 GHz at tt and from 1.9434 to 5.2913 GHz at fast (benches/ngrun, schematic), the same ends as the sign-off run, in 41.7 and 41.1 min of CPU. The tightest overlap between two bands two codes apart was 0.50 % at tt and 0.57 % at fast, both near band 52. At tt five codes needed a retry (band 20, 49 and 52 at fine 1023, band 24 and 27 at fine 0). Bands 0 to 7 at slow, run alone, kept an overlap of at least 0.91 %. The whole slow corner was not run again, so doc/plots/bands.png shows tt and fast only.
+
 `make band-order` runs bands 31 and 32 at tt, after a pilot at band 30, and fails when band 32 runs below band 31 across the top carry of the band code. It takes about 2 min of CPU.
 
 ## DTC bench
