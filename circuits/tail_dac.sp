@@ -53,19 +53,6 @@ xb3 band3 suma sumb vbn vdd vss tail_dac_cell wt=8 $ 8 band units
 xb4 band4 suma sumb vbn vdd vss tail_dac_cell wt=16 $ 16 band units
 xb5 band5 suma sumb vbn vdd vss tail_dac_cell wt=32 $ 32 band units
 
-* bottom-band hold boost
-* Bands 0 to 3 get about one band unit more on the hold sum and bands 0 and 1 another,
-* which pulls band 1 below 2.0 GHz at fast while no step between neighbouring bands grows
-* by more than one unit. From band 4 on both cells dump into vdd, so those codes keep
-* their sums.
-* The cells hang on the fine diode, not the band diode, because rshunt loads the internal
-* gate node of every device instance. On vbn each added instance cost about 4 nA of the
-* band units' 4.5 uA at 125 C (10 fine LSB at band 32), on vfn about 1 nA.
-xbelow4 below4 band2 band3 band4 band5 vdd vss sg13g2_nor4_1
-xbelow2 below2 band1 below4 vdd vss sg13g2_nor2b_1
-xh4 below4 sumb vdd vfn vdd vss tail_dac_cell wt=384 wu=0.15e-6 lu=8e-6 $ 384 fine units, about one band unit, bands 0 to 3
-xh2 below2 sumb vdd vfn vdd vss tail_dac_cell wt=384 wu=0.15e-6 lu=8e-6 $ matches xh4, bands 0 and 1
-
 * fine cells
 xf0 fine0 suma sumb vfn vdd vss tail_dac_cell wt=1 wu=0.15e-6 lu=8e-6 $ 1 fine unit, units match the fine diode
 xf1 fine1 suma sumb vfn vdd vss tail_dac_cell wt=2 wu=0.15e-6 lu=8e-6 $ 2 fine units
