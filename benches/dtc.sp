@@ -11,22 +11,21 @@ Xrefbuf ref ref_src vdd vss sg13g2_buf_4
 * codes, changed after each falling reference edge
 * Each bit comes through about 2 kOhm of rppd, the output resistance of a small kit buffer.
 * Twenty kit buffers would add 80 MOS devices to the 200 that the run evaluates.
-Vk0 k0_src 0 PWL(0 {vdd*0} 1295.500n {vdd*0} 1295.530n {vdd*1} 1325.500n {vdd*1} 1325.530n {vdd*0}
-+ 1655.500n {vdd*0} 1655.530n {vdd*1} 1665.500n {vdd*1} 1665.530n {vdd*0})
-Vk1 k1_src 0 PWL(0 {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1325.500n {vdd*0} 1325.530n {vdd*1}
-+ 1355.500n {vdd*1} 1355.530n {vdd*0} 1665.500n {vdd*0} 1665.530n {vdd*1}
-+ 1675.500n {vdd*1} 1675.530n {vdd*0})
-Vk2 k2_src 0 PWL(0 {vdd*0} 1355.500n {vdd*0} 1355.530n {vdd*1} 1385.500n {vdd*1} 1385.530n {vdd*0})
-Vk3 k3_src 0 PWL(0 {vdd*0} 1385.500n {vdd*0} 1385.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0})
-Vk4 k4_src 0 PWL(0 {vdd*0} 1415.500n {vdd*0} 1415.530n {vdd*1} 1445.500n {vdd*1} 1445.530n {vdd*0})
-Vk5 k5_src 0 PWL(0 {vdd*0} 1445.500n {vdd*0} 1445.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0})
-Vk6 k6_src 0 PWL(0 {vdd*0} 1475.500n {vdd*0} 1475.530n {vdd*1} 1505.500n {vdd*1} 1505.530n {vdd*0})
-Vk7 k7_src 0 PWL(0 {vdd*0} 1505.500n {vdd*0} 1505.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0})
-Vk8 k8_src 0 PWL(0 {vdd*0} 1535.500n {vdd*0} 1535.530n {vdd*1} 1565.500n {vdd*1} 1565.530n {vdd*0})
-Vk9 k9_src 0 PWL(0 {vdd*0} 1565.500n {vdd*0} 1565.530n {vdd*1} 1595.500n {vdd*1} 1595.530n {vdd*0})
-Vk10 k10_src 0 PWL(0 {vdd*0} 1595.500n {vdd*0} 1595.530n {vdd*1} 1625.500n {vdd*1} 1625.530n {vdd*0})
-Vk11 k11_src 0 PWL(0 {vdd*0} 1625.500n {vdd*0} 1625.530n {vdd*1} 1655.500n {vdd*1} 1655.530n {vdd*0}
-+ 1675.500n {vdd*0} 1675.530n {vdd*1})
+Vk0 k0_src 0 PWL(0 {vdd*0} 1295.500n {vdd*0} 1295.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0}
++ 1535.500n {vdd*0} 1535.530n {vdd*1} 1545.500n {vdd*1} 1545.530n {vdd*0})
+Vk1 k1_src 0 PWL(0 {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1315.500n {vdd*0} 1315.530n {vdd*1}
++ 1335.500n {vdd*1} 1335.530n {vdd*0})
+Vk2 k2_src 0 PWL(0 {vdd*0} 1335.500n {vdd*0} 1335.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0})
+Vk3 k3_src 0 PWL(0 {vdd*0} 1355.500n {vdd*0} 1355.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0})
+Vk4 k4_src 0 PWL(0 {vdd*0} 1375.500n {vdd*0} 1375.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0})
+Vk5 k5_src 0 PWL(0 {vdd*0} 1395.500n {vdd*0} 1395.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0})
+Vk6 k6_src 0 PWL(0 {vdd*0} 1415.500n {vdd*0} 1415.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0})
+Vk7 k7_src 0 PWL(0 {vdd*0} 1435.500n {vdd*0} 1435.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0})
+Vk8 k8_src 0 PWL(0 {vdd*0} 1455.500n {vdd*0} 1455.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0})
+Vk9 k9_src 0 PWL(0 {vdd*0} 1475.500n {vdd*0} 1475.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0})
+Vk10 k10_src 0 PWL(0 {vdd*0} 1495.500n {vdd*0} 1495.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0})
+Vk11 k11_src 0 PWL(0 {vdd*0} 1515.500n {vdd*0} 1515.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0}
++ 1545.500n {vdd*0} 1545.530n {vdd*1})
 Vf0 f0_src 0 PWL(0 {vdd*0} 25.500n {vdd*0} 25.530n {vdd*1} 35.500n {vdd*1} 35.530n {vdd*0}
 + 45.500n {vdd*0} 45.530n {vdd*1} 55.500n {vdd*1} 55.530n {vdd*0} 65.500n {vdd*0}
 + 65.530n {vdd*1} 75.500n {vdd*1} 75.530n {vdd*0} 85.500n {vdd*0} 85.530n {vdd*1}
@@ -81,19 +80,19 @@ Vf0 f0_src 0 PWL(0 {vdd*0} 25.500n {vdd*0} 25.530n {vdd*1} 35.500n {vdd*1} 35.53
 + 1235.530n {vdd*0} 1245.500n {vdd*0} 1245.530n {vdd*1} 1255.500n {vdd*1}
 + 1255.530n {vdd*0} 1265.500n {vdd*0} 1265.530n {vdd*1} 1275.500n {vdd*1}
 + 1275.530n {vdd*0} 1285.500n {vdd*0} 1285.530n {vdd*1} 1295.500n {vdd*1}
-+ 1295.530n {vdd*0} 1315.500n {vdd*0} 1315.530n {vdd*1} 1325.500n {vdd*1}
-+ 1325.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1}
-+ 1355.530n {vdd*0} 1375.500n {vdd*0} 1375.530n {vdd*1} 1385.500n {vdd*1}
-+ 1385.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1}
-+ 1415.530n {vdd*0} 1435.500n {vdd*0} 1435.530n {vdd*1} 1445.500n {vdd*1}
-+ 1445.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1}
-+ 1475.530n {vdd*0} 1495.500n {vdd*0} 1495.530n {vdd*1} 1505.500n {vdd*1}
-+ 1505.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1}
-+ 1535.530n {vdd*0} 1555.500n {vdd*0} 1555.530n {vdd*1} 1565.500n {vdd*1}
-+ 1565.530n {vdd*0} 1585.500n {vdd*0} 1585.530n {vdd*1} 1595.500n {vdd*1}
-+ 1595.530n {vdd*0} 1615.500n {vdd*0} 1615.530n {vdd*1} 1625.500n {vdd*1}
-+ 1625.530n {vdd*0} 1645.500n {vdd*0} 1645.530n {vdd*1} 1655.500n {vdd*1}
-+ 1655.530n {vdd*0} 1675.500n {vdd*0} 1675.530n {vdd*1})
++ 1295.530n {vdd*0} 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1}
++ 1315.530n {vdd*0} 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1}
++ 1335.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1}
++ 1355.530n {vdd*0} 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1}
++ 1375.530n {vdd*0} 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1}
++ 1395.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1}
++ 1415.530n {vdd*0} 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1}
++ 1435.530n {vdd*0} 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1}
++ 1455.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1}
++ 1475.530n {vdd*0} 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1}
++ 1495.530n {vdd*0} 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1}
++ 1515.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1}
++ 1535.530n {vdd*0} 1545.500n {vdd*0} 1545.530n {vdd*1})
 Vf1 f1_src 0 PWL(0 {vdd*0} 35.500n {vdd*0} 35.530n {vdd*1} 55.500n {vdd*1} 55.530n {vdd*0}
 + 75.500n {vdd*0} 75.530n {vdd*1} 95.500n {vdd*1} 95.530n {vdd*0} 115.500n {vdd*0}
 + 115.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 155.500n {vdd*0} 155.530n {vdd*1}
@@ -121,19 +120,19 @@ Vf1 f1_src 0 PWL(0 {vdd*0} 35.500n {vdd*0} 35.530n {vdd*1} 55.500n {vdd*1} 55.53
 + 1175.530n {vdd*0} 1195.500n {vdd*0} 1195.530n {vdd*1} 1215.500n {vdd*1}
 + 1215.530n {vdd*0} 1235.500n {vdd*0} 1235.530n {vdd*1} 1255.500n {vdd*1}
 + 1255.530n {vdd*0} 1275.500n {vdd*0} 1275.530n {vdd*1} 1295.500n {vdd*1}
-+ 1295.530n {vdd*0} 1315.500n {vdd*0} 1315.530n {vdd*1} 1325.500n {vdd*1}
-+ 1325.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1}
-+ 1355.530n {vdd*0} 1375.500n {vdd*0} 1375.530n {vdd*1} 1385.500n {vdd*1}
-+ 1385.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1}
-+ 1415.530n {vdd*0} 1435.500n {vdd*0} 1435.530n {vdd*1} 1445.500n {vdd*1}
-+ 1445.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1}
-+ 1475.530n {vdd*0} 1495.500n {vdd*0} 1495.530n {vdd*1} 1505.500n {vdd*1}
-+ 1505.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1}
-+ 1535.530n {vdd*0} 1555.500n {vdd*0} 1555.530n {vdd*1} 1565.500n {vdd*1}
-+ 1565.530n {vdd*0} 1585.500n {vdd*0} 1585.530n {vdd*1} 1595.500n {vdd*1}
-+ 1595.530n {vdd*0} 1615.500n {vdd*0} 1615.530n {vdd*1} 1625.500n {vdd*1}
-+ 1625.530n {vdd*0} 1645.500n {vdd*0} 1645.530n {vdd*1} 1655.500n {vdd*1}
-+ 1655.530n {vdd*0} 1675.500n {vdd*0} 1675.530n {vdd*1})
++ 1295.530n {vdd*0} 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1}
++ 1315.530n {vdd*0} 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1}
++ 1335.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1}
++ 1355.530n {vdd*0} 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1}
++ 1375.530n {vdd*0} 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1}
++ 1395.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1}
++ 1415.530n {vdd*0} 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1}
++ 1435.530n {vdd*0} 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1}
++ 1455.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1}
++ 1475.530n {vdd*0} 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1}
++ 1495.530n {vdd*0} 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1}
++ 1515.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1}
++ 1535.530n {vdd*0} 1545.500n {vdd*0} 1545.530n {vdd*1})
 Vf2 f2_src 0 PWL(0 {vdd*0} 55.500n {vdd*0} 55.530n {vdd*1} 95.500n {vdd*1} 95.530n {vdd*0}
 + 135.500n {vdd*0} 135.530n {vdd*1} 175.500n {vdd*1} 175.530n {vdd*0} 215.500n {vdd*0}
 + 215.530n {vdd*1} 255.500n {vdd*1} 255.530n {vdd*0} 295.500n {vdd*0} 295.530n {vdd*1}
@@ -147,20 +146,20 @@ Vf2 f2_src 0 PWL(0 {vdd*0} 55.500n {vdd*0} 55.530n {vdd*1} 95.500n {vdd*1} 95.53
 + 1015.530n {vdd*1} 1055.500n {vdd*1} 1055.530n {vdd*0} 1095.500n {vdd*0}
 + 1095.530n {vdd*1} 1135.500n {vdd*1} 1135.530n {vdd*0} 1175.500n {vdd*0}
 + 1175.530n {vdd*1} 1215.500n {vdd*1} 1215.530n {vdd*0} 1255.500n {vdd*0}
-+ 1255.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1315.500n {vdd*0}
-+ 1315.530n {vdd*1} 1325.500n {vdd*1} 1325.530n {vdd*0} 1345.500n {vdd*0}
-+ 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0} 1375.500n {vdd*0}
-+ 1375.530n {vdd*1} 1385.500n {vdd*1} 1385.530n {vdd*0} 1405.500n {vdd*0}
-+ 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0} 1435.500n {vdd*0}
-+ 1435.530n {vdd*1} 1445.500n {vdd*1} 1445.530n {vdd*0} 1465.500n {vdd*0}
-+ 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0} 1495.500n {vdd*0}
-+ 1495.530n {vdd*1} 1505.500n {vdd*1} 1505.530n {vdd*0} 1525.500n {vdd*0}
-+ 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0} 1555.500n {vdd*0}
-+ 1555.530n {vdd*1} 1565.500n {vdd*1} 1565.530n {vdd*0} 1585.500n {vdd*0}
-+ 1585.530n {vdd*1} 1595.500n {vdd*1} 1595.530n {vdd*0} 1615.500n {vdd*0}
-+ 1615.530n {vdd*1} 1625.500n {vdd*1} 1625.530n {vdd*0} 1645.500n {vdd*0}
-+ 1645.530n {vdd*1} 1655.500n {vdd*1} 1655.530n {vdd*0} 1675.500n {vdd*0}
-+ 1675.530n {vdd*1})
++ 1255.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1305.500n {vdd*0}
++ 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0} 1325.500n {vdd*0}
++ 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0} 1345.500n {vdd*0}
++ 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0} 1365.500n {vdd*0}
++ 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0} 1385.500n {vdd*0}
++ 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0} 1405.500n {vdd*0}
++ 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0} 1425.500n {vdd*0}
++ 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0} 1445.500n {vdd*0}
++ 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0} 1465.500n {vdd*0}
++ 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0} 1485.500n {vdd*0}
++ 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0} 1505.500n {vdd*0}
++ 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0} 1525.500n {vdd*0}
++ 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0} 1545.500n {vdd*0}
++ 1545.530n {vdd*1})
 Vf3 f3_src 0 PWL(0 {vdd*0} 95.500n {vdd*0} 95.530n {vdd*1} 175.500n {vdd*1} 175.530n {vdd*0}
 + 255.500n {vdd*0} 255.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 415.500n {vdd*0}
 + 415.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 575.500n {vdd*0} 575.530n {vdd*1}
@@ -168,65 +167,65 @@ Vf3 f3_src 0 PWL(0 {vdd*0} 95.500n {vdd*0} 95.530n {vdd*1} 175.500n {vdd*1} 175.
 + 815.530n {vdd*0} 895.500n {vdd*0} 895.530n {vdd*1} 975.500n {vdd*1} 975.530n {vdd*0}
 + 1055.500n {vdd*0} 1055.530n {vdd*1} 1135.500n {vdd*1} 1135.530n {vdd*0}
 + 1215.500n {vdd*0} 1215.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0}
-+ 1315.500n {vdd*0} 1315.530n {vdd*1} 1325.500n {vdd*1} 1325.530n {vdd*0}
++ 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0}
++ 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0}
 + 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0}
-+ 1375.500n {vdd*0} 1375.530n {vdd*1} 1385.500n {vdd*1} 1385.530n {vdd*0}
++ 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0}
++ 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0}
 + 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0}
-+ 1435.500n {vdd*0} 1435.530n {vdd*1} 1445.500n {vdd*1} 1445.530n {vdd*0}
++ 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0}
++ 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0}
 + 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0}
-+ 1495.500n {vdd*0} 1495.530n {vdd*1} 1505.500n {vdd*1} 1505.530n {vdd*0}
++ 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0}
++ 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0}
 + 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0}
-+ 1555.500n {vdd*0} 1555.530n {vdd*1} 1565.500n {vdd*1} 1565.530n {vdd*0}
-+ 1585.500n {vdd*0} 1585.530n {vdd*1} 1595.500n {vdd*1} 1595.530n {vdd*0}
-+ 1615.500n {vdd*0} 1615.530n {vdd*1} 1625.500n {vdd*1} 1625.530n {vdd*0}
-+ 1645.500n {vdd*0} 1645.530n {vdd*1} 1655.500n {vdd*1} 1655.530n {vdd*0}
-+ 1675.500n {vdd*0} 1675.530n {vdd*1})
++ 1545.500n {vdd*0} 1545.530n {vdd*1})
 Vf4 f4_src 0 PWL(0 {vdd*0} 175.500n {vdd*0} 175.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0}
 + 495.500n {vdd*0} 495.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0} 815.500n {vdd*0}
 + 815.530n {vdd*1} 975.500n {vdd*1} 975.530n {vdd*0} 1135.500n {vdd*0} 1135.530n {vdd*1}
-+ 1295.500n {vdd*1} 1295.530n {vdd*0} 1315.500n {vdd*0} 1315.530n {vdd*1}
-+ 1325.500n {vdd*1} 1325.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1}
-+ 1355.500n {vdd*1} 1355.530n {vdd*0} 1375.500n {vdd*0} 1375.530n {vdd*1}
-+ 1385.500n {vdd*1} 1385.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1}
-+ 1415.500n {vdd*1} 1415.530n {vdd*0} 1435.500n {vdd*0} 1435.530n {vdd*1}
-+ 1445.500n {vdd*1} 1445.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1}
-+ 1475.500n {vdd*1} 1475.530n {vdd*0} 1495.500n {vdd*0} 1495.530n {vdd*1}
-+ 1505.500n {vdd*1} 1505.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1}
-+ 1535.500n {vdd*1} 1535.530n {vdd*0} 1555.500n {vdd*0} 1555.530n {vdd*1}
-+ 1565.500n {vdd*1} 1565.530n {vdd*0} 1585.500n {vdd*0} 1585.530n {vdd*1}
-+ 1595.500n {vdd*1} 1595.530n {vdd*0} 1615.500n {vdd*0} 1615.530n {vdd*1}
-+ 1625.500n {vdd*1} 1625.530n {vdd*0} 1645.500n {vdd*0} 1645.530n {vdd*1}
-+ 1655.500n {vdd*1} 1655.530n {vdd*0} 1675.500n {vdd*0} 1675.530n {vdd*1})
++ 1295.500n {vdd*1} 1295.530n {vdd*0} 1305.500n {vdd*0} 1305.530n {vdd*1}
++ 1315.500n {vdd*1} 1315.530n {vdd*0} 1325.500n {vdd*0} 1325.530n {vdd*1}
++ 1335.500n {vdd*1} 1335.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1}
++ 1355.500n {vdd*1} 1355.530n {vdd*0} 1365.500n {vdd*0} 1365.530n {vdd*1}
++ 1375.500n {vdd*1} 1375.530n {vdd*0} 1385.500n {vdd*0} 1385.530n {vdd*1}
++ 1395.500n {vdd*1} 1395.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1}
++ 1415.500n {vdd*1} 1415.530n {vdd*0} 1425.500n {vdd*0} 1425.530n {vdd*1}
++ 1435.500n {vdd*1} 1435.530n {vdd*0} 1445.500n {vdd*0} 1445.530n {vdd*1}
++ 1455.500n {vdd*1} 1455.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1}
++ 1475.500n {vdd*1} 1475.530n {vdd*0} 1485.500n {vdd*0} 1485.530n {vdd*1}
++ 1495.500n {vdd*1} 1495.530n {vdd*0} 1505.500n {vdd*0} 1505.530n {vdd*1}
++ 1515.500n {vdd*1} 1515.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1}
++ 1535.500n {vdd*1} 1535.530n {vdd*0} 1545.500n {vdd*0} 1545.530n {vdd*1})
 Vf5 f5_src 0 PWL(0 {vdd*0} 335.500n {vdd*0} 335.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
-+ 975.500n {vdd*0} 975.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1315.500n {vdd*0}
-+ 1315.530n {vdd*1} 1325.500n {vdd*1} 1325.530n {vdd*0} 1345.500n {vdd*0}
-+ 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0} 1375.500n {vdd*0}
-+ 1375.530n {vdd*1} 1385.500n {vdd*1} 1385.530n {vdd*0} 1405.500n {vdd*0}
-+ 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0} 1435.500n {vdd*0}
-+ 1435.530n {vdd*1} 1445.500n {vdd*1} 1445.530n {vdd*0} 1465.500n {vdd*0}
-+ 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0} 1495.500n {vdd*0}
-+ 1495.530n {vdd*1} 1505.500n {vdd*1} 1505.530n {vdd*0} 1525.500n {vdd*0}
-+ 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0} 1555.500n {vdd*0}
-+ 1555.530n {vdd*1} 1565.500n {vdd*1} 1565.530n {vdd*0} 1585.500n {vdd*0}
-+ 1585.530n {vdd*1} 1595.500n {vdd*1} 1595.530n {vdd*0} 1615.500n {vdd*0}
-+ 1615.530n {vdd*1} 1625.500n {vdd*1} 1625.530n {vdd*0} 1645.500n {vdd*0}
-+ 1645.530n {vdd*1} 1655.500n {vdd*1} 1655.530n {vdd*0} 1675.500n {vdd*0}
-+ 1675.530n {vdd*1})
++ 975.500n {vdd*0} 975.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1305.500n {vdd*0}
++ 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0} 1325.500n {vdd*0}
++ 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0} 1345.500n {vdd*0}
++ 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0} 1365.500n {vdd*0}
++ 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0} 1385.500n {vdd*0}
++ 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0} 1405.500n {vdd*0}
++ 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0} 1425.500n {vdd*0}
++ 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0} 1445.500n {vdd*0}
++ 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0} 1465.500n {vdd*0}
++ 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0} 1485.500n {vdd*0}
++ 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0} 1505.500n {vdd*0}
++ 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0} 1525.500n {vdd*0}
++ 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0} 1545.500n {vdd*0}
++ 1545.530n {vdd*1})
 Vf6 f6_src 0 PWL(0 {vdd*0} 655.500n {vdd*0} 655.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0}
-+ 1305.500n {vdd*0} 1305.530n {vdd*1} 1325.500n {vdd*1} 1325.530n {vdd*0}
-+ 1335.500n {vdd*0} 1335.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0}
-+ 1365.500n {vdd*0} 1365.530n {vdd*1} 1385.500n {vdd*1} 1385.530n {vdd*0}
-+ 1395.500n {vdd*0} 1395.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0}
-+ 1425.500n {vdd*0} 1425.530n {vdd*1} 1445.500n {vdd*1} 1445.530n {vdd*0}
-+ 1455.500n {vdd*0} 1455.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0}
-+ 1485.500n {vdd*0} 1485.530n {vdd*1} 1505.500n {vdd*1} 1505.530n {vdd*0}
-+ 1515.500n {vdd*0} 1515.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0}
-+ 1545.500n {vdd*0} 1545.530n {vdd*1} 1565.500n {vdd*1} 1565.530n {vdd*0}
-+ 1575.500n {vdd*0} 1575.530n {vdd*1} 1595.500n {vdd*1} 1595.530n {vdd*0}
-+ 1605.500n {vdd*0} 1605.530n {vdd*1} 1625.500n {vdd*1} 1625.530n {vdd*0}
-+ 1635.500n {vdd*0} 1635.530n {vdd*1} 1655.500n {vdd*1} 1655.530n {vdd*0}
-+ 1665.500n {vdd*0} 1665.530n {vdd*1})
-Vs s_src 0 PWL(0 {vdd*0} 1655.500n {vdd*0} 1655.530n {vdd*1})
++ 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0}
++ 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0}
++ 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0}
++ 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0}
++ 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0}
++ 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0}
++ 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0}
++ 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0}
++ 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0}
++ 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0}
++ 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0}
++ 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0}
++ 1545.500n {vdd*0} 1545.530n {vdd*1})
+Vs s_src 0 PWL(0 {vdd*0} 1535.500n {vdd*0} 1535.530n {vdd*1})
 Xrk0 k0_src k0 vss rppd w=0.5u l=4u
 Xrk1 k1_src k1 vss rppd w=0.5u l=4u
 Xrk2 k2_src k2 vss rppd w=0.5u l=4u
@@ -289,9 +288,10 @@ cw_inj_n inj_n 0 4f $ converter to mux or TDC, 20 um
 cw_clk_p clk_p 0 4f $ converter to mux or TDC, 20 um
 cw_clk_n clk_n 0 4f $ converter to mux or TDC, 20 um
 
-* The default trtol timed every edge 61 ps late at this step cap.
+* trtol sets the step on every edge (3 to 10 ps). The default timed every edge 61 ps late.
+* The step cap only acts while the circuit rests between edges, so it is loose.
 .options method=trap trtol=0.2
-.tran 5p 1690.300n 0 50p
+.tran 5p 1560.300n 0 1n
 .control
 run
 rusage totiter traniter tranpoints trantime
@@ -299,15 +299,15 @@ let half = v(vdd)[0]/2
 let window = 5n
 
 * codes of every edge
-compose tap values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 1 1 1 2 2 2 3 3 3 4 4 4 5 5 5 6 6 6 7 7 7 8 8 8 9 9 9 10 10 10 11 11 11 0 1 11
-compose fine values 0 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127 0 64 127
-compose polarity values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
+compose tap values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 0 11
+compose fine values 0 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127
+compose polarity values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
 
 * every edge from the reference pin to inj
 * The delay is measured as one interval, since a measured time keeps six digits.
 * It is reset first, because a failed measure keeps its old value.
 let n = 2
-while n < 169
+while n < 156
   let launch = 0.3n + n*10.0n
   let delay = -1
   if polarity[n] = 0

@@ -9,16 +9,16 @@ TAPS = 12
 FINE_BITS = 7
 FINE_CODES = 1 << FINE_BITS
 SWEEP_TAP = 1
-TAP_FINES = (0, 64, 127)
-POLARITY_CODES = ((0, 0), (SWEEP_TAP, 64), (TAPS - 1, FINE_CODES - 1))
+TAP_FINES = (0, FINE_CODES - 1)
+POLARITY_CODES = ((0, 0), (TAPS - 1, FINE_CODES - 1))
 WARM_UP = 2
 
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 0.3
 EDGE_PS = 30
 CLOCK_TO_CODE_NS = 0.2
-STEPS_A_PERIOD = 200
 TRTOL = 0.2
+MAX_STEP_NS = 1.0
 
 # wires from the logic and to the next stages, M3 at about 0.2 fF/um
 WIRES = ([("ref", 8, "reference pin to the DTC, 40 um")]
@@ -68,11 +68,10 @@ def compose(name, values):
     return [f"compose {name} values " + " ".join(str(value) for value in values)]
 
 
-def deck(period=PERIOD_NS, trtol=TRTOL):
+def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS):
     codes = sequence()
     edges = len(codes)
     stop = FIRST_EDGE_NS + edges * period
-    step_ps = period * 1e3 / STEPS_A_PERIOD
     taps = [[1 if tap == i else 0 for tap, _, _ in codes] for i in range(TAPS)]
     fines = [[(fine >> b) & 1 for _, fine, _ in codes] for b in range(FINE_BITS)]
     polarity = [s for _, _, s in codes]
@@ -110,9 +109,10 @@ def deck(period=PERIOD_NS, trtol=TRTOL):
     out += [f"cw_{net} {net} 0 {cap}f $ {what}" for net, cap, what in WIRES]
     out.append("")
 
-    out += ["* The default trtol timed every edge 61 ps late at this step cap.",
+    out += ["* trtol sets the step on every edge (3 to 10 ps). The default timed every edge 61 ps late.",
+            "* The step cap only acts while the circuit rests between edges, so it is loose.",
             f".options method=trap trtol={trtol:g}",
-            f".tran {step_ps / 10:g}p {stop:.3f}n 0 {step_ps:g}p",
+            f".tran 5p {stop:.3f}n 0 {max_step:g}n",
             ".control",
             "run",
             "rusage totiter traniter tranpoints trantime",
@@ -156,9 +156,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--period", type=float, default=PERIOD_NS, help="reference period in ns")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation error factor")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP_NS, help="step cap in ns")
     parser.add_argument("--output", default=str(Path(__file__).with_name("dtc.sp")))
     args = parser.parse_args(argv)
-    Path(args.output).write_text(deck(args.period, args.trtol))
+    Path(args.output).write_text(deck(args.period, args.trtol, args.max_step))
     return 0
 
 

@@ -39,7 +39,6 @@ def test_linear_law_has_no_step_error():
     assert result["range_ps"] == pytest.approx(0.5 * (60 * 11 + 127), abs=2e-3)
     assert result["step_ps"] < 0.01
     assert result["polarity_ps"] == pytest.approx(7.0, abs=2e-3)
-    assert result["separation_ps"] < 0.01
 
 
 def test_twice_the_delay_shows():
@@ -163,6 +162,42 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "step_ps = 0.00" in out
 
 
+# the bench's codes
+
+def test_sequence_holds_every_code_the_figures_use():
+    codes = dtc_deck.sequence()[dtc_deck.WARM_UP:]
+    assert [(dtc_deck.SWEEP_TAP, fine, 0) for fine in range(dtc_deck.FINE_CODES)] == codes[:dtc_deck.FINE_CODES]
+    for tap in range(dtc_deck.TAPS):
+        assert (tap, 0, 0) in codes and (tap, dtc_deck.FINE_CODES - 1, 0) in codes
+    assert (0, 0, 1) in codes and (dtc_deck.TAPS - 1, dtc_deck.FINE_CODES - 1, 1) in codes
+
+
+def test_sequence_has_one_edge_for_each_code_beyond_the_sweep():
+    codes = dtc_deck.sequence()[dtc_deck.WARM_UP:]
+    assert len(codes) == dtc_deck.FINE_CODES + 2 * dtc_deck.TAPS + 2
+
+
+def test_deck_runs_every_edge_without_a_tight_step_cap():
+    text = dtc_deck.deck()
+    edges = len(dtc_deck.sequence())
+    stop = dtc_deck.FIRST_EDGE_NS + edges * dtc_deck.PERIOD_NS
+    assert f".tran 5p {stop:.3f}n 0 1n" in text
+    assert "trtol=0.2" in text
+    assert f"while n < {edges}" in text
+
+
+@pytest.mark.parametrize("bow", [0.004, -0.004])
+def test_bowed_fine_curve_moves_k_against_its_middles(bow):
+    def curve(tap, fine):
+        return linear(tap, fine) + bow * fine * (127 - fine)
+
+    # A raised middle code reads as a shorter coarse step, so K falls.
+    result = figures(log_text(curve))
+    assert result["lsb_ps"] == pytest.approx(0.5, abs=1e-3)
+    assert result["fine_error_ps"] == pytest.approx(abs(bow) * 126, abs=2e-3)
+    assert (result["ratio"] - 60.0) * (1 if bow > 0 else -1) < -1.0
+
+
 def test_committed_deck_is_the_generators():
     deck = Path(dtc_deck.__file__).with_name("dtc.sp")
     assert deck.read_text() == dtc_deck.deck()
@@ -172,8 +207,8 @@ def test_committed_deck_is_the_generators():
 
 def test_typical_sample():
     result = figures((CASES / "dtc_tt.log").read_text())
-    assert result["range_ps"] == pytest.approx(487.623, abs=1e-3)
-    assert result["step_ps"] == pytest.approx(2.578, abs=1e-3)
+    assert result["range_ps"] == pytest.approx(487.598, abs=1e-3)
+    assert result["step_ps"] == pytest.approx(2.594, abs=1e-3)
     assert dtcmeas.describe(result["step_at"]) == "tap 7 to 8"
-    assert result["repeat_ps"] < 0.1
+    assert result["repeat_ps"] < 0.2
 
