@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
-.PHONY: all loop loop-behavioural dtc band band-plot test pytest signoff plots divider-stress clean
+.PHONY: all loop loop-behavioural dtc dtc-spur band band-plot test pytest signoff plots divider-stress clean
 
 all: cosim
 
@@ -23,6 +23,10 @@ dtc:
 	$(PYTHON) benches/dtc_deck.py
 	benches/ngrun $(CORNER) benches/dtc.sp build/dtc/$(CORNER) > /dev/null
 	$(PYTHON) benches/dtcmeas.py build/dtc/$(CORNER)/run.log
+
+# The DTC's fine curve fitted at tt on transistors, in the model's typical file: fractional spur
+dtc-spur:
+	$(PYTHON) benches/dtc_spur.py --run build/dtc_spur
 
 # from the last typical loop run at the default channel
 plots:
