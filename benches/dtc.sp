@@ -289,9 +289,10 @@ cw_clk_p clk_p 0 4f $ converter to mux or TDC, 20 um
 cw_clk_n clk_n 0 4f $ converter to mux or TDC, 20 um
 
 * trtol sets the step on every edge (3 to 10 ps). The default timed every edge 61 ps late.
-* The step cap only acts while the circuit rests between edges, so it is loose.
+* The cap only acts while the circuit rests between edges. A 1 ns cap stopped a fast run
+* on a timestep too small at a reference edge, since the smallest step is 1e-11 of the cap.
 .options method=trap trtol=0.2
-.tran 5p 1560.300n 0 1n
+.tran 5p 1560.300n 0 0.2n
 .control
 run
 rusage totiter traniter tranpoints trantime

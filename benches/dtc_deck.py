@@ -18,7 +18,7 @@ FIRST_EDGE_NS = 0.3
 EDGE_PS = 30
 CLOCK_TO_CODE_NS = 0.2
 TRTOL = 0.2
-MAX_STEP_NS = 1.0
+MAX_STEP_NS = 0.2
 
 # wires from the logic and to the next stages, M3 at about 0.2 fF/um
 WIRES = ([("ref", 8, "reference pin to the DTC, 40 um")]
@@ -110,7 +110,8 @@ def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS):
     out.append("")
 
     out += ["* trtol sets the step on every edge (3 to 10 ps). The default timed every edge 61 ps late.",
-            "* The step cap only acts while the circuit rests between edges, so it is loose.",
+            "* The cap only acts while the circuit rests between edges. A 1 ns cap stopped a fast run",
+            "* on a timestep too small at a reference edge, since the smallest step is 1e-11 of the cap.",
             f".options method=trap trtol={trtol:g}",
             f".tran 5p {stop:.3f}n 0 {max_step:g}n",
             ".control",

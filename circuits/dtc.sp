@@ -15,13 +15,13 @@ Xp y onb a vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} 
 * coarse cell, y = ref & (x | k)
 * Every pull-down goes through the shared footer on ref, so while ref is low all cells
 * rest at y = 0 and a change of k launches nothing.
-.subckt dtc_cell ref k x y nr vdd vss wn=0.8u wr=0.4u wp=1.4u wo=0.2u
-Xnx a x nr vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ passes the edge from the previous cell, on the timed path
-Xnk a k nr vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ launches the edge at the selected tap, as wide as Xnx
+.subckt dtc_cell ref k x y nr vdd vss wn=3.2u wr=0.4u wp=5.6u wo=0.8u
+Xnx a x nr vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ passes the edge from the previous cell, 3.2 um to halve the coarse-step mismatch of 0.8 um
+Xnk a k nr vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ launches the edge at the selected tap, as wide as Xnx, since it sets the threshold steps too
 Xpr a ref vdd vdd sg13_lv_pmos w={wr} l=0.13u ng=1 as={wr*0.34e-6} ad={wr*0.34e-6} ps={2*wr+0.68e-6} pd={2*wr+0.68e-6} $ rests the cell while ref is low, off the timed path
 Xpx a x pk vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=0.98u pd=0.98u $ minimum, only holds idle cells up while ref is high
 Xpk pk k vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=5.1e-14 ad=5.1e-14 ps=0.98u pd=0.98u $ minimum, as Xpx
-Xo a y vdd vss dtc_inv wn={wo} wp={wp} $ wide PMOS carries the rising edge, the NMOS only rests y
+Xo a y vdd vss dtc_inv wn={wo} wp={wp} $ wide PMOS carries the rising edge and is half the coarse-step mismatch, the NMOS only rests y
 .ends dtc_cell
 
 .subckt dtc ref k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 f0 f1 f2 f3 f4 f5 f6 s trim ref_dtc inj tdc_clk vdd vss
@@ -33,7 +33,7 @@ cw_ref ref vss 9f
 * shared footer
 * One footer serves every cell, because a footer in each cell floated at a level set by
 * the previous edge and moved the first edge after a tap change.
-Xfoot nr ref vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36e-12 ad=0.68e-12 ps=5.36u pd=2.68u $ 5x a cell's NMOS, sinks the launching cell's edge
+Xfoot nr ref vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36e-12 ad=0.68e-12 ps=5.36u pd=2.68u $ sinks every cell's edge, 4 um to keep the load on ref
 * footer node wire, 60 um along the twelve cells
 cw_nr nr vss 9f
 

@@ -181,7 +181,8 @@ def test_deck_runs_every_edge_without_a_tight_step_cap():
     text = dtc_deck.deck()
     edges = len(dtc_deck.sequence())
     stop = dtc_deck.FIRST_EDGE_NS + edges * dtc_deck.PERIOD_NS
-    assert f".tran 5p {stop:.3f}n 0 1n" in text
+    assert f".tran 5p {stop:.3f}n 0 {dtc_deck.MAX_STEP_NS:g}n" in text
+    assert dtc_deck.MAX_STEP_NS >= 0.2
     assert "trtol=0.2" in text
     assert f"while n < {edges}" in text
 
