@@ -12,7 +12,19 @@ The band bench (benches/band.sp) runs the ring and tail DAC with their loop neig
 
 ## DTC bench
 
-The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0, 64 and 127 of every tap, and with s = 1 at three codes. benches/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step, with s = 0, over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span, and the measured middle codes sit within 0.29 ps of that. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs. A sample costs 9 to 13 minutes of CPU (81500 time points at tt), against the 3 minutes that we aimed at. The 128 fine codes need 128 reference periods, and each period needs about 480 time points with the 50 ps step cap and trtol=0.2 that time an edge within 1 ps (doc/failures.md).
+The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0 and 127 of every tap, and with s = 1 at tap 0, fine 0 and at tap 11, fine 127, which is 154 timed edges after two that settle the line. benches/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step, with s = 0, over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span. The fit also weighs every tap at fine code 64, taken the same way from its ends. The bench used to measure those middle codes, and on the 24 samples of the CI run of commit b66f144 the interpolated middles move the worst step by 0.013 ps at most, while leaving them out of the fit moves it by up to 0.19 ps. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs.
+
+The time step is set by trtol=0.2, which gives 3 to 10 ps steps across every edge, and the step cap is 0.2 ns. The old 50 ps cap only acted while the circuit rested between edges, where it cost about 200 of the 480 time points of a period. With a 1 ns cap a period takes about 330 time points: about 110 for the rising edge and the loads that follow it, about 95 for the falling edge that rests the line, 20 to 30 for the code change and about 20 for the rest of the period, plus the steps that the truncation check rejects. The 0.2 ns cap adds about 30 points a period, and it is there because a 1 ns cap stopped sample 4 at fast on a timestep too small at a reference edge (doc/failures.md). A looser trtol is no way out either, since 0.5 already times tap 11 about 3 ps later than 0.2 and tap 0 only 0.5 ps later, and a reference with trtol=0.02 puts both earlier again by 0.4 and 2.0 ps (nominal tt, 12 edges). The crossings are interpolated on that grid, so a single delay moves by about 0.05 ps rms (0.2 ps at most) between the old and the new bench, with no offset between them.
+
+| Sample, tt | range, 167 edges (ps) | range, 154 edges (ps) | worst step, 167 edges (ps) | worst step, 154 edges (ps) | CPU, 167 / 154 edges (s) |
+|---|---|---|---|---|---|
+| 1 | 487.623 | 487.598 | 2.578 (tap 7 to 8) | 2.594 (tap 7 to 8) | 669 / 466 |
+| 2 | 490.263 | 490.177 | 2.133 (tap 2 to 3) | 2.207 (tap 2 to 3) | 679 / 448 |
+| 4 | 481.366 | 481.245 | 4.631 (tap 0 to 1) | 4.592 (tap 0 to 1) | 681 / 452 |
+
+The 167-edge figures are from the CI run of commit b66f144 (eight runs at once), and the 154-edge ones from `signoff sim` (samples 1 and 2, two runs at once) and a run of the same run.sp with seed 4, beside five to seven other simulations on the machine, all with the 1 ns cap and the coarse line as first drawn. At slow, sample 4 gives a range of 676.031 ps (676.019 before) and a worst step of 5.964 ps (6.127 before) in 382 s of CPU. With the wider coarse cells of doc/attempts/dtc_step.md and the 0.2 ns cap, sample 4 took 553 s at fast (59900 time points) and 473 s at tt. Every figure is from the schematic.
+
+The figures below are those of the coarse line as first drawn, from the CI run of commit b66f144 with the 167-edge bench.
 
 | Figure, worst sample | tt, samples 1 to 8 | slow, samples 1 to 4 | fast, samples 1 to 4 |
 |---|---|---|---|
@@ -24,7 +36,9 @@ The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from
 | s = 1 less s = 0 at tap 0 fine 0 / tap 11 fine 127, sample 1 (ps) | 20.7 / 9.9 | 31.9 / 17.6 | 17.5 / 9.5 |
 | repeated codes (ps) | 0.17 | 0.12 | 0.05 |
 
-Samples 1 and 2 come from `signoff sim` at each corner, and the others from the same run.sp with only the seed changed, run by hand with signoff's start-up file, since every sample costs 9 to 13 minutes of CPU. Within one sample the coarse steps differ by up to 6.6 ps at tt and 9.5 ps at slow. One K cannot follow that, so every worst step lies at a coarse threshold, and the 3 ps limit is missed at every corner. Sample 4 is the worst at every corner, each time at the tap 0 to 1 threshold, since one seed draws the same device offsets at every corner. Mismatch falls as the root of the gate area, so we expect four times the area in the coarse cells' timed devices to halve the spread. The other way out is an LMS that trims each threshold on its own. The reversed polarity also grows less with the code than the true one, by about 11 ps over the range at tt and 14 ps at slow, and the one offset w cannot cancel that.
+Samples 1 and 2 come from `signoff sim` at each corner, and the others from the same run.sp with only the seed changed, run by hand with signoff's start-up file, since every sample costs 9 to 13 minutes of CPU. Within one sample the coarse steps differ by up to 6.6 ps at tt and 9.5 ps at slow. One K cannot follow that, so every worst step lies at a coarse threshold, and the 3 ps limit is missed at every corner. Sample 4 is the worst at every corner, each time at the tap 0 to 1 threshold, since one seed draws the same device offsets at every corner. Mismatch falls as the root of the gate area, and four times the width of the coarse cells' timed devices took the worst step of sample 4 to 1.20 ps at tt, 1.97 ps at slow and 0.98 ps at fast (doc/attempts/dtc_step.md). The reversed polarity also grows less with the code than the true one, by about 11 ps over the range at tt and 14 ps at slow, and the one offset w cannot cancel that.
+
+`make dtc-spur` (benches/dtc_spur.py) carries the DTC's own fine curve into the model. It runs both parts of the fit's code sweep (benches/dtc_codes.sp through dtc_part of benches/model_fit.py) at tt, puts the fitted fine table into a copy of the model's typical file in place of its typed curve, and runs the model's cold starts and preset runs at the five spur channels. It fails when the worst fractional spur is above the specification's -35 dBc. On the schematic of this commit the fine LSB is 0.627 ps, the fine steps lie between 0.544 and 0.704 ps, and the worst spur is -38.4 dBc at 24.002 (the typed curve gives -40.6 dBc). The two sweeps take about 810 s of CPU and the model about 25 s. The planted fault tests/faults/dtc_fine_bit_double.patch draws fine bit 4 with 32 units, and the same command then reads fine steps from -9.04 to +10.62 ps and a worst spur of -30.9 dBc at 24.01, and fails.
 
 ## Model parameters
 
