@@ -47,7 +47,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The select window closed 2 ps before the injected edge at slow with s = 1** (the loop bench's injection into the held deck: window 6.277 to 6.422 ns, injected edge at 6.425 ns), because the injected edge also passes the pads and the reverser. Two more small inverters in the pulser's width delay keep it open 67 to 125 ps past the injected edge with s = 0, while it still closes 42 ps before the ring's next edge at 3.0 GHz and slow (benches/pulser_window.sp: lead 77 / 111 / 51 ps, open after the injected edge 88 / 125 / 67 ps at tt / slow / fast).
 - **The DTC bench first timed every edge 61 ps late, with fine steps scattered from -3.2 to +3.8 ps** (benches/dtc.sp at tt, first ten fine codes at tap 6, schematic). The time step was capped at 50 ps, 200 steps a reference period, and the default truncation tolerance hardly shortened it across the line's edges. A 5 ps cap gave steady 0.69 to 0.70 ps steps but cost 2000 points a period. The bench keeps the 50 ps cap with trtol=0.2, which times the first edge 0.7 ps later than the 5 ps run.
 - **The DTC bench gave delays in whole picoseconds late in its run**, and a first typical pair of mismatch samples showed 2.1 ps boundary errors built from that rounding. A measured time keeps six digits, which is 1 ps at 1.6 µs. Each delay is now measured as one trig-targ interval from the nominal launch time, which keeps 1 fs.
-- **Coarse-step mismatch broke the 3 ps step at every corner.** Under mismatch the coarse steps of one sample differed by up to 6.6 ps at tt and 9.5 ps at slow, and the one fitted K left 4.63, 6.13 and 3.57 ps at the tap 0 to 1 threshold of sample 4 at tt, slow and fast (benches/dtc.sp, samples 1 to 8, schematic). The timed devices of the coarse cells are now four times as wide, and sample 4 gives 1.20, 1.97 and 0.98 ps (doc/attempts/dtc_step.md). The other seven samples have not been run with the wider cells yet.
+- **Coarse-step mismatch broke the 3 ps step at every corner.** Under mismatch the coarse steps of one sample differed by up to 6.6 ps at tt and 9.5 ps at slow, and the one fitted K left 4.63, 6.13 and 3.57 ps at the tap 0 to 1 threshold of sample 4 at tt, slow and fast (benches/dtc.sp, samples 1 to 8, schematic). The timed devices of the coarse cells are now four times as wide, and sample 4 gives 1.20, 1.97 and 0.98 ps (doc/attempts/dtc_step.md). Open: sample 2 at slow still gives 3.25 ps at the tap 0 to 1 threshold, which the wider cells left 1.7 ps longer than the others at tt even without mismatch.
 - **Open: the reversed polarity has a smaller gain.** With s = 1 the injected edge comes 20.7 ps later than with s = 0 at tap 0 and fine 0, but only 9.9 ps later at tap 11 and fine 127 (tt, sample 1; 31.9 and 17.6 ps at slow). The offset w is one number for every code, so up to half that change would reach the edge offset.
 - **The DTC's delays depended on the time step.** Against a 2 ps step, taps 0 to 5 at tt came out 0.7 % long with an 8 ps step and 5 % long with 20 ps (benches/dtc_codes.sp). Straight-line crossings between time points also left a sawtooth of about 0.1 ps on the fine steps, repeating every 12 codes as the edge moved across the 8 ps grid. The code sweep runs at 8 ps, since 2 ps would take about 30 minutes of CPU, and times each crossing from a cubic through four points, which leaves about 0.02 ps.
 - **The first fine code after a tap-11 edge came 0.2 ps late**, so the step from fine 0 to 1 read 0.55 ps against 0.71 ps for the next. The code sweep settles one more edge at tap 0 before the fine codes.
