@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
-.PHONY: all loop loop-behavioural dtc band band-plot test pytest signoff plots divider-stress clean
+.PHONY: all loop loop-behavioural dtc band band-plot crossings test pytest signoff plots divider-stress clean
 
 all: cosim
 
@@ -46,6 +46,11 @@ band:
 band-plot:
 	$(PYTHON) benches/plot_bands.py doc/plots/bands.png \
 	  $(foreach corner,$(BAND_CORNERS),$(corner)=build/band/$(corner)/run.log)
+
+# Each block's shortest bench at the three crossings, outside the sign-off run; rewrites the
+# table of doc/crossings.md and fails if a block fails at a crossing
+crossings:
+	$(PYTHON) benches/crossings.py --table doc/crossings.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -81,9 +81,13 @@ bdiff diff 0 v=v(rec_p)-v(rec_n)
 tran 5p 12n 0 5p
 let vce_min = 10
 let vce_max = -10
+let vce_min_active = 10
 let dv = v(xring.s1_n)-v(tail0)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s1_n_tail0
@@ -95,6 +99,9 @@ end
 let dv = v(xring.s1_p)-v(tail0)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s1_p_tail0
@@ -106,6 +113,9 @@ end
 let dv = v(xring.s1_p)-v(hold0)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s1_p_hold0
@@ -117,6 +127,9 @@ end
 let dv = v(xring.s1_n)-v(hold0)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s1_n_hold0
@@ -128,6 +141,9 @@ end
 let dv = v(xring.s2_n)-v(tail1)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s2_n_tail1
@@ -139,6 +155,9 @@ end
 let dv = v(xring.s2_p)-v(tail1)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s2_p_tail1
@@ -150,6 +169,9 @@ end
 let dv = v(xring.s2_p)-v(hold1)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s2_p_hold1
@@ -161,6 +183,9 @@ end
 let dv = v(xring.s2_n)-v(hold1)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s2_n_hold1
@@ -172,6 +197,9 @@ end
 let dv = v(xring.s3_n)-v(tail2)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s3_n_tail2
@@ -183,6 +211,9 @@ end
 let dv = v(xring.s3_p)-v(tail2)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s3_p_tail2
@@ -194,6 +225,9 @@ end
 let dv = v(xring.s3_p)-v(hold2)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s3_p_hold2
@@ -205,6 +239,9 @@ end
 let dv = v(xring.s3_n)-v(hold2)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.s3_n_hold2
@@ -216,6 +253,9 @@ end
 let dv = v(rec_n)-v(tail3)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = rec_n_tail3
@@ -227,6 +267,9 @@ end
 let dv = v(rec_p)-v(tail3)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = rec_p_tail3
@@ -238,6 +281,9 @@ end
 let dv = v(rec_p)-v(hold3)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = rec_p_hold3
@@ -249,6 +295,9 @@ end
 let dv = v(rec_n)-v(hold3)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = rec_n_hold3
@@ -260,6 +309,9 @@ end
 let dv = v(xring.mux_n)-v(xring.erec)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.mux_n_xring.erec
@@ -271,6 +323,9 @@ end
 let dv = v(xring.mux_p)-v(xring.erec)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.mux_p_xring.erec
@@ -304,6 +359,9 @@ end
 let dv = v(xring.erec)-v(tail4)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.erec_tail4
@@ -315,6 +373,9 @@ end
 let dv = v(xring.einj)-v(tail4)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xring.einj_tail4
@@ -326,6 +387,9 @@ end
 let dv = v(vccr)-v(tap_p)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = vccr_tap_p
@@ -337,6 +401,9 @@ end
 let dv = v(vccr)-v(tap_n)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = vccr_tap_n
@@ -348,6 +415,9 @@ end
 let dv = v(tail0)-v(xdac.e0)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = tail0_xdac.e0
@@ -359,6 +429,9 @@ end
 let dv = v(hold0)-v(xdac.e0)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = hold0_xdac.e0
@@ -370,6 +443,9 @@ end
 let dv = v(tail1)-v(xdac.e1)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = tail1_xdac.e1
@@ -381,6 +457,9 @@ end
 let dv = v(hold1)-v(xdac.e1)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = hold1_xdac.e1
@@ -392,6 +471,9 @@ end
 let dv = v(tail2)-v(xdac.e2t)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = tail2_xdac.e2t
@@ -403,6 +485,9 @@ end
 let dv = v(hold2)-v(xdac.e2t)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = hold2_xdac.e2t
@@ -414,6 +499,9 @@ end
 let dv = v(tail3)-v(xdac.e3)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = tail3_xdac.e3
@@ -425,6 +513,9 @@ end
 let dv = v(hold3)-v(xdac.e3)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = hold3_xdac.e3
@@ -436,6 +527,9 @@ end
 let dv = v(tail4)-v(xdac.e4)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = tail4_xdac.e4
@@ -447,6 +541,9 @@ end
 let dv = v(xdac.c2)-v(xdac.e2)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xdac.c2_xdac.e2
@@ -458,6 +555,9 @@ end
 let dv = v(xdac.pc)-v(xdac.ec)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xdac.pc_xdac.ec
@@ -469,6 +569,9 @@ end
 let dv = v(xdac.pda)-v(xdac.suma)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xdac.pda_xdac.suma
@@ -480,6 +583,9 @@ end
 let dv = v(xdac.pdb)-v(xdac.sumb)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xdac.pdb_xdac.sumb
@@ -491,6 +597,9 @@ end
 let dv = v(xdac.d2)-v(xdac.d1)
 meas tran lo min dv from=6n to=12n
 meas tran hi max dv from=6n to=12n
+if lo < vce_min_active
+  let vce_min_active = lo
+end
 if lo < vce_min
   let vce_min = lo
   set worst_lo = xdac.d2_xdac.d1
@@ -510,5 +619,7 @@ if v(vdd)[0] > lv_max
 end
 echo lowest vce at $worst_lo highest at $worst_hi
 print vce_min vce_max lv_max
+* every device but the inj pair, which is off while sel is held low
+print vce_min_active
 .endc
 .end

@@ -165,6 +165,11 @@ let vce_hi[11] = maximum(v(vcc) - v(x1.xcv.sn))
 let vce_lo[11] = minimum(v(vcc) - v(x1.xcv.sn))
 let vce_max = maximum(vce_hi)
 let vce_min = minimum(vce_lo)
+* every device outside the latch pairs (4 to 7), whose idle half benches/tdc_idle_pair.sp judges on its current
+let vce_min_outside_latch = minimum(vce_lo[0,3])
+if minimum(vce_lo[8,11]) < vce_min_outside_latch
+  let vce_min_outside_latch = minimum(vce_lo[8,11])
+end
 let lv = vector(4)
 let lv[0] = maximum(v(x1.xcv.ap))
 let lv[1] = maximum(v(x1.xcv.an))
@@ -173,5 +178,6 @@ let lv[3] = maximum(v(x1.dq))
 let lv_max = maximum(lv)
 
 print aperture_ps meta_window_ps resolve_ns vce_max vce_min lv_max
+print vce_min_outside_latch
 .endc
 .end
