@@ -22,7 +22,7 @@ VCE_LOW = 0.3
 VCE_HIGH = 1.6
 LV_HIGH = 1.32
 # An idle device under VCE_LOW is harmless while it carries at most this share of its tail, or
-# while its gain ic/ib there keeps this share of its gain above 0.45 V at the same current, which
+# while its DC gain ic/ib at that VCE and current keeps this share of its gain at 0.8 V, which
 # leaves its base-collector junction no real share of the base current.
 IDLE_SHARE_PCT = 1.0
 IDLE_GAIN_RATIO = 0.9
@@ -49,9 +49,9 @@ class SimulationError(CrossingError):
 
 
 class Run:
-    """One ngspice run of a bench: its deck, the .param lines it overrides, the lines it adds, the
-    measures whose failure voids its figures, and the test on the block's earlier runs that calls
-    for it (every time if none)."""
+    """One ngspice run of a bench: its deck, the .param lines it overrides (or a function of the
+    block's earlier figures that gives them), the lines it adds, the measures whose failure voids
+    its figures, and the test on the block's earlier runs that calls for it (every time if none)."""
 
     def __init__(self, name, deck, required, params=None, lines=(), needed=None):
         self.name, self.deck, self.required = name, deck, required
@@ -102,12 +102,15 @@ def stress_text(vce_min, vce_max, lv_max):
 # judges: figures of each run by name, to (cell text, faults)
 
 def idle_check(runs, name, devices, tail):
-    """(text, faults) of the idle devices that fall under VCE_LOW, from their own bench."""
+    """(text, faults) of the idle devices that fall under VCE_LOW, from their own bench and the DC
+    gain of one npn13G2 at their lowest VCE and largest current there."""
     found = runs.get(name, {})
     low, share = value(found, "idle_vce_min"), value(found, "idle_share_pct")
-    ratio = value(found, "idle_gain_ratio")
+    if low >= VCE_LOW:
+        return f"{devices} {low:.2f} V", []
+    ratio = value(runs.get(name + "_gain", {}), "gain_ratio")
     text = f"{devices} {low:.2f} V at {share:.2f} % of {tail}, gain ratio {ratio:.2f}"
-    if low < VCE_LOW and not 0 <= share <= IDLE_SHARE_PCT and not IDLE_GAIN_RATIO <= ratio <= 1 / IDLE_GAIN_RATIO:
+    if not 0 <= share <= IDLE_SHARE_PCT and not IDLE_GAIN_RATIO <= ratio <= 1 / IDLE_GAIN_RATIO:
         return text, [f"{devices} carries {share:.2f} % of {tail} under {VCE_LOW} V at gain ratio {ratio:.2f}"]
     return text, []
 
@@ -118,6 +121,20 @@ def ring_idle_needed(figures):
 
 def tdc_idle_needed(figures):
     return value(figures["tdc_aperture"], "vce_min") < VCE_LOW
+
+
+def gain_needed(name):
+    """Whether the idle bench `name` found a device under VCE_LOW."""
+    return lambda figures: name in figures and value(figures[name], "idle_vce_min") < VCE_LOW
+
+
+def gain_params(name):
+    """npn_gain_vce.sp's current and VCE from the idle bench `name`."""
+    def params(figures):
+        found = figures[name]
+        return {"ie_ua": f"{max(value(found, 'idle_sat_ua'), 1.0):.1f}",
+                "vce_low": f"{value(found, 'idle_vce_min'):.3f}"}
+    return params
 
 
 def judge_ring(runs):
@@ -226,7 +243,9 @@ DTC_RSHUNT = ".option rshunt=1e8"
 BLOCKS = [
     ("ring", [Run("ring_freq", "ring_freq.sp", ["tcyc", "vhi", "vlo"]),
               Run("ring_headroom", "ring_headroom.sp", ["lo", "hi", "suma_max", "sumb_max"]),
-              Run("ring_idle_pair", "ring_idle_pair.sp", [], needed=ring_idle_needed)], judge_ring),
+              Run("ring_idle_pair", "ring_idle_pair.sp", [], needed=ring_idle_needed),
+              Run("ring_idle_pair_gain", "npn_gain_vce.sp", ["gain_low", "gain_active"],
+                  gain_params("ring_idle_pair"), needed=gain_needed("ring_idle_pair"))], judge_ring),
     ("tail DAC", [Run("ring_dac_ref", "ring_dac_ref.sp", [])], judge_dac),
     # The DTC's operating point at slow and cold needs the loop deck's rshunt (doc/crossings.md).
     ("DTC", [Run("dtc_short", "dtc_delay.sp", ["tref", "tinj"], {"tap": 0, "fine": 0}, [DTC_RSHUNT]),
@@ -239,7 +258,9 @@ BLOCKS = [
     ("cml2cmos", [Run("cml2cmos_tran", "cml2cmos_tran.sp",
                       ["tin", "tout", "tfall", "tnext", "tin2", "tout2"])], judge_cml2cmos),
     ("TDC", [Run("tdc_aperture", "tdc_aperture.sp", ["tc", "td", "lat1", "lat2", "tr", "qv"]),
-             Run("tdc_idle_pair", "tdc_idle_pair.sp", [], needed=tdc_idle_needed)], judge_tdc),
+             Run("tdc_idle_pair", "tdc_idle_pair.sp", [], needed=tdc_idle_needed),
+             Run("tdc_idle_pair_gain", "npn_gain_vce.sp", ["gain_low", "gain_active"],
+                 gain_params("tdc_idle_pair"), needed=gain_needed("tdc_idle_pair"))], judge_tdc),
     ("divider", [Run("divider_tran", "divider_tran.sp", ["icc", "idd"])], judge_divider),
     ("outbuf", [Run("outbuf_tran", "outbuf_tran.sp", ["tin", "tout", "tfall", "tnext"])], judge_outbuf),
 ]
@@ -262,12 +283,14 @@ def deck_with_params(deck, params, path, added=()):
     return path
 
 
-def simulate(corner, run, folder):
-    """Run one bench with benches/ngrun; its figures and the CPU seconds it took."""
+def simulate(corner, run, folder, earlier=None):
+    """Run one bench with benches/ngrun; its figures and the CPU seconds it took. earlier holds the
+    figures of the block's runs before it."""
     deck = os.path.join(ROOT, "benches", run.deck)
     os.makedirs(folder, exist_ok=True)
-    if run.params or run.lines:
-        deck = deck_with_params(deck, run.params, os.path.join(folder, "bench.sp"), run.lines)
+    params = run.params(earlier or {}) if callable(run.params) else run.params
+    if params or run.lines:
+        deck = deck_with_params(deck, params, os.path.join(folder, "bench.sp"), run.lines)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run([os.path.join(ROOT, "benches", "ngrun"), corner, deck, folder],
                             capture_output=True, text=True)
@@ -364,7 +387,7 @@ def main(argv):
                 for run in runs:
                     if run.needed and not run.needed(figures):
                         continue
-                    figures[run.name], cpu = simulate(corner, run, os.path.join(args.run, corner, run.name))
+                    figures[run.name], cpu = simulate(corner, run, os.path.join(args.run, corner, run.name), figures)
                     seconds += cpu
                 text, verdict = cell(block, judge, figures)
             except CrossingError as error:

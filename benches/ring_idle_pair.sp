@@ -79,10 +79,8 @@ bdiff diff 0 v=v(rec_p)-v(rec_n)
 
 .control
 save all
-save @q.xring.xqi1.qnpn13g2[ic] @q.xring.xqi1.qnpn13g2[ib]
-save @q.xring.xqi2.qnpn13g2[ic] @q.xring.xqi2.qnpn13g2[ib]
-save @q.xring.xqr1.qnpn13g2[ic] @q.xring.xqr1.qnpn13g2[ib]
-save @q.xring.xqr2.qnpn13g2[ic] @q.xring.xqr2.qnpn13g2[ib]
+save @q.xring.xqi1.qnpn13g2[ic]
+save @q.xring.xqi2.qnpn13g2[ic]
 save @q.xring.xqs1.qnpn13g2[ic] @q.xring.xqs2.qnpn13g2[ic]
 tran 5p 12n 0 5p
 
@@ -97,8 +95,6 @@ let vbc1 = v(inj_p) - v(xring.mux_n)
 let vbc2 = v(inj_n) - v(xring.mux_p)
 let ic1 = @q.xring.xqi1.qnpn13g2[ic]
 let ic2 = @q.xring.xqi2.qnpn13g2[ic]
-let ib1 = @q.xring.xqi1.qnpn13g2[ib]
-let ib2 = @q.xring.xqi2.qnpn13g2[ib]
 let tail4_ma = mean(@q.xring.xqs1.qnpn13g2[ic] + @q.xring.xqs2.qnpn13g2[ic])*1000
 let idle_vce_min = vecmin(vce1*w + 10*(1 - w))
 let v2 = vecmin(vce2*w + 10*(1 - w))
@@ -118,19 +114,6 @@ let idle_sat_ua = vecmax(ic1*sat1 + ic2*sat2)*1e6
 let idle_share_pct = idle_sat_ua/1000/tail4_ma*100
 let sat_time_pct = mean(sat1 + sat2)/mean(w)*100
 
-* The gain ic/ib of the device that carries the bleed, averaged where it is under 0.3 V
-* and where it is over 0.45 V at the same current. A ratio near 1 means that its
-* base-collector junction takes no real share of the base current.
-let g1 = ic1/(abs(ib1) + 1e-15)
-let g2 = ic2/(abs(ib2) + 1e-15)
-let low1 = sat1*(ic1 gt 2e-5)
-let low2 = sat2*(ic2 gt 2e-5)
-let high1 = w*(vce1 gt 0.45)*(ic1 gt 2e-5)
-let high2 = w*(vce2 gt 0.45)*(ic2 gt 2e-5)
-let idle_gain_low = (mean(g1*low1) + mean(g2*low2))/(mean(low1) + mean(low2) + 1e-12)
-let idle_gain_high = (mean(g1*high1) + mean(g2*high2))/(mean(high1) + mean(high2) + 1e-12)
-let idle_gain_ratio = idle_gain_low/idle_gain_high
 print idle_vce_min idle_vbc_max idle_sat_ua tail4_ma idle_share_pct sat_time_pct
-print idle_gain_low idle_gain_high idle_gain_ratio
 .endc
 .end

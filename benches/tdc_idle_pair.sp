@@ -68,10 +68,10 @@ Ell ll 0 x1.lp x1.ln 1
 
 .control
 save all
-save @q.x1.xqd1.qnpn13g2[ic] @q.x1.xqd1.qnpn13g2[ib]
-save @q.x1.xqd2.qnpn13g2[ic] @q.x1.xqd2.qnpn13g2[ib]
-save @q.x1.xqr1.qnpn13g2[ic] @q.x1.xqr1.qnpn13g2[ib]
-save @q.x1.xqr2.qnpn13g2[ic] @q.x1.xqr2.qnpn13g2[ib]
+save @q.x1.xqd1.qnpn13g2[ic]
+save @q.x1.xqd2.qnpn13g2[ic]
+save @q.x1.xqr1.qnpn13g2[ic]
+save @q.x1.xqr2.qnpn13g2[ic]
 save @q.x1.xqt.qnpn13g2[ic]
 run
 
@@ -79,18 +79,12 @@ run
 let w = time gt (3*tdata + 1n)
 let tail_ua = mean(@q.x1.xqt.qnpn13g2[ic])*1e6
 
-* VCE and current while under 0.3 V of each latch device, and its gain ic/ib where it is
-* under 0.3 V and where it is over 0.45 V, at currents over 20 uA
+* VCE of each latch device and its current while under 0.3 V
 let worst_vce = 10
 let worst_ua = 0
-let gain_low_sum = 0
-let low_sum = 0
-let gain_high_sum = 0
-let high_sum = 0
 * xqd1
 let vce = v(x1.ln) - v(x1.ed)
 let ic = @q.x1.xqd1.qnpn13g2[ic]
-let ib = @q.x1.xqd1.qnpn13g2[ib]
 let sat = w*(vce lt 0.3)
 let low = vecmin(vce*w + 10*(1 - w))
 if low < worst_vce
@@ -100,18 +94,10 @@ let high = vecmax(ic*sat)*1e6
 if high > worst_ua
   let worst_ua = high
 end
-let gain = ic/(abs(ib) + 1e-15)
-let under = sat*(ic gt 2e-5)
-let over = w*(vce gt 0.45)*(ic gt 2e-5)
-let gain_low_sum = gain_low_sum + mean(gain*under)
-let low_sum = low_sum + mean(under)
-let gain_high_sum = gain_high_sum + mean(gain*over)
-let high_sum = high_sum + mean(over)
 
 * xqd2
 let vce = v(x1.lp) - v(x1.ed)
 let ic = @q.x1.xqd2.qnpn13g2[ic]
-let ib = @q.x1.xqd2.qnpn13g2[ib]
 let sat = w*(vce lt 0.3)
 let low = vecmin(vce*w + 10*(1 - w))
 if low < worst_vce
@@ -121,18 +107,10 @@ let high = vecmax(ic*sat)*1e6
 if high > worst_ua
   let worst_ua = high
 end
-let gain = ic/(abs(ib) + 1e-15)
-let under = sat*(ic gt 2e-5)
-let over = w*(vce gt 0.45)*(ic gt 2e-5)
-let gain_low_sum = gain_low_sum + mean(gain*under)
-let low_sum = low_sum + mean(under)
-let gain_high_sum = gain_high_sum + mean(gain*over)
-let high_sum = high_sum + mean(over)
 
 * xqr1
 let vce = v(x1.ln) - v(x1.er)
 let ic = @q.x1.xqr1.qnpn13g2[ic]
-let ib = @q.x1.xqr1.qnpn13g2[ib]
 let sat = w*(vce lt 0.3)
 let low = vecmin(vce*w + 10*(1 - w))
 if low < worst_vce
@@ -142,18 +120,10 @@ let high = vecmax(ic*sat)*1e6
 if high > worst_ua
   let worst_ua = high
 end
-let gain = ic/(abs(ib) + 1e-15)
-let under = sat*(ic gt 2e-5)
-let over = w*(vce gt 0.45)*(ic gt 2e-5)
-let gain_low_sum = gain_low_sum + mean(gain*under)
-let low_sum = low_sum + mean(under)
-let gain_high_sum = gain_high_sum + mean(gain*over)
-let high_sum = high_sum + mean(over)
 
 * xqr2
 let vce = v(x1.lp) - v(x1.er)
 let ic = @q.x1.xqr2.qnpn13g2[ic]
-let ib = @q.x1.xqr2.qnpn13g2[ib]
 let sat = w*(vce lt 0.3)
 let low = vecmin(vce*w + 10*(1 - w))
 if low < worst_vce
@@ -163,20 +133,9 @@ let high = vecmax(ic*sat)*1e6
 if high > worst_ua
   let worst_ua = high
 end
-let gain = ic/(abs(ib) + 1e-15)
-let under = sat*(ic gt 2e-5)
-let over = w*(vce gt 0.45)*(ic gt 2e-5)
-let gain_low_sum = gain_low_sum + mean(gain*under)
-let low_sum = low_sum + mean(under)
-let gain_high_sum = gain_high_sum + mean(gain*over)
-let high_sum = high_sum + mean(over)
 let idle_vce_min = worst_vce
 let idle_sat_ua = worst_ua
 let idle_share_pct = worst_ua/tail_ua*100
-let idle_gain_low = gain_low_sum/(low_sum + 1e-12)
-let idle_gain_high = gain_high_sum/(high_sum + 1e-12)
-let idle_gain_ratio = idle_gain_low/idle_gain_high
 print idle_vce_min idle_sat_ua tail_ua idle_share_pct
-print idle_gain_low idle_gain_high idle_gain_ratio
 .endc
 .end

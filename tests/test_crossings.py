@@ -68,8 +68,10 @@ def test_ring_swing_and_headroom():
 def test_ring_idle_pair_judged_on_its_current_and_gain(share, ratio, works):
     ring = figures("freq_ghz = 2.4\nswing_mv = 320\n")
     head = figures("vce_min = 0.29\nvce_max = 1.2\nlv_max = 1.2\nvce_min_active = 0.4\n")
-    idle = figures(f"idle_vce_min = 0.29\nidle_share_pct = {share}\nidle_gain_ratio = {ratio}\n")
-    text, faults = crossings.judge_ring({"ring_freq": ring, "ring_headroom": head, "ring_idle_pair": idle})
+    idle = figures(f"idle_vce_min = 0.29\nidle_share_pct = {share}\nidle_sat_ua = 20\n")
+    gain = figures(f"gain_ratio = {ratio}\n")
+    runs = {"ring_freq": ring, "ring_headroom": head, "ring_idle_pair": idle, "ring_idle_pair_gain": gain}
+    text, faults = crossings.judge_ring(runs)
     assert text.endswith(f"idle inj pair 0.29 V at {share:.2f} % of tail4, gain ratio {ratio:.2f}")
     expected = [f"idle inj pair carries {share:.2f} % of tail4 under 0.3 V at gain ratio {ratio:.2f}"]
     assert faults == ([] if works else expected)
@@ -81,17 +83,35 @@ def test_ring_idle_pair_without_its_run_fails():
     assert crossings.ring_idle_needed({"ring_headroom": head})
     with pytest.raises(crossings.CrossingError, match="idle_vce_min"):
         crossings.judge_ring({"ring_freq": ring, "ring_headroom": head})
+    idle = figures("idle_vce_min = 0.29\nidle_share_pct = 5\nidle_sat_ua = 20\n")
+    with pytest.raises(crossings.CrossingError, match="gain_ratio"):
+        crossings.judge_ring({"ring_freq": ring, "ring_headroom": head, "ring_idle_pair": idle})
     head = figures("vce_min = 0.31\nvce_max = 1.2\nlv_max = 1.2\nvce_min_active = 0.31\n")
     assert not crossings.ring_idle_needed({"ring_headroom": head})
 
 
+def test_gain_run_follows_the_idle_bench():
+    needed, params = crossings.gain_needed("ring_idle_pair"), crossings.gain_params("ring_idle_pair")
+    assert not needed({})
+    assert not needed({"ring_idle_pair": figures("idle_vce_min = 0.31\n")})
+    found = {"ring_idle_pair": figures("idle_vce_min = 0.2913\nidle_sat_ua = 107.1\n")}
+    assert needed(found)
+    assert params(found) == {"ie_ua": "107.1", "vce_low": "0.291"}
+    # a device that carries nothing is measured at 1 uA
+    assert params({"ring_idle_pair": figures("idle_vce_min = 0.25\nidle_sat_ua = 0\n")})["ie_ua"] == "1.0"
+
+
 def test_ring_headroom_case_known_answer():
-    """The high_hot headroom run: the inj pair at 0.291 V, every other device at 0.402 V or more."""
+    """The high_hot runs: the inj pair at 0.291 V with 107 uA, every other device at 0.401 V or more,
+    and one npn13G2 at that VCE and current with 99 % of its gain at 0.8 V."""
     found = figures((CASES / "crossings_ring_headroom.log").read_text())
     idle = figures((CASES / "crossings_ring_idle_pair.log").read_text())
+    gain = figures((CASES / "crossings_npn_gain.log").read_text())
     ring = figures("freq_ghz = 3.65\nswing_mv = 315\n")
-    text, faults = crossings.judge_ring({"ring_freq": ring, "ring_headroom": found, "ring_idle_pair": idle})
-    assert text.startswith("3.65 GHz, 315 mV, VCE 0.40 to 1.31 V, LV 1.26 V, idle inj pair 0.29 V")
+    runs = {"ring_freq": ring, "ring_headroom": found, "ring_idle_pair": idle, "ring_idle_pair_gain": gain}
+    text, faults = crossings.judge_ring(runs)
+    assert text == ("3.65 GHz, 315 mV, VCE 0.40 to 1.31 V, LV 1.26 V, "
+                    "idle inj pair 0.29 V at 11.32 % of tail4, gain ratio 0.99")
     assert faults == []
 
 
@@ -144,20 +164,19 @@ def test_tdc_idle_latch_half_judged_on_its_current(share, works):
     text = "aperture_ps = 0.8\nresolve_ns = 0.4\nvce_min = 0.15\nvce_max = 1.2\nlv_max = 1.2\nvce_min_outside_latch = 0.5\n"
     found = figures(text)
     assert crossings.tdc_idle_needed({"tdc_aperture": found})
-    idle = figures(f"idle_vce_min = 0.15\nidle_share_pct = {share}\nidle_gain_ratio = 0.4\n")
-    summary, faults = crossings.judge_tdc({"tdc_aperture": found, "tdc_idle_pair": idle})
+    idle = figures(f"idle_vce_min = 0.15\nidle_share_pct = {share}\nidle_sat_ua = 5\n")
+    gain = figures("gain_ratio = 0.4\n")
+    summary, faults = crossings.judge_tdc({"tdc_aperture": found, "tdc_idle_pair": idle, "tdc_idle_pair_gain": gain})
     assert summary.endswith(f"idle latch half 0.15 V at {share:.2f} % of its tail, gain ratio 0.40")
     assert faults == ([] if works else ["idle latch half carries 1.50 % of its tail under 0.3 V at gain ratio 0.40"])
     with pytest.raises(crossings.CrossingError, match="idle_share_pct"):
-        crossings.judge_tdc({"tdc_aperture": found, "tdc_idle_pair": figures("idle_vce_min = 0.15\n")})
-    with pytest.raises(crossings.CrossingError, match="idle_gain_ratio"):
-        crossings.judge_tdc({"tdc_aperture": found,
-                             "tdc_idle_pair": figures("idle_vce_min = 0.15\nidle_share_pct = 0.3\n")})
+        crossings.judge_tdc({"tdc_aperture": found, "tdc_idle_pair": figures("idle_vce_min = 0.15\n"),
+                             "tdc_idle_pair_gain": gain})
 
 
 def test_tdc_outside_latch_headroom_fails():
     text = "aperture_ps = 0.8\nresolve_ns = 0.4\nvce_min = 0.25\nvce_max = 1.2\nlv_max = 1.2\nvce_min_outside_latch = 0.25\n"
-    idle = figures("idle_vce_min = 0.35\nidle_share_pct = 0\nidle_gain_ratio = 1\n")
+    idle = figures("idle_vce_min = 0.35\nidle_share_pct = 0\n")
     _, faults = crossings.judge_tdc({"tdc_aperture": figures(text), "tdc_idle_pair": idle})
     assert faults == ["VCE 0.25 V under 0.3 V"]
 
