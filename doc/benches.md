@@ -26,6 +26,10 @@ The DTC bench (benches/dtc.sp, written by benches/dtc_deck.py) runs the DTC from
 
 Samples 1 and 2 come from `signoff sim` at each corner, and the others from the same run.sp with only the seed changed, run by hand with signoff's start-up file, since every sample costs 9 to 13 minutes of CPU. Within one sample the coarse steps differ by up to 6.6 ps at tt and 9.5 ps at slow. One K cannot follow that, so every worst step lies at a coarse threshold, and the 3 ps limit is missed at every corner. Sample 4 is the worst at every corner, each time at the tap 0 to 1 threshold, since one seed draws the same device offsets at every corner. Mismatch falls as the root of the gate area, so we expect four times the area in the coarse cells' timed devices to halve the spread. The other way out is an LMS that trims each threshold on its own. The reversed polarity also grows less with the code than the true one, by about 11 ps over the range at tt and 14 ps at slow, and the one offset w cannot cancel that.
 
+## Crossings bench
+
+`make crossings` runs benches/crossings.py, which runs each block's shortest bench once at each crossing of benches/corner.sh (slow_cold, fast_hot and high_hot), one ngspice run at a time through benches/ngrun, and rewrites the table of doc/crossings.md with each block's key figure, whether it works, and its CPU time. Its judges read the `name = value` lines of each log, and a run that stops, a failed measure that a figure rests on or a missing figure fails the block. The idle-device benches (benches/ring_idle_pair.sp and benches/tdc_idle_pair.sp) run only where the block's own headroom bench finds an npn13G2 under 0.3 V, and they give the current of each device while it is under 0.3 V and its gain ic/ib there against its gain above 0.45 V at the same current. With `--blocks` the script runs some blocks only and keeps the other rows of the table. The whole run took 33.3 minutes of CPU, so it stays out of the sign-off run.
+
 ## Model parameters
 
 The real-number model takes one parameter file a corner. benches/model_fit.py measures it from block benches on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner and the commit of circuits/ it came from. tests/cases/model_fit_tt.txt and model_fit_slow.txt are its files for tt and slow. The fast file is still open (see below), and its test in tests/test_fitmeas.py is a listed miss. It runs by hand with the header of benches/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:

@@ -11,7 +11,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The operating point went NaN once the ring was attached** (trouble with the DAC's first npn) at some codes and at slow. Newton diverged through the HBT self-heating model of the microampere bias devices. Self-heating is off (`selft=0`) on those bias devices only.
 - **The select pair sat at 0.307 V VCE at -40 °C and 2.375 V.** The sel level shift went from 0.16·vcc to 0.19·vcc, giving 0.37 V.
 - **The reference drifted 9.2 % at fast.** The LV mirror units ran deep in subthreshold. Narrow, long units and a rebalanced VBE/R share brought the drift to 3.8 % (benches/ring_dac_ref.sp).
-- **Open: band step 1.86 % near 2.45 GHz** against about 1.4 % planned, since frequency is concave in a linear binary DAC code. **Open: the idle inj pair of the mux drops to 0.20 V VCE at 125 °C** (benches/ring_headroom.sp), below the 0.3 V floor.
+- **Open: band step 1.86 % near 2.45 GHz** against about 1.4 % planned, since frequency is concave in a linear binary DAC code. **The idle inj pair of the mux dropped to 0.20 V VCE at 125 °C** (benches/ring_headroom.sp), below the 0.3 V floor. It now sits at 0.33 V at slow and 0.29 V at high_hot, where it carries the 107 µA of its emitter bleed, 11 % of tail4. One npn13G2 at that VCE and current keeps 99 % of its gain at 0.8 V, with its base-collector junction at 0.39 V (benches/ring_idle_pair.sp and benches/npn_gain_vce.sp, schematic), so that junction takes no real base current and the pair does no harm.
 - **The ring took 12 to 14 ns to settle after an 8 LSB fine step at typical** (benches/fine_step.sp, schematic), against one reference period. Every fine switch that changes puts its gate charge on the sums, and the charge of one 0.5 µm switch is worth tens of fine LSB held for a reference period. The fold's 20 µm by 1 µm PMOS cleared it with a time constant near 3 ns. A code change first moved the period by up to 21 times its final change, in a direction set by the number of bits that flipped rather than by the step (a step down first sped the ring up), and left the ring's phase 14 to 36 ps away at typical. Self-heating played no real part: with it off in every ring and DAC device the kick was 12 % smaller. The fine switches are now 0.15 µm wide and the fold PMOS 10 µm by 0.5 µm. The ring then settles within 10 % in 4.4 to 6.8 ns at typical, 4.5 to 5.7 ns at slow (the carry below apart) and 3.0 to 7.0 ns at fast, and an 8 LSB step without a carry leaves 2 to 5 ps of phase kick. Fine span (2.85, 2.86 and 2.99 band steps), mean fine LSB (132, 81 and 217 kHz at typical, slow and fast), reference drift (0.44, 0.34 and 4.1 %) and the DAC's device voltages at the corners and crossings (VCE 0.38 to 1.29 V, LV MOS at most 1.26 V) are within budget.
 - **Open: the DAC fix is backed out again.** With the 0.15 µm fine switches and the 10 µm by 0.5 µm fold, the whole loop deck found no operating point at tt ("timestep too small" on the mux's recirculating pair at the first time point, after gmin and source stepping failed), although the held free runs of the deck converged at every corner. The figures above come from benches/fine_step.sp with the fix in place; circuits/tail_dac.sp is back to the 0.5 µm switches and the 20 µm by 1 µm fold until the loop deck's operating point is found with it.
 - **Open: a step across the 511 to 512 carry at slow takes 14 ns** (504 to 512 at band 32, benches/fine_step.sp). Seven bits flip, the ring first slows by 70 times the final change, and the fold clears it with about 2 ns at 125 °C, while the fine mirror's gate keeps a 40 µV offset that decays over microseconds. Wider fine switches shorten it only to 12.9 ns (0.3 µm) and 10.5 ns (0.5 µm), so the fold must get faster at slow. The carry also kicks the phase by 45 ps at slow and 25 ps at fast.
@@ -26,6 +26,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
 - **Open: at the fast process the DAC loses its operating point once the temperature is raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fit takes the nearest code that runs, so the temperature coefficients at fast come from runs a few codes apart.
 - **Open: the fine-step bench finds no operating point at fast, band 5, fine 421**, neither from its own code nor started at 504 as the bench's note suggests (NaN in the HBT self-heating limiter, then "trouble with xstep.xdac.xq1" at the initial time point), so benches/model_fit.py wrote no fast file.
+- **Open: the reference drifts 5.26 % at fast_hot** (ff MOS, wcs passives and HBTs, 1.14 / 2.375 V), against the 5 % budget: tail4 runs at 0.774, 0.772 and 0.812 mA at -40, 27 and 125 °C (benches/ring_dac_ref.sp, make crossings). The rise above 27 °C comes with the high-resistance passives, while the slow and cold and the high and hot crossings drift 0.29 and 1.08 %. The VBE/R and PTAT shares need balancing again at wcs passives, at fast MOS.
 
 ## DTC
 
@@ -51,6 +52,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: the reversed polarity has a smaller gain.** With s = 1 the injected edge comes 20.7 ps later than with s = 0 at tap 0 and fine 0, but only 9.9 ps later at tap 11 and fine 127 (tt, sample 1; 31.9 and 17.6 ps at slow). The offset w is one number for every code, so up to half that change would reach the edge offset.
 - **The DTC's delays depended on the time step.** Against a 2 ps step, taps 0 to 5 at tt came out 0.7 % long with an 8 ps step and 5 % long with 20 ps (benches/dtc_codes.sp). Straight-line crossings between time points also left a sawtooth of about 0.1 ps on the fine steps, repeating every 12 codes as the edge moved across the 8 ps grid. The code sweep runs at 8 ps, since 2 ps would take about 30 minutes of CPU, and times each crossing from a cubic through four points, which leaves about 0.02 ps.
 - **The first fine code after a tap-11 edge came 0.2 ps late**, so the step from fine 0 to 1 read 0.55 ps against 0.71 ps for the next. The code sweep settles one more edge at tap 0 before the fine codes.
+- **benches/dtc_delay.sp found no operating point at slow and cold** (ss MOS, bcs passives and HBTs, 1.14 / 2.375 V, -40 °C). The HBT self-heating model of a cmos2cml load got a NaN temperature, and gmin stepping, source stepping and the transient operating point all failed. The crossing runs of the DTC carry the loop deck's rshunt of 100 MΩ, which converges there (range 667 ps) and moves the delay at tap 0 by 0.26 ps at fast_hot. The bench itself is unchanged, since the loop bench's fits use it.
 
 ## Converters and pulser
 
@@ -65,7 +67,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 
 - **The latch sampled 8.5 ps before the clock crossing**, since its output lags its data through the load. A series rppd and a MIM at the clock-pair bases delay the clock to match.
 - **The sampling instant moved 3.5 ps from -40 to 125 °C** with a series resistor alone. Letting the MIM carry most of the delay cut it to 1.3 ps (benches/tdc_aperture.sp).
-- **Open: the idle half of the sampling latch falls to 0.20 V VCE at 125 °C** (0.16 V at 2.625 V). Larger bleeds made the track swing too large.
+- **The idle half of the sampling latch fell to 0.20 V VCE at 125 °C** (0.16 V at 2.625 V). Larger bleeds made the track swing too large. At slow and at fast_hot the latch now falls to 0.27 V at 65 µA, 17 % of its tail, where one npn13G2 keeps 99 % of its gain (benches/tdc_idle_pair.sp and benches/npn_gain_vce.sp, schematic), so it does no harm there. **Open: at high_hot a conducting latch device falls to 0.19 V** while it carries up to 687 µA, and one npn13G2 at that VCE and current keeps only 88 % of its gain, with its base-collector junction at 0.58 V. The aperture (0.0 ps) and the resolution (0.54 ns) still hold there. A smaller latch swing or a level shift ahead of the regenerative pair's bases would fix it, and either moves the sampling instant.
 - **The TDC sampled 23.9 ps after the injected edge's crossing at the mux at tt** (33.4 ps at slow, 15.3 ps at fast; benches/tdc_sampling.sp, schematic), close to the loop's pilot_clock_ps, so the loop aimed the ring at a late instant (DR14). Most of it came before the converters. tdc_clk also clocks the TDC's output flop through about 10 µm more wire, and those 3 fF behind the DTC's pass gate put the tdc_clk edge 17.1 ps behind inj at tt (23.4 ps at slow). The DTC now carries the same flop input and a 2 fF MIM on inj. The converter copies then still differed by 2.6 ps at tt, with the inj copy the slower one. A follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC cut that to 0.1 ps at tt and 2.3 ps at slow, and a larger aperture capacitor (2.4 µm MIM in the TDC and in the ring's dummy) centres the sampling instant: 0.79 / -0.61 / 0.65 ps at tt / slow / fast, and 0.18 to 1.73 ps from -40 to 125 °C at tt. The dummy pair runs at 0.4 mA, half of tail4, because 0.8 mA left the clk copy 0.4 ps late at tt and cost 1 mW more. The dummies draw about 0.9 mA from vcc. Open: the converter outputs still differ by 2.3 ps at slow and 1.0 ps at fast, against the 0.7 ps that the edge-offset budget gives the copies.
 - **Open: the load dummies of the TDC fix are backed out again.** The copy of the flop load on inj delays the injected edge by about 17 ps, and the select window from the pulser then closed 16 ps before it (the loop bench's first injection into the held deck at tt: window 6.314 to 6.418 ns, injected edge at 6.434 ns), so nothing was injected and the loop bench stopped. The window is only about 104 ps wide. The pulser's window must be widened, and its lead and close margin checked at 2.0 and 3.0 GHz (benches/pulser_window.sp), before the dummies go back in.
 - **benches/tdc_aperture.sp stopped the loop bench's fit with "Error: measure tq ... out of interval"** once the fit ran it, since it timed q after every sample while q only crosses where the decision flips. It now times q only on the sample where q changed, and the other samples keep tq at the clock crossing, which no figure uses.
@@ -86,6 +88,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **NOR inputs sat at 0.23 to 0.29 V VCE at slow** with 250 to 290 mV swing. Swings of 210 to 250 mV and a reference 105 mV under vcc give 0.346 V (benches/divider_tran.sp).
 - **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (benches/divider_tran.sp), against 1.32 V.
 - **benches/opcheck.py dropped three LV devices of a hand-run listing.** ngspice writes its warning that the `listing` output will be truncated to stderr in the middle of a long line, and benches/ngrun logs both streams together, so those device lines lost their model name and were skipped without a word. opcheck now takes the warning out, which joins the line again, and fails on a kit MOS line that it cannot read. The figures of benches/divider_op.sp at tt did not change, and the loop bench was not hit, since it writes warnings to their own file.
+- **Open: benches/divider_tran.sp stops at high_hot** (tt MOS, bcs passives and HBTs, 1.26 / 2.625 V, 125 °C) with "timestep too small" after the HBT self-heating model receives a NaN temperature, at the end of the supply ramp on a follower of the small converter (xk2.xfn, 3 GHz) and in the bench's input pair (2 GHz). A longer ramp, rshunt, a tighter reltol and Gear integration each stopped the same way, and only a third of the maximum step ran through a 3 ns run (doc/attempts/crossings.md). A whole run at that step would cost about 21 minutes of CPU, so the divider has no figure at that crossing yet.
 
 ## Logic
 

@@ -10,7 +10,7 @@ benches/dtc_delay.sp at tap 0, fine 0 found no operating point at slow_cold. The
 
 ## Divider at high_hot
 
-benches/divider_tran.sp stopped at high_hot with "timestep too small" after the HBT self-heating model received a NaN temperature, at 1.02 ns in the divider's follower xk2.xfn for the 3 GHz run, right where the supplies finish their 1 ns ramp, and at 0.51 ns in the bench's own input pair xq1 for the 2 GHz run. Each attempt is a 3 ns run (Vlen at 3).
+benches/divider_tran.sp stopped at high_hot with "timestep too small" after the HBT self-heating model received a NaN temperature, at 1.02 ns in a follower of the divider's small converter (xk2.xfn) for the 3 GHz run, right where the supplies finish their 1 ns ramp, and at 0.51 ns in the bench's own input pair xq1 for the 2 GHz run. Each attempt is a 3 ns run (Vlen at 3).
 
 1. Supplies ramped over 2 ns. The 3 GHz run stopped the same way at 2.02 ns, again at the end of the ramp, and the 2 GHz run at 1.52 ns.
 2. `rshunt=1e8`. Both runs stopped as before.
