@@ -226,3 +226,17 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     (bench / "ring_dac_ref.sp").write_text("title\n")
     with pytest.raises(crossings.SimulationError, match="ngspice failed in ring_dac_ref"):
         crossings.simulate("tt", crossings.Run("ring_dac_ref", "ring_dac_ref.sp", []), str(tmp_path / "run"))
+
+
+def test_aborted_run_fails_although_ngspice_exits_zero(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    bench = tmp_path / "benches"
+    bench.mkdir()
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 1.0225e-09, timestep = 6.25e-24: "
+           "trouble with xdiv.xk2.xfn:npn13g2_nx_vbic-instance q.xdiv.xk2.xfn.qnpn13g2\\n"
+           "modulus_ok = 0.000000e+00\\n")
+    (bench / "ngrun").write_text(f"#!/bin/sh\nprintf '{log}' > \"$3/run.log\"\nexit 0\n")
+    (bench / "ngrun").chmod(0o755)
+    (bench / "divider_tran.sp").write_text("title\n")
+    with pytest.raises(crossings.SimulationError, match="time step too small at xdiv.xk2.xfn"):
+        crossings.simulate("high_hot", crossings.Run("divider_tran", "divider_tran.sp", []), str(tmp_path / "run"))
