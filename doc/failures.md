@@ -86,9 +86,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The divider's operating point did not converge** with held CMOS nodes floating at DC. Its operating-point bench uses static inputs and `rshunt` of 100 MΩ.
 - **Held CMOS nodes were pushed 0.45 V past the rails** by gate coupling, 1.65 V across one device at tt. Capacitors of 6 to 14 fF on the held nodes and the held inputs moved to the rail end of each stack give 1.32 V at tt.
 - **NOR inputs sat at 0.23 to 0.29 V VCE at slow** with 250 to 290 mV swing. Swings of 210 to 250 mV and a reference 105 mV under vcc give 0.346 V (benches/divider_tran.sp).
-- **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (benches/divider_tran.sp), against 1.32 V.
+- **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (benches/divider_tran.sp), against 1.32 V. It is unchanged in a run of this commit (1.384 V at 3 GHz, 1.385 V at 2 GHz).
 - **benches/opcheck.py dropped three LV devices of a hand-run listing.** ngspice writes its warning that the `listing` output will be truncated to stderr in the middle of a long line, and benches/ngrun logs both streams together, so those device lines lost their model name and were skipped without a word. opcheck now takes the warning out, which joins the line again, and fails on a kit MOS line that it cannot read. The figures of benches/divider_op.sp at tt did not change, and the loop bench was not hit, since it writes warnings to their own file.
 - **Open: benches/divider_tran.sp stops at high_hot** (tt MOS, bcs passives and HBTs, 1.26 / 2.625 V, 125 °C) with "timestep too small" after the HBT self-heating model receives a NaN temperature, at the end of the supply ramp on a follower of the small converter (xk2.xfn, 3 GHz) and in the bench's input pair (2 GHz). A longer ramp, rshunt, a tighter reltol and Gear integration each stopped the same way, and only a third of the maximum step ran through a 3 ns run (doc/attempts/crossings.md). A whole run at that step would cost about 21 minutes of CPU, so the divider has no figure at that crossing yet.
+- **Open: at fast and 2 GHz every divider cycle is one input period off** (benches/divider_tran.sp at fast, schematic): 17 and 30 against 16 and 31, and 25 and 22 against 24 and 23, while at 3 GHz all 12 checked cycles hold their modulus. Each pair sums to the right count, so the chain takes the new p one cycle early, a race between the p register on div_out and the chain's read of p. The loop's early divider cycles at fast (divider_ok = 0, DR17) may be the same race.
 
 ## Logic
 
