@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 LOOP_RUN = build/loop/$(CORNER)_$(FCW)
 
-.PHONY: all loop loop-behavioural dtc dtc-spur band band-plot band-order test pytest signoff plots divider-stress clean
+.PHONY: all loop loop-behavioural dtc dtc-spur band band-plot band-order crossings test pytest signoff plots divider-stress clean
 
 all: cosim
 
@@ -61,6 +61,11 @@ band-order:
 	sed 's/^set bands = .*/set bands = ( 31 32 )/' benches/band.sp > build/band_order/band.sp
 	benches/ngrun tt build/band_order/band.sp build/band_order/tt > /dev/null
 	$(PYTHON) benches/band.py build/band_order/tt
+
+# Each block's shortest bench at the three crossings, outside the sign-off run; rewrites the
+# table of doc/crossings.md and fails if a block fails at a crossing
+crossings:
+	$(PYTHON) benches/crossings.py --table doc/crossings.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -54,6 +54,10 @@ Samples 1 and 2 come from `signoff sim` at each corner, and the others from the 
 
 `make dtc-spur` (benches/dtc_spur.py) carries the DTC's own fine curve into the model. It runs both parts of the fit's code sweep (benches/dtc_codes.sp through dtc_part of benches/model_fit.py) at tt, puts the fitted fine table into a copy of the model's typical file in place of its typed curve, and runs the model's cold starts and preset runs at the five spur channels. It fails when the worst fractional spur is above the specification's -35 dBc. On the schematic of this commit the fine LSB is 0.627 ps, the fine steps lie between 0.544 and 0.704 ps, and the worst spur is -38.4 dBc at 24.002 (the typed curve gives -40.6 dBc). The two sweeps take about 810 s of CPU and the model about 25 s. The planted fault tests/faults/dtc_fine_bit_double.patch draws fine bit 4 with 32 units, and the same command then reads fine steps from -9.04 to +10.62 ps and a worst spur of -30.9 dBc at 24.01, and fails.
 
+## Crossings bench
+
+`make crossings` runs benches/crossings.py, which runs each block's shortest bench once at each crossing of benches/corner.sh (slow_cold, fast_hot and high_hot), one ngspice run at a time through benches/ngrun, and rewrites the table of doc/crossings.md with each block's key figure, whether it works, and its CPU time. Its judges read the `name = value` lines of each log, and a run that stops, a failed measure that a figure rests on or a missing figure fails the block. The idle-device benches (benches/ring_idle_pair.sp and benches/tdc_idle_pair.sp) run only where the block's own headroom bench finds an npn13G2 under 0.3 V, and they give the current of each device while it is under 0.3 V and its gain ic/ib there against its gain above 0.45 V at the same current. With `--blocks` the script runs some blocks only and keeps the other rows of the table. The whole run took 33.3 minutes of CPU, so it stays out of the sign-off run.
+
 ## Model parameters
 
 The real-number model takes one parameter file a corner. benches/model_fit.py measures it from block benches on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner, the commit of circuits/ it came from and, in newer files, the command that wrote it. tests/cases/model_fit_tt.txt, model_fit_slow.txt and model_fit_fast.txt are its files for the three corners. It runs by hand with the header of benches/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:
