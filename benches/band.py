@@ -120,13 +120,7 @@ def double_intervals(ends):
 def double_span(ends, anchor=ANCHOR_GHZ):
     """Ends of the largest interval around the anchor in which every frequency lies in two
     adjacent bands, or None when the anchor itself is not doubly covered."""
-    merged = []
-    for low, high in sorted(double_intervals(ends)):
-        if merged and low <= merged[-1][1]:
-            merged[-1][1] = max(merged[-1][1], high)
-        else:
-            merged.append([low, high])
-    for low, high in merged:
+    for low, high in merged_intervals(ends):
         if low <= anchor <= high:
             return low, high
     return None

@@ -23,7 +23,7 @@ First review
      - A five-stage ring with fixed resistor loads tunes at most 1.25:1 (0.116/RC to 0.144/RC), while the bands need about 2.3:1 over corners.
      - Stage delay follows the DAC current (constant-swing load); 6-bit band; low-TC DAC reference.
      - Typical band sweep (benches/ring_sweep.sp) prints the span; band bench at the corners for rows band_low and band_high.
-     - missed at fast: the loaded ring spans 2.48 at tt, 2.25 at slow and 2.75 at fast, but at fast the doubly covered span starts at 2.035 GHz (band bench, schematic); the crossings are not run yet
+     - missed at fast: the loaded ring spans 2.48 at tt, 2.25 at slow and 2.75 at fast, but at fast the doubly covered span starts at 2.035 GHz (band bench, schematic); at the crossings the ring runs at 2.42 to 3.98 GHz at its test code (doc/crossings.md)
    * - DR2
      - serious
      - CMOS levels from the reverser, dummy TG and pulser leave no room for an npn13G2 select pair and tail, and an HBT latch output would over-stress LV gates.
@@ -185,9 +185,9 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR17
      - minor
      - Idle pairs of the mux and the TDC latch fall to 0.20 V VCE at 125 °C, divider CML devices sit at 0.27 V, one divider LV device sees 1.38 V at fast, and early divider cycles at fast missed their modulus.
-     - Not fixed yet.
-     - operating-point prints of the loop bench at the corners; the crossing runs.
-     - open (doc/failures.md, signoff/pending: crossings)
+     - Idle devices under 0.3 V are judged on their share of the tail or on the gain of one npn13G2 at their VCE and current (benches/npn_gain_vce.sp).
+     - operating-point prints of the loop bench at the corners; `make crossings` (doc/crossings.md).
+     - shown harmless: the idle inj pair (0.29 V at high_hot, 99 % of its gain) and the idle half of the TDC latch at slow and fast_hot (0.27 V, 99 %); met: the divider's conducting CML devices (0.35 V at fast_hot); open: a conducting TDC latch device at high_hot (0.19 V, 88 %), the divider's 1.38 V LV device at fast, and the divider taking a new modulus one cycle early at fast and 2 GHz (schematic)
    * - DR18
      - serious
      - A trim step in the run that also gives the edge offset leaves the recirculating edge off by the step.
@@ -211,7 +211,7 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - The deck's load moves the ring +0.8 to +5.2 % from its own bench, so decisions alias beyond 1/2N.
      - The loop bench measures the ratio with a free run of the whole deck and searches the band again. The band bench (benches/band.sp) and the model's ring fit (benches/ring_loaded.sp) carry the ring's loop neighbours and wires.
      - fit_load_shift_pct at every corner; rows band_low and band_high.
-     - band bench on the loaded ring built: band_low missed at fast (2.035 GHz), band_high met (band bench run by hand, not yet in the sign-off run for its CPU time); benches/model_fit.py's loaded ring matches the held loop deck at the same code within 0.0001 % at tt and slow
+     - band bench on the loaded ring in the sign-off run (lowest and highest four bands): band_low missed at fast (2.035 GHz), band_high met (the sign-off deck by hand, schematic); benches/model_fit.py's loaded ring matches the held loop deck at the same code within 0.0001 % at tt and slow
    * - DR22
      - minor
      - The TDC row asks for 2 ps while the budget gave the path 2.3 ps.
@@ -236,3 +236,9 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - The acquisition count is a register (8 in the loop bench), so the LMS runs in the transistor run; the model's converged g, K and w come with the model's corner fits.
      - tests/logic/tb_gear; row edge_offset.
      - built in the logic (tests/logic/tb_gear), and the LMS runs from the ninth decision of the transistor run; g, K and w still start from the loop bench's own fit, since the model's converged codes are not yet taken from corner fits
+   * - DR26
+     - minor
+     - At slow the TDC samples the two polarities 2.9 ps apart, so on a near-integer channel the locked fine code sits 7.4 LSB higher while s = 1 than while s = 0. With the ±4 LSB of the lock detector the model never declared lock at 24.002 on the slow fit and restarted the searches after 8192 cycles.
+     - The lock detector allows ±16 LSB within a window, which a loop still pulling in at 1/8 LSB a decision leaves within 128 decisions. This departs from the ±4 LSB of the plan.
+     - tests/logic/tb_lock_levels; the model's cold starts at every corner.
+     - met: the model locks at 24.002 on the slow fit (model/run.py, model); the polarity offset itself stays open as the fractional spur at slow

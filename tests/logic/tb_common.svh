@@ -126,6 +126,14 @@ task automatic wait_cycles(input int cycles);
     repeat (cycles) @(posedge clk);
 endtask
 
+task automatic wait_lock(input int limit, output int cycles);
+    cycles = 0;
+    while (!lock && cycles < limit) begin
+        @(posedge clk);
+        cycles++;
+    end
+endtask
+
 function automatic int state_of(input logic [31:0] status);
     return int'(status[STATUS_STATE_LSB +: 3]);
 endfunction

@@ -37,14 +37,6 @@ module tb_lock_levels;
         wait (inj_en == 1'b1);
     endtask
 
-    task automatic wait_lock(input int limit, output int cycles);
-        cycles = 0;
-        while (!lock && cycles < limit) begin
-            @(posedge clk);
-            cycles++;
-        end
-    endtask
-
     initial begin
         int cycles;
 

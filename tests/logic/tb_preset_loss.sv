@@ -13,14 +13,6 @@ module tb_preset_loss;
         if (watch && int'(dut.state_code) > highest_state)
             highest_state = int'(dut.state_code);
 
-    task automatic wait_lock(input int limit, output int cycles);
-        cycles = 0;
-        while (!lock && cycles < limit) begin
-            @(posedge clk);
-            cycles++;
-        end
-    endtask
-
     task automatic wait_state(input int wanted, input int limit, output bit seen);
         seen = 0;
         for (int i = 0; i < limit && !seen; i++) begin

@@ -6,6 +6,14 @@ Every figure here is from the schematic netlists of circuits/ with estimated wir
 
 The loop bench works in four steps at its corner. The ring's own bench (benches/ring_freq.sp) places band and fine, and two free runs of the whole deck correct the fine code for the real loads on the ring. Three runs of benches/dtc_delay.sp give the DTC's gain and fine-to-coarse ratio. Two injections into the held deck, the first timed onto one of the ring's own edges and the second (2N + a) half-periods later, show how far one locked reference period moves the ring's own edge, and the TDC clock's crossing in the same runs plus the aperture from benches/tdc_aperture.sp give the TDC's sampling instant. The fine preset goes where the recirculating edge meets that instant, and a third free run at the estimate places it exactly, since the DAC's low bits do not carry the code far. The loop run itself writes the registers on a 1 GHz reference, switches to 100 MHz, starts injection from the presets, and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge.
 
+### Ends of the range
+
+Two runs of `benches/loop.py --corner tt` outside CI (schematic) tried the loop near each end of the range.
+
+At FCW 20.515625 (2.05 GHz) the presets took band 6 and fine 258.4, with the TDC sampling 23.8 ps after the injected edge. The loop held 32 locked cycles of 40 with 30 toggles of s, an edge offset of 55.3 ps and a start code error of -3.0 LSB, at 38.5 mW, with the select window opening 94.4 ps ahead of the injected edge and closing 165.9 ps before the ring's next edge. The presets took 16.8 min of CPU and the loop 42.9 min. The bench then failed its own check, since the phase error at the stepped edge was only 79.6 ps. The step of 0.35 of an output period (170.6 ps) came at the fifth reference edge, while the loop was still pulling in from 120 ps off, and took most of that error out.
+
+At FCW 29.515625 (2.95 GHz) the run stopped in the presets after 6.9 min of CPU, when the held deck at band 26, fine 183 found no operating point ("trouble with xring.xqr1"). The same deck converged with gmin stepping alone (`.option noopiter gminfactor=100`) in 1.2 min, and the bench now runs a held deck once more that way when its operating point fails. The run has not been repeated yet.
+
 ## Band bench
 
 The band bench (benches/band.sp) runs the ring and tail DAC with their loop neighbours (the idle inj and sel converters, the TDC, the divider and outbuf into 100 fF) and the estimated wires. Each run starts from its own operating point and a kick at one band and fine code, and times periods 4 to 6 after start-up, so its frequencies read up to 0.5 % low (doc/failures.md). The step ceiling is 2 % above the frequency expected from the two bands below, which keeps every cycle at 50 steps or more.
@@ -14,13 +22,11 @@ In the sign-off run (bench band in signoff/jorim.toml) the deck takes both fine 
 
 | Corner | double_low_ghz | double_high_ghz | CPU | Run |
 |---|---|---|---|---|
-| tt | 1.6746 | 4.103 | 5.2 min | `signoff sim signoff/jorim.toml band --corner tt`, schematic |
-| slow | 1.4116 | 3.1414 | 5.7 min | `signoff sim signoff/jorim.toml band --corner slow`, schematic |
-| fast | 1.9434 | 5.291 | 6.3 min | `signoff sim signoff/jorim.toml band --corner fast`, schematic |
+| tt | 1.7329 | 4.1030 | 5.2 min | the sign-off deck through benches/ngrun, schematic |
+| slow | 1.4490 | 3.1415 | 5.7 min | the same |
+| fast | 2.0348 | 5.2911 | 6.3 min | the same |
 
-Before the change to the DAC's bottom bands the same deck gave 1.7329 and 4.1030 GHz at tt and 2.0348 and 5.2911 GHz at fast (benches/ngrun, schematic), against 1.733, 4.103, 2.035 and 5.291 GHz from the old run of all 64 bands. The old run took 37 to 72 min of CPU a corner.
-
-After the change, `make band`'s deck with all 64 bands gave a doubly covered span from 1.6746 to 4.1029 GHz at tt and from 1.9434 to 5.2913 GHz at fast (benches/ngrun, schematic), the same ends as the sign-off run, in 41.7 and 41.1 min of CPU. The tightest overlap between two bands two codes apart was 0.50 % at tt and 0.57 % at fast, both near band 52. At tt five codes needed a retry (band 20, 49 and 52 at fine 1023, band 24 and 27 at fine 0). Bands 0 to 7 at slow, run alone, kept an overlap of at least 0.91 %. The whole slow corner was not run again, so doc/plots/bands.png shows tt and fast only.
+These match the old run of all 64 bands (1.733, 4.103, 1.449, 3.141, 2.035 and 5.291 GHz), which took 37 to 72 min of CPU a corner. The CPU figures are from `signoff sim` runs of the same deck with the bottom-band cells of doc/attempts/band_low.md still in the DAC, and the sign-off run in CI gives the figures that count. `make band` still runs all 64 bands for doc/plots/bands.png and the continuity of the double coverage.
 
 `make band-order` runs bands 31 and 32 at tt, after a pilot at band 30, and fails when band 32 runs below band 31 across the top carry of the band code. It takes about 2 min of CPU.
 
@@ -53,6 +59,8 @@ The figures below are those of the coarse line as first drawn, from the CI run o
 Samples 1 and 2 come from `signoff sim` at each corner, and the others from the same run.sp with only the seed changed, run by hand with signoff's start-up file, since every sample costs 9 to 13 minutes of CPU. Within one sample the coarse steps differ by up to 6.6 ps at tt and 9.5 ps at slow. One K cannot follow that, so every worst step lies at a coarse threshold, and the 3 ps limit is missed at every corner. Sample 4 is the worst at every corner, each time at the tap 0 to 1 threshold, since one seed draws the same device offsets at every corner. Mismatch falls as the root of the gate area, and four times the width of the coarse cells' timed devices took the worst step of sample 4 to 1.20 ps at tt, 1.97 ps at slow and 0.98 ps at fast, while sample 2 at slow still misses with 3.25 ps at the tap 0 to 1 threshold (doc/attempts/dtc_step.md). The reversed polarity also grows less with the code than the true one, by about 11 ps over the range at tt and 14 ps at slow, and the one offset w cannot cancel that.
 
 `make dtc-spur` (benches/dtc_spur.py) carries the DTC's own fine curve into the model. It runs both parts of the fit's code sweep (benches/dtc_codes.sp through dtc_part of benches/model_fit.py) at tt, puts the fitted fine table into a copy of the model's typical file in place of its typed curve, and runs the model's cold starts and preset runs at the five spur channels. It fails when the worst fractional spur is above the specification's -35 dBc. On the schematic of this commit the fine LSB is 0.627 ps, the fine steps lie between 0.544 and 0.704 ps, and the worst spur is -38.4 dBc at 24.002 (the typed curve gives -40.6 dBc). The two sweeps take about 810 s of CPU and the model about 25 s. The planted fault tests/faults/dtc_fine_bit_double.patch draws fine bit 4 with 32 units, and the same command then reads fine steps from -9.04 to +10.62 ps and a worst spur of -30.9 dBc at 24.01, and fails.
+
+Neither the dtc bench nor the fault dtc_fine_bit_double is in the sign-off configuration yet. The bench's 24 samples cost about 200 min of CPU beside the loop and model benches, which would hold the CI run past its limit, and signoff runs a fault's command after the benches, where `make dtc-spur` would add its 14 min to the end of the run. Both run by hand, and their rows and the fault stay on the pending list.
 
 ## Crossings bench
 

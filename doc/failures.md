@@ -17,13 +17,13 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: a step across the 511 to 512 carry at slow takes 14 ns** (504 to 512 at band 32, benches/fine_step.sp). Seven bits flip, the ring first slows by 70 times the final change, and the fold clears it with about 2 ns at 125 °C, while the fine mirror's gate keeps a 40 µV offset that decays over microseconds. Wider fine switches shorten it only to 12.9 ns (0.3 µm) and 10.5 ns (0.5 µm), so the fold must get faster at slow. The carry also kicks the phase by 45 ps at slow and 25 ps at fast.
 - **An 8 LSB step was lost in the simulator's rounding.** It moves the period by about 0.18 ps. A measured time comes back with six digits (10 fs at 20 ns), 50 steps a cycle put 8 % on the final change, and with reltol=1e-5 the change came out as +5 fs against -178 fs. The bench times each crossing of the stepped ring against a held twin on the same time grid, at 200 steps a cycle and the default tolerances. Its typical figure agrees within 2 % with the slope of two benches/ring_freq.sp runs 512 LSB apart.
 - **The fine-step bench found no operating point at fast** at band 5 and every fine code tried between 364 and 512 except 504 ("trouble with xq1"). The old DAC failed at 376 and 512 as well. Both copies start at fine_start and take fine_from at 1 ns, and the fast runs start at 504.
-- **The band bench found no operating point without rshunt** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter), as in the loop deck, and with it the default path took about 1300 Newton iterations, 6 s of CPU a code. The bench uses the loop deck's rshunt=1e8 and gmin stepping alone in steps of 100 (about 900 iterations). Steps of 1000 took about 600 but left the first time point on a NaN in the DAC's xq1 ("timestep too small") at band 11, fine 0 and band 15, fine 1023 at tt, and steps of 100 do the same at band 6, fine 0. Other gmin steps failed again there, while the same run with rshunt 10 % off converges (2.0028 GHz, against 2.0029 GHz from a steps-of-1000 run), so the bench tries a failed code twice more with rshunt at 90 and 110 MΩ and prints the number of tries. Open: signoff voids any run that prints an ngspice error, and the tt run needed a retry at five codes (band 6, 27, 30 and 55 at fine 0, band 55 at fine 1023), all of which then converged, so `signoff sim` gave no tt figure. The bench needs an operating-point path that never fails, such as a nodeset for the DAC's core at each corner. The sign-off run now takes only bands 0 to 3 and 60 to 63, where no retry was needed at any corner, but `make band` at tt still retried at five codes after the DAC's bottom-band change (band 20, 49 and 52 at fine 1023, band 24 and 27 at fine 0).
+- **The band bench found no operating point without rshunt** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter), as in the loop deck, and with it the default path took about 1300 Newton iterations, 6 s of CPU a code. The bench uses the loop deck's rshunt=1e8 and gmin stepping alone in steps of 100 (about 900 iterations). Steps of 1000 took about 600 but left the first time point on a NaN in the DAC's xq1 ("timestep too small") at band 11, fine 0 and band 15, fine 1023 at tt, and steps of 100 do the same at band 6, fine 0. Other gmin steps failed again there, while the same run with rshunt 10 % off converges (2.0028 GHz, against 2.0029 GHz from a steps-of-1000 run), so the bench tries a failed code twice more with rshunt at 90 and 110 MΩ and prints the number of tries. Open: signoff voids any run that prints an ngspice error, and the tt run needed a retry at five codes (band 6, 27, 30 and 55 at fine 0, band 55 at fine 1023), all of which then converged, so `signoff sim` gave no tt figure. The bench needs an operating-point path that never fails, such as a nodeset for the DAC's core at each corner. The sign-off run now takes only bands 0 to 3 and 60 to 63, where no retry was needed at any corner, but `make band` at tt still retried at five codes with the bottom-band cells of doc/attempts/band_low.md in the DAC (band 20, 49 and 52 at fine 1023, band 24 and 27 at fine 0).
 - **The ring speeds up for several nanoseconds after start-up.** The hold tails' bias line (vbb in the DAC) falls by 20 mV once the ring swings, with a time constant near 2 ns, and at band 63, fine 1023 the period fell from 242.0 ps in the first nanosecond to 240.5 ps after 10 ns (a 14 ns run of the band bench's circuit at tt, schematic). A settled measurement would cost about 8 ns a code. The band bench times periods 2 to 6 after its kick instead, so its frequencies read low by up to about 0.5 % (4.137 GHz at that code against 4.159 GHz), and it prints the change between its two windows (band.settle_pct: 0.35 % at tt, 0.23 % at slow). The bias is nearly the same for neighbouring codes, so it hardly moves the double coverage.
 - **The band bench's frequencies move by about 0.5 % with the time step.** Band 8, fine 0 at fast gave 2.5769 GHz at 51 steps a cycle and 2.5627 GHz at 117 (band bench, schematic, the second from a run that started at band 8 with a finer ceiling). Fifty steps a cycle is the project's rule for frequency, so the figures stand, but a row within 0.5 % of its limit should be rerun with a finer step.
 - **The band bench costs 38 min of CPU at tt and 36 min at slow** (`signoff sim`), against the 10 minutes planned. The loaded ring with its neighbours (about 550 devices) costs 6 to 7 ms a Newton iteration, each code needs about 900 iterations for its operating point, and each cycle 50 steps of about four iterations, so a code costs 15 to 20 s even with only six cycles simulated. The fast corner takes about twice as long.
-- **band_low was missed at fast.** Band 0 started at 1.940 GHz and band 1 at 2.035 GHz (band bench, fast, schematic), so only one band reached 2.0 GHz. Two cells of 384 fine units each now add about one band unit to the hold sum at bands 0 to 3 and another at bands 0 and 1, driven from kit gates on the band code, and dump into vdd from band 4 on. Band 1 then starts below 2.0 GHz at fast, and the operating codes near 2.45 GHz moved by less than one fine LSB (doc/attempts/band_low.md).
+- **Open: band_low is missed at fast.** Band 0 starts at 1.939 GHz and band 1 at 2.035 GHz (band bench, fast, schematic), so only one band reaches 2.0 GHz. Two cells of 384 fine units on the hold sum at bands 0 to 3, driven from kit gates on the band code, brought band 1 down to 1.943 GHz, but with them the loop's ring bench (benches/ring_freq.sp) found no operating point at band 31 at tt, so they were taken out again (doc/attempts/band_low.md).
 - **The band bench cost 37 to 72 min of CPU a corner and printed ngspice errors at tt.** Each code took about 830 Newton iterations for its operating point at tt and slow, and about 3700 at fast, where gmin stepping failed on a NaN in the HBT self-heating limiter before source stepping took over. Its transient took about 1600 iterations for about 390 time points, and there were 128 codes. The sign-off run now takes both fine ends of bands 0 to 3 and 60 to 63 only, with a short pilot run at band 59 to set the step ceiling of band 60, and at -40 °C the operating point goes straight to source stepping (about 500 iterations). Source stepping alone failed at tt (a NaN, then "timestep too small" at band 0, fine 0), so tt and slow keep gmin stepping. `make band` still runs all 64 bands for the plot and the continuity of the double coverage.
-- **rshunt loads the internal gate node of every device instance.** With rshunt=1e8 each added instance on the band diode took about 4 nA of its 4.5 µA (a unit diode with and without one extra cell differed by 0.11 mV at slow, and by 27 nV without rshunt), which moved band 32, fine 334 by 10 fine LSB at slow although its sums did not change. The bottom-band cells hang on the fine diode instead, near 0.09 V, where the same artifact is about 1 nA. The artifact is in every simulated mirror of the DAC (about 35 nA on the band diode's nine instances), so its currents read a little low wherever rshunt is set.
+- **rshunt loads the internal gate node of every device instance.** With rshunt=1e8 each added instance on the band diode took about 4 nA of its 4.5 µA (a unit diode with and without one extra cell differed by 0.11 mV at slow, and by 27 nV without rshunt), which moved band 32, fine 334 by 10 fine LSB at slow although its sums did not change. On the fine diode, near 0.09 V, the same artifact is about 1 nA. The artifact is in every simulated mirror of the DAC (about 35 nA on the band diode's nine instances), so its currents read a little low wherever rshunt is set.
 - **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (benches/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
 - **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
 - **At the fast process the DAC lost its operating point once the temperature was raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fine-step bench failed at the same code from its own start and from 504. In each case Newton from the DAC's nodesets, which hold typical values, handed the HBT self-heating model a NaN temperature ("The temperature limiting function received NaN"), and gmin and source stepping failed after it. The fit now tries a failed code again without the nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`) before it takes a neighbouring code. That path converged at fine 421 at 27 and 125 °C and in the fine-step bench. At 27 °C it gave the same frequency as the bench's own path with only the nodesets left out, and as the gmin path with them kept (2453.373 MHz, all three within 1 kHz), while both of those failed at 125 °C.
@@ -126,6 +126,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
 - **At fast the injection into the held deck stopped with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s). The log shows the cause: the HBT model's self-heating got a NaN temperature ("The temperature limiting function received NaN") and the step collapsed. The same run stopped to the picosecond in `signoff sim` and in a development run, so it is a property of that deck, and a run saved up to 2 ps before the failure shows nothing out of the ordinary on the pair (VCE 0.51 V, 4.5 K of self-heating). The fit now moves the injection by 0.5 ps and runs again after such a failure, which gets through at fast.
 - **Open: at fast the loop run itself stops at 124.65 ns** with the same NaN, now on xring.xs2.xqa (development run of the loop bench at fast, preset band 5, fine 360.4). On the failing injection deck, three changes each ran through: reltol 1e-4 (1.9 times the time points), half the maximum step (1.9 times) and Gear integration (1.1 times). The first two would double the loop run's CPU time, and Gear damps the ring, so each needs a check of the ring's frequency and of the tt lock before it goes into the loop bench.
+
+- **The whole deck found no operating point near 3.0 GHz at tt** (the loop bench's held deck at band 26, fine 183, FCW 29.515625: gmin and source stepping failed, then "trouble with xring.xqr1" at the initial time point). Dynamic gmin stepping alone (`.option noopiter gminfactor=100`) converged in the same deck, so the bench runs a held deck once more with it when the operating point fails.
+- **At 2.05 GHz the phase step took the start error out instead of making it** (loop bench at FCW 20.515625, tt). The step of 0.35 of an output period came at the fifth reference edge while the loop was still 120 ps off, and left 79.6 ps at the stepped edge, under the bench's 100 ps floor. Open: the step must come after the loop has settled, or its sign must follow the error it meets.
+- **The bottom-band cells of the DAC broke the loop's presets at tt.** With two hold-sum cells for bands 0 to 3, benches/ring_freq.sp found no operating point at band 31, fine 512 ("trouble with xdac.xq1"), also without nodesets and with gmin stepping alone. The cells were taken out again (doc/attempts/band_low.md).
 
 ## Model
 
