@@ -15,36 +15,36 @@ The blocks, their ports and levels are described in doc/blocks.md, the logic and
 
 ## Results
 
-Every figure below is from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. The run that made each figure is named in its row. "CI b66f144" is a run of .ci/run on a clean clone of that commit, which carried the dtc bench and a 16-decision acquisition gear.
+Every figure below is from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. The run that made each figure is named in its row. "CI 6f92b25" is a run of .ci/run on a clean clone of that commit, and "CI b66f144" one of that commit, which carried the dtc bench and a 16-decision acquisition gear.
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | band bench's sign-off deck by hand (benches/ngrun) | pending: missed at fast |
-| band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | the same | met |
+| band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI 6f92b25, band bench | pending: missed at fast |
+| band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI 6f92b25, band bench | met |
 | dtc_range | ≥ 300 ps, every one of 8 samples | 525.1 ps | 731.7 ps | 395.4 ps | dtc bench by hand, sample 4 only | pending: the bench is out of the sign-off run for its CPU time |
 | dtc_step | ≤ 3 ps, every one of 8 samples | 1.20 ps | 1.97 ps (3.25 ps in sample 2) | 0.98 ps | dtc bench by hand, sample 4 (and 2 at slow) | pending: missed in sample 2 at slow |
-| lock_tt | ≥ 32 cycles at tt | 36 cycles | | | loop runs | met |
-| lock | ≥ 32 cycles | 36 | 31 | 38 | loop runs; fast from CI b66f144 | pending: missed at slow |
-| s_toggles | ≥ 8 | 34 | 29 | 36 | loop runs; fast from CI b66f144 | met |
-| edge_offset | ≤ 4 ps | settled offsets about 15 (s = 0) and 32 ps (s = 1) | every decision early at the end | 44.6 ps | loop runs; fast from CI b66f144 | pending: missed |
+| lock_tt | ≥ 32 cycles at tt | 35 cycles | | | CI 6f92b25, loop bench | met |
+| lock | ≥ 32 cycles | 35 | 31 | 38 | CI 6f92b25; fast from CI b66f144 | pending: missed at slow |
+| s_toggles | ≥ 8 | 33 | 29 | 36 | CI 6f92b25; fast from CI b66f144 | met |
+| edge_offset | ≤ 4 ps | 52.0 ps | 31.3 ps | 44.6 ps | CI 6f92b25; fast from CI b66f144 | pending: missed |
 | sampling_offset_ps | within 2 ps (TDC row) | 24.1 ps | 32.5 ps | 12.7 ps | loop runs and CI b66f144 | missed, see DR14 |
-| start_code_error_lsb | ≤ 8 LSB | 4.75 | 15.7 to over 17 | 1.7 | loop runs; fast from CI b66f144 | met at tt and fast |
+| start_code_error_lsb | ≤ 8 LSB | 6.08 | 6.38 | 1.7 | CI 6f92b25; fast from CI b66f144 | met |
 | power | ≤ 42 mW analog at tt | 38.6 mW | 31.3 mW | | loop runs | met |
 | model_agreement | ≤ 20 % | not built | | | | pending |
-| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.02 ps | | noise/budget.py by hand | met, estimate |
+| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | CI 6f92b25, noise budget in the model bench | pending: the model bench's fit stopped |
 | frac_spur | ≤ -35 dBc | -39.9 dBc | -34.2 dBc | -23.5 dBc | model/run.py on each corner's fitted file (model) | pending: missed at slow and fast |
 | ref_spur (stretch) | ≤ -40 dBc | -17.6 dBc | -15.5 dBc | -18.6 dBc | the same (model) | stretch, missed |
-| lock_time | ≤ 50 µs | 10.32 µs | 10.32 µs | 10.32 µs | the same (model) | met |
-| temp_ramp | 0 slips | 0 | 0 | 0 | the same (model) | met |
+| lock_time | ≤ 50 µs | 10.32 µs | 10.32 µs | 10.32 µs | the same (model) | pending: the model bench's fit stopped |
+| temp_ramp | 0 slips | 0 | 0 | 0 | the same (model) | pending: the model bench's fit stopped |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 in 16 cases, 0 bits | | | signoff sim, bench logic (the logic bench around the model in Verilator, the reset bench in Icarus) | met |
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not built | | | | pending |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not built | | | | pending |
 
-The model figures come from model/run.py on the parameter files that benches/model_fit.py fitted at each corner (tests/cases/model_fit_tt.txt, model_fit_slow.txt and model_fit_fast.txt). The sign-off run fits the model again at each corner, so its figures replace these. At slow the TDC samples the two polarities 2.9 ps apart, and at fast a cold start near an integer leaves the LMS's DTC gain 21 to 24 % low (doc/failures.md, Model). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.55, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC figures are from the coarse cells with four times the width of their timed devices, and the 8 samples of CI b66f144, with the cells as first drawn, met dtc_range at every corner (worst 477.7 / 670.6 / 350.8 ps) and missed dtc_step (4.63 / 6.13 / 3.57 ps).
+The model figures come from model/run.py on the parameter files that benches/model_fit.py fitted at each corner (tests/cases/model_fit_tt.txt, model_fit_slow.txt and model_fit_fast.txt). The model bench, which fits the model again at each corner, is out of the sign-off run again: in the clean-clone CI run of 6f92b25 its fit stopped at tt and slow on its own check that the ring law meets the codes about the locked one within 2 LSB (3.49 and 2.97 LSB). At slow the TDC samples the two polarities 2.9 ps apart, and at fast a cold start near an integer leaves the LMS's DTC gain 21 to 24 % low (doc/failures.md, Model). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.55, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC figures are from the coarse cells with four times the width of their timed devices, and the 8 samples of CI b66f144, with the cells as first drawn, met dtc_range at every corner (worst 477.7 / 670.6 / 350.8 ps) and missed dtc_step (4.63 / 6.13 / 3.57 ps).
 
-At tt the fine code starts 4.75 LSB above the code it settles on (287) and the decisions alternate from cycle 10 on. The count held through the reference's phase step of 140.7 ps. Over the settled cycles the recirculating edge sits about 15 ps (s = 0) and 32 ps (s = 1) after the injected edge, around the TDC's sampling instant. At slow the fine code is still walking down at the end of the run, every decision early, so its 31 locked cycles show the count held and not a settled code. The loop near the ends of the range is described in doc/benches.md.
+In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles show the count held and not a settled code, and its start code error of 6.38 LSB is taken against a code still moving. The loop near the ends of the range is described in doc/benches.md.
 
-The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with other runs beside it, so the loop bench takes about an hour a corner, fits included, and 90 minutes at fast. The model bench fits at its corner again, about 50 to 70 min of CPU with one ngspice run at a time, and runs beside the loop. The band bench's sign-off run takes the lowest and highest four bands only (about 6 min of CPU a corner). The dtc bench stays out of the sign-off run for its CPU time (7.5 to 9.5 min a sample, 24 samples), and so does the DTC's planted fault, whose command `make dtc-spur` takes 14 min after the benches.
+The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with other runs beside it, so the loop bench takes about an hour a corner, fits included, and 90 minutes at fast. The model bench's fit takes about 50 to 70 min of CPU a corner with one ngspice run at a time. The band bench's sign-off run takes the lowest and highest four bands only (about 6 min of CPU a corner). The dtc bench stays out of the sign-off run for its CPU time (7.5 to 9.5 min a sample, 24 samples), and so does the DTC's planted fault, whose command `make dtc-spur` takes 14 min after the benches.
 
 doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run against reference cycle, doc/plots/bands.png the tuning curves of the band bench, doc/plots/phase_noise_slow.png the phase noise by source and doc/plots/model_spur_tt.png the model's edge error and its spectrum at 24.01. doc/crossings.md has each block's shortest bench at the three crossings (`make crossings`, outside CI).
 

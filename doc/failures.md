@@ -142,6 +142,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: the fractional spur misses by far at fast** (model/run.py on tests/cases/model_fit_fast.txt, model): -23.45 dBc at 24.998 and -25.39 dBc at 24.002, both about 400 kHz, the rate at which s changes there (every 250 reference cycles), against the specification's -35 dBc (-32.2 dBc at 24.01). Each spur channel starts from the codes of its own cold start, and near an integer the LMS hardly moves g in those 80000 cycles: at fast it left g at 650.6 and 651.6 (from its reset value of 600), where the home channel converged to 840.0, which is 823.8 and 857.9 once rescaled by FCW as a channel change does. The DTC then spans only 76 to 79 % of what each run of s needs, which makes a sawtooth at that rate. With g taken from the home channel and rescaled, the same preset runs gave -38.3 dBc at 24.998 and -37.2 dBc at 24.002. At tt and slow the cold starts left g within 9 % of the rescaled home value, and the spurs there stayed at -36.3 dBc or below at those two channels. The g update needs more weight near an integer, or the cold start a better first g. Equal TDC or mux offsets for the two polarities did not help at fast (-22.3 dBc).
 - **The model bench's fit would have waited for ever.** benches/loop.py runs the fit with one ngspice run at a time (FIT_JOBS = 1), while benches/model_fit.py's offset chain held one slot and asked for a second to run its two injections side by side. With a single job they now run one after the other (tests/test_model_fit.py).
 
+- **Open: the model bench's fit stopped at tt and slow in CI** (clean-clone CI run of 6f92b25, benches/model_fit.py through `benches/loop.py --bench model`). Its own check that the ring law meets the codes about the locked one within 2 LSB failed with 3.49 LSB at tt and 2.97 LSB at slow, while the files in tests/cases, which an earlier version of the fit wrote on earlier circuits, gave 1.52 and 1.68 LSB. The fit raises before it prints its figures, so the run left only the ring runs' folders. The cause is not found yet, and the model bench is out of the sign-off run again.
+
 ## Noise budget
 
 - **The held-node noise runs found no operating point at some instants of the cycle.** With every ring output held by a source, the first Newton step handed the HBT self-heating model a NaN temperature, and gmin and source stepping then took minutes or ended in "timestep too small" on the mux's rec pair (two instants of ten at slow). Each instant now runs in its own deck, with the self-heating nodes held at their free-run values as well, every other node started from its value at the instant, and the divider and outbuf left out. Each operating point then converges in about 10 s.
