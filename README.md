@@ -24,8 +24,8 @@ Every figure below is from the schematic netlists of circuits/ with estimated wi
 | dtc_range | ≥ 300 ps, every one of 8 samples | 525.1 ps | 731.7 ps | 395.4 ps | dtc bench by hand, sample 4 only | pending: the bench is out of the sign-off run for its CPU time |
 | dtc_step | ≤ 3 ps, every one of 8 samples | 1.20 ps | 1.97 ps (3.25 ps in sample 2) | 0.98 ps | dtc bench by hand, sample 4 (and 2 at slow) | pending: missed in sample 2 at slow |
 | lock_tt | ≥ 32 cycles at tt | 35 cycles | | | CI 6f92b25, loop bench | met |
-| lock | ≥ 32 cycles | 35 | 31 | 38 | CI 6f92b25; fast from CI b66f144 | pending: missed at slow |
-| s_toggles | ≥ 8 | 33 | 29 | 36 | CI 6f92b25; fast from CI b66f144 | met |
+| lock | ≥ 32 cycles | 35 | 31 | 38 | CI 6f92b25; fast from CI b66f144 | pending: missed at slow, no figure at fast in CI 6f92b25 |
+| s_toggles | ≥ 8 | 33 | 29 | 36 | CI 6f92b25; fast from CI b66f144 | pending: no figure at fast in CI 6f92b25, where the run stopped on the self-heating NaN at 357.7 ns |
 | edge_offset | ≤ 4 ps | 52.0 ps | 31.3 ps | 44.6 ps | CI 6f92b25; fast from CI b66f144 | pending: missed |
 | sampling_offset_ps | within 2 ps (TDC row) | 24.1 ps | 32.5 ps | 12.7 ps | loop runs and CI b66f144 | missed, see DR14 |
 | start_code_error_lsb | ≤ 8 LSB | 6.08 | 6.38 | 1.7 | CI 6f92b25; fast from CI b66f144 | met |

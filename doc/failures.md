@@ -131,6 +131,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **At 2.05 GHz the phase step took the start error out instead of making it** (loop bench at FCW 20.515625, tt). The step of 0.35 of an output period came at the fifth reference edge while the loop was still 120 ps off, and left 79.6 ps at the stepped edge, under the bench's 100 ps floor. Open: the step must come after the loop has settled, or its sign must follow the error it meets.
 - **The bottom-band cells of the DAC broke the loop's presets at tt.** With two hold-sum cells for bands 0 to 3, benches/ring_freq.sp found no operating point at band 31, fine 512 ("trouble with xdac.xq1"), also without nodesets and with gmin stepping alone. The cells were taken out again (doc/attempts/band_low.md).
 
+- **Open: the fast loop stopped on the self-heating NaN again** (clean-clone CI run of 6f92b25, loop bench at fast: "timestep too small" on xring.xqr1 at 357.7 ns, about 30 reference cycles after the first injection, after "The temperature limiting function received NaN"). The deck differs from the one that ran through at fast in the CI run of 70a84fb only in the DTC's wider coarse cells, and we take the stop for the same numerical failure met before. A retry that moves the run's time grid, as the injection runs of the presets do, is the next step.
+
 ## Model
 
 - **The first typical parameter file put the channel's free-running code at the transistor loop's locked one** (band 14, fine 290), and the model then locked at fine 192. Every injection pulls the ring's phase forward by the TDC's sampling instant less the mux's path skew (24.1 + 24.65 ps at tt), so the locked code sits about 100 LSB below the free-running one. The file now places 2.4515625 GHz at fine 384.3, the loop bench's free-running fit, and the model locks at 286 from those presets, within the loop's 287 to 292.
