@@ -60,7 +60,7 @@ Samples 1 and 2 come from `signoff sim` at each corner, and the others from the 
 
 `make dtc-spur` (benches/dtc_spur.py) carries the DTC's own fine curve into the model. It runs both parts of the fit's code sweep (benches/dtc_codes.sp through dtc_part of benches/model_fit.py) at tt, puts the fitted fine table into a copy of the model's typical file in place of its typed curve, and runs the model's cold starts and preset runs at the five spur channels. It fails when the worst fractional spur is above the specification's -35 dBc. On the schematic of this commit the fine LSB is 0.627 ps, the fine steps lie between 0.544 and 0.704 ps, and the worst spur is -38.4 dBc at 24.002 (the typed curve gives -40.6 dBc). The two sweeps take about 810 s of CPU and the model about 25 s. The planted fault tests/faults/dtc_fine_bit_double.patch draws fine bit 4 with 32 units, and the same command then reads fine steps from -9.04 to +10.62 ps and a worst spur of -30.9 dBc at 24.01, and fails.
 
-Neither the dtc bench nor the fault dtc_fine_bit_double is in the sign-off configuration yet. The bench's 24 samples cost about 200 min of CPU beside the loop and model benches, which would hold the CI run past its limit, and signoff runs a fault's command after the benches, where `make dtc-spur` would add its 14 min to the end of the run. Both run by hand, and their rows and the fault stay on the pending list.
+Neither the dtc bench nor the fault dtc_fine_bit_double is in the sign-off configuration yet. The bench's 24 samples cost about 200 min of CPU beside the loop bench, which would hold the CI run past its limit, and signoff runs a fault's command after the benches, where `make dtc-spur` would add its 14 min to the end of the run. Both run by hand, and their rows and the fault stay on the pending list.
 
 ## Crossings bench
 
