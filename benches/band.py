@@ -149,19 +149,26 @@ def reaching(ends, pair):
     return None
 
 
-def end_spans(ends, bands=BANDS):
-    """(double_low, double_high) from a lowest group that starts at band 0 and a highest
-    group that ends at the top band, each None where that group was not run or has no
-    doubly covered interval at its inner end. The low figure is the bottom of the interval
-    that reaches the lowest group's top pair, the high figure the top of the one that
-    reaches the highest group's bottom pair."""
+def end_groups(ends, bands=BANDS):
+    """The lowest group if it starts at band 0 and the highest if it ends at the top band, each
+    as a list of (low, high), or None where that group was not run or holds a single band."""
     runs_of, starts = groups(ends)
-    low = high = None
     lowest, highest = runs_of[0], runs_of[-1]
-    if starts[0] == 0 and len(lowest) > 1:
+    return (lowest if starts[0] == 0 and len(lowest) > 1 else None,
+            highest if starts[-1] + len(highest) == bands and len(highest) > 1 else None)
+
+
+def end_spans(ends, bands=BANDS):
+    """(double_low, double_high) from the end groups, each None where that group was not run or
+    has no doubly covered interval at its inner end. The low figure is the bottom of the interval
+    that reaches the lowest group's top pair, the high figure the top of the one that reaches the
+    highest group's bottom pair."""
+    lowest, highest = end_groups(ends, bands)
+    low = high = None
+    if lowest:
         span = reaching(lowest, lowest[-2:])
         low = span and span[0]
-    if starts[-1] + len(highest) == bands and len(highest) > 1:
+    if highest:
         span = reaching(highest, highest[:2])
         high = span and span[1]
     return low, high
@@ -215,12 +222,12 @@ def main(folder):
         low, high = span
     else:
         low, high = end_spans(ends)
-        runs_of, starts = groups(ends)
+        lowest, highest = end_groups(ends)
         failed = False
-        if starts[0] == 0 and len(runs_of[0]) > 1 and low is None:
+        if lowest and low is None:
             print("band: the top two bands of the lowest group share no frequency", file=sys.stderr)
             failed = True
-        if starts[-1] + len(runs_of[-1]) == BANDS and len(runs_of[-1]) > 1 and high is None:
+        if highest and high is None:
             print("band: the bottom two bands of the highest group share no frequency", file=sys.stderr)
             failed = True
         if failed:

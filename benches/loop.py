@@ -216,6 +216,7 @@ def children_cpu():
 
 
 OPTIONS_LINE = ".options method=trap rshunt=1e8"
+# gmin stepping alone, in steps of 100, for a deck whose default path finds no operating point
 OP_RETRY = ".option noopiter gminfactor=100"
 OP_FAILED = re.compile(r"initial timepoint|stepping failed|Transient op failed")
 

@@ -40,7 +40,7 @@ OP_SHIFTS = (0, 3, -3, 7, -7)
 # gmin stepping alone in steps of 100 (as in the band bench) without the DAC's nodesets. At fast
 # (band 5, fine 421) Newton from the typical nodesets meets a NaN in the HBT self-heating model at
 # 27 and 125 C and in the fine-step bench, and the second path converges at each.
-OP_PATHS = (("", (), True), ("_gmin", (".option noopiter gminfactor=100",), False))
+OP_PATHS = (("", (), True), ("_gmin", (loop.OP_RETRY,), False))
 # At fast and 27 C the loaded ring's transient collapses on a NaN of the HBT self-heating model
 # every 10 ns or so after a sound operating point (1.1 to 19 ns at fine 414 to 428, "trouble with
 # xdac.xqca"), and a 1 % change of the step ceiling only moves the failure. Half the step ceiling
