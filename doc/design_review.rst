@@ -22,20 +22,20 @@ First review
      - serious
      - A five-stage ring with fixed resistor loads tunes at most 1.25:1 (0.116/RC to 0.144/RC), while the bands need about 2.3:1 over corners.
      - Stage delay follows the DAC current (constant-swing load); 6-bit band; low-TC DAC reference.
-     - Typical band sweep (benches/ring_sweep.sp) prints the span; band bench at the corners for rows band_low and band_high.
+     - The band bench (bench/band/band.sp) prints the span at tt and at the corners for rows band_low and band_high.
      - missed at fast: the loaded ring spans 2.48 at tt, 2.25 at slow and 2.75 at fast, but at fast the doubly covered span starts at 2.035 GHz (band bench, schematic); at the crossings the ring runs at 2.42 to 3.98 GHz at its test code (doc/crossings.md)
    * - DR2
      - serious
      - CMOS levels from the reverser, dummy TG and pulser leave no room for an npn13G2 select pair and tail, and an HBT latch output would over-stress LV gates.
      - cmos2cml and cml2cmos converters, identical copies on inj, sel and tdc_clk; static shifters on p0 and p1; timed shifter on the mod return.
-     - Converter benches at the corners and crossings print the largest VCE and LV voltage; the loop bench prints both at the operating point.
-     - converters met at every corner and crossing (VCE 0.73 to 1.46 V, LV at most 1.29 V, their benches); missed in the divider (0.27 V VCE) and at 125 °C in the ring mux and TDC latch (0.20 V)
+     - Converter decks at the corners and crossings print the largest VCE and LV voltage; the loop bench prints both at the operating point.
+     - converters met at every corner and crossing (VCE 0.73 to 1.46 V, LV at most 1.29 V, their own decks); missed in the divider (0.27 V VCE) and at 125 °C in the ring mux and TDC latch (0.20 V)
    * - DR3
      - serious
      - The pulser and the reverser act on the same edge, so the select window opens after the injected edge has passed.
      - Matched pads after the split, with the pulser taking ref_dtc one pad stage ahead of inj, and a four-stage width delay in the pulser that keeps the window open past the injected edge with s = 1 at slow.
      - Pulser bench with the mux as load; the loop bench prints the window's lead and closing margin.
-     - met in benches/pulser_window.sp (schematic): lead 77 / 111 / 51 ps with s = 0 and 81 / 121 / 58 ps with s = 1 at tt / slow / fast, window open 88 / 125 / 67 ps past the injected edge with s = 0, closing margin at 3.0 GHz 78 / 42 / 99 ps with s = 0 and 82 / 51 / 106 ps with s = 1; the loop bench (schematic): lead 94.6 ps and closing margin 124.0 ps at tt, 139.0 and 101.0 ps at slow, not measured at fast; the crossings are not run yet
+     - met in bench/edge_pulser/pulser_window.sp (schematic): lead 77 / 111 / 51 ps with s = 0 and 81 / 121 / 58 ps with s = 1 at tt / slow / fast, window open 88 / 125 / 67 ps past the injected edge with s = 0, closing margin at 3.0 GHz 78 / 42 / 99 ps with s = 0 and 82 / 51 / 106 ps with s = 1; the loop bench (schematic): lead 94.6 ps and closing margin 124.0 ps at tt, 139.0 and 101.0 ps at slow, not measured at fast; the crossings are not run yet
    * - DR4
      - serious
      - With D proportional to r[k], FCW 24.515625 settles 0.13 % slow and the count fails; integer and N.5 channels hide it.
@@ -71,7 +71,7 @@ First review
      - TDC data taken through an emitter follower skews the sampling instant by 2.4 to 4.2 ps against the mux, which ±w can't cancel.
      - The TDC data pair hangs on the mux's own recirculating input nodes.
      - Loop bench row edge_offset; TDC bench of the sampling instant at -40 and 125 °C.
-     - built; sampling instant -0.46 to +0.80 ps from -40 to 125 °C (benches/tdc_aperture.sp); edge_offset row missed: tens of ps in the development runs, with the TDC clock crossing 27 to 36 ps after the injected edge (pilot_clock_ps) because the clk converter copy drives a heavier load than the inj copy
+     - built; sampling instant -0.46 to +0.80 ps from -40 to 125 °C (bench/tdc/tdc_aperture.sp); edge_offset row missed: tens of ps in the development runs, with the TDC clock crossing 27 to 36 ps after the injected edge (pilot_clock_ps) because the clk converter copy drives a heavier load than the inj copy
    * - DR10
      - serious
      - A reference clock can't count a 64 to 190 MHz div_out, so band search ends at band 31 and lock never asserts.
@@ -89,13 +89,13 @@ First review
      - The modulus from the reference's falling edge races the divider's reload, giving mixed moduli and off-by-one counts.
      - The divider's modulus comes from its own accumulator clocked by div_out; lock allows a count of ±1.
      - Transistor loop prints the period count of every divider cycle; divider bench with p changing each cycle.
-     - met in benches/divider_tran.sp with p changing every cycle; transistor loop: met in the development runs at tt, slow and fast: every divider cycle 24 or 25 periods and equal to its modulus
+     - met in bench/divider/divider_tran.sp with p changing every cycle; transistor loop: met in the development runs at tt, slow and fast: every divider cycle 24 or 25 periods and equal to its modulus
    * - DR13
      - minor
      - At 2.625 V and 125 °C a tail under a direct-coupled pair reaches 1.73 V VCE, above the 1.6 V rating.
      - Upper VCE line in the headroom budget, at least 0.35 V of emitter degeneration, low-impedance base drive.
      - Operating-point check of every npn13G2 in the crossing runs; the loop bench prints the largest VCE.
-     - missed: 0.20 V VCE at 125 °C in the ring mux and TDC latch (crossing runs of their benches); whole-deck operating point met at the three corners: VCE 0.42 to 1.36 V, LV at most 1.26 V (development runs)
+     - missed: 0.20 V VCE at 125 °C in the ring mux and TDC latch (crossing runs of their decks); whole-deck operating point met at the three corners: VCE 0.42 to 1.36 V, LV at most 1.26 V (development runs)
 
 Second review
 -------------
@@ -168,14 +168,14 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - serious
      - The TDC clock crossed 17 to 36 ps after the injected edge at the mux, so the loop aimed the ring at a late instant and the edge offset was 40 to 54 ps.
      - The DTC carries the TDC flop's clock load on inj too, a follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC equalise the converter loads, and a larger aperture capacitor centres the sampling instant. Until that fix is back in the loop, the loop bench takes the sampling instant from the deck and places the fine preset on it.
-     - benches/tdc_sampling.sp at tt, slow and fast; the loop bench prints fit_tdc_clock_ps and fit_sampling_ps from the deck; row edge_offset.
-     - missed: sampling_offset_ps 24.1 / 32.5 / 12.7 at tt / slow / fast (loop bench, schematic), since the dummies are still backed out; benches/tdc_sampling.sp with the dummies gave 0.79 / -0.61 / 0.65 ps; edge_offset missed
+     - bench/tdc/tdc_sampling.sp at tt, slow and fast; the loop bench prints fit_tdc_clock_ps and fit_sampling_ps from the deck; row edge_offset.
+     - missed: sampling_offset_ps 24.1 / 32.5 / 12.7 at tt / slow / fast (loop bench, schematic), since the dummies are still backed out; bench/tdc/tdc_sampling.sp with the dummies gave 0.79 / -0.61 / 0.65 ps; edge_offset missed
    * - DR15
      - serious
      - Presets from free runs and a pilot missed the locked fine code by over 33 LSB, and a 1 LSB gear over the whole run with a slow ring turned into an 11 LSB limit cycle at slow.
-     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (benches/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
-     - loop.start_code_error_lsb; benches/fine_step.sp at tt, slow and fast; rows lock_tt and lock.
-     - met at tt: preset 4.75 LSB above the settled code, 36 locked cycles of 40 (sign-off runs); missed at slow, where the preset lies at least 17 LSB above the code the loop settles on (doc/attempts/lock.md, three attempts); the fitted step response (benches/model_fit.py) has a dead time of 4.3 / 5.8 ns and a time constant of 2.4 / 2.9 ns at tt / slow, so the ring does not settle within one reference period; the faster DAC is still backed out
+     - The fine preset comes from two injections into the held deck and the TDC's sampling instant, both measured at the corner. The acquisition gear lasts a register-set count of decisions (8 in the bench) and the tracking gear is 1/8 LSB. A faster DAC fold with smaller fine switches settles the ring in 3 to 7 ns after a fine-code step (bench/ring/fine_step.sp), but is backed out until the loop deck's operating point converges with it.
+     - loop.start_code_error_lsb; bench/ring/fine_step.sp at tt, slow and fast; rows lock_tt and lock.
+     - met at tt: preset 4.75 LSB above the settled code, 36 locked cycles of 40 (sign-off runs); missed at slow, where the preset lies at least 17 LSB above the code the loop settles on (doc/attempts/lock.md, three attempts); the fitted step response (model/fit.py) has a dead time of 4.3 / 5.8 ns and a time constant of 2.4 / 2.9 ns at tt / slow, so the ring does not settle within one reference period; the faster DAC is still backed out
    * - DR16
      - serious
      - The whole deck costs 43 s of CPU a reference cycle, so fits, a pilot and 56 cycles took 65 minutes a corner.
@@ -185,7 +185,7 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR17
      - minor
      - Idle pairs of the mux and the TDC latch fall to 0.20 V VCE at 125 °C, divider CML devices sit at 0.27 V, one divider LV device sees 1.38 V at fast, and early divider cycles at fast missed their modulus.
-     - Idle devices under 0.3 V are judged on their share of the tail or on the gain of one npn13G2 at their VCE and current (benches/npn_gain_vce.sp).
+     - Idle devices under 0.3 V are judged on their share of the tail or on the gain of one npn13G2 at their VCE and current (bench/common/npn_gain_vce.sp).
      - operating-point prints of the loop bench at the corners; `make crossings` (doc/crossings.md).
      - shown harmless: the idle inj pair (0.29 V at high_hot, 99 % of its gain) and the idle half of the TDC latch at slow and fast_hot (0.27 V, 99 %); met: the divider's conducting CML devices (0.35 V at fast_hot); open: a conducting TDC latch device at high_hot (0.19 V, 88 %), the divider's 1.38 V LV device at fast, and the divider taking a new modulus one cycle early at fast and 2 GHz (schematic)
    * - DR18
@@ -209,14 +209,14 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
    * - DR21
      - serious
      - The deck's load moves the ring +0.8 to +5.2 % from its own bench, so decisions alias beyond 1/2N.
-     - The loop bench measures the ratio with a free run of the whole deck and searches the band again. The band bench (benches/band.sp) and the model's ring fit (benches/ring_loaded.sp) carry the ring's loop neighbours and wires.
+     - The loop bench measures the ratio with a free run of the whole deck and searches the band again. The band bench (bench/band/band.sp) and the model's ring fit (bench/ring/ring_loaded.sp) carry the ring's loop neighbours and wires.
      - fit_load_shift_pct at every corner; rows band_low and band_high.
-     - band bench on the loaded ring in the sign-off run (lowest and highest four bands): band_low missed at fast (2.035 GHz), band_high met (the sign-off deck by hand, schematic); benches/model_fit.py's loaded ring matches the held loop deck at the same code within 0.0001 % at tt and slow
+     - band bench on the loaded ring in the sign-off run (lowest and highest four bands): band_low missed at fast (2.035 GHz), band_high met (the sign-off deck by hand, schematic); model/fit.py's loaded ring matches the held loop deck at the same code within 0.0001 % at tt and slow
    * - DR22
      - minor
      - The TDC row asks for 2 ps while the budget gave the path 2.3 ps.
      - Converter copies with dummy-matched loads, 0.7 ps.
-     - benches/tdc_sampling.sp.
+     - bench/tdc/tdc_sampling.sp.
      - missed at slow and fast: the copies differ by 2.3 and 1.0 ps (schematic)
    * - DR23
      - minor

@@ -1,4 +1,4 @@
-# Logic: self-checking testbenches (Icarus), lint (Verilator) and synthesis check (Yosys)
+# Logic: self-checking tests (Icarus), lint (Verilator) and synthesis check (Yosys)
 
 # the register package goes first, since the others import it
 LOGIC_PACKAGE := rtl/jorim_registers_pkg.sv
@@ -28,7 +28,7 @@ logic-test: logic-lint $(LOGIC_TESTS:%=$(LOGIC_BUILD)/tb_%.vvp)
 	done; \
 	exit $$status
 
-# the same benches under Verilator, slower to build
+# the same tests under Verilator, slower to build
 logic-test-verilator:
 	@mkdir -p $(LOGIC_BUILD)
 	@status=0; \
@@ -44,7 +44,7 @@ logic-test-verilator:
 
 # reset bench and the logic bench around the model, as signoff's bench logic runs them
 logic-bench:
-	$(PYTHON) benches/logic.py --strict --run $(LOGIC_BUILD)/bench
+	$(PYTHON) model/logic.py --strict --run $(LOGIC_BUILD)/bench
 
 logic-lint:
 	$(VERILATOR) --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module jorim_logic $(LOGIC_RTL)

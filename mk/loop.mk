@@ -28,14 +28,14 @@ $(COSIM_DIR)/jorim_cosim.so: $(LOGIC_SOURCES)
 	cd $(COSIM_DIR)/logic && $(RELINK)
 	mv $(COSIM_DIR)/logic/.so $@
 
-$(COSIM_DIR)/divider_count.so: benches/behavioural/divider_count.sv
+$(COSIM_DIR)/divider_count.so: model/behavioural/divider_count.sv
 	rm -rf $(COSIM_DIR)/divider && mkdir -p $(COSIM_DIR)/divider
 	cd $(COSIM_DIR)/divider && $(NGSPICE) -b $(VLNGGEN) -- -Wno-fatal \
-	  $(CURDIR)/benches/behavioural/divider_count.sv > build.log 2>&1
+	  $(CURDIR)/model/behavioural/divider_count.sv > build.log 2>&1
 	test -f $(COSIM_DIR)/divider/.so || { tail -n 20 $(COSIM_DIR)/divider/build.log; exit 1; }
 	cd $(COSIM_DIR)/divider && $(RELINK)
 	mv $(COSIM_DIR)/divider/.so $@
 
 loop-behavioural: cosim
-	$(PYTHON) benches/loop.py --behavioural --fcw 24.515625 --cycles $(BEHAVIOURAL_CYCLES) --run build/loop/beh_24.515625
-	$(PYTHON) benches/loop.py --behavioural --fcw 24.0 --cycles $(BEHAVIOURAL_CYCLES) --run build/loop/beh_24.0
+	$(PYTHON) bench/loop/loop.py --behavioural --fcw 24.515625 --cycles $(BEHAVIOURAL_CYCLES) --run build/loop/beh_24.515625
+	$(PYTHON) bench/loop/loop.py --behavioural --fcw 24.0 --cycles $(BEHAVIOURAL_CYCLES) --run build/loop/beh_24.0

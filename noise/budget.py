@@ -14,7 +14,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "bench", "common"))
+sys.path.insert(0, os.path.join(ROOT, "bench", "loop"))
 sys.path.insert(0, HERE)
 import loop  # noqa: E402
 import loopmeas  # noqa: E402
@@ -401,7 +402,7 @@ def dac_sensitivity(text):
 
 def corner_context(corner):
     """Header lines, block files and header values: signoff's files inside a command bench,
-    benches/corner.sh and circuits/ by hand."""
+    bench/common/corner.sh and circuits/ by hand."""
     header_file = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header_file or netlist:
@@ -500,7 +501,7 @@ def main():
                 instants, tdc_point, rec_slope, tails = instants_from_run(raw_low, period_low)
                 held = held_noise_runs(folder, context, fine, instants, tdc_point)
                 dac_text = loop.run_ngspice(folder, dac_deck(context, fine, tails, vdd), "dac")
-                dtc = loop.block_fit(folder, "dtc_delay", {"tap": DTC_TAP, "fine": 0, "s": 0, "trim": 0},
+                dtc = loop.block_fit(folder, "dtc/dtc_delay", {"tap": DTC_TAP, "fine": 0, "s": 0, "trim": 0},
                                      header, files)
                 return period_low, period_high, period_tail, rec_slope, held, dac_text, dtc
 

@@ -1,4 +1,4 @@
-// Register map of jorim_logic, shared by the RTL, its benches, the model and the loop scripts
+// Register map of jorim_logic, shared by the RTL, its testbench files, the model and the loop scripts
 
 package jorim_registers_pkg;
 

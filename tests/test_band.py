@@ -1,10 +1,8 @@
 import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import band  # noqa: E402
+import band
 
 # geometric bands: band step 1.5 %, fine span 2.85 band steps, band 0 from 1.7 GHz
 STEP = 1.015

@@ -1,10 +1,8 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import crossings  # noqa: E402
+import crossings
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -219,24 +217,27 @@ def test_partial_run_keeps_the_other_rows(tmp_path):
 
 def test_failed_simulation_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
-    bench = tmp_path / "benches"
-    bench.mkdir()
-    (bench / "ngrun").write_text("#!/bin/sh\necho 'ngspice: deck error' >&2\nexit 1\n")
-    (bench / "ngrun").chmod(0o755)
-    (bench / "ring_dac_ref.sp").write_text("title\n")
+    common = tmp_path / "bench" / "common"
+    common.mkdir(parents=True)
+    (common / "ngrun").write_text("#!/bin/sh\necho 'ngspice: deck error' >&2\nexit 1\n")
+    (common / "ngrun").chmod(0o755)
+    (tmp_path / "bench" / "tail_dac").mkdir()
+    (tmp_path / "bench" / "tail_dac" / "ring_dac_ref.sp").write_text("title\n")
     with pytest.raises(crossings.SimulationError, match="ngspice failed in ring_dac_ref"):
-        crossings.simulate("tt", crossings.Run("ring_dac_ref", "ring_dac_ref.sp", []), str(tmp_path / "run"))
+        crossings.simulate("tt", crossings.Run("ring_dac_ref", "tail_dac/ring_dac_ref.sp", []), str(tmp_path / "run"))
 
 
 def test_aborted_run_fails_although_ngspice_exits_zero(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
-    bench = tmp_path / "benches"
-    bench.mkdir()
+    common = tmp_path / "bench" / "common"
+    common.mkdir(parents=True)
     log = ("doAnalyses: TRAN:  Timestep too small; time = 1.0225e-09, timestep = 6.25e-24: "
            "trouble with xdiv.xk2.xfn:npn13g2_nx_vbic-instance q.xdiv.xk2.xfn.qnpn13g2\\n"
            "modulus_ok = 0.000000e+00\\n")
-    (bench / "ngrun").write_text(f"#!/bin/sh\nprintf '{log}' > \"$3/run.log\"\nexit 0\n")
-    (bench / "ngrun").chmod(0o755)
-    (bench / "divider_tran.sp").write_text("title\n")
+    (common / "ngrun").write_text(f"#!/bin/sh\nprintf '{log}' > \"$3/run.log\"\nexit 0\n")
+    (common / "ngrun").chmod(0o755)
+    (tmp_path / "bench" / "divider").mkdir()
+    (tmp_path / "bench" / "divider" / "divider_tran.sp").write_text("title\n")
     with pytest.raises(crossings.SimulationError, match="time step too small at xdiv.xk2.xfn"):
-        crossings.simulate("high_hot", crossings.Run("divider_tran", "divider_tran.sp", []), str(tmp_path / "run"))
+        crossings.simulate("high_hot", crossings.Run("divider_tran", "divider/divider_tran.sp", []),
+                           str(tmp_path / "run"))

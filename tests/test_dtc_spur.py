@@ -3,10 +3,9 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import dtc_spur  # noqa: E402
-import fitmeas  # noqa: E402
-import loop  # noqa: E402
+import dtc_spur
+import fitmeas
+import loop
 
 TYPICAL = Path(dtc_spur.PARAMS).read_text()
 CURVE = [0.7 * code for code in range(128)]

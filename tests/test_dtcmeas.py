@@ -3,9 +3,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import dtc_deck  # noqa: E402
-import dtcmeas  # noqa: E402
+import dtc_deck
+import dtcmeas
 
 CASES = Path(__file__).resolve().parent / "cases"
 

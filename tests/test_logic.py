@@ -1,12 +1,11 @@
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+import logic
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import logic  # noqa: E402
 
 
 def reset_log(unknown=None, total=None, drop=None):

@@ -1,11 +1,7 @@
-import os
-import sys
-
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import loop  # noqa: E402
-from loop import LoopError  # noqa: E402
+import loop
+from loop import LoopError
 
 DECK = "* held deck\n" + loop.OPTIONS_LINE + "\n.end\n"
 NO_OPERATING_POINT = ("ngspice failed on free_b26_f183.sp:\nError: Transient op failed, timestep too small\n"

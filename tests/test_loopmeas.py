@@ -1,11 +1,9 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import loopmeas  # noqa: E402
+import loopmeas
 
 PS = 1e-12
 NS = 1e-9

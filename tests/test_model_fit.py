@@ -1,13 +1,10 @@
-import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import loop  # noqa: E402
-import model_fit  # noqa: E402
-from loop import LoopError  # noqa: E402
+import fit as model_fit
+import loop
+from loop import LoopError
 
 
 def deck_of(name, params, **keywords):
@@ -24,7 +21,7 @@ def deck_of(name, params, **keywords):
 
 
 def test_block_fit_keeps_the_nodesets_by_default():
-    deck = deck_of("ring_loaded", {"band": 5, "fine": 421})
+    deck = deck_of("ring/ring_loaded", {"band": 5, "fine": 421})
     assert ".param band=5" in deck and ".param fine=421" in deck
     assert deck.count(".nodeset") == 1
     assert "+ v(xdac.vba)=1.39" in deck
@@ -32,7 +29,7 @@ def test_block_fit_keeps_the_nodesets_by_default():
 
 
 def test_block_fit_drops_every_nodeset_line_and_adds_options():
-    deck = deck_of("fine_step", {"band": 5}, options=(".option noopiter gminfactor=100",), nodesets=False)
+    deck = deck_of("ring/fine_step", {"band": 5}, options=(".option noopiter gminfactor=100",), nodesets=False)
     assert ".nodeset" not in deck and "xdac.vba" not in deck
     assert ".option noopiter gminfactor=100" in deck
     # the lines after the nodesets stay, continuation lines of other statements too

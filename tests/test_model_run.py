@@ -1,15 +1,13 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import modelmeas  # noqa: E402
-import run  # noqa: E402
-from modelmeas import ModelError  # noqa: E402
+import modelmeas
+import run
+from modelmeas import ModelError
 
+ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 PRESETS = {"band": 13, "fine": 645.75, "g": 630.0, "k": 58.3, "w": -3.5, "band_step": 354}
 

@@ -1,13 +1,10 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import modelmeas  # noqa: E402
-from modelmeas import ModelError  # noqa: E402
+import modelmeas
+from modelmeas import ModelError
 
 PERIOD_PS = 407.9
 REF_HZ = 100e6

@@ -1,13 +1,11 @@
 import math
-import os
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "noise"))
-import budget  # noqa: E402
-import phase_noise as pn  # noqa: E402
+import budget
+import phase_noise as pn
 
 
 # noise output files

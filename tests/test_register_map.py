@@ -1,12 +1,11 @@
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
+import register_map
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import register_map  # noqa: E402
 
 SMALL = """// map
 package small_pkg;

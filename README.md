@@ -40,11 +40,11 @@ Every figure below is from the schematic netlists of circuits/ with estimated wi
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not built | | | | pending |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not built | | | | pending |
 
-The model figures come from model/run.py on the parameter files that benches/model_fit.py fitted at each corner (tests/cases/model_fit_tt.txt, model_fit_slow.txt and model_fit_fast.txt). The model bench, which fits the model again at each corner, is out of the sign-off run again: in the clean-clone CI run of 6f92b25 its fit stopped at tt and slow on its own check that the ring law meets the codes about the locked one within 2 LSB (3.49 and 2.97 LSB). At slow the TDC samples the two polarities 2.9 ps apart, and at fast a cold start near an integer leaves the LMS's DTC gain 21 to 24 % low (doc/failures.md, Model). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.55, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC figures are from the coarse cells with four times the width of their timed devices, and the 8 samples of CI b66f144, with the cells as first drawn, met dtc_range at every corner (worst 477.7 / 670.6 / 350.8 ps) and missed dtc_step (4.63 / 6.13 / 3.57 ps).
+The model figures come from model/run.py on the parameter files that model/fit.py fitted at each corner (model/params/tt.txt, slow.txt and fast.txt). The model bench, which fits the model again at each corner, is out of the sign-off run again: in the clean-clone CI run of 6f92b25 its fit stopped at tt and slow on its own check that the ring law meets the codes about the locked one within 2 LSB (3.49 and 2.97 LSB). At slow the TDC samples the two polarities 2.9 ps apart, and at fast a cold start near an integer leaves the LMS's DTC gain 21 to 24 % low (doc/failures.md, Model). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.55, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC figures are from the coarse cells with four times the width of their timed devices, and the 8 samples of CI b66f144, with the cells as first drawn, met dtc_range at every corner (worst 477.7 / 670.6 / 350.8 ps) and missed dtc_step (4.63 / 6.13 / 3.57 ps).
 
-In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles show the count held and not a settled code, and its start code error of 6.38 LSB is taken against a code still moving. The loop near the ends of the range is described in doc/benches.md.
+In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles show the count held and not a settled code, and its start code error of 6.38 LSB is taken against a code still moving. The loop near the ends of the range is described in doc/bench.md.
 
-The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with other runs beside it, so the loop bench takes about an hour a corner, fits included, and 90 minutes at fast. The model bench's fit takes about 50 to 70 min of CPU a corner with one ngspice run at a time. The band bench's sign-off run takes the lowest and highest four bands only (about 6 min of CPU a corner). The dtc bench stays out of the sign-off run for its CPU time (7.5 to 9.5 min a sample, 24 samples), and so does the DTC's planted fault, whose command `make dtc-spur` takes 14 min after the benches.
+The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with other runs beside it, so the loop bench takes about an hour a corner, fits included, and 90 minutes at fast. The model bench's fit takes about 50 to 70 min of CPU a corner with one ngspice run at a time. The band bench's sign-off run takes the lowest and highest four bands only (about 6 min of CPU a corner). The dtc bench stays out of the sign-off run for its CPU time (7.5 to 9.5 min a sample, 24 samples), and so does the DTC's planted fault, whose command `make dtc-spur` takes 14 min after the bench runs.
 
 doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run against reference cycle, doc/plots/bands.png the tuning curves of the band bench, doc/plots/phase_noise_slow.png the phase noise by source and doc/plots/model_spur_tt.png the model's edge error and its spectrum at 24.01. doc/crossings.md has each block's shortest bench at the three crossings (`make crossings`, outside CI).
 
@@ -54,6 +54,7 @@ The machine needs the tools that the CI script checks for (ngspice 45, Verilator
 
 ```
 make loop      # the typical transistor loop at FCW 24.515625 (FCW=... for another channel)
+make bench BLOCK=ring CORNER=slow  # every deck in bench/ring/ at slow into build/bench/ring/, then the block's own script
 make dtc       # the DTC bench at CORNER without mismatch, and its figures
 make band      # all 64 bands at tt, slow and fast, then doc/plots/bands.png
 make test      # every test, then signoff run on each configuration in signoff/
@@ -64,7 +65,7 @@ make band-order   # bands 31 and 32 at tt (the fault band_msb_to_hold's check)
 make crossings    # each block's shortest bench at the three crossings, then doc/crossings.md
 ```
 
-`make loop` builds the co-simulated logic, fits the presets at the corner, runs the closed loop on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs LOOP_CYCLES of benches/loop.py (40 reference cycles from the first injection), as the sign-off bench does, and CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
+`make loop` builds the co-simulated logic, fits the presets at the corner, runs the closed loop on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs LOOP_CYCLES of bench/loop/loop.py (40 reference cycles from the first injection), as the sign-off bench does, and CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
 
 Python needs numpy, pytest, spicelib (its RawRead reads the raw files) and matplotlib (only for the plots). The CI script installs them.
 
@@ -73,9 +74,9 @@ Python needs numpy, pytest, spicelib (its RawRead reads the raw files) and matpl
 | Folder | Holds |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits with size reasons |
-| benches/ | block benches (plain ngspice decks), the loop script, its measurements and the behavioural blocks |
+| bench/ | one folder a block with its plain ngspice decks and their scripts, the loop script and its measurements in bench/loop/, and the ngspice runner and corner header in bench/common/ |
 | rtl/ | synthesisable SystemVerilog, one module a file |
-| model/ | the d_cosim wrapper around the logic, the real-number model with its runner and measurements (model/README.md), and the logic and reset benches |
+| model/ | the d_cosim wrapper around the logic, the real-number model with its runner, measurements, fit and fitted parameter files (model/params/), the behavioural blocks, and the logic and reset testbench scripts |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the open items |
 | doc/ | block interfaces, review table, design failures, attempts, plots |
-| tests/ | unit tests of the measurements, the logic's own benches, cases and planted faults |
+| tests/ | unit tests of the measurements, the logic's own testbench suite, cases and planted faults |

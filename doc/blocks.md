@@ -36,31 +36,31 @@ Every receiver of a CML signal does its own level shifting. No LV MOS device see
 
 ### Ring
 
-The ring is four delay stages and the multiplexer stage in a loop, closed with one twist. Each delay stage has an amplifier pair on tailk and a cross-coupled hold pair on holdk, both on the same rppd loads, and a 33 fF MIM across its outputs. The tail DAC keeps tailk + holdk constant, so the swing stays near 0.32 V at every code, and moving current from the hold pair to the amplifier pair makes the stage switch sooner, so the frequency rises with the code. The multiplexer stage has two input pairs on one load, the recirculating pair on stage 4's outputs (rec) and the injection pair on inj, and a select pair steers tail4 to one of them. sel reaches the select pair through a compensated divider that moves it down by about 0.19 vcc, below the input pairs. While sel is low the ring runs on its own edges, and while the select window is open the injected edge takes the place of the recirculating one. Two emitter followers on stage 2 give the tap (CML-EF) to the divider and outbuf, and the TDC's data pair sits directly on rec. The typical band sweep runs from 1.685 to 4.082 GHz (benches/ring_sweep.sp, tt, schematic).
+The ring is four delay stages and the multiplexer stage in a loop, closed with one twist. Each delay stage has an amplifier pair on tailk and a cross-coupled hold pair on holdk, both on the same rppd loads, and a 33 fF MIM across its outputs. The tail DAC keeps tailk + holdk constant, so the swing stays near 0.32 V at every code, and moving current from the hold pair to the amplifier pair makes the stage switch sooner, so the frequency rises with the code. The multiplexer stage has two input pairs on one load, the recirculating pair on stage 4's outputs (rec) and the injection pair on inj, and a select pair steers tail4 to one of them. sel reaches the select pair through a compensated divider that moves it down by about 0.19 vcc, below the input pairs. While sel is low the ring runs on its own edges, and while the select window is open the injected edge takes the place of the recirculating one. Two emitter followers on stage 2 give the tap (CML-EF) to the divider and outbuf, and the TDC's data pair sits directly on rec. A typical band sweep ran from 1.685 to 4.082 GHz (tt, schematic). Its deck was removed, and the band bench (bench/band/band.sp) now covers the span.
 
 ### Tail DAC
 
-A PTAT core (an 8:1 npn13G2 pair, 11 µA at tt) and a VBE/R branch (21 µA at tt) are copied into a band unit and into a fine unit 384 times smaller, in the ratio that gives the flattest sum over temperature. The reference moves by 0.62 % from -40 to 125 °C at band 32 and fine 512 (benches/ring_dac_ref.sp, tt, schematic). Six band cells and ten fine cells, binary-weighted in units, each steer their current into one of two sums, the amplifier sum for a set bit and the hold sum for a clear one. A fixed 57 units always feed the amplifier sum, and we keep one unit on the hold sum so that the hold side never turns off. npn13G2 cascodes with their bases at vdd hold both sums near 0.4 V, and HV PMOS mirrors fold them up to vcc at three times their value into two npn13G2 diode lines. Each stage's amplifier and hold tails are four-emitter copies of those lines on one shared degeneration resistor, so a stage's total current stays put whatever the split. tail4 is fed from both sums, so it carries the full stage current. A higher band or fine code therefore moves current from holdk to tailk.
+A PTAT core (an 8:1 npn13G2 pair, 11 µA at tt) and a VBE/R branch (21 µA at tt) are copied into a band unit and into a fine unit 384 times smaller, in the ratio that gives the flattest sum over temperature. The reference moves by 0.62 % from -40 to 125 °C at band 32 and fine 512 (bench/tail_dac/ring_dac_ref.sp, tt, schematic). Six band cells and ten fine cells, binary-weighted in units, each steer their current into one of two sums, the amplifier sum for a set bit and the hold sum for a clear one. A fixed 57 units always feed the amplifier sum, and we keep one unit on the hold sum so that the hold side never turns off. npn13G2 cascodes with their bases at vdd hold both sums near 0.4 V, and HV PMOS mirrors fold them up to vcc at three times their value into two npn13G2 diode lines. Each stage's amplifier and hold tails are four-emitter copies of those lines on one shared degeneration resistor, so a stage's total current stays put whatever the split. tail4 is fed from both sums, so it carries the full stage current. A higher band or fine code therefore moves current from holdk to tailk.
 
 ### DTC
 
-The coarse line is a chain of twelve cells. A rising ref edge is launched at the cell whose one-hot tap k is set and then passes through every cell between it and the output, one coarse step each, to the fine stage. All pull-downs share one footer on ref, so while ref is low every cell rests with its output low, and a tap change on the reference's falling edge launches nothing. The fine stage loads the line's output node with seven binary-weighted banks of NMOS varactors, 64 fine steps to a coarse step and two coarse steps of fine range. A set bit holds its varactors' sources and drains at vss, so their channels invert and add load as the node rises, while a clear bit holds them at vdd, where they never invert. The cross-latched converter then makes a true and a complementary edge that leave together, because a pass gate stands in for one of the inverters and a weak inverter pair ties the two outputs. The true side is ref_dtc, which goes straight to the edge pulser. After one pad stage on each side, the inj path passes the polarity reverser (two transmission gates chosen by s), and the tdc_clk path passes a dummy reverser with one gate always on and the trim capacitor, about 10 ps when trim is high. A copy of that capacitor with its switch held off sits on inj, so both outputs match at trim = 0. At tap 6 and fine code 64 the delay from ref to inj is 628 ps (benches/dtc_delay.sp, tt, schematic).
+The coarse line is a chain of twelve cells. A rising ref edge is launched at the cell whose one-hot tap k is set and then passes through every cell between it and the output, one coarse step each, to the fine stage. All pull-downs share one footer on ref, so while ref is low every cell rests with its output low, and a tap change on the reference's falling edge launches nothing. The fine stage loads the line's output node with seven binary-weighted banks of NMOS varactors, 64 fine steps to a coarse step and two coarse steps of fine range. A set bit holds its varactors' sources and drains at vss, so their channels invert and add load as the node rises, while a clear bit holds them at vdd, where they never invert. The cross-latched converter then makes a true and a complementary edge that leave together, because a pass gate stands in for one of the inverters and a weak inverter pair ties the two outputs. The true side is ref_dtc, which goes straight to the edge pulser. After one pad stage on each side, the inj path passes the polarity reverser (two transmission gates chosen by s), and the tdc_clk path passes a dummy reverser with one gate always on and the trim capacitor, about 10 ps when trim is high. A copy of that capacitor with its switch held off sits on inj, so both outputs match at trim = 0. At tap 6 and fine code 64 the delay from ref to inj is 628 ps (bench/dtc/dtc_delay.sp, tt, schematic).
 
 ### Edge pulser
 
-The pulser opens the select window two gates after the rising edge of ref_dtc, through a NAND and an inverter, and closes it when the same edge has passed four small inverters and pulls the window enable low through a NOR. We take ref_dtc one pad stage ahead of inj, so the window opens before the injected edge reaches the mux and stays open past it. With en low the window enable is held low and sel never rises. With s = 0 the window opens 77 / 111 / 51 ps before the injected edge at tt / slow / fast and closes 78 / 42 / 99 ps before the ring's next edge at 3.0 GHz (benches/pulser_window.sp, schematic).
+The pulser opens the select window two gates after the rising edge of ref_dtc, through a NAND and an inverter, and closes it when the same edge has passed four small inverters and pulls the window enable low through a NOR. We take ref_dtc one pad stage ahead of inj, so the window opens before the injected edge reaches the mux and stays open past it. With en low the window enable is held low and sel never rises. With s = 0 the window opens 77 / 111 / 51 ps before the injected edge at tt / slow / fast and closes 78 / 42 / 99 ps before the ring's next edge at 3.0 GHz (bench/edge_pulser/pulser_window.sp, schematic).
 
 ### cmos2cml
 
-The CMOS input is split into two gate drives, one through two inverters and one through a pass gate and an inverter, and weak keepers line the two up, so the LV NMOS pair never sees both gates low. The pair switches a 0.6 mA mirror tail into npn13G2 cascodes, whose collectors drive rppd loads at vcc and give about 0.32 V of CML swing (benches/cmos2cml_tran.sp, tt, schematic). The cascode bases sit one VBE above vdd on a diode that returns its current into vdd, which keeps the pair's drains near vdd and every LV device under 1.32 V. Small bleeds keep the off cascode conducting, so it turns on again quickly. There are three copies, for inj, sel and tdc_clk.
+The CMOS input is split into two gate drives, one through two inverters and one through a pass gate and an inverter, and weak keepers line the two up, so the LV NMOS pair never sees both gates low. The pair switches a 0.6 mA mirror tail into npn13G2 cascodes, whose collectors drive rppd loads at vcc and give about 0.32 V of CML swing (bench/cmos2cml/cmos2cml_tran.sp, tt, schematic). The cascode bases sit one VBE above vdd on a diode that returns its current into vdd, which keeps the pair's drains near vdd and every LV device under 1.32 V. Small bleeds keep the off cascode conducting, so it turns on again quickly. There are three copies, for inj, sel and tdc_clk.
 
 ### cml2cmos and outbuf
 
-Emitter followers and a resistive divider bring the CML input down to about 1 V, where an LV NMOS preamp with rppd loads at vdd amplifies it. Two mirror stages facing opposite ways turn the preamp outputs into two single-ended signals, and inverters with a cross-coupled keeper restore full CMOS levels and keep the rising and falling outputs on the same path. An inverter drives the output, with a dummy on the other side so that the keeper sees equal loads. We take the bias from vcc, because a reference from vdd moved too much over corners. At 3.0 GHz and 250 mV of input swing the duty is 51.2 % (benches/cml2cmos_tran.sp, tt, schematic). outbuf has the same front end without the followers, since the ring tap is already one VBE down, and a three-stage taper of about 3.3 a stage drives the 100 fF load. Its duty is 51.9 % at 3.0 GHz (benches/outbuf_tran.sp, tt, schematic).
+Emitter followers and a resistive divider bring the CML input down to about 1 V, where an LV NMOS preamp with rppd loads at vdd amplifies it. Two mirror stages facing opposite ways turn the preamp outputs into two single-ended signals, and inverters with a cross-coupled keeper restore full CMOS levels and keep the rising and falling outputs on the same path. An inverter drives the output, with a dummy on the other side so that the keeper sees equal loads. We take the bias from vcc, because a reference from vdd moved too much over corners. At 3.0 GHz and 250 mV of input swing the duty is 51.2 % (bench/cml2cmos/cml2cmos_tran.sp, tt, schematic). outbuf has the same front end without the followers, since the ring tap is already one VBE down, and a three-stage taper of about 3.3 a stage drives the 100 fF load. Its duty is 51.9 % at 3.0 GHz (bench/outbuf/outbuf_tran.sp, tt, schematic).
 
 ### TDC
 
-The TDC clock comes from its own cmos2cml copy. Followers move it down by one VBE, and a small rppd and MIM delay it by the time that the latch's output lags its data, so the sampling instant lands on the clock crossing. While the clock is low, the 0.4 mA tail runs through the data pair on the ring's rec nodes and the latch tracks them. At the rising clock crossing the tail moves to the cross-coupled pair, which regenerates and holds the decision. A cml2cmos converts the latch output, and a kit flop clocked about 0.35 ns after clk_cmos, through a kit delay gate, captures it and holds q for the rest of the reference period. With the ring running free at 2.94 GHz, each of four decisions matched the sign of rec at the clock crossing (benches/tdc_ring.sp, tt, schematic).
+The TDC clock comes from its own cmos2cml copy. Followers move it down by one VBE, and a small rppd and MIM delay it by the time that the latch's output lags its data, so the sampling instant lands on the clock crossing. While the clock is low, the 0.4 mA tail runs through the data pair on the ring's rec nodes and the latch tracks them. At the rising clock crossing the tail moves to the cross-coupled pair, which regenerates and holds the decision. A cml2cmos converts the latch output, and a kit flop clocked about 0.35 ns after clk_cmos, through a kit delay gate, captures it and holds q for the rest of the reference period. With the ring running free at 2.94 GHz, each of four decisions matched the sign of rec at the clock crossing (tt, schematic, in a deck since removed). The aperture bench (bench/tdc/tdc_aperture.sp) and the loop bench now cover the decisions.
 
 ### Divider
 

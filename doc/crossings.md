@@ -10,11 +10,11 @@ The three sign-off corners put the worst process, supply and temperature togethe
 | fast_hot | ff | wcs | 1.14 / 2.375 V | 125 °C |
 | high_hot | tt | bcs | 1.26 / 2.625 V | 125 °C |
 
-The passives and HBTs are set against the MOS at the first two. Typical MOS leaves no side for them at the third, so we took bcs there, because its low VBE and low rppd values put the most VCE across tails and followers at high supply (the upper VCE line of DR13 in the design review). The crossings are defined in benches/corner.sh beside the sign-off corners, so any bench runs at one by hand with `benches/ngrun high_hot DECK RUNDIR`.
+The passives and HBTs are set against the MOS at the first two. Typical MOS leaves no side for them at the third, so we took bcs there, because its low VBE and low rppd values put the most VCE across tails and followers at high supply (the upper VCE line of DR13 in the design review). The crossings are defined in bench/common/corner.sh beside the sign-off corners, so any bench runs at one by hand with `bench/common/ngrun high_hot DECK RUNDIR`.
 
 ## What each bench must show
 
-benches/crossings.py runs the benches below at each crossing, one ngspice run at a time, and judges each block on its own figure. A run that stops, a measure that fails or a figure that is missing counts as a failure, and `make crossings` then exits non-zero.
+bench/common/crossings.py runs the decks below at each crossing, one ngspice run at a time, and judges each block on its own figure. A run that stops, a measure that fails or a figure that is missing counts as a failure, and `make crossings` then exits non-zero.
 
 | Block | Bench | Works when |
 |---|---|---|
@@ -28,15 +28,15 @@ benches/crossings.py runs the benches below at each crossing, one ngspice run at
 | divider | divider_tran.sp at 3 and 2 GHz | every divider cycle has its modulus in both runs, with the VCE and LV lines |
 | outbuf | outbuf_tran.sp | the duty is 45 to 55 % at both edges, and no LV device sees over 1.32 V |
 
-An npn13G2 under 0.3 V is judged on what it does there. benches/ring_idle_pair.sp and benches/tdc_idle_pair.sp give the lowest VCE of the devices concerned and the largest current that any of them carries while under 0.3 V, and benches/npn_gain_vce.sp then sweeps one npn13G2 at that current and VCE in DC. A device that carries at most 1 % of its tail there, or keeps at least 90 % of its gain at 0.8 V, takes no real base current through its base-collector junction and is counted as working. Pairing the lowest VCE with the largest current is the pessimistic side, since the two need not come at the same instant.
+An npn13G2 under 0.3 V is judged on what it does there. bench/ring/ring_idle_pair.sp and bench/tdc/tdc_idle_pair.sp give the lowest VCE of the devices concerned and the largest current that any of them carries while under 0.3 V, and bench/common/npn_gain_vce.sp then sweeps one npn13G2 at that current and VCE in DC. A device that carries at most 1 % of its tail there, or keeps at least 90 % of its gain at 0.8 V, takes no real base current through its base-collector junction and is counted as working. Pairing the lowest VCE with the largest current is the pessimistic side, since the two need not come at the same instant.
 
 The ring_dac_ref.sp bench sweeps the temperature itself, so at a crossing only its process, passives and supply change. The DTC runs carry the loop deck's `rshunt` of 100 MΩ, because without it the slow and cold operating point failed (see below). It moves the delay at tap 0 by 0.26 ps at fast_hot.
 
 ## Results
 
-Each cell gives the bench's key figure and whether the block works. The table and the CPU time below it are written by benches/crossings.py. The rows of the ring and the TDC come from a second run of the script with `--blocks ring TDC`, made after the idle devices came to be judged on their DC gain, and the other rows from the whole `make crossings` run before it (33.3 minutes of CPU).
+Each cell gives the bench's key figure and whether the block works. The table and the CPU time below it are written by bench/common/crossings.py. The rows of the ring and the TDC come from a second run of the script with `--blocks ring TDC`, made after the idle devices came to be judged on their DC gain, and the other rows from the whole `make crossings` run before it (33.3 minutes of CPU).
 
-<!-- table written by benches/crossings.py (make crossings); do not edit by hand -->
+<!-- table written by bench/common/crossings.py (make crossings); do not edit by hand -->
 | Block | slow and cold (ss, bcs, 1.14 / 2.375 V, -40 C) | fast and hot (ff, wcs, 1.14 / 2.375 V, 125 C) | high supply and hot (tt, bcs, 1.26 / 2.625 V, 125 C) | CPU (min) |
 |---|---|---|---|---|
 | ring | 3.98 GHz, 302 mV, VCE 0.37 to 1.18 V, LV 1.14 V; works | 2.42 GHz, 312 mV, VCE 0.38 to 1.12 V, LV 1.14 V; works | 3.65 GHz, 315 mV, VCE 0.40 to 1.31 V, LV 1.26 V, idle inj pair 0.29 V at 11.32 % of tail4, gain ratio 0.99; works | 3.5 |
@@ -56,15 +56,15 @@ CPU of the whole table: 33.2 min.
 
 **Tail DAC at fast_hot.** The reference drifts 5.26 % over -40 to 125 °C against the 5 % budget of the tail DAC. tail4 runs at 0.774, 0.772 and 0.812 mA at -40, 27 and 125 °C, so the rise comes above 27 °C, with the high-resistance passives against the fast MOS mirrors. The ring itself still runs at every crossing (2.42 GHz at band 32 at fast_hot), and the drift reaches the loop only as band coverage over temperature. The fix it needs is a new balance of the VBE/R and PTAT shares, which moves the ring's bands and the band bench's figures at every corner, so it is listed here and not made.
 
-**TDC at high_hot.** The latch's devices fall to 0.19 V VCE while they carry up to 687 µA, more than the tail's mean of 560 µA, so this is a conducting device and not the idle half alone. A conducting device of the data or regenerative pair sits at about its VBE less the latch swing, and at 125 °C and 2.625 V that is too little. One npn13G2 at 0.19 V and 690 µA keeps only 88 % of its gain at 0.8 V (benches/npn_gain_vce.sp, base-collector junction at 0.58 V), so it does saturate. The aperture (0.0 ps) and the resolution time (0.54 ns) still hold at this crossing. The fix it needs is a smaller latch swing or a level shift between the latch outputs and the regenerative pair's bases. Both move the sampling instant that the loop rests on, so the change is not made here and the TDC at high_hot is listed for a pending row. At fast_hot the latch falls to 0.27 V at 65 µA, 17 % of its tail, where one npn13G2 keeps 99 % of its gain, so it works there.
+**TDC at high_hot.** The latch's devices fall to 0.19 V VCE while they carry up to 687 µA, more than the tail's mean of 560 µA, so this is a conducting device and not the idle half alone. A conducting device of the data or regenerative pair sits at about its VBE less the latch swing, and at 125 °C and 2.625 V that is too little. One npn13G2 at 0.19 V and 690 µA keeps only 88 % of its gain at 0.8 V (bench/common/npn_gain_vce.sp, base-collector junction at 0.58 V), so it does saturate. The aperture (0.0 ps) and the resolution time (0.54 ns) still hold at this crossing. The fix it needs is a smaller latch swing or a level shift between the latch outputs and the regenerative pair's bases. Both move the sampling instant that the loop rests on, so the change is not made here and the TDC at high_hot is listed for a pending row. At fast_hot the latch falls to 0.27 V at 65 µA, 17 % of its tail, where one npn13G2 keeps 99 % of its gain, so it works there.
 
 **Divider at high_hot.** The bench gives no figure there. Its transient stops with "timestep too small" after the HBT self-heating model receives a NaN temperature, at the end of the supply ramp in a follower of the divider's small converter (3 GHz) and in the bench's own input pair (2 GHz). A longer ramp, rshunt, a tighter reltol and Gear integration each stopped the same way, and a third of the bench's maximum step got through a 3 ns run (doc/attempts/crossings.md). A whole run at that step would cost about 21 minutes of CPU. The divider works at the other two crossings, so this is a simulator failure until a run shows otherwise, but it stays listed with no figure.
 
-**DTC at slow_cold (mended).** benches/dtc_delay.sp found no operating point there, with a NaN temperature in the HBT self-heating model of a cmos2cml load. The crossing runs carry the loop deck's rshunt of 100 MΩ, which converges and gives a range of 667 ps. No circuit changed, so the sign-off figures are untouched.
+**DTC at slow_cold (mended).** bench/dtc/dtc_delay.sp found no operating point there, with a NaN temperature in the HBT self-heating model of a cmos2cml load. The crossing runs carry the loop deck's rshunt of 100 MΩ, which converges and gives a range of 667 ps. No circuit changed, so the sign-off figures are untouched.
 
 ## Headroom items of the loop review
 
-The review of the first transistor loop (DR17 in the design review) left five headroom items open. Each is listed below with the bench that now covers it. The slow and fast figures come from hand runs of the same benches with benches/ngrun, schematic.
+The review of the first transistor loop (DR17 in the design review) left five headroom items open. Each is listed below with the bench that now covers it. The slow and fast figures come from hand runs of the same decks with bench/common/ngrun, schematic.
 
 | Item | Review figure | Figure now | Bench, corner | State |
 |---|---|---|---|---|

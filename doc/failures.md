@@ -10,25 +10,25 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **HV NMOS cascodes gated at vdd put the DAC sums at 0.05 V**, with the cells in triode. npn13G2 cascodes with their bases at vdd replaced them.
 - **The operating point went NaN once the ring was attached** (trouble with the DAC's first npn) at some codes and at slow. Newton diverged through the HBT self-heating model of the microampere bias devices. Self-heating is off (`selft=0`) on those bias devices only.
 - **The select pair sat at 0.307 V VCE at -40 °C and 2.375 V.** The sel level shift went from 0.16·vcc to 0.19·vcc, giving 0.37 V.
-- **The reference drifted 9.2 % at fast.** The LV mirror units ran deep in subthreshold. Narrow, long units and a rebalanced VBE/R share brought the drift to 3.8 % (benches/ring_dac_ref.sp).
-- **Open: band step 1.86 % near 2.45 GHz** against about 1.4 % planned, since frequency is concave in a linear binary DAC code. **The idle inj pair of the mux dropped to 0.20 V VCE at 125 °C** (benches/ring_headroom.sp), below the 0.3 V floor. It now sits at 0.33 V at slow and 0.29 V at high_hot, where it carries the 107 µA of its emitter bleed, 11 % of tail4. One npn13G2 at that VCE and current keeps 99 % of its gain at 0.8 V, with its base-collector junction at 0.39 V (benches/ring_idle_pair.sp and benches/npn_gain_vce.sp, schematic), so that junction takes no real base current and the pair does no harm.
-- **The ring took 12 to 14 ns to settle after an 8 LSB fine step at typical** (benches/fine_step.sp, schematic), against one reference period. Every fine switch that changes puts its gate charge on the sums, and the charge of one 0.5 µm switch is worth tens of fine LSB held for a reference period. The fold's 20 µm by 1 µm PMOS cleared it with a time constant near 3 ns. A code change first moved the period by up to 21 times its final change, in a direction set by the number of bits that flipped rather than by the step (a step down first sped the ring up), and left the ring's phase 14 to 36 ps away at typical. Self-heating played no real part: with it off in every ring and DAC device the kick was 12 % smaller. The fine switches are now 0.15 µm wide and the fold PMOS 10 µm by 0.5 µm. The ring then settles within 10 % in 4.4 to 6.8 ns at typical, 4.5 to 5.7 ns at slow (the carry below apart) and 3.0 to 7.0 ns at fast, and an 8 LSB step without a carry leaves 2 to 5 ps of phase kick. Fine span (2.85, 2.86 and 2.99 band steps), mean fine LSB (132, 81 and 217 kHz at typical, slow and fast), reference drift (0.44, 0.34 and 4.1 %) and the DAC's device voltages at the corners and crossings (VCE 0.38 to 1.29 V, LV MOS at most 1.26 V) are within budget.
-- **Open: the DAC fix is backed out again.** With the 0.15 µm fine switches and the 10 µm by 0.5 µm fold, the whole loop deck found no operating point at tt ("timestep too small" on the mux's recirculating pair at the first time point, after gmin and source stepping failed), although the held free runs of the deck converged at every corner. The figures above come from benches/fine_step.sp with the fix in place; circuits/tail_dac.sp is back to the 0.5 µm switches and the 20 µm by 1 µm fold until the loop deck's operating point is found with it.
-- **Open: a step across the 511 to 512 carry at slow takes 14 ns** (504 to 512 at band 32, benches/fine_step.sp). Seven bits flip, the ring first slows by 70 times the final change, and the fold clears it with about 2 ns at 125 °C, while the fine mirror's gate keeps a 40 µV offset that decays over microseconds. Wider fine switches shorten it only to 12.9 ns (0.3 µm) and 10.5 ns (0.5 µm), so the fold must get faster at slow. The carry also kicks the phase by 45 ps at slow and 25 ps at fast.
-- **An 8 LSB step was lost in the simulator's rounding.** It moves the period by about 0.18 ps. A measured time comes back with six digits (10 fs at 20 ns), 50 steps a cycle put 8 % on the final change, and with reltol=1e-5 the change came out as +5 fs against -178 fs. The bench times each crossing of the stepped ring against a held twin on the same time grid, at 200 steps a cycle and the default tolerances. Its typical figure agrees within 2 % with the slope of two benches/ring_freq.sp runs 512 LSB apart.
+- **The reference drifted 9.2 % at fast.** The LV mirror units ran deep in subthreshold. Narrow, long units and a rebalanced VBE/R share brought the drift to 3.8 % (bench/tail_dac/ring_dac_ref.sp).
+- **Open: band step 1.86 % near 2.45 GHz** against about 1.4 % planned, since frequency is concave in a linear binary DAC code. **The idle inj pair of the mux dropped to 0.20 V VCE at 125 °C** (bench/ring/ring_headroom.sp), below the 0.3 V floor. It now sits at 0.33 V at slow and 0.29 V at high_hot, where it carries the 107 µA of its emitter bleed, 11 % of tail4. One npn13G2 at that VCE and current keeps 99 % of its gain at 0.8 V, with its base-collector junction at 0.39 V (bench/ring/ring_idle_pair.sp and bench/common/npn_gain_vce.sp, schematic), so that junction takes no real base current and the pair does no harm.
+- **The ring took 12 to 14 ns to settle after an 8 LSB fine step at typical** (bench/ring/fine_step.sp, schematic), against one reference period. Every fine switch that changes puts its gate charge on the sums, and the charge of one 0.5 µm switch is worth tens of fine LSB held for a reference period. The fold's 20 µm by 1 µm PMOS cleared it with a time constant near 3 ns. A code change first moved the period by up to 21 times its final change, in a direction set by the number of bits that flipped rather than by the step (a step down first sped the ring up), and left the ring's phase 14 to 36 ps away at typical. Self-heating played no real part: with it off in every ring and DAC device the kick was 12 % smaller. The fine switches are now 0.15 µm wide and the fold PMOS 10 µm by 0.5 µm. The ring then settles within 10 % in 4.4 to 6.8 ns at typical, 4.5 to 5.7 ns at slow (the carry below apart) and 3.0 to 7.0 ns at fast, and an 8 LSB step without a carry leaves 2 to 5 ps of phase kick. Fine span (2.85, 2.86 and 2.99 band steps), mean fine LSB (132, 81 and 217 kHz at typical, slow and fast), reference drift (0.44, 0.34 and 4.1 %) and the DAC's device voltages at the corners and crossings (VCE 0.38 to 1.29 V, LV MOS at most 1.26 V) are within budget.
+- **Open: the DAC fix is backed out again.** With the 0.15 µm fine switches and the 10 µm by 0.5 µm fold, the whole loop deck found no operating point at tt ("timestep too small" on the mux's recirculating pair at the first time point, after gmin and source stepping failed), although the held free runs of the deck converged at every corner. The figures above come from bench/ring/fine_step.sp with the fix in place; circuits/tail_dac.sp is back to the 0.5 µm switches and the 20 µm by 1 µm fold until the loop deck's operating point is found with it.
+- **Open: a step across the 511 to 512 carry at slow takes 14 ns** (504 to 512 at band 32, bench/ring/fine_step.sp). Seven bits flip, the ring first slows by 70 times the final change, and the fold clears it with about 2 ns at 125 °C, while the fine mirror's gate keeps a 40 µV offset that decays over microseconds. Wider fine switches shorten it only to 12.9 ns (0.3 µm) and 10.5 ns (0.5 µm), so the fold must get faster at slow. The carry also kicks the phase by 45 ps at slow and 25 ps at fast.
+- **An 8 LSB step was lost in the simulator's rounding.** It moves the period by about 0.18 ps. A measured time comes back with six digits (10 fs at 20 ns), 50 steps a cycle put 8 % on the final change, and with reltol=1e-5 the change came out as +5 fs against -178 fs. The bench times each crossing of the stepped ring against a held twin on the same time grid, at 200 steps a cycle and the default tolerances. Its typical figure agrees within 2 % with the slope of two bench/ring/ring_freq.sp runs 512 LSB apart.
 - **The fine-step bench found no operating point at fast** at band 5 and every fine code tried between 364 and 512 except 504 ("trouble with xq1"). The old DAC failed at 376 and 512 as well. Both copies start at fine_start and take fine_from at 1 ns, and the fast runs start at 504.
 - **The band bench found no operating point without rshunt** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter), as in the loop deck, and with it the default path took about 1300 Newton iterations, 6 s of CPU a code. The bench uses the loop deck's rshunt=1e8 and gmin stepping alone in steps of 100 (about 900 iterations). Steps of 1000 took about 600 but left the first time point on a NaN in the DAC's xq1 ("timestep too small") at band 11, fine 0 and band 15, fine 1023 at tt, and steps of 100 do the same at band 6, fine 0. Other gmin steps failed again there, while the same run with rshunt 10 % off converges (2.0028 GHz, against 2.0029 GHz from a steps-of-1000 run), so the bench tries a failed code twice more with rshunt at 90 and 110 MΩ and prints the number of tries. Open: signoff voids any run that prints an ngspice error, and the tt run needed a retry at five codes (band 6, 27, 30 and 55 at fine 0, band 55 at fine 1023), all of which then converged, so `signoff sim` gave no tt figure. The bench needs an operating-point path that never fails, such as a nodeset for the DAC's core at each corner. The sign-off run now takes only bands 0 to 3 and 60 to 63, where no retry was needed at any corner, but `make band` at tt still retried at five codes with the bottom-band cells of doc/attempts/band_low.md in the DAC (band 20, 49 and 52 at fine 1023, band 24 and 27 at fine 0).
 - **The ring speeds up for several nanoseconds after start-up.** The hold tails' bias line (vbb in the DAC) falls by 20 mV once the ring swings, with a time constant near 2 ns, and at band 63, fine 1023 the period fell from 242.0 ps in the first nanosecond to 240.5 ps after 10 ns (a 14 ns run of the band bench's circuit at tt, schematic). A settled measurement would cost about 8 ns a code. The band bench times periods 2 to 6 after its kick instead, so its frequencies read low by up to about 0.5 % (4.137 GHz at that code against 4.159 GHz), and it prints the change between its two windows (band.settle_pct: 0.35 % at tt, 0.23 % at slow). The bias is nearly the same for neighbouring codes, so it hardly moves the double coverage.
 - **The band bench's frequencies move by about 0.5 % with the time step.** Band 8, fine 0 at fast gave 2.5769 GHz at 51 steps a cycle and 2.5627 GHz at 117 (band bench, schematic, the second from a run that started at band 8 with a finer ceiling). Fifty steps a cycle is the project's rule for frequency, so the figures stand, but a row within 0.5 % of its limit should be rerun with a finer step.
 - **The band bench costs 38 min of CPU at tt and 36 min at slow** (`signoff sim`), against the 10 minutes planned. The loaded ring with its neighbours (about 550 devices) costs 6 to 7 ms a Newton iteration, each code needs about 900 iterations for its operating point, and each cycle 50 steps of about four iterations, so a code costs 15 to 20 s even with only six cycles simulated. The fast corner takes about twice as long.
-- **Open: band_low is missed at fast.** Band 0 starts at 1.939 GHz and band 1 at 2.035 GHz (band bench, fast, schematic), so only one band reaches 2.0 GHz. Two cells of 384 fine units on the hold sum at bands 0 to 3, driven from kit gates on the band code, brought band 1 down to 1.943 GHz, but with them the loop's ring bench (benches/ring_freq.sp) found no operating point at band 31 at tt, so they were taken out again (doc/attempts/band_low.md).
+- **Open: band_low is missed at fast.** Band 0 starts at 1.939 GHz and band 1 at 2.035 GHz (band bench, fast, schematic), so only one band reaches 2.0 GHz. Two cells of 384 fine units on the hold sum at bands 0 to 3, driven from kit gates on the band code, brought band 1 down to 1.943 GHz, but with them the loop's ring bench (bench/ring/ring_freq.sp) found no operating point at band 31 at tt, so they were taken out again (doc/attempts/band_low.md).
 - **The band bench cost 37 to 72 min of CPU a corner and printed ngspice errors at tt.** Each code took about 830 Newton iterations for its operating point at tt and slow, and about 3700 at fast, where gmin stepping failed on a NaN in the HBT self-heating limiter before source stepping took over. Its transient took about 1600 iterations for about 390 time points, and there were 128 codes. The sign-off run now takes both fine ends of bands 0 to 3 and 60 to 63 only, with a short pilot run at band 59 to set the step ceiling of band 60, and at -40 °C the operating point goes straight to source stepping (about 500 iterations). Source stepping alone failed at tt (a NaN, then "timestep too small" at band 0, fine 0), so tt and slow keep gmin stepping. `make band` still runs all 64 bands for the plot and the continuity of the double coverage.
 - **rshunt loads the internal gate node of every device instance.** With rshunt=1e8 each added instance on the band diode took about 4 nA of its 4.5 µA (a unit diode with and without one extra cell differed by 0.11 mV at slow, and by 27 nV without rshunt), which moved band 32, fine 334 by 10 fine LSB at slow although its sums did not change. On the fine diode, near 0.09 V, the same artifact is about 1 nA. The artifact is in every simulated mirror of the DAC (about 35 nA on the band diode's nine instances), so its currents read a little low wherever rshunt is set.
-- **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (benches/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
-- **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, benches/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
-- **At the fast process the DAC lost its operating point once the temperature was raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (benches/ring_loaded.sp, run by benches/model_fit.py). The fine-step bench failed at the same code from its own start and from 504. In each case Newton from the DAC's nodesets, which hold typical values, handed the HBT self-heating model a NaN temperature ("The temperature limiting function received NaN"), and gmin and source stepping failed after it. The fit now tries a failed code again without the nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`) before it takes a neighbouring code. That path converged at fine 421 at 27 and 125 °C and in the fine-step bench. At 27 °C it gave the same frequency as the bench's own path with only the nodesets left out, and as the gmin path with them kept (2453.373 MHz, all three within 1 kHz), while both of those failed at 125 °C.
-- **At fast and 27 °C the loaded ring's transient collapsed every 10 ns or so** once its operating point was found ("timestep too small" on xdac.xqca or xdac.xqda at 1.1, 2.7, 5.9, 9.2 and 19 ns over fine 414 to 428, in the 30 ns runs of the temperature law). The DAC's nodes showed nothing out of the ordinary up to the failure, and the step had sat at its ceiling of 8.158 ps, so we take it for the self-heating NaN again. A 1 % smaller ceiling only moved the failure (to 12.5 ns), so the fit ran out of codes. Half the ceiling ran through 30 ns, but read 2444.9 MHz where the full ceiling read 2453.7 MHz over the same 6 to 12 ns, 0.36 % lower, so one run cannot simply be repeated on a finer grid. When a long run collapses, the fit now runs all three temperatures again at half the ceiling, which keeps the temperature law on one grid (benches/ring_loaded.sp through benches/model_fit.py at fast, schematic).
-- **Open: the reference drifts 5.26 % at fast_hot** (ff MOS, wcs passives and HBTs, 1.14 / 2.375 V), against the 5 % budget: tail4 runs at 0.774, 0.772 and 0.812 mA at -40, 27 and 125 °C (benches/ring_dac_ref.sp, make crossings). The rise above 27 °C comes with the high-resistance passives, while the slow and cold and the high and hot crossings drift 0.29 and 1.08 %. The VBE/R and PTAT shares need balancing again at wcs passives, at fast MOS.
+- **The loaded ring's frequency creeps for about 25 ns after start-up.** At band 14 and fine 365 it ran at 2450.38 MHz over 6 to 12 ns and at 2450.87 MHz over 20 to 30 ns, and a 40 ns run at fine 384 rose from 2450.3 MHz at 2 to 5 ns to 2451.9 MHz from 25 ns on (bench/ring/ring_loaded.sp, tt, schematic). That is 1.6 MHz, about 12 fine LSB, and the whole deck's free runs, which the loop bench times over 4 to 9 ns, read the same way (2449.95 MHz over 4 to 9 ns against 2450.76 over 13 to 18 ns at band 14, fine 365). The model fit times every code over 6 to 12 ns and scales its law by the settled share of one 30 ns run at the operating codes. Open: the loop bench's own presets still come from the early window.
+- **The DAC's operating point with the ring loaded failed at band 26, fine 512** ("trouble with xdac.xq1" at the initial time point, bench/ring/ring_loaded.sp at tt). The model fit takes the nearest of fine ± 3 and ± 7 that converges (515 there).
+- **At the fast process the DAC lost its operating point once the temperature was raised.** The loaded ring at band 5 (ff, 1.26 / 2.625 V) found no operating point at fine 421 at 27 and 125 °C and at fine 424 at 125 °C, and at fine 424 and 27 °C the run stopped with "timestep too small" at 1.06 ns on xdac.xqca (bench/ring/ring_loaded.sp, run by model/fit.py). The fine-step bench failed at the same code from its own start and from 504. In each case Newton from the DAC's nodesets, which hold typical values, handed the HBT self-heating model a NaN temperature ("The temperature limiting function received NaN"), and gmin and source stepping failed after it. The fit now tries a failed code again without the nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`) before it takes a neighbouring code. That path converged at fine 421 at 27 and 125 °C and in the fine-step bench. At 27 °C it gave the same frequency as the bench's own path with only the nodesets left out, and as the gmin path with them kept (2453.373 MHz, all three within 1 kHz), while both of those failed at 125 °C.
+- **At fast and 27 °C the loaded ring's transient collapsed every 10 ns or so** once its operating point was found ("timestep too small" on xdac.xqca or xdac.xqda at 1.1, 2.7, 5.9, 9.2 and 19 ns over fine 414 to 428, in the 30 ns runs of the temperature law). The DAC's nodes showed nothing out of the ordinary up to the failure, and the step had sat at its ceiling of 8.158 ps, so we take it for the self-heating NaN again. A 1 % smaller ceiling only moved the failure (to 12.5 ns), so the fit ran out of codes. Half the ceiling ran through 30 ns, but read 2444.9 MHz where the full ceiling read 2453.7 MHz over the same 6 to 12 ns, 0.36 % lower, so one run cannot simply be repeated on a finer grid. When a long run collapses, the fit now runs all three temperatures again at half the ceiling, which keeps the temperature law on one grid (bench/ring/ring_loaded.sp through model/fit.py at fast, schematic).
+- **Open: the reference drifts 5.26 % at fast_hot** (ff MOS, wcs passives and HBTs, 1.14 / 2.375 V), against the 5 % budget: tail4 runs at 0.774, 0.772 and 0.812 mA at -40, 27 and 125 °C (bench/tail_dac/ring_dac_ref.sp, make crossings). The rise above 27 °C comes with the high-resistance passives, while the slow and cold and the high and hot crossings drift 0.29 and 1.08 %. The VBE/R and PTAT shares need balancing again at wcs passives, at fast MOS.
 
 ## DTC
 
@@ -41,22 +41,22 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The trim was 28 ps** with a 2.6 µm MIM and the off trim capacitor made tdc_clk 7 ps late. A 1.5 µm MIM gives 9.7 ps, and a matching dummy on inj brings the mismatch to 1.7 ps.
 - **The slow sweep lost an edge** with a 2.6 ns period, because the line merged two pulses. The sweep period is 3.6 ns.
 - **A failed `.meas` kept its old value** and printed stale delays. Each measure is reset before it runs.
-- **One 4.84 ps fine step at slow** right after a jump from tap 11 to tap 6 (benches/dtc_sweep.sp), against the 1.0 ps budget. The old line restored through narrow series devices and had not settled 1.75 ns after a tap-11 edge, so the next edge started early. The reworked line rests every cell in parallel while ref is low; the largest step at slow is now 0.96 ps.
+- **One 4.84 ps fine step at slow** right after a jump from tap 11 to tap 6 (in a sweep deck since removed, a point the dtc bench bench/dtc/dtc.sp now covers), against the 1.0 ps budget. The old line restored through narrow series devices and had not settled 1.75 ns after a tap-11 edge, so the next edge started early. The reworked line rests every cell in parallel while ref is low; the largest step at slow is now 0.96 ps.
 - **374 MOS instances made the DTC the largest CPU cost of the loop deck.** The coarse line became twelve 7-MOS cells with one shared footer on ref, and each fine bit one varactor and one driver sized by its weight: 138 instances.
 - **A footer in each coarse cell moved the first edge after a tap change** by -1.0 to -1.4 ps at tt, since each footer node floated at a level set by the previous edge. One shared footer brought it to 0.00 ps.
 - **The tap 0 to 1 step was 16 ps** instead of about 55 ps, with the injection stack narrower than the pass device. Both are now of equal width.
 - **The last cell, a plain NAND, stepped 35.7 ps** against 38 ps. It is a full cell with its input held low.
-- **The pulser opened only 15 to 20 ps before the injected edge at fast** (DR3). ref_dtc is now the converter's own output, one pad stage ahead of inj, which gives 50.8 ps at fast (benches/pulser_window.sp). Wider pads cut the lead to 23 ps, so they stay narrow.
-- **The select window closed 2 ps before the injected edge at slow with s = 1** (the loop bench's injection into the held deck: window 6.277 to 6.422 ns, injected edge at 6.425 ns), because the injected edge also passes the pads and the reverser. Two more small inverters in the pulser's width delay keep it open 67 to 125 ps past the injected edge with s = 0, while it still closes 42 ps before the ring's next edge at 3.0 GHz and slow (benches/pulser_window.sp: lead 77 / 111 / 51 ps, open after the injected edge 88 / 125 / 67 ps at tt / slow / fast).
-- **The DTC bench first timed every edge 61 ps late, with fine steps scattered from -3.2 to +3.8 ps** (benches/dtc.sp at tt, first ten fine codes at tap 6, schematic). The time step was capped at 50 ps, 200 steps a reference period, and the default truncation tolerance hardly shortened it across the line's edges. A 5 ps cap gave steady 0.69 to 0.70 ps steps but cost 2000 points a period. The bench keeps the 50 ps cap with trtol=0.2, which times the first edge 0.7 ps later than the 5 ps run.
+- **The pulser opened only 15 to 20 ps before the injected edge at fast** (DR3). ref_dtc is now the converter's own output, one pad stage ahead of inj, which gives 50.8 ps at fast (bench/edge_pulser/pulser_window.sp). Wider pads cut the lead to 23 ps, so they stay narrow.
+- **The select window closed 2 ps before the injected edge at slow with s = 1** (the loop bench's injection into the held deck: window 6.277 to 6.422 ns, injected edge at 6.425 ns), because the injected edge also passes the pads and the reverser. Two more small inverters in the pulser's width delay keep it open 67 to 125 ps past the injected edge with s = 0, while it still closes 42 ps before the ring's next edge at 3.0 GHz and slow (bench/edge_pulser/pulser_window.sp: lead 77 / 111 / 51 ps, open after the injected edge 88 / 125 / 67 ps at tt / slow / fast).
+- **The DTC bench first timed every edge 61 ps late, with fine steps scattered from -3.2 to +3.8 ps** (bench/dtc/dtc.sp at tt, first ten fine codes at tap 6, schematic). The time step was capped at 50 ps, 200 steps a reference period, and the default truncation tolerance hardly shortened it across the line's edges. A 5 ps cap gave steady 0.69 to 0.70 ps steps but cost 2000 points a period. The bench keeps the 50 ps cap with trtol=0.2, which times the first edge 0.7 ps later than the 5 ps run.
 - **The DTC bench gave delays in whole picoseconds late in its run**, and a first typical pair of mismatch samples showed 2.1 ps boundary errors built from that rounding. A measured time keeps six digits, which is 1 ps at 1.6 µs. Each delay is now measured as one trig-targ interval from the nominal launch time, which keeps 1 fs.
-- **Coarse-step mismatch broke the 3 ps step at every corner.** Under mismatch the coarse steps of one sample differed by up to 6.6 ps at tt and 9.5 ps at slow, and the one fitted K left 4.63, 6.13 and 3.57 ps at the tap 0 to 1 threshold of sample 4 at tt, slow and fast (benches/dtc.sp, samples 1 to 8, schematic). The timed devices of the coarse cells are now four times as wide, and sample 4 gives 1.20, 1.97 and 0.98 ps (doc/attempts/dtc_step.md). Open: sample 2 at slow still gives 3.25 ps at the tap 0 to 1 threshold, which the wider cells left 1.7 ps longer than the others at tt even without mismatch.
+- **Coarse-step mismatch broke the 3 ps step at every corner.** Under mismatch the coarse steps of one sample differed by up to 6.6 ps at tt and 9.5 ps at slow, and the one fitted K left 4.63, 6.13 and 3.57 ps at the tap 0 to 1 threshold of sample 4 at tt, slow and fast (bench/dtc/dtc.sp, samples 1 to 8, schematic). The timed devices of the coarse cells are now four times as wide, and sample 4 gives 1.20, 1.97 and 0.98 ps (doc/attempts/dtc_step.md). Open: sample 2 at slow still gives 3.25 ps at the tap 0 to 1 threshold, which the wider cells left 1.7 ps longer than the others at tt even without mismatch.
 - **Open: the reversed polarity has a smaller gain.** With s = 1 the injected edge comes 20.7 ps later than with s = 0 at tap 0 and fine 0, but only 9.9 ps later at tap 11 and fine 127 (tt, sample 1; 31.9 and 17.6 ps at slow). The offset w is one number for every code, so up to half that change would reach the edge offset.
-- **The DTC's delays depended on the time step.** Against a 2 ps step, taps 0 to 5 at tt came out 0.7 % long with an 8 ps step and 5 % long with 20 ps (benches/dtc_codes.sp). Straight-line crossings between time points also left a sawtooth of about 0.1 ps on the fine steps, repeating every 12 codes as the edge moved across the 8 ps grid. The code sweep runs at 8 ps, since 2 ps would take about 30 minutes of CPU, and times each crossing from a cubic through four points, which leaves about 0.02 ps.
+- **The DTC's delays depended on the time step.** Against a 2 ps step, taps 0 to 5 at tt came out 0.7 % long with an 8 ps step and 5 % long with 20 ps (bench/dtc/dtc_codes.sp). Straight-line crossings between time points also left a sawtooth of about 0.1 ps on the fine steps, repeating every 12 codes as the edge moved across the 8 ps grid. The code sweep runs at 8 ps, since 2 ps would take about 30 minutes of CPU, and times each crossing from a cubic through four points, which leaves about 0.02 ps.
 - **The first fine code after a tap-11 edge came 0.2 ps late**, so the step from fine 0 to 1 read 0.55 ps against 0.71 ps for the next. The code sweep settles one more edge at tap 0 before the fine codes.
 - **The DTC bench cost 9 to 13 minutes of CPU a sample**, so its 24 samples did not fit the CI run. The 50 ps step cap spent about 200 of a period's 480 time points while the circuit rested, and 13 of the 169 edges timed middle codes that no figure needs. The cap went up, since trtol=0.2 already keeps every edge at 3 to 10 ps steps, and the fit takes each tap's middle from its ends. A sample now costs 450 to 550 s of CPU beside other runs, which is still above the 3 minutes we aimed at. The rising edge, the falling edge that rests the line and the code change need about 250 points a period at this trtol, and a looser trtol times tap 11 late by several ps.
 - **A 1 ns step cap stopped the DTC bench at fast** (sample 4, wider coarse cells) with "timestep too small" at a reference edge, 1450.3 ns into the run, on a node of the reference buffer. ngspice's smallest step is 1e-11 of the cap, so the 1 ns cap gave up twenty times sooner than the old 50 ps one. The cap is 0.2 ns, and the same run went through.
-- **benches/dtc_delay.sp found no operating point at slow and cold** (ss MOS, bcs passives and HBTs, 1.14 / 2.375 V, -40 °C). The HBT self-heating model of a cmos2cml load got a NaN temperature, and gmin stepping, source stepping and the transient operating point all failed. The crossing runs of the DTC carry the loop deck's rshunt of 100 MΩ, which converges there (range 667 ps) and moves the delay at tap 0 by 0.26 ps at fast_hot. The bench itself is unchanged, since the loop bench's fits use it.
+- **bench/dtc/dtc_delay.sp found no operating point at slow and cold** (ss MOS, bcs passives and HBTs, 1.14 / 2.375 V, -40 °C). The HBT self-heating model of a cmos2cml load got a NaN temperature, and gmin stepping, source stepping and the transient operating point all failed. The crossing runs of the DTC carry the loop deck's rshunt of 100 MΩ, which converges there (range 667 ps) and moves the delay at tap 0 by 0.26 ps at fast_hot. The bench itself is unchanged, since the loop bench's fits use it.
 
 ## Converters and pulser
 
@@ -70,15 +70,15 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 ## TDC
 
 - **The latch sampled 8.5 ps before the clock crossing**, since its output lags its data through the load. A series rppd and a MIM at the clock-pair bases delay the clock to match.
-- **The sampling instant moved 3.5 ps from -40 to 125 °C** with a series resistor alone. Letting the MIM carry most of the delay cut it to 1.3 ps (benches/tdc_aperture.sp).
-- **The idle half of the sampling latch fell to 0.20 V VCE at 125 °C** (0.16 V at 2.625 V). Larger bleeds made the track swing too large. At slow and at fast_hot the latch now falls to 0.27 V at 65 µA, 17 % of its tail, where one npn13G2 keeps 99 % of its gain (benches/tdc_idle_pair.sp and benches/npn_gain_vce.sp, schematic), so it does no harm there. **Open: at high_hot a conducting latch device falls to 0.19 V** while it carries up to 687 µA, and one npn13G2 at that VCE and current keeps only 88 % of its gain, with its base-collector junction at 0.58 V. The aperture (0.0 ps) and the resolution (0.54 ns) still hold there. A smaller latch swing or a level shift ahead of the regenerative pair's bases would fix it, and either moves the sampling instant.
-- **The TDC sampled 23.9 ps after the injected edge's crossing at the mux at tt** (33.4 ps at slow, 15.3 ps at fast; benches/tdc_sampling.sp, schematic), close to the loop's pilot_clock_ps, so the loop aimed the ring at a late instant (DR14). Most of it came before the converters. tdc_clk also clocks the TDC's output flop through about 10 µm more wire, and those 3 fF behind the DTC's pass gate put the tdc_clk edge 17.1 ps behind inj at tt (23.4 ps at slow). The DTC now carries the same flop input and a 2 fF MIM on inj. The converter copies then still differed by 2.6 ps at tt, with the inj copy the slower one. A follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC cut that to 0.1 ps at tt and 2.3 ps at slow, and a larger aperture capacitor (2.4 µm MIM in the TDC and in the ring's dummy) centres the sampling instant: 0.79 / -0.61 / 0.65 ps at tt / slow / fast, and 0.18 to 1.73 ps from -40 to 125 °C at tt. The dummy pair runs at 0.4 mA, half of tail4, because 0.8 mA left the clk copy 0.4 ps late at tt and cost 1 mW more. The dummies draw about 0.9 mA from vcc. Open: the converter outputs still differ by 2.3 ps at slow and 1.0 ps at fast, against the 0.7 ps that the edge-offset budget gives the copies.
-- **Open: the load dummies of the TDC fix are backed out again.** The copy of the flop load on inj delays the injected edge by about 17 ps, and the select window from the pulser then closed 16 ps before it (the loop bench's first injection into the held deck at tt: window 6.314 to 6.418 ns, injected edge at 6.434 ns), so nothing was injected and the loop bench stopped. The window is only about 104 ps wide. The pulser's window must be widened, and its lead and close margin checked at 2.0 and 3.0 GHz (benches/pulser_window.sp), before the dummies go back in.
-- **benches/tdc_aperture.sp stopped the loop bench's fit with "Error: measure tq ... out of interval"** once the fit ran it, since it timed q after every sample while q only crosses where the decision flips. It now times q only on the sample where q changed, and the other samples keep tq at the clock crossing, which no figure uses.
-- **A bench driven from kit buffers showed only half of that skew** (14.8 ps at tt against 24.7 ps from the DTC), since the extra tdc_clk load costs less behind a buffer than behind a pass gate. benches/tdc_sampling.sp drives both converters from the DTC itself.
+- **The sampling instant moved 3.5 ps from -40 to 125 °C** with a series resistor alone. Letting the MIM carry most of the delay cut it to 1.3 ps (bench/tdc/tdc_aperture.sp).
+- **The idle half of the sampling latch fell to 0.20 V VCE at 125 °C** (0.16 V at 2.625 V). Larger bleeds made the track swing too large. At slow and at fast_hot the latch now falls to 0.27 V at 65 µA, 17 % of its tail, where one npn13G2 keeps 99 % of its gain (bench/tdc/tdc_idle_pair.sp and bench/common/npn_gain_vce.sp, schematic), so it does no harm there. **Open: at high_hot a conducting latch device falls to 0.19 V** while it carries up to 687 µA, and one npn13G2 at that VCE and current keeps only 88 % of its gain, with its base-collector junction at 0.58 V. The aperture (0.0 ps) and the resolution (0.54 ns) still hold there. A smaller latch swing or a level shift ahead of the regenerative pair's bases would fix it, and either moves the sampling instant.
+- **The TDC sampled 23.9 ps after the injected edge's crossing at the mux at tt** (33.4 ps at slow, 15.3 ps at fast; bench/tdc/tdc_sampling.sp, schematic), close to the loop's pilot_clock_ps, so the loop aimed the ring at a late instant (DR14). Most of it came before the converters. tdc_clk also clocks the TDC's output flop through about 10 µm more wire, and those 3 fF behind the DTC's pass gate put the tdc_clk edge 17.1 ps behind inj at tt (23.4 ps at slow). The DTC now carries the same flop input and a 2 fF MIM on inj. The converter copies then still differed by 2.6 ps at tt, with the inj copy the slower one. A follower dummy on inj in the ring and an injection-pair dummy on clk in the TDC cut that to 0.1 ps at tt and 2.3 ps at slow, and a larger aperture capacitor (2.4 µm MIM in the TDC and in the ring's dummy) centres the sampling instant: 0.79 / -0.61 / 0.65 ps at tt / slow / fast, and 0.18 to 1.73 ps from -40 to 125 °C at tt. The dummy pair runs at 0.4 mA, half of tail4, because 0.8 mA left the clk copy 0.4 ps late at tt and cost 1 mW more. The dummies draw about 0.9 mA from vcc. Open: the converter outputs still differ by 2.3 ps at slow and 1.0 ps at fast, against the 0.7 ps that the edge-offset budget gives the copies.
+- **Open: the load dummies of the TDC fix are backed out again.** The copy of the flop load on inj delays the injected edge by about 17 ps, and the select window from the pulser then closed 16 ps before it (the loop bench's first injection into the held deck at tt: window 6.314 to 6.418 ns, injected edge at 6.434 ns), so nothing was injected and the loop bench stopped. The window is only about 104 ps wide. The pulser's window must be widened, and its lead and close margin checked at 2.0 and 3.0 GHz (bench/edge_pulser/pulser_window.sp), before the dummies go back in.
+- **bench/tdc/tdc_aperture.sp stopped the loop bench's fit with "Error: measure tq ... out of interval"** once the fit ran it, since it timed q after every sample while q only crosses where the decision flips. It now times q only on the sample where q changed, and the other samples keep tq at the clock crossing, which no figure uses.
+- **A bench driven from kit buffers showed only half of that skew** (14.8 ps at tt against 24.7 ps from the DTC), since the extra tdc_clk load costs less behind a buffer than behind a pass gate. bench/tdc/tdc_sampling.sp drives both converters from the DTC itself.
 - **netgen read cw_lp as a device of class `$`**, because its wire comment stood at the end of the line, and netgen, unlike ngspice, has no inline comments. It would also have taken the last word of a comment on a parameterless instance (a kit cell or a default dtc_tg) for the subcircuit's name. An LVS of the netlist against itself, commented and bare, showed it. Inline reasons now go only after a name=value parameter, and wire capacitors and parameterless instances carry their comment on the line above.
 - **The sampling bench found no operating point with the select side on** (gmin and source stepping failed, with a NaN in the HBT self-heating limiter). As in the loop, the bench starts with the window closed, and the pulser opens it before the edge.
-- **Open: the fractional spur misses at slow, -34.2 dBc at 24.01** (model/run.py on tests/cases/model_fit_slow.txt, model), against the specification's -35 dBc. The TDC samples the two polarities at different offsets after the injected edge (33.97 ps for s = 0 and 31.08 ps for s = 1 in the slow fit), so one locked reference period pulls the ring by a different amount for each polarity, and the output's phase steps between the runs of s = 0 and s = 1, which repeat at the fraction's own rate (1.0 MHz at 24.01). The offset w cannot take it out, since it moves the DTC only at the polarity changes. In model runs of a copy of the slow file with the two TDC offsets set to their mean, the worst spur at 24.01 fell to -38.1 dBc, while setting the two mux offsets equal changed nothing (-34.2 dBc). Bringing the TDC's sampling instant within 2 ps of the injected edge for both polarities, as the TDC row asks, should close it.
+- **Open: the fractional spur misses at slow, -34.2 dBc at 24.01** (model/run.py on model/params/slow.txt, model), against the specification's -35 dBc. The TDC samples the two polarities at different offsets after the injected edge (33.97 ps for s = 0 and 31.08 ps for s = 1 in the slow fit), so one locked reference period pulls the ring by a different amount for each polarity, and the output's phase steps between the runs of s = 0 and s = 1, which repeat at the fraction's own rate (1.0 MHz at 24.01). The offset w cannot take it out, since it moves the DTC only at the polarity changes. In model runs of a copy of the slow file with the two TDC offsets set to their mean, the worst spur at 24.01 fell to -38.1 dBc, while setting the two mux offsets equal changed nothing (-34.2 dBc). Bringing the TDC's sampling instant within 2 ps of the injected edge for both polarities, as the TDC row asks, should close it.
 
 ## Divider
 
@@ -86,15 +86,15 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The first HV NMOS level shifter dropped only 0.3 V**, since HV NMOS current at 1.2 V gate drive is small. It was widened and given a 1:2 rppd divider.
 - **ngspice stopped with "timestep too small" at an input crossing** at a step of T/50; 0.75·T/50 runs cleanly in the divider bench.
 - **Conducting CML devices sat at 0.21 V VCE at 125 °C** with 300 mV swing. A 250 mV swing gives 0.27 V, still short of 0.3 V.
-- **A new p acts one divider cycle later** than first assumed: the chain reads p in the last few input periods before div_out rises. The benches compare each cycle with the p of the cycle before. No cycle has a mixed modulus.
+- **A new p acts one divider cycle later** than first assumed: the chain reads p in the last few input periods before div_out rises. Each testbench compares every cycle with the p of the cycle before. No cycle has a mixed modulus.
 - **The first cut cost 125 s of CPU for 20 ns** (73 npn13G2 and kit-cell CMOS cells), hours inside the loop deck. The CML cells became four latches each with the gates merged as NOR inputs, the CMOS cells hand-built clocked-CMOS latches, and one small converter clocks the third cell: 123 devices, 19.5 s for 20 ns.
 - **The divider's operating point did not converge** with held CMOS nodes floating at DC. Its operating-point bench uses static inputs and `rshunt` of 100 MΩ.
 - **Held CMOS nodes were pushed 0.45 V past the rails** by gate coupling, 1.65 V across one device at tt. Capacitors of 6 to 14 fF on the held nodes and the held inputs moved to the rail end of each stack give 1.32 V at tt.
-- **NOR inputs sat at 0.23 to 0.29 V VCE at slow** with 250 to 290 mV swing. Swings of 210 to 250 mV and a reference 105 mV under vcc give 0.346 V (benches/divider_tran.sp).
-- **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (benches/divider_tran.sp), against 1.32 V. It is unchanged in a run of this commit (1.384 V at 3 GHz, 1.385 V at 2 GHz).
-- **benches/opcheck.py dropped three LV devices of a hand-run listing.** ngspice writes its warning that the `listing` output will be truncated to stderr in the middle of a long line, and benches/ngrun logs both streams together, so those device lines lost their model name and were skipped without a word. opcheck now takes the warning out, which joins the line again, and fails on a kit MOS line that it cannot read. The figures of benches/divider_op.sp at tt did not change, and the loop bench was not hit, since it writes warnings to their own file.
-- **Open: benches/divider_tran.sp stops at high_hot** (tt MOS, bcs passives and HBTs, 1.26 / 2.625 V, 125 °C) with "timestep too small" after the HBT self-heating model receives a NaN temperature, at the end of the supply ramp on a follower of the small converter (xk2.xfn, 3 GHz) and in the bench's input pair (2 GHz). A longer ramp, rshunt, a tighter reltol and Gear integration each stopped the same way, and only a third of the maximum step ran through a 3 ns run (doc/attempts/crossings.md). A whole run at that step would cost about 21 minutes of CPU, so the divider has no figure at that crossing yet.
-- **Open: at fast and 2 GHz every divider cycle is one input period off** (benches/divider_tran.sp at fast, schematic): 17 and 30 against 16 and 31, and 25 and 22 against 24 and 23, while at 3 GHz all 12 checked cycles hold their modulus. Each pair sums to the right count, so the chain takes the new p one cycle early, a race between the p register on div_out and the chain's read of p. The loop's early divider cycles at fast (divider_ok = 0, DR17) may be the same race.
+- **NOR inputs sat at 0.23 to 0.29 V VCE at slow** with 250 to 290 mV swing. Swings of 210 to 250 mV and a reference 105 mV under vcc give 0.346 V (bench/divider/divider_tran.sp).
+- **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (bench/divider/divider_tran.sp), against 1.32 V. It is unchanged in a run of this commit (1.384 V at 3 GHz, 1.385 V at 2 GHz).
+- **bench/common/opcheck.py dropped three LV devices of a hand-run listing.** ngspice writes its warning that the `listing` output will be truncated to stderr in the middle of a long line, and bench/common/ngrun logs both streams together, so those device lines lost their model name and were skipped without a word. opcheck now takes the warning out, which joins the line again, and fails on a kit MOS line that it cannot read. The figures of bench/divider/divider_op.sp at tt did not change, and the loop bench was not hit, since it writes warnings to their own file.
+- **Open: bench/divider/divider_tran.sp stops at high_hot** (tt MOS, bcs passives and HBTs, 1.26 / 2.625 V, 125 °C) with "timestep too small" after the HBT self-heating model receives a NaN temperature, at the end of the supply ramp on a follower of the small converter (xk2.xfn, 3 GHz) and in the bench's input pair (2 GHz). A longer ramp, rshunt, a tighter reltol and Gear integration each stopped the same way, and only a third of the maximum step ran through a 3 ns run (doc/attempts/crossings.md). A whole run at that step would cost about 21 minutes of CPU, so the divider has no figure at that crossing yet.
+- **Open: at fast and 2 GHz every divider cycle is one input period off** (bench/divider/divider_tran.sp at fast, schematic): 17 and 30 against 16 and 31, and 25 and 22 against 24 and 23, while at 3 GHz all 12 checked cycles hold their modulus. Each pair sums to the right count, so the chain takes the new p one cycle early, a race between the p register on div_out and the chain's read of p. The loop's early divider cycles at fast (divider_ok = 0, DR17) may be the same race.
 
 ## Logic
 
@@ -117,19 +117,19 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Two d_cosim instances with the same `irreversible` value crash ngspice.** The behavioural divider counter uses `irreversible=2`, and both libraries are linked with -Bsymbolic.
 - **The behavioural pulser opened a window on the reference's falling edge.** Its window is gated by ref_dtc.
 - **A swapped TDC sign still held the count** for tens of cycles in the behavioural loop, because injection holds the phase while the fine code creeps at 1/8 LSB a cycle. The loop script prints the share of early decisions and the logic's own lock beside the count.
-- **The whole transistor deck found no operating point** (gmin and source stepping failed). The loop decks set `rshunt=1e8`, 100 MΩ from every node to ground; 1 GΩ served at tt but not at fast. It moves the ring by about 0.03 %. Open: it also breaks the fine DAC. 100 MΩ draws about 4.4 nA from each cell's 0.44 V switch node, more than the 1.2 nA of the LSB cell, so in the DAC's operating point at typical (benches/ring_dac_ref.sp with the ring's tails held) the tail0 current steps +70, +19, +69, -31 and +69 nA over fine codes 0 to 5 instead of 19 nA each. Codes 3 to 4 and 7 to 8 run backwards, which a bang-bang loop can dither on.
+- **The whole transistor deck found no operating point** (gmin and source stepping failed). The loop decks set `rshunt=1e8`, 100 MΩ from every node to ground; 1 GΩ served at tt but not at fast. It moves the ring by about 0.03 %. Open: it also breaks the fine DAC. 100 MΩ draws about 4.4 nA from each cell's 0.44 V switch node, more than the 1.2 nA of the LSB cell, so in the DAC's operating point at typical (bench/tail_dac/ring_dac_ref.sp with the ring's tails held) the tail0 current steps +70, +19, +69, -31 and +69 nA over fine codes 0 to 5 instead of 19 nA each. Codes 3 to 4 and 7 to 8 run backwards, which a bang-bang loop can dither on.
 - **A free run of the whole deck stopped with "timestep too small" on the mux's rec pair** at 5.1 ns (tt) and at the first time point (fast). The idle pair's emitter node floated while its select side was off. Bleed resistors on both mux emitter nodes fixed it. Damped trap (xmu=0.3) also ran, but it moved the ring's frequency by 1.3 %, so it was dropped.
 - **The ring's own bench misplaced the fine preset by hundreds of steps.** The whole deck's real loads moved the ring by -0.5 % with the first-cut divider and by +0.8 to +5.2 % with the reworked one (fit_load_shift_pct in the development runs at slow, tt and fast). The loop script measures that ratio with a free run of the whole deck, searches the band again for the scaled target, and moves the fine code with a second free run.
 - **The fine code walked for the whole loop run and lock was never held** (development runs of 24 cycles and the 56-cycle sign-off run of the first landing, every decision early at tt). Frozen-code runs at tt, the loop bench's deck with the fine loop's step set to zero from a scratch driver that is not kept in the project, showed why. Right after an injection the ring's edge train stands only about 1 ps off the injected edge, but one locked reference period later the ring's own edge comes 22 to 27 ps early against the free run at the same code, and the TDC decided 15 to 24 ps after the injected edge. The locked code therefore lay 40 to 70 LSB under the free-running fit, and a pilot run, whose mean over six early injections moved with the fine loop's own steps, missed it. The bench now injects twice into the held deck, the first injection timed onto one of the ring's own edges and the second (2N + a) half-periods later with s toggled, and places the fine preset where that period's offset meets the TDC's sampling instant (doc/attempts/lock.md).
-- **Open: at slow the fine loop limit-cycles over about 11 LSB** (sign-off run of this commit: after turning at 206.4 at cycle 68, ten late decisions in a row). A bang-bang loop with a two-cycle decision delay should overshoot by about 2 LSB, so the ring's frequency seems to follow the DAC code several reference periods late. benches/fine_step.sp showed the DAC's fold settling over 12 to 14 ns with a phase kick of up to 36 ps at every code change (see Ring and tail DAC).
-- **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Load dummies on both converter copies fixed it (TDC section), and the loop bench now takes the sampling instant from the TDC clock's crossing in the deck plus the aperture of benches/tdc_aperture.sp.
+- **Open: at slow the fine loop limit-cycles over about 11 LSB** (sign-off run of this commit: after turning at 206.4 at cycle 68, ten late decisions in a row). A bang-bang loop with a two-cycle decision delay should overshoot by about 2 LSB, so the ring's frequency seems to follow the DAC code several reference periods late. bench/ring/fine_step.sp showed the DAC's fold settling over 12 to 14 ns with a phase kick of up to 36 ps at every code change (see Ring and tail DAC).
+- **The TDC clock's crossing at the latch is 27 to 36 ps after the injected edge at the mux** (pilot_clock_ps at tt and slow). The clk copy of cmos2cml drives the TDC's follower and delay network, a heavier load than the mux's injection pair that the inj copy drives, so the copies no longer match (DR2, DR9). A pilot that aimed the ring at that crossing moved the fine code 87 steps too far at tt, and the loop then walked back up, so the loop still settles near the injected edge and the TDC samples earlier than its clock crossing in the loop. Load dummies on both converter copies fixed it (TDC section), and the loop bench now takes the sampling instant from the TDC clock's crossing in the deck plus the aperture of bench/tdc/tdc_aperture.sp.
 - **The whole transistor deck cost 7 to 9 s of CPU a simulated nanosecond** with the first-cut blocks (about 1000 devices), so 200 reference cycles would have taken hours a corner. The register writes now run on a 1 GHz reference, kit inverters replace the buffers on the code lines, and the DTC (374 to 138 MOS) and the divider (to 123 devices) were cut down: about 4.4 s a nanosecond in the 24-cycle development runs. The sign-off loop bench covers 56 reference cycles from the first injection.
 - **At fast the injection into the held deck stopped with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s). The log shows the cause: the HBT model's self-heating got a NaN temperature ("The temperature limiting function received NaN") and the step collapsed. The same run stopped to the picosecond in `signoff sim` and in a development run, so it is a property of that deck, and a run saved up to 2 ps before the failure shows nothing out of the ordinary on the pair (VCE 0.51 V, 4.5 K of self-heating). The fit now moves the injection by 0.5 ps and runs again after such a failure, which gets through at fast.
 - **Open: at fast the loop run itself stops at 124.65 ns** with the same NaN, now on xring.xs2.xqa (development run of the loop bench at fast, preset band 5, fine 360.4). On the failing injection deck, three changes each ran through: reltol 1e-4 (1.9 times the time points), half the maximum step (1.9 times) and Gear integration (1.1 times). The first two would double the loop run's CPU time, and Gear damps the ring, so each needs a check of the ring's frequency and of the tt lock before it goes into the loop bench.
 
 - **The whole deck found no operating point near 3.0 GHz at tt** (the loop bench's held deck at band 26, fine 183, FCW 29.515625: gmin and source stepping failed, then "trouble with xring.xqr1" at the initial time point). Dynamic gmin stepping alone (`.option noopiter gminfactor=100`) converged in the same deck, so the bench runs a held deck once more with it when the operating point fails.
 - **At 2.05 GHz the phase step took the start error out instead of making it** (loop bench at FCW 20.515625, tt). The step of 0.35 of an output period came at the fifth reference edge while the loop was still 120 ps off, and left 79.6 ps at the stepped edge, under the bench's 100 ps floor. Open: the step must come after the loop has settled, or its sign must follow the error it meets.
-- **The bottom-band cells of the DAC broke the loop's presets at tt.** With two hold-sum cells for bands 0 to 3, benches/ring_freq.sp found no operating point at band 31, fine 512 ("trouble with xdac.xq1"), also without nodesets and with gmin stepping alone. The cells were taken out again (doc/attempts/band_low.md).
+- **The bottom-band cells of the DAC broke the loop's presets at tt.** With two hold-sum cells for bands 0 to 3, bench/ring/ring_freq.sp found no operating point at band 31, fine 512 ("trouble with xdac.xq1"), also without nodesets and with gmin stepping alone. The cells were taken out again (doc/attempts/band_low.md).
 
 - **Open: the fast loop stopped on the self-heating NaN again** (clean-clone CI run of 6f92b25, loop bench at fast: "timestep too small" on xring.xqr1 at 357.7 ns, about 30 reference cycles after the first injection, after "The temperature limiting function received NaN"). The deck differs from the one that ran through at fast in the CI run of 70a84fb only in the DTC's wider coarse cells, and we take the stop for the same numerical failure met before. A retry that moves the run's time grid, as the injection runs of the presets do, is the next step.
 
@@ -141,10 +141,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 
 - **The temperature ramp started out of lock on the fitted tt file.** Its presets were the codes converged at 27 °C, and the fitted ring (-396 ppm/K, -1.19 ppm/K²) runs 2.1 % faster at -40 °C, beyond the capture range of 1/2N (2.04 % at 24.5). model/run.py now converges the channel by a cold start at -40 °C and starts both ramps from those codes, as a user would lock at the ramp's first temperature. At tt the home ramp then starts at band 12, fine 593 (band 13, fine 613 at 27 °C). The second ramp, one band lower, would have started at fine 936, past the band controller's threshold of 895, so it starts one band higher when the lower band does not fit (band 13, fine 259). Both ramps ran without a slip.
 - **The model ran every corner at 27 °C.** model/run.py gave its cold and preset runs no temperature, so on the slow file the ring ran 7.3 % faster than its own 125 °C fit. The runs now take temp_c from the parameter file.
-- **Open: the fractional spur misses by far at fast** (model/run.py on tests/cases/model_fit_fast.txt, model): -23.45 dBc at 24.998 and -25.39 dBc at 24.002, both about 400 kHz, the rate at which s changes there (every 250 reference cycles), against the specification's -35 dBc (-32.2 dBc at 24.01). Each spur channel starts from the codes of its own cold start, and near an integer the LMS hardly moves g in those 80000 cycles: at fast it left g at 650.6 and 651.6 (from its reset value of 600), where the home channel converged to 840.0, which is 823.8 and 857.9 once rescaled by FCW as a channel change does. The DTC then spans only 76 to 79 % of what each run of s needs, which makes a sawtooth at that rate. With g taken from the home channel and rescaled, the same preset runs gave -38.3 dBc at 24.998 and -37.2 dBc at 24.002. At tt and slow the cold starts left g within 9 % of the rescaled home value, and the spurs there stayed at -36.3 dBc or below at those two channels. The g update needs more weight near an integer, or the cold start a better first g. Equal TDC or mux offsets for the two polarities did not help at fast (-22.3 dBc).
-- **The model bench's fit would have waited for ever.** benches/loop.py runs the fit with one ngspice run at a time (FIT_JOBS = 1), while benches/model_fit.py's offset chain held one slot and asked for a second to run its two injections side by side. With a single job they now run one after the other (tests/test_model_fit.py).
+- **Open: the fractional spur misses by far at fast** (model/run.py on model/params/fast.txt, model): -23.45 dBc at 24.998 and -25.39 dBc at 24.002, both about 400 kHz, the rate at which s changes there (every 250 reference cycles), against the specification's -35 dBc (-32.2 dBc at 24.01). Each spur channel starts from the codes of its own cold start, and near an integer the LMS hardly moves g in those 80000 cycles: at fast it left g at 650.6 and 651.6 (from its reset value of 600), where the home channel converged to 840.0, which is 823.8 and 857.9 once rescaled by FCW as a channel change does. The DTC then spans only 76 to 79 % of what each run of s needs, which makes a sawtooth at that rate. With g taken from the home channel and rescaled, the same preset runs gave -38.3 dBc at 24.998 and -37.2 dBc at 24.002. At tt and slow the cold starts left g within 9 % of the rescaled home value, and the spurs there stayed at -36.3 dBc or below at those two channels. The g update needs more weight near an integer, or the cold start a better first g. Equal TDC or mux offsets for the two polarities did not help at fast (-22.3 dBc).
+- **The model bench's fit would have waited for ever.** bench/loop/loop.py runs the fit with one ngspice run at a time (FIT_JOBS = 1), while model/fit.py's offset chain held one slot and asked for a second to run its two injections side by side. With a single job they now run one after the other (tests/test_model_fit.py).
 
-- **Open: the model bench's fit stopped at tt and slow in CI** (clean-clone CI run of 6f92b25, benches/model_fit.py through `benches/loop.py --bench model`). Its own check that the ring law meets the codes about the locked one within 2 LSB failed with 3.49 LSB at tt and 2.97 LSB at slow, while the files in tests/cases, which an earlier version of the fit wrote on earlier circuits, gave 1.52 and 1.68 LSB. The fit raises before it prints its figures, so the run left only the ring runs' folders. The cause is not found yet, and the model bench is out of the sign-off run again.
+- **Open: the model bench's fit stopped at tt and slow in CI** (clean-clone CI run of 6f92b25, model/fit.py through `bench/loop/loop.py --bench model`). Its own check that the ring law meets the codes about the locked one within 2 LSB failed with 3.49 LSB at tt and 2.97 LSB at slow, while the files in tests/cases, which an earlier version of the fit wrote on earlier circuits, gave 1.52 and 1.68 LSB. The fit raises before it prints its figures, so the run left only the ring runs' folders. The cause is not found yet, and the model bench is out of the sign-off run again.
 
 ## Noise budget
 
@@ -155,4 +155,4 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Kicks a rational number of periods apart bunched in pairs** once the ring ran 0.1 % off its nominal period, which left gaps of a tenth of a cycle in a sharply peaked ISF. They are a golden-ratio number of periods apart.
 - **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
 - **The mux offset picked up the ring's start-up creep and lost its duty error** in the model fit's first cuts. Counted against a fixed half-period from the held deck's free run over 4 to 9 ns, the ring's own edge 49 half-periods after an injection came 2.4 ps earlier than against the free run's own edges on the same time line (tt). Counting on every crossing of the free run took out the ring's duty error, which belongs in the offset (-33.9 / -23.7 ps instead of -29.6 / -28.2 ps for the edge replaced with s = 1 / 0). The fit now counts whole periods on the free run's rising edges.
-- **The DTC's first edge after the held deck's idle start comes about 6 ps late.** In the two-injection runs at tt the second injected edge came 6.2 ps early against the first plus 49 free half-periods, averaged over both polarities, and the code sweep's settling edge was 7.5 ps later than the next one at the same code (533.6 against 526.0 ps, benches/dtc_codes.sp). The model fit takes the mux offset from the first injected edge's own crossing. Open: the loop bench's period offset is taken against the second injected edge, so its fine preset carries that lateness.
+- **The DTC's first edge after the held deck's idle start comes about 6 ps late.** In the two-injection runs at tt the second injected edge came 6.2 ps early against the first plus 49 free half-periods, averaged over both polarities, and the code sweep's settling edge was 7.5 ps later than the next one at the same code (533.6 against 526.0 ps, bench/dtc/dtc_codes.sp). The model fit takes the mux offset from the first injected edge's own crossing. Open: the loop bench's period offset is taken against the second injected edge, so its fine preset carries that lateness.

@@ -1,6 +1,6 @@
 # JORIM real-number model
 
-jorim_model (model/jorim_model.sv) holds jorim_logic and the analog blocks as equations, one reference period at a time. It runs in Verilator (`verilator --binary --timing --timescale 1ps/1fs`) and reads one parameter file per corner, written by benches/model_fit.py (tests/cases/model_params_tt.txt holds typical figures for the tests).
+jorim_model (model/jorim_model.sv) holds jorim_logic and the analog blocks as equations, one reference period at a time. It runs in Verilator (`verilator --binary --timing --timescale 1ps/1fs`) and reads one parameter file per corner, written by model/fit.py (tests/cases/model_params_tt.txt holds typical figures for the tests).
 
 ## Interface
 
@@ -94,7 +94,7 @@ A sideband of 20·log10(φ/2) dBc stands for a phase deviation of peak φ, so 1 
 
 ## Results
 
-From model/run.py on the files that benches/model_fit.py fitted from the schematic benches at each corner (tests/cases/model_fit_CORNER.txt), model figures at the corner's temperature:
+From model/run.py on the files that model/fit.py fitted from the schematic block decks at each corner (model/params/CORNER.txt), model figures at the corner's temperature:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -108,7 +108,7 @@ From model/run.py on the files that benches/model_fit.py fitted from the schemat
 
 The slow corner misses the fractional spur row at 24.01 through the TDC's different sampling offsets for the two polarities (doc/failures.md, TDC). The fast corner misses it by far at 24.002 and 24.998, because a cold start near an integer leaves the LMS's g 21 to 24 % low there (doc/failures.md, Model). The CPU times are those of the model runs alone, from one worker, with the Verilator build (about 20 s) done beforehand. run.py runs two at a time, which halves the wall time.
 
-From `make model` on tests/cases/model_params_tt.txt, the typical figures of the schematic benches with estimated temperature and fine-step terms (model, not a corner fit):
+From `make model` on tests/cases/model_params_tt.txt, the typical figures of the schematic block decks with estimated temperature and fine-step terms (model, not a corner fit):
 
 | Figure | Value |
 |---|---|

@@ -6,7 +6,7 @@ JORIM's integrated jitter from 30 kHz to 30 MHz at 2.45 GHz is estimated here fr
 python3 noise/budget.py --corner slow --run build/noise/slow
 ```
 
-By hand the corner header comes from benches/corner.sh and the blocks from circuits/, as benches/ngrun does. Inside a signoff command bench the script reads SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR instead, as benches/loop.py does. It prints `model.jitter_ps` and one `noise.NAME_ps` share for each source, and writes the phase-noise plot into the run folder (`--plot` names another file). It exits non-zero when any simulation or measurement fails.
+By hand the corner header comes from bench/common/corner.sh and the blocks from circuits/, as bench/common/ngrun does. Inside a signoff command bench the script reads SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR instead, as bench/loop/loop.py does. It prints `model.jitter_ps` and one `noise.NAME_ps` share for each source, and writes the phase-noise plot into the run folder (`--plot` names another file). It exits non-zero when any simulation or measurement fails.
 
 The ring's band and fine code near 2.45 GHz are known for slow (32, 379) and typical (14, 384), from the loop bench's free-running fits; any other corner needs `--band` and `--fine`, and the script stops if the ring runs more than 1 % from 2.45 GHz. The kick transient takes one core and every other run shares the second, so no more than two ngspice runs are ever active.
 
@@ -51,7 +51,7 @@ The noise sources come from .noise at ten instants of one cycle. Every ring outp
 
 **Tail DAC bias.** The DAC alone, its outputs held at the ring's mean tail voltages, gives the noise of the current that the fine code steers (tail minus hold, summed over the four delay stages). Two operating points 64 codes apart give the current of one fine LSB, and two free runs of the ring deck at the same codes give the frequency of one LSB, so the DAC's noise becomes a fine-code noise and then a frequency noise. Its Γdc share is taken only here, because the held-node runs lose the sign of a tail current that switches sides.
 
-**DTC, pads and converter.** This is a simple estimate. benches/dtc_delay.sp gives the delay from ref to inj at tap 3 (about half an output period plus the pedestal at 2.45 GHz), and that delay is spread over the path's CMOS transitions (two a coarse cell, six more in the converter, pad, reverser and cmos2cml). Each transition gets the thermal jitter of a CMOS gate, σ² = (16/3) kT t_d² / (C V V_char), with C = 5 fF and V_char = 0.3 V. Flicker in the DTC is not included. The pulser only opens the select window and sets no edge, so it adds nothing.
+**DTC, pads and converter.** This is a simple estimate. bench/dtc/dtc_delay.sp gives the delay from ref to inj at tap 3 (about half an output period plus the pedestal at 2.45 GHz), and that delay is spread over the path's CMOS transitions (two a coarse cell, six more in the converter, pad, reverser and cmos2cml). Each transition gets the thermal jitter of a CMOS gate, σ² = (16/3) kT t_d² / (C V V_char), with C = 5 fF and V_char = 0.3 V. Flicker in the DTC is not included. The pulser only opens the select window and sets no edge, so it adds nothing.
 
 **TDC.** The TDC latch is held tracking at the moment rec crosses, with both rec nodes at their common level. Its output noise integrated over the sweep, divided by its low-frequency gain, is its input-referred noise, and the slope of rec at its crossing turns that into a time. That noise only matters through the decisions of the fine loop.
 

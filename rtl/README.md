@@ -41,7 +41,7 @@ Updates run once the fine loop has left its acquisition gear, only on fractional
 
 Byte addresses, 32-bit registers, zero-wait APB (pready is always 1). Fixed-point fields are unsigned unless marked signed.
 
-The addresses and the field positions that the benches share are defined once, in the package jorim_registers_pkg (rtl/jorim_registers_pkg.sv). The RTL, the testbenches and the model import it, the loop and logic scripts read it through benches/register_map.py, and tests/test_register_map.py checks this table against it.
+The addresses and the field positions that the bench scripts share are defined once, in the package jorim_registers_pkg (rtl/jorim_registers_pkg.sv). The RTL, the logic testbench files and the model import it, the loop and logic scripts read it through bench/common/register_map.py, and tests/test_register_map.py checks this table against it.
 
 | Address | Name | Access | Field | Reset |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ Writes to PRESET_BAND or PRESET_FINE allow the next start to use the presets aga
 
 ## Tests
 
-`make logic-test` runs the testbenches in tests/logic/ under Icarus after a Verilator lint, and `make logic-synth` checks synthesis with Yosys. Each bench prints one PASS or FAIL line.
+`make logic-test` runs the testbench files in tests/logic/ under Icarus after a Verilator lint, and `make logic-synth` checks synthesis with Yosys. Each bench prints one PASS or FAIL line.
 
 | Bench | Checks |
 |---|---|
@@ -86,7 +86,7 @@ Writes to PRESET_BAND or PRESET_FINE allow the next start to use the presets aga
 
 ## Logic bench around the model
 
-model/logic_bench.sv closes the logic's loops around the real-number model (jorim_model) and runs in Verilator on the model's typical parameters (tests/cases/model_params_tt.txt). model/logic_reset.sv resets jorim_logic in Icarus with every input driven and counts the output bits and register bits that read x or z. `make logic-bench` runs both through benches/logic.py, which signoff runs as bench logic and which prints reset_unknowns, cases and failures.
+model/logic_bench.sv closes the logic's loops around the real-number model (jorim_model) and runs in Verilator on the model's typical parameters (tests/cases/model_params_tt.txt). model/logic_reset.sv resets jorim_logic in Icarus with every input driven and counts the output bits and register bits that read x or z. `make logic-bench` runs both through model/logic.py, which signoff runs as bench logic and which prints reset_unknowns, cases and failures.
 
 Each case prints one line with its verdict, and a missed check prints its own line. Besides its own checks, every count window that the logic closes is counted again from div_out's edges between the same two clock edges, and a difference of more than one is a miss of the case that is running.
 

@@ -32,10 +32,10 @@ Result (schematic): the operating codes moved by +0.12 MHz at tt, +0.08 MHz at s
 
 At fast band 0 now starts at 1.8438 GHz and band 1 at 1.9434 GHz, so both reach 2.0 GHz and the row is met with 2.8 % to spare. The top bands did not move (3.1414 GHz at slow against 3.141 GHz before).
 
-The cells were taken out again before the sign-off run. With them, the loop bench's presets at tt stopped at once: benches/ring_freq.sp, the ring's own bench that places the band, found no operating point at band 31, fine 512 ("trouble with xdac.xq1" at the initial time point), also without the DAC's nodesets and with gmin stepping alone, while the drawn DAC converges there. The loop holds the row lock_tt, which gates every landing, so the DAC is back as drawn and band_low stays missed at fast with 2.0348 GHz. A fourth attempt has to bring the two cells' nodes to a defined level at the operating point (for example a nodeset or a bleed on the cells' shared nodes) and show the loop's ring bench at every band the band search probes.
+The cells were taken out again before the sign-off run. With them, the loop bench's presets at tt stopped at once: bench/ring/ring_freq.sp, the ring's own bench that places the band, found no operating point at band 31, fine 512 ("trouble with xdac.xq1" at the initial time point), also without the DAC's nodesets and with gmin stepping alone, while the drawn DAC converges there. The loop holds the row lock_tt, which gates every landing, so the DAC is back as drawn and band_low stays missed at fast with 2.0348 GHz. A fourth attempt has to bring the two cells' nodes to a defined level at the operating point (for example a nodeset or a bleed on the cells' shared nodes) and show the loop's ring bench at every band the band search probes.
 
 | Corner | double_low_ghz | double_high_ghz | Run |
 |---|---|---|---|
-| tt | 1.7329 | 4.1030 | the sign-off band deck through benches/ngrun, DAC as drawn, schematic |
+| tt | 1.7329 | 4.1030 | the sign-off band deck through bench/common/ngrun, DAC as drawn, schematic |
 | slow | 1.4490 | 3.1415 | the same |
 | fast | 2.0348 (missed) | 5.2911 | the same |

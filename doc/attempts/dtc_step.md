@@ -1,6 +1,6 @@
 # Attempts at the DTC step
 
-Row dtc_step needs the worst step after calibration to stay within 3 ps in every one of 8 mismatch samples at tt, slow and fast. The step is the largest difference between a measured step and the law that benches/dtcmeas.py fits, over every fine step and every coarse threshold. Every run below is the dtc bench (benches/dtc.sp, 154 timed edges) on the schematic, one mismatch sample a run, and sample 4 was taken first because it was the worst at every corner with the line as first drawn.
+Row dtc_step needs the worst step after calibration to stay within 3 ps in every one of 8 mismatch samples at tt, slow and fast. The step is the largest difference between a measured step and the law that bench/dtc/dtcmeas.py fits, over every fine step and every coarse threshold. Every run below is the dtc bench (bench/dtc/dtc.sp, 154 timed edges) on the schematic, one mismatch sample a run, and sample 4 was taken first because it was the worst at every corner with the line as first drawn.
 
 | Attempt | Change | Run | tt (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|---|---|
@@ -28,4 +28,4 @@ Result for sample 4 (dtc bench, one run a corner, schematic; slow with the 1 ns 
 
 The worst step of sample 4 fell by a factor of 3.0 to 3.8, more than the root of four. Sample 2 at slow, the second worst there with the line as first drawn (3.75 ps), still misses with 3.25 ps, again at the tap 0 to 1 threshold (range 736.8 ps, fine LSB 0.799 ps, K 73.55, 574 s of CPU). The wider cells made that threshold stand out without mismatch: in the fit's code sweep at tt the step from tap 0 to tap 1 is 43.3 ps against 41.5 to 42.2 ps for the others, where the first line had 38.2 against 38.0 to 38.5 ps. Cell 0 is the one cell whose output PMOS (4.7 µm, for the fine bank) is now narrower than the others' 5.6 µm, so the next attempt looks there first. The row stays open with sample 2 at slow as its worst figure so far, 3.25 ps, and the remaining samples run in CI.
 
-The delays that the loop's presets use moved at tt (both parts of benches/dtc_codes.sp without mismatch, from `make dtc-spur`, schematic): the pedestal from 524.80 to 521.07 ps, the coarse steps from 38.0 to 38.5 ps to 41.5 to 43.3 ps (tap 11 from 419.05 to 460.54 ps above tap 0), and the fine span from 79.45 to 79.60 ps (LSB 0.6256 to 0.6268 ps). K is now about 66.5 at tt, within the register's 127. The loads on ref and on the pads are unchanged, since the footer, the resting PMOS, the converter and the pads keep their sizes. The coarse cells switch about four times the capacitance, which we estimate at 15 µW more at 100 MHz, against the 0.8 mW of the DTC and pads in the power budget.
+The delays that the loop's presets use moved at tt (both parts of bench/dtc/dtc_codes.sp without mismatch, from `make dtc-spur`, schematic): the pedestal from 524.80 to 521.07 ps, the coarse steps from 38.0 to 38.5 ps to 41.5 to 43.3 ps (tap 11 from 419.05 to 460.54 ps above tap 0), and the fine span from 79.45 to 79.60 ps (LSB 0.6256 to 0.6268 ps). K is now about 66.5 at tt, within the register's 127. The loads on ref and on the pads are unchanged, since the footer, the resting PMOS, the converter and the pads keep their sizes. The coarse cells switch about four times the capacitance, which we estimate at 15 µW more at 100 MHz, against the 0.8 mW of the DTC and pads in the power budget.

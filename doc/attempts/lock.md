@@ -12,7 +12,7 @@ Result (sign-off run of the first landing): the counts were right from the third
 
 Frozen-code runs at tt (the loop bench's deck from a scratch driver that is not kept in the project, the fine loop's step set to zero, ten cycles each) showed why the pilot missed. Right after an injection the ring's edge train stands only about 1 ps off the injected edge, but over one locked reference period the ring's own edge comes 22 to 27 ps early against the free run at the same code, and the TDC decides against its own clock's crossing, about 15 ps after the injected edge. The pilot measured the offset during the first injections, while the fine code was already moving, and did not include the TDC's instant.
 
-The bench now injects twice into the held deck, the first injection timed onto one of the ring's own edges and the second (2N + a) half-periods later with s toggled, and reads the offset of the ring's own edge at the second. It adds the TDC clock's crossing in the same run and the aperture of benches/tdc_aperture.sp, and sets the fine preset where the recirculating edge meets that sampling instant. The fine loop takes 1 LSB a decision for 8 decisions and 1/8 LSB after that, the LMS runs from the ninth decision on, and the run lasts 40 cycles.
+The bench now injects twice into the held deck, the first injection timed onto one of the ring's own edges and the second (2N + a) half-periods later with s toggled, and reads the offset of the ring's own edge at the second. It adds the TDC clock's crossing in the same run and the aperture of bench/tdc/tdc_aperture.sp, and sets the fine preset where the recirculating edge meets that sampling instant. The fine loop takes 1 LSB a decision for 8 decisions and 1/8 LSB after that, the LMS runs from the ninth decision on, and the run lasts 40 cycles.
 
 Result at tt (`signoff sim signoff/jorim.toml loop --corner tt`, schematic): lock_tt met with 36 locked cycles of 40. The fit put the TDC's sampling instant at 24.1 ps after the injected edge and the period offset at -29.2 and -20.1 ps for the two polarities, the third free run moved the preset from 296.5 to 291.6, and the fine code settled at 287 with alternating decisions from cycle 10 on, 4.75 LSB from the preset. The counts stayed right through the reference's phase step of 140.7 ps. At slow the fine code kept walking down in the tracking gear with every decision early, so the preset there still misses the settled code, and at fast the fit stopped on a "timestep too small" in the injection run.
 

@@ -1,6 +1,6 @@
 # Attempts at the model rows on the fitted files
 
-Rows frac_spur, lock_time and temp_ramp (and ref_spur, a stretch row) come from model/run.py on the parameter file that benches/model_fit.py writes at each corner. Every figure below is from the model (Verilator, model/model_top.sv) on the fitted files in tests/cases/, which come from the schematic netlists of circuits/.
+Rows frac_spur, lock_time and temp_ramp (and ref_spur, a stretch row) come from model/run.py on the parameter file that model/fit.py writes at each corner. Every figure below is from the model (Verilator, model/model_top.sv) on the fitted files in tests/cases/, which come from the schematic netlists of circuits/.
 
 ## 1. The fitted files as first written
 
