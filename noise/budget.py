@@ -411,7 +411,7 @@ def corner_context(corner):
                 raise BudgetError(f"signoff file missing: {path}")
         return [f".include {header_file}"], [netlist], header_values(open(header_file).read().splitlines())
     header = loop.corner_header(corner)
-    files = sorted(glob.glob(os.path.join(ROOT, "circuits", "*.sp")))
+    files = sorted(f for f in glob.glob(os.path.join(ROOT, "circuits", "*.sp")) if not f.endswith("jorim.sp"))
     if not files:
         raise BudgetError("no block files in circuits/")
     return header, files, header_values(header)

@@ -137,7 +137,7 @@ def sources(behavioural):
             if not path or not os.path.isfile(path):
                 raise LoopError(f"signoff file missing: {path}")
         return [f".include {header_file}"], [netlist_file]
-    files = sorted(glob.glob(os.path.join(ROOT, "circuits", "*.sp")))
+    files = sorted(f for f in glob.glob(os.path.join(ROOT, "circuits", "*.sp")) if not f.endswith("jorim.sp"))
     return corner_header(os.environ.get("CORNER", "tt")), files
 
 
