@@ -49,12 +49,12 @@ Xc4 ref k4 y5 y4 nr vdd vss dtc_cell
 Xc3 ref k3 y4 y3 nr vdd vss dtc_cell
 Xc2 ref k2 y3 y2 nr vdd vss dtc_cell
 Xc1 ref k1 y2 y1 nr vdd vss dtc_cell
-Xc0 ref k0 y1 nf nr vdd vss dtc_cell wp=4.7u wo=2u $ wider inverter drives the fine bank
+Xc0 ref k0 y1 nf nr vdd vss dtc_cell wp=4.7u wo=2u $ 4.7 um PMOS sets the fine LSB with the varactor bank, now under the other cells' 5.6 um, and the tap 0 to 1 step runs 1.7 ps long at tt
 
 * fine stage
 * A clear bit holds its varactor's source and drain at vdd, where the channel never
 * inverts, so no node floats and the first edge after a code change matches the rest.
-Xv0 fb0 nf fb0 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=1 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ unit, with the 4.7 um driver sets 64 LSB a coarse step
+Xv0 fb0 nf fb0 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=1 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ unit, with Xc0's 4.7 um PMOS gives a fitted K of 63 to 72 fine LSB a coarse step over corners
 Xv1 fb1 nf fb1 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=2 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ bit 1, two units
 Xv2 fb2 nf fb2 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=4 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ bit 2, four units
 Xv3 fb3 nf fb3 vss sg13_lv_nmos w=0.4u l=0.27u ng=1 m=8 as=1.36e-13 ad=1.36e-13 ps=1.48u pd=1.48u $ bit 3, eight units

@@ -5,7 +5,7 @@
 * complement from the smallest kit inverter
 xinv bitb bit vdd vss sg13g2_inv_1
 xsrc mid vbn vss vss sg13_lv_nmos w={wu} l={lu} m={wt} as={wu*0.3e-6} ad={wu*0.3e-6} ps={2*wu+0.6e-6} pd={2*wu+0.6e-6} $ binary weight by unit count
-xsa out_a bit mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ 0.5 um, the loop deck found no operating point with 0.15 um
+xsa out_a bit mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ 0.5 um, whose gate charge on the sums leaves the ring 12 to 14 ns to settle after a fine step at tt (0.15 um with a smaller fold settled within 7 ns, but the loop deck found no operating point)
 xsb out_b bitb mid vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ matches xsa
 .ends tail_dac_cell
 
@@ -39,7 +39,7 @@ xmr10 vbn pc vcc vcc sg13_hv_pmos w=1.34e-6 l=4e-6 m=4 as=0.4e-12 ad=0.4e-12 ps=
 xmr4 vfn pg vcc vcc sg13_hv_pmos w=0.38e-6 l=10e-6 as=0.09e-12 ad=0.09e-12 ps=1.2e-6 pd=1.2e-6 $ PTAT part of the fine diode, 0.2 uA at tt
 xmr11 vfn pc vcc vcc sg13_hv_pmos w=0.38e-6 l=10e-6 m=4 as=0.09e-12 ad=0.09e-12 ps=1.2e-6 pd=1.2e-6 $ VBE/R part of the fine diode, 0.4 uA at tt
 xmbd vbn vbn vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 m=8 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ band unit 0.57 uA at tt, narrow and long to stay off the subthreshold floor at 125 C
-xmfd vfn vfn vss vss sg13_lv_nmos w=0.15e-6 l=8e-6 m=384 as=0.05e-12 ad=0.05e-12 ps=0.9e-6 pd=0.9e-6 $ fine unit is a band unit / 384, full fine scale 2.7 band steps
+xmfd vfn vfn vss vss sg13_lv_nmos w=0.15e-6 l=8e-6 m=384 as=0.05e-12 ad=0.05e-12 ps=0.9e-6 pd=0.9e-6 $ fine unit is a band unit / 360 (0.6 uA over 384 units against 4.5 uA over 8), full fine scale 2.84 band steps
 
 * fixed shares
 xmfa suma vbn vss vss sg13_lv_nmos w=0.5e-6 l=4e-6 m=57 as=0.15e-12 ad=0.15e-12 ps=1.6e-6 pd=1.6e-6 $ 57 units, the amplifier share at band 0
