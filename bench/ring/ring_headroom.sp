@@ -79,535 +79,61 @@ bdiff diff 0 v=v(rec_p)-v(rec_n)
 
 .control
 tran 5p 12n 0 5p
+
+* npn13G2 devices as collector and emitter nodes, with 0 for the idle inj pair, which is
+* off while sel is held low and stays out of vce_min_active
+set plus = ( xring.s1_n xring.s1_p xring.s1_p xring.s1_n )
+set minus = ( tail0 tail0 hold0 hold0 )
+set active = ( 1 1 1 1 )
+set plus = ( $plus xring.s2_n xring.s2_p xring.s2_p xring.s2_n )
+set minus = ( $minus tail1 tail1 hold1 hold1 )
+set active = ( $active 1 1 1 1 )
+set plus = ( $plus xring.s3_n xring.s3_p xring.s3_p xring.s3_n )
+set minus = ( $minus tail2 tail2 hold2 hold2 )
+set active = ( $active 1 1 1 1 )
+set plus = ( $plus rec_n rec_p rec_p rec_n )
+set minus = ( $minus tail3 tail3 hold3 hold3 )
+set active = ( $active 1 1 1 1 )
+set plus = ( $plus xring.mux_n xring.mux_p xring.mux_n xring.mux_p xring.erec xring.einj )
+set minus = ( $minus xring.erec xring.erec xring.einj xring.einj tail4 tail4 )
+set active = ( $active 1 1 0 0 1 1 )
+set plus = ( $plus vccr vccr )
+set minus = ( $minus tap_p tap_n )
+set active = ( $active 1 1 )
+set plus = ( $plus tail0 hold0 tail1 hold1 tail2 hold2 tail3 hold3 tail4 )
+set minus = ( $minus xdac.e0 xdac.e0 xdac.e1 xdac.e1 xdac.e2t xdac.e2t xdac.e3 xdac.e3 xdac.e4 )
+set active = ( $active 1 1 1 1 1 1 1 1 1 )
+set plus = ( $plus xdac.c2 xdac.pc xdac.pda xdac.pdb xdac.d2 )
+set minus = ( $minus xdac.e2 xdac.ec xdac.suma xdac.sumb xdac.d1 )
+set active = ( $active 1 1 1 1 1 )
+
+* lowest and highest VCE of each over the settled window
 let vce_min = 10
 let vce_max = -10
 let vce_min_active = 10
-let dv = v(xring.s1_n)-v(tail0)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s1_n_tail0
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s1_n_tail0
-end
-let dv = v(xring.s1_p)-v(tail0)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s1_p_tail0
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s1_p_tail0
-end
-let dv = v(xring.s1_p)-v(hold0)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s1_p_hold0
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s1_p_hold0
-end
-let dv = v(xring.s1_n)-v(hold0)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s1_n_hold0
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s1_n_hold0
-end
-let dv = v(xring.s2_n)-v(tail1)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s2_n_tail1
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s2_n_tail1
-end
-let dv = v(xring.s2_p)-v(tail1)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s2_p_tail1
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s2_p_tail1
-end
-let dv = v(xring.s2_p)-v(hold1)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s2_p_hold1
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s2_p_hold1
-end
-let dv = v(xring.s2_n)-v(hold1)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s2_n_hold1
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s2_n_hold1
-end
-let dv = v(xring.s3_n)-v(tail2)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s3_n_tail2
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s3_n_tail2
-end
-let dv = v(xring.s3_p)-v(tail2)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s3_p_tail2
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s3_p_tail2
-end
-let dv = v(xring.s3_p)-v(hold2)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s3_p_hold2
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s3_p_hold2
-end
-let dv = v(xring.s3_n)-v(hold2)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.s3_n_hold2
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.s3_n_hold2
-end
-let dv = v(rec_n)-v(tail3)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = rec_n_tail3
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = rec_n_tail3
-end
-let dv = v(rec_p)-v(tail3)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = rec_p_tail3
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = rec_p_tail3
-end
-let dv = v(rec_p)-v(hold3)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = rec_p_hold3
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = rec_p_hold3
-end
-let dv = v(rec_n)-v(hold3)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = rec_n_hold3
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = rec_n_hold3
-end
-let dv = v(xring.mux_n)-v(xring.erec)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.mux_n_xring.erec
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.mux_n_xring.erec
-end
-let dv = v(xring.mux_p)-v(xring.erec)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.mux_p_xring.erec
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.mux_p_xring.erec
-end
-let dv = v(xring.mux_n)-v(xring.einj)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.mux_n_xring.einj
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.mux_n_xring.einj
-end
-let dv = v(xring.mux_p)-v(xring.einj)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.mux_p_xring.einj
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.mux_p_xring.einj
-end
-let dv = v(xring.erec)-v(tail4)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.erec_tail4
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.erec_tail4
-end
-let dv = v(xring.einj)-v(tail4)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xring.einj_tail4
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xring.einj_tail4
-end
-let dv = v(vccr)-v(tap_p)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = vccr_tap_p
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = vccr_tap_p
-end
-let dv = v(vccr)-v(tap_n)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = vccr_tap_n
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = vccr_tap_n
-end
-let dv = v(tail0)-v(xdac.e0)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = tail0_xdac.e0
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = tail0_xdac.e0
-end
-let dv = v(hold0)-v(xdac.e0)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = hold0_xdac.e0
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = hold0_xdac.e0
-end
-let dv = v(tail1)-v(xdac.e1)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = tail1_xdac.e1
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = tail1_xdac.e1
-end
-let dv = v(hold1)-v(xdac.e1)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = hold1_xdac.e1
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = hold1_xdac.e1
-end
-let dv = v(tail2)-v(xdac.e2t)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = tail2_xdac.e2t
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = tail2_xdac.e2t
-end
-let dv = v(hold2)-v(xdac.e2t)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = hold2_xdac.e2t
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = hold2_xdac.e2t
-end
-let dv = v(tail3)-v(xdac.e3)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = tail3_xdac.e3
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = tail3_xdac.e3
-end
-let dv = v(hold3)-v(xdac.e3)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = hold3_xdac.e3
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = hold3_xdac.e3
-end
-let dv = v(tail4)-v(xdac.e4)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = tail4_xdac.e4
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = tail4_xdac.e4
-end
-let dv = v(xdac.c2)-v(xdac.e2)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xdac.c2_xdac.e2
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xdac.c2_xdac.e2
-end
-let dv = v(xdac.pc)-v(xdac.ec)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xdac.pc_xdac.ec
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xdac.pc_xdac.ec
-end
-let dv = v(xdac.pda)-v(xdac.suma)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xdac.pda_xdac.suma
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xdac.pda_xdac.suma
-end
-let dv = v(xdac.pdb)-v(xdac.sumb)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xdac.pdb_xdac.sumb
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xdac.pdb_xdac.sumb
-end
-let dv = v(xdac.d2)-v(xdac.d1)
-meas tran lo min dv from=6n to=12n
-meas tran hi max dv from=6n to=12n
-if lo < vce_min_active
-  let vce_min_active = lo
-end
-if lo < vce_min
-  let vce_min = lo
-  set worst_lo = xdac.d2_xdac.d1
-end
-if hi > vce_max
-  let vce_max = hi
-  set worst_hi = xdac.d2_xdac.d1
-end
+let k = 1
+while k <= $#plus
+  set collector = $plus[$&k]
+  set emitter = $minus[$&k]
+  let dv = v($collector)-v($emitter)
+  meas tran lo min dv from=6n to=12n
+  meas tran hi max dv from=6n to=12n
+  if $active[$&k]
+    if lo < vce_min_active
+      let vce_min_active = lo
+    end
+  end
+  if lo < vce_min
+    let vce_min = lo
+    set worst_lo = "{$collector}_{$emitter}"
+  end
+  if hi > vce_max
+    let vce_max = hi
+    set worst_hi = "{$collector}_{$emitter}"
+  end
+  let k = k + 1
+end
+
 meas tran suma_max max v(xdac.suma) from=6n to=12n
 meas tran sumb_max max v(xdac.sumb) from=6n to=12n
 let lv_max = suma_max
@@ -619,7 +145,6 @@ if v(vdd)[0] > lv_max
 end
 echo lowest vce at $worst_lo highest at $worst_hi
 print vce_min vce_max lv_max
-* every device but the inj pair, which is off while sel is held low
 print vce_min_active
 .endc
 .end
