@@ -1,15 +1,7 @@
 * CML to CMOS converter
-.subckt cml2cmos in_p in_n out vcc vdd vss
 
-* level shift
-* Each follower drops one VBE and the divider keeps 0.65 of the rest, so the common
-* mode sits at 0.8 to 1.15 V over corners with half the temperature spread of a VBE.
-Xfp vcc in_p sp vss npn13G2 Nx=1 $ one emitter, light load on the CML driver
-Xfn vcc in_n sn vss npn13G2 Nx=1 $ matches Xfp
-Xr1p sp ap vss rppd w=0.5u l=2.8u $ keeps 0.65 by length with Xr2p, about 0.35 mA
-Xr2p ap vss vss rppd w=0.5u l=5.2u $ lower leg of the divider
-Xr1n sn an vss rppd w=0.5u l=2.8u $ matches Xr1p
-Xr2n an vss vss rppd w=0.5u l=5.2u $ matches Xr2p
+* core from the divided input pair to one CMOS output, shared with outbuf
+.subckt cml2cmos_core ap an out vcc vdd vss
 
 * bias
 * Fed from vcc rather than vdd, so the reference moves only 1.3:1 over corners.
@@ -52,4 +44,19 @@ Xn2 out xb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.35p ps=3.2u pd=1.
 Xp2 out xb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.9p ad=0.5p ps=4.6u pd=2.3u $ 1.5x the NMOS for equal edges
 Xn6 xd xc vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.35p ps=3.2u pd=1.6u $ dummy driver, same load on xc as on xb
 Xp6 xd xc vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.9p ad=0.5p ps=4.6u pd=2.3u $ matches Xp2
+.ends cml2cmos_core
+
+.subckt cml2cmos in_p in_n out vcc vdd vss
+
+* level shift
+* Each follower drops one VBE and the divider keeps 0.65 of the rest, so the common
+* mode sits at 0.8 to 1.15 V over corners with half the temperature spread of a VBE.
+Xfp vcc in_p sp vss npn13G2 Nx=1 $ one emitter, light load on the CML driver
+Xfn vcc in_n sn vss npn13G2 Nx=1 $ matches Xfp
+Xr1p sp ap vss rppd w=0.5u l=2.8u $ keeps 0.65 by length with Xr2p, about 0.35 mA
+Xr2p ap vss vss rppd w=0.5u l=5.2u $ lower leg of the divider
+Xr1n sn an vss rppd w=0.5u l=2.8u $ matches Xr1p
+Xr2n an vss vss rppd w=0.5u l=5.2u $ matches Xr2p
+
+xcore ap an out vcc vdd vss cml2cmos_core
 .ends cml2cmos
