@@ -56,7 +56,7 @@ The CMOS input is split into two gate drives, one through two inverters and one 
 
 ### cml2cmos and outbuf
 
-Emitter followers and a resistive divider bring the CML input down to about 1 V, where an LV NMOS preamp with rppd loads at vdd amplifies it. Two mirror stages facing opposite ways turn the preamp outputs into two single-ended signals, and inverters with a cross-coupled keeper restore full CMOS levels and keep the rising and falling outputs on the same path. An inverter drives the output, with a dummy on the other side so that the keeper sees equal loads. We take the bias from vcc, because a reference from vdd moved too much over corners. At 3.0 GHz and 250 mV of input swing the duty is 51.2 % (bench/cml2cmos/cml2cmos_tran.sp, tt, schematic). outbuf has the same front end without the followers, since the ring tap is already one VBE down, and a three-stage taper of about 3.3 a stage drives the 100 fF load. Its duty is 51.9 % at 3.0 GHz (bench/outbuf/outbuf_tran.sp, tt, schematic).
+Emitter followers and a resistive divider bring the CML input down to about 1 V, where an LV NMOS preamp with rppd loads at vdd amplifies it. Two mirror stages facing opposite ways turn the preamp outputs into two single-ended signals, and inverters with a cross-coupled keeper restore full CMOS levels and keep the rising and falling outputs on the same path. An inverter drives the output, with a dummy on the other side so that the keeper sees equal loads. We take the bias from vcc, because a reference from vdd moved too much over corners. At 3.0 GHz and 250 mV of input swing the duty is 51.2 % (bench/cml2cmos/cml2cmos_tran.sp, tt, schematic). outbuf instantiates the same core (cml2cmos_core in circuits/cml2cmos.sp) behind its own divider and without the followers, since the ring tap is already one VBE down. The core's output inverter is the first stage of a taper of about 3.3 a stage that drives the 100 fF load. Its duty is 51.9 % at 3.0 GHz (bench/outbuf/outbuf_tran.sp, tt, schematic).
 
 ### TDC
 
