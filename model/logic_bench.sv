@@ -71,13 +71,13 @@ module logic_bench;
         logic [31:0] data;
         apb_read(ADDR_CODES, data);
         codes.band = int'(data[CODES_BAND_LSB +: 6]);
-        codes.fine = real'(data[15:0]) / 64.0;
+        codes.fine = real'(data[FINE_WIDTH-1:0]) / FINE_SCALE;
         apb_read(ADDR_DTC_GAIN, data);
-        codes.g = real'(data[18:0]) / 256.0;
+        codes.g = real'(data[G_WIDTH-1:0]) / G_SCALE;
         apb_read(ADDR_DTC_RATIO, data);
-        codes.k = real'(data[12:0]) / 64.0;
+        codes.k = real'(data[K_WIDTH-1:0]) / K_SCALE;
         apb_read(ADDR_DTC_OFFSET, data);
-        codes.w = real'($signed(data[13:0])) / 64.0;
+        codes.w = real'($signed(data[W_WIDTH-1:0])) / W_SCALE;
         apb_read(ADDR_BAND_STEP, data);
         codes.step = int'(data[9:0]);
         codes.step_valid = data[BAND_STEP_VALID_BIT];
@@ -116,12 +116,12 @@ module logic_bench;
     endtask
 
     task automatic write_presets(input real word, input codes_t presets);
-        apb_write(ADDR_FCW, fixed(word, 16));
+        apb_write(ADDR_FCW, fixed(word, FCW_FRACTION));
         apb_write(ADDR_PRESET_BAND, 32'(presets.band));
-        apb_write(ADDR_PRESET_FINE, fixed(presets.fine, 6));
-        apb_write(ADDR_PRESET_G, fixed(presets.g, 8));
-        apb_write(ADDR_PRESET_K, fixed(presets.k, 6));
-        apb_write(ADDR_PRESET_W, fixed(presets.w, 6) & 32'h3FFF);
+        apb_write(ADDR_PRESET_FINE, fixed(presets.fine, FINE_FRACTION));
+        apb_write(ADDR_PRESET_G, fixed(presets.g, G_FRACTION));
+        apb_write(ADDR_PRESET_K, fixed(presets.k, K_FRACTION));
+        apb_write(ADDR_PRESET_W, fixed(presets.w, W_FRACTION) & W_MASK);
         if (presets.step_valid)
             apb_write(ADDR_BAND_STEP, (32'd1 << BAND_STEP_VALID_BIT) | 32'(presets.step));
     endtask
@@ -272,10 +272,10 @@ module logic_bench;
         if (identity_watch && edge_injected) begin
             real g, k, w, code, fraction, error;
             int tap;
-            g = real'(model.logic_core.g) / 256.0;
-            k = real'(model.logic_core.k_ratio) / 64.0;
-            w = real'($signed(model.logic_core.w)) / 64.0;
-            fraction = real'(model.logic_core.fcw[15:0]) / 65536.0;
+            g = real'(model.logic_core.g) / G_SCALE;
+            k = real'(model.logic_core.k_ratio) / K_SCALE;
+            w = real'($signed(model.logic_core.w)) / W_SCALE;
+            fraction = real'(model.logic_core.fcw[FCW_FRACTION-1:0]) / FCW_SCALE;
             tap = 0;
             for (int i = 0; i < 12; i++)
                 if (dtc_tap[i]) tap = i;
@@ -312,10 +312,10 @@ module logic_bench;
                               output int lock_cycles, output codes_t codes);
         int injected;
         reset_all();
-        apb_write(ADDR_FCW, fixed(word, 16));
-        apb_write(ADDR_PRESET_G, fixed(presets.g, 8));
-        apb_write(ADDR_PRESET_K, fixed(presets.k, 6));
-        apb_write(ADDR_PRESET_W, fixed(presets.w, 6) & 32'h3FFF);
+        apb_write(ADDR_FCW, fixed(word, FCW_FRACTION));
+        apb_write(ADDR_PRESET_G, fixed(presets.g, G_FRACTION));
+        apb_write(ADDR_PRESET_K, fixed(presets.k, K_FRACTION));
+        apb_write(ADDR_PRESET_W, fixed(presets.w, W_FRACTION) & W_MASK);
         states_seen = '0;
         apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_LMS_ENABLE);
         wait_inject(limit, injected);
@@ -417,7 +417,7 @@ module logic_bench;
             @(posedge clk);
             ring_shift_ppm -= 1.0;
             band_before = band;
-            fine_before = real'(model.logic_core.fine_code) / 64.0;
+            fine_before = real'(model.logic_core.fine_code) / FINE_SCALE;
             error_before = edge_error_ps;
             #2;
             if (band != band_before) begin
@@ -425,7 +425,7 @@ module logic_bench;
                 // the fine loop takes the shift a clock after the band
                 @(posedge clk);
                 #2;
-                fine_jump = real'(model.logic_core.fine_code) / 64.0 - fine_before;
+                fine_jump = real'(model.logic_core.fine_code) / FINE_SCALE - fine_before;
                 // largest change of the edge error over the next 64 edges
                 worst = 0.0;
                 repeat (64) begin
@@ -532,7 +532,7 @@ module logic_bench;
         apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET);
         read_codes(old_codes);
         states_seen = '0;
-        apb_write(ADDR_FCW, fixed(24.984375, 16));
+        apb_write(ADDR_FCW, fixed(24.984375, FCW_FRACTION));
         @(posedge clk);
         #2;
         dropped = lock == 1'b0;
@@ -579,7 +579,7 @@ module logic_bench;
         flagged = cycle - start;
         read_codes(codes);
         check(codes.calibration_fail, $sformatf("calibration failure flagged (%0d cycles)", flagged));
-        check(codes.g == 64.0 || codes.g == 2048.0 - 1.0 / 256.0 || codes.k == 32.0 || codes.k == 96.0
+        check(codes.g == 64.0 || codes.g == 2048.0 - 1.0 / G_SCALE || codes.k == 32.0 || codes.k == 96.0
               || codes.w == -real'(W_LIMIT) || codes.w == real'(W_LIMIT),
               $sformatf("a parameter held at its limit: %s", describe(codes)));
         wait_cycles(2000);
@@ -639,9 +639,9 @@ module logic_bench;
         presets.g = converged.g * 24.515625 / word;
         cold_start(word, presets, 90000, lock_cycles, codes);
         locked = lock;
-        codes.g = real'(fixed(presets.g, 8)) / 256.0;
-        codes.k = real'(fixed(presets.k, 6)) / 64.0;
-        codes.w = real'($signed(fixed(presets.w, 6))) / 64.0;
+        codes.g = real'(fixed(presets.g, G_FRACTION)) / G_SCALE;
+        codes.k = real'(fixed(presets.k, K_FRACTION)) / K_SCALE;
+        codes.w = real'($signed(fixed(presets.w, W_FRACTION))) / W_SCALE;
     endtask
 
     // linear temperature ramp, one step a reference cycle
@@ -684,7 +684,7 @@ module logic_bench;
         apb_write(ADDR_CONTROL, CONTROL_RUN | CONTROL_START_PRESET | CONTROL_LMS_ENABLE);
         wait_lock(5000, lock_cycles);
         check(lock == 1'b1, $sformatf("locks with the planted errors at -40 C (%0d cycles)", lock_cycles));
-        fine_start = real'(model.logic_core.fine_code) / 64.0;
+        fine_start = real'(model.logic_core.fine_code) / FINE_SCALE;
         clear_edge_watch(64);
         temperature_ramp(-40.0, 125.0, RAMP_CYCLES, losses);
         edge_watch = 0;
@@ -727,7 +727,7 @@ module logic_bench;
         check(locked, "cold start at 24.0 locks");
         preset_start(24.0, presets, 1, 5000, lock_cycles);
         check(lock == 1'b1, "preset start locks");
-        fine_start = real'(model.logic_core.fine_code) / 64.0;
+        fine_start = real'(model.logic_core.fine_code) / FINE_SCALE;
         edge_watch = 1;
         clear_edge_watch(0);
         temperature_ramp(27.0, 125.0, 100000, losses);

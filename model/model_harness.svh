@@ -1,5 +1,13 @@
 // Model signals and instance, with the APB tasks that every model top uses
 
+// register field scales
+localparam real FCW_SCALE = real'(1 << FCW_FRACTION);
+localparam real FINE_SCALE = real'(1 << FINE_FRACTION);
+localparam real G_SCALE = real'(1 << G_FRACTION);
+localparam real K_SCALE = real'(1 << K_FRACTION);
+localparam real W_SCALE = real'(1 << W_FRACTION);
+localparam logic [31:0] W_MASK = (32'd1 << W_WIDTH) - 32'd1;
+
 logic        rst_n = 1'b1;
 logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
 logic [7:0]  paddr = 8'd0;

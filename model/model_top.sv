@@ -93,10 +93,10 @@ module model_top;
         if (trace_file != 0)
             $fwrite(trace_file, "%0d %0d %0d %0d %0d %0.4f %0d %0d %0.4f %0d %0d %0d %0d %0.4f %0.4f %0.4f %0d %0d %0.3f\n",
                     c, edge_injected, model.edge_s, model.edge_a, band,
-                    real'(model.logic_core.fine_code) / 64.0, model.edge_tap, model.edge_fine, edge_error_ps,
+                    real'(model.logic_core.fine_code) / FINE_SCALE, model.edge_tap, model.edge_fine, edge_error_ps,
                     model.edge_early, lock, half_periods, half_periods_expected,
-                    real'(model.logic_core.g) / 256.0, real'(model.logic_core.k_ratio) / 64.0,
-                    real'($signed(model.logic_core.w)) / 64.0, div_periods, slips, temp_c);
+                    real'(model.logic_core.g) / G_SCALE, real'(model.logic_core.k_ratio) / K_SCALE,
+                    real'($signed(model.logic_core.w)) / W_SCALE, div_periods, slips, temp_c);
 
         previous_slips = slips;
         previous_lock = lock;
@@ -146,12 +146,12 @@ module model_top;
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
 
-        apb_write(ADDR_FCW, 32'(longint'(fcw_value * 65536.0 + 0.5)));
-        if ($value$plusargs("g=%f", value)) apb_write(ADDR_PRESET_G, 32'(longint'(value * 256.0 + 0.5)));
-        if ($value$plusargs("k=%f", value)) apb_write(ADDR_PRESET_K, 32'(longint'(value * 64.0 + 0.5)));
-        if ($value$plusargs("w=%f", value)) apb_write(ADDR_PRESET_W, 32'(longint'($floor(value * 64.0 + 0.5))) & 32'h3FFF);
+        apb_write(ADDR_FCW, 32'(longint'(fcw_value * FCW_SCALE + 0.5)));
+        if ($value$plusargs("g=%f", value)) apb_write(ADDR_PRESET_G, 32'(longint'(value * G_SCALE + 0.5)));
+        if ($value$plusargs("k=%f", value)) apb_write(ADDR_PRESET_K, 32'(longint'(value * K_SCALE + 0.5)));
+        if ($value$plusargs("w=%f", value)) apb_write(ADDR_PRESET_W, 32'(longint'($floor(value * W_SCALE + 0.5))) & W_MASK);
         if ($value$plusargs("band=%f", value)) apb_write(ADDR_PRESET_BAND, 32'(longint'(value)));
-        if ($value$plusargs("fine=%f", value)) apb_write(ADDR_PRESET_FINE, 32'(longint'(value * 64.0 + 0.5)));
+        if ($value$plusargs("fine=%f", value)) apb_write(ADDR_PRESET_FINE, 32'(longint'(value * FINE_SCALE + 0.5)));
         if ($value$plusargs("band_step=%f", value)) apb_write(ADDR_BAND_STEP, (32'd1 << BAND_STEP_VALID_BIT) | 32'(longint'(value)));
         if ($value$plusargs("window=%d", window_length)) apb_write(ADDR_WINDOW, 32'(window_length));
         if ($value$plusargs("loop_gain=%h", loop_gain)) apb_write(ADDR_LOOP_GAIN, 32'(loop_gain));
@@ -193,13 +193,13 @@ module model_top;
         $display("run.status = %0d", data);
         apb_read(ADDR_CODES, data);
         $display("run.band = %0d", data[CODES_BAND_LSB +: 6]);
-        $display("run.fine = %0.6f", real'(data[15:0]) / 64.0);
+        $display("run.fine = %0.6f", real'(data[FINE_WIDTH-1:0]) / FINE_SCALE);
         apb_read(ADDR_DTC_GAIN, data);
-        $display("run.g = %0.6f", real'(data[18:0]) / 256.0);
+        $display("run.g = %0.6f", real'(data[G_WIDTH-1:0]) / G_SCALE);
         apb_read(ADDR_DTC_RATIO, data);
-        $display("run.k = %0.6f", real'(data[12:0]) / 64.0);
+        $display("run.k = %0.6f", real'(data[K_WIDTH-1:0]) / K_SCALE);
         apb_read(ADDR_DTC_OFFSET, data);
-        $display("run.w = %0.6f", real'($signed(data[13:0])) / 64.0);
+        $display("run.w = %0.6f", real'($signed(data[W_WIDTH-1:0])) / W_SCALE);
         apb_read(ADDR_BAND_STEP, data);
         $display("run.band_step = %0d", data[9:0]);
         $display("run.band_step_valid = %0d", data[BAND_STEP_VALID_BIT]);

@@ -7,7 +7,9 @@
 // difference as the band-step correction. In lock it steps the band when the
 // fine code comes within 1/8 of a rail, and only once that correction is valid.
 
-module band_control (
+module band_control
+    import jorim_registers_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        search,         // start the searches
@@ -18,13 +20,13 @@ module band_control (
     input  logic        window_done,
     input  logic [15:0] window_count,
     input  logic [15:0] window_length,
-    input  logic [15:0] fine_code,
+    input  logic [FINE_WIDTH-1:0] fine_code,
     input  logic [9:0]  correction,
     input  logic        correction_valid,
 
     output logic [5:0]  band,
     output logic        fine_load,
-    output logic [15:0] fine_value,
+    output logic [FINE_WIDTH-1:0] fine_value,
     output logic        fine_shift,
     output logic signed [10:0] fine_shift_codes,
     output logic        window_restart,
@@ -97,7 +99,7 @@ module band_control (
             step_band <= 6'd32;
             band <= 6'd32;
             fine_load <= 1'b0;
-            fine_value <= 16'd0;
+            fine_value <= '0;
             fine_shift <= 1'b0;
             fine_shift_codes <= 11'sd0;
             window_restart <= 1'b0;
@@ -145,14 +147,14 @@ module band_control (
                             waiting <= 1'b0;
                         end else if (track && correction_valid && step_holdoff == 0) begin
                             // band steps in lock
-                            if (fine_code[15:6] < LOW_EDGE && band != 6'd0) begin
+                            if (fine_code[FINE_WIDTH-1:FINE_FRACTION] < LOW_EDGE && band != 6'd0) begin
                                 step_band <= band - 6'd1;
                                 step_pending <= 1'b1;
                                 fine_shift <= 1'b1;
                                 fine_shift_codes <= $signed({1'b0, correction});
                                 band_step <= 1'b1;
                                 step_holdoff <= 5'd31;
-                            end else if (fine_code[15:6] > HIGH_EDGE && band != 6'd63) begin
+                            end else if (fine_code[FINE_WIDTH-1:FINE_FRACTION] > HIGH_EDGE && band != 6'd63) begin
                                 step_band <= band + 6'd1;
                                 step_pending <= 1'b1;
                                 fine_shift <= 1'b1;
@@ -167,7 +169,7 @@ module band_control (
                         if (!waiting) begin
                             band <= trial_band;
                             fine_load <= 1'b1;
-                            fine_value <= {MID_FINE, 6'd0};
+                            fine_value <= {MID_FINE, {FINE_FRACTION{1'b0}}};
                             window_restart <= 1'b1;
                             waiting <= 1'b1;
                             holdoff <= 2'd3;
@@ -189,7 +191,7 @@ module band_control (
                     FINE_PROBE: begin
                         if (!waiting) begin
                             fine_load <= 1'b1;
-                            fine_value <= {trial_fine, 6'd0};
+                            fine_value <= {trial_fine, {FINE_FRACTION{1'b0}}};
                             window_restart <= 1'b1;
                             waiting <= 1'b1;
                             holdoff <= 2'd3;
@@ -210,7 +212,7 @@ module band_control (
                     FINE_CHECK: begin
                         if (!waiting) begin
                             fine_load <= 1'b1;
-                            fine_value <= {fine_result, 6'd0};
+                            fine_value <= {fine_result, {FINE_FRACTION{1'b0}}};
                             window_restart <= 1'b1;
                             waiting <= 1'b1;
                             holdoff <= 2'd3;
@@ -224,7 +226,7 @@ module band_control (
                                 measured_valid <= 1'b0;
                                 band <= home_band;
                                 fine_load <= 1'b1;
-                                fine_value <= {home_fine, 6'd0};
+                                fine_value <= {home_fine, {FINE_FRACTION{1'b0}}};
                                 done <= 1'b1;
                                 success <= 1'b1;
                                 state <= IDLE;
@@ -262,7 +264,7 @@ module band_control (
                             end
                             band <= home_band;
                             fine_load <= 1'b1;
-                            fine_value <= {home_fine, 6'd0};
+                            fine_value <= {home_fine, {FINE_FRACTION{1'b0}}};
                             done <= 1'b1;
                             success <= 1'b1;
                             state <= IDLE;

@@ -6,7 +6,9 @@
 // after injection starts and 2^-slow_shift LSB after that. The searches and
 // the band steps load or shift the same accumulator.
 
-module fine_loop (
+module fine_loop
+    import jorim_registers_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        track,          // injection on
@@ -17,16 +19,16 @@ module fine_loop (
     input  logic [2:0]  slow_shift,
     input  logic [7:0]  acquire_decisions,
     input  logic        load,
-    input  logic [15:0] load_value,
+    input  logic [FINE_WIDTH-1:0] load_value,
     input  logic        shift_enable,
     input  logic signed [10:0] shift_codes,
 
-    output logic [15:0] fine_code,      // 10.6
+    output logic [FINE_WIDTH-1:0] fine_code,
     output logic        fast_phase,
     output logic        railed
 );
 
-    localparam logic [15:0] CODE_MAX = 16'hFFFF;
+    localparam logic [FINE_WIDTH-1:0] CODE_MAX = '1;
 
     logic [7:0] fast_count;
 
@@ -44,16 +46,16 @@ module fine_loop (
     assign fast_phase = (fast_count != 0);
 
     // step and saturating update
-    logic [15:0] step;
-    logic signed [17:0] next_code;
+    logic [FINE_WIDTH-1:0] step;
+    logic signed [FINE_WIDTH+1:0] next_code;
 
     always_comb begin
-        step = 16'd64 >> (fast_phase ? fast_shift : slow_shift);
+        step = (FINE_WIDTH'(1) << FINE_FRACTION) >> (fast_phase ? fast_shift : slow_shift);
         next_code = $signed({2'b00, fine_code});
         if (load)
             next_code = $signed({2'b00, load_value});
         else if (shift_enable)
-            next_code = next_code + $signed({shift_codes, 6'd0});
+            next_code = next_code + $signed({shift_codes, {FINE_FRACTION{1'b0}}});
         else if (track && decision_valid)
             next_code = early ? next_code - $signed({2'b00, step})
                               : next_code + $signed({2'b00, step});
@@ -61,15 +63,15 @@ module fine_loop (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            fine_code <= 16'd512 << 6;
+            fine_code <= FINE_WIDTH'(512) << FINE_FRACTION;
         else if (next_code < 0)
-            fine_code <= 16'd0;
+            fine_code <= '0;
         else if (next_code > $signed({2'b00, CODE_MAX}))
             fine_code <= CODE_MAX;
         else
-            fine_code <= next_code[15:0];
+            fine_code <= next_code[FINE_WIDTH-1:0];
     end
 
-    assign railed = (fine_code[15:6] == 10'd0) || (fine_code[15:6] == 10'd1023);
+    assign railed = (fine_code[FINE_WIDTH-1:FINE_FRACTION] == 10'd0) || (fine_code[FINE_WIDTH-1:FINE_FRACTION] == 10'd1023);
 
 endmodule

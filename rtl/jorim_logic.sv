@@ -6,7 +6,9 @@
 // and the LMS regressors line up with the edge that made them. The div_out
 // counter and the divider modulus run on div_out.
 
-module jorim_logic (
+module jorim_logic
+    import jorim_registers_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        div_out,
@@ -40,13 +42,13 @@ module jorim_logic (
 
     // registers
     logic        run, start_preset, lms_enable;
-    logic [20:0] fcw, fcw_previous;
+    logic [FCW_WIDTH-1:0] fcw, fcw_previous;
     logic        fcw_write;
     logic [5:0]  preset_band;
-    logic [15:0] preset_fine;
-    logic [18:0] preset_g;
-    logic [12:0] preset_k;
-    logic [13:0] preset_w;
+    logic [FINE_WIDTH-1:0] preset_fine;
+    logic [G_WIDTH-1:0] preset_g;
+    logic [K_WIDTH-1:0] preset_k;
+    logic [W_WIDTH-1:0] preset_w;
     logic [9:0]  pedestal;
     logic        preset_write;
     logic [9:0]  step_correction;
@@ -60,10 +62,10 @@ module jorim_logic (
     logic [9:0]  measured_correction;
     logic        calibration_fail, search_fail;
     logic [2:0]  state_code;
-    logic [15:0] fine_code;
-    logic [18:0] g;
-    logic [12:0] k_ratio;
-    logic [13:0] w;
+    logic [FINE_WIDTH-1:0] fine_code;
+    logic [G_WIDTH-1:0] g;
+    logic [K_WIDTH-1:0] k_ratio;
+    logic [W_WIDTH-1:0] w;
     logic [15:0] window_count;
     logic [3:0]  tap_index;
 
@@ -158,7 +160,7 @@ module jorim_logic (
 
     // fine loop
     logic        band_fine_load, fine_shift, fast_phase, railed;
-    logic [15:0] band_fine_value;
+    logic [FINE_WIDTH-1:0] band_fine_value;
     logic signed [10:0] fine_shift_codes;
 
     fine_loop fine_loop (
@@ -172,12 +174,12 @@ module jorim_logic (
         .fine_code, .fast_phase, .railed
     );
 
-    assign fine = fine_code[15:6];
+    assign fine = fine_code[FINE_WIDTH-1:FINE_FRACTION];
 
     // LMS
     logic lms_update;
 
-    assign lms_update = inject && !fast_phase && lms_enable && (fcw[15:0] != 16'd0)
+    assign lms_update = inject && !fast_phase && lms_enable && (fcw[FCW_FRACTION-1:0] != '0)
                         && edge_valid && previous_valid;
 
     lms lms (

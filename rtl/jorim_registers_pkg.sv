@@ -46,6 +46,18 @@ package jorim_registers_pkg;
     // CODES
     localparam int CODES_BAND_LSB = 16;
 
+    // fixed-point fields, width and fraction bits
+    localparam int FCW_WIDTH = 21;
+    localparam int FCW_FRACTION = 16;
+    localparam int FINE_WIDTH = 16;
+    localparam int FINE_FRACTION = 6;
+    localparam int G_WIDTH = 19;
+    localparam int G_FRACTION = 8;
+    localparam int K_WIDTH = 13;
+    localparam int K_FRACTION = 6;
+    localparam int W_WIDTH = 14;
+    localparam int W_FRACTION = 6;
+
     // bench side, unused in the RTL
     // verilator lint_off UNUSEDPARAM
     localparam int REGISTER_COUNT = 20;

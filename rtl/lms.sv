@@ -6,13 +6,15 @@
 // the coarse tap change. A channel change rescales g by FCW_old/FCW_new with a
 // serial divider, and any parameter that hits its limit flags a failure.
 
-module lms (
+module lms
+    import jorim_registers_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        load,
-    input  logic [18:0] load_g,
-    input  logic [12:0] load_k,
-    input  logic [13:0] load_w,
+    input  logic [G_WIDTH-1:0] load_g,
+    input  logic [K_WIDTH-1:0] load_k,
+    input  logic [W_WIDTH-1:0] load_w,
     input  logic        update,
     input  logic        early,
     input  logic signed [1:0]  delta_s,
@@ -22,12 +24,12 @@ module lms (
     input  logic [3:0]  mu_k,
     input  logic [3:0]  mu_w,
     input  logic        rescale,
-    input  logic [20:0] fcw_old,
-    input  logic [20:0] fcw_new,
+    input  logic [FCW_WIDTH-1:0] fcw_old,
+    input  logic [FCW_WIDTH-1:0] fcw_new,
 
-    output logic [18:0] g,
-    output logic [12:0] k_ratio,
-    output logic [13:0] w,
+    output logic [G_WIDTH-1:0] g,
+    output logic [K_WIDTH-1:0] k_ratio,
+    output logic [W_WIDTH-1:0] w,
     output logic        busy,
     output logic        fail
 );
@@ -45,9 +47,9 @@ module lms (
     logic signed [32:0] k_acc;
     logic signed [32:0] w_acc;
 
-    assign g = g_acc[FRACTION + 10 -: 19];
-    assign k_ratio = k_acc[FRACTION + 6 -: 13];
-    assign w = w_acc[FRACTION + 7 -: 14];
+    assign g = g_acc[FRACTION + G_WIDTH - G_FRACTION - 1 -: G_WIDTH];
+    assign k_ratio = k_acc[FRACTION + K_WIDTH - K_FRACTION - 1 -: K_WIDTH];
+    assign w = w_acc[FRACTION + W_WIDTH - W_FRACTION - 1 -: W_WIDTH];
 
     // updates
     logic signed [32:0] g_step, k_step, w_step;
@@ -115,9 +117,9 @@ module lms (
             multiplier <= 21'd0;
             multiplicand <= 33'd0;
         end else if (load) begin
-            g_acc <= $signed({14'd0, load_g}) <<< (FRACTION - 8);
-            k_acc <= $signed({20'd0, load_k}) <<< (FRACTION - 6);
-            w_acc <= $signed({{19{load_w[13]}}, load_w}) <<< (FRACTION - 6);
+            g_acc <= $signed({{(33 - G_WIDTH){1'b0}}, load_g}) <<< (FRACTION - G_FRACTION);
+            k_acc <= $signed({{(33 - K_WIDTH){1'b0}}, load_k}) <<< (FRACTION - K_FRACTION);
+            w_acc <= $signed({{(33 - W_WIDTH){load_w[W_WIDTH-1]}}, load_w}) <<< (FRACTION - W_FRACTION);
             fail <= 1'b0;
             busy <= 1'b0;
             multiplying <= 1'b0;

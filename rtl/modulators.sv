@@ -7,14 +7,16 @@
 // Tref + D[k+1] - D[k] = (2N + a[k])*Tv/2 on every channel, and is split into a
 // one-hot coarse tap and a 7-bit fine code with K fine steps per tap.
 
-module modulators (
+module modulators
+    import jorim_registers_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
-    input  logic [20:0] fcw,
-    input  logic [18:0] g,          // DTC LSBs per output period, 11.8
-    input  logic [12:0] k_ratio,    // fine steps per coarse tap, 7.6
-    input  logic [13:0] w,          // polarity offset in DTC LSBs, signed 8.6
+    input  logic [FCW_WIDTH-1:0] fcw,
+    input  logic [G_WIDTH-1:0] g,          // DTC LSBs per output period
+    input  logic [K_WIDTH-1:0] k_ratio,    // fine steps per coarse tap
+    input  logic [W_WIDTH-1:0] w,          // polarity offset in DTC LSBs, signed
     input  logic [9:0]  pedestal,
 
     output logic [11:0] dtc_tap,

@@ -5,7 +5,9 @@
 // the lock window are clamped on write, and the band-step correction is also
 // written by the band controller once it has measured it.
 
-module registers (
+module registers
+    import jorim_registers_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
 
@@ -23,16 +25,16 @@ module registers (
     output logic        lms_enable,
 
     // channel
-    output logic [20:0] fcw,
-    output logic [20:0] fcw_previous,
+    output logic [FCW_WIDTH-1:0] fcw,
+    output logic [FCW_WIDTH-1:0] fcw_previous,
     output logic        fcw_write,
 
     // presets
     output logic [5:0]  preset_band,
-    output logic [15:0] preset_fine,
-    output logic [18:0] preset_g,
-    output logic [12:0] preset_k,
-    output logic [13:0] preset_w,
+    output logic [FINE_WIDTH-1:0] preset_fine,
+    output logic [G_WIDTH-1:0] preset_g,
+    output logic [K_WIDTH-1:0] preset_k,
+    output logic [W_WIDTH-1:0] preset_w,
     output logic [9:0]  pedestal,
     output logic        preset_write,
     output logic [9:0]  step_correction,
@@ -57,20 +59,18 @@ module registers (
     input  logic        search_fail,
     input  logic [2:0]  state,
     input  logic [5:0]  band,
-    input  logic [15:0] fine_code,
-    input  logic [18:0] g,
-    input  logic [12:0] k_ratio,
-    input  logic [13:0] w,
+    input  logic [FINE_WIDTH-1:0] fine_code,
+    input  logic [G_WIDTH-1:0] g,
+    input  logic [K_WIDTH-1:0] k_ratio,
+    input  logic [W_WIDTH-1:0] w,
     input  logic [15:0] last_count,
     input  logic [3:0]  tap_index,
     input  logic [6:0]  dtc_fine,
     input  logic        dtc_s
 );
 
-    import jorim_registers_pkg::*;
-
-    localparam logic [20:0] FCW_MIN = 21'd20 << 16;
-    localparam logic [20:0] FCW_MAX = 21'd30 << 16;
+    localparam logic [FCW_WIDTH-1:0] FCW_MIN = FCW_WIDTH'(20) << FCW_FRACTION;
+    localparam logic [FCW_WIDTH-1:0] FCW_MAX = FCW_WIDTH'(30) << FCW_FRACTION;
     // the 16-bit count wraps beyond 32768 cycles at a div_out of twice the reference
     localparam logic [15:0] WINDOW_MIN = 16'd64;
     localparam logic [15:0] WINDOW_MAX = 16'd32768;
@@ -85,14 +85,14 @@ module registers (
             run <= 1'b0;
             start_preset <= 1'b0;
             lms_enable <= 1'b1;
-            fcw <= 21'd24 << 16;
-            fcw_previous <= 21'd24 << 16;
+            fcw <= FCW_WIDTH'(24) << FCW_FRACTION;
+            fcw_previous <= FCW_WIDTH'(24) << FCW_FRACTION;
             fcw_write <= 1'b0;
             preset_band <= 6'd32;
-            preset_fine <= 16'd512 << 6;
-            preset_g <= 19'd600 << 8;
-            preset_k <= 13'd64 << 6;
-            preset_w <= 14'd0;
+            preset_fine <= FINE_WIDTH'(512) << FINE_FRACTION;
+            preset_g <= G_WIDTH'(600) << G_FRACTION;
+            preset_k <= K_WIDTH'(64) << K_FRACTION;
+            preset_w <= '0;
             pedestal <= 10'd32;
             preset_write <= 1'b0;
             step_correction <= 10'd0;
@@ -124,24 +124,24 @@ module registers (
                     ADDR_FCW: begin
                         fcw_previous <= fcw;
                         fcw_write <= 1'b1;
-                        if (pwdata[20:0] < FCW_MIN)
+                        if (pwdata[FCW_WIDTH-1:0] < FCW_MIN)
                             fcw <= FCW_MIN;
-                        else if (pwdata[20:0] > FCW_MAX || pwdata[31:21] != 0)
+                        else if (pwdata[FCW_WIDTH-1:0] > FCW_MAX || pwdata[31:FCW_WIDTH] != 0)
                             fcw <= FCW_MAX;
                         else
-                            fcw <= pwdata[20:0];
+                            fcw <= pwdata[FCW_WIDTH-1:0];
                     end
                     ADDR_PRESET_BAND: begin
                         preset_band <= pwdata[5:0];
                         preset_write <= 1'b1;
                     end
                     ADDR_PRESET_FINE: begin
-                        preset_fine <= pwdata[15:0];
+                        preset_fine <= pwdata[FINE_WIDTH-1:0];
                         preset_write <= 1'b1;
                     end
-                    ADDR_PRESET_G: preset_g <= pwdata[18:0];
-                    ADDR_PRESET_K: preset_k <= pwdata[12:0];
-                    ADDR_PRESET_W: preset_w <= pwdata[13:0];
+                    ADDR_PRESET_G: preset_g <= pwdata[G_WIDTH-1:0];
+                    ADDR_PRESET_K: preset_k <= pwdata[K_WIDTH-1:0];
+                    ADDR_PRESET_W: preset_w <= pwdata[W_WIDTH-1:0];
                     ADDR_PEDESTAL: pedestal <= pwdata[9:0];
                     ADDR_BAND_STEP: begin
                         step_correction <= pwdata[9:0];
@@ -180,12 +180,12 @@ module registers (
                 prdata[CONTROL_START_PRESET_BIT] = start_preset;
                 prdata[CONTROL_LMS_ENABLE_BIT] = lms_enable;
             end
-            ADDR_FCW:         prdata[20:0] = fcw;
+            ADDR_FCW:         prdata[FCW_WIDTH-1:0] = fcw;
             ADDR_PRESET_BAND: prdata[5:0] = preset_band;
-            ADDR_PRESET_FINE: prdata[15:0] = preset_fine;
-            ADDR_PRESET_G:    prdata[18:0] = preset_g;
-            ADDR_PRESET_K:    prdata[12:0] = preset_k;
-            ADDR_PRESET_W:    prdata[13:0] = preset_w;
+            ADDR_PRESET_FINE: prdata[FINE_WIDTH-1:0] = preset_fine;
+            ADDR_PRESET_G:    prdata[G_WIDTH-1:0] = preset_g;
+            ADDR_PRESET_K:    prdata[K_WIDTH-1:0] = preset_k;
+            ADDR_PRESET_W:    prdata[W_WIDTH-1:0] = preset_w;
             ADDR_PEDESTAL:    prdata[9:0] = pedestal;
             ADDR_BAND_STEP: begin
                 prdata[9:0] = step_correction;
@@ -206,12 +206,12 @@ module registers (
                 prdata[STATUS_STATE_LSB +: 3] = state;
             end
             ADDR_CODES: begin
-                prdata[15:0] = fine_code;
+                prdata[FINE_WIDTH-1:0] = fine_code;
                 prdata[CODES_BAND_LSB +: 6] = band;
             end
-            ADDR_DTC_GAIN:    prdata[18:0] = g;
-            ADDR_DTC_RATIO:   prdata[12:0] = k_ratio;
-            ADDR_DTC_OFFSET:  prdata[13:0] = w;
+            ADDR_DTC_GAIN:    prdata[G_WIDTH-1:0] = g;
+            ADDR_DTC_RATIO:   prdata[K_WIDTH-1:0] = k_ratio;
+            ADDR_DTC_OFFSET:  prdata[W_WIDTH-1:0] = w;
             ADDR_COUNT:       prdata[15:0] = last_count;
             ADDR_DTC_CODE:    prdata[16:0] = {dtc_s, 1'b0, dtc_fine, 4'd0, tap_index};
             default:          prdata = 32'd0;

@@ -90,3 +90,11 @@ def test_control_bits():
     constants = register_map.read()
     assert (constants["CONTROL_RUN"], constants["CONTROL_START_PRESET"],
             constants["CONTROL_LMS_ENABLE"]) == (1, 2, 4)
+
+
+def test_fixed_point_fields():
+    # width and fraction bits of every fixed-point field, as the RTL and the model scale them
+    constants = register_map.read()
+    fields = {name: (constants[f"{name}_WIDTH"], constants[f"{name}_FRACTION"])
+              for name in ("FCW", "FINE", "G", "K", "W")}
+    assert fields == {"FCW": (21, 16), "FINE": (16, 6), "G": (19, 8), "K": (13, 6), "W": (14, 6)}

@@ -41,7 +41,7 @@ Updates run once the fine loop has left its acquisition gear, only on fractional
 
 Byte addresses, 32-bit registers, zero-wait APB (pready is always 1). Fixed-point fields are unsigned unless marked signed.
 
-The addresses and the field positions that the bench scripts share are defined once, in the package jorim_registers_pkg (rtl/jorim_registers_pkg.sv). The RTL, the logic testbench files and the model import it, the loop and logic scripts read it through bench/common/register_map.py, and tests/test_register_map.py checks this table against it.
+The addresses, the field positions that the bench scripts share and the width and fraction bits of every fixed-point field (FCW_WIDTH and FCW_FRACTION, and the same for FINE, G, K and W) are defined once, in the package jorim_registers_pkg (rtl/jorim_registers_pkg.sv). The RTL, the logic testbench files and the model import it, the loop and logic scripts read it through bench/common/register_map.py, and tests/test_register_map.py checks this table against it.
 
 | Address | Name | Access | Field | Reset |
 |---|---|---|---|---|
