@@ -32,6 +32,10 @@ EXTRA_TAIL = 2e-6
 FREE_STOP = 5e-9
 FREQUENCY_TOLERANCE = 0.01
 
+# top cell, and its oscillator's instance in the free and kick runs
+TOP_CELL = os.path.join(ROOT, "circuits", "jorim.sp")
+OSCILLATOR = "xosc"
+
 # ring stages in ring order, with the nets of their outputs
 STAGES = ["mux", "s1", "s2", "s3", "rec"]
 KICKED = "s2"
@@ -84,10 +88,49 @@ def node(stage, side):
     return f"{stage}_{side}" if stage == "rec" else f"xring.{stage}_{side}"
 
 
+def held_codes(band, fine):
+    codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
+    codes |= {f"fine{i}": (fine >> i) & 1 for i in range(10)}
+    codes |= {f"p{i}": (int(round(F_OUT / F_REF)) - 16 >> i) & 1 for i in range(4)}
+    codes |= {"inj": 0, "sel": 0, "tdc_clk": 0}
+    lines = ["* held codes, inverted into kit inverters"]
+    for net, bit in codes.items():
+        lines.append(f"vsrc_{net} {net}_src 0 {'0' if bit else '{vdd}'}")
+        lines.append(loop.driver(net, f"{net}_src", False))
+    return lines
+
+
+def oscillator_lines(title, header, files, band, fine):
+    """The top cell's oscillator (ring, tail DAC, every block that loads the ring and their wires)
+    into the loop deck's 100 fF output load, codes held through kit inverters. The DTC and pulser
+    are left out: with the reference held they are static and reach the ring only through the
+    converters, whose inputs are held low here as in a free run."""
+    lines = [title] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
+    lines += [f".include {TOP_CELL}",
+              "vvcc vcc_a 0 {vcc}",
+              "vvdd_a vdd_a 0 {vdd}",
+              "vvdd_io vdd_io 0 {vdd}",
+              f"{OSCILLATOR} inj sel tdc_clk " + " ".join(f"band{i}" for i in range(6)),
+              "+ " + " ".join(f"fine{i}" for i in range(10)),
+              f"+ p0 p1 p2 p3 tdc_q div_out clk_out vcc_a vdd_a 0 jorim_oscillator",
+              "cload clk_out 0 100f"]
+    return lines + held_codes(band, fine)
+
+
+def inside(name):
+    """A net of the oscillator as the top level of a free or kick run names it."""
+    return f"{OSCILLATOR}.{name}"
+
+
+def as_held(raw):
+    """Vectors of a free or kick run under the names of the held-node decks, which have no top cell."""
+    return {re.sub(rf"^(v\(|i\()?{OSCILLATOR}\.", r"\1", key): values for key, values in raw.items()}
+
+
 def ring_lines(title, header, files, ports, band, fine, dropped=()):
-    """The loop deck's ring with its tail DAC and every block that loads it, codes held through
-    kit inverters. The DTC and pulser are left out: with the reference held they are static and
-    reach the ring only through the converters, whose inputs are held low here as in a free run."""
+    """The loop deck's blocks without the DTC and pulser, and without the dropped ones, codes held
+    through kit inverters, for the held-node runs, which leave out the divider and outbuf and so
+    cannot take the top cell's oscillator."""
     left_out = ("dtc", "edge_pulser") + tuple(dropped)
     blocks = [entry for entry in loop.BLOCKS if entry[0] not in left_out]
     saved, loop.BLOCKS = loop.BLOCKS, blocks
@@ -99,15 +142,7 @@ def ring_lines(title, header, files, ports, band, fine, dropped=()):
     used = set(instances.split())
     lines = [line for line in lines
              if not line.startswith("cw_") or line.split()[1] in used]
-    codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
-    codes |= {f"fine{i}": (fine >> i) & 1 for i in range(10)}
-    codes |= {f"p{i}": (int(round(F_OUT / F_REF)) - 16 >> i) & 1 for i in range(4)}
-    codes |= {"inj": 0, "sel": 0, "tdc_clk": 0}
-    lines.append("* held codes, inverted into kit inverters")
-    for net, bit in codes.items():
-        lines.append(f"vsrc_{net} {net}_src 0 {'0' if bit else '{vdd}'}")
-        lines.append(loop.driver(net, f"{net}_src", False))
-    return lines
+    return lines + held_codes(band, fine)
 
 
 def ring_nodes():
@@ -133,18 +168,18 @@ def free_run(folder, context, fine, name, save_all=False, extra_tail=0.0):
     """Free run of the ring deck: its period and waveforms (every node with save_all, for the
     noise runs' starting points). extra_tail sinks that much more current from each delay
     stage's amplifier tail, for the ring's sensitivity to the tail currents."""
-    header, files, ports, band = context
-    lines = ring_lines(f"* JORIM ring deck held at band {band}, fine {fine}", header, files, ports, band, fine)
-    lines.append("ikick 0 rec_p PULSE(0 0.3m 0.2n 20p 20p 50p 1)")
+    header, files, _, band = context
+    lines = oscillator_lines(f"* JORIM ring deck held at band {band}, fine {fine}", header, files, band, fine)
+    lines.append(f"ikick 0 {inside('rec_p')} PULSE(0 0.3m 0.2n 20p 20p 50p 1)")
     if extra_tail:
-        lines += [f"iextra{k} tail{k} 0 dc {extra_tail:g}" for k in range(4)]
-    saved = [f"v({n})" for n in ring_nodes()] + [f"v({n})" for n in TAILS]
+        lines += [f"iextra{k} {inside(f'tail{k}')} 0 dc {extra_tail:g}" for k in range(4)]
+    saved = [f"v({inside(n)})" for n in ring_nodes() + TAILS]
     control = transient_control(saved, 1 / F_OUT, FREE_STOP, 50, f"{name}.raw")
     if save_all:
         control = [line for line in control if not line.startswith(".save")]
         control = [f"write {name}.raw" if line.startswith("write ") else line for line in control]
     loop.run_ngspice(folder, "\n".join(lines + control) + "\n", name)
-    raw = loopmeas.read_raw(os.path.join(folder, f"{name}.raw"))
+    raw = as_held(loopmeas.read_raw(os.path.join(folder, f"{name}.raw")))
     rec = vector(raw, "rec_p") - vector(raw, "rec_n")
     period = loopmeas.free_period(raw["time"], rec, (FREE_STOP / 2, FREE_STOP))
     return period, raw
@@ -162,20 +197,20 @@ def kick_times(period):
 
 
 def isf_run(folder, context, fine, period):
-    header, files, ports, band = context
-    lines = ring_lines(f"* JORIM ring deck, {KICKS} charge kicks into {KICKED}", header, files, ports, band, fine)
-    lines.append("ikick 0 rec_p PULSE(0 0.3m 0.2n 20p 20p 50p 1)")
+    header, files, _, band = context
+    lines = oscillator_lines(f"* JORIM ring deck, {KICKS} charge kicks into {KICKED}", header, files, band, fine)
+    lines.append(f"ikick 0 {inside('rec_p')} PULSE(0 0.3m 0.2n 20p 20p 50p 1)")
     points = ["0 0"]
     for start in kick_times(period):
         for offset, level in ((0, 0), (KICK_EDGE, 1), (KICK_EDGE + KICK_FLAT, 1), (2 * KICK_EDGE + KICK_FLAT, 0)):
             points.append(f"{(start + offset) * 1e9:.6f}n {level * KICK_CURRENT:g}")
     # the source takes charge out of s2_n and puts it into s2_p
-    lines.append(f"ikicks {node(KICKED, 'n')} {node(KICKED, 'p')} PWL({' '.join(points)})")
+    lines.append(f"ikicks {inside(node(KICKED, 'n'))} {inside(node(KICKED, 'p'))} PWL({' '.join(points)})")
     stop = kick_times(period)[-1] + 2.5 * period
-    saved = [f"v({n})" for n in ring_nodes()]
+    saved = [f"v({inside(n)})" for n in ring_nodes()]
     lines += transient_control(saved, period, stop, 200, "isf.raw")
     loop.run_ngspice(folder, "\n".join(lines) + "\n", "isf")
-    return loopmeas.read_raw(os.path.join(folder, "isf.raw"))
+    return as_held(loopmeas.read_raw(os.path.join(folder, "isf.raw")))
 
 
 def held_noise_run(folder, context, fine, values, label, analysis):

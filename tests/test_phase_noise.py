@@ -357,3 +357,18 @@ def test_reference_floor_keeps_its_timing_through_multiplication():
 def test_hold_transfer_ends():
     assert pn.hold_transfer(1e3, 100e6) == pytest.approx(1.0, abs=1e-6)
     assert pn.hold_transfer(100e6, 100e6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_free_run_deck_wires_the_top_cell_by_its_ports():
+    lines = budget.oscillator_lines("* title", [], [], 14, 384)
+    text = "\n".join(lines).replace("\n+ ", " ")
+    instance = next(line for line in text.splitlines() if line.startswith(budget.OSCILLATOR + " "))
+    nets = instance.split()[1:-1]
+    ports = budget.loop.subckt_ports([budget.TOP_CELL])["jorim_oscillator"]
+    assert nets[:-3] == ports[:-3]
+    assert nets[-3:] == ["vcc_a", "vdd_a", "0"]
+
+
+def test_free_run_names_lose_the_top_cell():
+    raw = {"time": 1, "v(xosc.rec_p)": 2, "v(xosc.xring.s2_p)": 3, "xosc.xring.xs1.t": 4, "i(vvcc)": 5}
+    assert budget.as_held(raw) == {"time": 1, "v(rec_p)": 2, "v(xring.s2_p)": 3, "xring.xs1.t": 4, "i(vvcc)": 5}

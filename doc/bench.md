@@ -16,7 +16,7 @@ At FCW 29.515625 (2.95 GHz) the run stopped in the presets after 6.9 min of CPU,
 
 ## Band bench
 
-The band bench (bench/band/band.sp) runs the ring and tail DAC with their loop neighbours (the idle inj and sel converters, the TDC, the divider and outbuf into 100 fF) and the estimated wires. Each run starts from its own operating point and a kick at one band and fine code, and times periods 4 to 6 after start-up, so its frequencies read up to 0.5 % low (doc/failures.md). The step ceiling is 2 % above the frequency expected from the two bands below, which keeps every cycle at 50 steps or more.
+The band bench (bench/band/band.sp) runs the ring and tail DAC with their loop neighbours (the idle inj and sel converters, the TDC, the divider and outbuf into 100 fF) and the estimated wires, all from jorim_oscillator in the top cell (circuits/jorim.sp). Each run starts from its own operating point and a kick at one band and fine code, and times periods 4 to 6 after start-up, so its frequencies read up to 0.5 % low (doc/failures.md). The step ceiling is 2 % above the frequency expected from the two bands below, which keeps every cycle at 50 steps or more.
 
 In the sign-off run (bench band in signoff/jorim.toml) the deck takes both fine ends of bands 0 to 3 and 60 to 63, with a short pilot run at band 59 that stands in for the two bands below band 60. bench/band/band.py checks that the frequency rises with the fine code and, at fine 0, with the band code. It gives double_low_ghz as the bottom of the doubly covered interval that reaches the top pair of bands 0 to 3, and double_high_ghz as the top of the one that reaches the bottom pair of bands 60 to 63. The bands in between are not run there, so the double coverage from 2.0 to 3.0 GHz rests on `make band`, which runs all 64 bands at each corner outside CI, grows the doubly covered span from 2.5 GHz and redraws doc/plots/bands.png.
 

@@ -45,9 +45,9 @@ doc/plots/phase_noise_slow.png shows L(f) of each source against offset frequenc
 
 ## How each source is found
 
-**Ring.** The ring runs free at band 32 and fine 379 with its tail DAC and every block that loads it in the loop deck (the mux's converters, the TDC, the divider, outbuf and the estimated wires); the DTC and pulser are left out, since with the reference held they are static and reach the ring only through the converters. One transient at 200 steps a cycle puts 24 kicks of 1 fC each into s2_p and out of s2_n, a golden-ratio number of periods apart, so they land all over the cycle. One least-squares fit over every crossing of the five stage outputs gives each kick's phase step, and the step per charge is the timing ISF h(x) in fs/fC (Γ = -2π f0 qmax h).
+**Ring.** The ring runs free at band 32 and fine 379 as jorim_oscillator of the top cell (circuits/jorim.sp), which holds its tail DAC and every block that loads it (the mux's converters, the TDC, the divider, outbuf and the estimated wires), into the loop deck's 100 fF output load. The DTC and pulser are left out, since with the reference held they are static and reach the ring only through the converters. One transient at 200 steps a cycle puts 24 kicks of 1 fC each into s2_p and out of s2_n, a golden-ratio number of periods apart, so they land all over the cycle. One least-squares fit over every crossing of the five stage outputs gives each kick's phase step, and the step per charge is the timing ISF h(x) in fs/fC (Γ = -2π f0 qmax h).
 
-The noise sources come from .noise at ten instants of one cycle. Every ring output is held by a voltage source at its value in a free run, and so is every self-heating node, whose time constant is far longer than a cycle. The differential current that s2's two sources take, (i_p - i_n)/2, is the short-circuit noise current that the kicks stand for, and ngspice gives each device's share of it. For each device we multiply its noise amplitude at the ten instants by h(x). The mean of that product (Γdc) carries the noise at the offset frequency, flicker included, and its harmonics (together Γrms for a white source) carry the noise near n·f0, as in Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 1998). The other four stages are taken as copies of s2 shifted by their delay, so the five stages add as five uncorrelated copies. The divider and outbuf are left out of the noise runs, since they reach the held nodes only through the tap followers and they slowed every operating point. KLU is never turned on for .noise, and the script checks that the log names the Sparse solver.
+The noise sources come from .noise at ten instants of one cycle. Every ring output is held by a voltage source at its value in a free run, and so is every self-heating node, whose time constant is far longer than a cycle. The differential current that s2's two sources take, (i_p - i_n)/2, is the short-circuit noise current that the kicks stand for, and ngspice gives each device's share of it. For each device we multiply its noise amplitude at the ten instants by h(x). The mean of that product (Γdc) carries the noise at the offset frequency, flicker included, and its harmonics (together Γrms for a white source) carry the noise near n·f0, as in Hajimiri and Lee, "A general theory of phase noise in electrical oscillators" (IEEE JSSC, 1998). The other four stages are taken as copies of s2 shifted by their delay, so the five stages add as five uncorrelated copies. The divider and outbuf are left out of the noise runs, since they reach the held nodes only through the tap followers and they slowed every operating point, so these decks are built from the blocks and not from the top cell. KLU is never turned on for .noise, and the script checks that the log names the Sparse solver.
 
 **Tail DAC bias.** The DAC alone, its outputs held at the ring's mean tail voltages, gives the noise of the current that the fine code steers (tail minus hold, summed over the four delay stages). Two operating points 64 codes apart give the current of one fine LSB, and two free runs of the ring deck at the same codes give the frequency of one LSB, so the DAC's noise becomes a fine-code noise and then a frequency noise. Its Γdc share is taken only here, because the held-node runs lose the sign of a tail current that switches sides.
 
