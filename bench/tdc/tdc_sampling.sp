@@ -2,6 +2,8 @@
 * One reference edge through the DTC drives the inj and tdc_clk converter copies with
 * their loop loads, and a stage-4 data edge at 2.45 GHz is moved by bisection until q
 * flips. sampling_offset_ps is that data crossing minus the inj crossing at the mux.
+* The TDC reads a stand-in data driver in place of the ring's rec, and the deck has no
+* divider or outbuf, so its blocks are wired here rather than taken from jorim_analog.
 
 * band and fine are the loop's presets at slow, tt and fast, told apart by vcc.
 * tskew puts the data crossing near the inj crossing, and run 0 re-centres the window.
@@ -20,46 +22,12 @@ Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 
 * code bits through kit buffers
-Vb0 b0 0 {vdd*(floor(band/1)-2*floor(band/2))}
-Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-Vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
-Vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
-Vb4 b4 0 {vdd*(floor(band/16)-2*floor(band/32))}
-Vb5 b5 0 {vdd*(floor(band/32)-2*floor(band/64))}
-Vf0 f0 0 {vdd*(floor(fine/1)-2*floor(fine/2))}
-Vf1 f1 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
-Vf2 f2 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
-Vf3 f3 0 {vdd*(floor(fine/8)-2*floor(fine/16))}
-Vf4 f4 0 {vdd*(floor(fine/16)-2*floor(fine/32))}
-Vf5 f5 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
-Vf6 f6 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
-Vf7 f7 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
-Vf8 f8 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
-Vf9 f9 0 {vdd*(floor(fine/512)-2*floor(fine/1024))}
-Xbb0 band0 b0 vdd 0 sg13g2_buf_1
-Xbb1 band1 b1 vdd 0 sg13g2_buf_1
-Xbb2 band2 b2 vdd 0 sg13g2_buf_1
-Xbb3 band3 b3 vdd 0 sg13g2_buf_1
-Xbb4 band4 b4 vdd 0 sg13g2_buf_1
-Xbb5 band5 b5 vdd 0 sg13g2_buf_1
-Xbf0 fine0 f0 vdd 0 sg13g2_buf_1
-Xbf1 fine1 f1 vdd 0 sg13g2_buf_1
-Xbf2 fine2 f2 vdd 0 sg13g2_buf_1
-Xbf3 fine3 f3 vdd 0 sg13g2_buf_1
-Xbf4 fine4 f4 vdd 0 sg13g2_buf_1
-Xbf5 fine5 f5 vdd 0 sg13g2_buf_1
-Xbf6 fine6 f6 vdd 0 sg13g2_buf_1
-Xbf7 fine7 f7 vdd 0 sg13g2_buf_1
-Xbf8 fine8 f8 vdd 0 sg13g2_buf_1
-Xbf9 fine9 f9 vdd 0 sg13g2_buf_1
+.include $ROOT/bench/common/code_buffers.inc
 Xdac band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + tail0 tail1 tail2 tail3 hold0 hold1 hold2 hold3 tail4 vcc vdd 0 tail_dac
 
 * DAC bias hints for the operating point
-.nodeset v(xdac.nb)=0.727 v(xdac.pg)=1.30 v(xdac.pc)=1.40 v(xdac.d2)=1.45 v(xdac.d1)=0.727
-+ v(xdac.ec)=0.70 v(xdac.vbn)=0.287 v(xdac.vfn)=0.11 v(xdac.pda)=1.44 v(xdac.pdb)=1.62
-+ v(xdac.vba)=1.39 v(xdac.vbb)=1.36 v(xdac.vbt)=1.41 v(xdac.c2)=1.09 v(xdac.e2)=0.055
-+ v(xdac.ed)=0.585 v(xdac.edt)=0.593 v(xdac.suma)=0.43 v(xdac.sumb)=0.46
+.include $ROOT/bench/common/dac_nodeset.inc
 
 * DTC and pulser as in the loop
 * The DTC's own pads and pass gates drive both converters, because the skew comes
