@@ -1,4 +1,4 @@
-* DTC delay at every fine code and coarse tap under mismatch, written by bench/dtc/dtc_deck.py
+* DTC delay by fine bit and tap end at both polarities under mismatch, written by bench/dtc/dtc_deck.py
 
 Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}
@@ -11,221 +11,188 @@ Xrefbuf ref ref_src vdd vss sg13g2_buf_4
 * codes, changed after each falling reference edge
 * Each bit comes through about 2 kOhm of rppd, the output resistance of a small kit buffer.
 * Twenty kit buffers would add 80 MOS devices to the 200 that the run evaluates.
-Vk0 k0_src 0 PWL(0 {vdd*0} 1295.500n {vdd*0} 1295.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0}
-+ 1535.500n {vdd*0} 1535.530n {vdd*1} 1545.500n {vdd*1} 1545.530n {vdd*0})
-Vk1 k1_src 0 PWL(0 {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1315.500n {vdd*0} 1315.530n {vdd*1}
-+ 1335.500n {vdd*1} 1335.530n {vdd*0})
-Vk2 k2_src 0 PWL(0 {vdd*0} 1335.500n {vdd*0} 1335.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0})
-Vk3 k3_src 0 PWL(0 {vdd*0} 1355.500n {vdd*0} 1355.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0})
-Vk4 k4_src 0 PWL(0 {vdd*0} 1375.500n {vdd*0} 1375.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0})
-Vk5 k5_src 0 PWL(0 {vdd*0} 1395.500n {vdd*0} 1395.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0})
-Vk6 k6_src 0 PWL(0 {vdd*0} 1415.500n {vdd*0} 1415.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0})
-Vk7 k7_src 0 PWL(0 {vdd*0} 1435.500n {vdd*0} 1435.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0})
-Vk8 k8_src 0 PWL(0 {vdd*0} 1455.500n {vdd*0} 1455.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0})
-Vk9 k9_src 0 PWL(0 {vdd*0} 1475.500n {vdd*0} 1475.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0})
-Vk10 k10_src 0 PWL(0 {vdd*0} 1495.500n {vdd*0} 1495.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0})
-Vk11 k11_src 0 PWL(0 {vdd*0} 1515.500n {vdd*0} 1515.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0}
-+ 1545.500n {vdd*0} 1545.530n {vdd*1})
+Vk0 k0_src 0 PWL(0 {vdd*0} 135.500n {vdd*0} 135.530n {vdd*1} 155.500n {vdd*1} 155.530n {vdd*0}
++ 475.500n {vdd*0} 475.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0})
+Vk1 k1_src 0 PWL(0 {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 355.500n {vdd*0} 355.530n {vdd*1}
++ 475.500n {vdd*1} 475.530n {vdd*0})
+Vk2 k2_src 0 PWL(0 {vdd*0} 155.500n {vdd*0} 155.530n {vdd*1} 175.500n {vdd*1} 175.530n {vdd*0}
++ 495.500n {vdd*0} 495.530n {vdd*1} 515.500n {vdd*1} 515.530n {vdd*0})
+Vk3 k3_src 0 PWL(0 {vdd*0} 175.500n {vdd*0} 175.530n {vdd*1} 195.500n {vdd*1} 195.530n {vdd*0}
++ 515.500n {vdd*0} 515.530n {vdd*1} 535.500n {vdd*1} 535.530n {vdd*0})
+Vk4 k4_src 0 PWL(0 {vdd*0} 195.500n {vdd*0} 195.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0}
++ 535.500n {vdd*0} 535.530n {vdd*1} 555.500n {vdd*1} 555.530n {vdd*0})
+Vk5 k5_src 0 PWL(0 {vdd*0} 215.500n {vdd*0} 215.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0}
++ 555.500n {vdd*0} 555.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0})
+Vk6 k6_src 0 PWL(0 {vdd*0} 235.500n {vdd*0} 235.530n {vdd*1} 255.500n {vdd*1} 255.530n {vdd*0}
++ 575.500n {vdd*0} 575.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0})
+Vk7 k7_src 0 PWL(0 {vdd*0} 255.500n {vdd*0} 255.530n {vdd*1} 275.500n {vdd*1} 275.530n {vdd*0}
++ 595.500n {vdd*0} 595.530n {vdd*1} 615.500n {vdd*1} 615.530n {vdd*0})
+Vk8 k8_src 0 PWL(0 {vdd*0} 275.500n {vdd*0} 275.530n {vdd*1} 295.500n {vdd*1} 295.530n {vdd*0}
++ 615.500n {vdd*0} 615.530n {vdd*1} 635.500n {vdd*1} 635.530n {vdd*0})
+Vk9 k9_src 0 PWL(0 {vdd*0} 295.500n {vdd*0} 295.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0}
++ 635.500n {vdd*0} 635.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0})
+Vk10 k10_src 0 PWL(0 {vdd*0} 315.500n {vdd*0} 315.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0}
++ 655.500n {vdd*0} 655.530n {vdd*1} 675.500n {vdd*1} 675.530n {vdd*0})
+Vk11 k11_src 0 PWL(0 {vdd*0} 335.500n {vdd*0} 335.530n {vdd*1} 355.500n {vdd*1} 355.530n {vdd*0}
++ 675.500n {vdd*0} 675.530n {vdd*1})
 Vf0 f0_src 0 PWL(0 {vdd*0} 25.500n {vdd*0} 25.530n {vdd*1} 35.500n {vdd*1} 35.530n {vdd*0}
-+ 45.500n {vdd*0} 45.530n {vdd*1} 55.500n {vdd*1} 55.530n {vdd*0} 65.500n {vdd*0}
-+ 65.530n {vdd*1} 75.500n {vdd*1} 75.530n {vdd*0} 85.500n {vdd*0} 85.530n {vdd*1}
-+ 95.500n {vdd*1} 95.530n {vdd*0} 105.500n {vdd*0} 105.530n {vdd*1} 115.500n {vdd*1}
-+ 115.530n {vdd*0} 125.500n {vdd*0} 125.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0}
-+ 145.500n {vdd*0} 145.530n {vdd*1} 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0}
-+ 165.530n {vdd*1} 175.500n {vdd*1} 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1}
-+ 195.500n {vdd*1} 195.530n {vdd*0} 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1}
-+ 215.530n {vdd*0} 225.500n {vdd*0} 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0}
-+ 245.500n {vdd*0} 245.530n {vdd*1} 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0}
-+ 265.530n {vdd*1} 275.500n {vdd*1} 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1}
-+ 295.500n {vdd*1} 295.530n {vdd*0} 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1}
-+ 315.530n {vdd*0} 325.500n {vdd*0} 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0}
-+ 345.500n {vdd*0} 345.530n {vdd*1} 355.500n {vdd*1} 355.530n {vdd*0} 365.500n {vdd*0}
-+ 365.530n {vdd*1} 375.500n {vdd*1} 375.530n {vdd*0} 385.500n {vdd*0} 385.530n {vdd*1}
-+ 395.500n {vdd*1} 395.530n {vdd*0} 405.500n {vdd*0} 405.530n {vdd*1} 415.500n {vdd*1}
-+ 415.530n {vdd*0} 425.500n {vdd*0} 425.530n {vdd*1} 435.500n {vdd*1} 435.530n {vdd*0}
-+ 445.500n {vdd*0} 445.530n {vdd*1} 455.500n {vdd*1} 455.530n {vdd*0} 465.500n {vdd*0}
-+ 465.530n {vdd*1} 475.500n {vdd*1} 475.530n {vdd*0} 485.500n {vdd*0} 485.530n {vdd*1}
-+ 495.500n {vdd*1} 495.530n {vdd*0} 505.500n {vdd*0} 505.530n {vdd*1} 515.500n {vdd*1}
-+ 515.530n {vdd*0} 525.500n {vdd*0} 525.530n {vdd*1} 535.500n {vdd*1} 535.530n {vdd*0}
-+ 545.500n {vdd*0} 545.530n {vdd*1} 555.500n {vdd*1} 555.530n {vdd*0} 565.500n {vdd*0}
-+ 565.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0} 585.500n {vdd*0} 585.530n {vdd*1}
-+ 595.500n {vdd*1} 595.530n {vdd*0} 605.500n {vdd*0} 605.530n {vdd*1} 615.500n {vdd*1}
-+ 615.530n {vdd*0} 625.500n {vdd*0} 625.530n {vdd*1} 635.500n {vdd*1} 635.530n {vdd*0}
-+ 645.500n {vdd*0} 645.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0} 665.500n {vdd*0}
-+ 665.530n {vdd*1} 675.500n {vdd*1} 675.530n {vdd*0} 685.500n {vdd*0} 685.530n {vdd*1}
-+ 695.500n {vdd*1} 695.530n {vdd*0} 705.500n {vdd*0} 705.530n {vdd*1} 715.500n {vdd*1}
-+ 715.530n {vdd*0} 725.500n {vdd*0} 725.530n {vdd*1} 735.500n {vdd*1} 735.530n {vdd*0}
-+ 745.500n {vdd*0} 745.530n {vdd*1} 755.500n {vdd*1} 755.530n {vdd*0} 765.500n {vdd*0}
-+ 765.530n {vdd*1} 775.500n {vdd*1} 775.530n {vdd*0} 785.500n {vdd*0} 785.530n {vdd*1}
-+ 795.500n {vdd*1} 795.530n {vdd*0} 805.500n {vdd*0} 805.530n {vdd*1} 815.500n {vdd*1}
-+ 815.530n {vdd*0} 825.500n {vdd*0} 825.530n {vdd*1} 835.500n {vdd*1} 835.530n {vdd*0}
-+ 845.500n {vdd*0} 845.530n {vdd*1} 855.500n {vdd*1} 855.530n {vdd*0} 865.500n {vdd*0}
-+ 865.530n {vdd*1} 875.500n {vdd*1} 875.530n {vdd*0} 885.500n {vdd*0} 885.530n {vdd*1}
-+ 895.500n {vdd*1} 895.530n {vdd*0} 905.500n {vdd*0} 905.530n {vdd*1} 915.500n {vdd*1}
-+ 915.530n {vdd*0} 925.500n {vdd*0} 925.530n {vdd*1} 935.500n {vdd*1} 935.530n {vdd*0}
-+ 945.500n {vdd*0} 945.530n {vdd*1} 955.500n {vdd*1} 955.530n {vdd*0} 965.500n {vdd*0}
-+ 965.530n {vdd*1} 975.500n {vdd*1} 975.530n {vdd*0} 985.500n {vdd*0} 985.530n {vdd*1}
-+ 995.500n {vdd*1} 995.530n {vdd*0} 1005.500n {vdd*0} 1005.530n {vdd*1} 1015.500n {vdd*1}
-+ 1015.530n {vdd*0} 1025.500n {vdd*0} 1025.530n {vdd*1} 1035.500n {vdd*1}
-+ 1035.530n {vdd*0} 1045.500n {vdd*0} 1045.530n {vdd*1} 1055.500n {vdd*1}
-+ 1055.530n {vdd*0} 1065.500n {vdd*0} 1065.530n {vdd*1} 1075.500n {vdd*1}
-+ 1075.530n {vdd*0} 1085.500n {vdd*0} 1085.530n {vdd*1} 1095.500n {vdd*1}
-+ 1095.530n {vdd*0} 1105.500n {vdd*0} 1105.530n {vdd*1} 1115.500n {vdd*1}
-+ 1115.530n {vdd*0} 1125.500n {vdd*0} 1125.530n {vdd*1} 1135.500n {vdd*1}
-+ 1135.530n {vdd*0} 1145.500n {vdd*0} 1145.530n {vdd*1} 1155.500n {vdd*1}
-+ 1155.530n {vdd*0} 1165.500n {vdd*0} 1165.530n {vdd*1} 1175.500n {vdd*1}
-+ 1175.530n {vdd*0} 1185.500n {vdd*0} 1185.530n {vdd*1} 1195.500n {vdd*1}
-+ 1195.530n {vdd*0} 1205.500n {vdd*0} 1205.530n {vdd*1} 1215.500n {vdd*1}
-+ 1215.530n {vdd*0} 1225.500n {vdd*0} 1225.530n {vdd*1} 1235.500n {vdd*1}
-+ 1235.530n {vdd*0} 1245.500n {vdd*0} 1245.530n {vdd*1} 1255.500n {vdd*1}
-+ 1255.530n {vdd*0} 1265.500n {vdd*0} 1265.530n {vdd*1} 1275.500n {vdd*1}
-+ 1275.530n {vdd*0} 1285.500n {vdd*0} 1285.530n {vdd*1} 1295.500n {vdd*1}
-+ 1295.530n {vdd*0} 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1}
-+ 1315.530n {vdd*0} 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1}
-+ 1335.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1}
-+ 1355.530n {vdd*0} 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1}
-+ 1375.530n {vdd*0} 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1}
-+ 1395.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1}
-+ 1415.530n {vdd*0} 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1}
-+ 1435.530n {vdd*0} 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1}
-+ 1455.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1}
-+ 1475.530n {vdd*0} 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1}
-+ 1495.530n {vdd*0} 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1}
-+ 1515.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1}
-+ 1535.530n {vdd*0} 1545.500n {vdd*0} 1545.530n {vdd*1})
-Vf1 f1_src 0 PWL(0 {vdd*0} 35.500n {vdd*0} 35.530n {vdd*1} 55.500n {vdd*1} 55.530n {vdd*0}
-+ 75.500n {vdd*0} 75.530n {vdd*1} 95.500n {vdd*1} 95.530n {vdd*0} 115.500n {vdd*0}
-+ 115.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 155.500n {vdd*0} 155.530n {vdd*1}
-+ 175.500n {vdd*1} 175.530n {vdd*0} 195.500n {vdd*0} 195.530n {vdd*1} 215.500n {vdd*1}
-+ 215.530n {vdd*0} 235.500n {vdd*0} 235.530n {vdd*1} 255.500n {vdd*1} 255.530n {vdd*0}
-+ 275.500n {vdd*0} 275.530n {vdd*1} 295.500n {vdd*1} 295.530n {vdd*0} 315.500n {vdd*0}
-+ 315.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 355.500n {vdd*0} 355.530n {vdd*1}
-+ 375.500n {vdd*1} 375.530n {vdd*0} 395.500n {vdd*0} 395.530n {vdd*1} 415.500n {vdd*1}
++ 95.500n {vdd*0} 95.530n {vdd*1} 115.500n {vdd*1} 115.530n {vdd*0} 125.500n {vdd*0}
++ 125.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 145.500n {vdd*0} 145.530n {vdd*1}
++ 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0} 165.530n {vdd*1} 175.500n {vdd*1}
++ 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1} 195.500n {vdd*1} 195.530n {vdd*0}
++ 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0} 225.500n {vdd*0}
++ 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0} 245.500n {vdd*0} 245.530n {vdd*1}
++ 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0} 265.530n {vdd*1} 275.500n {vdd*1}
++ 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1} 295.500n {vdd*1} 295.530n {vdd*0}
++ 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0} 325.500n {vdd*0}
++ 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 345.500n {vdd*0} 345.530n {vdd*1}
++ 355.500n {vdd*1} 355.530n {vdd*0} 365.500n {vdd*0} 365.530n {vdd*1} 375.500n {vdd*1}
++ 375.530n {vdd*0} 435.500n {vdd*0} 435.530n {vdd*1} 455.500n {vdd*1} 455.530n {vdd*0}
++ 465.500n {vdd*0} 465.530n {vdd*1} 475.500n {vdd*1} 475.530n {vdd*0} 485.500n {vdd*0}
++ 485.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 505.500n {vdd*0} 505.530n {vdd*1}
++ 515.500n {vdd*1} 515.530n {vdd*0} 525.500n {vdd*0} 525.530n {vdd*1} 535.500n {vdd*1}
++ 535.530n {vdd*0} 545.500n {vdd*0} 545.530n {vdd*1} 555.500n {vdd*1} 555.530n {vdd*0}
++ 565.500n {vdd*0} 565.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0} 585.500n {vdd*0}
++ 585.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0} 605.500n {vdd*0} 605.530n {vdd*1}
++ 615.500n {vdd*1} 615.530n {vdd*0} 625.500n {vdd*0} 625.530n {vdd*1} 635.500n {vdd*1}
++ 635.530n {vdd*0} 645.500n {vdd*0} 645.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
++ 665.500n {vdd*0} 665.530n {vdd*1} 675.500n {vdd*1} 675.530n {vdd*0} 685.500n {vdd*0}
++ 685.530n {vdd*1})
+Vf1 f1_src 0 PWL(0 {vdd*0} 35.500n {vdd*0} 35.530n {vdd*1} 45.500n {vdd*1} 45.530n {vdd*0}
++ 95.500n {vdd*0} 95.530n {vdd*1} 115.500n {vdd*1} 115.530n {vdd*0} 125.500n {vdd*0}
++ 125.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 145.500n {vdd*0} 145.530n {vdd*1}
++ 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0} 165.530n {vdd*1} 175.500n {vdd*1}
++ 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1} 195.500n {vdd*1} 195.530n {vdd*0}
++ 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0} 225.500n {vdd*0}
++ 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0} 245.500n {vdd*0} 245.530n {vdd*1}
++ 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0} 265.530n {vdd*1} 275.500n {vdd*1}
++ 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1} 295.500n {vdd*1} 295.530n {vdd*0}
++ 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0} 325.500n {vdd*0}
++ 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 345.500n {vdd*0} 345.530n {vdd*1}
++ 355.500n {vdd*1} 355.530n {vdd*0} 375.500n {vdd*0} 375.530n {vdd*1} 385.500n {vdd*1}
++ 385.530n {vdd*0} 435.500n {vdd*0} 435.530n {vdd*1} 455.500n {vdd*1} 455.530n {vdd*0}
++ 465.500n {vdd*0} 465.530n {vdd*1} 475.500n {vdd*1} 475.530n {vdd*0} 485.500n {vdd*0}
++ 485.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 505.500n {vdd*0} 505.530n {vdd*1}
++ 515.500n {vdd*1} 515.530n {vdd*0} 525.500n {vdd*0} 525.530n {vdd*1} 535.500n {vdd*1}
++ 535.530n {vdd*0} 545.500n {vdd*0} 545.530n {vdd*1} 555.500n {vdd*1} 555.530n {vdd*0}
++ 565.500n {vdd*0} 565.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0} 585.500n {vdd*0}
++ 585.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0} 605.500n {vdd*0} 605.530n {vdd*1}
++ 615.500n {vdd*1} 615.530n {vdd*0} 625.500n {vdd*0} 625.530n {vdd*1} 635.500n {vdd*1}
++ 635.530n {vdd*0} 645.500n {vdd*0} 645.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
++ 665.500n {vdd*0} 665.530n {vdd*1} 675.500n {vdd*1} 675.530n {vdd*0} 685.500n {vdd*0}
++ 685.530n {vdd*1})
+Vf2 f2_src 0 PWL(0 {vdd*0} 45.500n {vdd*0} 45.530n {vdd*1} 55.500n {vdd*1} 55.530n {vdd*0}
++ 95.500n {vdd*0} 95.530n {vdd*1} 115.500n {vdd*1} 115.530n {vdd*0} 125.500n {vdd*0}
++ 125.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 145.500n {vdd*0} 145.530n {vdd*1}
++ 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0} 165.530n {vdd*1} 175.500n {vdd*1}
++ 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1} 195.500n {vdd*1} 195.530n {vdd*0}
++ 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0} 225.500n {vdd*0}
++ 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0} 245.500n {vdd*0} 245.530n {vdd*1}
++ 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0} 265.530n {vdd*1} 275.500n {vdd*1}
++ 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1} 295.500n {vdd*1} 295.530n {vdd*0}
++ 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0} 325.500n {vdd*0}
++ 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 345.500n {vdd*0} 345.530n {vdd*1}
++ 355.500n {vdd*1} 355.530n {vdd*0} 385.500n {vdd*0} 385.530n {vdd*1} 395.500n {vdd*1}
++ 395.530n {vdd*0} 435.500n {vdd*0} 435.530n {vdd*1} 455.500n {vdd*1} 455.530n {vdd*0}
++ 465.500n {vdd*0} 465.530n {vdd*1} 475.500n {vdd*1} 475.530n {vdd*0} 485.500n {vdd*0}
++ 485.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 505.500n {vdd*0} 505.530n {vdd*1}
++ 515.500n {vdd*1} 515.530n {vdd*0} 525.500n {vdd*0} 525.530n {vdd*1} 535.500n {vdd*1}
++ 535.530n {vdd*0} 545.500n {vdd*0} 545.530n {vdd*1} 555.500n {vdd*1} 555.530n {vdd*0}
++ 565.500n {vdd*0} 565.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0} 585.500n {vdd*0}
++ 585.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0} 605.500n {vdd*0} 605.530n {vdd*1}
++ 615.500n {vdd*1} 615.530n {vdd*0} 625.500n {vdd*0} 625.530n {vdd*1} 635.500n {vdd*1}
++ 635.530n {vdd*0} 645.500n {vdd*0} 645.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
++ 665.500n {vdd*0} 665.530n {vdd*1} 675.500n {vdd*1} 675.530n {vdd*0} 685.500n {vdd*0}
++ 685.530n {vdd*1})
+Vf3 f3_src 0 PWL(0 {vdd*0} 55.500n {vdd*0} 55.530n {vdd*1} 65.500n {vdd*1} 65.530n {vdd*0}
++ 95.500n {vdd*0} 95.530n {vdd*1} 115.500n {vdd*1} 115.530n {vdd*0} 125.500n {vdd*0}
++ 125.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 145.500n {vdd*0} 145.530n {vdd*1}
++ 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0} 165.530n {vdd*1} 175.500n {vdd*1}
++ 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1} 195.500n {vdd*1} 195.530n {vdd*0}
++ 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0} 225.500n {vdd*0}
++ 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0} 245.500n {vdd*0} 245.530n {vdd*1}
++ 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0} 265.530n {vdd*1} 275.500n {vdd*1}
++ 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1} 295.500n {vdd*1} 295.530n {vdd*0}
++ 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0} 325.500n {vdd*0}
++ 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 345.500n {vdd*0} 345.530n {vdd*1}
++ 355.500n {vdd*1} 355.530n {vdd*0} 395.500n {vdd*0} 395.530n {vdd*1} 405.500n {vdd*1}
++ 405.530n {vdd*0} 435.500n {vdd*0} 435.530n {vdd*1} 455.500n {vdd*1} 455.530n {vdd*0}
++ 465.500n {vdd*0} 465.530n {vdd*1} 475.500n {vdd*1} 475.530n {vdd*0} 485.500n {vdd*0}
++ 485.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 505.500n {vdd*0} 505.530n {vdd*1}
++ 515.500n {vdd*1} 515.530n {vdd*0} 525.500n {vdd*0} 525.530n {vdd*1} 535.500n {vdd*1}
++ 535.530n {vdd*0} 545.500n {vdd*0} 545.530n {vdd*1} 555.500n {vdd*1} 555.530n {vdd*0}
++ 565.500n {vdd*0} 565.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0} 585.500n {vdd*0}
++ 585.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0} 605.500n {vdd*0} 605.530n {vdd*1}
++ 615.500n {vdd*1} 615.530n {vdd*0} 625.500n {vdd*0} 625.530n {vdd*1} 635.500n {vdd*1}
++ 635.530n {vdd*0} 645.500n {vdd*0} 645.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
++ 665.500n {vdd*0} 665.530n {vdd*1} 675.500n {vdd*1} 675.530n {vdd*0} 685.500n {vdd*0}
++ 685.530n {vdd*1})
+Vf4 f4_src 0 PWL(0 {vdd*0} 65.500n {vdd*0} 65.530n {vdd*1} 75.500n {vdd*1} 75.530n {vdd*0}
++ 95.500n {vdd*0} 95.530n {vdd*1} 115.500n {vdd*1} 115.530n {vdd*0} 125.500n {vdd*0}
++ 125.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 145.500n {vdd*0} 145.530n {vdd*1}
++ 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0} 165.530n {vdd*1} 175.500n {vdd*1}
++ 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1} 195.500n {vdd*1} 195.530n {vdd*0}
++ 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0} 225.500n {vdd*0}
++ 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0} 245.500n {vdd*0} 245.530n {vdd*1}
++ 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0} 265.530n {vdd*1} 275.500n {vdd*1}
++ 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1} 295.500n {vdd*1} 295.530n {vdd*0}
++ 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0} 325.500n {vdd*0}
++ 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 345.500n {vdd*0} 345.530n {vdd*1}
++ 355.500n {vdd*1} 355.530n {vdd*0} 405.500n {vdd*0} 405.530n {vdd*1} 415.500n {vdd*1}
 + 415.530n {vdd*0} 435.500n {vdd*0} 435.530n {vdd*1} 455.500n {vdd*1} 455.530n {vdd*0}
-+ 475.500n {vdd*0} 475.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 515.500n {vdd*0}
-+ 515.530n {vdd*1} 535.500n {vdd*1} 535.530n {vdd*0} 555.500n {vdd*0} 555.530n {vdd*1}
-+ 575.500n {vdd*1} 575.530n {vdd*0} 595.500n {vdd*0} 595.530n {vdd*1} 615.500n {vdd*1}
-+ 615.530n {vdd*0} 635.500n {vdd*0} 635.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
-+ 675.500n {vdd*0} 675.530n {vdd*1} 695.500n {vdd*1} 695.530n {vdd*0} 715.500n {vdd*0}
-+ 715.530n {vdd*1} 735.500n {vdd*1} 735.530n {vdd*0} 755.500n {vdd*0} 755.530n {vdd*1}
-+ 775.500n {vdd*1} 775.530n {vdd*0} 795.500n {vdd*0} 795.530n {vdd*1} 815.500n {vdd*1}
-+ 815.530n {vdd*0} 835.500n {vdd*0} 835.530n {vdd*1} 855.500n {vdd*1} 855.530n {vdd*0}
-+ 875.500n {vdd*0} 875.530n {vdd*1} 895.500n {vdd*1} 895.530n {vdd*0} 915.500n {vdd*0}
-+ 915.530n {vdd*1} 935.500n {vdd*1} 935.530n {vdd*0} 955.500n {vdd*0} 955.530n {vdd*1}
-+ 975.500n {vdd*1} 975.530n {vdd*0} 995.500n {vdd*0} 995.530n {vdd*1} 1015.500n {vdd*1}
-+ 1015.530n {vdd*0} 1035.500n {vdd*0} 1035.530n {vdd*1} 1055.500n {vdd*1}
-+ 1055.530n {vdd*0} 1075.500n {vdd*0} 1075.530n {vdd*1} 1095.500n {vdd*1}
-+ 1095.530n {vdd*0} 1115.500n {vdd*0} 1115.530n {vdd*1} 1135.500n {vdd*1}
-+ 1135.530n {vdd*0} 1155.500n {vdd*0} 1155.530n {vdd*1} 1175.500n {vdd*1}
-+ 1175.530n {vdd*0} 1195.500n {vdd*0} 1195.530n {vdd*1} 1215.500n {vdd*1}
-+ 1215.530n {vdd*0} 1235.500n {vdd*0} 1235.530n {vdd*1} 1255.500n {vdd*1}
-+ 1255.530n {vdd*0} 1275.500n {vdd*0} 1275.530n {vdd*1} 1295.500n {vdd*1}
-+ 1295.530n {vdd*0} 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1}
-+ 1315.530n {vdd*0} 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1}
-+ 1335.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1}
-+ 1355.530n {vdd*0} 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1}
-+ 1375.530n {vdd*0} 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1}
-+ 1395.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1}
-+ 1415.530n {vdd*0} 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1}
-+ 1435.530n {vdd*0} 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1}
-+ 1455.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1}
-+ 1475.530n {vdd*0} 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1}
-+ 1495.530n {vdd*0} 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1}
-+ 1515.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1}
-+ 1535.530n {vdd*0} 1545.500n {vdd*0} 1545.530n {vdd*1})
-Vf2 f2_src 0 PWL(0 {vdd*0} 55.500n {vdd*0} 55.530n {vdd*1} 95.500n {vdd*1} 95.530n {vdd*0}
-+ 135.500n {vdd*0} 135.530n {vdd*1} 175.500n {vdd*1} 175.530n {vdd*0} 215.500n {vdd*0}
-+ 215.530n {vdd*1} 255.500n {vdd*1} 255.530n {vdd*0} 295.500n {vdd*0} 295.530n {vdd*1}
-+ 335.500n {vdd*1} 335.530n {vdd*0} 375.500n {vdd*0} 375.530n {vdd*1} 415.500n {vdd*1}
-+ 415.530n {vdd*0} 455.500n {vdd*0} 455.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0}
-+ 535.500n {vdd*0} 535.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0} 615.500n {vdd*0}
-+ 615.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0} 695.500n {vdd*0} 695.530n {vdd*1}
-+ 735.500n {vdd*1} 735.530n {vdd*0} 775.500n {vdd*0} 775.530n {vdd*1} 815.500n {vdd*1}
-+ 815.530n {vdd*0} 855.500n {vdd*0} 855.530n {vdd*1} 895.500n {vdd*1} 895.530n {vdd*0}
-+ 935.500n {vdd*0} 935.530n {vdd*1} 975.500n {vdd*1} 975.530n {vdd*0} 1015.500n {vdd*0}
-+ 1015.530n {vdd*1} 1055.500n {vdd*1} 1055.530n {vdd*0} 1095.500n {vdd*0}
-+ 1095.530n {vdd*1} 1135.500n {vdd*1} 1135.530n {vdd*0} 1175.500n {vdd*0}
-+ 1175.530n {vdd*1} 1215.500n {vdd*1} 1215.530n {vdd*0} 1255.500n {vdd*0}
-+ 1255.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1305.500n {vdd*0}
-+ 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0} 1325.500n {vdd*0}
-+ 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0} 1345.500n {vdd*0}
-+ 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0} 1365.500n {vdd*0}
-+ 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0} 1385.500n {vdd*0}
-+ 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0} 1405.500n {vdd*0}
-+ 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0} 1425.500n {vdd*0}
-+ 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0} 1445.500n {vdd*0}
-+ 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0} 1465.500n {vdd*0}
-+ 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0} 1485.500n {vdd*0}
-+ 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0} 1505.500n {vdd*0}
-+ 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0} 1525.500n {vdd*0}
-+ 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0} 1545.500n {vdd*0}
-+ 1545.530n {vdd*1})
-Vf3 f3_src 0 PWL(0 {vdd*0} 95.500n {vdd*0} 95.530n {vdd*1} 175.500n {vdd*1} 175.530n {vdd*0}
-+ 255.500n {vdd*0} 255.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 415.500n {vdd*0}
-+ 415.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 575.500n {vdd*0} 575.530n {vdd*1}
-+ 655.500n {vdd*1} 655.530n {vdd*0} 735.500n {vdd*0} 735.530n {vdd*1} 815.500n {vdd*1}
-+ 815.530n {vdd*0} 895.500n {vdd*0} 895.530n {vdd*1} 975.500n {vdd*1} 975.530n {vdd*0}
-+ 1055.500n {vdd*0} 1055.530n {vdd*1} 1135.500n {vdd*1} 1135.530n {vdd*0}
-+ 1215.500n {vdd*0} 1215.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0}
-+ 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0}
-+ 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0}
-+ 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0}
-+ 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0}
-+ 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0}
-+ 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0}
-+ 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0}
-+ 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0}
-+ 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0}
-+ 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0}
-+ 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0}
-+ 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0}
-+ 1545.500n {vdd*0} 1545.530n {vdd*1})
-Vf4 f4_src 0 PWL(0 {vdd*0} 175.500n {vdd*0} 175.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0}
-+ 495.500n {vdd*0} 495.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0} 815.500n {vdd*0}
-+ 815.530n {vdd*1} 975.500n {vdd*1} 975.530n {vdd*0} 1135.500n {vdd*0} 1135.530n {vdd*1}
-+ 1295.500n {vdd*1} 1295.530n {vdd*0} 1305.500n {vdd*0} 1305.530n {vdd*1}
-+ 1315.500n {vdd*1} 1315.530n {vdd*0} 1325.500n {vdd*0} 1325.530n {vdd*1}
-+ 1335.500n {vdd*1} 1335.530n {vdd*0} 1345.500n {vdd*0} 1345.530n {vdd*1}
-+ 1355.500n {vdd*1} 1355.530n {vdd*0} 1365.500n {vdd*0} 1365.530n {vdd*1}
-+ 1375.500n {vdd*1} 1375.530n {vdd*0} 1385.500n {vdd*0} 1385.530n {vdd*1}
-+ 1395.500n {vdd*1} 1395.530n {vdd*0} 1405.500n {vdd*0} 1405.530n {vdd*1}
-+ 1415.500n {vdd*1} 1415.530n {vdd*0} 1425.500n {vdd*0} 1425.530n {vdd*1}
-+ 1435.500n {vdd*1} 1435.530n {vdd*0} 1445.500n {vdd*0} 1445.530n {vdd*1}
-+ 1455.500n {vdd*1} 1455.530n {vdd*0} 1465.500n {vdd*0} 1465.530n {vdd*1}
-+ 1475.500n {vdd*1} 1475.530n {vdd*0} 1485.500n {vdd*0} 1485.530n {vdd*1}
-+ 1495.500n {vdd*1} 1495.530n {vdd*0} 1505.500n {vdd*0} 1505.530n {vdd*1}
-+ 1515.500n {vdd*1} 1515.530n {vdd*0} 1525.500n {vdd*0} 1525.530n {vdd*1}
-+ 1535.500n {vdd*1} 1535.530n {vdd*0} 1545.500n {vdd*0} 1545.530n {vdd*1})
-Vf5 f5_src 0 PWL(0 {vdd*0} 335.500n {vdd*0} 335.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
-+ 975.500n {vdd*0} 975.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0} 1305.500n {vdd*0}
-+ 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0} 1325.500n {vdd*0}
-+ 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0} 1345.500n {vdd*0}
-+ 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0} 1365.500n {vdd*0}
-+ 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0} 1385.500n {vdd*0}
-+ 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0} 1405.500n {vdd*0}
-+ 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0} 1425.500n {vdd*0}
-+ 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0} 1445.500n {vdd*0}
-+ 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0} 1465.500n {vdd*0}
-+ 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0} 1485.500n {vdd*0}
-+ 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0} 1505.500n {vdd*0}
-+ 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0} 1525.500n {vdd*0}
-+ 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0} 1545.500n {vdd*0}
-+ 1545.530n {vdd*1})
-Vf6 f6_src 0 PWL(0 {vdd*0} 655.500n {vdd*0} 655.530n {vdd*1} 1295.500n {vdd*1} 1295.530n {vdd*0}
-+ 1305.500n {vdd*0} 1305.530n {vdd*1} 1315.500n {vdd*1} 1315.530n {vdd*0}
-+ 1325.500n {vdd*0} 1325.530n {vdd*1} 1335.500n {vdd*1} 1335.530n {vdd*0}
-+ 1345.500n {vdd*0} 1345.530n {vdd*1} 1355.500n {vdd*1} 1355.530n {vdd*0}
-+ 1365.500n {vdd*0} 1365.530n {vdd*1} 1375.500n {vdd*1} 1375.530n {vdd*0}
-+ 1385.500n {vdd*0} 1385.530n {vdd*1} 1395.500n {vdd*1} 1395.530n {vdd*0}
-+ 1405.500n {vdd*0} 1405.530n {vdd*1} 1415.500n {vdd*1} 1415.530n {vdd*0}
-+ 1425.500n {vdd*0} 1425.530n {vdd*1} 1435.500n {vdd*1} 1435.530n {vdd*0}
-+ 1445.500n {vdd*0} 1445.530n {vdd*1} 1455.500n {vdd*1} 1455.530n {vdd*0}
-+ 1465.500n {vdd*0} 1465.530n {vdd*1} 1475.500n {vdd*1} 1475.530n {vdd*0}
-+ 1485.500n {vdd*0} 1485.530n {vdd*1} 1495.500n {vdd*1} 1495.530n {vdd*0}
-+ 1505.500n {vdd*0} 1505.530n {vdd*1} 1515.500n {vdd*1} 1515.530n {vdd*0}
-+ 1525.500n {vdd*0} 1525.530n {vdd*1} 1535.500n {vdd*1} 1535.530n {vdd*0}
-+ 1545.500n {vdd*0} 1545.530n {vdd*1})
-Vs s_src 0 PWL(0 {vdd*0} 1535.500n {vdd*0} 1535.530n {vdd*1})
++ 465.500n {vdd*0} 465.530n {vdd*1} 475.500n {vdd*1} 475.530n {vdd*0} 485.500n {vdd*0}
++ 485.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0} 505.500n {vdd*0} 505.530n {vdd*1}
++ 515.500n {vdd*1} 515.530n {vdd*0} 525.500n {vdd*0} 525.530n {vdd*1} 535.500n {vdd*1}
++ 535.530n {vdd*0} 545.500n {vdd*0} 545.530n {vdd*1} 555.500n {vdd*1} 555.530n {vdd*0}
++ 565.500n {vdd*0} 565.530n {vdd*1} 575.500n {vdd*1} 575.530n {vdd*0} 585.500n {vdd*0}
++ 585.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0} 605.500n {vdd*0} 605.530n {vdd*1}
++ 615.500n {vdd*1} 615.530n {vdd*0} 625.500n {vdd*0} 625.530n {vdd*1} 635.500n {vdd*1}
++ 635.530n {vdd*0} 645.500n {vdd*0} 645.530n {vdd*1} 655.500n {vdd*1} 655.530n {vdd*0}
++ 665.500n {vdd*0} 665.530n {vdd*1} 675.500n {vdd*1} 675.530n {vdd*0} 685.500n {vdd*0}
++ 685.530n {vdd*1})
+Vf5 f5_src 0 PWL(0 {vdd*0} 75.500n {vdd*0} 75.530n {vdd*1} 85.500n {vdd*1} 85.530n {vdd*0}
++ 105.500n {vdd*0} 105.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 145.500n {vdd*0}
++ 145.530n {vdd*1} 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0} 165.530n {vdd*1}
++ 175.500n {vdd*1} 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1} 195.500n {vdd*1}
++ 195.530n {vdd*0} 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0}
++ 225.500n {vdd*0} 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0} 245.500n {vdd*0}
++ 245.530n {vdd*1} 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0} 265.530n {vdd*1}
++ 275.500n {vdd*1} 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1} 295.500n {vdd*1}
++ 295.530n {vdd*0} 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0}
++ 325.500n {vdd*0} 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 345.500n {vdd*0}
++ 345.530n {vdd*1} 355.500n {vdd*1} 355.530n {vdd*0} 415.500n {vdd*0} 415.530n {vdd*1}
++ 425.500n {vdd*1} 425.530n {vdd*0} 445.500n {vdd*0} 445.530n {vdd*1} 475.500n {vdd*1}
++ 475.530n {vdd*0} 485.500n {vdd*0} 485.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0}
++ 505.500n {vdd*0} 505.530n {vdd*1} 515.500n {vdd*1} 515.530n {vdd*0} 525.500n {vdd*0}
++ 525.530n {vdd*1} 535.500n {vdd*1} 535.530n {vdd*0} 545.500n {vdd*0} 545.530n {vdd*1}
++ 555.500n {vdd*1} 555.530n {vdd*0} 565.500n {vdd*0} 565.530n {vdd*1} 575.500n {vdd*1}
++ 575.530n {vdd*0} 585.500n {vdd*0} 585.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0}
++ 605.500n {vdd*0} 605.530n {vdd*1} 615.500n {vdd*1} 615.530n {vdd*0} 625.500n {vdd*0}
++ 625.530n {vdd*1} 635.500n {vdd*1} 635.530n {vdd*0} 645.500n {vdd*0} 645.530n {vdd*1}
++ 655.500n {vdd*1} 655.530n {vdd*0} 665.500n {vdd*0} 665.530n {vdd*1} 675.500n {vdd*1}
++ 675.530n {vdd*0} 685.500n {vdd*0} 685.530n {vdd*1})
+Vf6 f6_src 0 PWL(0 {vdd*0} 85.500n {vdd*0} 85.530n {vdd*1} 95.500n {vdd*1} 95.530n {vdd*0}
++ 115.500n {vdd*0} 115.530n {vdd*1} 135.500n {vdd*1} 135.530n {vdd*0} 145.500n {vdd*0}
++ 145.530n {vdd*1} 155.500n {vdd*1} 155.530n {vdd*0} 165.500n {vdd*0} 165.530n {vdd*1}
++ 175.500n {vdd*1} 175.530n {vdd*0} 185.500n {vdd*0} 185.530n {vdd*1} 195.500n {vdd*1}
++ 195.530n {vdd*0} 205.500n {vdd*0} 205.530n {vdd*1} 215.500n {vdd*1} 215.530n {vdd*0}
++ 225.500n {vdd*0} 225.530n {vdd*1} 235.500n {vdd*1} 235.530n {vdd*0} 245.500n {vdd*0}
++ 245.530n {vdd*1} 255.500n {vdd*1} 255.530n {vdd*0} 265.500n {vdd*0} 265.530n {vdd*1}
++ 275.500n {vdd*1} 275.530n {vdd*0} 285.500n {vdd*0} 285.530n {vdd*1} 295.500n {vdd*1}
++ 295.530n {vdd*0} 305.500n {vdd*0} 305.530n {vdd*1} 315.500n {vdd*1} 315.530n {vdd*0}
++ 325.500n {vdd*0} 325.530n {vdd*1} 335.500n {vdd*1} 335.530n {vdd*0} 345.500n {vdd*0}
++ 345.530n {vdd*1} 355.500n {vdd*1} 355.530n {vdd*0} 425.500n {vdd*0} 425.530n {vdd*1}
++ 435.500n {vdd*1} 435.530n {vdd*0} 455.500n {vdd*0} 455.530n {vdd*1} 475.500n {vdd*1}
++ 475.530n {vdd*0} 485.500n {vdd*0} 485.530n {vdd*1} 495.500n {vdd*1} 495.530n {vdd*0}
++ 505.500n {vdd*0} 505.530n {vdd*1} 515.500n {vdd*1} 515.530n {vdd*0} 525.500n {vdd*0}
++ 525.530n {vdd*1} 535.500n {vdd*1} 535.530n {vdd*0} 545.500n {vdd*0} 545.530n {vdd*1}
++ 555.500n {vdd*1} 555.530n {vdd*0} 565.500n {vdd*0} 565.530n {vdd*1} 575.500n {vdd*1}
++ 575.530n {vdd*0} 585.500n {vdd*0} 585.530n {vdd*1} 595.500n {vdd*1} 595.530n {vdd*0}
++ 605.500n {vdd*0} 605.530n {vdd*1} 615.500n {vdd*1} 615.530n {vdd*0} 625.500n {vdd*0}
++ 625.530n {vdd*1} 635.500n {vdd*1} 635.530n {vdd*0} 645.500n {vdd*0} 645.530n {vdd*1}
++ 655.500n {vdd*1} 655.530n {vdd*0} 665.500n {vdd*0} 665.530n {vdd*1} 675.500n {vdd*1}
++ 675.530n {vdd*0} 685.500n {vdd*0} 685.530n {vdd*1})
+Vs s_src 0 PWL(0 {vdd*0} 355.500n {vdd*0} 355.530n {vdd*1})
 Xrk0 k0_src k0 vss rppd w=0.5u l=4u
 Xrk1 k1_src k1 vss rppd w=0.5u l=4u
 Xrk2 k2_src k2 vss rppd w=0.5u l=4u
@@ -292,23 +259,23 @@ cw_clk_n clk_n 0 4f $ converter to mux or TDC, 20 um
 * The cap only acts while the circuit rests between edges. A 1 ns cap stopped a fast run
 * on a timestep too small at a reference edge, since the smallest step is 1e-11 of the cap.
 .options method=trap trtol=0.2
-.tran 5p 1560.300n 0 0.2n
+.tran 5p 700.300n 0 0.2n
 .control
 run
-rusage totiter traniter tranpoints trantime
+rusage time totiter traniter tranpoints trantime
 let half = v(vdd)[0]/2
 let window = 5n
 
 * codes of every edge
-compose tap values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 0 11
-compose fine values 0 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127
-compose polarity values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
+compose tap values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 1 1 1 1 1 1 1 1 1 1 1 1 0 0 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11
+compose fine values 0 0 0 1 2 4 8 16 32 64 31 63 96 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 1 2 4 8 16 32 64 31 63 96 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127
+compose polarity values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 
 * every edge from the reference pin to inj
 * The delay is measured as one interval, since a measured time keeps six digits.
 * It is reset first, because a failed measure keeps its old value.
 let n = 2
-while n < 156
+while n < 70
   let launch = 0.3n + n*10.0n
   let delay = -1
   if polarity[n] = 0

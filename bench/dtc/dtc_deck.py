@@ -9,10 +9,14 @@ TAPS = 12
 FINE_BITS = 7
 FINE_CODES = 1 << FINE_BITS
 SWEEP_TAP = 1
+# fine 0, each bit alone, three codes that pin the curve's bow, and the top code
+BOW_CODES = (31, 63, 96)
+SWEEP_FINES = (0,) + tuple(1 << bit for bit in range(FINE_BITS)) + BOW_CODES + (FINE_CODES - 1,)
 TAP_FINES = (0, FINE_CODES - 1)
-POLARITY_CODES = ((0, 0), (TAPS - 1, FINE_CODES - 1))
 WARM_UP = 2
 
+# A 3.6 ns period cut every delay by 3.0 to 4.5 ps against 10 ns, by code, and saved no CPU,
+# since the edges and not the rests take the time points.
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 0.3
 EDGE_PS = 30
@@ -30,12 +34,14 @@ WIRES = ([("ref", 8, "reference pin to the DTC, 40 um")]
          + [(f"{net}_{side}", 4, "converter to mux or TDC, 20 um") for net in ("inj", "clk") for side in "pn"])
 
 
-def sequence():
-    """(tap, fine, s) for every reference edge, warm-up edges first."""
-    codes = [(SWEEP_TAP, 0, 0)] * WARM_UP
-    codes += [(SWEEP_TAP, fine, 0) for fine in range(FINE_CODES)]
-    codes += [(tap, fine, 0) for tap in range(TAPS) for fine in TAP_FINES]
-    codes += [(tap, fine, 1) for tap, fine in POLARITY_CODES]
+def sequence(polarities=(0, 1), tap_ends=True):
+    """(tap, fine, s) for every reference edge, warm-up edges first. For each polarity, the sweep
+    tap at its fine codes, then both fine ends of every other tap."""
+    codes = [(SWEEP_TAP, 0, polarities[0])] * WARM_UP
+    for polarity in polarities:
+        codes += [(SWEEP_TAP, fine, polarity) for fine in SWEEP_FINES]
+        if tap_ends:
+            codes += [(tap, fine, polarity) for tap in range(TAPS) if tap != SWEEP_TAP for fine in TAP_FINES]
     return codes
 
 
@@ -68,15 +74,15 @@ def compose(name, values):
     return [f"compose {name} values " + " ".join(str(value) for value in values)]
 
 
-def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS):
-    codes = sequence()
+def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS, codes=None):
+    codes = codes or sequence()
     edges = len(codes)
     stop = FIRST_EDGE_NS + edges * period
     taps = [[1 if tap == i else 0 for tap, _, _ in codes] for i in range(TAPS)]
     fines = [[(fine >> b) & 1 for _, fine, _ in codes] for b in range(FINE_BITS)]
     polarity = [s for _, _, s in codes]
 
-    out = ["* DTC delay at every fine code and coarse tap under mismatch, written by bench/dtc/dtc_deck.py", ""]
+    out = ["* DTC delay by fine bit and tap end at both polarities under mismatch, written by bench/dtc/dtc_deck.py", ""]
     out += ["Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vss vss 0 0", ""]
 
     out += ["* reference through a kit buffer",
@@ -116,7 +122,7 @@ def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS):
             f".tran 5p {stop:.3f}n 0 {max_step:g}n",
             ".control",
             "run",
-            "rusage totiter traniter tranpoints trantime",
+            "rusage time totiter traniter tranpoints trantime",
             "let half = v(vdd)[0]/2",
             f"let window = {period / 2:g}n"]
     out += ["", "* codes of every edge"]
@@ -158,9 +164,12 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=PERIOD_NS, help="reference period in ns")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation error factor")
     parser.add_argument("--max-step", type=float, default=MAX_STEP_NS, help="step cap in ns")
+    parser.add_argument("--fine-only", action="store_true",
+                        help="the sweep tap's fine codes at s = 0 alone, for the model's fine curve")
     parser.add_argument("--output", default=str(Path(__file__).with_name("dtc.sp")))
     args = parser.parse_args(argv)
-    Path(args.output).write_text(deck(args.period, args.trtol, args.max_step))
+    codes = sequence((0,), tap_ends=False) if args.fine_only else sequence()
+    Path(args.output).write_text(deck(args.period, args.trtol, args.max_step, codes))
     return 0
 
 
