@@ -1,43 +1,52 @@
 #!/usr/bin/env python3
-"""The model's fractional spur with the DTC's own fine curve, fitted at tt on transistors."""
+"""The model's fractional spur with the DTC's own fine curve, timed at tt on transistors."""
 
 import argparse
 import os
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-for folder in (os.path.join(ROOT, "bench", "common"), os.path.join(ROOT, "bench", "loop"), os.path.join(ROOT, "model")):
+for folder in (HERE, os.path.join(ROOT, "model")):
     sys.path.insert(0, folder)
+import dtc_deck  # noqa: E402
+import dtcmeas  # noqa: E402
 import fitmeas  # noqa: E402
-import loop  # noqa: E402
-import loopmeas  # noqa: E402
-import fit as model_fit  # noqa: E402
 import modelmeas  # noqa: E402
 import run as model_run  # noqa: E402
 
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_tt.txt")
 FRAC_SPUR_LIMIT_DBC = -35.0
+# the two channels where the curve's errors showed most: 24.002 clean, 24.01 with fine bit 4 doubled
+CHANNELS = (24.002, 24.01)
 
 
 def fine_curve(folder):
-    """Pedestal, tap and fine tables of the DTC at tt, from both parts of bench/dtc/dtc_codes.sp."""
-    os.environ["CORNER"] = "tt"
-    header, files = loop.sources(False)
-    runner = model_fit.Runner(1)
-    parts = [model_fit.dtc_part(folder, runner, header, files, part) for part in (0, 1)]
-    # The two halves of the sweep may meet with any step here, since a misweighted fine bit moves
-    # that step by many LSB and the model has to see the curve as it is.
-    table = fitmeas.dtc_table(*parts, repeat_limit=model_fit.DTC_REPEAT_LIMIT_PS, step_limit=float("inf"))
-    return table, runner.cpu.get("dtc", 0.0)
+    """Fine curve of the sweep tap at s = 0 relative to fine 0, from the bench's fine codes at tt
+    without mismatch, and ngspice's CPU seconds."""
+    deck = os.path.join(folder, "dtc_fine.sp")
+    dtc_deck.main(["--fine-only", "--output", deck])
+    run = os.path.join(folder, "dtc_fine")
+    result = subprocess.run([os.path.join(ROOT, "bench", "common", "ngrun"), "tt", deck, run],
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    if result.returncode != 0:
+        raise dtcmeas.MeasureError(f"the fine-code run failed: {result.stderr.strip()[-400:]}")
+    with open(os.path.join(run, "run.log"), errors="replace") as handle:
+        text = handle.read()
+    edges = dtcmeas.read_edges(text)
+    base, weights, anchors = dtcmeas.bit_weights(edges, 0)
+    shape, _ = dtcmeas.fit_bow(weights, anchors)
+    curve = dtcmeas.fine_curve(base, weights, shape)
+    return curve - curve[0], dtcmeas.read_cpu(text)
 
 
 def with_fine_curve(params_text, fines):
     """The parameter file with its fine table replaced, every other line as it was."""
     fitmeas.parse_params(params_text)
-    lines = ["# tests/cases/model_params_tt.txt with the DTC's fine curve fitted at tt by bench/dtc/dtc_spur.py "
+    lines = ["# tests/cases/model_params_tt.txt with the DTC's fine curve timed at tt by bench/dtc/dtc_spur.py "
              "(schematic)"]
     for line in params_text.splitlines():
         if line.split()[:1] == ["dtc_fine_ps"]:
@@ -49,18 +58,19 @@ def with_fine_curve(params_text, fines):
 
 
 def worst_spur(params, folder):
-    """Worst fractional spur over the model's spur channels, and its channel."""
+    """Worst fractional spur over the channels, and its channel."""
     model_run.build()
     period = model_run.ref_period(params)
+    temp_c = model_run.param_value(params, "temp_c")
 
     def channel(fcw):
-        codes = model_run.converge(params, folder, fcw)
-        edges = model_run.preset_run(params, folder, fcw, codes, period)["edges"]
+        codes = model_run.converge(params, folder, fcw, temp_c)
+        edges = model_run.preset_run(params, folder, fcw, codes, period, temp_c)["edges"]
         level, _ = modelmeas.worst_spur(modelmeas.read_edges(edges), 1e12 / period, model_run.LOWEST_SPUR_HZ)
         return level
 
     with ThreadPoolExecutor(model_run.WORKERS) as pool:
-        spurs = dict(zip(model_run.SPUR_CHANNELS, pool.map(channel, model_run.SPUR_CHANNELS)))
+        spurs = dict(zip(CHANNELS, pool.map(channel, CHANNELS)))
     return modelmeas.worst(spurs)
 
 
@@ -71,14 +81,14 @@ def main(argv=None):
     folder = os.path.abspath(args.run)
     os.makedirs(folder, exist_ok=True)
     try:
-        (_, _, fines), ngspice_cpu = fine_curve(folder)
+        fines, ngspice_cpu = fine_curve(folder)
         params = os.path.join(folder, "model_params_tt.txt")
         with open(PARAMS) as handle:
             text = with_fine_curve(handle.read(), fines)
         with open(params, "w") as handle:
             handle.write(text)
         level, fcw = worst_spur(params, folder)
-    except (loop.LoopError, loopmeas.MeasureError, fitmeas.FitError, modelmeas.ModelError, OSError) as error:
+    except (dtcmeas.MeasureError, fitmeas.FitError, modelmeas.ModelError, OSError) as error:
         print(f"dtc_spur: {error}", file=sys.stderr)
         return 1
 
