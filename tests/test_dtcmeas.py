@@ -294,3 +294,21 @@ def test_deck_keeps_its_step_control():
 def test_committed_deck_is_the_generators():
     deck = Path(dtc_deck.__file__).with_name("dtc.sp")
     assert deck.read_text() == dtc_deck.deck()
+
+
+# one gain and ratio for both polarities
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_polarity_with_its_own_fine_gain_misses_the_shared_law(slower):
+    def curve(tap, fine, s):
+        gain = 0.44 if s == slower else 0.5
+        return 100.0 + 30.0 * tap + gain * fine + 7.0 * s
+
+    result = figures(log_text(curve))
+    # a coarse threshold spans about 64 fine codes, each 0.03 ps off the shared LSB
+    assert 1.0 < result["step_ps"] < 3.0
+    assert ", tap " in dtcmeas.describe(result["step_at"])
+    assert result["step_own_fit_s0_ps"] < 0.05 and result["step_own_fit_s1_ps"] < 0.05
+    assert result[f"lsb_s{slower}_ps"] == pytest.approx(0.44, abs=1e-3)
+    assert result[f"lsb_s{1 - slower}_ps"] == pytest.approx(0.5, abs=1e-3)
+    assert 0.44 < result["lsb_ps"] < 0.5

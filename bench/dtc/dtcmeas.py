@@ -126,18 +126,21 @@ def tap_ends(edges, fine, polarity):
 
 def fit_law(points):
     """Least-squares fit of delay = a + w*s + lsb*(K*tap + fine), with K rounded as its register holds it.
-    One gain and one ratio serve both polarities, as the logic keeps them.
+    One gain and one ratio serve both polarities, as the logic keeps them; points of one polarity
+    alone leave w out.
 
     points is a list of (tap, fine, s, delay_ps). Returns (a, w, lsb, K)."""
     taps, fines, polarities, delays = (np.array(column, dtype=float) for column in zip(*points))
-    ones = np.ones_like(taps)
-    design = np.column_stack([ones, polarities, fines, taps])
-    (_, _, lsb, coarse), *_ = np.linalg.lstsq(design, delays, rcond=None)
+    offsets = [np.ones_like(taps)] + ([polarities] if np.ptp(polarities) > 0 else [])
+    design = np.column_stack(offsets + [fines, taps])
+    *_, lsb, coarse = np.linalg.lstsq(design, delays, rcond=None)[0]
     if lsb <= 0 or coarse <= 0:
         raise MeasureError(f"the fit gives no rising delay (fine {lsb:.4g} ps, tap {coarse:.4g} ps)")
     ratio = round(coarse / lsb * K_FRACTION) / K_FRACTION
-    design = np.column_stack([ones, polarities, ratio * taps + fines])
-    (offset, polarity_offset, lsb), *_ = np.linalg.lstsq(design, delays, rcond=None)
+    design = np.column_stack(offsets + [ratio * taps + fines])
+    solution = np.linalg.lstsq(design, delays, rcond=None)[0]
+    offset, lsb = solution[0], solution[-1]
+    polarity_offset = solution[1] if len(offsets) == 2 else 0.0
     return offset, polarity_offset, lsb, ratio
 
 
@@ -200,17 +203,28 @@ def step_errors(delays, lsb, ratio):
     return fine_errors, np.array(boundary_errors), np.diff(sweep)
 
 
+def law_points(side, polarity):
+    """The sweep tap at every fine code and every other tap at its ends and middle code, the
+    middle taken from its ends and the fine curve."""
+    delays = side["delays"]
+    points = [(SWEEP_TAP, fine, polarity, delays(SWEEP_TAP, fine)) for fine in range(FINE_CODES)]
+    points += [(tap, fine, polarity, delays(tap, fine)) for fine in (0, MIDDLE_FINE, FINE_CODES - 1)
+               for tap in range(TAPS) if tap != SWEEP_TAP]
+    return points
+
+
+def own_fit_step(side, polarity):
+    """Worst step of one polarity against a gain and ratio fitted to that polarity alone."""
+    _, _, lsb, ratio = fit_law(law_points(side, polarity))
+    fine_errors, boundary_errors, _ = step_errors(side["delays"], lsb, ratio)
+    return float(np.max(np.abs(np.concatenate([fine_errors, boundary_errors])))), lsb, ratio
+
+
 def measure(edges):
     sides = [polarity_figures(edges, polarity) for polarity in POLARITIES]
-
-    # The fit also weighs each tap at its middle code, taken from its ends and the fine curve.
-    points = []
-    for polarity, side in zip(POLARITIES, sides):
-        delays = side["delays"]
-        points += [(SWEEP_TAP, fine, polarity, delays(SWEEP_TAP, fine)) for fine in range(FINE_CODES)]
-        points += [(tap, fine, polarity, delays(tap, fine)) for fine in (0, MIDDLE_FINE, FINE_CODES - 1)
-                   for tap in range(TAPS) if tap != SWEEP_TAP]
-    offset, polarity_offset, lsb, ratio = fit_law(points)
+    offset, polarity_offset, lsb, ratio = fit_law(
+        [point for polarity, side in zip(POLARITIES, sides) for point in law_points(side, polarity)])
+    own = [own_fit_step(side, polarity) for polarity, side in zip(POLARITIES, sides)]
 
     # every fine step, then each coarse threshold, s = 0 first
     fine_errors, boundary_errors, fine_steps = zip(*(step_errors(side["delays"], lsb, ratio) for side in sides))
@@ -239,7 +253,11 @@ def measure(edges):
         "fine_step_min_ps": min(np.min(part) for part in fine_steps),
         "closure_ps": closures[int(np.argmax(np.abs(closures)))],
         "bow_miss_ps": max(bow_misses),
+        "step_own_fit_s0_ps": own[0][0],
+        "step_own_fit_s1_ps": own[1][0],
         "lsb_ps": lsb,
+        "lsb_s0_ps": own[0][1],
+        "lsb_s1_ps": own[1][1],
         "ratio": ratio,
         "g_2g45": OUTPUT_PERIOD_PS / lsb,
         "pedestal_ps": offset,
