@@ -312,3 +312,15 @@ def test_polarity_with_its_own_fine_gain_misses_the_shared_law(slower):
     assert result[f"lsb_s{slower}_ps"] == pytest.approx(0.44, abs=1e-3)
     assert result[f"lsb_s{1 - slower}_ps"] == pytest.approx(0.5, abs=1e-3)
     assert 0.44 < result["lsb_ps"] < 0.5
+
+
+# a typical mismatch sample of the bench, schematic
+
+def test_typical_sample():
+    result = figures((CASES / "dtc_tt.log").read_text())
+    assert result["range_ps"] == pytest.approx(528.145, abs=1e-3)
+    assert result["step_ps"] == pytest.approx(4.1736, abs=1e-4)
+    assert dtcmeas.describe(result["step_at"]) == "s = 0, tap 7 to 8"
+    assert result["step_own_fit_s0_ps"] == pytest.approx(1.5302, abs=1e-4)
+    assert result["polarity_diff_ps"] == pytest.approx(20.969, abs=1e-3)
+    assert result["bow_miss_ps"] < 0.1

@@ -238,7 +238,6 @@ def measure(edges):
     ranges = [side["high"][-1] - side["low"][0] for side in sides]
     closures = np.array([side["closure"] for side in sides])
     bow_misses = [side["bow_miss"] for side in sides]
-    repeats = [max(values) - min(values) for values in edges.values() if len(values) > 1]
 
     return {
         "range_ps": min(ranges),
@@ -267,7 +266,6 @@ def measure(edges):
         "polarity_diff_at": (int(widest[0]), (0, FINE_CODES - 1)[widest[1]]),
         "polarity_table": differences,
         "bit_weights": np.array([side["weights"] for side in sides]),
-        "repeat_ps": max(repeats, default=0.0),
     }
 
 

@@ -32,19 +32,44 @@ These match the old run of all 64 bands (1.733, 4.103, 1.449, 3.141, 2.035 and 5
 
 ## DTC bench
 
-The DTC bench (bench/dtc/dtc.sp, written by bench/dtc/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed after every falling reference edge, as the logic does. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times the injected edge at every fine code of tap 1, at fine codes 0 and 127 of every tap, and with s = 1 at tap 0, fine 0 and at tap 11, fine 127, which is 154 timed edges after two that settle the line. bench/dtc/dtcmeas.py then fits the logic's code law, delay = pedestal + LSB·(K·tap + fine), by least squares in place of the LMS, with K rounded to its register's 1/64. It prints the range (tap 11 at fine 127 less tap 0 at fine 0, for the shorter polarity) and the worst step, which is the largest difference between a measured step and the fitted law's step, with s = 0, over every fine step and over the step across each coarse threshold, at the fine codes that the logic picks on either side. A threshold step is taken from the two taps' measured ends, with the fine sweep scaled to each tap's own span. The fit also weighs every tap at fine code 64, taken the same way from its ends. The bench used to measure those middle codes, and on the 24 samples of the CI run of commit b66f144 the interpolated middles move the worst step by 0.013 ps at most, while leaving them out of the fit moves it by up to 0.19 ps. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs.
+The DTC bench (bench/dtc/dtc.sp, written by bench/dtc/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed 0.2 ns after every falling reference edge, as the logic does. Each code bit comes through about 2 kOhm of rppd. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times 68 injected edges, after two that settle the line. For s = 0 and then for s = 1 it takes tap 1 at fine 0, at each fine bit set alone (1, 2, 4 up to 64), at 31, 63 and 96, and at 127, and then fine 0 and 127 of every other tap. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs.
 
-The time step is set by trtol=0.2, which gives 3 to 10 ps steps across every edge, and the step cap is 0.2 ns. The old 50 ps cap only acted while the circuit rested between edges, where it cost about 200 of the 480 time points of a period. With a 1 ns cap a period takes about 330 time points: about 110 for the rising edge and the loads that follow it, about 95 for the falling edge that rests the line, 20 to 30 for the code change and about 20 for the rest of the period, plus the steps that the truncation check rejects. The 0.2 ns cap adds about 30 points a period, and it is there because a 1 ns cap stopped sample 4 at fast on a timestep too small at a reference edge (doc/failures.md). A looser trtol is no way out either, since 0.5 already times tap 11 about 3 ps later than 0.2 and tap 0 only 0.5 ps later, and a reference with trtol=0.02 puts both earlier again by 0.4 and 2.0 ps (nominal tt, 12 edges). The crossings are interpolated on that grid, so a single delay moves by about 0.05 ps rms (0.2 ps at most) between the old and the new bench, with no offset between them.
+bench/dtc/dtcmeas.py rebuilds the fine curve of tap 1 for each polarity from those codes. The delay does not add up over the bits: at tt without mismatch the seven bits set alone add 85.5 ps, while code 127 adds 79.7 ps, since bits set together slow each other's share. We therefore write the delay as u + a·u² + b·u³, where u is the summed load of the set bits. Each bit's load is the one whose delay is its own measured weight, and a and b are fitted to codes 31, 63, 96 and 127. Against the full sweep of all 128 codes of the previous bench (tt, no mismatch, schematic), the rebuilt curve is within 0.26 ps at every code and 0.20 ps at every step, and the bow misses its four codes by 0.07 ps. Every other tap takes the same curve scaled to its own measured span.
 
-| Sample, tt | range, 167 edges (ps) | range, 154 edges (ps) | worst step, 167 edges (ps) | worst step, 154 edges (ps) | CPU, 167 / 154 edges (s) |
-|---|---|---|---|---|---|
-| 1 | 487.623 | 487.598 | 2.578 (tap 7 to 8) | 2.594 (tap 7 to 8) | 669 / 466 |
-| 2 | 490.263 | 490.177 | 2.133 (tap 2 to 3) | 2.207 (tap 2 to 3) | 679 / 448 |
-| 4 | 481.366 | 481.245 | 4.631 (tap 0 to 1) | 4.592 (tap 0 to 1) | 681 / 452 |
+The post then fits the logic's code law, delay = pedestal + w·s + LSB·(K·tap + fine), by least squares in place of the LMS, with one LSB and one K for both polarities as the logic keeps them, and K rounded to its register's 1/64. The fit weighs tap 1 at every fine code and every other tap at fine 0, 64 and 127. The worst step is the largest difference between a step of the rebuilt delays and the law's step, over every fine step of tap 1 and over the step across each coarse threshold at the fine codes that the logic picks on either side, for both polarities.
 
-The 167-edge figures are from the CI run of commit b66f144 (eight runs at once), and the 154-edge ones from `signoff sim` (samples 1 and 2, two runs at once) and a run of the same run.sp with seed 4, beside five to seven other simulations on the machine, all with the 1 ns cap and the coarse line as first drawn. At slow, sample 4 gives a range of 676.031 ps (676.019 before) and a worst step of 5.964 ps (6.127 before) in 382 s of CPU. With the wider coarse cells of doc/attempts/dtc_step.md and the 0.2 ns cap, sample 4 took 553 s at fast (59900 time points) and 473 s at tt. Every figure is from the schematic.
+| Figure | Meaning |
+|---|---|
+| range_ps | tap 11 at fine 127 less tap 0 at fine 0, the shorter polarity (row dtc_range); range_s0_ps and range_s1_ps for each |
+| step_ps | worst step against the shared law, either polarity (row dtc_step); step_signed_ps with its sign, and a text line with its place |
+| fine_error_ps, boundary_error_ps | worst fine step and worst threshold step against the shared law |
+| step_own_fit_s0_ps, step_own_fit_s1_ps | worst step of each polarity against an LSB and K fitted to it alone |
+| lsb_ps, ratio, pedestal_ps, polarity_offset_ps | the shared law (LSB, K, pedestal and w); lsb_s0_ps and lsb_s1_ps from the fits of one polarity |
+| polarity_diff_ps | largest magnitude of s = 1 less s = 0 at either end of any tap; a text line gives each tap's two values |
+| closure_ps | code 127 less the sum of the single bits, for the polarity where it is larger |
+| bow_miss_ps | largest miss of the fitted bow at codes 31, 63, 96 and 127 |
+| repeat_ps | largest spread of a code timed twice |
+| cpu_s | ngspice's analysis time of the run |
 
-The figures below are those of the coarse line as first drawn, from the CI run of commit b66f144 with the 167-edge bench.
+The time step is set by trtol=0.2, and the step cap is 0.2 ns. A period takes about 310 time points at tt: about 140 for the rising edge and the loads that follow it, about 125 for the falling edge and the code change after it, and about 40 for the rests. Neither the step control nor the period could give way. Eight edges at a 3.6 ns period took 33.5 s with trtol=0.2, 30.4 s with 0.5, 25.1 s with 1.0 and 44.1 s with 0.1, and against 0.1 the delays moved by 0.22 to 0.43 ps at 0.2, by 0.69 to 1.91 ps at 0.5 and by 1.06 to 3.75 ps at 1.0 (tt, no mismatch). Gear integration with trtol=0.2 took 58.7 s. A 3.6 ns period, which the line's longest delay at slow allows, cut every delay by 3.1 to 3.7 ps on taps 1 to 11 and by 4.2 to 4.5 ps on tap 0 against 10 ns (a first version of this bench at 3.6 ns against the previous bench at 10 ns, tt, no mismatch). That would move the tap 0 to 1 threshold step by about 1 ps, and it saved nothing, since the rests cost few points. The bench therefore keeps the 100 MHz reference. At 3.2 to 4.0 s of CPU an edge at tt, the 70 edges take 3.7 to 4.6 minutes a sample (signoff sim below, beside six to ten other simulations on the machine), about twice the 2 minutes a sample of the architecture's CPU budget.
+
+The new bench and the previous one (154 edges, every fine code of tap 1 at s = 0) agree where they measure the same thing, at tt without mismatch on the schematic. Both ran through bench/common/ngrun.
+
+| Figure | previous bench | this bench |
+|---|---|---|
+| range, s = 0 / s = 1 (ps) | 538.120 / 526.632 | 538.068 / 526.603 |
+| fine LSB at s = 0 (ps) and K | 0.6279, 66.09 | 0.6279 (own fit) |
+| worst step at s = 0 with its own LSB and K (ps) | 1.302 (tap 0 to 1) | 1.273 |
+| worst step against one law for both polarities (ps) | not measured | 4.616 (s = 1, tap 0 to 1) |
+| CPU (s) | 519 | 280 |
+
+The reversed polarity has a smaller fine gain than the true one. At tt without mismatch its fine LSB is 0.539 ps against 0.628 ps, so s = 1 less s = 0 falls from 16.0 to 16.3 ps at fine 0 to 4.7 to 5.0 ps at fine 127, on every tap alike. One LSB and one K cannot follow both polarities, so the worst step against the shared law is 4.6 ps without any mismatch, at the tap 0 to 1 threshold of s = 1, while each polarity on its own fit stays at 1.3 ps (s = 0) and 1.8 ps (s = 1). The difference varies along the fine code and not along the taps, so it arises after the fine stage, in the converter or the pads.
+
+At tt, `signoff sim signoff/jorim.toml dtc --corner tt` (8 mismatch samples, schematic, two runs at once) gives ranges from 519.4 to 530.4 ps, so dtc_range holds there. The worst step against the shared law lies between 4.17 and 5.59 ps, so dtc_step is missed in all 8 samples, in seven of them at s = 1 and in four at the tap 0 to 1 threshold. With each polarity on its own fit the worst steps are 1.19 to 2.57 ps at s = 0 and 1.48 to 3.06 ps at s = 1, the last in sample 6. The bow misses its codes by 0.23 ps at most, and s = 1 less s = 0 reaches 8.4 to 21.0 ps. Each sample took 223 to 278 s of CPU. Slow and fast have not been run with this bench under mismatch.
+
+`make dtc-spur` (bench/dtc/dtc_spur.py) carries the DTC's own fine curve into the model. It writes the bench with tap 1's fine codes at s = 0 alone (`bench/dtc/dtc_deck.py --fine-only`, 14 edges), runs it at tt without mismatch through bench/common/ngrun, and rebuilds the fine curve as the post does. That curve replaces the fine table in a copy of tests/cases/model_params_tt.txt, and the model runs its cold start and preset run at 24.002 and 24.01, the channels where the fine curve's errors showed most in the earlier five-channel runs. It fails when the worst fractional spur is above the specification's -35 dBc. On the schematic the fine LSB is 0.628 ps, the fine steps lie between 0.543 and 0.740 ps, and the worst spur is -37.6 dBc at 24.002, in 67 s of CPU (54 s of it ngspice). The planted fault tests/faults/dtc_fine_bit_double.patch draws fine bit 4 with 32 units, and the same command, in a copy of the tree with the patch applied, reads fine steps from -9.10 to +10.66 ps and a worst spur of -30.8 dBc at 24.01, and fails with "FAIL frac_spur" in 85 s of CPU, with the model's Verilator build. Both sign-off entries are in signoff/jorim.toml: the bench dtc, and the fault dtc_fine_bit_double with that command.
+
+The previous bench's records are kept below. The figures are those of the coarse line as first drawn, from the CI run of commit b66f144 with the 167-edge bench.
 
 | Figure, worst sample | tt, samples 1 to 8 | slow, samples 1 to 4 | fast, samples 1 to 4 |
 |---|---|---|---|
@@ -57,10 +82,6 @@ The figures below are those of the coarse line as first drawn, from the CI run o
 | repeated codes (ps) | 0.17 | 0.12 | 0.05 |
 
 Samples 1 and 2 come from `signoff sim` at each corner, and the others from the same run.sp with only the seed changed, run by hand with signoff's start-up file, since every sample costs 9 to 13 minutes of CPU. Within one sample the coarse steps differ by up to 6.6 ps at tt and 9.5 ps at slow. One K cannot follow that, so every worst step lies at a coarse threshold, and the 3 ps limit is missed at every corner. Sample 4 is the worst at every corner, each time at the tap 0 to 1 threshold, since one seed draws the same device offsets at every corner. Mismatch falls as the root of the gate area, and four times the width of the coarse cells' timed devices took the worst step of sample 4 to 1.20 ps at tt, 1.97 ps at slow and 0.98 ps at fast, while sample 2 at slow still misses with 3.25 ps at the tap 0 to 1 threshold (doc/attempts/dtc_step.md). The reversed polarity also grows less with the code than the true one, by about 11 ps over the range at tt and 14 ps at slow, and the one offset w cannot cancel that.
-
-`make dtc-spur` (bench/dtc/dtc_spur.py) carries the DTC's own fine curve into the model. It runs both parts of the fit's code sweep (bench/dtc/dtc_codes.sp through dtc_part of model/fit.py) at tt, puts the fitted fine table into a copy of the model's typical file in place of its typed curve, and runs the model's cold starts and preset runs at the five spur channels. It fails when the worst fractional spur is above the specification's -35 dBc. On the schematic of this commit the fine LSB is 0.627 ps, the fine steps lie between 0.544 and 0.704 ps, and the worst spur is -38.4 dBc at 24.002 (the typed curve gives -40.6 dBc). The two sweeps take about 810 s of CPU and the model about 25 s. The planted fault tests/faults/dtc_fine_bit_double.patch draws fine bit 4 with 32 units, and the same command then reads fine steps from -9.04 to +10.62 ps and a worst spur of -30.9 dBc at 24.01, and fails.
-
-Neither the dtc bench nor the fault dtc_fine_bit_double is in the sign-off configuration yet. The bench's 24 samples cost about 200 min of CPU beside the loop bench, which would hold the CI run past its limit, and signoff runs a fault's command after the bench runs, where `make dtc-spur` would add its 14 min to the end of the run. Both run by hand, and their rows and the fault stay on the pending list.
 
 ## Crossings bench
 
