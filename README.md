@@ -21,8 +21,8 @@ Every figure below is from the schematic netlists of circuits/ with estimated wi
 |---|---|---|---|---|---|---|
 | band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI 6f92b25, band bench | pending: missed at fast |
 | band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI 6f92b25, band bench | met |
-| dtc_range | ≥ 300 ps, every one of 8 samples | 525.1 ps | 731.7 ps | 395.4 ps | dtc bench by hand, sample 4 only | pending: the bench is out of the sign-off run for its CPU time |
-| dtc_step | ≤ 3 ps, every one of 8 samples | 1.20 ps | 1.97 ps (3.25 ps in sample 2) | 0.98 ps | dtc bench by hand, sample 4 (and 2 at slow) | pending: missed in sample 2 at slow |
+| dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 731.7 ps | 395.4 ps | tt: signoff sim of the dtc bench, 8 samples; slow and fast: the previous dtc bench by hand, sample 4 | met at tt; slow and fast wait for the CI run |
+| dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | | | signoff sim of the dtc bench at tt, 8 samples | pending: missed, since the reversed polarity's fine LSB is 14 % below the true one's and the logic keeps one LSB and one K |
 | lock_tt | ≥ 32 cycles at tt | 35 cycles | | | CI 6f92b25, loop bench | met |
 | lock | ≥ 32 cycles | 35 | 31 | 38 | CI 6f92b25; fast from CI b66f144 | pending: missed at slow, no figure at fast in CI 6f92b25 |
 | s_toggles | ≥ 8 | 33 | 29 | 36 | CI 6f92b25; fast from CI b66f144 | pending: no figure at fast in CI 6f92b25, where the run stopped on the self-heating NaN at 357.7 ns |
@@ -40,11 +40,11 @@ Every figure below is from the schematic netlists of circuits/ with estimated wi
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not built | | | | pending |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not built | | | | pending |
 
-The model figures come from model/run.py on the parameter files that model/fit.py fitted at each corner (model/params/tt.txt, slow.txt and fast.txt). The model bench, which fits the model again at each corner, is out of the sign-off run again: in the clean-clone CI run of 6f92b25 its fit stopped at tt and slow on its own check that the ring law meets the codes about the locked one within 2 LSB (3.49 and 2.97 LSB). At slow the TDC samples the two polarities 2.9 ps apart, and at fast a cold start near an integer leaves the LMS's DTC gain 21 to 24 % low (doc/failures.md, Model). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.55, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC figures are from the coarse cells with four times the width of their timed devices, and the 8 samples of CI b66f144, with the cells as first drawn, met dtc_range at every corner (worst 477.7 / 670.6 / 350.8 ps) and missed dtc_step (4.63 / 6.13 / 3.57 ps).
+The model figures come from model/run.py on the parameter files that model/fit.py fitted at each corner (model/params/tt.txt, slow.txt and fast.txt). The model bench, which fits the model again at each corner, is out of the sign-off run again: in the clean-clone CI run of 6f92b25 its fit stopped at tt and slow on its own check that the ring law meets the codes about the locked one within 2 LSB (3.49 and 2.97 LSB). At slow the TDC samples the two polarities 2.9 ps apart, and at fast a cold start near an integer leaves the LMS's DTC gain 21 to 24 % low (doc/failures.md, Model). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.55, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC figures are from the coarse cells with four times the width of their timed devices. At tt they come from the dtc bench that times both polarities against one law, and at slow and fast from the previous bench, which timed s = 0 alone. The 8 samples of CI b66f144, with the cells as first drawn, met dtc_range at every corner (worst 477.7 / 670.6 / 350.8 ps) and missed dtc_step (4.63 / 6.13 / 3.57 ps).
 
 In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles show the count held and not a settled code, and its start code error of 6.38 LSB is taken against a code still moving. The loop near the ends of the range is described in doc/bench.md.
 
-The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with other runs beside it, so the loop bench takes about an hour a corner, fits included, and 90 minutes at fast. The model bench's fit takes about 50 to 70 min of CPU a corner with one ngspice run at a time. The band bench's sign-off run takes the lowest and highest four bands only (about 6 min of CPU a corner). The dtc bench stays out of the sign-off run for its CPU time (7.5 to 9.5 min a sample, 24 samples), and so does the DTC's planted fault, whose command `make dtc-spur` takes 14 min after the bench runs.
+The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with other runs beside it, so the loop bench takes about an hour a corner, fits included, and 90 minutes at fast. The model bench's fit takes about 50 to 70 min of CPU a corner with one ngspice run at a time. The band bench's sign-off run takes the lowest and highest four bands only (about 6 min of CPU a corner). The dtc bench takes 3.7 to 4.6 min of CPU a sample at tt (24 samples over the three corners), and the command of the DTC's planted fault, `make dtc-spur`, about 1.5 min. Both are in the sign-off run.
 
 doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run against reference cycle, doc/plots/bands.png the tuning curves of the band bench, doc/plots/phase_noise_slow.png the phase noise by source and doc/plots/model_spur_tt.png the model's edge error and its spectrum at 24.01. doc/crossings.md has each block's shortest bench at the three crossings (`make crossings`, outside CI).
 
