@@ -22,7 +22,7 @@ Every figure below is from the schematic netlists of circuits/ with estimated wi
 | band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI 6f92b25, band bench | pending: missed at fast |
 | band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI 6f92b25, band bench | met |
 | dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 731.7 ps | 395.4 ps | tt: signoff sim of the dtc bench, 8 samples; slow and fast: the previous dtc bench by hand, sample 4 | met at tt; slow and fast wait for the CI run |
-| dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | | | signoff sim of the dtc bench at tt, 8 samples | pending: missed, since the reversed polarity's fine LSB is 14 % below the true one's and the logic keeps one LSB and one K |
+| dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 7.44 ps without mismatch | | tt: signoff sim of the dtc bench, 8 samples; slow: the same bench by hand without mismatch | pending: missed, since the reversed polarity's fine LSB is 14 % below the true one's and the logic keeps one LSB and one K |
 | lock_tt | ≥ 32 cycles at tt | 35 cycles | | | CI 6f92b25, loop bench | met |
 | lock | ≥ 32 cycles | 35 | 31 | 38 | CI 6f92b25; fast from CI b66f144 | pending: missed at slow, no figure at fast in CI 6f92b25 |
 | s_toggles | ≥ 8 | 33 | 29 | 36 | CI 6f92b25; fast from CI b66f144 | pending: no figure at fast in CI 6f92b25, where the run stopped on the self-heating NaN at 357.7 ns |

@@ -51,21 +51,24 @@ The post then fits the logic's code law, delay = pedestal + w·s + LSB·(K·tap 
 | repeat_ps | largest spread of a code timed twice |
 | cpu_s | ngspice's analysis time of the run |
 
-The time step is set by trtol=0.2, and the step cap is 0.2 ns. A period takes about 310 time points at tt: about 140 for the rising edge and the loads that follow it, about 125 for the falling edge and the code change after it, and about 40 for the rests. Neither the step control nor the period could give way. Eight edges at a 3.6 ns period took 33.5 s with trtol=0.2, 30.4 s with 0.5, 25.1 s with 1.0 and 44.1 s with 0.1, and against 0.1 the delays moved by 0.22 to 0.43 ps at 0.2, by 0.69 to 1.91 ps at 0.5 and by 1.06 to 3.75 ps at 1.0 (tt, no mismatch). Gear integration with trtol=0.2 took 58.7 s. A 3.6 ns period, which the line's longest delay at slow allows, cut every delay by 3.1 to 3.7 ps on taps 1 to 11 and by 4.2 to 4.5 ps on tap 0 against 10 ns (a first version of this bench at 3.6 ns against the previous bench at 10 ns, tt, no mismatch). That would move the tap 0 to 1 threshold step by about 1 ps, and it saved nothing, since the rests cost few points. The bench therefore keeps the 100 MHz reference. At 3.2 to 4.0 s of CPU an edge at tt, the 70 edges take 3.7 to 4.6 minutes a sample (signoff sim below, beside six to ten other simulations on the machine), about twice the 2 minutes a sample of the architecture's CPU budget.
+The time step is set by trtol=0.2, and the step cap is 0.2 ns. A period takes about 310 time points at tt: about 140 for the rising edge and the loads that follow it, about 125 for the falling edge and the code change after it, and about 40 for the rests. Neither the step control nor the period could give way. Eight edges at a 3.6 ns period took 33.5 s with trtol=0.2, 30.4 s with 0.5, 25.1 s with 1.0 and 44.1 s with 0.1, and against 0.1 the delays moved by 0.22 to 0.43 ps at 0.2, by 0.69 to 1.91 ps at 0.5 and by 1.06 to 3.75 ps at 1.0 (tt, no mismatch). Gear integration with trtol=0.2 took 58.7 s. A 3.6 ns period, which the line's longest delay at slow allows, cut every delay by 3.1 to 3.7 ps on taps 1 to 11 and by 4.2 to 4.5 ps on tap 0 against 10 ns (a first version of this bench at 3.6 ns against the previous bench at 10 ns, tt, no mismatch). That would move the tap 0 to 1 threshold step by about 1 ps, and it saved nothing, since the rests cost few points. The bench therefore keeps the 100 MHz reference. The 70 edges take 223 to 278 s of ngspice analysis time a sample at tt (signoff sim below, beside six to ten other simulations on the machine) and 356 s at slow without mismatch, where the user CPU time of the whole ngspice run was 280 s. That is about twice the 2 minutes a sample of the architecture's CPU budget.
 
-The new bench and the previous one (154 edges, every fine code of tap 1 at s = 0) agree where they measure the same thing, at tt without mismatch on the schematic. Both ran through bench/common/ngrun.
+The new bench and the previous one (154 edges, every fine code of tap 1 at s = 0) agree where they measure the same thing, without mismatch on the schematic. Both ran through bench/common/ngrun. A delay timed by both moves by -0.29 to +0.13 ps between them at slow, where the codes come in another order.
 
-| Figure | previous bench | this bench |
-|---|---|---|
-| range, s = 0 / s = 1 (ps) | 538.120 / 526.632 | 538.068 / 526.603 |
-| fine LSB at s = 0 (ps) and K | 0.6279, 66.09 | 0.6279 (own fit) |
-| worst step at s = 0 with its own LSB and K (ps) | 1.302 (tap 0 to 1) | 1.273 |
-| worst step against one law for both polarities (ps) | not measured | 4.616 (s = 1, tap 0 to 1) |
-| CPU (s) | 519 | 280 |
+| Figure | previous bench, tt | this bench, tt | previous bench, slow | this bench, slow |
+|---|---|---|---|---|
+| range, s = 0 / s = 1 (ps) | 538.120 / 526.632 | 538.068 / 526.603 | 749.295 / 733.990 | 749.348 / 733.941 |
+| fine LSB at s = 0 (ps) | 0.6279 | 0.6279 | 0.8106 | 0.8093 |
+| worst step at s = 0 with its own LSB and K (ps) | 1.302 (tap 0 to 1) | 1.273 | 2.646 (tap 0 to 1) | 2.527 |
+| worst step at s = 1 with its own LSB and K (ps) | not measured | 1.837 | not measured | 3.507 |
+| worst step against one law for both polarities (ps) | not measured | 4.616 (s = 1, tap 0 to 1) | not measured | 7.436 (s = 1, tap 0 to 1) |
+| user CPU of the ngspice run (s) | 519 | 280 | 525 | 280 |
+
+At slow the rebuilt fine curve is within 0.28 ps a code and 0.30 ps a step of the previous bench's full sweep, where the bits alone sum 7.4 ps past code 127.
 
 The reversed polarity has a smaller fine gain than the true one. At tt without mismatch its fine LSB is 0.539 ps against 0.628 ps, so s = 1 less s = 0 falls from 16.0 to 16.3 ps at fine 0 to 4.7 to 5.0 ps at fine 127, on every tap alike. One LSB and one K cannot follow both polarities, so the worst step against the shared law is 4.6 ps without any mismatch, at the tap 0 to 1 threshold of s = 1, while each polarity on its own fit stays at 1.3 ps (s = 0) and 1.8 ps (s = 1). The difference varies along the fine code and not along the taps, so it arises after the fine stage, in the converter or the pads.
 
-At tt, `signoff sim signoff/jorim.toml dtc --corner tt` (8 mismatch samples, schematic, two runs at once) gives ranges from 519.4 to 530.4 ps, so dtc_range holds there. The worst step against the shared law lies between 4.17 and 5.59 ps, so dtc_step is missed in all 8 samples, in seven of them at s = 1 and in four at the tap 0 to 1 threshold. With each polarity on its own fit the worst steps are 1.19 to 2.57 ps at s = 0 and 1.48 to 3.06 ps at s = 1, the last in sample 6. The bow misses its codes by 0.23 ps at most, and s = 1 less s = 0 reaches 8.4 to 21.0 ps. Each sample took 223 to 278 s of CPU. Slow and fast have not been run with this bench under mismatch.
+At tt, `signoff sim signoff/jorim.toml dtc --corner tt` (8 mismatch samples, schematic, two runs at once) gives ranges from 519.4 to 530.4 ps, so dtc_range holds there. The worst step against the shared law lies between 4.17 and 5.59 ps, so dtc_step is missed in all 8 samples, in seven of them at s = 1 and in four at the tap 0 to 1 threshold. With each polarity on its own fit the worst steps are 1.19 to 2.57 ps at s = 0 and 1.48 to 3.06 ps at s = 1, the last in sample 6. The bow misses its codes by 0.23 ps at most, and s = 1 less s = 0 reaches 8.4 to 21.0 ps. Each sample took 223 to 278 s of ngspice analysis time. Slow and fast have not been run with this bench under mismatch.
 
 `make dtc-spur` (bench/dtc/dtc_spur.py) carries the DTC's own fine curve into the model. It writes the bench with tap 1's fine codes at s = 0 alone (`bench/dtc/dtc_deck.py --fine-only`, 14 edges), runs it at tt without mismatch through bench/common/ngrun, and rebuilds the fine curve as the post does. That curve replaces the fine table in a copy of tests/cases/model_params_tt.txt, and the model runs its cold start and preset run at 24.002 and 24.01, the channels where the fine curve's errors showed most in the earlier five-channel runs. It fails when the worst fractional spur is above the specification's -35 dBc. On the schematic the fine LSB is 0.628 ps, the fine steps lie between 0.543 and 0.740 ps, and the worst spur is -37.6 dBc at 24.002, in 67 s of CPU (54 s of it ngspice). The planted fault tests/faults/dtc_fine_bit_double.patch draws fine bit 4 with 32 units, and the same command, in a copy of the tree with the patch applied, reads fine steps from -9.10 to +10.66 ps and a worst spur of -30.8 dBc at 24.01, and fails with "FAIL frac_spur" in 85 s of CPU, with the model's Verilator build. Both sign-off entries are in signoff/jorim.toml: the bench dtc, and the fault dtc_fine_bit_double with that command.
 
