@@ -1,6 +1,28 @@
 # Block interfaces
 
-Every analog block is one subcircuit in circuits/NAME.sp. The loop deck connects them as below, and each block's own bench loads it with the next stage's real input (or that block's subcircuit once it exists).
+Every analog block is one subcircuit in circuits/NAME.sp, and the top cell in circuits/jorim.sp joins them with their estimated wires. Each block's own bench loads it with the next stage's real input.
+
+## Top cell
+
+jorim_analog holds the DTC, the edge pulser and jorim_oscillator. jorim_oscillator is the ring with its tail DAC and every block that loads it (the three cmos2cml copies, the TDC, the divider and outbuf), so the band bench, the model's ring fit and the noise budget run the ring as the loop deck has it. The wires are estimated at about 0.2 fF/µm of M3 from the planned floorplan and sit inside the two subcircuits. The 100 fF load on clk_out is outside the cell. The logic drives every code line at vdd.
+
+| Pin | Direction | Domain | Level | Function |
+|---|---|---|---|---|
+| ref | in | vdd | CMOS | 100 MHz reference |
+| band[5:0] | in | vdd | CMOS | oscillator band |
+| fine[9:0] | in | vdd | CMOS | fine code of the tail DAC |
+| k[11:0] | in | vdd | CMOS, one-hot | DTC coarse tap |
+| f[6:0] | in | vdd | CMOS | DTC fine code |
+| s | in | vdd | CMOS | polarity of the injected edge, changed on the reference's falling edge |
+| trim | in | vdd | CMOS | TDC clock trim, about 10 ps late when high |
+| inj_en | in | vdd | CMOS | enables the select window |
+| p[3:0] | in | vdd | CMOS | divider modulus less 16 |
+| tdc_q | out | vdd | CMOS | TDC decision, 1 when rec_p was above rec_n at the sampling edge (the logic takes it with s) |
+| div_out | out | vdd | CMOS | divided ring clock for the logic's counter |
+| clk_out | out | vdd | CMOS | 2.0 to 3.0 GHz output, specified into 100 fF |
+| vcc | supply | | 2.5 V ±5 % | HBT blocks |
+| vdd | supply | | 1.2 V ±5 % | CMOS blocks |
+| vss | ground | | 0 V | every block |
 
 ## Supplies and levels
 
