@@ -133,6 +133,11 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 
 - **Open: the fast loop stopped on the self-heating NaN again** (clean-clone CI run of 6f92b25, loop bench at fast: "timestep too small" on xring.xqr1 at 357.7 ns, about 30 reference cycles after the first injection, after "The temperature limiting function received NaN"). The deck differs from the one that ran through at fast in the CI run of 70a84fb only in the DTC's wider coarse cells, and we take the stop for the same numerical failure met before. A retry that moves the run's time grid, as the injection runs of the presets do, is the next step.
 
+- **Open: the self-heating NaN comes from wild Newton trial points that ngspice then restarts from.** We trapped the first invalid floating-point operation under a debugger in two of the failing decks (schematic). In bench/divider/divider_tran.sp at high_hot (a 3 ns copy at 3 GHz, stop at 1.0225 ns) it is VBIC's high-injection term sqrt(q1² + 4·q2) of xdiv.xc1.xe1.xh2, at a trial point with the thermal node at +42 K, Vbei at -10.3 V and 113 V across the internal collector resistance. With the base-emitter junction reverse biased q1 sits at its floor, and q2 ≈ -IS(T)/IKF falls below -q1²/4 once the device is above about 425 K, so the root takes a negative argument. The "trouble with" line names xk2.xfn only because it was the last device to fail to converge. In bench/ring/ring_loaded.sp at fast (band 5, fine 424, 27 °C, stop at 1.058 ns) the first invalid operation is a square root inside PSP103, and the NaN reached the HBTs through the solution vector. In both, every later iteration starts from the NaN solution, so no smaller step recovers. The same divider run had 25 earlier trial points with the thermal node beyond 10 K (up to 100 K, the limiter's step) that step rejection recovered. ngspice 45 limits neither VBIC's internal collector and base nodes nor the transient Newton step (nodedamping acts in operating points only), and the thermal limiter resets a NaN only once a process. selft=0 removes both failures but is not an option wherever dissipation matters, and qbm=1, Gear and itl4=4 do not remove them. A fix needs a bounded transient Newton step or a restart from the last accepted point inside the simulator, so the loop bench still fails plainly when a run stops on it, with the time and device in its message.
+- **Open: the ring's frequency is not converged at 50 steps an output cycle.** In the whole deck at tt (band 14, fine 281, free run over 45 to 56.7 ns, schematic) the ring reads 2434.72 MHz at 50 steps a cycle and 2440.24 MHz at 100, 2260 ppm or about 40 fine LSB apart. Step-control settings move it by 50 to 2200 ppm (`set xtrtol=7` by -2220 ppm at tt and -1311 ppm at fast, `.options reltol=2e-3` by +88 ppm at tt and +542 ppm at slow). The fits and the loop runs share the step ceiling and the options, so the loop is consistent with its fits, but no setting passes a 0.02 % check against half the ceiling, the present one included. No solver setting was changed.
+- **Open: a reference cycle of the whole deck costs about 51 / 44 / 79 s of CPU at tt / slow / fast** (iteration counts of a 62 ns cut of the loop deck at each corner, at 7.9 ms an iteration measured on a lightly loaded machine, schematic). Newton takes 4.6 / 4.3 / 6.2 iterations an accepted point, and 13 % of the attempted points at tt (22 % at fast) are rejected for truncation error, since XSPICE forces trtol to 1. Self-heating is not the cause (selft=0 changes the count by under 1 %), nor are the code-line kit cells, the bridge edges or PSP limiting. Newton starts each point from the previous one, and in this deck some node always swings a large share of its range within a step, so no point converges in two iterations (a six-stage inverter chain at the same ceiling takes 3.4). Code lines driven through a bridge and a 1.4 kΩ resistor in place of kit inverters save about 5 % on the DAC, divider and enable lines and move the ring by -212 ppm at tt, so they would need the same drivers in every fit deck, and on the DTC's own lines they move its delay by 0.9 ps, so those keep their kit inverters. The fast corner stays over the 60 s budget.
+- **CPU time per iteration follows the machine's load.** Identical decks took 7.9 to 13.3 ms a Newton iteration as the load went from 3 to 11 on eight cores, so CPU budgets are checked on iteration counts or on a quiet machine.
+
 ## Model
 
 - **The first typical parameter file put the channel's free-running code at the transistor loop's locked one** (band 14, fine 290), and the model then locked at fine 192. Every injection pulls the ring's phase forward by the TDC's sampling instant less the mux's path skew (24.1 + 24.65 ps at tt), so the locked code sits about 100 LSB below the free-running one. The file now places 2.4515625 GHz at fine 384.3, the loop bench's free-running fit, and the model locks at 286 from those presets, within the loop's 287 to 292.
