@@ -58,6 +58,12 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **A 1 ns step cap stopped the DTC bench at fast** (sample 4, wider coarse cells) with "timestep too small" at a reference edge, 1450.3 ns into the run, on a node of the reference buffer. ngspice's smallest step is 1e-11 of the cap, so the 1 ns cap gave up twenty times sooner than the old 50 ps one. The cap is 0.2 ns, and the same run went through.
 - **bench/dtc/dtc_delay.sp found no operating point at slow and cold** (ss MOS, bcs passives and HBTs, 1.14 / 2.375 V, -40 °C). The HBT self-heating model of a cmos2cml load got a NaN temperature, and gmin stepping, source stepping and the transient operating point all failed. The crossing runs of the DTC carry the loop deck's rshunt of 100 MΩ, which converges there (range 667 ps) and moves the delay at tap 0 by 0.26 ps at fast_hot. The bench itself is unchanged, since the loop bench's fits use it.
 
+- **A 3.6 ns reference period in the DTC bench cut every delay by 3.1 to 4.5 ps** against 10 ns (tt, no mismatch, tap 0 the most), which would move the tap 0 to 1 threshold step by about 1 ps, and it saved no CPU, since the time goes into the edges. The bench keeps 10 ns. Open: which node does not settle within a 1.8 ns half period.
+- **The DTC's fine curve is not the sum of its bits.** Timed alone, the seven bits sum to 85.5 ps at tt against 79.7 ps at code 127 (7.4 ps past it at slow), so a summed curve was 1.9 ps off at code 63. The bench also times codes 31, 63 and 96 and fits a cubic bow in the summed load, which brings the rebuilt curve within 0.20 ps a step of the full sweep at tt and 0.30 ps at slow.
+- **Open: the DTC bench costs 4 to 6 min of CPU a sample**, against 2 min planned. trtol 0.5 and 1.0 move the delays by up to 1.9 and 3.7 ps against 0.1, and Gear is slower, so trtol stays 0.2 and the 70 edges cost what they cost.
+- **make dtc-spur had been broken since the model runs took the corner's temperature.** dtc_spur.py now passes the parameter file's temperature to the model's runs.
+- **Open: the reversed polarity has a lower fine gain.** Its fine LSB is 0.539 ps against 0.628 ps at tt, so s = 1 less s = 0 falls from 16.3 to 4.9 ps along the fine code, on every tap alike (dtc bench, tt, no mismatch). With one gain, one K and one offset w, as the logic keeps them, the worst step is 4.62 ps at tt and 7.44 ps at slow without mismatch, and 4.17 to 5.59 ps over the eight tt samples. Each polarity on a law of its own gives 1.19 to 3.06 ps. The rising and falling edges cross through different devices after the fine stage, which the crossbar reverser of DR27 removes.
+
 ## Converters and pulser
 
 - **cml2cmos gave 11 % duty at slow.** Its tail was biased from vdd and its input common mode sat at 0.58 of the follower level, so the tail went into triode. The tail is biased from vcc, the input divider keeps 0.65 of the level, and the pair is wider.
