@@ -27,13 +27,17 @@ FCW = 24.515625
 TREF = loop.TREF
 TARGET = FCW / TREF
 
-# loaded ring: six bands at mid code, then five codes in the operating band and three about the
-# code at which the loop will lock
+# loaded ring: six bands at mid code, the band's two ends, a long run at the free-running code that
+# gives the settled share and the fine step, and three codes about the code at which the loop will lock
 GLOBAL_BANDS = (0, 13, 26, 38, 51, 63)
-LOCAL_SPAN = 40
-GOAL_SPAN = 20
-LOCAL_WEIGHT = 1000
+SPAN_CODES = (0, 1023)
+LOCAL_MARGIN = 40
+# The fine DAC's binary cells leave steps of a few LSB at its major carries (383 to 384 at tt, band
+# 14), which a law smooth in the code cannot follow, so the codes about the locked one stay within
+# 8 LSB of it, the reach that the model's locked code is held to.
+GOAL_SPAN = 8
 LOCAL_ROUNDS = 3
+LOCAL_WEIGHT = 1000
 # the model's fine code must land within 8 LSB of the loop's, so the law may miss by 2 at most
 LOCAL_LIMIT_LSB = 2.0
 GLOBAL_LIMIT_PCT = 3.0
@@ -47,28 +51,39 @@ OP_PATHS = (("", (), True), ("_gmin", (loop.OP_RETRY,), False))
 # At fast and 27 C the loaded ring's transient collapses on a NaN of the HBT self-heating model
 # every 10 ns or so after a sound operating point (1.1 to 19 ns at fine 414 to 428, "trouble with
 # xdac.xqca"), and a 1 % change of the step ceiling only moves the failure. Half the step ceiling
-# runs through, but the frequency then reads 0.36 % lower, so the three long runs that give the
-# temperature law are all run again at half the step when one of them collapses.
+# runs through, but the frequency then reads 0.36 % lower, so the long runs are all run again at
+# half the step when one of them collapses.
 LONG_GRID_RETRY = 0.5
 TEMPERATURES = (-40.0, 27.0, 125.0)
-# The loaded ring's frequency still creeps up after start-up (2450.3 MHz at 2 to 5 ns, 2451.9 from
-# 25 ns on, band 14 at tt) while the DAC's bias settles, so every code runs to 12 ns and the three
-# runs at the operating codes run to 30 ns, which gives the settled share that scales the rest.
+# The ring's frequency creeps up for about 25 ns after start-up while the DAC's bias settles (2449.6
+# MHz at 3 ns, 2451.1 at 15 ns, band 14, fine 370 at tt). Every code in the operating band is timed
+# over 6 to 12 ns on one time grid, the bands and the band's ends over 2 to 4 ns, and each set is
+# scaled by its own share of the settled frequency from the long run. The step ceiling moves the
+# frequency by about 74 ppm for each percent, so every run in the operating band takes the step of
+# the target frequency.
+BAND_STOP = 4e-9
+BAND_WINDOW = (2e-9, 4e-9)
 RING_STOP = 12e-9
 RING_WINDOW = (6e-9, 12e-9)
-LONG_STOP = 30e-9
-LONG_WINDOW = (20e-9, 30e-9)
-# whole-deck free run, long enough to hold both injections on the same time line
-FREE_STOP = 18e-9
-
+SETTLED_WINDOW = (18e-9, 24e-9)
+CODE_EDGE = 20e-12
+# The long run steps the code by 16 LSB once it has settled, and times the step's response over
+# windows of three cycles against the period before it. The period's change over the last 4 ns
+# gives the final change.
 STEP_LSB = 16
-STEP_AT = 6e-9
+STEP_AT = 24e-9
+STEP_STOP = 34e-9
+STEP_FINAL = 4e-9
 STEP_WINDOW_CYCLES = 3
-STEP_START = 504
-# the fine-step bench walks the crossings until a measure runs past the end of the run
-STEP_BENIGN = r"^Error: measure\s+[ab]\s+when\(WHEN\) : out of interval$"
+
+# Whole-deck free run, long enough to hold both injections on the same time line. The first
+# injection comes 3 ns after the start-up kick, where the ring runs at full swing.
+INJECT_AT = 3e-9
+FREE_STOP = 15e-9
 
 DTC_EDGES = (78, 65)
+
+PARTS = ("ring", "ring_long", "ring_temperature", "offsets", "aperture", "dtc")
 
 QUEUE_PAUSE = 2.0
 DTC_REPEAT_LIMIT_PS = 1.0
@@ -102,17 +117,25 @@ class Runner:
     """ngspice runs, at most jobs at once, each charged to a part of the fit. Runs that the rest of
     the fit waits for take the free slots first."""
 
-    PRIORITY = {"ring": 0, "offsets": 1, "dtc": 2, "aperture": 2, "ring_step": 3, "ring_temperature": 3}
+    PRIORITY = {"ring": 0, "offsets": 1, "ring_long": 1, "dtc": 2, "aperture": 2, "ring_temperature": 3}
 
     def __init__(self, jobs):
         self.jobs = jobs
         self.slots = Slots(jobs)
         self.lock = threading.Lock()
         self.cpu = {}
+        self.spans = {}
 
-    def charge(self, part, seconds):
+    def charge(self, part, seconds, start, end):
         with self.lock:
             self.cpu[part] = self.cpu.get(part, 0.0) + seconds
+            first, last = self.spans.get(part, (start, end))
+            self.spans[part] = (min(first, start), max(last, end))
+
+    def wall(self, part):
+        """Time from the start of the part's first run to the end of its last."""
+        first, last = self.spans.get(part, (0.0, 0.0))
+        return last - first
 
     def for_part(self, part, benign=None, held=False):
         """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors. With
@@ -123,6 +146,7 @@ class Runner:
             env = dict(os.environ, PDK="ihp-sg13g2")
             if not held:
                 self.slots.acquire(self.PRIORITY[part])
+            start = time.time()
             try:
                 with open(os.path.join(folder, name + ".log"), "w") as log, \
                         open(os.path.join(folder, name + ".err"), "w") as err:
@@ -133,7 +157,7 @@ class Runner:
                 if not held:
                     self.slots.release()
             returncode = os.waitstatus_to_exitcode(status)
-            self.charge(part, usage.ru_utime + usage.ru_stime)
+            self.charge(part, usage.ru_utime + usage.ru_stime, start, time.time())
             text = open(os.path.join(folder, name + ".log")).read()
             both = text + open(os.path.join(folder, name + ".err")).read()
             if benign:
@@ -215,82 +239,167 @@ def circuits_commit():
 
 # loaded ring
 
+def ring_deck(header, files, band, schedule, stop, tmax, options=(), nodesets=True):
+    """bench/ring/ring_loaded.sp at one band, with the fine code held or, for a schedule of more
+    than one (time, code), stepped with the logic's 20 ps edges. The DAC's nodesets go unless
+    nodesets."""
+    path = os.path.join(ROOT, "bench", "ring", "ring_loaded.sp")
+    if not os.path.isfile(path):
+        raise loop.LoopError(f"missing ring bench {path}")
+    if not schedule or schedule[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(schedule, schedule[1:])):
+        raise loop.LoopError(f"a code schedule starts at 0 and runs forward: {schedule}")
+    if any(not 0 <= code <= 1023 for _, code in schedule):
+        raise loop.LoopError(f"a fine code out of range in {schedule}")
+    params = {"band": band, "fine": schedule[0][1], "tmax": f"{tmax * 1e12:.3f}p", "tstop": f"{stop * 1e9:g}n"}
+    lines = open(path).read().splitlines()
+    body, sources, in_nodeset = [], 0, False
+    for line in lines[1:]:
+        if line.lower().startswith(".nodeset") or (in_nodeset and line.startswith("+")):
+            in_nodeset = True
+            if not nodesets:
+                continue
+        else:
+            in_nodeset = False
+        match = re.match(r"^\.param\s+(\w+)\s*=", line)
+        if match and match.group(1) in params:
+            line = f".param {match.group(1)}={params[match.group(1)]}"
+        match = re.match(r"^vf(\d)\s+(\S+)\s+0\s", line)
+        if match and len(schedule) > 1:
+            bit = int(match.group(1))
+
+            def level(code):
+                return "0" if (code >> bit) & 1 else "{vdd}"
+
+            points = [f"0 {level(schedule[0][1])}"]
+            for (at, code), (_, before) in zip(schedule[1:], schedule[:-1]):
+                points += [f"{at * 1e9:.4f}n {level(before)}", f"{(at + CODE_EDGE) * 1e9:.4f}n {level(code)}"]
+            line = f"vf{bit} {match.group(2)} 0 pwl({' '.join(points)})"
+            sources += 1
+        body.append(line)
+    if len(schedule) > 1 and sources != 10:
+        raise loop.LoopError(f"{path}: {sources} fine-code sources where 10 were expected")
+    return "\n".join([lines[0]] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
+                     + list(options) + body) + "\n"
+
+
+def top_cell_files(files):
+    """The block files with the top cell, whose jorim_oscillator the ring bench instantiates."""
+    top = os.path.join(ROOT, "circuits", "jorim.sp")
+    if not os.path.isfile(top):
+        raise loop.LoopError(f"missing top cell {top}")
+    return [f for f in files if os.path.abspath(f) != top] + [top]
+
+
 class Ring:
     def __init__(self, base, runner, header, files, temp_c):
-        self.base, self.header, self.files, self.temp_c = base, header, files, temp_c
-        self.run = runner.for_part("ring")
-        self.run_long = runner.for_part("ring_temperature")
+        self.base, self.header, self.temp_c = base, header, temp_c
+        self.files = top_cell_files(files)
+        self.runner = runner
         self.points = {}
         self.settling = None
 
-    def share(self):
-        """Settled over early frequency of the long run at the fit temperature."""
+    def share(self, window):
+        """Settled over early frequency of the long run at the fit temperature, the early one
+        timed over the window."""
         runs, _ = self.settling.result()
-        _, early, settled = runs[TEMPERATURES.index(self.temp_c)]
-        return settled / early
+        return runs[TEMPERATURES.index(self.temp_c)]["shares"][window]
 
-    def measure(self, band, fine, temp=None, guess=None, settle=False, grid=1.0):
-        """Frequency in Hz of the loaded ring at one code pair and temperature over RING_WINDOW,
-        and with settle also over LONG_WINDOW of a longer run.
+    def run(self, name, band, schedule, stop, part, temp=None, guess=None, grid=1.0, long=False):
+        """Rising edges of the ring for a code schedule, and the schedule run.
 
         At some codes the DAC's operating point with the ring attached does not converge (trouble
-        with xdac.xq1), so a neighbouring fine code takes the place of one that fails there.
-        Returns the fine code used with the frequencies."""
+        with xdac.xq1), so the whole schedule moves to a neighbouring start code where it fails."""
         temp = self.temp_c if temp is None else temp
-        if not settle and (band, fine, temp) in self.points:
-            return fine, self.points[band, fine, temp]
-        for code, path in operating_point_tries(fine):
+        guess = guess or 1.3 * 1.685e9 * (4.082 / 1.685) ** (band / 63)
+        first = schedule[0][1]
+        for code, path in operating_point_tries(first):
+            moved = [(at, fine + code - first) for at, fine in schedule]
             try:
-                frequencies = self.run_code(band, code, temp, guess, settle, path, grid)
+                return moved, self.run_once(name, band, moved, stop, part, temp, guess, grid, path)
             except loop.LoopError as error:
                 if not operating_point_failed(error):
                     raise
-                if settle and transient_stopped(error):
+                if long and transient_stopped(error):
                     raise StepCollapse(f"the long run at band {band}, fine {code}, {temp:g} C stopped: "
                                        f"{str(error).splitlines()[-1]}") from None
-                continue
-            if not settle:
-                self.points[band, code, temp] = frequencies[0]
-            return (code,) + frequencies
-        raise loop.LoopError(f"no operating point at band {band}, fine {' '.join(map(str, codes_near(fine)))}, "
+        raise loop.LoopError(f"no operating point at band {band}, fine {' '.join(map(str, codes_near(first)))}, "
                              f"{temp:g} C")
 
-    def run_code(self, band, fine, temp, guess, settle, path=OP_PATHS[0], grid=1.0):
+    def run_once(self, name, band, schedule, stop, part, temp, guess, grid, path):
         suffix, options, nodesets = path
-        guess = guess or 1.3 * 1.685e9 * (4.082 / 1.685) ** (band / 63)
-        name = (f"ring_b{band}_f{fine}_t{temp:g}" + ("_long" if settle else "") + suffix
-                + (f"_grid{grid:g}" if grid != 1.0 else ""))
+        name = (f"{name}_b{band}_f{schedule[0][1]}_t{temp:g}" + suffix + (f"_grid{grid:g}" if grid != 1.0 else ""))
         folder = job_folder(self.base, name)
         header = self.header + ([f".temp {temp:g}"] if temp != self.temp_c else [])
-        stop = LONG_STOP if settle else RING_STOP
-        params = {"band": band, "fine": fine, "tmax": f"{grid * 1e12 / (50 * guess):.3f}p",
-                  "tstop": f"{stop * 1e9:g}n"}
-        loop.block_fit(folder, "ring/ring_loaded", params, header, self.files,
-                       run=self.run_long if settle else self.run, options=options, nodesets=nodesets)
+        deck = ring_deck(header, self.files, band, schedule, stop, grid / (50 * guess), options, nodesets)
+        self.runner.for_part(part)(folder, deck, "ring_loaded")
         match = re.search(r"analysis at TEMP = ([-+0-9.eE]+)", last_log(folder))
         if not match or abs(float(match.group(1)) - temp) > 1e-6:
             raise loop.LoopError(f"{name}: ngspice did not run at {temp:g} C")
         raw = loopmeas.read_raw(os.path.join(folder, "ring_loaded.raw"))
-        rec = raw["v(rec_p)"] - raw["v(rec_n)"]
-        early = 1 / loopmeas.free_period(raw["time"], rec, RING_WINDOW)
-        if settle:
-            return early, 1 / loopmeas.free_period(raw["time"], rec, LONG_WINDOW)
-        return (early,)
+        for vector in ("v(xosc.rec_p)", "v(xosc.rec_n)"):
+            if vector not in raw:
+                raise loop.LoopError(f"{name}: no vector {vector}")
+        return fitmeas.crossings_cubic(raw["time"], raw["v(xosc.rec_p)"] - raw["v(xosc.rec_n)"], 0.0, +1)
+
+    def measure(self, band, fine, kind="local"):
+        """Frequency in Hz of the loaded ring at one code pair, before the settled share: a band
+        or the band's ends over BAND_WINDOW, a code in the operating band over RING_WINDOW on the
+        target's time grid. Returns the fine code run, which is a neighbour where the operating
+        point fails, and the frequency."""
+        if (band, fine) in self.points:
+            return fine, self.points[band, fine][0]
+        stop, window = (RING_STOP, RING_WINDOW) if kind == "local" else (BAND_STOP, BAND_WINDOW)
+        schedule, edges = self.run(kind, band, [(0.0, fine)], stop, "ring", guess=TARGET if kind != "band" else None)
+        code = schedule[0][1]
+        self.points[band, code] = (fitmeas.window_frequency(edges, window), window)
+        return code, self.points[band, code][0]
+
+    def settle(self, band, fine, temp, grid, step):
+        """The long run: the code held to STEP_AT, with step then STEP_LSB up to STEP_STOP. Returns
+        the code, the settled frequency, its share over each early window, and the step's response."""
+        schedule = [(0.0, fine)] + ([(STEP_AT, fine + STEP_LSB)] if step else [])
+        stop = STEP_STOP if step else SETTLED_WINDOW[1]
+        part = "ring_long" if temp == self.temp_c else "ring_temperature"
+        schedule, edges = self.run("long", band, schedule, stop, part, temp, TARGET, grid, long=True)
+        settled = fitmeas.window_frequency(edges, SETTLED_WINDOW)
+        shares = {window: settled / fitmeas.window_frequency(edges, window) for window in (BAND_WINDOW, RING_WINDOW)}
+        result = {"code": schedule[0][1], "settled": settled, "shares": shares}
+        if temp == self.temp_c and grid == 1.0 and (band, schedule[0][1]) not in self.points:
+            self.points[band, schedule[0][1]] = (fitmeas.window_frequency(edges, RING_WINDOW), RING_WINDOW)
+        if step:
+            result["step"] = step_response(edges, schedule[1][0], stop)
+        return result
 
 
-def settled_runs(ring, pool, band, fine):
-    """The long runs at every fit temperature on one time grid, and that grid's share of the
-    bench's step ceiling."""
+def step_response(edges, at, stop):
+    """Dead time, time constant and rms misfit of the ring's period after a code step at time at,
+    against the period over the 4 ns before it, and the final change over the last STEP_FINAL."""
+    before = 1 / fitmeas.window_frequency(edges, (at - STEP_FINAL, at))
+    final = 1 / fitmeas.window_frequency(edges, (stop - STEP_FINAL, stop)) - before
+    ends, periods = fitmeas.period_windows(edges, at, STEP_WINDOW_CYCLES)
+    window = STEP_WINDOW_CYCLES / fitmeas.window_frequency(edges, (at, stop))
+    delay, tau, rms = fitmeas.step_response(ends - at, periods - before, final, window)
+    period = 1 / fitmeas.window_frequency(edges, (stop - STEP_FINAL, stop))
+    return {"delay": delay, "tau": tau, "rms": rms, "hz_per_lsb": -final / period ** 2 / STEP_LSB,
+            "dperiod_fs": final * 1e15}
+
+
+def settled_runs(ring, pool, band, fine, temperature):
+    """The long run at the fit temperature with its code step, and with temperature the two
+    other temperatures' runs at the same code, all on one time grid. Returns the runs in
+    TEMPERATURES order (None for a temperature not run) and the grid's share of the step
+    ceiling."""
+    temps = TEMPERATURES if temperature else (ring.temp_c,)
     for grid in (1.0, LONG_GRID_RETRY):
-        jobs = [pool.submit(ring.measure, band, fine, temp, TARGET, True, grid) for temp in TEMPERATURES]
-        results, collapsed = [], None
-        for job in jobs:
+        jobs = {temp: pool.submit(ring.settle, band, fine, temp, grid, temp == ring.temp_c) for temp in temps}
+        results, collapsed = {}, None
+        for temp, job in jobs.items():
             try:
-                results.append(job.result())
+                results[temp] = job.result()
             except StepCollapse as error:
                 collapsed = error
         if collapsed is None:
-            return results, grid
+            return [results.get(temp) for temp in TEMPERATURES], grid
     raise collapsed
 
 
@@ -306,14 +415,14 @@ def band_estimate(freqs):
     band = int(reach[0])
     slope = np.polyval(np.polyder(curve), band) * FINE_SPAN_GUESS / 1024
     fine = int(round(512 + (TARGET - mids[band]) / slope))
-    return band, min(max(fine, LOCAL_SPAN), 1023 - LOCAL_SPAN)
+    return band, min(max(fine, LOCAL_MARGIN), 1023 - LOCAL_MARGIN)
 
 
 def ring_law(ring, band, centre, span):
-    """The weighted law through every code measured at the fit temperature, scaled by the settled
-    share, the codes within span of the centre in the band weighted."""
-    keys = sorted(k for k in ring.points if k[2] == ring.temp_c)
-    freqs = np.array([ring.points[k] for k in keys]) * ring.share() * 1e-9
+    """The weighted law through every code measured, each scaled by the settled share of its own
+    window, the codes within span of the centre in the band weighted."""
+    keys = sorted(ring.points)
+    freqs = np.array([ring.points[k][0] * ring.share(ring.points[k][1]) for k in keys]) * 1e-9
     near = [centre is not None and k[0] == band and abs(k[1] - centre) <= span + max(OP_SHIFTS) for k in keys]
     weights = [LOCAL_WEIGHT if n else 1 for n in near]
     coefficients, weight, residuals = fitmeas.ring_law([k[0] for k in keys], [k[1] for k in keys], freqs,
@@ -321,15 +430,21 @@ def ring_law(ring, band, centre, span):
     return coefficients, weight, residuals, keys, freqs, near
 
 
+def local_codes(centre):
+    """The codes about a centre, moved inside the code range."""
+    centre = min(max(centre, GOAL_SPAN), 1023 - GOAL_SPAN)
+    return [centre + d for d in (-GOAL_SPAN, 0, GOAL_SPAN)]
+
+
 def fit_ring(ring, pool, band, goal):
     """Codes about the one that gives the locked frequency, until the law places it within the
-    local span of the codes measured last."""
+    span of the codes measured last."""
     coefficients, weight, *_ = ring_law(ring, band, None, 0)
     centre = int(round(fitmeas.fine_at(coefficients, weight, band, goal * 1e-9)))
     for _ in range(LOCAL_ROUNDS):
-        centre = min(max(centre, GOAL_SPAN), 1023 - GOAL_SPAN)
-        codes = [(band, centre + d) for d in (-GOAL_SPAN, 0, GOAL_SPAN)]
-        list(pool.map(lambda code: ring.measure(*code, guess=goal), codes))
+        codes = local_codes(centre)
+        centre = codes[1]
+        list(pool.map(lambda code: ring.measure(band, code), codes))
         coefficients, weight, residuals, keys, freqs, near = ring_law(ring, band, centre, GOAL_SPAN)
         goal_fine = fitmeas.fine_at(coefficients, weight, band, goal * 1e-9)
         if abs(goal_fine - centre) <= GOAL_SPAN:
@@ -343,46 +458,6 @@ def fit_ring(ring, pool, band, goal):
                     "global_residual": 100 * float(np.max(np.abs(residuals) / freqs))}
         centre = int(round(goal_fine))
     raise loop.LoopError(f"the law's locked code did not settle within {LOCAL_ROUNDS} local sweeps")
-
-
-# fine-code step
-
-def fine_step(base, runner, header, files, band, fine):
-    """The fine-step bench at the operating code, on the operating-point paths of the ring, then
-    from neighbouring codes with both copies started at STEP_START."""
-    tries = [(code, None, path) for code, path in operating_point_tries(fine)]
-    tries += [(code, STEP_START, OP_PATHS[0]) for code in codes_near(fine)]
-    for code, start, (suffix, options, nodesets) in tries:
-        folder = job_folder(base, f"fine_step_{code}" + (f"_from{start}" if start else "") + suffix)
-        params = {"band": band, "fine_from": code, "fine_to": code + STEP_LSB, "tstep": f"{STEP_AT * 1e9:g}n"}
-        if start:
-            params["fine_start"] = start
-        try:
-            values = loop.block_fit(folder, "ring/fine_step", params, header, files,
-                                    run=runner.for_part("ring_step", STEP_BENIGN), options=options,
-                                    nodesets=nodesets)
-        except loop.LoopError as error:
-            if start is None or operating_point_failed(error):
-                continue
-            raise
-        if "settled" in values:
-            break
-    else:
-        raise loop.LoopError(f"the fine step ran at no code near {fine} in band {band}")
-    windows = np.array([[float(a), float(b)] for a, b in
-                        re.findall(r"^window_end_ns (\S+) change_fs (\S+)", last_log(folder), re.MULTILINE)])
-    for key in ("freq_ghz", "dperiod_fs", "settled", "settle_ns"):
-        if key not in values:
-            raise loop.LoopError(f"fine_step printed no {key}")
-    if values["settled"] != 1:
-        raise loop.LoopError("the ring had not settled by the end of the fine-step run")
-    if windows.shape[0] < 4:
-        raise loop.LoopError("fine_step printed too few windows")
-    window = STEP_WINDOW_CYCLES / (values["freq_ghz"] * 1e9)
-    delay, tau, rms = fitmeas.step_response(windows[:, 0] * 1e-9 - STEP_AT, windows[:, 1],
-                                            values["dperiod_fs"], window)
-    return {"delay": delay, "tau": tau, "rms": rms, "settle_ns": values["settle_ns"],
-            "hz_per_lsb": -values["dperiod_fs"] * 1e-15 * (values["freq_ghz"] * 1e9) ** 2 / STEP_LSB}
 
 
 # mux and TDC offsets
@@ -430,13 +505,14 @@ def offsets(base, runner, pool, header, files, band, fine):
         raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
         rec = raw["v(rec_p)"] - raw["v(rec_n)"]
         edges, senses = loopmeas.crossings(raw["time"], rec, 0.0, 0)
-        period = loopmeas.free_period(raw["time"], rec, (loop.INJECT_AT, FREE_STOP))
-        early = loopmeas.free_period(raw["time"], rec, RING_WINDOW)
+        period = loopmeas.free_period(raw["time"], rec, (INJECT_AT, FREE_STOP))
+        early = fitmeas.window_frequency(fitmeas.crossings_cubic(raw["time"], rec, 0.0, +1), RING_WINDOW)
 
         def inject(polarity):
             where = job_folder(base, f"inject_s{polarity}")
             return loop.inject_twice(where, header, files, ports, FCW, band, fine, edges, senses, period / 2,
-                                     polarity, dtc["delay_ps"] * 1e-12 + loop.CONVERTER_GUESS, run=run)
+                                     polarity, dtc["delay_ps"] * 1e-12 + loop.CONVERTER_GUESS, run=run,
+                                     inject_at=INJECT_AT)
 
         results = both_polarities(runner, pool, inject)
     finally:
@@ -454,7 +530,7 @@ def offsets(base, runner, pool, header, files, band, fine):
                                     aperture["aperture_ps"] * 1e-12)
     if None in mux:
         raise loop.LoopError("both injection runs replaced edges of the same polarity")
-    return {"mux": mux, "tdc": tdc, "early_hz": 1 / early, "aperture_ps": aperture["aperture_ps"], "fine": fine}
+    return {"mux": mux, "tdc": tdc, "early_hz": early, "aperture_ps": aperture["aperture_ps"], "fine": fine}
 
 
 # DTC
@@ -471,7 +547,18 @@ def dtc_part(base, runner, header, files, part):
 
 # whole fit
 
-def fit(base, corner, jobs):
+def committed_temperature_law(corner):
+    """ring_tc_per_k of the corner's committed parameter file, for a fit without --temperature."""
+    path = os.path.join(ROOT, "model", "params", f"{corner}.txt")
+    if not os.path.isfile(path):
+        raise loop.LoopError(f"no {path} to take the temperature law from; run with --temperature")
+    try:
+        return fitmeas.parse_params(open(path).read())["ring_tc_per_k"]
+    except fitmeas.FitError as error:
+        raise loop.LoopError(f"{path}: {error}") from error
+
+
+def fit(base, corner, jobs, temperature=False):
     header, files = loop.sources(False)
     temp_c = corner_temperature(header)
     if temp_c not in TEMPERATURES:
@@ -479,41 +566,41 @@ def fit(base, corner, jobs):
     runner = Runner(jobs)
     ring = Ring(base, runner, header, files, temp_c)
     started = time.time()
-    # Six band runs fill two rounds of three slots, so one DTC part starts beside them. The runs
-    # that the rest of the fit waits for then take the slots before the long runs are queued,
-    # since a slot once taken is held to the end of its run.
     with ThreadPoolExecutor(max_workers=32) as pool:
         dtc_jobs = [pool.submit(dtc_part, base, runner, header, files, 0)]
-        global_freqs = np.array([r[1] for r in pool.map(lambda band: ring.measure(band, 512), GLOBAL_BANDS)])
+        global_freqs = np.array([r[1] for r in pool.map(lambda band: ring.measure(band, 512, "band"), GLOBAL_BANDS)])
         band, centre = band_estimate(global_freqs)
 
-        # the band's span and slope about the free-running code, then codes about the locked one
-        codes = [(band, centre + d) for d in (-LOCAL_SPAN, 0, LOCAL_SPAN)] + [(band, 0), (band, 1023)]
-        local_jobs = [pool.submit(ring.measure, *code, None, TARGET) for code in codes]
+        # the long run and the held deck at the free-running code, then the band's ends
+        ring.settling = pool.submit(settled_runs, ring, pool, band, centre, temperature)
         offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre)
         time.sleep(QUEUE_PAUSE)
-        ring.settling = pool.submit(settled_runs, ring, pool, band, centre)
-        step_job = pool.submit(fine_step, base, runner, header, files, band, centre)
+        span_jobs = [pool.submit(ring.measure, band, code, "span") for code in SPAN_CODES]
         dtc_jobs.append(pool.submit(dtc_part, base, runner, header, files, 1))
-        for job in local_jobs:
+        for job in span_jobs:
             job.result()
+        long_runs, long_grid = ring.settling.result()
         offset = offsets_job.result()
         goal = fitmeas.locked_frequency(TARGET, offset["tdc"], offset["mux"], TREF)
         law = fit_ring(ring, pool, band, goal)
-
-        long_runs, long_grid = ring.settling.result()
-        settled = [run[2] for run in long_runs]
-        tc = fitmeas.temperature_coefficients(TEMPERATURES, settled, temp_c)
-        step = step_job.result()
         pedestal, taps, fines = fitmeas.dtc_table(*(job.result() for job in dtc_jobs),
                                                   repeat_limit=DTC_REPEAT_LIMIT_PS)
+        code, ring_hz = ring.measure(band, offset["fine"])
     wall = time.time() - started
 
     if law["local_residual"] > LOCAL_LIMIT_LSB:
         raise loop.LoopError(f"the law misses the operating codes by {law['local_residual']:.2f} LSB")
     if law["global_residual"] > GLOBAL_LIMIT_PCT:
         raise loop.LoopError(f"the law misses a band by {law['global_residual']:.2f} %")
+    if code != offset["fine"]:
+        raise loop.LoopError(f"no operating point for the loaded ring at the held deck's code {offset['fine']}")
 
+    home = long_runs[TEMPERATURES.index(temp_c)]
+    step = home["step"]
+    if temperature:
+        tc = fitmeas.temperature_coefficients(TEMPERATURES, [run["settled"] for run in long_runs], temp_c)
+    else:
+        tc = committed_temperature_law(corner)
     values = {
         "corner": corner, "temp_c": temp_c, "ref_period_ps": TREF * 1e12,
         "ring_f_ghz": list(law["coefficients"]), "ring_fine_weight": law["weight"],
@@ -522,24 +609,22 @@ def fit(base, corner, jobs):
         "mux_offset_ps": [v * 1e12 for v in offset["mux"]], "tdc_offset_ps": [v * 1e12 for v in offset["tdc"]],
         "dtc_pedestal_ps": pedestal, "dtc_tap_ps": list(taps), "dtc_fine_ps": list(fines),
     }
-    # the held loop deck against the loaded ring at the same code, both over RING_WINDOW
-    code, ring_hz = ring.measure(band, offset["fine"], guess=TARGET)
-    if code != offset["fine"]:
-        raise loop.LoopError(f"no operating point for the loaded ring at the held deck's code {offset['fine']}")
+    share = ring.share(RING_WINDOW)
     checks = {
         "ring_op_band": law["band"], "ring_op_fine": law["fine"], "ring_locked_ghz": goal * 1e-9,
         "ring_locked_fine": law["goal_fine"],
         "ring_local_residual_lsb": law["local_residual"], "ring_global_residual_pct": law["global_residual"],
-        "ring_settled_share_ppm": 1e6 * (ring.share() - 1), "ring_long_grid": long_grid,
-        "ring_long_codes": len({run[0] for run in long_runs}),
-        "ring_step_rms": step["rms"], "ring_step_settle_ns": step["settle_ns"],
-        "ring_step_hz_per_lsb": step["hz_per_lsb"],
+        "ring_settled_share_ppm": 1e6 * (share - 1),
+        "ring_band_share_ppm": 1e6 * (ring.share(BAND_WINDOW) - 1), "ring_long_grid": long_grid,
+        "ring_long_codes": len({run["code"] for run in long_runs if run}),
+        "ring_step_rms": step["rms"], "ring_step_hz_per_lsb": step["hz_per_lsb"],
         "deck_against_ring_pct": 100 * (offset["early_hz"] / ring_hz - 1),
         "law_at_free_code_pct": 100 * (fitmeas.polynomial(law["coefficients"], band + code * law["weight"])
-                                       * 1e9 / (ring_hz * ring.share()) - 1),
+                                       * 1e9 / (ring_hz * share) - 1),
         "tdc_aperture_ps": offset["aperture_ps"],
+        "temperature_law_fitted": int(temperature),
     }
-    return values, checks, runner.cpu, wall
+    return values, checks, runner, wall
 
 
 def print_values(values, checks):
@@ -562,6 +647,8 @@ def main():
     parser.add_argument("--run", default=None, help="run folder")
     parser.add_argument("--out", default=None, help="parameter file, model_params.txt in the run folder by default")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--temperature", action="store_true",
+                        help="fit the ring's temperature law from runs at -40 and 125 C as well")
     args = parser.parse_args()
 
     corner = args.corner or os.environ.get("SIGNOFF_CORNER")
@@ -576,7 +663,7 @@ def main():
 
     try:
         commit = circuits_commit()
-        values, checks, cpu, wall = fit(base, corner, args.jobs)
+        values, checks, runner, wall = fit(base, corner, args.jobs, args.temperature)
         command = " ".join(["python3", "model/fit.py"] + sys.argv[1:])
         text = fitmeas.format_params(values, f"Generated by model/fit.py at {corner} "
                                              f"from circuits/ at commit {commit} (schematic): {command}")
@@ -588,9 +675,10 @@ def main():
     with open(out, "w") as handle:
         handle.write(text)
     print_values(values, checks)
-    for part in sorted(cpu):
-        print(f"fit.cpu_{part}_s = {cpu[part]:.1f}")
-    print(f"fit.cpu_total_s = {sum(cpu.values()):.1f}")
+    for part in PARTS:
+        print(f"fit.cpu_{part}_s = {runner.cpu.get(part, 0.0):.1f}")
+        print(f"fit.wall_{part}_s = {runner.wall(part):.1f}")
+    print(f"fit.cpu_total_s = {sum(runner.cpu.values()):.1f}")
     print(f"fit.wall_s = {wall:.1f}")
     print(f"model_fit: wrote {out}")
     return 0

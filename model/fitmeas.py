@@ -238,6 +238,35 @@ def step_response(window_ends, changes, final, window):
     return float(delay), float(tau), float(np.sqrt(np.mean(residuals((delay, tau)) ** 2)))
 
 
+# ring frequency and step
+
+def window_frequency(edges, window):
+    """Mean frequency of a train of rising edges inside the window, by a straight line through
+    edge time against cycle."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise FitError("the ring's edges must be finite and in time order")
+    if not window[0] < window[1]:
+        raise FitError(f"window {window} is empty")
+    inside = edges[(edges > window[0]) & (edges < window[1])]
+    if inside.size < 4:
+        raise FitError(f"only {inside.size} rising edges between {window[0] * 1e9:.2f} and "
+                       f"{window[1] * 1e9:.2f} ns")
+    return float(1 / np.polyfit(np.arange(inside.size), inside, 1)[0])
+
+
+def period_windows(edges, start, cycles):
+    """Mean period over successive windows of the given number of cycles from the first edge
+    after start. Returns (window ends, periods)."""
+    edges = np.asarray(edges, dtype=float)
+    after = edges[edges > start]
+    if cycles < 1 or after.size < cycles + 1:
+        raise FitError(f"fewer than {cycles + 1} edges after {start * 1e9:.2f} ns")
+    count = (after.size - 1) // cycles
+    marks = after[::cycles][:count + 1]
+    return marks[1:], np.diff(marks) / cycles
+
+
 # offsets
 
 def mux_offset(first_injection, ring_edge, free_rises, half_periods):

@@ -159,6 +159,58 @@ def test_step_response_refuses_bad_input(change):
         fitmeas.step_response(ends, response, final, 1.2e-9)
 
 
+# ring frequency
+
+def ring_edges(freq=2.45e9, start=0.3e-9, stop=12e-9, creep=0.0):
+    """Rising edges of a ring whose frequency rises by creep (a fraction) over the run."""
+    edges = [start]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + 1 / (freq * (1 + creep * edges[-1] / stop)))
+    return np.array(edges)
+
+
+def test_window_frequency_known_answer():
+    assert fitmeas.window_frequency(ring_edges(), (6e-9, 12e-9)) == pytest.approx(2.45e9, rel=1e-9)
+    assert fitmeas.window_frequency(ring_edges(4.9e9), (6e-9, 12e-9)) == pytest.approx(4.9e9, rel=1e-9)
+
+
+def test_window_frequency_follows_its_own_window():
+    edges = ring_edges(creep=1e-3)
+    early = fitmeas.window_frequency(edges, (2e-9, 4e-9))
+    late = fitmeas.window_frequency(edges, (10e-9, 12e-9))
+    assert late / early - 1 == pytest.approx(2 / 3 * 1e-3, rel=0.05)
+
+
+@pytest.mark.parametrize("change", ["few", "backwards", "nan", "empty_window"])
+def test_window_frequency_refuses_bad_edges(change):
+    edges, window = ring_edges(), (6e-9, 12e-9)
+    if change == "few":
+        window = (6e-9, 7e-9)
+    elif change == "backwards":
+        edges = edges[::-1]
+    elif change == "nan":
+        edges[20] = np.nan
+    else:
+        window = (12e-9, 6e-9)
+    with pytest.raises(FitError):
+        fitmeas.window_frequency(edges, window)
+
+
+def test_period_windows_known_answer():
+    edges = 1e-9 + 400e-12 * np.arange(20)
+    edges[10:] += 3e-12 * np.arange(1, 11)
+    ends, periods = fitmeas.period_windows(edges, 1.1e-9, 3)
+    assert ends[0] == pytest.approx(edges[4])
+    assert periods[0] == pytest.approx(400e-12)
+    assert periods[-1] == pytest.approx(403e-12)
+    assert len(ends) == (edges.size - 2) // 3
+
+
+def test_period_windows_refuse_a_short_train():
+    with pytest.raises(FitError):
+        fitmeas.period_windows(1e-9 + 400e-12 * np.arange(5), 2e-9, 3)
+
+
 # offsets
 
 def test_mux_offset_sign_and_size():

@@ -1,4 +1,7 @@
+import os
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 import pytest
 
@@ -24,7 +27,7 @@ def test_block_fit_keeps_the_nodesets_by_default():
     deck = deck_of("ring/ring_loaded", {"band": 5, "fine": 421})
     assert ".param band=5" in deck and ".param fine=421" in deck
     assert deck.count(".nodeset") == 1
-    assert "+ v(xdac.vba)=1.39" in deck
+    assert "+ v(xosc.xdac.vba)=1.39" in deck
     assert "noopiter" not in deck
 
 
@@ -59,71 +62,109 @@ OP_FAILURE = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble 
 LATE_NAN = "doAnalyses: TRAN:  Timestep too small; time = 9.21156e-09, timestep = 1.01975e-23: trouble with xdac.xqca"
 
 
-def ring_with(monkeypatch, tmp_path, failures):
-    """A Ring whose runs fail with the given messages in turn, then give 2.4 GHz."""
+def ring_edges(freq=2.45e9, stop=34e-9, step_at=None, step=0.0):
+    """Rising edges of a ring whose period changes by step (s) at step_at, settling with 1 ns."""
+    edges = [0.3e-9]
+    while edges[-1] < stop:
+        t = edges[-1]
+        change = step * (1 - np.exp(-(t - step_at) / 1e-9)) if step_at is not None and t > step_at else 0.0
+        edges.append(t + 1 / freq + change)
+    return np.array(edges)
+
+
+def ring_with(monkeypatch, tmp_path, failures, edges=None):
+    """A Ring whose runs fail with the given messages in turn, then give a 2.45 GHz ring."""
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
     calls = []
 
-    def run_code(band, fine, temp, guess, settle, path, grid):
-        calls.append((fine, path[0], grid))
+    def run_once(name, band, schedule, stop, part, temp, guess, grid, path):
+        calls.append((schedule[0][1], path[0], grid))
         if len(calls) <= len(failures):
             raise LoopError(failures[len(calls) - 1])
-        return (2.4e9,)
+        return ring_edges() if edges is None else edges
 
-    monkeypatch.setattr(ring, "run_code", run_code)
+    monkeypatch.setattr(ring, "run_once", run_once)
     return ring, calls
 
 
 def test_ring_moves_to_the_next_path_on_an_operating_point_failure(monkeypatch, tmp_path):
     ring, calls = ring_with(monkeypatch, tmp_path, [OP_FAILURE, OP_FAILURE])
-    assert ring.measure(5, 421) == (424, 2.4e9)
+    code, freq = ring.measure(5, 421)
+    assert code == 424 and freq == pytest.approx(2.45e9)
     assert calls == [(421, "", 1.0), (421, "_gmin", 1.0), (424, "", 1.0)]
+    assert ring.points[5, 424] == (pytest.approx(2.45e9), model_fit.RING_WINDOW)
 
 
 def test_a_long_run_that_collapses_late_stops_at_once(monkeypatch, tmp_path):
     ring, calls = ring_with(monkeypatch, tmp_path, [OP_FAILURE, LATE_NAN])
     with pytest.raises(model_fit.StepCollapse):
-        ring.measure(5, 421, settle=True)
+        ring.settle(5, 421, -40.0, 1.0, True)
     assert calls == [(421, "", 1.0), (421, "_gmin", 1.0)]
 
 
 def test_a_short_run_that_collapses_late_moves_on(monkeypatch, tmp_path):
     ring, calls = ring_with(monkeypatch, tmp_path, [LATE_NAN])
-    assert ring.measure(5, 421) == (421, 2.4e9)
+    assert ring.measure(5, 421)[0] == 421
     assert calls == [(421, "", 1.0), (421, "_gmin", 1.0)]
+
+
+def test_the_long_run_gives_shares_and_the_step(monkeypatch, tmp_path):
+    # 2 fs a cycle slower over the last 10 ns: the period change, its sign and its 1 ns settling
+    ring, _ = ring_with(monkeypatch, tmp_path, [], ring_edges(step_at=model_fit.STEP_AT, step=2e-15))
+    result = ring.settle(5, 421, -40.0, 1.0, True)
+    assert result["code"] == 421 and result["settled"] == pytest.approx(2.45e9)
+    assert result["shares"][model_fit.RING_WINDOW] == pytest.approx(1.0)
+    assert result["step"]["dperiod_fs"] == pytest.approx(2.0, rel=0.01)
+    assert result["step"]["tau"] == pytest.approx(1e-9, rel=0.2)
+    assert result["step"]["hz_per_lsb"] < 0
+    assert ring.points[5, 421][1] == model_fit.RING_WINDOW
 
 
 def test_long_runs_go_again_on_half_the_step_when_one_collapses(monkeypatch, tmp_path):
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
     grids = []
 
-    def measure(band, fine, temp, guess, settle, grid):
-        grids.append((temp, grid))
+    def settle(band, fine, temp, grid, step):
+        grids.append((temp, grid, step))
         if temp == 27.0 and grid == 1.0:
             raise model_fit.StepCollapse("stopped")
-        return (fine, 2.45e9, 2.45e9 * (1 + temp * 1e-6))
+        return {"code": fine, "settled": 2.45e9 * (1 + temp * 1e-6)}
 
-    monkeypatch.setattr(ring, "measure", measure)
+    monkeypatch.setattr(ring, "settle", settle)
     with ThreadPoolExecutor(4) as pool:
-        runs, grid = model_fit.settled_runs(ring, pool, 5, 421)
+        runs, grid = model_fit.settled_runs(ring, pool, 5, 421, True)
     assert grid == model_fit.LONG_GRID_RETRY == 0.5
-    assert sorted(grids) == sorted([(t, 1.0) for t in model_fit.TEMPERATURES]
-                                   + [(t, 0.5) for t in model_fit.TEMPERATURES])
-    assert [run[2] for run in runs] == [2.45e9 * (1 + t * 1e-6) for t in model_fit.TEMPERATURES]
+    assert sorted(grids) == sorted([(t, g, t == -40.0) for t in model_fit.TEMPERATURES for g in (1.0, 0.5)])
+    assert [run["settled"] for run in runs] == [2.45e9 * (1 + t * 1e-6) for t in model_fit.TEMPERATURES]
+
+
+def test_without_the_temperature_law_only_the_fit_temperature_runs(monkeypatch, tmp_path):
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], 125.0)
+    temps = []
+
+    def settle(band, fine, temp, grid, step):
+        temps.append(temp)
+        return {"code": fine, "settled": 2.45e9}
+
+    monkeypatch.setattr(ring, "settle", settle)
+    with ThreadPoolExecutor(4) as pool:
+        runs, grid = model_fit.settled_runs(ring, pool, 5, 421, False)
+    assert temps == [125.0] and grid == 1.0
+    assert runs[:2] == [None, None] and runs[2]["settled"] == 2.45e9
 
 
 def test_long_runs_fail_when_half_the_step_collapses_too(monkeypatch, tmp_path):
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
 
-    def measure(band, fine, temp, guess, settle, grid):
+    def settle(band, fine, temp, grid, step):
         if temp == 125.0:
             raise model_fit.StepCollapse("stopped")
-        return (fine, 2.45e9, 2.45e9)
+        return {"code": fine, "settled": 2.45e9}
 
-    monkeypatch.setattr(ring, "measure", measure)
+    monkeypatch.setattr(ring, "settle", settle)
     with ThreadPoolExecutor(4) as pool:
         with pytest.raises(model_fit.StepCollapse):
-            model_fit.settled_runs(ring, pool, 5, 421)
+            model_fit.settled_runs(ring, pool, 5, 421, True)
 
 
 def test_ring_stops_on_any_other_failure(monkeypatch, tmp_path):
@@ -138,6 +179,55 @@ def test_ring_fails_when_no_code_runs(monkeypatch, tmp_path):
     with pytest.raises(LoopError, match="no operating point"):
         ring.measure(5, 421)
     assert len(calls) == 10
+
+
+# ring deck
+
+def test_ring_deck_holds_one_code_on_the_top_cell():
+    deck = model_fit.ring_deck(["* header"], ["/blocks.sp", "/top.sp"], 14, [(0.0, 370)], 12e-9, 8.158e-12)
+    assert ".param band=14" in deck and ".param fine=370" in deck and ".param tmax=8.158p" in deck
+    assert ".param tstop=12n" in deck and "pwl" not in deck
+    assert "jorim_oscillator" in deck and "v(xosc.rec_p)" in deck
+    assert deck.index(".include /blocks.sp") < deck.index(".include /top.sp") < deck.index("xosc ")
+    assert "vf0 fine0_src 0 {vdd*(1-floor(fine/1)+2*floor(fine/2))}" in deck
+
+
+def test_ring_deck_steps_each_bit_at_its_time():
+    # 370 to 386: bits 4, 5 and 6 fall, bit 7 rises; a set bit drives its inverter's input low
+    deck = model_fit.ring_deck([], [], 14, [(0.0, 370), (24e-9, 386)], 34e-9, 8.158e-12)
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vf")}
+    assert len(lines) == 10
+    for bit in range(10):
+        before = "0" if (370 >> bit) & 1 else "{vdd}"
+        after = "0" if (386 >> bit) & 1 else "{vdd}"
+        assert lines[f"vf{bit}"].endswith(f"pwl(0 {before} 24.0000n {before} 24.0200n {after})")
+    assert lines["vf4"].endswith("pwl(0 0 24.0000n 0 24.0200n {vdd})")
+    assert lines["vf7"].endswith("pwl(0 {vdd} 24.0000n {vdd} 24.0200n 0)")
+    assert lines["vf1"].endswith("pwl(0 0 24.0000n 0 24.0200n 0)")
+
+
+@pytest.mark.parametrize("schedule", [[], [(1e-9, 370)], [(0.0, 370), (0.0, 386)], [(0.0, 1020), (2e-9, 1030)]])
+def test_ring_deck_refuses_a_bad_schedule(schedule):
+    with pytest.raises(LoopError):
+        model_fit.ring_deck([], [], 14, schedule, 34e-9, 8e-12)
+
+
+def test_top_cell_is_added_once():
+    files = model_fit.top_cell_files(["/a/ring.sp", os.path.join(model_fit.ROOT, "circuits", "jorim.sp")])
+    assert files == ["/a/ring.sp", os.path.join(model_fit.ROOT, "circuits", "jorim.sp")]
+
+
+def test_local_codes_stay_in_range():
+    assert model_fit.local_codes(300) == [292, 300, 308]
+    assert model_fit.local_codes(3) == [0, 8, 16]
+    assert model_fit.local_codes(1023) == [1007, 1015, 1023]
+
+
+def test_committed_temperature_law_reads_the_corner_file():
+    law = model_fit.committed_temperature_law("tt")
+    assert len(law) == 2 and all(np.isfinite(law))
+    with pytest.raises(LoopError):
+        model_fit.committed_temperature_law("nokit")
 
 
 @pytest.mark.parametrize("jobs", [1, 2])

@@ -74,8 +74,8 @@ PHASE_STEP = 0.35
 # reference cycles from the first injection, in make loop and the sign-off bench alike
 LOOP_CYCLES = 40
 JITTER_CORNERS = ("slow",)
-# one ngspice run at a time, so that the sign-off run's jobs do not crowd the loop runs
-FIT_JOBS = 1
+# the model fit's ngspice runs at once, its share of the sign-off run's cores
+FIT_JOBS = 4
 
 # ports of every block, net by port name; tail and hold ports are shared by name
 BLOCKS = [
@@ -418,7 +418,7 @@ def transistor_presets(fcw, folder, header, files, ports):
 
 
 def inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free_senses, half, polarity,
-                 delay, run=None):
+                 delay, run=None, inject_at=INJECT_AT):
     """Two injections into the held deck, the first timed onto one of the ring's own edges.
 
     The first injection has polarity s and the second, (2N + a) half-periods later, the polarity
@@ -429,7 +429,7 @@ def inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free
     run = run or run_ngspice
     direction = 1 if polarity == 0 else -1
     halves = int(round(2 * fcw))
-    pool = free_edges[(free_senses == direction) & (free_edges > INJECT_AT)]
+    pool = free_edges[(free_senses == direction) & (free_edges > inject_at)]
     if pool.size == 0:
         raise LoopError("the free run has no ring edge to inject onto")
     second_polarity = polarity ^ (halves & 1)
@@ -787,7 +787,8 @@ def model_bench(folder, corner):
               folder, "noise", lambda name: name.removeprefix("model.").replace(".", "_"))
     params = os.path.join(folder, "model_params.txt")
     relay([sys.executable, "model/fit.py", "--corner", corner, "--run", os.path.join(folder, "fit"),
-           "--out", params, "--jobs", str(FIT_JOBS)], folder, "fit", lambda name: name.replace(".", "_"))
+           "--out", params, "--jobs", str(FIT_JOBS), "--temperature"], folder, "fit",
+          lambda name: name.replace(".", "_"))
     relay([sys.executable, "model/run.py", "--params", params, "--run", os.path.join(folder, "model"),
            "--build", os.path.join(folder, "obj")], folder, "model",
           lambda name: name.removeprefix("model.").replace(".", "_"))
