@@ -32,10 +32,7 @@ TARGET = FCW / TREF
 GLOBAL_BANDS = (0, 13, 26, 38, 51, 63)
 SPAN_CODES = (0, 1023)
 LOCAL_MARGIN = 40
-# The fine DAC's binary cells leave steps of a few LSB at its major carries (383 to 384 at tt, band
-# 14), which a law smooth in the code cannot follow, so the codes about the locked one stay within
-# 8 LSB of it, the reach that the model's locked code is held to.
-GOAL_SPAN = 8
+GOAL_SPAN = 20
 LOCAL_ROUNDS = 3
 LOCAL_WEIGHT = 1000
 # the model's fine code must land within 8 LSB of the loop's, so the law may miss by 2 at most

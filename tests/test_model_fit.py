@@ -218,9 +218,9 @@ def test_top_cell_is_added_once():
 
 
 def test_local_codes_stay_in_range():
-    assert model_fit.local_codes(300) == [292, 300, 308]
-    assert model_fit.local_codes(3) == [0, 8, 16]
-    assert model_fit.local_codes(1023) == [1007, 1015, 1023]
+    assert model_fit.local_codes(300) == [280, 300, 320]
+    assert model_fit.local_codes(3) == [0, 20, 40]
+    assert model_fit.local_codes(1023) == [983, 1003, 1023]
 
 
 def test_committed_temperature_law_reads_the_corner_file():
