@@ -54,12 +54,12 @@ LONG_GRID_RETRY = 0.5
 TEMPERATURES = (-40.0, 27.0, 125.0)
 # The ring's frequency creeps up for about 25 ns after start-up while the DAC's bias settles (2449.6
 # MHz at 3 ns, 2451.1 at 15 ns, band 14, fine 370 at tt). Every code in the operating band is timed
-# over 6 to 12 ns on one time grid, the bands and the band's ends over 2 to 4 ns, and each set is
+# over 6 to 12 ns on one time grid, the bands and the band's ends over 2 to 5 ns, and each set is
 # scaled by its own share of the settled frequency from the long run. The step ceiling moves the
 # frequency by about 74 ppm for each percent, so every run in the operating band takes the step of
 # the target frequency.
-BAND_STOP = 4e-9
-BAND_WINDOW = (2e-9, 4e-9)
+BAND_STOP = 5e-9
+BAND_WINDOW = (2e-9, 5e-9)
 RING_STOP = 12e-9
 RING_WINDOW = (6e-9, 12e-9)
 SETTLED_WINDOW = (18e-9, 24e-9)
@@ -386,9 +386,14 @@ def settled_runs(ring, pool, band, fine, temperature):
     other temperatures' runs at the same code, all on one time grid. Returns the runs in
     TEMPERATURES order (None for a temperature not run) and the grid's share of the step
     ceiling."""
-    temps = TEMPERATURES if temperature else (ring.temp_c,)
+    # the fit temperature's run first, since the law waits for its share
+    temps = [ring.temp_c] + ([t for t in TEMPERATURES if t != ring.temp_c] if temperature else [])
     for grid in (1.0, LONG_GRID_RETRY):
-        jobs = {temp: pool.submit(ring.settle, band, fine, temp, grid, temp == ring.temp_c) for temp in temps}
+        jobs = {}
+        for temp in temps:
+            jobs[temp] = pool.submit(ring.settle, band, fine, temp, grid, temp == ring.temp_c)
+            if temp == ring.temp_c and len(temps) > 1:
+                time.sleep(QUEUE_PAUSE)
         results, collapsed = {}, None
         for temp, job in jobs.items():
             try:
@@ -460,15 +465,14 @@ def fit_ring(ring, pool, band, goal):
 # mux and TDC offsets
 
 def both_polarities(runner, pool, inject):
-    """inject(0) and inject(1), side by side on a second slot where there is one. The caller holds
-    one slot already, so with a single job a second would never come free."""
+    """inject(0, run) on the slot that the caller holds, and inject(1, run) beside it on slots of
+    its own where there is more than one job. A run that took a second slot for both would leave
+    the held one idle while it waits."""
+    held = runner.for_part("offsets", held=True)
     if runner.jobs < 2:
-        return [inject(0), inject(1)]
-    runner.slots.acquire(runner.PRIORITY["offsets"])
-    try:
-        return list(pool.map(inject, (0, 1)))
-    finally:
-        runner.slots.release()
+        return [inject(0, held), inject(1, held)]
+    second = pool.submit(inject, 1, runner.for_part("offsets"))
+    return [inject(0, held), second.result()]
 
 
 def offsets(base, runner, pool, header, files, band, fine):
@@ -505,7 +509,7 @@ def offsets(base, runner, pool, header, files, band, fine):
         period = loopmeas.free_period(raw["time"], rec, (INJECT_AT, FREE_STOP))
         early = fitmeas.window_frequency(fitmeas.crossings_cubic(raw["time"], rec, 0.0, +1), RING_WINDOW)
 
-        def inject(polarity):
+        def inject(polarity, run):
             where = job_folder(base, f"inject_s{polarity}")
             return loop.inject_twice(where, header, files, ports, FCW, band, fine, edges, senses, period / 2,
                                      polarity, dtc["delay_ps"] * 1e-12 + loop.CONVERTER_GUESS, run=run,
@@ -571,8 +575,8 @@ def fit(base, corner, jobs, temperature=False):
         # the long run and the held deck at the free-running code, then the band's ends
         ring.settling = pool.submit(settled_runs, ring, pool, band, centre, temperature)
         offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre)
-        time.sleep(QUEUE_PAUSE)
         span_jobs = [pool.submit(ring.measure, band, code, "span") for code in SPAN_CODES]
+        time.sleep(QUEUE_PAUSE)
         dtc_jobs.append(pool.submit(dtc_part, base, runner, header, files, 1))
         for job in span_jobs:
             job.result()

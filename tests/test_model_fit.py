@@ -121,6 +121,7 @@ def test_the_long_run_gives_shares_and_the_step(monkeypatch, tmp_path):
 
 
 def test_long_runs_go_again_on_half_the_step_when_one_collapses(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_fit, "QUEUE_PAUSE", 0.0)
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
     grids = []
 
@@ -154,6 +155,7 @@ def test_without_the_temperature_law_only_the_fit_temperature_runs(monkeypatch, 
 
 
 def test_long_runs_fail_when_half_the_step_collapses_too(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_fit, "QUEUE_PAUSE", 0.0)
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
 
     def settle(band, fine, temp, grid, step):
@@ -235,8 +237,21 @@ def test_both_polarities_run_with_the_chain_holding_a_slot(jobs):
     runner = model_fit.Runner(jobs)
     runner.slots.acquire(runner.PRIORITY["offsets"])
     with ThreadPoolExecutor(4) as pool:
-        job = pool.submit(model_fit.both_polarities, runner, pool, lambda s: {"polarity": s})
+        job = pool.submit(model_fit.both_polarities, runner, pool, lambda s, run: {"polarity": s})
         results = job.result(timeout=5)
     assert [r["polarity"] for r in results] == [0, 1]
     runner.slots.release()
     assert runner.slots.free == jobs
+
+
+def test_the_second_polarity_takes_slots_of_its_own(monkeypatch):
+    runner = model_fit.Runner(2)
+    monkeypatch.setattr(runner, "for_part", lambda part, benign=None, held=False: ("held" if held else "own", part))
+    with ThreadPoolExecutor(4) as pool:
+        results = pool.submit(model_fit.both_polarities, runner, pool, lambda s, run: (s, run)).result(timeout=5)
+    assert results == [(0, ("held", "offsets")), (1, ("own", "offsets"))]
+    single = model_fit.Runner(1)
+    monkeypatch.setattr(single, "for_part", lambda part, benign=None, held=False: ("held" if held else "own", part))
+    with ThreadPoolExecutor(4) as pool:
+        results = pool.submit(model_fit.both_polarities, single, pool, lambda s, run: (s, run)).result(timeout=5)
+    assert results == [(0, ("held", "offsets")), (1, ("held", "offsets"))]
