@@ -65,11 +65,12 @@ RING_WINDOW = (6e-9, 12e-9)
 SETTLED_WINDOW = (18e-9, 24e-9)
 CODE_EDGE = 20e-12
 # The long run steps the code by 16 LSB once it has settled, and times the step's response over
-# windows of three cycles against the period before it. The period's change over the last 4 ns
-# gives the final change.
+# windows of three cycles against the period before it. The period first moves the wrong way by
+# about three times its final change and is still moving 10 ns after the step (358 to 374 at tt,
+# band 14), so the run goes on for 18 ns after the step, and the last 4 ns give the final change.
 STEP_LSB = 16
 STEP_AT = 24e-9
-STEP_STOP = 34e-9
+STEP_STOP = 42e-9
 STEP_FINAL = 4e-9
 STEP_WINDOW_CYCLES = 3
 

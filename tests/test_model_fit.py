@@ -62,7 +62,7 @@ OP_FAILURE = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble 
 LATE_NAN = "doAnalyses: TRAN:  Timestep too small; time = 9.21156e-09, timestep = 1.01975e-23: trouble with xdac.xqca"
 
 
-def ring_edges(freq=2.45e9, stop=34e-9, step_at=None, step=0.0):
+def ring_edges(freq=2.45e9, stop=42e-9, step_at=None, step=0.0):
     """Rising edges of a ring whose period changes by step (s) at step_at, settling with 1 ns."""
     edges = [0.3e-9]
     while edges[-1] < stop:
