@@ -295,12 +295,19 @@ class Ring:
         self.runner = runner
         self.points = {}
         self.settling = None
+        self.home = None
 
     def share(self, window):
         """Settled over early frequency of the long run at the fit temperature, the early one
-        timed over the window."""
-        runs, _ = self.settling.result()
-        return runs[TEMPERATURES.index(self.temp_c)]["shares"][window]
+        timed over the window. The law waits for that run alone, not for the other temperatures."""
+        try:
+            if self.home is None:
+                raise StepCollapse("no long run yet")
+            run = self.home.result()
+        except StepCollapse:
+            runs, _ = self.settling.result()
+            run = runs[TEMPERATURES.index(self.temp_c)]
+        return run["shares"][window]
 
     def run(self, name, band, schedule, stop, part, temp=None, guess=None, grid=1.0, long=False):
         """Rising edges of the ring for a code schedule, and the schedule run.
@@ -393,8 +400,10 @@ def settled_runs(ring, pool, band, fine, temperature):
         jobs = {}
         for temp in temps:
             jobs[temp] = pool.submit(ring.settle, band, fine, temp, grid, temp == ring.temp_c)
-            if temp == ring.temp_c and len(temps) > 1:
-                time.sleep(QUEUE_PAUSE)
+            if temp == ring.temp_c:
+                ring.home = jobs[temp]
+                if len(temps) > 1:
+                    time.sleep(QUEUE_PAUSE)
         results, collapsed = {}, None
         for temp, job in jobs.items():
             try:

@@ -154,6 +154,20 @@ def test_without_the_temperature_law_only_the_fit_temperature_runs(monkeypatch, 
     assert runs[:2] == [None, None] and runs[2]["settled"] == 2.45e9
 
 
+def test_the_share_waits_for_the_fit_temperature_alone(monkeypatch, tmp_path):
+    from concurrent.futures import Future
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], 27.0)
+    ring.home = Future()
+    ring.home.set_result({"shares": {model_fit.RING_WINDOW: 1.0002}})
+    ring.settling = Future()
+    assert ring.share(model_fit.RING_WINDOW) == 1.0002
+    collapsed = Future()
+    collapsed.set_exception(model_fit.StepCollapse("stopped"))
+    ring.home = collapsed
+    ring.settling.set_result(([None, {"shares": {model_fit.RING_WINDOW: 0.9998}}, None], 0.5))
+    assert ring.share(model_fit.RING_WINDOW) == 0.9998
+
+
 def test_long_runs_fail_when_half_the_step_collapses_too(monkeypatch, tmp_path):
     monkeypatch.setattr(model_fit, "QUEUE_PAUSE", 0.0)
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
