@@ -475,14 +475,23 @@ def fit_ring(ring, pool, band, goal):
 # mux and TDC offsets
 
 def both_polarities(runner, pool, inject):
-    """inject(0, run) on the slot that the caller holds, and inject(1, run) beside it on slots of
-    its own where there is more than one job. A run that took a second slot for both would leave
-    the held one idle while it waits."""
+    """inject(0, run) on the slot that the caller holds, and inject(1, run) beside it on a slot of
+    its own where there is more than one job. Each holds its slot from one injection run to the
+    next, so that the long runs queued behind them do not take it in between, and the held slot
+    never idles while the other waits."""
     held = runner.for_part("offsets", held=True)
     if runner.jobs < 2:
         return [inject(0, held), inject(1, held)]
-    second = pool.submit(inject, 1, runner.for_part("offsets"))
-    return [inject(0, held), second.result()]
+
+    def second():
+        runner.slots.acquire(runner.PRIORITY["offsets"])
+        try:
+            return inject(1, held)
+        finally:
+            runner.slots.release()
+
+    job = pool.submit(second)
+    return [inject(0, held), job.result()]
 
 
 def offsets(base, runner, pool, header, files, band, fine):

@@ -258,14 +258,18 @@ def test_both_polarities_run_with_the_chain_holding_a_slot(jobs):
     assert runner.slots.free == jobs
 
 
-def test_the_second_polarity_takes_slots_of_its_own(monkeypatch):
+def test_the_second_polarity_holds_a_slot_of_its_own():
     runner = model_fit.Runner(2)
-    monkeypatch.setattr(runner, "for_part", lambda part, benign=None, held=False: ("held" if held else "own", part))
+    runner.slots.acquire(runner.PRIORITY["offsets"])
+    free = {}
+
+    def inject(polarity, run):
+        free[polarity] = runner.slots.free
+        return {"polarity": polarity}
+
     with ThreadPoolExecutor(4) as pool:
-        results = pool.submit(model_fit.both_polarities, runner, pool, lambda s, run: (s, run)).result(timeout=5)
-    assert results == [(0, ("held", "offsets")), (1, ("own", "offsets"))]
-    single = model_fit.Runner(1)
-    monkeypatch.setattr(single, "for_part", lambda part, benign=None, held=False: ("held" if held else "own", part))
-    with ThreadPoolExecutor(4) as pool:
-        results = pool.submit(model_fit.both_polarities, single, pool, lambda s, run: (s, run)).result(timeout=5)
-    assert results == [(0, ("held", "offsets")), (1, ("held", "offsets"))]
+        results = pool.submit(model_fit.both_polarities, runner, pool, inject).result(timeout=5)
+    assert [r["polarity"] for r in results] == [0, 1]
+    # the second polarity ran on the one free slot, and gave it back
+    assert free[1] == 0
+    assert runner.slots.free == 1

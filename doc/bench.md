@@ -68,45 +68,35 @@ Neither the dtc bench nor the fault dtc_fine_bit_double is in the sign-off confi
 
 ## Model parameters
 
-The real-number model takes one parameter file a corner. model/fit.py measures it from the block decks on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner, the commit of circuits/ it came from and, in newer files, the command that wrote it. model/params/tt.txt, model_fit_slow.txt and model_fit_fast.txt are its files for the three corners. It runs by hand with the header of bench/common/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR:
+The real-number model takes one parameter file a corner. model/fit.py measures it from the block decks on transistors and writes it, one `name value ...` line a parameter, with a first line that names the corner, the commit of circuits/ it came from and the command that wrote it. model/params/tt.txt, slow.txt and fast.txt are its files for the three corners. It runs by hand with the header of bench/common/corner.sh, or as a signoff command bench, where it takes $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP and $SIGNOFF_DIR and adds circuits/jorim.sp to the leaf cells itself:
 
 ```
-python3 model/fit.py --corner tt --run build/fit/tt --out build/fit/tt/model_params.txt
+python3 model/fit.py --corner tt --run build/fit/tt --out model/params/tt.txt --jobs 3 --temperature
 ```
 
-It keeps at most four ngspice runs going (`--jobs`), prints every fitted figure as `fit.NAME = value` with the CPU time of each part, and exits non-zero with the reason when a run or a fit fails.
+It keeps at most `--jobs` ngspice runs going, prints every fitted figure as `fit.NAME = value` with the CPU and wall time of each part (fit.cpu_PART_s, fit.wall_PART_s), and exits non-zero with the reason when a run or a fit fails. The ring's temperature law takes two more long runs, at -40 and 125 °C, so the fit makes them only with `--temperature`, which the model bench passes. Without it the file carries ring_tc_per_k from the corner's committed file, and fit.temperature_law_fitted prints 0.
 
 | Parameters | Bench | Fit |
 |---|---|---|
-| ring_f_ghz, ring_fine_weight | bench/ring/ring_loaded.sp: ring and DAC with the loop deck's neighbours on the ring (the three converters, the TDC, the divider, outbuf into 100 fF) and its wires and rshunt | cubic in band + fine × weight by weighted least squares over six bands at mid code, five codes in the operating band and three codes about the locked code |
-| ring_tc_per_k | the same deck for 30 ns at -40, 27 and 125 °C | quadratic through the three settled frequencies |
+| ring_f_ghz, ring_fine_weight | bench/ring/ring_loaded.sp: jorim_oscillator of circuits/jorim.sp, which holds the DAC, the ring and every block that loads it (the three converters, the TDC, the divider, outbuf into 100 fF) with their wires | cubic in band + fine × weight by weighted least squares over six bands at mid code, both ends of the operating band, the free-running code and three codes about the locked code |
+| ring_tc_per_k | the same deck held for 24 ns at -40, 27 and 125 °C | quadratic through the three settled frequencies |
 | ring_fine_hz_per_lsb | the three codes about the locked code | straight-line slope |
-| ring_step_delay_ps, ring_step_tau_ps | bench/ring/fine_step.sp, 16 LSB up from the operating code | dead time and first-order time constant, least squares on the three-cycle windows |
-| mux_offset_ps, tdc_offset_ps | the loop deck held at the operating codes, two injections for each polarity (inject_twice of bench/loop/loop.py), and bench/tdc/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
+| ring_step_delay_ps, ring_step_tau_ps | the 27 °C run of the same deck, 16 LSB up at 24 ns and on to 42 ns | dead time and first-order time constant, least squares on three-cycle windows against the period before the step |
+| mux_offset_ps, tdc_offset_ps | the loop deck held at the free-running code, two injections for each polarity from 3 ns on (inject_twice of bench/loop/loop.py), and bench/tdc/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
 | dtc_pedestal_ps, dtc_tap_ps, dtc_fine_ps | bench/dtc/dtc_codes.sp in two runs, one code a reference edge | delay from the reference to the injected edge's crossing at the converter, timed by cubic crossings |
 
-Every run of the loaded ring and of the fine-step bench is tried first as the bench has it. Where its operating point fails, the same code is tried again without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then a neighbouring code. The nodesets hold typical values of the DAC's bias. At fast (band 5, fine 421) Newton from them handed the HBT self-heating model a NaN temperature at 27 and 125 °C and in the fine-step bench, and the second path converged in each case. At 27 °C the loaded ring gave 2453.373 MHz on either path, and on a third (no nodesets, default stepping), all within 1 kHz. At fast and 27 °C the 30 ns runs of the temperature law then collapsed after their operating point, at random times between 1 and 19 ns (doc/failures.md). When one of the three long runs collapses, all three run again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at. Half the ceiling reads the frequency about 0.36 % lower at fast, so the three must share a grid, while the settled share is a ratio within one run.
+The ring's fine DAC steers units of about 1.5 nA at tt. The loop deck's `rshunt=1e8` draws about 4 nA to ground from the mid node of every fine cell, and that current follows the cell's bit, so each set bit weighs about 2.6 LSB more than its share and the frequency steps at every carry. At band 14 and tt, fine 319 ran 1.67 MHz faster than 320 with it, and 0.11 MHz slower without it. A law smooth in the code cannot follow such steps, which is why the fit stopped in the clean-clone CI run of 6f92b25 with the law 3.49 LSB off the codes about the locked one. The operating point of the loaded ring fails on the HBT self-heating NaN without rshunt and at 1e9, so ring_loaded.sp runs with `rshunt=1e10`, which leaves under 0.03 LSB a bit. The loop deck still carries 1e8 (doc/failures.md).
 
-The ring is fitted closest where the loop will lock, not where it runs free. One locked reference period puts the ring's own edge at the mux offset from 2N + a free half-periods, and the TDC samples at its offset after the injected edge, so the loop settles at f = f_target / (1 + (tdc − mux) / Tref), with both offsets averaged over s. At tt that is 2438.65 MHz, 91 fine LSB under the free-running code. The ring's frequency still rises by about 0.02 % over the first 25 ns of a run, so every code is timed over 6 to 12 ns and the law is scaled by the settled share of a 30 ns run at the operating codes.
+Every run of the loaded ring is tried first as the bench has it. Where its operating point fails, the same code is tried again without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then a neighbouring code. At fast (band 5, fine 421) Newton from the typical nodesets handed the HBT self-heating model a NaN temperature, and the second path converged. When a long run collapses after its operating point, as the 30 ns runs at fast and 27 °C did (doc/failures.md), all long runs go again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at.
 
-Figures from the schematic, model/fit.py at tt and slow with four and three runs at once and at fast with two, on a machine shared with other simulations:
+The step ceiling itself moves the ring's frequency. At band 14, fine 288 and tt a 0.54 % larger ceiling read 40 ppm (0.65 LSB) higher over 6 to 12 ns, and half the ceiling 0.115 % lower. Every run in the operating band therefore takes the ceiling of the target frequency, one fiftieth of its period, where the fit before timed the codes about the locked one on the locked frequency's ceiling and the others on the target's. The bands take their own. The ring's frequency also creeps up for about 25 ns after start-up while the DAC's bias settles, 225 ppm from the 6 to 12 ns window to 18 to 24 ns at tt. Codes in the operating band are timed over 6 to 12 ns of 12 ns runs, the bands and the band's ends over 2 to 5 ns of 5 ns runs, and each set is scaled by its own share of the settled frequency in the long run at the free-running code. The long run's first 12 ns also give the free-running code's own point. Stepping the code inside one run would save the runs' start-up, but the fine DAC takes longer than 10 ns to settle after a step. From 350 to 330 at tt the frequency first rose by 16 MHz, 110 LSB, and was still 0.2 MHz off 11 ns later.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| operating band, free-running fine code | 14, 370.3 | 32, 333.9 | 5, 403.8 |
-| locked frequency (MHz), locked fine code | 2438.65, 279.3 | 2435.19, 154.1 | 2440.08, 354.5 |
-| fine slope at the locked code (kHz a LSB) | 148.1 | 94.6 | 239.2 |
-| law against the codes about the locked code (LSB), against every code (%) | 1.52, 0.21 | 1.68, 0.38 | 1.80, 0.39 |
-| law against the loaded ring at the free-running code (%) | -0.002 | 0.043 | 0.069 |
-| held loop deck against the loaded ring at the same code (%) | 0.0001 | 0.0001 | 0.00003 |
-| settled share (ppm) | 199 | 210 | 128 (long runs at half the step) |
-| ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -396, -1.19 | -809, -0.64 | 201, -2.35 |
-| ring_step_delay_ps, ring_step_tau_ps (fit rms, share of the final change) | 4339, 2379 (0.69) | 5842, 2920 (0.91) | 3789, 1940 (0.66) |
-| mux_offset_ps s0, s1 | -28.2, -29.6 | -31.8, -37.7 | -33.2, -35.6 |
-| tdc_offset_ps s0, s1 | 23.6, 24.5 | 34.0, 31.1 | 14.9, 10.4 |
-| dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 127 | 524.8, 419.1, 79.5 | 737.7, 594.1, 102.6 | 374.7, 306.4, 61.1 |
-| CPU (min), wall (min) | 48.3, 26.7 | 50.6, 26.1 | 67.9, 38.4 |
+The ring is fitted closest where the loop will lock, not where it runs free. One locked reference period puts the ring's own edge at the mux offset from 2N + a free half-periods, and the TDC samples at its offset after the injected edge, so the loop settles at f = f_target / (1 + (tdc − mux) / Tref), with both offsets averaged over s. At tt that is 2437.48 MHz, 105 fine LSB under the free-running code.
 
-At tt the first landing's 40-cycle loop settled at fine 287, 7.7 LSB above the locked code of the fit, and at slow its code was still walking down (see Results), so it gives no settled figure to compare. The first-order step fits are rough, since the ring's period first moves the wrong way by about twice its final change (fine_step.sp's peak_over_final of -2.1) before it settles. At fast the fine-step bench and the loaded ring at 27 and 125 °C reach their operating points only on the second path, and the three long runs ran at half the step ceiling, since every 30 ns run at 27 °C collapsed at the full one (doc/failures.md). At fast the ring's frequency barely moves from -40 to 27 °C and falls by 3.1 % to 125 °C.
+Figures from the schematic, model/fit.py with three runs at once on a machine shared with other simulations (tt with the long run's step ending at 34 ns):
 
-The budget of 8 minutes a corner for the block fits and the model together is not met. The fast fit took 67.9 minutes of CPU: the loaded ring's short runs 18.5 (14 runs of about 1.3 minutes, band 63 the longest), the three temperatures' long runs 16.9 (a full set that collapsed at 27 °C and a second at half the step), the DTC's code sweep 14.3, the held loop deck's free run and injections 12.2, the fine step 4.6 and the TDC aperture 1.4. The operating points that failed on the first path and the set of long runs that collapsed are part of those figures, and tt and slow took about 50 minutes without them. Two cuts would each move their figure by less than its own residual, judged from the fast fit's own runs. The DTC's odd fine codes follow from the even ones within 0.030 ps (0.009 ps rms), under the 0.038 ps by which the sweep's two measurements of tap 0, fine 0 differ, so a sweep of the even codes alone would save about 7 minutes a corner. Timing the loaded ring over 4 to 8 ns of an 8 ns run instead of 6 to 12 ns of 12 ns moves each code in the operating band by 84 to 123 ppm, within 31 ppm (0.35 LSB) of the operating code's own move, which the settled share takes out, and the other bands by up to 470 ppm, under the law's 0.39 % global residual, which would save about 4 minutes. Both together leave the fit near 40 minutes a corner, still five times the budget. The model rows themselves take 1.2 to 1.4 minutes of CPU a corner.
+FIGURES_TABLE
+
+The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles.
+
+CPU_PARAGRAPH
