@@ -34,7 +34,9 @@ SPAN_CODES = (0, 1023)
 LOCAL_MARGIN = 40
 GOAL_SPAN = 20
 LOCAL_ROUNDS = 3
-LOCAL_WEIGHT = 1000
+# At 1000 the far bands, which a cubic meets only within 0.4 % at slow, pulled the law 1.46 LSB
+# off codes about the locked one that lie on a line within 0.3 LSB.
+LOCAL_WEIGHT = 1e5
 # the model's fine code must land within 8 LSB of the loop's, so the law may miss by 2 at most
 LOCAL_LIMIT_LSB = 2.0
 GLOBAL_LIMIT_PCT = 3.0
