@@ -434,10 +434,11 @@ def band_estimate(freqs):
 
 def ring_law(ring, band, centre, span):
     """The weighted law through every code measured, each scaled by the settled share of its own
-    window, the codes within span of the centre in the band weighted."""
+    window, the codes within span of the centre in the band weighted, or every code of the band
+    without a centre."""
     keys = sorted(ring.points)
     freqs = np.array([ring.points[k][0] * ring.share(ring.points[k][1]) for k in keys]) * 1e-9
-    near = [centre is not None and k[0] == band and abs(k[1] - centre) <= span + max(OP_SHIFTS) for k in keys]
+    near = [k[0] == band and (centre is None or abs(k[1] - centre) <= span + max(OP_SHIFTS)) for k in keys]
     weights = [LOCAL_WEIGHT if n else 1 for n in near]
     coefficients, weight, residuals = fitmeas.ring_law([k[0] for k in keys], [k[1] for k in keys], freqs,
                                                        weights)
@@ -452,7 +453,8 @@ def local_codes(centre):
 
 def fit_ring(ring, pool, band, goal):
     """Codes about the one that gives the locked frequency, until the law places it within the
-    span of the codes measured last."""
+    span of the codes measured last. The first guess weights the band's own codes, which put it
+    within 1 LSB of the end at tt and slow, where the unweighted law missed by 46 LSB at slow."""
     coefficients, weight, *_ = ring_law(ring, band, None, 0)
     centre = int(round(fitmeas.fine_at(coefficients, weight, band, goal * 1e-9)))
     for _ in range(LOCAL_ROUNDS):
