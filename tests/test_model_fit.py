@@ -273,3 +273,20 @@ def test_the_second_polarity_holds_a_slot_of_its_own():
     # the second polarity ran on the one free slot, and gave it back
     assert free[1] == 0
     assert runner.slots.free == 1
+
+
+def test_ring_law_weights_the_band_or_the_codes_about_the_centre(monkeypatch, tmp_path):
+    from concurrent.futures import Future
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], 27.0)
+    ring.home = Future()
+    ring.home.set_result({"shares": {model_fit.RING_WINDOW: 1.0, model_fit.BAND_WINDOW: 1.0}})
+    for key in [(0, 512), (13, 512), (14, 0), (14, 280), (14, 300), (14, 328), (14, 1023), (26, 512)]:
+        ring.points[key] = (2.4e9, model_fit.RING_WINDOW)
+    seen = []
+    monkeypatch.setattr(model_fit.fitmeas, "ring_law",
+                        lambda bands, fines, freqs, weights: seen.append(weights) or ([0, 0, 0, 0], 0.0, freqs * 0))
+    model_fit.ring_law(ring, 14, None, 0)
+    model_fit.ring_law(ring, 14, 300, 20)
+    heavy = model_fit.LOCAL_WEIGHT
+    assert seen[0] == [1, 1, heavy, heavy, heavy, heavy, heavy, 1]
+    assert seen[1] == [1, 1, 1, heavy, heavy, 1, 1, 1]
