@@ -603,10 +603,10 @@ def fit(base, corner, jobs, temperature=False):
         dtc_jobs.append(pool.submit(dtc_part, base, runner, header, files, 1))
         for job in span_jobs:
             job.result()
-        long_runs, long_grid = ring.settling.result()
         offset = offsets_job.result()
         goal = fitmeas.locked_frequency(TARGET, offset["tdc"], offset["mux"], TREF)
         law = fit_ring(ring, pool, band, goal)
+        long_runs, long_grid = ring.settling.result()
         pedestal, taps, fines = fitmeas.dtc_table(*(job.result() for job in dtc_jobs),
                                                   repeat_limit=DTC_REPEAT_LIMIT_PS)
         code, ring_hz = ring.measure(band, offset["fine"])
