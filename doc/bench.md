@@ -81,22 +81,37 @@ It keeps at most `--jobs` ngspice runs going, prints every fitted figure as `fit
 | ring_f_ghz, ring_fine_weight | bench/ring/ring_loaded.sp: jorim_oscillator of circuits/jorim.sp, which holds the DAC, the ring and every block that loads it (the three converters, the TDC, the divider, outbuf into 100 fF) with their wires | cubic in band + fine × weight by weighted least squares over six bands at mid code, both ends of the operating band, the free-running code and three codes about the locked code |
 | ring_tc_per_k | the same deck held for 24 ns at -40, 27 and 125 °C | quadratic through the three settled frequencies |
 | ring_fine_hz_per_lsb | the three codes about the locked code | straight-line slope |
-| ring_step_delay_ps, ring_step_tau_ps | the 27 °C run of the same deck, 16 LSB up at 24 ns and on to 42 ns | dead time and first-order time constant, least squares on three-cycle windows against the period before the step |
+| ring_step_delay_ps, ring_step_tau_ps | the same deck at the corner's temperature, 16 LSB up at 24 ns and on to 42 ns | dead time and first-order time constant, least squares on three-cycle windows against the period before the step |
 | mux_offset_ps, tdc_offset_ps | the loop deck held at the free-running code, two injections for each polarity from 3 ns on (inject_twice of bench/loop/loop.py), and bench/tdc/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
 | dtc_pedestal_ps, dtc_tap_ps, dtc_fine_ps | bench/dtc/dtc_codes.sp in two runs, one code a reference edge | delay from the reference to the injected edge's crossing at the converter, timed by cubic crossings |
 
-The ring's fine DAC steers units of about 1.5 nA at tt. The loop deck's `rshunt=1e8` draws about 4 nA to ground from the mid node of every fine cell, and that current follows the cell's bit, so each set bit weighs about 2.6 LSB more than its share and the frequency steps at every carry. At band 14 and tt, fine 319 ran 1.67 MHz faster than 320 with it, and 0.11 MHz slower with 1e10. A law smooth in the code cannot follow such steps, which is why the fit stopped in the clean-clone CI run of 6f92b25 with the law 3.49 LSB off the codes about the locked one. The operating point of the loaded ring fails on the HBT self-heating NaN without rshunt and at 1e9, so ring_loaded.sp runs with `rshunt=1e10`, which leaves under 0.03 LSB a bit. The loop deck still carries 1e8 (doc/failures.md).
+The ring's fine DAC steers units of about 1.5 nA at tt. The loop deck's `rshunt=1e8` draws about 4 nA to ground from the mid node of every fine cell, and that current follows the cell's bit, so each set bit weighs about 2.6 LSB more than its share and the frequency steps at every carry. At band 14 and tt, fine 319 ran 1.67 MHz faster than 320 with it, and 0.11 MHz slower with 1e10 (hand runs of ring_loaded.sp, schematic, 6 to 12 ns). A law smooth in the code cannot follow such steps, which is why the fit stopped in the clean-clone CI run of 6f92b25 with the law 3.49 LSB off the codes about the locked one. The operating point of the loaded ring fails on the HBT self-heating NaN without rshunt and at 1e9, so ring_loaded.sp runs with `rshunt=1e10`, which leaves under 0.03 LSB a bit. The loop deck still carries 1e8 (doc/failures.md).
 
 Every run of the loaded ring is tried first as the bench has it. Where its operating point fails, the same code is tried again without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then a neighbouring code. At fast (band 5, fine 421) Newton from the typical nodesets handed the HBT self-heating model a NaN temperature, and the second path converged. When a long run collapses after its operating point, as the 30 ns runs at fast and 27 °C did (doc/failures.md), all long runs go again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at.
 
-The step ceiling itself moves the ring's frequency. At band 14, fine 288 and tt a 0.54 % larger ceiling read 40 ppm (0.65 LSB) higher over 6 to 12 ns, and half the ceiling 0.115 % lower. Every run in the operating band therefore takes the ceiling of the target frequency, one fiftieth of its period, where the fit before timed the codes about the locked one on the locked frequency's ceiling and the others on the target's. The bands take their own. The ring's frequency also creeps up for about 25 ns after start-up while the DAC's bias settles, 225 ppm from the 6 to 12 ns window to 18 to 24 ns at tt. Codes in the operating band are timed over 6 to 12 ns of 12 ns runs, the bands and the band's ends over 2 to 5 ns of 5 ns runs, and each set is scaled by its own share of the settled frequency in the long run at the free-running code. The long run's first 12 ns also give the free-running code's own point. Stepping the code inside one run would save the runs' start-up, but the fine DAC takes longer than 10 ns to settle after a step. From 350 to 330 at tt the frequency first rose by 16 MHz, 110 LSB, and was still 0.2 MHz off 11 ns later.
+The step ceiling itself moves the ring's frequency. At band 14, fine 288 and tt a 0.54 % larger ceiling read 40 ppm (0.65 LSB) higher over 6 to 12 ns, and half the ceiling 0.115 % lower (hand runs of ring_loaded.sp with rshunt at 1e8, schematic), more than the 0.02 % that a change of step control may move it, so the ceiling is the loop deck's and stays as it is. Every run in the operating band therefore takes the ceiling of the target frequency, one fiftieth of its period, where the fit before timed the codes about the locked one on the locked frequency's ceiling and the others on the target's. The bands take their own. The ring's frequency also creeps up for about 25 ns after start-up while the DAC's bias settles, 225 ppm from the 6 to 12 ns window to 18 to 24 ns at tt. Codes in the operating band are timed over 6 to 12 ns of 12 ns runs, the bands and the band's ends over 2 to 5 ns of 5 ns runs, and each set is scaled by its own share of the settled frequency in the long run at the free-running code. The long run's first 12 ns also give the free-running code's own point. Stepping the code inside one run would save the runs' start-up, but the fine DAC takes longer than 10 ns to settle after a step. From 350 to 330 at tt the frequency first rose by 16 MHz, 110 LSB, and was still 0.2 MHz off 11 ns later (a hand run of ring_loaded.sp with the code stepped, rshunt at 1e8, schematic).
 
 The ring is fitted closest where the loop will lock, not where it runs free. One locked reference period puts the ring's own edge at the mux offset from 2N + a free half-periods, and the TDC samples at its offset after the injected edge, so the loop settles at f = f_target / (1 + (tdc − mux) / Tref), with both offsets averaged over s. At tt that is 2437.48 MHz, 105 fine LSB under the free-running code.
 
-Figures from the schematic, model/fit.py with three runs at once on a machine shared with other simulations (tt with the long run's step ending at 34 ns):
+Figures from the schematic, model/fit.py with three runs at once on a machine shared with other simulations. The tt and slow runs (build/fit/tt and build/fit/slow) weighted the codes about the locked one 1000 and took the first guess of the locked code from the unweighted law, and the tt run ended the step's run at 34 ns. The fast run (build/fit/fast) has every change and was made without `--temperature`:
 
-FIGURES_TABLE
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| operating band, free-running fine code | 14, 370.7 | 32, 325.6 | 5, 408.5 |
+| locked frequency (MHz), locked fine code | 2437.48, 265.7 | 2435.20, 129.7 | 2440.24, 357.9 |
+| fine slope at the locked code (kHz a LSB) | 133.3 | 79.8 | 224.1 |
+| law against the codes about the locked code (LSB), against every code (%) | 0.20, 0.20 | 1.46, 0.40 | 0.07, 0.38 |
+| law against the loaded ring at the free-running code (%) | 0.004 | 0.015 | -0.005 |
+| held loop deck (rshunt 1e8) against the loaded ring at the same code (%) | -0.008 | -0.086 | -0.037 |
+| settled share over 6 to 12 ns, over 2 to 5 ns (ppm) | 225, 602 | 190, 480 | 106, 357 |
+| ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -395, -1.21 | -807, -0.65 | 201, -2.35 |
+| ring_step_delay_ps, ring_step_tau_ps (fit rms, share of the final change) | 4366, 1222 (1.29) | 5718, 2928 (0.95) | 0, 17 (0.29) |
+| mux_offset_ps s0, s1 | -31.8, -35.9 | -34.4, -35.2 | -32.5, -35.2 |
+| tdc_offset_ps s0, s1 | 23.7, 24.3 | 34.0, 30.8 | 14.7, 10.4 |
+| dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 64, code 127 | 521.1, 460.5, 42.0, 79.6 | 720.0, 659.4, 41.6, 56.0 | 371.7, 345.7, 32.5, 61.5 |
+| CPU (min): ring short runs, long run, other temperatures, held deck, aperture, DTC | 7.7, 1.7, 4.0, 9.9, 1.4, 13.9 | 14.6, 3.3, 3.4, 10.7, 1.5, 13.4 | 13.6, 3.9, 0.0, 12.9, 1.9, 14.9 |
+| CPU (min), wall (min) | 38.5, 18.8 | 46.9, 20.4 | 47.2, 18.0 |
 
-The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles.
+The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles. At fast and 27 °C the loaded ring with rshunt at 1e10 found no operating point at fine 405 to 415 on either path (build/fit/fast_temperature), so fast.txt carries the temperature law of the file before it, fitted on circuits/ at 9a79085. At slow the DTC's fine curve saturates, 41.6 ps over codes 0 to 64 and 14.5 ps over 64 to 127, so its range no longer covers a tap step (doc/failures.md).
 
-CPU_PARAGRAPH
+The fit does not meet its budget of 15 minutes of CPU and 6 minutes of wall time a corner. With three runs at once on a shared machine it took 38.5, 46.9 and 47.2 minutes of CPU at tt, slow and fast and 18 to 20 minutes of wall time, against 48 to 68 and 26 to 38 before. The DTC's code sweep alone takes 13 to 15 minutes of CPU and sets the wall time, since each of its two runs lasts 7 to 9 minutes. The held deck's free run and injections take 10 to 13 minutes. Each polarity needed two or three whole-deck runs, because inject_twice's first aim, dtc_delay.sp's 365.6 ps plus 40 ps at tt, lies about 180 ps from the delay that meets the ring's edge (222 to 231 ps), and each run corrects only about half of the miss. An aim taken from the DTC's own delay in the held deck would take most of the repeated runs out. The ring's short runs take 8 to 15 minutes, of which the six bands at 5 ns are about a third. At slow the first guess of the locked code was 46 LSB off and a second set of three codes was needed, which the guess from the band's own codes, now in the fit, takes out (130.2 against the final 129.7). The temperature law's two long runs take 3 to 4 minutes and only run with `--temperature`.
