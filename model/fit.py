@@ -45,7 +45,7 @@ OP_SHIFTS = (0, 3, -3, 7, -7)
 # Operating-point paths, each tried at a code before a neighbouring code: the bench as it is, then
 # gmin stepping alone in steps of 100 (as in the band bench) without the DAC's nodesets. At fast
 # (band 5, fine 421) Newton from the typical nodesets meets a NaN in the HBT self-heating model at
-# 27 and 125 C and in the fine-step bench, and the second path converges at each.
+# 27 and 125 C, and the second path converges at each.
 OP_PATHS = (("", (), True), ("_gmin", (loop.OP_RETRY,), False))
 # At fast and 27 C the loaded ring's transient collapses on a NaN of the HBT self-heating model
 # every 10 ns or so after a sound operating point (1.1 to 19 ns at fine 414 to 428, "trouble with
@@ -77,7 +77,7 @@ STEP_FINAL = 4e-9
 STEP_WINDOW_CYCLES = 3
 
 # Whole-deck free run, long enough to hold both injections on the same time line. The first
-# injection comes 3 ns after the start-up kick, where the ring runs at full swing.
+# injection comes after 3 ns, once the ring runs at full swing.
 INJECT_AT = 3e-9
 FREE_STOP = 15e-9
 
