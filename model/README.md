@@ -94,19 +94,18 @@ A sideband of 20·log10(φ/2) dBc stands for a phase deviation of peak φ, so 1 
 
 ## Results
 
-From model/run.py on the files that model/fit.py fitted from the schematic block decks at each corner (model/params/CORNER.txt), model figures at the corner's temperature:
+From model/run.py on the files that model/fit.py fitted from the schematic block decks at each corner (model/params/CORNER.txt, circuits/ at a83b8e4), model figures at the corner's temperature:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | lock_time_us, worst of three channels | 10.32 | 10.32 | 10.32 |
-| frac_spur_dbc, worst channel | -39.86 (24.998) | -34.15 (24.01), missed | -23.45 (24.998, 400 kHz), missed |
-| ref_spur_dbc (stretch), worst channel | -17.57 (24.99) | -15.48 (24.99) | -18.58 (24.998) |
+| frac_spur_dbc, worst channel | -39.07 (24.998) | -19.74 (24.998), missed | -21.25 (24.998), missed |
+| ref_spur_dbc (stretch), worst channel | -16.79 (24.998) | -15.42 (24.015625) | -18.72 (24.99) |
 | ramp_slips, both ramps | 0 (3 and 2 band steps) | 0 (8 and 9 band steps) | 0 (1 and 0 band steps) |
-| converged codes at 24.515625 | band 13, fine 613, g 657.6, K 61.2, w -0.9, band step 336 | band 31, fine 447, g 515.1, K 68.4, w -1.0, band step 281 | band 4, fine 684, g 840.0, K 57.6, w 1.3, band step 324 |
-| ramp start at -40 °C (home, second ramp) | band 12, fine 593; band 13, fine 259 | band 22, fine 436; band 21, fine 728 | 0 (1 and 0 band steps)_START |
-| CPU of all rows | 71.6 s | 81.1 s | 76.0 s (two workers, 59 s wall) |
+| converged codes at 24.515625 | band 13, fine 618.75, g 661.3, K 68.2, w -1.8, band step 355 | band 31, fine 440, g 631.1, K 96.0, w 1.5, band step 330 | band 4, fine 700, g 854.8, K 65.6, w 0.8, band step 344 |
+| home ramp's start at -40 °C | band 12, fine 599 | band 22, fine 448 | band 4, fine 700 |
 
-The slow corner misses the fractional spur row at 24.01 through the TDC's different sampling offsets for the two polarities (doc/failures.md, TDC). The fast corner misses it by far at 24.002 and 24.998, because a cold start near an integer leaves the LMS's g 21 to 24 % low there (doc/failures.md, Model). The CPU times are those of the model runs alone, from one worker, with the Verilator build (about 20 s) done beforehand. run.py runs two at a time, which halves the wall time.
+The slow corner misses the fractional spur row at every channel (-19.7 to -21.5 dBc), since the DTC's fine curve on today's circuits saturates at slow and no longer covers a tap step, so the LMS settles at K = 96 (doc/bench.md, Model parameters). The fast corner misses it at 24.002 and 24.998 (-22.5 and -21.3 dBc, the other channels -32.0 to -33.1 dBc), where a cold start near an integer leaves the LMS's g low (doc/failures.md, Model). The fast file carries the temperature law of the file before it. run.py runs two at a time, which halves the wall time.
 
 From `make model` on tests/cases/model_params_tt.txt, the typical figures of the schematic block decks with estimated temperature and fine-step terms (model, not a corner fit):
 
