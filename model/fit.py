@@ -412,6 +412,13 @@ def settled_runs(ring, pool, band, fine, temperature):
                 results[temp] = job.result()
             except StepCollapse as error:
                 collapsed = error
+            except loop.LoopError as error:
+                # At fast and 27 C the loaded ring found no operating point at fine 405 to 415 on
+                # either path, while -40 and 125 C ran. The fit then keeps the committed law.
+                if temp == ring.temp_c or not str(error).startswith("no operating point"):
+                    raise
+                print(f"model_fit: {error}; the temperature law stays the committed one", file=sys.stderr)
+                results[temp] = None
         if collapsed is None:
             return [results.get(temp) for temp in TEMPERATURES], grid
     raise collapsed
@@ -621,7 +628,8 @@ def fit(base, corner, jobs, temperature=False):
 
     home = long_runs[TEMPERATURES.index(temp_c)]
     step = home["step"]
-    if temperature:
+    fitted = temperature and None not in long_runs
+    if fitted:
         tc = fitmeas.temperature_coefficients(TEMPERATURES, [run["settled"] for run in long_runs], temp_c)
     else:
         tc = committed_temperature_law(corner)
@@ -646,7 +654,7 @@ def fit(base, corner, jobs, temperature=False):
         "law_at_free_code_pct": 100 * (fitmeas.polynomial(law["coefficients"], band + code * law["weight"])
                                        * 1e9 / (ring_hz * share) - 1),
         "tdc_aperture_ps": offset["aperture_ps"],
-        "temperature_law_fitted": int(temperature),
+        "temperature_law_fitted": int(fitted),
     }
     return values, checks, runner, wall
 

@@ -168,6 +168,36 @@ def test_the_share_waits_for_the_fit_temperature_alone(monkeypatch, tmp_path):
     assert ring.share(model_fit.RING_WINDOW) == 0.9998
 
 
+def test_a_temperature_without_an_operating_point_leaves_the_law_unfitted(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_fit, "QUEUE_PAUSE", 0.0)
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
+
+    def settle(band, fine, temp, grid, step):
+        if temp == 27.0:
+            raise LoopError("no operating point at band 5, fine 408 411 405 415 401, 27 C")
+        return {"code": fine, "settled": 2.45e9}
+
+    monkeypatch.setattr(ring, "settle", settle)
+    with ThreadPoolExecutor(4) as pool:
+        runs, grid = model_fit.settled_runs(ring, pool, 5, 408, True)
+    assert runs[1] is None and runs[0]["settled"] == runs[2]["settled"] == 2.45e9 and grid == 1.0
+
+
+def test_the_fit_temperature_without_an_operating_point_stops_the_fit(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_fit, "QUEUE_PAUSE", 0.0)
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], 27.0)
+
+    def settle(band, fine, temp, grid, step):
+        if temp == 27.0:
+            raise LoopError("no operating point at band 5, fine 408, 27 C")
+        return {"code": fine, "settled": 2.45e9}
+
+    monkeypatch.setattr(ring, "settle", settle)
+    with ThreadPoolExecutor(4) as pool:
+        with pytest.raises(LoopError, match="no operating point"):
+            model_fit.settled_runs(ring, pool, 5, 408, True)
+
+
 def test_long_runs_fail_when_half_the_step_collapses_too(monkeypatch, tmp_path):
     monkeypatch.setattr(model_fit, "QUEUE_PAUSE", 0.0)
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)

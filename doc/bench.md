@@ -112,6 +112,6 @@ Figures from the schematic, model/fit.py with three runs at once on a machine sh
 | CPU (min): ring short runs, long run, other temperatures, held deck, aperture, DTC | 7.7, 1.7, 4.0, 9.9, 1.4, 13.9 | 14.6, 3.3, 3.4, 10.7, 1.5, 13.4 | 13.6, 3.9, 0.0, 12.9, 1.9, 14.9 |
 | CPU (min), wall (min) | 38.5, 18.8 | 46.9, 20.4 | 47.2, 18.0 |
 
-The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles. At fast and 27 °C the loaded ring with rshunt at 1e10 found no operating point at fine 405 to 415 on either path (build/fit/fast_temperature), so fast.txt carries the temperature law of the file before it, fitted on circuits/ at 9a79085. At slow the DTC's fine curve saturates, 41.6 ps over codes 0 to 64 and 14.5 ps over 64 to 127, so its range no longer covers a tap step (doc/failures.md).
+The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles. At fast and 27 °C the loaded ring with rshunt at 1e10 found no operating point at fine 405 to 415 on either path (build/fit/fast_temperature), so fast.txt carries the temperature law of the file before it, fitted on circuits/ at 9a79085. When one of the other temperatures finds no operating point the fit now keeps the committed law, says so, and prints fit.temperature_law_fitted = 0, so that the model bench at fast still runs. At slow the DTC's fine curve saturates, 41.6 ps over codes 0 to 64 and 14.5 ps over 64 to 127, so its range no longer covers a tap step (doc/failures.md).
 
 The fit does not meet its budget of 15 minutes of CPU and 6 minutes of wall time a corner. With three runs at once on a shared machine it took 38.5, 46.9 and 47.2 minutes of CPU at tt, slow and fast and 18 to 20 minutes of wall time, against 48 to 68 and 26 to 38 before. The DTC's code sweep alone takes 13 to 15 minutes of CPU and sets the wall time, since each of its two runs lasts 7 to 9 minutes. The held deck's free run and injections take 10 to 13 minutes. Each polarity needed two or three whole-deck runs, because inject_twice's first aim, dtc_delay.sp's 365.6 ps plus 40 ps at tt, lies about 180 ps from the delay that meets the ring's edge (222 to 231 ps), and each run corrects only about half of the miss. An aim taken from the DTC's own delay in the held deck would take most of the repeated runs out. The ring's short runs take 8 to 15 minutes, of which the six bands at 5 ns are about a third. At slow the first guess of the locked code was 46 LSB off and a second set of three codes was needed, which the guess from the band's own codes, now in the fit, takes out (130.2 against the final 129.7). The temperature law's two long runs take 3 to 4 minutes and only run with `--temperature`.
