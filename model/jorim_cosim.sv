@@ -1,7 +1,8 @@
 // Co-simulation wrapper for the loop deck: jorim_logic, a preset loader and one
-// port vector each way for d_cosim. After reset the loader writes every entry
-// of preset.hex in the run folder through APB, the last entry being the control
-// word that starts the loop. The band is not in the output vector, which d_cosim
+// port vector each way for d_cosim. After reset the loader writes the entries
+// of preset.hex in the run folder through APB, up to the control word that
+// starts the loop. A wait entry holds the writes after it until that many
+// reference cycles have passed since injection came on. The band is not in the output vector, which d_cosim
 // limits to 32 bits, so the deck holds it at its preset and a line on standard
 // output records the logic's band every cycle for the loop script to check.
 
@@ -33,8 +34,10 @@ module jorim_cosim (
         .band, .fine, .dtc_tap, .dtc_fine, .dtc_s, .dtc_trim, .inj_en, .div_p, .lock
     );
 
-    // preset entries: valid flag, address, data
+    // preset entries: wait and valid flags, address, data (cycles for a wait)
     localparam int ENTRIES = 64;
+    localparam int VALID = 40;
+    localparam int WAIT = 41;
     logic [43:0] preset [ENTRIES];
     logic [6:0]  entry;
     logic [3:0]  settle;
@@ -44,6 +47,16 @@ module jorim_cosim (
         for (int i = 0; i < ENTRIES; i++)
             preset[i] = 44'd0;
         $readmemh("preset.hex", preset);
+    end
+
+    // reference cycles since injection came on
+    logic [31:0] injected;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            injected <= 32'd0;
+        else if (inj_en && injected != 32'hFFFF_FFFF)
+            injected <= injected + 32'd1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -61,8 +74,11 @@ module jorim_cosim (
             settle <= settle + 4'd1;
         end else if (loading) begin
             if (!psel) begin
-                if (entry == 7'(ENTRIES) || preset[entry[5:0]][40] == 1'b0) begin
+                if (entry == 7'(ENTRIES) || preset[entry[5:0]][VALID] == 1'b0) begin
                     loading <= 1'b0;
+                end else if (preset[entry[5:0]][WAIT]) begin
+                    if (injected >= preset[entry[5:0]][31:0])
+                        entry <= entry + 7'd1;
                 end else begin
                     psel <= 1'b1;
                     pwrite <= 1'b1;

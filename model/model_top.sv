@@ -34,8 +34,9 @@ module model_top;
     real inj_time_ps = -1.0, lock_time_ps = -1.0;
     real step_error_ps = 0.0, previous_error_ps = 0.0;
     real ramp_error_max = -1.0e9, ramp_error_min = 1.0e9;
+    int  trim_on_cycle = -1, trim_off_cycle = -1;
     int  previous_slips = 0;
-    logic previous_lock = 1'b0, previous_inj = 1'b0;
+    logic previous_lock = 1'b0, previous_inj = 1'b0, previous_trim = 1'b0;
     logic [5:0] previous_band = 6'd0;
 
     // per reference cycle
@@ -54,6 +55,10 @@ module model_top;
         end
         if (!lock && previous_lock)
             lock_losses++;
+        if (dtc_trim && !previous_trim && trim_on_cycle < 0)
+            trim_on_cycle = c;
+        if (!dtc_trim && previous_trim && trim_off_cycle < 0)
+            trim_off_cycle = c;
 
         // phase step at the reference
         if (inj_cycle >= 0 && c == inj_cycle + step_after)
@@ -101,6 +106,7 @@ module model_top;
         previous_slips = slips;
         previous_lock = lock;
         previous_inj = inj_en;
+        previous_trim = dtc_trim;
         previous_band = band;
         previous_error_ps = edge_error_ps;
     end
@@ -187,6 +193,8 @@ module model_top;
         $display("run.ramp_error_min_ps = %0.3f", ramp_error_min);
         $display("run.ramp_error_max_ps = %0.3f", ramp_error_max);
         $display("run.edges_start = %0d", edges_start);
+        $display("run.trim_on_cycle = %0d", trim_on_cycle);
+        $display("run.trim_off_cycle = %0d", trim_off_cycle);
         $display("run.final_lock = %0d", lock);
 
         apb_read(ADDR_STATUS, data);
