@@ -20,6 +20,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench", "loop"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench", "common"))
 import fitmeas  # noqa: E402
 import loop  # noqa: E402
+import loopdeck  # noqa: E402
 import loopmeas  # noqa: E402
 
 ROOT = loop.ROOT
@@ -428,7 +429,7 @@ def offsets(base, runner, pool, header, files, band, fine):
             raise loop.LoopError(f"no operating point for the held deck at band {band} near fine {fine}")
         fine = code
         raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
-        rec = raw["v(rec_p)"] - raw["v(rec_n)"]
+        rec = loopdeck.difference(raw, "rec")
         edges, senses = loopmeas.crossings(raw["time"], rec, 0.0, 0)
         period = loopmeas.free_period(raw["time"], rec, (loop.INJECT_AT, FREE_STOP))
         early = loopmeas.free_period(raw["time"], rec, RING_WINDOW)

@@ -84,21 +84,64 @@ def node(stage, side):
     return f"{stage}_{side}" if stage == "rec" else f"xring.{stage}_{side}"
 
 
+# The oscillator side of the loop deck, as jorim_oscillator in circuits/jorim.sp holds it, block by
+# block so that the noise runs can leave blocks out. Tail and hold ports are shared by name.
+OSCILLATOR_BLOCKS = [
+    ("ring", "xring", {
+        "inj_p": "inj_p", "inj_n": "inj_n", "sel_p": "sel_p", "sel_n": "sel_n",
+        "rec_p": "rec_p", "rec_n": "rec_n", "tap_p": "tap_p", "tap_n": "tap_n",
+        "vcc": "vcc_a", "vss": "0"}),
+    ("tail_dac", "xdac", {"vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("cmos2cml", "xc2c_inj", {"in": "inj", "out_p": "inj_p", "out_n": "inj_n",
+                              "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("cmos2cml", "xc2c_sel", {"in": "sel", "out_p": "sel_p", "out_n": "sel_n",
+                              "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("cmos2cml", "xc2c_clk", {"in": "tdc_clk", "out_p": "clk_p", "out_n": "clk_n",
+                              "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("tdc", "xtdc", {"clk_p": "clk_p", "clk_n": "clk_n", "d_p": "rec_p", "d_n": "rec_n",
+                     "q": "tdc_q", "clk_cmos": "tdc_clk", "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("divider", "xdiv", {"in_p": "tap_p", "in_n": "tap_n", "div_out": "div_out",
+                         "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+    ("outbuf", "xout", {"in_p": "tap_p", "in_n": "tap_n", "clk_out": "clk_out",
+                        "vcc": "vcc_a", "vdd": "vdd_a", "vss": "0"}),
+]
+# estimated wires of jorim_oscillator, in fF
+OSCILLATOR_WIRES = ([(f"{net}_{side}", 4) for net in ("inj", "sel", "clk") for side in "pn"]
+                    + [("rec_p", 3), ("rec_n", 3), ("tap_p", 12), ("tap_n", 12)]
+                    + [("inj", 4), ("tdc_clk", 6), ("sel", 3), ("tdc_q", 10), ("div_out", 10)]
+                    + [(f"tail{i}", 5) for i in range(5)] + [(f"hold{i}", 5) for i in range(4)]
+                    + [(f"band{i}", 6) for i in range(6)] + [(f"fine{i}", 6) for i in range(10)]
+                    + [(f"p{i}", 6) for i in range(4)])
+SHARED_PORT = re.compile(r"^(tail|hold|band|fine|p)\d+$")
+
+
+def instance_lines(ports, blocks=OSCILLATOR_BLOCKS):
+    lines = []
+    for block, instance, nets in blocks:
+        if block not in ports:
+            raise BudgetError(f"no subcircuit {block} in the block files")
+        connected = []
+        for port in ports[block]:
+            if port in nets:
+                connected.append(nets[port])
+            elif SHARED_PORT.match(port):
+                connected.append(port)
+            else:
+                raise BudgetError(f"{block}: no net for port {port}")
+        lines.append(f"{instance} {' '.join(connected)} {block}")
+    return lines
+
+
 def ring_lines(title, header, files, ports, band, fine, dropped=()):
     """The loop deck's ring with its tail DAC and every block that loads it, codes held through
     kit inverters. The DTC and pulser are left out: with the reference held they are static and
     reach the ring only through the converters, whose inputs are held low here as in a free run."""
-    left_out = ("dtc", "edge_pulser") + tuple(dropped)
-    blocks = [entry for entry in loop.BLOCKS if entry[0] not in left_out]
-    saved, loop.BLOCKS = loop.BLOCKS, blocks
-    try:
-        lines = loop.block_lines(header, files, ports, title)
-    finally:
-        loop.BLOCKS = saved
-    instances = " ".join(line for line in lines if line.lower().startswith("x"))
-    used = set(instances.split())
-    lines = [line for line in lines
-             if not line.startswith("cw_") or line.split()[1] in used]
+    blocks = [entry for entry in OSCILLATOR_BLOCKS if entry[0] not in dropped]
+    lines = [title] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
+    lines += ["vvcc vcc_a 0 {vcc}", "vvdd_a vdd_a 0 {vdd}", "vvdd_io vdd_io 0 {vdd}"]
+    lines += instance_lines(ports, blocks) + ["cload clk_out 0 100f"]
+    used = set(" ".join(lines).split())
+    lines += [f"cw_{net} {net} 0 {cap}f" for net, cap in OSCILLATOR_WIRES if net in used]
     codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
     codes |= {f"fine{i}": (fine >> i) & 1 for i in range(10)}
     codes |= {f"p{i}": (int(round(F_OUT / F_REF)) - 16 >> i) & 1 for i in range(4)}
@@ -234,7 +277,7 @@ def dac_deck(context, fine, tail_voltages, vdd):
     lines = [f"* JORIM tail DAC at band {band}, fine {fine}, outputs held"] + header
     lines += [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
     lines += ["vvcc vcc_a 0 {vcc}", "vvdd_a vdd_a 0 {vdd}", "vvdd_io vdd_io 0 {vdd}"]
-    dac = [line for line in loop.instance_lines(ports) if line.startswith("xdac ")]
+    dac = [line for line in instance_lines(ports) if line.startswith("xdac ")]
     if len(dac) != 1:
         raise BudgetError("no tail DAC instance in the loop deck")
     lines.append(dac[0])

@@ -338,3 +338,76 @@ def test_phase_after_wrong_period_fails():
     wave = square(time, period, delay=0.1 * NS)
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.phase_after(time, wave, 2.0 * NS, period)
+
+
+# step response and the model comparison
+
+def bang_bang(trim_ps, kt_ps, cycles=48, on=6, off=28, level=613.4, latency=1, trim_step=9.7):
+    """Fine codes of a 1 LSB bang-bang loop whose settled code moves by trim_step / kt_ps while the
+    trim is out; the decision sees the code latency cycles late."""
+    trim = np.array([1 if on <= k < off else 0 for k in range(cycles)])
+    fine = [int(level)]
+    for k in range(1, cycles):
+        seen = fine[max(0, k - 1 - latency)]
+        target = level - trim[k] * trim_step / kt_ps if trim_ps else level
+        fine.append(fine[-1] - 1 if seen > target else fine[-1] + 1)
+    return np.array(fine), trim
+
+
+def test_step_response_known_answer():
+    fine, trim = bang_bang(True, 0.6)
+    response = loopmeas.step_response(fine, trim, 3)
+    assert response["shift"] == pytest.approx(-9.7 / 0.6, abs=1.5)
+    assert 1.0 <= response["span"] <= 3.0
+    assert 11 <= response["settle"] <= 17
+    assert 6 <= response["back"] <= 11
+
+
+def test_step_response_sign_follows_the_step():
+    fine, trim = bang_bang(True, 0.6)
+    response = loopmeas.step_response(2 * fine[0] - fine, trim, 3)
+    assert response["shift"] == pytest.approx(9.7 / 0.6, abs=1.5)
+    assert 6 <= response["back"] <= 11
+
+
+def test_model_with_twice_the_slope_fails():
+    transistors = loopmeas.step_response(*bang_bang(True, 0.6), 3)
+    steep = loopmeas.step_response(*bang_bang(True, 1.2), 3)
+    error, _ = loopmeas.model_error(transistors, steep)
+    assert error > 20
+    error, _ = loopmeas.model_error(steep, transistors)
+    assert error > 20
+
+
+def test_model_with_the_same_slope_agrees():
+    transistors = loopmeas.step_response(*bang_bang(True, 0.6), 3)
+    model = loopmeas.step_response(*bang_bang(True, 0.6, level=600.7), 3)
+    error, _ = loopmeas.model_error(transistors, model)
+    assert error < 10
+
+
+@pytest.mark.parametrize("trim", [[0] * 48, [1 if 6 <= k < 28 else 0 for k in range(47)],
+                                  [1 if k >= 6 else 0 for k in range(48)],
+                                  [1 if 1 <= k < 28 else 0 for k in range(48)]])
+def test_step_response_needs_out_and_back(trim):
+    fine, _ = bang_bang(True, 0.6)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.step_response(fine, trim, 3)
+
+
+def test_step_response_ending_before_half_way_back():
+    fine, trim = bang_bang(True, 0.6)
+    response = loopmeas.step_response(fine[:33], trim[:33], 3)
+    assert response["back"] is None
+    whole = loopmeas.step_response(fine, trim, 3)
+    error, part = loopmeas.model_error(response, whole)
+    assert error == 0 and part in ("shift", "settle")
+    # the model must reach every figure that the transistors reach
+    with pytest.raises(loopmeas.MeasureError, match="back"):
+        loopmeas.model_error(whole, response)
+
+
+def test_model_error_needs_a_transistor_figure():
+    zero = {"shift": 0.0, "settle": 15, "back": 9}
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.model_error(zero, {"shift": -16.0, "settle": 15, "back": 9})

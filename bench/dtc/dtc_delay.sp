@@ -78,9 +78,14 @@ let half = v(vdd)[0]/2
 meas tran tref when v(ref)=$&half rise=1
 meas tran tinj when v(inj)=$&half cross=1 td=0.3n
 meas tran ttdc when v(tdc_clk)=$&half rise=1 td=0.3n
+* the TDC's own clock pair, whose crossing the trim moves
+let tdc_pair = v(tdc_p)-v(tdc_n)
+meas tran tpair when tdc_pair=0 rise=1 td=0.3n
 let delay_ps = (tinj-tref)*1e12
 let tdc_ps = (ttdc-tref)*1e12
+let tdc_pair_ps = (tpair-tref)*1e12
 echo "delay_ps = $&delay_ps"
 echo "tdc_ps = $&tdc_ps"
+echo "tdc_pair_ps = $&tdc_pair_ps"
 .endc
 .end

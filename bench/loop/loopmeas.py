@@ -252,3 +252,117 @@ def average_power(time, currents_and_voltages, start, stop):
 def expected_half_periods(fcw, a):
     """2N + a[k] for each cycle."""
     return 2 * int(math.floor(fcw)) + np.asarray(a, dtype=int)
+
+
+# whole runs
+
+def loop_figures(wave, fcw, tref, vcc, vdd, step_at, acquire):
+    """Figures of one closed-loop run from its waveforms (see loopdeck.SAVED), per cycle k from
+    injection k to k + 1 with the codes sampled at the injection. step_at is the time of the
+    reference's phase step, or None for a run without one."""
+    time = wave["time"]
+    period = tref / fcw
+    inj_times, inj_dirs = injections(time, wave["inj"], wave["sel"])
+    if inj_times.size < 10:
+        raise MeasureError(f"only {inj_times.size} injections")
+
+    counts = half_period_counts(time, wave["rec"], inj_times, period)
+    a = np.round(sample(time, wave["m_a"], inj_times[:-1])).astype(int)
+    s = (sample(time, wave["s"], inj_times) > 0.5 * vdd).astype(int)
+    trim = (sample(time, wave["trim"], inj_times) > 0.5 * vdd).astype(int)
+    fine = np.round(sample(time, wave["m_fine"], inj_times[:-1])).astype(int)
+    expected = expected_half_periods(fcw, a)
+    locked = locked_run(counts, expected, fine)
+    first = len(counts) - locked
+
+    result = {"injections": int(inj_times.size), "locked_cycles": locked, "fine_final": int(fine[-1])}
+    offsets = edge_offsets(time, wave["rec"], inj_times, inj_dirs)
+    settled = max(first, acquire + 1)
+    if step_at is not None:
+        stepped = np.nonzero(inj_times > step_at)[0]
+        if stepped.size == 0:
+            raise MeasureError("no injection after the reference's phase step")
+        result["start_error_ps"] = 1e12 * abs(offsets[stepped[0]])
+        # the stepped edge's error is the step itself
+        settled = max(settled, stepped[0] + 1)
+
+    # The edge offset counts only settled cycles: locked, past the acquisition gear and past the
+    # stepped reference edge.
+    result["settled_cycles"] = max(0, len(counts) - settled)
+    if locked >= 2:
+        window = slice(first, len(counts))
+        result["s_toggles"] = toggles(s[first:len(counts)])
+        leads, margins = window_margins(time, wave["sel"], wave["rec"], inj_times[window], period)
+        result["window_lead_ps"] = 1e12 * float(leads.min())
+        result["window_margin_ps"] = 1e12 * float(margins.min())
+        result["power_mw"] = 1e3 * average_power(
+            time, [(wave["ivcc"], vcc), (wave["ivdd"], vdd)], inj_times[first], inj_times[-1])
+    if result["settled_cycles"] >= 2:
+        window = slice(settled, len(counts))
+        worst, polarity = largest_offset(offsets[window], inj_dirs[window])
+        result["edge_offset_ps"] = 1e12 * worst
+        result["edge_offset_polarity"] = polarity
+    result["polarity_ok"] = int(np.all(np.sign(inj_dirs) == np.where(s == 0, 1, -1)))
+
+    # divider cycles, each against the modulus set at its start
+    div_counts, rises = divider_counts(time, wave["tap"], wave["div_out"], 0.5 * vdd)
+    moduli = 16 + np.round(sample(time, wave["m_p"], rises[:-1] - 20e-12)).astype(int)
+    after = rises[:-1] > inj_times[0]
+    if not np.any(after):
+        raise MeasureError("no divider cycle after the first injection")
+    result["divider_counts"] = sorted(set(int(c) for c in div_counts[after]))
+    result["divider_cycles"] = [int(c) for c in div_counts[after]]
+    result["divider_ok"] = int(np.all(div_counts[after] == moduli[after]))
+    cycles = {"count": counts, "expected": expected, "fine": fine, "s": s[:-1], "trim": trim[:-1],
+              "offset_ps": 1e12 * offsets[:-1], "inj_times": inj_times}
+    return result, cycles
+
+
+# step response of the fine loop
+
+def step_response(fine, trim, window=4):
+    """Fine-code response to a trim stepped out and back, from per-cycle fine codes and trim bits.
+
+    The levels are the mean codes over the window cycles before each trim change. Returns the
+    settled shift (LSB), the limit cycle's span (largest peak-to-peak code over both windows, at
+    least 1 LSB), the cycles from the change to the first code within the span of the new level
+    (settle), and the cycles from the change back to the first code past the middle of the two
+    levels (back), which is None when the record ends first."""
+    fine = np.asarray(fine, dtype=float)
+    trim = np.asarray(trim).astype(int)
+    if fine.size != trim.size or fine.size == 0:
+        raise MeasureError("fine codes and trim bits differ in length")
+    changes = np.nonzero(trim[1:] != trim[:-1])[0] + 1
+    if changes.size != 2 or trim[changes[0]] != 1:
+        raise MeasureError(f"the trim changes {changes.size} times where out and back are expected")
+    on, off = changes
+    if on < window or off - on < 2 * window:
+        raise MeasureError(f"trim out at cycle {on} and back at {off} leave no window of {window} cycles")
+    before, out = fine[on - window:on], fine[off - window:off]
+    level_before, level_out = float(before.mean()), float(out.mean())
+    span = max(float(np.ptp(before)), float(np.ptp(out)), 1.0)
+    shift = level_out - level_before
+    inside = np.nonzero(np.abs(fine[on:off] - level_out) <= span)[0]
+    if inside.size == 0:
+        raise MeasureError("the fine code never came to its level after the trim stepped out")
+    middle = 0.5 * (level_before + level_out)
+    past = np.nonzero((fine[off:] - middle) * np.sign(shift) <= 0)[0]
+    return {"shift": shift, "span": span, "settle": int(inside[0]), "back": int(past[0]) if past.size else None}
+
+
+def model_error(transistors, model):
+    """Relative error of the model's step response against the transistors' in percent, the largest
+    over the settled shift, the settling time and the time half way back (where the transistor run
+    reached it). Returns the error and the figure it fell on."""
+    errors = {}
+    for key in ("shift", "settle", "back"):
+        reference = transistors[key]
+        if key == "back" and reference is None:
+            continue
+        if model[key] is None:
+            raise MeasureError(f"the model gives no {key} figure where the transistors do")
+        if reference == 0:
+            raise MeasureError(f"the transistors' {key} is zero, so no relative error")
+        errors[key] = 100 * abs(model[key] - reference) / abs(reference)
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst

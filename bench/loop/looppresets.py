@@ -1,0 +1,102 @@
+"""Start codes of the transistor runs from the model, and the model's side of the comparison run."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import loopdeck  # noqa: E402
+import modelmeas  # noqa: E402
+import run as model_run  # noqa: E402
+from loopdeck import LoopError  # noqa: E402
+
+# fine loop gears of the lock run: 1 LSB a decision for the first 8 decisions, then 1/8 LSB
+ACQUIRE_DECISIONS = 8
+ACQUIRE_SHIFT = 0
+TRACK_SHIFT = 3
+LOCK_WINDOW = 64
+# The comparison run keeps 1 LSB a decision throughout. The bank step moves the settled code by
+# about 13 LSB at tt, about 15 cycles each way even at this gear, so out, a short hold and half
+# the way back fill the 40 cycles.
+COMPARE_SHIFT = 0
+# step out and back, in reference cycles after injection came on
+TRIM_ON = 4
+TRIM_OFF = 23
+# cycles of the model run after injection came on, past the transistor run's end
+MODEL_TAIL = 60
+MODEL_CYCLES = 400
+
+
+def lock_gain(acquire=ACQUIRE_DECISIONS):
+    return loopdeck.loop_gain_word(acquire, ACQUIRE_SHIFT, TRACK_SHIFT)
+
+
+def compare_gain(acquire=ACQUIRE_DECISIONS):
+    return loopdeck.loop_gain_word(acquire, COMPARE_SHIFT, COMPARE_SHIFT)
+
+
+def fit_command(corner, folder, out, jobs):
+    return [sys.executable, os.path.join(ROOT, "model", "fit.py"), "--corner", corner, "--run", folder,
+            "--out", out, "--jobs", str(jobs)]
+
+
+def use_build(folder):
+    """Build the model's Verilator binary in folder, away from any other run's."""
+    model_run.BUILD = os.path.abspath(folder)
+    model_run.BINARY = os.path.join(model_run.BUILD, "model_top")
+    try:
+        return model_run.build()
+    except modelmeas.ModelError as error:
+        raise LoopError(str(error)) from None
+
+
+def corner_temperature(params):
+    try:
+        return model_run.param_value(params, "temp_c")
+    except modelmeas.ModelError as error:
+        raise LoopError(str(error)) from None
+
+
+def converged_codes(params, folder, fcw):
+    """Codes that a cold start of the model holds at the channel and the corner's temperature."""
+    try:
+        codes = model_run.converge(params, folder, fcw, corner_temperature(params))
+    except modelmeas.ModelError as error:
+        raise LoopError(f"model cold start: {error}") from None
+    for name, low, high in (("band", 0, 63), ("fine", 0, 1023), ("band_step", 1, 1023)):
+        if not low <= codes[name] <= high:
+            raise LoopError(f"model cold start gave {name} {codes[name]}, outside {low} to {high}")
+    for name in ("g", "k"):
+        if not codes[name] > 0 or not math.isfinite(codes[name]):
+            raise LoopError(f"model cold start gave {name} {codes[name]}")
+    return codes
+
+
+def model_step(params, folder, fcw, codes, loop_gain, trim_ps, trim_on=TRIM_ON, trim_off=TRIM_OFF):
+    """The model from the same codes, with the same gears, trim step and write schedule as the
+    comparison run. Returns per-cycle fine codes (the integer code that the DAC sees) and trim bits
+    from injection-on, and the model's own figures."""
+    trace = os.path.join(folder, "step.trace")
+    arguments = model_run.preset_arguments(codes)
+    arguments.update({"fcw": f"{fcw:.9f}", "temp": f"{corner_temperature(params):g}", "trace": trace,
+                      "cycles": MODEL_CYCLES, "window": LOCK_WINDOW, "loop_gain": f"{loop_gain:x}",
+                      "trim_ps": f"{trim_ps:.4f}", "trim_on": trim_on, "trim_off": trim_off})
+    try:
+        figures, _ = model_run.run_model(params, folder, "step", arguments)
+        inj_cycle, on, off = modelmeas.require(figures, ["inj_cycle", "trim_on_cycle", "trim_off_cycle"])
+        data = modelmeas.read_trace(trace)
+    except modelmeas.ModelError as error:
+        raise LoopError(f"model comparison run: {error}") from None
+    if inj_cycle < 0 or on < 0 or off < 0:
+        raise LoopError(f"model comparison run: injection at {inj_cycle:g}, trim at {on:g} and {off:g}")
+    rows = (data["cycle"] >= inj_cycle) & (data["cycle"] < inj_cycle + trim_off + MODEL_TAIL)
+    cycles = data["cycle"][rows]
+    if cycles.size != trim_off + MODEL_TAIL or np.any(np.diff(cycles) != 1):
+        raise LoopError("model comparison run: the trace misses cycles after injection-on")
+    trim = ((cycles >= on) & (cycles < off)).astype(int)
+    return np.floor(data["fine"][rows] + 1e-9).astype(int), trim, figures
