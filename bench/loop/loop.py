@@ -322,6 +322,7 @@ class Run:
         self.cpu = 0.0
         self.error = None
         self.stop = None
+        self.reached = None
 
     def simulate(self, context, cycles):
         header, files, ports, fcw, band, behavioural, quick = context
@@ -334,6 +335,9 @@ class Run:
         except LoopError as error:
             # the log and any raw file that ngspice wrote before it stopped are still read
             self.error = str(error)
+            place = failure_place(self.error)
+            if place:
+                self.reached = place[0]
             log = os.path.join(self.folder, "loop.log")
             self.log = open(log).read() if os.path.isfile(log) else ""
         return self
@@ -356,7 +360,7 @@ class Run:
 
     def cpu_per_cycle(self):
         """CPU seconds per reference period of simulated time, register writes included."""
-        return self.cpu * TREF / self.stop
+        return self.cpu * TREF / (self.reached or self.stop)
 
 
 def print_lock_figures(result, prefix=""):

@@ -65,7 +65,7 @@ make band-order   # bands 31 and 32 at tt (the fault band_msb_to_hold's check)
 make crossings    # each block's shortest bench at the three crossings, then doc/crossings.md
 ```
 
-`make loop` builds the co-simulated logic, fits the presets at the corner, runs the closed loop on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs LOOP_CYCLES of bench/loop/loop.py (40 reference cycles from the first injection), as the sign-off bench does, and CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
+`make loop` builds the co-simulated logic, fits the model at the corner, takes its converged codes as presets, runs the lock run and the comparison run on transistors with the logic co-simulated through d_cosim and Verilator, prints its figures and writes doc/plots/lock_tt.png. It runs LOOP_CYCLES of bench/loop/loop.py (40 reference cycles from the first injection), as the sign-off bench does, and CYCLES=200 gives a longer run, at about 4 to 6 s of CPU a simulated nanosecond. `make loop-behavioural` runs the same loop on behavioural blocks. Its figures start with beh_ and feed no row.
 
 Python needs numpy, pytest, spicelib (its RawRead reads the raw files) and matplotlib (only for the plots). The CI script installs them.
 

@@ -96,4 +96,4 @@ The logic is one synthesisable module, jorim_logic, clocked on the rising edge o
 | div_p | out | 4 | divider modulus minus 16, from the divider's own accumulator on div_out |
 | lock | out | 1 | lock status |
 
-The co-simulated wrapper (bench code, not product) holds jorim_logic, a preset loader that writes the registers through APB after reset from a file in the run folder, and one input vector and one output vector for d_cosim.
+The co-simulated wrapper (bench code, not product) holds jorim_logic, a preset loader that writes the registers through APB after reset from a file in the run folder, and one input vector and one output vector for d_cosim. Each line of the file is a flag nibble, an address byte and a data word: flag 1 writes the word, and flag 3 holds the lines after it until the word gives the reference cycles since injection came on (the loop bench's comparison run steps the trim that way).

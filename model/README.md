@@ -85,7 +85,7 @@ model_top takes these plusargs:
 | +cycles=N | 20000 | reference cycles to run |
 | +step_ps, +step_after | 0, 3 | reference phase step, in cycles after injection-on |
 | +temp, +temp_stop, +ramp_start, +ramp_cycles | 27, +temp, 0, 0 | temperature held at +temp, then ramped linearly from ramp_start cycles after injection-on |
-| +trim_ps, +trim_on, +trim_off | 0, none, none | TDC clock trim size, and the cycles after injection-on at which TRIM is written to 1 and back to 0 |
+| +trim_ps, +trim_on, +trim_off | 0, none, none | TDC clock trim size, and the cycles after injection-on at which TRIM is written to 1 and back to 0 (run.trim_on_cycle and run.trim_off_cycle give the cycles at which dtc_trim changed) |
 | +polarity_error_ps, +dtc_gain_error_pct, +fine_bit, +fine_bit_error_ps, +ring_shift_ppm | none | planted errors |
 | +trace=FILE | none | one line a cycle, columns as in modelmeas.TRACE_COLUMNS |
 | +edges=FILE, +edges_after_lock, +edges_cycles | none | rising edge times for edges_cycles cycles from edges_after_lock cycles after lock |
