@@ -44,7 +44,7 @@ A PTAT core (an 8:1 npn13G2 pair, 11 µA at tt) and a VBE/R branch (21 µA at tt
 
 ### DTC
 
-The coarse line is a chain of twelve cells. A rising ref edge is launched at the cell whose one-hot tap k is set and then passes through every cell between it and the output, one coarse step each, to the fine stage. All pull-downs share one footer on ref, so while ref is low every cell rests with its output low, and a tap change on the reference's falling edge launches nothing. The fine stage loads the line's output node with seven binary-weighted banks of NMOS varactors, 64 fine steps to a coarse step and two coarse steps of fine range. A set bit holds its varactors' sources and drains at vss, so their channels invert and add load as the node rises, while a clear bit holds them at vdd, where they never invert. The cross-latched converter then makes a true and a complementary edge that leave together, because a pass gate stands in for one of the inverters and a weak inverter pair ties the two outputs. The true side is ref_dtc, which goes straight to the edge pulser. After one pad stage on each side, the inj path passes the polarity reverser (two transmission gates chosen by s), and the tdc_clk path passes a dummy reverser with one gate always on and the trim capacitor, about 10 ps when trim is high. A copy of that capacitor with its switch held off sits on inj, so both outputs match at trim = 0. At tap 6 and fine code 64 the delay from ref to inj is 628 ps (bench/dtc/dtc_delay.sp, tt, schematic).
+The coarse line is a chain of twelve cells. A rising ref edge is launched at the cell whose one-hot tap k is set and then passes through every cell between it and the output, one coarse step each, to the fine stage. All pull-downs share one footer on ref, so while ref is low every cell rests with its output low, and a tap change on the reference's falling edge launches nothing. The fine stage loads the line's output node with seven binary-weighted banks of NMOS varactors, 64 fine steps to a coarse step and two coarse steps of fine range. A set bit holds its varactors' sources and drains at vss, so their channels invert and add load as the node rises, while a clear bit holds them at vdd, where they never invert. The cross-latched converter then makes a true and a complementary edge that leave together, because a pass gate stands in for one of the inverters and a weak inverter pair ties the two outputs. The true side is ref_dtc, which goes straight to the edge pulser. After one pad stage on each side, the inj path passes the polarity reverser (two transmission gates chosen by s), and the tdc_clk path passes a dummy reverser with one gate always on and the trim capacitor. With trim high tdc_clk comes 14.3 ps later and the TDC's clock pair, after its converter, 22.7 ps later (bench/dtc/dtc_delay.sp at tap 0, tt, schematic). A copy of that capacitor with its switch held off sits on inj, so both outputs match at trim = 0. At tap 6 and fine code 64 the delay from ref to inj is 628 ps (bench/dtc/dtc_delay.sp, tt, schematic).
 
 ### Edge pulser
 
