@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 import loop
@@ -196,3 +198,13 @@ def test_step_of_the_wrong_sign_fails():
     with pytest.raises(LoopError, match="moves the TDC clock"):
         loop.trim_step("unused", ["* header"], [], "trim",
                        lambda folder, deck, name: f"tdc_pair_ps = {500 if '.param trim=1' in deck else 504}\n")
+
+
+def test_relay_charges_a_failed_part_and_fails(tmp_path, capsys):
+    script = tmp_path / "part.py"
+    script.write_text("import sys\nprint('fit.ring_op_band = 14')\nprint('law misses', file=sys.stderr)\nsys.exit(1)\n")
+    cpu = {}
+    with pytest.raises(LoopError, match="fit failed: law misses"):
+        loop.relay([sys.executable, str(script)], str(tmp_path), "fit", lambda name: name.replace(".", "_"), cpu)
+    assert "fit" in cpu and cpu["fit"] >= 0
+    assert "fit_ring_op_band = 14" in capsys.readouterr().out

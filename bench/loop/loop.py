@@ -240,8 +240,9 @@ def trim_step(folder, header, files, source, run=None):
     return step
 
 
-def relay(command, folder, name, rename):
-    """Run one part of the model bench and print its figures under this bench's names."""
+def relay(command, folder, name, rename, cpu=None):
+    """Run one part of the model bench and print its figures under this bench's names; its CPU
+    seconds go into cpu[name] as well, failed or not."""
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
         process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=handle, text=True)
@@ -251,10 +252,13 @@ def relay(command, folder, name, rename):
         match = re.match(r"^([A-Za-z_][\w.]*) = (\S+)$", line.strip())
         if match:
             print(f"{rename(match.group(1))} = {match.group(2)}")
+    seconds = usage.ru_utime + usage.ru_stime
+    if cpu is not None:
+        cpu[name] = seconds
     if os.waitstatus_to_exitcode(status) != 0:
         tail = open(log).read().strip().splitlines()[-5:]
         raise LoopError(f"{name} failed: {' | '.join(tail)}")
-    return usage.ru_utime + usage.ru_stime
+    return seconds
 
 
 def model_bench(folder, corner):
@@ -496,8 +500,8 @@ def main():
         else:
             params = os.path.abspath(args.params) if args.params else os.path.join(folder, "model_params.txt")
             if not args.params:
-                cpu["fit"] = relay(looppresets.fit_command(corner, os.path.join(folder, "fit"), params, LOOP_FIT_JOBS),
-                                   folder, "fit", lambda name: name.replace(".", "_"))
+                relay(looppresets.fit_command(corner, os.path.join(folder, "fit"), params, LOOP_FIT_JOBS),
+                      folder, "fit", lambda name: name.replace(".", "_"), cpu)
             elif not os.path.isfile(params):
                 raise LoopError(f"parameter file {params} not found")
             print(f"params_file = {params}")
@@ -529,8 +533,8 @@ def main():
         with ThreadPoolExecutor(len(runs)) as pool:
             list(pool.map(lambda run: run.simulate(context, args.cycles), runs))
     except (LoopError, loopmeas.MeasureError, opcheck.OpCheckError, OSError) as error:
+        print_cpu(cpu, prefix)
         print(f"loop: {error}", file=sys.stderr)
-        print_cpu(cpu)
         return 1
 
     # every figure that the runs give, then the checks
