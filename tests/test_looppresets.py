@@ -55,6 +55,7 @@ def fake_model(tmp_path, inj_cycle=41, on=48, off=70, rows=None):
     def run_model(params, folder, name, arguments):
         assert arguments["trim_on"] == looppresets.TRIM_ON and arguments["trim_off"] == looppresets.TRIM_OFF
         assert arguments["loop_gain"] == "800" and arguments["start"] == "preset"
+        assert arguments["trim_ps"] == "9.7000"
         table = np.zeros((rows or 200, len(modelmeas.TRACE_COLUMNS)))
         table[:, 0] = np.arange(table.shape[0])
         table[:, 5] = 613.02 - 16 * ((table[:, 0] >= on + 2) & (table[:, 0] < off + 2))

@@ -77,15 +77,15 @@ def converged_codes(params, folder, fcw):
     return codes
 
 
-def model_step(params, folder, fcw, codes, loop_gain, trim_ps, trim_on=TRIM_ON, trim_off=TRIM_OFF):
-    """The model from the same codes, with the same gears, trim step and write schedule as the
+def model_step(params, folder, fcw, codes, loop_gain, step, trim_on=TRIM_ON, trim_off=TRIM_OFF):
+    """The model from the same codes, with the same gears, step (seconds) and write schedule as the
     comparison run. Returns per-cycle fine codes (the integer code that the DAC sees) and trim bits
     from injection-on, and the model's own figures."""
     trace = os.path.join(folder, "step.trace")
     arguments = model_run.preset_arguments(codes)
     arguments.update({"fcw": f"{fcw:.9f}", "temp": f"{corner_temperature(params):g}", "trace": trace,
                       "cycles": MODEL_CYCLES, "window": LOCK_WINDOW, "loop_gain": f"{loop_gain:x}",
-                      "trim_ps": f"{trim_ps:.4f}", "trim_on": trim_on, "trim_off": trim_off})
+                      "trim_ps": f"{step * 1e12:.4f}", "trim_on": trim_on, "trim_off": trim_off})
     try:
         figures, _ = model_run.run_model(params, folder, "step", arguments)
         inj_cycle, on, off = modelmeas.require(figures, ["inj_cycle", "trim_on_cycle", "trim_off_cycle"])
