@@ -25,6 +25,28 @@ The step's source is a parameter of the bench (`--step-source`). The DTC's own t
 | model_error_pct, model_error_part | both | largest relative error and the figure it fell on |
 | cpu_PART_min, cpu_per_cycle_s, step_cpu_per_cycle_s | all | CPU of each part; CPU per reference period of simulated time in each transistor run, register writes included |
 
+### First runs from the model's codes
+
+The sign-off bench at tt (`signoff sim signoff/jorim.toml loop --corner tt`, schematic) stopped in model/fit.py, whose own check found the ring law 3.49 LSB off the operating codes, so it ran no transistor run. A run by hand with the typical parameter file in place of the fit (`bench/loop/loop.py --corner tt --params model/params/tt.txt`, schematic) gave these figures. That file was fitted on older circuits.
+
+| Figure | tt |
+|---|---|
+| preset band, fine, g, K, w, band step (model's cold start) | 13, 613, 657.56, 61.19, -0.91, 336 |
+| locked_cycles of 40 | 38 |
+| start_code_error_lsb | -0.11 |
+| s_toggles | 36 |
+| edge_offset_ps (worst, s = 1) | 64.7 |
+| power_mw | 38.6 |
+| start_error_ps | 124.4 |
+| window_lead_ps, window_margin_ps | 94.5, 122.5 |
+| trim_ps (bank step on the TDC's clock pair) | 7.94 |
+| code_shift_lsb, model_code_shift_lsb | -0.33, -15.67 |
+| model_settle_cycles, model_back_cycles | 13, 6 |
+| cpu_per_cycle_s, step_cpu_per_cycle_s | 66.5, 67.0 |
+| CPU of the lock run, the comparison run, the model and the step (min) | 51.0, 51.4, 0.5, 0.4 |
+
+The bench failed its comparison, since the transistors' code did not move. In both runs every decision from the fifth on followed s, because the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, while the TDC sampled 24 to 33 ps after it. The bank did move the TDC's clock pair by 7.4 ps in the comparison run (34.4 against 27.0 ps after the injected edge with s = 0), and it stays inside that split. The model's converged w of -0.9 LSB takes none of it out, so the model, whose fitted polarity offsets differ by about 1 ps, follows the step by 15.7 LSB.
+
 ### Ends of the range
 
 Two runs of `bench/loop/loop.py --corner tt` outside CI (schematic) tried the loop near each end of the range.
