@@ -43,9 +43,9 @@ The sign-off bench at tt (`signoff sim signoff/jorim.toml loop --corner tt`, sch
 | code_shift_lsb, model_code_shift_lsb | -0.33, -15.67 |
 | model_settle_cycles, model_back_cycles | 13, 6 |
 | cpu_per_cycle_s, step_cpu_per_cycle_s | 66.5, 67.0 |
-| CPU of the lock run, the comparison run, the model and the step (min) | 51.0, 51.4, 0.5, 0.4 |
+| CPU of the lock run, the comparison run, the model's cold start and the two DTC runs of the step (min) | 51.0, 51.4, 0.5, 0.4 |
 
-The bench failed its comparison, since the transistors' code did not move. In both runs every decision from the fifth on followed s, because the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, while the TDC sampled 24 to 33 ps after it. The bank did move the TDC's clock pair by 7.4 ps in the comparison run (34.4 against 27.0 ps after the injected edge with s = 0), and it stays inside that split. The model's converged w of -0.9 LSB takes none of it out, so the model, whose fitted polarity offsets differ by about 1 ps, follows the step by 15.7 LSB.
+The bench failed its comparison, since the transistors' code did not move. In both runs every decision from the fifth on followed s, because the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, while the TDC's clock pair crossed 24 to 33 ps after it. The bank did move the TDC's clock pair by 7.4 ps in the comparison run (34.4 against 27.0 ps after the injected edge with s = 0), and it stays inside that split. The model's converged w of -0.9 LSB takes none of it out, so the model, whose fitted polarity offsets differ by about 1 ps, follows the step by 15.7 LSB.
 
 ### Ends of the range
 
