@@ -18,6 +18,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench", "loop"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench", "common"))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench", "dtc"))
+import dtc_deck  # noqa: E402
+import dtcmeas  # noqa: E402
 import fitmeas  # noqa: E402
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
@@ -82,12 +85,10 @@ STEP_WINDOW_CYCLES = 3
 INJECT_AT = 3e-9
 FREE_STOP = 15e-9
 
-DTC_EDGES = (78, 65)
 
 PARTS = ("ring", "ring_long", "ring_temperature", "offsets", "aperture", "dtc")
 
 QUEUE_PAUSE = 2.0
-DTC_REPEAT_LIMIT_PS = 1.0
 
 
 class Slots:
@@ -567,14 +568,27 @@ def offsets(base, runner, pool, header, files, band, fine):
 
 # DTC
 
-def dtc_part(base, runner, header, files, part):
-    folder = job_folder(base, f"dtc_codes_{part}")
-    loop.block_fit(folder, "dtc/dtc_codes", {"part": part}, header, files, run=runner.for_part("dtc"))
-    raw = loopmeas.read_raw(os.path.join(folder, "dtc_codes.raw"))
-    vdd = float(np.max(raw["v(ref)"]))
-    refs = fitmeas.crossings_cubic(raw["time"], raw["v(ref)"], 0.5 * vdd, +1)
-    injs = fitmeas.crossings_cubic(raw["time"], raw["v(inj_p)"] - raw["v(inj_n)"], 0.0, +1)
-    return fitmeas.edge_delays(refs, injs, DTC_EDGES[part]) * 1e12
+def dtc_law(base, runner, header, files):
+    """Pedestal, tap and fine tables of the DTC at s = 0, timed as the dtc bench times it: the
+    sweep tap at fine 0, each fine bit alone, the bow codes and the top code, then fine 0 of every
+    other tap, one code a 10 ns reference period. The fine curve is rebuilt from the bit weights."""
+    folder = job_folder(base, "dtc_law")
+    codes = [(dtc_deck.SWEEP_TAP, 0, 0)] * dtc_deck.WARM_UP
+    codes += [(dtc_deck.SWEEP_TAP, fine, 0) for fine in dtc_deck.SWEEP_FINES]
+    codes += [(tap, 0, 0) for tap in range(dtc_deck.TAPS) if tap != dtc_deck.SWEEP_TAP]
+    lines = dtc_deck.deck(codes=codes).splitlines()
+    deck = "\n".join([lines[0]] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
+                     + lines[1:]) + "\n"
+    text = runner.for_part("dtc")(folder, deck, "dtc_law")
+    try:
+        edges = dtcmeas.read_edges(text)
+        first, weights, anchors = dtcmeas.bit_weights(edges, 0)
+        shape, _ = dtcmeas.fit_bow(weights, anchors)
+        curve = dtcmeas.fine_curve(first, weights, shape)
+        taps = dtcmeas.tap_ends(edges, 0, 0)
+    except dtcmeas.MeasureError as error:
+        raise loop.LoopError(f"DTC law: {error}") from error
+    return fitmeas.dtc_tables(taps, curve)
 
 
 # whole fit
@@ -599,7 +613,7 @@ def fit(base, corner, jobs, temperature=False):
     ring = Ring(base, runner, header, files, temp_c)
     started = time.time()
     with ThreadPoolExecutor(max_workers=32) as pool:
-        dtc_jobs = [pool.submit(dtc_part, base, runner, header, files, 0)]
+        dtc_job = pool.submit(dtc_law, base, runner, header, files)
         global_freqs = np.array([r[1] for r in pool.map(lambda band: ring.measure(band, 512, "band"), GLOBAL_BANDS)])
         band, centre = band_estimate(global_freqs)
 
@@ -608,15 +622,13 @@ def fit(base, corner, jobs, temperature=False):
         offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre)
         span_jobs = [pool.submit(ring.measure, band, code, "span") for code in SPAN_CODES]
         time.sleep(QUEUE_PAUSE)
-        dtc_jobs.append(pool.submit(dtc_part, base, runner, header, files, 1))
         for job in span_jobs:
             job.result()
         offset = offsets_job.result()
         goal = fitmeas.locked_frequency(TARGET, offset["tdc"], offset["mux"], TREF)
         law = fit_ring(ring, pool, band, goal)
         long_runs, long_grid = ring.settling.result()
-        pedestal, taps, fines = fitmeas.dtc_table(*(job.result() for job in dtc_jobs),
-                                                  repeat_limit=DTC_REPEAT_LIMIT_PS)
+        pedestal, taps, fines = dtc_job.result()
         code, ring_hz = ring.measure(band, offset["fine"])
     wall = time.time() - started
 

@@ -334,26 +334,16 @@ def edge_delays(ref_edges, out_edges, count):
     return out_edges - ref_edges
 
 
-def dtc_table(low, high, taps=12, fines=128, repeat_limit=1.0, step_limit=3.0):
-    """Pedestal, tap and fine tables from the two parts of the code sweep. In the low part edge 0
-    settles, edges 1 to taps take each tap at fine 0, one more edge settles at tap 0, and the rest
-    take fine 0 up to half the codes at tap 0. In the high part edge 0 settles and the rest take
-    the upper half of the fine codes."""
-    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
-    half = fines // 2
-    if low.shape != (2 + taps + half,) or high.shape != (1 + fines - half,):
-        raise FitError(f"{low.size} and {high.size} DTC delays, {2 + taps + half} and {1 + fines - half} expected")
-    if not np.all(np.isfinite(np.concatenate([low, high]))):
+def dtc_tables(taps, curve, count=12, fines=128):
+    """Pedestal, tap and fine tables from the delay of every tap at fine 0 and the fine curve of
+    one tap, each table relative to its first entry."""
+    taps, curve = np.asarray(taps, dtype=float), np.asarray(curve, dtype=float)
+    if taps.shape != (count,) or curve.shape != (fines,):
+        raise FitError(f"{taps.size} tap and {curve.size} fine delays, {count} and {fines} expected")
+    if not np.all(np.isfinite(np.concatenate([taps, curve]))):
         raise FitError("a DTC delay is not a finite number")
-    tap_delays = low[1:1 + taps]
-    fine_delays = np.concatenate([low[2 + taps:], high[1:]])
-    if abs(fine_delays[0] - tap_delays[0]) > repeat_limit:
-        raise FitError(f"tap 0 at fine 0 gave {tap_delays[0]:.2f} and {fine_delays[0]:.2f}")
-    if abs(fine_delays[half] - fine_delays[half - 1]) > step_limit:
-        raise FitError(f"the two parts of the sweep meet with a step of "
-                       f"{fine_delays[half] - fine_delays[half - 1]:.2f}")
-    if np.any(np.diff(tap_delays) <= 0):
+    if np.any(np.diff(taps) <= 0):
         raise FitError("the DTC delay does not rise with the tap")
-    if fine_delays[-1] <= fine_delays[0]:
+    if curve[-1] <= curve[0]:
         raise FitError("the DTC delay does not rise with the fine code")
-    return float(tap_delays[0]), tap_delays - tap_delays[0], fine_delays - fine_delays[0]
+    return float(taps[0]), taps - taps[0], curve - curve[0]

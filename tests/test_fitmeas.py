@@ -290,40 +290,36 @@ def test_edge_delays_refuses_missing_extra_or_misplaced_edges(out):
         fitmeas.edge_delays(np.array([0.3, 3.9, 7.5]) * 1e-9, np.array(out) * 1e-9, 3)
 
 
-def sweep(pedestal=620.0, coarse=38.0, lsb=0.65):
-    taps = pedestal + coarse * np.arange(12)
-    fines = pedestal + lsb * np.arange(128)
-    return (np.concatenate([[pedestal + 3], taps, [pedestal + 1], fines[:64]]),
-            np.concatenate([[fines[64] + 2], fines[64:]]))
+def tables(pedestal=620.0, coarse=38.0, lsb=0.65):
+    return pedestal + coarse * np.arange(12), pedestal + coarse + lsb * np.arange(128)
 
 
-def test_dtc_table_known_answer():
-    pedestal, taps, fines = fitmeas.dtc_table(*sweep())
+def test_dtc_tables_known_answer():
+    pedestal, taps, fines = fitmeas.dtc_tables(*tables())
     assert pedestal == pytest.approx(620.0)
     assert taps[0] == 0 and taps[11] == pytest.approx(11 * 38.0)
     assert fines[0] == 0 and fines[127] == pytest.approx(127 * 0.65)
     assert fines[64] == pytest.approx(64 * 0.65)
+    # a coarse step twice as long shows as twice the tap table, and the fine table stays
+    _, doubled, same = fitmeas.dtc_tables(*tables(coarse=76.0))
+    assert doubled[11] == pytest.approx(2 * taps[11]) and same == pytest.approx(fines)
 
 
-@pytest.mark.parametrize("change", ["short", "repeat", "seam", "taps_down", "fine_down", "nan", "swapped"])
-def test_dtc_table_refuses_bad_sweeps(change):
-    low, high = sweep()
+@pytest.mark.parametrize("change", ["short", "taps_down", "fine_down", "nan", "swapped"])
+def test_dtc_tables_refuse_bad_delays(change):
+    taps, curve = tables()
     if change == "short":
-        high = high[:-1]
-    elif change == "repeat":
-        low[14] += 2.0
-    elif change == "seam":
-        high[1:] += 5.0
+        curve = curve[:-1]
     elif change == "taps_down":
-        low[5], low[6] = low[6], low[5]
+        taps[5], taps[6] = taps[6], taps[5]
     elif change == "fine_down":
-        low[14:], high[1:] = high[1:][::-1].copy(), low[14:][::-1].copy()
+        curve = curve[::-1].copy()
     elif change == "nan":
-        low[40] = np.nan
+        curve[40] = np.nan
     else:
-        low, high = high, low
+        taps, curve = curve, taps
     with pytest.raises(FitError):
-        fitmeas.dtc_table(low, high)
+        fitmeas.dtc_tables(taps, curve)
 
 
 # parameter file

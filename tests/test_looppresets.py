@@ -85,20 +85,21 @@ def test_model_step_without_a_trim_change_fails(monkeypatch, tmp_path, params):
         looppresets.model_step(params, str(tmp_path), 24.515625, CODES, looppresets.compare_gain(), 9.7e-12)
 
 
-def test_comparison_fails_when_the_step_hides_in_the_limit_cycle(capsys):
+def test_comparison_gives_no_error_when_the_step_hides_in_the_limit_cycle(capsys):
     trim = np.array([1 if 6 <= k < 28 else 0 for k in range(44)])
     fine = np.where(np.arange(44) % 4 < 2, 600, 602) - 3 * np.roll(trim, 3)
-    failures = loop.compare({"fine": fine, "trim": trim}, fine, trim, 9.7e-12)
-    assert any("limit cycle" in failure for failure in failures)
-    assert "shift_over_limit_cycle = 1.17" in capsys.readouterr().out
+    reason = loop.compare({"fine": fine, "trim": trim}, fine, trim, 9.7e-12)
+    assert "limit cycle" in reason
+    printed = capsys.readouterr().out
+    assert "shift_over_limit_cycle = 1.17" in printed
+    assert "model_error_pct" not in printed
 
 
 def test_comparison_prints_the_model_error(capsys):
     trim = np.array([1 if 6 <= k < 28 else 0 for k in range(44)])
     fine = np.where(np.arange(44) % 4 < 2, 600, 601) - 16 * np.roll(trim, 2)
     model = np.where(np.arange(44) % 4 < 2, 600, 601) - 8 * np.roll(trim, 2)
-    failures = loop.compare({"fine": fine, "trim": trim}, model, trim, 9.7e-12)
-    assert failures == []
+    assert loop.compare({"fine": fine, "trim": trim}, model, trim, 9.7e-12) is None
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 45 < float(printed["model_error_pct"]) < 55
     assert printed["model_error_part"] == "shift"

@@ -396,35 +396,38 @@ def save_cycles(folder, cycles):
 
 
 def compare(step_cycles, model_fine, model_trim, trim_ps):
-    """Step response of the comparison run against the model's, printed; returns the failures."""
-    failures = []
+    """Step response of the comparison run against the model's, printed. Returns the reason why no
+    model_error_pct could be formed, or None. A step that the limit cycle hides, or a response
+    that never settles, leaves the row unmeasured rather than voiding the lock run's figures."""
     try:
         ours = loopmeas.step_response(step_cycles["fine"], step_cycles["trim"], STEP_WINDOW)
         theirs = loopmeas.step_response(model_fine, model_trim, STEP_WINDOW)
     except loopmeas.MeasureError as error:
-        return [f"step response: {error}"]
+        return f"step response: {error}"
     for prefix, response in (("", ours), ("model_", theirs)):
         print(f"{prefix}code_shift_lsb = {response['shift']:.3f}")
         print(f"{prefix}settle_cycles = {response['settle']}")
         if response["back"] is not None:
             print(f"{prefix}back_cycles = {response['back']}")
-        print(f"{prefix}kt_ps_per_lsb = {trim_ps * 1e12 / abs(response['shift']):.4f}")
+        if response["shift"] != 0:
+            print(f"{prefix}kt_ps_per_lsb = {trim_ps * 1e12 / abs(response['shift']):.4f}")
     # The step takes the code about 13 LSB at tt each way, about 15 cycles even at 1 LSB a
     # decision, so a corner with a smaller edge drift per LSB may end the run before the code is
     # half way back.
     print(f"back_reached = {int(ours['back'] is not None)}")
     print(f"limit_cycle_lsb = {ours['span']:.3f}")
-    print(f"shift_over_limit_cycle = {abs(ours['shift']) / ours['span']:.2f}")
+    if ours["span"] > 0:
+        print(f"shift_over_limit_cycle = {abs(ours['shift']) / ours['span']:.2f}")
     if abs(ours["shift"]) < LIMIT_CYCLE_RATIO * ours["span"]:
-        failures.append(f"the trim moved the settled code by {abs(ours['shift']):.2f} LSB, under "
-                        f"{LIMIT_CYCLE_RATIO} times the limit cycle's {ours['span']:.2f} LSB")
+        return (f"no model comparison: the step moved the settled code by {abs(ours['shift']):.2f} LSB, under "
+                f"{LIMIT_CYCLE_RATIO} times the limit cycle's {ours['span']:.2f} LSB")
     try:
         error, part = loopmeas.model_error(ours, theirs)
     except loopmeas.MeasureError as error:
-        return failures + [f"model comparison: {error}"]
+        return f"no model comparison: {error}"
     print(f"model_error_pct = {error:.2f}")
     print(f"model_error_part = {part}")
-    return failures
+    return None
 
 
 def main():
@@ -569,7 +572,9 @@ def main():
             model_fine, model_trim, _ = looppresets.model_step(
                 params, os.path.join(folder, "model"), args.fcw, codes, looppresets.compare_gain(args.acquire), trim_ps)
             cpu["model_step"] = own_cpu() - before
-            failures += compare(cycles, model_fine, model_trim, trim_ps)
+            reason = compare(cycles, model_fine, model_trim, trim_ps)
+            if reason:
+                print(f"loop: {reason}", file=sys.stderr)
             np.savetxt(os.path.join(folder, "step_cycles.txt"),
                        np.column_stack([cycles["fine"], cycles["trim"]]), fmt="%d %d", header="fine trim")
         except LoopError as error:

@@ -148,7 +148,7 @@ It keeps at most `--jobs` ngspice runs going, prints every fitted figure as `fit
 | ring_fine_hz_per_lsb | the three codes about the locked code | straight-line slope |
 | ring_step_delay_ps, ring_step_tau_ps | the same deck at the corner's temperature, 16 LSB up at 24 ns and on to 42 ns | dead time and first-order time constant, least squares on three-cycle windows against the period before the step |
 | mux_offset_ps, tdc_offset_ps | the loop deck held at the free-running code, two injections for each polarity from 3 ns on (inject_twice of bench/loop/loop.py), and bench/tdc/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
-| dtc_pedestal_ps, dtc_tap_ps, dtc_fine_ps | bench/dtc/dtc_codes.sp in two runs, one code a reference edge | delay from the reference to the injected edge's crossing at the converter, timed by cubic crossings |
+| dtc_pedestal_ps, dtc_tap_ps, dtc_fine_ps | the dtc bench's deck (bench/dtc/dtc_deck.py) without mismatch at s = 0: the sweep tap at fine 0, each fine bit alone, codes 31, 63, 96 and 127, then fine 0 of every other tap, one code a 10 ns reference period | delay from the reference pin to inj, the fine curve rebuilt from the bit weights and a fitted bow (bench/dtc/dtcmeas.py), each table relative to its first entry; 67 s of CPU at tt against 14 min for the two-part sweep of every code at 3.6 ns that it replaced |
 
 The ring's fine DAC steers units of about 1.5 nA at tt. The loop deck's `rshunt=1e8` draws about 4 nA to ground from the mid node of every fine cell, and that current follows the cell's bit, so each set bit weighs about 2.6 LSB more than its share and the frequency steps at every carry. At band 14 and tt, fine 319 ran 1.67 MHz faster than 320 with it, and 0.11 MHz slower with 1e10 (hand runs of ring_loaded.sp, schematic, 6 to 12 ns). A law smooth in the code cannot follow such steps, which is why the fit stopped in the clean-clone CI run of 6f92b25 with the law 3.49 LSB off the codes about the locked one. The operating point of the loaded ring fails on the HBT self-heating NaN without rshunt and at 1e9, so ring_loaded.sp runs with `rshunt=1e10`, which leaves under 0.03 LSB a bit. The loop deck still carries 1e8 (doc/failures.md).
 
