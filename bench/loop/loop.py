@@ -45,9 +45,9 @@ PHASE_STEP = 0.35
 LOOP_CYCLES = 40
 JITTER_CORNERS = ("slow",)
 # ngspice runs at once in the fit: one in the model bench, so that the sign-off run's jobs do not
-# crowd the loop runs, and two in the loop bench, which runs nothing else meanwhile
+# crowd the loop runs, and three in the loop bench, whose transistor runs wait for it
 FIT_JOBS = 1
-LOOP_FIT_JOBS = 2
+LOOP_FIT_JOBS = 3
 # DR19: the trim must move the settled code well clear of the loop's own limit cycle
 LIMIT_CYCLE_RATIO = 2.5
 STEP_WINDOW = 3
