@@ -93,15 +93,15 @@ The step ceiling itself moves the ring's frequency. At band 14, fine 288 and tt 
 
 The ring is fitted closest where the loop will lock, not where it runs free. One locked reference period puts the ring's own edge at the mux offset from 2N + a free half-periods, and the TDC samples at its offset after the injected edge, so the loop settles at f = f_target / (1 + (tdc − mux) / Tref), with both offsets averaged over s. At tt that is 2437.48 MHz, 105 fine LSB under the free-running code.
 
-Figures from the schematic, model/fit.py with three runs at once on a machine shared with other simulations. The tt and slow runs (build/fit/tt and build/fit/slow) weighted the codes about the locked one 1000 and took the first guess of the locked code from the unweighted law, and the tt run ended the step's run at 34 ns. The fast run (build/fit/fast) has every change and was made without `--temperature`:
+Figures from the schematic, model/fit.py with three runs at once on a machine shared with other simulations. The tt run (build/fit/tt) weighted the codes about the locked one 1000, took the first guess of the locked code from the unweighted law and ended the step's run at 34 ns. The slow and fast runs (build/fit/slow, build/fit/fast) have every change, and the fast one was made without `--temperature`:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| operating band, free-running fine code | 14, 370.7 | 32, 325.6 | 5, 408.5 |
-| locked frequency (MHz), locked fine code | 2437.48, 265.7 | 2435.20, 129.7 | 2440.24, 357.9 |
-| fine slope at the locked code (kHz a LSB) | 133.3 | 79.8 | 224.1 |
-| law against the codes about the locked code (LSB), against every code (%) | 0.20, 0.20 | 1.46, 0.40 | 0.07, 0.38 |
-| law against the loaded ring at the free-running code (%) | 0.004 | 0.015 | -0.005 |
+| operating band, free-running fine code | 14, 370.7 | 32, 336.2 | 5, 408.5 |
+| locked frequency (MHz), locked fine code | 2437.48, 265.7 | 2435.20, 130.3 | 2440.24, 357.9 |
+| fine slope at the locked code (kHz a LSB) | 133.3 | 79.6 | 224.1 |
+| law against the codes about the locked code (LSB), against every code (%) | 0.20, 0.20 | 0.04, 0.46 | 0.07, 0.38 |
+| law against the loaded ring at the free-running code (%) | 0.004 | 0.001 | -0.005 |
 | held loop deck (rshunt 1e8) against the loaded ring at the same code (%) | -0.008 | -0.086 | -0.037 |
 | settled share over 6 to 12 ns, over 2 to 5 ns (ppm) | 225, 602 | 190, 480 | 106, 357 |
 | ring_tc_per_k t1 (ppm/K), t2 (ppm/K²) | -395, -1.21 | -807, -0.65 | 201, -2.35 |
@@ -109,9 +109,9 @@ Figures from the schematic, model/fit.py with three runs at once on a machine sh
 | mux_offset_ps s0, s1 | -31.8, -35.9 | -34.4, -35.2 | -32.5, -35.2 |
 | tdc_offset_ps s0, s1 | 23.7, 24.3 | 34.0, 30.8 | 14.7, 10.4 |
 | dtc_pedestal_ps, dtc_tap_ps tap 11, dtc_fine_ps code 64, code 127 | 521.1, 460.5, 42.0, 79.6 | 720.0, 659.4, 41.6, 56.0 | 371.7, 345.7, 32.5, 61.5 |
-| CPU (min): ring short runs, long run, other temperatures, held deck, aperture, DTC | 7.7, 1.7, 4.0, 9.9, 1.4, 13.9 | 14.6, 3.3, 3.4, 10.7, 1.5, 13.4 | 13.6, 3.9, 0.0, 12.9, 1.9, 14.9 |
-| CPU (min), wall (min) | 38.5, 18.8 | 46.9, 20.4 | 47.2, 18.0 |
+| CPU (min): ring short runs, long run, other temperatures, held deck, aperture, DTC | 7.7, 1.7, 4.0, 9.9, 1.4, 13.9 | 9.3, 3.3, 3.3, 10.8, 1.5, 13.8 | 13.6, 3.9, 0.0, 12.9, 1.9, 14.9 |
+| CPU (min), wall (min) | 38.5, 18.8 | 42.0, 15.4 | 47.2, 18.0 |
 
 The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles. At fast and 27 °C the loaded ring with rshunt at 1e10 found no operating point at fine 405 to 415 on either path (build/fit/fast_temperature), so fast.txt carries the temperature law of the file before it, fitted on circuits/ at 9a79085. When one of the other temperatures finds no operating point the fit now keeps the committed law, says so, and prints fit.temperature_law_fitted = 0, so that the model bench at fast still runs. At slow the DTC's fine curve saturates, 41.6 ps over codes 0 to 64 and 14.5 ps over 64 to 127, so its range no longer covers a tap step (doc/failures.md).
 
-The fit does not meet its budget of 15 minutes of CPU and 6 minutes of wall time a corner. With three runs at once on a shared machine it took 38.5, 46.9 and 47.2 minutes of CPU at tt, slow and fast and 18 to 20 minutes of wall time, against 48 to 68 and 26 to 38 before. The DTC's code sweep alone takes 13 to 15 minutes of CPU and sets the wall time, since each of its two runs lasts 7 to 9 minutes. The held deck's free run and injections take 10 to 13 minutes. Each polarity needed two or three whole-deck runs, because inject_twice's first aim, dtc_delay.sp's 365.6 ps plus 40 ps at tt, lies about 180 ps from the delay that meets the ring's edge (222 to 231 ps), and each run corrects only about half of the miss. An aim taken from the DTC's own delay in the held deck would take most of the repeated runs out. The ring's short runs take 8 to 15 minutes, of which the six bands at 5 ns are about a third. At slow the first guess of the locked code was 46 LSB off and a second set of three codes was needed, which the guess from the band's own codes, now in the fit, takes out (130.2 against the final 129.7). The temperature law's two long runs take 3 to 4 minutes and only run with `--temperature`.
+The fit does not meet its budget of 15 minutes of CPU and 6 minutes of wall time a corner. With three runs at once on a shared machine it took 38.5, 42.0 and 47.2 minutes of CPU at tt, slow and fast and 15 to 19 minutes of wall time, against 48 to 68 and 26 to 38 before. The DTC's code sweep alone takes 13 to 15 minutes of CPU and sets the wall time, since each of its two runs lasts 7 to 9 minutes. The held deck's free run and injections take 10 to 13 minutes. Each polarity needed two or three whole-deck runs, because inject_twice's first aim, dtc_delay.sp's 365.6 ps plus 40 ps at tt, lies about 180 ps from the delay that meets the ring's edge (222 to 231 ps), and each run corrects only about half of the miss. An aim taken from the DTC's own delay in the held deck would take most of the repeated runs out. The ring's short runs take 8 to 14 minutes, of which the six bands at 5 ns are about a third. In a first run at slow the first guess of the locked code was 46 LSB off and a second set of three codes was needed (14.6 minutes), which the guess from the band's own codes takes out (9.3 minutes). That first run also weighted the codes about the locked one 1000, and the far bands then pulled the law 1.46 LSB off them, against 0.04 LSB at 1e5. The temperature law's two long runs take 3 to 4 minutes and only run with `--temperature`.
