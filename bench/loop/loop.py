@@ -447,6 +447,8 @@ def main():
                         help="what steps the TDC's sampling instant in the comparison run")
     parser.add_argument("--params", default=None,
                         help="development only: model parameter file in place of the fit")
+    parser.add_argument("--lock-only", action="store_true",
+                        help="development only: the lock run without the comparison run")
     parser.add_argument("--run", default=None)
     parser.add_argument("--quick", action="store_true",
                         help="behavioural only: resistors in place of the kit inverters on the codes")
@@ -470,8 +472,9 @@ def main():
     if args.quick and not args.behavioural:
         print("loop: --quick is for behavioural blocks only", file=sys.stderr)
         return 2
-    if args.params and os.environ.get("SIGNOFF_DIR"):
-        print("loop: --params is for development runs, and the sign-off bench always fits", file=sys.stderr)
+    if (args.params or args.lock_only) and os.environ.get("SIGNOFF_DIR"):
+        print("loop: --params and --lock-only are for development runs; the sign-off bench always fits and "
+              "compares", file=sys.stderr)
         return 2
     prefix = "beh_" if args.behavioural else ""
     cpu = {}
@@ -526,7 +529,7 @@ def main():
         lock = Run("lock", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW),
                    phase_step=phase_step)
         runs = [lock]
-        if not args.behavioural:
+        if not args.behavioural and not args.lock_only:
             step_gain = looppresets.compare_gain(args.acquire)
             timed = [(looppresets.TRIM_ON, "trim", 1), (looppresets.TRIM_OFF, "trim", 0)]
             runs.append(Run("step", folder, loopdeck.register_writes(args.fcw, codes, step_gain,
