@@ -144,6 +144,10 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: a reference cycle of the whole deck costs about 51 / 44 / 79 s of CPU at tt / slow / fast** (iteration counts of a 62 ns cut of the loop deck at each corner, at 7.9 ms an iteration measured on a lightly loaded machine, schematic). Newton takes 4.6 / 4.3 / 6.2 iterations an accepted point, and 13 % of the attempted points at tt (22 % at fast) are rejected for truncation error, since XSPICE forces trtol to 1. Self-heating is not the cause (selft=0 changes the count by under 1 %), nor are the code-line kit cells, the bridge edges or PSP limiting. Newton starts each point from the previous one, and in this deck some node always swings a large share of its range within a step, so no point converges in two iterations (a six-stage inverter chain at the same ceiling takes 3.4). Code lines driven through a bridge and a 1.4 kΩ resistor in place of kit inverters save about 5 % on the DAC, divider and enable lines and move the ring by -212 ppm at tt, so they would need the same drivers in every fit deck, and on the DTC's own lines they move its delay by 0.9 ps, so those keep their kit inverters. The fast corner stays over the 60 s budget.
 - **CPU time per iteration follows the machine's load.** Identical decks took 7.9 to 13.3 ms a Newton iteration as the load went from 3 to 11 on eight cores, so CPU budgets are checked on iteration counts or on a quiet machine.
 
+- **The DTC's trim is too large for the comparison run.** It moves the TDC's clock pair by 22.7 ps at tt (14.3 ps at tdc_clk, bench/dtc/dtc_delay.sp, schematic), about 39 fine LSB, which takes more than 40 cycles out and back even at 1 LSB a decision. The comparison run steps a kit MIM of 0.95 µm by 0.95 µm onto tdc_clk instead, through a switch of the trim's size driven by the logic's trim line, which moves the clock pair by 7.9 ps. That capacitor belongs to the bench, not to the IP, and stands in for the offset bank until the bank exists.
+- **Open: the comparison run's step hides inside the polarity split.** At tt (bench/loop/loop.py by hand on model/params/tt.txt, schematic) the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, and every decision from the fifth on followed s, so the transistors' code moved -0.33 LSB for the step against the model's -15.7 LSB. The model's converged w (-0.9 LSB) leaves the split in place, while the model's fitted polarity offsets differ by only about 1 ps.
+- **The model took a 0 ps comparison step.** The bench passed the step in seconds, and model_top reads picoseconds.
+
 ## Model
 
 - **The first typical parameter file put the channel's free-running code at the transistor loop's locked one** (band 14, fine 290), and the model then locked at fine 192. Every injection pulls the ring's phase forward by the TDC's sampling instant less the mux's path skew (24.1 + 24.65 ps at tt), so the locked code sits about 100 LSB below the free-running one. The file now places 2.4515625 GHz at fine 384.3, the loop bench's free-running fit, and the model locks at 286 from those presets, within the loop's 287 to 292.
@@ -155,7 +159,13 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: the fractional spur misses by far at fast** (model/run.py on model/params/fast.txt, model): -23.45 dBc at 24.998 and -25.39 dBc at 24.002, both about 400 kHz, the rate at which s changes there (every 250 reference cycles), against the specification's -35 dBc (-32.2 dBc at 24.01). Each spur channel starts from the codes of its own cold start, and near an integer the LMS hardly moves g in those 80000 cycles: at fast it left g at 650.6 and 651.6 (from its reset value of 600), where the home channel converged to 840.0, which is 823.8 and 857.9 once rescaled by FCW as a channel change does. The DTC then spans only 76 to 79 % of what each run of s needs, which makes a sawtooth at that rate. With g taken from the home channel and rescaled, the same preset runs gave -38.3 dBc at 24.998 and -37.2 dBc at 24.002. At tt and slow the cold starts left g within 9 % of the rescaled home value, and the spurs there stayed at -36.3 dBc or below at those two channels. The g update needs more weight near an integer, or the cold start a better first g. Equal TDC or mux offsets for the two polarities did not help at fast (-22.3 dBc).
 - **The model bench's fit would have waited for ever.** bench/loop/loop.py runs the fit with one ngspice run at a time (FIT_JOBS = 1), while model/fit.py's offset chain held one slot and asked for a second to run its two injections side by side. With a single job they now run one after the other (tests/test_model_fit.py).
 
-- **Open: the model bench's fit stopped at tt and slow in CI** (clean-clone CI run of 6f92b25, model/fit.py through `bench/loop/loop.py --bench model`). Its own check that the ring law meets the codes about the locked one within 2 LSB failed with 3.49 LSB at tt and 2.97 LSB at slow, while the files in tests/cases, which an earlier version of the fit wrote on earlier circuits, gave 1.52 and 1.68 LSB. The fit raises before it prints its figures, so the run left only the ring runs' folders. The cause is not found yet, and the model bench is out of the sign-off run again.
+- **The model fit's ring law missed the codes about the locked one by 3.49 LSB at tt and 2.97 at slow** (clean-clone CI run of 6f92b25). The loaded ring ran with the loop deck's `rshunt=1e8`, which draws about 4 nA to ground from the mid node of every fine DAC cell, near three of the cell's 1.5 nA units, and that current follows the cell's bit. Each set bit weighed about 2.6 LSB too much and the frequency jumped at every carry: at band 14 and tt fine 319 ran 1.67 MHz faster than 320 (2444.665 against 2442.994 MHz over 6 to 12 ns, bench/ring/ring_loaded.sp, schematic). With `rshunt=1e10` they read 2444.055 and 2444.164 MHz, while without rshunt or at 1e9 the operating point fails on the self-heating NaN. ring_loaded.sp runs at 1e10, and the fit gives 0.20 / 0.04 / 0.07 LSB at tt / slow / fast (model/fit.py by hand, schematic). Open: the loop deck, the band bench and the held-deck runs keep 1e8, so the transistor loop's fine DAC keeps the 2.6 LSB steps that the model no longer has.
+- **The far bands pulled the ring law 1.46 LSB off the codes about the locked one at slow**, which lie on a line within 0.3 LSB (model/fit.py at slow, schematic). A cubic meets the six far bands only within about 0.4 %, and at a weight of 1000 the local codes gave way. They weigh 1e5 now, which leaves 0.04 LSB, with the global residual at 0.46 %.
+- **The fit timed the operating band on two step ceilings 0.54 % apart**, the locked frequency's and the target's, which read the ring 40 ppm (0.65 LSB) apart at band 14, fine 288, tt. Every run in the band takes the target's ceiling.
+- **Stepping the fine code inside one ring run does not settle within 10 ns.** From 350 to 330 at tt the frequency first rose by 16 MHz (110 LSB) and was still 0.2 MHz off 11 ns later, and from 358 to 374 the period first moved the wrong way by three times its final change (bench/ring/ring_loaded.sp with the fine code stepped, band 14, schematic). The fit keeps one run a code and takes the step response from its single 16 LSB step, 18 ns long. At fast that fit is rough (dead time 0 ps, time constant 17 ps).
+- **Open: at fast and 27 °C the loaded ring at rshunt 1e10 found no operating point** at fine 405 to 415 on either operating-point path (model/fit.py --temperature at fast, schematic). A temperature other than the corner's that finds no operating point leaves the committed file's temperature law in place, and the fit prints fit.temperature_law_fitted = 0.
+- **Open: the DTC's fine curve read saturated at slow in the fit's old two-part sweep** (56 ps over fine 0 to 127 under tap steps of 59 to 73 ps, bench/dtc/dtc_codes.sp at a 3.6 ns period, schematic), which left the model's fractional spur at -19.7 dBc on model/params/slow.txt. The dtc bench at 10 ns shows no such saturation at slow (range 749.3 ps, worst step 2.5 ps at s = 0 on its own law, without mismatch), and the fit now times the DTC as that bench does.
+- **Open: the held deck's first injection misses the ring's edge by about 180 ps.** inject_twice aims from dtc_delay.sp's 365.6 ps plus 40 ps for the converter, while the delay that meets the ring's edge is 222 to 231 ps at tt, and each run corrects about half the miss, so each polarity takes two or three whole-deck runs (about 4 of the held-deck part's 10 min of CPU).
 
 ## Noise budget
 
