@@ -177,3 +177,9 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
 - **The mux offset picked up the ring's start-up creep and lost its duty error** in the model fit's first cuts. Counted against a fixed half-period from the held deck's free run over 4 to 9 ns, the ring's own edge 49 half-periods after an injection came 2.4 ps earlier than against the free run's own edges on the same time line (tt). Counting on every crossing of the free run took out the ring's duty error, which belongs in the offset (-33.9 / -23.7 ps instead of -29.6 / -28.2 ps for the edge replaced with s = 1 / 0). The fit now counts whole periods on the free run's rising edges.
 - **The DTC's first edge after the held deck's idle start comes about 6 ps late.** In the two-injection runs at tt the second injected edge came 6.2 ps early against the first plus 49 free half-periods, averaged over both polarities, and the code sweep's settling edge was 7.5 ps later than the next one at the same code (533.6 against 526.0 ps, bench/dtc/dtc_codes.sp). The model fit takes the mux offset from the first injected edge's own crossing. Open: the loop bench's period offset is taken against the second injected edge, so its fine preset carries that lateness.
+- **Open: the loop bench's raw reader cannot read noise spectra**, since bench/loop/loopmeas.py's read_raw requires a time vector. The noise budget reads through bench/common/rawfile.py, so two wrappers of spicelib's RawRead stand until read_raw is built on it.
+
+## Benches and sign-off
+
+- **The order of elements in a deck moves ngspice's figures.** Moving the ring's inj and sel hold from before xring to after it changed bench/ring/ring_headroom.sp's VCE figures by up to 5 µV (vce_min 0.3960189 to 0.3960174 V at tt) with the same devices. The include files of bench/common keep each deck's element order, and the hold stays inline.
+- **signoff did not find outbuf's converter core.** signoff takes a subcircuit from another cell's schematic only when its name is a cell name, so outbuf's cml2cmos_core was not found. outbuf's [[cell]] entry in signoff/jorim.toml lists both circuits/outbuf.sp and circuits/cml2cmos.sp.
