@@ -4,8 +4,6 @@ import math
 
 import numpy as np
 
-import rawfile
-
 BOLTZMANN = 1.380649e-23
 
 
@@ -18,25 +16,90 @@ class NoiseError(Exception):
 def read_noise_raw(path):
     """Frequency and every vector of one ngspice noise-spectrum raw file (binary or ascii).
 
-    Returns (frequency, {name: density}); densities are in V/sqrt(Hz). A name that comes
-    twice gets a prime for each repeat."""
+    Returns (frequency, {name: density}); densities are in V/sqrt(Hz). Names may hold spaces
+    (the kit's resistor components do), so variable lines are split on tabs."""
     try:
-        plot, traces = rawfile.read(path)
-    except rawfile.RawFileError as error:
-        raise NoiseError(str(error)) from error
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise NoiseError(f"can't read {path}: {error}") from error
+
+    names, points, variables, binary, body, plot = [], None, None, None, None, ""
+    offset = 0
+    while offset < len(data):
+        end = data.find(b"\n", offset)
+        if end < 0:
+            break
+        line = data[offset:end].decode("latin-1").rstrip("\r")
+        offset = end + 1
+        if variables is not None and len(names) < variables and line[:1] in ("\t", " "):
+            fields = [field for field in line.strip("\n").split("\t") if field != ""]
+            if len(fields) < 3 or not fields[0].strip().isdigit():
+                raise NoiseError(f"{path}: bad variable line '{line}'")
+            names.append(fields[1].strip().lower())
+            continue
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        try:
+            if key == "plotname":
+                plot = value.strip().lower()
+            elif key == "flags" and "complex" in value.lower():
+                raise NoiseError(f"{path}: complex data is not a noise spectrum")
+            elif key == "no. variables":
+                variables = int(value)
+            elif key == "no. points":
+                points = int(value)
+        except ValueError as error:
+            raise NoiseError(f"{path}: bad header line '{line}'") from error
+        if key in ("binary", "values"):
+            binary = key == "binary"
+            body = data[offset:]
+            break
+
+    if body is None or variables is None or points is None or len(names) != variables:
+        raise NoiseError(f"{path}: not an ngspice raw file")
     if "noise spectral density" not in plot:
         raise NoiseError(f"{path}: plot '{plot}' is not a noise spectrum")
-    if traces[0][0] != "frequency":
+    if not names or names[0] != "frequency":
         raise NoiseError(f"{path}: the first vector is not frequency")
 
-    frequency = traces[0][1]
-    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+    if binary:
+        count = variables * points
+        if len(body) < 8 * count:
+            raise NoiseError(f"{path}: {len(body) // 8} values where {count} were expected")
+        table = np.frombuffer(body[:8 * count], dtype="<f8").reshape(points, variables)
+    else:
+        rows = []
+        lines = body.decode("latin-1").split("\n")
+        position = 0
+        try:
+            for point in range(points):
+                while position < len(lines) and not lines[position].strip():
+                    position += 1
+                first = lines[position].split()
+                if len(first) != 2 or int(first[0]) != point:
+                    raise NoiseError(f"{path}: point {point} does not start where expected")
+                row = [float(first[1])]
+                for line in lines[position + 1:position + variables]:
+                    row.append(float(line.strip()))
+                position += variables
+                rows.append(row)
+        except (ValueError, IndexError) as error:
+            raise NoiseError(f"{path}: bad or missing value: {error}") from error
+        table = np.array(rows, dtype=float)
+        if table.shape != (points, variables):
+            raise NoiseError(f"{path}: ascii data cut short")
+
+    if not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path}: values that are not finite")
+    frequency = table[:, 0].copy()
+    if points < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise NoiseError(f"{path}: frequency does not rise")
     vectors = {}
-    for name, values in traces[1:]:
+    for index, name in enumerate(names[1:], start=1):
         while name in vectors:
             name += "'"
-        vectors[name] = values
+        vectors[name] = table[:, index].copy()
     return frequency, vectors
 
 

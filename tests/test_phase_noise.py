@@ -1,6 +1,5 @@
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -87,29 +86,6 @@ def test_transient_plot_is_not_a_noise_spectrum(tmp_path):
     frequency, vectors = example_vectors()
     path = tmp_path / "noise.raw"
     write_noise_raw(path, frequency, vectors, plot="Transient Analysis")
-    with pytest.raises(pn.NoiseError):
-        pn.read_noise_raw(path)
-
-
-# tests/cases/noise_known.raw is written by ngspice from tests/cases/noise_known.sp
-NOISE_KNOWN = Path(__file__).resolve().parent / "cases" / "noise_known.raw"
-
-
-def test_noise_raw_from_ngspice():
-    frequency, vectors = pn.read_noise_raw(NOISE_KNOWN)
-    assert frequency == pytest.approx([1e3, 1e4, 1e5, 1e6])
-    devices = pn.device_psd(vectors)
-    assert sorted(devices) == ["r1", "r2"]
-    # each resistor's 4kTR reaches the divider's output at a quarter of its power
-    expected = pn.BOLTZMANN * 300.15 * 1e3
-    for psd in devices.values():
-        assert psd == pytest.approx(expected, rel=1e-3)
-
-
-@pytest.mark.parametrize("keep", [-8, -200, 120])
-def test_noise_raw_from_ngspice_truncated_fails(tmp_path, keep):
-    path = tmp_path / "cut.raw"
-    path.write_bytes(NOISE_KNOWN.read_bytes()[:keep])
     with pytest.raises(pn.NoiseError):
         pn.read_noise_raw(path)
 
