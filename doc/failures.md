@@ -177,7 +177,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: at fast the injection into the held deck stops with "timestep too small" on the mux's recirculating pair** (xring.xqr1, at 11.64 ns, a few hundred ps after the reference's falling edge and the change of s; `signoff sim` of the loop bench at fast). The bench then prints no loop figure at fast. A development run at tt with the TDC's load dummies put back stopped the same way on the other device of the pair (xring.xqr2, at 6.62 ns, during the first injection). The same pair stopped the first free runs before its emitter bleeds went in, so the idle pair's emitter node is the first suspect, and both failures came with the wider select window, which leaves that pair off for longer; the first landing's loop ran at fast with the narrow window.
 - **The mux offset picked up the ring's start-up creep and lost its duty error** in the model fit's first cuts. Counted against a fixed half-period from the held deck's free run over 4 to 9 ns, the ring's own edge 49 half-periods after an injection came 2.4 ps earlier than against the free run's own edges on the same time line (tt). Counting on every crossing of the free run took out the ring's duty error, which belongs in the offset (-33.9 / -23.7 ps instead of -29.6 / -28.2 ps for the edge replaced with s = 1 / 0). The fit now counts whole periods on the free run's rising edges.
 - **The DTC's first edge after the held deck's idle start comes about 6 ps late.** In the two-injection runs at tt the second injected edge came 6.2 ps early against the first plus 49 free half-periods, averaged over both polarities, and the code sweep's settling edge was 7.5 ps later than the next one at the same code (533.6 against 526.0 ps, bench/dtc/dtc_codes.sp). The model fit takes the mux offset from the first injected edge's own crossing. Open: the loop bench's period offset is taken against the second injected edge, so its fine preset carries that lateness.
-- **Open: the loop bench's raw reader cannot read noise spectra**, since bench/loop/loopmeas.py's read_raw requires a time vector. The noise budget reads through bench/common/rawfile.py, so two wrappers of spicelib's RawRead stand until read_raw is built on it.
+- **spicelib's RawRead refused the noise budget's spectra** ("field 'onoise_n.xc2c_clk.xb1.nsg13_lv_nmos_flicker' occurs more than once", noise/budget.py at slow under `signoff sim` of the model bench, schematic), since the kit's OSDI devices name some noise contributions twice. noise/phase_noise.py keeps its own reader, which gives a repeated name a prime.
 
 ## Benches and sign-off
 
