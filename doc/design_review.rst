@@ -236,9 +236,97 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - The acquisition count is a register (8 in the loop bench), so the LMS runs in the transistor run; the model's converged g, K and w come with the model's corner fits.
      - tests/logic/tb_gear; row edge_offset.
      - built in the logic (tests/logic/tb_gear), and the LMS runs from the ninth decision of the transistor run; g, K and w still start from the loop bench's own fit, since the model's converged codes are not yet taken from corner fits
+
+Review of the loop at three corners
+-----------------------------------
+
+The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of the whole deck was profiled, and the sign-off run was repeated on a clean clone. These cases were then worked through the changed parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 20 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
    * - DR26
+     - serious
+     - Nothing senses the static skew between the TDC's sampling instant and the injection instant, so the loop puts the recirculating edge on the sampling instant, 24 / 32 / 13 ps after the injected edge at tt / slow / fast, and the edge offset is 52 / 31 / 45 ps.
+     - Background offset calibration: one injection in M skipped, the decision after each skip integrated into a bidirectional offset bank in the TDC clock path, built early by half its range; the retiming flop clocked from ref_dtc through its own buffer.
+     - row edge_offset and loop.sampling_offset_ps at every corner; logic bench case converging t from both ends; model row ref_spur.
+     - not built (the calibration comes with the crossbar reverser; signoff/pending, edge_offset)
+   * - DR27
+     - serious
+     - The reverser passes a rising or a falling edge into a single-ended converter input, so the polarities cross through different devices: s = 1 less s = 0 is 20.7 / 9.9 ps at two codes at tt, and the difference depends on the code.
+     - A TG crossbar on a pseudo-differential pair into a converter with a differential input, the same crossbar as a dummy on tdc_clk; w preset from the measured difference; the lock window back to ±4 LSB.
+     - dtc bench prints the polarity difference at every tap end; model row frac_spur at slow; lock detection at ±4 LSB in the logic bench.
+     - missed: the dtc bench now times both polarities, and s = 1 less s = 0 falls from 16.3 to 4.9 ps along the fine code on every tap (the reversed polarity's fine LSB is 0.539 ps against 0.628 ps), so one law for both polarities leaves a worst step of 4.17 to 5.59 ps over the eight tt samples (dtc bench, schematic); the crossbar is not built, and the lock detector still allows ±16 LSB, since with ±4 LSB the model never declared lock at 24.002 on the slow fit (tests/logic/tb_lock_levels)
+   * - DR28
+     - serious
+     - The fine loop's gears follow a fixed schedule, so a preset error beyond 8 LSB is slewed at 1/8 LSB a cycle (31 locked cycles at slow), and a cold start near an integer leaves g 21 to 24 % low at fast.
+     - The step halves at each sign reversal and doubles after a register-set run of one sign; g starts from the preset or the band search's measured period.
+     - row lock at slow; model row frac_spur at fast; logic bench cases from presets 30 LSB off.
+     - not built (comes with the offset calibration)
+   * - DR29
+     - serious
+     - The IP exists only as a Python list of blocks and wires inside the loop bench script, and the band, ring and TDC decks each copy the ring's neighbours.
+     - circuits/jorim.sp holds the top cell jorim_analog and the ring with its loads, jorim_oscillator; decks with more than one block include it.
+     - the loop, band, model-fit and noise decks include the top cell; the README and doc/blocks.md carry its pin table.
+     - met: the band deck gives the same figures on the top cell as before (signoff sim band at tt, 1.7329 and 4.103 GHz, schematic); bench/tdc/tdc_sampling.sp and the noise budget's held-node decks keep their own wiring, since they use stand-ins or leave blocks out
+   * - DR30
+     - serious
+     - A reference cycle of the whole deck costs about 61 s of CPU, the block fits 50 to 68 min a corner and the DTC bench 8 min a sample, so the model and DTC benches were out of the sign-off run and CI took 100 of its 120 minutes.
+     - Budgets of 40 s a cycle, 15 min of CPU and 6 min of wall time for a corner's fits, 2 min a DTC sample; the loop bench starts from the model's converged codes; the DTC timed by its bit weights and tap ends.
+     - CPU of each part printed by every bench; CI within 60 minutes with every bench and fault in the sign-off run.
+     - STATE_DR30
+   * - DR31
      - minor
-     - At slow the TDC samples the two polarities 2.9 ps apart, so on a near-integer channel the locked fine code sits 7.4 LSB higher while s = 1 than while s = 0. With the ±4 LSB of the lock detector the model never declared lock at 24.002 on the slow fit and restarted the searches after 8192 cycles.
-     - The lock detector allows ±16 LSB within a window, which a loop still pulling in at 1/8 LSB a decision leaves within 128 decisions. This departs from the ±4 LSB of the plan.
-     - tests/logic/tb_lock_levels; the model's cold starts at every corner.
-     - met: the model locks at 24.002 on the slow fit (model/run.py, model); the polarity offset itself stays open as the fractional spur at slow
+     - Cell 0 of the DTC has a narrower output PMOS and drives the fine bank, so its tap 0 to 1 step is 43.3 ps against 41.5 to 42.2 ps, and sample 2 at slow missed the step row there.
+     - Identical coarse cells, the fine bank on its own buffer.
+     - row dtc_step with 8 samples at every corner.
+     - not built (comes with the crossbar and offset bank in the DTC)
+   * - DR32
+     - minor
+     - The model's parameter files were fitted on circuits older than the widened DTC cells.
+     - The model bench refits at every corner in the sign-off run; committed parameter files name the commit and command that wrote them.
+     - model rows in the sign-off run.
+     - STATE_DR32
+   * - DR33
+     - serious
+     - After a skip the ring edge stands twice the raw skew from the injected edge, so with -30 ps of raw skew at fast the mux passes a runt into the ring once every 16 cycles.
+     - Raw skew within ±15 ps at every corner and crossing; t resets to mid-code; the select window open from 40 ps before to 40 ps after the injected edge at fast.
+     - pulser bench lead and trailing margin at every corner; logic and model case with a skip at both raw-skew limits.
+     - not built (comes with the offset calibration)
+   * - DR34
+     - serious
+     - Skips at M = 16 or 256 alias with the FCW's power-of-two patterns, so one polarity or one pair of DTC codes takes every skip.
+     - Skips at a pseudo-random cycle of each window; a bank code for each polarity.
+     - model and logic cases at 24.5 and 24.515625 with a planted 2 ps polarity skew, boundary error and 2 % gain error.
+     - not built (comes with the offset calibration)
+   * - DR35
+     - serious
+     - A sign integrator steps t at every skip, so t wanders ±1.6 ps and the settled code leaves the ±4 LSB lock window.
+     - Bank steps of at most 0.5 ps; an up/down counter that steps t at a net count of four; calibration from the first lock.
+     - model row lock_time with the calibration running; logic bench lock within 50 µs from presets 30 LSB off.
+     - not built (comes with the offset calibration)
+   * - DR36
+     - serious
+     - In a 40-cycle transistor run skips give one or two decisions, and an idle injection pair that still takes its edge couples 1 to 1.5 ps into the mux.
+     - The injection branch is held still in a skipped period; the lock run holds t with no skips; the comparison run forces one skip with t four steps off on either side.
+     - mux bench of the idle pair's coupling; the two forced-skip signs in the comparison run at every corner.
+     - not built (comes with the offset calibration)
+   * - DR37
+     - serious
+     - Removing the code-line kit cells saves at most 11 %, the crossbar and bank add about 40 MOS, and 40 s a cycle needs Newton cut from 4.3 to about 3 iterations a point.
+     - CPU budget of 60 s a cycle now and 40 s as the aim; whole transistor runs while each fits in 40 cycles and 45 minutes of wall time, else the specification's pair of runs.
+     - CPU per reference cycle printed at every corner; CI time of every landing.
+     - STATE_DR37
+   * - DR38
+     - serious
+     - The whole deck dies on the HBT self-heating model (a NaN temperature, then "timestep too small" on xring.xqr1), at fast at 357.7 ns and at tt on a near-integer channel.
+     - Find the device and trial point where the thermal node goes bad and remove the cause; self-heating stays on.
+     - the loop at tt on six channels outside the project's set; every sign-off run at every corner finishes.
+     - STATE_DR38

@@ -42,7 +42,7 @@ Every figure below is from the schematic netlists of circuits/ with estimated wi
 
 The model figures come from model/run.py on the parameter files that model/fit.py fitted at each corner (model/params/tt.txt, slow.txt and fast.txt). The model bench, which fits the model again at each corner, is out of the sign-off run again: in the clean-clone CI run of 6f92b25 its fit stopped at tt and slow on its own check that the ring law meets the codes about the locked one within 2 LSB (3.49 and 2.97 LSB). At slow the TDC samples the two polarities 2.9 ps apart, and at fast a cold start near an integer leaves the LMS's DTC gain 21 to 24 % low (doc/failures.md, Model). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.55, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC figures are from the coarse cells with four times the width of their timed devices. At tt they come from the dtc bench that times both polarities against one law, and at slow and fast from the previous bench, which timed s = 0 alone. The 8 samples of CI b66f144, with the cells as first drawn, met dtc_range at every corner (worst 477.7 / 670.6 / 350.8 ps) and missed dtc_step (4.63 / 6.13 / 3.57 ps).
 
-In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles show the count held and not a settled code, and its start code error of 6.38 LSB is taken against a code still moving. The loop near the ends of the range is described in doc/bench.md.
+In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles show the count held and not a settled code, and its start code error of 6.38 LSB is taken against a code still moving. The loop near the ends of the range is described in doc/benches.md.
 
 The whole deck costs about 4.3 s of CPU a simulated nanosecond on an idle machine and up to 6 s with other runs beside it, so the loop bench takes about an hour a corner, fits included, and 90 minutes at fast. The model bench's fit takes about 50 to 70 min of CPU a corner with one ngspice run at a time. The band bench's sign-off run takes the lowest and highest four bands only (about 6 min of CPU a corner). The dtc bench takes 3.7 to 4.6 min of CPU a sample at tt (24 samples over the three corners), and the command of the DTC's planted fault, `make dtc-spur`, about 1.5 min. Both are in the sign-off run.
 

@@ -105,7 +105,7 @@ From model/run.py on the files that model/fit.py fitted from the schematic block
 | converged codes at 24.515625 | band 13, fine 618.75, g 661.3, K 68.2, w -1.8, band step 355 | band 31, fine 440, g 631.1, K 96.0, w 1.5, band step 330 | band 4, fine 700, g 854.8, K 65.6, w 0.8, band step 344 |
 | home ramp's start at -40 °C | band 12, fine 599 | band 22, fine 448 | band 4, fine 700 |
 
-The slow corner misses the fractional spur row at every channel (-19.7 to -21.5 dBc), since the DTC's fine curve on today's circuits saturates at slow and no longer covers a tap step, so the LMS settles at K = 96 (doc/bench.md, Model parameters). The fast corner misses it at 24.002 and 24.998 (-22.5 and -21.3 dBc, the other channels -32.0 to -33.1 dBc), where a cold start near an integer leaves the LMS's g low (doc/failures.md, Model). The fast file carries the temperature law of the file before it. run.py runs two at a time, which halves the wall time.
+The slow corner misses the fractional spur row at every channel (-19.7 to -21.5 dBc), since the DTC's fine curve on today's circuits saturates at slow and no longer covers a tap step, so the LMS settles at K = 96 (doc/benches.md, Model parameters). The fast corner misses it at 24.002 and 24.998 (-22.5 and -21.3 dBc, the other channels -32.0 to -33.1 dBc), where a cold start near an integer leaves the LMS's g low (doc/failures.md, Model). The fast file carries the temperature law of the file before it. run.py runs two at a time, which halves the wall time.
 
 From `make model` on tests/cases/model_params_tt.txt, the typical figures of the schematic block decks with estimated temperature and fine-step terms (model, not a corner fit):
 
