@@ -281,7 +281,7 @@ The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of
      - A reference cycle of the whole deck costs about 61 s of CPU, the block fits 50 to 68 min a corner and the DTC bench 8 min a sample, so the model and DTC benches were out of the sign-off run and CI took 100 of its 120 minutes.
      - Budgets of 40 s a cycle, 15 min of CPU and 6 min of wall time for a corner's fits, 2 min a DTC sample; the loop bench starts from the model's converged codes; the DTC timed by its bit weights and tap ends.
      - CPU of each part printed by every bench; CI within 60 minutes with every bench and fault in the sign-off run.
-     - STATE_DR30
+     - partly met: every bench and fault is in the sign-off run; the DTC bench costs 4 to 6 min of CPU a sample (70 edges at both polarities, against 7.5 to 9.5 min for 154 edges at one polarity, signoff sim at tt, schematic); the fit took 38 to 47 min of CPU and 15 to 19 min of wall time a corner (model/fit.py by hand, schematic) before its DTC part went from 14 min to 67 s at tt; the 15 min and 2 min budgets are missed
    * - DR31
      - minor
      - Cell 0 of the DTC has a narrower output PMOS and drives the fine bank, so its tap 0 to 1 step is 43.3 ps against 41.5 to 42.2 ps, and sample 2 at slow missed the step row there.
@@ -293,7 +293,7 @@ The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of
      - The model's parameter files were fitted on circuits older than the widened DTC cells.
      - The model bench refits at every corner in the sign-off run; committed parameter files name the commit and command that wrote them.
      - model rows in the sign-off run.
-     - STATE_DR32
+     - met: the model bench refits at every corner in the sign-off run, and model/params/tt.txt, slow.txt and fast.txt are written by model/fit.py with the commit of circuits/ and the command in their first line
    * - DR33
      - serious
      - After a skip the ring edge stands twice the raw skew from the injected edge, so with -30 ps of raw skew at fast the mux passes a runt into the ring once every 16 cycles.
@@ -323,10 +323,10 @@ The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of
      - Removing the code-line kit cells saves at most 11 %, the crossbar and bank add about 40 MOS, and 40 s a cycle needs Newton cut from 4.3 to about 3 iterations a point.
      - CPU budget of 60 s a cycle now and 40 s as the aim; whole transistor runs while each fits in 40 cycles and 45 minutes of wall time, else the specification's pair of runs.
      - CPU per reference cycle printed at every corner; CI time of every landing.
-     - STATE_DR37
+     - missed: a reference cycle costs about 51 / 44 / 79 s of CPU at tt / slow / fast by iteration count (a 62 ns cut of the whole deck, schematic); bridged code lines save about 5 %, reltol 2e-3 about 10 % and xtrtol=7 15 to 27 %, but each moves the ring by more than 0.02 % or the DTC by more than 0.2 ps somewhere, so none is in (doc/failures.md, Closed loop)
    * - DR38
      - serious
      - The whole deck dies on the HBT self-heating model (a NaN temperature, then "timestep too small" on xring.xqr1), at fast at 357.7 ns and at tt on a near-integer channel.
      - Find the device and trial point where the thermal node goes bad and remove the cause; self-heating stays on.
      - the loop at tt on six channels outside the project's set; every sign-off run at every corner finishes.
-     - STATE_DR38
+     - open: the cause is found, wild Newton trial points that ngspice restarts from (doc/failures.md, Closed loop), but ngspice 45 offers no bound on the transient Newton step and self-heating stays on; the runs on channels outside the project's set are in doc/benches.md
