@@ -3,15 +3,30 @@
 JORIM is the clock generator of an SG13G2 system on chip: a fractional-N multiplying DLL that takes a 100 MHz reference to 2.0 to 3.0 GHz. A five-stage npn13G2 CML ring runs near the target, and once per reference period an injection multiplexer replaces one of its edges with a clean reference edge delayed by a DTC. A 1-bit sub-sampling TDC is used in both gain regions, so a modulo-2 accumulator bit s[k] flips the injected edge and the TDC's decision and the DTC only has to span half an output period.
 
 ```
+           jorim_analog (circuits/jorim.sp)
  ref ─► DTC: coarse line ─► fine stage ─► converter ─┬─► edge pulser ─► cmos2cml ─► mux select
-            ▲ tap, fine, s, trim                     ├─► pad ─► reverser (s) ─► cmos2cml ─► mux inject
+            ▲ k, f, s, trim                          ├─► pad ─► reverser (s) ─► cmos2cml ─► mux inject
             │                                        └─► pad ─► dummy TG ─► cmos2cml ─► TDC clock
- APB ─► jorim_logic ◄── q ◄── TDC (latch on the mux's recirculating inputs)
+ APB ─► jorim_logic ◄── tdc_q ◄── TDC (latch on the mux's recirculating inputs)
             │ band, fine ─► tail DAC ─► ring ─► outbuf ─► clk_out (100 fF)
-            └◄── div_out ◄── 2/3 divider chain (modulus from its own accumulator) ◄── ring tap
+            └◄── div_out ◄── 2/3 divider chain (modulus p from its own accumulator) ◄── ring tap
 ```
 
-The blocks, their ports and levels are described in doc/blocks.md, the logic and its registers in rtl/README.md, and the review of the plan in doc/design_review.rst.
+The analog part is one top cell, jorim_analog in circuits/jorim.sp, which joins the nine blocks of circuits/ with their estimated wires. Its ring with the DAC and every block that loads it is a second subcircuit, jorim_oscillator, which the band bench and the model's ring fit use on their own. The logic (rtl/) drives every code line at vdd. The blocks, their ports and levels are described in doc/blocks.md, the logic and its registers in rtl/README.md, the benches in doc/benches.md, and the review of the plan in doc/design_review.rst.
+
+| Pin | Direction | Domain | Level | Function |
+|---|---|---|---|---|
+| ref | in | vdd | CMOS | 100 MHz reference |
+| band[5:0], fine[9:0] | in | vdd | CMOS | oscillator band and the tail DAC's fine code |
+| k[11:0], f[6:0] | in | vdd | CMOS | DTC coarse tap (one-hot) and fine code |
+| s | in | vdd | CMOS | polarity of the injected edge |
+| trim | in | vdd | CMOS | TDC clock trim |
+| inj_en | in | vdd | CMOS | injection enable |
+| p[3:0] | in | vdd | CMOS | divider modulus less 16 |
+| tdc_q | out | vdd | CMOS | TDC decision |
+| div_out | out | vdd | CMOS | divided ring clock |
+| clk_out | out | vdd | CMOS | 2.0 to 3.0 GHz output, specified into 100 fF |
+| vcc, vdd, vss | supply | | 2.5 V ±5 %, 1.2 V ±5 %, 0 V | HBT blocks, CMOS blocks, ground |
 
 ## Results
 
@@ -50,14 +65,20 @@ doc/plots/lock_tt.png shows the fine code and the edge offset of the tt run agai
 
 ## Getting started
 
-The machine needs the tools that the CI script checks for (ngspice 45, Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.
+The machine needs the tools that the CI script checks for (ngspice 45, Verilator, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT) and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending. On a fresh machine these two commands build the co-simulated logic and run every test and the whole sign-off, as CI does:
+
+```
+make           # the co-simulated logic for the transistor loop
+make test      # every test, then signoff run on each configuration in signoff/
+```
+
+Other targets:
 
 ```
 make loop      # the typical transistor loop at FCW 24.515625 (FCW=... for another channel)
 make bench BLOCK=ring CORNER=slow  # every deck in bench/ring/ at slow into build/bench/ring/, then the block's own script
 make dtc       # the DTC bench at CORNER without mismatch, and its figures
 make band      # all 64 bands at tt, slow and fast, then doc/plots/bands.png
-make test      # every test, then signoff run on each configuration in signoff/
 make model     # the real-number model's rows on the typical parameter file
 make logic-bench  # the reset bench and the logic bench around the model (rtl/README.md)
 make dtc-spur     # the DTC's fine curve at tt in the model, fractional spur (the fault dtc_fine_bit_double's check)
