@@ -43,3 +43,18 @@ def test_held_run_fails_when_the_retry_fails(monkeypatch):
     with pytest.raises(LoopError, match="initial timepoint"):
         loop.run_held("unused", DECK, "free")
     assert len(calls) == 2
+
+
+def test_a_stopped_run_keeps_its_place_and_cpu(monkeypatch, tmp_path):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n"
+                    "i=0; while [ $i -lt 20000 ]; do i=$((i+1)); done\n"
+                    "echo 'doAnalyses: TRAN:  Timestep too small; time = 2.30873e-07, timestep = 1.2e-23: "
+                    "trouble with xjorim.xosc.xdac.xqcb:npn13g2_nx_vbic-instance q.x'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    with pytest.raises(LoopError) as caught:
+        loop.run_timed(str(tmp_path), "* deck\n.end\n", "loop")
+    assert "at 230.873 ns on xjorim.xosc.xdac.xqcb" in str(caught.value)
+    assert caught.value.cpu > 0

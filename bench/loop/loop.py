@@ -74,6 +74,7 @@ def run_timed(folder, deck, name):
             open(os.path.join(folder, name + ".err"), "w") as err:
         process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log, stderr=err, env=env)
         _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
     text = open(os.path.join(folder, name + ".log")).read()
     both = text + open(os.path.join(folder, name + ".err")).read()
     if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|doAnalyses",
@@ -81,8 +82,10 @@ def run_timed(folder, deck, name):
         tail = "\n".join(both.splitlines()[-20:])
         place = failure_place(both)
         where = f" at {place[0] * 1e9:.3f} ns on {place[1]}" if place else ""
-        raise LoopError(f"ngspice failed on {name}.sp{where}:\n{tail}")
-    return text, usage.ru_utime + usage.ru_stime
+        error = LoopError(f"ngspice failed on {name}.sp{where}:\n{tail}")
+        error.cpu = cpu
+        raise error
+    return text, cpu
 
 
 def failure_place(text):
@@ -339,6 +342,7 @@ class Run:
         except LoopError as error:
             # the log and any raw file that ngspice wrote before it stopped are still read
             self.error = str(error)
+            self.cpu = getattr(error, "cpu", 0.0)
             place = failure_place(self.error)
             if place:
                 self.reached = place[0]
