@@ -50,6 +50,10 @@ FIT_JOBS = 1
 LOOP_FIT_JOBS = 3
 # DR19: the trim must move the settled code well clear of the loop's own limit cycle
 LIMIT_CYCLE_RATIO = 2.5
+# A reference cycle costs about 79 s of CPU at fast against 51 s at tt and 44 s at slow, and the
+# fast lock run sets the length of the whole sign-off run, so the comparison run beside it is left
+# out at fast to keep its core free.
+COMPARE_CORNERS = ("tt", "slow")
 STEP_WINDOW = 3
 NGSPICE_TROUBLE = re.compile(r"time\s*=\s*([-+0-9.eE]+)[^\n]*trouble with (\S+)")
 
@@ -533,7 +537,11 @@ def main():
         lock = Run("lock", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW),
                    phase_step=phase_step)
         runs = [lock]
-        if not args.behavioural and not args.lock_only:
+        compare = not args.behavioural and not args.lock_only and corner in COMPARE_CORNERS
+        if not args.behavioural and not args.lock_only and not compare:
+            print(f"loop: no comparison run at {corner}, for its CPU time; model_error_pct is not measured here",
+                  file=sys.stderr)
+        if compare:
             step_gain = looppresets.compare_gain(args.acquire)
             timed = [(looppresets.TRIM_ON, "trim", 1), (looppresets.TRIM_OFF, "trim", 0)]
             runs.append(Run("step", folder, loopdeck.register_writes(args.fcw, codes, step_gain,

@@ -10,7 +10,7 @@ Each run's deck holds one instance of jorim_analog from circuits/jorim.sp, which
 
 The lock run starts injection from the model's codes and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge. start_code_error_lsb is the model's fine code less the mean code over the locked cycles, and the design goal is 8 LSB at most (DR15).
 
-The comparison run checks the model's dynamics against the transistors (DR6, DR19). Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
+The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt and slow only. A reference cycle costs about 79 s of CPU at fast, and the fast lock run sets the length of the whole sign-off run, so the comparison run is left out there to keep a core free, and model_error_pct is not measured at fast. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
 
 The step's source is a parameter of the bench (`--step-source`). The DTC's own trim capacitor moves the TDC's clock pair by 22.7 ps at tt (14.3 ps at tdc_clk itself), about 39 fine LSB, which the fine loop can't take out and back in 40 cycles even at 1 LSB a decision. So the default source, bank, stands in for one step of the offset bank that will replace the trim: a kit MIM of 0.95 µm by 0.95 µm switched onto tdc_clk by the trim's own switch size, driven by the logic's trim line while the DTC's trim is held low. It moves the clock pair by 7.9 ps at tt, about 13 LSB. Its switch and plate load tdc_clk even when off, which makes the pair 2.7 ps late against the lock run, so the comparison run's settled code sits a few LSB off the lock run's.
 
