@@ -180,3 +180,15 @@ Figures from the schematic, model/fit.py with three runs at once on a machine sh
 The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles. At fast and 27 °C the loaded ring with rshunt at 1e10 found no operating point at fine 405 to 415 on either path (build/fit/fast_temperature), so fast.txt carries the temperature law of the file before it, fitted on circuits/ at 9a79085. When one of the other temperatures finds no operating point the fit now keeps the committed law, says so, and prints fit.temperature_law_fitted = 0, so that the model bench at fast still runs. At slow the DTC's fine curve saturates, 41.6 ps over codes 0 to 64 and 14.5 ps over 64 to 127, so its range no longer covers a tap step (doc/failures.md).
 
 The fit does not meet its budget of 15 minutes of CPU and 6 minutes of wall time a corner. With three runs at once on a shared machine it took 38.5, 42.0 and 47.2 minutes of CPU at tt, slow and fast and 15 to 19 minutes of wall time, against 48 to 68 and 26 to 38 before. The DTC's code sweep alone takes 13 to 15 minutes of CPU and sets the wall time, since each of its two runs lasts 7 to 9 minutes. The held deck's free run and injections take 10 to 13 minutes. Each polarity needed two or three whole-deck runs, because inject_twice's first aim, dtc_delay.sp's 365.6 ps plus 40 ps at tt, lies about 180 ps from the delay that meets the ring's edge (222 to 231 ps), and each run corrects only about half of the miss. An aim taken from the DTC's own delay in the held deck would take most of the repeated runs out. The ring's short runs take 8 to 14 minutes, of which the six bands at 5 ns are about a third. In a first run at slow the first guess of the locked code was 46 LSB off and a second set of three codes was needed (14.6 minutes), which the guess from the band's own codes takes out (9.3 minutes). That first run also weighted the codes about the locked one 1000, and the far bands then pulled the law 1.46 LSB off them, against 0.04 LSB at 1e5. The temperature law's two long runs take 3 to 4 minutes and only run with `--temperature`.
+
+## Sign-off runs in CI
+
+Each landing's CI runs `make test` on a clean clone, which ends in `signoff run signoff/jorim.toml`. signoff takes the benches in the order of the rows of the locked limits (band, dtc, loop, model, logic), eight runs at once, and the planted faults after them.
+
+| Commit | Benches in the run | Wall time | Notes |
+|---|---|---|---|
+| b66f144 | band (by hand), dtc, loop, logic | not read to the end | the tt loop stopped on the self-heating NaN at 408 ns; the fast loop later held 38 locked cycles with 16 acquisition decisions |
+| 6f92b25 | band, loop, model, logic, two faults | 95 min | the model's fit stopped at tt and slow on its 2 LSB check; the fast loop stopped on the NaN at 357.7 ns |
+| e3cb073 | band, loop, logic, two faults | 100 min | the landing before the top cell |
+
+In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles showed the count held and not a settled code. That bench found its presets on transistors (ring bench runs, whole-deck free runs and two injections, about 18 min of CPU serially) and cost about an hour a corner, 90 minutes at fast.
