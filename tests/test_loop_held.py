@@ -58,3 +58,59 @@ def test_a_stopped_run_keeps_its_place_and_cpu(monkeypatch, tmp_path):
         loop.run_timed(str(tmp_path), "* deck\n.end\n", "loop")
     assert "at 230.873 ns on xjorim.xosc.xdac.xqcb" in str(caught.value)
     assert caught.value.cpu > 0
+
+
+def stopping_runner(monkeypatch, stops):
+    """run_timed that stops on the self-heating NaN at each time of stops in turn, then runs
+    through; returns the shifts that the decks were written with."""
+    shifts = []
+
+    def deck(*args, **kwargs):
+        shifts.append(args[-1])
+        return "* deck\n"
+
+    def run(folder, text, name):
+        if len(shifts) <= len(stops):
+            with open(f"{folder}/loop.err", "w") as handle:
+                handle.write("The temperature limiting function received NaN.\n")
+            error = LoopError(f"ngspice failed on loop.sp at {stops[len(shifts) - 1] * 1e9:.3f} ns on xq1:\n"
+                              f"doAnalyses: TRAN:  Timestep too small; time = {stops[len(shifts) - 1]:.6e}, "
+                              "timestep = 1e-23: trouble with xq1")
+            error.cpu = 10.0
+            raise error
+        return "log", 20.0
+
+    monkeypatch.setattr(loop.loopdeck, "loop_deck", deck)
+    monkeypatch.setattr(loop, "run_timed", run)
+    return shifts
+
+
+CONTEXT = (None, None, None, 24.5, 13, False, False)
+
+
+def test_an_early_stop_runs_again_on_a_shifted_reference(monkeypatch, tmp_path):
+    run = loop.Run("lock", str(tmp_path), [])
+    shifts = stopping_runner(monkeypatch, [run.slow_start + 6 * loop.TREF])
+    run.simulate(CONTEXT, 40, retry=True)
+    assert run.error is None and run.retries == 1
+    assert shifts == [0.0, loop.RETRY_SHIFT]
+    assert run.cpu == pytest.approx(30.0) and run.last_cpu == pytest.approx(20.0)
+
+
+def test_a_late_stop_or_no_retry_keeps_the_failure(monkeypatch, tmp_path):
+    run = loop.Run("lock", str(tmp_path), [])
+    stopping_runner(monkeypatch, [run.slow_start + (loop.RETRY_CYCLES + 1) * loop.TREF])
+    run.simulate(CONTEXT, 40, retry=True)
+    assert run.error and run.retries == 0
+    again = loop.Run("lock", str(tmp_path / "b"), [])
+    stopping_runner(monkeypatch, [again.slow_start + 2 * loop.TREF])
+    again.simulate(CONTEXT, 40, retry=False)
+    assert again.error and again.retries == 0
+
+
+def test_retries_end_after_their_count(monkeypatch, tmp_path):
+    run = loop.Run("lock", str(tmp_path), [])
+    early = run.slow_start + 3 * loop.TREF
+    shifts = stopping_runner(monkeypatch, [early] * (loop.RETRIES + 1))
+    run.simulate(CONTEXT, 40, retry=True)
+    assert run.error and run.retries == loop.RETRIES and len(shifts) == loop.RETRIES + 1

@@ -54,6 +54,15 @@ LIMIT_CYCLE_RATIO = 2.5
 # fast lock run sets the length of the whole sign-off run, so the comparison run beside it is left
 # out at fast to keep its core free.
 COMPARE_CORNERS = ("tt", "slow")
+# A run that stops on the HBT self-heating NaN (doc/failures.md, Closed loop) within its first
+# RETRY_CYCLES reference cycles runs again with the 100 MHz reference 0.5 ps later, which moves
+# the time grid and so the Newton trial points, at most RETRIES times. Not at fast, where a
+# second run would take the sign-off run past its time.
+RETRIES = 2
+RETRY_SHIFT = 0.5e-12
+RETRY_CYCLES = 12
+RETRY_CORNERS = ("tt", "slow")
+SELF_HEATING_NAN = "temperature limiting function received NaN"
 STEP_WINDOW = 3
 NGSPICE_TROUBLE = re.compile(r"time\s*=\s*([-+0-9.eE]+)[^\n]*trouble with (\S+)")
 
@@ -331,28 +340,48 @@ class Run:
         self.phase_step = phase_step
         self.step_source = step_source
         self.cpu = 0.0
+        self.last_cpu = 0.0
+        self.retries = 0
         self.error = None
         self.stop = None
         self.reached = None
 
-    def simulate(self, context, cycles):
+    def simulate(self, context, cycles, retry=False):
         header, files, ports, fcw, band, behavioural, quick = context
         self.stop = self.slow_start + (loopdeck.INJECTION_EDGE + cycles) * TREF
         title = f"* JORIM loop, {self.name} run, FCW {fcw}, {'behavioural blocks' if behavioural else 'transistors'}"
-        deck = loopdeck.loop_deck(title, header, files, ports, fcw, band, self.fast, self.slow_start, self.stop,
-                                  behavioural, quick, self.phase_step, self.step_source)
-        try:
-            self.log, self.cpu = run_timed(self.folder, deck, "loop")
-        except LoopError as error:
-            # the log and any raw file that ngspice wrote before it stopped are still read
-            self.error = str(error)
-            self.cpu = getattr(error, "cpu", 0.0)
-            place = failure_place(self.error)
-            if place:
-                self.reached = place[0]
-            log = os.path.join(self.folder, "loop.log")
-            self.log = open(log).read() if os.path.isfile(log) else ""
-        return self
+        self.retries = 0
+        while True:
+            shift = self.retries * RETRY_SHIFT
+            deck = loopdeck.loop_deck(title, header, files, ports, fcw, band, self.fast, self.slow_start, self.stop,
+                                      behavioural, quick, self.phase_step, self.step_source, shift)
+            self.error, self.reached = None, None
+            try:
+                self.log, self.last_cpu = run_timed(self.folder, deck, "loop")
+                self.cpu += self.last_cpu
+                return self
+            except LoopError as error:
+                # the log and any raw file that ngspice wrote before it stopped are still read
+                self.error = str(error)
+                self.last_cpu = getattr(error, "cpu", 0.0)
+                self.cpu += self.last_cpu
+                place = failure_place(self.error)
+                if place:
+                    self.reached = place[0]
+                log = os.path.join(self.folder, "loop.log")
+                self.log = open(log).read() if os.path.isfile(log) else ""
+            if not (retry and self.retries < RETRIES and self.stopped_early()):
+                return self
+            self.retries += 1
+            print(f"loop: {self.name} run stopped on the self-heating NaN at {self.reached * 1e9:.3f} ns, "
+                  f"run again with the reference {self.retries * RETRY_SHIFT * 1e12:.1f} ps later", file=sys.stderr)
+
+    def stopped_early(self):
+        """The run stopped on the self-heating NaN within its first RETRY_CYCLES reference cycles."""
+        err = os.path.join(self.folder, "loop.err")
+        text = self.log + (open(err).read() if os.path.isfile(err) else "")
+        return (self.reached is not None and SELF_HEATING_NAN in text
+                and self.reached < self.slow_start + RETRY_CYCLES * TREF)
 
     def measure(self, fcw, vcc, vdd, acquire, band):
         step_at = self.slow_start + loopdeck.STEP_EDGE * TREF if self.phase_step else None
@@ -371,8 +400,9 @@ class Run:
         return result, cycles
 
     def cpu_per_cycle(self):
-        """CPU seconds per reference period of simulated time, register writes included."""
-        return self.cpu * TREF / (self.reached or self.stop)
+        """CPU seconds per reference period of simulated time in the last attempt, register writes
+        included."""
+        return self.last_cpu * TREF / (self.reached or self.stop)
 
 
 def print_lock_figures(result, prefix=""):
@@ -549,23 +579,26 @@ def main():
                             step_source=args.step_source))
         context = (header, files, ports, args.fcw, codes["band"], args.behavioural, args.quick)
         with ThreadPoolExecutor(len(runs)) as pool:
-            list(pool.map(lambda run: run.simulate(context, args.cycles), runs))
+            list(pool.map(lambda run: run.simulate(context, args.cycles, corner in RETRY_CORNERS), runs))
     except (LoopError, loopmeas.MeasureError, opcheck.OpCheckError, OSError) as error:
         print_cpu(cpu, prefix)
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
     # every figure that the runs give, then the checks
-    failures = []
+    failures, notes = [], []
     results = {}
     for run in runs:
         cpu[f"{run.name}_run"] = run.cpu
+        # A comparison run that stops leaves model_error_pct unmeasured and is said plainly, while the
+        # lock run's figures stand; a lock run that stops fails the bench.
+        lost = failures if run.name == "lock" else notes
         if run.error:
-            failures.append(f"{run.name} run: {run.error}")
+            lost.append(f"{run.name} run: {run.error}")
         try:
             results[run.name] = run.measure(args.fcw, vcc, vdd, args.acquire, codes["band"])
         except (LoopError, loopmeas.MeasureError, OSError) as error:
-            failures.append(f"{run.name} run: {error}")
+            lost.append(f"{run.name} run: {error}")
     if "lock" in results:
         result, cycles = results["lock"]
         if result["locked_cycles"] >= 2:
@@ -579,7 +612,7 @@ def main():
         with open(os.path.join(folder, "figures.txt"), "w") as handle:
             handle.write(f"{corner}, FCW {args.fcw}, {'behavioural' if args.behavioural else 'transistors (schematic)'}, "
                          f"{args.cycles} cycles, locked {result['locked_cycles']}\n")
-    if "step" in results:
+    if "step" in results and not any(run.error for run in runs if run.name == "step"):
         result, cycles = results["step"]
         print(f"step_locked_cycles = {result['locked_cycles']}")
         try:
@@ -593,11 +626,14 @@ def main():
             np.savetxt(os.path.join(folder, "step_cycles.txt"),
                        np.column_stack([cycles["fine"], cycles["trim"]]), fmt="%d %d", header="fine trim")
         except LoopError as error:
-            failures.append(str(error))
+            notes.append(f"no model comparison: {error}")
     for run in runs:
         if run.stop:
             print(f"{prefix}{'' if run.name == 'lock' else run.name + '_'}cpu_per_cycle_s = {run.cpu_per_cycle():.1f}")
+            print(f"{prefix}{'' if run.name == 'lock' else run.name + '_'}retries = {run.retries}")
     print_cpu(cpu, prefix)
+    for note in notes:
+        print(f"loop: {note}", file=sys.stderr)
     for failure in failures:
         print(f"loop: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -168,12 +168,12 @@ def block_lines(header, files, ports, title, step_source="trim"):
     return lines
 
 
-def reference(fast, slow_start, slow_edges, step=0.0):
-    """PWL reference: fast edges for the register writes, then the 100 MHz reference, whose edges
-    from STEP_EDGE on come later by step."""
+def reference(fast, slow_start, slow_edges, step=0.0, shift=0.0):
+    """PWL reference: fast edges for the register writes, then the 100 MHz reference, every edge of
+    it later by shift and those from STEP_EDGE on later by step as well."""
     points = [(0.0, 0.0)]
     rises = [FAST_START + i * TFAST for i in range(fast)]
-    rises += [slow_start + i * TREF + (step if i >= STEP_EDGE else 0.0) for i in range(slow_edges)]
+    rises += [slow_start + shift + i * TREF + (step if i >= STEP_EDGE else 0.0) for i in range(slow_edges)]
     widths = [TFAST / 2] * fast + [TREF / 2] * slow_edges
     for rise, width in zip(rises, widths):
         points += [(rise, 0.0), (rise + EDGE, 1.0), (rise + width, 1.0), (rise + width + EDGE, 0.0)]
@@ -257,11 +257,11 @@ def kick():
 # decks
 
 def loop_deck(title, header, files, ports, fcw, band, fast, slow_start, stop, behavioural, quick, phase_step,
-              step_source="trim"):
+              step_source="trim", shift=0.0):
     step = 1 / (fcw / TREF) / 50
     lines = block_lines(header, files, ports, title, step_source)
     lines += ["* reference through a kit buffer",
-              reference(fast, slow_start, int((stop - slow_start) / TREF) + 2, phase_step),
+              reference(fast, slow_start, int((stop - slow_start) / TREF) + 2, phase_step, shift),
               "xrefbuf ref ref_src vdd_io 0 sg13g2_buf_4"]
     lines += logic_lines(band, quick)
     if not behavioural:
