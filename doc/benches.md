@@ -47,6 +47,18 @@ The sign-off bench at tt (`signoff sim signoff/jorim.toml loop --corner tt`, sch
 
 The comparison gave no model error, since the transistors' code did not move. In both runs every decision from the fifth on followed s, because the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, while the TDC's clock pair crossed 24 to 33 ps after it. The bank did move the TDC's clock pair by 7.4 ps in the comparison run (34.4 against 27.0 ps after the injected edge with s = 0), and it stays inside that split. The model's converged w of -0.9 LSB takes none of it out, so the model, whose fitted polarity offsets differ by about 1 ps, follows the step by 15.7 LSB.
 
+### Channels outside the project's set
+
+Three lock runs at tt on channels that no bench or test uses, by hand with `bench/loop/loop.py --corner tt --fcw FCW --params model/params/tt.txt --lock-only` (schematic, the model's cold start on the committed typical file giving the presets, three runs at once beside the sign-off run). Three more channels (21.75, 23.3 and 28.125) were started and stopped again to leave the machine to the sign-off run, so they have no figures.
+
+| FCW | Presets (band, fine) | locked_cycles of 40 | s_toggles | edge_offset_ps | start_code_error_lsb | cpu_per_cycle_s | Result |
+|---|---|---|---|---|---|---|---|
+| 20.03 | 4, 643.75 | 17 when it stopped | 0 | 88.8 | 3.87 | not counted | stopped at 230.873 ns on the self-heating NaN ("timestep too small" on xjorim.xosc.xdac.xqcb) |
+| 26.6 | 18, 443 | 32 | 25 | 68.9 | -5.25 | 76.8 | ran through |
+| 29.97 | 26, 400.25 | 37 | 2 | 33.0 | 6.30 | 75.2 | ran through |
+
+The run at 20.03 printed the figures of the cycles it reached and exited 1, as the sign-off bench would. Its CPU was not counted because the bench dropped the CPU of a stopped run then, which it no longer does.
+
 ### Ends of the range
 
 Two runs of `bench/loop/loop.py --corner tt` outside CI (schematic) tried the loop near each end of the range.
