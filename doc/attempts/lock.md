@@ -23,3 +23,9 @@ The acquisition gear took 16 decisions at 1 LSB in place of 8, so that a preset 
 Result (development runs of the loop bench's deck, schematic). With 16 acquisition decisions and the preset of attempt 2, tt held 36 locked cycles of 40, as before, with the code settled at 286 to 287. At slow the code walked from 184 to 170 in the acquisition gear, every decision early, and on to 167 by the end of the run, so only 24 cycles stayed within 4 LSB of the final code. Timing the first injection onto the sampling instant moved the presets by 2.4 LSB at tt (291.6 to 294.0) and 0.9 LSB at slow (184.5 to 183.6), the wrong way at tt, so that change was taken out again. The fit's period offset still misses the locked ring's by about 5 ps a reference period at tt and 6 to 8 ps at slow, which the next attempt has to find.
 
 The 16-decision gear was then taken out as well. In a clean-clone CI run with it and a phase step of 140 ps, the tt loop run stopped at 408 ns with "timestep too small" on xring.xqr1 after the HBT self-heating model received a NaN temperature, so lock_tt had no figure. The bench is back to 8 acquisition decisions and a phase step of 0.35 of an output period, the deck that held 36 locked cycles at tt in the sign-off runs.
+
+## 4. Presets from the model's converged codes
+
+The loop bench no longer finds its presets on transistors. It fits the model at the corner (model/fit.py, the ring law on jorim_oscillator at rshunt 1e10, the mux and TDC offsets from the held loop deck, the DTC timed by its bit weights) and starts both transistor runs from the codes that the model's cold start at the channel holds at the end: band, fine, g, K, w and the band-step amount.
+
+Result at slow (clean-clone CI run of 15e1f8c, loop bench, schematic): presets band 31, fine 466, g 518.4, K 75, w 0.84 and a band step of 336. The run held 31 locked cycles of 40 with 29 toggles of s, a start code error of 6.32 LSB, an edge offset of 41.4 ps and 31.3 mW, so the row lock stays missed at slow by one cycle. The preset lay 6.3 LSB above the code that the loop held, inside the acquisition gear's 8 LSB, and the loop's fine DAC still carries the 2.6 LSB steps a set bit that rshunt 1e8 puts on it while the fit's ring runs at 1e10 (doc/failures.md, Model). At tt the same CI run stopped on the self-heating NaN at 101 ns, and the run with the reference 0.5 ps later, which the bench now makes, is described in doc/benches.md.
