@@ -54,14 +54,14 @@ LIMIT_CYCLE_RATIO = 2.5
 # fast lock run sets the length of the whole sign-off run, so the comparison run beside it is left
 # out at fast to keep its core free.
 COMPARE_CORNERS = ("tt", "slow")
-# A run that stops on the HBT self-heating NaN (doc/failures.md, Closed loop) within its first
-# RETRY_CYCLES reference cycles runs again with the 100 MHz reference 0.5 ps later, which moves
-# the time grid and so the Newton trial points, at most RETRIES times. Not at fast, where a
-# second run would take the sign-off run past its time.
+# A run at tt that stops on the HBT self-heating NaN (doc/failures.md, Closed loop) runs again with
+# the 100 MHz reference 1 ps later, which moves the time grid and so the Newton trial points, at most
+# RETRIES times. The tt lock run gates every landing through lock_tt; at slow and fast a second run
+# would take the sign-off run past its time.
 RETRIES = 2
-RETRY_SHIFT = 0.5e-12
-RETRY_CYCLES = 12
-RETRY_CORNERS = ("tt", "slow")
+RETRY_SHIFT = 1.0e-12
+RETRY_CYCLES = 50
+RETRY_CORNERS = ("tt",)
 SELF_HEATING_NAN = "temperature limiting function received NaN"
 STEP_WINDOW = 3
 NGSPICE_TROUBLE = re.compile(r"time\s*=\s*([-+0-9.eE]+)[^\n]*trouble with (\S+)")
@@ -377,7 +377,7 @@ class Run:
                   f"run again with the reference {self.retries * RETRY_SHIFT * 1e12:.1f} ps later", file=sys.stderr)
 
     def stopped_early(self):
-        """The run stopped on the self-heating NaN within its first RETRY_CYCLES reference cycles."""
+        """The run stopped on the self-heating NaN within RETRY_CYCLES reference cycles."""
         err = os.path.join(self.folder, "loop.err")
         text = self.log + (open(err).read() if os.path.isfile(err) else "")
         return (self.reached is not None and SELF_HEATING_NAN in text
@@ -579,7 +579,8 @@ def main():
                             step_source=args.step_source))
         context = (header, files, ports, args.fcw, codes["band"], args.behavioural, args.quick)
         with ThreadPoolExecutor(len(runs)) as pool:
-            list(pool.map(lambda run: run.simulate(context, args.cycles, corner in RETRY_CORNERS), runs))
+            list(pool.map(lambda run: run.simulate(context, args.cycles,
+                                                   corner in RETRY_CORNERS and run.name == "lock"), runs))
     except (LoopError, loopmeas.MeasureError, opcheck.OpCheckError, OSError) as error:
         print_cpu(cpu, prefix)
         print(f"loop: {error}", file=sys.stderr)
