@@ -8,6 +8,8 @@ The loop bench starts the transistor loop from the model's codes. At its corner 
 
 Each run's deck holds one instance of jorim_analog from circuits/jorim.sp, which carries the nine blocks and every estimated wire. The deck adds the supplies, the reference through a kit buffer, the kit inverters that drive the code lines from the logic, the co-simulated logic, 100 fF on clk_out and a start-up kick into the mux's recirculating input. Inner nodes are saved and driven by their path in the top cell (v(xjorim.xosc.rec_p), `ikick 0 xjorim.xosc.rec_p ...`). In a sign-off run $SIGNOFF_NETLIST holds the leaf cells and the script adds circuits/jorim.sp, while by hand it includes the leaf files of circuits/ and jorim.sp once each. The registers are written through APB on a 1 GHz reference before the 100 MHz reference starts, and the preset loader in model/jorim_cosim.sv can hold a write until a given number of reference cycles after injection came on.
 
+A tt lock run that stops on the HBT self-heating NaN runs again with the 100 MHz reference 1 ps later, at most twice, and the bench prints retries; at slow and fast a second run would take the sign-off run past its time. In the clean-clone CI run of 15e1f8c the tt lock run stopped at 101.0 ns, and the same deck with the reference 0.5 ps later stopped at 350.9 ns by hand, 27 locked cycles in.
+
 The lock run starts injection from the model's codes and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge. start_code_error_lsb is the model's fine code less the mean code over the locked cycles, and the design goal is 8 LSB at most (DR15).
 
 The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt and slow only. A reference cycle costs about 79 s of CPU at fast, and the fast lock run sets the length of the whole sign-off run, so the comparison run is left out there to keep a core free, and model_error_pct is not measured at fast. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
