@@ -254,30 +254,25 @@ def ring_deck(header, files, band, schedule, stop, tmax, options=(), nodesets=Tr
         raise loop.LoopError(f"a fine code out of range in {schedule}")
     params = {"band": band, "fine": schedule[0][1], "tmax": f"{tmax * 1e12:.3f}p", "tstop": f"{stop * 1e9:g}n"}
     lines = open(path).read().splitlines()
-    body, sources, in_nodeset = [], 0, False
-    for line in lines[1:]:
-        if line.lower().startswith(".nodeset") or (in_nodeset and line.startswith("+")):
-            in_nodeset = True
-            if not nodesets:
-                continue
-        else:
-            in_nodeset = False
-        match = re.match(r"^\.param\s+(\w+)\s*=", line)
-        if match and match.group(1) in params:
-            line = f".param {match.group(1)}={params[match.group(1)]}"
+    sources = 0
+
+    def stepped(line):
+        nonlocal sources
         match = re.match(r"^vf(\d)\s+(\S+)\s+0\s", line)
-        if match and len(schedule) > 1:
-            bit = int(match.group(1))
+        if not match or len(schedule) < 2:
+            return line
+        bit = int(match.group(1))
 
-            def level(code):
-                return "0" if (code >> bit) & 1 else "{vdd}"
+        def level(code):
+            return "0" if (code >> bit) & 1 else "{vdd}"
 
-            points = [f"0 {level(schedule[0][1])}"]
-            for (at, code), (_, before) in zip(schedule[1:], schedule[:-1]):
-                points += [f"{at * 1e9:.4f}n {level(before)}", f"{(at + CODE_EDGE) * 1e9:.4f}n {level(code)}"]
-            line = f"vf{bit} {match.group(2)} 0 pwl({' '.join(points)})"
-            sources += 1
-        body.append(line)
+        points = [f"0 {level(schedule[0][1])}"]
+        for (at, code), (_, before) in zip(schedule[1:], schedule[:-1]):
+            points += [f"{at * 1e9:.4f}n {level(before)}", f"{(at + CODE_EDGE) * 1e9:.4f}n {level(code)}"]
+        sources += 1
+        return f"vf{bit} {match.group(2)} 0 pwl({' '.join(points)})"
+
+    body = loop.bench_body(lines, params, nodesets, stepped)
     if len(schedule) > 1 and sources != 10:
         raise loop.LoopError(f"{path}: {sources} fine-code sources where 10 were expected")
     return "\n".join([lines[0]] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]

@@ -137,14 +137,9 @@ def figures(text):
     return values
 
 
-def block_fit(folder, name, params, header, files, run=None, options=(), nodesets=True):
-    """Run one of the block benches with its .param lines rewritten, any option lines added, and
-    without its .nodeset lines unless nodesets."""
-    run = run or run_ngspice
-    path = os.path.join(ROOT, "bench", name + ".sp")
-    if not os.path.isfile(path):
-        raise LoopError(f"missing fit bench {path}")
-    lines = open(path).read().splitlines()
+def bench_body(lines, params, nodesets=True, rewrite=None):
+    """A bench deck's lines after its title, with its .param lines rewritten from params, its
+    .nodeset lines left out unless nodesets, and every other line through rewrite where given."""
     body = []
     in_nodeset = False
     for line in lines[1:]:
@@ -157,7 +152,19 @@ def block_fit(folder, name, params, header, files, run=None, options=(), nodeset
         match = re.match(r"^\.param\s+(\w+)\s*=", line)
         if match and match.group(1) in params:
             line = f".param {match.group(1)}={params[match.group(1)]}"
-        body.append(line)
+        body.append(rewrite(line) if rewrite else line)
+    return body
+
+
+def block_fit(folder, name, params, header, files, run=None, options=(), nodesets=True):
+    """Run one of the block benches with its .param lines rewritten, any option lines added, and
+    without its .nodeset lines unless nodesets."""
+    run = run or run_ngspice
+    path = os.path.join(ROOT, "bench", name + ".sp")
+    if not os.path.isfile(path):
+        raise LoopError(f"missing fit bench {path}")
+    lines = open(path).read().splitlines()
+    body = bench_body(lines, params, nodesets)
     deck = "\n".join([lines[0]] + header + [f".include {STDCELLS}"]
                      + [f".include {f}" for f in files] + list(options) + body) + "\n"
     tag = os.path.basename(name) + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
