@@ -574,11 +574,11 @@ def main():
         lock = Run("lock", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW),
                    phase_step=phase_step)
         runs = [lock]
-        compare = not args.behavioural and not args.lock_only and corner in COMPARE_CORNERS
-        if not args.behavioural and not args.lock_only and not compare:
+        comparing = not args.behavioural and not args.lock_only and corner in COMPARE_CORNERS
+        if not args.behavioural and not args.lock_only and not comparing:
             print(f"loop: no comparison run at {corner}, for its CPU time; model_error_pct is not measured here",
                   file=sys.stderr)
-        if compare:
+        if comparing:
             step_gain = looppresets.compare_gain(args.acquire)
             timed = [(looppresets.TRIM_ON, "trim", 1), (looppresets.TRIM_OFF, "trim", 0)]
             runs.append(Run("step", folder, loopdeck.register_writes(args.fcw, codes, step_gain,
