@@ -50,10 +50,10 @@ FIT_JOBS = 1
 LOOP_FIT_JOBS = 3
 # DR19: the trim must move the settled code well clear of the loop's own limit cycle
 LIMIT_CYCLE_RATIO = 2.5
-# A reference cycle costs about 79 s of CPU at fast against 51 s at tt and 44 s at slow, and the
-# fast lock run sets the length of the whole sign-off run, so the comparison run beside it is left
-# out at fast to keep its core free.
-COMPARE_CORNERS = ("tt", "slow")
+# The comparison run costs a whole transistor run. At tt the polarity split (DR27) kept the step
+# under the limit cycle, and the crossbar that removes the split is not built yet, so the run is
+# made at tt alone and slow and fast keep their cores for the lock runs.
+COMPARE_CORNERS = ("tt",)
 # A run at tt that stops on the HBT self-heating NaN (doc/failures.md, Closed loop) runs again with
 # the 100 MHz reference 1 ps later, which moves the time grid and so the Newton trial points, at most
 # RETRIES times. The tt lock run gates every landing through lock_tt; at slow and fast a second run

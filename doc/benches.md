@@ -12,7 +12,7 @@ A tt lock run that stops on the HBT self-heating NaN runs again with the 100 MHz
 
 The lock run starts injection from the model's codes and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge. start_code_error_lsb is the model's fine code less the mean code over the locked cycles, and the design goal is 8 LSB at most (DR15).
 
-The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt and slow only. A reference cycle costs about 79 s of CPU at fast, and the fast lock run sets the length of the whole sign-off run, so the comparison run is left out there to keep a core free, and model_error_pct is not measured at fast. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
+The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt only. At tt the polarity split (DR27) kept the step under the limit cycle, so no model_error_pct could be formed there, and the crossbar reverser that removes the split is not built yet. A reference cycle costs about 44 s of CPU at slow and 79 s at fast, and the fast lock run sets the length of the whole sign-off run, so slow and fast leave the comparison run out and keep their cores for the lock runs. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
 
 The step's source is a parameter of the bench (`--step-source`). The DTC's own trim capacitor moves the TDC's clock pair by 22.7 ps at tt (14.3 ps at tdc_clk itself), about 39 fine LSB, which the fine loop can't take out and back in 40 cycles even at 1 LSB a decision. So the default source, bank, stands in for one step of the offset bank that will replace the trim: a kit MIM of 0.95 µm by 0.95 µm switched onto tdc_clk by the trim's own switch size, driven by the logic's trim line while the DTC's trim is held low. It moves the clock pair by 7.9 ps at tt, about 13 LSB. Its switch and plate load tdc_clk even when off, which makes the pair 2.7 ps late against the lock run, so the comparison run's settled code sits a few LSB off the lock run's.
 
@@ -204,5 +204,7 @@ Each landing's CI runs `make test` on a clean clone, which ends in `signoff run 
 | b66f144 | band (by hand), dtc, loop, logic | not read to the end | the tt loop stopped on the self-heating NaN at 408 ns; the fast loop later held 38 locked cycles with 16 acquisition decisions |
 | 6f92b25 | band, loop, model, logic, two faults | 95 min | the model's fit stopped at tt and slow on its 2 LSB check; the fast loop stopped on the NaN at 357.7 ns |
 | e3cb073 | band, loop, logic, two faults | 100 min | the landing before the top cell |
+| 15e1f8c | band, dtc, loop, model, logic, three faults | not read to the end | a clean-clone run beside development runs; the tt loop stopped on the NaN at 101.0 ns, slow held 31 locked cycles |
+| da5cdee | band, dtc, loop, model, logic, three faults | stopped at 120 min | the spec check alone took 7022 s; the tt and slow loop benches ran both transistor runs to their end and then stopped on a TypeError before printing, so they gave no figure |
 
 In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles showed the count held and not a settled code. That bench found its presets on transistors (ring bench runs, whole-deck free runs and two injections, about 18 min of CPU serially) and cost about an hour a corner, 90 minutes at fast.

@@ -183,5 +183,6 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 
 ## Benches and sign-off
 
+- **The CI run of da5cdee did not finish within its 120 minutes, and its tt and slow loop benches printed no figure.** Both transistor runs at tt and slow reached the end of their 40 cycles, and the bench then stopped with "TypeError: 'bool' object is not callable", because the flag that said whether a comparison run was made had the name of the comparison function. The flag was renamed, and tests/test_loop_main.py now runs the loop bench's main path on stand-in results at a corner with the comparison and one without, so such a slip fails in a second. The spec check took 7022 s: each corner fits the model twice (in the model bench and the loop bench), the 24 DTC samples run ahead of the loop benches, the comparison run ran beside the lock run at tt and slow, and a reference cycle at fast costs about 79 s of CPU on a quiet machine and more under load. The comparison run is now made at tt alone.
 - **The order of elements in a deck moves ngspice's figures.** Moving the ring's inj and sel hold from before xring to after it changed bench/ring/ring_headroom.sp's VCE figures by up to 5 µV (vce_min 0.3960189 to 0.3960174 V at tt) with the same devices. The include files of bench/common keep each deck's element order, and the hold stays inline.
 - **signoff did not find outbuf's converter core.** signoff takes a subcircuit from another cell's schematic only when its name is a cell name, so outbuf's cml2cmos_core was not found. outbuf's [[cell]] entry in signoff/jorim.toml lists both circuits/outbuf.sp and circuits/cml2cmos.sp.
