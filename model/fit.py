@@ -84,6 +84,11 @@ STEP_WINDOW_CYCLES = 3
 # injection comes after 3 ns, once the ring runs at full swing.
 INJECT_AT = 3e-9
 FREE_STOP = 15e-9
+# The free run ends with one reference edge at s = 0, whose delay to the mux in the deck itself
+# aims the injections. dtc_delay.sp's delay with 40 ps for the converters missed it by about 230 ps
+# at tt, and each injection run then moved the ring's edge only about half-way, so each polarity
+# took two or three whole-deck runs. The s = 1 aim adds the DTC bench's polarity step.
+CALIBRATION_SPAN = 1.5e-9
 
 
 PARTS = ("ring", "ring_long", "ring_temperature", "offsets", "aperture", "dtc")
@@ -119,7 +124,9 @@ class Runner:
     """ngspice runs, at most jobs at once, each charged to a part of the fit. Runs that the rest of
     the fit waits for take the free slots first."""
 
-    PRIORITY = {"ring": 0, "offsets": 1, "ring_long": 1, "dtc": 2, "aperture": 2, "ring_temperature": 3}
+    # The long run and the held deck's chain set the wall time, since the codes about the locked one
+    # wait for both. The band's ends and those codes go next, then the aperture and the DTC.
+    PRIORITY = {"ring_long": 0, "offsets": 0, "ring": 1, "dtc": 2, "aperture": 2, "ring_temperature": 3}
 
     def __init__(self, jobs):
         self.jobs = jobs
@@ -139,15 +146,15 @@ class Runner:
         first, last = self.spans.get(part, (0.0, 0.0))
         return last - first
 
-    def for_part(self, part, benign=None, held=False):
+    def for_part(self, part, benign=None, held=False, priority=None):
         """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors. With
-        held, the caller holds a slot for the run."""
+        held, the caller holds a slot for the run. priority, where given, replaces the part's."""
         def run(folder, deck, name):
             with open(os.path.join(folder, name + ".sp"), "w") as handle:
                 handle.write(deck)
             env = dict(os.environ, PDK="ihp-sg13g2")
             if not held:
-                self.slots.acquire(self.PRIORITY[part])
+                self.slots.acquire(self.PRIORITY[part] if priority is None else priority)
             start = time.time()
             try:
                 with open(os.path.join(folder, name + ".log"), "w") as log, \
@@ -511,16 +518,22 @@ def offsets(base, runner, pool, header, files, band, fine):
     folder = job_folder(base, "offsets")
     aperture_job = pool.submit(loop.block_fit, job_folder(base, "tdc_aperture"), "tdc/tdc_aperture", {},
                                header, files, runner.for_part("aperture"))
+    # Beside the free run where there is a second slot, and ahead of every other run, since the
+    # injections wait for it once the free run ends. Its two runs take about 10 s each.
+    step_folder = job_folder(base, "dtc_delay")
+    step_job = None
+    if runner.jobs > 1:
+        step_job = pool.submit(dtc_polarity_step, step_folder, header, files,
+                               runner.for_part("offsets", priority=-1))
     runner.slots.acquire(runner.PRIORITY["offsets"])
     try:
-        dtc = loop.block_fit(folder, "dtc/dtc_delay", {"tap": 0, "fine": 0, "s": 0, "trim": 0}, header, files,
-                             run=run)
-        if "delay_ps" not in dtc:
-            raise loop.LoopError("dtc_delay printed no delay_ps")
+        if step_job is None:
+            polarity_step = dtc_polarity_step(step_folder, header, files, run)
 
         for code in codes_near(fine):
-            title = f"* JORIM deck held at band {band}, fine {code}"
-            deck = loop.free_run_deck(title, header, files, ports, FCW, band, code, FREE_STOP)
+            title = f"* JORIM deck held at band {band}, fine {code}, one reference edge after the free run"
+            deck = loop.free_run_deck(title, header, files, ports, FCW, band, code, FREE_STOP + CALIBRATION_SPAN,
+                                      injections=[(FREE_STOP, 0)])
             try:
                 run(folder, deck, f"free_{code}")
                 break
@@ -532,15 +545,18 @@ def offsets(base, runner, pool, header, files, band, fine):
         fine = code
         raw = loopmeas.read_raw(os.path.join(folder, "free.raw"))
         rec = loopdeck.difference(raw, "rec")
-        edges, senses = loopmeas.crossings(raw["time"], rec, 0.0, 0)
+        edges, senses = free_edges(raw["time"], rec)
         period = loopmeas.free_period(raw["time"], rec, (INJECT_AT, FREE_STOP))
         early = fitmeas.window_frequency(fitmeas.crossings_cubic(raw["time"], rec, 0.0, +1), RING_WINDOW)
+        delay = held_delay(raw)
+        if step_job is not None:
+            polarity_step = step_job.result()
+        aims = (delay, delay + polarity_step)
 
         def inject(polarity, run):
             where = job_folder(base, f"inject_s{polarity}")
             return loop.inject_twice(where, header, files, ports, FCW, band, fine, edges, senses, period / 2,
-                                     polarity, dtc["delay_ps"] * 1e-12 + loop.CONVERTER_GUESS, run=run,
-                                     inject_at=INJECT_AT)
+                                     polarity, aims[polarity], run=run, inject_at=INJECT_AT)
 
         results = both_polarities(runner, pool, inject)
     finally:
@@ -559,6 +575,38 @@ def offsets(base, runner, pool, header, files, band, fine):
     if None in mux:
         raise loop.LoopError("both injection runs replaced edges of the same polarity")
     return {"mux": mux, "tdc": tdc, "early_hz": early, "aperture_ps": aperture["aperture_ps"], "fine": fine}
+
+
+def dtc_polarity_step(folder, header, files, run):
+    """Reference-to-mux delay of the DTC bench at s = 1 less that at s = 0, tap 0 and fine 0."""
+    delays = []
+    for polarity in (0, 1):
+        figures = loop.block_fit(folder, "dtc/dtc_delay", {"tap": 0, "fine": 0, "s": polarity, "trim": 0}, header,
+                                 files, run=run)
+        if "delay_ps" not in figures:
+            raise loop.LoopError("dtc_delay printed no delay_ps")
+        delays.append(figures["delay_ps"] * 1e-12)
+    return delays[1] - delays[0]
+
+
+def free_edges(time, rec):
+    """Crossings of the ring in the held deck's free run, before its reference edge."""
+    edges, senses = loopmeas.crossings(time, rec, 0.0, 0)
+    kept = edges < FREE_STOP
+    return edges[kept], senses[kept]
+
+
+def held_delay(raw):
+    """Reference-to-mux delay of the free run's reference edge at FREE_STOP, s = 0."""
+    try:
+        times, senses = loopmeas.injections(raw["time"], loopdeck.difference(raw, "inj"),
+                                            loopdeck.difference(raw, "sel"))
+    except loopmeas.MeasureError as error:
+        raise loop.LoopError(f"the held deck's free run: {error}") from error
+    if times.size != 1 or senses[0] != 1 or times[0] <= FREE_STOP:
+        raise loop.LoopError(f"the held deck's free run gave injections {times.tolist()} of directions "
+                             f"{senses.tolist()} where one rising after {FREE_STOP * 1e9:g} ns was expected")
+    return float(times[0] - FREE_STOP)
 
 
 # DTC
@@ -608,8 +656,11 @@ def fit(base, corner, jobs, temperature=False):
     ring = Ring(base, runner, header, files, temp_c)
     started = time.time()
     with ThreadPoolExecutor(max_workers=32) as pool:
+        # the bands first, since every other run waits for them, and the DTC behind them
+        band_jobs = [pool.submit(ring.measure, band, 512, "band") for band in GLOBAL_BANDS]
+        time.sleep(QUEUE_PAUSE)
         dtc_job = pool.submit(dtc_law, base, runner, header, files)
-        global_freqs = np.array([r[1] for r in pool.map(lambda band: ring.measure(band, 512, "band"), GLOBAL_BANDS)])
+        global_freqs = np.array([job.result()[1] for job in band_jobs])
         band, centre = band_estimate(global_freqs)
 
         # the long run and the held deck at the free-running code, then the band's ends

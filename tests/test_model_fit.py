@@ -320,3 +320,91 @@ def test_ring_law_weights_the_band_or_the_codes_about_the_centre(monkeypatch, tm
     heavy = model_fit.LOCAL_WEIGHT
     assert seen[0] == [1, 1, heavy, heavy, heavy, heavy, heavy, 1]
     assert seen[1] == [1, 1, 1, heavy, heavy, 1, 1, 1]
+
+
+# injection aim
+
+def test_next_rise_aims_from_the_shown_delay_onto_the_nearest_edge():
+    edges = np.array([3.35e-9, 3.76e-9, 4.17e-9])
+    # 227 ps after one edge is 183 ps before the next, which the next run aims at in full
+    assert loop.next_rise(2.942e-9, 3.577e-9, edges, 97e-12, False) == (pytest.approx(2.942e-9 + 183e-12), False)
+    assert loop.next_rise(2.942e-9, 3.30e-9, edges, -20e-12, False) == (pytest.approx(2.942e-9 + 50e-12), False)
+
+
+def test_next_rise_takes_the_offset_once_the_injection_meets_the_edge():
+    edges = np.array([3.35e-9, 3.76e-9])
+    assert loop.next_rise(2.9e-9, 3.353e-9, edges, 139e-12, False) == (pytest.approx(3.039e-9), True)
+    # and keeps to it, where an aim from the delay would go back to the run before
+    assert loop.next_rise(3.039e-9, 3.489e-9, edges, 60e-12, True) == (pytest.approx(3.099e-9), True)
+
+
+def held_raw(inj_at, sel_open=None, stop=None):
+    """A free run's inj and sel pairs with one select window about an injected rising edge."""
+    stop = stop or model_fit.FREE_STOP + model_fit.CALIBRATION_SPAN
+    time = np.linspace(0.0, stop, 20001)
+    sel_open = inj_at - 0.2e-9 if sel_open is None else sel_open
+    sel = np.where((time > sel_open) & (time < inj_at + 0.3e-9), 0.2, -0.2)
+    inj = np.clip((time - inj_at) / 20e-12, -1, 1) * 0.2
+    raw = {"time": time}
+    for name, wave in (("inj", inj), ("sel", sel)):
+        plus, minus = loop.loopdeck.DIFFERENTIAL[name]
+        raw[plus], raw[minus] = wave / 2, -wave / 2
+    return raw
+
+
+def test_held_delay_times_the_reference_edge_to_the_mux():
+    raw = held_raw(model_fit.FREE_STOP + 633e-12)
+    assert model_fit.held_delay(raw) == pytest.approx(633e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("inj_at", [10e-9, None])
+def test_held_delay_refuses_a_missing_or_early_injection(inj_at):
+    raw = held_raw(inj_at if inj_at else model_fit.FREE_STOP + 0.6e-9,
+                   sel_open=None if inj_at else model_fit.FREE_STOP + 2e-9)
+    with pytest.raises(LoopError):
+        model_fit.held_delay(raw)
+
+
+def test_free_edges_stop_at_the_reference_edge():
+    time = np.linspace(0.0, 16.5e-9, 33001)
+    rec = np.sin(2 * np.pi * 2.45e9 * time)
+    edges, senses = model_fit.free_edges(time, rec)
+    assert edges[-1] < model_fit.FREE_STOP < edges[-1] + 1 / 4.9e9 + 1e-12
+    assert set(senses.tolist()) == {1, -1}
+
+
+def test_polarity_step_is_the_dtc_bench_at_s1_less_s0():
+    decks = []
+
+    def run(folder, deck, tag):
+        decks.append(deck)
+        return "delay_ps = 376.6\n" if ".param s=1" in deck else "delay_ps = 365.6\n"
+
+    step = model_fit.dtc_polarity_step("unused", ["* header"], [], run)
+    assert step == pytest.approx(11.0e-12)
+    assert all(".param tap=0" in deck and ".param fine=0" in deck for deck in decks)
+
+
+def test_polarity_step_needs_both_delays():
+    with pytest.raises(LoopError):
+        model_fit.dtc_polarity_step("unused", ["* header"], [], lambda folder, deck, tag: "tinj = 1e-9\n")
+
+
+def test_a_run_can_take_a_priority_of_its_own(monkeypatch, tmp_path):
+    runner = model_fit.Runner(1)
+    seen = []
+
+    def acquire(priority):
+        seen.append(priority)
+        raise RuntimeError("no ngspice in this test")
+
+    monkeypatch.setattr(runner.slots, "acquire", acquire)
+    for run in (runner.for_part("offsets"), runner.for_part("offsets", priority=-1)):
+        with pytest.raises(RuntimeError):
+            run(str(tmp_path), "* deck\n", "deck")
+    assert seen == [runner.PRIORITY["offsets"], -1]
+
+
+def test_the_long_run_and_the_held_deck_go_first():
+    order = model_fit.Runner.PRIORITY
+    assert max(order["ring_long"], order["offsets"]) < order["ring"] < min(order["dtc"], order["aperture"])

@@ -37,7 +37,6 @@ INJECT_SPAN = 1e-9
 INJECT_AIM = 6e-12
 INJECT_TRIES = 5
 INJECT_NUDGE = 0.5e-12
-CONVERTER_GUESS = 40e-12
 APERTURE_LIMIT = 50e-12
 START_ERROR_MIN = 100e-12
 PHASE_STEP = 0.35
@@ -192,6 +191,7 @@ def inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free
     second_direction = 1 if second_polarity == 0 else -1
     rise = pool[0] - delay
     offsets = np.array([np.nan])
+    met = False
     for attempt in range(INJECT_TRIES):
         later = rise + halves * half
         title = f"* JORIM deck held at band {band}, fine {code}, injections with s = {polarity}, {second_polarity}"
@@ -223,9 +223,26 @@ def inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free
             return {"offset": offsets[1], "clock": clock, "lead": -loopmeas.phase_after(time, rec, times[0], half),
                     "delay": delay, "first": times[0], "second": times[1], "half_periods": halves,
                     "polarity": second_polarity}
-        rise += offsets[0]
+        rise, met = next_rise(rise, times[0], pool, offsets[0], met)
     raise LoopError(f"the injection missed the ring's edge by {offsets[0] * 1e12:.1f} ps "
                     f"after {INJECT_TRIES} runs")
+
+
+def next_rise(rise, injected, ring_edges, offset, met):
+    """Reference edge of the next run after an injection that missed the ring's edge, and whether
+    the injected edge has met the free run's edge.
+
+    The ring's edge moves about half-way towards an injection that misses it, so its offset alone
+    corrects only half the miss. Until the injected edge meets the free run's nearest edge of the
+    same direction, the next run is aimed onto that edge from the reference-to-mux delay that this
+    run showed, and from then on by the offset. At fast the ring's edge still lay 139 ps from an
+    injected edge that met the free run's edge within 0.1 ps (s = 1), and an aim from the delay
+    again would only go back."""
+    if not met:
+        miss = injected - ring_edges[np.argmin(np.abs(ring_edges - injected))]
+        if abs(miss) > INJECT_AIM:
+            return rise - miss, False
+    return rise + offset, True
 
 
 # start codes
