@@ -161,7 +161,7 @@ It keeps at most `--jobs` ngspice runs going, prints every fitted figure as `fit
 | ring_tc_per_k | the same deck held for 24 ns at -40, 27 and 125 °C | quadratic through the three settled frequencies |
 | ring_fine_hz_per_lsb | the three codes about the locked code | straight-line slope |
 | ring_step_delay_ps, ring_step_tau_ps | the same deck at the corner's temperature, 16 LSB up at 24 ns and on to 42 ns | dead time and first-order time constant, least squares on three-cycle windows against the period before the step |
-| mux_offset_ps, tdc_offset_ps | the loop deck held at the free-running code, two injections for each polarity from 3 ns on (inject_twice of bench/loop/loop.py), and bench/tdc/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
+| mux_offset_ps, tdc_offset_ps | the loop deck held at the free-running code with one reference edge at 15 ns, two injections for each polarity from 3 ns on (inject_twice of bench/loop/loop.py), bench/dtc/dtc_delay.sp at s = 0 and 1, and bench/tdc/tdc_aperture.sp | ring's own edge against 2N + a free half-periods from the first injected edge, and TDC clock crossing plus aperture against the second |
 | dtc_pedestal_ps, dtc_tap_ps, dtc_fine_ps | the dtc bench's deck (bench/dtc/dtc_deck.py) without mismatch at s = 0: the sweep tap at fine 0, each fine bit alone, codes 31, 63, 96 and 127, then fine 0 of every other tap, one code a 10 ns reference period | delay from the reference pin to inj, the fine curve rebuilt from the bit weights and a fitted bow (bench/dtc/dtcmeas.py), each table relative to its first entry; 67 s of CPU at tt against 14 min for the two-part sweep of every code at 3.6 ns that it replaced |
 
 The ring's fine DAC steers units of about 1.5 nA at tt. The loop deck's `rshunt=1e8` draws about 4 nA to ground from the mid node of every fine cell, and that current follows the cell's bit, so each set bit weighs about 2.6 LSB more than its share and the frequency steps at every carry. At band 14 and tt, fine 319 ran 1.67 MHz faster than 320 with it, and 0.11 MHz slower with 1e10 (hand runs of ring_loaded.sp, schematic, 6 to 12 ns). A law smooth in the code cannot follow such steps, which is why the fit stopped in the clean-clone CI run of 6f92b25 with the law 3.49 LSB off the codes about the locked one. The operating point of the loaded ring fails on the HBT self-heating NaN without rshunt and at 1e9, so ring_loaded.sp runs with `rshunt=1e10`, which leaves under 0.03 LSB a bit. The loop deck still carries 1e8 (doc/failures.md).
@@ -193,7 +193,30 @@ Figures from the schematic, model/fit.py with three runs at once on a machine sh
 
 The first-order step fits are rough, since the ring's period first moves the wrong way by about three times its final change before it settles. At fast and 27 °C the loaded ring with rshunt at 1e10 found no operating point at fine 405 to 415 on either path (build/fit/fast_temperature), so fast.txt carries the temperature law of the file before it, fitted on circuits/ at 9a79085. When one of the other temperatures finds no operating point the fit now keeps the committed law, says so, and prints fit.temperature_law_fitted = 0, so that the model bench at fast still runs. At slow the DTC's fine curve saturates, 41.6 ps over codes 0 to 64 and 14.5 ps over 64 to 127, so its range no longer covers a tap step (doc/failures.md).
 
-The fit does not meet its budget of 15 minutes of CPU and 6 minutes of wall time a corner. With three runs at once on a shared machine it took 38.5, 42.0 and 47.2 minutes of CPU at tt, slow and fast and 15 to 19 minutes of wall time, against 48 to 68 and 26 to 38 before. The DTC's code sweep alone takes 13 to 15 minutes of CPU and sets the wall time, since each of its two runs lasts 7 to 9 minutes. The held deck's free run and injections take 10 to 13 minutes. Each polarity needed two or three whole-deck runs, because inject_twice's first aim, dtc_delay.sp's 365.6 ps plus 40 ps at tt, lies about 180 ps from the delay that meets the ring's edge (222 to 231 ps), and each run corrects only about half of the miss. An aim taken from the DTC's own delay in the held deck would take most of the repeated runs out. The ring's short runs take 8 to 14 minutes, of which the six bands at 5 ns are about a third. In a first run at slow the first guess of the locked code was 46 LSB off and a second set of three codes was needed (14.6 minutes), which the guess from the band's own codes takes out (9.3 minutes). That first run also weighted the codes about the locked one 1000, and the far bands then pulled the law 1.46 LSB off them, against 0.04 LSB at 1e5. The temperature law's two long runs take 3 to 4 minutes and only run with `--temperature`.
+### Run time
+
+The fit's budget is 15 minutes of CPU and 6 minutes of wall time a corner, since the sign-off run fits every corner twice (the model bench and the loop bench) and the loop bench waits for its fit.
+
+The held deck's injections are aimed from the deck itself. Its free run goes on to 16.5 ns with one reference edge at 15 ns and s = 0, and the delay from that edge to the injected edge at the mux (633 ps at tt) places the first injection of s = 0 onto the ring's first edge after 3 ns. The aim for s = 1 adds dtc_delay.sp's step from s = 0 to s = 1 at tap 0 (11.0 ps at tt, against 7.2 ps in the held deck), since both polarities' injection runs go side by side. The edge comes after every window that the free run is timed over, and at tt every ring edge before 15 ns lay within 1.1 fs of the free run without it. Before, the first aim was dtc_delay.sp's own delay plus 40 ps for the converters (405.6 ps at tt), which put the injected edge 227 ps after the ring's edge. The ring's edge moves only about half-way to an injection that misses it, so the offset alone corrects half the miss, and each polarity took three whole-deck runs at tt. A run that still misses is now aimed again from the delay that it showed, onto the free run's nearest edge of the same direction, and by its offset once the injected edge meets that edge. At fast the injected edge of s = 1 met the free run's edge within 0.1 ps, while the ring's own edge lay 139 ps after it, and the offset then took two more runs (-14.4 ps after the first).
+
+The long run and the held deck's chain take the free slots first, because the codes about the locked one wait for both. The six bands go ahead of the DTC's sweep, and the two dtc_delay.sp runs go ahead of everything once the band is known.
+
+Figures from `python3 model/fit.py --corner CORNER --jobs 3` without `--temperature` (schematic), at tt before and after these changes and at slow and fast after them. CPU seconds are ngspice's own and depend on the load of the machine, which was shared with other simulations (load average 3 to 10 on 8 cores). The free run of the held deck took 8.6 ms a Newton iteration in the tt run before and 7.3 ms in the tt run after, so at the load of the run before the tt run after would have taken about 17 minutes of CPU. The whole-deck runs of the held deck took 60,039 Newton iterations at tt before and 26,644 after. A first tt run after, made before the dtc_delay.sp runs and the long run went ahead of the other runs, took 17.9 minutes of CPU and 7.0 of wall time at 10.7 ms an iteration, with the same parameters.
+
+| Figure | tt before | tt | slow | fast |
+|---|---|---|---|---|
+| CPU (s): ring's short runs (six bands, the band's ends, three codes about the locked one) | 441.5 | 387.6 | 591.4 | 973.6 |
+| CPU (s): long run | 142.0 | 117.1 | 172.2 | 180.0 |
+| CPU (s): held deck's free run and injections, dtc_delay.sp | 548.3 | 221.8 | 289.7 | 661.4 |
+| CPU (s): TDC aperture | 73.8 | 67.6 | 92.6 | 93.5 |
+| CPU (s): DTC law | 87.5 | 71.4 | 89.8 | 78.3 |
+| whole-deck runs of the held deck | 7 | 3 | 3 | 5 |
+| CPU total (min) | 21.6 | 14.4 | 20.6 | 33.1 |
+| wall (min) | 8.6 | 5.4 | 8.9 | 15.0 |
+
+The fitted parameters did not move beyond the run-to-run change of the injection's aim. At tt the ring law and the DTC tables came out exactly as before, and the offsets moved by 0.12 ps at most (mux_offset_ps s0 from -31.76 to -31.64 ps), which moves the locked code by 0.15 LSB. At slow the ring law at the locked code lay within 0.001 LSB and the offsets within 0.06 ps of model/params/slow.txt, whose DTC tables came from the DTC sweep of the previous method. At fast the ring law at the locked code lay within 0.03 LSB and the offsets within 0.07 ps of model/params/fast.txt, which was fitted on circuits/ at a83b8e4.
+
+The fit meets its budget at tt only on a lighter load, and misses it at slow and fast. The ring's short runs are the largest part, and about 10 s of CPU of each is its operating point, which takes about 1,300 Newton iterations on ring_loaded.sp (at tt, band 14, fine 0: the first Newton pass meets the HBT self-heating model's NaN and dynamic gmin stepping follows). The twelve runs of the loaded ring therefore spend about 2 minutes of CPU before their first time step. The codes about the locked one are timed over 6 to 12 ns, and shorter windows moved the law at the locked code by 0.36 to 0.81 LSB against the 6 to 12 ns window (the raw files of the tt run before, timed again over 2 to 5, 3 to 6, 4 to 8 and 5 to 9 ns), so they stay. The slow run was made before the dtc_delay.sp runs and the long run went ahead of the other runs, and the tt and fast runs have every change. At fast 13 runs of the loaded ring found no operating point before a neighbouring code ran (both paths at bands 26, 38 and 63 with fine 512, at fine 0, 3 and 378 of band 5, and the first path at fine 1023), and they took about 8 of the ring's 16 minutes of CPU. At slow the held deck's injections waited 49 s for dtc_delay.sp and the codes about the locked one waited 47 s for the long run, and band 26 ran again on gmin stepping. The temperature law's two long runs take 3 to 4 minutes more and only run with `--temperature`.
 
 ## Sign-off runs in CI
 
