@@ -61,6 +61,12 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **A 3.6 ns reference period in the DTC bench cut every delay by 3.1 to 4.5 ps** against 10 ns (tt, no mismatch, tap 0 the most), which would move the tap 0 to 1 threshold step by about 1 ps, and it saved no CPU, since the time goes into the edges. The bench keeps 10 ns. Open: which node does not settle within a 1.8 ns half period.
 - **The DTC's fine curve is not the sum of its bits.** Timed alone, the seven bits sum to 85.5 ps at tt against 79.7 ps at code 127 (7.4 ps past it at slow), so a summed curve was 1.9 ps off at code 63. The bench also times codes 31, 63 and 96 and fits a cubic bow in the summed load, which brings the rebuilt curve within 0.20 ps a step of the full sweep at tt and 0.30 ps at slow.
 - **Open: the DTC bench costs 4 to 6 min of CPU a sample**, against 2 min planned. trtol 0.5 and 1.0 move the delays by up to 1.9 and 3.7 ps against 0.1, and Gear is slower, so trtol stays 0.2 and the 70 edges cost what they cost.
+  Levers measured since, without mismatch against the same deck (schematic):
+  - trtol 1 outside each timed span (from the reference edge to just past the injected edge), with trtol 0.2 inside it, on the whole bench at each corner: 22 % fewer Newton iterations at tt, 23 % at slow, and 165 to 205 s of ngspice CPU a sample at tt. It moved the 68 delays by up to 0.20 ps at tt, 0.25 ps at slow and 0.17 ps at fast, and the sum of the single bits by 0.4 ps. It is not in the bench, since no mismatch sample has run with it and looser settings stopped on a timestep too small at the inj converter's HBT (next item).
+  - On sixteen edges of the sequence at tt, unless said: trtol 2 or 3 between the timed spans stopped the runs on a timestep too small at the inj converter's HBT during a falling edge, trtol 3 at tt and trtol 2 (with a 0.5 ns cap and 300 ps code edges) at slow.
+  - Changing the codes 2.5 ns after the falling edge in place of 0.2 ns: 2 % more iterations, and delays moved by up to 0.30 ps.
+  - Code edges of 300 ps through the 2 kOhm, or a 0.5 ns step cap: 1.5 % and 5 % fewer iterations.
+  - itl4=40 and `.options newtrunc`: no change, since every rejected point (one attempted point in four) is rejected for truncation error.
 - **make dtc-spur had been broken since the model runs took the corner's temperature.** dtc_spur.py now passes the parameter file's temperature to the model's runs.
 - **Open: the reversed polarity has a lower fine gain.** Its fine LSB is 0.539 ps against 0.628 ps at tt, so s = 1 less s = 0 falls from 16.3 to 4.9 ps along the fine code, on every tap alike (dtc bench, tt, no mismatch). With one gain, one K and one offset w, as the logic keeps them, the worst step is 4.62 ps at tt and 7.44 ps at slow without mismatch, and 4.17 to 5.59 ps over the eight tt samples. Each polarity on a law of its own gives 1.19 to 3.06 ps. The rising and falling edges cross through different devices after the fine stage, which the crossbar reverser of DR27 removes.
 
