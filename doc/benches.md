@@ -49,6 +49,25 @@ The sign-off bench at tt (`signoff sim signoff/jorim.toml loop --corner tt`, sch
 
 The comparison gave no model error, since the transistors' code did not move. In both runs every decision from the fifth on followed s, because the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, while the TDC's clock pair crossed 24 to 33 ps after it. The bank did move the TDC's clock pair by 7.4 ps in the comparison run (34.4 against 27.0 ps after the injected edge with s = 0), and it stays inside that split. The model's converged w of -0.9 LSB takes none of it out, so the model, whose fitted polarity offsets differ by about 1 ps, follows the step by 15.7 LSB.
 
+### Run on a fit of today's circuits
+
+`model/fit.py --corner tt --jobs 3` on the circuits of da5cdee (21.5 min of CPU, 8.6 min of wall beside other runs), then `bench/loop/loop.py --corner tt --params` on that file, by hand on a machine loaded with nine to eleven other simulations (schematic). The lock run stopped on the self-heating NaN at 101.016 ns, as the tt run in the CI run of da5cdee had at 101.0 ns, and its rerun on a reference 1 ps later went through. The comparison run went through at the first try.
+
+| Figure | tt |
+|---|---|
+| preset band, fine, g, K, w, band step | 13, 621.25, 665.47, 67.69, -1.84, 361 |
+| locked_cycles of 40, settled_cycles | 38, 31 |
+| s_toggles | 36 |
+| edge_offset_ps (worst, s = 1) | 54.7 |
+| power_mw | 38.6 |
+| start_error_ps, start_code_error_lsb | 136.3, 1.04 |
+| window_lead_ps, window_margin_ps | 94.5, 125.2 |
+| code_shift_lsb, model_code_shift_lsb | -1.67, -19.0 |
+| cpu_per_cycle_s, step_cpu_per_cycle_s | 57.7, 58.4 |
+| CPU of the lock run (both tries), the comparison run (min) | 55.1, 44.8 |
+
+The comparison gave no model error, since the transistors' settled shift of 1.67 LSB is under 2.5 times the 2 LSB limit cycle.
+
 ### Channels outside the project's set
 
 Three lock runs at tt on channels that no bench or test uses, by hand with `bench/loop/loop.py --corner tt --fcw FCW --params model/params/tt.txt --lock-only` (schematic, the model's cold start on the committed typical file giving the presets, three runs at once beside the sign-off run). Three more channels (21.75, 23.3 and 28.125) were started and stopped again to leave the machine to the sign-off run, so they have no figures.
