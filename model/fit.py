@@ -50,7 +50,15 @@ OP_SHIFTS = (0, 3, -3, 7, -7)
 # gmin stepping alone in steps of 100 (as in the band bench) without the DAC's nodesets. At fast
 # (band 5, fine 421) Newton from the typical nodesets meets a NaN in the HBT self-heating model at
 # 27 and 125 C, and the second path converges at each.
-OP_PATHS = (("", (), True), ("_gmin", (loop.OP_RETRY,), False))
+#
+# Between the two, a failed code is tried from the operating point of the nearest code that has
+# converged at the same temperature, every node given as a .nodeset. At fast (-40 C) that converged
+# in about 15 Newton iterations at band 26, fine 512 from band 13, where both other paths failed.
+# It stays a retry: a run started from another operating point, even one within Newton's tolerance
+# of its own, read 7 to 25 ppm off over 6 to 12 ns (band 5, fine 338 to 381 at fast), so every
+# code that converges as the bench has it keeps that path.
+NEIGHBOUR = "neighbour"
+OP_PATHS = (("", (), True), ("_nodeset", (), NEIGHBOUR), ("_gmin", (loop.OP_RETRY,), False))
 # At fast and 27 C the loaded ring's transient collapses on a NaN of the HBT self-heating model
 # every 10 ns or so after a sound operating point (1.1 to 19 ns at fine 414 to 428, "trouble with
 # xdac.xqca"), and a 1 % change of the step ceiling only moves the failure. Half the step ceiling
@@ -210,6 +218,49 @@ def transient_stopped(error):
     return bool(match) and float(match.group(1)) > 0
 
 
+def initial_solution(text):
+    """Node voltages of the transient's operating point from ngspice's log, branch currents left out."""
+    match = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n-+\s+-+[ \t]*\n", text)
+    nodes = {}
+    if not match:
+        return nodes
+    for line in text[match.end():].splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            break
+        try:
+            value = float(fields[1])
+        except ValueError:
+            break
+        if "#" not in fields[0]:
+            nodes[fields[0]] = value
+    return nodes
+
+
+def code_nodes(band, fine, vdd):
+    """Nodes of the ring deck that follow the code: the code lines and each DAC cell's inverted bit."""
+    nodes = {}
+    for prefix, cell, code, bits in (("band", "xb", band, 6), ("fine", "xf", fine, 10)):
+        for bit in range(bits):
+            level = (code >> bit) & 1
+            nodes[f"{prefix}{bit}"] = vdd * level
+            nodes[f"xosc.xdac.{cell}{bit}.bitb"] = vdd * (1 - level)
+    return nodes
+
+
+def nodeset_lines(solution, band, fine):
+    """.nodeset lines for every node inside the oscillator from another code's operating point,
+    with the nodes that follow the code set for this one."""
+    nodes = {name: value for name, value in solution.items() if "." in name}
+    nodes.update((name, value) for name, value in code_nodes(band, fine, solution["vdd"]).items()
+                 if name in solution)
+    items = [f"v({name})={value:.6g}" for name, value in nodes.items()]
+    lines = []
+    for start in range(0, len(items), 6):
+        lines.append((".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + 6]))
+    return lines
+
+
 def codes_near(fine):
     """fine, then the neighbouring codes tried where its operating point fails."""
     codes = []
@@ -302,6 +353,25 @@ class Ring:
         self.points = {}
         self.settling = None
         self.home = None
+        self.lock = threading.Lock()
+        self.solutions = {}
+        self.published = {}
+
+    def publish(self):
+        """Make the operating points found so far the sources of the nodeset path. The fit calls
+        this between its stages alone, so that a retry's source does not hang on which run ended
+        first."""
+        with self.lock:
+            self.published = dict(self.solutions)
+
+    def nearest(self, band, fine, temp):
+        """The published operating point closest in band, then in fine code, at temp."""
+        with self.lock:
+            keys = [key for key in self.published if key[2] == temp]
+            if not keys:
+                return None
+            key = min(keys, key=lambda k: (abs(k[0] - band), abs(k[1] - fine), k[0], k[1]))
+            return self.published[key]
 
     def share(self, window):
         """Settled over early frequency of the long run at the fit temperature, the early one
@@ -315,15 +385,21 @@ class Ring:
             run = runs[TEMPERATURES.index(self.temp_c)]
         return run["shares"][window]
 
-    def run(self, name, band, schedule, stop, part, temp=None, guess=None, grid=1.0, long=False):
+    def run(self, name, band, schedule, stop, part, temp=None, guess=None, grid=1.0, long=False, tries=None):
         """Rising edges of the ring for a code schedule, and the schedule run.
 
         At some codes the DAC's operating point with the ring attached does not converge (trouble
-        with xdac.xq1), so the whole schedule moves to a neighbouring start code where it fails."""
+        with xdac.xq1), so the whole schedule moves to a neighbouring start code where it fails.
+        tries, where given, slices the list of tries."""
         temp = self.temp_c if temp is None else temp
         guess = guess or 1.3 * 1.685e9 * (4.082 / 1.685) ** (band / 63)
         first = schedule[0][1]
-        for code, path in operating_point_tries(first):
+        for code, path in operating_point_tries(first)[tries or slice(None)]:
+            if path[2] == NEIGHBOUR:
+                source = self.nearest(band, code, temp)
+                if source is None:
+                    continue
+                path = (path[0], tuple(nodeset_lines(source, band, code)), False)
             moved = [(at, fine + code - first) for at, fine in schedule]
             try:
                 return moved, self.run_once(name, band, moved, stop, part, temp, guess, grid, path)
@@ -342,17 +418,21 @@ class Ring:
         folder = job_folder(self.base, name)
         header = self.header + ([f".temp {temp:g}"] if temp != self.temp_c else [])
         deck = ring_deck(header, self.files, band, schedule, stop, grid / (50 * guess), options, nodesets)
-        self.runner.for_part(part)(folder, deck, "ring_loaded")
+        text = self.runner.for_part(part)(folder, deck, "ring_loaded")
         match = re.search(r"analysis at TEMP = ([-+0-9.eE]+)", last_log(folder))
         if not match or abs(float(match.group(1)) - temp) > 1e-6:
             raise loop.LoopError(f"{name}: ngspice did not run at {temp:g} C")
+        solution = initial_solution(text or "")
+        if "vdd" in solution:
+            with self.lock:
+                self.solutions.setdefault((band, schedule[0][1], temp), solution)
         raw = loopmeas.read_raw(os.path.join(folder, "ring_loaded.raw"))
         for vector in ("v(xosc.rec_p)", "v(xosc.rec_n)"):
             if vector not in raw:
                 raise loop.LoopError(f"{name}: no vector {vector}")
         return fitmeas.crossings_cubic(raw["time"], raw["v(xosc.rec_p)"] - raw["v(xosc.rec_n)"], 0.0, +1)
 
-    def measure(self, band, fine, kind="local"):
+    def measure(self, band, fine, kind="local", tries=None):
         """Frequency in Hz of the loaded ring at one code pair, before the settled share: a band
         or the band's ends over BAND_WINDOW, a code in the operating band over RING_WINDOW on the
         target's time grid. Returns the fine code run, which is a neighbour where the operating
@@ -360,7 +440,8 @@ class Ring:
         if (band, fine) in self.points:
             return fine, self.points[band, fine][0]
         stop, window = (RING_STOP, RING_WINDOW) if kind == "local" else (BAND_STOP, BAND_WINDOW)
-        schedule, edges = self.run(kind, band, [(0.0, fine)], stop, "ring", guess=TARGET if kind != "band" else None)
+        schedule, edges = self.run(kind, band, [(0.0, fine)], stop, "ring", guess=TARGET if kind != "band" else None,
+                                   tries=tries)
         code = schedule[0][1]
         self.points[band, code] = (fitmeas.window_frequency(edges, window), window)
         return code, self.points[band, code][0]
@@ -428,6 +509,25 @@ def settled_runs(ring, pool, band, fine, temperature):
     raise collapsed
 
 
+def band_sweep(ring, pool, first):
+    """Frequencies of the bands at mid code from their first runs, which try the bench's own path
+    alone. A band whose operating point fails there goes on once every first run has ended, from
+    the nearest band that converged."""
+    freqs, failed = {}, []
+    for band, job in zip(GLOBAL_BANDS, first):
+        try:
+            freqs[band] = job.result()[1]
+        except loop.LoopError as error:
+            if not str(error).startswith("no operating point"):
+                raise
+            failed.append(band)
+    ring.publish()
+    retries = {band: pool.submit(ring.measure, band, 512, "band", slice(1, None)) for band in failed}
+    for band, job in retries.items():
+        freqs[band] = job.result()[1]
+    return [freqs[band] for band in GLOBAL_BANDS]
+
+
 def band_estimate(freqs):
     """Band and fine code of the target from the mid-code sweep, the fine span guessed."""
     bands = np.array(GLOBAL_BANDS, dtype=float)
@@ -469,6 +569,7 @@ def fit_ring(ring, pool, band, goal):
     coefficients, weight, *_ = ring_law(ring, band, None, 0)
     centre = int(round(fitmeas.fine_at(coefficients, weight, band, goal * 1e-9)))
     for _ in range(LOCAL_ROUNDS):
+        ring.publish()
         codes = local_codes(centre)
         centre = codes[1]
         list(pool.map(lambda code: ring.measure(band, code), codes))
@@ -657,10 +758,11 @@ def fit(base, corner, jobs, temperature=False):
     started = time.time()
     with ThreadPoolExecutor(max_workers=32) as pool:
         # the bands first, since every other run waits for them, and the DTC behind them
-        band_jobs = [pool.submit(ring.measure, band, 512, "band") for band in GLOBAL_BANDS]
+        band_jobs = [pool.submit(ring.measure, band, 512, "band", slice(1)) for band in GLOBAL_BANDS]
         time.sleep(QUEUE_PAUSE)
         dtc_job = pool.submit(dtc_law, base, runner, header, files)
-        global_freqs = np.array([job.result()[1] for job in band_jobs])
+        global_freqs = np.array(band_sweep(ring, pool, band_jobs))
+        ring.publish()
         band, centre = band_estimate(global_freqs)
 
         # the long run and the held deck at the free-running code, then the band's ends

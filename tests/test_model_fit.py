@@ -46,16 +46,60 @@ def test_block_fit_of_a_missing_bench_fails():
         deck_of("no_such_bench", {})
 
 
-def test_operating_point_tries_each_code_on_both_paths_first():
+def test_operating_point_tries_each_code_on_every_path_first():
     tries = model_fit.operating_point_tries(421)
-    assert [code for code, _ in tries] == [421, 421, 424, 424, 418, 418, 428, 428, 414, 414]
-    assert [path[2] for _, path in tries[:2]] == [True, False]
-    assert tries[0][1][1] == () and "gminfactor" in tries[1][1][1][0]
+    assert [code for code, _ in tries] == [421] * 3 + [424] * 3 + [418] * 3 + [428] * 3 + [414] * 3
+    assert [path[2] for _, path in tries[:3]] == [True, model_fit.NEIGHBOUR, False]
+    assert tries[0][1][1] == () and "gminfactor" in tries[2][1][1][0]
 
 
 def test_operating_point_tries_stay_inside_the_code_range():
-    assert [code for code, _ in model_fit.operating_point_tries(1020)] == [1020, 1020, 1023, 1023, 1017, 1017,
-                                                                             1013, 1013]
+    assert [code for code, _ in model_fit.operating_point_tries(1020)][::3] == [1020, 1023, 1017, 1013]
+
+
+LOG = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.26
+band0                                     1.26
+fine0                                        0
+xosc.xdac.nb                          0.801465
+xosc.xdac.xb0.bitb                 4.56197e-08
+xosc.xdac.xf0.bitb                        1.26
+xosc.xring.xs1.xqa.t                   2.41763
+vdd#branch                         -0.00303951
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_reads_the_nodes_and_leaves_the_branches():
+    nodes = model_fit.initial_solution(LOG)
+    assert nodes["xosc.xdac.nb"] == 0.801465 and nodes["xosc.xring.xs1.xqa.t"] == 2.41763
+    assert len(nodes) == 7 and "vdd#branch" not in nodes
+    assert model_fit.initial_solution("Transient solution failed -\nLast Node Voltages\n") == {}
+
+
+def test_nodesets_take_the_oscillator_and_set_the_code_nodes_afresh():
+    lines = model_fit.nodeset_lines(model_fit.initial_solution(LOG), 2, 1)
+    assert lines[0].startswith(".nodeset ") and all(line.startswith("+ ") for line in lines[1:])
+    text = " ".join(lines)
+    assert "v(xosc.xdac.nb)=0.801465" in text and "v(xosc.xring.xs1.xqa.t)=2.41763" in text
+    # band 2 clears bit 0 that band 13 set, fine 1 sets it
+    assert "v(band0)=0 " in text and "v(xosc.xdac.xb0.bitb)=1.26" in text
+    assert "v(fine0)=1.26" in text and "v(xosc.xdac.xf0.bitb)=0 " in text + " "
+    assert "v(vdd)" not in text and "branch" not in text
+
+
+def test_code_nodes_follow_each_bit():
+    nodes = model_fit.code_nodes(5, 512, 1.2)
+    assert [nodes[f"band{bit}"] for bit in range(6)] == [1.2, 0, 1.2, 0, 0, 0]
+    assert nodes["fine9"] == 1.2 and nodes["xosc.xdac.xf9.bitb"] == 0 and nodes["xosc.xdac.xf8.bitb"] == 1.2
 
 
 OP_FAILURE = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdac.xq1"
@@ -211,6 +255,65 @@ def test_long_runs_fail_when_half_the_step_collapses_too(monkeypatch, tmp_path):
     with ThreadPoolExecutor(4) as pool:
         with pytest.raises(model_fit.StepCollapse):
             model_fit.settled_runs(ring, pool, 5, 421, True)
+
+
+def test_a_failed_code_goes_on_from_the_nearest_published_operating_point(monkeypatch, tmp_path):
+    ring, calls = ring_with(monkeypatch, tmp_path, [OP_FAILURE])
+    paths = []
+    run_once = ring.run_once
+
+    def recording(name, band, schedule, stop, part, temp, guess, grid, path):
+        paths.append(path)
+        return run_once(name, band, schedule, stop, part, temp, guess, grid, path)
+
+    monkeypatch.setattr(ring, "run_once", recording)
+    solution = model_fit.initial_solution(LOG)
+    ring.solutions = {(5, 338, -40.0): solution, (5, 358, 27.0): {"vdd": 1.0}, (13, 512, -40.0): {"vdd": 2.0}}
+    assert ring.nearest(5, 378, -40.0) is None
+    ring.publish()
+    assert ring.nearest(5, 378, -40.0) is solution
+    assert ring.measure(5, 378)[0] == 378
+    assert calls == [(378, "", 1.0), (378, "_nodeset", 1.0)]
+    assert paths[1][1] == tuple(model_fit.nodeset_lines(solution, 5, 378)) and paths[1][2] is False
+
+
+def test_the_nodeset_path_waits_for_a_published_operating_point(monkeypatch, tmp_path):
+    ring, calls = ring_with(monkeypatch, tmp_path, [OP_FAILURE])
+    ring.solutions = {(5, 338, -40.0): {"vdd": 1.2}}
+    ring.measure(5, 378)
+    assert calls == [(378, "", 1.0), (378, "_gmin", 1.0)]
+
+
+def test_a_run_keeps_its_own_operating_point(monkeypatch, tmp_path):
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
+    monkeypatch.setattr(ring.runner, "for_part", lambda part: lambda folder, deck, name: LOG)
+    monkeypatch.setattr(model_fit, "last_log", lambda folder: LOG)
+    monkeypatch.setattr(model_fit.loopmeas, "read_raw", lambda path: {
+        "time": np.linspace(0, 5e-9, 4001), "v(xosc.rec_p)": np.sin(2 * np.pi * 2.45e9 * np.linspace(0, 5e-9, 4001)),
+        "v(xosc.rec_n)": np.zeros(4001)})
+    ring.measure(5, 338, "band")
+    assert ring.solutions[5, 338, -40.0]["xosc.xdac.nb"] == 0.801465 and ring.published == {}
+
+
+def test_bands_that_fail_go_on_from_those_that_ran(monkeypatch, tmp_path):
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
+    calls = []
+
+    def run_once(name, band, schedule, stop, part, temp, guess, grid, path):
+        calls.append((band, path[0], sorted(ring.published)))
+        if band == 26 and path[0] == "":
+            raise LoopError(OP_FAILURE)
+        ring.solutions[band, schedule[0][1], temp] = {"vdd": 1.26}
+        return ring_edges(2e9 + band * 1e7, stop)
+
+    monkeypatch.setattr(ring, "run_once", run_once)
+    with ThreadPoolExecutor(2) as pool:
+        first = [pool.submit(ring.measure, band, 512, "band", slice(1)) for band in model_fit.GLOBAL_BANDS]
+        freqs = model_fit.band_sweep(ring, pool, first)
+    assert freqs == pytest.approx([2e9 + band * 1e7 for band in model_fit.GLOBAL_BANDS], rel=1e-4)
+    assert [call[:2] for call in calls if call[0] == 26] == [(26, ""), (26, "_nodeset")]
+    published = [key[0] for key in calls[-1][2]]
+    assert calls[-1][:2] == (26, "_nodeset") and published == [0, 13, 38, 51, 63]
 
 
 def test_ring_stops_on_any_other_failure(monkeypatch, tmp_path):

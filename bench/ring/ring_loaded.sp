@@ -76,7 +76,7 @@ ikick 0 xosc.rec_p pulse(0 0.3m 0.2n 20p 20p 50p 1)
 .tran {tmax/5} {tstop} 0 {tmax}
 .control
 run
-rusage trantime
+rusage totiter traniter tranpoints trantime
 write ring_loaded.raw
 .endc
 .end

@@ -166,7 +166,9 @@ It keeps at most `--jobs` ngspice runs going, prints every fitted figure as `fit
 
 The ring's fine DAC steers units of about 1.5 nA at tt. The loop deck's `rshunt=1e8` draws about 4 nA to ground from the mid node of every fine cell, and that current follows the cell's bit, so each set bit weighs about 2.6 LSB more than its share and the frequency steps at every carry. At band 14 and tt, fine 319 ran 1.67 MHz faster than 320 with it, and 0.11 MHz slower with 1e10 (hand runs of ring_loaded.sp, schematic, 6 to 12 ns). A law smooth in the code cannot follow such steps, which is why the fit stopped in the clean-clone CI run of 6f92b25 with the law 3.49 LSB off the codes about the locked one. The operating point of the loaded ring fails on the HBT self-heating NaN without rshunt and at 1e9, so ring_loaded.sp runs with `rshunt=1e10`, which leaves under 0.03 LSB a bit. The loop deck still carries 1e8 (doc/failures.md).
 
-Every run of the loaded ring is tried first as the bench has it. Where its operating point fails, the same code is tried again without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then a neighbouring code. At fast (band 5, fine 421) Newton from the typical nodesets handed the HBT self-heating model a NaN temperature, and the second path converged. When a long run collapses after its operating point, as the 30 ns runs at fast and 27 °C did (doc/failures.md), all long runs go again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at.
+Every run of the loaded ring is tried first as the bench has it. Where its operating point fails, the same code is tried again from the operating point of the nearest code that has already converged at the same temperature. ngspice prints every node of the transient's initial solution in its log, and the fit gives each node inside the oscillator to the retry as a `.nodeset`, with the code lines and the inverted bit of each DAC cell set for the new code. Where that fails too, or no code has converged yet, the same code goes without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then a neighbouring code. At fast (band 5, fine 421) Newton from the typical nodesets handed the HBT self-heating model a NaN temperature, and the gmin path converged there.
+
+The sources of the nodeset path are fixed between the fit's stages, so that a retry does not depend on which run ended first. The six bands first run on the bench's own path alone. A band that fails there goes on from the nearest band that converged once all six have ended, and the band's ends and the long run take every band as a source. Each round of codes about the locked one adds the runs before it. The nodeset path stays a retry, because a run started from another operating point reads a few ppm to tens of ppm off the same run started as the bench has it, even when both points lie within Newton's tolerance of each other. At fast, band 5, fine 338, 358 and 381 started from a neighbouring code's point read +20, -7 and +20 ppm over 6 to 12 ns, and fine 338 started from its own printed point read +25 ppm (hand runs of ring_loaded.sp, schematic). The thermal nodes of the HBTs converge only to a few mK, and that is enough to move the time steps that the frequency depends on. The same deck started the same way reads the same to the last digit from run to run. When a long run collapses after its operating point, as the 30 ns runs at fast and 27 °C did (doc/failures.md), all long runs go again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at.
 
 The step ceiling itself moves the ring's frequency. At band 14, fine 288 and tt a 0.54 % larger ceiling read 40 ppm (0.65 LSB) higher over 6 to 12 ns, and half the ceiling 0.115 % lower (hand runs of ring_loaded.sp with rshunt at 1e8, schematic), more than the 0.02 % that a change of step control may move it, so the ceiling is the loop deck's and stays as it is. Every run in the operating band therefore takes the ceiling of the target frequency, one fiftieth of its period, where the fit before timed the codes about the locked one on the locked frequency's ceiling and the others on the target's. The bands take their own. The ring's frequency also creeps up for about 25 ns after start-up while the DAC's bias settles, 225 ppm from the 6 to 12 ns window to 18 to 24 ns at tt. Codes in the operating band are timed over 6 to 12 ns of 12 ns runs, the bands and the band's ends over 2 to 5 ns of 5 ns runs, and each set is scaled by its own share of the settled frequency in the long run at the free-running code. The long run's first 12 ns also give the free-running code's own point. Stepping the code inside one run would save the runs' start-up, but the fine DAC takes longer than 10 ns to settle after a step. From 350 to 330 at tt the frequency first rose by 16 MHz, 110 LSB, and was still 0.2 MHz off 11 ns later (a hand run of ring_loaded.sp with the code stepped, rshunt at 1e8, schematic).
 
@@ -216,7 +218,19 @@ Figures from `python3 model/fit.py --corner CORNER --jobs 3` without `--temperat
 
 The fitted parameters did not move beyond the run-to-run change of the injection's aim. At tt the ring law and the DTC tables came out exactly as before, and the offsets moved by 0.12 ps at most (mux_offset_ps s0 from -31.76 to -31.64 ps), which moves the locked code by 0.15 LSB. At slow the ring law at the locked code lay within 0.001 LSB and the offsets within 0.06 ps of model/params/slow.txt, whose DTC tables came from the DTC sweep of the previous method. At fast the ring law at the locked code lay within 0.03 LSB and the offsets within 0.07 ps of model/params/fast.txt, which was fitted on circuits/ at a83b8e4.
 
-The fit meets its budget at tt only on a lighter load, and misses it at slow and fast. The ring's short runs are the largest part, and about 10 s of CPU of each is its operating point, which takes about 1,300 Newton iterations on ring_loaded.sp (at tt, band 14, fine 0: the first Newton pass meets the HBT self-heating model's NaN and dynamic gmin stepping follows). The twelve runs of the loaded ring therefore spend about 2 minutes of CPU before their first time step. The codes about the locked one are timed over 6 to 12 ns, and shorter windows moved the law at the locked code by 0.36 to 0.81 LSB against the 6 to 12 ns window (the raw files of the tt run before, timed again over 2 to 5, 3 to 6, 4 to 8 and 5 to 9 ns), so they stay. The slow run was made before the dtc_delay.sp runs and the long run went ahead of the other runs, and the tt and fast runs have every change. At fast 13 runs of the loaded ring found no operating point before a neighbouring code ran (both paths at bands 26, 38 and 63 with fine 512, at fine 0, 3 and 378 of band 5, and the first path at fine 1023), and they took about 8 of the ring's 16 minutes of CPU. At slow the held deck's injections waited 49 s for dtc_delay.sp and the codes about the locked one waited 47 s for the long run, and band 26 ran again on gmin stepping. The temperature law's two long runs take 3 to 4 minutes more and only run with `--temperature`.
+The fit meets its budget at tt only on a lighter load, and misses it at slow and fast. The ring's short runs are the largest part, and about 10 s of CPU of each is its operating point, which takes about 1,300 Newton iterations on ring_loaded.sp (at tt, band 14, fine 0: the first Newton pass meets the HBT self-heating model's NaN and dynamic gmin stepping follows). The twelve runs of the loaded ring therefore spend about 2 minutes of CPU before their first time step. The codes about the locked one are timed over 6 to 12 ns, and shorter windows moved the law at the locked code by 0.36 to 0.81 LSB against the 6 to 12 ns window (the raw files of the tt run before, timed again over 2 to 5, 3 to 6, 4 to 8 and 5 to 9 ns), so they stay. The slow run was made before the dtc_delay.sp runs and the long run went ahead of the other runs, and the tt and fast runs have every change. At slow the held deck's injections waited 49 s for dtc_delay.sp and the codes about the locked one waited 47 s for the long run, and band 26 ran again on gmin stepping. The temperature law's two long runs take 3 to 4 minutes more and only run with `--temperature`.
+
+At fast the operating point of the loaded ring failed 13 times in the fast run of the table above: on both paths at bands 26, 38 and 63 with fine 512 and at fine 0, 3 and 378 of band 5, and on the first path at fine 1023. Those runs took about 8 of the ring's 16 minutes of CPU, and five codes were measured at a neighbour instead (bands 26, 38 and 63 at 515, fine 7 and 381). With the nodeset path the bench's own path still fails at seven codes, but each of them converges on the next try at the same code, in 12 to 16 Newton iterations against 1,400 to 3,400 at fast for the bench's path at the codes where it converges and about 6,000 to 6,700 for a failed try. No run went to the gmin path or to a neighbouring code. The runs that converge as the bench has it are the same decks on the same path, and bands 0, 13 and 51 and the long run at fine 408 read the same frequencies as before to the last digit. Only fine 1023 of band 5, which had converged on the gmin path, moved, by +42 ppm over 2 to 5 ns.
+
+| Figure (model/fit.py --jobs 3, schematic) | fast before | fast | tt before | tt |
+|---|---|---|---|---|
+| failed operating points of the loaded ring | 13 | 7 | 0 | 0 |
+| codes moved to a neighbour | 5 | 0 | 0 | 0 |
+| CPU (s): ring's short runs, long run | 973.6, 180.0 | 764.5, 161.7 | 387.6, 117.1 | 409.1, 147.4 |
+| CPU (s): held deck, TDC aperture, DTC law | 661.4, 93.5, 78.3 | 581.2, 76.5, 91.2 | 221.8, 67.6, 71.4 | 262.8, 68.6, 75.2 |
+| CPU total (min), wall (min) | 33.1, 15.0 | 27.9, 12.6 | 14.4, 5.4 | 16.1, 5.8 |
+
+The columns before are the fast and tt runs of the table above. The runs after are `python3 model/fit.py --corner fast --jobs 3` and the same at tt with the nodeset path, on the same circuits/ and at a load average between 1 and 8. At tt every run converges as the bench has it, so the tt run after ran the same decks and wrote the same parameters to the last digit, and its higher CPU time is the machine's load. At fast the law at the locked code moved by +0.11 LSB (+0.19 LSB at the free-running code), since the ring law now takes bands 26, 38 and 63 at fine 512, the band's ends at fine 0 and 1023 and the codes about the locked one at 337, 357 and 377. The fine slope went from 224.4 to 224.8 kHz a LSB and the law's residual about the locked code from 0.03 to 0.04 LSB. The held deck, the DTC and the step's response do not use the loaded ring's retries, and their parameters did not move.
 
 ## Sign-off runs in CI
 
