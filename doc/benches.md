@@ -70,13 +70,18 @@ The comparison gave no model error, since the transistors' settled shift of 1.67
 
 ### Channels outside the project's set
 
-Three lock runs at tt on channels that no bench or test uses, by hand with `bench/loop/loop.py --corner tt --fcw FCW --params model/params/tt.txt --lock-only` (schematic, the model's cold start on the committed typical file giving the presets, three runs at once beside the sign-off run). Three more channels (21.75, 23.3 and 28.125) were started and stopped again to leave the machine to the sign-off run, so they have no figures.
+Six lock runs at tt on channels that no bench or test uses, near-integer ones near both ends among them (schematic). The first three ran by hand with `bench/loop/loop.py --corner tt --fcw FCW --params model/params/tt.txt --lock-only`, the model's cold start on the committed typical file giving the presets, three runs at once beside the sign-off run. Three other channels (21.75, 23.3 and 28.125) were started and stopped again then, to leave the machine to the sign-off run, so they have no figures.
 
 | FCW | Presets (band, fine) | locked_cycles of 40 | s_toggles | edge_offset_ps | start_code_error_lsb | cpu_per_cycle_s | Result |
 |---|---|---|---|---|---|---|---|
 | 20.03 | 4, 643.75 | 17 when it stopped | 0 | 88.8 | 3.87 | not counted | stopped at 230.873 ns on the self-heating NaN ("timestep too small" on xjorim.xosc.xdac.xqcb) |
 | 26.6 | 18, 443 | 32 | 25 | 68.9 | -5.25 | 76.8 | ran through |
 | 29.97 | 26, 400.25 | 37 | 2 | 33.0 | 6.30 | 75.2 | ran through |
+| 21.98 | 8, 564.25 | 38 | 2 | 53.7 | 4.70 | 56.0 | ran through |
+| 23.25 | 10, 756.75 | 37 | 18 | 46.3 | 1.07 | 61.8 | ran through |
+| 28.02 | 21, 522 | 32 | 1 | 42.5 | -3.38 | 61.2 | ran through; the bench then failed its own check, since the phase error at the stepped edge was 99.6 ps against its 100 ps floor |
+
+The last three ran later on the circuits of da5cdee, with presets from the model's cold start on a fit of those circuits (the fit of the run above), by hand with `--params` on that file and `--lock-only`, three runs at once beside three to eight other simulations. All three ran through without a retry.
 
 The run at 20.03 printed the figures of the cycles it reached and exited 1, as the sign-off bench would. Its CPU was not counted because the bench dropped the CPU of a stopped run then, which it no longer does.
 
