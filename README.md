@@ -30,35 +30,35 @@ The analog part is one top cell, jorim_analog in circuits/jorim.sp, which joins 
 
 ## Results
 
-Every figure below comes from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. "CI 15e1f8c" is the clean-clone run of .ci/run on that commit (`signoff run signoff/jorim.toml`, every bench at every corner), and earlier runs are named where a figure comes from one. The history of the CI runs is in doc/benches.md.
+Every figure below comes from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. "CI 8a2b3c9" is the clean-clone run of .ci/run on that commit (`signoff run signoff/jorim.toml`, every bench at every corner), which ended in SIGNOFF FAIL only because the lock row, met there at every corner, was still on the list of open items. The next commit takes it off. The history of the CI runs is in doc/benches.md.
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI 15e1f8c, band bench | pending: missed at fast |
-| band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI 15e1f8c, band bench | met |
-| dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 723.1 ps | 391.5 ps | CI 15e1f8c, dtc bench, worst of 8 samples | met |
-| dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 8.85 ps | 3.98 ps | CI 15e1f8c, dtc bench, worst of 8 samples against one law for both polarities | pending: missed, the reversed polarity's fine gain (DR27) |
-| lock_tt | ≥ 32 cycles at tt | no figure | | | tt: CI 15e1f8c, where the lock run stopped on the self-heating NaN at 101 ns (a run 0.5 ps later by hand stopped at 351 ns, 27 locked cycles in) | met in every landing before; the bench now runs a stopped tt run again 1 ps later |
-| lock | ≥ 32 cycles | no figure | 31 | running when read | tt: CI 15e1f8c, where the lock run stopped on the self-heating NaN at 101 ns (a run 0.5 ps later by hand stopped at 351 ns, 27 locked cycles in); slow and fast: CI 15e1f8c, loop bench | pending: missed at slow |
-| s_toggles | ≥ 8 | no figure | 29 | running when read | the same | met at slow; tt and fast not read |
-| edge_offset | ≤ 4 ps | no figure | 41.4 ps | running when read | the same | pending: missed |
-| start_code_error_lsb | ≤ 8 LSB (design goal) | no figure | 6.32 | running when read | the same | met where measured |
-| power | ≤ 42 mW analog at tt | 38.6 mW (by hand, 0.5 ps run) | 31.3 mW | | the same | met |
-| model_agreement | ≤ 20 % | not measured | not measured | not run | comparison run by hand at tt; no comparison at fast | pending |
-| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | CI 15e1f8c, noise budget in the model bench | met (stretch met) |
-| frac_spur | ≤ -35 dBc | -39.10 dBc | -34.20 dBc | -21.32 dBc | CI 15e1f8c, model bench (model) | pending: missed at slow and fast |
-| ref_spur (stretch) | ≤ -40 dBc | -16.82 dBc | -15.47 dBc | -18.67 dBc | the same (model) | stretch, missed |
+| band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI 8a2b3c9, band bench | pending: missed at fast |
+| band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI 8a2b3c9, band bench | met |
+| dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 723.1 ps | 391.5 ps | CI 8a2b3c9, dtc bench, worst of 8 samples | met |
+| dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 8.85 ps | 3.98 ps | CI 8a2b3c9, dtc bench, worst of 8 samples against one law for both polarities | pending: missed, the reversed polarity's fine gain (DR27) |
+| lock_tt | ≥ 32 cycles at tt | 38 | | | CI 8a2b3c9, loop bench (the lock run stopped on the self-heating NaN at 101.0 ns and ran through on a reference 1 ps later) | met |
+| lock | ≥ 32 cycles | 38 | 32 | 38 | CI 8a2b3c9, loop bench | met |
+| s_toggles | ≥ 8 | 36 | 30 | 36 | the same | met |
+| edge_offset | ≤ 4 ps | 60.2 ps | 40.3 ps | 50.7 ps | the same | pending: missed (DR26, DR27) |
+| start_code_error_lsb | ≤ 8 LSB (design goal) | 2.08 | 6.22 | 2.08 | the same | met |
+| power | ≤ 42 mW analog at tt | 38.6 mW | 31.3 mW | 48.0 mW | the same | met |
+| model_agreement | ≤ 20 % | not measured | not run | not run | CI 8a2b3c9, comparison run at tt: the step moved the code 1.67 LSB, under 2.5 times the 2 LSB limit cycle | pending |
+| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | CI 8a2b3c9, noise budget in the model bench | met (stretch met) |
+| frac_spur | ≤ -35 dBc | -39.11 dBc | -34.40 dBc | -21.33 dBc | CI 8a2b3c9, model bench (model) | pending: missed at slow and fast |
+| ref_spur (stretch) | ≤ -40 dBc | -16.82 dBc | -15.48 dBc | -18.71 dBc | the same (model) | stretch, missed |
 | lock_time | ≤ 50 µs | 10.32 µs | 10.32 µs | 10.32 µs | the same (model) | met |
 | temp_ramp | 0 slips | 0 | 0 | 0, on the committed temperature law | the same (model) | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures in 16 cases, 0 unknown outputs | | | CI 15e1f8c, bench logic (the logic bench around the model in Verilator, the reset bench in Icarus) | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures in 16 cases, 0 unknown outputs | | | CI 8a2b3c9, bench logic (the logic bench around the model in Verilator, the reset bench in Icarus) | met |
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not built | | | | pending |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not built | | | | pending |
 
-The loop rows come from the loop bench, which fits the model at its corner, starts both transistor runs from the model's converged codes (band, fine, g, K, w and the band-step amount) and runs the whole transistor deck for 40 reference cycles from the first injection, with the logic co-simulated through d_cosim and Verilator. JORIM keeps these whole transistor runs, the stronger of the two tests that the specification allows, while each fits in 40 reference cycles at its corner. The comparison run for model_agreement runs at tt only. At tt the sign-off run of 15e1f8c stopped on the self-heating NaN six cycles after injection came on, so it gave no tt figure, and the fast loop was still running when this was written; the state of those rows comes from the next CI run.
+The loop rows come from the loop bench, which fits the model at its corner, starts the transistor runs from the model's converged codes (band, fine, g, K, w and the band-step amount) and runs the whole transistor deck for 40 reference cycles from the first injection, with the logic co-simulated through d_cosim and Verilator. JORIM keeps these whole transistor runs, the stronger of the two tests that the specification allows, while each fits in 40 reference cycles at its corner. The comparison run for model_agreement runs at tt only. At fast the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (divider_ok = 0), while the ring held its count between injections (doc/failures.md, Divider).
 
 The model rows come from the model bench, which fits the model at the corner (model/fit.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the ring's temperature law) and runs the model's rows (model/run.py). At fast the fit found no operating point for the loaded ring at 27 °C, so the ramp there runs on the temperature law of model/params/fast.txt, which an earlier fit wrote (fit.temperature_law_fitted = 0). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.57, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC rows come from 8 mismatch samples a corner of the dtc bench, which times the fine bits, three bow codes and both ends of every tap at both polarities and judges the step against one law for both polarities, as the logic keeps it.
 
-A reference cycle of the whole deck costs about 51 / 44 / 79 s of CPU at tt / slow / fast on a quiet machine (iteration counts of a 62 ns cut, doc/failures.md), the model fit 25 to 45 min of CPU a corner, and a dtc sample 5 to 10 min. The clean-clone CI run of 15e1f8c was still running its fast loop after two hours on a machine shared with other runs, so its end was not read (doc/benches.md, Sign-off runs in CI).
+A reference cycle of the whole deck costs 52 / 52 / 80 s of CPU at tt / slow / fast in CI 8a2b3c9 (51 / 44 / 79 s on a quiet machine, doc/failures.md), the loop bench's fit 17 / 20 / 31 min of CPU and 10 / 13 / 18 min of wall, and a dtc sample 4 to 6 min. The spec check of that run took 95 minutes, set by the fast loop bench (its fit, then 40 cycles at 80 s), so CI misses its 60 minute aim (doc/benches.md, Sign-off runs in CI).
 
 doc/plots/lock_tt.png shows the fine code and the edge offset of a tt lock run against reference cycle, doc/plots/bands.png the tuning curves of the band bench, doc/plots/phase_noise_slow.png the phase noise by source and doc/plots/model_spur_tt.png the model's edge error and its spectrum at 24.01. doc/crossings.md has each block's shortest bench at the three crossings (`make crossings`, outside CI).
 

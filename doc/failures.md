@@ -107,6 +107,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **bench/common/opcheck.py dropped three LV devices of a hand-run listing.** ngspice writes its warning that the `listing` output will be truncated to stderr in the middle of a long line, and bench/common/ngrun logs both streams together, so those device lines lost their model name and were skipped without a word. opcheck now takes the warning out, which joins the line again, and fails on a kit MOS line that it cannot read. The figures of bench/divider/divider_op.sp at tt did not change, and the loop bench was not hit, since it writes warnings to their own file.
 - **Open: bench/divider/divider_tran.sp stops at high_hot** (tt MOS, bcs passives and HBTs, 1.26 / 2.625 V, 125 °C) with "timestep too small" after the HBT self-heating model receives a NaN temperature, at the end of the supply ramp on a follower of the small converter (xk2.xfn, 3 GHz) and in the bench's input pair (2 GHz). A longer ramp, rshunt, a tighter reltol and Gear integration each stopped the same way, and only a third of the maximum step ran through a 3 ns run (doc/attempts/crossings.md). A whole run at that step would cost about 21 minutes of CPU, so the divider has no figure at that crossing yet.
 - **Open: at fast and 2 GHz every divider cycle is one input period off** (bench/divider/divider_tran.sp at fast, schematic): 17 and 30 against 16 and 31, and 25 and 22 against 24 and 23, while at 3 GHz all 12 checked cycles hold their modulus. Each pair sums to the right count, so the chain takes the new p one cycle early, a race between the p register on div_out and the chain's read of p. The loop's early divider cycles at fast (divider_ok = 0, DR17) may be the same race.
+- **Open: at fast the divider also miscounts inside the loop at 2.45 GHz.** In the fast lock run of the clean-clone CI run of 8a2b3c9 (FCW 24.515625, schematic) the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (cycles 3 to 9 and 25 to 38 after the first injection), and never counted 24 where the modulus was 25; the bench printed divider_ok = 0. At tt every one of the 40 cycles matched its modulus. The ring held its count between injections in every cycle, so the lock figures stand, but the logic's clock from div_out runs one input period long in those cycles. The cause is not found yet, nor whether it is the one of the item above.
 
 ## Logic
 
