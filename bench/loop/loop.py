@@ -46,6 +46,7 @@ JITTER_CORNERS = ("slow",)
 # ngspice runs at once in the fit: one in the model bench, so that the sign-off run's jobs do not
 # crowd the loop runs, and three in the loop bench, whose transistor runs wait for it
 FIT_JOBS = 1
+MODEL_NICENESS = 10
 LOOP_FIT_JOBS = 3
 # DR19: the trim must move the settled code well clear of the loop's own limit cycle
 LIMIT_CYCLE_RATIO = 2.5
@@ -303,6 +304,9 @@ def relay(command, folder, name, rename, cpu=None):
 
 def model_bench(folder, corner):
     """The noise budget at slow, block fits at the corner, and the model's rows from them."""
+    # The fast loop bench sets the length of the sign-off run and runs beside these fits, so the
+    # model bench and its ngspice runs give way to it.
+    os.nice(MODEL_NICENESS)
     cpu = 0.0
     if corner in JITTER_CORNERS:
         cpu += relay([sys.executable, "noise/budget.py", "--corner", corner, "--run", os.path.join(folder, "noise")],

@@ -267,5 +267,8 @@ Each landing's CI runs `make test` on a clean clone, which ends in `signoff run 
 | e3cb073 | band, loop, logic, two faults | 100 min | the landing before the top cell |
 | 15e1f8c | band, dtc, loop, model, logic, three faults | not read to the end | a clean-clone run beside development runs; the tt loop stopped on the NaN at 101.0 ns, slow held 31 locked cycles |
 | da5cdee | band, dtc, loop, model, logic, three faults | stopped at 120 min | the spec check alone took 7022 s; the tt and slow loop benches ran both transistor runs to their end and then stopped on a TypeError before printing, so they gave no figure |
+| 8a2b3c9 | band, dtc, loop, model, logic, three faults | about 111 min | a clean-clone run on this machine, the spec check 5723 s; SIGNOFF FAIL only because the lock row, met at every corner (38 / 32 / 38 locked cycles), was still on the list of open items; another clean-clone run overlapped its last 25 minutes |
+
+In the run of 8a2b3c9 the spec check's 95 minutes follow the fast loop bench. The 24 DTC samples and the band bench held the eight slots for the first 13 minutes, so the loop benches started then, beside the three model benches. The fast fit took 18.4 minutes of wall (31 min of CPU) and its lock run 61 minutes of CPU at 80 s a reference cycle. The tt lock run stopped on the self-heating NaN at 101.0 ns and its rerun on a reference 1 ps later went through (50.6 min of CPU for both tries). The three planted faults then ran one after another with their clean runs, about 14 minutes. Since then the model bench runs its ngspice runs at a niceness of 10, so that its fits give way to the loop benches, whose fast lock run sets the length of the whole run.
 
 In the CI run of 6f92b25 the tt loop started 6 LSB above the code it settled on (281), which it held from cycle 22 on with decisions mixed, and the count held through the reference's phase step. Over the settled cycles the recirculating edge sat 52.0 ps from the injected edge, around the TDC's sampling instant 24.0 ps after it. At slow the fine code walked down from 201 to 193 at 1/8 LSB a decision to the end of the run, every decision early, so its 31 locked cycles showed the count held and not a settled code. That bench found its presets on transistors (ring bench runs, whole-deck free runs and two injections, about 18 min of CPU serially) and cost about an hour a corner, 90 minutes at fast.
