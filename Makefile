@@ -36,7 +36,7 @@ bench:
 
 # Typical transistor loop
 loop: cosim
-	$(PYTHON) bench/loop/loop.py --corner $(CORNER) --fcw $(FCW)$(if $(CYCLES), --cycles $(CYCLES)) --run $(LOOP_RUN)
+	$(PYTHON) bench/loop/loop.py --corner $(CORNER) --fcw $(FCW)$(if $(CYCLES), --cycles $(CYCLES))$(if $(WHOLE), --whole) --run $(LOOP_RUN)
 	$(PYTHON) bench/loop/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
 
 # DTC bench at one corner without mismatch (signoff sim draws the samples)

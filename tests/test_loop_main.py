@@ -18,8 +18,8 @@ def stand_in_cycles(shift):
         fine[looppresets.TRIM_ON + cycle] = 300 + shift * share
         fine[looppresets.TRIM_OFF + cycle] = 300 + shift * (1 - share)
     return {"count": np.full(CYCLES, 24), "expected": np.full(CYCLES, 24), "fine": fine,
-            "s": np.arange(CYCLES) % 2, "offset_ps": np.full(CYCLES, 3.0), "trim": trim,
-            "inj_times": np.array([1e-6])}
+            "s": np.arange(CYCLES) % 2, "offset_ps": np.full(CYCLES, 3.0), "lead_ps": np.full(CYCLES, 12.0),
+            "trim": trim, "inj_times": np.array([1e-6])}
 
 
 def stand_in_result(locked):
@@ -27,6 +27,13 @@ def stand_in_result(locked):
             "edge_offset_ps": 3.0, "edge_offset_polarity": 1.0, "power_mw": 40.0, "window_lead_ps": 90.0,
             "window_margin_ps": 160.0, "divider_cycles": [24, 25], "divider_counts": [24, 25],
             "divider_ok": 1, "polarity_ok": 1, "fine_final": 300, "logic_lock": 1}
+
+
+def stand_in_settling():
+    count = np.full(CYCLES - 1, 49)
+    count[:3] = 50
+    return {"count": count, "expected": np.full(CYCLES - 1, 49), "fine": np.full(CYCLES - 1, 300),
+            "s": np.arange(CYCLES - 1) % 2, "error_ps": np.zeros(CYCLES - 1), "start_error_ps": 140.0}
 
 
 @pytest.fixture
@@ -55,6 +62,7 @@ def bench(monkeypatch, tmp_path):
                         lambda self, *args: (stand_in_result(34), stand_in_cycles(-14.0 if self.name == "step" else 0)))
     monkeypatch.setattr(looppresets, "model_step",
                         lambda *args, **kwargs: (stand_in_cycles(-12.0)["fine"], stand_in_cycles(0)["trim"], None))
+    monkeypatch.setattr(looppresets, "model_settling", lambda *args, **kwargs: stand_in_settling())
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
     return tmp_path
@@ -76,8 +84,55 @@ def test_the_tt_bench_reports_the_lock_and_the_comparison(bench, monkeypatch, ca
 
 
 def test_a_corner_without_the_comparison_still_reports_the_lock(bench, monkeypatch, capsys):
-    corner = next(name for name in ("fast", "slow", "tt") if name not in loop.COMPARE_CORNERS)
+    corner = next(name for name in ("fast", "slow", "tt")
+                  if name not in loop.COMPARE_CORNERS and name not in loop.PAIR_CORNERS)
     assert run_main(monkeypatch, bench, corner) == 0
     out = capsys.readouterr().out
     assert "locked_cycles = 34" in out
     assert "model_error_pct" not in out
+
+
+def short_cycles(fine, leads):
+    fine = np.asarray(fine, dtype=float)
+    return {"count": np.full(fine.size, 49), "expected": np.full(fine.size, 49), "fine": fine,
+            "s": np.arange(fine.size) % 2, "offset_ps": np.full(fine.size, 3.0), "lead_ps": np.asarray(leads, float),
+            "trim": np.zeros(fine.size, int), "inj_times": np.array([1e-6])}
+
+
+# the short run at fast by hand: codes and leads at each injection
+FINE = [705, 705, 706, 707, 706, 705, 704, 705, 704, 705, 704, 705, 704]
+LEADS = [-13.1, 9.1, 128.2, 55.1, 15.9, -0.6, 13.5, -30.6, 14.1, -29.2, 14.0, -27.0, 17.4]
+
+
+def pair_bench(monkeypatch, fine, leads, count=None):
+    def measure(self, *args):
+        cycles = short_cycles(fine, leads)
+        if count is not None:
+            cycles["count"] = np.asarray(count)
+        return stand_in_result(11), cycles
+    monkeypatch.setattr(loop.Run, "measure", measure)
+
+
+def test_the_pair_takes_lock_from_the_model_and_the_rest_from_transistors(bench, monkeypatch, capsys):
+    pair_bench(monkeypatch, FINE, LEADS)
+    assert run_main(monkeypatch, bench, loop.PAIR_CORNERS[0]) == 0
+    out = capsys.readouterr().out
+    assert "locked_cycles = 36" in out and "short_locked_cycles = 11" in out
+    assert "start_error_ps = 140.000" in out
+    assert "edge_offset_ps = 3.000" in out
+    assert "count_ok = 1" in out and "correction_right = 8" in out and "correction_wrong = 0" in out
+    assert "model_error_pct" not in out
+
+
+def test_a_pair_whose_decisions_step_the_wrong_way_fails(bench, monkeypatch, capsys):
+    pair_bench(monkeypatch, FINE, [-lead for lead in LEADS])
+    assert run_main(monkeypatch, bench, loop.PAIR_CORNERS[0]) == 1
+    assert "correction_wrong = 8" in capsys.readouterr().out
+
+
+def test_a_pair_that_miscounts_after_its_start_fails(bench, monkeypatch, capsys):
+    count = [49] * len(FINE)
+    count[5] = 50
+    pair_bench(monkeypatch, FINE, LEADS, count)
+    assert run_main(monkeypatch, bench, loop.PAIR_CORNERS[0]) == 1
+    assert "count_ok = 0" in capsys.readouterr().out

@@ -411,3 +411,71 @@ def test_model_error_needs_a_transistor_figure():
     zero = {"shift": 0.0, "settle": 15, "back": 9}
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.model_error(zero, {"shift": -16.0, "settle": 15, "back": 9})
+
+
+def test_settling_figures_count_the_locked_tail():
+    count = np.array([50, 50, 49, 49, 49, 49])
+    result = loopmeas.settling_figures({"count": count, "expected": np.full(6, 49),
+                                        "fine": np.array([300, 301, 301, 300, 301, 300]),
+                                        "s": np.array([0, 1, 1, 0, 1, 1])})
+    assert result == {"locked_cycles": 4, "s_toggles": 2}
+
+
+def test_settling_figures_without_lock_give_no_toggles():
+    result = loopmeas.settling_figures({"count": np.array([48, 50, 50]), "expected": np.full(3, 49),
+                                        "fine": np.array([300, 300, 300]), "s": np.array([0, 1, 0])})
+    assert result == {"locked_cycles": 0}
+
+
+def test_settling_figures_reject_unequal_lengths():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.settling_figures({"count": np.array([49, 49]), "expected": np.full(3, 49),
+                                   "fine": np.array([300, 300, 300]), "s": np.array([0, 1, 0])})
+
+
+def clock_and_ring(leads, period=400e-12):
+    """A TDC clock rising 20 ps after each injection and a ring edge the given lead before it."""
+    time = np.linspace(0, 12e-9, 120001)
+    clk = -np.ones_like(time)
+    rec = -np.ones_like(time)
+    injections = 1e-9 + np.arange(len(leads)) * 1e-9
+    for at, lead in zip(injections, leads):
+        clk[(time >= at + 20e-12) & (time < at + 0.5 * period)] = 1.0
+        rec[(time >= at + 20e-12 - lead) & (time < at + 0.5 * period)] = 1.0
+    return time, rec, clk, injections
+
+
+@pytest.mark.parametrize("leads", [(12e-12, -25e-12, 3e-12), (-25e-12, 12e-12, -3e-12)])
+def test_sampling_leads_known_answer_both_orders(leads):
+    time, rec, clk, injections = clock_and_ring(leads)
+    assert loopmeas.sampling_leads(time, rec, clk, injections, 400e-12) == pytest.approx(leads, abs=0.2e-12)
+
+
+def test_sampling_leads_need_a_clock_near_each_injection():
+    time, rec, clk, injections = clock_and_ring((5e-12, 5e-12))
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.sampling_leads(time, rec, clk, np.append(injections, 8e-9), 400e-12)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.sampling_leads(time, rec, -np.ones_like(time), injections, 400e-12)
+
+
+def test_correction_signs_known_answer():
+    # a lead (ring fast) at k steps the code down between k + 1 and k + 2; no step at k = 3, a lead
+    # inside the aperture at k = 4 and a wrong step at k = 5
+    leads = [10, -10, 10, -10, 1, 10, 0, 0]
+    fine = [500, 500, 499, 500, 499, 499, 498, 499]
+    assert loopmeas.correction_signs(leads, fine, 0, 3) == (3, 1)
+    assert loopmeas.correction_signs(leads, fine, 1, 3) == (2, 1)
+
+
+def test_correction_signs_catch_a_lag_of_one():
+    leads = [10, -10, 10, -10, 10, -10, 10, -10]
+    answered = [500, 500, 499, 500, 499, 500, 499, 500]
+    assert loopmeas.correction_signs(leads, answered, 0, 3) == (6, 0)
+    one_early = [500, 499, 500, 499, 500, 499, 500, 499]
+    assert loopmeas.correction_signs(leads, one_early, 0, 3) == (0, 6)
+
+
+def test_correction_signs_reject_unequal_lengths():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.correction_signs([10, -10], [500, 500, 499], 0, 3)

@@ -103,3 +103,44 @@ def test_comparison_prints_the_model_error(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 45 < float(printed["model_error_pct"]) < 55
     assert printed["model_error_part"] == "shift"
+
+
+def fake_settling(inj_cycle=41, rows=200, step_error=-140.5):
+    """A run_model stand-in whose trace locks three cycles after injection-on."""
+    def run_model(params, folder, name, arguments):
+        assert arguments["step_after"] == loop.loopdeck.STEP_EDGE - loop.loopdeck.INJECTION_EDGE
+        assert arguments["step_ps"] == "140.0000" and arguments["start"] == "preset"
+        table = np.zeros((rows, len(modelmeas.TRACE_COLUMNS)))
+        columns = {name: index for index, name in enumerate(modelmeas.TRACE_COLUMNS)}
+        table[:, columns["cycle"]] = np.arange(rows)
+        table[:, columns["fine"]] = 613.02
+        table[:, columns["expected"]] = 49
+        table[:, columns["half_periods"]] = np.where(np.arange(rows) < inj_cycle + 4, 50, 49)
+        table[:, columns["s"]] = np.arange(rows) % 2
+        table[:, columns["error_ps"]] = np.where(np.arange(rows) == inj_cycle + arguments["step_after"] + 1,
+                                                 step_error, 12.0)
+        np.savetxt(arguments["trace"], table)
+        return {"inj_cycle": inj_cycle}, 0.1
+    return run_model
+
+
+def test_model_settling_gives_the_cycles_that_the_lock_run_counts(monkeypatch, tmp_path, params):
+    monkeypatch.setattr(looppresets.model_run, "run_model", fake_settling())
+    cycles = looppresets.model_settling(params, str(tmp_path), 24.515625, CODES, looppresets.lock_gain(),
+                                        140e-12, 40)
+    assert cycles["count"].size == 39 and cycles["fine"][0] == 613
+    assert list(cycles["count"][:4]) == [50, 50, 50, 49]
+    assert cycles["start_error_ps"] == pytest.approx(140.5)
+
+
+def test_model_settling_with_a_short_trace_fails(monkeypatch, tmp_path, params):
+    monkeypatch.setattr(looppresets.model_run, "run_model", fake_settling(rows=60))
+    with pytest.raises(LoopError, match="misses cycles"):
+        looppresets.model_settling(params, str(tmp_path), 24.515625, CODES, looppresets.lock_gain(), 140e-12, 40)
+
+
+def test_model_settling_without_injection_fails(monkeypatch, tmp_path, params):
+    monkeypatch.setattr(looppresets.model_run, "run_model", fake_settling(inj_cycle=-1))
+    with pytest.raises(LoopError, match="injection"):
+        looppresets.model_settling(params, str(tmp_path), 24.515625, CODES, looppresets.lock_gain(), 140e-12, 40)
+

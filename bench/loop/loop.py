@@ -54,6 +54,18 @@ LIMIT_CYCLE_RATIO = 2.5
 # under the limit cycle, and the crossbar that removes the split is not built yet, so the run is
 # made at tt alone and slow and fast keep their cores for the lock runs.
 COMPARE_CORNERS = ("tt",)
+# A whole run at fast costs about 80 s of CPU a reference cycle, over 60 min for its 40 cycles and
+# past the 45 min that a corner's transistor run may take. There the pair of runs takes its place:
+# the model's settling run from the lock run's codes and phase step, fitted at the corner, and a
+# short transistor run started in lock from the same codes. The short run must hold the right count
+# from its third cycle on (the first two run before the modulator's first output reaches the count,
+# in every run and in the model) and step the fine code the right way after each decision whose
+# sampled lead is clear of the latch's aperture.
+PAIR_CORNERS = ("fast",)
+PAIR_CYCLES = 14
+PAIR_START_CYCLES = 2
+PAIR_LEAD_MIN = 3e-12
+PAIR_RIGHT_MIN = 4
 # A run at tt that stops on the HBT self-heating NaN (doc/failures.md, Closed loop) runs again with
 # the 100 MHz reference 1 ps later, which moves the time grid and so the Newton trial points, at most
 # RETRIES times. The tt lock run gates every landing through lock_tt; at slow and fast a second run
@@ -457,8 +469,8 @@ def print_lock_figures(result, prefix=""):
 def save_cycles(folder, cycles):
     np.savetxt(os.path.join(folder, "cycles.txt"),
                np.column_stack([cycles["count"], cycles["expected"], cycles["fine"], cycles["s"],
-                                cycles["offset_ps"]]),
-               fmt="%d %d %d %d %.3f", header="count expected fine s offset_ps")
+                                cycles["offset_ps"], cycles["lead_ps"]]),
+               fmt="%d %d %d %d %.3f %.3f", header="count expected fine s offset_ps lead_ps")
 
 
 def compare(step_cycles, model_fine, model_trim, trim_ps):
@@ -496,6 +508,30 @@ def compare(step_cycles, model_fine, model_trim, trim_ps):
     return None
 
 
+def pair_figures(result, cycles, settling, failures):
+    """A pair's figures: lock from the model's settling run, the rest from the short transistor run,
+    whose own lock figures keep the prefix short_. A short run that misses a count after its start,
+    steps the code the wrong way after a decision, or makes too few clear steps fails the bench."""
+    ours = {f"short_{name}": result[name] for name in ("locked_cycles", "s_toggles") if name in result}
+    result = {name: value for name, value in result.items() if name not in ("locked_cycles", "s_toggles")}
+    result.update(loopmeas.settling_figures(settling))
+    result["start_error_ps"] = settling["start_error_ps"]
+    result.update(ours)
+    start = slice(PAIR_START_CYCLES, None)
+    result["count_ok"] = int(np.all(cycles["count"][start] == cycles["expected"][start]))
+    result["correction_right"], result["correction_wrong"] = loopmeas.correction_signs(
+        cycles["lead_ps"] * 1e-12, cycles["fine"], PAIR_START_CYCLES, PAIR_LEAD_MIN)
+    for name in ("short_locked_cycles", "short_s_toggles", "count_ok", "correction_right", "correction_wrong"):
+        if name in result:
+            print(f"{name} = {result[name]}")
+    if not result["count_ok"]:
+        failures.append(f"short run: a count differs from the modulus after cycle {PAIR_START_CYCLES}")
+    if result["correction_wrong"] or result["correction_right"] < PAIR_RIGHT_MIN:
+        failures.append(f"short run: {result['correction_right']} code steps the right way and "
+                        f"{result['correction_wrong']} the wrong way after decisions clear of the aperture")
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=("loop", "model"), default="loop",
@@ -518,6 +554,8 @@ def main():
     parser.add_argument("--run", default=None)
     parser.add_argument("--quick", action="store_true",
                         help="behavioural only: resistors in place of the kit inverters on the codes")
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole transistor lock run at a corner where the sign-off bench runs the pair")
     args = parser.parse_args()
     # figures reach the log as they come, so a run that is stopped still shows them
     sys.stdout.reconfigure(line_buffering=True)
@@ -590,15 +628,26 @@ def main():
             if codes.get(name) is not None:
                 print(f"{prefix}preset_{name} = {codes[name]:.6g}")
 
-        # lock run and comparison run side by side
+        # lock run and comparison run side by side, or the pair
         lock_gain = looppresets.lock_gain(args.acquire)
-        lock = Run("lock", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW),
-                   phase_step=phase_step)
+        pairing = not args.behavioural and not args.whole and corner in PAIR_CORNERS
+        settling = None
+        if pairing:
+            print(f"loop: at {corner} the pair serves: the model's settling run gives locked_cycles, s_toggles "
+                  f"and start_error_ps, the short transistor run the rest", file=sys.stderr)
+            before = own_cpu()
+            settling = looppresets.model_settling(params, os.path.join(folder, "model"), args.fcw, codes, lock_gain,
+                                                  phase_step, args.cycles)
+            cpu["model_settling"] = own_cpu() - before
+            lock = Run("short", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW))
+        else:
+            lock = Run("lock", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW),
+                       phase_step=phase_step)
         runs = [lock]
-        comparing = not args.behavioural and not args.lock_only and corner in COMPARE_CORNERS
+        comparing = not args.behavioural and not args.lock_only and not pairing and corner in COMPARE_CORNERS
         if not args.behavioural and not args.lock_only and not comparing:
-            print(f"loop: no comparison run at {corner}, for its CPU time; model_error_pct is not measured here",
-                  file=sys.stderr)
+            print(f"loop: no comparison run at {corner}, for its CPU time{', where the pair serves' if pairing else ''}; "
+                  f"model_error_pct is not measured here", file=sys.stderr)
         if comparing:
             step_gain = looppresets.compare_gain(args.acquire)
             timed = [(looppresets.TRIM_ON, "trim", 1), (looppresets.TRIM_OFF, "trim", 0)]
@@ -607,8 +656,8 @@ def main():
                             step_source=args.step_source))
         context = (header, files, ports, args.fcw, codes["band"], args.behavioural, args.quick)
         with ThreadPoolExecutor(len(runs)) as pool:
-            list(pool.map(lambda run: run.simulate(context, args.cycles,
-                                                   corner in RETRY_CORNERS and run.name == "lock"), runs))
+            list(pool.map(lambda run: run.simulate(context, PAIR_CYCLES if run is lock and pairing else args.cycles,
+                                                   corner in RETRY_CORNERS and run is lock), runs))
     except (LoopError, loopmeas.MeasureError, opcheck.OpCheckError, OSError) as error:
         print_cpu(cpu, prefix)
         print(f"loop: {error}", file=sys.stderr)
@@ -621,26 +670,35 @@ def main():
         cpu[f"{run.name}_run"] = run.cpu
         # A comparison run that stops leaves model_error_pct unmeasured and is said plainly, while the
         # lock run's figures stand; a lock run that stops fails the bench.
-        lost = failures if run.name == "lock" else notes
+        lost = failures if run is lock else notes
         if run.error:
             lost.append(f"{run.name} run: {run.error}")
         try:
             results[run.name] = run.measure(args.fcw, vcc, vdd, args.acquire, codes["band"])
         except (LoopError, loopmeas.MeasureError, OSError) as error:
             lost.append(f"{run.name} run: {error}")
-    if "lock" in results:
-        result, cycles = results["lock"]
+    if lock.name in results:
+        result, cycles = results[lock.name]
         if result["locked_cycles"] >= 2:
             result["start_code_error_lsb"] = codes["fine"] - float(np.mean(cycles["fine"][-result["locked_cycles"]:]))
         save_cycles(folder, cycles)
+        if pairing:
+            result = pair_figures(result, cycles, settling, failures)
         missing = print_lock_figures(result, prefix)
         if missing:
             failures.append(f"not measured: {' '.join(missing)}")
         if result.get("start_error_ps", 0.0) < START_ERROR_MIN * 1e12:
             failures.append(f"phase error at the stepped edge only {result.get('start_error_ps', 0.0):.1f} ps")
         with open(os.path.join(folder, "figures.txt"), "w") as handle:
-            handle.write(f"{corner}, FCW {args.fcw}, {'behavioural' if args.behavioural else 'transistors (schematic)'}, "
-                         f"{args.cycles} cycles, locked {result['locked_cycles']}\n")
+            if pairing:
+                handle.write(f"{corner}, FCW {args.fcw}, pair: model settling run of {args.cycles} cycles, locked "
+                             f"{result['locked_cycles']}; transistors (schematic), {PAIR_CYCLES} cycles started in "
+                             f"lock, count_ok {result['count_ok']}, code steps right {result['correction_right']} "
+                             f"wrong {result['correction_wrong']}\n")
+            else:
+                handle.write(f"{corner}, FCW {args.fcw}, "
+                             f"{'behavioural' if args.behavioural else 'transistors (schematic)'}, "
+                             f"{args.cycles} cycles, locked {result['locked_cycles']}\n")
     if "step" in results and not any(run.error for run in runs if run.name == "step"):
         result, cycles = results["step"]
         print(f"step_locked_cycles = {result['locked_cycles']}")
@@ -658,8 +716,8 @@ def main():
             notes.append(f"no model comparison: {error}")
     for run in runs:
         if run.stop:
-            print(f"{prefix}{'' if run.name == 'lock' else run.name + '_'}cpu_per_cycle_s = {run.cpu_per_cycle():.1f}")
-            print(f"{prefix}{'' if run.name == 'lock' else run.name + '_'}retries = {run.retries}")
+            print(f"{prefix}{'' if run is lock else run.name + '_'}cpu_per_cycle_s = {run.cpu_per_cycle():.1f}")
+            print(f"{prefix}{'' if run is lock else run.name + '_'}retries = {run.retries}")
     print_cpu(cpu, prefix)
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)

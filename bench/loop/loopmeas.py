@@ -204,6 +204,59 @@ def locked_run(counts, expected, fine, tolerance=4):
     return length
 
 
+def settling_figures(cycles):
+    """Lock figures of a run given per cycle (count, expected, fine, s), such as the model's
+    settling run of a pair."""
+    locked = locked_run(cycles["count"], cycles["expected"], cycles["fine"])
+    result = {"locked_cycles": locked}
+    if locked >= 2:
+        result["s_toggles"] = toggles(np.asarray(cycles["s"])[len(cycles["count"]) - locked:])
+    return result
+
+
+def sampling_leads(time, rec, clk, inj_times, period):
+    """For each injection, the TDC's sampling instant (the rising crossing of its clock pair nearest
+    the injection) less the recirculating edge nearest that instant, in seconds. Positive means the
+    ring's edge came first, so the ring ran fast."""
+    rises, _ = crossings(time, clk, 0.0, +1)
+    edges, _ = crossings(time, rec, 0.0, 0)
+    if rises.size == 0 or edges.size == 0:
+        raise MeasureError("no TDC clock or no recirculating edge")
+    leads = []
+    for at in np.asarray(inj_times, dtype=float):
+        sampled = rises[np.argmin(np.abs(rises - at))]
+        if abs(sampled - at) > period:
+            raise MeasureError(f"no TDC clock within an output period of the injection at {at * 1e9:.3f} ns")
+        leads.append(sampled - edges[np.argmin(np.abs(edges - sampled))])
+    return np.array(leads)
+
+
+# The decision on the edge sampled at injection k moves the DAC code between injections k + 1 and
+# k + 2: the retiming flop hands it to the logic at the next reference edge, and the fine loop
+# adds it at the one after.
+DECISION_LAG = 2
+
+
+def correction_signs(leads, fine, first, minimum):
+    """Code steps that answer the sampled lead the right way (down after a lead, since a higher code
+    runs the ring faster) and the wrong way, from cycle first on. Leads under minimum, inside the
+    latch's aperture, and cycles without a step are not counted."""
+    leads = np.asarray(leads, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if leads.size != fine.size or leads.size == 0:
+        raise MeasureError("leads and fine codes differ in length")
+    right = wrong = 0
+    for k in range(first, leads.size - DECISION_LAG):
+        step = fine[k + DECISION_LAG] - fine[k + DECISION_LAG - 1]
+        if step == 0 or abs(leads[k]) < minimum:
+            continue
+        if np.sign(step) == -np.sign(leads[k]):
+            right += 1
+        else:
+            wrong += 1
+    return right, wrong
+
+
 def toggles(values):
     values = np.asarray(values)
     return int(np.count_nonzero(values[1:] != values[:-1]))
@@ -313,8 +366,9 @@ def loop_figures(wave, fcw, tref, vcc, vdd, step_at, acquire):
     result["divider_counts"] = sorted(set(int(c) for c in div_counts[after]))
     result["divider_cycles"] = [int(c) for c in div_counts[after]]
     result["divider_ok"] = int(np.all(div_counts[after] == moduli[after]))
+    leads = sampling_leads(time, wave["rec"], wave["clk"], inj_times[:-1], period)
     cycles = {"count": counts, "expected": expected, "fine": fine, "s": s[:-1], "trim": trim[:-1],
-              "offset_ps": 1e12 * offsets[:-1], "inj_times": inj_times}
+              "offset_ps": 1e12 * offsets[:-1], "lead_ps": 1e12 * leads, "inj_times": inj_times}
     return result, cycles
 
 

@@ -100,3 +100,35 @@ def model_step(params, folder, fcw, codes, loop_gain, step, trim_on=TRIM_ON, tri
         raise LoopError("model comparison run: the trace misses cycles after injection-on")
     trim = ((cycles >= on) & (cycles < off)).astype(int)
     return np.floor(data["fine"][rows] + 1e-9).astype(int), trim, figures
+
+
+def model_settling(params, folder, fcw, codes, loop_gain, step, cycles):
+    """The model from the lock run's codes, gears, write schedule and reference phase step (seconds):
+    the settling run of a pair. Returns per-cycle counts, expected counts, fine codes (the integer
+    code that the DAC sees), s and edge errors over the cycles that the lock run counts, and the
+    edge error of the first cycle after the step in ps, as the lock run measures it."""
+    trace = os.path.join(folder, "settling.trace")
+    step_after = loopdeck.STEP_EDGE - loopdeck.INJECTION_EDGE
+    arguments = model_run.preset_arguments(codes)
+    arguments.update({"fcw": f"{fcw:.9f}", "temp": f"{corner_temperature(params):g}", "trace": trace,
+                      "cycles": MODEL_CYCLES, "window": LOCK_WINDOW, "loop_gain": f"{loop_gain:x}",
+                      "step_ps": f"{step * 1e12:.4f}", "step_after": step_after})
+    try:
+        figures, _ = model_run.run_model(params, folder, "settling", arguments)
+        inj_cycle, = modelmeas.require(figures, ["inj_cycle"])
+        data = modelmeas.read_trace(trace)
+    except modelmeas.ModelError as error:
+        raise LoopError(f"model settling run: {error}") from None
+    if inj_cycle < 0:
+        raise LoopError("model settling run: injection never came on")
+    stepped = np.flatnonzero(data["cycle"] == inj_cycle + step_after + 1)
+    if stepped.size != 1:
+        raise LoopError("model settling run: the trace misses the stepped cycle")
+    # the first row after injection-on holds no whole cycle, as the lock run's first injection
+    rows = (data["cycle"] > inj_cycle) & (data["cycle"] < inj_cycle + cycles)
+    if np.count_nonzero(rows) != cycles - 1 or np.any(np.diff(data["cycle"][rows]) != 1):
+        raise LoopError("model settling run: the trace misses cycles after injection-on")
+    return {"count": data["half_periods"][rows].astype(int), "expected": data["expected"][rows].astype(int),
+            "fine": np.floor(data["fine"][rows] + 1e-9).astype(int), "s": data["s"][rows].astype(int),
+            "error_ps": data["error_ps"][rows], "start_error_ps": abs(float(data["error_ps"][stepped[0]]))}
+

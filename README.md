@@ -54,7 +54,7 @@ Every figure below comes from the schematic netlists of circuits/ with estimated
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not built | | | | pending |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not built | | | | pending |
 
-The loop rows come from the loop bench, which fits the model at its corner, starts the transistor runs from the model's converged codes (band, fine, g, K, w and the band-step amount) and runs the whole transistor deck for 40 reference cycles from the first injection, with the logic co-simulated through d_cosim and Verilator. JORIM keeps these whole transistor runs, the stronger of the two tests that the specification allows, while each fits in 40 reference cycles at its corner. The comparison run for model_agreement runs at tt only. At fast the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (divider_ok = 0), while the ring held its count between injections (doc/failures.md, Divider).
+The loop rows come from the loop bench, which fits the model at its corner, starts the transistor runs from the model's converged codes (band, fine, g, K, w and the band-step amount) and runs the whole transistor deck for 40 reference cycles from the first injection, with the logic co-simulated through d_cosim and Verilator. JORIM keeps these whole transistor runs, the stronger of the two tests that the specification allows, wherever one fits in 40 reference cycles and 45 minutes at its corner, which holds at tt and slow. At fast a reference cycle costs about 80 s of CPU, so the 40 cycles would take over an hour, and the pair of runs takes their place. The model's settling run, fitted at fast and started from the same codes and phase step as a lock run, gives locked_cycles, s_toggles and start_error_ps. A short transistor run of 14 reference cycles, started in lock from the model's codes, gives edge_offset and the other figures. It must hold the right count from its third cycle on and step the fine code the right way after every decision whose sampled lead is 3 ps or more, at least four times (count_ok, correction_right, correction_wrong). The comparison run for model_agreement runs at tt only. At fast the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (divider_ok = 0), while the ring held its count between injections (doc/failures.md, Divider).
 
 The model rows come from the model bench, which fits the model at the corner (model/fit.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the ring's temperature law) and runs the model's rows (model/run.py). At fast the fit found no operating point for the loaded ring at 27 °C, so the ramp there runs on the temperature law of model/params/fast.txt, which an earlier fit wrote (fit.temperature_law_fitted = 0). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.57, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC rows come from 8 mismatch samples a corner of the dtc bench, which times the fine bits, three bow codes and both ends of every tap at both polarities and judges the step against one law for both polarities, as the logic keeps it.
 

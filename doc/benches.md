@@ -10,6 +10,8 @@ Each run's deck holds one instance of jorim_analog from circuits/jorim.sp, which
 
 A tt lock run that stops on the HBT self-heating NaN runs again with the 100 MHz reference 1 ps later, at most twice, and the bench prints retries; at slow and fast a second run would take the sign-off run past its time. In the clean-clone CI run of 15e1f8c the tt lock run stopped at 101.0 ns, and the same deck with the reference 0.5 ps later stopped at 350.9 ns by hand, 27 locked cycles in.
 
+At fast the pair of runs takes the place of the lock run (PAIR_CORNERS in bench/loop/loop.py), since a reference cycle there costs about 80 s of CPU and 40 cycles would take over an hour, past the 45 minutes that a corner's transistor run may take. The settling run is the model, fitted at fast, started from the lock run's codes with the lock run's gears, register writes and phase step (looppresets.model_settling), and its cycles are counted as the lock run counts them: locked_cycles, s_toggles and start_error_ps come from it. The short run is the transistor deck for 14 reference cycles from the first injection, from the same codes with no phase step. Its figures carry the prefix short_ where they have a namesake from the settling run, and edge_offset_ps, power_mw, the window figures and the divider's counts come from it. It must show the right count in every cycle from the third on, since the first two run before the modulator's first output reaches the count (every run and the model show the same). It must also show corrections of the right sign. For each injection the bench takes the TDC's sampling instant (the rising crossing of its clock pair nearest the injection) less the recirculating edge nearest it (lead_ps in cycles.txt). A lead means that the ring ran fast, and the decision on it moves the DAC code two injections later, so the code must step down between injections k + 1 and k + 2 after a lead at k, and up after a lag. Steps after a lead of under 3 ps, inside the latch's aperture, are not counted, and at least four must be counted with none the wrong way. `make loop CORNER=fast WHOLE=1` runs the whole lock run there instead.
+
 The lock run starts injection from the model's codes and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge. start_code_error_lsb is the model's fine code less the mean code over the locked cycles, and the design goal is 8 LSB at most (DR15).
 
 The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt only. At tt the polarity split (DR27) kept the step under the limit cycle, so no model_error_pct could be formed there, and the crossbar reverser that removes the split is not built yet. A reference cycle costs about 44 s of CPU at slow and 79 s at fast, and the fast lock run sets the length of the whole sign-off run, so slow and fast leave the comparison run out and keep their cores for the lock runs. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
@@ -26,6 +28,7 @@ The step's source is a parameter of the bench (`--step-source`). The DTC's own t
 | limit_cycle_lsb, shift_over_limit_cycle | comparison | span of the limit cycle, and the shift over it (at least 2.5) |
 | model_error_pct, model_error_part | both | largest relative error and the figure it fell on |
 | cpu_PART_min, cpu_per_cycle_s, step_cpu_per_cycle_s | all | CPU of each part; CPU per reference period of simulated time in each transistor run, register writes included |
+| short_locked_cycles, short_s_toggles, count_ok, correction_right, correction_wrong | short (fast) | the short run's own lock figures, its count from the third cycle on, and its code steps after clear decisions |
 
 ### First runs from the model's codes
 
