@@ -132,6 +132,49 @@ The post then fits the logic's code law, delay = pedestal + w·s + LSB·(K·tap 
 
 The time step is set by trtol=0.2, and the step cap is 0.2 ns. A period takes about 310 time points at tt: about 140 for the rising edge and the loads that follow it, about 125 for the falling edge and the code change after it, and about 40 for the rests. Neither the step control nor the period could give way. Eight edges at a 3.6 ns period took 33.5 s with trtol=0.2, 30.4 s with 0.5, 25.1 s with 1.0 and 44.1 s with 0.1, and against 0.1 the delays moved by 0.22 to 0.43 ps at 0.2, by 0.69 to 1.91 ps at 0.5 and by 1.06 to 3.75 ps at 1.0 (tt, no mismatch). Gear integration with trtol=0.2 took 58.7 s. A 3.6 ns period, which the line's longest delay at slow allows, cut every delay by 3.1 to 3.7 ps on taps 1 to 11 and by 4.2 to 4.5 ps on tap 0 against 10 ns (a first version of this bench at 3.6 ns against the previous bench at 10 ns, tt, no mismatch). That would move the tap 0 to 1 threshold step by about 1 ps, and it saved nothing, since the rests cost few points. The bench therefore keeps the 100 MHz reference. The 70 edges take 223 to 278 s of ngspice analysis time a sample at tt (signoff sim below, beside six to ten other simulations on the machine) and 356 s at slow without mismatch, where the user CPU time of the whole ngspice run was 280 s. That is about twice the 2 minutes a sample of the architecture's CPU budget.
 
+### Run time of a sample
+
+A sample costs about the same number of Newton iterations at every corner (98,559, 93,881 and 99,350 in the transient of sample 1 at tt, slow and fast in the CI run of 9468287), and 2.2 to 2.9 ms of CPU an iteration, depending on the machine's load. Device evaluation sets the cost of an iteration. On the first ten periods of the bench at tt, plain 2 kOhm resistors in place of the twenty code-line rppd and of the two tie cells changed it by less than 3 %, so the bench keeps its kit parts. The iterations of one sample divide as below (tt, sample 1, hand run with signoff's header and start-up file, with stops at the borders of each part of the period, which left every delay within 0.16 ps).
+
+| Part of each period | Newton iterations a period | Time points attempted a period | Share of the sample |
+|---|---|---|---|
+| reference edge to the first time point past the injected edge | 551 | 162 | 38.0 % |
+| the loads after the injected edge, to the falling reference edge | 233 | 76 | 16.0 % |
+| falling edge, to the code change 0.2 ns later | 136 | 44 | 9.4 % |
+| code change and rest, to the next reference edge | 504 | 151 | 34.2 % |
+| the two warm-up periods, in all | 2285 | | 2.3 % |
+
+The timed part grows with the line's length, from about 310 iterations at tap 0 to about 920 at tap 11, and takes about 360 for the fine codes of tap 1. Two minutes a sample allow 41,000 to 55,000 iterations. The timed parts alone take 37,500 at trtol=0.2, and trtol=0.5 moved the delays by up to 1.9 ps against 0.1 (above), so the rest of every period would have to fall to about a fifth of its cost.
+
+The rest of the period does not settle to an operating point, so it cannot simply be skipped. Timing each code in a short transient of its own, from the operating point with the code applied, gave every delay of sample 1 at tt 12.8 to 13.3 ps longer than the bench, and cost about 890 iterations an edge with its operating point. At the operating point the line's footer node nr sits at 1.03 V. In the running bench the foot pulls it to ground on every rising reference edge, and while ref is low it charges back only through the selected cell, so its level at the next edge, and that edge's delay, depend on how the low phase is integrated.
+
+The delays are reproducible only to about 0.06 to 0.07 ps rms under any change of the step history. Capping the step at 0.19 ns in place of 0.2 ns moved the 68 delays of sample 1 at tt by -0.218 to +0.139 ps (0.059 ps rms, mean -0.015 ps), step_ps by -0.18 ps and one tap's polarity difference by 0.23 ps. At slow the same cap moved them by -0.148 to +0.280 ps (0.073 ps rms, mean +0.009 ps), more than any setting below, and range_ps by +0.20 ps. Every solver change below shows the same spread, centred on zero, so a change that moves no delay by more than 0.2 ps cannot be told from one that only reshuffles the time points.
+
+The largest cut measured keeps trtol=0.2 from each reference edge to the first time point past its injected edge, found by a condition stop on v(inj), so the timed span needs no estimate of the delay, and runs the rest of the period at trtol=1. The warm-up periods run at trtol=1. These are hand runs of that deck against the CI run of 9468287, whose deck is the bench's, on the schematic.
+
+| Sample | tt 1 | tt 2 | slow 1 | fast 1 |
+|---|---|---|---|---|
+| Newton iterations of the transient, bench / split | 98,559 / 76,326 | 98,663 / 77,218 | 93,881 / 72,426 | 99,350 / 77,886 |
+| ngspice analysis time (s), bench in CI / split by hand at a load of 5 to 7 | 283 / 194 | 280 / 177 | 246 / 181 | 229 / 171 |
+| change of the 68 delays, least / most (ps) | -0.130 / +0.188 | -0.134 / +0.112 | -0.121 / +0.243 | -0.076 / +0.065 |
+| rms change of the delays (ps) | 0.057 | 0.052 | 0.067 | 0.028 |
+| range_ps, bench / split | 528.145 / 528.150 | 527.727 / 527.571 | 734.619 / 734.778 | 398.329 / 398.395 |
+| step_ps, bench / split | 4.174 / 4.265 | 5.002 / 5.188 | 6.322 / 6.267 | 3.324 / 3.317 |
+| polarity_diff_ps, bench / split | 20.969 / 20.960 | 19.768 / 19.742 | 32.303 / 32.122 | 17.747 / 17.747 |
+| largest change of a tap's polarity difference (ps) | 0.184 | 0.195 | 0.184 | 0.115 |
+
+The split takes 21.6 to 22.9 % of the iterations out at every corner, but one delay of slow sample 1 (tap 3, fine 127, s = 0) moves by 0.243 ps, so the bench keeps trtol=0.2 throughout. Other settings, each against the bench at sample 1, took out less or moved more:
+
+| Setting | Iterations taken out | Delays moved (ps) |
+|---|---|---|
+| the split as first measured, its fine span ending 40 ps after 1.05 times a delay estimated from the code | 22.5 % at tt | -0.114 to +0.280 at tt |
+| the split, and reltol=2e-3 outside the timed spans | 29.3 % at tt | -0.228 to +0.134 at tt |
+| trtol=1 from the injected edge to the falling edge alone | 5.9 % at slow | -0.213 to +0.229 at slow |
+| the same with reltol=2e-3 | 7.9 % at tt | -0.141 to +0.126 at tt, and slow stopped (next paragraph) |
+| a 0.5 ns step cap | 3.3 % at tt | -0.128 to +0.180 at tt |
+
+With reltol=2e-3 after the injected edge, slow sample 1 stopped on a timestep too small at the bias HBT of the inj converter (xc2c_inj.xqc) 0.16 ns after the injected edge of the second warm-up period. Even the split leaves a sample at 72,000 to 78,000 iterations and 170 to 195 s of CPU, so the bench stays above the 2 minutes a sample with every setting that keeps its delays. Two minutes need fewer timed edges, which the printed figures do not allow, or a check of the delays against the bench's own numerical spread in place of a fixed 0.2 ps.
+
 The new bench and the previous one (154 edges, every fine code of tap 1 at s = 0) agree where they measure the same thing, without mismatch on the schematic. Both ran through bench/common/ngrun. A delay timed by both moves by -0.29 to +0.13 ps between them at slow, where the codes come in another order.
 
 | Figure | previous bench, tt | this bench, tt | previous bench, slow | this bench, slow |

@@ -67,6 +67,12 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
   - Changing the codes 2.5 ns after the falling edge in place of 0.2 ns: 2 % more iterations, and delays moved by up to 0.30 ps.
   - Code edges of 300 ps through the 2 kOhm, or a 0.5 ns step cap: 1.5 % and 5 % fewer iterations.
   - itl4=40 and `.options newtrunc`: no change, since every rejected point (one attempted point in four) is rejected for truncation error.
+  Under mismatch, against the CI run of the same deck (schematic):
+  - A sample takes about 98,500 Newton iterations at every corner, 38 % of them in the timed spans and 34 % in the code change and rest that set the footer node's level for the next edge.
+  - trtol 1 outside the timed spans takes about 22 % out at every corner but moved one delay of slow sample 1 by 0.243 ps, and even then a sample costs 170 to 195 s.
+  - Any change of the step history moves the delays by about 0.06 to 0.07 ps rms. A 0.19 ns step cap in place of 0.2 ns moved single delays of sample 1 by up to 0.22 ps at tt and 0.28 ps at slow, so no setting can be shown to hold every delay within 0.2 ps, and the bench keeps its step control (Benches, DTC bench, run time of a sample).
+- **Timing each DTC code from its own operating point gave every delay 12.8 to 13.3 ps long** (tt, sample 1, one short transient a code). At the operating point the footer node nr sits at 1.03 V, while in the running bench the foot empties it on every rising reference edge and it charges back only through the selected cell while ref is low. The bench keeps its 100 MHz sequence with its warm-up edges.
+- **reltol 2e-3 from the injected edge on stopped slow sample 1 of the DTC bench** on a timestep too small at the inj converter's bias HBT (xc2c_inj.xqc), 0.16 ns after the injected edge of the second warm-up period. trtol 1 alone there went through at slow, as did trtol 1 from the injected edge to the next reference edge at tt, slow and fast.
 - **make dtc-spur had been broken since the model runs took the corner's temperature.** dtc_spur.py now passes the parameter file's temperature to the model's runs.
 - **Open: the reversed polarity has a lower fine gain.** Its fine LSB is 0.539 ps against 0.628 ps at tt, so s = 1 less s = 0 falls from 16.3 to 4.9 ps along the fine code, on every tap alike (dtc bench, tt, no mismatch). With one gain, one K and one offset w, as the logic keeps them, the worst step is 4.62 ps at tt and 7.44 ps at slow without mismatch, and 4.17 to 5.59 ps over the eight tt samples. Each polarity on a law of its own gives 1.19 to 3.06 ps. The rising and falling edges cross through different devices after the fine stage, which the crossbar reverser of DR27 removes.
 
