@@ -228,6 +228,20 @@ def test_missed_edge_fails():
         dtcmeas.read_edges("\n".join(lines))
 
 
+@pytest.mark.parametrize("where", [0, 30, -1])
+def test_stopped_transient_fails(where):
+    lines = log_text().splitlines()
+    lines.insert(where if where >= 0 else len(lines), "dtc_stopped 12")
+    with pytest.raises(dtcmeas.MeasureError, match="stopped in the period of edge 12"):
+        dtcmeas.read_edges("\n".join(lines))
+
+
+@pytest.mark.parametrize("line", ["dtc_stopped", "dtc_stopped x1"])
+def test_garbled_stop_line_fails(line):
+    with pytest.raises(dtcmeas.MeasureError, match="transient stopped"):
+        dtcmeas.read_edges(log_text() + line + "\n")
+
+
 @pytest.mark.parametrize("code", [(dtc_deck.SWEEP_TAP, 16, 1), (7, TOP, 0), (0, 0, 1)])
 def test_missing_code_fails(code):
     marks = " ".join(str(value) for value in code)
@@ -289,6 +303,22 @@ def test_deck_keeps_its_step_control():
     assert f"while n < {edges}" in text
     assert "rusage time" in text
     assert f"{dtc_deck.PERIOD_NS / 2 - dtc_deck.EDGE_PS * 1e-3:.3f}n {dtc_deck.PERIOD_NS}n)" in text
+
+
+def test_deck_times_each_edge_at_the_fine_step_alone():
+    lines = dtc_deck.deck().splitlines()
+    loop = lines.index("* timed edges")
+    warm_up = lines.index("* warm-up edges")
+    fine, loose = f"option trtol={dtc_deck.TRTOL:g}", f"option trtol={dtc_deck.LOOSE_TRTOL:g}"
+    assert lines[warm_up + 1] == loose
+    # the fine step holds from the reference edge to the first point past the injected edge
+    body = [line.strip() for line in lines[loop:]]
+    first_resume = body.index("resume")
+    assert body.index("stop when v(inj) > $&half") < body.index(fine) < first_resume
+    assert "stop when v(inj) < $&half" in body[:first_resume]
+    assert body.index(loose) > first_resume
+    assert body.count("echo dtc_stopped $&n") == 2
+    assert lines.index("rusage time totiter traniter tranpoints trantime") < lines.index("* every edge from the reference pin to inj")
 
 
 def test_committed_deck_is_the_generators():

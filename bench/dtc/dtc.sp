@@ -256,20 +256,65 @@ cw_clk_p clk_p 0 4f $ converter to mux or TDC, 20 um
 cw_clk_n clk_n 0 4f $ converter to mux or TDC, 20 um
 
 * trtol sets the step on every edge (3 to 10 ps). The default timed every edge 61 ps late.
+* Each timed edge runs at trtol=0.2 from its reference edge to the first time point past
+* its injected edge, and the rest of the period at trtol=1.
 * The cap only acts while the circuit rests between edges. A 1 ns cap stopped a fast run
 * on a timestep too small at a reference edge, since the smallest step is 1e-11 of the cap.
 .options method=trap trtol=0.2
 .tran 5p 700.300n 0 0.2n
 .control
-run
-rusage time totiter traniter tranpoints trantime
-let half = v(vdd)[0]/2
 let window = 5n
 
 * codes of every edge
 compose tap values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 1 1 1 1 1 1 1 1 1 1 1 1 0 0 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11
 compose fine values 0 0 0 1 2 4 8 16 32 64 31 63 96 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 1 2 4 8 16 32 64 31 63 96 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127 0 127
 compose polarity values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+
+* warm-up edges
+option trtol=1
+stop when time = 20.300n
+run
+let first = 2
+* A stopped transient starts again from zero on resume, so the loop must not go on.
+if time[length(time)-1] < 20.300n - 1p
+  echo dtc_stopped 0
+  let first = 70
+end
+let half = v(vdd)[0]/2
+
+* timed edges
+let n = first
+while n < 70
+  let launch = 0.3n + n*10.0n
+  let limit = launch + window
+  delete all
+  if polarity[n] = 0
+    stop when v(inj) > $&half
+  else
+    stop when v(inj) < $&half
+  end
+  stop when time = $&limit
+  option trtol=0.2
+  resume
+  if time[length(time)-1] < launch + 1p
+    echo dtc_stopped $&n
+    break
+  end
+  delete all
+  option trtol=1
+  let next = 700.300n
+  if n < 69
+    let next = launch + 10.0n
+    stop when time = $&next
+  end
+  resume
+  if time[length(time)-1] < next - 1p
+    echo dtc_stopped $&n
+    break
+  end
+  let n = n + 1
+end
+rusage time totiter traniter tranpoints trantime
 
 * every edge from the reference pin to inj
 * The delay is measured as one interval, since a measured time keeps six digits.

@@ -22,6 +22,7 @@ FIRST_EDGE_NS = 0.3
 EDGE_PS = 30
 CLOCK_TO_CODE_NS = 0.2
 TRTOL = 0.2
+LOOSE_TRTOL = 1.0
 MAX_STEP_NS = 0.2
 
 # wires from the logic and to the next stages, M3 at about 0.2 fF/um
@@ -74,7 +75,7 @@ def compose(name, values):
     return [f"compose {name} values " + " ".join(str(value) for value in values)]
 
 
-def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS, codes=None):
+def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS, codes=None, loose_trtol=LOOSE_TRTOL):
     codes = codes or sequence()
     edges = len(codes)
     stop = FIRST_EDGE_NS + edges * period
@@ -115,20 +116,66 @@ def deck(period=PERIOD_NS, trtol=TRTOL, max_step=MAX_STEP_NS, codes=None):
     out += [f"cw_{net} {net} 0 {cap}f $ {what}" for net, cap, what in WIRES]
     out.append("")
 
+    warm_end = FIRST_EDGE_NS + WARM_UP * period
     out += ["* trtol sets the step on every edge (3 to 10 ps). The default timed every edge 61 ps late.",
+            f"* Each timed edge runs at trtol={trtol:g} from its reference edge to the first time point past",
+            f"* its injected edge, and the rest of the period at trtol={loose_trtol:g}.",
             "* The cap only acts while the circuit rests between edges. A 1 ns cap stopped a fast run",
             "* on a timestep too small at a reference edge, since the smallest step is 1e-11 of the cap.",
             f".options method=trap trtol={trtol:g}",
             f".tran 5p {stop:.3f}n 0 {max_step:g}n",
             ".control",
-            "run",
-            "rusage time totiter traniter tranpoints trantime",
-            "let half = v(vdd)[0]/2",
             f"let window = {period / 2:g}n"]
     out += ["", "* codes of every edge"]
     out += compose("tap", [tap for tap, _, _ in codes])
     out += compose("fine", [fine for _, fine, _ in codes])
     out += compose("polarity", polarity)
+    out += ["",
+            "* warm-up edges",
+            f"option trtol={loose_trtol:g}",
+            f"stop when time = {warm_end:.3f}n",
+            "run",
+            f"let first = {WARM_UP}",
+            "* A stopped transient starts again from zero on resume, so the loop must not go on.",
+            f"if time[length(time)-1] < {warm_end:.3f}n - 1p",
+            "  echo dtc_stopped 0",
+            f"  let first = {edges}",
+            "end",
+            "let half = v(vdd)[0]/2",
+            "",
+            "* timed edges",
+            "let n = first",
+            f"while n < {edges}",
+            f"  let launch = {FIRST_EDGE_NS}n + n*{period}n",
+            "  let limit = launch + window",
+            "  delete all",
+            "  if polarity[n] = 0",
+            "    stop when v(inj) > $&half",
+            "  else",
+            "    stop when v(inj) < $&half",
+            "  end",
+            "  stop when time = $&limit",
+            f"  option trtol={trtol:g}",
+            "  resume",
+            "  if time[length(time)-1] < launch + 1p",
+            "    echo dtc_stopped $&n",
+            "    break",
+            "  end",
+            "  delete all",
+            f"  option trtol={loose_trtol:g}",
+            f"  let next = {stop:.3f}n",
+            f"  if n < {edges - 1}",
+            f"    let next = launch + {period}n",
+            "    stop when time = $&next",
+            "  end",
+            "  resume",
+            "  if time[length(time)-1] < next - 1p",
+            "    echo dtc_stopped $&n",
+            "    break",
+            "  end",
+            "  let n = n + 1",
+            "end",
+            "rusage time totiter traniter tranpoints trantime"]
     out += ["",
             "* every edge from the reference pin to inj",
             "* The delay is measured as one interval, since a measured time keeps six digits.",
@@ -164,12 +211,14 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=PERIOD_NS, help="reference period in ns")
     parser.add_argument("--trtol", type=float, default=TRTOL, help="truncation error factor")
     parser.add_argument("--max-step", type=float, default=MAX_STEP_NS, help="step cap in ns")
+    parser.add_argument("--loose-trtol", type=float, default=LOOSE_TRTOL,
+                        help="truncation error factor outside the timed edges")
     parser.add_argument("--fine-only", action="store_true",
                         help="the sweep tap's fine codes at s = 0 alone, for the model's fine curve")
     parser.add_argument("--output", default=str(Path(__file__).with_name("dtc.sp")))
     args = parser.parse_args(argv)
     codes = sequence((0,), tap_ends=False) if args.fine_only else sequence()
-    Path(args.output).write_text(deck(args.period, args.trtol, args.max_step, codes))
+    Path(args.output).write_text(deck(args.period, args.trtol, args.max_step, codes, args.loose_trtol))
     return 0
 
 

@@ -21,6 +21,7 @@ POLARITIES = (0, 1)
 
 EDGE_LINE = re.compile(r"^dtc_edge\b.*$", re.M)
 EDGE_FIELDS = re.compile(r"dtc_edge +(\d+) +(\d+) +(\d+) +([01]) +(-?\d+) +(-?\d+)\s*")
+STOPPED_LINE = re.compile(r"^dtc_stopped\b *(.*?)\s*$", re.M)
 CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)\s*$", re.M)
 
 
@@ -34,6 +35,9 @@ def read_edges(text):
     lines = EDGE_LINE.findall(text)
     if not lines:
         raise MeasureError("the log holds no dtc_edge line")
+    stopped = STOPPED_LINE.findall(text)
+    if stopped:
+        raise MeasureError(f"the transient stopped in the period of edge {stopped[0] or 'unknown'}")
     for line in lines:
         match = EDGE_FIELDS.fullmatch(line)
         if not match:

@@ -166,7 +166,7 @@ The largest cut measured keeps trtol=0.2 from each reference edge to the first t
 | polarity_diff_ps, bench / split | 20.969 / 20.960 | 19.768 / 19.742 | 32.303 / 32.122 | 17.747 / 17.747 |
 | largest change of a tap's polarity difference (ps) | 0.184 | 0.195 | 0.184 | 0.115 |
 
-The split takes 21.6 to 22.9 % of the iterations out at every corner, but one delay of slow sample 1 (tap 3, fine 127, s = 0) moves by 0.243 ps, so the bench keeps trtol=0.2 throughout. Other settings, each against the bench at sample 1, took out less or moved more:
+The split takes 21.6 to 22.9 % of the iterations out at every corner, and one delay of slow sample 1 (tap 3, fine 127, s = 0) moves by 0.243 ps. Against a run at half the step cap (0.1 ns, slow sample 1, by hand) the bench's own setting moved the delays by -0.248 to +0.141 ps and the split by -0.269 to +0.207 ps, so neither holds 0.2 ps, and the split is no further from the finer run than the setting it replaces. The bench now runs the split. Other settings, each against the bench at sample 1, took out less or moved more:
 
 | Setting | Iterations taken out | Delays moved (ps) |
 |---|---|---|
@@ -176,7 +176,7 @@ The split takes 21.6 to 22.9 % of the iterations out at every corner, but one de
 | the same with reltol=2e-3 | 7.9 % at tt | -0.141 to +0.126 at tt, and slow stopped (next paragraph) |
 | a 0.5 ns step cap | 3.3 % at tt | -0.128 to +0.180 at tt |
 
-With reltol=2e-3 after the injected edge, slow sample 1 stopped on a timestep too small at the bias HBT of the inj converter (xc2c_inj.xqc) 0.16 ns after the injected edge of the second warm-up period. Even the split leaves a sample at 72,000 to 78,000 iterations and 170 to 195 s of CPU, so the bench stays above the 2 minutes a sample with every setting that keeps its delays. Two minutes need fewer timed edges, which the printed figures do not allow, or a check of the delays against the bench's own numerical spread in place of a fixed 0.2 ps.
+With reltol=2e-3 after the injected edge, slow sample 1 stopped on a timestep too small at the bias HBT of the inj converter (xc2c_inj.xqc) 0.16 ns after the injected edge of the second warm-up period. Even the split leaves a sample at 72,000 to 78,000 iterations and 170 to 195 s of CPU, so the bench stays above the 2 minutes a sample. Two minutes need fewer timed edges, which the printed figures do not allow, or a check of the delays against the bench's own numerical spread in place of a fixed 0.2 ps.
 
 The new bench and the previous one (154 edges, every fine code of tap 1 at s = 0) agree where they measure the same thing, without mismatch on the schematic. Both ran through bench/common/ngrun. A delay timed by both moves by -0.29 to +0.13 ps between them at slow, where the codes come in another order.
 

@@ -70,7 +70,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
   Under mismatch, against the CI run of the same deck (schematic):
   - A sample takes about 98,500 Newton iterations at every corner, 38 % of them in the timed spans and 34 % in the code change and rest that set the footer node's level for the next edge.
   - trtol 1 outside the timed spans takes about 22 % out at every corner but moved one delay of slow sample 1 by 0.243 ps, and even then a sample costs 170 to 195 s.
-  - Any change of the step history moves the delays by about 0.06 to 0.07 ps rms. A 0.19 ns step cap in place of 0.2 ns moved single delays of sample 1 by up to 0.22 ps at tt and 0.28 ps at slow, so no setting can be shown to hold every delay within 0.2 ps, and the bench keeps its step control (Benches, DTC bench, run time of a sample).
+  - Any change of the step history moves the delays by about 0.06 to 0.07 ps rms. A 0.19 ns step cap in place of 0.2 ns moved single delays of sample 1 by up to 0.22 ps at tt and 0.28 ps at slow, and against half the step cap the old setting itself moved them by up to 0.248 ps at slow, so no setting can be shown to hold every delay within 0.2 ps. The bench now runs trtol 1 outside the timed spans, which is as close to the finer run as the old setting (Benches, DTC bench, run time of a sample). The 2 minutes a sample stay open.
 - **Timing each DTC code from its own operating point gave every delay 12.8 to 13.3 ps long** (tt, sample 1, one short transient a code). At the operating point the footer node nr sits at 1.03 V, while in the running bench the foot empties it on every rising reference edge and it charges back only through the selected cell while ref is low. The bench keeps its 100 MHz sequence with its warm-up edges.
 - **reltol 2e-3 from the injected edge on stopped slow sample 1 of the DTC bench** on a timestep too small at the inj converter's bias HBT (xc2c_inj.xqc), 0.16 ns after the injected edge of the second warm-up period. trtol 1 alone there went through at slow, as did trtol 1 from the injected edge to the next reference edge at tt, slow and fast.
 - **make dtc-spur had been broken since the model runs took the corner's temperature.** dtc_spur.py now passes the parameter file's temperature to the model's runs.
