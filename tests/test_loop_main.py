@@ -81,6 +81,7 @@ def test_the_tt_bench_reports_the_lock_and_the_comparison(bench, monkeypatch, ca
     assert "locked_cycles = 34" in out
     assert "model_error_pct = " in out
     assert "code_shift_lsb = -14.000" in out and "model_code_shift_lsb = -12.000" in out
+    assert f"\nreference_shift_ps = {loop.FIRST_SHIFT.get('tt', 0.0) * 1e12:.1f}" in out
 
 
 def test_a_corner_without_the_comparison_still_reports_the_lock(bench, monkeypatch, capsys):

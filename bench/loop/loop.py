@@ -74,6 +74,10 @@ RETRIES = 2
 RETRY_SHIFT = 1.0e-12
 RETRY_CYCLES = 50
 RETRY_CORNERS = ("tt",)
+# On the unshifted reference the tt lock run stopped on the NaN at 101.015 ns in every sign-off run
+# since 15e1f8c, and with the code lines on bridges as well, and went through 1 ps later. It starts
+# there, so the sign-off run no longer spends ten minutes finding that out again.
+FIRST_SHIFT = {"tt": 1.0e-12}
 SELF_HEATING_NAN = "temperature limiting function received NaN"
 STEP_WINDOW = 3
 NGSPICE_TROUBLE = re.compile(r"time\s*=\s*([-+0-9.eE]+)[^\n]*trouble with (\S+)")
@@ -382,6 +386,7 @@ class Run:
         self.cpu = 0.0
         self.last_cpu = 0.0
         self.retries = 0
+        self.first_shift = 0.0
         self.error = None
         self.stop = None
         self.reached = None
@@ -392,7 +397,7 @@ class Run:
         title = f"* JORIM loop, {self.name} run, FCW {fcw}, {'behavioural blocks' if behavioural else 'transistors'}"
         self.retries = 0
         while True:
-            shift = self.retries * RETRY_SHIFT
+            shift = self.first_shift + self.retries * RETRY_SHIFT
             deck = loopdeck.loop_deck(title, header, files, ports, fcw, band, self.fast, self.slow_start, self.stop,
                                       behavioural, quick, self.phase_step, self.step_source, shift)
             self.error, self.reached = None, None
@@ -414,7 +419,8 @@ class Run:
                 return self
             self.retries += 1
             print(f"loop: {self.name} run stopped on the self-heating NaN at {self.reached * 1e9:.3f} ns, "
-                  f"run again with the reference {self.retries * RETRY_SHIFT * 1e12:.1f} ps later", file=sys.stderr)
+                  f"run again with the reference {(self.first_shift + self.retries * RETRY_SHIFT) * 1e12:.1f} ps "
+                  f"later", file=sys.stderr)
 
     def stopped_early(self):
         """The run stopped on the self-heating NaN within RETRY_CYCLES reference cycles."""
@@ -643,6 +649,8 @@ def main():
         else:
             lock = Run("lock", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW),
                        phase_step=phase_step)
+        if not pairing:
+            lock.first_shift = FIRST_SHIFT.get(corner, 0.0)
         runs = [lock]
         comparing = not args.behavioural and not args.lock_only and not pairing and corner in COMPARE_CORNERS
         if not args.behavioural and not args.lock_only and not comparing:
@@ -718,6 +726,8 @@ def main():
         if run.stop:
             print(f"{prefix}{'' if run is lock else run.name + '_'}cpu_per_cycle_s = {run.cpu_per_cycle():.1f}")
             print(f"{prefix}{'' if run is lock else run.name + '_'}retries = {run.retries}")
+            print(f"{prefix}{'' if run is lock else run.name + '_'}reference_shift_ps = "
+                  f"{(run.first_shift + run.retries * RETRY_SHIFT) * 1e12:.1f}")
     print_cpu(cpu, prefix)
     for note in notes:
         print(f"loop: {note}", file=sys.stderr)
