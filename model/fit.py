@@ -77,7 +77,6 @@ BAND_WINDOW = (2e-9, 5e-9)
 RING_STOP = 12e-9
 RING_WINDOW = (6e-9, 12e-9)
 SETTLED_WINDOW = (18e-9, 24e-9)
-CODE_EDGE = 20e-12
 # The long run steps the code by 16 LSB once it has settled, and times the step's response over
 # windows of three cycles against the period before it. The period first moves the wrong way by
 # about three times its final change and is still moving 10 ns after the step (358 to 374 at tt,
@@ -301,8 +300,8 @@ def circuits_commit():
 
 def ring_deck(header, files, band, schedule, stop, tmax, options=(), nodesets=True):
     """bench/ring/ring_loaded.sp at one band, with the fine code held or, for a schedule of more
-    than one (time, code), stepped with the logic's 20 ps edges. The DAC's nodesets go unless
-    nodesets."""
+    than one (time, code), stepped with the edges of the logic's output stage. The DAC's nodesets
+    go unless nodesets."""
     path = os.path.join(ROOT, "bench", "ring", "ring_loaded.sp")
     if not os.path.isfile(path):
         raise loop.LoopError(f"missing ring bench {path}")
@@ -313,6 +312,7 @@ def ring_deck(header, files, band, schedule, stop, tmax, options=(), nodesets=Tr
     params = {"band": band, "fine": schedule[0][1], "tmax": f"{tmax * 1e12:.3f}p", "tstop": f"{stop * 1e9:g}n"}
     lines = open(path).read().splitlines()
     sources = 0
+    rise, fall = loopdeck.code_edges()
 
     def stepped(line):
         nonlocal sources
@@ -322,11 +322,12 @@ def ring_deck(header, files, band, schedule, stop, tmax, options=(), nodesets=Tr
         bit = int(match.group(1))
 
         def level(code):
-            return "0" if (code >> bit) & 1 else "{vdd}"
+            return "{vdd}" if (code >> bit) & 1 else "0"
 
         points = [f"0 {level(schedule[0][1])}"]
         for (at, code), (_, before) in zip(schedule[1:], schedule[:-1]):
-            points += [f"{at * 1e9:.4f}n {level(before)}", f"{(at + CODE_EDGE) * 1e9:.4f}n {level(code)}"]
+            edge = rise if (code >> bit) & 1 else fall
+            points += [f"{at * 1e9:.4f}n {level(before)}", f"{(at + edge) * 1e9:.4f}n {level(code)}"]
         sources += 1
         return f"vf{bit} {match.group(2)} 0 pwl({' '.join(points)})"
 

@@ -92,20 +92,22 @@ def held_codes(band, fine):
     codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
     codes |= {f"fine{i}": (fine >> i) & 1 for i in range(10)}
     codes |= {f"p{i}": (int(round(F_OUT / F_REF)) - 16 >> i) & 1 for i in range(4)}
-    codes |= {"inj": 0, "sel": 0, "tdc_clk": 0}
-    lines = ["* held codes, inverted into kit inverters"]
+    lines = ["* held codes"]
     for net, bit in codes.items():
-        lines.append(f"vsrc_{net} {net}_src 0 {'0' if bit else '{vdd}'}")
-        lines.append(loop.driver(net, f"{net}_src", False))
+        lines.append(f"vsrc_{net} {net}_src 0 {'{vdd}' if bit else '0'}")
+        lines.append(loop.driver(net, f"{net}_src"))
+    # the DTC's and the pulser's idle outputs, low as in a free run
+    lines += [f"xdrv_{net} {net} vdd_io vdd_io 0 sg13g2_inv_1" for net in ("inj", "sel", "tdc_clk")]
     return lines
 
 
 def oscillator_lines(title, header, files, band, fine):
     """The top cell's oscillator (ring, tail DAC, every block that loads the ring and their wires)
-    into the loop deck's 100 fF output load, codes held through kit inverters. The DTC and pulser
-    are left out: with the reference held they are static and reach the ring only through the
-    converters, whose inputs are held low here as in a free run."""
-    lines = [title] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
+    into the loop deck's 100 fF output load, codes held through the logic's output stage. The DTC
+    and pulser are left out: with the reference held they are static and reach the ring only
+    through the converters, whose inputs are held low here as in a free run."""
+    lines = [title] + header + [f".include {loop.STDCELLS}", f".include {loop.CODE_DRIVER}"]
+    lines += [f".include {f}" for f in files]
     lines += [f".include {TOP_CELL}",
               "vvcc vcc_a 0 {vcc}",
               "vvdd_a vdd_a 0 {vdd}",
@@ -176,11 +178,12 @@ def instance_lines(ports, blocks=OSCILLATOR_BLOCKS):
 
 
 def ring_lines(title, header, files, ports, band, fine, dropped=()):
-    """The oscillator's blocks without the dropped ones, codes held through kit inverters, for the
-    held-node runs, which leave out the divider and outbuf and so cannot take the top cell's
-    oscillator."""
+    """The oscillator's blocks without the dropped ones, codes held through the logic's output
+    stage, for the held-node runs, which leave out the divider and outbuf and so cannot take the
+    top cell's oscillator."""
     blocks = [entry for entry in OSCILLATOR_BLOCKS if entry[0] not in dropped]
-    lines = [title] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
+    lines = [title] + header + [f".include {loop.STDCELLS}", f".include {loop.CODE_DRIVER}"]
+    lines += [f".include {f}" for f in files]
     lines += ["vvcc vcc_a 0 {vcc}", "vvdd_a vdd_a 0 {vdd}", "vvdd_io vdd_io 0 {vdd}"]
     lines += instance_lines(ports, blocks) + ["cload clk_out 0 100f"]
     used = set(" ".join(lines).split())
@@ -310,7 +313,7 @@ def dac_deck(context, fine, tail_voltages, vdd):
     one fine LSB."""
     header, files, ports, band = context
     lines = [f"* JORIM tail DAC at band {band}, fine {fine}, outputs held"] + header
-    lines += [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
+    lines += [f".include {loop.STDCELLS}", f".include {loop.CODE_DRIVER}"] + [f".include {f}" for f in files]
     lines += ["vvcc vcc_a 0 {vcc}", "vvdd_a vdd_a 0 {vdd}", "vvdd_io vdd_io 0 {vdd}"]
     dac = [line for line in instance_lines(ports) if line.startswith("xdac ")]
     if len(dac) != 1:
@@ -322,8 +325,8 @@ def dac_deck(context, fine, tail_voltages, vdd):
     codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
     codes |= {f"fine{i}": (fine >> i) & 1 for i in range(10)}
     for net, bit in codes.items():
-        lines.append(f"vsrc_{net} {net}_src 0 {'0' if bit else '{vdd}'}")
-        lines.append(loop.driver(net, f"{net}_src", False))
+        lines.append(f"vsrc_{net} {net}_src 0 {'{vdd}' if bit else '0'}")
+        lines.append(loop.driver(net, f"{net}_src"))
     steered = [f"vm_tail{i}" for i in range(4)] + [f"vm_hold{i}" for i in range(4)]
     lines.append(f"hdac dsense 0 poly(8) {' '.join(steered)} 0 1 1 1 1 -1 -1 -1 -1")
     lines.append(f"htail tsense 0 poly(4) {' '.join(steered[:4])} 0 1 1 1 1")

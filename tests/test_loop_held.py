@@ -85,7 +85,7 @@ def stopping_runner(monkeypatch, stops):
     return shifts
 
 
-CONTEXT = (None, None, None, 24.5, 13, False, False)
+CONTEXT = (None, None, None, 24.5, 13, False)
 
 
 def test_an_early_stop_runs_again_on_a_shifted_reference(monkeypatch, tmp_path):

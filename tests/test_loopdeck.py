@@ -79,7 +79,7 @@ def test_hand_sources_include_each_leaf_and_the_top_once(monkeypatch):
 def deck(tmp_path):
     ports = loopdeck.subckt_ports([loopdeck.TOP_FILE])
     return loopdeck.loop_deck("* test deck", ["* header"], [loopdeck.TOP_FILE], ports, 24.515625, 14, 37,
-                              40e-9, 80e-9, False, False, 140e-12)
+                              40e-9, 80e-9, False, 140e-12)
 
 
 def test_loop_deck_probes_inner_nodes_and_kicks_the_ring(tmp_path):
@@ -91,6 +91,19 @@ def test_loop_deck_probes_inner_nodes_and_kicks_the_ring(tmp_path):
     assert "\ncload clk_out 0 100f" in text
     # the top cell holds every estimated wire, so the deck adds none
     assert "\ncw_" not in text
+
+
+def test_code_lines_go_through_the_output_stage(tmp_path):
+    text = deck(tmp_path)
+    assert f"\n.include {loopdeck.CODE_DRIVER}\n" in text
+    assert [line for line in text.splitlines() if "sg13g2_inv" in line] == ["xclkinv clk ref vdd_io 0 sg13g2_inv_1"]
+    assert "\nadac_fine0 [o_fine0] [fine0_src] code_dac\nxdrv_fine0 fine0_src fine0 code_driver\n" in text
+    assert "\nvband1 band1_src 0 {vdd}\nxdrv_band1 band1_src band1 code_driver\n" in text
+    assert "\nvband0 band0_src 0 0\n" in text
+
+
+def test_code_edges_come_from_the_bridge_model():
+    assert loopdeck.code_edges() == pytest.approx((80e-12, 45e-12))
 
 
 def test_register_writes_end_on_the_control_word():
@@ -158,14 +171,15 @@ def test_a_stopped_run_fails_with_its_time_and_device(tmp_path, monkeypatch):
 def test_bank_source_drives_the_bank_and_holds_the_dtc_trim():
     ports = loopdeck.subckt_ports([loopdeck.TOP_FILE])
     text = loopdeck.loop_deck("* bank deck", ["* header"], [loopdeck.TOP_FILE], ports, 24.515625, 14, 37,
-                              40e-9, 80e-9, False, False, 140e-12, "bank")
+                              40e-9, 80e-9, False, 140e-12, "bank")
     top = next(line for line in text.splitlines() if line.startswith("xjorim "))
     assert " trim_held " in top and " trim " not in top
     assert "\nxbank_c xjorim.tdc_clk bank_bot cap_cmim" in text
     assert "\nxbank_s bank_bot trim 0 0 sg13_lv_nmos" in text
-    assert "\nxdrv_trim trim trim_src " in text and "\nxdrv_trim_held trim_held trim_held_src " in text
+    assert "\nxdrv_trim trim_src trim code_driver" in text
+    assert "\nxdrv_trim_held trim_held_src trim_held code_driver" in text and "\nvtrim_held trim_held_src 0 0" in text
     plain = loopdeck.loop_deck("* trim deck", ["* header"], [loopdeck.TOP_FILE], ports, 24.515625, 14, 37,
-                               40e-9, 80e-9, False, False, 140e-12, "trim")
+                               40e-9, 80e-9, False, 140e-12, "trim")
     assert "xbank" not in plain and "trim_held" not in plain
 
 
@@ -208,3 +222,13 @@ def test_relay_charges_a_failed_part_and_fails(tmp_path, capsys):
         loop.relay([sys.executable, str(script)], str(tmp_path), "fit", lambda name: name.replace(".", "_"), cpu)
     assert "fit" in cpu and cpu["fit"] >= 0
     assert "fit_ring_op_band = 14" in capsys.readouterr().out
+
+
+def test_held_deck_steps_s_with_the_output_stage_edges():
+    ports = loopdeck.subckt_ports([loopdeck.TOP_FILE])
+    text = loopdeck.free_run_deck("* held deck", ["* header"], [loopdeck.TOP_FILE], ports, 24.515625, 14, 384, 40e-9,
+                                  injections=[(10e-9, 0), (20e-9, 1), (30e-9, 0)])
+    source = next(line for line in text.splitlines() if line.startswith("vsrc_s "))
+    assert source == ("vsrc_s s_src 0 PWL(0 0 15.000000n 0 15.080000n {vdd} 25.000000n {vdd} 25.045000n 0)")
+    assert "\nxdrv_s s_src s code_driver" in text
+    assert "\nvsrc_fine7 fine7_src 0 {vdd}\n" in text and "\nvsrc_fine0 fine0_src 0 0\n" in text

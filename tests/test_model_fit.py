@@ -338,21 +338,24 @@ def test_ring_deck_holds_one_code_on_the_top_cell():
     assert ".param tstop=12n" in deck and "pwl" not in deck
     assert "jorim_oscillator" in deck and "v(xosc.rec_p)" in deck
     assert deck.index(".include /blocks.sp") < deck.index(".include /top.sp") < deck.index("xosc ")
-    assert "vf0 fine0_src 0 {vdd*(1-floor(fine/1)+2*floor(fine/2))}" in deck
+    assert "vf0 fine0_src 0 {vdd*(floor(fine/1)-2*floor(fine/2))}" in deck
+    assert "\nxdf0 fine0_src fine0 code_driver" in deck and "sg13g2_inv_1" in deck
+    assert f".include {model_fit.ROOT}/bench/common/code_driver.inc" in deck and "$ROOT" not in deck
 
 
 def test_ring_deck_steps_each_bit_at_its_time():
-    # 370 to 386: bits 4, 5 and 6 fall, bit 7 rises; a set bit drives its inverter's input low
+    # 370 to 386: bits 4, 5 and 6 fall, bit 7 rises, each with its own edge of the output stage
     deck = model_fit.ring_deck([], [], 14, [(0.0, 370), (24e-9, 386)], 34e-9, 8.158e-12)
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vf")}
     assert len(lines) == 10
     for bit in range(10):
-        before = "0" if (370 >> bit) & 1 else "{vdd}"
-        after = "0" if (386 >> bit) & 1 else "{vdd}"
-        assert lines[f"vf{bit}"].endswith(f"pwl(0 {before} 24.0000n {before} 24.0200n {after})")
-    assert lines["vf4"].endswith("pwl(0 0 24.0000n 0 24.0200n {vdd})")
-    assert lines["vf7"].endswith("pwl(0 {vdd} 24.0000n {vdd} 24.0200n 0)")
-    assert lines["vf1"].endswith("pwl(0 0 24.0000n 0 24.0200n 0)")
+        before = "{vdd}" if (370 >> bit) & 1 else "0"
+        after = "{vdd}" if (386 >> bit) & 1 else "0"
+        edge = "24.0800n" if (386 >> bit) & 1 else "24.0450n"
+        assert lines[f"vf{bit}"].endswith(f"pwl(0 {before} 24.0000n {before} {edge} {after})")
+    assert lines["vf4"].endswith("pwl(0 {vdd} 24.0000n {vdd} 24.0450n 0)")
+    assert lines["vf7"].endswith("pwl(0 0 24.0000n 0 24.0800n {vdd})")
+    assert lines["vf1"].endswith("pwl(0 {vdd} 24.0000n {vdd} 24.0800n {vdd})")
 
 
 @pytest.mark.parametrize("schedule", [[], [(1e-9, 370)], [(0.0, 370), (0.0, 386)], [(0.0, 1020), (2e-9, 1030)]])

@@ -7,49 +7,50 @@ vvcc vcc_a 0 {vcc}
 vvdd_a vdd_a 0 {vdd}
 vvdd_io vdd_io 0 {vdd}
 
-* codes, inverted into kit inverters as the logic drives them
-vb0 band0_src 0 {vdd*(1-floor(band/1)+2*floor(band/2))}
-vb1 band1_src 0 {vdd*(1-floor(band/2)+2*floor(band/4))}
-vb2 band2_src 0 {vdd*(1-floor(band/4)+2*floor(band/8))}
-vb3 band3_src 0 {vdd*(1-floor(band/8)+2*floor(band/16))}
-vb4 band4_src 0 {vdd*(1-floor(band/16)+2*floor(band/32))}
-vb5 band5_src 0 {vdd*(1-floor(band/32)+2*floor(band/64))}
-vf0 fine0_src 0 {vdd*(1-floor(fine/1)+2*floor(fine/2))}
-vf1 fine1_src 0 {vdd*(1-floor(fine/2)+2*floor(fine/4))}
-vf2 fine2_src 0 {vdd*(1-floor(fine/4)+2*floor(fine/8))}
-vf3 fine3_src 0 {vdd*(1-floor(fine/8)+2*floor(fine/16))}
-vf4 fine4_src 0 {vdd*(1-floor(fine/16)+2*floor(fine/32))}
-vf5 fine5_src 0 {vdd*(1-floor(fine/32)+2*floor(fine/64))}
-vf6 fine6_src 0 {vdd*(1-floor(fine/64)+2*floor(fine/128))}
-vf7 fine7_src 0 {vdd*(1-floor(fine/128)+2*floor(fine/256))}
-vf8 fine8_src 0 {vdd*(1-floor(fine/256)+2*floor(fine/512))}
-vf9 fine9_src 0 {vdd*(1-floor(fine/512)+2*floor(fine/1024))}
-xdb0 band0 band0_src vdd_io 0 sg13g2_inv_1
-xdb1 band1 band1_src vdd_io 0 sg13g2_inv_1
-xdb2 band2 band2_src vdd_io 0 sg13g2_inv_1
-xdb3 band3 band3_src vdd_io 0 sg13g2_inv_1
-xdb4 band4 band4_src vdd_io 0 sg13g2_inv_1
-xdb5 band5 band5_src vdd_io 0 sg13g2_inv_1
-xdf0 fine0 fine0_src vdd_io 0 sg13g2_inv_1
-xdf1 fine1 fine1_src vdd_io 0 sg13g2_inv_1
-xdf2 fine2 fine2_src vdd_io 0 sg13g2_inv_1
-xdf3 fine3 fine3_src vdd_io 0 sg13g2_inv_1
-xdf4 fine4 fine4_src vdd_io 0 sg13g2_inv_1
-xdf5 fine5 fine5_src vdd_io 0 sg13g2_inv_1
-xdf6 fine6 fine6_src vdd_io 0 sg13g2_inv_1
-xdf7 fine7 fine7_src vdd_io 0 sg13g2_inv_1
-xdf8 fine8 fine8_src vdd_io 0 sg13g2_inv_1
-xdf9 fine9 fine9_src vdd_io 0 sg13g2_inv_1
+* codes through the logic's output stage
+.include $ROOT/bench/common/code_driver.inc
+vb0 band0_src 0 {vdd*(floor(band/1)-2*floor(band/2))}
+vb1 band1_src 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 band2_src 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 band3_src 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vb4 band4_src 0 {vdd*(floor(band/16)-2*floor(band/32))}
+vb5 band5_src 0 {vdd*(floor(band/32)-2*floor(band/64))}
+vf0 fine0_src 0 {vdd*(floor(fine/1)-2*floor(fine/2))}
+vf1 fine1_src 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
+vf2 fine2_src 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
+vf3 fine3_src 0 {vdd*(floor(fine/8)-2*floor(fine/16))}
+vf4 fine4_src 0 {vdd*(floor(fine/16)-2*floor(fine/32))}
+vf5 fine5_src 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
+vf6 fine6_src 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
+vf7 fine7_src 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
+vf8 fine8_src 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
+vf9 fine9_src 0 {vdd*(floor(fine/512)-2*floor(fine/1024))}
+xdb0 band0_src band0 code_driver
+xdb1 band1_src band1 code_driver
+xdb2 band2_src band2 code_driver
+xdb3 band3_src band3 code_driver
+xdb4 band4_src band4 code_driver
+xdb5 band5_src band5 code_driver
+xdf0 fine0_src fine0 code_driver
+xdf1 fine1_src fine1 code_driver
+xdf2 fine2_src fine2 code_driver
+xdf3 fine3_src fine3 code_driver
+xdf4 fine4_src fine4 code_driver
+xdf5 fine5_src fine5 code_driver
+xdf6 fine6_src fine6 code_driver
+xdf7 fine7_src fine7 code_driver
+xdf8 fine8_src fine8 code_driver
+xdf9 fine9_src fine9 code_driver
 
 * divider modulus 24, held
-vp0 p0_src 0 {vdd}
-vp1 p1_src 0 {vdd}
-vp2 p2_src 0 {vdd}
-vp3 p3_src 0 0
-xdp0 p0 p0_src vdd_io 0 sg13g2_inv_1
-xdp1 p1 p1_src vdd_io 0 sg13g2_inv_1
-xdp2 p2 p2_src vdd_io 0 sg13g2_inv_1
-xdp3 p3 p3_src vdd_io 0 sg13g2_inv_1
+vp0 p0_src 0 0
+vp1 p1_src 0 0
+vp2 p2_src 0 0
+vp3 p3_src 0 {vdd}
+xdp0 p0_src p0 code_driver
+xdp1 p1_src p1 code_driver
+xdp2 p2_src p2 code_driver
+xdp3 p3_src p3 code_driver
 
 * idle DTC and pulser outputs
 * Kit inverters hold inj, tdc_clk and sel low, as the DTC and the pulser leave

@@ -1,4 +1,4 @@
-* band and fine code bits from the params band and fine, through kit buffers on vdd
+* band and fine code bits from the params band and fine, through the logic's output stage
 vb0 b0 0 {vdd*(floor(band/1)-2*floor(band/2))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -15,19 +15,19 @@ vf6 f6 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
 vf7 f7 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
 vf8 f8 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
 vf9 f9 0 {vdd*(floor(fine/512)-2*floor(fine/1024))}
-xbb0 band0 b0 vdd 0 sg13g2_buf_1
-xbb1 band1 b1 vdd 0 sg13g2_buf_1
-xbb2 band2 b2 vdd 0 sg13g2_buf_1
-xbb3 band3 b3 vdd 0 sg13g2_buf_1
-xbb4 band4 b4 vdd 0 sg13g2_buf_1
-xbb5 band5 b5 vdd 0 sg13g2_buf_1
-xbf0 fine0 f0 vdd 0 sg13g2_buf_1
-xbf1 fine1 f1 vdd 0 sg13g2_buf_1
-xbf2 fine2 f2 vdd 0 sg13g2_buf_1
-xbf3 fine3 f3 vdd 0 sg13g2_buf_1
-xbf4 fine4 f4 vdd 0 sg13g2_buf_1
-xbf5 fine5 f5 vdd 0 sg13g2_buf_1
-xbf6 fine6 f6 vdd 0 sg13g2_buf_1
-xbf7 fine7 f7 vdd 0 sg13g2_buf_1
-xbf8 fine8 f8 vdd 0 sg13g2_buf_1
-xbf9 fine9 f9 vdd 0 sg13g2_buf_1
+xbb0 b0 band0 code_driver
+xbb1 b1 band1 code_driver
+xbb2 b2 band2 code_driver
+xbb3 b3 band3 code_driver
+xbb4 b4 band4 code_driver
+xbb5 b5 band5 code_driver
+xbf0 f0 fine0 code_driver
+xbf1 f1 fine1 code_driver
+xbf2 f2 fine2 code_driver
+xbf3 f3 fine3 code_driver
+xbf4 f4 fine4 code_driver
+xbf5 f5 fine5 code_driver
+xbf6 f6 fine6 code_driver
+xbf7 f7 fine7 code_driver
+xbf8 f8 fine8 code_driver
+xbf9 f9 fine9 code_driver

@@ -12,7 +12,8 @@ Vss vss 0 0
 Vref ref_src 0 PULSE(0 {vdd} 0.3n 30p 30p 4.97n 10n)
 Xrefbuf ref ref_src vdd vss sg13g2_buf_4
 
-* code bits from kit buffers
+* code bits through the logic's output stage
+.include $ROOT/bench/common/code_driver.inc
 .param b0={floor(fine/1)-2*floor(fine/2)}
 .param b1={floor(fine/2)-2*floor(fine/4)}
 .param b2={floor(fine/4)-2*floor(fine/8)}
@@ -41,27 +42,27 @@ Vf5 f5_src 0 {vdd*b5}
 Vf6 f6_src 0 {vdd*b6}
 Vs s_src 0 {vdd*s}
 Vtrim trim_src 0 {vdd*trim}
-Xbk0 k0 k0_src vdd vss sg13g2_buf_1
-Xbk1 k1 k1_src vdd vss sg13g2_buf_1
-Xbk2 k2 k2_src vdd vss sg13g2_buf_1
-Xbk3 k3 k3_src vdd vss sg13g2_buf_1
-Xbk4 k4 k4_src vdd vss sg13g2_buf_1
-Xbk5 k5 k5_src vdd vss sg13g2_buf_1
-Xbk6 k6 k6_src vdd vss sg13g2_buf_1
-Xbk7 k7 k7_src vdd vss sg13g2_buf_1
-Xbk8 k8 k8_src vdd vss sg13g2_buf_1
-Xbk9 k9 k9_src vdd vss sg13g2_buf_1
-Xbk10 k10 k10_src vdd vss sg13g2_buf_1
-Xbk11 k11 k11_src vdd vss sg13g2_buf_1
-Xbf0 f0 f0_src vdd vss sg13g2_buf_1
-Xbf1 f1 f1_src vdd vss sg13g2_buf_1
-Xbf2 f2 f2_src vdd vss sg13g2_buf_1
-Xbf3 f3 f3_src vdd vss sg13g2_buf_1
-Xbf4 f4 f4_src vdd vss sg13g2_buf_1
-Xbf5 f5 f5_src vdd vss sg13g2_buf_1
-Xbf6 f6 f6_src vdd vss sg13g2_buf_1
-Xbs s s_src vdd vss sg13g2_buf_1
-Xbtrim trim trim_src vdd vss sg13g2_buf_1
+Xbk0 k0_src k0 code_driver
+Xbk1 k1_src k1 code_driver
+Xbk2 k2_src k2 code_driver
+Xbk3 k3_src k3 code_driver
+Xbk4 k4_src k4 code_driver
+Xbk5 k5_src k5 code_driver
+Xbk6 k6_src k6 code_driver
+Xbk7 k7_src k7 code_driver
+Xbk8 k8_src k8 code_driver
+Xbk9 k9_src k9 code_driver
+Xbk10 k10_src k10 code_driver
+Xbk11 k11_src k11 code_driver
+Xbf0 f0_src f0 code_driver
+Xbf1 f1_src f1 code_driver
+Xbf2 f2_src f2 code_driver
+Xbf3 f3_src f3 code_driver
+Xbf4 f4_src f4 code_driver
+Xbf5 f5_src f5 code_driver
+Xbf6 f6_src f6 code_driver
+Xbs s_src s code_driver
+Xbtrim trim_src trim code_driver
 
 Xdtc ref k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 f0 f1 f2 f3 f4 f5 f6 s trim ref_dtc inj tdc_clk vdd vss dtc
 

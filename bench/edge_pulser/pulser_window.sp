@@ -8,11 +8,12 @@ vss vss 0 0
 * reference through a kit buffer, 100 MHz
 vr rsrc 0 pulse(0 {vdd} 1n 30p 30p 5n 10n)
 Xrb ref rsrc vdd vss sg13g2_buf_4
-* static controls through kit buffers
+* static controls through the logic's output stage
+.include $ROOT/bench/common/code_driver.inc
 ve esrc 0 {vdd}
-Xeb en esrc vdd vss sg13g2_buf_1
+Xeb esrc en code_driver
 vs ssrc 0 {sval*vdd}
-Xsb s ssrc vdd vss sg13g2_buf_1
+Xsb ssrc s code_driver
 
 * DTC at its shortest code
 Xdtc ref vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss s vss

@@ -19,8 +19,8 @@ import loopmeas  # noqa: E402
 import looppresets  # noqa: E402
 import opcheck  # noqa: E402
 # the model fit, the noise budget and the DTC spur bench build their decks from these
-from loopdeck import (COSIM, OP_RETRY, OPTIONS_LINE, ROOT, STDCELLS, TREF, LoopError,  # noqa: E402,F401
-                      corner_header, driver, free_run_deck, sources, subckt_ports)
+from loopdeck import (CODE_DRIVER, COSIM, OP_RETRY, OPTIONS_LINE, ROOT, STDCELLS, TREF,  # noqa: E402,F401
+                      LoopError, corner_header, driver, free_run_deck, sources, subckt_ports)
 
 SPICEINIT = f"{loopdeck.PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
@@ -138,11 +138,13 @@ def figures(text):
 
 
 def bench_body(lines, params, nodesets=True, rewrite=None):
-    """A bench deck's lines after its title, with its .param lines rewritten from params, its
-    .nodeset lines left out unless nodesets, and every other line through rewrite where given."""
+    """A bench deck's lines after its title, with $ROOT as signoff sets it, its .param lines
+    rewritten from params, its .nodeset lines left out unless nodesets, and every other line through
+    rewrite where given."""
     body = []
     in_nodeset = False
     for line in lines[1:]:
+        line = re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda _: ROOT, line)
         if line.lower().startswith(".nodeset") or (in_nodeset and line.startswith("+")):
             in_nodeset = True
             if not nodesets:
@@ -269,7 +271,7 @@ def trim_step(folder, header, files, source, run=None):
                                run=run)
         else:
             bank = loopdeck.bank_lines("tdc_clk", "bank", "vss") + [
-                f"vbank bank_src 0 {{vdd*{trim}}}", "xbbank bank bank_src vdd vss sg13g2_buf_1"]
+                f"vbank bank_src 0 {{vdd*{trim}}}", "xbbank bank_src bank code_driver"]
             values = block_fit(folder, "dtc/dtc_delay", {"tap": 0, "fine": 0, "s": 0, "trim": 0, "bank": trim},
                                header, files, run=run, options=bank)
         if "tdc_pair_ps" not in values:
@@ -375,14 +377,14 @@ class Run:
         self.reached = None
 
     def simulate(self, context, cycles, retry=False):
-        header, files, ports, fcw, band, behavioural, quick = context
+        header, files, ports, fcw, band, behavioural = context
         self.stop = self.slow_start + (loopdeck.INJECTION_EDGE + cycles) * TREF
         title = f"* JORIM loop, {self.name} run, FCW {fcw}, {'behavioural blocks' if behavioural else 'transistors'}"
         self.retries = 0
         while True:
             shift = self.retries * RETRY_SHIFT
             deck = loopdeck.loop_deck(title, header, files, ports, fcw, band, self.fast, self.slow_start, self.stop,
-                                      behavioural, quick, self.phase_step, self.step_source, shift)
+                                      behavioural, self.phase_step, self.step_source, shift)
             self.error, self.reached = None, None
             try:
                 self.log, self.last_cpu = run_timed(self.folder, deck, "loop")
@@ -516,8 +518,6 @@ def main():
     parser.add_argument("--lock-only", action="store_true",
                         help="development only: the lock run without the comparison run")
     parser.add_argument("--run", default=None)
-    parser.add_argument("--quick", action="store_true",
-                        help="behavioural only: resistors in place of the kit inverters on the codes")
     args = parser.parse_args()
     # figures reach the log as they come, so a run that is stopped still shows them
     sys.stdout.reconfigure(line_buffering=True)
@@ -535,9 +535,6 @@ def main():
             print(f"loop: {error}", file=sys.stderr)
             return 1
         return 0
-    if args.quick and not args.behavioural:
-        print("loop: --quick is for behavioural blocks only", file=sys.stderr)
-        return 2
     if (args.params or args.lock_only) and os.environ.get("SIGNOFF_DIR"):
         print("loop: --params and --lock-only are for development runs; the sign-off bench always fits and "
               "compares", file=sys.stderr)
@@ -605,7 +602,7 @@ def main():
             runs.append(Run("step", folder, loopdeck.register_writes(args.fcw, codes, step_gain,
                                                                      looppresets.LOCK_WINDOW), timed,
                             step_source=args.step_source))
-        context = (header, files, ports, args.fcw, codes["band"], args.behavioural, args.quick)
+        context = (header, files, ports, args.fcw, codes["band"], args.behavioural)
         with ThreadPoolExecutor(len(runs)) as pool:
             list(pool.map(lambda run: run.simulate(context, args.cycles,
                                                    corner in RETRY_CORNERS and run.name == "lock"), runs))

@@ -3,6 +3,7 @@ code drivers and co-simulated logic."""
 
 import glob
 import os
+import re
 import subprocess
 import sys
 
@@ -13,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = os.path.join(ROOT, "build", "cosim")
+CODE_DRIVER = os.path.join(ROOT, "bench", "common", "code_driver.inc")
 TOP_FILE = os.path.join(ROOT, "circuits", "jorim.sp")
 TOP = "jorim_analog"
 # top-cell ports on the deck's supply nets; every other port takes its own name
@@ -139,18 +141,26 @@ def top_instance(ports, nets=None):
 
 # deck parts
 
-def driver(net, source, quick):
-    """Kit inverter from the logic interface supply, fed the inverted code; with --quick (behavioural
-    blocks only) a resistor fed the true code."""
-    if quick:
-        return f"rdrv_{net} {source} {net} 100"
-    return f"xdrv_{net} {net} {source} vdd_io 0 sg13g2_inv_1"
+def driver(net, source):
+    """The logic's output stage from bench/common/code_driver.inc, fed the true code."""
+    return f"xdrv_{net} {source} {net} code_driver"
+
+
+def code_edges():
+    """(rise, fall) of the code bridge, in seconds."""
+    text = open(CODE_DRIVER).read()
+    edges = [re.search(rf"^\.model code_dac dac_bridge .*\b{name}=([0-9.]+)p", text, re.MULTILINE)
+             for name in ("t_rise", "t_fall")]
+    if not all(edges):
+        raise LoopError(f"no code_dac edges in {CODE_DRIVER}")
+    return tuple(float(edge.group(1)) * 1e-12 for edge in edges)
 
 
 def block_lines(header, files, ports, title, step_source="trim"):
     """Title, includes, supplies and the top cell; with the bank as step source the logic's trim
     line drives the bank and the DTC's own trim is held low."""
-    lines = [title] + header + [f".include {STDCELLS}"] + [f".include {f}" for f in files]
+    lines = [title] + header + [f".include {STDCELLS}", f".include {CODE_DRIVER}"]
+    lines += [f".include {f}" for f in files]
     lines += [
         "* supplies: analog vcc and vdd apart from the logic interface",
         "vvcc vcc_a 0 {vcc}",
@@ -162,7 +172,7 @@ def block_lines(header, files, ports, title, step_source="trim"):
     ]
     if step_source == "bank":
         lines += ["* step source: one bank step on tdc_clk", *bank_lines("xjorim.tdc_clk", "trim", "0"),
-                  "vtrim_held trim_held_src 0 {vdd}", driver("trim_held", "trim_held_src", False)]
+                  "vtrim_held trim_held_src 0 0", driver("trim_held", "trim_held_src")]
     elif step_source != "trim":
         raise LoopError(f"unknown step source {step_source}")
     return lines
@@ -181,11 +191,10 @@ def reference(fast, slow_start, slow_edges, step=0.0, shift=0.0):
     return f"vref ref_src 0 PWL({text})"
 
 
-def logic_lines(band, quick):
-    low, high = ("0", "{vdd}") if quick else ("{vdd}", "0")
-    lines = ["* logic, its outputs inverted into kit inverters",
-             f"vrst rst_src 0 PWL(0 {low} {RESET_NS:.3f}n {low} {RESET_NS + 0.03:.3f}n {high})",
-             driver("rst_n", "rst_src", quick),
+def logic_lines(band):
+    lines = ["* logic and its output stage",
+             f"vrst rst_src 0 PWL(0 0 {RESET_NS:.3f}n 0 {RESET_NS + 0.03:.3f}n {{vdd}})",
+             driver("rst_n", "rst_src"),
              "xclkinv clk ref vdd_io 0 sg13g2_inv_1",
              "ain [%v(tdc_q) %v(div_out) %v(rst_n) %v(clk)] [d_q d_div d_rst d_clk] in_bridge",
              ".model in_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p",
@@ -198,7 +207,6 @@ def logic_lines(band, quick):
                + ["o_en", "o_s"] + [f"o_t{i}" for i in (3, 2, 1, 0)]
                + [f"o_f{i}" for i in range(6, -1, -1)] + [f"o_fine{i}" for i in range(9, -1, -1)])
     lines.append(f"alogic [d_q d_div d_rst d_clk] [{' '.join(outputs)}] logic_model")
-    lines.append(".model code_dac dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=20p t_fall=20p")
     lines.append(".model probe_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p")
     lines.append(".model tap_and d_and rise_delay=10p fall_delay=10p")
 
@@ -207,17 +215,16 @@ def logic_lines(band, quick):
         bits = [f"{'' if (tap >> b) & 1 else '~'}o_t{b}" for b in (3, 2, 1, 0)]
         lines.append(f"adec{tap} [{' '.join(bits)}] d_k{tap} tap_and")
 
-    # bridges and kit buffers
+    # bridges and output stage
     pairs = ([(f"o_fine{i}", f"fine{i}") for i in range(10)] + [(f"o_f{i}", f"f{i}") for i in range(7)]
              + [(f"d_k{i}", f"k{i}") for i in range(12)] + [(f"o_p{i}", f"p{i}") for i in range(4)]
              + [("o_s", "s"), ("o_en", "inj_en"), ("o_trim", "trim")])
     for digital, net in pairs:
-        lines.append(f"adac_{net} [{digital}] [{net}_src] {'probe_dac' if quick else 'code_dac'}")
-        lines.append(driver(net, f"{net}_src", quick))
+        lines.append(f"adac_{net} [{digital}] [{net}_src] code_dac")
+        lines.append(driver(net, f"{net}_src"))
     for i in range(6):
-        level = high if (band >> i) & 1 else low
-        lines.append(f"vband{i} band{i}_src 0 {level}")
-        lines.append(driver(f"band{i}", f"band{i}_src", quick))
+        lines.append(f"vband{i} band{i}_src 0 {'{vdd}' if (band >> i) & 1 else '0'}")
+        lines.append(driver(f"band{i}", f"band{i}_src"))
 
     # observation only
     for digital in ("o_a1", "o_a0"):
@@ -256,14 +263,14 @@ def kick():
 
 # decks
 
-def loop_deck(title, header, files, ports, fcw, band, fast, slow_start, stop, behavioural, quick, phase_step,
+def loop_deck(title, header, files, ports, fcw, band, fast, slow_start, stop, behavioural, phase_step,
               step_source="trim", shift=0.0):
     step = 1 / (fcw / TREF) / 50
     lines = block_lines(header, files, ports, title, step_source)
     lines += ["* reference through a kit buffer",
               reference(fast, slow_start, int((stop - slow_start) / TREF) + 2, phase_step, shift),
               "xrefbuf ref ref_src vdd_io 0 sg13g2_buf_4"]
-    lines += logic_lines(band, quick)
+    lines += logic_lines(band)
     if not behavioural:
         lines.append(kick())
     return "\n".join(lines + control_lines(SAVED, step, stop)) + "\n"
@@ -271,10 +278,11 @@ def loop_deck(title, header, files, ports, fcw, band, fast, slow_start, stop, be
 
 def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_point=False,
                   injections=()):
-    """The loop deck with the logic held: static codes through kit inverters and no injection, so
-    the ring runs free with every real load on it. Each entry (time, s) of injections enables the
-    pulser and makes the reference rise at that time and fall half a reference period later, with
-    the DTC at tap 0; s takes each entry's value at the falling edge before it, as the logic does."""
+    """The loop deck with the logic held: static codes through the logic's output stage and no
+    injection, so the ring runs free with every real load on it. Each entry (time, s) of injections
+    enables the pulser and makes the reference rise at that time and fall half a reference period
+    later, with the DTC at tap 0; s takes each entry's value at the falling edge before it, as the
+    logic does."""
     step = 1 / (fcw / TREF) / 50
     lines = block_lines(header, files, ports, title)
     codes = {f"band{i}": (band >> i) & 1 for i in range(6)}
@@ -285,15 +293,16 @@ def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_
     codes |= {"inj_en": int(bool(injections)), "trim": 0}
     if not injections:
         codes["s"] = 0
-    lines.append("* held codes, inverted into kit inverters")
+    lines.append("* held codes")
     for net, bit in codes.items():
-        lines.append(f"vsrc_{net} {net}_src 0 {'0' if bit else '{vdd}'}")
-        lines.append(driver(net, f"{net}_src", False))
+        lines.append(f"vsrc_{net} {net}_src 0 {'{vdd}' if bit else '0'}")
+        lines.append(driver(net, f"{net}_src"))
     rec = list(DIFFERENTIAL["rec"])
     if injections:
         def level(bit):
-            return "0" if bit else "{vdd}"
+            return "{vdd}" if bit else "0"
 
+        code_rise, code_fall = code_edges()
         ref = ["0 0"]
         polarity = [f"0 {level(injections[0][1])}"]
         for index, (rise, _) in enumerate(injections):
@@ -302,9 +311,10 @@ def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_
                     f"{fall * 1e9:.6f}n {{vdd}}", f"{(fall + EDGE) * 1e9:.6f}n 0"]
             if index + 1 < len(injections):
                 before, after = injections[index][1], injections[index + 1][1]
-                polarity += [f"{fall * 1e9:.6f}n {level(before)}", f"{(fall + EDGE) * 1e9:.6f}n {level(after)}"]
+                edge = code_rise if after > before else code_fall
+                polarity += [f"{fall * 1e9:.6f}n {level(before)}", f"{(fall + edge) * 1e9:.6f}n {level(after)}"]
         lines += [f"vref ref_src 0 PWL({' '.join(ref)})", f"vsrc_s s_src 0 PWL({' '.join(polarity)})",
-                  driver("s", "s_src", False)]
+                  driver("s", "s_src")]
         saved = rec + [vector for name in ("inj", "sel", "clk") for vector in DIFFERENTIAL[name]]
     else:
         lines.append("vref ref_src 0 0")

@@ -11,26 +11,27 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vdd_io vdd_io 0 {vdd}
 
-* ring and DAC with their loop neighbours, code bits inverted into kit inverters
+* ring and DAC with their loop neighbours, code bits through the logic's output stage
+.include $ROOT/bench/common/code_driver.inc
 .subckt ring_loaded band0_src band1_src band2_src band3_src band4_src band5_src
 + fine0_src fine1_src fine2_src fine3_src fine4_src fine5_src fine6_src fine7_src fine8_src fine9_src
 + rec_p rec_n vcc vdd vdd_io
-xdb0 band0 band0_src vdd_io 0 sg13g2_inv_1
-xdb1 band1 band1_src vdd_io 0 sg13g2_inv_1
-xdb2 band2 band2_src vdd_io 0 sg13g2_inv_1
-xdb3 band3 band3_src vdd_io 0 sg13g2_inv_1
-xdb4 band4 band4_src vdd_io 0 sg13g2_inv_1
-xdb5 band5 band5_src vdd_io 0 sg13g2_inv_1
-xdf0 fine0 fine0_src vdd_io 0 sg13g2_inv_1
-xdf1 fine1 fine1_src vdd_io 0 sg13g2_inv_1
-xdf2 fine2 fine2_src vdd_io 0 sg13g2_inv_1
-xdf3 fine3 fine3_src vdd_io 0 sg13g2_inv_1
-xdf4 fine4 fine4_src vdd_io 0 sg13g2_inv_1
-xdf5 fine5 fine5_src vdd_io 0 sg13g2_inv_1
-xdf6 fine6 fine6_src vdd_io 0 sg13g2_inv_1
-xdf7 fine7 fine7_src vdd_io 0 sg13g2_inv_1
-xdf8 fine8 fine8_src vdd_io 0 sg13g2_inv_1
-xdf9 fine9 fine9_src vdd_io 0 sg13g2_inv_1
+xdb0 band0_src band0 code_driver
+xdb1 band1_src band1 code_driver
+xdb2 band2_src band2 code_driver
+xdb3 band3_src band3 code_driver
+xdb4 band4_src band4 code_driver
+xdb5 band5_src band5 code_driver
+xdf0 fine0_src fine0 code_driver
+xdf1 fine1_src fine1 code_driver
+xdf2 fine2_src fine2 code_driver
+xdf3 fine3_src fine3 code_driver
+xdf4 fine4_src fine4 code_driver
+xdf5 fine5_src fine5 code_driver
+xdf6 fine6_src fine6 code_driver
+xdf7 fine7_src fine7 code_driver
+xdf8 fine8_src fine8 code_driver
+xdf9 fine9_src fine9 code_driver
 xdac band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + tail0 tail1 tail2 tail3 hold0 hold1 hold2 hold3 tail4 vcc vdd 0 tail_dac
 xring inj_p inj_n sel_p sel_n rec_p rec_n tap_p tap_n
@@ -96,40 +97,40 @@ cw_fine9 fine9 0 6f
 .ends ring_loaded
 
 * band code, shared by both copies
-vb0 band0_src 0 {vdd*(1-floor(band/1)+2*floor(band/2))}
-vb1 band1_src 0 {vdd*(1-floor(band/2)+2*floor(band/4))}
-vb2 band2_src 0 {vdd*(1-floor(band/4)+2*floor(band/8))}
-vb3 band3_src 0 {vdd*(1-floor(band/8)+2*floor(band/16))}
-vb4 band4_src 0 {vdd*(1-floor(band/16)+2*floor(band/32))}
-vb5 band5_src 0 {vdd*(1-floor(band/32)+2*floor(band/64))}
+vb0 band0_src 0 {vdd*(floor(band/1)-2*floor(band/2))}
+vb1 band1_src 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 band2_src 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 band3_src 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vb4 band4_src 0 {vdd*(floor(band/16)-2*floor(band/32))}
+vb5 band5_src 0 {vdd*(floor(band/32)-2*floor(band/64))}
 
-* fine code, stepped from fine_from to fine_to at tstep with 20 ps edges as the logic's bridges give
+* fine code, stepped from fine_from to fine_to at tstep with 20 ps edges into the output stage
 * Both copies start from fine_start and take fine_from at 1 ns. At some corners and codes the
 * operating point of the DAC with the ring attached does not converge, and another start code
 * gets round it.
-.func low(code, w) {vdd*(1-floor(code/w)+2*floor(code/(2*w)))}
-vfs0 step0_src 0 pwl(0 {low(fine_start,1)} 1n {low(fine_start,1)} 1.02n {low(fine_from,1)} {tstep} {low(fine_from,1)} {tstep+20p} {low(fine_to,1)})
-vfs1 step1_src 0 pwl(0 {low(fine_start,2)} 1n {low(fine_start,2)} 1.02n {low(fine_from,2)} {tstep} {low(fine_from,2)} {tstep+20p} {low(fine_to,2)})
-vfs2 step2_src 0 pwl(0 {low(fine_start,4)} 1n {low(fine_start,4)} 1.02n {low(fine_from,4)} {tstep} {low(fine_from,4)} {tstep+20p} {low(fine_to,4)})
-vfs3 step3_src 0 pwl(0 {low(fine_start,8)} 1n {low(fine_start,8)} 1.02n {low(fine_from,8)} {tstep} {low(fine_from,8)} {tstep+20p} {low(fine_to,8)})
-vfs4 step4_src 0 pwl(0 {low(fine_start,16)} 1n {low(fine_start,16)} 1.02n {low(fine_from,16)} {tstep} {low(fine_from,16)} {tstep+20p} {low(fine_to,16)})
-vfs5 step5_src 0 pwl(0 {low(fine_start,32)} 1n {low(fine_start,32)} 1.02n {low(fine_from,32)} {tstep} {low(fine_from,32)} {tstep+20p} {low(fine_to,32)})
-vfs6 step6_src 0 pwl(0 {low(fine_start,64)} 1n {low(fine_start,64)} 1.02n {low(fine_from,64)} {tstep} {low(fine_from,64)} {tstep+20p} {low(fine_to,64)})
-vfs7 step7_src 0 pwl(0 {low(fine_start,128)} 1n {low(fine_start,128)} 1.02n {low(fine_from,128)} {tstep} {low(fine_from,128)} {tstep+20p} {low(fine_to,128)})
-vfs8 step8_src 0 pwl(0 {low(fine_start,256)} 1n {low(fine_start,256)} 1.02n {low(fine_from,256)} {tstep} {low(fine_from,256)} {tstep+20p} {low(fine_to,256)})
-vfs9 step9_src 0 pwl(0 {low(fine_start,512)} 1n {low(fine_start,512)} 1.02n {low(fine_from,512)} {tstep} {low(fine_from,512)} {tstep+20p} {low(fine_to,512)})
+.func code_bit(code, w) {vdd*(floor(code/w)-2*floor(code/(2*w)))}
+vfs0 step0_src 0 pwl(0 {code_bit(fine_start,1)} 1n {code_bit(fine_start,1)} 1.02n {code_bit(fine_from,1)} {tstep} {code_bit(fine_from,1)} {tstep+20p} {code_bit(fine_to,1)})
+vfs1 step1_src 0 pwl(0 {code_bit(fine_start,2)} 1n {code_bit(fine_start,2)} 1.02n {code_bit(fine_from,2)} {tstep} {code_bit(fine_from,2)} {tstep+20p} {code_bit(fine_to,2)})
+vfs2 step2_src 0 pwl(0 {code_bit(fine_start,4)} 1n {code_bit(fine_start,4)} 1.02n {code_bit(fine_from,4)} {tstep} {code_bit(fine_from,4)} {tstep+20p} {code_bit(fine_to,4)})
+vfs3 step3_src 0 pwl(0 {code_bit(fine_start,8)} 1n {code_bit(fine_start,8)} 1.02n {code_bit(fine_from,8)} {tstep} {code_bit(fine_from,8)} {tstep+20p} {code_bit(fine_to,8)})
+vfs4 step4_src 0 pwl(0 {code_bit(fine_start,16)} 1n {code_bit(fine_start,16)} 1.02n {code_bit(fine_from,16)} {tstep} {code_bit(fine_from,16)} {tstep+20p} {code_bit(fine_to,16)})
+vfs5 step5_src 0 pwl(0 {code_bit(fine_start,32)} 1n {code_bit(fine_start,32)} 1.02n {code_bit(fine_from,32)} {tstep} {code_bit(fine_from,32)} {tstep+20p} {code_bit(fine_to,32)})
+vfs6 step6_src 0 pwl(0 {code_bit(fine_start,64)} 1n {code_bit(fine_start,64)} 1.02n {code_bit(fine_from,64)} {tstep} {code_bit(fine_from,64)} {tstep+20p} {code_bit(fine_to,64)})
+vfs7 step7_src 0 pwl(0 {code_bit(fine_start,128)} 1n {code_bit(fine_start,128)} 1.02n {code_bit(fine_from,128)} {tstep} {code_bit(fine_from,128)} {tstep+20p} {code_bit(fine_to,128)})
+vfs8 step8_src 0 pwl(0 {code_bit(fine_start,256)} 1n {code_bit(fine_start,256)} 1.02n {code_bit(fine_from,256)} {tstep} {code_bit(fine_from,256)} {tstep+20p} {code_bit(fine_to,256)})
+vfs9 step9_src 0 pwl(0 {code_bit(fine_start,512)} 1n {code_bit(fine_start,512)} 1.02n {code_bit(fine_from,512)} {tstep} {code_bit(fine_from,512)} {tstep+20p} {code_bit(fine_to,512)})
 
 * the held copy stays at fine_from and gives the reference period on the same time grid
-vfh0 held0_src 0 pwl(0 {low(fine_start,1)} 1n {low(fine_start,1)} 1.02n {low(fine_from,1)})
-vfh1 held1_src 0 pwl(0 {low(fine_start,2)} 1n {low(fine_start,2)} 1.02n {low(fine_from,2)})
-vfh2 held2_src 0 pwl(0 {low(fine_start,4)} 1n {low(fine_start,4)} 1.02n {low(fine_from,4)})
-vfh3 held3_src 0 pwl(0 {low(fine_start,8)} 1n {low(fine_start,8)} 1.02n {low(fine_from,8)})
-vfh4 held4_src 0 pwl(0 {low(fine_start,16)} 1n {low(fine_start,16)} 1.02n {low(fine_from,16)})
-vfh5 held5_src 0 pwl(0 {low(fine_start,32)} 1n {low(fine_start,32)} 1.02n {low(fine_from,32)})
-vfh6 held6_src 0 pwl(0 {low(fine_start,64)} 1n {low(fine_start,64)} 1.02n {low(fine_from,64)})
-vfh7 held7_src 0 pwl(0 {low(fine_start,128)} 1n {low(fine_start,128)} 1.02n {low(fine_from,128)})
-vfh8 held8_src 0 pwl(0 {low(fine_start,256)} 1n {low(fine_start,256)} 1.02n {low(fine_from,256)})
-vfh9 held9_src 0 pwl(0 {low(fine_start,512)} 1n {low(fine_start,512)} 1.02n {low(fine_from,512)})
+vfh0 held0_src 0 pwl(0 {code_bit(fine_start,1)} 1n {code_bit(fine_start,1)} 1.02n {code_bit(fine_from,1)})
+vfh1 held1_src 0 pwl(0 {code_bit(fine_start,2)} 1n {code_bit(fine_start,2)} 1.02n {code_bit(fine_from,2)})
+vfh2 held2_src 0 pwl(0 {code_bit(fine_start,4)} 1n {code_bit(fine_start,4)} 1.02n {code_bit(fine_from,4)})
+vfh3 held3_src 0 pwl(0 {code_bit(fine_start,8)} 1n {code_bit(fine_start,8)} 1.02n {code_bit(fine_from,8)})
+vfh4 held4_src 0 pwl(0 {code_bit(fine_start,16)} 1n {code_bit(fine_start,16)} 1.02n {code_bit(fine_from,16)})
+vfh5 held5_src 0 pwl(0 {code_bit(fine_start,32)} 1n {code_bit(fine_start,32)} 1.02n {code_bit(fine_from,32)})
+vfh6 held6_src 0 pwl(0 {code_bit(fine_start,64)} 1n {code_bit(fine_start,64)} 1.02n {code_bit(fine_from,64)})
+vfh7 held7_src 0 pwl(0 {code_bit(fine_start,128)} 1n {code_bit(fine_start,128)} 1.02n {code_bit(fine_from,128)})
+vfh8 held8_src 0 pwl(0 {code_bit(fine_start,256)} 1n {code_bit(fine_start,256)} 1.02n {code_bit(fine_from,256)})
+vfh9 held9_src 0 pwl(0 {code_bit(fine_start,512)} 1n {code_bit(fine_start,512)} 1.02n {code_bit(fine_from,512)})
 
 xstep band0_src band1_src band2_src band3_src band4_src band5_src
 + step0_src step1_src step2_src step3_src step4_src step5_src step6_src step7_src step8_src step9_src

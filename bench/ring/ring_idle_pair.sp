@@ -7,7 +7,8 @@ vccr vccr 0 {vcc}
 vccd vccd 0 {vcc}
 vdd vdd 0 {vdd}
 
-* code bits through kit buffers
+* code bits through the logic's output stage
+.include $ROOT/bench/common/code_driver.inc
 .include $ROOT/bench/common/code_buffers.inc
 
 xdac band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9

@@ -21,7 +21,8 @@
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 
-* code bits through kit buffers
+* code bits through the logic's output stage
+.include $ROOT/bench/common/code_driver.inc
 .include $ROOT/bench/common/code_buffers.inc
 Xdac band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + tail0 tail1 tail2 tail3 hold0 hold1 hold2 hold3 tail4 vcc vdd 0 tail_dac

@@ -6,7 +6,7 @@ Every figure here is from the schematic netlists of circuits/ with estimated wir
 
 The loop bench starts the transistor loop from the model's codes. At its corner it runs the model fit (model/fit.py, three ngspice runs at once) and then a cold start of the model at the loop's channel and the corner's temperature (converge in model/run.py). The codes that the model holds at the end of that run are the presets of both transistor runs: band, fine, g, K, w and the band-step amount. Two runs of bench/dtc/dtc_delay.sp at tap 0 give the delay that the comparison run's step adds to the TDC's clock pair (tdc_pair_ps, the crossing of the tdc_clk converter's outputs). Then the lock run and the comparison run go side by side, two ngspice processes of 40 reference cycles each from the first injection, with the logic co-simulated through d_cosim. `--params FILE` takes a parameter file in place of the fit for development runs, and the sign-off bench refuses it.
 
-Each run's deck holds one instance of jorim_analog from circuits/jorim.sp, which carries the nine blocks and every estimated wire. The deck adds the supplies, the reference through a kit buffer, the kit inverters that drive the code lines from the logic, the co-simulated logic, 100 fF on clk_out and a start-up kick into the mux's recirculating input. Inner nodes are saved and driven by their path in the top cell (v(xjorim.xosc.rec_p), `ikick 0 xjorim.xosc.rec_p ...`). In a sign-off run $SIGNOFF_NETLIST holds the leaf cells and the script adds circuits/jorim.sp, while by hand it includes the leaf files of circuits/ and jorim.sp once each. The registers are written through APB on a 1 GHz reference before the 100 MHz reference starts, and the preset loader in model/jorim_cosim.sv can hold a write until a given number of reference cycles after injection came on.
+Each run's deck holds one instance of jorim_analog from circuits/jorim.sp, which carries the nine blocks and every estimated wire. The deck adds the supplies, the reference through a kit buffer, the logic's output stage on every code line (see Code-line drivers below), the co-simulated logic, 100 fF on clk_out and a start-up kick into the mux's recirculating input. Inner nodes are saved and driven by their path in the top cell (v(xjorim.xosc.rec_p), `ikick 0 xjorim.xosc.rec_p ...`). In a sign-off run $SIGNOFF_NETLIST holds the leaf cells and the script adds circuits/jorim.sp, while by hand it includes the leaf files of circuits/ and jorim.sp once each. The registers are written through APB on a 1 GHz reference before the 100 MHz reference starts, and the preset loader in model/jorim_cosim.sv can hold a write until a given number of reference cycles after injection came on.
 
 A tt lock run that stops on the HBT self-heating NaN runs again with the 100 MHz reference 1 ps later, at most twice, and the bench prints retries; at slow and fast a second run would take the sign-off run past its time. In the clean-clone CI run of 15e1f8c the tt lock run stopped at 101.0 ns, and the same deck with the reference 0.5 ps later stopped at 350.9 ns by hand, 27 locked cycles in.
 
@@ -92,6 +92,57 @@ Two runs of `bench/loop/loop.py --corner tt` outside CI (schematic) tried the lo
 At FCW 20.515625 (2.05 GHz) the presets took band 6 and fine 258.4, with the TDC sampling 23.8 ps after the injected edge. The loop held 32 locked cycles of 40 with 30 toggles of s, an edge offset of 55.3 ps and a start code error of -3.0 LSB, at 38.5 mW, with the select window opening 94.4 ps ahead of the injected edge and closing 165.9 ps before the ring's next edge. The presets took 16.8 min of CPU and the loop 42.9 min. The bench then failed its own check, since the phase error at the stepped edge was only 79.6 ps. The step of 0.35 of an output period (170.6 ps) came at the fifth reference edge, while the loop was still pulling in from 120 ps off, and took most of that error out.
 
 At FCW 29.515625 (2.95 GHz) the run stopped in the presets after 6.9 min of CPU, when the held deck at band 26, fine 183 found no operating point ("trouble with xring.xqr1"). The same deck converged with gmin stepping alone (`.option noopiter gminfactor=100`) in 1.2 min, and the bench now runs a held deck once more that way when its operating point fails. The run has not been repeated yet.
+
+### Code-line drivers
+
+The logic drives every code line through its output stage, which the benches model with one shared fixture, bench/common/code_driver.inc. A dac_bridge (model code_dac) gives the logic's level with an 80 ps rise and a 45 ps fall, and a 1.35 kΩ resistor (subcircuit code_driver) carries it onto the line. Static codes come from a source at the code's own level into the same resistor. Every deck that sets a code line takes the fixture: the lock, comparison and held decks of bench/loop/loopdeck.py, the fit's loaded ring (bench/ring/ring_loaded.sp) and DTC delay bench, the band bench, the static codes of bench/common/code_buffers.inc, the other ring, DTC and pulser benches and the noise budget's decks. Kit cells stay where they carry a timing edge or stand for an analog block's output: the reference buffer (xrefbuf), the logic's clock inverter (xclkinv), and the idle inj, sel and tdc_clk lines of the ring benches. The DTC sign-off bench keeps its own 2 kΩ rppd drivers.
+
+The fixture is sized from the kit sg13g2_inv_1 on vdd_io, which the decks used before. A short deck (a 20 ps input ramp, the inverter loaded by one fine line, that is 6 fF of wire and one tail DAC cell, schematic) gave these figures. The resistor is the mean of the two output resistances at tt, and the bridge's edges give the fine line the inverter's own 10 to 90 % edges at tt. We keep the tt values at slow and fast.
+
+| Figure (fine line) | tt | slow | fast |
+|---|---|---|---|
+| inverter output resistance, high and low (kΩ) | 1.72, 0.98 | 2.33, 1.38 | 1.20, 0.80 |
+| inverter rise, fall, 10 to 90 % (ps) | 75.8, 53.7 | 104.5, 77.9 | 53.1, 41.3 |
+| inverter delay, rising and falling output (ps) | 40.4, 34.1 | 54.5, 47.9 | 29.4, 26.2 |
+| fixture rise, fall (ps) | 75.5, 53.5 | 74.6, 50.2 | 74.3, 53.5 |
+| fixture delay (ps) | 53.9, 35.6 | 53.6, 35.4 | 54.3, 35.9 |
+
+On the DTC's heavier lines at tt the inverter gave 99.0 and 57.2 ps on a k line (one coarse cell) and the fixture 85.3 and 49.5 ps, and on the s line 76.1 and 52.9 ps against 71.7 and 48.5 ps. The DTC's codes change well away from its edges (k and f 0.2 ns after the falling reference edge, s while the reference is low), and the fine and band codes reach the ring through a DAC that settles over nanoseconds, so the edge only needs to be real.
+
+Note that a dac_bridge whose out_low lies above out_high steps its output in one time step and ignores t_rise and t_fall. The old code_dac model was such an inverted bridge, so the kit inverters behind it had given the code lines their only edge.
+
+The fixture takes the 43 kit inverters off the code lines of the loop deck, 86 of its 564 MOS devices. On 5 ns cuts of the tt lock deck (the presets of the last CI run, register writes on the 1 GHz reference, schematic, one ngspice run each, before and after taken in turn three times at a load average of 5 to 7 on eight cores):
+
+| Figure | kit inverters | fixture |
+|---|---|---|
+| transient Newton iterations, accepted time points | 3314, 868 | 3276, 860 |
+| Newton iterations an accepted point | 3.82 | 3.81 |
+| operating point iterations | 886 | 1135 |
+| transient CPU (s), three runs | 35.3, 28.6, 32.8 | 27.0, 24.6, 23.2 |
+| CPU a transient Newton iteration (ms), mean | 9.7 | 7.6 |
+| ngspice CPU (s), three runs | 44.5, 38.6, 40.8 | 37.0, 33.1, 33.3 |
+
+So the Newton work is unchanged and each iteration costs about a fifth less, since the 86 PSP devices are gone. The operating point takes about 250 iterations more, once a run.
+
+The ring does not move. bench/ring/ring_loaded.sp (the fit's deck, frequency over 6 to 12 ns of a 12 ns run, schematic) read 2436.7767 against 2436.7761 MHz at tt (band 13, fine 621), 2451.4816 MHz both ways at slow (band 32, fine 340) and 2451.4247 against 2451.4064 MHz at fast (band 5, fine 412), so -0.2, 0.0 and -7.4 ppm. The held loop deck at tt (band 13, fine 621) read 2436.4920 against 2436.4921 MHz. At fast, band 5 the loaded ring's operating point still fails at some codes on either deck, with no pattern: of fine 400 to 420 in steps of 4, the kit inverters failed at 400 and 404 and the fixture at 404, 408 and 420. The fit's neighbouring codes and gmin path cover both.
+
+The DTC's delay follows the source impedance of its code lines. In bench/dtc/dtc_delay.sp at tt the fixture made the DTC 1.4 to 1.9 ps earlier than kit inverters did (tap 0 and tap 6 at s = 0, tap 0 and tap 11 at s = 1, and by the same against the kit buffers that the bench had before), and the TDC's clock pair 1.6 to 1.7 ps earlier, which is within 0.3 ps of a common shift. A 1.72 kΩ resistor, the inverter's high-side value, came within 0.7 ps of the inverter, so the selected tap's k line, which is high, sets it. The loop deck, the held deck and dtc_delay.sp share the fixture, so the fit measures the offsets on the same drivers that the loop runs on. The bank step of the comparison run came out 7.947 ps against 7.942 ps in the last CI run.
+
+A whole tt lock run on the fixture (`bench/loop/loop.py --corner tt --params` on the parameters of the last CI run, `--lock-only`, by hand at a load average of 5 to 7, schematic) gave the figures below, beside the lock run of the kit-inverter deck in that CI run, from the same parameters. It stopped on the self-heating NaN at 101.015 ns, where the old deck stopped at 101.016 ns, and its rerun on a reference 1 ps later went through. The retry took 300,143 Newton iterations for 75,277 accepted points over 460 ns, 4.0 iterations a point and 652 a ns, as the old deck's 650 to 669 a ns once the loop runs.
+
+| Figure | kit inverters (CI) | fixture |
+|---|---|---|
+| locked_cycles of 40, settled_cycles | 38, 31 | 38, 31 |
+| s_toggles | 36 | 36 |
+| edge_offset_ps | 60.18 | 60.88 |
+| start_error_ps, start_code_error_lsb | 136.2, 2.08 | 137.5, 2.08 |
+| window_lead_ps, window_margin_ps | 94.4, 123.7 | 94.1, 123.1 |
+| power_mw, fine_final | 38.64, 619 | 38.64, 619 |
+| stop on the NaN, retries | 101.016 ns, 1 | 101.015 ns, 1 |
+| cpu_per_cycle_s (the retry) | 57.3 | 49.2 |
+| CPU of the lock run, both tries (min) | 52.4 | 46.2 |
+
+The CPU figures come from machines under different loads, so the cuts above give the saving: the same Newton work at about a fifth less CPU an iteration.
 
 ## Band bench
 

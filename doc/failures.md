@@ -148,7 +148,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 
 - **Open: the self-heating NaN comes from wild Newton trial points that ngspice then restarts from.** We trapped the first invalid floating-point operation under a debugger in two of the failing decks (schematic). In bench/divider/divider_tran.sp at high_hot (a 3 ns copy at 3 GHz, stop at 1.0225 ns) it is VBIC's high-injection term sqrt(q1² + 4·q2) of xdiv.xc1.xe1.xh2, at a trial point with the thermal node at +42 K, Vbei at -10.3 V and 113 V across the internal collector resistance. With the base-emitter junction reverse biased q1 sits at its floor, and q2 ≈ -IS(T)/IKF falls below -q1²/4 once the device is above about 425 K, so the root takes a negative argument. The "trouble with" line names xk2.xfn only because it was the last device to fail to converge. In bench/ring/ring_loaded.sp at fast (band 5, fine 424, 27 °C, stop at 1.058 ns) the first invalid operation is a square root inside PSP103, and the NaN reached the HBTs through the solution vector. In both, every later iteration starts from the NaN solution, so no smaller step recovers. The same divider run had 25 earlier trial points with the thermal node beyond 10 K (up to 100 K, the limiter's step) that step rejection recovered. ngspice 45 limits neither VBIC's internal collector and base nodes nor the transient Newton step (nodedamping acts in operating points only), and the thermal limiter resets a NaN only once a process. selft=0 removes both failures but is not an option wherever dissipation matters, and qbm=1, Gear and itl4=4 do not remove them. A fix needs a bounded transient Newton step or a restart from the last accepted point inside the simulator, so the loop bench still fails plainly when a run stops on it, with the time and device in its message.
 - **Open: the ring's frequency is not converged at 50 steps an output cycle.** In the whole deck at tt (band 14, fine 281, free run over 45 to 56.7 ns, schematic) the ring reads 2434.72 MHz at 50 steps a cycle and 2440.24 MHz at 100, 2260 ppm or about 40 fine LSB apart. Step-control settings move it by 50 to 2200 ppm (`set xtrtol=7` by -2220 ppm at tt and -1311 ppm at fast, `.options reltol=2e-3` by +88 ppm at tt and +542 ppm at slow). The fits and the loop runs share the step ceiling and the options, so the loop is consistent with its fits, but no setting passes a 0.02 % check against half the ceiling, the present one included. No solver setting was changed.
-- **Open: a reference cycle of the whole deck costs about 51 / 44 / 79 s of CPU at tt / slow / fast** (iteration counts of a 62 ns cut of the loop deck at each corner, at 7.9 ms an iteration measured on a lightly loaded machine, schematic). Newton takes 4.6 / 4.3 / 6.2 iterations an accepted point, and 13 % of the attempted points at tt (22 % at fast) are rejected for truncation error, since XSPICE forces trtol to 1. Self-heating is not the cause (selft=0 changes the count by under 1 %), nor are the code-line kit cells, the bridge edges or PSP limiting. Newton starts each point from the previous one, and in this deck some node always swings a large share of its range within a step, so no point converges in two iterations (a six-stage inverter chain at the same ceiling takes 3.4). Code lines driven through a bridge and a 1.4 kΩ resistor in place of kit inverters save about 5 % on the DAC, divider and enable lines and move the ring by -212 ppm at tt, so they would need the same drivers in every fit deck, and on the DTC's own lines they move its delay by 0.9 ps, so those keep their kit inverters. The fast corner stays over the 60 s budget.
+- **Open: a reference cycle of the whole deck costs about 51 / 44 / 79 s of CPU at tt / slow / fast** (iteration counts of a 62 ns cut of the loop deck at each corner, at 7.9 ms an iteration measured on a lightly loaded machine, schematic). Newton takes 4.6 / 4.3 / 6.2 iterations an accepted point, and 13 % of the attempted points at tt (22 % at fast) are rejected for truncation error, since XSPICE forces trtol to 1. Self-heating is not the cause (selft=0 changes the count by under 1 %), nor are the code-line kit cells, the bridge edges or PSP limiting. Newton starts each point from the previous one, and in this deck some node always swings a large share of its range within a step, so no point converges in two iterations (a six-stage inverter chain at the same ceiling takes 3.4). The code lines now go through a bridge with real edges and a 1.35 kΩ resistor in every deck, the fits' included, in place of kit inverters. That leaves the Newton work as it was and takes about a fifth off the CPU of an iteration at tt (Benches, Code-line drivers). The fast corner stays over the 60 s budget.
 - **Open: the fast corner's extra cost is the HBTs' Newton work at -40 °C, in the ring's delay stages first.** We cut the lock run's deck (FCW 24.515625, the model's presets band 13, fine 618.75 at tt and band 4, fine 700 at fast) to 4 to 25 ns and read `rusage` every 2 to 5 ns, so these figures are for the register writes on the 1 GHz reference (schematic, the 2 to 4 or 2 to 5 ns window unless said). The whole deck took 661 to 679 Newton iterations a ns at tt and 983 to 991 at fast, with 151 against 168 accepted and 22 against 39 rejected points a ns, so 4.4 against 5.9 iterations an accepted point. A 75 ns cut of the same decks gives the same ratio once the loop runs: from the first injection at 60 ns to 75 ns it took 650 to 669 iterations a ns at tt and 997 to 1009 at fast, with 4.6 against 6.2 iterations a point and 13 to 14 % against 22 % of the points rejected, as in the 62 ns cut above. The oscillator alone (bench/ring/ring_loaded.sp at the deck's 8.16 ps ceiling, held codes, no XSPICE and so no rejected point) shows nearly the same ratio: 528 at tt against 721 at fast, at both corners' bands alike (512 and 773 with the bands swapped), all of it in iterations a point (4.3 against 5.8). Moving temperature alone settles it. The tt models at -40 °C take 890 to 899 a ns, the fast models at 27 °C take 743 to 779 (with gmin stepping for the operating point), tt with only the HBTs at -40 °C (dtemp=-67 on every npn13G2) takes 853 to 862 and tt with only the MOS at -40 °C takes 680 to 695. At fast, the HBTs put back to 27 °C (dtemp=+67) bring the deck from 983 to 788, which leaves the ff models about a third of the gap, in more accepted and rejected points. Self-heating plays no part at fast either (selft=0 on every HBT, 980 against 983 to 991).
 - **Per block, the ring's switching pairs carry most of it.** With one block's HBTs at -40 °C in the tt deck, the ring took the deck to 821 iterations a ns (+24 %), the divider to 727 (+10 %), the TDC and the converters to 690 (+4 %) and the DAC to 669 (+1 %), against 661. In bench/ring/ring_freq.sp at tt (487 a ns, 657 at fast) the delay stages' amplifier pairs alone at -40 °C gave 626, their hold pairs 609, the mux pairs 521, and the select pair and the tap followers none (488 and 487), while all of the ring's HBTs gave 659, the fast figure. The block benches at the same ceiling and window show the same split (tt against fast, iterations a ns): cml2cmos_tran 578 against 677, outbuf_tran 531 against 628, tdc_aperture 559 against 657, cmos2cml_tran 335 against 329, dtc_delay 247 against 247 (no edge in the window), pulser_window 487 against 685 (its bench ring runs free). divider_tran stopped at fast with "timestep too small" on its input pair at 1.6 ps with the 8.16 ps ceiling, so the divider has only its in-deck figure. Nothing rings. At fast the ring's waveforms have steeper edges, flatter tops and a small kink before each rising edge, and no node swings at a frequency of its own (all node voltages of a 5 ns cut at each corner). Our reading is that each step moves the stages' junctions by about 28 % more thermal voltages at -40 °C (20.1 against 25.7 mV), and Newton starts each point from the previous one. No fix was found. A lower step ceiling costs more (the oscillator at fast took 876 iterations a ns at 6.12 ps and 1116 at 4.08 ps), the clock output's 100 fF load behind 100 Ω saves 6 % but is not the stated load, and a circuit change in the stages would move the ring and every fit. The fast corner's operating point also takes 3738 iterations against 886 at tt, about 30 s of CPU a run.
 - **CPU time per iteration follows the machine's load.** Identical decks took 7.9 to 13.3 ms a Newton iteration as the load went from 3 to 11 on eight cores, so CPU budgets are checked on iteration counts or on a quiet machine.
