@@ -713,6 +713,10 @@ def held_delay(raw):
 
 # DTC
 
+# the DTC deck stops at each injected edge to loosen trtol, and ngspice reports every stop
+DTC_PAUSES = r"(\d+: condition met: stop\b.*|doAnalyses: pause requested|simulation interrupted)$"
+
+
 def dtc_law(base, runner, header, files):
     """Pedestal, tap and fine tables of the DTC at s = 0, timed as the dtc bench times it: the
     sweep tap at fine 0, each fine bit alone, the bow codes and the top code, then fine 0 of every
@@ -724,7 +728,7 @@ def dtc_law(base, runner, header, files):
     lines = dtc_deck.deck(codes=codes).splitlines()
     deck = "\n".join([lines[0]] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
                      + lines[1:]) + "\n"
-    text = runner.for_part("dtc")(folder, deck, "dtc_law")
+    text = runner.for_part("dtc", benign=DTC_PAUSES)(folder, deck, "dtc_law")
     try:
         edges = dtcmeas.read_edges(text)
         first, weights, anchors = dtcmeas.bit_weights(edges, 0)

@@ -1,4 +1,5 @@
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -514,3 +515,35 @@ def test_a_run_can_take_a_priority_of_its_own(monkeypatch, tmp_path):
 def test_the_long_run_and_the_held_deck_go_first():
     order = model_fit.Runner.PRIORITY
     assert max(order["ring_long"], order["offsets"]) < order["ring"] < min(order["dtc"], order["aperture"])
+
+
+PAUSED_DECK = """* paused transient
+v1 a 0 PULSE(0 1 0.1n 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 10f
+.control
+option trtol=1
+stop when time = 1n
+tran 5p 3n
+option trtol=0.2
+resume
+{after}
+.endc
+.end
+"""
+
+
+def test_the_dtc_decks_pauses_are_no_error(tmp_path):
+    run = model_fit.Runner(1).for_part("dtc", benign=model_fit.DTC_PAUSES)
+    assert "paused" in run(str(tmp_path), PAUSED_DECK.format(after="echo paused"), "paused")
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1e-20",
+                                  "doAnalyses: iteration limit reached"])
+def test_the_pause_lines_hide_no_failure(line):
+    assert re.match(model_fit.DTC_PAUSES, line) is None
+
+
+def test_a_pause_without_the_benign_lines_still_fails(tmp_path):
+    with pytest.raises(LoopError, match="ngspice failed"):
+        model_fit.Runner(1).for_part("dtc")(str(tmp_path), PAUSED_DECK.format(after=""), "paused")
