@@ -10,7 +10,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
@@ -34,6 +34,10 @@ TARGET = FCW / TREF
 # loaded ring: six bands at mid code, the band's two ends, a long run at the free-running code that
 # gives the settled share and the fine step, and three codes about the code at which the loop will lock
 GLOBAL_BANDS = (0, 13, 26, 38, 51, 63)
+# Bands 26, 38 and 63 start from the operating point of a band below, since on the bench's own
+# path they failed at fast (about 6,000 Newton iterations each) and band 26 at slow, while 0, 13
+# and 51 converged at every corner.
+BAND_SOURCES = {26: 13, 38: 51, 63: 51}
 SPAN_CODES = (0, 1023)
 LOCAL_MARGIN = 40
 GOAL_SPAN = 20
@@ -102,6 +106,8 @@ CALIBRATION_SPAN = 1.5e-9
 PARTS = ("ring", "ring_long", "ring_temperature", "offsets", "aperture", "dtc")
 
 QUEUE_PAUSE = 2.0
+WATCH_PAUSE = 0.5
+RUSAGE_LINE = "rusage totiter traniter tranpoints trantime"
 
 
 class Slots:
@@ -142,40 +148,73 @@ class Runner:
         self.lock = threading.Lock()
         self.cpu = {}
         self.spans = {}
+        self.counts = {}
+        self.records = []
+        self.started = time.time()
 
-    def charge(self, part, seconds, start, end):
+    def charge(self, part, seconds, start, end, counts=None, name=""):
         with self.lock:
             self.cpu[part] = self.cpu.get(part, 0.0) + seconds
             first, last = self.spans.get(part, (start, end))
             self.spans[part] = (min(first, start), max(last, end))
+            totals = self.counts.setdefault(part, dict.fromkeys(fitmeas.RUSAGE.values(), 0))
+            for key, value in (counts or {}).items():
+                totals[key] += value
+            self.records.append((part, name, start - self.started, end - self.started, seconds, counts or {}))
+
+    def write_records(self, path):
+        """One line a run in the order of its start: part, run, start and end (s from the fit's
+        start), CPU seconds and ngspice's counts."""
+        keys = list(fitmeas.RUSAGE.values())
+        with open(path, "w") as handle:
+            handle.write("\t".join(["part", "run", "start_s", "end_s", "cpu_s"] + keys) + "\n")
+            for part, name, start, end, cpu, counts in sorted(self.records, key=lambda r: r[2]):
+                handle.write("\t".join([part, name, f"{start:.1f}", f"{end:.1f}", f"{cpu:.1f}"]
+                                       + [str(counts.get(key, "")) for key in keys]) + "\n")
 
     def wall(self, part):
         """Time from the start of the part's first run to the end of its last."""
         first, last = self.spans.get(part, (0.0, 0.0))
         return last - first
 
-    def for_part(self, part, benign=None, held=False, priority=None):
+    def for_part(self, part, benign=None, held=False, priority=None, watch=None):
         """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors. With
-        held, the caller holds a slot for the run. priority, where given, replaces the part's."""
+        held, the caller holds a slot for the run. priority, where given, replaces the part's.
+        watch, where given, is handed the log while the run goes on until it returns True."""
         def run(folder, deck, name):
             with open(os.path.join(folder, name + ".sp"), "w") as handle:
-                handle.write(deck)
+                handle.write(counted(deck))
             env = dict(os.environ, PDK="ihp-sg13g2")
             if not held:
                 self.slots.acquire(self.PRIORITY[part] if priority is None else priority)
             start = time.time()
+            looking = watch
             try:
                 with open(os.path.join(folder, name + ".log"), "w") as log, \
                         open(os.path.join(folder, name + ".err"), "w") as err:
                     process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
                                                stderr=err, env=env)
-                    _, status, usage = os.wait4(process.pid, 0)
+                    while True:
+                        pid, status, usage = os.wait4(process.pid, os.WNOHANG if looking else 0)
+                        if pid:
+                            break
+                        if looking(open(os.path.join(folder, name + ".log")).read()):
+                            looking = None
+                        else:
+                            time.sleep(WATCH_PAUSE)
             finally:
                 if not held:
                     self.slots.release()
             returncode = os.waitstatus_to_exitcode(status)
-            self.charge(part, usage.ru_utime + usage.ru_stime, start, time.time())
             text = open(os.path.join(folder, name + ".log")).read()
+            try:
+                counts = fitmeas.rusage_counts(text)
+            except fitmeas.FitError as error:
+                raise loop.LoopError(f"{folder}/{name}.log: {error}") from error
+            self.charge(part, usage.ru_utime + usage.ru_stime, start, time.time(), counts,
+                        os.path.join(os.path.basename(folder), name))
+            if looking:
+                looking(text)
             both = text + open(os.path.join(folder, name + ".err")).read()
             if benign:
                 both = "\n".join(line for line in both.splitlines() if not re.match(benign, line.strip()))
@@ -185,6 +224,18 @@ class Runner:
                 raise loop.LoopError(f"ngspice failed on {folder}/{name}.sp:\n{tail}")
             return text
         return run
+
+
+def counted(deck):
+    """The deck with ngspice's iteration and time-point counts printed after its run, where its
+    control block does not print them already."""
+    if "rusage" in deck:
+        return deck
+    lines = deck.split("\n")
+    for index, line in enumerate(lines):
+        if line.strip().lower() == "run":
+            return "\n".join(lines[:index + 1] + [RUSAGE_LINE] + lines[index + 1:])
+    return deck
 
 
 def job_folder(base, name):
@@ -218,13 +269,16 @@ def transient_stopped(error):
     return bool(match) and float(match.group(1)) > 0
 
 
-def initial_solution(text):
-    """Node voltages of the transient's operating point from ngspice's log, branch currents left out."""
+def initial_solution(text, whole=False):
+    """Node voltages of the transient's operating point from ngspice's log, branch currents left out.
+    With whole, from a log still being written: None until the table has ended on a line of its own."""
     match = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n-+\s+-+[ \t]*\n", text)
     nodes = {}
     if not match:
-        return nodes
-    for line in text[match.end():].splitlines():
+        return None if whole else nodes
+    lines = text[match.end():].split("\n")
+    # the last piece has no newline yet, so a row there may be cut short
+    for line in lines[:-1] if whole else lines:
         fields = line.split()
         if len(fields) != 2:
             break
@@ -234,6 +288,9 @@ def initial_solution(text):
             break
         if "#" not in fields[0]:
             nodes[fields[0]] = value
+    else:
+        if whole:
+            return None
     return nodes
 
 
@@ -270,9 +327,10 @@ def codes_near(fine):
     return codes
 
 
-def operating_point_tries(fine):
-    """(code, operating-point path) in the order tried."""
-    return [(code, path) for code in codes_near(fine) for path in OP_PATHS]
+def operating_point_tries(fine, seeded=False):
+    """(code, operating-point path) in the order tried; with seeded the nodeset path goes first."""
+    paths = OP_PATHS if not seeded else (OP_PATHS[1], OP_PATHS[0]) + OP_PATHS[2:]
+    return [(code, path) for code in codes_near(fine) for path in paths]
 
 
 def corner_temperature(header):
@@ -356,6 +414,7 @@ class Ring:
         self.lock = threading.Lock()
         self.solutions = {}
         self.published = {}
+        self.home_source = threading.Event()
 
     def publish(self):
         """Make the operating points found so far the sources of the nodeset path. The fit calls
@@ -363,6 +422,11 @@ class Ring:
         first."""
         with self.lock:
             self.published = dict(self.solutions)
+
+    def solution(self, key, temp):
+        """The operating point of one earlier run at temp, wherever it has been found."""
+        with self.lock:
+            return self.solutions.get((key[0], key[1], temp))
 
     def nearest(self, band, fine, temp):
         """The published operating point closest in band, then in fine code, at temp."""
@@ -385,24 +449,29 @@ class Ring:
             run = runs[TEMPERATURES.index(self.temp_c)]
         return run["shares"][window]
 
-    def run(self, name, band, schedule, stop, part, temp=None, guess=None, grid=1.0, long=False, tries=None):
+    def run(self, name, band, schedule, stop, part, temp=None, guess=None, grid=1.0, long=False, tries=None,
+            seeded=False, announce=False):
         """Rising edges of the ring for a code schedule, and the schedule run.
 
         At some codes the DAC's operating point with the ring attached does not converge (trouble
         with xdac.xq1), so the whole schedule moves to a neighbouring start code where it fails.
-        tries, where given, slices the list of tries."""
+        tries, where given, slices the list of tries. seeded starts from the nearest published
+        operating point first, or from that of the run at seeded's (band, fine) where it is one,
+        and announce sets home_source once this run's point is printed."""
         temp = self.temp_c if temp is None else temp
         guess = guess or 1.3 * 1.685e9 * (4.082 / 1.685) ** (band / 63)
         first = schedule[0][1]
-        for code, path in operating_point_tries(first)[tries or slice(None)]:
+        for code, path in operating_point_tries(first, seeded)[tries or slice(None)]:
             if path[2] == NEIGHBOUR:
-                source = self.nearest(band, code, temp)
+                source = (self.solution(seeded, temp) if isinstance(seeded, tuple)
+                          else self.nearest(band, code, temp))
                 if source is None:
                     continue
                 path = (path[0], tuple(nodeset_lines(source, band, code)), False)
             moved = [(at, fine + code - first) for at, fine in schedule]
             try:
-                return moved, self.run_once(name, band, moved, stop, part, temp, guess, grid, path)
+                return moved, self.run_once(name, band, moved, stop, part, temp, guess, grid, path,
+                                            announce=announce)
             except loop.LoopError as error:
                 if not operating_point_failed(error):
                     raise
@@ -412,13 +481,26 @@ class Ring:
         raise loop.LoopError(f"no operating point at band {band}, fine {' '.join(map(str, codes_near(first)))}, "
                              f"{temp:g} C")
 
-    def run_once(self, name, band, schedule, stop, part, temp, guess, grid, path):
+    def offer(self, key, text, announce):
+        """Keep the operating point printed in a run's log, as soon as its table is whole."""
+        solution = initial_solution(text, whole=True)
+        if not solution or "vdd" not in solution:
+            return False
+        with self.lock:
+            self.solutions.setdefault(key, solution)
+        if announce:
+            self.home_source.set()
+        return True
+
+    def run_once(self, name, band, schedule, stop, part, temp, guess, grid, path, announce=False):
         suffix, options, nodesets = path
         name = (f"{name}_b{band}_f{schedule[0][1]}_t{temp:g}" + suffix + (f"_grid{grid:g}" if grid != 1.0 else ""))
         folder = job_folder(self.base, name)
         header = self.header + ([f".temp {temp:g}"] if temp != self.temp_c else [])
         deck = ring_deck(header, self.files, band, schedule, stop, grid / (50 * guess), options, nodesets)
-        text = self.runner.for_part(part)(folder, deck, "ring_loaded")
+        key = (band, schedule[0][1], temp)
+        text = self.runner.for_part(part, watch=lambda log: self.offer(key, log, announce))(folder, deck,
+                                                                                           "ring_loaded")
         match = re.search(r"analysis at TEMP = ([-+0-9.eE]+)", last_log(folder))
         if not match or abs(float(match.group(1)) - temp) > 1e-6:
             raise loop.LoopError(f"{name}: ngspice did not run at {temp:g} C")
@@ -432,7 +514,7 @@ class Ring:
                 raise loop.LoopError(f"{name}: no vector {vector}")
         return fitmeas.crossings_cubic(raw["time"], raw["v(xosc.rec_p)"] - raw["v(xosc.rec_n)"], 0.0, +1)
 
-    def measure(self, band, fine, kind="local", tries=None):
+    def measure(self, band, fine, kind="local", tries=None, seeded=False):
         """Frequency in Hz of the loaded ring at one code pair, before the settled share: a band
         or the band's ends over BAND_WINDOW, a code in the operating band over RING_WINDOW on the
         target's time grid. Returns the fine code run, which is a neighbour where the operating
@@ -441,7 +523,7 @@ class Ring:
             return fine, self.points[band, fine][0]
         stop, window = (RING_STOP, RING_WINDOW) if kind == "local" else (BAND_STOP, BAND_WINDOW)
         schedule, edges = self.run(kind, band, [(0.0, fine)], stop, "ring", guess=TARGET if kind != "band" else None,
-                                   tries=tries)
+                                   tries=tries, seeded=seeded)
         code = schedule[0][1]
         self.points[band, code] = (fitmeas.window_frequency(edges, window), window)
         return code, self.points[band, code][0]
@@ -452,7 +534,13 @@ class Ring:
         schedule = [(0.0, fine)] + ([(STEP_AT, fine + STEP_LSB)] if step else [])
         stop = STEP_STOP if step else SETTLED_WINDOW[1]
         part = "ring_long" if temp == self.temp_c else "ring_temperature"
-        schedule, edges = self.run("long", band, schedule, stop, part, temp, TARGET, grid, long=True)
+        home = temp == self.temp_c and grid == 1.0
+        try:
+            schedule, edges = self.run("long", band, schedule, stop, part, temp, TARGET, grid, long=True,
+                                       announce=home)
+        finally:
+            if home:
+                self.home_source.set()
         settled = fitmeas.window_frequency(edges, SETTLED_WINDOW)
         shares = {window: settled / fitmeas.window_frequency(edges, window) for window in (BAND_WINDOW, RING_WINDOW)}
         result = {"code": schedule[0][1], "settled": settled, "shares": shares}
@@ -509,16 +597,32 @@ def settled_runs(ring, pool, band, fine, temperature):
     raise collapsed
 
 
+def band_jobs(ring, pool):
+    """The first run of every band at mid code: the bench's own path alone, or the nodeset path
+    first from the band's source once that has run."""
+    def seeded(band, source, job):
+        try:
+            job.result()
+        except loop.LoopError:
+            pass
+        return ring.measure(band, 512, "band", None, (source, 512))
+
+    jobs = {band: pool.submit(ring.measure, band, 512, "band", slice(1))
+            for band in GLOBAL_BANDS if band not in BAND_SOURCES}
+    for band, source in BAND_SOURCES.items():
+        jobs[band] = pool.submit(seeded, band, source, jobs[source])
+    return [jobs[band] for band in GLOBAL_BANDS]
+
+
 def band_sweep(ring, pool, first):
-    """Frequencies of the bands at mid code from their first runs, which try the bench's own path
-    alone. A band whose operating point fails there goes on once every first run has ended, from
-    the nearest band that converged."""
+    """Frequencies of the bands at mid code from their first runs. A band whose operating point
+    fails there goes on once every first run has ended, from the nearest band that converged."""
     freqs, failed = {}, []
     for band, job in zip(GLOBAL_BANDS, first):
         try:
             freqs[band] = job.result()[1]
         except loop.LoopError as error:
-            if not str(error).startswith("no operating point"):
+            if not str(error).startswith("no operating point") or band in BAND_SOURCES:
                 raise
             failed.append(band)
     ring.publish()
@@ -572,7 +676,7 @@ def fit_ring(ring, pool, band, goal):
         ring.publish()
         codes = local_codes(centre)
         centre = codes[1]
-        list(pool.map(lambda code: ring.measure(band, code), codes))
+        list(pool.map(lambda code: ring.measure(band, code, seeded=True), codes))
         coefficients, weight, residuals, keys, freqs, near = ring_law(ring, band, centre, GOAL_SPAN)
         goal_fine = fitmeas.fine_at(coefficients, weight, band, goal * 1e-9)
         if abs(goal_fine - centre) <= GOAL_SPAN:
@@ -610,27 +714,37 @@ def both_polarities(runner, pool, inject):
     return [inject(0, held), job.result()]
 
 
-def offsets(base, runner, pool, header, files, band, fine):
+def block_jobs(base, runner, pool, header, files):
+    """The DTC's polarity step, the TDC's aperture and the DTC's law, which depend on no code of
+    the ring. They run one after another on one slot, so that once the band is known the held
+    deck and the long run find two slots free."""
+    jobs = [Future() for _ in range(3)]
+    work = [lambda: dtc_polarity_step(job_folder(base, "dtc_delay"), header, files,
+                                      runner.for_part("offsets", priority=runner.PRIORITY["dtc"])),
+            lambda: loop.block_fit(job_folder(base, "tdc_aperture"), "tdc/tdc_aperture", {}, header, files,
+                                   runner.for_part("aperture")),
+            lambda: dtc_law(base, runner, header, files)]
+
+    def chain():
+        for job, step in zip(jobs, work):
+            try:
+                job.set_result(step())
+            except Exception as error:  # noqa: BLE001
+                job.set_exception(error)
+
+    pool.submit(chain)
+    return jobs
+
+
+def offsets(base, runner, pool, header, files, band, fine, aperture_job, step_job):
     """Two injections into the held loop deck for each polarity, as the loop bench places its preset,
-    and the TDC's aperture from its own bench. The chain holds its slots from run to run, so that
-    the long runs queued behind it do not take them in between."""
+    with the TDC's aperture and the DTC's polarity step from their own benches. The chain holds its
+    slots from run to run, so that the long runs queued behind it do not take them in between."""
     run = runner.for_part("offsets", held=True)
     ports = loop.subckt_ports(files)
     folder = job_folder(base, "offsets")
-    aperture_job = pool.submit(loop.block_fit, job_folder(base, "tdc_aperture"), "tdc/tdc_aperture", {},
-                               header, files, runner.for_part("aperture"))
-    # Beside the free run where there is a second slot, and ahead of every other run, since the
-    # injections wait for it once the free run ends. Its two runs take about 10 s each.
-    step_folder = job_folder(base, "dtc_delay")
-    step_job = None
-    if runner.jobs > 1:
-        step_job = pool.submit(dtc_polarity_step, step_folder, header, files,
-                               runner.for_part("offsets", priority=-1))
     runner.slots.acquire(runner.PRIORITY["offsets"])
     try:
-        if step_job is None:
-            polarity_step = dtc_polarity_step(step_folder, header, files, run)
-
         for code in codes_near(fine):
             title = f"* JORIM deck held at band {band}, fine {code}, one reference edge after the free run"
             deck = loop.free_run_deck(title, header, files, ports, FCW, band, code, FREE_STOP + CALIBRATION_SPAN,
@@ -650,9 +764,7 @@ def offsets(base, runner, pool, header, files, band, fine):
         period = loopmeas.free_period(raw["time"], rec, (INJECT_AT, FREE_STOP))
         early = fitmeas.window_frequency(fitmeas.crossings_cubic(raw["time"], rec, 0.0, +1), RING_WINDOW)
         delay = held_delay(raw)
-        if step_job is not None:
-            polarity_step = step_job.result()
-        aims = (delay, delay + polarity_step)
+        aims = (delay, delay + step_job.result())
 
         def inject(polarity, run):
             where = job_folder(base, f"inject_s{polarity}")
@@ -748,28 +860,39 @@ def committed_temperature_law(corner):
         raise loop.LoopError(f"{path}: {error}") from error
 
 
-def fit(base, corner, jobs, temperature=False):
+def fit(base, corner, runner, temperature=False):
     header, files = loop.sources(False)
     temp_c = corner_temperature(header)
     if temp_c not in TEMPERATURES:
         raise loop.LoopError(f"corner temperature {temp_c:g} C is none of the fit temperatures")
-    runner = Runner(jobs)
     ring = Ring(base, runner, header, files, temp_c)
     started = time.time()
     with ThreadPoolExecutor(max_workers=32) as pool:
-        # the bands first, since every other run waits for them, and the DTC behind them
-        band_jobs = [pool.submit(ring.measure, band, 512, "band", slice(1)) for band in GLOBAL_BANDS]
+        # The bands first, since every other run waits for them, and the block benches behind
+        # them. A slot that a source band leaves would go to a block bench already waiting, so
+        # those wait until the bands that start from a source have asked for their slots.
+        first = band_jobs(ring, pool)
+        for job in [first[GLOBAL_BANDS.index(band)] for band in sorted(set(BAND_SOURCES.values()))]:
+            job.exception()
         time.sleep(QUEUE_PAUSE)
-        dtc_job = pool.submit(dtc_law, base, runner, header, files)
-        global_freqs = np.array(band_sweep(ring, pool, band_jobs))
+        step_job, aperture_job, dtc_job = block_jobs(base, runner, pool, header, files)
+        global_freqs = np.array(band_sweep(ring, pool, first))
         ring.publish()
         band, centre = band_estimate(global_freqs)
 
-        # the long run and the held deck at the free-running code, then the band's ends
-        ring.settling = pool.submit(settled_runs, ring, pool, band, centre, temperature)
-        offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre)
-        span_jobs = [pool.submit(ring.measure, band, code, "span") for code in SPAN_CODES]
+        # the held deck and the long run at the free-running code
+        offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre, aperture_job, step_job)
         time.sleep(QUEUE_PAUSE)
+        ring.settling = pool.submit(settled_runs, ring, pool, band, centre, temperature)
+
+        # The band's other codes start from the long run's operating point, which its log prints
+        # long before the run ends, so that every code in the band starts from the same point. At
+        # fast that takes 12 to 16 Newton iterations where the bench's own path failed at five
+        # codes, and at slow it takes as many as the bench's path.
+        while not ring.home_source.wait(WATCH_PAUSE) and not ring.settling.done():
+            pass
+        ring.publish()
+        span_jobs = [pool.submit(ring.measure, band, code, "span", None, True) for code in SPAN_CODES]
         for job in span_jobs:
             job.result()
         offset = offsets_job.result()
@@ -817,7 +940,7 @@ def fit(base, corner, jobs, temperature=False):
         "tdc_aperture_ps": offset["aperture_ps"],
         "temperature_law_fitted": int(fitted),
     }
-    return values, checks, runner, wall
+    return values, checks, wall
 
 
 def print_values(values, checks):
@@ -854,9 +977,10 @@ def main():
     os.makedirs(base, exist_ok=True)
     out = os.path.abspath(args.out or os.path.join(base, "model_params.txt"))
 
+    runner = Runner(args.jobs)
     try:
         commit = circuits_commit()
-        values, checks, runner, wall = fit(base, corner, args.jobs, args.temperature)
+        values, checks, wall = fit(base, corner, runner, args.temperature)
         command = " ".join(["python3", "model/fit.py"] + sys.argv[1:])
         text = fitmeas.format_params(values, f"Generated by model/fit.py at {corner} "
                                              f"from circuits/ at commit {commit} (schematic): {command}")
@@ -864,6 +988,8 @@ def main():
     except (loop.LoopError, loopmeas.MeasureError, fitmeas.FitError, OSError) as error:
         print(f"model_fit: {error}", file=sys.stderr)
         return 1
+    finally:
+        runner.write_records(os.path.join(base, "runs.txt"))
 
     with open(out, "w") as handle:
         handle.write(text)
@@ -871,7 +997,12 @@ def main():
     for part in PARTS:
         print(f"fit.cpu_{part}_s = {runner.cpu.get(part, 0.0):.1f}")
         print(f"fit.wall_{part}_s = {runner.wall(part):.1f}")
+        counts = runner.counts.get(part, {})
+        for key in fitmeas.RUSAGE.values():
+            print(f"fit.{key}_{part} = {counts.get(key, 0)}")
     print(f"fit.cpu_total_s = {sum(runner.cpu.values()):.1f}")
+    for key in fitmeas.RUSAGE.values():
+        print(f"fit.{key}_total = {sum(counts.get(key, 0) for counts in runner.counts.values())}")
     print(f"fit.wall_s = {wall:.1f}")
     print(f"model_fit: wrote {out}")
     return 0

@@ -88,6 +88,28 @@ def parse_params(text):
     return values
 
 
+# run cost
+
+RUSAGE = {"Total iterations": "totiter", "Transient iterations": "traniter", "Transient timepoints": "tranpoints"}
+
+
+def rusage_counts(text):
+    """Newton iterations and time points from ngspice's `rusage totiter traniter tranpoints`, in
+    any order. A count that is missing stays out, since a run stopped before its rusage has none."""
+    counts = {}
+    for line in text.splitlines():
+        label, _, value = line.partition("=")
+        key = RUSAGE.get(label.strip())
+        if key is None:
+            continue
+        if not value.strip().isdigit():
+            raise FitError(f"rusage line '{line.strip()}' has no count")
+        if key in counts:
+            raise FitError(f"rusage gives {label.strip()} twice")
+        counts[key] = int(value)
+    return counts
+
+
 def refine(cost, ranges, points=21, rounds=12):
     """Minimum of cost over a box, by a grid that shrinks about its best point each round."""
     ranges = [tuple(float(v) for v in r) for r in ranges]

@@ -379,3 +379,32 @@ def test_fast_file_names_the_command_that_wrote_it():
     with open(os.path.join(PARAMS, "fast.txt")) as handle:
         first = handle.readline()
     assert "python3 model/fit.py --corner fast" in first
+
+
+# run cost
+
+RUSAGE = """Total iterations = 5493
+
+Transient iterations = 2460
+
+Transient timepoints = 681
+
+Transient analysis time = 19.8055
+"""
+
+
+def test_rusage_counts_read_in_either_order():
+    expected = {"totiter": 5493, "traniter": 2460, "tranpoints": 681}
+    assert fitmeas.rusage_counts(RUSAGE) == expected
+    assert fitmeas.rusage_counts("\n".join(reversed(RUSAGE.splitlines()))) == expected
+
+
+def test_rusage_counts_of_a_run_stopped_before_them_are_empty():
+    assert fitmeas.rusage_counts("doAnalyses: TRAN:  Timestep too small\n") == {}
+
+
+@pytest.mark.parametrize("text", ["Total iterations = 54x3\n", "Transient timepoints =\n",
+                                  "Total iterations = 1\nTotal iterations = 2\n"])
+def test_rusage_counts_refuse_garbled_lines(text):
+    with pytest.raises(FitError):
+        fitmeas.rusage_counts(text)

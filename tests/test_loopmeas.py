@@ -411,3 +411,40 @@ def test_model_error_needs_a_transistor_figure():
     zero = {"shift": 0.0, "settle": 15, "back": 9}
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.model_error(zero, {"shift": -16.0, "settle": 15, "back": 9})
+
+
+# aim onto the ring's own edge
+
+def own_edges(first, period, count):
+    """Alternating edges of a free ring from a rising one at first."""
+    edges = first + np.arange(count) * period / 2
+    return edges, np.where(np.arange(count) % 2 == 0, 1, -1)
+
+
+@pytest.mark.parametrize("direction, expected", [(-1, 3.15e-9), (+1, 2.95e-9)])
+def test_own_edge_carries_the_last_edge_before_the_injection_on(direction, expected):
+    # own edges up to 2.75 ns, and an injection at 3.035 ns that pulls the ones after
+    edges, senses = own_edges(0.55e-9, 0.4e-9, 20)
+    kept = edges < 2.8e-9
+    at = loopmeas.own_edge(edges[kept], senses[kept], direction, 3.035e-9, 0.4e-9, 2.9e-9)
+    assert at == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_own_edge_takes_a_measured_edge_after_the_start():
+    edges, senses = own_edges(2.0e-9, 0.4e-9, 20)
+    at = loopmeas.own_edge(edges, senses, +1, 4.5e-9, 0.4e-9, 3.0e-9)
+    assert at == pytest.approx(3.2e-9)
+    # edges less than half a period before the injection are the injection's already
+    assert loopmeas.own_edge(edges, senses, +1, 3.3e-9, 0.4e-9, 3.0e-9) == pytest.approx(3.2e-9)
+
+
+@pytest.mark.parametrize("edges, senses, period", [
+    (np.array([2.0e-9, 1.8e-9]), np.array([1, -1]), 0.4e-9),
+    (np.array([2.0e-9, np.nan]), np.array([1, -1]), 0.4e-9),
+    (np.array([2.0e-9, 2.2e-9]), np.array([1, -1]), 0.0),
+    (np.array([2.9e-9, 3.1e-9]), np.array([1, -1]), 0.4e-9),
+    (np.array([2.0e-9, 2.2e-9]), np.array([1]), 0.4e-9),
+])
+def test_own_edge_refuses_garbled_edges(edges, senses, period):
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.own_edge(edges, senses, +1, 3.0e-9, period, 3.0e-9)

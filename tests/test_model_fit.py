@@ -85,6 +85,21 @@ def test_initial_solution_reads_the_nodes_and_leaves_the_branches():
     assert model_fit.initial_solution("Transient solution failed -\nLast Node Voltages\n") == {}
 
 
+def test_a_log_being_written_gives_its_solution_once_the_table_has_ended():
+    assert model_fit.initial_solution(LOG, whole=True) == model_fit.initial_solution(LOG)
+    end = LOG.index("vdd#branch")
+    # a row cut short, or the last row still without its newline, is not read
+    for cut in (LOG.index("0.801465") + 4, end - 1, LOG.index("vdd#branch")):
+        assert model_fit.initial_solution(LOG[:cut], whole=True) is None
+    assert model_fit.initial_solution(LOG[:LOG.index("Initial")], whole=True) is None
+
+
+def test_seeded_runs_try_the_nodeset_path_first():
+    tries = model_fit.operating_point_tries(421, seeded=True)
+    assert [path[2] for _, path in tries[:3]] == [model_fit.NEIGHBOUR, True, False]
+    assert [code for code, _ in tries][::3] == [421, 424, 418, 428, 414]
+
+
 def test_nodesets_take_the_oscillator_and_set_the_code_nodes_afresh():
     lines = model_fit.nodeset_lines(model_fit.initial_solution(LOG), 2, 1)
     assert lines[0].startswith(".nodeset ") and all(line.startswith("+ ") for line in lines[1:])
@@ -121,7 +136,7 @@ def ring_with(monkeypatch, tmp_path, failures, edges=None):
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
     calls = []
 
-    def run_once(name, band, schedule, stop, part, temp, guess, grid, path):
+    def run_once(name, band, schedule, stop, part, temp, guess, grid, path, announce=False):
         calls.append((schedule[0][1], path[0], grid))
         if len(calls) <= len(failures):
             raise LoopError(failures[len(calls) - 1])
@@ -262,7 +277,7 @@ def test_a_failed_code_goes_on_from_the_nearest_published_operating_point(monkey
     paths = []
     run_once = ring.run_once
 
-    def recording(name, band, schedule, stop, part, temp, guess, grid, path):
+    def recording(name, band, schedule, stop, part, temp, guess, grid, path, announce=False):
         paths.append(path)
         return run_once(name, band, schedule, stop, part, temp, guess, grid, path)
 
@@ -286,7 +301,7 @@ def test_the_nodeset_path_waits_for_a_published_operating_point(monkeypatch, tmp
 
 def test_a_run_keeps_its_own_operating_point(monkeypatch, tmp_path):
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
-    monkeypatch.setattr(ring.runner, "for_part", lambda part: lambda folder, deck, name: LOG)
+    monkeypatch.setattr(ring.runner, "for_part", lambda part, **keywords: lambda folder, deck, name: LOG)
     monkeypatch.setattr(model_fit, "last_log", lambda folder: LOG)
     monkeypatch.setattr(model_fit.loopmeas, "read_raw", lambda path: {
         "time": np.linspace(0, 5e-9, 4001), "v(xosc.rec_p)": np.sin(2 * np.pi * 2.45e9 * np.linspace(0, 5e-9, 4001)),
@@ -299,21 +314,26 @@ def test_bands_that_fail_go_on_from_those_that_ran(monkeypatch, tmp_path):
     ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
     calls = []
 
-    def run_once(name, band, schedule, stop, part, temp, guess, grid, path):
-        calls.append((band, path[0], sorted(ring.published)))
-        if band == 26 and path[0] == "":
+    def run_once(name, band, schedule, stop, part, temp, guess, grid, path, announce=False):
+        calls.append((band, path[0], sorted(ring.published), path[1]))
+        if band in (13, 26) and path[0] == "":
             raise LoopError(OP_FAILURE)
-        ring.solutions[band, schedule[0][1], temp] = {"vdd": 1.26}
+        ring.solutions[band, schedule[0][1], temp] = {"vdd": 1.26 + band * 1e-3}
         return ring_edges(2e9 + band * 1e7, stop)
 
     monkeypatch.setattr(ring, "run_once", run_once)
-    with ThreadPoolExecutor(2) as pool:
-        first = [pool.submit(ring.measure, band, 512, "band", slice(1)) for band in model_fit.GLOBAL_BANDS]
-        freqs = model_fit.band_sweep(ring, pool, first)
+    with ThreadPoolExecutor(8) as pool:
+        freqs = model_fit.band_sweep(ring, pool, model_fit.band_jobs(ring, pool))
     assert freqs == pytest.approx([2e9 + band * 1e7 for band in model_fit.GLOBAL_BANDS], rel=1e-4)
-    assert [call[:2] for call in calls if call[0] == 26] == [(26, ""), (26, "_nodeset")]
-    published = [key[0] for key in calls[-1][2]]
-    assert calls[-1][:2] == (26, "_nodeset") and published == [0, 13, 38, 51, 63]
+    # band 13 fails on the bench's path and goes on once every first run has ended
+    assert [call[:2] for call in calls if call[0] == 13] == [(13, ""), (13, "_nodeset")]
+    assert [key[0] for key in calls[-1][2]] == [0, 26, 38, 51, 63] and calls[-1][:2] == (13, "_nodeset")
+    # the bands with a source start from it, and without its point go on from their own path
+    for band, source in ((38, 51), (63, 51)):
+        seeded = [call for call in calls if call[0] == band]
+        assert len(seeded) == 1 and seeded[0][1] == "_nodeset"
+        assert seeded[0][3] == tuple(model_fit.nodeset_lines({"vdd": 1.26 + source * 1e-3}, band, 512))
+    assert [call[:2] for call in calls if call[0] == 26] == [(26, ""), (26, "_gmin")]
 
 
 def test_ring_stops_on_any_other_failure(monkeypatch, tmp_path):
@@ -511,3 +531,52 @@ def test_a_run_can_take_a_priority_of_its_own(monkeypatch, tmp_path):
 def test_the_long_run_and_the_held_deck_go_first():
     order = model_fit.Runner.PRIORITY
     assert max(order["ring_long"], order["offsets"]) < order["ring"] < min(order["dtc"], order["aperture"])
+
+
+def test_every_run_prints_its_counts():
+    deck = "* title\n.tran 1p 1n\n.control\nrun\nprint aperture_ps\n.endc\n.end\n"
+    assert model_fit.counted(deck).splitlines()[4] == model_fit.RUSAGE_LINE
+    kept = "* title\n.control\nrun\nrusage totiter\n.endc\n"
+    assert model_fit.counted(kept) == kept
+    assert model_fit.counted("* title\n.tran 1p 1n\n.end\n") == "* title\n.tran 1p 1n\n.end\n"
+
+
+def test_the_runner_sums_counts_by_part_and_writes_one_line_a_run(tmp_path):
+    runner = model_fit.Runner(1)
+    runner.charge("ring", 10.0, runner.started + 5, runner.started + 20, {"totiter": 500, "traniter": 300},
+                  "band_b0/ring_loaded")
+    runner.charge("ring", 4.0, runner.started + 1, runner.started + 4, {}, "band_b13/ring_loaded")
+    assert runner.counts["ring"] == {"totiter": 500, "traniter": 300, "tranpoints": 0}
+    assert runner.cpu["ring"] == 14.0 and runner.wall("ring") == pytest.approx(19.0)
+    runner.write_records(str(tmp_path / "runs.txt"))
+    lines = (tmp_path / "runs.txt").read_text().splitlines()
+    assert lines[0].split("\t")[:2] == ["part", "run"] and len(lines) == 3
+    assert lines[1].split("\t")[1] == "band_b13/ring_loaded"
+    assert lines[2].split("\t")[4:] == ["10.0", "500", "300", ""]
+
+
+def test_the_band_takes_the_long_run_operating_point_while_it_runs(monkeypatch, tmp_path):
+    ring = model_fit.Ring(str(tmp_path), model_fit.Runner(1), [], [], -40.0)
+    assert not ring.offer((5, 408, -40.0), LOG[:LOG.index("vdd#branch")], True)
+    assert not ring.home_source.is_set()
+    assert ring.offer((5, 408, -40.0), LOG, True)
+    assert ring.home_source.is_set() and ring.solutions[5, 408, -40.0]["xosc.xdac.nb"] == 0.801465
+
+
+
+def test_the_block_benches_run_one_after_another(monkeypatch, tmp_path):
+    order = []
+    monkeypatch.setattr(model_fit, "dtc_polarity_step", lambda *args: order.append("step") or 11e-12)
+    monkeypatch.setattr(model_fit.loop, "block_fit", lambda *args: order.append("aperture") or {"aperture_ps": 1.0})
+
+    def law(*args):
+        order.append("law")
+        raise LoopError("DTC law: no edges")
+
+    monkeypatch.setattr(model_fit, "dtc_law", law)
+    with ThreadPoolExecutor(4) as pool:
+        step, aperture, dtc = model_fit.block_jobs(str(tmp_path), model_fit.Runner(1), pool, [], [])
+        assert step.result(timeout=5) == 11e-12 and aperture.result(timeout=5) == {"aperture_ps": 1.0}
+        with pytest.raises(LoopError, match="DTC law"):
+            dtc.result(timeout=5)
+    assert order == ["step", "aperture", "law"]

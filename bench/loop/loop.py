@@ -224,21 +224,27 @@ def inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free
             return {"offset": offsets[1], "clock": clock, "lead": -loopmeas.phase_after(time, rec, times[0], half),
                     "delay": delay, "first": times[0], "second": times[1], "half_periods": halves,
                     "polarity": second_polarity}
-        rise, met = next_rise(rise, times[0], pool, offsets[0], met)
+        # The ring's edges before the injection are those of this deck itself, which at fast with
+        # s = 1 ran 125 ps off the free run's from start-up, so the next run is aimed at them.
+        ring_edges, ring_senses = loopmeas.crossings(time, rec, 0.0, 0)
+        try:
+            target = np.array([loopmeas.own_edge(ring_edges, ring_senses, direction, times[0], 2 * half, inject_at)])
+        except loopmeas.MeasureError:
+            target = pool
+        rise, met = next_rise(rise, times[0], target, offsets[0], met)
     raise LoopError(f"the injection missed the ring's edge by {offsets[0] * 1e12:.1f} ps "
                     f"after {INJECT_TRIES} runs")
 
 
 def next_rise(rise, injected, ring_edges, offset, met):
     """Reference edge of the next run after an injection that missed the ring's edge, and whether
-    the injected edge has met the free run's edge.
+    the injected edge has met the ring's own edge.
 
     The ring's edge moves about half-way towards an injection that misses it, so its offset alone
-    corrects only half the miss. Until the injected edge meets the free run's nearest edge of the
-    same direction, the next run is aimed onto that edge from the reference-to-mux delay that this
-    run showed, and from then on by the offset. At fast the ring's edge still lay 139 ps from an
-    injected edge that met the free run's edge within 0.1 ps (s = 1), and an aim from the delay
-    again would only go back."""
+    corrects only half the miss. Until the injected edge meets the nearest of ring_edges, the edges
+    that the ring would have made without it, the next run is aimed onto that edge from the
+    reference-to-mux delay that this run showed, and from then on by the offset, since an aim
+    from the delay again would only go back."""
     if not met:
         miss = injected - ring_edges[np.argmin(np.abs(ring_edges - injected))]
         if abs(miss) > INJECT_AIM:

@@ -135,6 +135,24 @@ def nearest_edge(edges, senses, at, direction):
     return np.where(np.abs(at - before) <= np.abs(after - at), before, after)
 
 
+def own_edge(edges, senses, direction, injected, period, after):
+    """The first edge of the given direction after `after` that the ring would have made without
+    the injection at injected, from its own edges of that direction up to half a period before it,
+    carried on by whole periods past the last of them."""
+    edges, senses = np.asarray(edges, dtype=float), np.asarray(senses)
+    if edges.shape != senses.shape or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the ring's edges must be finite and in time order")
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    own = edges[(senses == direction) & (edges < injected - period / 2)]
+    if own.size == 0:
+        raise MeasureError("no edge of the ring's own before the injection")
+    later = own[own > after]
+    if later.size:
+        return float(later[0])
+    return float(own[-1] + (np.floor((after - own[-1]) / period) + 1) * period)
+
+
 def edge_offsets(time, rec, inj_times, inj_directions):
     """Recirculating minus injected edge time at each injection, same edge direction."""
     edges, senses = crossings(time, rec, 0.0, 0)

@@ -190,9 +190,9 @@ It keeps at most `--jobs` ngspice runs going, prints every fitted figure as `fit
 
 The ring's fine DAC steers units of about 1.5 nA at tt. The loop deck's `rshunt=1e8` draws about 4 nA to ground from the mid node of every fine cell, and that current follows the cell's bit, so each set bit weighs about 2.6 LSB more than its share and the frequency steps at every carry. At band 14 and tt, fine 319 ran 1.67 MHz faster than 320 with it, and 0.11 MHz slower with 1e10 (hand runs of ring_loaded.sp, schematic, 6 to 12 ns). A law smooth in the code cannot follow such steps, which is why the fit stopped in the clean-clone CI run of 6f92b25 with the law 3.49 LSB off the codes about the locked one. The operating point of the loaded ring fails on the HBT self-heating NaN without rshunt and at 1e9, so ring_loaded.sp runs with `rshunt=1e10`, which leaves under 0.03 LSB a bit. The loop deck still carries 1e8 (doc/failures.md).
 
-Every run of the loaded ring is tried first as the bench has it. Where its operating point fails, the same code is tried again from the operating point of the nearest code that has already converged at the same temperature. ngspice prints every node of the transient's initial solution in its log, and the fit gives each node inside the oscillator to the retry as a `.nodeset`, with the code lines and the inverted bit of each DAC cell set for the new code. Where that fails too, or no code has converged yet, the same code goes without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then a neighbouring code. At fast (band 5, fine 421) Newton from the typical nodesets handed the HBT self-heating model a NaN temperature, and the gmin path converged there.
+Bands 0, 13 and 51 and the long run at the free-running code are run first as the bench has it. Bands 26, 38 and 63 start from the operating point of band 13 or 51, and every other code of the operating band from the long run's, because at fast the bench's own path failed at those three bands and at five codes of the band, at about 6,000 Newton iterations a try. ngspice prints every node of the transient's initial solution in its log well before the run goes on, and the fit gives each node inside the oscillator to the next run as a `.nodeset`, with the code lines and the inverted bit of each DAC cell set for the new code. Where that fails, or the source has no operating point, the code goes on the bench's own path, then without the DAC's nodesets and with gmin stepping alone in steps of 100 (`.option noopiter gminfactor=100`, as in the band bench), and only then to a neighbouring code. At fast (band 5, fine 421) Newton from the typical nodesets handed the HBT self-heating model a NaN temperature, and the gmin path converged there.
 
-The sources of the nodeset path are fixed between the fit's stages, so that a retry does not depend on which run ended first. The six bands first run on the bench's own path alone. A band that fails there goes on from the nearest band that converged once all six have ended, and the band's ends and the long run take every band as a source. Each round of codes about the locked one adds the runs before it. The nodeset path stays a retry, because a run started from another operating point reads a few ppm to tens of ppm off the same run started as the bench has it, even when both points lie within Newton's tolerance of each other. At fast, band 5, fine 338, 358 and 381 started from a neighbouring code's point read +20, -7 and +20 ppm over 6 to 12 ns, and fine 338 started from its own printed point read +25 ppm (hand runs of ring_loaded.sp, schematic). The thermal nodes of the HBTs converge only to a few mK, and that is enough to move the time steps that the frequency depends on. The same deck started the same way reads the same to the last digit from run to run. When a long run collapses after its operating point, as the 30 ns runs at fast and 27 °C did (doc/failures.md), all long runs go again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at.
+The sources are fixed, so that no run depends on which run ended first. A band with a source waits for that band's run, the band's ends wait for the long run's printed operating point, and each round of codes about the locked one takes the points of the runs before it. One of bands 0, 13 and 51 that fails on the bench's path goes on from the nearest band that converged once every band's first run has ended. A run started from another operating point reads a few ppm to tens of ppm off the same run started as the bench has it, even when both points lie within Newton's tolerance of each other. At fast, band 5, fine 338, 358 and 381 started from a neighbouring code's point read +20, -7 and +20 ppm over 6 to 12 ns, and fine 338 started from its own printed point read +25 ppm (hand runs of ring_loaded.sp, schematic). The thermal nodes of the HBTs converge only to a few mK, and that is enough to move the time steps that the frequency depends on. The same deck started the same way reads the same to the last digit from run to run. Every code of the operating band now starts from the same point, and the law at the locked code moved by under 0.001 LSB at slow, +0.04 LSB at tt and -0.03 LSB at fast when the band's ends and the codes about the locked one went over to it (Run time, below). A nodeset start saves iterations at tt and fast, where it converges in 12 to 16 Newton iterations. At slow it takes as many as the bench's path (2,400 to 2,800 against 2,500 to 3,000), since the first Newton pass meets the self-heating NaN from any start and dynamic gmin stepping follows (Design failures, Model). When a long run collapses after its operating point, as the 30 ns runs at fast and 27 °C did (doc/failures.md), all long runs go again at half the step ceiling, and fit.ring_long_grid prints the share of the ceiling that they ran at.
 
 The step ceiling itself moves the ring's frequency. At band 14, fine 288 and tt a 0.54 % larger ceiling read 40 ppm (0.65 LSB) higher over 6 to 12 ns, and half the ceiling 0.115 % lower (hand runs of ring_loaded.sp with rshunt at 1e8, schematic), more than the 0.02 % that a change of step control may move it, so the ceiling is the loop deck's and stays as it is. Every run in the operating band therefore takes the ceiling of the target frequency, one fiftieth of its period, where the fit before timed the codes about the locked one on the locked frequency's ceiling and the others on the target's. The bands take their own. The ring's frequency also creeps up for about 25 ns after start-up while the DAC's bias settles, 225 ppm from the 6 to 12 ns window to 18 to 24 ns at tt. Codes in the operating band are timed over 6 to 12 ns of 12 ns runs, the bands and the band's ends over 2 to 5 ns of 5 ns runs, and each set is scaled by its own share of the settled frequency in the long run at the free-running code. The long run's first 12 ns also give the free-running code's own point. Stepping the code inside one run would save the runs' start-up, but the fine DAC takes longer than 10 ns to settle after a step. From 350 to 330 at tt the frequency first rose by 16 MHz, 110 LSB, and was still 0.2 MHz off 11 ns later (a hand run of ring_loaded.sp with the code stepped, rshunt at 1e8, schematic).
 
@@ -223,9 +223,9 @@ The first-order step fits are rough, since the ring's period first moves the wro
 
 The fit's budget is 15 minutes of CPU and 6 minutes of wall time a corner, since the sign-off run fits every corner twice (the model bench and the loop bench) and the loop bench waits for its fit.
 
-The held deck's injections are aimed from the deck itself. Its free run goes on to 16.5 ns with one reference edge at 15 ns and s = 0, and the delay from that edge to the injected edge at the mux (633 ps at tt) places the first injection of s = 0 onto the ring's first edge after 3 ns. The aim for s = 1 adds dtc_delay.sp's step from s = 0 to s = 1 at tap 0 (11.0 ps at tt, against 7.2 ps in the held deck), since both polarities' injection runs go side by side. The edge comes after every window that the free run is timed over, and at tt every ring edge before 15 ns lay within 1.1 fs of the free run without it. Before, the first aim was dtc_delay.sp's own delay plus 40 ps for the converters (405.6 ps at tt), which put the injected edge 227 ps after the ring's edge. The ring's edge moves only about half-way to an injection that misses it, so the offset alone corrects half the miss, and each polarity took three whole-deck runs at tt. A run that still misses is now aimed again from the delay that it showed, onto the free run's nearest edge of the same direction, and by its offset once the injected edge meets that edge. At fast the injected edge of s = 1 met the free run's edge within 0.1 ps, while the ring's own edge lay 139 ps after it, and the offset then took two more runs (-14.4 ps after the first).
+The held deck's injections are aimed from the deck itself. Its free run goes on to 16.5 ns with one reference edge at 15 ns and s = 0, and the delay from that edge to the injected edge at the mux (633 ps at tt) places the first injection of s = 0 onto the ring's first edge after 3 ns. The aim for s = 1 adds dtc_delay.sp's step from s = 0 to s = 1 at tap 0 (11.0 ps at tt, against 7.2 ps in the held deck), since both polarities' injection runs go side by side. The edge comes after every window that the free run is timed over, and at tt every ring edge before 15 ns lay within 1.1 fs of the free run without it. Before, the first aim was dtc_delay.sp's own delay plus 40 ps for the converters (405.6 ps at tt), which put the injected edge 227 ps after the ring's edge. The ring's edge moves only about half-way to an injection that misses it, so the offset alone corrects half the miss, and each polarity took three whole-deck runs at tt. A run that still misses is aimed again from the delay that it showed, onto the ring's own edge in that run, and by its offset once the injected edge meets that edge. The own edge is the first one of the injected direction after 3 ns that the ring would have made without the injection, carried on by whole periods from the run's own edges up to half a period before the injected edge. The injection runs are not the free run, because s = 1 from time 0 starts the recirculating pair in the other sense. At fast the ring of the s = 1 deck ran 125 ps off the free run from start-up (4.5 ps at slow and none at tt), so the injected edge of s = 1 met the free run's edge within 0.1 ps while the ring's own edge lay 139 ps after it. Aimed at the free run's edge and then by its offset, s = 1 took three whole-deck runs there. Aimed at its own edge, it takes two.
 
-The long run and the held deck's chain take the free slots first, because the codes about the locked one wait for both. The six bands go ahead of the DTC's sweep, and the two dtc_delay.sp runs go ahead of everything once the band is known.
+The two dtc_delay.sp runs and the TDC's aperture depend on no code of the ring, so they go with the DTC's sweep into the slots that the band sweep leaves. They wait until bands 26, 38 and 63 have asked for their slots, since a slot that band 13 or 51 gives up would otherwise go to a block bench that was already waiting. Once the band is known the held deck's chain takes the first free slot and the long run the next, because the codes about the locked one wait for both, and the band's ends follow as soon as the long run has printed its operating point. The fit writes every run's part, start and end, CPU time and ngspice's counts (`rusage totiter traniter tranpoints`, added to the decks that do not print it) to runs.txt in the run folder, and prints the counts of each part as fit.totiter_PART, fit.traniter_PART and fit.tranpoints_PART.
 
 Figures from `python3 model/fit.py --corner CORNER --jobs 3` without `--temperature` (schematic), at tt before and after these changes and at slow and fast after them. CPU seconds are ngspice's own and depend on the load of the machine, which was shared with other simulations (load average 3 to 10 on 8 cores). The free run of the held deck took 8.6 ms a Newton iteration in the tt run before and 7.3 ms in the tt run after, so at the load of the run before the tt run after would have taken about 17 minutes of CPU. The whole-deck runs of the held deck took 60,039 Newton iterations at tt before and 26,644 after. A first tt run after, made before the dtc_delay.sp runs and the long run went ahead of the other runs, took 17.9 minutes of CPU and 7.0 of wall time at 10.7 ms an iteration, with the same parameters.
 
@@ -255,6 +255,24 @@ At fast the operating point of the loaded ring failed 13 times in the fast run o
 | CPU total (min), wall (min) | 33.1, 15.0 | 27.9, 12.6 | 14.4, 5.4 | 16.1, 5.8 |
 
 The columns before are the fast and tt runs of the table above. The runs after are `python3 model/fit.py --corner fast --jobs 3` and the same at tt with the nodeset path, on the same circuits/ and at a load average between 1 and 8. At tt every run converges as the bench has it, so the tt run after ran the same decks and wrote the same parameters to the last digit, and its higher CPU time is the machine's load. At fast the law at the locked code moved by +0.11 LSB (+0.19 LSB at the free-running code), since the ring law now takes bands 26, 38 and 63 at fine 512, the band's ends at fine 0 and 1023 and the codes about the locked one at 337, 357 and 377. The fine slope went from 224.4 to 224.8 kHz a LSB and the law's residual about the locked code from 0.03 to 0.04 LSB. The held deck, the DTC and the step's response do not use the loaded ring's retries, and their parameters did not move.
+
+The fit since then shares its starting points and aims a missed injection at the ring's own edge (see above). Three of the bands, the band's ends and the codes about the locked one start from a converged operating point, which at tt and fast takes 12 to 16 Newton iterations where the bench's own path took 1,200 to 3,400 or failed at about 6,000. The block benches run one after another in the slots that the band sweep leaves, and the held deck's s = 1 injection hits on its second run at fast instead of its third. The table compares `python3 model/fit.py --corner CORNER --jobs 3` without `--temperature` before these changes (the commit before them, whose parameter files match those of the last clean-clone CI run to the last digit) and after them, on the same circuits/ (schematic), one run after another on a machine shared with other simulations. The iteration counts of the aperture and of dtc_delay.sp in the runs before come from the same decks in the runs after, since those decks did not print them then.
+
+| Figure (model/fit.py --jobs 3, schematic) | slow before | slow | fast before | fast | tt before | tt |
+|---|---|---|---|---|---|---|
+| load average at the start and the end | 1.3, 4.9 | 3.6, 12.8 | 4.2, 6.3 | 3.9, 3.6 | 12.6, 6.0 | 4.6, 3.9 |
+| loaded-ring runs, of them failed operating points | 13, 1 | 12, 0 | 19, 7 | 12, 0 | 12, 0 | 12, 0 |
+| Newton iterations of the loaded ring's operating points (thousands) | 41.2 | 31.9 | 57.4 | 10.8 | 17.1 | 6.1 |
+| whole-deck runs of the held deck | 3 | 3 | 5 | 4 | 3 | 3 |
+| Newton iterations (thousands): ring's short runs, long run | 80.2, 23.8 | 70.9, 23.8 | 119.9, 31.7 | 73.3, 31.7 | 61.5, 23.2 | 50.5, 23.2 |
+| Newton iterations (thousands): held deck with dtc_delay.sp, TDC aperture, DTC law | 31.4, 80.7, 31.2 | 31.4, 80.7, 31.2 | 76.4, 94.5, 33.0 | 62.6, 94.5, 33.0 | 32.5, 83.1, 32.9 | 32.6, 83.1, 32.9 |
+| CPU (s): ring's short runs, long run | 627.9, 184.3 | 515.0, 145.6 | 703.3, 183.5 | 430.1, 167.9 | 341.4, 108.5 | 311.5, 139.1 |
+| CPU (s): held deck with dtc_delay.sp, TDC aperture, DTC law | 288.2, 99.5, 90.5 | 238.7, 78.8, 61.7 | 597.9, 87.0, 77.0 | 484.6, 82.6, 72.9 | 199.3, 63.7, 66.8 | 267.6, 69.7, 76.3 |
+| CPU total (min), wall (min) | 21.5, 8.5 | 17.3, 6.2 | 27.5, 12.8 | 20.6, 9.0 | 13.0, 4.9 | 14.4, 5.2 |
+
+At slow every parameter came out as before to the file's six digits except the fine weight (2.98781e-3 to 2.98782e-3) and the fine slope (79,575.5 to 79,575.8 Hz a LSB), and the law at the locked code (130.27) moved by under 0.001 LSB, since at slow a nodeset start goes through the same gmin stepping as the bench's path. At tt the law moved by +0.04 LSB at the locked code and -0.004 LSB at the free-running code, the fine slope by -0.04 % (133,426 to 133,371 Hz a LSB) and the locked code by -0.06 LSB (265.88), while the offsets, the step's response and the DTC tables came out as before. At fast the law moved by -0.03 LSB at the locked code and by -0.55 LSB at the free-running code 50 LSB above it, the fine slope by -1.0 % (224,760 to 222,461 Hz a LSB) and the fine weight by -1.0 % (2.93466e-3 to 2.9053e-3) with the law's residual over every code unchanged at 0.38 %, and the law's residual about the locked code went from 0.04 to 0.35 LSB, within the fit's 2 LSB. Before, the codes about the locked one started from the bench's path at 357 and from the nodeset path at 337 and 377, and now all three start from the long run's point at 338, 358 and 378, each within the few tens of ppm by which a start moves the ring. mux_offset_ps at s = 0 moved by +0.19 ps, since the s = 1 run that gives it now meets the ring's edge from another aim within the 6 ps window, and with it the locked code moved by +0.11 LSB (357.85). The TDC offsets moved by under 0.01 ps, and the step's response and the DTC tables did not move.
+
+The Newton iterations fell by 7 % at slow, 26 % at fast and 9 % at tt over the parts of the fit that the changes touch (the ring, the long run and the held deck). CPU seconds follow the machine's load as well: the tt run after took 6.2 ms a Newton iteration on the loaded ring against 5.6 ms before, so it took more CPU time than the run before (14.4 against 13.0 minutes) with fewer iterations. The fit meets its budget at tt and misses it at slow and fast, by 2.3 minutes of CPU and 0.2 of wall time at slow and 5.6 minutes of CPU and 3.0 of wall time at fast. Every part left is counted in whole runs whose length a fitted parameter rests on. At slow a nodeset start saves nothing (Design failures, Model), so the loaded ring's twelve operating points still take about 32,000 Newton iterations, a third of the ring's count. At fast the held deck's four whole-deck runs take 62,600 iterations at about 7.7 ms each. The wall time follows the CPU time at slow and tt, where the three jobs stay busy for 90 % of it. At fast they stay busy for 77 % of it, because the s = 1 injection waited 45 s for a slot behind the long run and the DTC's sweep, and its second run then ran alone for 100 s while the codes about the locked one waited for it.
 
 ## Sign-off runs in CI
 
