@@ -177,7 +177,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: at fast and 27 °C the loaded ring at rshunt 1e10 found no operating point** at fine 405 to 415 on either operating-point path (model/fit.py --temperature at fast, schematic). A temperature other than the corner's that finds no operating point leaves the committed file's temperature law in place, and the fit prints fit.temperature_law_fitted = 0.
 - **Open: the DTC's fine curve read saturated at slow in the fit's old two-part sweep** (56 ps over fine 0 to 127 under tap steps of 59 to 73 ps, bench/dtc/dtc_codes.sp at a 3.6 ns period, schematic), which left the model's fractional spur at -19.7 dBc on model/params/slow.txt. The dtc bench at 10 ns shows no such saturation at slow (range 749.3 ps, worst step 2.5 ps at s = 0 on its own law, without mismatch), and the fit now times the DTC as that bench does.
 - **Open: the held deck's first injection misses the ring's edge by about 180 ps.** inject_twice aims from dtc_delay.sp's 365.6 ps plus 40 ps for the converter, while the delay that meets the ring's edge is 222 to 231 ps at tt, and each run corrects about half the miss, so each polarity takes two or three whole-deck runs (about 4 of the held-deck part's 10 min of CPU).
-- **At fast the held deck's s = 1 injection took three whole-deck runs** (about 3 minutes of CPU and 4 of wall time in the fit). With s = 1 from time 0 the recirculating pair starts in the other sense, and the ring's falling edges came 125 ps later than in the free run at s = 0 that the injection was aimed from (4.5 ps later at slow, the same edges at tt; model/fit.py, schematic). The first injection met the free run's edge and missed the ring's own. A run that misses is now aimed at the ring's own edge in that run, carried on from its edges before the injection, so s = 1 takes two runs at fast.
+- **At fast the held deck's s = 1 injection took three whole-deck runs** (two more than s = 0, which cost about 3 minutes of CPU and 3.7 of wall time in the fit). With s = 1 from time 0 the recirculating pair starts in the other sense, and the ring's falling edges came 125 ps later than in the free run at s = 0 that the injection was aimed from (4.5 ps later at slow, the same edges at tt; model/fit.py, schematic). The first injection met the free run's edge and missed the ring's own. A run that misses is now aimed at the ring's own edge in that run, carried on from its edges before the injection, so s = 1 takes two runs at fast.
 - **Starting the injection runs from the free run's operating point moved the ring by 21 to 26 ps at 3 ns** (held deck at fast, every node of the free run's initial solution as a `.nodeset`, model/fit.py, schematic). It cut the operating point from 3,748 to 12 Newton iterations, but both injections then missed on their first run, which cost more than it saved. The injection runs start as the bench has them.
 - **Open: a `.nodeset` start saves no Newton iterations at slow.** The loaded ring at band 32, fine 202 and 125 °C took 2,992 iterations for its operating point on the bench's path and 3,028 with its own printed solution as nodesets, and the band's ends and the codes about the locked one took 2,400 to 2,800 from the long run's point. Whatever the start, the first Newton pass hands the HBT self-heating model a NaN and dynamic gmin stepping follows. Gmin stepping alone took 2,833 (`noopiter gminfactor=100`), a factor of 1000 failed after 4,873, and source stepping alone failed (ring_loaded.sp cut to 30 ps, slow, schematic). At fast the same nodesets converge in 12 to 16 iterations, so the saving there is real.
 - **Open: the model fit misses its budget of 15 minutes of CPU and 6 of wall time at slow and fast** (Benches, Model parameters). The operating points of the loaded ring, about 2,800 Newton iterations each at slow, the held deck's whole-deck runs and the 42 ns long run are most of what is left, and none of them can be shortened without moving a fitted parameter.
