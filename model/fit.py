@@ -176,7 +176,7 @@ class Runner:
         first, last = self.spans.get(part, (0.0, 0.0))
         return last - first
 
-    def for_part(self, part, benign=None, held=False, priority=None, watch=None):
+    def for_part(self, part, benign=None, held=False, priority=None, watch=None, paused=False):
         """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors. With
         held, the caller holds a slot for the run. priority, where given, replaces the part's.
         watch, where given, is handed the log while the run goes on until it returns True."""
@@ -217,6 +217,8 @@ class Runner:
             both = text + open(os.path.join(folder, name + ".err")).read()
             if benign:
                 both = "\n".join(line for line in both.splitlines() if not re.match(benign, line.strip()))
+            if paused:
+                both = without_pauses(both)
             if returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|doAnalyses",
                                             both, re.MULTILINE):
                 tail = "\n".join(both.splitlines()[-20:])
@@ -825,8 +827,25 @@ def held_delay(raw):
 
 # DTC
 
-# the DTC deck stops at each injected edge to loosen trtol, and ngspice reports every stop
-DTC_PAUSES = r"(\d+: condition met: stop\b.*|doAnalyses: pause requested|simulation interrupted)$"
+def without_pauses(text):
+    """ngspice's report minus its pauses. The DTC deck stops at each injected edge to loosen trtol,
+    and at every stop ngspice prints the condition, a doAnalyses line and "simulation interrupted".
+    At the first stop that doAnalyses line repeats the operating point's last complaint ("Too many
+    iterations without convergence", from before gmin stepping found it), so a doAnalyses line
+    counts as a pause only where "simulation interrupted" is the next line that is not blank. A
+    failed transient ends in "simulation(s) aborted" instead and stays."""
+    lines = text.splitlines()
+    kept = []
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if re.match(r"\d+ ?: condition met: stop\b", stripped) or re.search(r"\bsimulation interrupted$", stripped):
+            continue
+        if stripped.startswith("doAnalyses:"):
+            following = next((later.strip() for later in lines[index + 1:] if later.strip()), "")
+            if following.endswith("simulation interrupted"):
+                continue
+        kept.append(line)
+    return "\n".join(kept)
 
 
 def dtc_law(base, runner, header, files):
@@ -840,7 +859,7 @@ def dtc_law(base, runner, header, files):
     lines = dtc_deck.deck(codes=codes).splitlines()
     deck = "\n".join([lines[0]] + header + [f".include {loop.STDCELLS}"] + [f".include {f}" for f in files]
                      + lines[1:]) + "\n"
-    text = runner.for_part("dtc", benign=DTC_PAUSES)(folder, deck, "dtc_law")
+    text = runner.for_part("dtc", paused=True)(folder, deck, "dtc_law")
     try:
         edges = dtcmeas.read_edges(text)
         first, weights, anchors = dtcmeas.bit_weights(edges, 0)

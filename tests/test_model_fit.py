@@ -554,17 +554,35 @@ resume
 
 
 def test_the_dtc_decks_pauses_are_no_error(tmp_path):
-    run = model_fit.Runner(1).for_part("dtc", benign=model_fit.DTC_PAUSES)
+    run = model_fit.Runner(1).for_part("dtc", paused=True)
     assert "paused" in run(str(tmp_path), PAUSED_DECK.format(after="echo paused"), "paused")
 
 
-@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1e-20",
-                                  "doAnalyses: iteration limit reached"])
-def test_the_pause_lines_hide_no_failure(line):
-    assert re.match(model_fit.DTC_PAUSES, line) is None
+FIRST_PAUSE = """Note: Dynamic gmin stepping completed
+62: condition met: stop  when time = 2.03e-08
+doAnalyses: Too many iterations without convergence
+
+run simulation interrupted
+63 : condition met: stop  when v(inj) > 0.6
+doAnalyses: pause requested
+
+simulation interrupted
+dtc_edge 1 1 0 0 400 12"""
 
 
-def test_a_pause_without_the_benign_lines_still_fails(tmp_path):
+def test_pauses_leave_the_rest_of_the_report():
+    assert model_fit.without_pauses(FIRST_PAUSE).splitlines() == ["Note: Dynamic gmin stepping completed",
+                                                                  "", "", "dtc_edge 1 1 0 0 400 12"]
+
+
+@pytest.mark.parametrize("failure", ["doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\n\ntran simulation(s) aborted",
+                                     "doAnalyses: Too many iterations without convergence\n\nrun simulation(s) aborted",
+                                     "doAnalyses: iteration limit reached"])
+def test_a_failed_transient_is_no_pause(failure):
+    assert "doAnalyses" in model_fit.without_pauses(FIRST_PAUSE + "\n" + failure)
+
+
+def test_a_pause_outside_the_dtc_part_still_fails(tmp_path):
     with pytest.raises(LoopError, match="ngspice failed"):
         model_fit.Runner(1).for_part("dtc")(str(tmp_path), PAUSED_DECK.format(after=""), "paused")
 
