@@ -66,7 +66,7 @@ def stopping_runner(monkeypatch, stops):
     shifts = []
 
     def deck(*args, **kwargs):
-        shifts.append(args[-1])
+        shifts.append(args[-2] if not args[-1] else ("op_retry", args[-2]))
         return "* deck\n"
 
     def run(folder, text, name):
@@ -95,6 +95,29 @@ def test_an_early_stop_runs_again_on_a_shifted_reference(monkeypatch, tmp_path):
     assert run.error is None and run.retries == 1
     assert shifts == [0.0, loop.RETRY_SHIFT]
     assert run.cpu == pytest.approx(30.0) and run.last_cpu == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("retry", [True, False])
+def test_a_stop_before_the_first_reference_edge_runs_again_on_the_fits_operating_point_path(monkeypatch, tmp_path,
+                                                                                            retry):
+    run = loop.Run("short", str(tmp_path), [])
+    shifts = stopping_runner(monkeypatch, [0.179e-9])
+    run.simulate(CONTEXT, 14, retry=retry)
+    assert run.error is None and run.op_retry and run.retries == 0
+    assert shifts == [0.0, ("op_retry", 0.0)]
+
+
+def test_the_operating_point_path_is_tried_once(monkeypatch, tmp_path):
+    run = loop.Run("short", str(tmp_path), [])
+    shifts = stopping_runner(monkeypatch, [0.179e-9, 0.2e-9])
+    run.simulate(CONTEXT, 14, retry=False)
+    assert run.error and run.op_retry and len(shifts) == 2
+
+
+def test_the_deck_carries_the_operating_point_path_only_when_asked():
+    lines = loop.loopdeck.control_lines(["v(ref)"], 8e-12, 1e-8, op_retry=True)
+    assert loop.loopdeck.OP_RETRY in lines
+    assert loop.loopdeck.OP_RETRY not in loop.loopdeck.control_lines(["v(ref)"], 8e-12, 1e-8)
 
 
 def test_a_late_stop_or_no_retry_keeps_the_failure(monkeypatch, tmp_path):

@@ -79,6 +79,10 @@ RETRY_CORNERS = ("tt",)
 # there, so the sign-off run no longer spends ten minutes finding that out again.
 FIRST_SHIFT = {"tt": 1.0e-12}
 SELF_HEATING_NAN = "temperature limiting function received NaN"
+# A run that stops before the first reference edge, where only the operating point and the
+# start-up kick have acted, runs once more with the fit's operating-point path (loopdeck.OP_RETRY),
+# at every corner. At fast the bridged deck's first operating point, found by source stepping after
+# gmin stepping failed, stopped at 0.179 ns on the ring, and that path ran through.
 STEP_WINDOW = 3
 NGSPICE_TROUBLE = re.compile(r"time\s*=\s*([-+0-9.eE]+)[^\n]*trouble with (\S+)")
 
@@ -395,6 +399,7 @@ class Run:
         self.last_cpu = 0.0
         self.retries = 0
         self.first_shift = 0.0
+        self.op_retry = False
         self.error = None
         self.stop = None
         self.reached = None
@@ -404,10 +409,11 @@ class Run:
         self.stop = self.slow_start + (loopdeck.INJECTION_EDGE + cycles) * TREF
         title = f"* JORIM loop, {self.name} run, FCW {fcw}, {'behavioural blocks' if behavioural else 'transistors'}"
         self.retries = 0
+        self.op_retry = False
         while True:
             shift = self.first_shift + self.retries * RETRY_SHIFT
             deck = loopdeck.loop_deck(title, header, files, ports, fcw, band, self.fast, self.slow_start, self.stop,
-                                      behavioural, self.phase_step, self.step_source, shift)
+                                      behavioural, self.phase_step, self.step_source, shift, self.op_retry)
             self.error, self.reached = None, None
             try:
                 self.log, self.last_cpu = run_timed(self.folder, deck, "loop")
@@ -423,6 +429,11 @@ class Run:
                     self.reached = place[0]
                 log = os.path.join(self.folder, "loop.log")
                 self.log = open(log).read() if os.path.isfile(log) else ""
+            if not self.op_retry and self.reached is not None and self.reached < loopdeck.FAST_START:
+                self.op_retry = True
+                print(f"loop: {self.name} run stopped at {self.reached * 1e9:.3f} ns, before the first reference "
+                      f"edge, run again on the fit's operating-point path", file=sys.stderr)
+                continue
             if not (retry and self.retries < RETRIES and self.stopped_early()):
                 return self
             self.retries += 1
@@ -729,6 +740,7 @@ def main():
         if run.stop:
             print(f"{prefix}{'' if run is lock else run.name + '_'}cpu_per_cycle_s = {run.cpu_per_cycle():.1f}")
             print(f"{prefix}{'' if run is lock else run.name + '_'}retries = {run.retries}")
+            print(f"{prefix}{'' if run is lock else run.name + '_'}op_retry = {int(run.op_retry)}")
             print(f"{prefix}{'' if run is lock else run.name + '_'}reference_shift_ps = "
                   f"{(run.first_shift + run.retries * RETRY_SHIFT) * 1e12:.1f}")
     print_cpu(cpu, prefix)

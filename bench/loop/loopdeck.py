@@ -236,12 +236,13 @@ def logic_lines(band):
     return lines
 
 
-def control_lines(saved, step, stop, raw="loop.raw", operating_point=False):
+def control_lines(saved, step, stop, raw="loop.raw", operating_point=False, op_retry=False):
     # rshunt gives every node 100 Mohm to ground, without which the operating point of the
     # whole deck does not converge (gmin and source stepping both fail; 1 Gohm was not enough
     # at fast). It moves the ring by about 0.03 %, which the fits take in.
     return [
         OPTIONS_LINE,
+        *([OP_RETRY] if op_retry else []),
         f".save {' '.join(saved)}",
         ".control",
         "set filetype=binary",
@@ -264,7 +265,7 @@ def kick():
 # decks
 
 def loop_deck(title, header, files, ports, fcw, band, fast, slow_start, stop, behavioural, phase_step,
-              step_source="trim", shift=0.0):
+              step_source="trim", shift=0.0, op_retry=False):
     step = 1 / (fcw / TREF) / 50
     lines = block_lines(header, files, ports, title, step_source)
     lines += ["* reference through a kit buffer",
@@ -273,7 +274,7 @@ def loop_deck(title, header, files, ports, fcw, band, fast, slow_start, stop, be
     lines += logic_lines(band)
     if not behavioural:
         lines.append(kick())
-    return "\n".join(lines + control_lines(SAVED, step, stop)) + "\n"
+    return "\n".join(lines + control_lines(SAVED, step, stop, op_retry=op_retry)) + "\n"
 
 
 def free_run_deck(title, header, files, ports, fcw, band, fine, stop, operating_point=False,
