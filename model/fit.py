@@ -746,6 +746,9 @@ def offsets(base, runner, pool, header, files, band, fine, aperture_job, step_jo
     run = runner.for_part("offsets", held=True)
     ports = loop.subckt_ports(files)
     folder = job_folder(base, "offsets")
+    # The polarity step comes first in the block benches' chain. Waiting for it on a held slot
+    # would lock a one-job fit, whose only slot that chain needs.
+    step = step_job.result()
     runner.slots.acquire(runner.PRIORITY["offsets"])
     try:
         for code in codes_near(fine):
@@ -767,7 +770,7 @@ def offsets(base, runner, pool, header, files, band, fine, aperture_job, step_jo
         period = loopmeas.free_period(raw["time"], rec, (INJECT_AT, FREE_STOP))
         early = fitmeas.window_frequency(fitmeas.crossings_cubic(raw["time"], rec, 0.0, +1), RING_WINDOW)
         delay = held_delay(raw)
-        aims = (delay, delay + step_job.result())
+        aims = (delay, delay + step)
 
         def inject(polarity, run):
             where = job_folder(base, f"inject_s{polarity}")

@@ -336,12 +336,12 @@ def dac_deck(context, fine, tail_voltages, vdd):
     other = fine + SLOPE_LSB
     for i in range(10):
         if ((fine >> i) & 1) != ((other >> i) & 1):
-            level = 0 if (other >> i) & 1 else vdd
+            level = vdd if (other >> i) & 1 else 0
             lines.append(f"alter vsrc_fine{i} dc = {level}")
     lines += ["op", "print v(dsense)"]
     for i in range(10):
         if ((fine >> i) & 1) != ((other >> i) & 1):
-            level = 0 if (fine >> i) & 1 else vdd
+            level = vdd if (fine >> i) & 1 else 0
             lines.append(f"alter vsrc_fine{i} dc = {level}")
     for sense in ("dsense", "tsense", "hsense"):
         lines += [f"noise v({sense}) vnin dec 5 1k 100meg 1", "setplot previous", f"write dac_{sense}.raw"]

@@ -348,3 +348,17 @@ def test_free_run_deck_wires_the_top_cell_by_its_ports():
 def test_free_run_names_lose_the_top_cell():
     raw = {"time": 1, "v(xosc.rec_p)": 2, "v(xosc.xring.s2_p)": 3, "xosc.xring.xs1.t": 4, "i(vvcc)": 5}
     assert budget.as_held(raw) == {"time": 1, "v(rec_p)": 2, "v(xring.s2_p)": 3, "xring.xs1.t": 4, "i(vvcc)": 5}
+
+
+def test_the_dac_deck_steps_the_fine_code_it_says(monkeypatch):
+    monkeypatch.setattr(budget, "instance_lines", lambda ports: ["xdac a b c tail_dac"])
+    fine = 0b0101100000
+    other = fine + budget.SLOPE_LSB
+    deck = budget.dac_deck(([], [], {}, 13), fine, {net: 1.0 for net in budget.TAILS}, 1.2)
+    first, back = deck.split("op\nprint v(dsense)")[1:3]
+    for i in range(10):
+        new, old = (other >> i) & 1, (fine >> i) & 1
+        if new != old:
+            assert f"alter vsrc_fine{i} dc = {1.2 if new else 0}" in first
+            assert f"alter vsrc_fine{i} dc = {1.2 if old else 0}" in back
+        assert f"vsrc_fine{i} fine{i}_src 0 {'{vdd}' if old else '0'}" in deck
