@@ -384,6 +384,7 @@ Each landing's CI runs `make test` on a clean clone, which ends in `signoff run 
 | da5cdee | band, dtc, loop, model, logic, three faults | stopped at 120 min | the spec check alone took 7022 s; the tt and slow loop benches ran both transistor runs to their end and then stopped on a TypeError before printing, so they gave no figure |
 | 8a2b3c9 | band, dtc, loop, model, logic, three faults | about 111 min | a clean-clone run on this machine, the spec check 5723 s; SIGNOFF FAIL only because the lock row, met at every corner (38 / 32 / 38 locked cycles), was still on the list of open items; another clean-clone run overlapped its last 25 minutes |
 | 9468287 | band, dtc, loop, model, logic, three faults | 101.5 min | a clean-clone run on this machine, the spec check 5704 s and the faults 296 s; SIGNOFF OPEN, 469 passed and 0 failed, with the same figures as 8a2b3c9 |
+| 8ea1112 | band, dtc, loop, model, logic | stopped at 54 min | a clean-clone run on this machine with the bridged code lines, the DTC's trtol split and the pair at fast; the loop benches started 8.5 min in, tt and slow ended 50 min in (38 and 32 locked cycles at 44 and 43 s a reference cycle), the fast short run stopped at 0.179 ns, the tt model bench's one-job fit locked and the slow model bench's noise budget failed, so the run was stopped (doc/failures.md) |
 
 In the run of 8a2b3c9 the spec check's 95 minutes follow the fast loop bench. The 24 DTC samples and the band bench held the eight slots for the first 13 minutes, so the loop benches started then, beside the three model benches. The fast fit took 18.4 minutes of wall (31 min of CPU) and its lock run 61 minutes of CPU at 80 s a reference cycle. The tt lock run stopped on the self-heating NaN at 101.0 ns and its rerun on a reference 1 ps later went through (50.6 min of CPU for both tries). The three planted faults then ran one after another with their clean runs, about 14 minutes. Since then the model bench runs its ngspice runs at a niceness of 10, so that its fits give way to the loop benches, whose fast lock run sets the length of the whole run.
 

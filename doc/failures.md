@@ -163,6 +163,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: the comparison run's step hides inside the polarity split.** At tt (bench/loop/loop.py by hand on model/params/tt.txt, schematic) the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, and every decision from the fifth on followed s, so the transistors' code moved -0.33 LSB for the step against the model's -15.7 LSB. The model's converged w (-0.9 LSB) leaves the split in place, while the model's fitted polarity offsets differ by only about 1 ps.
 - **The model took a 0 ps comparison step.** The bench passed the step in seconds, and model_top reads picoseconds.
 
+- **The model bench's one-job fit locked at tt** (clean-clone CI run of 8ea1112). The held deck's chain took the fit's only slot and then waited for the DTC's polarity step, whose second run was queued for that slot. The three-job fits of the loop bench never met it. The chain now waits for the step before it takes a slot.
+- **The noise budget found no fine-code slope in its DAC run** (clean-clone CI run of 8ea1112, model bench at slow: "the DAC's steered current does not move with the fine code"). When the code lines moved from kit inverters to bridges with true levels, the DAC deck's held sources followed, but its `alter` lines for the second code still wrote the inverted levels, which left the code where it was. They now write the true levels, and a test reads them back for every bit that changes. The budget then gave 2.03 ps at slow as before (by hand, schematic).
 - **At fast the bridged loop deck stopped at 0.179 ns, before its first reference edge** (clean-clone CI run of 8ea1112, the pair's short run, "timestep too small" on xjorim.xosc.xring.xs1.xqc after the self-heating NaN). Gmin stepping had failed and source stepping had found the operating point. The same deck with the fit's operating-point path (`.option noopiter gminfactor=100`) or with gmin at 1e-11 ran through its first 2 ns (by hand, fast, schematic). A transistor run that stops before the first reference edge now runs once more on the fit's path, at every corner, and the bench prints op_retry.
 - **The tt lock run of the sign-off run stopped on the self-heating NaN at 101.0 ns** (clean-clone CI run of 15e1f8c, "timestep too small" on xjorim.xosc.xdac.xqca, whose self-heating is already off), about six reference cycles after injection came on, so lock_tt had no figure. The same stop came at 230.873 ns at FCW 20.03 (xdac.xqcb, by hand, tt). The same deck with the reference 0.5 ps later stopped at 350.862 ns on xjorim.xosc.xdac.xqdb, 27 locked cycles in (by hand, tt, schematic). Since the simulator cannot bound its trial points (see above), the loop bench now runs a tt lock run that stops on the NaN again with the 100 MHz reference 1 ps later each time, which moves the time grid, at most twice, and prints the retries. At slow and fast a second run would take the sign-off run past its time, so a stop there stands. The first try stopped at 101.015 ns in every sign-off run since, and again with the code lines on bridges (by hand, tt, schematic), and the try 1 ps later went through each time, so the tt lock run now starts with the reference 1 ps later and the retries follow from there (reference_shift_ps). The cause is unchanged.
 
