@@ -281,7 +281,7 @@ The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of
      - A reference cycle of the whole deck costs about 61 s of CPU, the block fits 50 to 68 min a corner and the DTC bench 8 min a sample, so the model and DTC benches were out of the sign-off run and CI took 100 of its 120 minutes.
      - Budgets of 40 s a cycle, 15 min of CPU and 6 min of wall time for a corner's fits, 2 min a DTC sample; the loop bench starts from the model's converged codes; the DTC timed by its bit weights and tap ends.
      - CPU of each part printed by every bench; CI within 60 minutes with every bench and fault in the sign-off run.
-     - partly met: every bench and fault is in the sign-off run; the DTC bench costs 4 to 6 min of CPU a sample (70 edges at both polarities, against 7.5 to 9.5 min for 154 edges at one polarity, signoff sim at tt, schematic); a corner's fit takes 14.4 to 16.1 min of CPU and 5.4 to 5.8 min of wall at tt, 20.4 and 7.3 at slow and 27.9 and 12.6 at fast (model/fit.py --jobs 3 by hand on a shared machine, schematic, doc/benches.md), so the fit's budget is met at tt alone and the 2 min DTC budget is missed
+     - partly met: every bench and fault is in the sign-off run, and the clean-clone CI run of d697f19 took 57.4 minutes; a DTC sample takes 2.5 to 4.8 min of ngspice analysis time there (trtol 1 outside the timed spans), against 2 min; a corner's fit takes 12.8 / 17.6 / 19.2 min of CPU and 6.6 / 8.1 / 9.8 min of wall at tt / slow / fast in that run (model/fit.py --jobs 3 beside the rest of the sign-off run, schematic), so the fit's budget is missed at slow and fast, and by hand on a lighter load 14.4 / 17.3 / 20.6 min of CPU and 5.2 / 6.2 / 9.0 min of wall (doc/benches.md)
    * - DR31
      - minor
      - Cell 0 of the DTC has a narrower output PMOS and drives the fine bank, so its tap 0 to 1 step is 43.3 ps against 41.5 to 42.2 ps, and sample 2 at slow missed the step row there.
@@ -323,10 +323,10 @@ The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of
      - Removing the code-line kit cells saves at most 11 %, the crossbar and bank add about 40 MOS, and 40 s a cycle needs Newton cut from 4.3 to about 3 iterations a point.
      - CPU budget of 60 s a cycle now and 40 s as the aim; whole transistor runs while each fits in 40 cycles and 45 minutes of wall time, else the specification's pair of runs.
      - CPU per reference cycle printed at every corner; CI time of every landing.
-     - missed: a reference cycle costs about 51 / 44 / 79 s of CPU at tt / slow / fast by iteration count (a 62 ns cut of the whole deck, schematic); bridged code lines save about 5 %, reltol 2e-3 about 10 % and xtrtol=7 15 to 27 %, but each moves the ring by more than 0.02 % or the DTC by more than 0.2 ps somewhere, so none is in; the fast corner's extra Newton work comes from the HBTs at -40 °C, the ring's delay stages first, and no fix was found (doc/failures.md, Closed loop)
+     - partly met: a reference cycle costs 45 / 44 / 71 s of CPU at tt / slow / fast in the clean-clone CI run of d697f19 (schematic), within 60 s at tt and slow and short of 40 s; the code lines now go through a bridge and the logic's output resistance, which keeps the Newton work and takes about a fifth off the CPU of an iteration; reltol 2e-3 and xtrtol=7 each move the ring by more than 0.02 % or the DTC by more than 0.2 ps somewhere, so neither is in; at fast, where 40 cycles would take over an hour, the specification's pair of runs serves (doc/benches.md, Loop bench)
    * - DR38
      - serious
      - The whole deck dies on the HBT self-heating model (a NaN temperature, then "timestep too small" on xring.xqr1), at fast at 357.7 ns and at tt on a near-integer channel.
      - Find the device and trial point where the thermal node goes bad and remove the cause; self-heating stays on.
      - the loop at tt on six channels outside the project's set; every sign-off run at every corner finishes.
-     - open: the cause is found, wild Newton trial points that ngspice restarts from (doc/failures.md, Closed loop), but ngspice 45 offers no bound on the transient Newton step and self-heating stays on; of six runs at tt on channels outside the project's set five ran through and the one at 20.03 stopped, and the tt lock run of the loop bench stops at 101.0 ns and runs through on a reference 1 ps later, which the bench does by itself (doc/benches.md)
+     - open: the cause is found, wild Newton trial points that ngspice restarts from (doc/failures.md, Closed loop), but ngspice 45 offers no bound on the transient Newton step and self-heating stays on; of six runs at tt on channels outside the project's set five ran through and the one at 20.03 stopped; the tt lock run starts on a reference 1 ps late, since on the unshifted reference it stopped at 101.0 ns in every sign-off run, and a run that stops before its first reference edge runs once more on the fit's operating-point path, which the fast short run needed in the clean-clone CI run of d697f19; every loop run of that CI run finished

@@ -30,35 +30,35 @@ The analog part is one top cell, jorim_analog in circuits/jorim.sp, which joins 
 
 ## Results
 
-Every figure below comes from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. "CI 8a2b3c9" is the clean-clone run of .ci/run on that commit (`signoff run signoff/jorim.toml`, every bench at every corner), which ended in SIGNOFF FAIL only because the lock row, met there at every corner, was still on the list of open items. The next commit takes it off. The history of the CI runs is in doc/benches.md.
+Every figure below comes from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. "CI d697f19" is the clean-clone run of .ci/run on that commit (`signoff run signoff/jorim.toml`, every bench at every corner and the three planted faults), which ended in SIGNOFF OPEN in 57.4 minutes with 523 tests passed. The history of the CI runs is in doc/benches.md.
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
-| band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI 8a2b3c9, band bench | pending: missed at fast |
-| band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI 8a2b3c9, band bench | met |
-| dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 723.1 ps | 391.5 ps | CI 8a2b3c9, dtc bench, worst of 8 samples | met |
-| dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 8.85 ps | 3.98 ps | CI 8a2b3c9, dtc bench, worst of 8 samples against one law for both polarities | pending: missed, the reversed polarity's fine gain (DR27) |
-| lock_tt | ≥ 32 cycles at tt | 38 | | | CI 8a2b3c9, loop bench (the lock run stopped on the self-heating NaN at 101.0 ns and ran through on a reference 1 ps later) | met |
-| lock | ≥ 32 cycles | 38 | 32 | 38 | CI 8a2b3c9, loop bench | met |
-| s_toggles | ≥ 8 | 36 | 30 | 36 | the same | met |
-| edge_offset | ≤ 4 ps | 60.2 ps | 40.3 ps | 50.7 ps | the same | pending: missed (DR26, DR27) |
-| start_code_error_lsb | ≤ 8 LSB (design goal) | 2.08 | 6.22 | 2.08 | the same | met |
+| band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI d697f19, band bench | pending: missed at fast |
+| band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI d697f19, band bench | met |
+| dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 723.2 ps | 391.5 ps | CI d697f19, dtc bench, worst of 8 samples | met |
+| dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 8.67 ps | 4.17 ps | CI d697f19, dtc bench, worst of 8 samples against one law for both polarities | pending: missed, the reversed polarity's fine gain (DR27) |
+| lock_tt | ≥ 32 cycles at tt | 38 | | | CI d697f19, loop bench, lock run on a reference 1 ps late (doc/failures.md) | met |
+| lock | ≥ 32 cycles | 38 | 32 | 37 | CI d697f19, loop bench; at fast the model's settling run of the pair | met |
+| s_toggles | ≥ 8 | 36 | 30 | 35 | the same | met |
+| edge_offset | ≤ 4 ps | 60.2 ps | 49.3 ps | 43.1 ps | CI d697f19, loop bench; at fast the pair's short transistor run | pending: missed (DR26, DR27) |
+| start_code_error_lsb | ≤ 8 LSB (design goal) | 0.47 | 6.22 | -2.63 | the same | met |
 | power | ≤ 42 mW analog at tt | 38.6 mW | 31.3 mW | 48.0 mW | the same | met |
-| model_agreement | ≤ 20 % | not measured | not run | not run | CI 8a2b3c9, comparison run at tt: the step moved the code 1.67 LSB, under 2.5 times the 2 LSB limit cycle | pending |
-| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | CI 8a2b3c9, noise budget in the model bench | met (stretch met) |
-| frac_spur | ≤ -35 dBc | -39.11 dBc | -34.40 dBc | -21.33 dBc | CI 8a2b3c9, model bench (model) | pending: missed at slow and fast |
-| ref_spur (stretch) | ≤ -40 dBc | -16.82 dBc | -15.48 dBc | -18.71 dBc | the same (model) | stretch, missed |
+| model_agreement | ≤ 20 % | 120 % | not run | not run | CI d697f19, comparison run at tt: settled shift -8.33 LSB in 5 cycles on transistors, -15.0 LSB in 11 cycles in the model | pending: missed at tt |
+| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | CI d697f19, noise budget in the model bench | met (stretch met) |
+| frac_spur | ≤ -35 dBc | -38.45 dBc | -35.35 dBc | -21.33 dBc | CI d697f19, model bench (model) | pending: missed at fast |
+| ref_spur (stretch) | ≤ -40 dBc | -16.75 dBc | -16.12 dBc | -18.82 dBc | the same (model) | stretch, missed |
 | lock_time | ≤ 50 µs | 10.32 µs | 10.32 µs | 10.32 µs | the same (model) | met |
 | temp_ramp | 0 slips | 0 | 0 | 0, on the committed temperature law | the same (model) | met |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures in 16 cases, 0 unknown outputs | | | CI 8a2b3c9, bench logic (the logic bench around the model in Verilator, the reset bench in Icarus) | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures in 16 cases, 0 unknown outputs | | | CI d697f19, bench logic (the logic bench around the model in Verilator, the reset bench in Icarus) | met |
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not built | | | | pending |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not built | | | | pending |
 
-The loop rows come from the loop bench, which fits the model at its corner, starts the transistor runs from the model's converged codes (band, fine, g, K, w and the band-step amount) and runs the whole transistor deck for 40 reference cycles from the first injection, with the logic co-simulated through d_cosim and Verilator. JORIM keeps these whole transistor runs, the stronger of the two tests that the specification allows, wherever one fits in 40 reference cycles and 45 minutes at its corner, which holds at tt and slow. At fast a reference cycle costs about 80 s of CPU, so the 40 cycles would take over an hour, and the pair of runs takes their place. The model's settling run, fitted at fast and started from the same codes and phase step as a lock run, gives locked_cycles, s_toggles and start_error_ps. A short transistor run of 14 reference cycles, started in lock from the model's codes, gives edge_offset and the other figures. It must hold the right count from its third cycle on and step the fine code the right way after every decision whose sampled lead is 3 ps or more, at least four times (count_ok, correction_right, correction_wrong). The comparison run for model_agreement runs at tt only. At fast the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (divider_ok = 0), while the ring held its count between injections (doc/failures.md, Divider).
+The loop rows come from the loop bench, which fits the model at its corner, starts the transistor runs from the model's converged codes (band, fine, g, K, w and the band-step amount) and runs the whole transistor deck for 40 reference cycles from the first injection, with the logic co-simulated through d_cosim and Verilator. JORIM keeps these whole transistor runs, the stronger of the two tests that the specification allows, wherever one fits in 40 reference cycles and 45 minutes at its corner, which holds at tt and slow. At fast a reference cycle costs about 80 s of CPU, so the 40 cycles would take over an hour, and the pair of runs takes their place. The model's settling run, fitted at fast and started from the same codes and phase step as a lock run, gives locked_cycles, s_toggles and start_error_ps. A short transistor run of 14 reference cycles, started in lock from the model's codes, gives edge_offset and the other figures. It must hold the right count from its third cycle on and step the fine code the right way after every decision whose sampled lead is 3 ps or more, at least four times (count_ok, correction_right, correction_wrong). The comparison run for model_agreement runs at tt only. In the whole fast run of the CI run of 8a2b3c9 the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (divider_ok = 0), while the ring held its count between injections (doc/failures.md, Divider). The pair's short run in CI d697f19, on the bridged code lines, counted every divider cycle right (divider_ok = 1).
 
 The model rows come from the model bench, which fits the model at the corner (model/fit.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the ring's temperature law) and runs the model's rows (model/run.py). At fast the fit found no operating point for the loaded ring at 27 °C, so the ramp there runs on the temperature law of model/params/fast.txt, which an earlier fit wrote (fit.temperature_law_fitted = 0). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.57, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC rows come from 8 mismatch samples a corner of the dtc bench, which times the fine bits, three bow codes and both ends of every tap at both polarities and judges the step against one law for both polarities, as the logic keeps it.
 
-A reference cycle of the whole deck costs 52 / 52 / 80 s of CPU at tt / slow / fast in CI 8a2b3c9 (51 / 44 / 79 s on a quiet machine, doc/failures.md), the loop bench's fit 17 / 20 / 31 min of CPU and 10 / 13 / 18 min of wall, and a dtc sample 4 to 6 min. The spec check of that run took 95 minutes, set by the fast loop bench (its fit, then 40 cycles at 80 s), so CI misses its 60 minute aim (doc/benches.md, Sign-off runs in CI).
+A reference cycle of the whole deck costs 45 / 44 / 71 s of CPU at tt / slow / fast in CI d697f19, register writes included, with the code lines on bridges and the logic's output resistance. The loop bench's fit takes 12.8 / 17.6 / 19.2 min of CPU and 6.6 / 8.1 / 9.8 min of wall, and a dtc sample 2.5 to 4.8 min of ngspice analysis time under the run's load. The whole CI run took 57.4 minutes, set by the tt and slow loop benches (their fits, then 40 cycles), so the 60 minute aim is met, while the fit budget of 15 min of CPU and 6 min of wall, the 2 minutes a DTC sample and the 40 s a cycle at tt are not (doc/benches.md, Sign-off runs in CI).
 
 doc/plots/lock_tt.png shows the fine code and the edge offset of a tt lock run against reference cycle, doc/plots/bands.png the tuning curves of the band bench, doc/plots/phase_noise_slow.png the phase noise by source and doc/plots/model_spur_tt.png the model's edge error and its spectrum at 24.01. doc/crossings.md has each block's shortest bench at the three crossings (`make crossings`, outside CI).
 

@@ -14,7 +14,7 @@ At fast the pair of runs takes the place of the lock run (PAIR_CORNERS in bench/
 
 The lock run starts injection from the model's codes and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge. start_code_error_lsb is the model's fine code less the mean code over the locked cycles, and the design goal is 8 LSB at most (DR15).
 
-The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt only. At tt the polarity split (DR27) kept the step under the limit cycle, so no model_error_pct could be formed there, and the crossbar reverser that removes the split is not built yet. A reference cycle costs about 44 s of CPU at slow and 79 s at fast, and the fast lock run sets the length of the whole sign-off run, so slow and fast leave the comparison run out and keep their cores for the lock runs. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
+The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt only. A reference cycle costs about 44 s of CPU at slow, where the lock run already sets the length of the sign-off run, and at fast the pair serves, so slow and fast leave the comparison run out. In the clean-clone CI run of d697f19 the bank step moved the transistors' settled code by -8.33 LSB, 4.2 times the limit cycle, and model_error_pct came out at 120 %: the transistors settled in 5 cycles and the model in 11, and the model's shift of -15.0 LSB is 80 % larger (an edge drift of 0.53 against 0.95 ps per LSB and reference period). Before the code lines went onto bridges the same step had moved the transistors' code by only 1.67 LSB. The transistors' decisions still follow s through the polarity split (DR27), so the comparison waits for the crossbar reverser. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
 
 The step's source is a parameter of the bench (`--step-source`). The DTC's own trim capacitor moves the TDC's clock pair by 22.7 ps at tt (14.3 ps at tdc_clk itself), about 39 fine LSB, which the fine loop can't take out and back in 40 cycles even at 1 LSB a decision. So the default source, bank, stands in for one step of the offset bank that will replace the trim: a kit MIM of 0.95 µm by 0.95 µm switched onto tdc_clk by the trim's own switch size, driven by the logic's trim line while the DTC's trim is held low. It moves the clock pair by 7.9 ps at tt, about 13 LSB. Its switch and plate load tdc_clk even when off, which makes the pair 2.7 ps late against the lock run, so the comparison run's settled code sits a few LSB off the lock run's.
 
@@ -385,6 +385,9 @@ Each landing's CI runs `make test` on a clean clone, which ends in `signoff run 
 | 8a2b3c9 | band, dtc, loop, model, logic, three faults | about 111 min | a clean-clone run on this machine, the spec check 5723 s; SIGNOFF FAIL only because the lock row, met at every corner (38 / 32 / 38 locked cycles), was still on the list of open items; another clean-clone run overlapped its last 25 minutes |
 | 9468287 | band, dtc, loop, model, logic, three faults | 101.5 min | a clean-clone run on this machine, the spec check 5704 s and the faults 296 s; SIGNOFF OPEN, 469 passed and 0 failed, with the same figures as 8a2b3c9 |
 | 8ea1112 | band, dtc, loop, model, logic | stopped at 54 min | a clean-clone run on this machine with the bridged code lines, the DTC's trtol split and the pair at fast; the loop benches started 8.5 min in, tt and slow ended 50 min in (38 and 32 locked cycles at 44 and 43 s a reference cycle), the fast short run stopped at 0.179 ns, the tt model bench's one-job fit locked and the slow model bench's noise budget failed, so the run was stopped (doc/failures.md) |
+| d697f19 | band, dtc, loop, model, logic, three faults | 57.4 min | a clean-clone run on this machine; SIGNOFF OPEN, 523 passed and 0 failed; the pair at fast, the fast short run on its operating-point retry (op_retry = 1), the tt lock run on a reference 1 ps late with no NaN stop |
+
+In the run of d697f19 the band bench and the 24 DTC samples held the slots for the first 10.3 minutes (a sample took 2.5 to 4.8 min of ngspice analysis time under the run's load). The loop benches then ran beside the three model benches. Their fits took 6.6 / 8.1 / 9.8 min of wall and 12.8 / 17.6 / 19.2 min of CPU at tt / slow / fast. The tt lock and comparison runs took 34.8 and 34.5 min of CPU at 45 s a reference cycle and the slow lock run 33.4 min at 44 s, so both benches ended 42 minutes after they started. At fast the pair's short run took 24.3 min of CPU at 71 s a cycle, its first try having stopped at 0.179 ns. The three planted faults then took 192 s, and the whole .ci/run 57.4 minutes. The model benches ended 35 to 45 minutes in, so the tt and slow loop benches set the length of the run.
 
 In the run of 8a2b3c9 the spec check's 95 minutes follow the fast loop bench. The 24 DTC samples and the band bench held the eight slots for the first 13 minutes, so the loop benches started then, beside the three model benches. The fast fit took 18.4 minutes of wall (31 min of CPU) and its lock run 61 minutes of CPU at 80 s a reference cycle. The tt lock run stopped on the self-heating NaN at 101.0 ns and its rerun on a reference 1 ps later went through (50.6 min of CPU for both tries). The three planted faults then ran one after another with their clean runs, about 14 minutes. Since then the model bench runs its ngspice runs at a niceness of 10, so that its fits give way to the loop benches, whose fast lock run sets the length of the whole run.
 
