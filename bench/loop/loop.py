@@ -50,9 +50,8 @@ MODEL_NICENESS = 10
 LOOP_FIT_JOBS = 3
 # DR19: the trim must move the settled code well clear of the loop's own limit cycle
 LIMIT_CYCLE_RATIO = 2.5
-# The comparison run costs a whole transistor run. At tt the polarity split (DR27) kept the step
-# under the limit cycle, and the crossbar that removes the split is not built yet, so the run is
-# made at tt alone and slow and fast keep their cores for the lock runs.
+# The comparison run costs a whole transistor run, so it is made at tt alone. Slow keeps its
+# cores for the lock run, and fast runs the pair.
 COMPARE_CORNERS = ("tt",)
 # A whole run at fast costs about 80 s of CPU a reference cycle, over 60 min for its 40 cycles and
 # past the 45 min that a corner's transistor run may take. There the pair of runs takes its place:
