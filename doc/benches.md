@@ -386,6 +386,7 @@ Each landing's CI runs `make test` on a clean clone, which ends in `signoff run 
 | 9468287 | band, dtc, loop, model, logic, three faults | 101.5 min | a clean-clone run on this machine, the spec check 5704 s and the faults 296 s; SIGNOFF OPEN, 469 passed and 0 failed, with the same figures as 8a2b3c9 |
 | 8ea1112 | band, dtc, loop, model, logic | stopped at 54 min | a clean-clone run on this machine with the bridged code lines, the DTC's trtol split and the pair at fast; the loop benches started 8.5 min in, tt and slow ended 50 min in (38 and 32 locked cycles at 44 and 43 s a reference cycle), the fast short run stopped at 0.179 ns, the tt model bench's one-job fit locked and the slow model bench's noise budget failed, so the run was stopped (doc/failures.md) |
 | d697f19 | band, dtc, loop, model, logic, three faults | 57.4 min | a clean-clone run on this machine; SIGNOFF OPEN, 523 passed and 0 failed; the pair at fast, the fast short run on its operating-point retry (op_retry = 1), the tt lock run on a reference 1 ps late with no NaN stop |
+| f78990e | band, dtc, loop, model, logic, three faults | 53.1 min | a clean-clone run on this machine of the docs and open-item reasons that followed d697f19; SIGNOFF OPEN, 523 passed and 0 failed, every figure as in d697f19 |
 
 In the run of d697f19 the band bench and the 24 DTC samples held the slots for the first 10.3 minutes (a sample took 2.5 to 4.8 min of ngspice analysis time under the run's load). The loop benches then ran beside the three model benches. Their fits took 6.6 / 8.1 / 9.8 min of wall and 12.8 / 17.6 / 19.2 min of CPU at tt / slow / fast. The tt lock and comparison runs took 34.8 and 34.5 min of CPU at 45 s a reference cycle and the slow lock run 33.4 min at 44 s, so both benches ended 42 minutes after they started. At fast the pair's short run took 24.3 min of CPU at 71 s a cycle, its first try having stopped at 0.179 ns. The three planted faults then took 192 s, and the whole .ci/run 57.4 minutes. The model benches ended 35 to 45 minutes in, so the tt and slow loop benches set the length of the run.
 
