@@ -176,9 +176,9 @@ class Runner:
         first, last = self.spans.get(part, (0.0, 0.0))
         return last - first
 
-    def for_part(self, part, benign=None, held=False, priority=None, watch=None, paused=False):
-        """A runner in the form of loop.run_ngspice. Log lines matching benign are not errors. With
-        held, the caller holds a slot for the run. priority, where given, replaces the part's.
+    def for_part(self, part, held=False, priority=None, watch=None, paused=False):
+        """A runner in the form of loop.run_ngspice. With paused, the DTC deck's pauses are not
+        errors (without_pauses). With held, the caller holds a slot for the run. priority, where given, replaces the part's.
         watch, where given, is handed the log while the run goes on until it returns True."""
         def run(folder, deck, name):
             with open(os.path.join(folder, name + ".sp"), "w") as handle:
@@ -215,8 +215,6 @@ class Runner:
             if looking:
                 looking(text)
             both = text + open(os.path.join(folder, name + ".err")).read()
-            if benign:
-                both = "\n".join(line for line in both.splitlines() if not re.match(benign, line.strip()))
             if paused:
                 both = without_pauses(both)
             if returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|doAnalyses",

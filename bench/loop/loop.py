@@ -662,7 +662,6 @@ def main():
         else:
             lock = Run("lock", folder, loopdeck.register_writes(args.fcw, codes, lock_gain, looppresets.LOCK_WINDOW),
                        phase_step=phase_step)
-        if not pairing:
             lock.first_shift = FIRST_SHIFT.get(corner, 0.0)
         runs = [lock]
         comparing = not args.behavioural and not args.lock_only and not pairing and corner in COMPARE_CORNERS
