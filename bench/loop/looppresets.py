@@ -77,21 +77,29 @@ def converged_codes(params, folder, fcw):
     return codes
 
 
+def preset_run(params, folder, name, what, fcw, codes, loop_gain, settings, required):
+    """The model from a transistor run's codes and gears, with settings added to its arguments.
+    Returns the required figures and the per-cycle trace; what names the run in errors."""
+    trace = os.path.join(folder, f"{name}.trace")
+    arguments = model_run.preset_arguments(codes)
+    arguments.update({"fcw": f"{fcw:.9f}", "temp": f"{corner_temperature(params):g}", "trace": trace,
+                      "cycles": MODEL_CYCLES, "window": LOCK_WINDOW, "loop_gain": f"{loop_gain:x}"})
+    arguments.update(settings)
+    try:
+        figures, _ = model_run.run_model(params, folder, name, arguments)
+        return modelmeas.require(figures, required), modelmeas.read_trace(trace), figures
+    except modelmeas.ModelError as error:
+        raise LoopError(f"{what}: {error}") from None
+
+
 def model_step(params, folder, fcw, codes, loop_gain, step, trim_on=TRIM_ON, trim_off=TRIM_OFF):
     """The model from the same codes, with the same gears, step (seconds) and write schedule as the
     comparison run. Returns per-cycle fine codes (the integer code that the DAC sees) and trim bits
     from injection-on, and the model's own figures."""
-    trace = os.path.join(folder, "step.trace")
-    arguments = model_run.preset_arguments(codes)
-    arguments.update({"fcw": f"{fcw:.9f}", "temp": f"{corner_temperature(params):g}", "trace": trace,
-                      "cycles": MODEL_CYCLES, "window": LOCK_WINDOW, "loop_gain": f"{loop_gain:x}",
-                      "trim_ps": f"{step * 1e12:.4f}", "trim_on": trim_on, "trim_off": trim_off})
-    try:
-        figures, _ = model_run.run_model(params, folder, "step", arguments)
-        inj_cycle, on, off = modelmeas.require(figures, ["inj_cycle", "trim_on_cycle", "trim_off_cycle"])
-        data = modelmeas.read_trace(trace)
-    except modelmeas.ModelError as error:
-        raise LoopError(f"model comparison run: {error}") from None
+    (inj_cycle, on, off), data, figures = preset_run(
+        params, folder, "step", "model comparison run", fcw, codes, loop_gain,
+        {"trim_ps": f"{step * 1e12:.4f}", "trim_on": trim_on, "trim_off": trim_off},
+        ["inj_cycle", "trim_on_cycle", "trim_off_cycle"])
     if inj_cycle < 0 or on < 0 or off < 0:
         raise LoopError(f"model comparison run: injection at {inj_cycle:g}, trim at {on:g} and {off:g}")
     rows = (data["cycle"] >= inj_cycle) & (data["cycle"] < inj_cycle + trim_off + MODEL_TAIL)
@@ -107,18 +115,9 @@ def model_settling(params, folder, fcw, codes, loop_gain, step, cycles):
     the settling run of a pair. Returns per-cycle counts, expected counts, fine codes (the integer
     code that the DAC sees), s and edge errors over the cycles that the lock run counts, and the
     edge error of the first cycle after the step in ps, as the lock run measures it."""
-    trace = os.path.join(folder, "settling.trace")
     step_after = loopdeck.STEP_EDGE - loopdeck.INJECTION_EDGE
-    arguments = model_run.preset_arguments(codes)
-    arguments.update({"fcw": f"{fcw:.9f}", "temp": f"{corner_temperature(params):g}", "trace": trace,
-                      "cycles": MODEL_CYCLES, "window": LOCK_WINDOW, "loop_gain": f"{loop_gain:x}",
-                      "step_ps": f"{step * 1e12:.4f}", "step_after": step_after})
-    try:
-        figures, _ = model_run.run_model(params, folder, "settling", arguments)
-        inj_cycle, = modelmeas.require(figures, ["inj_cycle"])
-        data = modelmeas.read_trace(trace)
-    except modelmeas.ModelError as error:
-        raise LoopError(f"model settling run: {error}") from None
+    (inj_cycle,), data, _ = preset_run(params, folder, "settling", "model settling run", fcw, codes, loop_gain,
+                                       {"step_ps": f"{step * 1e12:.4f}", "step_after": step_after}, ["inj_cycle"])
     if inj_cycle < 0:
         raise LoopError("model settling run: injection never came on")
     stepped = np.flatnonzero(data["cycle"] == inj_cycle + step_after + 1)
