@@ -163,6 +163,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: the comparison run's step hides inside the polarity split.** At tt (bench/loop/loop.py by hand on model/params/tt.txt, schematic) the recirculating edge sat 15 to 25 ps after the injected edge with s = 0 and 50 to 65 ps with s = 1, and every decision from the fifth on followed s, so the transistors' code moved -0.33 LSB for the step against the model's -15.7 LSB. The model's converged w (-0.9 LSB) leaves the split in place, while the model's fitted polarity offsets differ by only about 1 ps.
 - **The model took a 0 ps comparison step.** The bench passed the step in seconds, and model_top reads picoseconds.
 
+- **The model fit stopped on its own DTC law run once the DTC bench paused at its injected edges** (model/fit.py by hand at tt, schematic). The fit's runner takes any doAnalyses line as an ngspice failure, and the DTC deck now stops at each injected edge to change trtol, so ngspice printed "doAnalyses: pause requested" at every stop, and at the first stop it repeated the operating point's "Too many iterations without convergence" from before gmin stepping found it. The runner now drops a doAnalyses line only where "simulation interrupted" follows it (without_pauses), and a failed transient, which ends in "simulation(s) aborted", still fails. signoff's own DTC bench took the same runs without complaint.
 - **The model bench's one-job fit locked at tt** (clean-clone CI run of 8ea1112). The held deck's chain took the fit's only slot and then waited for the DTC's polarity step, whose second run was queued for that slot. The three-job fits of the loop bench never met it. The chain now waits for the step before it takes a slot.
 - **The noise budget found no fine-code slope in its DAC run** (clean-clone CI run of 8ea1112, model bench at slow: "the DAC's steered current does not move with the fine code"). When the code lines moved from kit inverters to bridges with true levels, the DAC deck's held sources followed, but its `alter` lines for the second code still wrote the inverted levels, which left the code where it was. They now write the true levels, and a test reads them back for every bit that changes. The budget then gave 2.03 ps at slow as before (by hand, schematic).
 - **At fast the bridged loop deck stopped at 0.179 ns, before its first reference edge** (clean-clone CI run of 8ea1112, the pair's short run, "timestep too small" on xjorim.xosc.xring.xs1.xqc after the self-heating NaN). Gmin stepping had failed and source stepping had found the operating point. The same deck with the fit's operating-point path (`.option noopiter gminfactor=100`) or with gmin at 1e-11 ran through its first 2 ns (by hand, fast, schematic). A transistor run that stops before the first reference edge now runs once more on the fit's path, at every corner, and the bench prints op_retry.
