@@ -95,8 +95,8 @@ def test_dead_ring_fails():
 
 # log and runs
 
-ROWS = ("divider_channel 0 band 13 fine 670 modulus 20 vdd 1.14 raw divider_ring_0.raw tries 1\n"
-        "divider_channel 1 band 40 fine 512 modulus 30 vdd 1.14 raw divider_ring_1.raw tries 2\n")
+ROWS = ("divider_channel 0 band 13 fine 670 modulus 20 vdd 1.14 raw divider_ring_0.raw tries 1 stop_ns 40.6473 of 40.6473\n"
+        "divider_channel 1 band 40 fine 512 modulus 30 vdd 1.14 raw divider_ring_1.raw tries 2 stop_ns 41.8671 of 41.8671\n")
 
 
 def test_channel_rows_read_in_order():
@@ -113,6 +113,8 @@ def test_channel_rows_read_in_order():
     ROWS.replace("modulus 30", "modulus 40"),
     ROWS.replace("vdd 1.14 raw divider_ring_1", "vdd nan raw divider_ring_1"),
     ROWS.replace("tries 2", "tries"),
+    ROWS.replace("stop_ns 41.8671", "stop_ns 6.3660"),
+    ROWS.replace("of 41.8671", "of x"),
     "",
 ])
 def test_garbled_or_missing_rows_fail(text):

@@ -21,7 +21,7 @@ CHECKED = 2
 RING_EDGES_MIN = 20
 
 CHANNEL = re.compile(r"^divider_channel\s+(\d+)\s+band\s+(\d+)\s+fine\s+(\d+)\s+modulus\s+(\d+)"
-                     r"\s+vdd\s+(\S+)\s+raw\s+(\S+)\s+tries\s+(\d+)\s*$")
+                     r"\s+vdd\s+(\S+)\s+raw\s+(\S+)\s+tries\s+(\d+)\s+stop_ns\s+(\S+)\s+of\s+(\S+)\s*$")
 
 
 def read_channels(text):
@@ -35,11 +35,14 @@ def read_channels(text):
             raise MeasureError(f"unreadable channel row: {line.strip()}")
         index, band, fine, modulus = (int(match.group(i)) for i in range(1, 5))
         try:
-            vdd = float(match.group(5))
+            vdd, stop, tstop = (float(match.group(i)) for i in (5, 8, 9))
         except ValueError:
-            raise MeasureError(f"unreadable vdd in: {line.strip()}") from None
+            raise MeasureError(f"unreadable number in: {line.strip()}") from None
         if not 16 <= modulus <= 31 or not 0.9 < vdd < 1.5:
             raise MeasureError(f"channel {index}: modulus {modulus} or vdd {vdd} out of range")
+        if not stop >= 0.999 * tstop > 0:
+            raise MeasureError(f"channel {index}: the run stopped at {stop:.3f} of {tstop:.3f} ns "
+                               f"after {match.group(7)} tries")
         if index in rows:
             raise MeasureError(f"channel {index} listed twice")
         rows[index] = (index, band, fine, modulus, vdd, match.group(6), int(match.group(7)))

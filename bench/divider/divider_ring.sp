@@ -111,6 +111,7 @@ foreach channel 0 1
   alterparam fine = $&f
   alterparam modulus = $&m
   let tstop = 2e-9 + 4*m/(targets[c]*1e9)
+  let tstop_ns = tstop*1e9
   let tmax = 1/(50*1.05*targets[c]*1e9)
 
   * A run that stops on a NaN in the HBT self-heating model is run again with rshunt
@@ -142,7 +143,8 @@ foreach channel 0 1
   setplot $run
   rusage traniter tranpoints trantime
   write divider_ring_{$channel}.raw v(xosc.tap_p) v(xosc.tap_n) v(div_out)
-  echo divider_channel $channel band $&b fine $&f modulus $&m vdd $&supply raw divider_ring_{$channel}.raw tries $&tries
+  let stop_ns = tend*1e9
+  echo divider_channel $channel band $&b fine $&f modulus $&m vdd $&supply raw divider_ring_{$channel}.raw tries $&tries stop_ns $&stop_ns of $&tstop_ns
 end
 .endc
 .end
