@@ -187,7 +187,7 @@ The first loop was read as netlists and per-cycle logs and run again at typical 
      - Idle pairs of the mux and the TDC latch fall to 0.20 V VCE at 125 °C, divider CML devices sit at 0.27 V, one divider LV device sees 1.38 V at fast, and early divider cycles at fast missed their modulus.
      - Idle devices under 0.3 V are judged on their share of the tail or on the gain of one npn13G2 at their VCE and current (bench/common/npn_gain_vce.sp).
      - operating-point prints of the loop bench at the corners; `make crossings` (doc/crossings.md).
-     - shown harmless: the idle inj pair (0.29 V at high_hot, 99 % of its gain) and the idle half of the TDC latch at slow and fast_hot (0.27 V, 99 %); met: the divider's conducting CML devices (0.35 V at fast_hot); open: a conducting TDC latch device at high_hot (0.19 V, 88 %), the divider's 1.38 V LV device at fast, and the divider taking a new modulus one cycle early at fast and 2 GHz (schematic)
+     - shown harmless: the idle inj pair (0.29 V at high_hot, 99 % of its gain) and the idle half of the TDC latch at slow and fast_hot (0.27 V, 99 %); met: the divider's conducting CML devices (0.35 V at fast_hot); open: a conducting TDC latch device at high_hot (0.19 V, 88 %), LV devices of the divider's last cell over 1.32 V at fast, most at the lowest moduli, and the divider taking a new modulus one cycle early at fast and 2 GHz (schematic)
    * - DR18
      - serious
      - A trim step in the run that also gives the edge offset leaves the recirculating edge off by the step.

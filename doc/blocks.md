@@ -38,7 +38,7 @@ jorim_analog holds the DTC, the edge pulser and jorim_oscillator. jorim_oscillat
 | CML | differential pair NAME_p/NAME_n, high level at vcc, swing 250 to 400 mV on each side |
 | CML-EF | CML moved down by one emitter follower (high level near vcc − VBE) |
 
-Every receiver of a CML signal does its own level shifting. No LV MOS device sees more than 1.32 V between any two terminals, and no npn13G2 sees more than 1.6 V VCE or less than 0.3 V.
+Every receiver of a CML signal does its own level shifting. No LV MOS device sees more than 1.32 V between any two terminals, except in the divider's clocked CMOS cells, whose held stack nodes are driven past the rails at fast, most at the lowest moduli. No npn13G2 sees more than 1.6 V VCE or less than 0.3 V.
 
 ## Ports
 

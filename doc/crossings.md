@@ -71,7 +71,7 @@ The review of the first transistor loop (DR17 in the design review) left five he
 | idle inj pair of the mux | 0.20 V VCE at 125 °C | 0.33 V at slow, so no device is under 0.3 V there; 0.29 V at high_hot, at 107 µA, where one npn13G2 keeps 99 % of its gain | ring_idle_pair.sp and npn_gain_vce.sp, slow and high_hot | does no harm |
 | idle half of the TDC latch | 0.20 V VCE at 125 °C | 0.27 V at 65 µA (17 % of the tail) at slow and fast_hot, gain kept 99 %; 0.19 V at 687 µA at high_hot, gain kept 88 % | tdc_idle_pair.sp and npn_gain_vce.sp, slow, fast_hot and high_hot | does no harm at slow and fast_hot; open at high_hot (see above) |
 | divider's conducting CML devices | 0.27 V VCE | 0.51 V at slow_cold and 0.35 V at fast_hot, after the swing and reference rework that gave 0.346 V at slow | divider_tran.sp, crossings | met |
-| divider LV device | 1.38 V at fast | 1.384 V at 3 GHz and 1.385 V at 2 GHz, unchanged | divider_tran.sp, fast | open, the fourth cell's latch stack needs a fix |
+| divider LV devices | 1.38 V at fast | LV devices of the last cell exceed 1.32 V at fast, most at the lowest moduli | divider_tran.sp, fast | open, the fourth cell's latch stack needs a fix |
 | early divider cycles at fast | divider_ok = 0 in the loop | every one of 12 cycles holds its modulus at 3 GHz, but at 2 GHz every cycle is one input period off (17 and 30 against 16 and 31, 25 and 22 against 24 and 23), as if each cycle took the p of its own cycle | divider_tran.sp, fast | open, a race between the p register and the chain's read of p |
 
 The divider's miss at fast is new to this bench. Each pair of cycles still sums to the right count, so the chain reads p one cycle early rather than miscounting, and the divider held every modulus at both frequencies at the slow_cold and fast_hot crossings. The timing of p against the chain's read of it at fast and 2 GHz has to be looked at before the loop's divider_ok can be trusted at fast.

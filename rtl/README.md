@@ -2,7 +2,7 @@
 
 The logic is one synthesisable module, jorim_logic, clocked by the inverted reference, so every register moves on the reference's falling edge, after the TDC has resolved the last edge. The div_out counter and the divider modulus accumulator run on div_out, and the only crossing back is the Gray-coded count through a two-flop synchroniser.
 
-At start-up the band controller searches the band and then the fine code by counting div_out over the lock window, and then measures the fine-code change that one band step needs. In lock a band step and its fine-code shift take effect on the same clock. Injection then starts, and the fine loop, the LMS and lock watch run side by side. A preset start loads band, fine, g, K and w and goes straight to injection. A failed start or a loss of lock restarts through the searches, whatever the start mode, until new band or fine presets are written. An FCW write drops lock at once, discards the count window, rescales g by FCW_old/FCW_new and restarts acquisition.
+At start-up the band controller searches the band and then the fine code by counting div_out over the lock window, and then measures the fine-code change that one band step needs. In lock a band step and its fine-code shift take effect on the same clock. Injection then starts, and the fine loop, the LMS and lock watch run side by side. A preset start loads band, fine, g, K and w, and BAND_STEP with its valid bit from an earlier band search, and goes straight to injection. Without a valid BAND_STEP the band is never stepped in lock, so a drift that runs the fine code to a rail drops lock and the searches run again. A failed start or a loss of lock restarts through the searches, whatever the start mode, until new band or fine presets are written. An FCW write drops lock at once, discards the count window, rescales g by FCW_old/FCW_new and restarts acquisition.
 
 The divider divides by the FCW on average, so a window of W reference cycles counts W div_out edges at the right frequency. Lock needs a count within ±1 of W and the fine code within ±16 LSB of its value at the window start, since the locked code sits at a different level for each polarity s (7.4 LSB apart at slow). The searches accept a count within W/1024 (at least 1), which is the 0.1 % of the specification only for W ≥ 1024.
 
@@ -53,7 +53,7 @@ The addresses, the field positions that the bench scripts share and the width an
 | 0x14 | PRESET_K | RW | [12:0] K, fine steps per coarse tap, 7.6 | 64.0 |
 | 0x18 | PRESET_W | RW | [13:0] w, DTC steps, signed 8.6 | 0 |
 | 0x1C | PEDESTAL | RW | [9:0] pedestal, DTC steps | 32 |
-| 0x20 | BAND_STEP | RW | [9:0] fine codes per band step, [16] valid; also written by the band search | 0 |
+| 0x20 | BAND_STEP | RW | [9:0] fine codes per band step, [16] valid; written by the band search, and by software with the valid bit for a preset start, since without it a drift that runs the fine code to a rail drops lock and restarts the searches | 0 |
 | 0x24 | LOOP_GAIN | RW | [2:0] acquisition shift, [6:4] tracking shift (step 2^−shift LSB), [15:8] acquisition decisions after injection starts | 1, 3, 64 |
 | 0x28 | LMS_GAIN | RW | [3:0] μ of g, [7:4] μ of K, [11:8] μ of w | 2, 4, 5 |
 | 0x2C | WINDOW | RW | [15:0] lock window in reference cycles, held to 64 to 32768 on write | 1024 |
