@@ -36,6 +36,7 @@ Every figure below comes from the schematic netlists of circuits/ with estimated
 |---|---|---|---|---|---|---|
 | band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI d697f19, band bench | pending: missed at fast |
 | band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI d697f19, band bench | met |
+| divider_slow_cold | 0 wrong divider cycles, slow models at -40 °C | | 4 of 4 (no div_out edge, ring at 2.071 and 3.008 GHz) | | `signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, divider bench | pending: missed |
 | dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 723.2 ps | 391.5 ps | CI d697f19, dtc bench, worst of 8 samples | met |
 | dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 8.67 ps | 4.17 ps | CI d697f19, dtc bench, worst of 8 samples against one law for both polarities | pending: missed, the reversed polarity's fine gain (DR27) |
 | lock_tt | ≥ 32 cycles at tt | 38 | | | CI d697f19, loop bench, lock run on a reference 1 ps late (doc/failures.md) | met |

@@ -163,6 +163,12 @@ These match the old run of all 64 bands (1.733, 4.103, 1.449, 3.141, 2.035 and 5
 
 `make band-order` runs bands 31 and 32 at tt, after a pilot at band 30, and fails when band 32 runs below band 31 across the top carry of the band code. It takes about 2 min of CPU.
 
+## Divider bench
+
+The divider bench (bench/divider/divider_ring.sp) runs jorim_oscillator from the top cell as the band bench does, with inj, sel and tdc_clk held low, the band, fine and p lines static behind the code drivers, clk_out into 100 fF, and div_out and tdc_q each into a kit inverter, so the divider takes its clock from the ring tap as the loop deck wires it. Each of two runs starts from its own operating point and a kick: the free ring near 2.0 GHz with modulus 20, and near 3.0 GHz with modulus 30. A run lasts 2 ns plus four divider cycles, and one that stops on the self-heating NaN runs again with rshunt 10 % off, at most twice. bench/divider/divider_ring.py counts the tap's rising edges between rises of div_out. It skips the first cycle, which starts from the chain's power-up state, and counts each of the next two as wrong unless it holds 16 + p, also where it never ended. A run that stopped early gives no figure.
+
+The sign-off row divider_slow_cold runs the bench at the slow corner at -40 °C, with the slow corner's own models (mos_ss, hbt_wcs, res_wcs, cap_wcs) at 1.14 / 2.375 V, where the first cell's clock pairs have the least headroom. Its codes (band 13, fine 670 and band 40, fine 512) put the ring at 2.071 and 3.008 GHz there. Today's divider gives wrong_cycles = 4 there, with no div_out edge in either run (`signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, schematic), so the row stands in signoff/pending (doc/failures.md, Divider).
+
 ## DTC bench
 
 The DTC bench (bench/dtc/dtc.sp, written by bench/dtc/dtc_deck.py) runs the DTC from a 100 MHz reference through a kit buffer, with its code changed 0.2 ns after every falling reference edge, as the logic does. Each code bit comes through about 2 kOhm of rppd. The edge pulser loads ref_dtc, and inj and tdc_clk drive their own cmos2cml copies, with the wires of the loop deck. One transient times 68 injected edges, after two that settle the line. For s = 0 and then for s = 1 it takes tap 1 at fine 0, at each fine bit set alone (1, 2, 4 up to 64), at 31, 63 and 96, and at 127, and then fine 0 and 127 of every other tap. signoff draws the mismatch. For sample N it loads the kit's mismatch sections and sets seed N, so every MOS device draws its own threshold, mobility, width and length, and the resistors, capacitors and HBTs draw theirs.
