@@ -116,7 +116,7 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Open: at fast the divider also miscounts inside the loop at 2.45 GHz.** In the fast lock run of the clean-clone CI run of 8a2b3c9 (FCW 24.515625, schematic) the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (cycles 3 to 9 and 25 to 38 after the first injection), and never counted 24 where the modulus was 25; the bench printed divider_ok = 0. At tt every one of the 40 cycles matched its modulus. The ring held its count between injections in every cycle, so the lock figures stand, but the logic's clock from div_out runs one input period long in those cycles. The cause is not found yet, nor whether it is the one of the item above.
 - **Open: the divider stops with slow devices at -40 °C and low supply.** With the slow corner's own models (mos_ss, hbt_wcs, res_wcs, cap_wcs) at -40 °C and 1.14 / 2.375 V, div_out gives no edge on the free ring at 2.071 and 3.008 GHz (`signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, wrong_cycles = 4, schematic). The first CML cell's clock pairs sit two VBE under vcc, so their resistor tails keep 0.44 to 0.57 V and a third less current than at tt, and the toggle latches' swing no longer clears vref. No bench had met the case: the sign-off slow corner is hot, the slow_cold crossing sets bcs HBTs against ss MOS, and divider_tran.sp drives the divider from levels about 60 mV above the ring tap's. The row divider_slow_cold holds it.
 - **Tail sinks in the first cell mend that count but are not in yet.** Every attempt below ran on bench/divider/divider_ring.sp by hand (schematic). LV NMOS sinks of 5 µm by 0.5 µm added 36 fF to the tail node, whose dip of about 140 mV at every clock crossing then took the clock pair's current down just before the hand-over, and the first cell stopped even at tt. Sinks of 0.13 µm length toggled at tt but ran into their triode region at slow and -40 °C. Single npn13G2 tails with light degeneration on a shared base line divide there, once 600 fF holds the base line (without it the tails' collectors pulled it down by 18 mV at every crossing and the tails lost 30 % of their current). At the old typical currents they missed at 125 °C, where the resistor tails' current had risen, so the first cell takes 0.48 and 0.34 mA at tt. The second cell stays on resistor tails, with 25 % more current into loads 20 % lower: sinks in both cells, or more swing in the second cell, left the oscillator's operating point failing at most codes. That divider counts right near 2.0 and 3.0 GHz at tt, slow and fast devices with both supply ends and both temperature ends, but for fast devices at 125 °C and 2.375 V near 2.0 GHz, where every run stopped on the self-heating NaN. It is held back by two sign-off benches. The band deck then needs retries at bands 0 to 3 at tt and slow, with runs aborted on the self-heating NaN or a failed operating point (7 and 2 in the clean-clone CI run of 062f16f, 7 and 22 by hand with the degeneration in rppd, none on today's divider), and signoff voids a deck with any aborted run. The slow lock run holds 31 locked cycles against the row's 32, with the model's start code 6.32 LSB off against 6.22 before, in two runs (the clean-clone CI run of 062f16f and `signoff sim signoff/jorim.toml loop --corner slow`).
-- **The resistor tails also count 28 against 30 at slow, 125 °C and 3.02 GHz** on the free ring (band 57, fine 512), where the second cell's output reaches its converter with too little swing and the modulus return comes too late for the second cell's swallow.
+- **Open: the resistor tails also count 28 against 30 at slow, 125 °C and 3.02 GHz** on the free ring (band 57, fine 512; bench/divider/divider_ring.sp by hand, schematic), where the second cell's output reaches its converter with too little swing and the modulus return comes too late for the second cell's swallow.
 
 ## Logic
 
