@@ -332,7 +332,7 @@ The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of
      - open: the cause is found, wild Newton trial points that ngspice restarts from (doc/failures.md, Closed loop), but ngspice 45 offers no bound on the transient Newton step and self-heating stays on; of six runs at tt on channels outside the project's set five ran through and the one at 20.03 stopped; the tt lock run starts on a reference 1 ps late, since on the unshifted reference it stopped at 101.0 ns in every sign-off run, and a run that stops before its first reference edge runs once more on the fit's operating-point path, which the fast short run needed in the clean-clone CI run of d697f19; every loop run of that CI run finished
    * - DR39
      - serious
-     - Slow devices at -40 °C and 2.375 V leave the first CML cell's resistor tails a third short of current, so div_out stops.
-     - First-cell npn13G2 tail sinks on a bypassed base line.
+     - At slow, -40 °C and 2.375 V the first CML cell's tails fall a third short; div_out stops.
+     - First cell clocked through MIM caps from a line 0.36 vcc under vcc.
      - row divider_slow_cold.
-     - missed (divider bench, schematic), sinks not landed yet
+     - met (divider bench, schematic)

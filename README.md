@@ -36,16 +36,16 @@ Every figure below comes from the schematic netlists of circuits/ with estimated
 |---|---|---|---|---|---|---|
 | band_low | ≤ 2.0 GHz, two adjacent bands | 1.733 GHz | 1.449 GHz | 2.035 GHz | CI d697f19, band bench | pending: missed at fast |
 | band_high | ≥ 3.0 GHz, two adjacent bands | 4.103 GHz | 3.142 GHz | 5.291 GHz | CI d697f19, band bench | met |
-| divider_slow_cold | 0 wrong divider cycles, slow models at -40 °C | | 4 of 4 (no div_out edge, ring at 2.071 and 3.008 GHz) | | `signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, divider bench | pending: missed |
+| divider_slow_cold | 0 wrong divider cycles, slow models at -40 °C | | 0 of 4 (ring at 2.071 and 3.008 GHz) | | `signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, divider bench | met |
 | dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 723.2 ps | 391.5 ps | CI d697f19, dtc bench, worst of 8 samples | met |
 | dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 8.67 ps | 4.17 ps | CI d697f19, dtc bench, worst of 8 samples against one law for both polarities | pending: missed, the reversed polarity's fine gain (DR27) |
 | lock_tt | ≥ 32 cycles at tt | 38 | | | CI d697f19, loop bench, lock run on a reference 1 ps late (doc/failures.md) | met |
-| lock | ≥ 32 cycles | 38 | 32 | 37 | CI d697f19, loop bench; at fast the model's settling run of the pair | met |
-| s_toggles | ≥ 8 | 36 | 30 | 35 | the same | met |
+| lock | ≥ 32 cycles | 38 | 31 | 37 | tt and fast: CI d697f19, loop bench (at fast the model's settling run of the pair); slow: `signoff sim signoff/jorim.toml loop --corner slow` with the divider's coupled clock (32 in CI d697f19) | pending: missed at slow |
+| s_toggles | ≥ 8 | 36 | 30 | 35 | CI d697f19, loop bench; at fast the model's settling run of the pair | met |
 | edge_offset | ≤ 4 ps | 60.2 ps | 49.3 ps | 43.1 ps | CI d697f19, loop bench; at fast the pair's short transistor run | pending: missed (DR26, DR27) |
-| start_code_error_lsb | ≤ 8 LSB (design goal) | 0.47 | 6.22 | -2.63 | the same | met |
-| power | ≤ 42 mW analog at tt | 38.6 mW | 31.3 mW | 48.0 mW | the same | met |
-| model_agreement | ≤ 20 % | 120 % | not run | not run | CI d697f19, comparison run at tt: settled shift -8.33 LSB in 5 cycles on transistors, -15.0 LSB in 11 cycles in the model | pending: missed at tt |
+| start_code_error_lsb | ≤ 8 LSB (design goal) | 0.47 | 6.22 | -2.63 | the same (2.08 at tt and 6.32 at slow with the coupled clock, `signoff sim`) | met |
+| power | ≤ 42 mW analog at tt | 39.4 mW | 31.7 mW | 48.0 mW | tt and slow: `signoff sim signoff/jorim.toml loop` with the divider's coupled clock; fast: CI d697f19 | met |
+| model_agreement | ≤ 20 % | not measured | not run | not run | `signoff sim signoff/jorim.toml loop --corner tt` with the divider's coupled clock: the bank step moved the settled code by 1.67 LSB, under 2.5 times the limit cycle, so no comparison (120 % in CI d697f19) | pending: missed at tt |
 | jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | CI d697f19, noise budget in the model bench | met (stretch met) |
 | frac_spur | ≤ -35 dBc | -38.45 dBc | -35.35 dBc | -21.33 dBc | CI d697f19, model bench (model) | pending: missed at fast |
 | ref_spur (stretch) | ≤ -40 dBc | -16.75 dBc | -16.12 dBc | -18.82 dBc | the same (model) | stretch, missed |

@@ -167,7 +167,7 @@ These match the old run of all 64 bands (1.733, 4.103, 1.449, 3.141, 2.035 and 5
 
 The divider bench (bench/divider/divider_ring.sp) runs jorim_oscillator from the top cell as the band bench does, with inj, sel and tdc_clk held low, the band, fine and p lines static behind the code drivers, clk_out into 100 fF, and div_out and tdc_q each into a kit inverter, so the divider takes its clock from the ring tap as the loop deck wires it. Each of two runs starts from its own operating point and a kick: the free ring near 2.0 GHz with modulus 20, and near 3.0 GHz with modulus 30. A run lasts 2 ns plus four divider cycles, and one that stops on the self-heating NaN runs again with rshunt 10 % off, at most twice. bench/divider/divider_ring.py counts the tap's rising edges between rises of div_out. It skips the first cycle, which starts from the chain's power-up state, and counts each of the next two as wrong unless it holds 16 + p, also where it never ended. A run that stopped early gives no figure.
 
-The sign-off row divider_slow_cold runs the bench at the slow corner at -40 °C, with the slow corner's own models (mos_ss, hbt_wcs, res_wcs, cap_wcs) at 1.14 / 2.375 V, where the first cell's clock pairs have the least headroom. Its codes (band 13, fine 670 and band 40, fine 512) put the ring at 2.071 and 3.008 GHz there. Today's divider gives wrong_cycles = 4 there, with no div_out edge in either run (`signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, schematic), so the row stands in signoff/pending (doc/failures.md, Divider).
+The sign-off row divider_slow_cold runs the bench at the slow corner at -40 °C, with the slow corner's own models (mos_ss, hbt_wcs, res_wcs, cap_wcs) at 1.14 / 2.375 V, where the first cell's clock pairs have the least headroom. Its codes (band 13, fine 670 and band 40, fine 512) put the ring at 2.071 and 3.008 GHz there. The divider gives wrong_cycles = 0 there, with 20 and 30 input periods in each checked cycle (`signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, schematic).
 
 ## DTC bench
 

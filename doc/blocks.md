@@ -86,7 +86,7 @@ The TDC clock comes from its own cmos2cml copy. Followers move it down by one VB
 
 ### Divider
 
-The divider is a chain of four 2/3 cells. Each cell divides its clock by 2, or by 3 once per output cycle when its p bit is set and the modulus signal from the next, slower cell is active, so the chain divides by 16 + p. The first two cells are CML latches whose NOR input stages compare single-ended inputs with vref, 105 mV under vcc, which gives a gate and a latch in one stage. Followers take the first cell's output down to the second cell's clock level. A small converter brings the second cell's output to CMOS, and the last two cells are clocked CMOS latches. p0 and p1 reach the CML cells through static HV NMOS shifters, and the third cell's modulus output returns to the second cell through a faster shifter that settles within two input periods. div_out rises when the third cell's modulus output falls, and a p loaded right after one rise of div_out sets the cycle that starts at the next rise.
+The divider is a chain of four 2/3 cells. Each cell divides its clock by 2, or by 3 once per output cycle when its p bit is set and the modulus signal from the next, slower cell is active, so the chain divides by 16 + p. The first two cells are CML latches whose NOR input stages compare single-ended inputs with vref, 105 mV under vcc, which gives a gate and a latch in one stage. The first cell takes the ring tap through 260 fF MIM caps onto a bias line 0.36 vcc under vcc, whose n side sits 27 mV under its p side so that the cell holds still without a clock. Its tails then lose the spread of VBE once, not twice, and keep 0.62 V at slow devices, -40 °C and 2.375 V against 0.75 V at tt (operating point of the band bench's deck, schematic). Followers take the first cell's output down to the second cell's clock level. A small converter brings the second cell's output to CMOS, and the last two cells are clocked CMOS latches. p0 and p1 reach the CML cells through static HV NMOS shifters, and the third cell's modulus output returns to the second cell through a faster shifter that settles within two input periods. div_out rises when the third cell's modulus output falls, and a p loaded right after one rise of div_out sets the cycle that starts at the next rise.
 
 ## Conventions
 

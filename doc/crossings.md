@@ -34,7 +34,7 @@ The ring_dac_ref.sp bench sweeps the temperature itself, so at a crossing only i
 
 ## Results
 
-Each cell gives the bench's key figure and whether the block works. The table and the CPU time below it are written by bench/common/crossings.py. The rows of the ring and the TDC come from a second run of the script with `--blocks ring TDC`, made after the idle devices came to be judged on their DC gain, and the other rows from the whole `make crossings` run before it (33.3 minutes of CPU).
+Each cell gives the bench's key figure and whether the block works. The table and the CPU time below it are written by bench/common/crossings.py. The rows of the ring and the TDC come from a second run of the script with `--blocks ring TDC`, made after the idle devices came to be judged on their DC gain, the divider's row from a run with `--blocks divider` on the divider with its coupled clock (7.9 minutes), and the other rows from the whole `make crossings` run before them (33.3 minutes of CPU).
 
 <!-- table written by bench/common/crossings.py (make crossings); do not edit by hand -->
 | Block | slow and cold (ss, bcs, 1.14 / 2.375 V, -40 C) | fast and hot (ff, wcs, 1.14 / 2.375 V, 125 C) | high supply and hot (tt, bcs, 1.26 / 2.625 V, 125 C) | CPU (min) |
@@ -46,10 +46,10 @@ Each cell gives the bench's key figure and whether the block works. The table an
 | cmos2cml | 281 mV, 123 ps, VCE 1.02 to 1.25 V, LV 1.15 V; works | 295 mV, 85 ps, VCE 1.06 to 1.29 V, LV 1.16 V; works | 317 mV, 85 ps, VCE 1.16 to 1.40 V, LV 1.28 V; works | 0.7 |
 | cml2cmos | duty 49.0 %, VCE 0.87 to 1.10 V, LV 1.14 V; works | duty 52.0 %, VCE 0.74 to 1.01 V, LV 1.14 V; works | duty 51.6 %, VCE 0.74 to 0.96 V, LV 1.26 V; works | 2.8 |
 | TDC | aperture -0.9 ps, 0.64 ns, VCE 0.53 to 1.30 V, LV 1.25 V; works | aperture 1.6 ps, 0.54 ns, VCE 0.54 to 1.17 V, LV 1.17 V, idle latch half 0.27 V at 16.93 % of its tail, gain ratio 0.99; works | aperture 0.0 ps, 0.54 ns, VCE 0.52 to 1.25 V, LV 1.30 V, idle latch half 0.19 V at 122.78 % of its tail, gain ratio 0.88; fails: idle latch half carries 122.78 % of its tail under 0.3 V at gain ratio 0.88 | 5.5 |
-| divider | every modulus, VCE 0.51 to 1.21 V, LV 1.29 V; works | every modulus, VCE 0.35 to 1.09 V, LV 1.25 V; works | no figure (divider_tran: time step too small at xdiv.xk2.xfn) | 13.6 |
+| divider | every modulus, VCE 0.50 to 1.21 V, LV 1.29 V; works | every modulus, VCE 0.34 to 1.09 V, LV 1.25 V; works | no figure (divider_tran: time step too small at xdiv.xk2.xfn) | 7.9 |
 | outbuf | duty 48.9 %, LV 1.14 V; works | duty 52.3 %, LV 1.14 V; works | duty 51.9 %, LV 1.26 V; works | 1.3 |
 
-CPU of the whole table: 33.2 min.
+CPU of the whole table: 27.5 min.
 <!-- end of the generated table -->
 
 ## Failures
@@ -70,7 +70,7 @@ The review of the first transistor loop (DR17 in the design review) left five he
 |---|---|---|---|---|
 | idle inj pair of the mux | 0.20 V VCE at 125 °C | 0.33 V at slow, so no device is under 0.3 V there; 0.29 V at high_hot, at 107 µA, where one npn13G2 keeps 99 % of its gain | ring_idle_pair.sp and npn_gain_vce.sp, slow and high_hot | does no harm |
 | idle half of the TDC latch | 0.20 V VCE at 125 °C | 0.27 V at 65 µA (17 % of the tail) at slow and fast_hot, gain kept 99 %; 0.19 V at 687 µA at high_hot, gain kept 88 % | tdc_idle_pair.sp and npn_gain_vce.sp, slow, fast_hot and high_hot | does no harm at slow and fast_hot; open at high_hot (see above) |
-| divider's conducting CML devices | 0.27 V VCE | 0.51 V at slow_cold and 0.35 V at fast_hot, after the swing and reference rework that gave 0.346 V at slow | divider_tran.sp, crossings | met |
+| divider's conducting CML devices | 0.27 V VCE | 0.50 V at slow_cold and 0.34 V at fast_hot, after the swing and reference rework that gave 0.346 V at slow | divider_tran.sp, crossings | met |
 | divider LV devices | 1.38 V at fast | LV devices of the last cell exceed 1.32 V at fast, most at the lowest moduli | divider_tran.sp, fast | open, the fourth cell's latch stack needs a fix |
 | early divider cycles at fast | divider_ok = 0 in the loop | every one of 12 cycles holds its modulus at 3 GHz, but at 2 GHz every cycle is one input period off (17 and 30 against 16 and 31, 25 and 22 against 24 and 23), as if each cycle took the p of its own cycle | divider_tran.sp, fast | open, a race between the p register and the chain's read of p |
 

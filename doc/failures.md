@@ -109,14 +109,17 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The divider's operating point did not converge** with held CMOS nodes floating at DC. Its operating-point bench uses static inputs and `rshunt` of 100 MΩ.
 - **Held CMOS nodes were pushed 0.45 V past the rails** by gate coupling, 1.65 V across one device at tt. Capacitors of 6 to 14 fF on the held nodes and the held inputs moved to the rail end of each stack give 1.32 V at tt.
 - **NOR inputs sat at 0.23 to 0.29 V VCE at slow** with 250 to 290 mV swing. Swings of 210 to 250 mV and a reference 105 mV under vcc give 0.346 V (bench/divider/divider_tran.sp).
-- **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (bench/divider/divider_tran.sp), against 1.32 V. It is unchanged in a run of this commit (1.384 V at 3 GHz, 1.385 V at 2 GHz).
+- **Open: 1.38 V across one LV device at fast** in the fourth cell's latch stack during switching (bench/divider/divider_tran.sp), against 1.32 V. It is unchanged with the coupled clock (1.385 V at 3 and at 2 GHz, bench/divider/divider_tran.sp at fast by hand, schematic).
 - **bench/common/opcheck.py dropped three LV devices of a hand-run listing.** ngspice writes its warning that the `listing` output will be truncated to stderr in the middle of a long line, and bench/common/ngrun logs both streams together, so those device lines lost their model name and were skipped without a word. opcheck now takes the warning out, which joins the line again, and fails on a kit MOS line that it cannot read. The figures of bench/divider/divider_op.sp at tt did not change, and the loop bench was not hit, since it writes warnings to their own file.
 - **Open: bench/divider/divider_tran.sp stops at high_hot** (tt MOS, bcs passives and HBTs, 1.26 / 2.625 V, 125 °C) with "timestep too small" after the HBT self-heating model receives a NaN temperature, at the end of the supply ramp on a follower of the small converter (xk2.xfn, 3 GHz) and in the bench's input pair (2 GHz). A longer ramp, rshunt, a tighter reltol and Gear integration each stopped the same way, and only a third of the maximum step ran through a 3 ns run (doc/attempts/crossings.md). A whole run at that step would cost about 21 minutes of CPU, so the divider has no figure at that crossing yet.
 - **Open: at fast and 2 GHz every divider cycle is one input period off** (bench/divider/divider_tran.sp at fast, schematic): 17 and 30 against 16 and 31, and 25 and 22 against 24 and 23, while at 3 GHz all 12 checked cycles hold their modulus. Each pair sums to the right count, so the chain takes the new p one cycle early, a race between the p register on div_out and the chain's read of p. The loop's early divider cycles at fast (divider_ok = 0, DR17) may be the same race.
 - **Open: at fast the divider also miscounts inside the loop at 2.45 GHz.** In the fast lock run of the clean-clone CI run of 8a2b3c9 (FCW 24.515625, schematic) the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (cycles 3 to 9 and 25 to 38 after the first injection), and never counted 24 where the modulus was 25; the bench printed divider_ok = 0. At tt every one of the 40 cycles matched its modulus. The ring held its count between injections in every cycle, so the lock figures stand, but the logic's clock from div_out runs one input period long in those cycles. The cause is not found yet, nor whether it is the one of the item above.
-- **Open: the divider stops with slow devices at -40 °C and low supply.** With the slow corner's own models (mos_ss, hbt_wcs, res_wcs, cap_wcs) at -40 °C and 1.14 / 2.375 V, div_out gives no edge on the free ring at 2.071 and 3.008 GHz (`signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, wrong_cycles = 4, schematic). The first CML cell's clock pairs sit two VBE under vcc, so their resistor tails keep 0.44 to 0.57 V and a third less current than at tt, and the toggle latches' swing no longer clears vref. No bench had met the case: the sign-off slow corner is hot, the slow_cold crossing sets bcs HBTs against ss MOS, and divider_tran.sp drives the divider from levels about 60 mV above the ring tap's. The row divider_slow_cold holds it.
-- **Tail sinks in the first cell mend that count but are not in yet.** Every attempt below ran on bench/divider/divider_ring.sp by hand (schematic). LV NMOS sinks of 5 µm by 0.5 µm added 36 fF to the tail node, whose dip of about 140 mV at every clock crossing then took the clock pair's current down just before the hand-over, and the first cell stopped even at tt. Sinks of 0.13 µm length toggled at tt but ran into their triode region at slow and -40 °C. Single npn13G2 tails with light degeneration on a shared base line divide there, once 600 fF holds the base line (without it the tails' collectors pulled it down by 18 mV at every crossing and the tails lost 30 % of their current). At the old typical currents they missed at 125 °C, where the resistor tails' current had risen, so the first cell takes 0.48 and 0.34 mA at tt. The second cell stays on resistor tails, with 25 % more current into loads 20 % lower: sinks in both cells, or more swing in the second cell, left the oscillator's operating point failing at most codes. That divider counts right near 2.0 and 3.0 GHz at tt, slow and fast devices with both supply ends and both temperature ends, but for fast devices at 125 °C and 2.375 V near 2.0 GHz, where every run stopped on the self-heating NaN. It is held back by two sign-off benches. The band deck then needs retries at bands 0 to 3 at tt and slow, with runs aborted on the self-heating NaN or a failed operating point (7 and 2 in the clean-clone CI run of 062f16f, 7 and 22 by hand with the degeneration in rppd, none on today's divider), and signoff voids a deck with any aborted run. The slow lock run holds 31 locked cycles against the row's 32, with the model's start code 6.32 LSB off against 6.22 before, in two runs (the clean-clone CI run of 062f16f and `signoff sim signoff/jorim.toml loop --corner slow`).
-- **Open: the resistor tails also count 28 against 30 at slow, 125 °C and 3.02 GHz** on the free ring (band 57, fine 512; bench/divider/divider_ring.sp by hand, schematic), where the second cell's output reaches its converter with too little swing and the modulus return comes too late for the second cell's swallow.
+- **The divider stopped with slow devices at -40 °C and low supply.** With the slow corner's own models (mos_ss, hbt_wcs, res_wcs, cap_wcs) at -40 °C and 1.14 / 2.375 V, div_out gave no edge on the free ring at 2.071 and 3.008 GHz (`signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, wrong_cycles = 4, schematic). The first CML cell's clock pairs sat one VBE under the ring tap, itself one VBE under vcc, so their resistor tails kept 0.44 to 0.57 V and a third less current than at tt, and the toggle latches' swing no longer cleared vref. No bench had met the case: the sign-off slow corner is hot, the slow_cold crossing sets bcs HBTs against ss MOS, and divider_tran.sp drives the divider from levels about 60 mV above the ring tap's. The first cell now takes the tap through 260 fF MIM caps onto a bias line 0.36 vcc under vcc, which does not move with VBE, so its tails keep 0.62 V there against 0.75 V at tt, and the row divider_slow_cold gives wrong_cycles = 0.
+- **Tail sinks under the first cell's clock pairs mended the count but failed two sign-off benches.** LV NMOS sinks of 5 µm by 0.5 µm added 36 fF to the tail node, whose dip at every clock crossing starved the latch at its hand-over, and the first cell stopped even at tt; sinks of 0.13 µm length ran into their triode region at slow and -40 °C. Single npn13G2 tails on a base line held by 600 fF divided at every corner (bench/divider/divider_ring.sp by hand, schematic), but the band deck then aborted runs on the self-heating NaN or a failed operating point at bands 0 to 3 (7 at tt and 2 at slow in the clean-clone CI run of 062f16f), and the slow lock run held 31 locked cycles against 32. The coupled clock took their place.
+- **With the coupled clock the oscillator's operating point failed at many codes.** We ran the band deck's circuit through an operating point at each of its 16 codes at tt, slow and fast, three times a code in one ngspice process, by hand (schematic); ngspice resets the self-heating NaN once a process, so a code that fails its second run aborts in the band deck. With both sides of the bias line equal the first cell rests at its balanced point, and at fast 7 of the 16 codes failed with the line 0.24 vcc under vcc and 10 with it 0.36 vcc under vcc and 7.2 µm tails. An offset of 27 mV between the two sides removed those, but 2 or 3 codes still failed at slow, and every change to the self-heating of the latches' devices or to the first cell's tails moved the failures between codes and corners. With self-heating off in every clock pair (1 to 2 K of warming) and tails of 6.6 and 11.6 µm no code failed at any of the three corners, and the band deck tried no run again at tt, slow or fast. Tails of 7.2 µm there had missed the second cell's swallow at slow, 125 °C and 3.002 GHz (28 against 30), where the resistor tails had counted right.
+- **Open: with the coupled clock the slow lock run holds 31 locked cycles against 32** (`signoff sim signoff/jorim.toml loop --corner slow`, schematic; 32 in the clean-clone CI run of d697f19). The transistors settle at the same fine code, 474, and walk there the same way one code higher: the fitted ring moved by about 1e-5 and the model's preset fine code from 481.75 to 482, so the run enters the 4 LSB window one decision later. The row had no margin before, since the model's start code at slow sits about 8 LSB above the transistors' (start_code_error_lsb 6.22, now 6.32). The tail sinks gave the same 31. The divider's sizes were not tuned towards the fit's rounding; a start code nearer the transistors' at slow is the fix.
+- **Open: with fast devices at 125 °C the free-ring runs near 2.1 to 2.4 GHz stop on the self-heating NaN** (bench/divider/divider_ring.sp by hand at bands 0 to 4, three tries each, at 1.14 / 2.375 V and at 1.26 / 2.625 V, schematic), so the divider has no count there; at 2.57, 2.88, 3.25 and 3.52 GHz it counts right. Elsewhere it counts right at tt, slow and fast devices at both supply ends and at -40 and 125 °C, with moduli 16, 20, 30 and 31 from 1.78 to 3.36 GHz.
+- **Open: the divider counts 28 against 30 at slow, 125 °C and 3.020 GHz** on the free ring (band 57, fine 512), and right at 3.002 GHz (band 56), before and after the coupled clock (bench/divider/divider_ring.sp by hand, schematic), where the second cell's output reaches its converter with too little swing and the modulus return comes too late for the second cell's swallow.
 
 ## Logic
 
