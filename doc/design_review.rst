@@ -336,3 +336,9 @@ The landed loop was read as netlists, logic, model and bench logs, a 5 ns cut of
      - First cell clocked through MIM caps from a line 0.36 vcc under vcc.
      - row divider_slow_cold.
      - met (divider bench, schematic)
+   * - DR40
+     - serious
+     - The fit fitted band 32, the model preset band 31, 0.6 % off across the top carry; the slow lock run only walked.
+     - Fit about the band the search ends on.
+     - row lock at slow.
+     - met (loop bench, schematic)

@@ -634,7 +634,8 @@ def band_sweep(ring, pool, first):
 
 
 def band_estimate(freqs):
-    """Band and fine code of the target from the mid-code sweep, the fine span guessed."""
+    """The first band whose mid code the sweep's cubic puts at the target or above, and the
+    cubic's frequency step a fine code there, the fine span guessed."""
     bands = np.array(GLOBAL_BANDS, dtype=float)
     curve = np.polyfit(bands, freqs, 3)
     mids = np.polyval(curve, np.arange(64))
@@ -643,8 +644,36 @@ def band_estimate(freqs):
         raise loop.LoopError(f"the band sweep ({freqs.min() * 1e-9:.3f} to {freqs.max() * 1e-9:.3f} GHz) "
                              f"does not place {TARGET * 1e-9:.4f} GHz")
     band = int(reach[0])
-    slope = np.polyval(np.polyder(curve), band) * FINE_SPAN_GUESS / 1024
-    fine = int(round(512 + (TARGET - mids[band]) / slope))
+    return band, np.polyval(np.polyder(curve), band) * FINE_SPAN_GUESS / 1024
+
+
+def search_band(ring, pool, estimate, slope):
+    """The band that the logic's band search ends on, the highest band whose mid code runs below
+    the target, from mid codes measured from the estimate's neighbours outwards, and the fine code
+    of the target there. The law is fitted about that band's codes, where the model's cold start
+    presets the transistor runs, since a law fitted on a neighbouring band can miss by a whole
+    band's share across a carry of the band code (0.6 % at band 31 at slow, fitted on band 32)."""
+    mids = {}
+
+    def mid(band):
+        if band not in mids:
+            mids[band] = pool.submit(ring.measure, band, 512, "band", None, True)
+        code, hz = mids[band].result()
+        return hz + (512 - code) * slope
+
+    # the estimate and the band below it side by side, since the search ends on either as a rule
+    for band in (estimate - 1, estimate):
+        if 0 <= band <= 63:
+            mids[band] = pool.submit(ring.measure, band, 512, "band", None, True)
+    band = estimate
+    while band > 0 and mid(band) >= TARGET:
+        band -= 1
+    while band < 63 and mid(band + 1) < TARGET:
+        band += 1
+    if mid(band) >= TARGET:
+        raise loop.LoopError(f"band 0 runs at {mid(0) * 1e-9:.4f} GHz at mid code, above the target")
+    step = (mid(band + 1) - mid(band)) if band < 63 else slope * 1024 / FINE_SPAN_GUESS
+    fine = int(round(512 + (TARGET - mid(band)) / step * 1024 / FINE_SPAN_GUESS))
     return band, min(max(fine, LOCAL_MARGIN), 1023 - LOCAL_MARGIN)
 
 
@@ -903,7 +932,8 @@ def fit(base, corner, runner, temperature=False):
         step_job, aperture_job, dtc_job = block_jobs(base, runner, pool, header, files)
         global_freqs = np.array(band_sweep(ring, pool, first))
         ring.publish()
-        band, centre = band_estimate(global_freqs)
+        estimate, slope = band_estimate(global_freqs)
+        band, centre = search_band(ring, pool, estimate, slope)
 
         # the held deck and the long run at the free-running code
         offsets_job = pool.submit(offsets, base, runner, pool, header, files, band, centre, aperture_job, step_job)
@@ -952,7 +982,8 @@ def fit(base, corner, runner, temperature=False):
     }
     share = ring.share(RING_WINDOW)
     checks = {
-        "ring_op_band": law["band"], "ring_op_fine": law["fine"], "ring_locked_ghz": goal * 1e-9,
+        "ring_search_band": band, "ring_op_band": law["band"], "ring_op_fine": law["fine"],
+        "ring_locked_ghz": goal * 1e-9,
         "ring_locked_fine": law["goal_fine"],
         "ring_local_residual_lsb": law["local_residual"], "ring_global_residual_pct": law["global_residual"],
         "ring_settled_share_ppm": 1e6 * (share - 1),

@@ -27,6 +27,13 @@ def test_held_run_retries_on_a_missing_operating_point(monkeypatch):
     assert calls[1][0].index(loop.OP_RETRY) > calls[1][0].index(loop.OPTIONS_LINE)
 
 
+def test_held_run_retries_on_the_runner_it_is_given(monkeypatch):
+    calls, own = [], []
+    monkeypatch.setattr(loop, "run_ngspice", runner([], calls))
+    assert loop.run_held("unused", DECK, "inject_s1_0", runner([LoopError(NO_OPERATING_POINT), "ok"], own)) == "ok"
+    assert calls == [] and [name for _, name in own] == ["inject_s1_0", "inject_s1_0_gmin"]
+
+
 def test_held_run_passes_other_failures_on(monkeypatch):
     calls = []
     failure = LoopError("ngspice failed on free.sp:\nError: unknown subckt: xring")

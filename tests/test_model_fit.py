@@ -634,3 +634,71 @@ def test_the_block_benches_run_one_after_another(monkeypatch, tmp_path):
         with pytest.raises(LoopError, match="DTC law"):
             dtc.result(timeout=5)
     assert order == ["step", "aperture", "law"]
+
+
+# band of the logic's search
+
+class MidRing:
+    """Mid-code frequencies from a table, with the code each band runs at."""
+
+    def __init__(self, mids, codes=None, fail=()):
+        self.mids, self.codes, self.fail, self.calls = mids, codes or {}, fail, []
+
+    def measure(self, band, fine, kind="local", tries=None, seeded=False):
+        self.calls.append(band)
+        if band in self.fail:
+            raise LoopError(f"no operating point at band {band}, fine 512")
+        return self.codes.get(band, fine), self.mids[band]
+
+
+# bands 1 % apart, band 30's mid 0.25 of a band below the target
+STEP_MIDS = {band: model_fit.TARGET * (1 + 0.01 * (band - 30.25)) for band in range(64)}
+STEP_SLOPE = 0.01 * model_fit.TARGET * model_fit.FINE_SPAN_GUESS / 1024
+
+
+@pytest.mark.parametrize("estimate", [32, 28, 30, 31])
+def test_the_search_band_is_the_highest_band_below_the_target_from_either_side(estimate):
+    ring = MidRing(STEP_MIDS)
+    with ThreadPoolExecutor(4) as pool:
+        band, fine = model_fit.search_band(ring, pool, estimate, STEP_SLOPE)
+    assert band == 30
+    # a quarter of a band above mid code, a band being 1024 / FINE_SPAN_GUESS codes
+    assert fine == round(512 + 0.25 * 1024 / model_fit.FINE_SPAN_GUESS)
+    assert set(ring.calls) <= {estimate - 1, estimate, 29, 30, 31, 32}
+
+
+def test_a_band_that_runs_fast_across_a_carry_moves_the_search_down():
+    mids = dict(STEP_MIDS)
+    mids[31] = model_fit.TARGET * 1.001
+    mids[30] = model_fit.TARGET * 1.0005
+    with ThreadPoolExecutor(4) as pool:
+        band, _ = model_fit.search_band(MidRing(mids), pool, 31, STEP_SLOPE)
+    assert band == 29
+
+
+def test_a_mid_run_on_a_neighbouring_code_is_taken_back_to_mid_code():
+    # band 30 ran at code 612 and 0.25 band too fast there; at 512 it is below the target
+    mids = dict(STEP_MIDS)
+    mids[30] = STEP_MIDS[30] + 100 * STEP_SLOPE
+    with ThreadPoolExecutor(4) as pool:
+        band, fine = model_fit.search_band(MidRing(mids, codes={30: 612}), pool, 31, STEP_SLOPE)
+    assert band == 30 and abs(fine - 602) <= 1
+
+
+def test_the_search_fails_when_band_0_runs_above_the_target():
+    mids = {band: model_fit.TARGET * (1.01 + 0.01 * band) for band in range(64)}
+    with ThreadPoolExecutor(4) as pool, pytest.raises(LoopError, match="above the target"):
+        model_fit.search_band(MidRing(mids), pool, 2, STEP_SLOPE)
+
+
+def test_a_band_without_an_operating_point_stops_the_search():
+    with ThreadPoolExecutor(4) as pool, pytest.raises(LoopError, match="no operating point"):
+        model_fit.search_band(MidRing(STEP_MIDS, fail=(31,)), pool, 32, STEP_SLOPE)
+
+
+def test_the_estimate_is_the_first_band_the_sweep_puts_above_the_target():
+    freqs = np.array([STEP_MIDS[band] for band in model_fit.GLOBAL_BANDS])
+    band, slope = model_fit.band_estimate(freqs)
+    assert band == 31 and slope == pytest.approx(STEP_SLOPE, rel=1e-6)
+    with pytest.raises(LoopError, match="does not place"):
+        model_fit.band_estimate(freqs * 0.5)

@@ -136,17 +136,18 @@ def run_ngspice(folder, deck, name):
 OP_FAILED = re.compile(r"initial timepoint|stepping failed|Transient op failed")
 
 
-def run_held(folder, deck, name):
-    """Run a held deck, and once more with gmin stepping alone if it finds no operating point.
-    Near 3.0 GHz at tt the whole deck found none with the default path (band 26, fine 183,
-    "trouble with xring.xqr1"), while dynamic gmin stepping converged at once."""
+def run_held(folder, deck, name, run=None):
+    """Run a held deck (with run, or run_ngspice), and once more with gmin stepping alone if it
+    finds no operating point. Near 3.0 GHz at tt the whole deck found none with the default path
+    (band 26, fine 183, "trouble with xring.xqr1"), while dynamic gmin stepping converged at once."""
+    run = run or run_ngspice
     try:
-        return run_ngspice(folder, deck, name)
+        return run(folder, deck, name)
     except LoopError as error:
         if not OP_FAILED.search(str(error)) or OPTIONS_LINE not in deck:
             raise
         print(f"{name}: no operating point, run again with gmin stepping alone")
-        return run_ngspice(folder, deck.replace(OPTIONS_LINE, OPTIONS_LINE + "\n" + OP_RETRY), name + "_gmin")
+        return run(folder, deck.replace(OPTIONS_LINE, OPTIONS_LINE + "\n" + OP_RETRY), name + "_gmin")
 
 
 def figures(text):
@@ -220,7 +221,9 @@ def inject_twice(folder, header, files, ports, fcw, band, code, free_edges, free
         deck = loopdeck.free_run_deck(title, header, files, ports, fcw, band, code, later + delay + INJECT_SPAN,
                              injections=[(rise, polarity), (later, second_polarity)])
         try:
-            run(folder, deck, f"inject_s{polarity}_{attempt}")
+            # The s = 1 deck at band 13, fine 745 at tt took the self-heating NaN in its operating
+            # point, which gmin stepping alone passes.
+            run_held(folder, deck, f"inject_s{polarity}_{attempt}", run)
         except LoopError as error:
             # The HBT model's self-heating took a NaN on the mux's recirculating pair at fast in
             # one such run and the step collapsed; the same deck 0.5 ps later runs through.

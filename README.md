@@ -30,7 +30,7 @@ The analog part is one top cell, jorim_analog in circuits/jorim.sp, which joins 
 
 ## Results
 
-Every figure below comes from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. "CI d697f19" is the clean-clone run of .ci/run on that commit (`signoff run signoff/jorim.toml`, every bench at every corner and the three planted faults), which ended in SIGNOFF OPEN in 57.4 minutes with 523 tests passed. The history of the CI runs is in doc/benches.md.
+Every figure below comes from the schematic netlists of circuits/ with estimated wire loads, or from the model where the row says so. No block is drawn yet, so nothing is extracted. "CI d697f19" is the clean-clone run of .ci/run on that commit (`signoff run signoff/jorim.toml`, every bench at every corner and the three planted faults), which ended in SIGNOFF OPEN in 57.4 minutes with 523 tests passed. The history of the CI runs is in doc/benches.md. "sim" is `signoff sim signoff/jorim.toml BENCH --corner CORNER` at each corner on the circuits and the fit of this commit (schematic).
 
 | Row | Limit | tt | slow | fast | Run | State |
 |---|---|---|---|---|---|---|
@@ -39,25 +39,25 @@ Every figure below comes from the schematic netlists of circuits/ with estimated
 | divider_slow_cold | 0 wrong divider cycles, slow models at -40 °C | | 0 of 4 (ring at 2.071 and 3.008 GHz) | | `signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, divider bench | met |
 | dtc_range | ≥ 300 ps, every one of 8 samples | 519.4 ps | 723.2 ps | 391.5 ps | CI d697f19, dtc bench, worst of 8 samples | met |
 | dtc_step | ≤ 3 ps, every one of 8 samples | 5.59 ps | 8.67 ps | 4.17 ps | CI d697f19, dtc bench, worst of 8 samples against one law for both polarities | pending: missed, the reversed polarity's fine gain (DR27) |
-| lock_tt | ≥ 32 cycles at tt | 38 | | | CI d697f19, loop bench, lock run on a reference 1 ps late (doc/failures.md) | met |
-| lock | ≥ 32 cycles | 38 | 31 | 37 | tt and fast: CI d697f19, loop bench (at fast the model's settling run of the pair); slow: `signoff sim signoff/jorim.toml loop --corner slow` with the divider's coupled clock (32 in CI d697f19) | pending: missed at slow |
-| s_toggles | ≥ 8 | 36 | 30 | 35 | CI d697f19, loop bench; at fast the model's settling run of the pair | met |
-| edge_offset | ≤ 4 ps | 60.2 ps | 49.3 ps | 43.1 ps | CI d697f19, loop bench; at fast the pair's short transistor run | pending: missed (DR26, DR27) |
-| start_code_error_lsb | ≤ 8 LSB (design goal) | 0.47 | 6.22 | -2.63 | the same (2.08 at tt and 6.32 at slow with the coupled clock, `signoff sim`) | met |
-| power | ≤ 42 mW analog at tt | 39.4 mW | 31.7 mW | 48.0 mW | tt and slow: `signoff sim signoff/jorim.toml loop` with the divider's coupled clock; fast: CI d697f19 | met |
-| model_agreement | ≤ 20 % | not measured | not run | not run | `signoff sim signoff/jorim.toml loop --corner tt` with the divider's coupled clock: the bank step moved the settled code by 1.67 LSB, under 2.5 times the limit cycle, so no comparison (120 % in CI d697f19) | pending: missed at tt |
-| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | CI d697f19, noise budget in the model bench | met (stretch met) |
-| frac_spur | ≤ -35 dBc | -38.45 dBc | -35.35 dBc | -21.33 dBc | CI d697f19, model bench (model) | pending: missed at fast |
-| ref_spur (stretch) | ≤ -40 dBc | -16.75 dBc | -16.12 dBc | -18.82 dBc | the same (model) | stretch, missed |
+| lock_tt | ≥ 32 cycles at tt | 38 | | | sim, loop bench, lock run on a reference 1 ps late (doc/failures.md) | met |
+| lock | ≥ 32 cycles | 38 | 32 | 37 | sim, loop bench (at fast the model's settling run of the pair) | met |
+| s_toggles | ≥ 8 | 36 | 30 | 35 | sim, loop bench; at fast the model's settling run of the pair | met |
+| edge_offset | ≤ 4 ps | 61.75 ps | 41.32 ps | 38.65 ps | sim, loop bench; at fast the pair's short transistor run | pending: missed (DR26, DR27) |
+| start_code_error_lsb | ≤ 8 LSB (design goal) | 2.08 | 5.84 | -0.25 | sim, loop bench (early_share 0.526 / 0.812 / 0.250) | met |
+| power | ≤ 42 mW analog at tt | 39.4 mW | 31.6 mW | 49.0 mW | sim, loop bench | met |
+| model_agreement | ≤ 20 % | not measured | not run | not run | sim at tt: the bank step moved the settled code by 1.67 LSB, under 2.5 times the limit cycle, so no comparison (120 % in CI d697f19) | pending: missed at tt |
+| jitter | ≤ 6 ps rms at slow (stretch 4), estimate | | 2.03 ps | | sim, noise budget in the model bench | met (stretch met) |
+| frac_spur | ≤ -35 dBc | -36.15 dBc | -35.08 dBc | -22.01 dBc | sim, model bench (model) | pending: missed at fast |
+| ref_spur (stretch) | ≤ -40 dBc | -16.70 dBc | -15.63 dBc | -18.49 dBc | the same (model) | stretch, missed |
 | lock_time | ≤ 50 µs | 10.32 µs | 10.32 µs | 10.32 µs | the same (model) | met |
-| temp_ramp | 0 slips | 0 | 0 | 0, on the committed temperature law | the same (model) | met |
+| temp_ramp | 0 slips | 0 | 0 | 0 | the same (model) | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures in 16 cases, 0 unknown outputs | | | CI d697f19, bench logic (the logic bench around the model in Verilator, the reset bench in Icarus) | met |
 | route, setup_slack, hold_slack, logic_power | 0, ≥ 0 ns, ≥ 0 ns, ≤ 3 mW | not built | | | | pending |
 | bringup, bringup_steps | 0 failures, ≥ 5 steps | not built | | | | pending |
 
 The loop rows come from the loop bench, which fits the model at its corner, starts the transistor runs from the model's converged codes (band, fine, g, K, w and the band-step amount) and runs the whole transistor deck for 40 reference cycles from the first injection, with the logic co-simulated through d_cosim and Verilator. JORIM keeps these whole transistor runs, the stronger of the two tests that the specification allows, wherever one fits in 40 reference cycles and 45 minutes at its corner, which holds at tt and slow. At fast a reference cycle costs about 80 s of CPU, so the 40 cycles would take over an hour, and the pair of runs takes their place. The model's settling run, fitted at fast and started from the same codes and phase step as a lock run, gives locked_cycles, s_toggles and start_error_ps. A short transistor run of 14 reference cycles, started in lock from the model's codes, gives edge_offset and the other figures. It must hold the right count from its third cycle on and step the fine code the right way after every decision whose sampled lead is 3 ps or more, at least four times (count_ok, correction_right, correction_wrong). The comparison run for model_agreement runs at tt only. In the whole fast run of the CI run of 8a2b3c9 the divider counted 25 in 11 of the 20 divider cycles whose modulus was 24 (divider_ok = 0), while the ring held its count between injections (doc/failures.md, Divider). The pair's short run in CI d697f19, on the bridged code lines, counted every divider cycle right (divider_ok = 1).
 
-The model rows come from the model bench, which fits the model at the corner (model/fit.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the ring's temperature law) and runs the model's rows (model/run.py). At fast the fit found no operating point for the loaded ring at 27 °C, so the ramp there runs on the temperature law of model/params/fast.txt, which an earlier fit wrote (fit.temperature_law_fitted = 0). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.57, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC rows come from 8 mismatch samples a corner of the dtc bench, which times the fine bits, three bow codes and both ends of every tap at both polarities and judges the step against one law for both polarities, as the logic keeps it.
+The model rows come from the model bench, which fits the model at the corner (model/fit.py through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the ring's temperature law) and runs the model's rows (model/run.py). The fit takes the ring's temperature law at every corner (fit.temperature_law_fitted = 1 in the sim runs). The jitter is an estimate from simulated sensitivities and device noise at 2.45 GHz: ring 0.98, tail DAC bias 1.64, DTC 0.57, reference 0.37, fine dither 0.16 and TDC 0.003 ps (noise/README.md). The DTC rows come from 8 mismatch samples a corner of the dtc bench, which times the fine bits, three bow codes and both ends of every tap at both polarities and judges the step against one law for both polarities, as the logic keeps it.
 
 A reference cycle of the whole deck costs 45 / 44 / 71 s of CPU at tt / slow / fast in CI d697f19, register writes included, with the code lines on bridges and the logic's output resistance. The loop bench's fit takes 12.8 / 17.6 / 19.2 min of CPU and 6.6 / 8.1 / 9.8 min of wall, and a dtc sample 2.5 to 4.8 min of ngspice analysis time under the run's load. The whole CI run took 57.4 minutes, set by the tt and slow loop benches (their fits, then 40 cycles), so the 60 minute aim is met, while the fit budget of 15 min of CPU and 6 min of wall, the 2 minutes a DTC sample and the 40 s a cycle at tt are not (doc/benches.md, Sign-off runs in CI).
 

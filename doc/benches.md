@@ -12,7 +12,7 @@ A tt lock run that stops on the HBT self-heating NaN runs again with the 100 MHz
 
 At fast the pair of runs takes the place of the lock run (PAIR_CORNERS in bench/loop/loop.py), since a reference cycle there costs about 80 s of CPU and 40 cycles would take over an hour, past the 45 minutes that a corner's transistor run may take. The settling run is the model, fitted at fast, started from the lock run's codes with the lock run's gears, register writes and phase step (looppresets.model_settling), and its cycles are counted as the lock run counts them: locked_cycles, s_toggles and start_error_ps come from it. The short run is the transistor deck for 14 reference cycles from the first injection, from the same codes with no phase step. Its figures carry the prefix short_ where they have a namesake from the settling run, and edge_offset_ps, power_mw, the window figures and the divider's counts come from it. It must show the right count in every cycle from the third on, since the first two run before the modulator's first output reaches the count (every run and the model show the same). It must also show corrections of the right sign. For each injection the bench takes the TDC's sampling instant (the rising crossing of its clock pair nearest the injection) less the recirculating edge nearest it (lead_ps in cycles.txt). A lead means that the ring ran fast, and the decision on it moves the DAC code two injections later, so the code must step down between injections k + 1 and k + 2 after a lead at k, and up after a lag. Steps after a lead of under 3 ps, inside the latch's aperture, are not counted, and at least four must be counted with none the wrong way. `make loop CORNER=fast WHOLE=1` runs the whole lock run there instead.
 
-The lock run starts injection from the model's codes and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge. start_code_error_lsb is the model's fine code less the mean code over the locked cycles, and the design goal is 8 LSB at most (DR15).
+The lock run starts injection from the model's codes and steps the reference's phase by 0.35 of an output period three cycles later, so the loop tracks from a phase error of at least 100 ps. The fine loop takes 1 LSB a decision for its first 8 decisions and 1/8 LSB after that, and the LMS runs from the ninth decision on. The edge offset is taken over the settled cycles only, which are the locked cycles after the acquisition gear and after the stepped reference edge. start_code_error_lsb is the model's fine code less the mean code over the locked cycles, and the design goal is 8 LSB at most (DR15). early_share is the share of early decisions over the locked cycles: near 1 it shows a code still walking at the tracking gear, which the 4 LSB window of locked_cycles can count for 30 cycles and more.
 
 The comparison run checks the model's dynamics against the transistors (DR6, DR19). It runs at tt only. A reference cycle costs about 44 s of CPU at slow, where the lock run already sets the length of the sign-off run, and at fast the pair serves, so slow and fast leave the comparison run out. In the clean-clone CI run of d697f19 the bank step moved the transistors' settled code by -8.33 LSB, 4.2 times the limit cycle, and model_error_pct came out at 120 %: the transistors settled in 5 cycles and the model in 11, and the model's shift of -15.0 LSB is 80 % larger (an edge drift of 0.53 against 0.95 ps per LSB and reference period). Before the code lines went onto bridges the same step had moved the transistors' code by only 1.67 LSB. The transistors' decisions still follow s through the polarity split (DR27), so the comparison waits for the crossbar reverser. Its fine loop takes 1 LSB a decision throughout (LOOP_GAIN 0x800). The loader sets the TRIM register 4 reference cycles after injection came on and clears it 23 cycles after, and the model runs from the same codes with the same registers, the same write schedule and the measured step (model_top's +trim_ps, +trim_on and +trim_off). For both, the per-cycle fine codes give the settled shift (the mean code over the 3 cycles before the step goes back, less that before it goes out), the limit cycle's span (the larger peak-to-peak code of those two windows), the settling time (cycles from the step to the first code within that span of the new level) and the time half way back. Each is counted from the run's own step, since the co-simulated loader's step lands two cycles later after injection-on than the model's. model_error_pct is the largest relative error of the model's figures against the transistors'. When the shift is under 2.5 times the limit cycle's span, or the transistors' code never settles, no model_error_pct is printed and the bench says why, so the row model_agreement stays unmeasured while the lock run's figures stand.
 
@@ -284,7 +284,7 @@ It keeps at most `--jobs` ngspice runs going, prints every fitted figure as `fit
 
 | Parameters | Bench | Fit |
 |---|---|---|
-| ring_f_ghz, ring_fine_weight | bench/ring/ring_loaded.sp: jorim_oscillator of circuits/jorim.sp, which holds the DAC, the ring and every block that loads it (the three converters, the TDC, the divider, outbuf into 100 fF) with their wires | cubic in band + fine × weight by weighted least squares over six bands at mid code, both ends of the operating band, the free-running code and three codes about the locked code |
+| ring_f_ghz, ring_fine_weight | bench/ring/ring_loaded.sp: jorim_oscillator of circuits/jorim.sp, which holds the DAC, the ring and every block that loads it (the three converters, the TDC, the divider, outbuf into 100 fF) with their wires | cubic in band + fine × weight by weighted least squares over six bands at mid code, the mid codes of the bands about the target, both ends of the operating band, the free-running code and three codes about the locked code; the operating band is the highest whose mid code runs below the target, where the logic's band search ends |
 | ring_tc_per_k | the same deck held for 24 ns at -40, 27 and 125 °C | quadratic through the three settled frequencies |
 | ring_fine_hz_per_lsb | the three codes about the locked code | straight-line slope |
 | ring_step_delay_ps, ring_step_tau_ps | the same deck at the corner's temperature, 16 LSB up at 24 ns and on to 42 ns | dead time and first-order time constant, least squares on three-cycle windows against the period before the step |

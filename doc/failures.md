@@ -117,7 +117,6 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **The divider stopped with slow devices at -40 °C and low supply.** With the slow corner's own models (mos_ss, hbt_wcs, res_wcs, cap_wcs) at -40 °C and 1.14 / 2.375 V, div_out gave no edge on the free ring at 2.071 and 3.008 GHz (`signoff sim signoff/jorim.toml divider --corner slow --at temp=-40`, wrong_cycles = 4, schematic). The first CML cell's clock pairs sat one VBE under the ring tap, itself one VBE under vcc, so their resistor tails kept 0.44 to 0.57 V and a third less current than at tt, and the toggle latches' swing no longer cleared vref. No bench had met the case: the sign-off slow corner is hot, the slow_cold crossing sets bcs HBTs against ss MOS, and divider_tran.sp drives the divider from levels about 60 mV above the ring tap's. The first cell now takes the tap through 260 fF MIM caps onto a bias line 0.36 vcc under vcc, which does not move with VBE, so its tails keep 0.62 V there against 0.75 V at tt, and the row divider_slow_cold gives wrong_cycles = 0.
 - **Tail sinks under the first cell's clock pairs mended the count but failed two sign-off benches.** LV NMOS sinks of 5 µm by 0.5 µm added 36 fF to the tail node, whose dip at every clock crossing starved the latch at its hand-over, and the first cell stopped even at tt; sinks of 0.13 µm length ran into their triode region at slow and -40 °C. Single npn13G2 tails on a base line held by 600 fF divided at every corner (bench/divider/divider_ring.sp by hand, schematic), but the band deck then aborted runs on the self-heating NaN or a failed operating point at bands 0 to 3 (7 at tt and 2 at slow in the clean-clone CI run of 062f16f), and the slow lock run held 31 locked cycles against 32. The coupled clock took their place.
 - **With the coupled clock the oscillator's operating point failed at many codes.** We ran the band deck's circuit through an operating point at each of its 16 codes at tt, slow and fast, three times a code in one ngspice process, by hand (schematic); ngspice resets the self-heating NaN once a process, so a code that fails its second run aborts in the band deck. With both sides of the bias line equal the first cell rests at its balanced point, and at fast 7 of the 16 codes failed with the line 0.24 vcc under vcc and 10 with it 0.36 vcc under vcc and 7.2 µm tails. An offset of 27 mV between the two sides removed those, but 2 or 3 codes still failed at slow, and every change to the self-heating of the latches' devices or to the first cell's tails moved the failures between codes and corners. With self-heating off in every clock pair (1 to 2 K of warming) and tails of 6.6 and 11.6 µm no code failed at any of the three corners, and the band deck tried no run again at tt, slow or fast. Tails of 7.2 µm there had missed the second cell's swallow at slow, 125 °C and 3.002 GHz (28 against 30), where the resistor tails had counted right.
-- **Open: with the coupled clock the slow lock run holds 31 locked cycles against 32** (`signoff sim signoff/jorim.toml loop --corner slow`, schematic; 32 in the clean-clone CI run of d697f19). The transistors settle at the same fine code, 474, and walk there the same way one code higher: the fitted ring moved by about 1e-5 and the model's preset fine code from 481.75 to 482, so the run enters the 4 LSB window one decision later. The row had no margin before, since the model's start code at slow sits about 8 LSB above the transistors' (start_code_error_lsb 6.22, now 6.32). The tail sinks gave the same 31. The divider's sizes were not tuned towards the fit's rounding; a start code nearer the transistors' at slow is the fix.
 - **Open: with fast devices at 125 °C the free-ring runs near 2.1 to 2.4 GHz stop on the self-heating NaN** (bench/divider/divider_ring.sp by hand at bands 0 to 4, three tries each, at 1.14 / 2.375 V and at 1.26 / 2.625 V, schematic), so the divider has no count there; at 2.57, 2.88, 3.25 and 3.52 GHz it counts right. Elsewhere it counts right at tt, slow and fast devices at both supply ends and at -40 and 125 °C, with moduli 16, 20, 30 and 31 from 1.78 to 3.36 GHz.
 - **Open: the divider counts 28 against 30 at slow, 125 °C and 3.020 GHz** on the free ring (band 57, fine 512), and right at 3.002 GHz (band 56), before and after the coupled clock (bench/divider/divider_ring.sp by hand, schematic), where the second cell's output reaches its converter with too little swing and the modulus return comes too late for the second cell's swallow.
 
@@ -197,6 +196,8 @@ Each entry is a failure met while building JORIM, with its cause and the fix tha
 - **Starting the injection runs from the free run's operating point moved the ring by 21 to 26 ps at 3 ns** (held deck at fast, every node of the free run's initial solution as a `.nodeset`, model/fit.py, schematic). It cut the operating point from 3,748 to 12 Newton iterations, but both injections then missed on their first run, which cost more than it saved. The injection runs start as the bench has them.
 - **Open: a `.nodeset` start saves no Newton iterations at slow.** The loaded ring at band 32, fine 202 and 125 °C took 2,992 iterations for its operating point on the bench's path and 3,028 with its own printed solution as nodesets, and the band's ends and the codes about the locked one took 2,400 to 2,800 from the long run's point. Whatever the start, the first Newton pass hands the HBT self-heating model a NaN and dynamic gmin stepping follows. Gmin stepping alone took 2,833 (`noopiter gminfactor=100`), a factor of 1000 failed after 4,873, and source stepping alone failed (ring_loaded.sp cut to 30 ps, slow, schematic). At fast the same nodesets converge in 12 to 16 iterations, so the saving there is real.
 - **Open: the model fit misses its budget of 15 minutes of CPU and 6 of wall time at slow and fast** (Benches, Model parameters). The operating points of the loaded ring, about 2,800 Newton iterations each at slow, the held deck's whole-deck runs and the 42 ns long run are most of what is left, and none of them can be shortened without moving a fitted parameter.
+- **The slow lock run walked for all 40 cycles, from a start code that the law placed on a band it had not measured.** With the divider's coupled clock it held 31 locked cycles against 32 (`signoff sim signoff/jorim.toml loop --corner slow` on 5a75c13, schematic). Every decision after the second was early, so the fine code fell 1/8 LSB a cycle from 478 to 474 (early_share 1.000), and the 4 LSB window counted a walk, not a settled loop. The modulus sequence was the modulator's for the run's own div_out: 40 changes in its 46 divider cycles, each within 1 ns after a div_out rise, and a first-order accumulator of 33/64 fits it from the FCW write on (a script by hand on the run's waveforms). The fit had chosen band 32, the first band whose mid code a cubic through six bands puts above the target, and fitted the law about its codes; the logic's band search, and the model's cold start, took band 31. Across the band code's top carry band 31 runs 0.6 % (about 190 LSB) faster than the law said, so the code that the run walked towards lay far under 474 (not run to its end): bench/ring/ring_loaded.sp at band 31, fine 474 to 490 gave 2.4513 to 2.4526 GHz against 2.4358 to 2.4370 from the law, and the held loop deck at band 31, fine 474 gave 2.4500 GHz (by hand, schematic). The fit now measures mid codes outwards from the cubic's band and fits the law about the highest band that runs below the target, as the logic's search ends. At slow that is band 30; the preset went to band 30, fine 629, the loop settles near 622.6 with late decisions among the early ones (early_share 0.812), and the run holds 32 locked cycles with start_code_error_lsb 5.84 (`signoff sim signoff/jorim.toml loop --corner slow`, schematic).
+- **The fit's injection deck found no operating point at tt after the band change.** At band 13, fine 745 the s = 1 deck took the self-heating NaN in its operating point on each of its five tries, which move only the injection. It now runs again on gmin stepping alone, as the held decks do, which ran through by hand.
 
 ## Noise budget
 
